@@ -1,0 +1,45 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice) $(CELLS:%=build/cells/%.sim.spice)
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/tram_line.toml
+
+.PHONY: all cells test lane-typ signoff sim clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# xschem writes the top level as a commented subcircuit; the netlist for LVS keeps the
+# devices only, the simulation netlist adds the cell's estimated wire loads before .ends
+build/cells/%.spice: cells/%.sch | build/home/.xschem
+	@mkdir -p build/cells/raw
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(CURDIR)/build/cells/raw -N $*.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/cells/raw/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+build/cells/%.sim.spice: build/cells/%.spice cells/%.wires.spice
+	awk -v wires=cells/$*.wires.spice '/^\.ends/ { while ((getline line < wires) > 0) print line } { print }' $< > $@
+
+build/home/.xschem:
+	mkdir -p $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sim: cells
+	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(or $(CORNER),typ)
+
+lane-typ: cells
+	signoff sim $(SIGNOFF_CONFIG) lane --corner typ
+
+signoff: cells
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+* wire loads: none yet

@@ -1,0 +1,1 @@
+* pad to diode ring, short strap between the two clamps

@@ -1,0 +1,26 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=in}
+C {opin.sym} 300 0 0 0 {name=p2 lab=out}
+C {iopin.sym} 300 -150 0 0 {name=p3 lab=vdd}
+C {iopin.sym} 300 150 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=16u ng=8 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=in}
+C {lab_pin.sym} 20 -90 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=out}
+C {lab_pin.sym} 20 -60 0 0 {name=l4 lab=vdd}
+T {pull-up: 2x n width centres the trip point near vdd/2} 40 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=8u ng=4 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 60 0 0 {name=l5 lab=in}
+C {lab_pin.sym} 20 30 0 0 {name=l6 lab=out}
+C {lab_pin.sym} 20 90 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 60 0 0 {name=l8 lab=vss}
+T {pull-down: m=12 for 2.2 mA and 48 mS, rin 36 ohm typ} 40 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 150 0 0 0 {name=R1 w=2e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 -30 0 0 {name=l9 lab=out}
+C {lab_pin.sym} 150 30 0 0 {name=l10 lab=in}
+T {feedback: 256 ohm for zt of 220 ohm} 170 40 0 0 0.2 0.2 {}

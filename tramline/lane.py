@@ -1,0 +1,255 @@
+import argparse
+import json
+import sys
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+import numpy as np
+
+from tramline import prbs, eye, energy, wrdata
+from tramline.spice import Corner, Deck, SimulationError, run
+from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bits, kit_inverter,
+                               code_bits, trim_bits, code_drivers)
+from tramline.timing import crossings, sample, decision_offset, wrap
+
+SETTLE, COMPARED, DRAIN = 40, 127, 24
+LAUNCH = 2e-9
+EDGE = 30e-12
+NEIGHBOUR_EDGE = 40e-12
+NEIGHBOUR_SHIFT = {"a": 42, "b": 85}
+RESET_RELEASE = 6e-9
+CLOCK_SHARE = 1 / 16
+
+SEL = [f"sel{bit}" for bit in (4, 3, 2, 1, 0)]
+FINE = [f"fine{bit}" for bit in (3, 2, 1, 0)]
+TRIM_EVEN = [f"trim_even{bit}" for bit in range(6, -1, -1)]
+TRIM_ODD = [f"trim_odd{bit}" for bit in range(6, -1, -1)]
+Q_EVEN = [f"q_even{bit}" for bit in (3, 2, 1, 0)]
+Q_ODD = [f"q_odd{bit}" for bit in (3, 2, 1, 0)]
+SUPPLIES = {"vtx_data": ("vdd_tx_data", "data"), "vtx_clock": ("vdd_tx_clock", "clock"),
+            "vrx_bit": ("vdd_bit", "data"), "vrx_clock": ("vdd_clock", "clock")}
+
+
+@dataclass
+class Codes:
+    coarse: int
+    fine: int
+    trim_even: int = 0
+    trim_odd: int = 0
+
+    @property
+    def walked(self):
+        return 8 * self.coarse + self.fine
+
+
+def neighbour_bits(count, side):
+    return np.roll(prbs.prbs7(count + 127), -NEIGHBOUR_SHIFT[side])[:count]
+
+
+def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells=None):
+    vdd, vdd_tx = corner.vdd, corner.vdd_tx
+    deck = Deck(f"tram-line lane at {corner.name}", corner, cells)
+    deck.add(
+        "vsrc_tx vsrc_tx 0 {vdd_tx}",
+        "vsrc_rx vsrc_rx 0 {vdd}",
+        "vtx_data vdd_tx_data 0 {vdd_tx}",
+        "vtx_clock vdd_tx_clock 0 {vdd_tx}",
+        "vrx_bit vdd_bit 0 {vdd}",
+        "vrx_clock vdd_clock 0 {vdd}",
+        "vneighbour_esd vdd_neighbour 0 {vdd}",
+        "vneighbour_end neighbour_end 0 {vdd/2}",
+    )
+
+    # data and forwarded clock, through kit inverters from edges of 30 ps
+    inverted = [vdd_tx - level for level in data_levels]
+    deck.add(*pwl_source("data_source", "din_n", pwl_points(inverted, data_times, EDGE)))
+    deck.add(kit_inverter("data_source", "din", "din_n", "vsrc_tx", 2))
+    if clock_running:
+        deck.add(*nrz_source("clock_source", "cin_n", clock_bits(count), LAUNCH, EDGE, vdd_tx, invert=True))
+    else:
+        deck.add("vclock_source cin_n 0 {vdd_tx}")
+    deck.add(kit_inverter("clock_source", "cin", "cin_n", "vsrc_tx", 2))
+
+    # neighbours: prbs7 at other phases behind the driver's 200 ohm, ending in the receiver's 50 ohm
+    for wire in ("data", "clock"):
+        for side in ("a", "b"):
+            tag = f"{side}_{wire}"
+            deck.add(*nrz_source(f"{tag}", f"{tag}_source", neighbour_bits(count, side), LAUNCH,
+                                 NEIGHBOUR_EDGE, vdd_tx))
+            deck.add(f"r{tag}_tx {tag}_source {tag}_tx 200",
+                     f"r{tag}_rx {tag}_rx neighbour_end 50",
+                     f"xesd_{tag}_tx {tag}_tx vdd_neighbour 0 pad_esd",
+                     f"xesd_{tag}_rx {tag}_rx vdd_neighbour 0 pad_esd")
+
+    # controls through kit inverters
+    deck.add(*code_drivers("oe", ["oe"], [1], "vsrc_tx", vdd_tx))
+    deck.add(*code_drivers("code", SEL, code_bits(codes.coarse, 5), "vsrc_rx", vdd))
+    deck.add(*code_drivers("code", FINE, code_bits(codes.fine, 4), "vsrc_rx", vdd))
+    deck.add(*code_drivers("code", TRIM_EVEN, trim_bits(codes.trim_even), "vsrc_rx", vdd))
+    deck.add(*code_drivers("code", TRIM_ODD, trim_bits(codes.trim_odd), "vsrc_rx", vdd))
+    deck.add(*pwl_source("reset", "rst_n_n", [(0, vdd), (RESET_RELEASE, vdd),
+                                              (RESET_RELEASE + EDGE, 0.0)]))
+    deck.add(kit_inverter("reset", "rst_n", "rst_n_n", "vsrc_rx", 1))
+
+    deck.add("xlane din cin oe rst_n " + " ".join(SEL + FINE + TRIM_EVEN + TRIM_ODD + Q_EVEN + Q_ODD),
+             "+ clk_250 clk_125 tia_out ref",
+             "+ a_data_tx b_data_tx a_data_rx b_data_rx a_clock_tx b_clock_tx a_clock_rx b_clock_rx",
+             "+ vdd_tx_data vdd_tx_clock vdd_bit vdd_clock 0 lane")
+    return deck
+
+
+PROBES = ["v(tia_out)", "v(ref)", "v(xlane.xbit.clk)", "v(xlane.xbit.clkb)",
+          "v(xlane.xbit.d_even)", "v(xlane.xbit.d_odd)"]
+
+
+def analysis(count):
+    stop = LAUNCH + count * UI + 2e-9
+    return f".tran 1p {stop * 1e12:.0f}p 0 5p"
+
+
+def simulate(corner, codes, name, data_levels, data_times, clock_running, count, saves, cells=None):
+    deck = lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells)
+    return wrdata.read(run(deck, name, analysis(count), saves))
+
+
+def signal(waves):
+    return waves["v(ref)"] - waves["v(tia_out)"]
+
+
+def data_centre(corner, cells=None, count=64):
+    """Eye centre at the tia output after the launch of each bit, with the clock path idle."""
+    bits = prbs.prbs7(count)
+    times = [LAUNCH + k * UI for k in range(count)]
+    waves = simulate(corner, Codes(0, 0), "data_timing", [corner.vdd_tx * b for b in bits], times,
+                     False, count, ["v(tia_out)", "v(ref)"], cells)
+    result = eye.eye(waves["time"], signal(waves), bits, UI, LAUNCH, settle_bits=16)
+    return result
+
+
+def sliding_pattern(count, vdd_tx, start=-240e-12, step=10e-12):
+    """Alternating data whose transitions slide by one step a bit across the UI."""
+    levels = [vdd_tx * (k % 2) for k in range(count)]
+    times = [LAUNCH + k * UI + start + step * k for k in range(count)]
+    times[0] = 0.0
+    return levels, times
+
+
+def sampling_instants(waves, vdd, settle_time):
+    """Sampling instant of each decision of both slicers, from the clock edges and the decision offset."""
+    time = waves["time"]
+    result = {}
+    for side, clock, output in (("even", "v(xlane.xbit.clk)", "v(xlane.xbit.d_even)"),
+                                ("odd", "v(xlane.xbit.clkb)", "v(xlane.xbit.d_odd)")):
+        edges = crossings(time, waves[clock], vdd / 2, +1)
+        edges = edges[(edges > settle_time) & (edges < time[-1] - 600e-12)]
+        decisions = (sample(time, waves[output], edges + 450e-12) > vdd / 2).astype(int)
+        offset, width, misses = decision_offset(time, signal(waves), edges, decisions)
+        result[side] = {"edges": edges, "offset": offset, "band": width, "misses": misses}
+    return result
+
+
+def aperture(corner, codes, cells=None, count=52):
+    levels, times = sliding_pattern(count, corner.vdd_tx)
+    waves = simulate(corner, codes, f"aperture_{codes.walked}", levels, times, True, count,
+                     PROBES, cells)
+    return sampling_instants(waves, corner.vdd, LAUNCH + 10 * UI)
+
+
+def phase_of(instants, centre):
+    """Mean sampling phase of both slicers against the data eye centre, folded into one UI."""
+    phases = []
+    for side in ("even", "odd"):
+        point = instants[side]["edges"] + instants[side]["offset"]
+        phases.append(wrap(point - LAUNCH - centre, UI))
+    return float(np.mean(np.concatenate(phases))), [float(np.mean(p)) for p in phases]
+
+
+def choose_codes(corner, cells=None, log=print):
+    centre = data_centre(corner, cells)
+    data_delay = centre.delay + centre.best_phase
+    log(f"# data eye centre {data_delay * 1e12:.1f} ps after launch, "
+        f"height {centre.eye_height * 1e3:.1f} mV, width {centre.eye_width:.3f} UI")
+    low, high = Codes(0, 0), Codes(16, 0)
+    phase_low = phase_of(aperture(corner, low, cells), data_delay)[0]
+    phase_high = phase_of(aperture(corner, high, cells), data_delay)[0]
+    log(f"# sampling phase {phase_low * 1e12:.1f} ps at code 0, {phase_high * 1e12:.1f} ps at code 128")
+
+    # the span of 128 codes is below one UI at every corner, so one unwrap is enough
+    slope = ((phase_high - phase_low) % UI) / high.walked
+    if slope <= 0:
+        raise SimulationError("the delay code does not move the sampling point")
+    candidates = []
+    for walked in range(256):
+        error = wrap(phase_low + slope * walked, UI)
+        candidates.append((abs(float(error)), walked))
+    usable = [c for c in candidates if c[1] % 8 <= 7 and c[0] <= slope / 2 + 1e-15]
+    walked = min(usable or candidates, key=lambda c: (c[0] > slope / 2, c[1]))[1]
+    log(f"# step {slope * 1e12:.2f} ps a code, chosen walked code {walked}")
+    return Codes(walked // 8, walked % 8), data_delay
+
+
+def deser_words(waves, vdd):
+    time = waves["time"]
+    edges = crossings(time, waves["v(clk_250)"], vdd / 2, +1)
+    edges = edges[(edges > RESET_RELEASE) & (edges - 50e-12 > time[0])]
+    instants = edges - 50e-12
+    even = np.array([[sample(time, waves[f"v({node})"], instants) > vdd / 2 for node in reversed(Q_EVEN)]],
+                    dtype=int)[0].T
+    odd = np.array([[sample(time, waves[f"v({node})"], instants) > vdd / 2 for node in reversed(Q_ODD)]],
+                   dtype=int)[0].T
+    return even, odd, edges
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tramline.lane")
+    parser.add_argument("--cells", type=Path, help="cell netlist in place of signoff's (behavioural closure)")
+    parser.add_argument("--codes", help="coarse,fine,trim_even,trim_odd in place of the block benches")
+    args = parser.parse_args(argv)
+
+    corner = Corner.from_environment()
+    if args.codes:
+        codes = Codes(*[int(x) for x in args.codes.split(",")])
+        data_delay = None
+    else:
+        codes, data_delay = choose_codes(corner, args.cells)
+    print(f"# codes {json.dumps(asdict(codes))}")
+
+    count = SETTLE + COMPARED + DRAIN
+    bits = prbs.prbs7(count)
+    times = [LAUNCH + k * UI for k in range(count)]
+    saves = PROBES + ["v(clk_250)", "v(clk_125)"] + [f"v({q})" for q in Q_EVEN + Q_ODD] + \
+        [f"i({source})" for source in SUPPLIES]
+    waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, True, count,
+                     saves, args.cells)
+
+    even, odd, _ = deser_words(waves, corner.vdd)
+    result = prbs.align_and_compare(even, odd, bits, max_latency=48, first=SETTLE, count=COMPARED)
+    print(f"errors = {result.errors}")
+    print(f"bits = {result.bits}")
+    print(f"latency_ui = {result.latency}")
+
+    opening = eye.eye(waves["time"], signal(waves), bits[:SETTLE + COMPARED], UI, LAUNCH,
+                      settle_bits=SETTLE)
+    print(f"eye_height_mv = {opening.eye_height * 1e3:.2f}")
+    print(f"eye_width_ui = {opening.eye_width:.4f}")
+
+    start = LAUNCH + SETTLE * UI + opening.delay
+    stop = start + COMPARED * UI
+    supplies = [(corner.vdd_tx if "tx" in node else corner.vdd, waves[f"i({source})"], kind)
+                for source, (node, kind) in SUPPLIES.items()]
+    print(f"energy_pj = {energy.energy_per_bit(waves['time'], supplies, start, stop, 1 / UI, CLOCK_SHARE):.3f}")
+
+    instants = sampling_instants(waves, corner.vdd, start)
+    centre = opening.delay + opening.best_phase
+    mean_phase, sides = phase_of(instants, centre)
+    print(f"phase_error_ps = {abs(mean_phase) * 1e12:.1f}")
+    print(f"# sampling phase against the eye centre: even {sides[0] * 1e12:.1f} ps, odd {sides[1] * 1e12:.1f} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,106 @@
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["interposer", "rx_frontend", "rx_bit", "rx_clock", "lane"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vdd_tx: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                   "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        return cls(name=os.environ["SIGNOFF_CORNER"],
+                   vdd=vdd,
+                   vdd_tx=float(os.environ.get("SIGNOFF_VDD_TX", vdd)),
+                   temp=float(os.environ["SIGNOFF_TEMP"]),
+                   header=Path(os.environ["SIGNOFF_HEADER"]),
+                   netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                   workdir=Path(os.environ["SIGNOFF_DIR"]))
+
+
+def stdcell_library():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SimulationError(f"kit standard cells not found at {path}")
+    return path
+
+
+@dataclass
+class Deck:
+    title: str
+    corner: Corner
+    cells: Path = None
+    body: list = field(default_factory=list)
+
+    def add(self, *lines):
+        self.body.extend(lines)
+
+    def text(self, analysis, saves, output):
+        cells = self.cells or self.corner.netlist
+        lines = [self.title,
+                 f".include {self.corner.header}",
+                 f".include {cells}",
+                 f".include {stdcell_library()}"]
+        lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in LEVELS]
+        lines += [f".param vdd={self.corner.vdd} vdd_tx={self.corner.vdd_tx}"]
+        lines += self.body
+        lines += [analysis,
+                  ".control",
+                  "set num_threads=1",
+                  "set wr_singlescale",
+                  "set wr_vecnames",
+                  "option numdgt=9",
+                  "run",
+                  f"wrdata {output} " + " ".join(saves),
+                  ".endc",
+                  ".end", ""]
+        return "\n".join(lines)
+
+
+def run(deck, name, analysis, saves):
+    """Write DECK as NAME.sp in the corner's folder, run ngspice on it, return the wrdata path."""
+    workdir = deck.corner.workdir
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    output = workdir / f"{name}.txt"
+    log = workdir / f"{name}.log"
+    if output.exists():
+        output.unlink()
+    deck_path.write_text(deck.text(analysis, saves, output.name))
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if spiceinit.is_file() and not (workdir / ".spiceinit").exists():
+        (workdir / ".spiceinit").write_text(spiceinit.read_text())
+    environment = dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"),
+                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    fatal = [line for line in text.splitlines()
+             if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+             or "timestep too small" in line.lower()]
+    if result.returncode != 0 or fatal or not output.is_file():
+        detail = "; ".join(fatal[:3]) or f"exit {result.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
+    return output
