@@ -1,5 +1,5 @@
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice) $(CELLS:%=build/cells/%.sim.spice)
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all cells test lane-typ signoff sim clean
+.PHONY: all cells test lane-typ lane-behavioural signoff sim clean
 
 all: cells
 
@@ -43,3 +43,12 @@ signoff: cells
 
 clean:
 	rm -rf build
+
+# the lane on behavioural stand-ins at typ, with codes given by hand
+BEHAVIOURAL_CODES ?= 4,0,0,0
+lane-behavioural:
+	@mkdir -p build/behavioural
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' spice/behavioural/header_typ.spice > build/behavioural/header.spice
+	SIGNOFF_HEADER=$(CURDIR)/build/behavioural/header.spice SIGNOFF_NETLIST=$(CURDIR)/spice/behavioural/cells.spice \
+	SIGNOFF_DIR=$(CURDIR)/build/behavioural SIGNOFF_VDD=1.2 SIGNOFF_VDD_TX=1.2 SIGNOFF_TEMP=25 SIGNOFF_CORNER=typ \
+	  $(PYTHON) -m tramline.lane --max-step 2 $(if $(BEHAVIOURAL_CODES),--codes $(BEHAVIOURAL_CODES))

@@ -730,49 +730,49 @@ C {lab_pin.sym} 1820 2670 0 0 {name=l478 lab=half_d}
 C {lab_pin.sym} 1820 2610 0 0 {name=l479 lab=half_q}
 C {lab_pin.sym} 1820 2640 0 0 {name=l480 lab=vdd}
 T {xor mux: matches flop gate} 1770 2685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=M121 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=M121 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2880 0 0 {name=l481 lab=phase1_q}
 C {lab_pin.sym} 20 2850 0 0 {name=l482 lab=out250_b}
 C {lab_pin.sym} 20 2910 0 0 {name=l483 lab=vss}
 C {lab_pin.sym} 20 2880 0 0 {name=l484 lab=vss}
 T {buffer: fan-out 4 to the driver} -30 2925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2880 0 0 {name=M122 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2880 0 0 {name=M122 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2880 0 0 {name=l485 lab=phase1_q}
 C {lab_pin.sym} 220 2910 0 0 {name=l486 lab=out250_b}
 C {lab_pin.sym} 220 2850 0 0 {name=l487 lab=vdd}
 C {lab_pin.sym} 220 2880 0 0 {name=l488 lab=vdd}
 T {buffer: fan-out 4 to the driver} 170 2925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2880 0 0 {name=M123 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2880 0 0 {name=M123 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2880 0 0 {name=l489 lab=out250_b}
 C {lab_pin.sym} 420 2850 0 0 {name=l490 lab=clk_250}
 C {lab_pin.sym} 420 2910 0 0 {name=l491 lab=vss}
 C {lab_pin.sym} 420 2880 0 0 {name=l492 lab=vss}
-T {driver: 32 load_en, 50 fF and route} 370 2925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2880 0 0 {name=M124 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {driver: 32 load_en and 50 fF, skew under 20 ps} 370 2925 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2880 0 0 {name=M124 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 2880 0 0 {name=l493 lab=out250_b}
 C {lab_pin.sym} 620 2910 0 0 {name=l494 lab=clk_250}
 C {lab_pin.sym} 620 2850 0 0 {name=l495 lab=vdd}
 C {lab_pin.sym} 620 2880 0 0 {name=l496 lab=vdd}
-T {driver: 32 load_en, 50 fF and route} 570 2925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2880 0 0 {name=M125 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {driver: 32 load_en and 50 fF, skew under 20 ps} 570 2925 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2880 0 0 {name=M125 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 2880 0 0 {name=l497 lab=half_q}
 C {lab_pin.sym} 820 2850 0 0 {name=l498 lab=out125_b}
 C {lab_pin.sym} 820 2910 0 0 {name=l499 lab=vss}
 C {lab_pin.sym} 820 2880 0 0 {name=l500 lab=vss}
 T {buffer: same as clk_250} 770 2925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2880 0 0 {name=M126 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2880 0 0 {name=M126 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2880 0 0 {name=l501 lab=half_q}
 C {lab_pin.sym} 1020 2910 0 0 {name=l502 lab=out125_b}
 C {lab_pin.sym} 1020 2850 0 0 {name=l503 lab=vdd}
 C {lab_pin.sym} 1020 2880 0 0 {name=l504 lab=vdd}
 T {buffer: same as clk_250} 970 2925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2880 0 0 {name=M127 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2880 0 0 {name=M127 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2880 0 0 {name=l505 lab=out125_b}
 C {lab_pin.sym} 1220 2850 0 0 {name=l506 lab=clk_125}
 C {lab_pin.sym} 1220 2910 0 0 {name=l507 lab=vss}
 C {lab_pin.sym} 1220 2880 0 0 {name=l508 lab=vss}
 T {driver: same as clk_250 for skew} 1170 2925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2880 0 0 {name=M128 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2880 0 0 {name=M128 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 2880 0 0 {name=l509 lab=out125_b}
 C {lab_pin.sym} 1420 2910 0 0 {name=l510 lab=clk_125}
 C {lab_pin.sym} 1420 2850 0 0 {name=l511 lab=vdd}

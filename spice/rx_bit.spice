@@ -17,9 +17,9 @@ xfine clk_coarse clk_fine fine[3] fine[2] fine[1] fine[0] vdd vss delay_fine
 
 * clock split: two kit inverters for clk against one for clkb, the one-inverter
 * path sized down so both reach their loads together
-xsplit_a clk_fine clk_mid vdd vss sg13g2_inv_4
-xsplit_b clk_mid clk vdd vss sg13g2_inv_8
-xsplit_c clk_fine clkb vdd vss sg13g2_inv_4
+xsplit_a clk_mid clk_fine vdd vss sg13g2_inv_4
+xsplit_b clk clk_mid vdd vss sg13g2_inv_8
+xsplit_c clkb clk_fine vdd vss sg13g2_inv_4
 
 xdeser_even d_even clk load_en q_even[3] q_even[2] q_even[1] q_even[0] vdd vss deser4
 xdeser_odd d_odd clkb load_en q_odd[3] q_odd[2] q_odd[1] q_odd[0] vdd vss deser4

@@ -7,7 +7,7 @@ xtia pad tia_out vdd vss tia
 xbuffer tia_out clk_square clkb_square vdd vss clk_buffer
 
 * clkb_square carries the corrector's other phase; a dummy inverter matches its load to clk
-xdummy clkb_square dummy_out vdd vss sg13g2_inv_2
+xdummy dummy_out clkb_square vdd vss sg13g2_inv_2
 
 xcoarse clk_square clk_coarse sel[4] sel[3] sel[2] sel[1] sel[0] vdd vss delay_coarse
 xdivider clk_coarse rst_n clk_250 clk_125 vdd vss div4

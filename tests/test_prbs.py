@@ -51,10 +51,12 @@ def test_compare_inverted_stream_counts_every_bit():
     assert (errors, bits) == (127, 127)
 
 
-def test_compare_bits_limited_by_latency_window():
-    sent = prbs7(50)
-    received = np.concatenate(([0, 0], sent))
-    assert compare(sent, received, max_latency=8) == (0, 44, 2)
+def test_compare_counts_the_whole_overlap_at_the_latency_found():
+    sent = prbs7(127)
+    received = np.concatenate(([0, 0, 1], sent))
+    received[3 + 125] ^= 1
+    assert compare(sent, received, max_latency=10) == (1, 127, 3)
+    assert compare(sent, received[:-1], max_latency=10) == (1, 126, 3)
 
 
 @pytest.mark.parametrize("sent, received, max_latency", [

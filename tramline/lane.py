@@ -6,7 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tramline import prbs, eye, energy, wrdata
+from tramline import prbs
+from tramline.energy import energy_per_bit
+from tramline.eye import eye as measure_eye
+from tramline.wrdata import read_wrdata
 from tramline.spice import Corner, Deck, SimulationError, run
 from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bits, kit_inverter,
                                code_bits, trim_bits, code_drivers)
@@ -98,18 +101,21 @@ def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cell
     return deck
 
 
-PROBES = ["v(tia_out)", "v(ref)", "v(xlane.xbit.clk)", "v(xlane.xbit.clkb)",
+PROBES = ["v(tia_out)", "v(ref)", "v(xlane.clk_bit)", "v(xlane.xbit.clkb)",
           "v(xlane.xbit.d_even)", "v(xlane.xbit.d_odd)"]
 
 
+MAX_STEP = 5e-12
+
+
 def analysis(count):
-    stop = LAUNCH + count * UI + 2e-9
-    return f".tran 1p {stop * 1e12:.0f}p 0 5p"
+    stop = LAUNCH + count * UI + 6e-9
+    return f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p"
 
 
 def simulate(corner, codes, name, data_levels, data_times, clock_running, count, saves, cells=None):
     deck = lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells)
-    return wrdata.read(run(deck, name, analysis(count), saves))
+    return read_wrdata(run(deck, name, analysis(count), saves))
 
 
 def signal(waves):
@@ -122,7 +128,7 @@ def data_centre(corner, cells=None, count=64):
     times = [LAUNCH + k * UI for k in range(count)]
     waves = simulate(corner, Codes(0, 0), "data_timing", [corner.vdd_tx * b for b in bits], times,
                      False, count, ["v(tia_out)", "v(ref)"], cells)
-    result = eye.eye(waves["time"], signal(waves), bits, UI, LAUNCH, settle_bits=16)
+    result = measure_eye(waves["time"], signal(waves), bits, UI, LAUNCH, settle_bits=16)
     return result
 
 
@@ -134,25 +140,45 @@ def sliding_pattern(count, vdd_tx, start=-240e-12, step=10e-12):
     return levels, times
 
 
-def sampling_instants(waves, vdd, settle_time):
-    """Sampling instant of each decision of both slicers, from the clock edges and the decision offset."""
+def clock_edges(waves, vdd, settle_time):
     time = waves["time"]
+    edges = {}
+    for side, clock in (("even", "v(xlane.clk_bit)"), ("odd", "v(xlane.xbit.clkb)")):
+        found = crossings(time, waves[clock], vdd / 2, +1)
+        edges[side] = found[(found > settle_time) & (found < time[-1] - 600e-12)]
+        if edges[side].size == 0:
+            raise SimulationError(f"no {side} clock edge at the slicer after {settle_time * 1e9:.1f} ns")
+    return edges
+
+
+def sampling_instants(waves, vdd, settle_time):
+    """Each slicer's clock edges and the offset after them at which its decisions agree with the tia output."""
+    time = waves["time"]
+    edges = clock_edges(waves, vdd, settle_time)
     result = {}
-    for side, clock, output in (("even", "v(xlane.xbit.clk)", "v(xlane.xbit.d_even)"),
-                                ("odd", "v(xlane.xbit.clkb)", "v(xlane.xbit.d_odd)")):
-        edges = crossings(time, waves[clock], vdd / 2, +1)
-        edges = edges[(edges > settle_time) & (edges < time[-1] - 600e-12)]
-        decisions = (sample(time, waves[output], edges + 450e-12) > vdd / 2).astype(int)
-        offset, width, misses = decision_offset(time, signal(waves), edges, decisions)
-        result[side] = {"edges": edges, "offset": offset, "band": width, "misses": misses}
+    for side, output in (("even", "v(xlane.xbit.d_even)"), ("odd", "v(xlane.xbit.d_odd)")):
+        decisions = (sample(time, waves[output], edges[side] + 450e-12) > vdd / 2).astype(int)
+        offset, width, misses = decision_offset(time, signal(waves), edges[side], decisions)
+        result[side] = {"edges": edges[side], "offset": offset, "band": width, "misses": misses}
     return result
 
 
 def aperture(corner, codes, cells=None, count=52):
+    """Decision instants of both slicers from data whose transitions slide across the UI."""
     levels, times = sliding_pattern(count, corner.vdd_tx)
     waves = simulate(corner, codes, f"aperture_{codes.walked}", levels, times, True, count,
                      PROBES, cells)
     return sampling_instants(waves, corner.vdd, LAUNCH + 10 * UI)
+
+
+def edges_at(corner, codes, offsets, cells=None, count=24):
+    """Sampling instants at another code, from the clock edges and the decision offsets already found."""
+    levels = [0.0] * count
+    times = [LAUNCH + k * UI for k in range(count)]
+    waves = simulate(corner, codes, f"clock_{codes.walked}", levels, times, True, count,
+                     ["v(xlane.clk_bit)", "v(xlane.xbit.clkb)"], cells)
+    edges = clock_edges(waves, corner.vdd, LAUNCH + 10 * UI)
+    return {side: {"edges": edges[side], "offset": offsets[side]} for side in edges}
 
 
 def phase_of(instants, centre):
@@ -165,46 +191,95 @@ def phase_of(instants, centre):
 
 
 def choose_codes(corner, cells=None, log=print):
-    centre = data_centre(corner, cells)
-    data_delay = centre.delay + centre.best_phase
-    log(f"# data eye centre {data_delay * 1e12:.1f} ps after launch, "
-        f"height {centre.eye_height * 1e3:.1f} mV, width {centre.eye_width:.3f} UI")
-    low, high = Codes(0, 0), Codes(16, 0)
-    phase_low = phase_of(aperture(corner, low, cells), data_delay)[0]
-    phase_high = phase_of(aperture(corner, high, cells), data_delay)[0]
-    log(f"# sampling phase {phase_low * 1e12:.1f} ps at code 0, {phase_high * 1e12:.1f} ps at code 128")
+    """Delay code that puts both slicers' decision instants at the data eye centre.
 
-    # the span of 128 codes is below one UI at every corner, so one unwrap is enough
-    slope = ((phase_high - phase_low) % UI) / high.walked
-    if slope <= 0:
+    The first run finds each slicer's decision offset after its clock edge; later runs at
+    other codes need only the clock edges.  Thirty-two codes move the clock by less than one
+    UI at every corner, which fixes the step without a wrap.
+    """
+    centre = data_centre(corner, cells)
+    data_delay = centre.delay + centre.centre
+    log(f"# data eye centre {data_delay * 1e12:.1f} ps after launch, "
+        f"height {centre.height * 1e3:.1f} mV, width {centre.width:.3f} UI")
+
+    first = aperture(corner, Codes(0, 0), cells)
+    offsets = {side: first[side]["offset"] for side in first}
+    log("# decision offset after the clock edge: " +
+        ", ".join(f"{side} {first[side]['offset'] * 1e12:.1f} ps (band {first[side]['band'] * 1e12:.0f} ps, "
+                  f"{first[side]['misses']} misses)" for side in first))
+    phase_zero = phase_of(first, data_delay)[0]
+    probe = Codes(4, 0)
+    phase_probe = phase_of(edges_at(corner, probe, offsets, cells), data_delay)[0]
+    step = ((phase_probe - phase_zero) % UI) / probe.walked
+    log(f"# sampling phase {phase_zero * 1e12:.1f} ps at code 0, {phase_probe * 1e12:.1f} ps at code "
+        f"{probe.walked}, {step * 1e12:.2f} ps a code")
+    if step <= 0:
         raise SimulationError("the delay code does not move the sampling point")
-    candidates = []
-    for walked in range(256):
-        error = wrap(phase_low + slope * walked, UI)
-        candidates.append((abs(float(error)), walked))
-    usable = [c for c in candidates if c[1] % 8 <= 7 and c[0] <= slope / 2 + 1e-15]
-    walked = min(usable or candidates, key=lambda c: (c[0] > slope / 2, c[1]))[1]
-    log(f"# step {slope * 1e12:.2f} ps a code, chosen walked code {walked}")
+
+    predicted = [abs(float(wrap(phase_zero + step * w, UI))) for w in range(256)]
+    walked = next((w for w in range(8, 256) if predicted[w] <= step / 2 + 1e-15),
+                  int(np.argmin(predicted)))
+    for attempt in range(2):
+        codes = Codes(walked // 8, walked % 8)
+        error = phase_of(edges_at(corner, codes, offsets, cells), data_delay)[0]
+        log(f"# code {walked}: sampling phase {error * 1e12:.1f} ps from the eye centre")
+        correction = int(round(-error / step))
+        if correction == 0 or not 0 <= walked + correction < 256:
+            break
+        walked += correction
     return Codes(walked // 8, walked % 8), data_delay
 
 
-def deser_words(waves, vdd):
+def deser_words(waves, vdd, start):
+    """Deserialiser words as the logic captures them, just before each rising edge of clk_250."""
     time = waves["time"]
     edges = crossings(time, waves["v(clk_250)"], vdd / 2, +1)
-    edges = edges[(edges > RESET_RELEASE) & (edges - 50e-12 > time[0])]
-    instants = edges - 50e-12
-    even = np.array([[sample(time, waves[f"v({node})"], instants) > vdd / 2 for node in reversed(Q_EVEN)]],
-                    dtype=int)[0].T
-    odd = np.array([[sample(time, waves[f"v({node})"], instants) > vdd / 2 for node in reversed(Q_ODD)]],
-                   dtype=int)[0].T
-    return even, odd, edges
+    instants = edges[edges > start] - 50e-12
+
+    def words(nodes):
+        columns = [sample(time, waves[f"v({node})"], instants) > vdd / 2 for node in reversed(nodes)]
+        return np.array(columns, dtype=int).T
+
+    return words(Q_EVEN), words(Q_ODD)
+
+
+def report(waves, corner, bits):
+    # words from the launch of the first compared bit; the drain covers the latency
+    even, odd = deser_words(waves, corner.vdd, LAUNCH + SETTLE * UI)
+    result = prbs.align_and_compare(even, odd, bits[SETTLE:SETTLE + COMPARED], max_latency=DRAIN)
+    print(f"errors = {result.errors}")
+    print(f"bits = {result.bits}")
+    print(f"# first compared bit on the {result.first} slicer, {result.latency} bits into the words")
+
+    opening = measure_eye(waves["time"], signal(waves), bits[:SETTLE + COMPARED], UI, LAUNCH,
+                          settle_bits=SETTLE)
+    print(f"eye_height_mv = {opening.height * 1e3:.2f}")
+    print(f"eye_width_ui = {opening.width:.4f}")
+
+    start = LAUNCH + SETTLE * UI + opening.delay
+    stop = start + COMPARED * UI
+    supplies = [(corner.vdd_tx if "tx" in node else corner.vdd, waves[f"i({source})"], kind)
+                for source, (node, kind) in SUPPLIES.items()]
+    print(f"energy_pj = {energy_per_bit(waves['time'], supplies, start, stop, 1 / UI, CLOCK_SHARE):.3f}")
+
+    instants = sampling_instants(waves, corner.vdd, start)
+    centre = opening.delay + opening.centre
+    mean_phase, sides = phase_of(instants, centre)
+    print(f"phase_error_ps = {abs(mean_phase) * 1e12:.1f}")
+    print(f"# sampling phase against the eye centre: even {sides[0] * 1e12:.1f} ps, "
+          f"odd {sides[1] * 1e12:.1f} ps")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tramline.lane")
     parser.add_argument("--cells", type=Path, help="cell netlist in place of signoff's (behavioural closure)")
     parser.add_argument("--codes", help="coarse,fine,trim_even,trim_odd in place of the block benches")
+    parser.add_argument("--waveforms", type=Path, help="analyse this wrdata file of an earlier lane run")
+    parser.add_argument("--max-step", type=float, help="largest time step in ps")
     args = parser.parse_args(argv)
+    if args.max_step:
+        global MAX_STEP
+        MAX_STEP = args.max_step * 1e-12
 
     corner = Corner.from_environment()
     if args.codes:
@@ -216,34 +291,15 @@ def main(argv=None):
 
     count = SETTLE + COMPARED + DRAIN
     bits = prbs.prbs7(count)
-    times = [LAUNCH + k * UI for k in range(count)]
-    saves = PROBES + ["v(clk_250)", "v(clk_125)"] + [f"v({q})" for q in Q_EVEN + Q_ODD] + \
-        [f"i({source})" for source in SUPPLIES]
-    waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, True, count,
-                     saves, args.cells)
-
-    even, odd, _ = deser_words(waves, corner.vdd)
-    result = prbs.align_and_compare(even, odd, bits, max_latency=48, first=SETTLE, count=COMPARED)
-    print(f"errors = {result.errors}")
-    print(f"bits = {result.bits}")
-    print(f"latency_ui = {result.latency}")
-
-    opening = eye.eye(waves["time"], signal(waves), bits[:SETTLE + COMPARED], UI, LAUNCH,
-                      settle_bits=SETTLE)
-    print(f"eye_height_mv = {opening.eye_height * 1e3:.2f}")
-    print(f"eye_width_ui = {opening.eye_width:.4f}")
-
-    start = LAUNCH + SETTLE * UI + opening.delay
-    stop = start + COMPARED * UI
-    supplies = [(corner.vdd_tx if "tx" in node else corner.vdd, waves[f"i({source})"], kind)
-                for source, (node, kind) in SUPPLIES.items()]
-    print(f"energy_pj = {energy.energy_per_bit(waves['time'], supplies, start, stop, 1 / UI, CLOCK_SHARE):.3f}")
-
-    instants = sampling_instants(waves, corner.vdd, start)
-    centre = opening.delay + opening.best_phase
-    mean_phase, sides = phase_of(instants, centre)
-    print(f"phase_error_ps = {abs(mean_phase) * 1e12:.1f}")
-    print(f"# sampling phase against the eye centre: even {sides[0] * 1e12:.1f} ps, odd {sides[1] * 1e12:.1f} ps")
+    if args.waveforms:
+        waves = read_wrdata(args.waveforms)
+    else:
+        times = [LAUNCH + k * UI for k in range(count)]
+        saves = PROBES + ["v(clk_250)", "v(clk_125)"] + [f"v({q})" for q in Q_EVEN + Q_ODD] + \
+            [f"i({source})" for source in SUPPLIES]
+        waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, True, count,
+                         saves, args.cells)
+    report(waves, corner, bits)
     return 0
 
 

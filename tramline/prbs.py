@@ -56,8 +56,9 @@ def compare(sent, received, max_latency):
     """Count errors of received against sent at the latency that fits best.
 
     Sent bit k is compared with received bit k + latency for latency 0 to
-    max_latency. Every latency compares the same number of bits, so the
-    counts are comparable; ties go to the smaller latency.
+    max_latency. The latency is chosen on the bits that every latency can
+    reach, so the counts are comparable, and ties go to the smaller latency.
+    Errors and bits are then counted over all bits that overlap at that latency.
     """
     sent = _as_bits(sent, "sent bits")
     received = _as_bits(received, "received bits")
@@ -65,16 +66,19 @@ def compare(sent, received, max_latency):
         raise ValueError(f"max_latency must be a non-negative integer, not {max_latency!r}")
     max_latency = int(max_latency)
 
-    bits = min(sent.size, received.size - max_latency)
-    if bits < MIN_COMPARED_BITS:
+    common = min(sent.size, received.size - max_latency)
+    if common < MIN_COMPARED_BITS:
         raise ValueError(
-            f"{received.size} received and {sent.size} sent bits leave {bits} to compare "
+            f"{received.size} received and {sent.size} sent bits leave {common} to compare "
             f"at latencies up to {max_latency}; at least {MIN_COMPARED_BITS} are needed")
 
-    counts = [int(np.count_nonzero(sent[:bits] != received[latency:latency + bits]))
+    counts = [np.count_nonzero(sent[:common] != received[latency:latency + common])
               for latency in range(max_latency + 1)]
     latency = int(np.argmin(counts))
-    return Comparison(counts[latency], bits, latency)
+
+    bits = min(sent.size, received.size - latency)
+    errors = int(np.count_nonzero(sent[:bits] != received[latency:latency + bits]))
+    return Comparison(errors, bits, latency)
 
 
 def _as_words(words, what):

@@ -91,7 +91,7 @@ def run(deck, name, analysis, saves):
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if spiceinit.is_file() and not (workdir / ".spiceinit").exists():
         (workdir / ".spiceinit").write_text(spiceinit.read_text())
-    environment = dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"),
+    environment = dict(os.environ, PDK="ihp-sg13g2",
                        PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,

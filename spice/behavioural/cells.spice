@@ -32,14 +32,14 @@ vlevel level vss 0.55
 rlevel level out 50
 .ends tia_replica
 
-.subckt slicer inp inn clk trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] q qb vdd vss
+.subckt slicer inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
 bcompare compare vss v = 0.6 + 0.6 * tanh(2000 * v(inp, inn))
 aconvert [compare clk] [compare_d clk_d] logic_in
 alatch compare_d clk_d NULL NULL q_d qb_d flop
 aout [q_d qb_d] [q qb] logic_out
 .ends slicer
 
-.subckt deser4 d clk load_en q[3] q[2] q[1] q[0] vdd vss
+.subckt deser4 d clk load_en q3 q2 q1 q0 vdd vss
 aconvert [d clk load_en] [d_d clk_d load_d] logic_in
 aclkb clk_d clkb_d gate_inv
 aretime_1 load_d clkb_d NULL NULL load_1 NULL flop
@@ -67,7 +67,7 @@ am3a [s0 strobe] m3a gate_and
 am3b [o3 strobeb] m3b gate_and
 am3 [m3a m3b] m3 gate_or
 ao3 m3 clk_d NULL NULL o3 NULL flop
-aout [o3 o2 o1 o0] [q[3] q[2] q[1] q[0]] logic_out
+aout [o3 o2 o1 o0] [q3 q2 q1 q0] logic_out
 .ends deser4
 
 .subckt div4 clk rst_n clk_250 clk_125 vdd vss
@@ -94,25 +94,30 @@ cclkb clkb vss 50f
 
 * binary-weighted ideal delays, one matched line a select bit
 .subckt delay_stage in out select vss params: delay=10p
-rsend in sent 50
+bbuffer drive vss v = v(in, vss)
+rsend drive sent 50
 tline sent vss far vss z0=50 td={delay}
 rload far vss 50
 bpick out vss v = v(select, vss) > 0.6 ? 2 * v(far, vss) : v(in, vss)
 .ends delay_stage
 
-.subckt delay_coarse in out sel[4] sel[3] sel[2] sel[1] sel[0] vdd vss
-xs0 in d0 sel[0] vss delay_stage delay=40p
-xs1 d0 d1 sel[1] vss delay_stage delay=80p
-xs2 d1 d2 sel[2] vss delay_stage delay=160p
-xs3 d2 d3 sel[3] vss delay_stage delay=320p
-xs4 d3 d4 sel[4] vss delay_stage delay=640p
-bout out vss v = 0.6 + 0.6 * tanh(20 * (v(d4, vss) - 0.6))
+.subckt delay_coarse in out sel4 sel3 sel2 sel1 sel0 vdd vss
+xs0 in d0 sel0 vss delay_stage delay=40p
+xs1 d0 d1 sel1 vss delay_stage delay=80p
+xs2 d1 d2 sel2 vss delay_stage delay=160p
+xs3 d2 d3 sel3 vss delay_stage delay=320p
+xs4 d3 d4 sel4 vss delay_stage delay=640p
+bout raw vss v = 0.6 + 0.6 * tanh(20 * (v(d4, vss) - 0.6))
+rout raw out 100
+cout out vss 20f
 .ends delay_coarse
 
-.subckt delay_fine in out code[3] code[2] code[1] code[0] vdd vss
-xs0 in d0 code[0] vss delay_stage delay=5p
-xs1 d0 d1 code[1] vss delay_stage delay=10p
-xs2 d1 d2 code[2] vss delay_stage delay=20p
-xs3 d2 d3 code[3] vss delay_stage delay=40p
-bout out vss v = 0.6 + 0.6 * tanh(20 * (v(d3, vss) - 0.6))
+.subckt delay_fine in out code3 code2 code1 code0 vdd vss
+xs0 in d0 code0 vss delay_stage delay=5p
+xs1 d0 d1 code1 vss delay_stage delay=10p
+xs2 d1 d2 code2 vss delay_stage delay=20p
+xs3 d2 d3 code3 vss delay_stage delay=40p
+bout raw vss v = 0.6 + 0.6 * tanh(20 * (v(d3, vss) - 0.6))
+rout raw out 100
+cout out vss 20f
 .ends delay_fine

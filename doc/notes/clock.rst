@@ -1,0 +1,66 @@
+Receive clock path
+==================
+
+Design
+------
+
+The clock TIA output (about 0.6 V, ±250 mV, 1 GHz) is squared by clk_buffer, delayed by the
+shared delay_coarse and by one delay_fine for each bit.
+
+clk_buffer couples the input through a 100 fF cap_cmim onto the first of two squaring inverters.
+That node is biased through a 50 kohm rppd from vb. A five-transistor OTA compares the RC
+averages (20 kohm and 1 pF) of clk and clkb and drives vb, which carries 2 pF and sets the
+loop's dominant pole. The loop integrates the duty error, so the threshold settles where clk
+and clkb have equal averages. At the operating point the squarer sits at its own trip point,
+so the loop starts balanced.
+
+delay_coarse is a line of 64 unit inverters (0.5 um nmos, 1 um pmos), each loaded with three unit
+loads (a 0.5 um nmos switch held on, in series with a 2 um by 2 um cap_cmim). Tap k is the output of
+pair k, and tap 0 is the shortest. sel[4:0] is converted to Gray code by static xor gates and
+retimed by five flip-flops. Their clock is the cell's own output delayed by four inverters, so
+the select changes while out is high, after the newly adjacent tap has risen and before the old
+one falls. The 32:1 mux is a pass-gate tree with the leaves in Gray order (leaf p carries the tap
+whose Gray code is p), so one Gray bit moves the selection to an adjacent tap. Inverters after
+the second and fourth levels restore the edges.
+
+delay_fine contains an input buffer, the switched stage (the coarse line's unit inverter with 1,
+2, 4 and 8 unit loads switched by code[3:0]) and two inverters that drive the clock splitters.
+The unit load is the coarse line's, so the fine step tracks the coarse step over corners.
+
+| cell | ports |
+|---|---|
+| clk_buffer | in clk clkb vdd vss |
+| delay_coarse | in out sel[4] sel[3] sel[2] sel[1] sel[0] vdd vss |
+| delay_fine | in out code[3] code[2] code[1] code[0] vdd vss |
+
+The three cells are non-inverting from in to clk or out. code and sel are active high at the
+cell pins.
+
+Results
+-------
+
+The duty error is the high time of clk less 500 ps at typ with the 1 GHz sine behind 200 ohm.
+The input carried a 20 mV second harmonic in phase with the crossings, which shifts both
+crossings as a 20 mV offset would and survives the coupling capacitor.
+
+| case | duty error (ps) |
+|---|---|
+| loop closed, 400 ns | 0.3 |
+| loop open (vb held at its quiescent 617 mV in a copy of the netlist), 100 ns | 20.3 |
+
+Design notes
+------------
+
+The first delay walk measured the coarse delay of one edge after a fixed time. The delay of
+the line is longer than a clock period, so the measured edge belonged to either cycle and the
+taps looked non-monotonic. The bench now looks for each tap's edge from the previous tap's
+delay, and measures the fine stage from the coarse output.
+
+The first transients of delay_coarse took 40 s of CPU for 9 ns at a 2 ps maximum step,
+because the line, mux and flops hold about 560 PSP devices. The bench uses a 10 ps maximum step
+and measures eight fine codes in each run, so 32 runs cover the 256 codes.
+
+The bench's operating point does not converge by gmin or source stepping, because the duty loop
+integrates and the flops in delay_coarse are bistable.
+The transient operating point of the full delay bench (clk_buffer, delay_coarse and sixteen delay_fine) then also failed ("timestep too small") at typ, so no walked figure has been measured yet.
+A .nodeset of the duty loop's vb and the coupled node near 0.6 V is the next thing to try.
