@@ -4,10 +4,12 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice) $(CELLS:%=build/cells/%.sim.spice)
-PYTHON ?= python3
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all cells test lane-typ lane-behavioural signoff sim clean
+.PHONY: all setup cells test lane-typ lane-behavioural signoff sim clean
 
 all: cells
 
@@ -29,16 +31,26 @@ build/cells/%.sim.spice: build/cells/%.spice cells/%.wires.spice
 build/home/.xschem:
 	mkdir -p $@
 
-test:
+# python packages in a venv of the project's own; the kit, ngspice, xschem and signoff come
+# with the machine
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV) || { apt-get update -qq && apt-get install -y -qq python3-venv && python3 -m venv $(VENV); }
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-sim: cells
+sim: setup cells
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(or $(CORNER),typ)
 
-lane-typ: cells
+lane-typ: setup cells
 	signoff sim $(SIGNOFF_CONFIG) lane --corner typ
 
-signoff: cells
+signoff: setup cells
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:
@@ -46,7 +58,7 @@ clean:
 
 # the lane on behavioural stand-ins at typ, with codes given by hand
 BEHAVIOURAL_CODES ?= 4,0,0,0
-lane-behavioural:
+lane-behavioural: setup
 	@mkdir -p build/behavioural
 	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' spice/behavioural/header_typ.spice > build/behavioural/header.spice
 	SIGNOFF_HEADER=$(CURDIR)/build/behavioural/header.spice SIGNOFF_NETLIST=$(CURDIR)/spice/behavioural/cells.spice \

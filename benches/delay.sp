@@ -118,59 +118,99 @@ xe7b ce7 e7a vdd 0 sg13g2_inv_8
 xo7 co7 f7 vdd 0 sg13g2_inv_4
 cce7 ce7 0 55f
 cco7 co7 0 55f
-xe8a e8a f8 vdd 0 sg13g2_inv_4
-xe8b ce8 e8a vdd 0 sg13g2_inv_8
-xo8 co8 f8 vdd 0 sg13g2_inv_4
-cce8 ce8 0 55f
-cco8 co8 0 55f
-xe9a e9a f9 vdd 0 sg13g2_inv_4
-xe9b ce9 e9a vdd 0 sg13g2_inv_8
-xo9 co9 f9 vdd 0 sg13g2_inv_4
-cce9 ce9 0 55f
-cco9 co9 0 55f
-xe10a e10a f10 vdd 0 sg13g2_inv_4
-xe10b ce10 e10a vdd 0 sg13g2_inv_8
-xo10 co10 f10 vdd 0 sg13g2_inv_4
-cce10 ce10 0 55f
-cco10 co10 0 55f
-xe11a e11a f11 vdd 0 sg13g2_inv_4
-xe11b ce11 e11a vdd 0 sg13g2_inv_8
-xo11 co11 f11 vdd 0 sg13g2_inv_4
-cce11 ce11 0 55f
-cco11 co11 0 55f
-xe12a e12a f12 vdd 0 sg13g2_inv_4
-xe12b ce12 e12a vdd 0 sg13g2_inv_8
-xo12 co12 f12 vdd 0 sg13g2_inv_4
-cce12 ce12 0 55f
-cco12 co12 0 55f
-xe13a e13a f13 vdd 0 sg13g2_inv_4
-xe13b ce13 e13a vdd 0 sg13g2_inv_8
-xo13 co13 f13 vdd 0 sg13g2_inv_4
-cce13 ce13 0 55f
-cco13 co13 0 55f
-xe14a e14a f14 vdd 0 sg13g2_inv_4
-xe14b ce14 e14a vdd 0 sg13g2_inv_8
-xo14 co14 f14 vdd 0 sg13g2_inv_4
-cce14 ce14 0 55f
-cco14 co14 0 55f
-xe15a e15a f15 vdd 0 sg13g2_inv_4
-xe15b ce15 e15a vdd 0 sg13g2_inv_8
-xo15 co15 f15 vdd 0 sg13g2_inv_4
-cce15 ce15 0 55f
-cco15 co15 0 55f
+
+* the other bits' splitters as their two inv_4 inputs
+cs8 f8 0 18f
+cs9 f9 0 18f
+cs10 f10 0 18f
+cs11 f11 0 18f
+cs12 f12 0 18f
+cs13 f13 0 18f
+cs14 f14 0 18f
+cs15 f15 0 18f
 
 .control
 set num_threads=1
-save v(ckin) v(cout) v(clk_125) v(clk_250) v(f0) v(f7) v(sel0)
-tran 5p 20n
-rusage time
-meas tran tck when v(ckin)=0.6 rise=1 td=7.9n
-meas tran tout when v(cout)=0.6 rise=1 td=7.9n
-meas tran t125a when v(clk_125)=0.6 rise=1 td=6n
-meas tran t125b when v(clk_125)=0.6 rise=2 td=6n
-meas tran t250a when v(clk_250)=0.6 rise=1 td=6n
-meas tran tf0 when v(f0)=0.6 rise=1 td=12n
-meas tran tf7 when v(f7)=0.6 rise=1 td=12n
-meas tran to12 when v(cout)=0.6 rise=1 td=12n
+save v(vdd) v(ckin) v(cout) v(clk_250) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
+tran 40p 270n
+meas tran supply avg v(vdd) from=1n to=2n
+let half = supply/2
+
+* tap 0 from the first edge after the pause, when the line starts empty
+meas tran clock_first when v(ckin)=$&half rise=1 td=7.9n
+meas tran out_first when v(cout)=$&half rise=1 td=7.9n
+let coarse = vector(32)*0
+let fine = vector(8)*0
+let previous = out_first - clock_first
+
+* three edges late in each clk_125 cycle, each unwrapped against the one before
+foreach item 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95
+  let tap = floor($item/3)
+  let edge = $item - 3*tap + 1
+  let start = 14n + 8.04n*(tap - 1) + 4.2n
+  if tap = 0
+    let start = 10.2n
+  end
+  meas tran out$item when v(cout)=$&half rise=$&edge td=$&start
+  let phase = out$item - clock_first
+  let delay = phase - 1n*floor((phase - previous)/1n + 0.5)
+  let coarse[$&tap] = coarse[$&tap] + delay/3
+  let previous = delay
+  foreach bit 0 1 2 3 4 5 6 7
+    meas tran fine$bit$item when v(f$bit)=$&half rise=1 td=out$item
+    let fine[$bit] = fine[$bit] + (fine$bit$item - out$item)/96
+  end
+end
+
+* walked code 8 x coarse + fine
+let code = vector(256)*0
+foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  foreach bit 0 1 2 3 4 5 6 7
+    let slot = 8*$tap + $bit
+    let code[$&slot] = coarse[$tap] + fine[$bit]
+  end
+  let tap_ps = 1e12*coarse[$tap]
+  echo tap $tap delay $&tap_ps ps
+end
+let step = code[1,255] - code[0,254]
+let coarse_step = coarse[1,31] - coarse[0,30]
+let fine_step = fine[1,7] - fine[0,6]
+
+* clk_250 periods after reset, rising and falling
+let limit = 4n - vecmax(coarse_step)
+let short_cycles = 0
+meas tran rise1 when v(clk_250)=$&half rise=1 td=20n
+meas tran fall1 when v(clk_250)=$&half fall=1 td=20n
+let last_rise = rise1
+let last_fall = fall1
+foreach edge 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61
+  meas tran rise$edge when v(clk_250)=$&half rise=$edge td=20n
+  meas tran fall$edge when v(clk_250)=$&half fall=$edge td=20n
+  if rise$edge - last_rise < limit
+    let short_cycles = short_cycles + 1
+  end
+  if fall$edge - last_fall < limit
+    let short_cycles = short_cycles + 1
+  end
+  let last_rise = rise$edge
+  let last_fall = fall$edge
+end
+
+let min_step_ps = 1e12*vecmin(step)
+let max_step_ps = 1e12*vecmax(step)
+let range_ps = 1e12*(code[255] - code[0])
+let coarse_step_ps = 1e12*mean(coarse_step)
+let fine_step_ps = 1e12*mean(fine_step)
+let tap0_delay_ps = 1e12*coarse[0]
+let boundary = coarse_step - fine[7] + fine[0]
+let boundary_step_ps = 1e12*vecmin(boundary)
+echo min_step_ps = $&min_step_ps
+echo max_step_ps = $&max_step_ps
+echo range_ps = $&range_ps
+echo short_cycles = $&short_cycles
+echo coarse_step_ps = $&coarse_step_ps
+echo fine_step_ps = $&fine_step_ps
+echo tap0_delay_ps = $&tap0_delay_ps
+echo smallest boundary step $&boundary_step_ps ps
 .endc
 .end

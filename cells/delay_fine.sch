@@ -42,7 +42,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l18 lab=x1}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=ldB0}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
 T {bit 0: 1 unit loads, switch and cmim as in the coarse line} 1640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CLB0 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CLB0 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l21 lab=ldB0}
 C {lab_pin.sym} 2000 30 0 0 {name=l22 lab=vss}
 T {bit 0: 1 unit loads, switch and cmim as in the coarse line} 2040 -60 0 0 0.2 0.2 {}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l24 lab=x1}
 C {lab_pin.sym} 2420 30 0 1 {name=l25 lab=ldB1}
 C {lab_pin.sym} 2420 0 0 1 {name=l26 lab=vss}
 T {bit 1: 2 unit loads, switch and cmim as in the coarse line} 2440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CLB1 model=cap_cmim w=2u l=2u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CLB1 model=cap_cmim w=1.14u l=1.14u m=2 spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 0 {name=l27 lab=ldB1}
 C {lab_pin.sym} 2800 30 0 0 {name=l28 lab=vss}
 T {bit 1: 2 unit loads, switch and cmim as in the coarse line} 2840 -60 0 0 0.2 0.2 {}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 3220 -30 0 1 {name=l30 lab=x1}
 C {lab_pin.sym} 3220 30 0 1 {name=l31 lab=ldB2}
 C {lab_pin.sym} 3220 0 0 1 {name=l32 lab=vss}
 T {bit 2: 4 unit loads, switch and cmim as in the coarse line} 3240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=CLB2 model=cap_cmim w=2u l=2u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=CLB2 model=cap_cmim w=1.14u l=1.14u m=4 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l33 lab=ldB2}
 C {lab_pin.sym} 3600 30 0 0 {name=l34 lab=vss}
 T {bit 2: 4 unit loads, switch and cmim as in the coarse line} 3640 -60 0 0 0.2 0.2 {}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 4020 -30 0 1 {name=l36 lab=x1}
 C {lab_pin.sym} 4020 30 0 1 {name=l37 lab=ldB3}
 C {lab_pin.sym} 4020 0 0 1 {name=l38 lab=vss}
 T {bit 3: 8 unit loads, switch and cmim as in the coarse line} 4040 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4400 0 0 0 {name=CLB3 model=cap_cmim w=2u l=2u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4400 0 0 0 {name=CLB3 model=cap_cmim w=1.14u l=1.14u m=8 spiceprefix=X}
 C {lab_pin.sym} 4400 -30 0 0 {name=l39 lab=ldB3}
 C {lab_pin.sym} 4400 30 0 0 {name=l40 lab=vss}
 T {bit 3: 8 unit loads, switch and cmim as in the coarse line} 4440 -60 0 0 0.2 0.2 {}

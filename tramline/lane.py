@@ -13,7 +13,7 @@ from tramline.wrdata import read_wrdata
 from tramline.spice import Corner, Deck, SimulationError, run
 from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bits, kit_inverter,
                                code_bits, trim_bits, code_drivers)
-from tramline.timing import crossings, sample, decision_offset, wrap
+from tramline.timing import crossings, sample, decision_offset, wrap, circular_mean
 
 SETTLE, COMPARED, DRAIN = 40, 127, 24
 LAUNCH = 2e-9
@@ -186,8 +186,8 @@ def phase_of(instants, centre):
     phases = []
     for side in ("even", "odd"):
         point = instants[side]["edges"] + instants[side]["offset"]
-        phases.append(wrap(point - LAUNCH - centre, UI))
-    return float(np.mean(np.concatenate(phases))), [float(np.mean(p)) for p in phases]
+        phases.append(point - LAUNCH - centre)
+    return circular_mean(np.concatenate(phases), UI), [circular_mean(p, UI) for p in phases]
 
 
 def choose_codes(corner, cells=None, log=print):

@@ -63,3 +63,14 @@ def decision_offset(time, signal, edges, decisions, search=(-150e-12, 350e-12), 
 def wrap(phase, period):
     """Phase folded into [-period/2, period/2)."""
     return (np.asarray(phase) + period / 2) % period - period / 2
+
+
+def circular_mean(phases, period):
+    """Mean of phases that wrap at period, in [-period/2, period/2); a plain mean fails near the wrap."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise ValueError("circular mean of an empty or non-finite set")
+    vector = np.mean(np.exp(2j * np.pi * phases / period))
+    if abs(vector) < 1e-6:
+        raise ValueError("phases spread evenly over the period have no mean")
+    return float(wrap(np.angle(vector) * period / (2 * np.pi), period))

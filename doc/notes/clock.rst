@@ -14,8 +14,8 @@ loop's dominant pole. The loop integrates the duty error, so the threshold settl
 and clkb have equal averages. At the operating point the squarer sits at its own trip point,
 so the loop starts balanced.
 
-delay_coarse is a line of 64 unit inverters (0.5 um nmos, 1 um pmos), each loaded with three unit
-loads (a 0.5 um nmos switch held on, in series with a 2 um by 2 um cap_cmim). Tap k is the output of
+delay_coarse is a line of 64 unit inverters (0.5 um nmos, 1 um pmos), each loaded with one unit
+load (a 0.5 um nmos switch held on, in series with a 1.14 um by 1.14 um cap_cmim). Tap k is the output of
 pair k, and tap 0 is the shortest. sel[4:0] is converted to Gray code by static xor gates and
 retimed by five flip-flops. Their clock is the cell's own output delayed by four inverters, so
 the select changes while out is high, after the newly adjacent tap has risen and before the old
@@ -48,6 +48,20 @@ crossings as a 20 mV offset would and survives the coupling capacitor.
 | loop closed, 400 ns | 0.3 |
 | loop open (vb held at its quiescent 617 mV in a copy of the netlist), 100 ns | 20.3 |
 
+Delay walk
+~~~~~~~~~~
+
+The delay testbench drives delay_coarse from a kit inverter chain at 1 GHz and walks sel one tap
+a clk_125 cycle (8.04 ns) from 0 to 31 through kit inverters, with div4 clocked from out. Sixteen
+delay_fine inputs load out. The first eight run at fine codes 0 to 7 and drive the real clock
+splitters (sg13g2_inv_4 and sg13g2_inv_8), with the slicer (40 fF) and deser4 (15 fF) clock inputs
+as capacitors. The splitters of the other eight bits are 18 fF capacitors. Each tap's delay is the
+mean of three edges late in its cycle, and each fine delay is the mean over all 96 edges. The
+walked code is 8 x coarse + fine, and a clk_250 cycle counts as short when a rising or falling
+interval is below 4 ns less the largest coarse step.
+
+RESULTS_TABLE
+
 Design notes
 ------------
 
@@ -62,5 +76,22 @@ and measures eight fine codes in each run, so 32 runs cover the 256 codes.
 
 The bench's operating point does not converge by gmin or source stepping, because the duty loop
 integrates and the flops in delay_coarse are bistable.
-The transient operating point of the full delay bench (clk_buffer, delay_coarse and sixteen delay_fine) then also failed ("timestep too small") at typ, so no walked figure has been measured yet.
-A .nodeset of the duty loop's vb and the coupled node near 0.6 V is the next thing to try.
+The transient operating point of the full delay bench (clk_buffer, delay_coarse and sixteen delay_fine) then also failed ("timestep too small") at typ.
+The delay bench now takes its clock from kit inverters instead of clk_buffer, and its operating
+point converges without a .nodeset. The duty loop is left to its own case.
+
+The per-tap search and 32 separate runs were replaced by one walk, because each run paid about
+25 s for its operating point. The same transient then gives the delay per tap and the short
+clk_250 cycles.
+
+The walk cost 7.8 s of CPU a nanosecond at first. ngspice limits its step to the printing step
+when no maximum is given, so the 5 ps printing step held about 2000 points each 10 ns. A 40 ps
+step leaves the step to the truncation error. The absolute delay then moves by up to 8 ps, but the
+differences between taps and codes agree within 0.5 ps from edge to edge.
+
+The first walk at typ gave 210 ps a tap and 21 ps a fine code, so the line spanned 6.7 ns and the
+step across a coarse boundary was 63 ps. The 2 um by 2 um unit cap (about 6 fF) and three of them
+on each inverter were far too heavy. With a 1.14 um cap the taps were 144 ps and the fine code
+10.8 ps, still 68 ps across a boundary, because the inverter's own delay is about 37 ps. One unit
+load on each inverter brings a tap to a little over eight fine codes.
+

@@ -68,23 +68,32 @@ The testbench drives ``div4`` and an even and an odd ``deser4`` from kit inverte
 
    * - figure
      - typ
-   * - errors, errors_late
-     - 0, pending
-   * - words compared
-     - 8 (40 ns run)
+     - typ, bit clocks 150 ps late
+   * - errors
+     - 0
+     - 0
+   * - words compared (even and odd)
+     - 38
+     - 38
    * - q_slack_ns (worst of even and odd)
-     - 2.62
+     - 2.57
+     - 2.42
    * - q_hold_ns (``clk_250`` rising to the next ``q`` change)
-     - 0.85
+     - 0.88
+     - 1.03
    * - latency from ``d`` to ``q[0]``, even and odd
-     - 5.08 ns, 5.05 ns
+     - 5.10 ns, 5.06 ns
+     -
+   * - div_skew_ps
+     - 26.5
+     -
 
-The typ row comes from a 40 ns hand run of the testbench with the first ``div4`` drivers. Slow and fast were not run.
+The typ column comes from the deser testbench at the typical corner. Slow and fast were not run.
 
 Design notes
 ------------
 
 - The first schematic declared the outputs as one ``q[3:0]`` pin, and xschem wrote the port as ``q[3],q[2],q[1],q[0]`` on the subcircuit line. The pins are now four separate ``opin`` symbols.
-- The first ``div4`` drivers (6 um and 12 um) with 100 fF of assumed route on ``clk_250`` gave 65 ps between the ``clk_250`` and ``clk_125`` edges at typ (40 ns hand run). The drivers were doubled and the route was removed from the testbench, because the route belongs to the level above.
+- The first ``div4`` drivers (6 um and 12 um) with 100 fF of assumed route on ``clk_250`` gave 65 ps between the ``clk_250`` and ``clk_125`` edges at typ (40 ns hand run). The drivers were doubled and the route was removed from the testbench, because the route belongs to the level above. The skew is still 26.5 ps (``clk_125`` early) because ``clk_250`` carries about 80 fF more load than ``clk_125``.
 - A 180 ns run of the testbench at typ did not finish within 18 minutes and was stopped. The runs were shortened to 100 ns each.
 - The hand-over slack is under the 3 ns that the architecture asks for. Loading on the edge that follows the retimed edge gives 3 ns of setup slack to the even cell only, and the odd cell loads half a cycle later. Moving the load a cycle earlier is not possible without sampling ``clk_250`` close to one of its own edges.
