@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all setup cells test lane-typ lane-behavioural signoff sim clean
+.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean
 
 all: cells
 
@@ -64,3 +64,9 @@ lane-behavioural: setup
 	SIGNOFF_HEADER=$(CURDIR)/build/behavioural/header.spice SIGNOFF_NETLIST=$(CURDIR)/spice/behavioural/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/behavioural SIGNOFF_VDD=1.2 SIGNOFF_VDD_TX=1.2 SIGNOFF_TEMP=25 SIGNOFF_CORNER=typ \
 	  $(PYTHON) -m tramline.lane --max-step 2 $(if $(BEHAVIOURAL_CODES),--codes $(BEHAVIOURAL_CODES))
+
+# small PNG plots for the README, from the last channel and lane runs at typ
+plots: setup
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plot_channel.py
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/plot_eye.py

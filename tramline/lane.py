@@ -49,7 +49,7 @@ def neighbour_bits(count, side):
     return np.roll(prbs.prbs7(count + 127), -NEIGHBOUR_SHIFT[side])[:count]
 
 
-def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells=None):
+def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells=None, data_only=False):
     vdd, vdd_tx = corner.vdd, corner.vdd_tx
     deck = Deck(f"tram-line lane at {corner.name}", corner, cells)
     deck.add(
@@ -74,7 +74,7 @@ def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cell
     deck.add(kit_inverter("clock_source", "cin", "cin_n", "vsrc_tx", 2))
 
     # neighbours: prbs7 at other phases behind the driver's 200 ohm, ending in the receiver's 50 ohm
-    for wire in ("data", "clock"):
+    for wire in ("data",) if data_only else ("data", "clock"):
         for side in ("a", "b"):
             tag = f"{side}_{wire}"
             deck.add(*nrz_source(f"{tag}", f"{tag}_source", neighbour_bits(count, side), LAUNCH,
@@ -94,6 +94,16 @@ def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cell
                                               (RESET_RELEASE + EDGE, 0.0)]))
     deck.add(kit_inverter("reset", "rst_n", "rst_n_n", "vsrc_rx", 1))
 
+    if data_only:
+        # the data path alone, slicers held in reset, for the eye centre after launch
+        deck.add("xdriver din oe pad_tx vdd_tx_data 0 tx_driver",
+                 "xesd_tx pad_tx vdd_tx_data 0 pad_esd",
+                 "xwire a_data_tx pad_tx b_data_tx a_data_rx pad_rx b_data_rx 0 interposer",
+                 "xesd_rx pad_rx vdd_bit 0 pad_esd",
+                 "vslicer_clock slicer_clock 0 0",
+                 "xfrontend pad_rx tia_out ref slicer_clock slicer_clock " + " ".join(TRIM_EVEN + TRIM_ODD),
+                 "+ d_even db_even d_odd db_odd vdd_bit 0 rx_frontend")
+        return deck
     deck.add("xlane din cin oe rst_n " + " ".join(SEL + FINE + TRIM_EVEN + TRIM_ODD + Q_EVEN + Q_ODD),
              "+ clk_250 clk_125 tia_out ref",
              "+ a_data_tx b_data_tx a_data_rx b_data_rx a_clock_tx b_clock_tx a_clock_rx b_clock_rx",
@@ -105,17 +115,18 @@ PROBES = ["v(tia_out)", "v(ref)", "v(xlane.clk_bit)", "v(xlane.xbit.clkb)",
           "v(xlane.xbit.d_even)", "v(xlane.xbit.d_odd)"]
 
 
-MAX_STEP = 5e-12
+MAX_STEP = 10e-12
 
 
-def analysis(count):
-    stop = LAUNCH + count * UI + 6e-9
+def analysis(count, tail):
+    stop = LAUNCH + count * UI + tail
     return f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p"
 
 
-def simulate(corner, codes, name, data_levels, data_times, clock_running, count, saves, cells=None):
-    deck = lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells)
-    return read_wrdata(run(deck, name, analysis(count), saves))
+def simulate(corner, codes, name, data_levels, data_times, clock_running, count, saves, cells=None,
+             data_only=False, tail=1e-9):
+    deck = lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells, data_only)
+    return read_wrdata(run(deck, name, analysis(count, tail), saves))
 
 
 def signal(waves):
@@ -127,7 +138,7 @@ def data_centre(corner, cells=None, count=64):
     bits = prbs.prbs7(count)
     times = [LAUNCH + k * UI for k in range(count)]
     waves = simulate(corner, Codes(0, 0), "data_timing", [corner.vdd_tx * b for b in bits], times,
-                     False, count, ["v(tia_out)", "v(ref)"], cells)
+                     False, count, ["v(tia_out)", "v(ref)"], cells, data_only=True)
     result = measure_eye(waves["time"], signal(waves), bits, UI, LAUNCH, settle_bits=16)
     return result
 
@@ -171,7 +182,7 @@ def aperture(corner, codes, cells=None, count=52):
     return sampling_instants(waves, corner.vdd, LAUNCH + 10 * UI)
 
 
-def edges_at(corner, codes, offsets, cells=None, count=24):
+def edges_at(corner, codes, offsets, cells=None, count=20):
     """Sampling instants at another code, from the clock edges and the decision offsets already found."""
     levels = [0.0] * count
     times = [LAUNCH + k * UI for k in range(count)]
@@ -219,7 +230,7 @@ def choose_codes(corner, cells=None, log=print):
     predicted = [abs(float(wrap(phase_zero + step * w, UI))) for w in range(256)]
     walked = next((w for w in range(8, 256) if predicted[w] <= step / 2 + 1e-15),
                   int(np.argmin(predicted)))
-    for attempt in range(2):
+    for attempt in range(3):
         codes = Codes(walked // 8, walked % 8)
         error = phase_of(edges_at(corner, codes, offsets, cells), data_delay)[0]
         log(f"# code {walked}: sampling phase {error * 1e12:.1f} ps from the eye centre")
@@ -297,8 +308,9 @@ def main(argv=None):
         times = [LAUNCH + k * UI for k in range(count)]
         saves = PROBES + ["v(clk_250)", "v(clk_125)"] + [f"v({q})" for q in Q_EVEN + Q_ODD] + \
             [f"i({source})" for source in SUPPLIES]
+        # the tail lets the last compared bits through the deserialisers' latency
         waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, True, count,
-                         saves, args.cells)
+                         saves, args.cells, tail=6e-9)
     report(waves, corner, bits)
     return 0
 

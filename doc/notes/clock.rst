@@ -60,7 +60,29 @@ mean of three edges late in its cycle, and each fine delay is the mean over all 
 walked code is 8 x coarse + fine, and a clk_250 cycle counts as short when a rising or falling
 interval is below 4 ns less the largest coarse step.
 
-RESULTS_TABLE
+Results of `signoff sim signoff/tram_line.toml delay --corner typ` on the schematic with the
+loads above (592 s of CPU). Slow and fast have not been run yet.
+
+| figure | typ | limit |
+|---|---|---|
+| min_step_ps | 7.6 | at least 0 |
+| max_step_ps | 55.2 | at most 20 |
+| range_ps | 3334 | at least 500 |
+| short_cycles | 0 | 0 |
+| coarse_step_ps (mean) | 105.1 | |
+| fine_step_ps (mean) | 10.9 | |
+| tap0_delay_ps | 560 | |
+
+| taps | delay at typ (ps) |
+|---|---|
+| 0 to 7 | 560, 656, 764, 866, 980, 1081, 1185, 1280 |
+| 8 to 15 | 1405, 1499, 1616, 1706, 1824, 1917, 2033, 2140 |
+| 16 to 23 | 2249, 2346, 2450, 2564, 2679, 2763, 2882, 2978 |
+| 24 to 31 | 3108, 3196, 3290, 3397, 3529, 3620, 3728, 3817 |
+
+The step across a coarse boundary ranges from 7.6 to 55 ps, because the taps vary from 84 to
+130 ps while eight fine codes make 87 ps. The tap steps alternate between long and short, which is
+either the mux or the 40 ps time step, and is not yet resolved.
 
 Design notes
 ------------

@@ -1,0 +1,61 @@
+# tram-line
+
+tram-line is one data bit of a die-to-die parallel link for chiplets on a silicon interposer,
+with its forwarded clock, in IHP SG13G2 1.2 V CMOS (sg13_lv devices, rppd and rsil resistors,
+cap_cmim). It carries 2 Gb/s over 4 mm of RC-dominant coupled interposer wire. The transmitter
+is a CMOS inverter with an rppd series resistor. The receiver terminates the wire in a
+shunt-feedback inverter transimpedance amplifier (TIA) instead of a resistor, so the wire sees a
+low input impedance at little static current. A replica TIA with its input tied to its output
+sets the threshold. Two StrongARM slicers with capacitive offset trim sample on both edges of
+the 1 GHz forwarded clock and feed two 1:4 transistor deserialisers. The clock takes the same
+TIA, a squaring buffer with a duty-cycle corrector, a shared coarse delay line and a fine delay
+for each bit.
+
+```
+TX die (vdd_tx)                        interposer, 4 mm, coupled            RX die (vdd)
+data  -> tx_driver -> pad_esd -> wire (a|v|b) -> pad_esd -> tia --(inn)-> slicer even (clk)  -> deser4 -> q_even[3:0]
+          oe                                              tia_replica -(inp)-> slicer odd (clkb) -> deser4 -> q_odd[3:0]
+clock -> tx_driver -> pad_esd -> wire (a|v|b) -> pad_esd -> tia -> clk_buffer (duty corrector)
+                                                   -> delay_coarse (shared) -> delay_fine (per bit) -> clk, clkb
+                                                                            -> div4 -> clk_250 (load_en), clk_125
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The machine must have ngspice, xschem, the `signoff` command and the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`). Everything else is installed by the Makefile into a virtual
+environment in `build/venv`.
+
+| command | what it does |
+|---|---|
+| `make lane-typ` | netlists the cells and runs the whole transistor lane at typ, then prints its figures |
+| `make test` | runs the tests of the project's measurement code |
+
+`signoff` is the project's sign-off tool and is needed to run the benches: `signoff run
+signoff/tram_line.toml` runs every bench at every corner and judges each figure against the
+locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure stands in signoff/pending, which CI prints.
+
+Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner,
+`make lane-behavioural` closes the lane on the behavioural stand-ins in
+spice/behavioural/cells.spice (never used by a signed-off run), `make plots` redraws the plots
+in doc/plots from the last channel and lane runs at typ, and `make signoff` runs the whole
+sign-off.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | leaf cells, xschem schematics, each with its estimated wire loads in NAME.wires.spice |
+| spice/ | levels above the cells (interposer, rx_frontend, rx_bit, rx_clock, lane), hand-written SPICE |
+| benches/ | block testbenches, plain ngspice decks |
+| tramline/ | the lane bench and its measurement code (PRBS compare, eye, energy, sampling instant) |
+| tests/ | pytest tests of the measurement code |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes, logic rules, plots |
+
+LANE_NOTES
