@@ -59,7 +59,7 @@ vlow nlow 0 {vdd}
 xhigh high nhigh vdd 0 sg13g2_inv_1
 xlow low nlow vdd 0 sg13g2_inv_1
 
-* sixteen bits, codes 0 to 7 on the first eight
+* eight bits at codes 0 to 7, the other eight fine inputs as their gate capacitance
 xf0 cout f0 low low low low vdd 0 delay_fine
 xf1 cout f1 low low low high vdd 0 delay_fine
 xf2 cout f2 low low high low vdd 0 delay_fine
@@ -68,15 +68,7 @@ xf4 cout f4 low high low low vdd 0 delay_fine
 xf5 cout f5 low high low high vdd 0 delay_fine
 xf6 cout f6 low high high low vdd 0 delay_fine
 xf7 cout f7 low high high high vdd 0 delay_fine
-xf8 cout f8 low low low low vdd 0 delay_fine
-xf9 cout f9 low low low low vdd 0 delay_fine
-xf10 cout f10 low low low low vdd 0 delay_fine
-xf11 cout f11 low low low low vdd 0 delay_fine
-xf12 cout f12 low low low low vdd 0 delay_fine
-xf13 cout f13 low low low low vdd 0 delay_fine
-xf14 cout f14 low low low low vdd 0 delay_fine
-xf15 cout f15 low low low low vdd 0 delay_fine
-
+cfine cout 0 24f
 * clock splitters, slicer (40 fF) and deser4 (15 fF) clock inputs as capacitors
 xe0a e0a f0 vdd 0 sg13g2_inv_4
 xe0b ce0 e0a vdd 0 sg13g2_inv_8
@@ -119,20 +111,11 @@ xo7 co7 f7 vdd 0 sg13g2_inv_4
 cce7 ce7 0 55f
 cco7 co7 0 55f
 
-* the other bits' splitters as their two inv_4 inputs
-cs8 f8 0 18f
-cs9 f9 0 18f
-cs10 f10 0 18f
-cs11 f11 0 18f
-cs12 f12 0 18f
-cs13 f13 0 18f
-cs14 f14 0 18f
-cs15 f15 0 18f
 
 .control
 set num_threads=1
 save v(vdd) v(ckin) v(cout) v(clk_250) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
-tran 40p 270n
+tran 10p 270n
 meas tran supply avg v(vdd) from=1n to=2n
 let half = supply/2
 

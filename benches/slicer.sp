@@ -1,8 +1,7 @@
 slicer clock to q, offset and trim range
 
 .include sg13g2_stdcell.spice
-.param vcm=0.6 vd=0 od=0.01
-.param s6=0 s5=0 s4=0 s3=0 s2=0 s1=0 s0=0
+.param vcm=0.6 od=0.01
 
 vsupply vdd 0 {vdd}
 
@@ -13,17 +12,19 @@ xclkbuf2 clk clk_mid vdd 0 sg13g2_inv_4
 xdeserbuf deser_clk clk_src vdd 0 sg13g2_inv_2
 
 * inputs, od changes sign at every falling clock edge
-vinp inp 0 pwl(0 {vcm+vd/2+od/2} 1.1n {vcm+vd/2+od/2} 1.15n {vcm+vd/2-od/2} 2.1n {vcm+vd/2-od/2} 2.15n {vcm+vd/2+od/2})
-vinn inn 0 pwl(0 {vcm-vd/2-od/2} 1.1n {vcm-vd/2-od/2} 1.15n {vcm-vd/2+od/2} 2.1n {vcm-vd/2+od/2} 2.15n {vcm-vd/2-od/2})
+vinp inp_base 0 pwl(0 {vcm+od/2} 1.1n {vcm+od/2} 1.15n {vcm-od/2} 2.1n {vcm-od/2} 2.15n {vcm+od/2})
+vinn inn_base 0 pwl(0 {vcm-od/2} 1.1n {vcm-od/2} 1.15n {vcm+od/2} 2.1n {vcm+od/2} 2.15n {vcm-od/2})
+vshift_p inp inp_base dc 0
+vshift_n inn inn_base dc 0
 
-* trim code through kit inverters
-vs6 s6b 0 {(1-s6)*vdd}
-vs5 s5b 0 {(1-s5)*vdd}
-vs4 s4b 0 {(1-s4)*vdd}
-vs3 s3b 0 {(1-s3)*vdd}
-vs2 s2b 0 {(1-s2)*vdd}
-vs1 s1b 0 {(1-s1)*vdd}
-vs0 s0b 0 {(1-s0)*vdd}
+* trim code through kit inverters, each driven with the complement
+vs6 s6b 0 dc {vdd}
+vs5 s5b 0 dc {vdd}
+vs4 s4b 0 dc {vdd}
+vs3 s3b 0 dc {vdd}
+vs2 s2b 0 dc {vdd}
+vs1 s1b 0 dc {vdd}
+vs0 s0b 0 dc {vdd}
 xt6 t6 s6b vdd 0 sg13g2_inv_1
 xt5 t5 s5b vdd 0 sg13g2_inv_1
 xt4 t4 s4b vdd 0 sg13g2_inv_1
@@ -31,6 +32,8 @@ xt3 t3 s3b vdd 0 sg13g2_inv_1
 xt2 t2 s2b vdd 0 sg13g2_inv_1
 xt1 t1 s1b vdd 0 sg13g2_inv_1
 xt0 t0 s0b vdd 0 sg13g2_inv_1
+
+.nodeset v(q)=0 v(qb)={vdd}
 
 xdut inp inn clk t6 t5 t4 t3 t2 t1 t0 q qb vdd 0 slicer
 
@@ -47,44 +50,50 @@ meas tran clk_q_rise trig v(clk) val=0.6 rise=3 targ v(q) val=0.6 rise=last
 meas tran clk_q_fall trig v(clk) val=0.6 rise=2 targ v(q) val=0.6 fall=last
 let clk_q_ps = 1e12*max(clk_q_rise, clk_q_fall)
 echo "clk_q_ps = $&clk_q_ps"
+let supply_now = v(vdd)[0]
+set supply = "$&supply_now"
 setplot const
 
-* trip point of each code, one evaluation a run, q read before the clock falls
+* trip point of each code, one evaluation a run, read before the clock falls
 alterparam od=0
-compose codes values -63 -62 -33 -32 -31 -1 0 1 31 32 33 62 63
-let offsets = vector(13)
+reset
+let offsets = vector(9)
+compose anchor values 1 1 0 1 0 0 1 0 1
 let index = 0
-while index < 13
-  let code = codes[index]
+foreach entry -63 -32 -31 -1 0 1 31 32 63
+  let code = $entry
   let sign = code > 0
+  let level = (1 - sign)*$supply
+  alter vs6 dc = $&level
   let rest = abs(code)
-  alterparam s6 = $&sign
-  let bit = floor(rest/32)
-  alterparam s5 = $&bit
-  let rest = rest - 32*bit
-  let bit = floor(rest/16)
-  alterparam s4 = $&bit
-  let rest = rest - 16*bit
-  let bit = floor(rest/8)
-  alterparam s3 = $&bit
-  let rest = rest - 8*bit
-  let bit = floor(rest/4)
-  alterparam s2 = $&bit
-  let rest = rest - 4*bit
-  let bit = floor(rest/2)
-  alterparam s1 = $&bit
-  let rest = rest - 2*bit
-  alterparam s0 = $&rest
-  let low = -0.25
-  let high = 0.25
+  foreach k 5 4 3 2 1 0
+    let weight = 2^$k
+    let bit = floor(rest/weight)
+    let rest = rest - weight*bit
+    let level = (1 - bit)*$supply
+    alter vs$k dc = $&level
+  end
+
+* anchors search the whole window, the next code searches near its neighbour
+  if anchor[index] > 0
+    let low = -0.256
+    let high = 0.256
+    let steps = 10
+  else
+    let low = offsets[index - 1]/1000 - 0.016
+    let high = offsets[index - 1]/1000 + 0.016
+    let steps = 6
+  end
   let step = 0
-  while step < 11
+  while step < steps
     let middle = (low + high)/2
-    alterparam vd = $&middle
-    reset
-    tran 5p 1n
-    let q_last = v(q)[length(v(q)) - 1]
-    if q_last > 0.6
+    let half = middle/2
+    alter vshift_p dc = $&half
+    let half = -middle/2
+    alter vshift_n dc = $&half
+    tran 20p 1n
+    let q_last = v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]
+    if q_last > 0
       set decided = 1
     else
       set decided = 0
@@ -103,12 +112,12 @@ while index < 13
   let index = index + 1
 end
 
-* a trip point at the edge of the window is out of range
-let offset_mv = offsets[6]
-let trim_pos_mv = -offsets[12]
+* a trip point at a window edge is out of range and shows as a large step
+let offset_mv = offsets[4]
+let trim_pos_mv = -offsets[8]
 let trim_neg_mv = offsets[0]
 let trim_step_mv = 0
-foreach pair 0 2 3 4 5 6 7 8 9 11
+foreach pair 1 3 4 6
   let gap = abs(offsets[$pair + 1] - offsets[$pair])
   if gap > trim_step_mv
     let trim_step_mv = gap
@@ -118,7 +127,7 @@ echo "offset_mv = $&offset_mv"
 echo "trim_pos_mv = $&trim_pos_mv"
 echo "trim_neg_mv = $&trim_neg_mv"
 echo "trim_step_mv = $&trim_step_mv"
-print codes offsets
+print offsets
 .endc
 
 .end

@@ -161,3 +161,19 @@ C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CB model=cap_cmim w=35u l=35u m=1 
 C {lab_pin.sym} 1200 570 0 0 {name=l95 lab=vb}
 C {lab_pin.sym} 1200 630 0 0 {name=l96 lab=vss}
 T {2 pF: dominant pole of the corrector} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MRp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 600 0 0 {name=l97 lab=vt}
+C {lab_pin.sym} 1620 630 0 1 {name=l98 lab=vt}
+C {lab_pin.sym} 1620 570 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1620 600 0 1 {name=l100 lab=vdd}
+T {replica of the first squarer: its trip point} 1640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MRn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 600 0 0 {name=l101 lab=vt}
+C {lab_pin.sym} 2020 570 0 1 {name=l102 lab=vt}
+C {lab_pin.sym} 2020 630 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 2020 600 0 1 {name=l104 lab=vss}
+T {replica of the first squarer: its trip point} 2040 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RL w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 570 0 0 {name=l105 lab=vb}
+C {lab_pin.sym} 2400 630 0 0 {name=l106 lab=vt}
+T {about 100k: dc gain near 4, vb rests at the trip point} 2440 540 0 0 0.2 0.2 {}

@@ -468,51 +468,51 @@ C {lab_pin.sym} 520 1770 0 0 {name=l298 lab=drain_n}
 C {lab_pin.sym} 520 1830 0 0 {name=l299 lab=cap_n5}
 C {lab_pin.sym} 520 1800 0 0 {name=l300 lab=vdd}
 T {bit 5 switch: 32x unit, passes vdd} 460 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 1800 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=2.28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 1800 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 1770 0 0 {name=l301 lab=cap_p0}
 C {lab_pin.sym} 750 1830 0 0 {name=l302 lab=vss}
-T {bit 0: 1x 1.14 x 2.28 um mim} 710 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=C2 model=cap_cmim w=1.14e-6 l=2.28e-6 m=1 spiceprefix=X}
+T {bit 0: 1x 1.14 um square mim} 710 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1770 0 0 {name=l303 lab=cap_n0}
 C {lab_pin.sym} 1000 1830 0 0 {name=l304 lab=vss}
-T {bit 0: 1x 1.14 x 2.28 um mim} 960 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 1800 0 0 {name=C3 model=cap_cmim w=1.14e-6 l=2.28e-6 m=2 spiceprefix=X}
+T {bit 0: 1x 1.14 um square mim} 960 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 1800 0 0 {name=C3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1250 1770 0 0 {name=l305 lab=cap_p1}
 C {lab_pin.sym} 1250 1830 0 0 {name=l306 lab=vss}
-T {bit 1: 2x 1.14 x 2.28 um mim} 1210 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1950 0 0 {name=C4 model=cap_cmim w=1.14e-6 l=2.28e-6 m=2 spiceprefix=X}
+T {bit 1: 2x 1.14 um square mim} 1210 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1950 0 0 {name=C4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 0 1920 0 0 {name=l307 lab=cap_n1}
 C {lab_pin.sym} 0 1980 0 0 {name=l308 lab=vss}
-T {bit 1: 2x 1.14 x 2.28 um mim} -40 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 1950 0 0 {name=C5 model=cap_cmim w=1.14e-6 l=2.28e-6 m=4 spiceprefix=X}
+T {bit 1: 2x 1.14 um square mim} -40 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 1950 0 0 {name=C5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 250 1920 0 0 {name=l309 lab=cap_p2}
 C {lab_pin.sym} 250 1980 0 0 {name=l310 lab=vss}
-T {bit 2: 4x 1.14 x 2.28 um mim} 210 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1950 0 0 {name=C6 model=cap_cmim w=1.14e-6 l=2.28e-6 m=4 spiceprefix=X}
+T {bit 2: 4x 1.14 um square mim} 210 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1950 0 0 {name=C6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 500 1920 0 0 {name=l311 lab=cap_n2}
 C {lab_pin.sym} 500 1980 0 0 {name=l312 lab=vss}
-T {bit 2: 4x 1.14 x 2.28 um mim} 460 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 1950 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=2.28e-6 m=8 spiceprefix=X}
+T {bit 2: 4x 1.14 um square mim} 460 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 750 1950 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 750 1920 0 0 {name=l313 lab=cap_p3}
 C {lab_pin.sym} 750 1980 0 0 {name=l314 lab=vss}
-T {bit 3: 8x 1.14 x 2.28 um mim} 710 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1950 0 0 {name=C8 model=cap_cmim w=1.14e-6 l=2.28e-6 m=8 spiceprefix=X}
+T {bit 3: 8x 1.14 um square mim} 710 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1950 0 0 {name=C8 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1000 1920 0 0 {name=l315 lab=cap_n3}
 C {lab_pin.sym} 1000 1980 0 0 {name=l316 lab=vss}
-T {bit 3: 8x 1.14 x 2.28 um mim} 960 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 1950 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=2.28e-6 m=16 spiceprefix=X}
+T {bit 3: 8x 1.14 um square mim} 960 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 1950 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 1250 1920 0 0 {name=l317 lab=cap_p4}
 C {lab_pin.sym} 1250 1980 0 0 {name=l318 lab=vss}
-T {bit 4: 16x 1.14 x 2.28 um mim} 1210 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C10 model=cap_cmim w=1.14e-6 l=2.28e-6 m=16 spiceprefix=X}
+T {bit 4: 16x 1.14 um square mim} 1210 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l319 lab=cap_n4}
 C {lab_pin.sym} 0 2130 0 0 {name=l320 lab=vss}
-T {bit 4: 16x 1.14 x 2.28 um mim} -40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 2100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=2.28e-6 m=32 spiceprefix=X}
+T {bit 4: 16x 1.14 um square mim} -40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 2100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.14e-6 m=32 spiceprefix=X}
 C {lab_pin.sym} 250 2070 0 0 {name=l321 lab=cap_p5}
 C {lab_pin.sym} 250 2130 0 0 {name=l322 lab=vss}
-T {bit 5: 32x 1.14 x 2.28 um mim} 210 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=C12 model=cap_cmim w=1.14e-6 l=2.28e-6 m=32 spiceprefix=X}
+T {bit 5: 32x 1.14 um square mim} 210 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=C12 model=cap_cmim w=1.14e-6 l=1.14e-6 m=32 spiceprefix=X}
 C {lab_pin.sym} 500 2070 0 0 {name=l323 lab=cap_n5}
 C {lab_pin.sym} 500 2130 0 0 {name=l324 lab=vss}
-T {bit 5: 32x 1.14 x 2.28 um mim} 460 2140 0 0 0.2 0.2 {}
+T {bit 5: 32x 1.14 um square mim} 460 2140 0 0 0.2 0.2 {}

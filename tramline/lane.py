@@ -254,6 +254,19 @@ def deser_words(waves, vdd, start):
     return words(Q_EVEN), words(Q_ODD)
 
 
+def aperture_bench(corner, cells=None):
+    centre = data_centre(corner, cells)
+    data_delay = centre.delay + centre.centre
+    print(f"data_centre_ps = {data_delay * 1e12:.1f}")
+    first = aperture(corner, Codes(0, 0), cells)
+    for side in ("even", "odd"):
+        print(f"decision_offset_{side}_ps = {first[side]['offset'] * 1e12:.1f}")
+        print(f"decision_band_{side}_ps = {first[side]['band'] * 1e12:.1f}")
+        print(f"decision_misses_{side} = {first[side]['misses']}")
+    print(f"sampling_phase_code0_ps = {phase_of(first, data_delay)[0] * 1e12:.1f}")
+    return 0
+
+
 def report(waves, corner, bits):
     # words from the launch of the first compared bit; the drain covers the latency
     even, odd = deser_words(waves, corner.vdd, LAUNCH + SETTLE * UI)
@@ -286,6 +299,8 @@ def main(argv=None):
     parser.add_argument("--cells", type=Path, help="cell netlist in place of signoff's (behavioural closure)")
     parser.add_argument("--codes", help="coarse,fine,trim_even,trim_odd in place of the block benches")
     parser.add_argument("--waveforms", type=Path, help="analyse this wrdata file of an earlier lane run")
+    parser.add_argument("--aperture", action="store_true",
+                        help="only the aperture bench: data eye centre, decision offsets and delay step")
     parser.add_argument("--max-step", type=float, help="largest time step in ps")
     args = parser.parse_args(argv)
     if args.max_step:
@@ -293,6 +308,8 @@ def main(argv=None):
         MAX_STEP = args.max_step * 1e-12
 
     corner = Corner.from_environment()
+    if args.aperture:
+        return aperture_bench(corner, args.cells)
     if args.codes:
         codes = Codes(*[int(x) for x in args.codes.split(",")])
         data_delay = None

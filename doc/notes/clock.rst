@@ -117,3 +117,9 @@ on each inverter were far too heavy. With a 1.14 um cap the taps were 144 ps and
 10.8 ps, still 68 ps across a boundary, because the inverter's own delay is about 37 ps. One unit
 load on each inverter brings a tap to a little over eight fine codes.
 
+
+A hand-run deck of the whole clock path (clk_buffer on the 1 GHz sine behind 200 ohm, delay_coarse
+at tap 5, one delay_fine and div4) still fails its operating point at typ ("timestep too small"),
+with or without a .nodeset of vb and the coupled node at 617 mV. Started with uic and those
+values as .ic, 100 ns took 51 s of CPU at a 40 ps step, but clk_250 gave fewer than ten rising
+edges, so that run is not yet a working clock path.
