@@ -10,22 +10,23 @@ shared delay_coarse and by one delay_fine for each bit.
 clk_buffer couples the input through a 100 fF cap_cmim onto the first of two squaring inverters.
 That node is biased through a 50 kohm rppd from vb. A five-transistor OTA compares the RC
 averages (20 kohm and 1 pF) of clk and clkb and drives vb, which carries 2 pF and sets the
-loop's dominant pole. The loop integrates the duty error, so the threshold settles where clk
-and clkb have equal averages. At the operating point the squarer sits at its own trip point,
-so the loop starts balanced.
+loop's dominant pole. A 100 kohm rppd from vb to a self-biased replica of the first squarer
+gives the loop a DC gain of about 4 and rests vb at the squarer's trip point, so the corrector
+has one DC solution and starts balanced.
 
-delay_coarse is a line of 64 unit inverters (0.5 um nmos, 1 um pmos), each loaded with one unit
-load (a 0.5 um nmos switch held on, in series with a 1.14 um by 1.14 um cap_cmim). Tap k is the output of
-pair k, and tap 0 is the shortest. sel[4:0] is converted to Gray code by static xor gates and
-retimed by five flip-flops. Their clock is the cell's own output delayed by four inverters, so
-the select changes while out is high, after the newly adjacent tap has risen and before the old
-one falls. The 32:1 mux is a pass-gate tree with the leaves in Gray order (leaf p carries the tap
-whose Gray code is p), so one Gray bit moves the selection to an adjacent tap. Inverters after
-the second and fourth levels restore the edges.
+delay_coarse is a line of 64 inverters (1 um nmos, 2 um pmos, two fingers) with a dummy inverter
+on the last tap. Tap k is the output of pair k, and tap 0 is the shortest. Each tap node carries
+the next inverter and one leaf of the mux, so every tap is loaded the same. sel[4:0] is converted
+to Gray code by transmission-gate xors and retimed by five static flip-flops clocked from out
+through two inverters. The 32:1 mux is a transmission-gate tree with the leaves in Gray order
+(leaf p carries the tap whose Gray code is p), so one Gray bit moves the selection to an
+adjacent tap, and every tap reaches out through five gates and the same nodes. Two inverters
+restore the edge and drive the output. The cell holds 362 devices.
 
-delay_fine contains an input buffer, the switched stage (the coarse line's unit inverter with 1,
-2, 4 and 8 unit loads switched by code[3:0]) and two inverters that drive the clock splitters.
-The unit load is the coarse line's, so the fine step tracks the coarse step over corners.
+delay_fine contains an input buffer, the switched stage (the coarse line's inverter, loaded by
+a second one as in the line, with 1, 2, 4 and 8 unit loads switched by code[3:0]) and an output
+inverter that drives the clock splitters. A unit load is a 0.5 um nmos switch in series with a
+1.3 um by 1.3 um cap_cmim. The cell holds 16 devices.
 
 | cell | ports |
 |---|---|
@@ -123,3 +124,18 @@ at tap 5, one delay_fine and div4) still fails its operating point at typ ("time
 with or without a .nodeset of vb and the coupled node at 617 mV. Started with uic and those
 values as .ic, 100 ns took 51 s of CPU at a 40 ps step, but clk_250 gave fewer than ten rising
 edges, so that run is not yet a working clock path.
+
+The retiming flip-flops of the previous delay_coarse shared node names with the mux tree in the
+first rework (mb0 to mb4), which shorted the tree to the flops and held out high. The flop nodes
+were renamed.
+
+A chain of unit inverters (0.5 um nmos, 1 um pmos) with 1 fF of wire gives 72 ps a tap at typ,
+because the kit's pre-layout junction estimate dominates the load. Wider devices approach a floor
+of about 50 ps a tap (2 um nmos, two fingers), so the 35 to 45 ps a tap that was planned cannot
+be reached with two inverters a tap. The line uses 1 um nmos with two fingers: 60 ps a tap at
+typ, 84 ps at slow and 45 ps at fast in a hand-run check, which still spans more than 900 ps at
+fast and stays under 160 ps a tap at slow.
+
+The new delay_coarse alone reaches its operating point with static selects at typ, slow and fast
+(hand-run deck, kit inverters on sel and on in). The flops' storage nodes are held by weak
+keepers and the tree has no floating node, because one gate of every pair conducts.
