@@ -21,6 +21,7 @@ EDGE = 30e-12
 NEIGHBOUR_EDGE = 40e-12
 NEIGHBOUR_SHIFT = {"a": 42, "b": 85}
 RESET_RELEASE = 6e-9
+CORRECTOR_NODES = ("a", "vb", "vt", "avgp", "avgn", "xcb.1", "xcp.1", "xcn.1", "xcc.1")
 CLOCK_SHARE = 1 / 16
 
 SEL = [f"sel{bit}" for bit in (4, 3, 2, 1, 0)]
@@ -52,16 +53,15 @@ def neighbour_bits(count, side):
 def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells=None, data_only=False):
     vdd, vdd_tx = corner.vdd, corner.vdd_tx
     deck = Deck(f"tram-line lane at {corner.name}", corner, cells)
-    deck.add(
-        "vsrc_tx vsrc_tx 0 {vdd_tx}",
-        "vsrc_rx vsrc_rx 0 {vdd}",
-        "vtx_data vdd_tx_data 0 {vdd_tx}",
-        "vtx_clock vdd_tx_clock 0 {vdd_tx}",
-        "vrx_bit vdd_bit 0 {vdd}",
-        "vrx_clock vdd_clock 0 {vdd}",
-        "vneighbour_esd vdd_neighbour 0 {vdd}",
-        "vneighbour_end neighbour_end 0 {vdd/2}",
-    )
+    # the lane's bistable and integrating nodes defeat an operating point, so every run starts
+    # from rest (uic) on steady supplies, with the clock corrector's nodes preset near their level
+    for name, node, level in (("vsrc_tx", "vsrc_tx", "vdd_tx"), ("vsrc_rx", "vsrc_rx", "vdd"),
+                              ("vtx_data", "vdd_tx_data", "vdd_tx"), ("vtx_clock", "vdd_tx_clock", "vdd_tx"),
+                              ("vrx_bit", "vdd_bit", "vdd"), ("vrx_clock", "vdd_clock", "vdd"),
+                              ("vneighbour_esd", "vdd_neighbour", "vdd"), ("vneighbour_end", "neighbour_end", "vdd/2")):
+        deck.add(f"{name} {node} 0 {{{level}}}")
+    if not data_only:
+        deck.add(".ic " + " ".join(f"v(xlane.xclock.xbuffer.{node})={{vdd/2}}" for node in CORRECTOR_NODES))
 
     # data and forwarded clock, through kit inverters from edges of 30 ps
     inverted = [vdd_tx - level for level in data_levels]
@@ -120,7 +120,7 @@ MAX_STEP = 10e-12
 
 def analysis(count, tail):
     stop = LAUNCH + count * UI + tail
-    return f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p"
+    return f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p uic"
 
 
 def simulate(corner, codes, name, data_levels, data_times, clock_running, count, saves, cells=None,

@@ -139,3 +139,10 @@ fast and stays under 160 ps a tap at slow.
 The new delay_coarse alone reaches its operating point with static selects at typ, slow and fast
 (hand-run deck, kit inverters on sel and on in). The flops' storage nodes are held by weak
 keepers and the tree has no floating node, because one gate of every pair conducts.
+
+The first walk of the reworked line (`signoff sim signoff/tram_line.toml delay --corner typ`,
+10 ps maximum step, eight delay_fine copies with the other eight fine inputs as 24 fF, 695 s of
+CPU) gave a fine step of 7.0 ps but moved the coarse delay only when sel[4] changed (48 ps at tap
+16), so range_ps was 95 and min_step_ps -51. The selects of the four xor-fed flops do not reach
+the mux, and the cause is not found yet. The new clk_buffer loop resistor has been netlisted but
+not yet simulated.
