@@ -10,35 +10,12 @@ vck ck0 0 pwl(0 0 1n 0 1.03n {vdd} 1.5n {vdd} 1.53n 0 2n 0 2.03n {vdd} 2.5n {vdd
 xck1 ck1 ck0 vdd 0 sg13g2_inv_1
 xck2 ckin ck1 vdd 0 sg13g2_inv_4
 
-* coarse tap walked one step a clk_125 cycle, through register inverters
-vsel0 nsel0 0 pwl(
-+ 0.000n {vdd} 14.000n {vdd} 14.030n 0 22.040n 0 22.070n {vdd} 30.080n {vdd} 30.110n 0 38.120n 0
-+ 38.150n {vdd} 46.160n {vdd} 46.190n 0 54.200n 0 54.230n {vdd} 62.240n {vdd} 62.270n 0 70.280n 0
-+ 70.310n {vdd} 78.320n {vdd} 78.350n 0 86.360n 0 86.390n {vdd} 94.400n {vdd} 94.430n 0 102.440n 0
-+ 102.470n {vdd} 110.480n {vdd} 110.510n 0 118.520n 0 118.550n {vdd} 126.560n {vdd} 126.590n 0
-+ 134.600n 0 134.630n {vdd} 142.640n {vdd} 142.670n 0 150.680n 0 150.710n {vdd} 158.720n {vdd}
-+ 158.750n 0 166.760n 0 166.790n {vdd} 174.800n {vdd} 174.830n 0 182.840n 0 182.870n {vdd}
-+ 190.880n {vdd} 190.910n 0 198.920n 0 198.950n {vdd} 206.960n {vdd} 206.990n 0 215.000n 0
-+ 215.030n {vdd} 223.040n {vdd} 223.070n 0 231.080n 0 231.110n {vdd} 239.120n {vdd} 239.150n 0
-+ 247.160n 0 247.190n {vdd} 255.200n {vdd} 255.230n 0
-+ )
-vsel1 nsel1 0 pwl(
-+ 0.000n {vdd} 22.040n {vdd} 22.070n 0 38.120n 0 38.150n {vdd} 54.200n {vdd} 54.230n 0 70.280n 0
-+ 70.310n {vdd} 86.360n {vdd} 86.390n 0 102.440n 0 102.470n {vdd} 118.520n {vdd} 118.550n 0
-+ 134.600n 0 134.630n {vdd} 150.680n {vdd} 150.710n 0 166.760n 0 166.790n {vdd} 182.840n {vdd}
-+ 182.870n 0 198.920n 0 198.950n {vdd} 215.000n {vdd} 215.030n 0 231.080n 0 231.110n {vdd}
-+ 247.160n {vdd} 247.190n 0
-+ )
-vsel2 nsel2 0 pwl(
-+ 0.000n {vdd} 38.120n {vdd} 38.150n 0 70.280n 0 70.310n {vdd} 102.440n {vdd} 102.470n 0 134.600n 0
-+ 134.630n {vdd} 166.760n {vdd} 166.790n 0 198.920n 0 198.950n {vdd} 231.080n {vdd} 231.110n 0
-+ )
-vsel3 nsel3 0 pwl(
-+ 0.000n {vdd} 70.280n {vdd} 70.310n 0 134.600n 0 134.630n {vdd} 198.920n {vdd} 198.950n 0
-+ )
-vsel4 nsel4 0 pwl(
-+ 0.000n {vdd} 134.600n {vdd} 134.630n 0
-+ )
+* coarse tap walked one step a clk_250 cycle (4.02 ns) through register inverters
+vsel0 nsel0 0 pulse({vdd} 0 14n 30p 30p 3.99n 8.04n)
+vsel1 nsel1 0 pulse({vdd} 0 18.02n 30p 30p 8.01n 16.08n)
+vsel2 nsel2 0 pulse({vdd} 0 26.06n 30p 30p 16.05n 32.16n)
+vsel3 nsel3 0 pulse({vdd} 0 42.14n 30p 30p 32.13n 64.32n)
+vsel4 nsel4 0 pulse({vdd} 0 74.3n 30p 30p 64.29n 128.64n)
 xsel0 sel0 nsel0 vdd 0 sg13g2_inv_1
 xsel1 sel1 nsel1 vdd 0 sg13g2_inv_1
 xsel2 sel2 nsel2 vdd 0 sg13g2_inv_1
@@ -115,7 +92,7 @@ cco7 co7 0 55f
 .control
 set num_threads=1
 save v(vdd) v(ckin) v(cout) v(clk_250) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
-tran 10p 270n
+tran 10p 142.7n
 meas tran supply avg v(vdd) from=1n to=2n
 let half = supply/2
 
@@ -126,22 +103,23 @@ let coarse = vector(32)*0
 let fine = vector(8)*0
 let previous = out_first - clock_first
 
-* three edges late in each clk_125 cycle, each unwrapped against the one before
-foreach item 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95
-  let tap = floor($item/3)
-  let edge = $item - 3*tap + 1
-  let start = 14n + 8.04n*(tap - 1) + 4.2n
+* two edges late in each step, past the first edge after the select moves, each unwrapped
+* against the one before
+foreach item 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let tap = floor($item/2)
+  let edge = $item - 2*tap + 1
+  let start = 14n + 4.02n*(tap - 1) + 2.4n
   if tap = 0
     let start = 10.2n
   end
   meas tran out$item when v(cout)=$&half rise=$&edge td=$&start
   let phase = out$item - clock_first
   let delay = phase - 1n*floor((phase - previous)/1n + 0.5)
-  let coarse[$&tap] = coarse[$&tap] + delay/3
+  let coarse[$&tap] = coarse[$&tap] + delay/2
   let previous = delay
   foreach bit 0 1 2 3 4 5 6 7
     meas tran fine$bit$item when v(f$bit)=$&half rise=1 td=out$item
-    let fine[$bit] = fine[$bit] + (fine$bit$item - out$item)/96
+    let fine[$bit] = fine[$bit] + (fine$bit$item - out$item)/64
   end
 end
 
@@ -166,7 +144,7 @@ meas tran rise1 when v(clk_250)=$&half rise=1 td=20n
 meas tran fall1 when v(clk_250)=$&half fall=1 td=20n
 let last_rise = rise1
 let last_fall = fall1
-foreach edge 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61
+foreach edge 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
   meas tran rise$edge when v(clk_250)=$&half rise=$edge td=20n
   meas tran fall$edge when v(clk_250)=$&half fall=$edge td=20n
   if rise$edge - last_rise < limit

@@ -1,36 +1,36 @@
-* taps 10 um to the mux and select lines across the tree, at 0.2 fF/um
-cw_t0 t0 0 2f
-cw_t1 t1 0 2f
-cw_t2 t2 0 2f
-cw_t3 t3 0 2f
-cw_t4 t4 0 2f
-cw_t5 t5 0 2f
-cw_t6 t6 0 2f
-cw_t7 t7 0 2f
-cw_t8 t8 0 2f
-cw_t9 t9 0 2f
-cw_t10 t10 0 2f
-cw_t11 t11 0 2f
-cw_t12 t12 0 2f
-cw_t13 t13 0 2f
-cw_t14 t14 0 2f
-cw_t15 t15 0 2f
-cw_t16 t16 0 2f
-cw_t17 t17 0 2f
-cw_t18 t18 0 2f
-cw_t19 t19 0 2f
-cw_t20 t20 0 2f
-cw_t21 t21 0 2f
-cw_t22 t22 0 2f
-cw_t23 t23 0 2f
-cw_t24 t24 0 2f
-cw_t25 t25 0 2f
-cw_t26 t26 0 2f
-cw_t27 t27 0 2f
-cw_t28 t28 0 2f
-cw_t29 t29 0 2f
-cw_t30 t30 0 2f
-cw_t31 t31 0 2f
+* tap buffers 10 um from the mux and select lines across the tree, at 0.2 fF/um
+cw_tap0 tap0 0 2f
+cw_tap1 tap1 0 2f
+cw_tap2 tap2 0 2f
+cw_tap3 tap3 0 2f
+cw_tap4 tap4 0 2f
+cw_tap5 tap5 0 2f
+cw_tap6 tap6 0 2f
+cw_tap7 tap7 0 2f
+cw_tap8 tap8 0 2f
+cw_tap9 tap9 0 2f
+cw_tap10 tap10 0 2f
+cw_tap11 tap11 0 2f
+cw_tap12 tap12 0 2f
+cw_tap13 tap13 0 2f
+cw_tap14 tap14 0 2f
+cw_tap15 tap15 0 2f
+cw_tap16 tap16 0 2f
+cw_tap17 tap17 0 2f
+cw_tap18 tap18 0 2f
+cw_tap19 tap19 0 2f
+cw_tap20 tap20 0 2f
+cw_tap21 tap21 0 2f
+cw_tap22 tap22 0 2f
+cw_tap23 tap23 0 2f
+cw_tap24 tap24 0 2f
+cw_tap25 tap25 0 2f
+cw_tap26 tap26 0 2f
+cw_tap27 tap27 0 2f
+cw_tap28 tap28 0 2f
+cw_tap29 tap29 0 2f
+cw_tap30 tap30 0 2f
+cw_tap31 tap31 0 2f
 cw_gt0 gt0 0 12f
 cw_gb0 gb0 0 12f
 cw_gt1 gt1 0 6f
@@ -44,3 +44,13 @@ cw_gb4 gb4 0 2f
 cw_mux mux 0 3f
 cw_ck ck 0 4f
 cw_out out 0 5f
+cw_nb0 nb0 0 2f
+cw_nb1 nb1 0 2f
+cw_nb2 nb2 0 2f
+cw_nb3 nb3 0 2f
+cw_nb4 nb4 0 2f
+cw_nb5 nb5 0 2f
+cw_nb6 nb6 0 2f
+cw_nb7 nb7 0 2f
+cw_nd0 nd0 0 2f
+cw_nd1 nd1 0 2f

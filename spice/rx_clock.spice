@@ -10,5 +10,10 @@ xbuffer tia_out clk_square clkb_square vdd vss clk_buffer
 xdummy dummy_out clkb_square vdd vss sg13g2_inv_2
 
 xcoarse clk_square clk_coarse sel[4] sel[3] sel[2] sel[1] sel[0] vdd vss delay_coarse
-xdivider clk_coarse rst_n clk_250 clk_125 vdd vss div4
+* the deserialisers retime clk_250 on the far edge of their own clocks, even on the falling
+* edge of clk and odd on the rising edge; a kit delay gate puts the clk_250 edges about a
+* quarter period after the bit clock's rising edge, midway between the two
+xdivider_delay clk_divider_slow clk_coarse vdd vss sg13g2_dlygate4sd1_1
+xdivider_buffer clk_divider clk_divider_slow vdd vss sg13g2_buf_2
+xdivider clk_divider rst_n clk_250 clk_125 vdd vss div4
 .ends rx_clock

@@ -26,9 +26,10 @@ def test_codes_most_significant_first():
 
 
 def test_trim_sign_and_magnitude():
-    assert trim_bits(5) == [0, 0, 0, 0, 1, 0, 1]
-    assert trim_bits(-5) == [1, 0, 0, 0, 1, 0, 1]
-    assert trim_bits(-63) == [1, 1, 1, 1, 1, 1, 1]
+    assert trim_bits(5) == [1, 0, 0, 0, 1, 0, 1]
+    assert trim_bits(-5) == [0, 0, 0, 0, 1, 0, 1]
+    assert trim_bits(0) == [0, 0, 0, 0, 0, 0, 0]
+    assert trim_bits(63) == [1, 1, 1, 1, 1, 1, 1]
     with pytest.raises(ValueError):
         trim_bits(64)
 

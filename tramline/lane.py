@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import sys
 from dataclasses import dataclass, asdict
 from pathlib import Path
@@ -10,7 +11,7 @@ from tramline import prbs
 from tramline.energy import energy_per_bit
 from tramline.eye import eye as measure_eye
 from tramline.wrdata import read_wrdata
-from tramline.spice import Corner, Deck, SimulationError, run
+from tramline.spice import ROOT, Corner, Deck, SimulationError, run, run_deck
 from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bits, kit_inverter,
                                code_bits, trim_bits, code_drivers)
 from tramline.timing import crossings, sample, decision_offset, wrap, circular_mean
@@ -201,6 +202,25 @@ def phase_of(instants, centre):
     return circular_mean(np.concatenate(phases), UI), [circular_mean(p, UI) for p in phases]
 
 
+def nominal_trim(corner, cells=None):
+    """Trim code that the offset bench finds for nominal devices at this corner."""
+    deck_path = ROOT / "benches" / "offset.sp"
+    body = [line for line in deck_path.read_text().splitlines()[1:]
+            if not line.lower().startswith(".include")]
+    deck = Deck("offset bench for the lane's trim", corner, cells)
+    deck.add(*body)
+    text = deck.text("", [], "unused")
+    # the bench carries its own control block and end
+    text = text[:text.index("\n.control\nset num_threads=1\nset wr_singlescale")]
+    workdir = corner.workdir
+    (workdir / "trim.sp").write_text(text + "\n")
+    log = run_deck(workdir, "trim")
+    found = re.findall(r"^trim_code\s*=\s*(-?[0-9.eE+-]+)\s*$", log, flags=re.M)
+    if len(found) != 1:
+        raise SimulationError("the offset bench printed no single trim_code")
+    return int(round(float(found[0])))
+
+
 def choose_codes(corner, cells=None, log=print):
     """Delay code that puts both slicers' decision instants at the data eye centre.
 
@@ -238,7 +258,9 @@ def choose_codes(corner, cells=None, log=print):
         if correction == 0 or not 0 <= walked + correction < 256:
             break
         walked += correction
-    return Codes(walked // 8, walked % 8), data_delay
+    trim = nominal_trim(corner, cells)
+    log(f"# trim code {trim} from the offset bench on nominal devices")
+    return Codes(walked // 8, walked % 8, trim, trim), data_delay
 
 
 def deser_words(waves, vdd, start):

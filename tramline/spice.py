@@ -82,12 +82,20 @@ def run(deck, name, analysis, saves):
     """Write DECK as NAME.sp in the corner's folder, run ngspice on it, return the wrdata path."""
     workdir = deck.corner.workdir
     workdir.mkdir(parents=True, exist_ok=True)
-    deck_path = workdir / f"{name}.sp"
     output = workdir / f"{name}.txt"
-    log = workdir / f"{name}.log"
     if output.exists():
         output.unlink()
-    deck_path.write_text(deck.text(analysis, saves, output.name))
+    (workdir / f"{name}.sp").write_text(deck.text(analysis, saves, output.name))
+    run_deck(workdir, name)
+    if not output.is_file():
+        raise SimulationError(f"{name}: ngspice wrote no {output.name}")
+    return output
+
+
+def run_deck(workdir, name):
+    """Run ngspice on NAME.sp in workdir; return its log, or raise if the run failed."""
+    deck_path = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if spiceinit.is_file() and not (workdir / ".spiceinit").exists():
         (workdir / ".spiceinit").write_text(spiceinit.read_text())
@@ -100,7 +108,7 @@ def run(deck, name, analysis, saves):
     fatal = [line for line in text.splitlines()
              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or fatal or not output.is_file():
+    if result.returncode != 0 or fatal:
         detail = "; ".join(fatal[:3]) or f"exit {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
-    return output
+    return text

@@ -55,10 +55,11 @@ def code_bits(value, width):
 
 
 def trim_bits(value):
-    """Sign and six bits of magnitude, most significant first."""
+    """Sign and six bits of magnitude, most significant first; the sign bit is set for a positive
+    code, which loads the slicer's inn side and lowers its trip point."""
     if not -63 <= value <= 63:
         raise ValueError(f"trim {value} outside -63..63")
-    return [1 if value < 0 else 0] + code_bits(abs(value), 6)
+    return [1 if value > 0 else 0] + code_bits(abs(value), 6)
 
 
 def code_drivers(prefix, nodes, bits, supply, vdd):

@@ -1,0 +1,58 @@
+Lane integration
+================
+
+The lane is closed in two steps. The behavioural stand-ins in spice/behavioural/cells.spice
+carry the same names and ports as the leaf cells, and ``make lane-behavioural`` runs the lane
+bench on them at typ. The transistor lane is the same deck with the cells that signoff
+netlists from cells/. The failures below were met on the way, in the order they were found.
+
+Clock split on the wrong pins
+-----------------------------
+
+The first behavioural run gave 64 errors in 127 bits and the even slicer's clock stayed
+between 0.61 and 0.73 V. The kit's inverters take their pins as Y A VDD VSS, and the clock
+split in spice/rx_bit.spice had been written input first, so the three inverters drove the
+delay line's output against each other. The instances were corrected (output first) and the
+same check was made on the dummy load in spice/rx_clock.spice.
+
+Behavioural delay loaded by its own line
+----------------------------------------
+
+The behavioural delay stage sent its input into a matched line through 50 ohm, which halved
+the swing of the stage before it, so the coarse delay never switched. Each stage now buffers
+its input first. This concerned the stand-ins only.
+
+Delay step taken across a wrap
+------------------------------
+
+The code search first compared the sampling phase at codes 0 and 128. Sixteen taps moved the
+clock by more than one UI, so the difference wrapped and the step came out at 2.3 ps a code
+against the real 5 ps. The search now probes code 32, which stays under one UI at every
+corner, and then checks the chosen code. The mean of the sampling phases was also taken
+plainly, which fails when the phases straddle the edge of the UI. It is now a circular mean
+(tramline.timing.circular_mean, with tests).
+
+No operating point for the transistor lane
+------------------------------------------
+
+The first transistor run at typ stopped at its operating point after gmin and source
+stepping failed, also with the clock path alone and with delay_coarse alone when its input
+is held high. The bistable retiming flops, the latches of the deserialisers and the
+integrating duty-cycle corrector leave no easy DC solution. Every lane run now starts from
+rest (uic) on steady supplies.
+
+Starting from rest, the corrector's bias node fell to 50 mV within a nanosecond and pulled
+the squaring inverter's input below its trip point, so the clock stopped after 5 ns. The
+kit's cap_cmim has an internal node behind 55 mohm, which started at zero and discharged
+the node that the initial condition had set. The lane now presets the corrector's nodes (a,
+vb, vt, avgp, avgn) and the internal nodes of its four capacitors to half the supply. The
+forwarded clock then reaches the slicers from about 5 ns on.
+
+The retiming flops of delay_coarse
+----------------------------------
+
+With the lane running, only sel[4] moved the coarse delay. Bits 0 to 3 reach their flops
+through a transmission-gate XOR and then the master's transmission gate, and the master's
+always-on keeper (w = 0.3 um, l = 0.5 um) held its old state against the two series gates.
+The keepers were made weaker (w = 0.2 um, l = 0.8 um) and every tap now moves the delay,
+by 56 to 70 ps a tap at typ in a hand run.
