@@ -15,13 +15,14 @@ gives the loop a DC gain of about 4 and rests vb at the squarer's trip point, so
 has one DC solution and starts balanced.
 
 delay_coarse is a line of 64 inverters (1 um nmos, 2 um pmos, two fingers) with a dummy inverter
-on the last tap. Tap k is the output of pair k, and tap 0 is the shortest. Each tap node carries
-the next inverter and one leaf of the mux, so every tap is loaded the same. sel[4:0] is converted
-to Gray code by transmission-gate xors and retimed by five static flip-flops clocked from out
-through two inverters. The 32:1 mux is a transmission-gate tree with the leaves in Gray order
-(leaf p carries the tap whose Gray code is p), so one Gray bit moves the selection to an
-adjacent tap, and every tap reaches out through five gates and the same nodes. Two inverters
-restore the edge and drive the output. The cell holds 362 devices.
+on the last tap. Tap k is taken at the first inverter of pair k (node u_k) by a tap buffer (1 um
+nmos, 2 um pmos), so every line node carries the same load whichever tap is selected. sel[4:0] is
+converted to Gray code by transmission-gate xors and retimed by five static flip-flops clocked
+from out through two inverters. The 32:1 mux is a transmission-gate tree with the leaves in Gray
+order (leaf p carries the tap whose Gray code is p), so one Gray bit moves the selection to an
+adjacent tap, and every tap reaches out through five gates and the same nodes. Repeater inverters
+after the second and the fourth level keep the tree at full swing at 1 GHz. Two inverters restore
+the edge and drive the output. The cell holds 446 devices.
 
 delay_fine contains an input buffer, the switched stage (the coarse line's inverter, loaded by
 a second one as in the line, with 1, 2, 4 and 8 unit loads switched by code[3:0]) and an output
@@ -53,37 +54,39 @@ Delay walk
 ~~~~~~~~~~
 
 The delay testbench drives delay_coarse from a kit inverter chain at 1 GHz and walks sel one tap
-a clk_125 cycle (8.04 ns) from 0 to 31 through kit inverters, with div4 clocked from out. Sixteen
-delay_fine inputs load out. The first eight run at fine codes 0 to 7 and drive the real clock
-splitters (sg13g2_inv_4 and sg13g2_inv_8), with the slicer (40 fF) and deser4 (15 fF) clock inputs
-as capacitors. The splitters of the other eight bits are 18 fF capacitors. Each tap's delay is the
-mean of three edges late in its cycle, and each fine delay is the mean over all 96 edges. The
-walked code is 8 x coarse + fine, and a clk_250 cycle counts as short when a rising or falling
-interval is below 4 ns less the largest coarse step.
+every 4.02 ns (about one clk_250 cycle) from 0 to 31 through kit inverters, with div4 clocked from
+out. Eight delay_fine copies at fine codes 0 to 7 load out and drive the real clock splitters
+(sg13g2_inv_4 and sg13g2_inv_8), with the slicer (40 fF) and deser4 (15 fF) clock inputs as
+capacitors. The other eight fine inputs are a 24 fF capacitor. Each tap's delay is the mean of two
+rising edges from 2.4 ns after its select moves, and each fine delay is the mean over those 64
+edges. The walked code is 8 x coarse + fine, and a clk_250 cycle counts as short when a rising or
+falling interval is below 4 ns less the largest coarse step.
 
-Results of `signoff sim signoff/tram_line.toml delay --corner typ` on the schematic with the
-loads above (592 s of CPU). Slow and fast have not been run yet.
+The step across a coarse boundary is the tap step less seven fine steps. It stays inside 0 to
+20 ps at every corner only when the taps are uniform to a few picoseconds and seven fine steps
+make about 0.8 of a tap. In a hand-run replica of the line stage and of delay_fine, the ratio
+of fine step to tap was 2 % higher at slow and 8 % lower at fast than at typ, because the fine
+load is a cap_cmim while the line is loaded by its own devices.
 
-| figure | typ | limit |
-|---|---|---|
-| min_step_ps | 7.6 | at least 0 |
-| max_step_ps | 55.2 | at most 20 |
-| range_ps | 3334 | at least 500 |
-| short_cycles | 0 | 0 |
-| coarse_step_ps (mean) | 105.1 | |
-| fine_step_ps (mean) | 10.9 | |
-| tap0_delay_ps | 560 | |
+Results of `signoff sim signoff/tram_line.toml delay --corner CORNER` on the schematic.
 
-| taps | delay at typ (ps) |
-|---|---|
-| 0 to 7 | 560, 656, 764, 866, 980, 1081, 1185, 1280 |
-| 8 to 15 | 1405, 1499, 1616, 1706, 1824, 1917, 2033, 2140 |
-| 16 to 23 | 2249, 2346, 2450, 2564, 2679, 2763, 2882, 2978 |
-| 24 to 31 | 3108, 3196, 3290, 3397, 3529, 3620, 3728, 3817 |
+| figure | typ | slow | limit |
+|---|---|---|---|
+| min_step_ps | 6.6 | 3.6 | at least 0 |
+| max_step_ps | 15.4 | 26.9 | at most 20 |
+| range_ps | 1952 | 2740 | at least 500 |
+| short_cycles | 0 | 0 | 0 |
+| coarse_step_ps (mean) | 61.4 | 86.1 | |
+| fine_step_ps (mean) | 7.02 | 10.01 | |
+| tap0_delay_ps | 514 | 728 | |
+| tap steps (ps) | 58.5 to 64.5 | 73.7 to 96.9 | |
+| CPU (s) | 381 | 408 | |
 
-The step across a coarse boundary ranges from 7.6 to 55 ps, because the taps vary from 84 to
-130 ps while eight fine codes make 87 ps. The tap steps alternate between long and short, which is
-either the mux or the 40 ps time step, and is not yet resolved.
+Fast had not finished when these notes were written. At slow, max_step_ps fails on the coarse
+boundaries. The steps from an even tap to the next odd tap average 92.7 ps and those from an odd
+tap to the next even tap 79.1 ps, and the difference grows along the line, while at typ the two
+average 61.9 and 60.8 ps. The cause is not yet found. Only g0 moves on an even-to-odd step, so
+the g0 flop and the settling of the leaf level at slow are the first suspects.
 
 Design notes
 ------------
@@ -146,3 +149,27 @@ CPU) gave a fine step of 7.0 ps but moved the coarse delay only when sel[4] chan
 16), so range_ps was 95 and min_step_ps -51. The selects of the four xor-fed flops do not reach
 the mux, and the cause is not found yet. The new clk_buffer loop resistor has been netlisted but
 not yet simulated.
+
+The previous designer's walk moved the delay only on sel[4]. The master keepers of the retiming
+flops (w=0.3u, l=0.5u, always on) were stronger than the xor and the master transmission gate in
+series, so bits 0 to 3 never reached the mux. All twenty keepers were weakened to w=0.2u, l=0.8u.
+A hand run at typ (uic start) then gave 56 to 70 ps a tap.
+
+The walk after the keeper fix (4.02 ns steps, two edges from 1.7 ns) gave steps from -57 to 63 ps
+at typ. Two faults were found in a 27 ns hand run with the internal nodes saved. Every leaf gate
+that conducts loads its tap with the tree, and which taps those are depends on the Gray bit g0,
+so the line's own delay changed with the code and the tap steps alternated between short and
+long. The tree was also too slow for 1 GHz when driven by the line. The mux node swung from 0.25
+to 0.89 V only, so its crossing depended on the previous edges and each new tap settled over three
+or four cycles. Each tap now reaches the tree through its own buffer, and eight repeaters after
+the second level and two after the fourth restore the edge. The mux node then swings rail to rail
+and a new tap settles by the second edge.
+
+The first edge after the select moves is up to 9 ps off the settled delay, because the flops
+switch the tree just after the edge that clocks them. The testbench measures from 2.4 ns after
+each step, which leaves out that edge for any phase of the step against the clock.
+
+The walk used to hold sel for one clk_125 cycle (8.04 ns, 270 ns in all, 695 s of CPU at typ).
+Stepping every 4.02 ns halves the run with the same edges measured. The line keeps edges moving
+at every instant, so the truncation error sets the time step and a longer maximum step saves
+little.
