@@ -56,3 +56,15 @@ through a transmission-gate XOR and then the master's transmission gate, and the
 always-on keeper (w = 0.3 um, l = 0.5 um) held its old state against the two series gates.
 The keepers were made weaker (w = 0.2 um, l = 0.8 um) and every tap now moves the delay,
 by 56 to 70 ps a tap at typ in a hand run.
+
+Odd deserialiser loading on the clk_250 edge
+--------------------------------------------
+
+The first whole transistor run at typ gave 16 errors in 127 bits with an eye of 434 mV and
+0.96 UI, and the slicers' own decisions were all right. Every error was an odd bit, in runs
+from about 66 ns on. Each deser4 retimes clk_250 on the falling edge of its own clock, which
+for the odd deserialiser (on clkb) is the rising edge of clk, and the clk_250 edges came only
+63 ps after that edge, inside the flop's hold window. rx_clock now clocks div4 through a kit
+delay gate and buffer, about 190 ps at typ, which puts the clk_250 edges near a quarter period
+after the bit clock's rising edge, away from both deserialisers' retiming edges. The next run
+at typ compared all 127 bits without error.

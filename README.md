@@ -58,4 +58,31 @@ sign-off.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, logic rules, plots |
 
-LANE_NOTES
+## How the lane bench sets its codes
+
+The training logic is not built yet, so the lane does not run on trained codes. The lane
+bench (`python3 -m tramline.lane`, the `lane` bench of signoff/tram_line.toml) finds its
+codes at each corner from block runs on the same transistor netlists, and says so in its log:
+
+1. The data path alone (driver, channel with both neighbours switching, pad, TIA and replica)
+   carries 64 bits of PRBS7, and the centre of the eye at the TIA output is taken from the
+   launch of each bit.
+2. An aperture run of the whole lane sends data whose transitions slide across the UI by
+   10 ps a bit. The decision instant of each slicer after its own clock edge is the offset at
+   which every decision agrees with the TIA output's sign. This times the slicer's decision
+   from the clock pad with the real clock load.
+3. Short runs at delay codes 0 and 32 give the delay step, a code is chosen that puts both
+   slicers' decision instants on the eye centre, and up to three runs at the chosen code
+   correct it.
+4. The trim of both slicers is the code that the offset bench finds for nominal devices.
+
+The lane then runs 40 bits of settling, 127 compared bits of PRBS7 and 24 bits of drain, with
+both neighbours of both wires carrying PRBS7 at other phases through 200 ohm and ending in
+50 ohm. The deserialiser words are read just before each rising edge of clk_250 and compared
+with the bits sent, allowing for latency and for which slicer takes the first bit. The lane
+also reports its sampling phase against the centre of the transistor eye (`phase_error_ps`).
+Each run starts from rest (uic), because the lane has no DC operating point that ngspice can
+find, with the clock corrector's nodes preset near half the supply (doc/notes/lane.rst).
+
+A short run proves no low error rate: each corner compares 127 bits, and ngspice's devices
+are silent in transient, so the lane shows no noise.
