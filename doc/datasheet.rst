@@ -3,9 +3,11 @@ tram-line datasheet
 
 tram-line carries one data bit at 2 Gb/s and its forwarded 1 GHz clock over 4 mm of
 interposer wire, from a CMOS inverter driver to two 4-bit deserialiser words. Every figure
-below is from a schematic simulation with estimated wire loads (no layout is drawn yet), run
-with ``signoff sim signoff/tram_line.toml BENCH --corner CORNER`` on the cells of this
-revision. Corners are those of the locked limits: typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V,
+below is from a schematic simulation with estimated wire loads (no layout is drawn yet), on the
+cells of this revision: the driver, channel and TIA tables from ``signoff sim
+signoff/tram_line.toml BENCH --corner CORNER``, the offset and delay figures from the whole
+``signoff run signoff/tram_line.toml``, and the slicer and deserialiser figures from their own
+benches run with ``signoff sim``. Corners are those of the locked limits: typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V,
 125 C, with the transmit die at 1.26 V) and fast (ff, 1.26 V, -40 C, with the transmit die at
 1.14 V).
 
@@ -187,13 +189,52 @@ Slicer
 The trim step misses its budget at the binary carry between codes 31 and 32. The step is
 measured on nine codes only. The fast corner has not been run.
 
-Offset after trim, with the tia against the replica and mismatch, 30 samples at typ
-(``--samples 30``): before trim 0.4 to 11.6 mV (sigma 3.1 mV), after trim at most 1.75 mV,
-against the limit of 12 mV. Slow and fast have not been run yet.
+Offset after trim, with the tia against the replica and mismatch, 30 samples
+(``--samples 30``) at each corner: before trim at most 11.6, 10.9 and 12.4 mV at typ, slow
+and fast, after trim at most 1.75, 1.25 and 1.75 mV, against the limit of 12 mV.
+
+Clock delay
+-----------
+
+The walked code is 8 x coarse + fine with fine codes 0 to 7, 256 codes. Figures from the delay
+bench, which walks the coarse code one tap a step on a running clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - limit
+   * - smallest step (ps)
+     - 6.6
+     - 3.6
+     - 4.4
+     - 0 or more
+   * - largest step (ps)
+     - 15.4
+     - 26.9
+     - 14.2
+     - 20 or less
+   * - span (ps)
+     - 1952
+     - 2740
+     - 1433
+     - 500 or more
+   * - short clk_250 cycles during the walk
+     - 0
+     - 0
+     - 0
+     - 0
+
+At slow the coarse taps alternate between about 93 and 79 ps, so some steps across a coarse
+boundary exceed 20 ps.
 
 Deserialiser and divider
 ------------------------
 
 At typ, 38 words of the even and odd deserialisers were compared without error, also with the
 bit clock 150 ps later than the divider's clock. The hand-over to clk_250 has 2.4 to 2.6 ns of
-setup slack, under the 3 ns budget. Slow and fast have not been run.
+setup slack, under the 3 ns budget. The block bench has not been run at slow and fast. In the
+lane at slow the deserialiser outputs stop updating (doc/notes/lane.rst), which is open.

@@ -36,14 +36,14 @@ Plan review
      - span of at least one UI plus the widest eye (900 ps at fast), 32 coarse taps, deskew
        takes the first window with failing codes on both sides
      - delay bench, row delay_range; cocotb case near the span's end; lane_prbs at fast.
-       STATE_R2
+       Met on the schematic: the walked span is 1952, 2740 and 1433 ps at typ, slow and fast. The cocotb case is pending with the logic.
    * - R3
      - div4 follows delay_coarse, so a coarse step with skewed select bits makes a runt of
        up to 584 ps at slow, which div4 counts twice, corrupting clk_125.
      - high
      - select converted to Gray code and retimed inside delay_coarse from the line itself,
        so a one-tap step changes one select bit while the old and new taps agree
-     - delay bench, row delay_glitch. STATE_R3
+     - delay bench, row delay_glitch. Met on the schematic: no short clk_250 cycle while the coarse code walks all 32 taps at any corner.
    * - R4
      - The clock latency that the model assumes leaves out clk_buffer, the real clock load and
        the slicer's decision instant, about 190 ps at slow, more than a 0.55 UI eye allows.
@@ -52,13 +52,13 @@ Plan review
        the real clock load
      - aperture runs of the lane bench (decision instant of both slicers, found from a data
        pattern whose transitions slide across the UI), and lane.phase_error_ps, the trained
-       sampling point against the eye centre. STATE_R4
+       sampling point against the eye centre. The lane times both slicers at every corner, and its sampling point lies 14, 11 and 22 ps from the eye centre at typ, slow and fast. Its use in the model is pending with the model.
    * - R5
      - The TIA inverts, so with the TIA on inp every decision and every PRBS check is
        complemented; codes through kit inverters arrive complemented.
      - high
      - replica on inp, TIA on inn; benches drive each code inverter with its complement
-     - lane_prbs_typ. STATE_R5
+     - lane_prbs_typ. Met: 0 errors in 127 bits at typ.
    * - R6
      - With the transmitter at 1.26 V and the receiver at 1.14 V ss the mean line current
        moves the eye centre 33 mV from the replica level, which high-impedance calibration
@@ -66,7 +66,7 @@ Plan review
      - high
      - eye centring with PRBS7 running after deskew; trim of +-90 mV at every corner; corners
        give vdd_tx the opposite extreme
-     - lane_prbs at slow and fast with vdd_tx opposite. STATE_R6
+     - lane_prbs at slow and fast with vdd_tx opposite. Partly: the lane runs with vdd_tx at the opposite extreme and has 0 errors at fast. At slow it fails in the deserialiser (63 errors), not at the slicers. Eye centring is pending with the logic.
    * - R7
      - Calibration on live data runs the search to +40 to +62 mV and training reports success.
      - medium
@@ -84,12 +84,12 @@ Plan review
      - output flops load on the bit's own clock, with load_en retimed from clk_250 inside
        deser4
      - deser bench with the deserialiser clock 150 ps late (errors_late), lane runs at fine
-       codes 0 and 15. STATE_R9
+       codes 0 and 15. Deser bench at typ: 0 errors with the bit clock 150 ps late. The lane showed a second race on the odd deserialiser (doc/notes/lane.rst), fixed in rx_clock. Lane runs at fine codes 0 and 15 are pending.
    * - R10
      - A 167-bit lane run cannot compare 127 bits after 9 to 10 UI of latency.
      - medium
      - 40 bits of settling, 127 compared and 24 of drain
-     - row lane_bits. STATE_R10
+     - row lane_bits. Met: 127 bits compared at every corner.
    * - R11
      - An 80 ps edge at the pad is out of reach at 200 ohm with the line attached.
      - medium

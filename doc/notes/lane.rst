@@ -68,3 +68,16 @@ for the odd deserialiser (on clkb) is the rising edge of clk, and the clk_250 ed
 delay gate and buffer, about 190 ps at typ, which puts the clk_250 edges near a quarter period
 after the bit clock's rising edge, away from both deserialisers' retiming edges. The next run
 at typ compared all 127 bits without error.
+
+Deserialiser outputs frozen at slow (open)
+------------------------------------------
+
+In the first whole sign-off run the lane at slow (ss, 1.14 V, 125 C, transmit die at 1.26 V)
+gave 63 errors in 127 bits. The slicers' own decisions, read on their outputs, match the bits
+sent with no error, and clk_250 runs with a 4.00 ns period, its rising edges 337 ps after the
+even bit clock's rising edge. The eight deserialiser outputs change only once or twice in the
+whole run, so the words never load. The deser4 block bench has been run at typ only, where it
+loads correctly with the bit clock up to 150 ps late. The likely cause is the load strobe,
+which deser4 forms from two retiming flops as a pulse of half a clock period and which the
+slower flops at slow do not open. This is not fixed yet and lane_prbs stands in
+signoff/pending with the figure.

@@ -22,7 +22,43 @@ clock -> tx_driver -> pad_esd -> wire (a|v|b) -> pad_esd -> tia -> clk_buffer (d
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/tram_line.toml` on this
+revision (schematic cells with estimated wire loads, no layout drawn yet), except where a row
+says otherwise. The lane figures are from the whole transistor lane, from the driver's input to
+the deserialiser outputs, with both neighbours of the data and clock wires switching. Each
+corner compares 127 bits, which proves no low error rate.
+
+| figure | typ | slow | fast | limit | source |
+|---|---|---|---|---|---|
+| PRBS7 errors through pads and channel | 0 | 63 | 0 | 0 | transistor lane, schematic, codes from block benches |
+| bits compared | 127 | 127 | 127 | at least 127 | transistor lane |
+| eye height at the TIA output against the replica (mV) | 444 | 330 | 527 | at least 80 at slow, extracted | transistor lane, schematic |
+| eye width at the TIA output (UI) | 0.958 | 0.941 | 0.967 | at least 0.55 at slow, extracted | transistor lane, schematic |
+| sampling point against the eye centre (ps) | 14 | 11 | 22 | | transistor lane, schematic |
+| energy, data bit plus 1/16 of the clock path (pJ/b) | 2.99 | 2.22 | 4.66 | at most 7 at typ, extracted | transistor lane, schematic |
+| channel loss at 1 GHz into the far pad alone (dB) | 3.33 | 4.79 | 2.37 | at least 3.0 at typ | channel model |
+| coupling to both neighbours (%) | 50 | | | at least 45 | channel model |
+| offset after trim, 30 mismatch samples (mV, worst) | 1.75 | 1.25 | 1.75 | at most 12 | offset bench, schematic |
+| offset before trim, 30 mismatch samples (mV, worst) | 11.6 | 10.9 | 12.4 | reported | offset bench, schematic |
+| delay, smallest step of the walked code (ps) | 6.6 | 3.6 | 4.4 | at least 0 | delay bench, schematic |
+| delay, largest step (ps) | 15.4 | 26.9 | 14.2 | at most 20 | delay bench, schematic |
+| delay, span of the walked code (ps) | 1952 | 2740 | 1433 | at least 500 | delay bench, schematic |
+| short clk_250 cycles while the coarse code walks | 0 | 0 | 0 | 0 | delay bench, schematic |
+| statistical and AMI eye against the transistor eye | | | | within 20 % | not built |
+| training time on the model | | | | at most 100 us | not built |
+| logic bench, OpenROAD flow | | | | no failure, no negative slack | not built |
+
+The misses (PRBS7 at slow, the delay step at slow) and every part not built yet stand in
+signoff/pending, which CI prints. At slow the slicers decide every bit right, but the
+deserialiser outputs stop updating. The specification judges the eye, energy and offset on
+the extracted front end, which is not drawn yet, so those rows are met on the schematic only.
+
+![Channel loss](doc/plots/channel_loss.png)
+
+![Eye at the TIA output, typ](doc/plots/eye_typ.png)
+
+The eye is drawn from the typ lane of the same run, 127 bits after 40 bits of settling.
+Block figures at each corner are in doc/datasheet.rst.
 
 ## Set-up and use
 
