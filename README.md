@@ -76,6 +76,12 @@ signoff/tram_line.toml` runs every bench at every corner and judges each figure 
 locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure stands in signoff/pending, which CI prints.
 
+CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells and runs
+`signoff run` on every configuration in signoff/, then prints signoff/pending. On an 8-core
+machine it took 1661 s (about 28 minutes), most of it in the three lane runs and the 90
+offset samples, which signoff runs in parallel. A 2-core machine will take about four times
+as long.
+
 Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner,
 `make lane-behavioural` closes the lane on the behavioural stand-ins in
 spice/behavioural/cells.spice (never used by a signed-off run), `make plots` redraws the plots
