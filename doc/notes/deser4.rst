@@ -56,7 +56,7 @@ Timing
 
 Let ``clk_250`` rise after the rising edge ``n`` of the div4 clock. The even deserialiser samples it on the following falling edge and loads on rising edge ``n + 1``. The word then holds the bits captured on edges ``n - 3`` to ``n``, and ``q`` changes one clock-to-q delay after edge ``n + 1``. The logic captures it on the next ``clk_250`` rising edge. The odd deserialiser sees its own clock inverted, so it loads half a cycle later and its setup slack is 0.5 ns smaller.
 
-The sampling edge is safe for both deserialisers only while every ``clk_250`` edge falls inside the first half of the even clock cycle. The window is set by the delay of ``div4`` from ``clk`` to ``clk_250`` (about 0.25 ns at typ) less the lead of the coarse clock over the bit clock (0 to 150 ps). The even cell needs the window to end before the falling edge, and the odd cell needs it to start after the rising edge. The ``div4`` output delay must therefore stay between about 0.2 ns and 0.45 ns at every corner.
+The sampling edge is safe for both deserialisers only while every ``clk_250`` edge falls inside the first half of the even clock cycle. The window is set by the delay of ``div4`` from ``clk`` to ``clk_250`` (about 0.25 ns at typ) less the time by which the coarse clock runs ahead of the bit clock (0 to 150 ps). The even cell needs the window to end before the falling edge, and the odd cell needs it to start after the rising edge. The ``div4`` output delay must therefore stay between about 0.2 ns and 0.45 ns at every corner.
 
 Results
 -------
@@ -97,3 +97,7 @@ Design notes
 - The first ``div4`` drivers (6 um and 12 um) with 100 fF of assumed route on ``clk_250`` gave 65 ps between the ``clk_250`` and ``clk_125`` edges at typ (40 ns hand run). The drivers were doubled and the route was removed from the testbench, because the route belongs to the level above. The skew is still 26.5 ps (``clk_125`` early) because ``clk_250`` carries about 80 fF more load than ``clk_125``.
 - A 180 ns run of the testbench at typ did not finish within 18 minutes and was stopped. The runs were shortened to 100 ns each.
 - The hand-over slack is under the 3 ns that the architecture asks for. Loading on the edge that follows the retimed edge gives 3 ns of setup slack to the even cell only, and the odd cell loads half a cycle later. Moving the load a cycle earlier is not possible without sampling ``clk_250`` close to one of its own edges.
+
+In the lane the bit clock also passes the kit clock split, so the window moved: the first run
+at typ put the clk_250 edges 63 ps after the bit clock's rising edge and the odd cell loaded
+wrong words. rx_clock now delays div4's clock by about 190 ps (doc/notes/lane.rst).
