@@ -36,7 +36,7 @@ corner compares 127 bits, which proves no low error rate.
 | eye width at the TIA output (UI) | 0.958 | 0.941 | 0.967 | at least 0.55 at slow, extracted | transistor lane, schematic |
 | sampling point against the eye centre (ps) | 14 | 11 | 22 | | transistor lane, schematic |
 | energy, data bit plus 1/16 of the clock path (pJ/b) | 2.99 | 2.22 | 4.66 | at most 7 at typ, extracted | transistor lane, schematic |
-| channel loss at 1 GHz into the far pad alone (dB) | 3.33 | 4.79 | 2.37 | at least 3.0 at typ | channel model |
+| channel loss at 1 GHz into the far pad alone (dB) | 3.33 | 4.79 | 2.37 | at least 3.0 at typ | channel model (slow and fast from `signoff sim signoff/tram_line.toml channel --corner slow` and `fast`) |
 | coupling to both neighbours (%) | 50 | | | at least 45 | channel model |
 | offset after trim, 30 mismatch samples (mV, worst) | 1.75 | 1.25 | 1.75 | at most 12 | offset bench, schematic |
 | offset before trim, 30 mismatch samples (mV, worst) | 11.6 | 10.9 | 12.4 | reported | offset bench, schematic |
@@ -57,7 +57,8 @@ the extracted front end, which is not drawn yet, so those rows are met on the sc
 
 ![Eye at the TIA output, typ](doc/plots/eye_typ.png)
 
-The eye is drawn from the typ lane of the same run, 127 bits after 40 bits of settling.
+The eye is drawn from the typ lane of the first whole run of this design (the same cells and
+benches, whose figures CI repeated exactly), 127 bits after 40 bits of settling.
 Block figures at each corner are in doc/datasheet.rst.
 
 ## Set-up and use
