@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -101,9 +102,13 @@ def run_deck(workdir, name):
         (workdir / ".spiceinit").write_text(spiceinit.read_text())
     environment = dict(os.environ, PDK="ihp-sg13g2",
                        PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
                                 stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"# ngspice {name}: {cpu:.1f} CPU s", flush=True)
     text = log.read_text(errors="replace")
     fatal = [line for line in text.splitlines()
              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()

@@ -74,3 +74,24 @@ def circular_mean(phases, period):
     if abs(vector) < 1e-6:
         raise ValueError("phases spread evenly over the period have no mean")
     return float(wrap(np.angle(vector) * period / (2 * np.pi), period))
+
+
+def sampling_phase(edges, offsets, launch, centre, ui):
+    """Sampling instants of both slicers against the data eye centre, folded into one UI.
+
+    edges holds each slicer's clock edges from the run being judged and offsets each slicer's
+    decision instant after its edge, from a run whose data transitions slide across the UI;
+    offsets searched on the judged run itself would return the eye centre wherever the eye is
+    open.  Returns the circular mean of both slicers and the mean of each.
+    """
+    if set(edges) != set(offsets) or not edges:
+        raise ValueError("edges and decision offsets must name the same slicers")
+    phases, sides = [], {}
+    for side in sorted(edges):
+        points = np.asarray(edges[side], dtype=float) + float(offsets[side])
+        if points.size == 0:
+            raise ValueError(f"no clock edge for the {side} slicer")
+        phase = points - launch - centre
+        sides[side] = circular_mean(phase, ui)
+        phases.append(phase)
+    return circular_mean(np.concatenate(phases), ui), sides

@@ -1,0 +1,208 @@
+module eye_centre
+  import tram_pkg::*;
+#(
+  parameter int BITS = 16,
+  parameter int SETTLE = 10,
+  parameter int CHECK = 12
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic [BITS-1:0]   error,
+  input  logic [7*BITS-1:0] base_even,
+  input  logic [7*BITS-1:0] base_odd,
+  output logic [7*BITS-1:0] trim_even,
+  output logic [7*BITS-1:0] trim_odd,
+  output logic              busy,
+  output logic              done,
+  output logic [2*BITS-1:0] moved
+);
+
+  localparam int SLICERS = 2 * BITS;
+  localparam int STEPS = 8;
+
+  typedef enum logic [2:0] {PHASE_IDLE, PHASE_SEARCH, PHASE_TARGET, PHASE_SCAN, PHASE_DONE} phase_t;
+
+  phase_t phase;
+  logic odd_group, downward;
+  logic [2:0] step;
+  logic [$clog2(SETTLE + CHECK + 1)-1:0] timer;
+  logic last_word, counting;
+  logic [BITS-1:0] failing, failed;
+  logic signed [7:0] scan_code;
+  logic signed [10:0] scan_level, upper_level, lower_level;
+  logic [$clog2(SLICERS)-1:0] target_index;
+
+  logic signed [7:0] base [SLICERS];
+  logic signed [7:0] good [SLICERS];
+  logic signed [7:0] bad [SLICERS];
+  logic signed [7:0] trial [SLICERS];
+  logic signed [7:0] upper [SLICERS];
+  logic signed [7:0] lower [SLICERS];
+  logic signed [7:0] result [SLICERS];
+  logic signed [10:0] target [SLICERS];
+  logic [10:0] best_distance [SLICERS];
+  logic [SLICERS-1:0] upper_found, lower_found;
+
+  // trip point shift in 0.25 mV by trim magnitude, from the measured typical curve
+  function automatic logic [8:0] level_magnitude(input logic [5:0] magnitude);
+    logic [8:0] table_value [64];
+    table_value = '{
+      0, 4, 7, 11, 15, 19, 24, 28, 33, 37, 42, 47, 52, 57, 63, 68,
+      74, 80, 85, 91, 98, 104, 110, 117, 124, 130, 137, 144, 152, 159, 167, 174,
+      201, 209, 217, 225, 234, 242, 251, 259, 268, 277, 286, 296, 305, 315, 324, 334,
+      344, 354, 364, 375, 385, 396, 406, 417, 428, 439, 451, 462, 474, 485, 497, 509};
+    return table_value[magnitude];
+  endfunction
+
+  function automatic logic signed [10:0] level(input logic signed [7:0] code);
+    logic [7:0] magnitude;
+    magnitude = code[7] ? -code : code;
+    return code[7] ? -$signed({2'b00, level_magnitude(magnitude[5:0])})
+                   : $signed({2'b00, level_magnitude(magnitude[5:0])});
+  endfunction
+
+  function automatic logic signed [7:0] middle(input logic signed [7:0] a, input logic signed [7:0] b);
+    logic signed [8:0] total;
+    total = 9'(a) + 9'(b);
+    return 8'(total >>> 1);
+  endfunction
+
+  assign scan_level = level(scan_code);
+  assign upper_level = level(upper[target_index]);
+  assign lower_level = level(lower[target_index]);
+
+  assign counting = timer >= SETTLE;
+  assign last_word = timer == SETTLE + CHECK - 1;
+  assign failed = failing | error;
+  assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
+  assign done = phase == PHASE_DONE;
+
+  always_comb begin
+    for (int b = 0; b < BITS; b++) begin
+      base[2*b] = from_trim(base_even[7*b +: 7]);
+      base[2*b+1] = from_trim(base_odd[7*b +: 7]);
+    end
+  end
+
+  // slicers of the group under test take the trial code, the others keep their own
+  always_comb begin
+    for (int s = 0; s < SLICERS; s++) begin
+      if (phase == PHASE_SEARCH && (s % 2 == 1) == odd_group)
+        trial[s] = step == 0 ? (downward ? -8'sd63 : 8'sd63) : middle(good[s], bad[s]);
+      else
+        trial[s] = result[s];
+    end
+    for (int b = 0; b < BITS; b++) begin
+      trim_even[7*b +: 7] = to_trim(trial[2*b]);
+      trim_odd[7*b +: 7] = to_trim(trial[2*b+1]);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= PHASE_IDLE;
+      odd_group <= 1'b0;
+      downward <= 1'b0;
+      step <= '0;
+      timer <= '0;
+      failing <= '0;
+      scan_code <= '0;
+      target_index <= '0;
+      upper_found <= '0;
+      lower_found <= '0;
+      moved <= '0;
+      for (int s = 0; s < SLICERS; s++) begin
+        good[s] <= '0;
+        bad[s] <= '0;
+        upper[s] <= '0;
+        lower[s] <= '0;
+        result[s] <= '0;
+        target[s] <= '0;
+        best_distance[s] <= '1;
+      end
+    end else if (start) begin
+      phase <= PHASE_SEARCH;
+      odd_group <= 1'b0;
+      downward <= 1'b0;
+      step <= '0;
+      timer <= '0;
+      failing <= '0;
+      upper_found <= '0;
+      lower_found <= '0;
+      moved <= '0;
+      for (int s = 0; s < SLICERS; s++) begin
+        result[s] <= base[s];
+        good[s] <= base[s];
+        bad[s] <= 8'sd63;
+      end
+    end else begin
+      case (phase)
+        PHASE_SEARCH: begin
+          timer <= last_word ? '0 : timer + 1'b1;
+          if (counting) failing <= failing | error;
+          if (last_word) begin
+            failing <= '0;
+            step <= step + 1'b1;
+            for (int s = 0; s < SLICERS; s++) begin
+              if ((s % 2 == 1) == odd_group) begin
+                if (step == 0) begin
+                  if (downward) lower_found[s] <= failed[s/2];
+                  else upper_found[s] <= failed[s/2];
+                end else if (step == STEPS - 1) begin
+                  if (downward) lower[s] <= failed[s/2] ? good[s] : middle(good[s], bad[s]);
+                  else upper[s] <= failed[s/2] ? good[s] : middle(good[s], bad[s]);
+                  good[s] <= base[s];
+                  bad[s] <= downward ? 8'sd63 : -8'sd63;
+                end else if (failed[s/2]) begin
+                  bad[s] <= middle(good[s], bad[s]);
+                end else begin
+                  good[s] <= middle(good[s], bad[s]);
+                end
+              end
+            end
+            if (step == STEPS - 1) begin
+              downward <= !downward;
+              if (downward) odd_group <= !odd_group;
+              if (downward && odd_group) begin
+                phase <= PHASE_TARGET;
+                target_index <= '0;
+              end
+            end
+          end
+        end
+
+        // one slicer a word clock, so that a single trim table serves all 32
+        PHASE_TARGET: begin
+          target[target_index] <= 11'((12'(upper_level) + 12'(lower_level)) >>> 1);
+          best_distance[target_index] <= '1;
+          target_index <= target_index + 1'b1;
+          if (target_index == SLICERS - 1) begin
+            scan_code <= -8'sd63;
+            phase <= PHASE_SCAN;
+          end
+        end
+
+        // a trim moves only when both edges of its error-free range were found
+        PHASE_SCAN: begin
+          scan_code <= scan_code + 8'sd1;
+          for (int s = 0; s < SLICERS; s++) begin
+            if (upper_found[s] && lower_found[s] && distance(scan_level, target[s]) < best_distance[s]) begin
+              best_distance[s] <= distance(scan_level, target[s]);
+              result[s] <= scan_code;
+              moved[s] <= scan_code != base[s];
+            end
+          end
+          if (scan_code == 8'sd63) phase <= PHASE_DONE;
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  function automatic logic [10:0] distance(input logic signed [10:0] a, input logic signed [10:0] b);
+    return a > b ? 11'(a - b) : 11'(b - a);
+  endfunction
+
+endmodule

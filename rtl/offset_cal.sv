@@ -1,0 +1,194 @@
+module offset_cal
+  import tram_pkg::*;
+#(
+  parameter int BITS = 16,
+  parameter int WORDS = 64,
+  parameter int SETTLE = 10
+) (
+  input  logic                clk,
+  input  logic                rst_n,
+  input  logic                start,
+  input  logic [3:0]          k_override,
+  input  logic [16*BITS-1:0]  word,
+  output logic [7*BITS-1:0]   trim_even,
+  output logic [7*BITS-1:0]   trim_odd,
+  output logic                busy,
+  output logic                done,
+  output logic                range_fail,
+  output logic                accept_fail,
+  output logic [2*BITS-1:0]   failed,
+  output logic [2*BITS-1:0]   ended
+);
+
+  localparam int SLICERS = 2 * BITS;
+  localparam int DECISIONS = 8 * WORDS;
+  localparam int HALF = DECISIONS / 2;
+  // at least 90 % high above, at most 10 % high below
+  localparam int HIGH_COUNT = (DECISIONS * 9 + 9) / 10;
+  localparam int LOW_COUNT = DECISIONS / 10;
+  localparam int COUNT_WIDTH = $clog2(DECISIONS + 1);
+
+  typedef enum logic [3:0] {
+    PHASE_IDLE, PHASE_SEARCH, PHASE_LOWER, PHASE_UPPER, PHASE_ABOVE, PHASE_BELOW, PHASE_DONE
+  } phase_t;
+
+  phase_t phase;
+  logic [2:0] search_bit;
+  logic [$clog2(SETTLE + WORDS + 1)-1:0] timer;
+  logic counting, last_word;
+
+  logic [6:0] search [SLICERS];
+  logic signed [7:0] code [SLICERS];
+  logic signed [7:0] trial [SLICERS];
+  logic [COUNT_WIDTH-1:0] ones [SLICERS];
+  logic [COUNT_WIDTH-1:0] ones_lower [SLICERS];
+  logic [SLICERS-1:0] end_hit, above_ok, below_ok;
+
+  // acceptance span in codes by trim magnitude, at least 2.5 mV on the measured curves
+  function automatic logic signed [7:0] span(input logic signed [7:0] centre, input logic [3:0] override);
+    logic [7:0] magnitude;
+    magnitude = centre[7] ? -centre : centre;
+    if (override != 0) return $signed({4'd0, override});
+    if (magnitude < 16) return 8'sd4;
+    if (magnitude < 32) return 8'sd3;
+    return 8'sd2;
+  endfunction
+
+  function automatic logic signed [7:0] clip(input logic signed [8:0] value);
+    if (value > 63) return 8'sd63;
+    if (value < -63) return -8'sd63;
+    return value[7:0];
+  endfunction
+
+  function automatic logic [3:0] popcount8(input logic [7:0] bits);
+    logic [3:0] total;
+    total = 0;
+    for (int i = 0; i < 8; i++) total += bits[i];
+    return total;
+  endfunction
+
+  // code under test for each slicer
+  always_comb begin
+    for (int s = 0; s < SLICERS; s++) begin
+      case (phase)
+        PHASE_SEARCH: trial[s] = $signed({1'b0, search[s] | (7'd1 << search_bit)}) - 8'sd64;
+        PHASE_LOWER:  trial[s] = clip(9'(code[s]));
+        PHASE_UPPER:  trial[s] = clip(9'(code[s]) + 9'sd1);
+        PHASE_ABOVE:  trial[s] = clip(9'(code[s]) + 9'(span(code[s], k_override)));
+        PHASE_BELOW:  trial[s] = clip(9'(code[s]) - 9'(span(code[s], k_override)));
+        default:      trial[s] = code[s];
+      endcase
+    end
+  end
+
+  always_comb begin
+    for (int b = 0; b < BITS; b++) begin
+      trim_even[7*b +: 7] = to_trim(trial[2*b]);
+      trim_odd[7*b +: 7] = to_trim(trial[2*b+1]);
+    end
+  end
+
+  assign counting = timer >= SETTLE;
+  assign last_word = timer == SETTLE + WORDS - 1;
+  assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
+  assign done = phase == PHASE_DONE;
+  assign range_fail = done && |end_hit;
+  assign accept_fail = done && !(&above_ok && &below_ok);
+  assign failed = done ? (end_hit | ~above_ok | ~below_ok) : '0;
+  assign ended = done ? end_hit : '0;
+
+  // sequence of measurements
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= PHASE_IDLE;
+      search_bit <= 3'd6;
+      timer <= '0;
+    end else if (start) begin
+      phase <= PHASE_SEARCH;
+      search_bit <= 3'd6;
+      timer <= '0;
+    end else if (busy) begin
+      timer <= last_word ? '0 : timer + 1'b1;
+      if (last_word) begin
+        case (phase)
+          PHASE_SEARCH: begin
+            if (search_bit == 0) phase <= PHASE_LOWER;
+            search_bit <= search_bit - 1'b1;
+          end
+          PHASE_LOWER: phase <= PHASE_UPPER;
+          PHASE_UPPER: phase <= PHASE_ABOVE;
+          PHASE_ABOVE: phase <= PHASE_BELOW;
+          default:     phase <= PHASE_DONE;
+        endcase
+      end
+    end
+  end
+
+  // ones count and result of each slicer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int s = 0; s < SLICERS; s++) begin
+        search[s] <= '0;
+        code[s] <= '0;
+        ones[s] <= '0;
+        ones_lower[s] <= '0;
+      end
+      end_hit <= '0;
+      above_ok <= '0;
+      below_ok <= '0;
+    end else if (start) begin
+      for (int s = 0; s < SLICERS; s++) begin
+        search[s] <= '0;
+        code[s] <= '0;
+        ones[s] <= '0;
+      end
+      end_hit <= '0;
+      above_ok <= '0;
+      below_ok <= '0;
+    end else if (busy) begin
+      for (int s = 0; s < SLICERS; s++) begin
+        if (last_word) ones[s] <= '0;
+        else if (counting) ones[s] <= ones[s] + popcount8(slicer_bits(s));
+      end
+
+      if (last_word) begin
+        for (int s = 0; s < SLICERS; s++) begin
+          case (phase)
+            PHASE_SEARCH: begin
+              search[s][search_bit] <= ones_final(s) < HALF;
+              if (search_bit == 0)
+                code[s] <= $signed({1'b0, search[s] | ((ones_final(s) < HALF) ? 7'd1 : 7'd0)}) - 8'sd64;
+            end
+            PHASE_LOWER: ones_lower[s] <= ones_final(s);
+            PHASE_UPPER: begin
+              // the search ends below -63 or at 63 only when the trip point is out of reach
+              if (code[s] < -63 || code[s] == 63) begin
+                end_hit[s] <= 1'b1;
+                code[s] <= clip(9'(code[s]));
+              end else if ((COUNT_WIDTH + 1)'(ones_final(s)) + ones_lower[s] < DECISIONS) begin
+                code[s] <= code[s] + 8'sd1;
+                end_hit[s] <= code[s] + 8'sd1 == 63;
+              end else begin
+                end_hit[s] <= code[s] == -63;
+              end
+            end
+            PHASE_ABOVE: above_ok[s] <= ones_final(s) >= HIGH_COUNT;
+            PHASE_BELOW: below_ok[s] <= ones_final(s) <= LOW_COUNT;
+            default: ;
+          endcase
+        end
+      end
+    end
+  end
+
+  function automatic logic [7:0] slicer_bits(input int s);
+    logic [7:0] bits;
+    for (int i = 0; i < 8; i++) bits[i] = word[16*(s/2) + 2*i + (s%2)];
+    return bits;
+  endfunction
+
+  function automatic logic [COUNT_WIDTH-1:0] ones_final(input int s);
+    return ones[s] + popcount8(slicer_bits(s));
+  endfunction
+
+endmodule

@@ -1,0 +1,129 @@
+module regs (
+  input  logic         clk,
+  input  logic         rst_n,
+
+  input  logic         reg_en,
+  input  logic         reg_we,
+  input  logic [7:0]   reg_addr,
+  input  logic [15:0]  reg_wdata,
+  output logic [15:0]  reg_rdata,
+
+  output logic         restart,
+  output logic         override,
+  output logic         clear_counts,
+  output logic         prbs_test,
+  output logic [3:0]   k_override,
+  output logic [111:0] override_trim_even,
+  output logic [111:0] override_trim_odd,
+  output logic [63:0]  override_fine,
+  output logic [4:0]   override_coarse,
+
+  input  logic         trained,
+  input  logic         fault,
+  input  logic [3:0]   cause,
+  input  logic [3:0]   state,
+  input  logic [15:0]  train_clocks,
+  input  logic [255:0] error_counts,
+  input  logic [111:0] trim_even,
+  input  logic [111:0] trim_odd,
+  input  logic [63:0]  fine,
+  input  logic [4:0]   coarse,
+  input  logic [111:0] cal_trim_even,
+  input  logic [111:0] cal_trim_odd,
+  input  logic [31:0]  cal_failed,
+  input  logic [31:0]  eye_moved,
+  input  logic [79:0]  slip
+);
+
+  localparam logic [7:0] ADDR_CONTROL = 8'h00;
+  localparam logic [7:0] ADDR_STATUS = 8'h01;
+  localparam logic [7:0] ADDR_TRAIN_CLOCKS = 8'h02;
+  localparam logic [7:0] ADDR_COARSE = 8'h03;
+  localparam logic [7:0] ADDR_CAL_FAILED_EVEN = 8'h04;
+  localparam logic [7:0] ADDR_CAL_FAILED_ODD = 8'h05;
+  localparam logic [7:0] ADDR_EYE_MOVED_EVEN = 8'h06;
+  localparam logic [7:0] ADDR_EYE_MOVED_ODD = 8'h07;
+
+  logic [3:0] index;
+  logic [15:0] even_bits_failed, odd_bits_failed, even_bits_moved, odd_bits_moved;
+
+  assign index = reg_addr[3:0];
+
+  always_comb begin
+    for (int b = 0; b < 16; b++) begin
+      even_bits_failed[b] = cal_failed[2*b];
+      odd_bits_failed[b] = cal_failed[2*b+1];
+      even_bits_moved[b] = eye_moved[2*b];
+      odd_bits_moved[b] = eye_moved[2*b+1];
+    end
+  end
+
+  // writes; restart and clear_counts last one word clock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      restart <= 1'b0;
+      override <= 1'b0;
+      clear_counts <= 1'b0;
+      prbs_test <= 1'b0;
+      k_override <= '0;
+      override_trim_even <= '0;
+      override_trim_odd <= '0;
+      override_fine <= '0;
+      override_coarse <= '0;
+    end else begin
+      restart <= 1'b0;
+      clear_counts <= 1'b0;
+      if (reg_en && reg_we) begin
+        case (reg_addr[7:4])
+          4'h0: begin
+            if (reg_addr == ADDR_CONTROL) begin
+              restart <= reg_wdata[0];
+              override <= reg_wdata[1];
+              clear_counts <= reg_wdata[2];
+              prbs_test <= reg_wdata[3];
+              k_override <= reg_wdata[7:4];
+            end else if (reg_addr == ADDR_COARSE) begin
+              override_coarse <= reg_wdata[4:0];
+            end
+          end
+          4'h2: override_trim_even[7*index +: 7] <= reg_wdata[6:0];
+          4'h3: override_trim_odd[7*index +: 7] <= reg_wdata[6:0];
+          4'h4: override_fine[4*index +: 4] <= reg_wdata[3:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // reads, one word clock after reg_en
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reg_rdata <= '0;
+    end else if (reg_en && !reg_we) begin
+      case (reg_addr[7:4])
+        4'h0: begin
+          case (reg_addr)
+            ADDR_CONTROL:        reg_rdata <= {8'd0, k_override, prbs_test, 1'b0, override, 1'b0};
+            ADDR_STATUS:         reg_rdata <= {4'd0, cause, state, 2'd0, fault, trained};
+            ADDR_TRAIN_CLOCKS:   reg_rdata <= train_clocks;
+            ADDR_COARSE:         reg_rdata <= {11'd0, coarse};
+            ADDR_CAL_FAILED_EVEN: reg_rdata <= even_bits_failed;
+            ADDR_CAL_FAILED_ODD: reg_rdata <= odd_bits_failed;
+            ADDR_EYE_MOVED_EVEN: reg_rdata <= even_bits_moved;
+            ADDR_EYE_MOVED_ODD:  reg_rdata <= odd_bits_moved;
+            default:             reg_rdata <= '0;
+          endcase
+        end
+        4'h1: reg_rdata <= error_counts[16*index +: 16];
+        4'h2: reg_rdata <= {9'd0, trim_even[7*index +: 7]};
+        4'h3: reg_rdata <= {9'd0, trim_odd[7*index +: 7]};
+        4'h4: reg_rdata <= {12'd0, fine[4*index +: 4]};
+        4'h5: reg_rdata <= {9'd0, cal_trim_even[7*index +: 7]};
+        4'h6: reg_rdata <= {9'd0, cal_trim_odd[7*index +: 7]};
+        4'h7: reg_rdata <= {11'd0, slip[5*index +: 5]};
+        default: reg_rdata <= '0;
+      endcase
+    end
+  end
+
+endmodule
