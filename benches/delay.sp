@@ -1,4 +1,4 @@
-delay line walk: every coarse tap on a running 1 GHz clock, fine codes 0 to 7 on eight bits
+delay line walk: every coarse tap on a running 1 GHz clock, fine codes 0 to 15 on two bits
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vvdd vdd 0 {vdd}
@@ -10,12 +10,12 @@ vck ck0 0 pwl(0 0 1n 0 1.03n {vdd} 1.5n {vdd} 1.53n 0 2n 0 2.03n {vdd} 2.5n {vdd
 xck1 ck1 ck0 vdd 0 sg13g2_inv_1
 xck2 ckin ck1 vdd 0 sg13g2_inv_4
 
-* coarse tap walked one step a clk_250 cycle (4.02 ns) through register inverters
-vsel0 nsel0 0 pulse({vdd} 0 14n 30p 30p 3.99n 8.04n)
-vsel1 nsel1 0 pulse({vdd} 0 18.02n 30p 30p 8.01n 16.08n)
-vsel2 nsel2 0 pulse({vdd} 0 26.06n 30p 30p 16.05n 32.16n)
-vsel3 nsel3 0 pulse({vdd} 0 42.14n 30p 30p 32.13n 64.32n)
-vsel4 nsel4 0 pulse({vdd} 0 74.3n 30p 30p 64.29n 128.64n)
+* coarse tap walked one step every 3.42 ns through register inverters
+vsel0 nsel0 0 pulse({vdd} 0 14n 30p 30p 3.39n 6.84n)
+vsel1 nsel1 0 pulse({vdd} 0 17.42n 30p 30p 6.81n 13.68n)
+vsel2 nsel2 0 pulse({vdd} 0 24.26n 30p 30p 13.65n 27.36n)
+vsel3 nsel3 0 pulse({vdd} 0 37.94n 30p 30p 27.33n 54.72n)
+vsel4 nsel4 0 pulse({vdd} 0 65.3n 30p 30p 54.69n 109.44n)
 xsel0 sel0 nsel0 vdd 0 sg13g2_inv_1
 xsel1 sel1 nsel1 vdd 0 sg13g2_inv_1
 xsel2 sel2 nsel2 vdd 0 sg13g2_inv_1
@@ -36,63 +36,37 @@ vlow nlow 0 {vdd}
 xhigh high nhigh vdd 0 sg13g2_inv_1
 xlow low nlow vdd 0 sg13g2_inv_1
 
-* eight bits at codes 0 to 7, the other eight fine inputs as their gate capacitance
-xf0 cout f0 low low low low vdd 0 delay_fine
-xf1 cout f1 low low low high vdd 0 delay_fine
-xf2 cout f2 low low high low vdd 0 delay_fine
-xf3 cout f3 low low high high vdd 0 delay_fine
-xf4 cout f4 low high low low vdd 0 delay_fine
-xf5 cout f5 low high low high vdd 0 delay_fine
-xf6 cout f6 low high high low vdd 0 delay_fine
-xf7 cout f7 low high high high vdd 0 delay_fine
-cfine cout 0 24f
-* clock splitters, slicer (40 fF) and deser4 (15 fF) clock inputs as capacitors
-xe0a e0a f0 vdd 0 sg13g2_inv_4
-xe0b ce0 e0a vdd 0 sg13g2_inv_8
-xo0 co0 f0 vdd 0 sg13g2_inv_4
-cce0 ce0 0 55f
-cco0 co0 0 55f
-xe1a e1a f1 vdd 0 sg13g2_inv_4
-xe1b ce1 e1a vdd 0 sg13g2_inv_8
-xo1 co1 f1 vdd 0 sg13g2_inv_4
-cce1 ce1 0 55f
-cco1 co1 0 55f
-xe2a e2a f2 vdd 0 sg13g2_inv_4
-xe2b ce2 e2a vdd 0 sg13g2_inv_8
-xo2 co2 f2 vdd 0 sg13g2_inv_4
-cce2 ce2 0 55f
-cco2 co2 0 55f
-xe3a e3a f3 vdd 0 sg13g2_inv_4
-xe3b ce3 e3a vdd 0 sg13g2_inv_8
-xo3 co3 f3 vdd 0 sg13g2_inv_4
-cce3 ce3 0 55f
-cco3 co3 0 55f
-xe4a e4a f4 vdd 0 sg13g2_inv_4
-xe4b ce4 e4a vdd 0 sg13g2_inv_8
-xo4 co4 f4 vdd 0 sg13g2_inv_4
-cce4 ce4 0 55f
-cco4 co4 0 55f
-xe5a e5a f5 vdd 0 sg13g2_inv_4
-xe5b ce5 e5a vdd 0 sg13g2_inv_8
-xo5 co5 f5 vdd 0 sg13g2_inv_4
-cce5 ce5 0 55f
-cco5 co5 0 55f
-xe6a e6a f6 vdd 0 sg13g2_inv_4
-xe6b ce6 e6a vdd 0 sg13g2_inv_8
-xo6 co6 f6 vdd 0 sg13g2_inv_4
-cce6 ce6 0 55f
-cco6 co6 0 55f
-xe7a e7a f7 vdd 0 sg13g2_inv_4
-xe7b ce7 e7a vdd 0 sg13g2_inv_8
-xo7 co7 f7 vdd 0 sg13g2_inv_4
-cce7 ce7 0 55f
-cco7 co7 0 55f
+* two bits whose fine codes follow the tap modulo 8, 0 to 7 and 8 to 15, so every code
+* meets four taps; the other fourteen fine inputs as their gate capacitance
+* the fine codes move 1 ns after sel, after the measured edge of the step has left the fine stage
+vcode0 ncode0 0 pulse({vdd} 0 15n 30p 30p 3.39n 6.84n)
+vcode1 ncode1 0 pulse({vdd} 0 18.42n 30p 30p 6.81n 13.68n)
+vcode2 ncode2 0 pulse({vdd} 0 25.26n 30p 30p 13.65n 27.36n)
+xcode0 code0 ncode0 vdd 0 sg13g2_inv_1
+xcode1 code1 ncode1 vdd 0 sg13g2_inv_1
+xcode2 code2 ncode2 vdd 0 sg13g2_inv_1
+xfa cout fa low code2 code1 code0 vdd 0 delay_fine
+xfb cout fb high code2 code1 code0 vdd 0 delay_fine
+cfine cout 0 42f
 
+* clock splitters, slicer (40 fF) and deser4 (15 fF) clock inputs as capacitors
+xea1 ea1 fa vdd 0 sg13g2_inv_4
+xea2 cea ea1 vdd 0 sg13g2_inv_8
+xoa coa fa vdd 0 sg13g2_inv_4
+ccea cea 0 55f
+ccoa coa 0 55f
+xeb1 eb1 fb vdd 0 sg13g2_inv_4
+xeb2 ceb eb1 vdd 0 sg13g2_inv_8
+xob cob fb vdd 0 sg13g2_inv_4
+cceb ceb 0 55f
+ccob cob 0 55f
 
 .control
 set num_threads=1
-save v(vdd) v(ckin) v(cout) v(clk_250) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
-tran 10p 142.7n
+save v(vdd) v(ckin) v(cout) v(clk_250) v(fa) v(fb)
+* a 12 ps maximum step keeps the tap steps within about 1 ps of a 10 ps run at 60 % of its CPU
+tran 12p 124n
+rusage time
 meas tran supply avg v(vdd) from=1n to=2n
 let half = supply/2
 
@@ -100,30 +74,30 @@ let half = supply/2
 meas tran clock_first when v(ckin)=$&half rise=1 td=7.9n
 meas tran out_first when v(cout)=$&half rise=1 td=7.9n
 let coarse = vector(32)*0
-let fine = vector(8)*0
+let fine = vector(16)*0
 let previous = out_first - clock_first
 
-* two edges late in each step, past the first edge after the select moves, each unwrapped
-* against the one before
-foreach item 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let tap = floor($item/2)
-  let edge = $item - 2*tap + 1
-  let start = 14n + 4.02n*(tap - 1) + 2.4n
-  if tap = 0
+* one edge late in each step, past the first edge after the select moves, unwrapped
+* against the tap before; the fine code of each bit is the tap modulo 8
+foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let start = 14n + 3.42n*($tap - 1) + 2.4n
+  if $tap = 0
     let start = 10.2n
   end
-  meas tran out$item when v(cout)=$&half rise=$&edge td=$&start
-  let phase = out$item - clock_first
+  meas tran out$tap when v(cout)=$&half rise=1 td=$&start
+  let phase = out$tap - clock_first
   let delay = phase - 1n*floor((phase - previous)/1n + 0.5)
-  let coarse[$&tap] = coarse[$&tap] + delay/2
+  let coarse[$tap] = delay
   let previous = delay
-  foreach bit 0 1 2 3 4 5 6 7
-    meas tran fine$bit$item when v(f$bit)=$&half rise=1 td=out$item
-    let fine[$bit] = fine[$bit] + (fine$bit$item - out$item)/64
-  end
+  let low_code = $tap - 8*floor($tap/8)
+  let high_code = low_code + 8
+  meas tran fa$tap when v(fa)=$&half rise=1 td=out$tap
+  meas tran fb$tap when v(fb)=$&half rise=1 td=out$tap
+  let fine[$&low_code] = fine[$&low_code] + (fa$tap - out$tap)/4
+  let fine[$&high_code] = fine[$&high_code] + (fb$tap - out$tap)/4
 end
 
-* walked code 8 x coarse + fine
+* walked code 8 x coarse + fine, fine codes 0 to 7
 let code = vector(256)*0
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   foreach bit 0 1 2 3 4 5 6 7
@@ -133,9 +107,14 @@ foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
   let tap_ps = 1e12*coarse[$tap]
   echo tap $tap delay $&tap_ps ps
 end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let fine_ps = 1e12*(fine[$bit] - fine[0])
+  echo fine code $bit delay $&fine_ps ps over code 0
+end
 let step = code[1,255] - code[0,254]
 let coarse_step = coarse[1,31] - coarse[0,30]
 let fine_step = fine[1,7] - fine[0,6]
+let deskew_step = fine[8,15] - fine[7,14]
 
 * clk_250 periods after reset, rising and falling
 let limit = 4n - vecmax(coarse_step)
@@ -144,7 +123,7 @@ meas tran rise1 when v(clk_250)=$&half rise=1 td=20n
 meas tran fall1 when v(clk_250)=$&half fall=1 td=20n
 let last_rise = rise1
 let last_fall = fall1
-foreach edge 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
+foreach edge 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   meas tran rise$edge when v(clk_250)=$&half rise=$edge td=20n
   meas tran fall$edge when v(clk_250)=$&half fall=$edge td=20n
   if rise$edge - last_rise < limit
@@ -162,9 +141,16 @@ let max_step_ps = 1e12*vecmax(step)
 let range_ps = 1e12*(code[255] - code[0])
 let coarse_step_ps = 1e12*mean(coarse_step)
 let fine_step_ps = 1e12*mean(fine_step)
+let fine_ratio = mean(fine_step)/mean(coarse_step)
+let deskew_min_step_ps = 1e12*vecmin(deskew_step)
+let deskew_max_step_ps = 1e12*vecmax(deskew_step)
+let fine0_delay_ps = 1e12*fine[0]
 let tap0_delay_ps = 1e12*coarse[0]
 let boundary = coarse_step - fine[7] + fine[0]
-let boundary_step_ps = 1e12*vecmin(boundary)
+let boundary_min_ps = 1e12*vecmin(boundary)
+let boundary_max_ps = 1e12*vecmax(boundary)
+let coarse_min_step_ps = 1e12*vecmin(coarse_step)
+let coarse_max_step_ps = 1e12*vecmax(coarse_step)
 echo min_step_ps = $&min_step_ps
 echo max_step_ps = $&max_step_ps
 echo range_ps = $&range_ps
@@ -172,6 +158,13 @@ echo short_cycles = $&short_cycles
 echo coarse_step_ps = $&coarse_step_ps
 echo fine_step_ps = $&fine_step_ps
 echo tap0_delay_ps = $&tap0_delay_ps
-echo smallest boundary step $&boundary_step_ps ps
+echo fine0_delay_ps = $&fine0_delay_ps
+echo fine_ratio = $&fine_ratio
+echo deskew_min_step_ps = $&deskew_min_step_ps
+echo deskew_max_step_ps = $&deskew_max_step_ps
+echo boundary_min_ps = $&boundary_min_ps
+echo boundary_max_ps = $&boundary_max_ps
+echo coarse_min_step_ps = $&coarse_min_step_ps
+echo coarse_max_step_ps = $&coarse_max_step_ps
 .endc
 .end

@@ -18,16 +18,27 @@ delay_coarse is a line of 64 inverters (1 um nmos, 2 um pmos, two fingers) with 
 on the last tap. Tap k is taken at the first inverter of pair k (node u_k) by a tap buffer (1 um
 nmos, 2 um pmos), so every line node carries the same load whichever tap is selected. sel[4:0] is
 converted to Gray code by transmission-gate xors and retimed by five static flip-flops clocked
-from out through two inverters. The 32:1 mux is a transmission-gate tree with the leaves in Gray
-order (leaf p carries the tap whose Gray code is p), so one Gray bit moves the selection to an
-adjacent tap, and every tap reaches out through five gates and the same nodes. Repeater inverters
-after the second and the fourth level keep the tree at full swing at 1 GHz. Two inverters restore
-the edge and drive the output. The cell holds 446 devices.
+from out through two inverters. The master's feedback passes a transmission gate that is off while
+the master is transparent, so the write never fights the keeper. The 32:1 mux is a
+transmission-gate tree with the leaves in Gray order (leaf p carries the tap whose Gray code is
+p), so one Gray bit moves the selection to an adjacent tap, and every tap reaches out through five
+gates and the same nodes. Repeater inverters after the second and the fourth level keep the tree
+at full swing at 1 GHz. The select lines of the first two levels are driven by inverters of 16 um
+pmos and 8 um nmos behind a predriver of 4 um and 2 um, and those of the other three levels by
+inverters of 4 um and 2 um behind the flops, so the tap and repeater edges that couple into the
+gates of the tree hardly move them. Two inverters restore the edge and drive the output. The cell
+holds 466 devices.
 
-delay_fine contains an input buffer, the switched stage (the coarse line's inverter, loaded by
-a second one as in the line, with 1, 2, 4 and 8 unit loads switched by code[3:0]) and an output
-inverter that drives the clock splitters. A unit load is a 0.5 um nmos switch in series with a
-1.3 um by 1.3 um cap_cmim. The cell holds 16 devices.
+delay_fine contains an input buffer, two switched stages, a line inverter, a stage of two line
+inverters and an output inverter that drives the clock splitters. The switched stages (x1 and x2)
+are copies of the coarse line's inverter, and the stages after them load each switched node as the
+line loads its own nodes. Bit b of code switches 2^b unit loads onto x1 and as many onto x2. A
+unit load is an inverter of 0.4 um nmos and 0.8 um pmos (0.8 of a line finger) with its input on
+the switched node and its output open, whose sources reach the rails through a footer (0.5 um) and
+a header (1 um) driven by the code bit and its complement. A unit that is switched off keeps its
+gate on the node, but its sources float and it draws little channel charge, so the step is the
+gate charge of the same devices that load the line. Because each bit loads one node that rises and
+one that falls, both clock edges move by the same amount. The cell holds 52 devices.
 
 | cell | ports |
 |---|---|
@@ -54,39 +65,114 @@ Delay walk
 ~~~~~~~~~~
 
 The delay testbench drives delay_coarse from a kit inverter chain at 1 GHz and walks sel one tap
-every 4.02 ns (about one clk_250 cycle) from 0 to 31 through kit inverters, with div4 clocked from
-out. Eight delay_fine copies at fine codes 0 to 7 load out and drive the real clock splitters
-(sg13g2_inv_4 and sg13g2_inv_8), with the slicer (40 fF) and deser4 (15 fF) clock inputs as
-capacitors. The other eight fine inputs are a 24 fF capacitor. Each tap's delay is the mean of two
-rising edges from 2.4 ns after its select moves, and each fine delay is the mean over those 64
-edges. The walked code is 8 x coarse + fine, and a clk_250 cycle counts as short when a rising or
-falling interval is below 4 ns less the largest coarse step.
+every 3.42 ns from 0 to 31 through kit inverters, with div4 clocked from out. Two delay_fine
+copies load out and drive the real clock splitters (sg13g2_inv_4 and sg13g2_inv_8), with the
+slicer (40 fF) and deser4 (15 fF) clock inputs as capacitors. Their codes follow the tap modulo 8,
+0 to 7 on one copy and 8 to 15 on the other, and move 1 ns after sel. The other fourteen fine
+inputs are a 42 fF capacitor. Each tap's delay is taken from the first rising edge of out 2.4 ns
+after its select moves, and each fine delay is the mean over the four taps that carry its code.
+The walked code is 8 x coarse + fine, and a clk_250 cycle counts as short when a rising or falling
+interval is below 4 ns less the largest coarse step. The bench prints the CPU seconds of its
+transient (ngspice `rusage time`).
 
 The step across a coarse boundary is the tap step less seven fine steps. It stays inside 0 to
-20 ps at every corner only when the taps are uniform to a few picoseconds and seven fine steps
-make about 0.8 of a tap. In a hand-run replica of the line stage and of delay_fine, the ratio
-of fine step to tap was 2 % higher at slow and 8 % lower at fast than at typ, because the fine
-load is a cap_cmim while the line is loaded by its own devices.
+20 ps at every corner only when the taps are equal to a few picoseconds and the fine-to-tap ratio
+lies between 0.11 and 0.143.
 
-Results of `signoff sim signoff/tram_line.toml delay --corner CORNER` on the schematic.
+Results of `signoff sim signoff/tram_line.toml delay --corner CORNER` on the schematic with
+estimated wire loads. The crossed corners are `--corner slow --at temp=-40` (ss, 1.14 V, -40 C)
+and `--corner fast --at temp=125 --at vdd=1.14` (ff, 1.14 V, 125 C). `--at` sets deck parameters
+only and refuses res and cap, so the two corners of transistors against passives (ss, 1.14 V,
+125 C with best-case resistors and capacitors, and ff, 1.26 V, -40 C with worst-case ones) were
+run as corners added to a copy of the configuration. The delay path holds no kit resistor or
+capacitor, and those two corners repeat slow and fast. even_odd and odd_even are the mean coarse
+steps from an even tap to the next odd tap and back, computed from the tap delays below.
+fine_ratio is the mean fine step over the mean tap step, and the boundary figures are the smallest
+and largest walked steps across a tap boundary. cpu_s is the CPU time that ngspice reports for the
+transient.
 
-| figure | typ | slow | limit |
-|---|---|---|---|
-| min_step_ps | 6.6 | 3.6 | at least 0 |
-| max_step_ps | 15.4 | 26.9 | at most 20 |
-| range_ps | 1952 | 2740 | at least 500 |
-| short_cycles | 0 | 0 | 0 |
-| coarse_step_ps (mean) | 61.4 | 86.1 | |
-| fine_step_ps (mean) | 7.02 | 10.01 | |
-| tap0_delay_ps | 514 | 728 | |
-| tap steps (ps) | 58.5 to 64.5 | 73.7 to 96.9 | |
-| CPU (s) | 381 | 408 | |
+| figure | typ | slow | fast | ss, -40 C | ff, 1.14 V, 125 C | slow, best passives | fast, worst passives |
+|---|---|---|---|---|---|---|---|
+| min_step_ps | 6.0 | 9.3 | 2.9 | 5.4 | 5.4 | 9.3 | 2.9 |
+| max_step_ps | 8.6 | 16.6 | 6.5 | 14.5 | 8.0 | 16.6 | 6.5 |
+| range_ps | 1963 | 2747 | 1448 | 2681 | 1829 | 2747 | 1448 |
+| short_cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| coarse_step_ps | 61.6 | 86.3 | 45.4 | 84.1 | 57.3 | 86.3 | 45.4 |
+| coarse_min_step_ps | 60.5 | 83.4 | 44.0 | 79.2 | 56.5 | 83.4 | 44.0 |
+| coarse_max_step_ps | 63.1 | 89.3 | 47.0 | 88.3 | 58.9 | 89.3 | 47.0 |
+| even_odd | 61.9 | 88.0 | 45.6 | 86.8 | 57.7 | 88.0 | 45.6 |
+| odd_even | 61.2 | 84.4 | 45.1 | 81.2 | 56.9 | 84.4 | 45.1 |
+| fine_step_ps | 7.8 | 10.4 | 5.9 | 10.6 | 7.3 | 10.4 | 5.9 |
+| fine_ratio | 0.126 | 0.121 | 0.129 | 0.125 | 0.127 | 0.121 | 0.129 |
+| boundary_min_ps | 6.0 | 10.6 | 2.9 | 5.4 | 5.4 | 10.6 | 2.9 |
+| boundary_max_ps | 8.6 | 16.6 | 5.9 | 14.5 | 7.8 | 16.6 | 5.9 |
+| deskew_min_step_ps | 7.3 | 10.6 | 5.9 | 10.8 | 7.1 | 10.6 | 5.9 |
+| deskew_max_step_ps | 10.3 | 11.5 | 8.3 | 15.2 | 8.3 | 11.5 | 8.3 |
+| tap0_delay_ps | 513.8 | 725.9 | 367.0 | 720.5 | 460.5 | 725.9 | 367.0 |
+| fine0_delay_ps | 289.2 | 409.9 | 206.1 | 393.7 | 262.7 | 409.9 | 206.1 |
+| cpu_s | 195 | 173 | 193 | 167 | 191 | 181 | 192 |
 
-Fast had not finished when these notes were written. At slow, max_step_ps fails on the coarse
-boundaries. The steps from an even tap to the next odd tap average 92.7 ps and those from an odd
-tap to the next even tap 79.1 ps, and the difference grows along the line, while at typ the two
-average 61.9 and 60.8 ps. The cause is not yet found. Only g0 moves on an even-to-odd step, so
-the g0 flop and the settling of the leaf level at slow are the first suspects.
+The tap delay runs from the bench's clock input (ckin) to out, and fine0_delay_ps from out to the
+output of delay_fine at code 0. The delay from ckin to the output of delay_fine at walked code
+8c + f is the delay of tap c plus fine0_delay_ps plus the delay of fine code f below.
+
+Tap delays (ps).
+
+| tap | typ | slow | fast | ss, -40 C | ff, 1.14 V, 125 C | slow, best passives | fast, worst passives |
+|---|---|---|---|---|---|---|---|
+| 0 | 513.8 | 725.9 | 367.0 | 720.5 | 460.5 | 725.9 | 367.0 |
+| 1 | 575.6 | 813.0 | 412.8 | 806.4 | 518.4 | 813.0 | 412.8 |
+| 2 | 636.9 | 898.5 | 457.7 | 888.5 | 575.2 | 898.5 | 457.7 |
+| 3 | 697.5 | 986.3 | 503.6 | 975.5 | 633.0 | 986.3 | 503.6 |
+| 4 | 759.0 | 1070.5 | 548.5 | 1055.9 | 689.8 | 1070.5 | 548.5 |
+| 5 | 821.0 | 1158.0 | 594.1 | 1141.8 | 747.6 | 1158.0 | 594.1 |
+| 6 | 882.0 | 1242.5 | 639.1 | 1223.3 | 804.9 | 1242.5 | 639.1 |
+| 7 | 944.6 | 1330.5 | 684.9 | 1309.8 | 862.5 | 1330.5 | 684.9 |
+| 8 | 1005.1 | 1414.7 | 729.9 | 1391.8 | 919.1 | 1414.7 | 729.9 |
+| 9 | 1066.9 | 1502.4 | 775.5 | 1477.4 | 976.6 | 1502.4 | 775.5 |
+| 10 | 1128.0 | 1586.9 | 820.7 | 1558.8 | 1033.8 | 1586.9 | 820.7 |
+| 11 | 1189.9 | 1675.0 | 866.1 | 1644.6 | 1091.6 | 1675.0 | 866.1 |
+| 12 | 1251.5 | 1759.8 | 911.4 | 1727.1 | 1148.5 | 1759.8 | 911.4 |
+| 13 | 1313.5 | 1849.2 | 956.6 | 1815.4 | 1206.3 | 1849.2 | 956.6 |
+| 14 | 1374.6 | 1932.7 | 1001.9 | 1895.4 | 1263.3 | 1932.7 | 1001.9 |
+| 15 | 1436.8 | 2020.8 | 1047.8 | 1982.3 | 1320.8 | 2020.8 | 1047.8 |
+| 16 | 1498.6 | 2105.3 | 1093.0 | 2064.3 | 1378.0 | 2105.3 | 1093.0 |
+| 17 | 1560.2 | 2194.0 | 1138.6 | 2152.2 | 1435.5 | 2194.0 | 1138.6 |
+| 18 | 1621.1 | 2277.4 | 1182.6 | 2231.4 | 1492.2 | 2277.4 | 1182.6 |
+| 19 | 1682.7 | 2365.5 | 1229.6 | 2317.9 | 1550.2 | 2365.5 | 1229.6 |
+| 20 | 1744.3 | 2449.9 | 1274.4 | 2400.0 | 1607.7 | 2449.9 | 1274.4 |
+| 21 | 1805.3 | 2537.2 | 1320.0 | 2487.1 | 1664.8 | 2537.2 | 1320.0 |
+| 22 | 1866.8 | 2622.6 | 1365.0 | 2568.2 | 1722.0 | 2622.6 | 1365.0 |
+| 23 | 1928.7 | 2710.4 | 1410.9 | 2653.7 | 1779.9 | 2710.4 | 1410.9 |
+| 24 | 1989.8 | 2794.8 | 1456.2 | 2735.2 | 1836.9 | 2794.8 | 1456.2 |
+| 25 | 2051.6 | 2882.8 | 1501.1 | 2822.2 | 1895.0 | 2882.8 | 1501.1 |
+| 26 | 2112.7 | 2967.5 | 1547.1 | 2903.8 | 1951.6 | 2967.5 | 1547.1 |
+| 27 | 2174.3 | 3056.1 | 1592.5 | 2990.8 | 2009.0 | 3056.1 | 1592.5 |
+| 28 | 2235.6 | 3140.1 | 1638.3 | 3072.6 | 2065.7 | 3140.1 | 1638.3 |
+| 29 | 2297.8 | 3228.9 | 1683.0 | 3160.4 | 2124.6 | 3228.9 | 1683.0 |
+| 30 | 2358.9 | 3312.3 | 1728.3 | 3239.9 | 2181.3 | 3312.3 | 1728.3 |
+| 31 | 2422.0 | 3399.8 | 1773.9 | 3327.3 | 2238.2 | 3399.8 | 1773.9 |
+
+Fine delays over code 0 (ps), each the mean of the four taps that carried the code.
+
+| fine code | typ | slow | fast | ss, -40 C | ff, 1.14 V, 125 C | slow, best passives | fast, worst passives |
+|---|---|---|---|---|---|---|---|
+| 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| 1 | 7.1 | 9.3 | 5.3 | 9.9 | 6.8 | 9.3 | 5.3 |
+| 2 | 14.3 | 19.7 | 11.2 | 20.6 | 13.9 | 19.7 | 11.2 |
+| 3 | 22.1 | 29.8 | 16.9 | 30.7 | 21.0 | 29.8 | 16.9 |
+| 4 | 30.1 | 40.0 | 23.3 | 42.0 | 29.0 | 40.0 | 23.3 |
+| 5 | 38.0 | 50.6 | 29.2 | 52.3 | 35.9 | 50.6 | 29.2 |
+| 6 | 46.2 | 61.8 | 35.1 | 63.3 | 43.5 | 61.8 | 35.1 |
+| 7 | 54.5 | 72.8 | 41.1 | 73.9 | 51.1 | 72.8 | 41.1 |
+| 8 | 64.7 | 83.3 | 49.4 | 89.1 | 58.3 | 83.3 | 49.4 |
+| 9 | 72.1 | 93.9 | 55.3 | 99.9 | 65.6 | 93.9 | 55.3 |
+| 10 | 80.5 | 105.0 | 61.4 | 111.6 | 73.3 | 105.0 | 61.4 |
+| 11 | 88.6 | 116.0 | 67.7 | 122.5 | 80.5 | 116.0 | 67.7 |
+| 12 | 97.0 | 127.1 | 74.0 | 134.2 | 88.8 | 127.1 | 74.0 |
+| 13 | 105.2 | 138.2 | 80.2 | 145.4 | 96.2 | 138.2 | 80.2 |
+| 14 | 113.6 | 149.7 | 86.8 | 156.9 | 103.9 | 149.7 | 86.8 |
+| 15 | 122.2 | 160.7 | 93.0 | 167.7 | 111.6 | 160.7 | 93.0 |
 
 Design notes
 ------------
@@ -170,6 +256,64 @@ switch the tree just after the edge that clocks them. The testbench measures fro
 each step, which leaves out that edge for any phase of the step against the clock.
 
 The walk used to hold sel for one clk_125 cycle (8.04 ns, 270 ns in all, 695 s of CPU at typ).
-Stepping every 4.02 ns halves the run with the same edges measured. The line keeps edges moving
-at every instant, so the truncation error sets the time step and a longer maximum step saves
-little.
+Stepping every 4.02 ns halved the run with the same edges measured.
+
+The coarse taps of the first sign-off alternated at slow, 92.7 ps from an even tap to the next odd
+tap and 79.1 ps back. A hand-run walk of taps 0 to 7 at slow with the inner nodes saved showed the
+line itself uniform to 1 ps a tap, so the difference came from the tree. Its select lines rippled
+by 40 to 90 mV peak to peak, because every tap edge couples into gt0 and gb0 through the gates of
+the 32 leaf switches, which one 2 um inverter held, and g2 to g4 came straight from the flops. The
+ripple that the selected edge meets depends on the tap and on g0, so the delay through the tree
+alternated by up to 5 ps in that run and more along the whole line. The first two select levels
+now have drivers eight times as wide and the other three a buffer of 4 um and 2 um behind the
+flop. The ripple fell to 6 to 14 mV, and the tree's delay stayed within about 2 ps from tap to tap
+in the same hand run. The remaining difference between even and odd steps (even_odd and odd_even
+in the results) is largest at ss, 1.14 V and -40 C, 5.6 ps.
+
+The cap_cmim loads of the old delay_fine did not track the line over corners, so the fine-to-tap
+ratio was 2 % higher at slow and 8 % lower at fast than at typ. Five unit loads were tried in a
+hand-run replica (two taps of line inverters with their tap buffers, and sixteen delay_fine at
+codes 0 to 15 behind the coarse output stage), which gave these fine-to-tap ratios:
+
+| unit load | typ | slow | fast | note |
+|---|---|---|---|---|
+| transmission gate into a unit inverter, on x1 only | | | | step of the rising edge 1.6 times that of the falling edge at typ |
+| the same on x1 and x2 | 0.195 | 0.180 | 0.192 | steps shrink at the top codes at slow |
+| nmos and pmos capacitors, sources driven by the code | 0.052 | 0.045 | 0.057 | no drift from -40 to 125 C at ss, 26 % from slow to fast |
+| unit inverter with footer and header, x2 on the output inverter | 0.129 | 0.115 | 0.138 | |
+| the same with line inverters after x2 (this design) | | 0.120 | 0.136 | |
+
+An inverter whose pmos is twice its nmos takes more charge below mid-rail than above, so a load on
+one node moves the two clock edges apart. Loading one rising and one falling node cancels that. A
+series gate at mid-rail weakens more than the line's inverters at ss and 125 C, and the capacitors
+lack the line's Miller charge and drift with process. With x2 on the four-finger output inverter
+the ratio spread by 19 % from slow to fast, and with line inverters after x2 by 14 %. The walk,
+whose fine copies hang on the real coarse output, gives 0.121 to 0.129 over the seven corners in
+the results. The replica's tap read 13 ps long at first because the coarse output stage hung on a
+line node. It now hangs on the end of the line, and its tap agrees with the cell.
+
+The first walk with the new cells tied the fine codes to sel[2:0] and measured code 7 below
+code 6 at slow. The second edge of a step could leave out after the next select moved, and the
+fine code moved at once while the coarse tap waited for its flop. The fine codes now come from
+their own register inverters 1 ns after sel, and each step measures one edge.
+
+With two fine copies of 52 devices the walk took 355 s of CPU at slow with a 10 ps maximum step.
+A 20 ps step took 181 s but moved single tap steps by up to 2.2 ps against the 10 ps run, and
+15 ps by up to 2.9 ps at typ. Measuring one edge a tap lets the step shrink to 3.42 ns (124 ns in all),
+and at a 12 ps maximum step the tap steps agree with the 10 ps run within 0.8 ps at typ and 1.1 ps
+at slow.
+
+At ss, 1.14 V and -40 C the first walk of the reworked line moved the tap only when sel[4]
+changed. In a hand run the master node of the g0 flop rose to 0.53 V only while d0 sat at
+1.16 V, because the always-on master keeper held it against the xor and the master gate in series,
+whose pmos is weakest there. sel[4] passes one gate only and still wrote. Weakening the keepers
+had cured the same fault at typ, so the master feedback now passes a transmission gate (0.3 um)
+that is off while the master is transparent. The same hand run then wrote g0 on the first edge.
+
+With the wide drivers hung directly on the g0 and g1 flops, the tap 0 delay at ss, 1.14 V
+and -40 C read 879 ps against 806 ps for tap 1. The flops start from the operating point with every
+bit high, and the first loading edge left g0 and g1 at 0.75 V when the slave closed, so the slave
+keeper, which reads the flop's own output, restored the old value. The flops wrote only on the
+clock edges after 10 ns. A predriver of 4 um and 2 um now sits between each of these flops and
+its select drivers, and in a hand run of the first 13 ns of the bench at that corner every bit took
+sel on the first loading edge.
