@@ -65,5 +65,7 @@ let share = 100 * (1 - c_phase / c_ground)
 let c_ground_ff = c_ground * 1e15
 echo line_cap_ff = $&c_ground_ff
 echo coupling_pct = $&share
+
+rusage elapsed
 .endc
 .end

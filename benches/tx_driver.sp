@@ -72,5 +72,7 @@ let gap_fall = n_on - p_off
 let gap = min(gap_rise, gap_fall)
 let deadtime_ps = gap * 1e12
 echo deadtime_ps = $&deadtime_ps
+
+rusage elapsed
 .endc
 .end

@@ -1,2 +1,3 @@
-* output strap across three device units and the mim plate, about 40 um at 0.1 fF/um
-cw_out out 0 4f
+* output strap across two device units and both capacitors, about 60 um at 0.1 fF/um
+cw_out out 0 6f
+cw_pg pg 0 4f

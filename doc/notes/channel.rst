@@ -55,7 +55,15 @@ coupling_pct compares the victim's capacitance at 1 MHz with cpad=0 and no pad_e
 Results
 -------
 
-Run with ``signoff sim signoff/tram_line.toml channel --corner CORNER``.
+Channel model with the schematic pads and tia. The runs used a copy of
+signoff/tram_line.toml with two corners added (below), as ``signoff sim COPY channel
+--corner CORNER`` for typ, slow and fast, ``--corner slow --at temp=-40`` (ss,
+1.14 V, -40 C) and ``--corner fast --at temp=125 --at vdd=1.14`` (ff, 1.14 V, 125 C). The
+crossings of passives against transistors use two corners of a design configuration,
+slow_bcs (ss, 1.14 V, 125 C, resistors and capacitors bcs) and fast_wcs (ff, 1.26 V,
+-40 C, resistors and capacitors wcs), because signoff's ``--at`` does not reach the model
+corners of resistors and capacitors. The bench prints its run time (``rusage elapsed``),
+under 2 s at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -64,15 +72,31 @@ Run with ``signoff sim signoff/tram_line.toml channel --corner CORNER``.
      - typ
      - slow
      - fast
+     - slow, -40 C
+     - fast, 125 C, 1.14 V
+     - slow_bcs
+     - fast_wcs
    * - loss_db
-     - 3.33
-     - 4.77
-     - 2.36
+     - 3.34
+     - 4.79
+     - 2.38
+     - 2.40
+     - 4.78
+     - 4.79
+     - 2.38
    * - loss_tia_db
-     - 0.45
-     - 0.68
-     - 0.33
+     - 0.58
+     - 0.85
+     - 0.42
+     - 0.51
+     - 0.83
+     - 0.88
+     - 0.44
    * - coupling_pct
+     - 50.0
+     - 50.0
+     - 50.0
+     - 50.0
      - 50.0
      - 50.0
      - 50.0
@@ -80,6 +104,16 @@ Run with ``signoff sim signoff/tram_line.toml channel --corner CORNER``.
      - 800
      - 800
      - 800
+     - 800
+     - 800
+     - 800
+     - 800
+
+The line's loss follows the copper temperature alone, because the kit's corners do not
+reach the interposer model. The pads move it by about 0.02 dB. loss_tia_db uses the tia of the
+second design (the divider-shifted inverter), whose input resistance is higher than the
+first lane's at typ (41 against 36 ohm), so it reads 0.58 dB at typ against 0.45 dB before.
+The channel_loss row is judged at typ only.
 
 The loss depends on the neighbour termination. A hand run at typ with the victim from 50 ohm into the far pad gave 3.24 dB with both neighbours grounded at both ends, 3.33 dB with 200 ohm at their transmit ends and 50 ohm at their receive ends, and 2.85 dB with the neighbours open. The plan's figure of 3.17 dB sits between the grounded and open cases.
 
