@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean
+.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots
 
 all: cells
 
@@ -70,3 +70,45 @@ plots: setup
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_channel.py
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/plot_eye.py
+
+# receive and transmit logic: the cocotb bench on the link model and the Icarus reset test
+logic: setup
+	$(PYTHON) -m tests.logic
+
+logic-test: setup
+	$(PYTHON) -m pytest -q tests/logic
+
+# training trace of bit 0 at slow, from the cocotb bench
+logic-plot: setup
+	$(PYTHON) -m pip install -q matplotlib
+	TRAM_TRACE=$(CURDIR)/build/logic/trace_slow.json $(PYTHON) -m tests.logic --cases training_slow
+	$(PYTHON) scripts/plot_training.py build/logic/trace_slow.json
+
+# model bench at each corner, then the IBIS and AMI views of all three in views/
+MODEL_CONFIG ?= $(SIGNOFF_CONFIG)
+MODEL_RUNS = build/signoff/$(basename $(notdir $(MODEL_CONFIG))).sim.model/spec/model
+model: setup cells
+	signoff sim $(MODEL_CONFIG) model --corner $(or $(CORNER),typ)
+
+# signoff sim exits 1 while a row of the bench is unmet (training_time until the logic runs in
+# it), so each corner is judged by the files that the bench leaves
+views: setup cells
+	@mkdir -p build/views
+	for corner in typ slow fast; do \
+	  signoff sim $(MODEL_CONFIG) model --corner $$corner; \
+	  cp $(MODEL_RUNS)/$$corner/ibis_$$corner.json $(MODEL_RUNS)/$$corner/tia_$$corner.json \
+	    $(MODEL_RUNS)/$$corner/link_$$corner.json build/views/ || exit 1; \
+	done
+	$(PYTHON) -m model.views build/views
+
+# the AMI receiver built with g++ beside copies of both views, so build/views loads as it is;
+# its tests then load it through pyibis-ami
+ami: setup
+	@mkdir -p build/views
+	$(PYTHON) -c 'from model import ami; ami.build("build/views")'
+	cp views/tram_line.ibs views/tram_line_rx.ami build/views/
+	$(PYTHON) -m pytest -q tests/test_model_views.py
+
+# bathtub and statistical eye of the last views run at typ
+model-plots: setup
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/plot_bathtub.py build/views/link_typ.json

@@ -80,6 +80,7 @@ def main():
     parser.add_argument("--corner", help="train at one corner only and print training_us")
     parser.add_argument("--params", help="link parameters of that corner (JSON)")
     parser.add_argument("--cases", help="comma-separated cocotb cases to run")
+    parser.add_argument("--codes", help="with --corner: write the trained codes of every bit here (JSON)")
     args = parser.parse_args()
 
     if args.corner:
@@ -94,6 +95,10 @@ def main():
             print(f"# training at {args.corner} failed: {figures}")
             return 1
         print(f"training_us = {times[0]:.2f}")
+        if args.codes:
+            trained = next(f for f in figures if f["case"] == f"training_{args.corner}")
+            keys = ("coarse", "fine", "trim_final", "trim_calibrated", "time_us")
+            Path(args.codes).write_text(json.dumps({key: trained[key] for key in keys}))
         return 0
 
     outcomes, figures = run_cocotb(BUILD / "cases", args.cases.split(",") if args.cases else None)

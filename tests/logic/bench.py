@@ -66,6 +66,9 @@ def pack(bits):
     return int.from_bytes(np.packbits(bits, bitorder="little").tobytes(), "little")
 
 
+LANE_BIT = 15
+
+
 class Bench:
     def __init__(self, dut, parameters, seed=1, offsets_mv=None, tx_phase_bits=0, tx_delay_ns=3.0,
                  tx_fault=0, clock_run=True, user_seed=None, **link_options):
@@ -238,7 +241,11 @@ def parameters(corner):
 
 
 async def train_corner(dut, corner):
-    bench = Bench(dut, parameters(corner), seed=11)
+    link_parameters = parameters(corner)
+    # the transistor lane simulates bit 15, at the far end of the spine, with nominal devices
+    offsets = np.random.default_rng(11).normal(0.0, link_parameters.offset_sigma_mv, (16, 2))
+    offsets[LANE_BIT] = 0.0
+    bench = Bench(dut, link_parameters, seed=11, offsets_mv=offsets)
     await bench.start()
     result = await bench.until_done()
     figures = dict(result)
@@ -247,6 +254,8 @@ async def train_corner(dut, corner):
         final, calibrated, fine, coarse = await bench.codes()
         figures["coarse"] = coarse
         figures["fine"] = fine
+        figures["trim_final"] = final.tolist()
+        figures["trim_calibrated"] = calibrated.tolist()
         figures["acceptance_span_mv"] = round(acceptance_span(bench, calibrated), 2)
     figures["coarse_jumps"] = bench.coarse_jumps
     record(f"training_{corner}", **figures)

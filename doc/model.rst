@@ -1,0 +1,385 @@
+Link model
+==========
+
+The link model describes one tram-line data bit, and the fifteen bits beside it, from the
+transmit driver's input to the slicer decision. It is built at each corner from short
+transistor benches of the project's own cells and channel, so every figure of the model comes
+from the schematic (estimated wire loads) through the model, and none is typed in by hand
+except the stated noise and jitter.
+
+The model bench is the command bench ``model`` (``python3 -m model``). At each corner it runs
+the block benches below in ``$SIGNOFF_DIR``, builds the statistical eye of all sixteen bits,
+writes the link model's parameter file, writes and parses the corner's IBIS tables, and builds
+and runs the AMI receiver through pyibis-ami. It then trains the logic in cocotb on that
+parameter file (``python3 -m tests.logic --corner CORNER --params FILE``) and passes on its
+training_us. It exits non-zero when a simulation fails or a result can't be read. A training
+that fails is the logic's result, so it leaves training_us unprinted and the bench's own
+figures standing. The lane bench calls ``model.__main__.run`` for the same block benches and
+eyes.
+
+Block benches
+-------------
+
+Every deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs one ngspice thread and
+prints its CPU seconds in the bench's log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - result
+   * - pin_iv
+     - tx_driver with pad_esd pulling up, pulling down and in high impedance, and pad_esd with
+       rx_frontend, the pad swept from -1.4 to 2.6 V
+     - driver and receiver I-V tables
+   * - driver_vt
+     - tx_driver and pad_esd into 50 ohm to ground and to the supply, input from a kit inverter
+     - V-t tables and ramps
+   * - pin_capacitance
+     - both pins at their own bias, AC at 100 MHz
+     - C_comp of driver and receiver
+   * - channel_ac, channel_pulse
+     - six copies of the interposer, one port driven from 50 ohm in each and the others in 50 ohm,
+       and a one-UI pulse in the time domain
+     - six-port S-parameters (Touchstone in ``interposer.s6p``) and the FFT check
+   * - data_path
+     - tx_driver on vdd_tx, interposer, pad_esd and rx_frontend with its slicers in reset,
+       neighbours as bench sources behind 200 ohm ending in 50 ohm, as in the lane
+     - PRBS7 eye, steady levels, pulse responses of the victim and of each neighbour
+   * - small_signal
+     - the data path held low, and a second front end at its quiescent point
+     - output noise at the slicer input (.noise), the tia transfer from pad to slicer input
+   * - trim_curve
+     - 21 front ends (tia, replica with its decoupling, one slicer with its own clock split),
+       the tia driven by a bench current, codes through kit inverters, outputs into kit
+       inverters
+     - trip points by a parallel bisection, one decision a clock at 1 GHz
+   * - clock_delays
+     - delay_coarse, sixteen delay_fine at fine codes 0 to 15 with the clock split and its
+       loads, the clock spine with a delay_fine input at each bit
+     - tap delays, fine delays, spine skew
+   * - aperture
+     - the whole transistor lane at code 0 with data whose transitions slide 14 ps a bit
+       (tramline.lane)
+     - each slicer's decision instant after its clock edge, clock latency and duty
+
+Pulse responses
+---------------
+
+All times run from the transmit driver's input edge of the pulsed bit, and every level is the
+slicer input, the replica output less the tia output, so a one is positive. The victim's pulse
+response is that level for one isolated one-bit pulse less the level of a long run of zeros.
+The neighbour response is the level at the victim for one pulse on one neighbour, launched at
+the same instant as a victim bit would be. Both are sampled every 10 ps over 14 UI.
+
+The data path run first carries 64 bits of PRBS7 on the victim with both neighbours switching.
+The eye of that part, measured by tramline.eye, is printed beside the model's for comparison,
+and its centre level against the replica is the transmit offset.
+
+Statistical eye
+---------------
+
+The eye is built from the pulse responses alone. For a sampling instant t after the driver's
+input edge, the main cursor is the victim's pulse at t, and the ISI taps are the pulse at t
+plus and minus whole UIs. Each neighbour adds its own taps at the same instants. Every bit of
+the victim and of both neighbours is a one with probability one half.
+
+With noise and jitter off, the lowest one is the cursor plus every negative tap, and the
+highest zero is the sum of every positive tap. The height at an instant is their difference,
+and the width is the run of instants with a positive height, measured as tramline.eye measures
+the transistor eye. These are ``stat_height_mv`` and ``stat_width_ui``.
+
+With noise and jitter on, the level of the taps is a distribution, built by one two-point
+convolution a tap on a 0.1 mV grid. Gaussian noise of the stated rms is convolved with it, which
+gives the error rate at each instant and threshold. The threshold is the middle of the eye at
+its centre. The error rate against the instant is then convolved with the jitter, a Gaussian of
+the stated rms and two impulses half the measured duty error apart (the even and odd slicers
+share one fine code). The bathtub is that rate over 1.5 UI, and its opening at 1e-12 is read on
+the logarithm of the rate.
+
+Each of the sixteen bits samples at the trained instant plus its clock skew, less the whole fine
+steps that deskew gives it. The skew is the spine's, from the clock_delays run, relative to the
+lane's bit at the far end. The timing margin of a bit is twice the distance from its sampling
+instant to the nearer bathtub edge, and ``margin_ui`` is the smallest over the sixteen bits. It
+is an estimate with the stated noise and jitter and with both neighbours switching.
+
+Stated noise and jitter
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - origin
+   * - noise at the slicer input
+     - 1 mV rms
+     - budget, with the tia's own output noise from the .noise run printed as tia_noise_mv_rms
+   * - clock-path random jitter
+     - 2 ps rms
+     - budget
+   * - duty error
+     - measured
+     - odd slicer clock edge less the even one, less one UI, on the lane's aperture run
+   * - untrimmed offset spread
+     - 15 mV rms
+     - budget, because the model bench runs nominal devices only
+
+ngspice's devices are silent in transient, so the transistor eyes hold no random noise. Error
+rates from the model are estimates with the noise and jitter above.
+
+Parameter file
+--------------
+
+Each corner writes ``link_CORNER.json`` in ``$SIGNOFF_DIR`` for the link model of the logic's
+bench. Times are in ps from the transmit driver's input edge, and levels are in mV at the slicer
+input, positive for a one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - contents
+   * - corner, source, ui_ps
+     - corner name, the run that made the file, 500
+   * - pulse_step_ps, pulse_mv, neighbour_mv
+     - step and samples of the victim's and of one neighbour's pulse response
+   * - zero_mv, tx_offset_mv, idle_mv
+     - level for a long run of zeros, eye centre level with PRBS7 running, level with the
+       driver in high impedance
+   * - trim_mv
+     - shift of the trip point at codes -63 to 63 against code 0, nominal devices
+   * - offset_sigma_mv
+     - spread of the untrimmed offset
+   * - delay_ps
+     - even slicer clock edge after the clock driver's input edge at each walked code
+       (8 x coarse + fine, fine 0 to 7)
+   * - fine_ps
+     - extra delay of fine codes 0 to 15 at coarse 0
+   * - decision_ps
+     - decision instant after each slicer's clock edge (even, odd)
+   * - duty_ps
+     - odd slicer clock edge less the even one, less one UI
+   * - skew_ps
+     - each bit's clock skew against bit 15, the lane's own bit at the far end of the spine
+   * - word_latency_bits
+     - base, the clock edges from a word's first decision to the edge that captures it, and by_fine,
+       the change at each fine code
+   * - noise_mv_rms, jitter_ps_rms
+     - stated noise and jitter
+
+delay_ps is the lane's clock latency at code 0, followed through each stage of the clock path,
+plus the tap and fine delays of the clock_delays run. The fine codes 8 to 15 are read through
+fine_ps. word_latency_bits.base is 7, from the deserialiser note (section Timing): the word that
+the logic captures on the clk_250 edge nearest bit-clock edge m holds the even decisions of edges
+m-7 to m-4 and the odd ones half an edge later. by_fine is zero because that grouping holds at
+fine codes 0 and 15 while word_retime keeps its setup and hold.
+
+The trim curve is measured at codes 0, +-1, +-2, +-4, +-8, +-16 and +-32, and at -63, -47, -31,
+-3, 3, 31, 47 and 63 as checks. Every other code is the sum of its bits' shifts. A measured code
+keeps its own value, and the bench prints each check code's measured shift less the sum.
+
+IBIS and AMI views
+------------------
+
+``views/tram_line.ibs`` holds two components, tram_line_tx and tram_line_rx, each with a data
+and a clock pin. The transmit model (3-state) has pull-up, pull-down and ground clamp tables
+from -1.26 to 2.52 V, ramps into 50 ohm, and rising and falling waveforms into 50 ohm to ground
+and to the supply. The receive model (Input) has C_comp and one I-V table that holds the tia's
+input termination and the ESD diodes. The typ, min and max columns are the typ, slow and fast
+corners, each on its own die supply (1.2, 1.14 and 1.26 V). The models stop at the die pad: the
+98 fF of pad metal in the project's channel model and the bump belong to the interposer's own
+netlist, and the package is zero.
+
+The receive model carries an AMI receiver (``tram_line_rx.so`` built from
+``views/tram_line_rx.cpp`` with g++, and ``views/tram_line_rx.ami``). AMI_Init applies the tia's
+transfer from pad voltage to slicer input to the channel's impulse response and to every
+aggressor row, as one lead-lag and one pole section (bilinear, at the sample interval). The
+transfer is a gain, one zero and two poles fitted to the data path run itself, so that the
+victim's pad-voltage pulse passed through it gives the slicer-input pulse. The fit starts from
+the small-signal transfer at the tia's quiescent point. That transfer alone has a higher gain
+(5.5 against 4.5 at typ), because a one-bit pulse moves the tia from its zero level, where the
+line pulls about 1.2 mA from it, and not about its quiescent point. The values of each corner sit
+in Corner parameters. There is no AMI_GetWave, so the model is for statistical simulation.
+
+An interposer team runs its own channel between the tram_line_tx and tram_line_rx pins with
+the IBIS buffers at both ends, takes the impulse response at the receive pad, and passes it
+with the neighbours' crosstalk rows to AMI_Init. The output is the slicer input in volts. The
+eye needs at least 80 mV and 0.55 UI at slow, and the slicer's own sensitivity (10 mV), residual
+offset (12 mV) and aperture (40 ps) come out of that opening.
+
+``make views`` runs the model bench at typ, slow and fast and assembles both files from the
+three runs, and ``python3 -m model.views FOLDER`` does the assembly alone. ``make ami`` builds
+the shared object into ``build/views`` beside copies of both files, so that folder loads in an
+IBIS-AMI simulator as it is, and runs the tests that load it through pyibis-ami. The bench at one
+corner writes ``tram_line_CORNER.ibs`` with that corner in the typ column and parses it with
+pyibis-ami.
+
+Results
+-------
+
+Every figure comes from the schematic with estimated wire loads through the model, from one
+run of the bench at each corner (``signoff sim`` of the model bench with ``--corner typ``, ``slow``
+and ``fast``, on a copy of the project's configuration that carries the bench). The transistor
+eye is the data path run's own, about 40 PRBS7 bits after 16 of settling, with both neighbours
+switching, measured by tramline.eye. The timing margin is an estimate with 1 mV rms of noise,
+2 ps rms of random jitter and the duty error in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - statistical eye height, noise and jitter off (mV)
+     - 444.6
+     - 305.9
+     - 543.9
+   * - statistical eye width, noise and jitter off (UI)
+     - 0.968
+     - 0.953
+     - 0.978
+   * - AMI eye height, noise and jitter off (mV)
+     - 446.2
+     - 302.9
+     - 545.1
+   * - AMI eye width, noise and jitter off (UI)
+     - 0.963
+     - 0.952
+     - 0.964
+   * - transistor eye of the data path run, PRBS7 (mV)
+     - 443.2
+     - 318.1
+     - 542.1
+   * - transistor eye of the data path run, PRBS7 (UI)
+     - 0.968
+     - 0.955
+     - 0.977
+   * - timing margin at 1e-12, sixteen bits, estimate (UI)
+     - 0.868
+     - 0.782
+     - 0.901
+   * - training time of the logic on the link model (us)
+     - 64.69
+     - 65.56
+     - not printed
+   * - channel pulse against the FFT of S21 (% of peak)
+     - 0.30
+     - 0.18
+     - 0.42
+   * - tia output noise at the slicer input (mV rms)
+     - 0.344
+     - 0.391
+     - 0.291
+   * - victim pulse peak (mV) and its time (ps)
+     - 497 at 690
+     - 409 at 730
+     - 571 at 670
+   * - largest neighbour pulse at the victim (mV)
+     - 51.0
+     - 46.3
+     - 53.3
+   * - level for a run of zeros, zero_mv (mV)
+     - -213.7
+     - -160.0
+     - -270.3
+   * - eye centre with PRBS7 running, tx_offset_mv (mV)
+     - 31.2
+     - 47.8
+     - 10.8
+   * - driver in high impedance, idle_mv (mV)
+     - 20.7
+     - 19.1
+     - 22.6
+   * - slicer trip point at code 0 (mV)
+     - 9.7
+     - 10.5
+     - -0.6
+   * - trim shift at codes -63 and +63 (mV)
+     - 105.9, -129.9
+     - 221.0, -130.2
+     - 111.4, -137.8
+   * - steps of the trim curve that do not fall
+     - 1
+     - 0
+     - 7
+   * - clock latency at code 0, delay_ps[0] (ps)
+     - 2015.0
+     - 2590.7
+     - 1628.0
+   * - mean coarse tap and fine step (ps)
+     - 61.2, 7.45
+     - 86.1, 9.71
+     - 44.9, 5.84
+   * - fine code 15 at coarse 0 (ps)
+     - 115.3
+     - 150.5
+     - 89.9
+   * - decision instant after the clock edge, even and odd (ps)
+     - 43.5, 129.0
+     - 77.5, 156.5
+     - 45.0, 45.5
+   * - duty error, duty_ps (ps)
+     - -11.8
+     - -48.4
+     - -1.4
+   * - spine skew of bit 0 against bit 15 (ps)
+     - -6.2
+     - -6.1
+     - -6.4
+   * - tia gain on the pulse, pad to slicer input
+     - 4.49
+     - 3.32
+     - 5.96
+   * - C_comp of driver and receiver (fF)
+     - 97.8, 161.1
+     - 106.3, 140.3
+     - 93.5, 240.5
+   * - ngspice CPU of the bench (s)
+     - 282.3
+     - 272.9
+     - 351.0
+
+The duty error comes from a lane run of 22 ns, far shorter than the duty corrector's settling,
+so it is the lane's duty after its preset. At slow it is wider than the budget's 10 ps, and the
+margin above includes it. The training at fast stopped with the cause 'trim rejected', so no
+training time is printed there. The CPU figures were taken while other runs shared the machine.
+
+.. image:: plots/stat_eye_typ.png
+
+.. image:: plots/bathtub_typ.png
+
+Both plots are drawn by ``make model-plots`` from the typ run's parameter file.
+
+Figures printed
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - stat_height_mv, stat_width_ui
+     - statistical eye with noise and jitter off, both neighbours switching
+   * - ami_height_mv, ami_width_ui
+     - the same eye from the AMI receiver's output on the corner's pad-voltage pulses
+   * - margin_ui
+     - smallest timing margin of the sixteen bits at 1e-12, estimate
+   * - channel_fft_error_pct
+     - largest difference between the channel's simulated far-end pulse and the FFT of its
+       S21, in % of the pulse's peak
+   * - tia_noise_mv_rms
+     - the tia's integrated output noise at the slicer input, 1 MHz to 40 GHz
+   * - trim_unresolved_codes, trim_monotonic_errors
+     - codes whose slicer gave one answer over the whole search window, and steps of the
+       composed trim curve that do not fall
+   * - cpu_s
+     - CPU seconds of the bench's ngspice runs
+
+``model.bench.eye_figures`` returns the height (mV) and width (UI) of the statistical eye, and of
+the AMI eye when the pad-voltage pulses, the tia fit and the shared object are given, with noise
+and jitter off. ``model.bench.eyes_from_files(folder, corner)`` reads them from the files that the
+bench leaves in its folder (``link_CORNER.json``, ``ami_CORNER.json`` and ``tram_line_rx.so``),
+for the comparison with the transistor eye.

@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from model import bench, columns, parameters, trim
+
+
+def valid():
+    return {"corner": "typ", "source": "test", "ui_ps": 500, "pulse_step_ps": 10.0,
+            "pulse_mv": [0.0, 100.0, 50.0], "neighbour_mv": [0.0, 5.0, -3.0], "zero_mv": -200.0,
+            "tx_offset_mv": 3.0, "idle_mv": 0.5, "trim_mv": [float(-2 * c) for c in range(-63, 64)],
+            "offset_sigma_mv": 15.0, "delay_ps": [900.0 + 10 * w for w in range(256)],
+            "fine_ps": [10.0 * f for f in range(16)], "decision_ps": {"even": 80.0, "odd": 85.0},
+            "duty_ps": 2.0, "skew_ps": [-0.4 * (15 - b) for b in range(16)],
+            "word_latency_bits": {"base": 7, "by_fine": [0] * 16}, "noise_mv_rms": 1.0, "jitter_ps_rms": 2.0}
+
+
+def test_round_trip(tmp_path):
+    path = tmp_path / "link_typ.json"
+    parameters.write(valid(), path)
+    assert parameters.read(path)["trim_mv"][0] == 126.0
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("duty_ps"),
+    lambda p: p.update(extra=1),
+    lambda p: p.update(trim_mv=p["trim_mv"][:-1]),
+    lambda p: p.update(ui_ps=250),
+    lambda p: p.update(zero_mv=float("nan")),
+    lambda p: p.update(decision_ps={"even": 1.0}),
+    lambda p: p.update(word_latency_bits={"base": 7.5, "by_fine": [0] * 16}),
+    lambda p: p.update(neighbour_mv=[1.0]),
+])
+def test_garbled_parameters_fail(change):
+    data = valid()
+    change(data)
+    with pytest.raises(parameters.ParameterError):
+        parameters.check(data)
+
+
+def test_missing_or_broken_file_fails(tmp_path):
+    with pytest.raises(parameters.ParameterError):
+        parameters.read(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(parameters.ParameterError):
+        parameters.read(tmp_path / "bad.json")
+
+
+def test_trim_is_the_sum_of_its_bits():
+    weight = {1: -1.0, 2: -2.1, 4: -4.0, 8: -8.2, 16: -16.0, 32: -35.0}
+    codes = [0] + [s * b for b in weight for s in (-1, 1)] + [-63, 63]
+    trips = [1.0] + [1.0 + s * w for w in weight.values() for s in (-1, 1)] + [1.0 + 70.0, 1.0 - 60.0]
+    shifts, errors = trim.compose(codes, trips)
+    assert shifts[63] == 0.0
+    assert shifts[63 + 3] == pytest.approx(-3.1)
+    assert shifts[63 - 3] == pytest.approx(3.1)
+    assert shifts[63 + 40] == pytest.approx(-43.2)
+    # a measured code keeps its own value, and its difference from the sum is reported
+    assert shifts[-1] == pytest.approx(-60.0)
+    assert errors[63] == pytest.approx(-60.0 + 66.3)
+    assert errors[-63] == pytest.approx(70.0 - 66.3)
+    with pytest.raises(ValueError):
+        trim.compose([0, 1, -1], [0.0, 1.0, -1.0])
+
+
+def test_delays_follow_a_chain_longer_than_a_period():
+    time = np.arange(0, 5e-9, 1e-12)
+
+    def clock(delay):
+        return np.where(((time - delay) % 1e-9) < 0.5e-9, 1.2, 0.0) * (time >= delay)
+
+    nodes = [clock(0.5e-9 + 0.3e-9 * k) for k in range(1, 6)]
+    delays = bench.edge_delays(time, clock(0.5e-9), nodes, 0.6, 0.2e-9, reach=2e-9)
+    assert delays == pytest.approx([0.3e-9 * k for k in range(1, 6)], abs=2e-12)
+
+
+def test_columns_read_and_garbled_fail(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("v-sweep into_up into_down\n0 1e-3 2e-3\n0.1 1.5e-3 2.5e-3\n")
+    table = columns.read_columns(path)
+    assert table["scale"].tolist() == [0, 0.1]
+    assert table["into_down"][1] == 2.5e-3
+    path.write_text("v-sweep into_up\n0 1e-3\n0.1 x\n")
+    with pytest.raises(columns.ColumnError):
+        columns.read_columns(path)
+    path.write_text("v-sweep into_up\n0 1e-3 4\n")
+    with pytest.raises(columns.ColumnError):
+        columns.read_columns(path)
+    with pytest.raises(columns.ColumnError):
+        columns.read_columns(tmp_path / "none.txt")
