@@ -1,20 +1,21 @@
 slicer clock to q, offset and trim range
 
 .include sg13g2_stdcell.spice
-.param vcm=0.6 od=0.01
+.param vcm=0.6 od=0.01 force=0
 
 vsupply vdd 0 {vdd}
 
-* clock through the kit buffer chain, 1 GHz
+* clock through the split inverters of rx_bit, 1 GHz
 vclksrc clk_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 1n {vdd} 1.03n 0 1.5n 0 1.53n {vdd} 2n {vdd} 2.03n 0 2.5n 0 2.53n {vdd} 3n {vdd} 3.03n 0)
-xclkbuf1 clk_mid clk_src vdd 0 sg13g2_inv_2
-xclkbuf2 clk clk_mid vdd 0 sg13g2_inv_4
+xclkbuf1 clk_mid clk_src vdd 0 sg13g2_inv_4
+xclkbuf2 clk clk_mid vdd 0 sg13g2_inv_8
 xdeserbuf deser_clk clk_src vdd 0 sg13g2_inv_2
 
 * inputs, od changes sign at every falling clock edge
 vinp inp_base 0 pwl(0 {vcm+od/2} 1.1n {vcm+od/2} 1.15n {vcm-od/2} 2.1n {vcm-od/2} 2.15n {vcm+od/2})
 vinn inn_base 0 pwl(0 {vcm-od/2} 1.1n {vcm-od/2} 1.15n {vcm+od/2} 2.1n {vcm+od/2} 2.15n {vcm-od/2})
-vshift_p inp inp_base dc 0
+vforce_p inp_held inp_base pwl(0 {force} 1.1n {force} 1.15n 0)
+vshift_p inp inp_held dc 0
 vshift_n inn inn_base dc 0
 
 * trim code through kit inverters, each driven with the complement
@@ -57,12 +58,12 @@ setplot const
 * trip point of each code, one evaluation a run, read before the clock falls
 alterparam od=0
 reset
-let offsets = vector(9)
-compose anchor values 1 1 0 1 0 0 1 0 1
+let offsets = vector(13)
+compose anchor values 1 1 0 1 0 0 1 0 1 0 1 0 1
 let index = 0
-foreach entry -63 -32 -31 -1 0 1 31 32 63
+foreach entry -63 -32 -31 -1 0 1 7 8 15 16 31 32 63
   let code = $entry
-  let sign = code > 0
+  let sign = code gt 0
   let level = (1 - sign)*$supply
   alter vs6 dc = $&level
   let rest = abs(code)
@@ -75,7 +76,7 @@ foreach entry -63 -32 -31 -1 0 1 31 32 63
   end
 
 * anchors search the whole window, the next code searches near its neighbour
-  if anchor[index] > 0
+  if anchor[index] gt 0
     let low = -0.256
     let high = 0.256
     let steps = 10
@@ -85,7 +86,7 @@ foreach entry -63 -32 -31 -1 0 1 31 32 63
     let steps = 6
   end
   let step = 0
-  while step < steps
+  while step lt steps
     let middle = (low + high)/2
     let half = middle/2
     alter vshift_p dc = $&half
@@ -93,7 +94,7 @@ foreach entry -63 -32 -31 -1 0 1 31 32 63
     alter vshift_n dc = $&half
     tran 20p 1n
     let q_last = v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]
-    if q_last > 0
+    if q_last gt 0
       set decided = 1
     else
       set decided = 0
@@ -114,12 +115,12 @@ end
 
 * a trip point at a window edge is out of range and shows as a large step
 let offset_mv = offsets[4]
-let trim_pos_mv = -offsets[8]
+let trim_pos_mv = -offsets[12]
 let trim_neg_mv = offsets[0]
 let trim_step_mv = 0
-foreach pair 1 3 4 6
+foreach pair 1 3 4 6 8 10
   let gap = abs(offsets[$pair + 1] - offsets[$pair])
-  if gap > trim_step_mv
+  if gap gt trim_step_mv
     let trim_step_mv = gap
   end
 end
@@ -128,6 +129,69 @@ echo "trim_pos_mv = $&trim_pos_mv"
 echo "trim_neg_mv = $&trim_neg_mv"
 echo "trim_step_mv = $&trim_step_mv"
 print offsets
+
+* memory: trip point at code 0 after a forced high and after a forced low decision
+* a 5 ps step limit, because the 20 ps step moved the memory of an earlier cut by 0.25 mV
+let memory_window = 0.008
+let memory_trips = vector(2)
+let memory_first = 0*vector(2)
+let memory_index = 0
+foreach forced 0.05 -0.05
+  alterparam force=$forced
+  let sense = $forced
+  reset
+  foreach k 6 5 4 3 2 1 0
+    alter vs$k dc = $supply
+  end
+  let low = offsets[4]/1000 - memory_window
+  let high = offsets[4]/1000 + memory_window
+  let step = 0
+  while step lt 7
+    let middle = (low + high)/2
+    let half = middle/2
+    alter vshift_p dc = $&half
+    let half = -middle/2
+    alter vshift_n dc = $&half
+    tran 5p 2n 0 5p
+    meas tran first_q find v(q) at=1n
+    meas tran first_qb find v(qb) at=1n
+    let first = first_q - first_qb
+    if first*sense lt 0
+      set wrong = 1
+    else
+      set wrong = 0
+    end
+    let q_last = v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]
+    if q_last gt 0
+      set decided = 1
+    else
+      set decided = 0
+    end
+    set sweep = $curplot
+    setplot const
+    destroy $sweep
+    if $wrong = 1
+      let memory_first[memory_index] = 1
+    end
+    if $decided = 1
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let memory_trips[memory_index] = 1000*(low + high)/2
+  let memory_index = memory_index + 1
+end
+print memory_trips
+
+* no figure when a forced decision went the other way
+if memory_first[0] + memory_first[1] eq 0
+  let memory_mv = abs(memory_trips[0] - memory_trips[1])
+  echo "memory_mv = $&memory_mv"
+end
+
+rusage elapsed
 .endc
 
 .end

@@ -18,12 +18,12 @@ C {opin.sym} 1600 -400 0 0 {name=p11 lab=q}
 C {opin.sym} 1600 -360 0 0 {name=p12 lab=qb}
 C {iopin.sym} 1600 -320 0 0 {name=p13 lab=vdd}
 C {iopin.sym} 1600 -280 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=tail}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {tail: sized with the input pair} -40 40 0 0 0.2 0.2 {}
+T {tail: clk to q at ss after a full reset} -40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2 l=0.15u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 0 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 270 -30 0 0 {name=l6 lab=drain_p}
@@ -72,18 +72,18 @@ C {lab_pin.sym} 520 120 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 520 180 0 0 {name=l35 lab=latch_n}
 C {lab_pin.sym} 520 150 0 0 {name=l36 lab=vdd}
 T {reset: 500 ps low phase} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 150 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 150 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 730 150 0 0 {name=l37 lab=clk}
 C {lab_pin.sym} 770 120 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 770 180 0 0 {name=l39 lab=drain_p}
 C {lab_pin.sym} 770 150 0 0 {name=l40 lab=vdd}
-T {drain reset: recharges 63 units} 710 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drain reset: full level at ss, 125 C} 710 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=M11 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 150 0 0 {name=l41 lab=clk}
 C {lab_pin.sym} 1020 120 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1020 180 0 0 {name=l43 lab=drain_n}
 C {lab_pin.sym} 1020 150 0 0 {name=l44 lab=vdd}
-T {drain reset: recharges 63 units} 960 190 0 0 0.2 0.2 {}
+T {drain reset: full level at ss, 125 C} 960 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 150 0 0 {name=M12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1230 150 0 0 {name=l45 lab=latch_p}
 C {lab_pin.sym} 1270 120 0 0 {name=l46 lab=vdd}
@@ -444,30 +444,30 @@ C {lab_pin.sym} 1020 1620 0 0 {name=l282 lab=drain_n}
 C {lab_pin.sym} 1020 1680 0 0 {name=l283 lab=cap_n3}
 C {lab_pin.sym} 1020 1650 0 0 {name=l284 lab=vdd}
 T {bit 3 switch: 8x unit, passes vdd} 960 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1650 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1650 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1230 1650 0 0 {name=l285 lab=enable_p_b4}
 C {lab_pin.sym} 1270 1620 0 0 {name=l286 lab=drain_p}
 C {lab_pin.sym} 1270 1680 0 0 {name=l287 lab=cap_p4}
 C {lab_pin.sym} 1270 1650 0 0 {name=l288 lab=vdd}
-T {bit 4 switch: 16x unit, passes vdd} 1210 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4 switch: 15x unit, passes vdd} 1210 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 {name=l289 lab=enable_n_b4}
 C {lab_pin.sym} 20 1770 0 0 {name=l290 lab=drain_n}
 C {lab_pin.sym} 20 1830 0 0 {name=l291 lab=cap_n4}
 C {lab_pin.sym} 20 1800 0 0 {name=l292 lab=vdd}
-T {bit 4 switch: 16x unit, passes vdd} -40 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1800 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4 switch: 15x unit, passes vdd} -40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1800 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 1800 0 0 {name=l293 lab=enable_p_b5}
 C {lab_pin.sym} 270 1770 0 0 {name=l294 lab=drain_p}
 C {lab_pin.sym} 270 1830 0 0 {name=l295 lab=cap_p5}
 C {lab_pin.sym} 270 1800 0 0 {name=l296 lab=vdd}
-T {bit 5 switch: 32x unit, passes vdd} 210 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1800 0 0 {name=M75 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+T {bit 5 switch: 29x unit, passes vdd} 210 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1800 0 0 {name=M75 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 1800 0 0 {name=l297 lab=enable_n_b5}
 C {lab_pin.sym} 520 1770 0 0 {name=l298 lab=drain_n}
 C {lab_pin.sym} 520 1830 0 0 {name=l299 lab=cap_n5}
 C {lab_pin.sym} 520 1800 0 0 {name=l300 lab=vdd}
-T {bit 5 switch: 32x unit, passes vdd} 460 1840 0 0 0.2 0.2 {}
+T {bit 5 switch: 29x unit, passes vdd} 460 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 750 1800 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 1770 0 0 {name=l301 lab=cap_p0}
 C {lab_pin.sym} 750 1830 0 0 {name=l302 lab=vss}
@@ -492,27 +492,117 @@ C {sg13g2_pr/cap_cmim.sym} 500 1950 0 0 {name=C6 model=cap_cmim w=1.14e-6 l=1.14
 C {lab_pin.sym} 500 1920 0 0 {name=l311 lab=cap_n2}
 C {lab_pin.sym} 500 1980 0 0 {name=l312 lab=vss}
 T {bit 2: 4x 1.14 um square mim} 460 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 1950 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 1950 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.10e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 750 1920 0 0 {name=l313 lab=cap_p3}
 C {lab_pin.sym} 750 1980 0 0 {name=l314 lab=vss}
-T {bit 3: 8x 1.14 um square mim} 710 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1950 0 0 {name=C8 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+T {bit 3: 8x 1.14 by 1.10 um mim, a wider group weighs more than its count} 710 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1950 0 0 {name=C8 model=cap_cmim w=1.14e-6 l=1.10e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1000 1920 0 0 {name=l315 lab=cap_n3}
 C {lab_pin.sym} 1000 1980 0 0 {name=l316 lab=vss}
-T {bit 3: 8x 1.14 um square mim} 960 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 1950 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+T {bit 3: 8x 1.14 by 1.10 um mim, a wider group weighs more than its count} 960 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 1950 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
 C {lab_pin.sym} 1250 1920 0 0 {name=l317 lab=cap_p4}
 C {lab_pin.sym} 1250 1980 0 0 {name=l318 lab=vss}
-T {bit 4: 16x 1.14 um square mim} 1210 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+T {bit 4: 15x unit, trimmed for the carry from 15 to 16} 1210 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l319 lab=cap_n4}
 C {lab_pin.sym} 0 2130 0 0 {name=l320 lab=vss}
-T {bit 4: 16x 1.14 um square mim} -40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 2100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.14e-6 m=32 spiceprefix=X}
+T {bit 4: 15x unit, trimmed for the carry from 15 to 16} -40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 2100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.12e-6 m=29 spiceprefix=X}
 C {lab_pin.sym} 250 2070 0 0 {name=l321 lab=cap_p5}
 C {lab_pin.sym} 250 2130 0 0 {name=l322 lab=vss}
-T {bit 5: 32x 1.14 um square mim} 210 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=C12 model=cap_cmim w=1.14e-6 l=1.14e-6 m=32 spiceprefix=X}
+T {bit 5: 29x 1.14 by 1.12 um mim, trimmed for the carry from 31 to 32} 210 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=C12 model=cap_cmim w=1.14e-6 l=1.12e-6 m=29 spiceprefix=X}
 C {lab_pin.sym} 500 2070 0 0 {name=l323 lab=cap_n5}
 C {lab_pin.sym} 500 2130 0 0 {name=l324 lab=vss}
-T {bit 5: 32x 1.14 um square mim} 460 2140 0 0 0.2 0.2 {}
+T {bit 5: 29x 1.14 by 1.12 um mim, trimmed for the carry from 31 to 32} 460 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 2100 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 730 2100 0 0 {name=l325 lab=clk}
+C {lab_pin.sym} 770 2070 0 0 {name=l326 lab=vdd}
+C {lab_pin.sym} 770 2130 0 0 {name=l327 lab=cap_p0}
+C {lab_pin.sym} 770 2100 0 0 {name=l328 lab=vdd}
+T {bit 0 precharge: 1x, full level at ss} 710 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2100 0 0 {name=M77 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2100 0 0 {name=l329 lab=clk}
+C {lab_pin.sym} 1020 2070 0 0 {name=l330 lab=vdd}
+C {lab_pin.sym} 1020 2130 0 0 {name=l331 lab=cap_n0}
+C {lab_pin.sym} 1020 2100 0 0 {name=l332 lab=vdd}
+T {bit 0 precharge: 1x, full level at ss} 960 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2100 0 0 {name=M78 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1230 2100 0 0 {name=l333 lab=clk}
+C {lab_pin.sym} 1270 2070 0 0 {name=l334 lab=vdd}
+C {lab_pin.sym} 1270 2130 0 0 {name=l335 lab=cap_p1}
+C {lab_pin.sym} 1270 2100 0 0 {name=l336 lab=vdd}
+T {bit 1 precharge: 1x, full level at ss} 1210 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 2250 0 0 {name=M79 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 730 2250 0 0 {name=l337 lab=clk}
+C {lab_pin.sym} 770 2220 0 0 {name=l338 lab=vdd}
+C {lab_pin.sym} 770 2280 0 0 {name=l339 lab=cap_n1}
+C {lab_pin.sym} 770 2250 0 0 {name=l340 lab=vdd}
+T {bit 1 precharge: 1x, full level at ss} 710 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2250 0 0 {name=M80 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2250 0 0 {name=l341 lab=clk}
+C {lab_pin.sym} 1020 2220 0 0 {name=l342 lab=vdd}
+C {lab_pin.sym} 1020 2280 0 0 {name=l343 lab=cap_p2}
+C {lab_pin.sym} 1020 2250 0 0 {name=l344 lab=vdd}
+T {bit 2 precharge: 2x, full level at ss} 960 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2250 0 0 {name=M81 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1230 2250 0 0 {name=l345 lab=clk}
+C {lab_pin.sym} 1270 2220 0 0 {name=l346 lab=vdd}
+C {lab_pin.sym} 1270 2280 0 0 {name=l347 lab=cap_n2}
+C {lab_pin.sym} 1270 2250 0 0 {name=l348 lab=vdd}
+T {bit 2 precharge: 2x, full level at ss} 1210 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2250 0 0 {name=M82 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2250 0 0 {name=l349 lab=clk}
+C {lab_pin.sym} 20 2220 0 0 {name=l350 lab=vdd}
+C {lab_pin.sym} 20 2280 0 0 {name=l351 lab=cap_p3}
+C {lab_pin.sym} 20 2250 0 0 {name=l352 lab=vdd}
+T {bit 3 precharge: 4x, full level at ss} -40 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 2250 0 0 {name=M83 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 2250 0 0 {name=l353 lab=clk}
+C {lab_pin.sym} 270 2220 0 0 {name=l354 lab=vdd}
+C {lab_pin.sym} 270 2280 0 0 {name=l355 lab=cap_n3}
+C {lab_pin.sym} 270 2250 0 0 {name=l356 lab=vdd}
+T {bit 3 precharge: 4x, full level at ss} 210 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2250 0 0 {name=M84 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 2250 0 0 {name=l357 lab=clk}
+C {lab_pin.sym} 520 2220 0 0 {name=l358 lab=vdd}
+C {lab_pin.sym} 520 2280 0 0 {name=l359 lab=cap_p4}
+C {lab_pin.sym} 520 2250 0 0 {name=l360 lab=vdd}
+T {bit 4 precharge: 8x, full level at ss} 460 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 2400 0 0 {name=M85 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 730 2400 0 0 {name=l361 lab=clk}
+C {lab_pin.sym} 770 2370 0 0 {name=l362 lab=vdd}
+C {lab_pin.sym} 770 2430 0 0 {name=l363 lab=cap_n4}
+C {lab_pin.sym} 770 2400 0 0 {name=l364 lab=vdd}
+T {bit 4 precharge: 8x, full level at ss} 710 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2400 0 0 {name=M86 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2400 0 0 {name=l365 lab=clk}
+C {lab_pin.sym} 1020 2370 0 0 {name=l366 lab=vdd}
+C {lab_pin.sym} 1020 2430 0 0 {name=l367 lab=cap_p5}
+C {lab_pin.sym} 1020 2400 0 0 {name=l368 lab=vdd}
+T {bit 5 precharge: 16x, full level at ss} 960 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2400 0 0 {name=M87 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1230 2400 0 0 {name=l369 lab=clk}
+C {lab_pin.sym} 1270 2370 0 0 {name=l370 lab=vdd}
+C {lab_pin.sym} 1270 2430 0 0 {name=l371 lab=cap_n5}
+C {lab_pin.sym} 1270 2400 0 0 {name=l372 lab=vdd}
+T {bit 5 precharge: 16x, full level at ss} 1210 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2400 0 0 {name=l373 lab=clk}
+C {lab_pin.sym} 20 2370 0 0 {name=l374 lab=latch_p}
+C {lab_pin.sym} 20 2430 0 0 {name=l375 lab=latch_n}
+C {lab_pin.sym} 20 2400 0 0 {name=l376 lab=vdd}
+T {latch equaliser: no memory of the last decision} -40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 2400 0 0 {name=M89 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 2400 0 0 {name=l377 lab=latch_p}
+C {lab_pin.sym} 270 2370 0 0 {name=l378 lab=qb}
+C {lab_pin.sym} 270 2430 0 0 {name=l379 lab=qb}
+C {lab_pin.sym} 270 2400 0 0 {name=l380 lab=vdd}
+T {balance: a third of the q pull-up, no memory} 210 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2400 0 0 {name=M90 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 2400 0 0 {name=l381 lab=latch_n}
+C {lab_pin.sym} 520 2370 0 0 {name=l382 lab=q}
+C {lab_pin.sym} 520 2430 0 0 {name=l383 lab=q}
+C {lab_pin.sym} 520 2400 0 0 {name=l384 lab=vdd}
+T {balance: a third of the qb pull-up, no memory} 460 2440 0 0 0.2 0.2 {}

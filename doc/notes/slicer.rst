@@ -5,27 +5,41 @@ Design
 ------
 
 The slicer is a StrongARM latch followed by an output latch. The StrongARM
-evaluates while ``clk`` is high and resets its outputs (``latch_p``,
-``latch_n``) and the drains of the input pair while ``clk`` is low. ``q`` is
+evaluates while ``clk`` is high and resets while ``clk`` is low. ``q`` is
 high when ``inp`` is above ``inn`` and holds for the whole cycle.
+
+In reset, pmos devices pull both latch nodes (``latch_p``, ``latch_n``) and
+both drains of the input pair to vdd, a pmos between the latch nodes
+equalises them, and a pmos on the top plate of every trim capacitor charges it
+to vdd, selected or not. Every evaluation then starts from the same state,
+whatever the last decision and the trim code. These devices and the tail put
+about 68 um of gate on ``clk``, which must be driven as in rx_bit, by a kit
+inv_8.
 
 The input pair is nmos (24 um, l = 0.15 um). With the replica level near
 0.6 V the pair runs close to threshold (vt of sg13_lv_nmos is about 0.5 V
-at typical), so the pair and its tail are wide to keep the integration short.
+at typical), so the pair and its tail (48 um) are wide to keep the integration short.
 
 The output latch drives each output directly from the StrongARM. A pmos gated
 by the falling latch node pulls its output up, and an nmos driven by a skewed
 inverter from the other latch node pulls the opposite output down, so neither
 edge waits for the other output. A weak cross-coupled inverter pair holds
-``q`` and ``qb`` while the StrongARM is in reset.
+``q`` and ``qb`` while the StrongARM is in reset. Each latch node also gates a
+pmos of a third of the pull-up's width whose source and drain sit on the
+opposite output, so the load that a latch node sees while both nodes fall
+does not depend on which output is high.
 
-Offset trim places binary-weighted cap_cmim loads (unit 1.14 um square) on the
-drains of the input pair. Each capacitor has its bottom plate on vss and its
-top plate reaches the drain through its own pmos switch (0.3 um a unit). The
-pmos passes the reset level, so a selected capacitor is charged to vdd and
-loads the drain over the whole integration. A switch that is off leaves its
-capacitor floating and can never be forward biased, so code 0 loads neither
-side. ``trim[6]`` and ``trim[5:0]`` are decoded in the cell by static NAND
+Offset trim places cap_cmim loads on the drains of the input pair, built from
+a unit of 1.14 um square. Bits 0 to 2 hold 1, 2 and 4 units. A larger group
+weighs more than its count of units, so bit 3 holds 8 units of 1.14 um by
+1.10 um, bit 4 holds 15 units and bit 5 holds 29 units of 1.14 um by 1.12 um,
+which keeps every measured carry below 4 mV at typ, slow and fast. Each
+capacitor has its bottom plate on vss and its top plate reaches the drain
+through its own pmos switch (0.3 um a unit, as many as the capacitor's
+units). A selected capacitor is charged to vdd in reset and loads the drain
+over the whole integration. A switch that is off isolates its capacitor, which
+its precharge device holds at vdd, so the switch is never forward biased and
+code 0 loads neither side. ``trim[6]`` and ``trim[5:0]`` are decoded in the cell by static NAND
 gates into one active-low enable for each side and bit.
 
 .. list-table:: Ports
@@ -61,8 +75,20 @@ Results
 -------
 
 The slicer testbench loads ``q`` and ``qb`` with one deser4 each. Trip points
-are binary searches of one evaluation a run over the codes -63, -32, -31,
--1, 0, 1, 31, 32 and 63, at 0.5 mV resolution.
+are binary searches of one evaluation a run over the codes -63, -32, -31, -1,
+0, 1, 7, 8, 15, 16, 31, 32 and 63, at 0.5 mV resolution. ``trim_step_mv`` is
+the largest of the steps from -32 to -31, -1 to 0, 0 to 1, 7 to 8, 15 to 16 and
+31 to 32, which holds every carry of the positive bank and the sign change.
+
+Schematic, on a copy of signoff/tram_line.toml with two corners added (below),
+as ``signoff sim COPY slicer --corner CORNER`` for typ, slow and fast, ``--corner slow --at temp=-40`` (ss, 1.14 V, -40 C) and
+``--corner fast --at temp=125 --at vdd=1.14`` (ff, 1.14 V, 125 C). slow_bcs
+(ss, 1.14 V, 125 C) and fast_wcs (ff, 1.26 V, -40 C) cross the resistor and
+capacitor corners against the transistors, as corners of a design
+configuration, because ``--at`` does not reach the model corners of resistors
+and capacitors. The cell is an earlier state, with the 4 um drain reset and
+the precharge device on each trim capacitor but no latch equaliser, no balance
+devices and the 24 um tail. The present cell is in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -70,28 +96,311 @@ are binary searches of one evaluation a run over the codes -63, -32, -31,
    * - figure
      - typ
      - slow
+     - fast
+     - slow, -40 C
+     - fast, 125 C, 1.14 V
+     - slow_bcs
+     - fast_wcs
    * - clk_q_ps (10 mV, worse edge)
-     - 199
-     - 240
+     - 211
+     - 271
+     - 161
+     - 395
+     - 149
+     - 259
+     - 153
    * - offset_mv (code 0)
+     - -1.0
+     - -1.0
+     - -1.0
+     - -0.5
+     - -1.0
+     - -1.0
+     - -1.0
+   * - trim_pos_mv (code +63)
+     - 123.3
+     - 135.8
+     - 123.3
+     - 155.3
+     - 165.8
+     - 129.8
+     - 134.3
+   * - trim_neg_mv (code -63)
+     - 123.3
+     - 135.8
+     - 123.3
+     - 155.3
+     - 165.8
+     - 129.8
+     - 134.3
+   * - step 7 to 8 (mV)
+     - 3.25
+     - 3.25
+     - 3.25
+     - 1.25
+     - 4.25
+     - 3.25
+     - 3.75
+   * - step 15 to 16 (mV)
+     - 2.75
+     - 3.25
+     - 2.75
+     - 0.25
+     - 3.75
+     - 3.25
+     - 2.75
+   * - step 31 to 32 (mV)
+     - 2.75
+     - 3.25
+     - 1.75
+     - 2.25
+     - 2.25
+     - 3.25
+     - 2.25
+   * - step -32 to -31 (mV)
+     - 2.25
+     - 3.75
+     - 1.75
+     - 8.25
+     - 1.75
+     - 3.25
+     - 1.75
+   * - trim_step_mv
+     - 3.25
+     - 3.75
+     - 3.25
+     - 8.25
+     - 4.25
+     - 3.25
+     - 3.75
+   * - CPU s (whole bench)
+     - 121
+     - 141
+     - 121
+     - 171
+     - 115
+     - 139
+     - 165
+
+The range holds ±90 mV with margin at every corner. The step holds 4 mV except
+at two corners. At ff, 1.14 V and 125 C the step from 7 to 8 is 4.25 mV, where
+the trim acts hardest (166 mV at code 63) and an ordinary step near code 8 is
+already about 3.5 mV. At ss, 1.14 V and -40 C the slicer takes 395 ps from clock to q at
+10 mV, so decisions near the trip point are not complete when the bench reads
+them, and the trip points of codes 7 to 16 (-11.8 to -18.0 mV) and the step
+from -32 to -31 are not those of a working trim. The first lane's cell did not
+simulate there at all (the operating point and then the time step failed).
+clk_q_ps at slow is 271 ps against the 250 ps budget. It was 240 ps before the
+4 um drain reset and the precharge devices.
+
+A later state of the cell (3 um drain reset, 48 um tail and a device between
+the latch nodes) gave 4.25 mV at slow from 15 to 16 and from 31 to 32 in a run
+of the carries alone (codes 7, 8, 15, 16, 23, 24, 31, 32, 47, 48 and 63), and
+at most 3.25 mV at typ. The weights of bits 3 to 5 must be checked again once
+the cell settles.
+
+Reset and memory
+~~~~~~~~~~~~~~~~
+
+The testbench drives ``clk`` through a kit inv_4 and inv_8, the clock split of
+rx_bit. Its memory case forces one evaluation high, or low, with 50 mV and then
+searches the trip point of the next evaluation at code 0, in seven steps to
+0.125 mV with a 5 ps step limit. ``memory_mv`` is the distance between the
+trip point after a high and after a low decision.
+
+The figures below are those of the cell in the tree (3 um drain reset,
+precharge devices of 1, 1, 2, 4, 8 and 16 units of 0.15 um for bits 0 to 5, a
+1 um latch equaliser, 0.7 um balance devices and a 48 um tail), schematic,
+from ``signoff sim build/dev/slicer.toml slicer --corner CORNER`` at typ, slow
+and fast, ``--corner slow --at temp=-40 --at vdd=1.14`` and ``--corner fast
+--at temp=125 --at vdd=1.14``. build/dev/slicer.toml is signoff/tram_line.toml
+with the cells netlisted into build/dev/slicer/cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - slow, -40 C
+     - fast, 125 C, 1.14 V
+   * - clk_q_ps (10 mV, worse edge)
+     - 193
+     - 248
+     - 146
+     - 366
+     - 137
+   * - offset_mv (code 0)
+     - -1.0
      - -1.5
+     - -1.0
+     - -0.5
      - -1.5
    * - trim_pos_mv (code +63)
-     - 126.8
-     - 145.8
-   * - trim_neg_mv (code -63)
+     - 128.3
+     - 142.8
      - 127.8
-     - 137.3
+     - 64.3
+     - 175.3
+   * - trim_neg_mv (code -63)
+     - 128.3
+     - 141.3
+     - 127.8
+     - 63.8
+     - 175.3
    * - trim_step_mv
-     - 6.75
-     - 8.25
+     - 3.25
+     - 4.25
+     - 3.25
+     - 5.75
+     - 4.75
+   * - memory_mv
+     - below 0.125
+     - 0.375
+     - 0.125
+     - 10.4
+     - 0.125
 
-The largest step is at the carries between codes 31 and 32 (and -31 and
--32). The slicer testbench takes about 2.5 minutes of CPU at typical.
+The reset levels come from a hand deck with the offset bench's front end
+(build/dev/slicer/reset_final.sp, ``signoff sim build/dev/slicer.toml
+reset_final`` at the same five corners, schematic). The input is ±250 mV and
+alternates the decision every clock, at codes 0, +63 and -63. The table gives
+the lowest of the drains, the latch nodes and the top plates of bits 0, 4 and
+5, 15 ps before the clock source rises. The lowest node at slow is the drain
+whose input device is driven hardest (1.118 V), and the latch nodes meet
+within 0.3 mV. The first lane's cell reached 43 % at slow (a selected
+capacitor at 0.49 V, its drain at 0.67 V).
 
-The offset testbench at typical over 30 mismatch samples gave untrimmed
-offsets of 0.4 mV to 11.6 mV and residuals of 0.25 mV to 1.75 mV, with codes
--4 to +3. It takes about 77 s of CPU a sample.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - slow, -40 C
+     - fast, 125 C, 1.14 V
+   * - lowest node, share of vdd
+     - 99.4 %
+     - 98.1 %
+     - 99.8 %
+     - 99.1 %
+     - 99.4 %
+
+clk_q_ps holds 250 ps at slow, by 2 ps. The trim range holds ±90 mV except at
+ss, 1.14 V and -40 C. The step holds 4 mV at typ and fast but not at slow
+(4.25 mV from 31 to 32) or at ff, 1.14 V and 125 C (4.75 mV from 7 to 8),
+with the bank weights of bits 3 to 5 chosen on an earlier state of the cell.
+
+The memory is at most 0.375 mV at typ, slow, fast and ff, 1.14 V and 125 C.
+At ss, 1.14 V and -40 C the slicer takes 366 ps at 10 mV, evaluations within a
+few mV of the trip point do not finish before ``clk`` falls, and the output
+latch keeps the last decision. The 10.4 mV of memory there, and the trip
+points that move only from -50.3 mV at code 31 to -64.3 mV at code 63, are
+those unfinished decisions and not the reset.
+
+Offset bench
+------------
+
+The offset bench (``python3 -m tramline.offset``, a command bench that signoff
+runs once for each corner and mismatch sample) measures the offset at the
+slicer input with the line in high impedance, TIA-to-replica mismatch
+included. Its circuit is the front end of rx_frontend with one slicer: pad_esd
+on the line, tia, tia_replica with the reference decoupling, the slicer, and
+the deser4 that ``q`` drives in rx_bit. The 1 GHz clock and the trim code
+reach the slicer through kit inverters, each code inverter driven with its
+complement. A source between the replica and ``inp`` sets the input offset.
+
+Each sample is one transient in ngspice's shared library, paused once a
+clock. The decision is read as the sign of ``q - qb`` 600 ps after the clock
+source rises. The code and the input then move with 30 ps edges, 20 ps later
+and after the slicer's clock has fallen. The clock reaches the slicer through
+a kit inv_4 and inv_8, the clock split of rx_bit. ``q`` drives the deser4 that
+it drives in rx_bit, clocked by the slicer's own clock, and ``qb`` drives
+nothing, as in rx_bit. The bench finds, in this order:
+
+* the trip point at code 0, at 2 mV resolution (``untrimmed_mv``),
+* one decision at zero input at each code around the code that cancels it,
+* the code that the RTL of offset_cal accepts from those decisions, through
+  tramline/calibration.py (``code``),
+* the trip point at that code, at 0.5 mV resolution.
+
+A trip point is the input offset (``inp`` above the replica) at which the
+decisions turn high. Each clock is one step of one search. offset_cal receives
+1 for a high decision and 0 for a low one, 0 below the measured codes and 1
+above them.
+
+At the accepted code the bench then spends four clocks just outside the last
+bracket of the search: below it a low decision after a low and after a high
+one, above it a high decision after each. They are taken 0.25 mV outside the
+bracket, or 0.75 mV and then 1.75 mV if a decision goes the other way. Both
+trip points then lie between the two inputs, so ``residual_mv`` is the larger
+magnitude of the two inputs and ``memory_bound_mv`` is their distance, which
+bounds the memory of the last decision. A check that fails at 0.25 mV shows a
+memory above 0.25 mV.
+
+The bench exits non-zero when ngspice reports an error or a vector is missing,
+when a search passes its count limit or the end of its range, when two
+decisions contradict a monotonic trip point, when all decisions are high more
+than two codes below a code with none high, when the check fails at 1.75 mV,
+when more than half the decisions are unresolved at the read, and when
+offset_cal reports a fault.
+
+Parsing the deck and the operating point take about 2 CPU s. A clock takes
+0.4 to 0.6 CPU s of ngspice at slow. About 60 % of it is the deser4 (0.41 CPU s
+a nanosecond with it and 0.16 s without, hand runs of the earlier cell at
+slow), which stays because rx_bit hangs exactly that load on ``q``. A smaller time step limit costs more and a
+larger one saves nothing, because the edges set the step.
+
+.. list-table:: Offset bench, schematic, ``signoff sim build/dev/slicer.toml offset --corner CORNER --samples N -j 2``
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - samples
+     - 3
+     - 30
+     - 3
+   * - residual_mv, worst
+     - 2.25
+     - 3.25
+     - 3.75
+   * - untrimmed_mv, worst
+     - 5
+     - 13
+     - 7
+   * - memory_bound_mv
+     - 1
+     - 1
+     - 1
+   * - accepted codes
+     - -2 to +1
+     - -5 to +2
+     - -3 to +1
+   * - clocks a sample
+     - 15 to 17
+     - 11 to 23
+     - 13 to 19
+   * - ngspice CPU s a sample
+     - 10.7 to 14.3
+     - 6.3 to 15.0 (9.6 on average)
+     - 9.0 to 12.4
+   * - offset_cal CPU s a sample (Icarus)
+     - 2.0 to 2.7
+     - 1.6 to 2.6
+     - 1.9 to 2.6
+
+build/dev/slicer.toml is signoff/tram_line.toml with the cells netlisted into
+build/dev/slicer/cells, those of the tree at the time of the runs.
+
+The check held 0.25 mV outside the bracket on every sample, so no sample
+showed a memory above 0.25 mV and ``memory_bound_mv`` is 1 mV throughout. The
+worst residual (3.25 mV, slow
+sample 5) is a trip point of +2.75 mV at code -3, which offset_cal accepted
+because zero input gave no high decision there and only high ones at code -2.
 
 Design notes
 ------------
@@ -125,7 +434,124 @@ beyond 160 mV, and at codes above about 40 the loaded drain no longer decided
 within the 450 ps before the read, so the trip points saturated. The unit was
 halved to 1.14 um square.
 
-The carry step (31 to 32) is still 6.75 mV at typical and 8.25 mV at slow
-against 4 mV, while the step from 0 to 1 is under 1 mV. The cause has not
-been found. The fast corner and the offset testbench at slow and fast have
-not been run.
+With an exactly binary bank the steps at the carries were 3.75 mV (7 to 8),
+4.75 mV (15 to 16) and 7.25 mV (31 to 32) at typ, against about 2 mV between
+them, and 8.25 mV from 31 to 32 at slow with the precharge devices in. A group
+of capacitors weighs more than its count of units, and the excess grows faster
+than the group, so each carry lands on a heavier bit than the bits below it.
+The cause inside the cell was not found. Bit 4 was cut to 15 units and bit 5
+to 29 units of a 1.12 um long plate, and bit 3 got a 1.10 um long plate,
+which brought every measured step under 4 mV at typ, slow, fast and both
+crossings of the passives (table above). A unit cut to 0.95 um in width moved
+the range at ff, 1.14 V and 125 C from 166 to 155 mV but left the step from 7
+to 8 at 4.25 mV there, so it was not kept.
+
+The testbench set the trim sign with ``let sign = code > 0``. ngspice takes
+``>`` in a ``let`` as a redirection of its output, so sign took the value of
+the code, and positive codes of 2 and above drove the sign inverter's input
+to -(code - 1) times the supply. At fast the trim stopped working from code 59
+up (trip point +0.75 mV at code 63, printed as trim_pos_mv = -0.75), and the
+enables of the selected bits sat at 0.3 to 1.0 V instead of 0 V. The test is
+now written ``code gt 0``, and every comparison in the testbench uses gt and
+lt.
+
+The drain reset of 1 um left the drains at 0.72 to 1.0 V at slow even at code
+0, and at code 63 the loaded drain at 0.67 V with its capacitor at 0.49 V
+(hand deck of the offset bench's front end with ±250 mV alternating, read
+15 ps before the clock source rises). A 6 um drain reset brought the unloaded
+drains to 1.13 V but left the loaded drain at 0.98 V and its capacitor at
+0.87 V, because each capacitor charges through its 0.3 um switch. A precharge
+device on every top plate fixed the capacitors, so the drain reset only has to
+charge the drain itself.
+
+The testbench then still gave 1.75 mV of memory at slow, with the latch nodes
+31 mV apart 50 ps before the clock rose. The added devices had slowed the
+clock edge from the testbench's inv_4, so the reset ended late and the
+evaluation started before the latch nodes met. With a 1 um equaliser between
+the latch nodes they meet within 0.2 mV, and driven like rx_bit (inv_8) the
+memory fell below the 0.125 mV resolution. The precharge devices were then
+halved and the drain reset set to 3 um, to keep the clock load down. An
+equaliser between the drains was left out, because they already meet within
+0.1 mV.
+
+A full reset costs speed, because each evaluation now discharges the drains
+from vdd instead of 0.7 to 1.0 V. clk to q at slow rose from 240 ps to 256 ps
+with the 24 um tail. Wider pull-downs in the output latch and a 6 um
+cross-coupled nmos pair gained about 1 ps each, while a 36 um tail gave 248 ps
+and the 48 um tail gave 243 ps.
+
+With the reset complete, 1.1 mV of memory remained at ff, 1.14 V and 125 C.
+The q pull-up is gated by ``latch_p``. While both latch nodes fall together at
+the start of an evaluation, its channel holds its whole gate charge when
+``q`` is already high and about two thirds of it when ``q`` is low, so the
+node whose output won last time falls more slowly. Driving the pull-ups
+through an inverter from the down nodes removed the memory there but gave
+273 ps at slow even with the inverter and the pull-ups widened. A pmos of a
+third of the pull-up's width on the same latch node, with source and drain on
+``qb``, holds its charge only when ``qb`` is high and cancels the difference to
+first order. It brought the memory at that corner from 1.125 to 0.125 mV and
+cost 5 ps of clock to q at slow (243 to 248 ps).
+
+These steps were hand decks in build/dev/slicer (the testbench's clock and
+memory case alone, quick_*.sp, and the reset deck), run as ``signoff sim
+build/dev/slicer.toml DECK --corner slow`` on the schematic.
+
+Offset bench failures
+---------------------
+
+The first offset bench read each decision 450 ps after the clock source rose
+and failed on every decision that was not yet at the rails. At slow a slicer
+within a few mV of its trip point is still regenerating then. The read was
+moved to 600 ps, after the slicer's clock has fallen and the output latch
+holds, and the sign of ``q - qb`` is taken.
+
+The decisions then contradicted any single trip point. At code 0 on slow
+sample 2 an input of -13 mV gave a high decision after a low one, while
+-10.75 mV was needed after a high one (with the first tia). The drains are not
+reset within the half period, so each evaluation starts from an imbalance left
+by the last decision. The old bench
+started every evaluation from an operating point, fully reset, and could not
+see this. The bench now keeps one search for each previous decision and prints
+both trip points.
+
+The first decision after a code change differed from the steady ones at the
+same code, because the newly selected capacitors had been floating since they
+were last selected. Each code now gets one uncounted clock first.
+
+At slow the trim works backwards. A sweep of slow sample 1 (hand run with
+the bench's front end, three clocks a code) gave only high decisions at zero
+input for codes -63 to -32, alternating ones from -16 to +8 and only low ones
+from +16 to +63. The loaded drain started each evaluation at 0.66 V at codes
+-63 and +63 and at 0.83 to 0.85 V at codes -16 and +16, while the other drain
+reached about 1.0 V of the 1.14 V supply. A loaded drain that starts low reaches the latch
+threshold first, which favours its own side instead of slowing it. At typ the
+same sweep was monotonic up to code +48, but code +63 alternated with its
+drain at 0.74 V. The drain reset (1 um) could not recharge the drain and the
+selected capacitors within the 500 ps reset at ss, 1.14 V and 125 C. The reset
+was rebuilt (see the design notes), and every slow sample now trims in the
+design direction.
+
+With the old bench the worst residual was 2.75 mV at typ (29 samples) and
+1.50 mV at fast, with 2.0 to 3.5 mV and 1.00 to 1.25 mV of memory, and slow
+gave no value. A sample took 11.5 to 19.5 CPU s of ngspice at typ, because each
+trip point was searched after a low and after a high decision and each code
+spent a clock that was not counted. With the reset rebuilt, one search and one
+clock a code remain.
+
+The first check of the accepted trip point took its four clocks at the ends of
+the bracket itself. It failed on every slow sample, because any memory at all
+makes a decision alternate at an input that close to the trip point (at code
+-1 on slow sample 1, high at +1.0 mV after a low decision and low after a high
+one). The check now starts 0.25 mV outside the bracket and widens, and the
+residual takes the width of the check.
+
+With the cell before the balance devices, the check failed at 0.25 mV on 15
+of the 30 slow samples and on all three at typ, and on fast sample 3 it held
+only at 1.75 mV (worst residuals 4.25, 2.25 and 4.75 mV). Four times the
+reference decoupling left that unchanged (3 slow samples, hand copy of the
+bench), and the cause was the output latch (see the design notes).
+
+The bench's command is ``python3 -m tramline.offset``, which must find the
+project's Python (build/venv/bin first on PATH, as the Makefile sets it).
+Without it offset_cal's runner (cocotb_tools) is missing and every sample
+fails.
