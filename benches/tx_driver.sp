@@ -5,9 +5,11 @@ vsup sup 0 {vdd_tx}
 
 * edge into the pad alone
 vstim stim 0 pwl(0 {vdd_tx} 1n {vdd_tx} 1.03n 0 3n 0 3.03n {vdd_tx})
-xdrive din stim sup 0 sg13g2_inv_2
+xdrive din_drive stim sup 0 sg13g2_inv_2
+vdin din_drive din 0
 xenable oe 0 sup 0 sg13g2_inv_1
-xdut din oe pad sup 0 tx_driver
+xdut din oe pad sup_dut 0 tx_driver
+vdut sup_dut 0 {vdd_tx}
 xesd pad sup 0 pad_esd
 cpad pad 0 98f
 
@@ -61,6 +63,16 @@ let half = 0.5 * vtx
 meas tran t_delay trig v(din) val=$&half rise=1 targ v(pad) val=$&half rise=1
 let delay_ps = t_delay * 1e12
 echo delay_ps = $&delay_ps
+
+* driver's own supply over one rise and one fall, pad load included
+meas tran q_cycle integ i(vdut) from=0.5n to=4.5n
+let energy_fj = -q_cycle * vtx * 1e15
+echo energy_fj = $&energy_fj
+
+* input capacitance, from the charge into din on its rising edge
+meas tran q_din integ i(vdin) from=0.5n to=2.5n
+let cin_ff = q_din / vtx * 1e15
+echo cin_ff = $&cin_ff
 
 * p turns on only after n is off, and the reverse on the falling edge
 meas tran n_off when v(xdut.ngate)=0.4 fall=1

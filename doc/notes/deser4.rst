@@ -1,16 +1,48 @@
-Deserialiser and word clock divider
-===================================
+Deserialiser, word retiming and clock spines
+============================================
 
 Design
 ------
 
-``deser4`` converts one slicer's 1 Gb/s stream into four-bit words at 250 MHz. It contains eleven static master-slave flops built from transmission gates with gated keepers, all clocked from one local clock pair (``ck``, ``ckb``) that a two-inverter buffer derives from ``clk``. Data enters through an inverter and the whole register holds complemented bits, which the output inverters restore.
+``deser4`` converts one slicer's 1 Gb/s stream into four-bit words at 250 MHz. It contains eleven static master-slave flops built from transmission gates with gated keepers, all clocked on the rising edge of ``clk`` through one local clock pair (``ck``, ``ckb``). Data enters through an inverter and the whole register holds complemented bits, which the output inverters restore.
 
 Four flops form the shift register (``d`` to ``s0`` to ``s3``), so after four clocks ``s3`` holds the earliest bit. Four output flops run on the same clock. A transmission-gate multiplexer in front of each one selects the shift register while ``load`` is high and recirculates the flop's own state otherwise, so ``q`` is static between loads. ``q[0]`` holds the earliest bit and ``q[3]`` the latest.
 
-``load_en`` (``clk_250``) is sampled on the falling edge of ``clk`` and again on the next rising edge. ``load`` is the AND of the falling-edge sample with the complement of the rising-edge sample. It is high for the half cycle that ends at the rising edge on which the retimed ``clk_250`` rises, and the output flops load on exactly that edge.
+``load_en`` is no longer ``clk_250`` itself. Each bit retimes ``clk_250`` once in ``word_retime``, a flop of the same design clocked on the rising edge of ``clk_mid`` (the node of the clock split that has the phase of ``clkb`` and drives only the ``clk`` inverter), and its output ``word`` drives the ``load_en`` pins of both deserialisers. Inside ``deser4`` two rising-edge flops (``sample`` and ``retime``) sample ``word``, and a NOR gives ``load`` for exactly one clock after ``word`` rises. The strobe is launched from a rising edge and the output flops load on the next one, so the path from the clock through the strobe, the multiplexer and the master gate has a whole period.
 
-``div4`` contains five flops of the same design with an asynchronous clear. Two flops form a reset synchroniser, so ``rst_n`` low clears both outputs at once and the release reaches the counter on the second ``clk`` rising edge. A Johnson pair divides by four and gives ``clk_250``. A fifth flop toggles on the cycle in which ``clk_250`` rises and gives ``clk_125``, so both outputs are flop outputs that change on the same ``clk`` edge, through equal two-stage buffers.
+The ``clk_250`` edges arrive just ahead of the rising edges of ``clk`` (50 to 230 ps ahead at slow and 20 to 120 ps at fast, depending on the fine code), so ``word_retime`` samples them about half a period away on either side. Both deserialisers take their strobe from this one flop, and the window for ``clk_250`` is a whole bit clock period less the flop's setup and hold.
+
+The even cell's ``sample`` flop takes ``word`` on the rising edge of ``clk`` half a period after ``word_retime`` launches it, so that path (the flop's clock to output, two inverters and the master gate) is kept short. ``clk_mid`` switches a little ahead of the heavily loaded ``clkb``, which gives it more of the half period. The odd cell's ``sample`` flop closes on the same edge that launches ``word``. Its copy of ``word`` therefore passes four kit buffers (``sg13g2_buf_1``) in ``bit_words``, which hold it past that edge at fast, while its setup still has a whole period.
+
+``div4`` contains five flops of the same design with an asynchronous clear. Two flops form a reset synchroniser, so ``rst_n`` low clears both outputs at once and the release reaches the counter on the second ``clk`` rising edge. A Johnson pair divides by four and gives ``clk_250``. A fifth flop toggles on the cycle in which ``clk_250`` rises and gives ``clk_125``, so both outputs are flop outputs that change on the same ``clk`` edge.
+
+Clock spines
+~~~~~~~~~~~~
+
+The sixteen bits sit at a 50 um pitch, so ``clk_coarse``, ``clk_250`` and ``clk_125`` each run on a spine of 0.8 mm (70 ohm and 160 fF) from ``rx_clock`` (``clock_spines`` in spice/rx_clock.spice). Each spine is a ladder of sixteen pi sections of one bit pitch (4.375 ohm, 5 fF at each end). They are plain SPICE resistors and capacitors, because the spine is metal wire and the kit's rppd and cap_cmim model poly resistors and MIM capacitors. Each spine is driven by a kit ``sg13g2_buf_16``, and ``div4`` takes its clock ahead of the ``clk_coarse`` driver. The drivers and spines then cancel between ``clk_250`` and the bit clock, which differ by the delay of ``div4`` against that of ``delay_fine`` and the clock split, all made of the same kit devices. The lane's bit sits on the far tap (800 um), the other fifteen bits on taps 1 to 15.
+
+The other bits and the logic load the spines as capacitors of their measured input charge over a full edge, the largest of typ, slow and fast. Transistor instances would add about 1500 devices to the lane (fifteen ``word_retime`` flops of 24 devices, thirty-two kit flops of 34 and fifteen input inverters), so they are left out to keep the lane inside its CPU budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - spine
+     - load on each tap
+     - taps
+   * - ``clk_coarse``
+     - ``delay_fine`` input, 3.2 fF
+     - 1 to 15
+   * - ``clk_250``
+     - ``word_retime`` input, 5.3 fF
+     - 1 to 15
+   * - ``clk_250``
+     - clock of one kit flop (``sg13g2_dfrbp_1``) of the logic, 4.0 fF
+     - 1 to 16
+   * - ``clk_125``
+     - clock of one kit flop of the logic, 4.0 fF
+     - 1 to 16
+
+The input charges come from a hand-run deck (build/dev/deser/cin.sp, run with ``signoff sim`` at typ, slow and fast on the schematic). ``delay_fine`` took 2.97, 2.85 and 3.12 fF, ``word_retime`` 5.01, 4.79 and 5.25 fF and the kit flop's clock 3.73, 3.57 and 3.92 fF.
 
 Ports
 -----
@@ -33,11 +65,23 @@ Ports
    * - deser4
      - ``load_en``
      - in
-     - ``clk_250``
+     - ``word`` from the bit's ``word_retime``
    * - deser4
      - ``q[3:0]``
      - out
      - word, ``q[0]`` earliest
+   * - word_retime
+     - ``d``
+     - in
+     - ``clk_250`` from the spine
+   * - word_retime
+     - ``clk``
+     - in
+     - the bit's ``clk_mid`` (phase of ``clkb``)
+   * - word_retime
+     - ``q``
+     - out
+     - ``word``, to both deserialisers
    * - div4
      - ``clk``
      - in
@@ -51,53 +95,237 @@ Ports
      - out
      - clk/4 and clk/8, low in reset
 
+The ports of ``deser4`` are unchanged. ``word_retime`` is a new leaf cell, and ``rx_bit`` now places the fine delay, the clock split, ``word_retime``, the odd cell's hold buffers and both deserialisers in ``bit_words``.
+
 Timing
 ------
 
-Let ``clk_250`` rise after the rising edge ``n`` of the div4 clock. The even deserialiser samples it on the following falling edge and loads on rising edge ``n + 1``. The word then holds the bits captured on edges ``n - 3`` to ``n``, and ``q`` changes one clock-to-q delay after edge ``n + 1``. The logic captures it on the next ``clk_250`` rising edge. The odd deserialiser sees its own clock inverted, so it loads half a cycle later and its setup slack is 0.5 ns smaller.
+Let ``n`` be the rising edge of ``clk`` nearest a rising edge of ``clk_250`` at the bit. ``word_retime`` takes the new level on the ``clk_mid`` edge half a period later, the even cell's ``sample`` flop on ``n + 1`` and the odd cell's on the ``clkb`` edge at ``n + 1.5``. The even outputs load on ``n + 2`` and the odd outputs on ``n + 2.5``, so ``q`` changes in the middle of the ``clk_250`` period and the logic captures it on the next ``clk_250`` rising edge, at about ``n + 4``.
 
-The sampling edge is safe for both deserialisers only while every ``clk_250`` edge falls inside the first half of the even clock cycle. The window is set by the delay of ``div4`` from ``clk`` to ``clk_250`` (about 0.25 ns at typ) less the time by which the coarse clock runs ahead of the bit clock (0 to 150 ps). The even cell needs the window to end before the falling edge, and the odd cell needs it to start after the rising edge. The ``div4`` output delay must therefore stay between about 0.2 ns and 0.45 ns at every corner.
+The word that the logic captures on a ``clk_250`` rising edge whose nearest bit-clock rising edge is ``m`` holds these slicer decisions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - word
+     - decisions, ``q[0]`` to ``q[3]``
+   * - even
+     - ``clk`` rising edges ``m - 7`` to ``m - 4``
+   * - odd
+     - ``clkb`` rising edges ``m - 6.5`` to ``m - 3.5``
+
+The eight bits of one word pair are therefore consecutive, starting with the even slicer's decision at ``m - 7``. The first bit's decision reaches ``q`` five bit-clock cycles later (plus the output flop's delay) and the logic's flop seven cycles later. The grouping is the same at fine codes 0 and 15, at both ends of the spine and at every corner run below, as long as ``word_retime`` keeps its setup and hold.
 
 Results
 -------
 
-The testbench drives ``div4`` and an even and an odd ``deser4`` from kit inverter chains, with PRBS7 data that changes 200 ps after each bit clock edge. ``clk_250`` carries two ``load_en`` inputs, 60 fF for the other thirty and 50 fF for the logic. Each ``q`` drives a kit flop clocked by ``clk_250`` and 10 fF of route. Words are compared from 25 ns on. The second run delays both bit clocks and their data by 150 ps against the ``div4`` clock.
+The testbench (benches/deser.sp) drives ``clock_spines`` from kit inverters at 1 GHz as the coarse line's output and places four ``bit_words`` in one transient: fine code 0 and fine code 15, each on the near tap (50 um) and on the far tap (800 um). The two near-end cases are loads in addition to the fifteen of ``clock_spines``, so the spines carry three bits more than in the lane. Kit flops on each case's ``clk`` and ``clkb`` stand in for the slicers and launch PRBS7 decisions, and 36 fF on each clock stands for the rest of the slicers' clock input. Each ``q`` carries 10 fF. The run is 22 ns with a 50 ps largest step, and everything from 7 ns on is judged by ``tramline.deser``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``errors``
+     - words read 50 ps before each ``clk_250`` rising edge that differ from the grouping above, over all cases
+   * - ``setup_ps``
+     - time by which the master of ``word_retime`` has been within 10 % of its rail before the ``clk_mid`` pin edge that closes it, worst over every edge and case
+   * - ``hold_ps``
+     - time from the flop's own ``ck`` closing the master gate until the master's input leaves 10 % of its rail, worst over every edge and case
+   * - ``master_ps``
+     - the settling time of ``setup_ps`` for the eight output masters of both deserialisers against their own clock pin, worst over every edge and case
+   * - ``strobe_setup_ps``, ``strobe_hold_ps``
+     - the same two figures for the ``sample`` flop of both deserialisers, whose input is ``word``
+   * - ``skew_CASE_ps``
+     - mean time from the nearest rising edge of the bit clock to each ``clk_250`` edge at the bit
+   * - ``groupings``
+     - number of different word groupings that fit the four cases best
+   * - ``cpu_s``
+     - ngspice's analysis time
+
+Results of ``signoff sim build/dev/deser.toml deser --corner CORNER`` on the schematic cells, with the crossed corners given by ``--at``.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - typ
-     - typ, bit clocks 150 ps late
-   * - errors
+     - slow
+     - fast
+     - ss, 1.14 V, -40 C
+     - ff, 1.14 V, 125 C
+     - limit
+   * - ``errors``
      - 0
      - 0
-   * - words compared (even and odd)
-     - 38
-     - 38
-   * - q_slack_ns (worst of even and odd)
-     - 2.57
-     - 2.42
-   * - q_hold_ns (``clk_250`` rising to the next ``q`` change)
-     - 0.88
-     - 1.03
-   * - latency from ``d`` to ``q[0]``, even and odd
-     - 5.10 ns, 5.06 ns
+     - 0
+     - 0
+     - 0
+     - 0
+   * - words compared
+     - 24
+     - 24
+     - 30
+     - 24
+     - 24
      -
-   * - div_skew_ps
-     - 26.5
+   * - ``setup_ps``
+     - 371.9
+     - 320.6
+     - 406.6
+     - 331.7
+     - 373.7
+     - at least 150
+   * - ``hold_ps``
+     - 323.1
+     - 255.5
+     - 372.5
+     - 274.5
+     - 339.2
+     - at least 150
+   * - ``master_ps``
+     - 278.5
+     - 198.4
+     - 339.3
+     - 219.9
+     - 299.5
+     - at least 150
+   * - ``strobe_setup_ps``
+     - 262.3
+     - 176.3
+     - 326.9
+     - 192.6
+     - 273.9
      -
+   * - ``strobe_hold_ps``
+     - 296.9
+     - 407.1
+     - 227.5
+     - 381.9
+     - 282.2
+     -
+   * - skew, near end, code 0 (ps)
+     - -35.3
+     - -55.0
+     - -25.1
+     - -55.0
+     - -28.0
+     -
+   * - skew, near end, code 15 (ps)
+     - -165.7
+     - -227.8
+     - -116.3
+     - -229.9
+     - -143.5
+     -
+   * - skew, far end, code 0 (ps)
+     - -32.4
+     - -52.1
+     - -20.2
+     - -52.2
+     - -24.9
+     -
+   * - skew, far end, code 15 (ps)
+     - -162.8
+     - -225.2
+     - -113.6
+     - -226.8
+     - -140.1
+     -
+   * - ``q`` change to the next ``clk_250`` rising edge (ns)
+     - 1.112
+     - 0.964
+     - 1.225
+     - 0.975
+     - 1.151
+     -
+   * - ``clk_250`` rising edge to the next ``q`` change (ns)
+     - 2.251
+     - 2.354
+     - 2.176
+     - 2.347
+     - 2.222
+     -
+   * - groupings seen over the four cases
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``cpu_s``
+     - 151.8
+     - 121.7
+     - 163.3
+     - 141.6
+     - 166.7
+     - under 150 at slow
 
-The typ column comes from the deser testbench at the typical corner. Slow and fast were not run.
+A master that is disturbed when its gate opens is counted from the end of that disturbance, so ``setup_ps`` and ``master_ps`` can be set by the opening edge rather than by the data. At slow ``word_retime`` showed 321 to 329 ps of setup at both fine codes, although ``clk_250`` arrives 173 ps earlier in the cycle at code 15, while its hold fell from 428 to 445 ps at code 0 to 256 to 273 ps at code 15. The spread between the spine ends (up to 17 ps where the skews differ by 3 ps) is the resolution of the 50 ps largest step.
+
+The skews come from the transistors at each corner, with the reworked ``delay_fine`` (fine loads made of the line's own inverters). Fine codes 0 to 15 span 173 ps at slow and 91 ps at fast, and the spine ends differ by 3 to 5 ps. From the slow figures, ``word_retime`` keeps 150 ps of hold for skews down to about -330 ps and 150 ps of setup up to at least +110 ps, so a later ``delay_fine`` may make the bit clock up to about 100 ps later or 160 ps earlier at slow. The bench must be rerun with it.
+
+A hand-run deck of ``clock_spines`` with two ``delay_fine`` at the far tap (build/dev/deser/tap.sp, ``signoff sim build/dev/deser.toml tap --corner slow`` and ``fast``, schematic) gave the far-end edges. From 10 to 90 % they take 182 ps on ``clk_250``, 139 ps on ``clk_125`` and 135 ps on ``clk_coarse`` at slow, and 97, 74 and 74 ps at fast. The spine driver on ``clk_coarse`` delays the edge by 133 ps at slow and 68 ps at fast, and the spine itself by 8 ps.
+
+The whole transistor lane with ``clock_spines`` and the cells before the last change (``word_retime`` on ``clkb``, no hold buffers) compared 127 bits of PRBS7 with no error at typ, slow and fast (``signoff sim build/dev/deser.toml lane --corner CORNER``, schematic, codes from the block benches as the README describes). At slow it took 815 CPU s in all, 414 s of it in the compared run. With the final cells the lane, at the codes that this search had found at each corner, again compared 127 bits with no error at typ, slow and fast (``lane_codes``, ``lane_codes_typ`` and ``lane_codes_fast`` in build/dev/deser.toml, ``python3 -m tramline.lane --codes`` with 8,1,0,0, 5,4,0,0 and 7,5,0,0). The eye was 431, 302 and 519 mV and 0.972, 0.942 and 0.979 UI, and the energy 3.14, 2.33 and 4.45 pJ/b. The slow run took 614 CPU s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - ``lane.errors``
+     - 0
+     - 0
+     - 0
+   * - ``lane.bits``
+     - 127
+     - 127
+     - 127
+   * - ``lane.eye_height_mv``
+     - 425.8
+     - 295.4
+     - 516.8
+   * - ``lane.eye_width_ui``
+     - 0.960
+     - 0.941
+     - 0.969
+   * - ``lane.energy_pj``
+     - 2.93
+     - 2.22
+     - 4.20
+   * - ``lane.phase_error_ps``
+     - 2.9
+     - 11.6
+     - 10.5
+   * - codes (coarse, fine)
+     - 8, 1
+     - 5, 4
+     - 7, 5
 
 Design notes
 ------------
 
-- The first schematic declared the outputs as one ``q[3:0]`` pin, and xschem wrote the port as ``q[3],q[2],q[1],q[0]`` on the subcircuit line. The pins are now four separate ``opin`` symbols.
-- The first ``div4`` drivers (6 um and 12 um) with 100 fF of assumed route on ``clk_250`` gave 65 ps between the ``clk_250`` and ``clk_125`` edges at typ (40 ns hand run). The drivers were doubled and the route was removed from the testbench, because the route belongs to the level above. The skew is still 26.5 ps (``clk_125`` early) because ``clk_250`` carries about 80 fF more load than ``clk_125``.
-- A 180 ns run of the testbench at typ did not finish within 18 minutes and was stopped. The runs were shortened to 100 ns each.
-- The hand-over slack is under the 3 ns that the architecture asks for. Loading on the edge that follows the retimed edge gives 3 ns of setup slack to the even cell only, and the odd cell loads half a cycle later. Moving the load a cycle earlier is not possible without sampling ``clk_250`` close to one of its own edges.
+The first lane's words froze at slow (review L2). A 40 ns run of the previous ``deser4`` bench at slow with the internal nodes saved (build/dev/deser/l2.sp, ``signoff sim build/dev/deser.toml deser_l2 --corner slow``, schematic) showed the cause. ``load_en`` was sampled on the falling edge of the cell's clock, and ``sample_q`` moved 341 ps after that edge. The NOR raised ``load`` 118 ps later, 31 ps before the rising edge that closes the output masters, and ``load_b`` fell 75 ps after it. The multiplexers therefore never switched in time, and at every closing edge the masters of both cells still sat at their old level (even cell 1.11 to 1.17 V, odd cell 16 to 87 mV), so the keepers held the old word. The ``sample`` flop now samples on the rising edge, which gives the strobe a whole period.
 
-In the lane the bit clock also passes the kit clock split, so the window moved: the first run
-at typ put the clk_250 edges 63 ps after the bit clock's rising edge and the odd cell loaded
-wrong words. rx_clock now delays div4's clock by about 190 ps (doc/notes/lane.rst).
+The first run of the new bench at slow put the ``clk_250`` edges 34 to 165 ps after the bit clock's rising edge (``div4`` clocked behind the spine driver), which left ``word_retime`` 119 ps of setup at fine code 0 and 500 ps of hold. ``div4`` now takes its clock ahead of the spine driver, which moves ``clk_250`` about 150 ps earlier.
+
+In the same run the odd cell's output masters were within 10 % of their rail only 40 ps before the closing edge at fine code 15. Their clock pin was low for only 445 ps, because the ``delay_fine`` netlist of that moment gave about 56 ps of duty error at code 15 and slow (the netlist used for the results below gives 493 to 495 ps of high time at both codes). The local clock pair opened the masters 180 ps after the pin edge, and the masters then took 300 ps through two minimum transmission gates in series. The multiplexer and master gates, the shift register's output inverters and the strobe gates were doubled and the local clock buffer was made four times stronger, which gave 202 ps. A first stage of 2 um (8 fF at the pin) instead of 3 um gave 141 ps, so the 12 fF input stays.
+
+The larger clock buffer and a reworked ``delay_fine`` then moved the bit clock later, and at slow the ``clk_250`` edges came 120 to 295 ps ahead of it, which left ``word_retime`` 112 ps of hold at fine code 15. A hand-run deck (build/dev/deser/taps.sp, ``signoff sim build/dev/deser.toml taps --corner slow``, schematic) compared four spine drivers. With ``div4`` clocked behind the ``clk_coarse`` driver the skews at slow were -130 to +41 ps, with a four-inverter driver tapped after its second inverter -272 to -101 ps, and with one ``sg13g2_buf_16`` on every spine and ``div4`` ahead of the ``clk_coarse`` driver -206 to -36 ps. The last one is used, because of the four it puts the skews nearest the middle of the window and it matches the spines by construction.
+
+The bench then measured the strobe paths from ``word`` as well. With ``word_retime`` on ``clkb``, at slow the even cell's ``sample`` master was within 10 % of its rail only 59 ps before its closing edge (``word_retime`` took 130 ps from its pin to ``ck``, and ``load_en_b`` moved 224 ps later through the slave gate and three inverters), and at fast the odd cell's input held only 76 ps past its closing. Doubling the clock, slave and output stages of ``word_retime`` and the ``load_en`` input and ``sample`` gate of ``deser4`` gave 103 ps at slow and 66 ps at fast. Clocking ``word_retime`` from ``clk_mid`` and passing the odd cell's ``word`` through four kit buffers then gave 176 ps at slow and 228 ps at fast, and raised the hold of ``word_retime`` on ``clk_250`` at slow from 202 to 256 ps.
+
+The first version of ``tramline.deser`` paired the last ``clk_250`` edge of a run with a bit-clock edge a whole period away when no later bit-clock edge was left in the run, and reported +810 ps for one edge in the skew mean. Instants outside the bit-clock edges now raise an error, and the analysis drops the edges past the last bit-clock edge.
+
+The bench first tied its fine codes through two kit inverters in the wrong order, so both the codes and the slicer stand-ins' reset were inverted. The ties were corrected.
+
+ngspice printed no CPU time for ``rusage totcputime`` in batch mode. The bench prints ``rusage time`` (the analysis time), and ``tramline.deser`` reads it from the log. In the first run it was 284 s against 291 s of user time for the whole process. The run was shortened to 22 ns with the judged part from 7 ns, and the largest step raised from 20 to 50 ps.
+
+Earlier notes on the same cells:
+
+- The first schematic declared the outputs as one ``q[3:0]`` pin, and xschem wrote the port as ``q[3],q[2],q[1],q[0]`` on the subcircuit line. The pins are now four separate ``opin`` symbols.
+- The first ``div4`` drivers (6 um and 12 um) with 100 fF of assumed route on ``clk_250`` gave 65 ps between the ``clk_250`` and ``clk_125`` edges at typ (40 ns hand run). The drivers were doubled.
+- In the first lane the bit clock also passed the kit clock split, and the ``clk_250`` edges came 63 ps after the bit clock's rising edge at typ, inside the odd cell's retiming window. A kit delay gate of about 190 ps then centred them, which failed at slow. The delay gate is removed and ``word_retime`` replaces the per-cell retiming.

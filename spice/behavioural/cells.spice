@@ -41,11 +41,9 @@ aout [q_d qb_d] [q qb] logic_out
 
 .subckt deser4 d clk load_en q3 q2 q1 q0 vdd vss
 aconvert [d clk load_en] [d_d clk_d load_d] logic_in
-aclkb clk_d clkb_d gate_inv
-aretime_1 load_d clkb_d NULL NULL load_1 NULL flop
-aretime_2 load_1 clk_d NULL NULL load_2 NULL flop
-aretime_3 load_2 clk_d NULL NULL load_3 load_3b flop
-astrobe [load_2 load_3b] strobe gate_and
+asample load_d clk_d NULL NULL load_1 NULL flop
+aretime load_1 clk_d NULL NULL load_2 load_2b flop
+astrobe [load_1 load_2b] strobe gate_and
 ainvstrobe strobe strobeb gate_inv
 as0 d_d clk_d NULL NULL s0 NULL flop
 as1 s0 clk_d NULL NULL s1 NULL flop
@@ -69,6 +67,12 @@ am3 [m3a m3b] m3 gate_or
 ao3 m3 clk_d NULL NULL o3 NULL flop
 aout [o3 o2 o1 o0] [q3 q2 q1 q0] logic_out
 .ends deser4
+
+.subckt word_retime d clk q vdd vss
+aconvert [d clk] [d_d clk_d] logic_in
+aflop d_d clk_d NULL NULL q_d NULL flop
+aout [q_d] [q] logic_out
+.ends word_retime
 
 .subckt div4 clk rst_n clk_250 clk_125 vdd vss
 aconvert [clk rst_n] [clk_d rst_d] logic_in
