@@ -34,9 +34,10 @@ Plan review
        the window centre lands on the crossing and a 20 ps skew cannot be served.
      - high
      - span of at least one UI plus the widest eye (900 ps at fast), 32 coarse taps, deskew
-       takes the first window with failing codes on both sides
+       records every complete window and chooses the closest set (S2)
      - delay bench, row delay_range; cocotb case near the span's end; lane_prbs at fast.
-       Met on the schematic: the walked span is 1952, 2740 and 1433 ps at typ, slow and fast. The cocotb case is pending with the logic.
+       Met on the schematic: the walked span is 1963, 2747 and 1448 ps at typ, slow and fast.
+       The cocotb case window_near_span_end samples within 4 ps of the eye centre at fast.
    * - R3
      - div4 follows delay_coarse, so a coarse step with skewed select bits makes a runt of
        up to 584 ps at slow, which div4 counts twice, corrupting clk_125.
@@ -72,12 +73,14 @@ Plan review
      - medium
      - tx_mode acknowledged over the sideband; a trim is accepted only when the slicer is
        stuck high two steps above it and stuck low two steps below
-     - cocotb case with a transmitter that ignores tx_mode. Pending: the logic is not built.
+     - cocotb cases transmitter_stuck and transmitter_ignores_mode: a transmitter stuck in PRBS7
+       ends in fault cause 2, one that acknowledges and keeps sending in cause 4. Met.
    * - R8
      - With no forwarded clock the word clock stops, so neither trained nor fault is ever set.
      - medium
      - clock watchdog on the receive die's reference clock
-     - cocotb case with no forwarded clock, Icarus reset test. Pending: the logic is not built.
+     - cocotb case no_forwarded_clock (from the start and stopped at 20 us): fault cause 1 from ref_clk;
+       Icarus reset test with no unknown output. Met.
    * - R9
      - deser4's parallel load races its shift register as the fine code moves.
      - medium
@@ -113,9 +116,8 @@ Second reading
 --------------
 
 These cases were found by reading the plan and the specification. Each one held for the
-plan. All four concern the training logic, which is not built yet, so each rule is written
-into the logic's description in doc/logic.rst and each case stands in signoff/pending until
-the cocotb bench carries it.
+plan. All four concern the training logic. Each rule is part of the RTL (doc/logic.rst) and each
+case is a case of the cocotb bench on the link model.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +137,8 @@ the cocotb bench carries it.
      - eye_centre moves a trim only when it found errors at both edges, and otherwise keeps
        offset_cal's code. The offset row is taken at the code that the whole training
        sequence leaves.
-     - cocotb case with a 40 mV slicer offset and a wide eye. Pending.
+     - cocotb case trim_clipped_one_edge: eye_centre keeps offset_cal's code. Met. The planted
+       fault eye_centre_one_edge removes the rule and the logic bench catches it.
    * - S2
      - With 5 ps a code, 400 ps windows and 10 ps of skew, bit A passes at code 0 and its
        first complete window is centred at code 139, while bit B is centred at code 41.
@@ -145,7 +148,7 @@ the cocotb bench carries it.
      - high
      - record every complete window of each bit and choose one window a bit with the
        centres closest together; add the largest bit-to-bit skew to the minimum span
-     - cocotb case with the window edge at code 0 for one bit. Pending.
+     - cocotb case windows_one_ui_apart: both bits sampled within 8 ps of their eye centres. Met.
    * - S3
      - The receive div4 and the transmit word clock leave reset independently, so the
        16-bit boundary can sit at any of 16 places. PRBS7 with a self-seeding checker passes
@@ -153,7 +156,8 @@ the cocotb bench carries it.
      - high
      - an alignment state with a time-out: a tx_mode value sends a word with a unique
        boundary and each gearbox slips until it matches
-     - cocotb case comparing user words from several starting phases. Pending.
+     - cocotb case user_words_after_alignment: user words compared without error from transmit starting
+       phases of 0, 5 and 11 bits. Met.
    * - S4
      - With a 1.43 mV trim step and 1 mV rms of noise, the best code can sit 2.1 mV from the
        threshold at one of the two acceptance points, where 1.6 % of 512 decisions go the
@@ -162,4 +166,93 @@ the cocotb bench carries it.
      - medium
      - accept a trim when at least 90 % of decisions are high two steps above and at most
        10 % two steps below; include the stated noise in the cocotb link model
-     - cocotb case with 1 mV rms noise on a good slicer. Pending.
+     - cocotb case offset_cal_noise (see L5). Met. The acceptance is now k codes spanning at
+       least 2.5 mV on the trim curve (V5), not two steps.
+
+Review of the first lane
+------------------------
+
+The first transistor lane (error-free at typ and fast, 63 errors at slow) was read from its
+cell and level netlists, its waveforms at slow and a fresh-clone sign-off run, and the revised
+plan was broken once more with worked cases. The fixes are in the architecture as revisions
+V1 to V7. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test and state
+   * - L1
+     - The shared clock path drove one bit, where the slice puts 0.8 mm of spine and sixteen
+       bits on clk_coarse, clk_250 and clk_125, so its delay, edges and energy share were
+       optimistic.
+     - high
+     - V1: a spine of 0.8 mm in RC sections to sixteen bits, the lane's bit at the far end and
+       the other bits' input stages as loads
+     - lane at every corner and its energy row with the spine. @L1@
+   * - L2
+     - At slow the deserialiser words froze. The load strobe, launched from the falling edge,
+       reached the output masters about 520 ps later, in a half period of 473 to 531 ps.
+     - high
+     - V2: clk_250 retimed once a bit on one bit-clock edge (word_retime), both load strobes
+       from that flop with a whole clock period, masters within 10 % of the rail 150 ps before
+       the closing edge
+     - deser bench at every corner, fine codes 0 and 15 and both spine ends in one transient,
+       rows deser_errors, deser_setup, deser_hold, deser_master; lane_prbs. @L2@
+   * - L3
+     - The walked delay stepped 26.9 ps at slow: coarse taps alternated 93 and 79 ps and the
+       fine loads did not track the line.
+     - high
+     - V3: select lines of the tap tree driven hard enough that tap edges no longer move them
+       (the ripple that each tap met was the cause), fine loads made of the line's own
+       inverters
+     - delay_step met at every corner, 16.6 ps worst at slow; 14.5 ps at ss, 1.14 V, -40 C
+       and 8.0 ps at ff, 1.14 V, 125 C (doc/notes/clock.rst)
+   * - L4
+     - The sign-off outgrew CI on two cores: the offset bench alone cost about 115 CPU minutes.
+     - high
+     - V4: one paused transient a mismatch sample, one lane a corner on trained codes, CPU
+       seconds of every ngspice run in the bench logs
+     - offset bench about 10 CPU s a sample; whole sign-off CPU in CI's log. @L4@
+   * - L5
+     - offset_cal's two-step acceptance rejects well-matched slicers under 1 mV rms of noise.
+     - high
+     - V5: acceptance k codes either side, spanning at least 2.5 mV on the trim curve
+     - cocotb case offset_cal_noise with +0.2 and -0.2 mV offsets: met (worst residual 0.2 mV,
+       no rejections, acceptance codes at least 3.67 mV from the calibrated code)
+   * - L6
+     - lane.phase_error_ps could not see a wrong sampling point, because a decision offset
+       searched on the lane's own PRBS run returns the eye centre.
+     - medium
+     - V7: the sampling point from the final run's clock edges plus the aperture's decision
+       offsets
+     - known-answer test tests/test_sampling_phase.py (150 ps reads 150 ps within 5 ps): met.
+       The lane prints phase_error_ps at every corner.
+   * - L7
+     - The offset row at the fully trained code counts eye_centre's transmit correction as
+       offset.
+     - medium
+     - V5: the offset row at offset_cal's code on each sample; eye_centre's shift reported
+       against the model's transmit offset
+     - offset bench runs the RTL of offset_cal on each sample's transistor decisions; cocotb
+       case transmit_offset: shift 33.6 to 37.4 mV for a 35 mV transmit offset, met
+   * - L8
+     - The leaf schematics cannot be read as circuits: every connection is a net label.
+     - medium
+     - the front end's cells redrawn with wires
+     - tia and tia_replica redrawn with wires. The slicer is still drawn with labels and is
+       redrawn with the layout of the front end (pending as layout_rx_frontend).
+   * - L9
+     - At ss, 1.14 V, -40 C the self-biased TIA drew 0.40 mA and its input resistance was
+       76 ohm against 60.
+     - high
+     - the pull-up's gate biased from a divider of the TIA's own input through a large
+       capacitor, so its drive tracks the threshold
+     - rows tia_input_resistance_extremes (both supplies and temperatures at each corner) and
+       the crossed configuration signoff/crossed.toml: 58.7 ohm worst. The transimpedance
+       misses its window with the resistors at the other extreme from the transistors
+       (189 and 258 ohm), which stands in signoff/pending.

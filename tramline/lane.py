@@ -1,6 +1,6 @@
 import argparse
 import json
-import re
+import subprocess
 import sys
 from dataclasses import dataclass, asdict
 from pathlib import Path
@@ -11,10 +11,10 @@ from tramline import prbs
 from tramline.energy import energy_per_bit
 from tramline.eye import eye as measure_eye
 from tramline.wrdata import read_wrdata
-from tramline.spice import ROOT, Corner, Deck, SimulationError, run, run_deck
+from tramline.spice import ROOT, Corner, Deck, SimulationError, run
 from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bits, kit_inverter,
                                code_bits, trim_bits, code_drivers)
-from tramline.timing import crossings, sample, decision_offset, wrap, circular_mean
+from tramline.timing import crossings, sample, decision_offset, sampling_phase
 
 SETTLE, COMPARED, DRAIN = 40, 127, 24
 LAUNCH = 2e-9
@@ -24,6 +24,7 @@ NEIGHBOUR_SHIFT = {"a": 42, "b": 85}
 RESET_RELEASE = 6e-9
 CORRECTOR_NODES = ("a", "vb", "vt", "avgp", "avgn", "xcb.1", "xcp.1", "xcn.1", "xcc.1")
 CLOCK_SHARE = 1 / 16
+LANE_BIT = 15
 
 SEL = [f"sel{bit}" for bit in (4, 3, 2, 1, 0)]
 FINE = [f"fine{bit}" for bit in (3, 2, 1, 0)]
@@ -134,16 +135,6 @@ def signal(waves):
     return waves["v(ref)"] - waves["v(tia_out)"]
 
 
-def data_centre(corner, cells=None, count=64):
-    """Eye centre at the tia output after the launch of each bit, with the clock path idle."""
-    bits = prbs.prbs7(count)
-    times = [LAUNCH + k * UI for k in range(count)]
-    waves = simulate(corner, Codes(0, 0), "data_timing", [corner.vdd_tx * b for b in bits], times,
-                     False, count, ["v(tia_out)", "v(ref)"], cells, data_only=True)
-    result = measure_eye(waves["time"], signal(waves), bits, UI, LAUNCH, settle_bits=16)
-    return result
-
-
 def sliding_pattern(count, vdd_tx, start=-240e-12, step=10e-12):
     """Alternating data whose transitions slide by one step a bit across the UI."""
     levels = [vdd_tx * (k % 2) for k in range(count)]
@@ -183,86 +174,6 @@ def aperture(corner, codes, cells=None, count=52):
     return sampling_instants(waves, corner.vdd, LAUNCH + 10 * UI)
 
 
-def edges_at(corner, codes, offsets, cells=None, count=20):
-    """Sampling instants at another code, from the clock edges and the decision offsets already found."""
-    levels = [0.0] * count
-    times = [LAUNCH + k * UI for k in range(count)]
-    waves = simulate(corner, codes, f"clock_{codes.walked}", levels, times, True, count,
-                     ["v(xlane.clk_bit)", "v(xlane.xbit.clkb)"], cells)
-    edges = clock_edges(waves, corner.vdd, LAUNCH + 10 * UI)
-    return {side: {"edges": edges[side], "offset": offsets[side]} for side in edges}
-
-
-def phase_of(instants, centre):
-    """Mean sampling phase of both slicers against the data eye centre, folded into one UI."""
-    phases = []
-    for side in ("even", "odd"):
-        point = instants[side]["edges"] + instants[side]["offset"]
-        phases.append(point - LAUNCH - centre)
-    return circular_mean(np.concatenate(phases), UI), [circular_mean(p, UI) for p in phases]
-
-
-def nominal_trim(corner, cells=None):
-    """Trim code that the offset bench finds for nominal devices at this corner."""
-    deck_path = ROOT / "benches" / "offset.sp"
-    body = [line for line in deck_path.read_text().splitlines()[1:]
-            if not line.lower().startswith(".include")]
-    deck = Deck("offset bench for the lane's trim", corner, cells)
-    deck.add(*body)
-    text = deck.text("", [], "unused")
-    # the bench carries its own control block and end
-    text = text[:text.index("\n.control\nset num_threads=1\nset wr_singlescale")]
-    workdir = corner.workdir
-    (workdir / "trim.sp").write_text(text + "\n")
-    log = run_deck(workdir, "trim")
-    found = re.findall(r"^trim_code\s*=\s*(-?[0-9.eE+-]+)\s*$", log, flags=re.M)
-    if len(found) != 1:
-        raise SimulationError("the offset bench printed no single trim_code")
-    return int(round(float(found[0])))
-
-
-def choose_codes(corner, cells=None, log=print):
-    """Delay code that puts both slicers' decision instants at the data eye centre.
-
-    The first run finds each slicer's decision offset after its clock edge; later runs at
-    other codes need only the clock edges.  Thirty-two codes move the clock by less than one
-    UI at every corner, which fixes the step without a wrap.
-    """
-    centre = data_centre(corner, cells)
-    data_delay = centre.delay + centre.centre
-    log(f"# data eye centre {data_delay * 1e12:.1f} ps after launch, "
-        f"height {centre.height * 1e3:.1f} mV, width {centre.width:.3f} UI")
-
-    first = aperture(corner, Codes(0, 0), cells)
-    offsets = {side: first[side]["offset"] for side in first}
-    log("# decision offset after the clock edge: " +
-        ", ".join(f"{side} {first[side]['offset'] * 1e12:.1f} ps (band {first[side]['band'] * 1e12:.0f} ps, "
-                  f"{first[side]['misses']} misses)" for side in first))
-    phase_zero = phase_of(first, data_delay)[0]
-    probe = Codes(4, 0)
-    phase_probe = phase_of(edges_at(corner, probe, offsets, cells), data_delay)[0]
-    step = ((phase_probe - phase_zero) % UI) / probe.walked
-    log(f"# sampling phase {phase_zero * 1e12:.1f} ps at code 0, {phase_probe * 1e12:.1f} ps at code "
-        f"{probe.walked}, {step * 1e12:.2f} ps a code")
-    if step <= 0:
-        raise SimulationError("the delay code does not move the sampling point")
-
-    predicted = [abs(float(wrap(phase_zero + step * w, UI))) for w in range(256)]
-    walked = next((w for w in range(8, 256) if predicted[w] <= step / 2 + 1e-15),
-                  int(np.argmin(predicted)))
-    for attempt in range(3):
-        codes = Codes(walked // 8, walked % 8)
-        error = phase_of(edges_at(corner, codes, offsets, cells), data_delay)[0]
-        log(f"# code {walked}: sampling phase {error * 1e12:.1f} ps from the eye centre")
-        correction = int(round(-error / step))
-        if correction == 0 or not 0 <= walked + correction < 256:
-            break
-        walked += correction
-    trim = nominal_trim(corner, cells)
-    log(f"# trim code {trim} from the offset bench on nominal devices")
-    return Codes(walked // 8, walked % 8, trim, trim), data_delay
-
-
 def deser_words(waves, vdd, start):
     """Deserialiser words as the logic captures them, just before each rising edge of clk_250."""
     time = waves["time"]
@@ -276,20 +187,13 @@ def deser_words(waves, vdd, start):
     return words(Q_EVEN), words(Q_ODD)
 
 
-def aperture_bench(corner, cells=None):
-    centre = data_centre(corner, cells)
-    data_delay = centre.delay + centre.centre
-    print(f"data_centre_ps = {data_delay * 1e12:.1f}")
-    first = aperture(corner, Codes(0, 0), cells)
-    for side in ("even", "odd"):
-        print(f"decision_offset_{side}_ps = {first[side]['offset'] * 1e12:.1f}")
-        print(f"decision_band_{side}_ps = {first[side]['band'] * 1e12:.1f}")
-        print(f"decision_misses_{side} = {first[side]['misses']}")
-    print(f"sampling_phase_code0_ps = {phase_of(first, data_delay)[0] * 1e12:.1f}")
-    return 0
+def report(waves, corner, bits, decisions=None, model_eyes=None):
+    """Errors, eye, energy and sampling point of a lane run.
 
-
-def report(waves, corner, bits):
+    decisions holds each slicer's decision instant after its clock edge from the aperture run,
+    in seconds; model_eyes the statistical and AMI eyes (mV, UI) to hold against the transistor
+    eye at the TIA output.
+    """
     # words from the launch of the first compared bit; the drain covers the latency
     even, odd = deser_words(waves, corner.vdd, LAUNCH + SETTLE * UI)
     result = prbs.align_and_compare(even, odd, bits[SETTLE:SETTLE + COMPARED], max_latency=DRAIN)
@@ -308,21 +212,51 @@ def report(waves, corner, bits):
                 for source, (node, kind) in SUPPLIES.items()]
     print(f"energy_pj = {energy_per_bit(waves['time'], supplies, start, stop, 1 / UI, CLOCK_SHARE):.3f}")
 
-    instants = sampling_instants(waves, corner.vdd, start)
-    centre = opening.delay + opening.centre
-    mean_phase, sides = phase_of(instants, centre)
-    print(f"phase_error_ps = {abs(mean_phase) * 1e12:.1f}")
-    print(f"# sampling phase against the eye centre: even {sides[0] * 1e12:.1f} ps, "
-          f"odd {sides[1] * 1e12:.1f} ps")
+    if decisions is not None:
+        edges = clock_edges(waves, corner.vdd, start)
+        centre = opening.delay + opening.centre
+        mean_phase, sides = sampling_phase(edges, decisions, LAUNCH, centre, UI)
+        print(f"phase_error_ps = {abs(mean_phase) * 1e12:.1f}")
+        print(f"# sampling point against the eye centre: even {sides['even'] * 1e12:.1f} ps, "
+              f"odd {sides['odd'] * 1e12:.1f} ps (clock edges of this run plus the aperture's decision "
+              f"offsets, even {decisions['even'] * 1e12:.1f} ps, odd {decisions['odd'] * 1e12:.1f} ps)")
+    else:
+        print("# no aperture offsets given: the sampling point is not measured")
+
+    if model_eyes is not None:
+        for name in ("stat", "ami"):
+            height_mv, width_ui = model_eyes[name]
+            print(f"{name}_height_ratio = {height_mv / (opening.height * 1e3):.4f}")
+            print(f"{name}_width_ratio = {width_ui / opening.width:.4f}")
+    return result
+
+
+def trained_codes(corner, parameters_path, bit=LANE_BIT):
+    """Codes that the logic leaves for the lane's bit after training on the link model of this corner."""
+    codes_path = corner.workdir / "trained_codes.json"
+    codes_path.unlink(missing_ok=True)
+    command = [sys.executable, "-m", "tests.logic", "--corner", corner.name, "--params", str(parameters_path),
+               "--codes", str(codes_path)]
+    run_logic = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    for line in run_logic.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        print(f"training_us = {value}" if name == "training_us" else f"# logic: {line}")
+    if run_logic.returncode != 0 or not codes_path.is_file():
+        raise SimulationError(f"training on the link model failed (exit {run_logic.returncode}): "
+                              f"{run_logic.stderr.strip()[-400:]}")
+    trained = json.loads(codes_path.read_text())
+    trim_even, trim_odd = trained["trim_final"][bit]
+    calibrated = trained["trim_calibrated"][bit]
+    print(f"# trained codes of bit {bit}: coarse {trained['coarse']}, fine {trained['fine'][bit]}, "
+          f"trims {trim_even} and {trim_odd} (offset_cal left {calibrated[0]} and {calibrated[1]})")
+    return Codes(trained["coarse"], trained["fine"][bit], trim_even, trim_odd)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tramline.lane")
     parser.add_argument("--cells", type=Path, help="cell netlist in place of signoff's (behavioural closure)")
-    parser.add_argument("--codes", help="coarse,fine,trim_even,trim_odd in place of the block benches")
+    parser.add_argument("--codes", help="coarse,fine,trim_even,trim_odd in place of the trained codes")
     parser.add_argument("--waveforms", type=Path, help="analyse this wrdata file of an earlier lane run")
-    parser.add_argument("--aperture", action="store_true",
-                        help="only the aperture bench: data eye centre, decision offsets and delay step")
     parser.add_argument("--max-step", type=float, help="largest time step in ps")
     args = parser.parse_args(argv)
     if args.max_step:
@@ -330,13 +264,16 @@ def main(argv=None):
         MAX_STEP = args.max_step * 1e-12
 
     corner = Corner.from_environment()
-    if args.aperture:
-        return aperture_bench(corner, args.cells)
+    decisions = model_eyes = None
     if args.codes:
         codes = Codes(*[int(x) for x in args.codes.split(",")])
-        data_delay = None
     else:
-        codes, data_delay = choose_codes(corner, args.cells)
+        # the model's block benches, its eyes and the logic trained on its link model, at this corner
+        from model.__main__ import run as run_model
+        outcome = run_model(corner)
+        decisions = {side: value * 1e-12 for side, value in outcome["parameters"]["decision_ps"].items()}
+        model_eyes = outcome["eyes"]
+        codes = trained_codes(corner, outcome["parameters_path"])
     print(f"# codes {json.dumps(asdict(codes))}")
 
     count = SETTLE + COMPARED + DRAIN
@@ -350,7 +287,7 @@ def main(argv=None):
         # the tail lets the last compared bits through the deserialisers' latency
         waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, True, count,
                          saves, args.cells, tail=6e-9)
-    report(waves, corner, bits)
+    report(waves, corner, bits, decisions, model_eyes)
     return 0
 
 
