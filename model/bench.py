@@ -186,11 +186,11 @@ def measure(corner, say=print):
         f"{fit['pole1_hz'] / 1e9:.2f} and {fit['pole2_hz'] / 1e9:.2f} GHz, worst error {worst:.1f} % of the peak")
 
     codes, trips, unresolved = benches.trip_points(corner, benches.BIT_CODES + benches.CHECK_CODES)
-    shifts, errors = trim.compose(codes, trips)
+    shifts, errors = trim.compose(codes, trips, ~unresolved)
     trim_mv = shifts * 1e3
     say(f"# slicer trip point at code 0 {trips[codes == 0][0] * 1e3:.2f} mV; trim at -63 {trim_mv[0]:.1f} mV, "
         f"at +63 {trim_mv[-1]:.1f} mV, largest step {np.max(np.abs(np.diff(trim_mv))):.2f} mV")
-    say("# measured less summed bit shifts: " + ", ".join(f"{code:+d} {error * 1e3:.2f} mV"
+    say("# sum of the bits less the measured shift: " + ", ".join(f"{code:+d} {error * 1e3:.2f} mV"
                                                          for code, error in sorted(errors.items())))
     say(f"trim_unresolved_codes = {int(np.count_nonzero(unresolved))}")
     if np.any(unresolved):

@@ -343,19 +343,36 @@ def small_signal(corner):
 TRIM_SETTLE = 1.0e-9
 TRIM_PERIOD = 1e-9
 TRIM_UPDATE = (0.6e-9, 0.8e-9)
+TRIM_CLEAR = (0.85e-9, 0.95e-9)
 
 
 TRIM_TRANSIMPEDANCE = 220.0
+TRIM_BIAS_NODES = ["in{}", "tia{}", "xtia{}.pg", "ref{}", "xreplica{}.pg"]
 
 
-def trim_deck(corner, codes, guesses, half_window, steps):
+def trim_bias(corner, guesses):
+    """Operating point of each front end's tia and replica at its first level, without the slicers."""
+    deck = Deck(f"tram-line model: trim bias at {corner.name}", corner)
+    supplies(deck, ("sup", "vdd"))
+    for index, guess in enumerate(guesses):
+        deck.add(f"iinput{index} 0 in{index} dc {guess / TRIM_TRANSIMPEDANCE:.6e}",
+                 f"xtia{index} in{index} tia{index} sup 0 tia",
+                 f"xreplica{index} ref{index} sup 0 tia_replica",
+                 f"xdecouple{index} ref{index} 0 cap_cmim w=20e-6 l=20e-6 m=1")
+    nodes = [node.format(index) for index in range(len(guesses)) for node in TRIM_BIAS_NODES]
+    log = run_control(deck, "trim_bias", ["op", *(f"print v({node})" for node in nodes)])
+    return {node: printed(log, f"v({node})") for node in nodes}
+
+
+def trim_deck(corner, codes, guesses, half_window, steps, bias):
     """One receive front end for each code (tia, replica with its decoupling, one slicer), as
     rx_frontend places them, with the tia's input driven by a bench current.
 
     The current is level_k / 220 ohm. A bench integrator moves level_k after every decision by
     half the previous step, down after a one and up after a zero, so every slicer runs its own
-    bisection in one transient. The run starts from rest (uic) because the latches give the
-    operating point no easy solution.
+    bisection in one transient. Every evaluation starts from a low q, as in the slicer bench.
+    Each level is held at its guess for the operating point, which starts from the nodesets of
+    bias (from trim_bias) and a low q on every slicer.
     """
     deck = Deck(f"tram-line model: slicer trim at {corner.name}", corner)
     # trapezoidal integration stopped at fast on the first clock edge (timestep too small)
@@ -373,8 +390,17 @@ def trim_deck(corner, codes, guesses, half_window, steps):
         rate = half_window / 2 ** (step + 1) / (0.75 * ramp)
         update += [(rise + TRIM_UPDATE[0], 0.0), (rise + TRIM_UPDATE[0] + 0.25 * ramp, rate),
                    (rise + TRIM_UPDATE[1] - 0.25 * ramp, rate), (rise + TRIM_UPDATE[1], 0.0)]
+    # q is cleared before every evaluation, because at slow a large negative code resolves only as
+    # the clock falls and an unresolved latch leaves q at the previous decision
+    clear = [(0.0, 0.0)]
+    for step in range(steps):
+        rise = TRIM_SETTLE + step * TRIM_PERIOD
+        clear += [(rise - TRIM_PERIOD + TRIM_CLEAR[0], 0.0), (rise - TRIM_PERIOD + TRIM_CLEAR[0] + EDGE, 1.0),
+                  (rise - TRIM_PERIOD + TRIM_CLEAR[1], 1.0), (rise - TRIM_PERIOD + TRIM_CLEAR[1] + EDGE, 0.0)]
     deck.add(*pwl_source("clock", "clock_source", clock))
     deck.add(*pwl_source("update", "update", update))
+    deck.add(*pwl_source("clear", "clear", clear),
+             ".model clear_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12")
     deck.add(kit_inverter("clock_a", "clock_mid", "clock_source", "sup", 8),
              kit_inverter("clock_b", "clock_fan", "clock_mid", "sup", 16))
     initial = []
@@ -392,11 +418,21 @@ def trim_deck(corner, codes, guesses, half_window, steps):
                  f"xreplica{index} ref{index} sup 0 tia_replica",
                  f"xdecouple{index} ref{index} 0 cap_cmim w=20e-6 l=20e-6 m=1",
                  f"xslicer{index} ref{index} tia{index} clock{index} {pins} q{index} qb{index} sup 0 slicer",
+                 f"sclear_q{index} q{index} 0 clear 0 clear_switch",
+                 f"sclear_qb{index} qb{index} sup clear 0 clear_switch",
                  kit_inverter(f"load_q{index}", f"load_q{index}_out", f"q{index}", "sup", 1),
                  kit_inverter(f"load_qb{index}", f"load_qb{index}_out", f"qb{index}", "sup", 1))
         initial.append(f"v(level{index})={guesses[index]:.6f}")
     for start in range(0, len(initial), 8):
         deck.add(".ic " + " ".join(initial[start:start + 8]))
+
+    # the replica and tia bias dividers settle over tens of ns, so a run from rest (uic) held the
+    # common mode 35 mV low and still moving during the bisection at slow
+    nodesets = [f"v({node})={value:.6f}" for node, value in bias.items()]
+    nodesets += [f"v({name}{index})={level:g}" for index in range(len(codes))
+                 for name, level in (("q", 0), ("qb", corner.vdd))]
+    for start in range(0, len(nodesets), 8):
+        deck.add(".nodeset " + " ".join(nodesets[start:start + 8]))
     return deck
 
 
@@ -404,25 +440,38 @@ def trip_points(corner, codes, half_window=0.1, steps=9, slope=-2.1e-3):
     """Trip point (V, inp - inn) of each code from the parallel bisection of trim_deck.
 
     The window starts around a straight guess of the trim curve. Returns the codes, their trip
-    points and whether each ended at a window edge, where the slicer decided the same way at every
-    level it was given.
+    points and whether the slicer decided the same way at every level it was given.
     """
     codes = list(codes)
     guesses = [slope * code for code in codes]
-    deck = trim_deck(corner, codes, guesses, half_window, steps)
+    deck = trim_deck(corner, codes, guesses, half_window, steps, trim_bias(corner, guesses))
     stop = TRIM_SETTLE + steps * TRIM_PERIOD
     count = len(codes)
     saves = [f"v(level{index})" for index in range(count)]
     saves += [f"v(ref{index})" for index in range(count)] + [f"v(tia{index})" for index in range(count)]
-    waves = run_analysis(deck, "trim_curve", f".tran 1p {stop * 1e12:.0f}p 0 100p uic", saves)
-    level = np.array([waves[f"v(level{index})"][-1] for index in range(count)])
+    waves = run_analysis(deck, "trim_curve", f".tran 1p {stop * 1e12:.0f}p 0 100p", saves)
     # the trip point is read at the slicer's own inputs, which the tia sets from the last level
     trip = np.array([waves[f"v(ref{index})"][-1] - waves[f"v(tia{index})"][-1] for index in range(count)])
     if not np.all(np.isfinite(trip)) or trip.size != count:
         raise SimulationError("trim curve: trip points missing")
-    smallest = half_window / 2 ** steps
-    edge = np.abs(level - np.asarray(guesses)) > half_window - 2 * smallest
-    return np.asarray(codes), trip, edge
+    rises = TRIM_SETTLE + TRIM_PERIOD * np.arange(steps + 1)
+    history = [np.interp(rises, waves["time"], waves[f"v(level{index})"]) for index in range(count)]
+    return np.asarray(codes), trip, one_way(history)
+
+
+def one_way(history):
+    """Whether every decision moved a code's level the same way (rows of levels at each clock).
+
+    A late first decision takes only part of its step, so a level can end short of the window's
+    edge and still have gone one way throughout.
+    """
+    history = np.asarray(history, dtype=float)
+    if history.ndim != 2 or history.shape[1] < 3 or not np.all(np.isfinite(history)):
+        raise SimulationError(f"trim curve: level history of shape {history.shape} is not usable")
+    moves = np.sign(np.diff(history, axis=1))
+    if np.any(moves == 0):
+        raise SimulationError("trim curve: a decision left its level where it was")
+    return np.all(moves == moves[:, :1], axis=1)
 
 
 # clock delays

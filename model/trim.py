@@ -3,35 +3,52 @@ import numpy as np
 CODES = np.arange(-63, 64)
 
 
-def compose(codes, trips):
+def compose(codes, trips, resolved=None):
     """Trip-point shift (V) of every signed code -63 to 63 against code 0.
 
-    Each magnitude bit's shift is measured alone on its own side (codes +-1, +-2 ... +-32), and a
-    code's shift is the sum over its bits. A code that was measured itself keeps its own value.
-    Returns the shifts and, for every measured code that is not a single bit, the measured shift
-    less the sum.
+    The shift is interpolated in straight lines between the codes that were measured and
+    resolved, each side of code 0 on its own, and held at the slope of the last two measured
+    codes beyond the outermost one. The bits of the trim bank do not add: at typ code -63 moves
+    the trip point by about 115 mV where the sum of its bits gives 179 mV, so a curve composed
+    from single bits is wrong by tens of millivolts at the large codes. Returns the shifts and,
+    for every measured code, what the sum of its bits would have given less its own value, as a
+    record of how far the bank is from binary.
     """
-    measured = dict(zip((int(c) for c in codes), (float(t) for t in trips)))
-    if len(measured) != len(codes):
+    codes = np.asarray(codes, dtype=int)
+    trips = np.asarray(trips, dtype=float)
+    resolved = np.ones(codes.size, dtype=bool) if resolved is None else np.asarray(resolved, dtype=bool)
+    if codes.size != trips.size or codes.size != resolved.size:
+        raise ValueError("codes, trip points and their flags differ in length")
+    if len(set(codes.tolist())) != codes.size:
         raise ValueError("a code was measured twice")
+    if not np.all(np.isfinite(trips[resolved])):
+        raise ValueError("a resolved trip point is not finite")
+    measured = {int(c): float(t) for c, t, ok in zip(codes, trips, resolved) if ok}
     if 0 not in measured:
         raise ValueError("code 0 was not measured")
-    bits = {}
-    for sign in (-1, 1):
-        for bit in range(6):
-            code = sign * 2 ** bit
-            if code not in measured:
-                raise ValueError(f"code {code} was not measured")
-            bits[code] = measured[code] - measured[0]
+
     shifts = np.zeros(CODES.size)
+    for sign in (-1, 1):
+        known = sorted((abs(code), value - measured[0]) for code, value in measured.items()
+                       if code * sign > 0)
+        if len(known) < 2:
+            raise ValueError(f"fewer than two resolved codes on the {'positive' if sign > 0 else 'negative'} side")
+        magnitudes = np.array([0] + [m for m, _ in known], dtype=float)
+        values = np.array([0.0] + [v for _, v in known])
+        side = CODES * sign > 0
+        wanted = np.abs(CODES[side]).astype(float)
+        curve = np.interp(wanted, magnitudes, values)
+        beyond = wanted > magnitudes[-1]
+        slope = (values[-1] - values[-2]) / (magnitudes[-1] - magnitudes[-2])
+        curve[beyond] = values[-1] + slope * (wanted[beyond] - magnitudes[-1])
+        shifts[side] = curve
+
     errors = {}
-    for index, code in enumerate(CODES):
+    bits = {sign * 2 ** bit: measured.get(sign * 2 ** bit) for sign in (-1, 1) for bit in range(6)}
+    for code, value in measured.items():
         sign = 1 if code > 0 else -1
-        total = sum(bits[sign * 2 ** bit] for bit in range(6) if abs(code) >> bit & 1)
-        if code in measured:
-            own = measured[code] - measured[0]
-            if code not in bits and code != 0:
-                errors[int(code)] = own - total
-            total = own
-        shifts[index] = total
+        parts = [bits[sign * 2 ** bit] for bit in range(6) if abs(code) >> bit & 1]
+        if code == 0 or abs(code) in (1, 2, 4, 8, 16, 32) or any(part is None for part in parts):
+            continue
+        errors[code] = sum(part - measured[0] for part in parts) - (value - measured[0])
     return shifts, errors

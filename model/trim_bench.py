@@ -22,14 +22,16 @@ def main():
     corner = Corner.from_environment()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     codes, trips, unresolved = benches.trip_points(corner, benches.BIT_CODES + benches.CHECK_CODES)
+    # a code that gave one answer over the whole window is left out of the curve and counted
+    print(f"unresolved_codes = {int(np.count_nonzero(unresolved))}")
     if np.any(unresolved):
-        raise SimulationError(f"codes {codes[unresolved].tolist()} gave one answer over the whole window")
-    shifts, errors = trim.compose(codes, trips)
+        print(f"# codes whose slicer gave one answer over the whole window: {codes[unresolved].tolist()}")
+    shifts, errors = trim.compose(codes, trips, ~unresolved)
     figures = trim_figures(shifts * 1e3)
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"range_mv = {min(figures['range_pos_mv'], figures['range_neg_mv']):.3f}")
-    print("# measured less summed bit shifts: " + ", ".join(f"{code:+d} {error * 1e3:.2f} mV"
+    print("# sum of the bits less the measured shift: " + ", ".join(f"{code:+d} {error * 1e3:.2f} mV"
                                                          for code, error in sorted(errors.items())))
     print(f"# ngspice CPU s {benches.CPU['seconds']:.1f}")
     return 0

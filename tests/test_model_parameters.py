@@ -45,21 +45,40 @@ def test_missing_or_broken_file_fails(tmp_path):
         parameters.read(tmp_path / "bad.json")
 
 
-def test_trim_is_the_sum_of_its_bits():
-    weight = {1: -1.0, 2: -2.1, 4: -4.0, 8: -8.2, 16: -16.0, 32: -35.0}
-    codes = [0] + [s * b for b in weight for s in (-1, 1)] + [-63, 63]
-    trips = [1.0] + [1.0 + s * w for w in weight.values() for s in (-1, 1)] + [1.0 + 70.0, 1.0 - 60.0]
-    shifts, errors = trim.compose(codes, trips)
+def test_trim_is_interpolated_between_measured_codes():
+    codes = [0, 1, -1, 2, -2, 4, -4, 8, -8, 16, -16, 32, -32, 63, -63]
+    # 2 mV a code on the positive side, 3 mV on the negative side, code 0 at +1 mV
+    trips = [1.0 + (-2.0 * c if c > 0 else -3.0 * c) for c in codes]
+    shifts, _ = trim.compose(codes, trips)
     assert shifts[63] == 0.0
-    assert shifts[63 + 3] == pytest.approx(-3.1)
-    assert shifts[63 - 3] == pytest.approx(3.1)
-    assert shifts[63 + 40] == pytest.approx(-43.2)
-    # a measured code keeps its own value, and its difference from the sum is reported
-    assert shifts[-1] == pytest.approx(-60.0)
-    assert errors[63] == pytest.approx(-60.0 + 66.3)
-    assert errors[-63] == pytest.approx(70.0 - 66.3)
+    assert shifts[63 + 40] == pytest.approx(-80.0)
+    assert shifts[63 - 40] == pytest.approx(120.0)
+    assert shifts[63 + 63] == pytest.approx(-126.0)
+    assert shifts[0] == pytest.approx(189.0)
+
+
+def test_bank_that_does_not_add_is_not_summed():
+    codes = [0, 1, -1, 2, -2, 4, -4, 8, -8, 16, -16, 32, -32, 48, -48, 63, -63]
+    values = {0: 0, 1: -2, 2: -4, 4: -8, 8: -16, 16: -32, 32: -64, 48: -80, 63: -90}
+    trips = [float(values[abs(c)]) * (1 if c >= 0 else -1) for c in codes]
+    shifts, errors = trim.compose(codes, trips)
+    assert shifts[63 + 63] == pytest.approx(-90.0)
+    assert shifts[63 + 56] == pytest.approx(-80.0 - 8 * 10 / 15)
+    # the sum of the bits of 63 would give -126 against -90 measured
+    assert errors[63] == pytest.approx(-126.0 + 90.0)
+    assert errors[-63] == pytest.approx(126.0 - 90.0)
+
+
+def test_unresolved_code_is_left_out_and_the_end_extended():
+    codes = [0, 1, -1, 16, -16, 32, -32, 63, -63]
+    trips = [0.0, -2.0, 2.0, -32.0, 32.0, -64.0, 64.0, -126.0, 500.0]
+    resolved = [True] * 8 + [False]
+    shifts, _ = trim.compose(codes, trips, resolved)
+    assert shifts[0] == pytest.approx(126.0)
     with pytest.raises(ValueError):
-        trim.compose([0, 1, -1], [0.0, 1.0, -1.0])
+        trim.compose([0, 1, -1], [0.0, 1.0, -1.0], [True, True, False])
+    with pytest.raises(ValueError):
+        trim.compose([0, 1, 1], [0.0, 1.0, 1.0])
 
 
 def test_delays_follow_a_chain_longer_than_a_period():

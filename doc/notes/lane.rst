@@ -69,15 +69,22 @@ delay gate and buffer, about 190 ps at typ, which puts the clk_250 edges near a 
 after the bit clock's rising edge, away from both deserialisers' retiming edges. The next run
 at typ compared all 127 bits without error.
 
-Deserialiser outputs frozen at slow (open)
-------------------------------------------
+Deserialiser outputs frozen at slow
+-----------------------------------
 
 In the first whole sign-off run the lane at slow (ss, 1.14 V, 125 C, transmit die at 1.26 V)
-gave 63 errors in 127 bits. The slicers' own decisions, read on their outputs, match the bits
-sent with no error, and clk_250 runs with a 4.00 ns period, its rising edges 337 ps after the
-even bit clock's rising edge. The eight deserialiser outputs change only once or twice in the
-whole run, so the words never load. The deser4 block bench has been run at typ only, where it
-loads correctly with the bit clock up to 150 ps late. The likely cause is the load strobe,
-which deser4 forms from two retiming flops as a pulse of half a clock period and which the
-slower flops at slow do not open. This is not fixed yet and lane_prbs stands in
-signoff/pending with the figure.
+gave 63 errors in 127 bits, while the slicers' own decisions matched the bits sent. The load
+strobe of deser4 was launched from the falling clock edge and reached the output masters too
+late to write them. The cause and the fix (a whole-period strobe from one word_retime flop a
+bit, and clk_250 placed by the spine drivers instead of a delay gate) are in the deserialiser
+note. The lane at slow then compared all 127 bits without error.
+
+Codes from the block benches
+----------------------------
+
+The first lane found its codes with five extra lane runs at each corner, which cost as much CPU
+as the compared run, and the lane's sampling point was searched on its own PRBS run, which
+returns the eye centre wherever the eye is open. The lane now runs once a corner on the codes
+that the logic trains on the model of the same corner (the model's block benches run first in
+the same command), and its sampling point is the final run's clock edges plus the decision
+offsets of the model's aperture run, which has a known-answer test.

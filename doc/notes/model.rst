@@ -34,6 +34,25 @@ slow and fast. The slower clock edge of the larger group moved the trip point. E
 has its own clock split as rx_bit has (sg13g2_inv_4 and sg13g2_inv_8) with 15 fF for the
 deserialiser's clock input, and code 0 trips at 10.8 mV in every position at slow.
 
+The trim curve still disagreed with the slicer bench at slow (+131.5 and 214.4 mV at codes +63
+and -63 against 142.8 and 141.3 mV). The run from rest was the cause. The bias dividers of the
+replica and the tia settle over tens of ns, so at slow the replica's output was 413 mV at the
+first decision and still rising by 0.7 mV a ns at the last, about 35 mV below its operating point
+of 568 mV. Code 0 saw -111 mV at its first decision, so every code took its first step upwards
+and could then reach only levels above the straight guess. The positive codes ended on the guess
+itself (-2.1 mV a code), which is why their check codes matched the sum of their bits. At the low
+common mode the slicer at code -63 never resolved, every decision read as a zero, and the partial
+first step kept the level clear of the window's edge, so it was not flagged. The operating point
+is now solved with each level held at its guess, starting from nodesets taken from the same front
+ends without slicers, and a code is flagged whenever every decision moved its level the same way.
+
+At slow the latch at code -63 splits only as the clock falls, 530 to 600 ps after the source
+edge (hand run ``build/dev/trimcurve/hand1``, levels held, schematic), and q then settles through
+the keeper over most of a period. Held at one level, q kept its previous decision from 108 to
+117 mV, so the bisection's answer depended on its own history. q and qb are now cleared by a
+bench switch before every evaluation, so every decision starts from a low q as in the slicer
+bench.
+
 ngspice prints values of an ac plot as real and imaginary parts, so the capacitance figures came
 out as "9.78e-14,0". The reader takes the real part and fails if the imaginary one is not zero.
 
@@ -83,15 +102,43 @@ and with the driver in high impedance the tia output sits about 20 mV below the 
 (idle_mv 20.7 mV at typ and 19.1 mV at slow). Both are systematic, so they use trim range that the
 plan gives to mismatch.
 
-At 1 GHz inside the front end the trim shifts the trip point by +105.9 and -129.9 mV at codes
--63 and +63 at typ, by +221.0 and -130.2 mV at slow and by +111.4 and -137.8 mV at fast. At typ
-and slow the bits add up to within 1 mV at every check code except the largest negative ones,
-where the shift falls short of the sum by 24 mV at -63 (typ) and by 14 to 24 mV at -31, -47 and
--63 (slow). At fast the small codes are far from binary. The trip points are -0.6, 1.4, 4.9, 17.2
-and 19.3 mV at codes 0, -1, -2, -3 and -4, the same in every position of the deck (a hand run
-with each code repeated, ``build/dev/model``), so the step from -2 to -3 is 12.3 mV against the
-plan's 4 mV. The logic's offset_cal rejects the trims of that link model (cause 'trim
-rejected'), so training at fast does not finish.
+The trim curve of the fixed deck (``signoff sim build/dev/lead2.toml trim --corner typ``, and
+likewise at slow and fast, schematic with estimated wire loads) is given below as the trip point
+moved by each single code against code 0.
+
+=====  =========  =========  =========
+Code   typ (mV)   slow (mV)  fast (mV)
+=====  =========  =========  =========
+-63    115.2      none       124.5
+-32    78.2       84.4       84.5
+-31    76.5       81.8       82.8
+-1     3.7        3.7        4.0
++1     -0.9       -0.7       -0.5
++31    -78.8      -81.4      -84.9
++32    -82.6      -85.1      -88.0
++63    -140.1     -142.7     -150.2
+=====  =========  =========  =========
+
+The positive side agrees with the slicer bench at slow (-142.7 against -141.3 mV at +63 and
+-85.1 against -87.0 mV at +32, where the bench reads -1.5 mV at code 0). The negative side does
+not, because the slicer bench holds the input common mode at 600 mV and splits the offset between
+inp and inn, while in rx_frontend inp stays at the replica level (568 mV at slow) and only inn
+moves. The negative codes load drain_p, whose discharge is set by inp, so they move the trip point
+less in the front end (84.4 against 90.3 mV at -32 at slow).
+
+The bits do not add at any corner. With the trim capacitance on one drain the shift grows more
+slowly than the capacitance, so code 63 moves the trip point by 115.2 mV at typ against 178.9 mV
+for the sum of its bits, and the composed curve has steps of up to 62 mV. The slicer bench shows
+the same with ideal inputs at slow (87.0 mV at code 32, 83.3 mV at code 31 and 141.3 mV at code
+63). The model's trim curve, built as the sum of the single-bit shifts, is therefore wrong by up
+to 66 mV away from the measured codes. This is not fixed.
+
+At slow the slicer at code -63 gives no clean one within a period from a low q at any level of the
+window (up to 232 mV), so the trim bench fails at slow with code -63 unresolved. The slicer bench
+reads q 500 ps after the clock edge from a single evaluation. At 600 mV common mode and code -63
+the latch resolves 454 to 524 ps after the edge for inputs of 130 to 150 mV (hand run, ideal
+inputs), so the bench's trim_neg of 141.3 mV at slow lies where the read time and the resolution
+time meet.
 
 The eye centre with PRBS7 running lies 47.8 mV from the replica at slow, above the 35 mV that the
 plan gives the transmit offset.
