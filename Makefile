@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots
+.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases
 
 all: cells
 
@@ -100,6 +100,10 @@ views: setup cells
 	    $(MODEL_RUNS)/$$corner/link_$$corner.json build/views/ || exit 1; \
 	done
 	$(PYTHON) -m model.views build/views
+
+# the logic bench's link parameters, from the last views run
+link-cases: setup
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/link_cases.py build/views
 
 # the AMI receiver built with g++ beside copies of both views, so build/views loads as it is;
 # its tests then load it through pyibis-ami

@@ -2,17 +2,27 @@ tram-line datasheet
 ===================
 
 tram-line carries one data bit at 2 Gb/s and its forwarded 1 GHz clock over 4 mm of
-interposer wire, from a CMOS inverter driver to two 4-bit deserialiser words. Every figure
-below is from a schematic simulation with estimated wire loads (no layout is drawn yet), on the
-cells of this revision: the driver, channel and TIA tables from ``signoff sim
-signoff/tram_line.toml BENCH --corner CORNER``, the offset and delay figures from the whole
-``signoff run signoff/tram_line.toml``, and the slicer and deserialiser figures from their own
-benches run with ``signoff sim``. Corners are those of the locked limits: typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V,
-125 C, with the transmit die at 1.26 V) and fast (ff, 1.26 V, -40 C, with the transmit die at
-1.14 V).
+interposer wire, from a CMOS inverter driver to two 4-bit deserialiser words and, through the
+receive logic, to a 16-bit word at 125 MHz. The slice serves sixteen such bits on one clock
+path. This page is the reference for the block figures, the logic's interface and the model's
+views.
+
+Every figure names the run that made it and comes from a schematic simulation with estimated
+wire loads, or from the model where it says so. No layout is drawn yet, so nothing here is
+extracted. The typ, slow and fast columns come from the whole sign-off run named in the README
+(``signoff run signoff/tram_line.toml``), the crossed corners from ``signoff run
+signoff/crossed.toml`` and from block runs with ``signoff sim`` whose commands are given in the
+block notes in doc/notes/. The corners are those of the locked limits: typ (tt, 1.2 V, 25 C),
+slow (ss, 1.14 V, 125 C, resistors and capacitors worst, transmit die at 1.26 V) and fast (ff,
+1.26 V, -40 C, best, transmit die at 1.14 V). The crossed corners are ss at 1.14 V and -40 C,
+ff at 1.14 V and 125 C, and the passives against the transistors (ss with best-case and ff
+with worst-case resistors and capacitors).
 
 Interfaces
 ----------
+
+The analog slice (level lane in spice/) and the receive logic (tram_rx in rtl/) meet at the
+deserialiser words, the codes and the divided clocks.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +35,13 @@ Interfaces
      - data and forwarded clock, CMOS levels on vdd_tx
    * - oe
      - in, transmit die
-     - driver enable; low puts the pad in high impedance
+     - driver enable, low puts the pad in high impedance
    * - sel[4:0]
      - in
-     - coarse delay tap, binary, one tap a step while the clock runs
+     - shared coarse delay tap, binary, moved one tap a step while the clock runs
    * - fine[3:0]
      - in
-     - fine delay code of the bit
+     - fine delay code of the bit: 0 to 7 in the walk, 8 to 15 for its own deskew
    * - trim_even[6:0], trim_odd[6:0]
      - in
      - slicer trim, bit 6 set for a positive code, bits 5 to 0 the magnitude
@@ -43,10 +53,19 @@ Interfaces
      - deserialiser words, q[0] the earliest bit, valid at the rising edge of clk_250
    * - clk_250, clk_125
      - out
-     - divided clocks for the logic
+     - divided clocks for the logic, from one counter
+
+
+The registers, the training sequence and its cause codes are in doc/logic.rst.
 
 Transmit driver
 ---------------
+
+A NAND and NOR pre-driver with break-before-make drives an output inverter, and an rppd series
+resistor carries most of the output resistance, so it spreads less over corners than the
+transistors. Figures from the tx_driver bench. The crossed-corner configuration holds every row
+at both transmit supplies and both temperatures at each of the five process and passive
+corners: worst 174.7 and 224.4 ohm, 56.6 ps and 4.9 ps of dead time (doc/notes/tx_driver.rst).
 
 .. list-table::
    :header-rows: 1
@@ -55,32 +74,43 @@ Transmit driver
      - typ
      - slow
      - fast
-     - budget
+     - budget or limit
    * - output resistance, lowest (ohm)
-     - 190.8
-     - 212.8
-     - 173.1
+     - 193.6
+     - 214.7
+     - 176.3
      - 170 or more
    * - output resistance, highest (ohm)
-     - 202.1
-     - 228.0
-     - 185.1
+     - 198.1
+     - 220.6
+     - 178.2
      - 230 or less
    * - 20-80 % edge into the 150 fF pad alone (ps)
-     - 49.9
-     - 57.9
-     - 44.6
+     - 46.0
+     - 52.5
+     - 41.1
      - under 60
    * - gap between the output gates (ps)
-     - 6.3
-     - 5.1
-     - 6.7
+     - 9.3
+     - 8.7
+     - 9.3
      - positive
+   * - din to pad delay (ps)
+     - 230
+     - 263
+     - 210
+     - 
+   * - energy of one rise and one fall into the pad (fJ)
+     - 1522
+     - 1647
+     - 1411
+     - 
    * - leakage in high impedance (uA)
-     - 0.002
-     - 0.023
+     - 0.004
+     - 0.044
      - 0.001
-     -
+     - 
+
 
 Channel model
 -------------
@@ -88,7 +118,9 @@ Channel model
 The channel is the project's own model of three coupled lines, 20 RLC sections of 0.2 mm,
 70 ohm/mm at 25 C with the copper's temperature coefficient, 0.5 nH/mm with 0.15 nH/mm to
 each neighbour, 100 fF/mm to ground and 50 fF/mm to each neighbour, and 150 fF at each end
-with the ESD diodes. Loss is taken at 1 GHz from 50 ohm into the far pad alone.
+with the ESD diodes. Loss is taken at 1 GHz from 50 ohm into the far pad alone. No compliance
+with a standard is claimed. At ss, 1.14 V, -40 C the loss is 2.40 dB and at ff, 1.14 V, 125 C
+4.78 dB, because the copper follows temperature only (doc/notes/channel.rst).
 
 .. list-table::
    :header-rows: 1
@@ -97,24 +129,31 @@ with the ESD diodes. Loss is taken at 1 GHz from 50 ohm into the far pad alone.
      - typ
      - slow
      - fast
+     - budget or limit
    * - loss into the far pad alone (dB)
-     - 3.33
+     - 3.34
      - 4.79
-     - 2.37
-   * - loss into the tia (dB)
-     - 0.45
-     - 0.68
-     - 0.33
+     - 2.38
+     - 3.0 or more at typ
    * - coupling to both neighbours, share of the wire's capacitance (%)
      - 50
      - 50
      - 50
+     - 45 or more
+
 
 .. image:: plots/channel_loss.png
 
 Receive TIA and replica
 -----------------------
 
+The TIA is one inverter with rppd feedback. Its pull-up gate is biased from a divider of the
+TIA's own input through a 5.4 pF cap_cmim, so its drive follows the threshold rather than the
+supply, and its input resistance stays under 60 ohm at every crossing of the supply,
+temperature and process ranges. The replica is the same unit at a quarter width with its input
+tied to its output. Figures from the tia bench. The bandwidth is taken from a 200 ohm source
+through the pads and the 4 mm line to the TIA output, with both slicers as its load.
+
 .. list-table::
    :header-rows: 1
 
@@ -122,45 +161,74 @@ Receive TIA and replica
      - typ
      - slow
      - fast
-     - budget
-   * - input resistance, worst to 1 GHz (ohm)
-     - 35.7
-     - 49.2
-     - 26.2
+     - budget or limit
+   * - input resistance, worst from 10 MHz to 1 GHz (ohm)
+     - 41.3
+     - 57.6
+     - 30.6
+     - 60 or less
+   * - input resistance, worst over 1.14 and 1.26 V, -40 and 125 C (ohm)
+     - 48.3
+     - 58.8
+     - 41.5
      - 60 or less
    * - transimpedance (ohm)
-     - 218.9
-     - 229.4
-     - 206.9
+     - 225.9
+     - 235.0
+     - 213.6
      - 200 to 250
-   * - bandwidth with a 280 ohm and 150 fF source (GHz)
-     - 4.63
-     - 4.27
-     - 4.92
-     -
+   * - transimpedance over 1.14 and 1.26 V, -40 and 125 C (ohm)
+     - 220.3 to 231.3
+     - 231.8 to 247.2
+     - 203.1 to 213.6
+     - 200 to 250
+   * - bandwidth behind the line (GHz)
+     - 1.66
+     - 1.32
+     - 2.05
+     - 2 or more
    * - tia supply current (mA)
-     - 2.25
-     - 1.47
+     - 2.43
+     - 1.64
      - 4.07
-     - 2.5 at typ
+     - 2.5 or less at typ
    * - replica supply current (mA)
-     - 0.56
-     - 0.37
+     - 0.61
+     - 0.41
      - 1.02
-     -
-   * - output for +1.2 mA and -1.2 mA (mV)
-     - 262, 261
-     - 274, 273
-     - 248, 247
-     - 250
+     - 
+   * - output against the replica, nominal devices (mV)
+     - 1.00
+     - 1.01
+     - 1.00
+     - 
+   * - output noise rms, 1 MHz to 10 GHz (mV)
+     - 0.29
+     - 0.34
+     - 0.25
+     - 
+   * - linearity error at +-1.2 mA (%)
+     - 2.4
+     - 4.3
+     - 1.5
+     - 
 
-The bandwidth budget of 2 GHz is stated with the whole channel in front. A hand run of the tia
-behind the 4 mm line and a 200 ohm driver gave 1.96 GHz at typ, 1.63 GHz at slow and 2.24 GHz
-at fast, so the budget is not met at typ and slow. The lane's eye at the tia output is the
-figure that counts, and it is given in the README.
+
+The bandwidth behind the line misses its 2 GHz budget at typ and slow, and stands in
+signoff/pending. The eye at the TIA output, which is what the slicers see, meets its rows (see
+the README). In the crossed configuration the transimpedance leaves its window where the
+resistors sit at the other extreme from the transistors (189 ohm at ss with best-case rppd, 258
+ohm at ff with worst-case rppd), because the low-frequency transimpedance is the feedback
+resistor less the input resistance. This also stands in signoff/pending. Over 30 mismatch
+samples at typ the TIA's output against the replica has a sigma of 1.81 mV (doc/notes/tia.rst).
 
 Slicer
 ------
+
+A StrongARM latch with an SR output latch. The trim is a sign bit and six binary bits of
+cap_cmim on the integrating nodes of one side or the other, each capacitor precharged to vdd
+in the reset phase so that no decision remembers the last. Figures from the slicer bench, with
+the input offset applied at the slicer.
 
 .. list-table::
    :header-rows: 1
@@ -168,36 +236,89 @@ Slicer
    * - figure
      - typ
      - slow
-     - budget
+     - fast
+     - budget or limit
    * - clock to q at 10 mV (ps)
-     - 199
-     - 240
+     - 193
+     - 248
+     - 146
      - under 250 at slow
    * - offset at code 0, nominal devices (mV)
+     - -1.0
      - -1.5
-     - -1.5
-     -
+     - -1.0
+     - 
    * - trim range at code +63 and -63 (mV)
-     - 126.8, 127.8
-     - 145.8, 137.3
+     - 128.3, 128.3
+     - 142.8, 141.3
+     - 127.8, 127.8
      - 90 or more
    * - largest step between adjacent codes (mV)
-     - 6.75
-     - 8.25
+     - 3.25
+     - 3.75
+     - 3.25
      - 4 or less
+   * - trip point after a high decision against after a low one (mV)
+     - 0
+     - 0.375
+     - 0.125
+     - 0.5 or less
 
-The trim step misses its budget at the binary carry between codes 31 and 32. The step is
-measured on nine codes only. The fast corner has not been run.
 
-Offset after trim, with the tia against the replica and mismatch, 30 samples
-(``--samples 30``) at each corner: before trim at most 11.6, 10.9 and 12.4 mV at typ, slow
-and fast, after trim at most 1.75, 1.25 and 1.75 mV, against the limit of 12 mV.
+At ss, 1.14 V, -40 C the slicer takes 366 ps at 10 mV, so near its trip point it does not
+finish within the half period, and at ff, 1.14 V, 125 C the largest step is 4.75 mV
+(doc/notes/slicer.rst). Both stand in signoff/pending.
+
+The bits of the trim bank do not add. At typ code -63 moves the trip point by about 115 mV in
+the front end, where the sum of its bits gives 179 mV, so the model measures the trim curve at
+21 codes and interpolates between them (doc/model.rst).
+
+Offset
+------
+
+The offset bench runs the receive front end with the line in high impedance on each mismatch
+sample, in one paused transient that steps the trim code and the input once a clock. The RTL of
+offset_cal, run in Icarus, chooses the code from that sample's transistor decisions, and the
+residual is the sample's trip point at that code. 30 samples a corner, 90 in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - budget or limit
+   * - offset after trim, worst of 30 samples (mV)
+     - 3.75
+     - 3.25
+     - 3.75
+     - 12 or less
+   * - offset after trim, mean of 30 samples (mV)
+     - 2.08
+     - 1.77
+     - 2.43
+     - 
+   * - offset before trim, worst of 30 samples (mV)
+     - 15
+     - 15
+     - 15
+     - reported
+   * - offset before trim, mean magnitude of 30 samples (mV)
+     - 5.7
+     - 5.7
+     - 6.7
+     - 
+
+
+Before trim the trip point is found to 2 mV, after trim to 0.5 mV.
 
 Clock delay
 -----------
 
 The walked code is 8 x coarse + fine with fine codes 0 to 7, 256 codes. Figures from the delay
-bench, which walks the coarse code one tap a step on a running clock.
+bench, which walks the coarse code one tap a step on a running clock with div4 clocked from
+the line, and moves two delay_fine copies through fine codes 0 to 15.
 
 .. list-table::
    :header-rows: 1
@@ -206,35 +327,147 @@ bench, which walks the coarse code one tap a step on a running clock.
      - typ
      - slow
      - fast
-     - limit
+     - budget or limit
    * - smallest step (ps)
-     - 6.6
-     - 3.6
-     - 4.4
+     - 6.0
+     - 9.3
+     - 2.9
      - 0 or more
    * - largest step (ps)
-     - 15.4
-     - 26.9
-     - 14.2
+     - 8.6
+     - 16.6
+     - 6.5
      - 20 or less
    * - span (ps)
-     - 1952
-     - 2740
-     - 1433
+     - 1963
+     - 2747
+     - 1448
      - 500 or more
    * - short clk_250 cycles during the walk
      - 0
      - 0
      - 0
      - 0
+   * - mean coarse tap (ps)
+     - 61.6
+     - 86.3
+     - 45.4
+     - 
+   * - fine step to tap ratio
+     - 0.126
+     - 0.121
+     - 0.129
+     - 0.11 to 0.143
+   * - fine code 15 over code 0 (ps)
+     - 122.2
+     - 160.7
+     - 93.0
+     - 
 
-At slow the coarse taps alternate between about 93 and 79 ps, so some steps across a coarse
-boundary exceed 20 ps.
 
-Deserialiser and divider
-------------------------
+At ss, 1.14 V, -40 C the largest step is 14.5 ps and at ff, 1.14 V, 125 C 8.0 ps, with spans of
+2681 and 1829 ps and no short cycle (doc/notes/clock.rst). The delay path holds no kit resistor
+or capacitor, so the passive corners repeat slow and fast exactly.
 
-At typ, 38 words of the even and odd deserialisers were compared without error, also with the
-bit clock 150 ps later than the divider's clock. The hand-over to clk_250 has 2.4 to 2.6 ns of
-setup slack, under the 3 ns budget. The block bench has not been run at slow and fast. In the
-lane at slow the deserialiser outputs stop updating (doc/notes/lane.rst), which is open.
+Deserialiser and word clock
+---------------------------
+
+Each bit has one word_retime flop that samples clk_250 on its bit clock, and both
+deserialisers take their load strobe from it. The strobe is launched from a rising edge and
+leaves a whole clock period. clk_coarse, clk_250 and clk_125 each run on a spine of 0.8 mm to
+sixteen bits, driven by one kit buffer each, with the lane's bit at the far end. Figures from
+the deser bench, which runs fine codes 0 and 15 at both ends of the spine in one transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - budget or limit
+   * - wrong words
+     - 0
+     - 0
+     - 0
+     - 0
+   * - words compared
+     - 24
+     - 24
+     - 30
+     - 24 or more
+   * - word groupings over the four cases
+     - 1
+     - 1
+     - 1
+     - 1
+   * - word_retime setup on clk_250 (ps)
+     - 371.9
+     - 320.6
+     - 406.6
+     - 150 or more
+   * - word_retime hold on clk_250 (ps)
+     - 323.1
+     - 255.5
+     - 372.5
+     - 150 or more
+   * - output masters at the rail before their closing edge (ps)
+     - 278.5
+     - 198.4
+     - 339.3
+     - 150 or more
+   * - sample flop setup (ps)
+     - 262.3
+     - 176.3
+     - 326.9
+     - 150 or more
+   * - sample flop hold (ps)
+     - 296.9
+     - 407.1
+     - 227.5
+     - 150 or more
+
+
+At ss, 1.14 V, -40 C and ff, 1.14 V, 125 C the bench also gives 0 wrong words, with at least
+274.5 ps of setup and hold on word_retime and 219.9 ps at the masters (doc/notes/deser4.rst).
+A word holds the even slicer's decisions at four bit clock rising edges and the odd slicer's
+at the four falling edges between them, and this grouping does not change with the fine code,
+the spine end or the corner. The hand-over from q to clk_250 has 0.96 to 1.23 ns of setup
+slack, under the 3 ns budget, which stands in signoff/pending.
+
+Lane
+----
+
+The lane is one data bit and the forwarded clock from the driver's input to the deserialiser
+outputs, every block as transistors, with both neighbours of both wires carrying PRBS7 at other
+phases. It runs at each corner on the codes that the logic trained on the model of the same
+corner: 40 bits of settling, 127 compared bits of PRBS7 and 24 bits of drain. 127 bits prove no
+low error rate, and ngspice's devices are silent in transient.
+
+@LANE_TABLE@
+
+
+Energy per bit by block
+-----------------------
+
+The lane's energy row counts the data bit's supplies and one sixteenth of the clock path's,
+from the driver to the deserialisers, over the compared bits. The architecture's budget shares
+it out as driver and line 0.9, tia 1.4, replica 0.35, slicers 0.2, deserialisers 0.3, fine
+delay 0.1 and clock path 0.25 pJ/b. The lane is not split by block in the bench. From the block
+benches at typ, the tia draws 2.43 mA (1.46 pJ/b at 1.2 V) and the replica 0.61 mA (0.36 pJ/b),
+and the driver spends 1.52 pJ a rise and fall into the pad alone, about 0.38 pJ/b at PRBS7's 64 transitions in 127 bits.
+
+Model views
+-----------
+
+The model, the statistical eye and the IBIS and AMI views are described in doc/model.rst.
+views/tram_line.ibs holds the driver's I-V and V-t tables and the receiver's C_comp and input
+I-V at typ, slow (min) and fast (max), and views/tram_line_rx.ami with
+views/tram_line_rx.cpp is the AMI receiver (the TIA's transfer from pad voltage to slicer
+input), built with g++ and loaded by pyibis-ami. They are written by ``make views`` from the
+model bench at each corner.
+
+Area
+----
+
+No layout is drawn yet, so no area is given.

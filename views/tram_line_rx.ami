@@ -6,9 +6,9 @@
         (GetWave_Exists (Usage Info) (Type Boolean) (Value False) (Description "no AMI_GetWave"))
     )
     (Model_Specific
-        (gain (Usage In) (Type Float) (Format Corner 4.49168 3.31895 5.96215) (Description "tia gain"))
-        (zero_hz (Usage In) (Type Float) (Format Corner 1.93346e+09 9.36278e+11 2.27054e+09) (Description "tia zero_hz"))
-        (pole1_hz (Usage In) (Type Float) (Format Corner 2.74136e+09 7.35514e+09 3.26593e+09) (Description "tia pole1_hz"))
-        (pole2_hz (Usage In) (Type Float) (Format Corner 2.74132e+09 7.36253e+09 3.26594e+09) (Description "tia pole2_hz"))
+        (gain (Usage In) (Type Float) (Format Corner 4.53135 3.35097 5.96641) (Description "tia gain"))
+        (zero_hz (Usage In) (Type Float) (Format Corner 1.95098e+09 9.88718e+11 2.30451e+09) (Description "tia zero_hz"))
+        (pole1_hz (Usage In) (Type Float) (Format Corner 2.75479e+09 7.33414e+09 3.30018e+09) (Description "tia pole1_hz"))
+        (pole2_hz (Usage In) (Type Float) (Format Corner 2.75484e+09 7.33302e+09 3.29996e+09) (Description "tia pole2_hz"))
     )
 )

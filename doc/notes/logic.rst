@@ -76,3 +76,28 @@ lies at the end of the bit for the single-pole pulses of the hand-entered cases,
 150 to 165 ps although training sat in the middle of the eye. The reference is now the middle
 of the instants at which the pulse alone leaves a tenth of its best eye height, and the
 trained sampling points read 4 and 8 ps from it.
+
+Cases on the model's own parameters
+-----------------------------------
+
+The bench first ran on link parameters entered by hand from the first lane's figures. It now
+reads the files that the model bench writes at each corner (tests/cases/link_*.json, copied by
+``make link-cases`` from ``make views``), and three cases miss on them. They stay in as listed
+misses and stand in signoff/pending under logic_bench.
+
+- transmitter_ignores_mode: the transmitter that acknowledges and keeps sending PRBS7 still
+  ends in a fault, but offset_cal's search runs to the end of the measured trim range (cause
+  'trim range end') before its acceptance test can reject a code (cause 'trim rejected').
+- transmit_offset: at typ the eye is about 445 mV tall, wider than the measured trim's reach
+  (115 and 140 mV either side), so eye_centre finds both edges only for some slicers and keeps
+  offset_cal's code for the rest (shift 0 mV, mean 36.3 mV against the 35 mV offset).
+- offset_cal_noise: the worst residual of 128 slicers at +-0.2 mV with 1 mV rms of noise is
+  1.58 mV against the case's 1.5 mV, on the measured curve near code 0.
+
+Three bench errors were found on the way and corrected. The residual of trim_clipped_one_edge
+and offset_cal_noise left out the idle line's level (about 20 mV below the replica on the
+model's parameters, 0 on the hand-entered ones), against which offset_cal balances each
+slicer. calibration_out_of_range used a fixed 150 mV offset, which is inside the measured trim
+range once the idle level is counted, so the offset is now half the range beyond its reach.
+trim_clipped_one_edge asserted that no slicer moved, where on the measured curve other slicers
+find both edges and move as the rule allows; it now checks the clipped slicer alone.

@@ -118,6 +118,9 @@ def main():
     if crashed:
         print(f"# cases that could not run to their checks: {', '.join(crashed)}", file=sys.stderr)
         return 1
+    # a chosen set of cases is an own test of the logic, which fails on any miss
+    if args.cases and any(outcome != "pass" for outcome in outcomes.values()):
+        return 1
     return 0
 
 

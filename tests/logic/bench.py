@@ -369,9 +369,11 @@ def expect_trained(name, result, errors):
 
 @case("calibration_out_of_range")
 async def calibration_out_of_range(dut):
+    link_parameters = parameters("typ")
     offsets = np.zeros((16, 2))
-    offsets[3, 0] = 150.0
-    bench = Bench(dut, parameters("typ"), offsets_mv=offsets)
+    # beyond the trim's reach by half its range, whatever the measured curve
+    offsets[3, 0] = 1.5 * float(np.max(np.abs(link_parameters.trim_mv))) + abs(link_parameters.idle_mv)
+    bench = Bench(dut, link_parameters, offsets_mv=offsets)
     result = await train(bench, 30)
     failed_even = await bench.register(ADDR_CAL_FAILED_EVEN)
     record("calibration_out_of_range", failed_even=hex(failed_even), **result)
@@ -479,11 +481,15 @@ async def trim_clipped_one_edge(dut):
     final, calibrated, _, _ = await bench.codes()
     moved = await bench.register(ADDR_EYE_MOVED_EVEN)
     errors = await bench.prbs_errors()
-    residual = offsets + base.trip_shift(final)
+    # the slicer is balanced when its trip point sits at the idle line's level
+    residual = offsets + base.trip_shift(final) - base.idle_mv
     record("trim_clipped_one_edge", code_offset_cal=int(calibrated[2, 0]), code_final=int(final[2, 0]),
            residual_mv=round(float(residual[2, 0]), 2), moved_even=hex(moved), **result)
     expect_trained("trim_clipped_one_edge", result, errors)
-    assert (final == calibrated).all(), "eye_centre moved a trim with an edge beyond its range"
+    # other slicers may find both edges on the measured trim curve and move; bit 2's even slicer
+    # has its lower edge beyond the trim's reach and must keep offset_cal's code
+    assert final[2, 0] == calibrated[2, 0], "eye_centre moved a trim with an edge beyond its range"
+    assert not moved & (1 << 2), "bit 2's even slicer is flagged as moved"
     assert abs(residual[2, 0]) <= 3.0, f"residual offset {residual[2, 0]} mV"
 
 
@@ -531,7 +537,7 @@ async def offset_cal_noise(dut):
         faults += int(dut.fault.value == 1)
         calibrated = np.array([[trim_code(dut.trim_even.value.to_unsigned() >> (7 * b) & 0x7F),
                                 trim_code(dut.trim_odd.value.to_unsigned() >> (7 * b) & 0x7F)] for b in range(16)])
-        residual = bench.link.offsets_mv + base.trip_shift(calibrated)
+        residual = bench.link.offsets_mv + base.trip_shift(calibrated) - base.idle_mv
         worst = max(worst, float(np.abs(residual).max()))
         bench.stop()
     record("offset_cal_noise", slicers=128, faults=faults, worst_residual_mv=round(worst, 2))

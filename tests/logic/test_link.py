@@ -102,10 +102,10 @@ def test_missing_unknown_and_garbled_fields_fail():
         LinkParameters(broken)
 
 
-def test_hand_cases_read(tmp_path):
+def test_cases_read(tmp_path):
     for corner in ("typ", "slow", "fast"):
         parameters = LinkParameters.from_file(CASE.with_name(f"link_{corner}.json"))
-        assert parameters.corner == corner and "hand-entered" in parameters.source
+        assert parameters.corner == corner and "model bench" in parameters.source
     garbled = tmp_path / "garbled.json"
     garbled.write_text("{ not json")
     with pytest.raises(ParameterError):
