@@ -65,7 +65,7 @@ lane-behavioural: setup
 	SIGNOFF_DIR=$(CURDIR)/build/behavioural SIGNOFF_VDD=1.2 SIGNOFF_VDD_TX=1.2 SIGNOFF_TEMP=25 SIGNOFF_CORNER=typ \
 	  $(PYTHON) -m tramline.lane --max-step 2 $(if $(BEHAVIOURAL_CODES),--codes $(BEHAVIOURAL_CODES))
 
-# small PNG plots for the README, from the last channel and lane runs at typ
+# small PNG plots for the README, from the last sign-off run: the channel at typ and the lane at slow
 plots: setup
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_channel.py
@@ -113,6 +113,6 @@ ami: setup
 	cp views/tram_line.ibs views/tram_line_rx.ami build/views/
 	$(PYTHON) -m pytest -q tests/test_model_views.py
 
-# bathtub and statistical eye of the last views run at typ
+# bathtub and statistical eye of the last views run at slow
 model-plots: setup
-	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/plot_bathtub.py build/views/link_typ.json
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/plot_bathtub.py build/views/link_slow.json

@@ -444,7 +444,51 @@ phases. It runs at each corner on the codes that the logic trained on the model 
 corner: 40 bits of settling, 127 compared bits of PRBS7 and 24 bits of drain. 127 bits prove no
 low error rate, and ngspice's devices are silent in transient.
 
-@LANE_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - limit
+   * - errors in 127 compared bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - eye height at the TIA output against the replica (mV)
+     - 413.4
+     - 321.7
+     - 519.1
+     - 80 or more at slow
+   * - eye width at the TIA output (UI)
+     - 0.972
+     - 0.957
+     - 0.979
+     - 0.55 or more at slow
+   * - energy, data bit plus 1/16 of the clock path (pJ/b)
+     - 3.17
+     - 2.54
+     - 4.47
+     - 7 or less at typ
+   * - sampling point against the eye centre (ps)
+     - 1.6
+     - 0.2
+     - 1.6
+     - 
+   * - trained codes of the lane's bit: coarse, fine, trims
+     - 7, 4, -6 and -6
+     - 28, 3, -6 and -6
+     - 7, 5, -6 and -6
+     - 
+   * - CPU of the compared run (s)
+     - 784
+     - 767
+     - 838
+     - 
+
+Figures from the lane bench of the sign-off run named in the README (schematic).
 
 
 Energy per bit by block

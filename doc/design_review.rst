@@ -193,7 +193,7 @@ V1 to V7. No limit was eased.
      - high
      - V1: a spine of 0.8 mm in RC sections to sixteen bits, the lane's bit at the far end and
        the other bits' input stages as loads
-     - lane at every corner and its energy row with the spine. @L1@
+     - lane at every corner and its energy row with the spine. The lane with the spines compared 127 bits without error at typ, slow and fast, at 3.17 pJ/b at typ.
    * - L2
      - At slow the deserialiser words froze. The load strobe, launched from the falling edge,
        reached the output masters about 520 ps later, in a half period of 473 to 531 ps.
@@ -202,7 +202,7 @@ V1 to V7. No limit was eased.
        from that flop with a whole clock period, masters within 10 % of the rail 150 ps before
        the closing edge
      - deser bench at every corner, fine codes 0 and 15 and both spine ends in one transient,
-       rows deser_errors, deser_setup, deser_hold, deser_master; lane_prbs. @L2@
+       rows deser_errors, deser_setup, deser_hold, deser_master; lane_prbs. Deser bench: 0 wrong words at every corner and at both crossed corners, worst margin 176.3 ps (sample flop setup at slow); lane_prbs met at every corner.
    * - L3
      - The walked delay stepped 26.9 ps at slow: coarse taps alternated 93 and 79 ps and the
        fine loads did not track the line.
@@ -217,7 +217,7 @@ V1 to V7. No limit was eased.
      - high
      - V4: one paused transient a mismatch sample, one lane a corner on trained codes, CPU
        seconds of every ngspice run in the bench logs
-     - offset bench about 10 CPU s a sample; whole sign-off CPU in CI's log. @L4@
+     - offset bench about 10 CPU s a sample; whole sign-off CPU in CI's log. Offset bench 90 samples within the run; the whole sign-off took 166 CPU minutes on 8 cores, over the 120 budgeted, which stands in signoff/pending as compute.
    * - L5
      - offset_cal's two-step acceptance rejects well-matched slicers under 1 mV rms of noise.
      - high

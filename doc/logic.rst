@@ -457,8 +457,9 @@ sideband delays tx_mode and tx_mode_ack by 16 word clocks each, and all seeds ar
 Results
 -------
 
-Figures from ``python3 -m tests.logic`` on this revision, on the link model with the
-hand-entered cases (model, not transistors).
+Figures from the logic bench of the sign-off run named in the README (``python3 -m
+tests.logic``), on the link model with the model bench's parameters of each corner (model, not
+transistors).
 
 .. list-table::
    :header-rows: 1
@@ -469,9 +470,9 @@ hand-entered cases (model, not transistors).
      - fast
      - limit
    * - training time from reset release (us)
-     - 65.0
      - 65.2
      - 64.8
+     - 65.1
      - 100
    * - PRBS7 errors in 128 words after training, sixteen bits
      - 0
@@ -500,10 +501,9 @@ bit 0 in doc/plots/training.png).
    * - handshake to MODE_ALIGN, ALIGN, back to MODE_USER
      - 2.8
 
-The acceptance codes lay at least 3.67 mV (typ and fast) and 3.68 mV (slow) from the
-calibrated codes. eye_centre moved the trims of the transmit_offset case by 33.6 to 37.4 mV
-(mean 35.1 mV)
-against the 35 mV set in the link model. In offset_cal_noise the largest residual offset of
-the 128 slicers was 0.2 mV. The logic bench ran 15 cases with no failure in 79 CPU seconds.
+The training time at slow divides as above on the earlier hand-entered parameters; the trace in
+doc/plots/training.png is drawn on the model's parameters at slow. On the model's parameters
+the bench runs 15 cases, 12 of them pass and three are listed misses (transmitter_ignores_mode,
+transmit_offset and offset_cal_noise, doc/notes/logic.rst), which stand in signoff/pending.
 
 .. image:: plots/training.png

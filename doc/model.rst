@@ -176,9 +176,13 @@ the logic captures on the clk_250 edge nearest bit-clock edge m holds the even d
 m-7 to m-4 and the odd ones half an edge later. by_fine is zero because that grouping holds at
 fine codes 0 and 15 while word_retime keeps its setup and hold.
 
-The trim curve is measured at codes 0, +-1, +-2, +-4, +-8, +-16 and +-32, and at -63, -47, -31,
--3, 3, 31, 47 and 63 as checks. Every other code is the sum of its bits' shifts. A measured code
-keeps its own value, and the bench prints each check code's measured shift less the sum.
+The trim curve is measured at codes 0, +-1, +-2, +-3, +-4, +-8, +-16, +-31, +-32, +-47 and
++-63, and every other code is interpolated in straight lines between the measured codes on its
+own side of code 0. The bits of the trim bank do not add (at typ code -63 moves the trip point
+by about 115 mV where the sum of its bits gives 179 mV), so a curve composed from single bits
+would be tens of millivolts wrong at the large codes. The bench prints how far the sum of the
+bits of each measured code lies from its own shift, and leaves out any code whose slicer gave
+the same decision at every level of the bisection.
 
 IBIS and AMI views
 ------------------
@@ -219,12 +223,11 @@ pyibis-ami.
 Results
 -------
 
-Every figure comes from the schematic with estimated wire loads through the model, from one
-run of the bench at each corner (``signoff sim`` of the model bench with ``--corner typ``, ``slow``
-and ``fast``, on a copy of the project's configuration that carries the bench). The transistor
-eye is the data path run's own, about 40 PRBS7 bits after 16 of settling, with both neighbours
-switching, measured by tramline.eye. The timing margin is an estimate with 1 mV rms of noise,
-2 ps rms of random jitter and the duty error in the table.
+Every figure comes from the schematic with estimated wire loads through the model, from the
+model bench of the sign-off run named in the README (``signoff run signoff/tram_line.toml``).
+The eyes are compared with the transistor lane's eye at the TIA output by the lane bench of the
+same run. The timing margin is an estimate with 1 mV rms of noise at the slicer input, 2 ps rms
+of random jitter and the clock path's measured duty error.
 
 .. list-table::
    :header-rows: 1
@@ -234,124 +237,58 @@ switching, measured by tramline.eye. The timing margin is an estimate with 1 mV 
      - slow
      - fast
    * - statistical eye height, noise and jitter off (mV)
-     - 444.6
-     - 305.9
-     - 543.9
+     - 429.5
+     - 316.2
+     - 533.7
    * - statistical eye width, noise and jitter off (UI)
-     - 0.968
-     - 0.953
-     - 0.978
+     - 0.973
+     - 0.962
+     - 0.979
    * - AMI eye height, noise and jitter off (mV)
-     - 446.2
-     - 302.9
-     - 545.1
+     - 430.6
+     - 309.8
+     - 536.2
    * - AMI eye width, noise and jitter off (UI)
-     - 0.963
-     - 0.952
+     - 0.969
      - 0.964
-   * - transistor eye of the data path run, PRBS7 (mV)
-     - 443.2
-     - 318.1
-     - 542.1
-   * - transistor eye of the data path run, PRBS7 (UI)
-     - 0.968
-     - 0.955
-     - 0.977
+     - 0.985
+   * - transistor lane eye at the TIA output (mV, UI)
+     - 413.4, 0.972
+     - 321.7, 0.957
+     - 519.1, 0.979
    * - timing margin at 1e-12, sixteen bits, estimate (UI)
-     - 0.868
-     - 0.782
-     - 0.901
-   * - training time of the logic on the link model (us)
-     - 64.69
-     - 65.56
-     - not printed
-   * - channel pulse against the FFT of S21 (% of peak)
+     - 0.855
+     - 0.758
+     - 0.914
+   * - training time on the link model (us)
+     - 65.2
+     - 64.8
+     - 65.1
+   * - channel pulse against the FFT of S21, largest difference (% of peak)
      - 0.30
      - 0.18
      - 0.42
    * - tia output noise at the slicer input (mV rms)
-     - 0.344
-     - 0.391
+     - 0.343
+     - 0.392
      - 0.291
-   * - victim pulse peak (mV) and its time (ps)
-     - 497 at 690
-     - 409 at 730
-     - 571 at 670
-   * - largest neighbour pulse at the victim (mV)
-     - 51.0
-     - 46.3
-     - 53.3
-   * - level for a run of zeros, zero_mv (mV)
-     - -213.7
-     - -160.0
-     - -270.3
-   * - eye centre with PRBS7 running, tx_offset_mv (mV)
-     - 31.2
-     - 47.8
-     - 10.8
-   * - driver in high impedance, idle_mv (mV)
-     - 20.7
-     - 19.1
-     - 22.6
-   * - slicer trip point at code 0 (mV)
-     - 9.7
-     - 10.5
-     - -0.6
-   * - trim shift at codes -63 and +63 (mV)
-     - 105.9, -129.9
-     - 221.0, -130.2
-     - 111.4, -137.8
-   * - steps of the trim curve that do not fall
-     - 1
+   * - trim codes left out as unresolved
      - 0
-     - 7
-   * - clock latency at code 0, delay_ps[0] (ps)
-     - 2015.0
-     - 2590.7
-     - 1628.0
-   * - mean coarse tap and fine step (ps)
-     - 61.2, 7.45
-     - 86.1, 9.71
-     - 44.9, 5.84
-   * - fine code 15 at coarse 0 (ps)
-     - 115.3
-     - 150.5
-     - 89.9
-   * - decision instant after the clock edge, even and odd (ps)
-     - 43.5, 129.0
-     - 77.5, 156.5
-     - 45.0, 45.5
-   * - duty error, duty_ps (ps)
-     - -11.8
-     - -48.4
-     - -1.4
-   * - spine skew of bit 0 against bit 15 (ps)
-     - -6.2
-     - -6.1
-     - -6.4
-   * - tia gain on the pulse, pad to slicer input
-     - 4.49
-     - 3.32
-     - 5.96
-   * - C_comp of driver and receiver (fF)
-     - 97.8, 161.1
-     - 106.3, 140.3
-     - 93.5, 240.5
+     - 1 (code -63)
+     - 0
    * - ngspice CPU of the bench (s)
-     - 282.3
-     - 272.9
-     - 351.0
+     - 412
+     - 403
+     - 434
 
-The duty error comes from a lane run of 22 ns, far shorter than the duty corrector's settling,
-so it is the lane's duty after its preset. At slow it is wider than the budget's 10 ps, and the
-margin above includes it. The training at fast stopped with the cause 'trim rejected', so no
-training time is printed there. The CPU figures were taken while other runs shared the machine.
+At slow the slicer gives no clean decision at code -63 from a low q within a period, so that
+code is left out of the trim curve and the curve is extended from -47 (signoff/pending).
 
-.. image:: plots/stat_eye_typ.png
+.. image:: plots/stat_eye_slow.png
 
-.. image:: plots/bathtub_typ.png
+.. image:: plots/bathtub_slow.png
 
-Both plots are drawn by ``make model-plots`` from the typ run's parameter file.
+Both plots are drawn by ``make model-plots`` from the slow parameter file of ``make views``.
 
 Figures printed
 ---------------

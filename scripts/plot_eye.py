@@ -14,14 +14,14 @@ from tramline.prbs import prbs7
 from tramline.stimulus import UI
 from tramline.wrdata import read_wrdata
 
-DEFAULT_DATA = "build/signoff/tram_line.sim.lane/spec/lane/typ/lane.txt"
+DEFAULT_DATA = "build/signoff/tram_line/spec/lane/slow/lane.txt"
 
 
 def main():
     parser = argparse.ArgumentParser(description="eye at the tia output against the replica, from a lane run")
     parser.add_argument("data", nargs="?", default=DEFAULT_DATA)
-    parser.add_argument("--out", default="doc/plots/eye_typ.png")
-    parser.add_argument("--title", default="typ, transistor lane, schematic")
+    parser.add_argument("--out", default="doc/plots/eye_slow.png")
+    parser.add_argument("--title", default="slow, transistor lane on trained codes, schematic")
     args = parser.parse_args()
 
     waves = read_wrdata(args.data)

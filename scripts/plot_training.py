@@ -16,7 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description="codes and state of bit 0 against time during training")
     parser.add_argument("trace", nargs="?", default="build/logic/trace_slow.json")
     parser.add_argument("--out", default="doc/plots/training.png")
-    parser.add_argument("--title", default="training of bit 0, slow, link model (hand-entered case)")
+    parser.add_argument("--title", default="training of bit 0, slow, link model on the model bench's parameters")
     args = parser.parse_args()
 
     rows = np.array(json.loads(pathlib.Path(args.trace).read_text()), dtype=float)

@@ -101,3 +101,10 @@ slicer. calibration_out_of_range used a fixed 150 mV offset, which is inside the
 range once the idle level is counted, so the offset is now half the range beyond its reach.
 trim_clipped_one_edge asserted that no slicer moved, where on the measured curve other slicers
 find both edges and move as the rule allows; it now checks the clipped slicer alone.
+
+Shared build folder
+-------------------
+
+The cocotb runs first compiled the RTL into build/logic, which every bench shared. Samples of
+the offset bench and the model benches of three corners then raced to build it after an RTL
+change. Each run now builds in its own run folder ($SIGNOFF_DIR) when signoff starts it.

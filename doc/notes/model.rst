@@ -147,3 +147,14 @@ The duty error at the slicers on the lane's aperture run is -11.8 ps at typ and 
 (the odd clock edge earlier than half a period after the even one). The run is 22 ns long, much
 shorter than the duty corrector's settling, so this is the lane's duty after its preset, not the
 corrector's settled value. The model's margin includes it as measured.
+
+Trim curve composed from single bits
+------------------------------------
+
+The first trim curve was the sum of each code's single-bit shifts. Once the trim deck started
+from the front end's operating point, the codes measured as checks lay up to 66 mV from that
+sum (typ, code -63), and offset_cal's training at fast was rejected on the composed curve. The
+bank's larger capacitor groups weigh less than their count once several are enabled, so the
+curve is now interpolated between the measured codes (0, +-1, +-2, +-3, +-4, +-8, +-16, +-31,
++-32, +-47 and +-63), and a code that gave one answer over the whole window is left out. With
+it the logic trained at typ, slow and fast in the model and lane benches.

@@ -8,85 +8,106 @@ shunt-feedback inverter transimpedance amplifier (TIA) instead of a resistor, so
 low input impedance at little static current. A replica TIA with its input tied to its output
 sets the threshold. Two StrongARM slicers with capacitive offset trim sample on both edges of
 the 1 GHz forwarded clock and feed two 1:4 transistor deserialisers. The clock takes the same
-TIA, a squaring buffer with a duty-cycle corrector, a shared coarse delay line and a fine delay
-for each bit.
+TIA, a squaring buffer with a duty-cycle corrector, a shared coarse delay line, spines to the
+sixteen bits and a fine delay for each bit. SystemVerilog logic trains the trims and delays
+and builds 16-bit words at 125 MHz, and a Python model gives the statistical eye, an IBIS file
+and an AMI receiver for interposer teams.
 
 ```
 TX die (vdd_tx)                        interposer, 4 mm, coupled            RX die (vdd)
-data  -> tx_driver -> pad_esd -> wire (a|v|b) -> pad_esd -> tia --(inn)-> slicer even (clk)  -> deser4 -> q_even[3:0]
-          oe                                              tia_replica -(inp)-> slicer odd (clkb) -> deser4 -> q_odd[3:0]
-clock -> tx_driver -> pad_esd -> wire (a|v|b) -> pad_esd -> tia -> clk_buffer (duty corrector)
-                                                   -> delay_coarse (shared) -> delay_fine (per bit) -> clk, clkb
-                                                                            -> div4 -> clk_250 (load_en), clk_125
+data  -> tx_driver -> pad_esd -> wire (a|v|b) -> pad_esd -> tia --(inn)-> slicer even (clk)  -> deser4 -+
+          oe                                              tia_replica -(inp)-> slicer odd (clkb) -> deser4 -+-> tram_rx -> 16 b @ 125 MHz
+clock -> tx_driver -> pad_esd -> wire (a|v|b) -> pad_esd -> tia -> clk_buffer (duty corrector)          |   (gearbox, PRBS7,
+                                                   -> delay_coarse (shared) -> spine -> delay_fine -> clk, clkb  training, registers)
+                                                   -> div4 -> spines -> clk_250 -> word_retime (per bit) -> load_en
+tram_tx (PRBS7, tx_mode) -> data                                           clk_125 -> logic
 ```
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tram_line.toml` on this
-revision (schematic cells with estimated wire loads, no layout drawn yet), except where a row
-says otherwise. The lane figures are from the whole transistor lane, from the driver's input to
-the deserialiser outputs, with both neighbours of the data and clock wires switching. Each
-corner compares 127 bits, which proves no low error rate.
+Every figure in this table comes from one run of `signoff run signoff/tram_line.toml` on this
+revision (commit 6024637, in the working tree, 25 minutes on 8 cores), on the schematic cells with estimated wire loads; no layout is drawn yet, so
+no figure is extracted. The lane figures are from the whole transistor lane, from the driver's
+input to the deserialiser outputs, with both neighbours of the data and clock wires switching,
+on the codes that the logic trained on the model of the same corner. Each corner compares 127
+bits, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | figure | typ | slow | fast | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and channel | 0 | 63 | 0 | 0 | transistor lane, schematic, codes from block benches |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 at every corner, extracted | transistor lane, schematic |
 | bits compared | 127 | 127 | 127 | at least 127 | transistor lane |
-| eye height at the TIA output against the replica (mV) | 444 | 330 | 527 | at least 80 at slow, extracted | transistor lane, schematic |
-| eye width at the TIA output (UI) | 0.958 | 0.941 | 0.967 | at least 0.55 at slow, extracted | transistor lane, schematic |
-| sampling point against the eye centre (ps) | 14 | 11 | 22 | | transistor lane, schematic |
-| energy, data bit plus 1/16 of the clock path (pJ/b) | 2.99 | 2.22 | 4.66 | at most 7 at typ, extracted | transistor lane, schematic |
-| channel loss at 1 GHz into the far pad alone (dB) | 3.33 | 4.79 | 2.37 | at least 3.0 at typ | channel model (slow and fast from `signoff sim signoff/tram_line.toml channel --corner slow` and `fast`) |
-| coupling to both neighbours (%) | 50 | | | at least 45 | channel model |
-| offset after trim, 30 mismatch samples (mV, worst) | 1.75 | 1.25 | 1.75 | at most 12 | offset bench, schematic |
-| offset before trim, 30 mismatch samples (mV, worst) | 11.6 | 10.9 | 12.4 | reported | offset bench, schematic |
-| delay, smallest step of the walked code (ps) | 6.6 | 3.6 | 4.4 | at least 0 | delay bench, schematic |
-| delay, largest step (ps) | 15.4 | 26.9 | 14.2 | at most 20 | delay bench, schematic |
-| delay, span of the walked code (ps) | 1952 | 2740 | 1433 | at least 500 | delay bench, schematic |
+| eye height at the TIA output against the replica (mV) | 413 | 322 | 519 | at least 80 at slow, extracted | transistor lane, schematic |
+| eye width at the TIA output (UI) | 0.972 | 0.957 | 0.979 | at least 0.55 at slow, extracted | transistor lane, schematic |
+| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.17 | 2.54 | 4.47 | at most 7 at typ, extracted | transistor lane, schematic |
+| sampling point against the eye centre (ps) | 1.6 | 0.2 | 1.6 |  | lane clock edges plus the model's aperture run |
+| statistical eye height over the transistor eye | 1.039 | 0.983 | 1.028 | 0.8 to 1.2 | model against the transistor lane, noise and jitter off |
+| statistical eye width over the transistor eye | 1.001 | 1.005 | 1.000 | 0.8 to 1.2 | model against the transistor lane |
+| AMI eye height over the transistor eye | 1.042 | 0.963 | 1.033 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the transistor lane |
+| AMI eye width over the transistor eye | 0.997 | 1.007 | 1.006 | 0.8 to 1.2 | AMI receiver against the transistor lane |
+| training time from reset release (us) | 65.2 | 64.8 | 65.1 | at most 100 | RTL in cocotb on the model's link model |
+| timing margin at 1e-12, sixteen bits (UI) | 0.855 | 0.758 | 0.914 | stretch: at least 0.3 | model estimate, 1 mV rms noise, 2 ps rms jitter, measured duty error |
+| offset after trim, worst of 30 mismatch samples (mV) | 3.75 | 3.25 | 3.75 | at most 12 at every corner, extracted | offset bench, schematic, codes from the RTL of offset_cal |
+| offset before trim, worst of 30 samples (mV) | 15 | 15 | 15 | reported | offset bench, schematic |
+| delay, smallest step of the walked code (ps) | 6.0 | 9.3 | 2.9 | at least 0 | delay bench, schematic |
+| delay, largest step (ps) | 8.6 | 16.6 | 6.5 | at most 20 | delay bench, schematic |
+| delay, span of the walked code (ps) | 1963 | 2747 | 1448 | at least 500 | delay bench, schematic |
 | short clk_250 cycles while the coarse code walks | 0 | 0 | 0 | 0 | delay bench, schematic |
-| statistical and AMI eye against the transistor eye | | | | within 20 % | not built |
-| training time on the model | | | | at most 100 us | not built |
-| logic bench, OpenROAD flow | | | | no failure, no negative slack | not built |
+| channel loss at 1 GHz into the far pad alone (dB) | 3.34 | 4.79 | 2.38 | at least 3.0 at typ | channel model (slow and fast from `signoff sim signoff/tram_line.toml channel --corner slow` and `fast`) |
+| coupling to both neighbours (%) | 50 |  |  | at least 45 | channel model |
+| logic bench: failed cases of 15, Icarus reset test included | 3 |  |  | 0 | cocotb on the model's link parameters; three listed misses, in signoff/pending |
+| logic through the OpenROAD flow |  |  |  | no violation, no negative slack | not built |
 
-The misses (PRBS7 at slow, the delay step at slow) and every part not built yet stand in
-signoff/pending, which CI prints. At slow the slicers decide every bit right, but the
-deserialiser outputs stop updating. The specification judges the eye, energy and offset on
-the extracted front end, which is not drawn yet, so those rows are met on the schematic only.
+Every miss and every part not built yet stands in signoff/pending, which CI prints. The
+specification judges the eye, the energy, the offset and the model's agreement on the
+extracted front end, which is not drawn yet, so those rows are met on the schematic only.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-![Eye at the TIA output, typ](doc/plots/eye_typ.png)
+![Eye at the TIA output, slow](doc/plots/eye_slow.png)
 
-The eye is drawn from the typ lane of the first whole run of this design (the same cells and
-benches, whose figures CI repeated exactly), 127 bits after 40 bits of settling.
-Block figures at each corner are in doc/datasheet.rst.
+![Bathtub of the model, slow](doc/plots/bathtub_slow.png)
+
+![Training of bit 0 at slow, on the model](doc/plots/training.png)
+
+The eye is drawn from the slow lane of the run above, 127 bits after 40 bits of settling. The
+bathtub is the model's at slow, an estimate with 1 mV rms of noise at the slicer input, 2 ps
+rms of random jitter and the clock path's measured duty error. Block figures at each corner
+and at the crossed corners are in doc/datasheet.rst.
 
 ## Set-up and use
 
-The machine must have ngspice, xschem, the `signoff` command and the IHP SG13G2 kit under
-`$PDK_ROOT` (default `/opt/pdk`). Everything else is installed by the Makefile into a virtual
-environment in `build/venv`.
+The machine must have ngspice, xschem, Icarus Verilog, g++, the `signoff` command and the IHP
+SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Everything else is installed by the
+Makefile into a virtual environment in `build/venv`.
 
 | command | what it does |
 |---|---|
-| `make lane-typ` | netlists the cells and runs the whole transistor lane at typ, then prints its figures |
-| `make test` | runs the tests of the project's measurement code |
+| `make lane-typ` | netlists the cells and runs the lane bench at typ: the model's block benches, training on the model in cocotb, then the whole transistor lane on the trained codes |
+| `make test` | runs the tests of the project's measurement code, model and link model |
 
 `signoff` is the project's sign-off tool and is needed to run the benches: `signoff run
 signoff/tram_line.toml` runs every bench at every corner and judges each figure against the
-locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+locked limits, and `signoff run signoff/crossed.toml` holds the driver and the TIA at the
+crossed corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure stands in signoff/pending, which CI prints.
 
 CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells and runs
-`signoff run` on every configuration in signoff/, then prints signoff/pending. On an 8-core
-machine it took 1661 s (about 28 minutes), most of it in the three lane runs and the 90
-offset samples, which signoff runs in parallel. A 2-core machine will take about four times
-as long.
+`signoff run` on every configuration in signoff/, then prints signoff/pending and its own CPU
+time. The whole sign-off of signoff/tram_line.toml above took 25 minutes on
+8 cores and 166 CPU minutes, over the 120 CPU minutes that the project budgets for it (listed in
+signoff/pending); most of it goes to the three lane benches (about 20 CPU minutes each, the
+model's block benches included), the three model benches and the 90 offset samples, which
+signoff runs in parallel. signoff/crossed.toml took 30 s. On a 2-core machine the sign-off
+needs about 85 minutes of CI's 120.
 
-Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner,
-`make lane-behavioural` closes the lane on the behavioural stand-ins in
-spice/behavioural/cells.spice (never used by a signed-off run), `make plots` redraws the plots
-in doc/plots from the last channel and lane runs at typ, and `make signoff` runs the whole
+Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner, `make
+model CORNER=slow` runs the model bench, `make views` writes views/tram_line.ibs and
+views/tram_line_rx.ami from the model bench at all three corners and `make link-cases` copies
+their link parameters to tests/cases for the logic bench, `make logic` runs the cocotb bench
+and the Icarus reset test, `make ami` builds the AMI receiver with g++ and loads it through
+pyibis-ami, `make lane-behavioural` closes the lane on the behavioural stand-ins in
+spice/behavioural/cells.spice (never used by a signed-off run), `make plots`,
+`make model-plots` and `make logic-plot` redraw the plots, and `make signoff` runs the whole
 sign-off.
 
 ## Layout of the repository
@@ -94,38 +115,39 @@ sign-off.
 | folder | contents |
 |---|---|
 | cells/ | leaf cells, xschem schematics, each with its estimated wire loads in NAME.wires.spice |
-| spice/ | levels above the cells (interposer, rx_frontend, rx_bit, rx_clock, lane), hand-written SPICE |
+| spice/ | levels above the cells (interposer, rx_frontend, rx_bit, rx_clock with the clock spines, lane), hand-written SPICE |
 | benches/ | block testbenches, plain ngspice decks |
-| tramline/ | the lane bench and its measurement code (PRBS compare, eye, energy, sampling instant) |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, logic rules, plots |
+| rtl/ | receive and transmit logic, SystemVerilog, one module a file |
+| model/ | the model: block benches, scikit-rf channel, statistical eye, link model, IBIS and AMI writers |
+| views/ | IBIS file, AMI parameter file and the AMI receiver's C++ source, written by `make views` |
+| tramline/ | the lane bench, the offset bench and their measurement code |
+| tests/ | pytest tests, the cocotb bench (tests/logic), planted faults (tests/faults) and test inputs (tests/cases) |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheet, model and logic references, design review, design notes, plots |
 
 ## How the lane bench sets its codes
 
-The training logic is not built yet, so the lane does not run on trained codes. The lane
-bench (`python3 -m tramline.lane`, the `lane` bench of signoff/tram_line.toml) finds its
-codes at each corner from block runs on the same transistor netlists, and says so in its log:
+The lane bench (`python3 -m tramline.lane`, the `lane` bench of signoff/tram_line.toml) runs
+at each corner in one command:
 
-1. The data path alone (driver, channel with both neighbours switching, pad, TIA and replica)
-   carries 64 bits of PRBS7, and the centre of the eye at the TIA output is taken from the
-   launch of each bit.
-2. An aperture run of the whole lane sends data whose transitions slide across the UI by
-   10 ps a bit. The decision instant of each slicer after its own clock edge is the offset at
-   which every decision agrees with the TIA output's sign. This times the slicer's decision
-   from the clock pad with the real clock load.
-3. Short runs at delay codes 0 and 32 give the delay step, a code is chosen that puts both
-   slicers' decision instants on the eye centre, and up to three runs at the chosen code
-   correct it.
-4. The trim of both slicers is the code that the offset bench finds for nominal devices.
+1. The model's block benches on the same transistor netlists: driver I-V and V-t, the
+   channel's AC, pulse responses of driver, channel and TIA for the victim and each neighbour,
+   the TIA's noise, the slicer's trim curve, the clock delay of every walked code, and an
+   aperture run of the whole lane whose data transitions slide across the UI, which times
+   each slicer's decision instant from the clock pad with the real clock load. From them the
+   model writes the link parameters of the corner and prints its statistical and AMI eyes.
+2. The RTL of tram_tx and tram_rx trains in cocotb on the link model of that corner (offset
+   calibration, deskew, eye centring, word alignment), and the codes that it leaves for bit 15,
+   at the far end of the clock spine, are the lane's: the coarse code, its fine code and both
+   trims.
+3. The whole transistor lane runs 40 bits of settling, 127 compared bits of PRBS7 and 24 bits
+   of drain on those codes, with both neighbours of both wires carrying PRBS7 at other phases
+   through 200 ohm and ending in 50 ohm. The deserialiser words are read just before each
+   rising edge of clk_250 and compared with the bits sent.
 
-The lane then runs 40 bits of settling, 127 compared bits of PRBS7 and 24 bits of drain, with
-both neighbours of both wires carrying PRBS7 at other phases through 200 ohm and ending in
-50 ohm. The deserialiser words are read just before each rising edge of clk_250 and compared
-with the bits sent, allowing for latency and for which slicer takes the first bit. The lane
-also reports its sampling phase against the centre of the transistor eye (`phase_error_ps`).
-Each run starts from rest (uic), because the lane has no DC operating point that ngspice can
-find, with the clock corrector's nodes preset near half the supply (doc/notes/lane.rst).
-
-A short run proves no low error rate: each corner compares 127 bits, and ngspice's devices
-are silent in transient, so the lane shows no noise.
+The lane prints its errors, the eye at the TIA output against the replica, the energy of the
+data bit and a sixteenth of the clock path, the ratios of the model's statistical and AMI eyes
+(noise and jitter off) to that eye, and its sampling point against the eye centre: the clock
+edges of the compared run plus the aperture run's decision offsets. Each run starts from rest
+(uic), because the lane has no DC operating point that ngspice can find, with the clock
+corrector's nodes preset near half the supply (doc/notes/lane.rst).
