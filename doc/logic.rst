@@ -240,13 +240,18 @@ the start of each state.
 Each measurement waits 10 word clocks for the new code to pass the deserialisers and the
 gearbox, then counts each slicer's ones over 64 words (512 decisions). A successive
 approximation over seven bits finds, for every slicer, the last code with fewer than 256 ones.
-That code and the next are measured again and the one whose count lies nearer 256 is kept.
-The code is accepted when at least 461 of 512 decisions are high k codes above it and at most
+That code and the next are measured again over 512 words (4096 decisions) each, and the next
+code is kept when the two counts add up to fewer than 4096. This picks the code whose trip
+point lies nearer the idle level under any symmetric noise, and the longer count resolves a
+slicer whose level lies 0.1 mV from the middle of the two codes. The code is accepted when at least 461 of 512 decisions are high k codes above it and at most
 51 are high k codes below it. k depends on the code's magnitude (4 below 16, 3 below 32,
 2 above), so that k codes span at least 2.5 mV on the measured trim curves at every corner
 (3.0 mV at least on the curves in use). A non-zero k in the control register replaces the
-table. A code that ends at -63 or 63 means that the trip point lies beyond the trim range.
-Calibration takes 11 measurements.
+table. A search that ends at -63 or 63 means that the trip point lies beyond the trim range,
+and a search that runs off either end counts as such only when the decisions at the end code
+are steady (at least 90 % high at -63, at most 10 % high at 63). Live data gives mixed
+decisions there, so a transmitter that still sends PRBS7 fails the acceptance test instead.
+Calibration takes nine measurements of 64 words and two of 512, 1710 word clocks.
 
 The offset row of the specification is taken at the code that offset_cal finds, and the later
 shift by eye_centre is reported apart against the transmit offset of the model. The offset
@@ -269,11 +274,15 @@ spread that needs a fine code above 15, stops training. The coarse code then wal
 **eye_centre** runs with PRBS7 on the even slicers first and then on the odd ones, so each
 error belongs to one slicer. For each side it first tries code 63 (or -63). If that code gives
 no error the edge lies beyond the trim range. Otherwise seven steps of bisection between the
-calibrated code and the end find the last error-free code. A trim is moved only when both
-edges were found, to the code whose trip point lies nearest the middle of the two edges on
-the measured typical trim curve. Otherwise the code from offset_cal stays, because a middle
-taken between clipped ends would discard the offset correction. eye_centre takes 32
-measurements, one word clock a slicer for the middle levels and a scan of 127 codes.
+calibrated code and the end find the last error-free code and the failing code next to it,
+and the edge is taken between the two. A trim is moved only when both edges were found, to
+the code whose trip point lies nearest the middle of the two edges. Otherwise the code from
+offset_cal stays, because a middle taken between clipped ends would discard the offset
+correction. The trip points come from a table of the model's typical trim curve, one entry
+for each code in 0.25 mV, because the two sides of the curve differ and its steps next to
+code 0 range from 0.9 to 6.1 mV. At slow the curve lies up to 46 mV further out on the side
+of negative codes, so the middle found there is only as good as that table. eye_centre takes
+32 measurements, two word clocks a slicer for the middle levels and a scan of 127 codes.
 
 **align** asks for MODE_ALIGN and compares each bit's word with 0x0F35 for four words after a
 settling time of three. Every bit that does not match slips by one bit and tries again, for
@@ -297,7 +306,7 @@ Cause codes
    * - 2
      - tx_mode_ack did not follow a request
    * - 3
-     - a trim search ended at -63 or 63
+     - a trim search ended at -63 or 63, with steady decisions at the end code
    * - 4
      - a trim failed the acceptance test
    * - 5
@@ -397,11 +406,10 @@ missing, unknown or garbled field. Signs are those of the slicer input (positive
 trim_mv is the shift of the trip point, which falls as the code rises, and a file whose
 trim_mv rises is refused.
 
-Until the model writes its own files, the bench reads tests/cases/link_typ.json,
-link_slow.json and link_fast.json. These are hand-entered from the first lane's figures (eye
-height, delay span and steps, trim range and carry step, offset spread), with a single-pole
-pulse fitted to the eye height and estimated latencies, so training times from them are
-estimates of the model, not of the transistors. tests/logic/hand_cases.py writes them.
+The bench reads tests/cases/link_typ.json, link_slow.json and link_fast.json, which the model
+bench writes at each corner from the schematic with estimated wire loads and ``make
+link-cases`` copies. Training times from them are figures of the model, not of the
+transistors.
 
 Verification
 ------------
@@ -422,7 +430,8 @@ sideband delays tx_mode and tx_mode_ack by 16 word clocks each, and all seeds ar
        acceptance codes of every slicer at least 2.5 mV from its calibrated code on that
        corner's trim curve, then 128 words of PRBS7 without error
    * - calibration_out_of_range
-     - a slicer offset of 150 mV ends at code 63 and stops training with cause 3
+     - a slicer offset half the trim range beyond its reach ends at code 63 and stops
+       training with cause 3
    * - transmitter_stuck
      - a transmitter that stays in PRBS7 never drops tx_mode_ack: cause 2
    * - transmitter_ignores_mode
@@ -431,8 +440,8 @@ sideband delays tx_mode and tx_mode_ack by 16 word clocks each, and all seeds ar
    * - no_forwarded_clock
      - with no clock from the start, and with the clock stopped after 20 us: cause 1
    * - transmit_offset
-     - an eye centred 35 mV from the replica level, narrow enough for both edges to be
-       found; every trim moves by 35 mV within 5 mV
+     - an eye centred 35 mV above the idle level, slicers without offset and a half height
+       that keeps both edges within the trim's reach; every trim moves by 35 mV within 5 mV
    * - window_near_span_end
      - at fast, a data crossing at walked code 240 leaves a window cut by the end of the span;
        the chosen codes lie below it and sample within 100 ps of the eye centre
@@ -440,13 +449,14 @@ sideband delays tx_mode and tx_mode_ack by 16 word clocks each, and all seeds ar
      - half of the bits pass at code 0, the other half cross at code 2; one window a bit is
        chosen and the walked codes lie within 8 of each other
    * - trim_clipped_one_edge
-     - a slicer at 40 mV in an eye of +-150 mV finds one edge only and keeps offset_cal's code
+     - a slicer at 60 mV, whose trim reaches down to -80 mV, in an eye of about +-97 mV at
+       the even slicers finds one edge only and keeps offset_cal's code
    * - user_words_after_alignment
      - random user words compared on all sixteen bits after training, with the transmitter
        started 0, 5 and 11 bits and three clock phases apart
    * - offset_cal_noise
-     - slicers 0.2 mV either side of code 0 with 1 mV rms of noise on the typical trim curve,
-       four runs of 32 slicers, none rejected
+     - slicers 0.2 mV either side of the idle level with 1 mV rms of noise on the typical trim
+       curve, four runs of 32 slicers, none rejected and every residual within 1.5 mV
    * - register_access
      - status, training time, override and read-back of codes, error counters with the
        clock at a crossing, clearing, an unused address, and a restart that trains again
@@ -457,9 +467,8 @@ sideband delays tx_mode and tx_mode_ack by 16 word clocks each, and all seeds ar
 Results
 -------
 
-Figures from the logic bench of the sign-off run named in the README (``python3 -m
-tests.logic``), on the link model with the model bench's parameters of each corner (model, not
-transistors).
+Figures from the whole logic bench (``python3 -m tests.logic``), on the link model with the
+model bench's parameters of each corner (model, not transistors).
 
 .. list-table::
    :header-rows: 1
@@ -470,9 +479,9 @@ transistors).
      - fast
      - limit
    * - training time from reset release (us)
-     - 65.2
-     - 64.8
-     - 65.1
+     - 72.66
+     - 72.98
+     - 72.54
      - 100
    * - PRBS7 errors in 128 words after training, sixteen bits
      - 0
@@ -480,8 +489,9 @@ transistors).
      - 0
      -
 
-The training time at slow divides as below (``make logic-plot``, which also draws the trace of
-bit 0 in doc/plots/training.png).
+The training time at slow divides as below, read from the trace of ``TRAM_TRACE=FILE python3
+-m tests.logic --cases training_slow`` (the run that ``make logic-plot`` also draws as the
+trace of bit 0 in doc/plots/training.png).
 
 .. list-table::
    :header-rows: 1
@@ -491,19 +501,18 @@ bit 0 in doc/plots/training.png).
    * - WAIT and the handshake to MODE_IDLE
      - 0.9
    * - OFFSET
-     - 6.5
+     - 13.7
    * - handshake to MODE_PRBS
      - 1.1
    * - DESKEW
-     - 47.0
+     - 47.3
    * - EYE
-     - 6.9
+     - 7.2
    * - handshake to MODE_ALIGN, ALIGN, back to MODE_USER
      - 2.8
 
-The training time at slow divides as above on the earlier hand-entered parameters; the trace in
-doc/plots/training.png is drawn on the model's parameters at slow. On the model's parameters
-the bench runs 15 cases, 12 of them pass and three are listed misses (transmitter_ignores_mode,
-transmit_offset and offset_cal_noise, doc/notes/logic.rst), which stand in signoff/pending.
+doc/plots/training.png was drawn before offset_cal counted its last two codes longer, so its
+OFFSET state is 7 us shorter than in the table. On the model's parameters the bench runs 15
+cases, and all of them pass.
 
 .. image:: plots/training.png

@@ -25,6 +25,7 @@ module align
   logic [BITS-1:0] locked, missed;
   logic [4:0] count [BITS];
   logic [4:0] spread;
+  logic [8*BITS-1:0] slip_fields;
   logic last_word;
 
   assign last_word = timer == SETTLE + MATCHES - 1;
@@ -35,18 +36,11 @@ module align
     assign slip[5*b +: 5] = count[b];
   end
 
-  function automatic logic [4:0] spread_of(input logic [5*BITS-1:0] slips);
-    logic [4:0] lowest, highest;
-    lowest = 5'd31;
-    highest = 5'd0;
-    for (int b = 0; b < BITS; b++) begin
-      if (slips[5*b +: 5] < lowest) lowest = slips[5*b +: 5];
-      if (slips[5*b +: 5] > highest) highest = slips[5*b +: 5];
-    end
-    return highest - lowest;
-  endfunction
+  for (genvar b = 0; b < BITS; b++) begin : slip_field
+    assign slip_fields[8*b +: 8] = {3'b000, count[b]};
+  end
 
-  assign spread = spread_of(slip);
+  assign spread = 5'(spread_of(slip_fields, BITS));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -1,4 +1,6 @@
-module deskew #(
+module deskew
+  import tram_pkg::*;
+#(
   parameter int BITS = 16,
   parameter int WINDOWS = 6,
   parameter int SETTLE = 10,
@@ -88,18 +90,7 @@ module deskew #(
     return found;
   endfunction
 
-  function automatic logic [7:0] span_of(input logic [8*BITS-1:0] centres);
-    logic [7:0] lowest, highest;
-    lowest = 8'hFF;
-    highest = 8'h00;
-    for (int b = 0; b < BITS; b++) begin
-      if (centres[8*b +: 8] < lowest) lowest = centres[8*b +: 8];
-      if (centres[8*b +: 8] > highest) highest = centres[8*b +: 8];
-    end
-    return highest - lowest;
-  endfunction
-
-  assign spread = span_of(nearest_flat);
+  assign spread = spread_of(nearest_flat, BITS);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

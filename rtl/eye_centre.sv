@@ -31,7 +31,9 @@ module eye_centre
   logic [BITS-1:0] failing, failed;
   logic signed [7:0] scan_code;
   logic signed [10:0] scan_level, upper_level, lower_level;
+  logic signed [12:0] edge_sum;
   logic [$clog2(SLICERS)-1:0] target_index;
+  logic target_failing;
 
   logic signed [7:0] base [SLICERS];
   logic signed [7:0] good [SLICERS];
@@ -39,27 +41,27 @@ module eye_centre
   logic signed [7:0] trial [SLICERS];
   logic signed [7:0] upper [SLICERS];
   logic signed [7:0] lower [SLICERS];
+  logic signed [7:0] upper_fail [SLICERS];
+  logic signed [7:0] lower_fail [SLICERS];
   logic signed [7:0] result [SLICERS];
-  logic signed [10:0] target [SLICERS];
-  logic [10:0] best_distance [SLICERS];
+  logic signed [12:0] target [SLICERS];
+  logic [12:0] best_distance [SLICERS];
   logic [SLICERS-1:0] upper_found, lower_found;
 
-  // trip point shift in 0.25 mV by trim magnitude, from the measured typical curve
-  function automatic logic [8:0] level_magnitude(input logic [5:0] magnitude);
-    logic [8:0] table_value [64];
-    table_value = '{
-      0, 4, 7, 11, 15, 19, 24, 28, 33, 37, 42, 47, 52, 57, 63, 68,
-      74, 80, 85, 91, 98, 104, 110, 117, 124, 130, 137, 144, 152, 159, 167, 174,
-      201, 209, 217, 225, 234, 242, 251, 259, 268, 277, 286, 296, 305, 315, 324, 334,
-      344, 354, 364, 375, 385, 396, 406, 417, 428, 439, 451, 462, 474, 485, 497, 509};
-    return table_value[magnitude];
-  endfunction
-
+  // fall of the trip point in 0.25 mV by code, on the model's typical trim curve. The two sides of
+  // the curve differ and the steps next to code 0 do too, so every code has its own entry.
   function automatic logic signed [10:0] level(input logic signed [7:0] code);
-    logic [7:0] magnitude;
-    magnitude = code[7] ? -code : code;
-    return code[7] ? -$signed({2'b00, level_magnitude(magnitude[5:0])})
-                   : $signed({2'b00, level_magnitude(magnitude[5:0])});
+    logic signed [10:0] table_value [127];
+    table_value = '{
+      -461, -456, -452, -448, -444, -440, -436, -431, -427, -423, -419, -415, -410, -406, -402, -398,
+      -394, -388, -383, -377, -372, -367, -361, -356, -351, -345, -340, -334, -329, -324, -318, -313,
+      -306, -298, -290, -283, -275, -267, -259, -251, -243, -235, -228, -220, -212, -204, -196, -188,
+      -178, -167, -157, -146, -135, -125, -114, -104, -92, -80, -68, -56, -48, -39, -15, 0,
+      4, 15, 27, 39, 51, 63, 76, 88, 99, 110, 121, 132, 143, 154, 165, 176,
+      185, 195, 204, 213, 222, 232, 241, 250, 259, 269, 278, 287, 297, 306, 315, 330,
+      338, 346, 354, 362, 370, 377, 385, 393, 401, 409, 417, 425, 432, 440, 448, 455,
+      462, 469, 476, 483, 490, 497, 504, 511, 518, 525, 532, 539, 546, 553, 560};
+    return table_value[int'(code) + 63];
   endfunction
 
   function automatic logic signed [7:0] middle(input logic signed [7:0] a, input logic signed [7:0] b);
@@ -69,8 +71,8 @@ module eye_centre
   endfunction
 
   assign scan_level = level(scan_code);
-  assign upper_level = level(upper[target_index]);
-  assign lower_level = level(lower[target_index]);
+  assign upper_level = level(target_failing ? upper_fail[target_index] : upper[target_index]);
+  assign lower_level = level(target_failing ? lower_fail[target_index] : lower[target_index]);
 
   assign counting = timer >= SETTLE;
   assign last_word = timer == SETTLE + CHECK - 1;
@@ -109,6 +111,8 @@ module eye_centre
       failing <= '0;
       scan_code <= '0;
       target_index <= '0;
+      target_failing <= 1'b0;
+      edge_sum <= '0;
       upper_found <= '0;
       lower_found <= '0;
       moved <= '0;
@@ -117,6 +121,8 @@ module eye_centre
         bad[s] <= '0;
         upper[s] <= '0;
         lower[s] <= '0;
+        upper_fail[s] <= '0;
+        lower_fail[s] <= '0;
         result[s] <= '0;
         target[s] <= '0;
         best_distance[s] <= '1;
@@ -150,8 +156,14 @@ module eye_centre
                   if (downward) lower_found[s] <= failed[s/2];
                   else upper_found[s] <= failed[s/2];
                 end else if (step == STEPS - 1) begin
-                  if (downward) lower[s] <= failed[s/2] ? good[s] : middle(good[s], bad[s]);
-                  else upper[s] <= failed[s/2] ? good[s] : middle(good[s], bad[s]);
+                  // last passing code and the failing code next to it
+                  if (downward) begin
+                    lower[s] <= failed[s/2] ? good[s] : middle(good[s], bad[s]);
+                    lower_fail[s] <= failed[s/2] ? middle(good[s], bad[s]) : bad[s];
+                  end else begin
+                    upper[s] <= failed[s/2] ? good[s] : middle(good[s], bad[s]);
+                    upper_fail[s] <= failed[s/2] ? middle(good[s], bad[s]) : bad[s];
+                  end
                   good[s] <= base[s];
                   bad[s] <= downward ? 8'sd63 : -8'sd63;
                 end else if (failed[s/2]) begin
@@ -167,19 +179,27 @@ module eye_centre
               if (downward && odd_group) begin
                 phase <= PHASE_TARGET;
                 target_index <= '0;
+                target_failing <= 1'b0;
               end
             end
           end
         end
 
-        // one slicer a word clock, so that a single trim table serves all 32
+        // Each edge lies between its last passing code and the failing one next to it, a step
+        // of up to 6 mV near code 0, so the target sums all four levels. Two word clocks a
+        // slicer let one pair of tables serve all 32.
         PHASE_TARGET: begin
-          target[target_index] <= 11'((12'(upper_level) + 12'(lower_level)) >>> 1);
-          best_distance[target_index] <= '1;
-          target_index <= target_index + 1'b1;
-          if (target_index == SLICERS - 1) begin
-            scan_code <= -8'sd63;
-            phase <= PHASE_SCAN;
+          target_failing <= !target_failing;
+          if (!target_failing) begin
+            edge_sum <= 13'(upper_level) + 13'(lower_level);
+          end else begin
+            target[target_index] <= edge_sum + 13'(upper_level) + 13'(lower_level);
+            best_distance[target_index] <= '1;
+            target_index <= target_index + 1'b1;
+            if (target_index == SLICERS - 1) begin
+              scan_code <= -8'sd63;
+              phase <= PHASE_SCAN;
+            end
           end
         end
 
@@ -187,8 +207,8 @@ module eye_centre
         PHASE_SCAN: begin
           scan_code <= scan_code + 8'sd1;
           for (int s = 0; s < SLICERS; s++) begin
-            if (upper_found[s] && lower_found[s] && distance(scan_level, target[s]) < best_distance[s]) begin
-              best_distance[s] <= distance(scan_level, target[s]);
+            if (upper_found[s] && lower_found[s] && distance(4 * scan_level, target[s]) < best_distance[s]) begin
+              best_distance[s] <= distance(4 * scan_level, target[s]);
               result[s] <= scan_code;
               moved[s] <= scan_code != base[s];
             end
@@ -201,8 +221,8 @@ module eye_centre
     end
   end
 
-  function automatic logic [10:0] distance(input logic signed [10:0] a, input logic signed [10:0] b);
-    return a > b ? 11'(a - b) : 11'(b - a);
+  function automatic logic [12:0] distance(input logic signed [12:0] a, input logic signed [12:0] b);
+    return a > b ? 13'(a - b) : 13'(b - a);
   endfunction
 
 endmodule

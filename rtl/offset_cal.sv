@@ -3,6 +3,7 @@ module offset_cal
 #(
   parameter int BITS = 16,
   parameter int WORDS = 64,
+  parameter int COMPARE_WORDS = 512,
   parameter int SETTLE = 10
 ) (
   input  logic                clk,
@@ -26,7 +27,12 @@ module offset_cal
   // at least 90 % high above, at most 10 % high below
   localparam int HIGH_COUNT = (DECISIONS * 9 + 9) / 10;
   localparam int LOW_COUNT = DECISIONS / 10;
-  localparam int COUNT_WIDTH = $clog2(DECISIONS + 1);
+  // The last code and the next are counted eight times longer, because a slicer can sit a
+  // tenth of the noise away from their middle.
+  localparam int COMPARE_DECISIONS = 8 * COMPARE_WORDS;
+  localparam int COMPARE_HIGH_COUNT = (COMPARE_DECISIONS * 9 + 9) / 10;
+  localparam int COMPARE_LOW_COUNT = COMPARE_DECISIONS / 10;
+  localparam int COUNT_WIDTH = $clog2(COMPARE_DECISIONS + 1);
 
   typedef enum logic [3:0] {
     PHASE_IDLE, PHASE_SEARCH, PHASE_LOWER, PHASE_UPPER, PHASE_ABOVE, PHASE_BELOW, PHASE_DONE
@@ -34,8 +40,8 @@ module offset_cal
 
   phase_t phase;
   logic [2:0] search_bit;
-  logic [$clog2(SETTLE + WORDS + 1)-1:0] timer;
-  logic counting, last_word;
+  logic [$clog2(SETTLE + COMPARE_WORDS + 1)-1:0] timer;
+  logic counting, comparing, last_word;
 
   logic [6:0] search [SLICERS];
   logic signed [7:0] code [SLICERS];
@@ -89,7 +95,8 @@ module offset_cal
   end
 
   assign counting = timer >= SETTLE;
-  assign last_word = timer == SETTLE + WORDS - 1;
+  assign comparing = phase == PHASE_LOWER || phase == PHASE_UPPER;
+  assign last_word = timer == SETTLE + (comparing ? COMPARE_WORDS : WORDS) - 1;
   assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
   assign done = phase == PHASE_DONE;
   assign range_fail = done && |end_hit;
@@ -161,11 +168,13 @@ module offset_cal
             end
             PHASE_LOWER: ones_lower[s] <= ones_final(s);
             PHASE_UPPER: begin
-              // the search ends below -63 or at 63 only when the trip point is out of reach
+              // A search off either end is a range end only on steady decisions there. Live
+              // data gives mixed decisions at every code and is left to the acceptance test.
               if (code[s] < -63 || code[s] == 63) begin
-                end_hit[s] <= 1'b1;
+                end_hit[s] <= code[s] < -63 ? ones_lower[s] >= COMPARE_HIGH_COUNT
+                                            : ones_lower[s] <= COMPARE_LOW_COUNT;
                 code[s] <= clip(9'(code[s]));
-              end else if ((COUNT_WIDTH + 1)'(ones_final(s)) + ones_lower[s] < DECISIONS) begin
+              end else if ((COUNT_WIDTH + 1)'(ones_final(s)) + ones_lower[s] < COMPARE_DECISIONS) begin
                 code[s] <= code[s] + 8'sd1;
                 end_hit[s] <= code[s] + 8'sd1 == 63;
               end else begin

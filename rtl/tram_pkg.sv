@@ -48,4 +48,16 @@ package tram_pkg;
     return trim[6] ? $signed({2'b00, trim[5:0]}) : -$signed({2'b00, trim[5:0]});
   endfunction
 
+  // largest less smallest of the first count 8-bit fields
+  function automatic logic [7:0] spread_of(input logic [127:0] values, input int count);
+    logic [7:0] lowest, highest;
+    lowest = 8'hFF;
+    highest = 8'h00;
+    for (int b = 0; b < 16; b++) begin
+      if (b < count && values[8*b +: 8] < lowest) lowest = values[8*b +: 8];
+      if (b < count && values[8*b +: 8] > highest) highest = values[8*b +: 8];
+    end
+    return highest - lowest;
+  endfunction
+
 endpackage

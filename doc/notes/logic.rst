@@ -82,25 +82,119 @@ Cases on the model's own parameters
 
 The bench first ran on link parameters entered by hand from the first lane's figures. It now
 reads the files that the model bench writes at each corner (tests/cases/link_*.json, copied by
-``make link-cases`` from ``make views``), and three cases miss on them. They stay in as listed
-misses and stand in signoff/pending under logic_bench.
-
-- transmitter_ignores_mode: the transmitter that acknowledges and keeps sending PRBS7 still
-  ends in a fault, but offset_cal's search runs to the end of the measured trim range (cause
-  'trim range end') before its acceptance test can reject a code (cause 'trim rejected').
-- transmit_offset: at typ the eye is about 445 mV tall, wider than the measured trim's reach
-  (115 and 140 mV either side), so eye_centre finds both edges only for some slicers and keeps
-  offset_cal's code for the rest (shift 0 mV, mean 36.3 mV against the 35 mV offset).
-- offset_cal_noise: the worst residual of 128 slicers at +-0.2 mV with 1 mV rms of noise is
-  1.58 mV against the case's 1.5 mV, on the measured curve near code 0.
+``make link-cases`` from ``make views``). On them three cases missed at first
+(transmitter_ignores_mode, transmit_offset and offset_cal_noise). Their causes and fixes follow
+in the next three sections, and every case now passes.
 
 Three bench errors were found on the way and corrected. The residual of trim_clipped_one_edge
-and offset_cal_noise left out the idle line's level (about 20 mV below the replica on the
+and offset_cal_noise left out the idle line's level (21.2 mV above the replica at typ on the
 model's parameters, 0 on the hand-entered ones), against which offset_cal balances each
 slicer. calibration_out_of_range used a fixed 150 mV offset, which is inside the measured trim
 range once the idle level is counted, so the offset is now half the range beyond its reach.
 trim_clipped_one_edge asserted that no slicer moved, where on the measured curve other slicers
 find both edges and move as the rule allows; it now checks the clipped slicer alone.
+
+Live data at the end of the trim range
+--------------------------------------
+
+A transmitter that acknowledges MODE_IDLE and keeps sending PRBS7 ended training with cause 3
+('trim range end') instead of cause 4 ('trim rejected') (``python3 -m tests.logic --cases
+transmitter_ignores_mode,offset_cal_noise``, typ, link model). Every slicer of a bit sees a
+PRBS7 sequence, 64 ones in 127, and the trim's whole reach lies inside the eye. The ones count
+of 512 decisions was therefore at least 256 at every code, the search ran off the low end of
+the range, and offset_cal flagged a range end before its acceptance test could reject the
+code.
+
+A search that runs off either end now counts as a range end only when the decisions at the end
+code are steady, at least 90 % high at code -63 or at most 10 % high at code 63, the same
+shares as the acceptance test. Mixed decisions there mean live data, and the slicer is left to
+the acceptance test, which rejects it. Attempt 1 gave cause 'trim rejected', and
+calibration_out_of_range still ends with cause 'trim range end' on bit 3's even slicer alone
+(``python3 -m tests.logic --cases transmitter_ignores_mode,calibration_out_of_range``).
+
+Two codes that are nearly equally good
+--------------------------------------
+
+offset_cal_noise read a worst residual of 1.58 mV against 1.5 mV (same command as above). The
+slicers at -0.2 mV lie between code -7 (trip point shift 22.94 mV, residual +1.58 mV) and code
+-6 (20.00 mV, residual -1.37 mV) against the idle level of 21.17 mV, and the middle of the two
+codes is 0.1 mV from the idle level. offset_cal keeps the higher code when the two ones counts
+add up to fewer than the decisions of one code, which picks the nearer code whatever the noise.
+With 512 decisions at each code and 1 mV rms of noise, the expected sum lies 14 decisions from
+the limit with a standard deviation of 8 (normal distribution), so about one slicer in twenty
+at -0.2 mV kept code -7.
+
+Attempt 1 counts the two codes over 512 words (4096 decisions) each instead of 64, which puts
+the expected sum 4.7 standard deviations from the limit. The worst residual is 1.37 mV
+(``python3 -m tests.logic --cases offset_cal_noise,transmitter_ignores_mode,calibration_out_of_range``).
+Calibration takes 1710 word clocks (13.7 us, 2048 allowed) instead of 814. With the change of
+eye_centre below, training takes 72.98, 72.66 and 72.53 us at slow, typ and fast instead of
+about 65 us (``python3 -m tests.logic --corner C --params tests/cases/link_C.json``). The ports
+of offset_cal are unchanged, and the offset bench's drive of it (tramline.calibration) allows
+4000 word clocks.
+
+eye_centre on the model's trim curve
+------------------------------------
+
+transmit_offset read shifts of 36.32 mV mean, 0.0 minimum and 53.66 mV maximum against
+35 +- 5 mV (``python3 -m tests.logic``, typ, link model). A copy of the case that also read
+eye_centre's edge codes, run beside the bench and not kept, showed three causes.
+
+- eye_centre's table of trip point shifts was not the model's curve. It held 8.3 mV at code 8,
+  where the model's typical curve moves the trip point 22.0 mV (code 8) and 25.9 mV (code -8),
+  and 50.3 mV at code 32 against 82.6 and 78.2 mV. Bit 8's odd slicer, the 53.66 mV one, found
+  edges at trip points of -26.4 and 105.5 mV (middle 39.6 mV) and was set to 75.2 mV. The mean
+  close to 35 mV came from this error, not from the offset.
+- Four slicers (offsets -16.7 to -40.7 mV) kept offset_cal's code, because the trim moves their
+  trip point at most to their offset plus 115 mV (74.5 to 98.5 mV), below the eye's upper edge
+  near 100 mV.
+- The case placed the eye's middle 35 mV above the replica level, while offset_cal balances
+  every slicer on the idle level, 21.2 mV above it. The shift it could expect was 13.8 mV.
+
+Attempt 1 replaced the table by the model's typical curve, one entry for each of the 127
+codes because the two sides differ. Run in a copy of the tree with the case unchanged, the
+shifts were 12.80 mV mean, 0.0 minimum and 18.54 mV maximum (``python3 -m tests.logic --cases
+transmit_offset``). The 28 slicers that found both edges were set within 1.5 mV of the middle
+of their edges, 10.6 to 18.5 mV from offset_cal's code, and the four out of reach kept it.
+
+The case's comment said that its eye puts both edges within the trim's reach, which held on
+the hand-entered parameters only, so its stimulus was corrected and its check left as it was.
+On the typical curve the trim reaches 115.2 mV above code 0, which is 94.0 mV above the idle
+level plus the slicer's own offset. The upper edge of an eye centred 35 mV above the idle level
+is then within reach only for a half height below 59 mV plus that offset, 18 mV for the case's
+slicer at -40.7 mV. deskew runs on offset_cal's codes and needs the idle level inside the eye,
+a half height above 35 mV. The slicers therefore have no offset of their own in this case, the
+eye's middle is placed 35 mV above the idle level, and the pulse is scaled to a half height of
+59 mV with both neighbours (scale 0.275 of a 429.5 mV eye, ``eye_height_mv``).
+
+Attempt 2, with the table of attempt 1 and the corrected stimulus, gave 36.96 mV mean, 32.97
+mV minimum and 40.83 mV maximum (same command), one slicer 0.83 mV beyond the limit. Every
+slicer's code sits 1.2 mV below the idle level at code -6, and the edges were the last
+error-free codes. The lower edge lies near code -1, where one step is 6.1 mV (codes -1 to -2)
+against about 1 mV at the upper edge, so the middle was pulled up by up to 3 mV.
+
+Attempt 3 takes each edge between its last error-free code and the failing code next to it.
+The target is the sum of the four levels, and eye_centre spends two word clocks a slicer on it
+so that one pair of tables still serves all 32. The shifts are 36.10 mV mean, 32.97 mV minimum
+and 38.86 mV maximum, and the case passes (same command). Training takes 0.26 us longer.
+
+The table holds the typical curve, and the slow curve lies up to 46 mV above it on the side of
+negative codes (158.3 against 112.0 mV at code -60). In training_slow eye_centre moved 17
+slicers by 2.2 to 23.8 mV (11.1 mV mean) against the 29.6 mV between the model's eye centre and
+idle level at slow (``python3 -m tests.logic``). Before attempt 1 the same case had moved them by
+about 25 codes.
+
+Bench: trim_clipped_one_edge near its reach
+-------------------------------------------
+
+After attempt 3, trim_clipped_one_edge moved bit 2's even slicer from code 7 to code 14, which
+eye_centre does only when it found both edges (``python3 -m tests.logic --cases
+trim_clipped_one_edge``). At this scale the even slicers see an eye of about +-97 mV (edge codes
+read in the copy of the case described above), and a slicer at +40 mV reaches down to -100 mV,
+so whether the lower edge is found depends on noise and on the sampling point. The case's
+comment says that the slicer never finds its lower edge, so the slicer now sits at +60 mV,
+whose trim reaches down to -80 mV. The case keeps code 14 with a residual of 0.34 mV (same
+command) and fails on the planted fault.
 
 Shared build folder
 -------------------

@@ -335,6 +335,23 @@ def eye_centre_ps(parameters):
     return (time[low] + time[high]) / 2
 
 
+def eye_height_mv(parameters):
+    """Best eye height of the pulse with both neighbours switching, over the instants of a UI."""
+    ui = parameters.ui_ps
+    step = parameters.pulse_step_ps
+    time = np.arange(max(len(parameters.pulse_mv), len(parameters.neighbour_mv))) * step
+    pulse = np.interp(time, np.arange(len(parameters.pulse_mv)) * step, parameters.pulse_mv, right=0.0)
+    neighbour = np.interp(time, np.arange(len(parameters.neighbour_mv)) * step, parameters.neighbour_mv, right=0.0)
+    cursors = np.arange(-int(time[-1] // ui) - 1, int(time[-1] // ui) + 2)
+    best = -np.inf
+    for instant in time:
+        taps = np.interp(instant + cursors * ui, time, pulse, left=0.0, right=0.0)
+        crosstalk = np.interp(instant + cursors * ui, time, neighbour, left=0.0, right=0.0)
+        main = np.interp(instant, time, pulse)
+        best = max(best, 2 * main - np.abs(taps).sum() - 2 * np.abs(crosstalk).sum())
+    return float(best)
+
+
 def crossing_delay(link, code, bit=0):
     """Extra clock delay that puts the even slicer of `bit` on the data crossing at walked `code`."""
     p = link.parameters
@@ -418,10 +435,13 @@ async def no_forwarded_clock(dut):
 async def transmit_offset(dut):
     base = parameters("typ")
     offset = 35.0
-    # an eye of +-75 mV puts both edges within the trim's reach
-    scale = 75.0 / 222.0
-    bench = Bench(dut, with_changes("typ", tx_offset_mv=offset), pulse_scale=scale,
-                  zero_shift_mv=centre_shift(base, scale, offset))
+    # offset_cal balances every slicer on the idle level, so the eye's middle is placed the offset
+    # above it. The trim reaches only about 94 mV above the idle level on the typ curve, so the
+    # slicers get no offset of their own and the eye, crosstalk included, is scaled to end there.
+    reach = float(base.trip_shift(-63)) - base.idle_mv
+    scale = 2 * (reach - offset) / eye_height_mv(base)
+    bench = Bench(dut, with_changes("typ", tx_offset_mv=offset), offsets_mv=np.zeros((16, 2)), pulse_scale=scale,
+                  zero_shift_mv=centre_shift(base, scale, base.idle_mv + offset))
     result = await train(bench)
     final, calibrated, _, _ = await bench.codes()
     shift = base.trip_shift(final) - base.trip_shift(calibrated)
@@ -473,8 +493,9 @@ async def windows_one_ui_apart(dut):
 async def trim_clipped_one_edge(dut):
     base = parameters("typ")
     offsets = np.random.default_rng(5).normal(0.0, 2.0, (16, 2))
-    offsets[2, 0] = 40.0
-    # +-150 mV: a slicer at +40 mV finds the upper edge of its range and never the lower
+    offsets[2, 0] = 60.0
+    # The even slicers see about +-97 mV at this scale, so a slicer at +60 mV finds the upper edge
+    # of its range and never the lower, which its trim reaches only down to -80 mV.
     scale = 150.0 / 222.0
     bench = Bench(dut, base, offsets_mv=offsets, pulse_scale=scale, zero_shift_mv=centre_shift(base, scale, 0.0))
     result = await train(bench)

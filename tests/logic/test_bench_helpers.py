@@ -7,7 +7,7 @@ from xml.etree.ElementTree import ParseError
 
 from model.link import LinkModel, LinkParameters
 from tests.logic.__main__ import read_outcomes
-from tests.logic.bench import centre_shift, eye_centre_ps, phase_errors
+from tests.logic.bench import centre_shift, eye_centre_ps, eye_height_mv, phase_errors
 
 CASE = Path(__file__).resolve().parents[1] / "cases" / "link_typ.json"
 
@@ -38,6 +38,21 @@ def test_centre_shift_puts_the_middle_of_the_eye():
     # levels -40 and +160 mV, scaled by half: -40 and +60, middle +10 plus the shift
     assert centre_shift(parameters, 0.5, 35.0) == pytest.approx(25.0)
     assert centre_shift(parameters, 1.0, 0.0) == pytest.approx(-60.0)
+
+
+def flat_pulses(level_mv, neighbour_mv, width=50):
+    data = json.loads(CASE.read_text())
+    data.update(pulse_step_ps=10.0, pulse_mv=[0.0] * 10 + [level_mv] * width + [0.0] * 20,
+                neighbour_mv=[0.0] * 10 + [neighbour_mv] * width + [0.0] * 20)
+    return LinkParameters(data)
+
+
+def test_eye_height_less_both_neighbours():
+    assert eye_height_mv(flat_pulses(100.0, 0.0)) == pytest.approx(100.0)
+    assert eye_height_mv(flat_pulses(100.0, 10.0)) == pytest.approx(80.0)
+    assert eye_height_mv(flat_pulses(100.0, -10.0)) == pytest.approx(80.0)
+    # a pulse two UI long closes the eye by its own tail at every instant
+    assert eye_height_mv(flat_pulses(100.0, 0.0, width=100)) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_outcomes_read_and_missing_results_fail(tmp_path):
