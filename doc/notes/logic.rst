@@ -176,13 +176,16 @@ against about 1 mV at the upper edge, so the middle was pulled up by up to 3 mV.
 Attempt 3 takes each edge between its last error-free code and the failing code next to it.
 The target is the sum of the four levels, and eye_centre spends two word clocks a slicer on it
 so that one pair of tables still serves all 32. The shifts are 36.10 mV mean, 32.97 mV minimum
-and 38.86 mV maximum, and the case passes (same command). Training takes 0.26 us longer.
+and 38.86 mV maximum, and the case passes (same command, 36.16 mV mean in the whole bench).
+Training takes 0.26 us longer.
 
 The table holds the typical curve, and the slow curve lies up to 46 mV above it on the side of
 negative codes (158.3 against 112.0 mV at code -60). In training_slow eye_centre moved 17
-slicers by 2.2 to 23.8 mV (11.1 mV mean) against the 29.6 mV between the model's eye centre and
-idle level at slow (``python3 -m tests.logic``). Before attempt 1 the same case had moved them by
-about 25 codes.
+slicers by 2.2 to 23.8 mV (11.1 mV mean, the printed codes of ``python3 -m tests.logic`` read on
+the slow curve) against the 29.6 mV between the model's eye centre and idle level at slow. Before attempt 1 the same case had moved them by
+about 25 codes. The same whole bench now trains bit 15, the lane's bit, at slow to coarse 5 and
+fine 1, where it gave coarse 28 and fine 3 before these changes, because deskew chose another of
+its recorded windows. Its trims (-6 and -6) and its codes at typ and fast are unchanged.
 
 Bench: trim_clipped_one_edge near its reach
 -------------------------------------------
