@@ -87,8 +87,8 @@ reads the files that the model bench writes at each corner (tests/cases/link_*.j
 in the next three sections, and every case now passes.
 
 Three bench errors were found on the way and corrected. The residual of trim_clipped_one_edge
-and offset_cal_noise left out the idle line's level (21.2 mV above the replica at typ on the
-model's parameters, 0 on the hand-entered ones), against which offset_cal balances each
+and offset_cal_noise left out the idle line's level (+21.2 mV at typ on the model's
+parameters in the slicer input's sign, 0 on the hand-entered ones), against which offset_cal balances each
 slicer. calibration_out_of_range used a fixed 150 mV offset, which is inside the measured trim
 range once the idle level is counted, so the offset is now half the range beyond its reach.
 trim_clipped_one_edge asserted that no slicer moved, where on the measured curve other slicers
@@ -149,7 +149,7 @@ eye_centre's edge codes, run beside the bench and not kept, showed three causes.
   trip point at most to their offset plus 115 mV (74.5 to 98.5 mV), below the eye's upper edge
   near 100 mV.
 - The case placed the eye's middle 35 mV above the replica level, while offset_cal balances
-  every slicer on the idle level, 21.2 mV above it. The shift it could expect was 13.8 mV.
+  every slicer on the idle level, 21.2 mV above it in the slicer input's sign. The shift it could expect was 13.8 mV.
 
 Attempt 1 replaced the table by the model's typical curve, one entry for each of the 127
 codes because the two sides differ. Run in a copy of the tree with the case unchanged, the
