@@ -87,8 +87,8 @@ reads the files that the model bench writes at each corner (tests/cases/link_*.j
 in the next three sections, and every case now passes.
 
 Three bench errors were found on the way and corrected. The residual of trim_clipped_one_edge
-and offset_cal_noise left out the idle line's level (+21.2 mV at typ on the model's
-parameters in the slicer input's sign, 0 on the hand-entered ones), against which offset_cal balances each
+and offset_cal_noise left out the idle line's level (+21.2 mV at typ on the model's parameters
+in the slicer input's sign, 0 on the hand-entered ones), against which offset_cal balances each
 slicer. calibration_out_of_range used a fixed 150 mV offset, which is inside the measured trim
 range once the idle level is counted, so the offset is now half the range beyond its reach.
 trim_clipped_one_edge asserted that no slicer moved, where on the measured curve other slicers
