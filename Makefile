@@ -101,9 +101,10 @@ views: setup cells
 	done
 	$(PYTHON) -m model.views build/views
 
-# the logic bench's link parameters, from the last views run
+# the logic bench's link parameters, from the last views run, and eye_centre's trim table from typ
 link-cases: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/link_cases.py build/views
+	$(PYTHON) scripts/eye_table.py
 
 # the AMI receiver built with g++ beside copies of both views, so build/views loads as it is;
 # its tests then load it through pyibis-ami

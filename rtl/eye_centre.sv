@@ -49,7 +49,8 @@ module eye_centre
   logic [SLICERS-1:0] upper_found, lower_found;
 
   // fall of the trip point in 0.25 mV by code, on the model's typical trim curve. The two sides of
-  // the curve differ and the steps next to code 0 do too, so every code has its own entry.
+  // the curve differ and the steps next to code 0 do too, so every code has its own entry. The
+  // table is written by scripts/eye_table.py from tests/cases/link_typ.json (make link-cases).
   function automatic logic signed [10:0] level(input logic signed [7:0] code);
     logic signed [10:0] table_value [127];
     table_value = '{

@@ -33,3 +33,24 @@ def test_garbled_table_fails():
         table_levels("table_value = '{1, 2, 3};")
     with pytest.raises(ValueError):
         table_levels("table_value = '{" + ", ".join(["1"] * 126 + ["x"]) + "};")
+
+
+def test_generator_writes_the_curve_in_quarter_millivolts():
+    from scripts.eye_table import rewrite
+
+    curve = np.linspace(115.0, -140.0, 127)
+    text = rewrite("x\n    table_value = '{0};\ny", curve)
+    levels = table_levels(text)
+    assert levels[0] == -460 and levels[-1] == 560
+    assert np.abs(levels / 4 + curve).max() <= 0.125 + 1e-9
+
+
+def test_generator_refuses_a_short_curve_or_a_missing_table():
+    from scripts.eye_table import rewrite
+
+    with pytest.raises(ValueError):
+        rewrite("table_value = '{0};", np.zeros(126))
+    with pytest.raises(ValueError):
+        rewrite("table_value = '{0};", np.full(127, np.nan))
+    with pytest.raises(ValueError):
+        rewrite("logic x;", np.zeros(127))
