@@ -112,7 +112,7 @@ cfar15_qo3 far15_qo3 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 22n 0 50p uic
+tran 10p 24n 0 50p uic
 rusage time
 wrdata deser.txt v(vdd)
 + v(clk_250_near) v(clk_250_far) v(near0_clk) v(near0_clkb) v(xnear0.clk_mid) v(xnear0.xretime.master) v(xnear0.xretime.d_b) v(xnear0.xretime.ck)

@@ -105,26 +105,26 @@ C {lab_pin.sym} 1020 270 0 0 {name=l62 lab=slave}
 C {lab_pin.sym} 1020 210 0 0 {name=l63 lab=master_b}
 C {lab_pin.sym} 1020 240 0 0 {name=l64 lab=vdd}
 T {slave gate: fast clock to q} 970 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=M17 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=M17 l=0.13u w=1.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 240 0 0 {name=l65 lab=slave}
-C {lab_pin.sym} 1220 210 0 0 {name=l66 lab=q_b}
+C {lab_pin.sym} 1220 210 0 0 {name=l66 lab=q}
 C {lab_pin.sym} 1220 270 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 240 0 0 {name=l68 lab=vss}
-T {slave: drives the output stage} 1170 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=M18 l=0.13u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {q, inverting: two load_en inputs, 20 um} 1170 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=M18 l=0.13u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 240 0 0 {name=l69 lab=slave}
-C {lab_pin.sym} 1420 270 0 0 {name=l70 lab=q_b}
+C {lab_pin.sym} 1420 270 0 0 {name=l70 lab=q}
 C {lab_pin.sym} 1420 210 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 1420 240 0 0 {name=l72 lab=vdd}
-T {slave: drives the output stage} 1370 285 0 0 0.2 0.2 {}
+T {q, inverting: two load_en inputs, 20 um} 1370 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 240 0 0 {name=l73 lab=q_b}
+C {lab_pin.sym} 1580 240 0 0 {name=l73 lab=q}
 C {lab_pin.sym} 1620 210 0 0 {name=l74 lab=slave_fb}
 C {lab_pin.sym} 1620 270 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1620 240 0 0 {name=l76 lab=vss}
 T {keeper: weak, gated} 1570 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 240 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 240 0 0 {name=l77 lab=q_b}
+C {lab_pin.sym} 1780 240 0 0 {name=l77 lab=q}
 C {lab_pin.sym} 1820 270 0 0 {name=l78 lab=slave_fb}
 C {lab_pin.sym} 1820 210 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1820 240 0 0 {name=l80 lab=vdd}
@@ -141,15 +141,3 @@ C {lab_pin.sym} 220 510 0 0 {name=l86 lab=slave}
 C {lab_pin.sym} 220 450 0 0 {name=l87 lab=slave_fb}
 C {lab_pin.sym} 220 480 0 0 {name=l88 lab=vdd}
 T {keeper gate: minimum} 170 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=M23 l=0.13u w=1.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 480 0 0 {name=l89 lab=q_b}
-C {lab_pin.sym} 420 450 0 0 {name=l90 lab=q}
-C {lab_pin.sym} 420 510 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 420 480 0 0 {name=l92 lab=vss}
-T {q: two load_en inputs, 20 um} 370 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 480 0 0 {name=M24 l=0.13u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 480 0 0 {name=l93 lab=q_b}
-C {lab_pin.sym} 620 510 0 0 {name=l94 lab=q}
-C {lab_pin.sym} 620 450 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 620 480 0 0 {name=l96 lab=vdd}
-T {q: two load_en inputs, 20 um} 570 525 0 0 0.2 0.2 {}

@@ -171,9 +171,9 @@ input, positive for a one.
 
 delay_ps is the lane's clock latency at code 0, followed through each stage of the clock path,
 plus the tap and fine delays of the clock_delays run. The fine codes 8 to 15 are read through
-fine_ps. word_latency_bits.base is 7, from the deserialiser note (section Timing): the word that
+fine_ps. word_latency_bits.base is 9, from the deserialiser note (section Timing): the word that
 the logic captures on the clk_250 edge nearest bit-clock edge m holds the even decisions of edges
-m-7 to m-4 and the odd ones half an edge later. by_fine is zero because that grouping holds at
+m-9 to m-6 and the odd ones half an edge later. by_fine is zero because that grouping holds at
 fine codes 0 and 15 while word_retime keeps its setup and hold.
 
 The trim curve is measured at codes 0, +-1, +-2, +-3, +-4, +-8, +-16, +-31, +-32, +-47 and

@@ -14,8 +14,8 @@ NOISE_MV_RMS = 1.0
 JITTER_PS_RMS = 2.0
 OFFSET_SIGMA_MV = 15.0
 SLICER_SENSITIVITY = 10e-3
-# the clk_250 edge nearest bit-clock edge m captures the decisions of edges m-7 to m-4
-WORD_LATENCY_EDGES = 7
+# the clk_250 edge nearest bit-clock edge m captures the decisions of edges m-9 to m-6
+WORD_LATENCY_EDGES = 9
 
 
 @dataclass

@@ -29,9 +29,10 @@ xsplit_a clk_mid clk_fine vdd vss sg13g2_inv_4
 xsplit_b clk clk_mid vdd vss sg13g2_inv_8
 xsplit_c clkb clk_fine vdd vss sg13g2_inv_4
 
-* clk_250 edges fall just ahead of the rising edges of clk, so they are retimed half a period
-* later, on clk_mid (clkb's phase on the lightly loaded node, which leaves the even cell more of
-* its half period). Both load strobes come from this one flop.
+* clk_250 edges fall within about 110 ps of the rising edges of clk, so they are retimed half a
+* period later, on clk_mid (clkb's phase on the lightly loaded node, which leaves the even cell
+* more of its half period). word is the inverse of clk_250, so q loads just after a rising edge
+* of clk_250 and has most of its period before the next. Both load strobes come from this flop.
 xretime clk_250 clk_mid word vdd vss word_retime
 
 * the odd cell samples word on the clkb edge that launched it, so its copy passes four kit

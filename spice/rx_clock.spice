@@ -18,10 +18,11 @@ xspines coarse_out rst_n clk_coarse_near clk_coarse clk_250_near clk_250 clk_125
 * div4 and the three spines of 0.8 mm, with the other fifteen bits and the logic as loads
 .subckt clock_spines in rst_n clk_coarse_1 clk_coarse_16 clk_250_1 clk_250_16 clk_125_1 clk_125_16 vdd vss
 
-* every spine has the same kit driver and div4 takes its clock ahead of the coarse one, so the
-* spine delays cancel and clk_250 leads the bit clock by delay_fine and the clock split
+* every spine has the same kit driver and div4 takes its clock behind the coarse one, so
+* clk_250 passes div4 and its own driver where the bit clock passes its spine, delay_fine and
+* the clock split
 xdrive_coarse clk_coarse_root in vdd vss sg13g2_buf_16
-xdivider in rst_n divider_250 divider_125 vdd vss div4
+xdivider clk_coarse_root rst_n divider_250 divider_125 vdd vss div4
 xdrive_250 clk_250_root divider_250 vdd vss sg13g2_buf_16
 xdrive_125 clk_125_root divider_125 vdd vss sg13g2_buf_16
 
