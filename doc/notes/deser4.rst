@@ -275,7 +275,9 @@ The skews come from the transistors at each corner, with the reworked ``delay_fi
 
 A hand-run deck of ``clock_spines`` with two ``delay_fine`` at the far tap (build/dev/deser/tap.sp, ``signoff sim build/dev/deser.toml tap --corner slow`` and ``fast``, schematic) gave the far-end edges. From 10 to 90 % they take 182 ps on ``clk_250``, 139 ps on ``clk_125`` and 135 ps on ``clk_coarse`` at slow, and 97, 74 and 74 ps at fast. The spine driver on ``clk_coarse`` delays the edge by 133 ps at slow and 68 ps at fast, and the spine itself by 8 ps.
 
-The whole transistor lane with ``clock_spines`` and the cells before the last change (``word_retime`` on ``clkb``, no hold buffers) compared 127 bits of PRBS7 with no error at typ, slow and fast (``signoff sim build/dev/deser.toml lane --corner CORNER``, schematic, codes from the block benches as the README describes). At slow it took 815 CPU s in all, 414 s of it in the compared run. With the final cells the lane, at the codes that this search had found at each corner, again compared 127 bits with no error at typ, slow and fast (``lane_codes``, ``lane_codes_typ`` and ``lane_codes_fast`` in build/dev/deser.toml, ``python3 -m tramline.lane --codes`` with 8,1,0,0, 5,4,0,0 and 7,5,0,0). The eye was 431, 302 and 519 mV and 0.972, 0.942 and 0.979 UI, and the energy 3.14, 2.33 and 4.45 pJ/b. The slow run took 614 CPU s.
+The whole transistor lane with ``clock_spines`` and the cells before the last change (``word_retime`` on ``clkb``, no hold buffers) compared 127 bits of PRBS7 with no error at typ, slow and fast (``signoff sim build/dev/deser.toml lane --corner CORNER``, schematic, codes from the block benches as the README describes). At slow it took 815 CPU s in all, 414 s of it in the compared run. With the final cells the lane, at the codes that this search had found at each corner, again compared 127 bits with no error at typ, slow and fast (``lane_codes``, ``lane_codes_typ`` and ``lane_codes_fast`` in build/dev/deser.toml, ``python3 -m tramline.lane --codes`` with 8,1,0,0, 5,4,0,0 and 7,5,0,0). The eye was 431, 302 and 519 mV and 0.972, 0.942 and 0.979 UI, and the energy 3.14, 2.33 and 4.45 pJ/b. The slow run took 614 CPU s. The table below gives the last of those runs.
+
+With the present cells the lane at slow (``signoff sim signoff/tram_line.toml lane --corner slow``, schematic), on the codes that the logic trained on the model of the same run (coarse 28, fine 3, trims -6 and -6), compared 127 bits with no error. The eye was 321.49 mV and 0.9571 UI, the energy 2.537 pJ/b and the phase error 0.5 ps. The first compared bit lay 19 bits into the words, inside the 24 bits that the comparison searches.
 
 .. list-table::
    :header-rows: 1

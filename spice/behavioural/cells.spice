@@ -70,7 +70,7 @@ aout [o3 o2 o1 o0] [q3 q2 q1 q0] logic_out
 
 .subckt word_retime d clk q vdd vss
 aconvert [d clk] [d_d clk_d] logic_in
-aflop d_d clk_d NULL NULL q_d NULL flop
+aflop d_d clk_d NULL NULL NULL q_d flop
 aout [q_d] [q] logic_out
 .ends word_retime
 
