@@ -275,7 +275,7 @@ The skews come from the transistors at each corner, with the reworked ``delay_fi
 
 A hand-run deck of ``clock_spines`` with two ``delay_fine`` at the far tap (build/dev/deser/tap.sp, ``signoff sim build/dev/deser.toml tap --corner slow`` and ``fast``, schematic) gave the far-end edges. From 10 to 90 % they take 182 ps on ``clk_250``, 139 ps on ``clk_125`` and 135 ps on ``clk_coarse`` at slow, and 97, 74 and 74 ps at fast. The spine driver on ``clk_coarse`` delays the edge by 133 ps at slow and 68 ps at fast, and the spine itself by 8 ps.
 
-The whole transistor lane with ``clock_spines`` and the cells before the last change (``word_retime`` on ``clkb``, no hold buffers) compared 127 bits of PRBS7 with no error at typ, slow and fast (``signoff sim build/dev/deser.toml lane --corner CORNER``, schematic, codes from the block benches as the README describes). At slow it took 815 CPU s in all, 414 s of it in the compared run. With the final cells the lane, at the codes that this search had found at each corner, again compared 127 bits with no error at typ, slow and fast (``lane_codes``, ``lane_codes_typ`` and ``lane_codes_fast`` in build/dev/deser.toml, ``python3 -m tramline.lane --codes`` with 8,1,0,0, 5,4,0,0 and 7,5,0,0). The eye was 431, 302 and 519 mV and 0.972, 0.942 and 0.979 UI, and the energy 3.14, 2.33 and 4.45 pJ/b. The slow run took 614 CPU s. The table below gives the last of those runs.
+The whole transistor lane with ``clock_spines`` and the cells before the last change (``word_retime`` on ``clkb``, no hold buffers) compared 127 bits of PRBS7 with no error at typ, slow and fast (``signoff sim build/dev/deser.toml lane --corner CORNER``, schematic, codes from the block benches as the README describes). At slow it took 815 CPU s in all, 414 s of it in the compared run. With the final cells the lane, at the codes that this search had found at each corner, again compared 127 bits with no error at typ, slow and fast (``lane_codes``, ``lane_codes_typ`` and ``lane_codes_fast`` in build/dev/deser.toml, ``python3 -m tramline.lane --codes`` with 8,1,0,0, 5,4,0,0 and 7,5,0,0). The eye was 431, 302 and 519 mV and 0.972, 0.942 and 0.979 UI, and the energy 3.14, 2.33 and 4.45 pJ/b. The slow run took 614 CPU s.
 
 With the present cells the lane at slow (``signoff sim signoff/tram_line.toml lane --corner slow``, schematic), on the codes that the logic trained on the model of the same run (coarse 28, fine 3, trims -6 and -6), compared 127 bits with no error. The eye was 321.49 mV and 0.9571 UI, the energy 2.537 pJ/b and the phase error 0.5 ps. The first compared bit lay 19 bits into the words, inside the 24 bits that the comparison searches.
 
@@ -326,7 +326,9 @@ A hand-run deck of one ``deser4`` behind kit inverters like the clock split (bui
 
 Attempt 2 is the design above. The output stage of ``word_retime`` is one inverter (1.68 um and 3.36 um) instead of two, so ``word`` is inverted without a gate in front of the master, and ``div4`` takes its clock behind the ``clk_coarse`` driver. The skews at code 0 moved by 111 ps at typ, 159 ps at slow and 77 ps at fast against the previous results, and every row of the table above is met at the five corners. The worst figures of the hand-over are 3.119 ns of ``q_setup_ns`` at slow and 0.101 ns of ``q_hold_ns`` at fast. The window of ``word_retime`` now lies later in the bit-clock period, so its setup at slow fell from 320.6 to 168.5 ps and its hold rose from 255.5 to 412.6 ps. ``word`` lost one inverter delay, so ``strobe_setup_ps`` at slow rose from 176.3 to 187.4 ps and ``strobe_hold_ps`` at fast fell from 227.5 to 199.5 ps.
 
-The words that the logic captures moved by two bit-clock cycles (section Timing). ``WORD_LATENCY_EDGES`` in model/bench.py and ``word_latency_bits.base`` in the link cases (tests/cases) were changed from 7 to 9 by hand, and the other figures of the link cases were not regenerated.
+The words that the logic captures moved by two bit-clock cycles (section Timing). ``WORD_LATENCY_EDGES`` in model/bench.py and ``word_latency_bits.base`` in the link cases (tests/cases) were changed from 7 to 9 by hand, and the other figures of the link cases were not regenerated. The link case that the lane at slow wrote (link_slow.json of that run) differs from the committed one by up to 5.2 ps in ``delay_ps`` and 5 to 7 ps in ``decision_ps``.
+
+With latency 9 the logic bench (``signoff sim signoff/tram_line.toml logic``) gave 4 failures in 15 cases instead of the 3 listed ones, because ``trim_clipped_one_edge`` also missed. ``eye_centre`` moved bit 2's even trim from 7 to 32 (residual -63.73 mV). The one-case run (``python3 -m tests.logic --cases trim_clipped_one_edge``) passes at latency 7 and misses at 8, 9, 10 and 11. With the link model's noise seed changed by hand from 1 to 2, 3 and 4 it also misses at latency 7, so its pass at latency 7 rests on one noise draw.
 
 The first lane's words froze at slow (review L2). A 40 ns run of the previous ``deser4`` bench at slow with the internal nodes saved (build/dev/deser/l2.sp, ``signoff sim build/dev/deser.toml deser_l2 --corner slow``, schematic) showed the cause. ``load_en`` was sampled on the falling edge of the cell's clock, and ``sample_q`` moved 341 ps after that edge. The NOR raised ``load`` 118 ps later, 31 ps before the rising edge that closes the output masters, and ``load_b`` fell 75 ps after it. The multiplexers therefore never switched in time, and at every closing edge the masters of both cells still sat at their old level (even cell 1.11 to 1.17 V, odd cell 16 to 87 mV), so the keepers held the old word. The ``sample`` flop now samples on the rising edge, which gives the strobe a whole period.
 
