@@ -318,7 +318,7 @@ With the present cells the lane at slow (``signoff sim signoff/tram_line.toml la
 Design notes
 ------------
 
-The hand-over to ``clk_250`` had 0.96 to 1.23 ns of setup slack against the 3 ns of the architecture (this bench, five corners, before the change below). ``word`` followed the rising edges of ``clk_250``, and the strobe and the output flops take two more bit-clock cycles, so ``q`` changed in the middle of the ``clk_250`` period. The load now follows the falling edges of ``clk_250``, two cycles earlier, so ``q`` changes just after a rising edge. Because the odd cell loads half a period after the even cell and the fine codes move the bit clock by 173 ps at slow, the changes at slow spread over about 0.7 ns, which leaves about 0.3 ns of the 1 ns between the edge and the 3 ns limit. Up to three attempts were allowed, and the second met.
+The hand-over to ``clk_250`` had 0.96 to 1.23 ns of setup slack against the 3 ns of the architecture (this bench, five corners, before the change below). ``word`` followed the rising edges of ``clk_250``, and the strobe and the output flops take two more bit-clock cycles, so ``q`` changed in the middle of the ``clk_250`` period. The load now follows the falling edges of ``clk_250``, two cycles earlier, so ``q`` changes just after a rising edge. Because the odd cell loads half a period after the even cell and the fine codes move the bit clock by 173 ps at slow, the changes at slow spread over about 0.7 ns, which leaves about 0.3 ns of the 1 ns between the edge and the 3 ns limit. Two attempts were made, and the second met.
 
 Attempt 1 put a second inverter in front of the master of ``word_retime``, so that it sampled the inverse of ``clk_250``, with the spines unchanged. At slow (``signoff sim signoff/tram_line.toml deser --corner slow``, schematic, the 22 ns run judged from 7 ns) ``q_setup_ns`` was 2.964 and ``q_hold_ns`` 0.356, so it missed by 36 ps. ``setup_ps`` was 284.5, ``hold_ps`` 336.1, ``master_ps`` 199.8, ``strobe_setup_ps`` 177.3, ``strobe_hold_ps`` 412.3 and ``groupings`` 1, with 8 wrong of 24 words. The wrong words were the first word of each cell and case, read at about 10.2 ns, which still held the load from the start of the run because ``clk_250`` first rises at 6.2 ns. The run was therefore lengthened to 24 ns and judged from 11 ns. In the waveforms of that run the latest change (odd cell, fine code 15, far end) came 1.034 ns after the ``clk_250`` edge: 218 ps of skew, 468 ps from the rising edge of ``clk`` to that of ``clkb`` and 348 ps from the odd cell's clock pin to ``q``.
 
