@@ -203,12 +203,12 @@ the start of each state.
    * - DESKEW
      - 5
      - deskew
-     - 7168
+     - 8192
      - 8
    * - EYE
      - 6
      - eye_centre
-     - 1024
+     - 2048
      - 9
    * - ALIGN_REQ
      - 7
@@ -262,7 +262,9 @@ given, and returns the accepted code with its status (ok, range_end or rejected)
 
 **deskew** first brings the coarse code back to 0 one tap every four word clocks (after a
 restart it still holds the trained tap), then walks the 256 walked codes one code at a time,
-so the coarse tap moves one tap a step. At each code it waits 10 word clocks and checks 12 words of PRBS7 on every bit. A
+so the coarse tap moves one tap a step. At each code it waits 10 word clocks and checks 16 words
+of PRBS7 on every bit. Sixteen words hold 128 decisions of each slicer, and because the period of
+127 bits is odd, each slicer then meets every pattern of the sequence once. A
 window is a run of passing codes with a failing code on each side. Every complete window of
 every bit is recorded (six a bit at most, which covers 5.5 UI at slow). Each recorded centre is
 then taken in turn as a reference, every bit takes its window centre nearest that reference,
@@ -281,8 +283,9 @@ offset_cal stays, because a middle taken between clipped ends would discard the 
 correction. The trip points come from a table of the model's typical trim curve, one entry
 for each code in 0.25 mV, because the two sides of the curve differ and its steps next to
 code 0 range from 0.9 to 6.1 mV. At slow the curve lies up to 46 mV further out on the side
-of negative codes, so the middle found there is only as good as that table. eye_centre takes
-32 measurements, two word clocks a slicer for the middle levels and a scan of 127 codes.
+of negative codes, so the middle found there is only as good as that table. Each measurement
+waits 10 word clocks and checks 16 words, as deskew does. eye_centre takes 32 measurements,
+two word clocks a slicer for the middle levels and a scan of 127 codes.
 
 **align** asks for MODE_ALIGN and compares each bit's word with 0x0F35 for four words after a
 settling time of three. Every bit that does not match slips by one bit and tries again, for
@@ -479,9 +482,9 @@ model bench's parameters of each corner (model, not transistors).
      - fast
      - limit
    * - training time from reset release (us)
-     - 72.66
-     - 72.98
-     - 72.54
+     - 81.88
+     - 81.46
+     - 81.75
      - 100
    * - PRBS7 errors in 128 words after training, sixteen bits
      - 0
@@ -505,14 +508,13 @@ trace of bit 0 in doc/plots/training.png).
    * - handshake to MODE_PRBS
      - 1.1
    * - DESKEW
-     - 47.3
+     - 54.8
    * - EYE
-     - 7.2
+     - 8.2
    * - handshake to MODE_ALIGN, ALIGN, back to MODE_USER
      - 2.8
 
-doc/plots/training.png was drawn before offset_cal counted its last two codes longer, so its
-OFFSET state is 7 us shorter than in the table. On the model's parameters the bench runs 15
-cases, and all of them pass.
+On the model's parameters the bench runs 15 cases. Fourteen pass, and transmit_offset misses
+by 0.83 mV (one slicer shifted 40.83 mV against 35 +- 5 mV), a listed miss in signoff/pending.
 
 .. image:: plots/training.png

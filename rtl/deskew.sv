@@ -4,7 +4,7 @@ module deskew
   parameter int BITS = 16,
   parameter int WINDOWS = 6,
   parameter int SETTLE = 10,
-  parameter int CHECK = 12
+  parameter int CHECK = 16
 ) (
   input  logic              clk,
   input  logic              rst_n,

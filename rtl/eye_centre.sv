@@ -3,7 +3,7 @@ module eye_centre
 #(
   parameter int BITS = 16,
   parameter int SETTLE = 10,
-  parameter int CHECK = 12
+  parameter int CHECK = 16
 ) (
   input  logic              clk,
   input  logic              rst_n,

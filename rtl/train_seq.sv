@@ -5,8 +5,8 @@ module train_seq
   parameter int ACK_TIMEOUT = 256,
   parameter int ACK_QUIET = 64,
   parameter int OFFSET_TIMEOUT = 2048,
-  parameter int DESKEW_TIMEOUT = 7168,
-  parameter int EYE_TIMEOUT = 1024,
+  parameter int DESKEW_TIMEOUT = 8192,
+  parameter int EYE_TIMEOUT = 2048,
   parameter int ALIGN_TIMEOUT = 512
 ) (
   input  logic        clk,

@@ -84,7 +84,10 @@ The bench first ran on link parameters entered by hand from the first lane's fig
 reads the files that the model bench writes at each corner (tests/cases/link_*.json, copied by
 ``make link-cases`` from ``make views``). On them three cases missed at first
 (transmitter_ignores_mode, transmit_offset and offset_cal_noise). Their causes and fixes follow
-in the next three sections, and every case now passes.
+in the next three sections. transmitter_ignores_mode and offset_cal_noise pass, and
+transmit_offset passed until the deserialiser's word latency changed (section "Check window
+shorter than the PRBS7 period" below), after which it misses by 0.83 mV and stands as a
+listed miss.
 
 Three bench errors were found on the way and corrected. The residual of trim_clipped_one_edge
 and offset_cal_noise left out the idle line's level (+21.2 mV at typ on the model's parameters
@@ -186,6 +189,25 @@ the slow curve) against the 29.6 mV between the model's eye centre and idle leve
 about 25 codes. The same whole bench now trains bit 15, the lane's bit, at slow to coarse 5 and
 fine 1, where it gave coarse 28 and fine 3 before these changes, because deskew chose another of
 its recorded windows. Its trims (-6 and -6) and its codes at typ and fast are unchanged.
+
+Check window shorter than the PRBS7 period
+------------------------------------------
+
+When the deserialiser's hand-over moved the words by two bit-clock cycles (word latency 9 in
+the link model), transmit_offset read 36.53 mV mean, 32.97 mV minimum and 40.83 mV maximum
+(bit 8's odd slicer), 0.83 mV beyond its limit (``python3 -m tests.logic``, typ, link model).
+The edges had moved although the eye had not. eye_centre and deskew judged each code on 12
+words, which hold 96 decisions of each slicer, fewer than the 127 patterns of PRBS7, so which
+patterns a slicer met at a code depended on the word phase. Both now check 16 words, 128
+decisions of each slicer, and because the period is odd each slicer meets every pattern once.
+The time-outs of deskew and eye_centre were raised to 8192 and 2048 word clocks.
+
+This fourth attempt gave 36.16 mV mean, 34.94 mV minimum and again 40.83 mV maximum on the same
+slicer (``python3 -m tests.logic``), so the case stays a listed miss. Every other case passes,
+training takes 81.9, 81.5 and 81.8 us at typ, slow and fast, and the planted fault
+eye_centre_one_edge still makes trim_clipped_one_edge fail (code 14 moved to 19, in a patched
+copy). The shifts are whole trim steps of 1.96 mV, and the one slicer lies three steps above
+35 mV. Its edges were not read in this run.
 
 Bench: trim_clipped_one_edge near its reach
 -------------------------------------------
