@@ -237,7 +237,8 @@ The bandwidth behind the line is set mostly by the line. The bench with the fron
 replaced by an ideal 40 ohm termination gave 2.11 GHz at typ and 1.76 GHz at slow, and an
 ideal 1 ohm termination 2.71 and 2.07 GHz. At slow a termination that holds 60 ohm to 1 GHz
 therefore needs peaking to reach 2 GHz. The cell gives 1.65 GHz at typ, 1.35 at slow and
-1.96 at fast. Three designs were recorded on the cell, each with ``signoff sim
+1.96 at fast, against 1.66, 1.32 and 2.05 GHz for the earlier cell, which drew 4.07 mA at
+fast against 2.73 mA now, so fast no longer reaches 2 GHz either. Three designs were recorded on the cell, each with ``signoff sim
 signoff/tram_line.toml tia --corner typ,slow,fast``, schematic, with the change made in its
 netlist.
 
