@@ -24,18 +24,18 @@ C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=tail}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {tail: clk to q at ss after a full reset} -40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2 l=0.15u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 0 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 270 -30 0 0 {name=l6 lab=drain_p}
 C {lab_pin.sym} 270 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 270 0 0 0 {name=l8 lab=vss}
-T {input pair: cm 0.6 V is near vt} 210 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M3 l=0.15u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair: 0.3 um sits below the halo vt rise, 3x the current cold} 210 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M3 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 520 -30 0 0 {name=l10 lab=drain_n}
 C {lab_pin.sym} 520 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 520 0 0 0 {name=l12 lab=vss}
-T {input pair: cm 0.6 V is near vt} 460 40 0 0 0.2 0.2 {}
+T {input pair: 0.3 um sits below the halo vt rise, 3x the current cold} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 730 0 0 0 {name=l13 lab=latch_n}
 C {lab_pin.sym} 770 -30 0 0 {name=l14 lab=latch_p}
@@ -48,18 +48,18 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l18 lab=latch_n}
 C {lab_pin.sym} 1020 30 0 0 {name=l19 lab=drain_n}
 C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=vss}
 T {cross nmos: regeneration} 960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1230 0 0 0 {name=l21 lab=latch_n}
 C {lab_pin.sym} 1270 -30 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1270 30 0 0 {name=l23 lab=latch_p}
 C {lab_pin.sym} 1270 0 0 0 {name=l24 lab=vdd}
-T {cross pmos: restores losing side} 1210 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross pmos: 2 um, less gate load on the latch nodes} 1210 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l25 lab=latch_p}
 C {lab_pin.sym} 20 120 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 20 180 0 0 {name=l27 lab=latch_n}
 C {lab_pin.sym} 20 150 0 0 {name=l28 lab=vdd}
-T {cross pmos: restores losing side} -40 190 0 0 0.2 0.2 {}
+T {cross pmos: 2 um, less gate load on the latch nodes} -40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 150 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 150 0 0 {name=l29 lab=clk}
 C {lab_pin.sym} 270 120 0 0 {name=l30 lab=vdd}
@@ -492,14 +492,14 @@ C {sg13g2_pr/cap_cmim.sym} 500 1950 0 0 {name=C6 model=cap_cmim w=1.14e-6 l=1.14
 C {lab_pin.sym} 500 1920 0 0 {name=l311 lab=cap_n2}
 C {lab_pin.sym} 500 1980 0 0 {name=l312 lab=vss}
 T {bit 2: 4x 1.14 um square mim} 460 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 1950 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.10e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 1950 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 750 1920 0 0 {name=l313 lab=cap_p3}
 C {lab_pin.sym} 750 1980 0 0 {name=l314 lab=vss}
-T {bit 3: 8x 1.14 by 1.10 um mim, a wider group weighs more than its count} 710 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1950 0 0 {name=C8 model=cap_cmim w=1.14e-6 l=1.10e-6 m=8 spiceprefix=X}
+T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} 710 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1950 0 0 {name=C8 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 1000 1920 0 0 {name=l315 lab=cap_n3}
 C {lab_pin.sym} 1000 1980 0 0 {name=l316 lab=vss}
-T {bit 3: 8x 1.14 by 1.10 um mim, a wider group weighs more than its count} 960 1990 0 0 0.2 0.2 {}
+T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} 960 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1250 1950 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
 C {lab_pin.sym} 1250 1920 0 0 {name=l317 lab=cap_p4}
 C {lab_pin.sym} 1250 1980 0 0 {name=l318 lab=vss}
@@ -508,14 +508,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e
 C {lab_pin.sym} 0 2070 0 0 {name=l319 lab=cap_n4}
 C {lab_pin.sym} 0 2130 0 0 {name=l320 lab=vss}
 T {bit 4: 15x unit, trimmed for the carry from 15 to 16} -40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 2100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.12e-6 m=29 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 2100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
 C {lab_pin.sym} 250 2070 0 0 {name=l321 lab=cap_p5}
 C {lab_pin.sym} 250 2130 0 0 {name=l322 lab=vss}
-T {bit 5: 29x 1.14 by 1.12 um mim, trimmed for the carry from 31 to 32} 210 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=C12 model=cap_cmim w=1.14e-6 l=1.12e-6 m=29 spiceprefix=X}
+T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} 210 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=C12 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
 C {lab_pin.sym} 500 2070 0 0 {name=l323 lab=cap_n5}
 C {lab_pin.sym} 500 2130 0 0 {name=l324 lab=vss}
-T {bit 5: 29x 1.14 by 1.12 um mim, trimmed for the carry from 31 to 32} 460 2140 0 0 0.2 0.2 {}
+T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} 460 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 2100 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 730 2100 0 0 {name=l325 lab=clk}
 C {lab_pin.sym} 770 2070 0 0 {name=l326 lab=vdd}
@@ -606,3 +606,27 @@ C {lab_pin.sym} 520 2370 0 0 {name=l382 lab=q}
 C {lab_pin.sym} 520 2430 0 0 {name=l383 lab=q}
 C {lab_pin.sym} 520 2400 0 0 {name=l384 lab=vdd}
 T {balance: a third of the qb pull-up, no memory} 460 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2550 0 0 {name=C15 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2520 0 0 {name=l_c15_top lab=cap_p3}
+C {lab_pin.sym} 0 2580 0 0 {name=l_c15_bottom lab=vss}
+T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} -40 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 2550 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 250 2520 0 0 {name=l_c16_top lab=cap_n3}
+C {lab_pin.sym} 250 2580 0 0 {name=l_c16_bottom lab=vss}
+T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} 210 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2550 0 0 {name=C17 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 2520 0 0 {name=l_c17_top lab=cap_p5}
+C {lab_pin.sym} 500 2580 0 0 {name=l_c17_bottom lab=vss}
+T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} 460 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 750 2550 0 0 {name=C18 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 750 2520 0 0 {name=l_c18_top lab=cap_n5}
+C {lab_pin.sym} 750 2580 0 0 {name=l_c18_bottom lab=vss}
+T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} 710 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 2550 0 0 {name=C13 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2520 0 0 {name=l_c13_top lab=drain_p}
+C {lab_pin.sym} 1000 2580 0 0 {name=l_c13_bottom lab=vss}
+T {drain load: 8 fF keeps the trim unit under 4 mV at ss} 960 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 2550 0 0 {name=C14 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1250 2520 0 0 {name=l_c14_top lab=drain_n}
+C {lab_pin.sym} 1250 2580 0 0 {name=l_c14_bottom lab=vss}
+T {drain load: 8 fF keeps the trim unit under 4 mV at ss} 1210 2590 0 0 0.2 0.2 {}
