@@ -140,6 +140,12 @@ the latch resolves 454 to 524 ps after the edge for inputs of 130 to 150 mV (han
 inputs), so the bench's trim_neg of 141.3 mV at slow lies where the read time and the resolution
 time meet.
 
+The slicer's input pair was then lengthened to 0.3 um, which raises its current at the low common
+mode (slicer note, Low common mode and cold). With that cell the trim deck resolves every code at
+slow (``signoff sim signoff/tram_line.toml trim --corner slow``, schematic with estimated wire
+loads): unresolved_codes is 0, the range is 144.9 mV at code -63 and 155.0 mV at code +63, and
+the composed curve's largest step is 4.54 mV. The figures above are those of the earlier slicer.
+
 The eye centre with PRBS7 running lies 47.8 mV from the replica at slow, above the 35 mV that the
 plan gives the transmit offset.
 

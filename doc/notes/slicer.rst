@@ -16,9 +16,14 @@ whatever the last decision and the trim code. These devices and the tail put
 about 68 um of gate on ``clk``, which must be driven as in rx_bit, by a kit
 inv_8.
 
-The input pair is nmos (24 um, l = 0.15 um). With the replica level near
-0.6 V the pair runs close to threshold (vt of sg13_lv_nmos is about 0.5 V
-at typical), so the pair and its tail (48 um) are wide to keep the integration short.
+The input pair is nmos (32 um, l = 0.3 um) on a 48 um tail. Its gates sit at
+the tia output, about 0.57 V at slow, where sg13_lv_nmos runs near threshold.
+The kit's nmos has its highest threshold at the shortest lengths, so at 0.3 um
+the pair carries about three times the current of a 0.15 um device at ss,
+1.14 V and -40 C, and 1.4 times at ss, 125 C. The width is set by the tia,
+whose output carries the gates of both slicers (see the design notes). The
+cross-coupled pmos are 2 um, because their gates load the latch nodes more
+than they speed the regeneration.
 
 The output latch drives each output directly from the StrongARM. A pmos gated
 by the falling latch node pulls its output up, and an nmos driven by a skewed
@@ -30,17 +35,22 @@ opposite output, so the load that a latch node sees while both nodes fall
 does not depend on which output is high.
 
 Offset trim places cap_cmim loads on the drains of the input pair, built from
-a unit of 1.14 um square. Bits 0 to 2 hold 1, 2 and 4 units. A larger group
-weighs more than its count of units, so bit 3 holds 8 units of 1.14 um by
-1.10 um, bit 4 holds 15 units and bit 5 holds 29 units of 1.14 um by 1.12 um,
-which keeps every measured carry below 4 mV at typ, slow and fast. Each
-capacitor has its bottom plate on vss and its top plate reaches the drain
-through its own pmos switch (0.3 um a unit, as many as the capacitor's
-units). A selected capacitor is charged to vdd in reset and loads the drain
-over the whole integration. A switch that is off isolates its capacitor, which
-its precharge device holds at vdd, so the switch is never forward biased and
-code 0 loads neither side. ``trim[6]`` and ``trim[5:0]`` are decoded in the cell by static NAND
-gates into one active-low enable for each side and bit.
+a unit of 1.14 um square, the kit's smallest MIM plate (MIM.a and MIM.f). Bits
+0 to 2 hold 1, 2 and 4 units. A larger group weighs more than its count of
+units, so bit 3 holds 6 units and one plate of 1.14 um by 2.01 um (7.73
+units), bit 4 holds 15 units and bit 5 holds 27 units and one plate of 1.14 um
+by 1.77 um (28.5 units). Each capacitor has its bottom plate on vss and its
+top plate reaches the drain through its own pmos switch (0.3 um a unit, as
+many as the capacitor's units). A selected capacitor is charged to vdd in
+reset and loads the drain over the whole integration. A switch that is off
+isolates its capacitor, which its precharge device holds at vdd, so the switch
+is never forward biased and code 0 loads neither side. ``trim[6]`` and
+``trim[5:0]`` are decoded in the cell by static NAND gates into one active-low
+enable for each side and bit.
+
+Each drain also carries a fixed plate of 1.14 um by 4.4 um (8 fF). The unit
+cannot be made smaller, and without this load one unit moved the trip point by
+3.6 mV near code 0 at slow, which left no room for the carries under 4 mV.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -80,6 +90,96 @@ are binary searches of one evaluation a run over the codes -63, -32, -31, -1,
 the largest of the steps from -32 to -31, -1 to 0, 0 to 1, 7 to 8, 15 to 16 and
 31 to 32, which holds every carry of the positive bank and the sign change.
 
+Present cell
+~~~~~~~~~~~~
+
+The figures are schematic with estimated wire loads, from ``signoff sim
+build/dev/slicer.toml slicer --corner CORNER`` at typ, slow and fast,
+``--corner slow --at temp=-40 --at vdd=1.14`` and ``--corner fast --at
+temp=125 --at vdd=1.14``. build/dev/slicer.toml is signoff/tram_line.toml with
+the cells read from build/dev/cells, whose slicer netlist held exactly the
+devices and wire loads of the tree's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - slow, -40 C
+     - fast, 125 C, 1.14 V
+   * - clk_q_ps (10 mV, worse edge)
+     - 174.4
+     - 241.1
+     - 127.6
+     - 254.4
+     - 144.9
+   * - offset_mv (code 0)
+     - -1.5
+     - -1.5
+     - -1.5
+     - -1.0
+     - -1.5
+   * - trim_pos_mv (code +63)
+     - 139.75
+     - 156.75
+     - 134.75
+     - 96.75
+     - 187.25
+   * - trim_neg_mv (code -63)
+     - 139.75
+     - 157.75
+     - 134.75
+     - 96.75
+     - 187.25
+   * - trim_step_mv
+     - 3.25
+     - 3.75
+     - 3.25
+     - 2.25
+     - 4.75
+   * - memory_mv
+     - 0.125
+     - 0
+     - 0.25
+     - 2.25
+     - 0
+
+Every row holds at typ, slow and fast, and clk_q_ps holds 250 ps at slow by
+9 ps. At ss, 1.14 V and -40 C the slicer now decides in 254 ps at 10 mV
+(366 ps before) and every trip point is a finished decision, but the trip
+point at code 0 is -2.06 mV after a high decision and +0.19 mV after a low
+one, 2.25 mV of memory. At ff, 1.14 V and 125 C the trim is at its strongest
+(187 mV at code 63) and the step from -1 to 0 is 4.75 mV. At every corner code
+0 lies 1.5 to 1.75 mV below the line through codes -1 and +1 (at slow -1.5 mV
+against +2.25 and -2.25 mV), so the step from -1 to 0 is always the larger of
+the two at the sign change. The cause was not found.
+
+The model's trim deck resolves every code at slow (``signoff sim
+signoff/tram_line.toml trim --corner slow``): unresolved_codes is 0 and the
+range is 144.9 mV on the negative side and 155.0 mV on the positive side.
+
+The offset bench at slow (``signoff sim signoff/tram_line.toml offset --corner
+slow --samples 4``) gives residuals of 1.75 to 3.75 mV, untrimmed offsets of 7
+to 15 mV and accepted codes of -5 to -3. Its check held 0.25 mV outside the
+bracket on sample 1 only and 0.75 mV outside on samples 2 to 4
+(memory_bound_mv 2), where the earlier cell held at 0.25 mV on all 30 slow
+samples. The testbench's memory case alone at the front end's common mode
+(0.568 V from ideal sources, hand deck build/dev/quickmem.sp, ``signoff sim
+build/dev/slicer.toml quickmem --corner slow``) gives 0.125 mV, so the added
+memory reaches the slicer through the front end. The input pair has 2.7 times
+the gate area of the earlier one and kicks back harder into the tia and the
+replica, which is the likely path. It was not analysed further.
+
+The wire estimate (cells/slicer.wires.spice) follows the same rule as before
+over a larger cell (30 um by 26 um). It adds the run from each trim group to
+its switch (0.6 to 1.6 fF), and ``clk`` now reaches the precharge devices and
+the equaliser (6 fF).
+
+Earlier states
+~~~~~~~~~~~~~~
+
 Schematic, on a copy of signoff/tram_line.toml with two corners added (below),
 as ``signoff sim COPY slicer --corner CORNER`` for typ, slow and fast, ``--corner slow --at temp=-40`` (ss, 1.14 V, -40 C) and
 ``--corner fast --at temp=125 --at vdd=1.14`` (ff, 1.14 V, 125 C). slow_bcs
@@ -88,7 +188,7 @@ capacitor corners against the transistors, as corners of a design
 configuration, because ``--at`` does not reach the model corners of resistors
 and capacitors. The cell is an earlier state, with the 4 um drain reset and
 the precharge device on each trim capacitor but no latch equaliser, no balance
-devices and the 24 um tail. The present cell is in the next section.
+devices and the 24 um tail.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +308,7 @@ searches the trip point of the next evaluation at code 0, in seven steps to
 0.125 mV with a 5 ps step limit. ``memory_mv`` is the distance between the
 trip point after a high and after a low decision.
 
-The figures below are those of the cell in the tree (3 um drain reset,
+The figures below are those of the cell before the 0.3 um input pair (3 um drain reset,
 precharge devices of 1, 1, 2, 4, 8 and 16 units of 0.15 um for bits 0 to 5, a
 1 um latch equaliser, 0.7 um balance devices and a 48 um tail), schematic,
 from ``signoff sim build/dev/slicer.toml slicer --corner CORNER`` at typ, slow
@@ -495,6 +595,112 @@ cost 5 ps of clock to q at slow (243 to 248 ps).
 These steps were hand decks in build/dev/slicer (the testbench's clock and
 memory case alone, quick_*.sp, and the reset deck), run as ``signoff sim
 build/dev/slicer.toml DECK --corner slow`` on the schematic.
+
+Low common mode and cold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.14 V and -40 C the cell with the 0.15 um input pair took 366 ps from
+clock to q at 10 mV, so decisions near the trip point were not finished when
+the testbench read them (memory 10.4 mV, trim range ±63.75 mV), and the
+model's trim deck found no decision at code -63 at slow. A hand deck of one
+evaluation at 10 mV (build/dev/probe.sp, ``signoff sim build/dev/slicer.toml
+probe --corner slow --at temp=-40 --at vdd=1.14``) showed the drains at half
+the supply 119 ps after ``clk`` and ``q`` at half the supply after 369 ps. The
+latch nodes fall only through the input pair, so its current sets the
+regeneration as well as the integration.
+
+The input pair's current at 0.57 V on the gate and 0.5 V on the drain (hand
+deck build/dev/devices.sp, ``signoff sim build/dev/slicer.toml devices
+--corner CORNER --schematic``, one device of 1 um width) rises steeply with
+length, because the kit's nmos has its highest threshold at the shortest
+lengths.
+
+.. list-table:: sg13_lv_nmos current (uA) for 1 um width
+   :header-rows: 1
+
+   * - length (um)
+     - ss, 1.14 V, -40 C
+     - slow
+     - ff, 1.14 V, 125 C
+   * - 0.13
+     - 2.85
+     - 11.5
+     - 34.8
+   * - 0.15
+     - 4.35
+     - 14.5
+     - 39.5
+   * - 0.2
+     - 8.43
+     - 19.2
+     - 44.6
+   * - 0.3
+     - 13.0
+     - 20.6
+     - 41.9
+   * - 0.5
+     - 14.3
+     - 17.1
+     - 31.8
+   * - 1.0
+     - 11.2
+     - 10.9
+     - 18.7
+
+In the probe deck at ss, 1.14 V and -40 C, a 0.13 um pair of 40 um took
+334 ps against 292 ps at 0.15 um, and a 24 um pair at 0.3 um took 276 ps. A
+6 um cross nmos, a 64 um tail and a wider output stage each gained 2 ps at most.
+The three attempts below were each run through the whole testbench as
+described under Present cell, or through its trim search alone (hand deck
+build/dev/quicktrim.sp, codes -63 to 32 without +63 and without the memory
+case, ``signoff sim build/dev/slicer.toml quicktrim --corner slow``).
+
+The first attempt took a 32 um pair at 0.3 um, 2 um cross pmos and each
+bit's trim switch as one device of two fingers around a shared drain, which
+halves the switch diffusion on the drain. Clock to q fell to 165.7 ps at typ,
+231.0 ps at slow and 242.3 ps at ss, 1.14 V and -40 C, but the trim grew with
+the pair's current to 156.75 mV at typ, 179.25 mV at slow and 205.75 mV at ff,
+1.14 V and 125 C, and the largest step reached 4.25 mV at typ, 4.75 mV at slow
+and 5.25 mV at ff, 1.14 V and 125 C. The memory at ss, 1.14 V and -40 C was
+2.0 mV. These runs had the earlier wire estimate.
+
+The second attempt widened the pair instead, to weaken the unit against a
+larger drain. With switches of one finger a unit and the present wire
+estimate, 48 um at 0.3 um gave 143.25 mV and steps up to 3.25 mV at slow, and
+64 um gave 122.25 mV and 2.75 mV (trim search alone). The gates of the pair
+load the tia, whose tia_input_resistance_extremes row (at most 60 ohm) is
+worst at ss, 1.14 V and -40 C. There the tia bench (``signoff sim
+build/dev/slicer.toml tia --corner slow``) gave 58.78 ohm with the 24 um by
+0.15 um pair, 59.39 ohm with 32 um by 0.3 um, 59.68 ohm with 40 um by 0.25 um
+and 60.25 ohm with 48 um by 0.3 um, so a pair wider than 32 um at 0.3 um was
+not kept.
+
+The third attempt, which is the present cell, keeps the first attempt's
+32 um pair with one switch finger a unit and adds a fixed 8 fF plate to each
+drain. In the trim search alone at slow, the plate brought the range from
+172.25 to 157.75 mV and the largest step from 4.25 to 3.25 mV, and in the
+probe deck it cost 6 ps at slow (240 to 246 ps) and 7 ps at ss, 1.14 V and
+-40 C. With this cell the tia bench (``signoff sim signoff/tram_line.toml tia
+--corner CORNER``) gives an input resistance of 59.39 ohm at ss, 1.14 V and
+-40 C, and a bandwidth of 1.63 GHz at typ, 1.30 GHz at slow (1.33 GHz with the
+earlier pair) and 2.03 GHz at fast.
+
+The plates of bits 3 and 5 (1.14 um by 1.10 um and by 1.12 um) were narrower
+than the kit's 1.14 um minimum (MIM.a) and smaller than its 1.30 um² minimum
+area (MIM.f). Each group is now whole units and one longer plate of the same
+total capacitance (16.48 fF for bit 3, 60.82 against 60.78 fF for bit 5).
+
+Two misses remain at the crossed corners. At ff, 1.14 V and 125 C a code
+moves the trip point by about 4 mV between codes 1 and 7, and with code 0 off
+the line of its neighbours the step from -1 to 0 is 4.75 mV. A smaller unit is not
+available, and a heavier drain costs clock to q at slow, which holds by 9 ps.
+At ss, 1.14 V and -40 C the 2.25 mV of memory comes from the cell itself,
+because the testbench drives the inputs from ideal sources. In the memory case
+alone (``signoff sim build/dev/slicer.toml quickmem --corner slow --at
+temp=-40 --at vdd=1.14``, inputs at 0.6 V) the trip points after a high and a
+low decision were -2.06 and +0.19 mV with the present cell, the same with
+1.0 um balance devices, -2.06 and +0.31 mV with a 5 um drain reset, and -1.94
+and +0.06 mV with a 3 um latch reset. The cause was not found.
 
 Offset bench failures
 ---------------------
