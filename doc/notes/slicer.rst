@@ -154,7 +154,7 @@ one, 2.25 mV of memory. At ff, 1.14 V and 125 C the trim is at its strongest
 (187 mV at code 63) and the step from -1 to 0 is 4.75 mV. At every corner code
 0 lies 1.5 to 1.75 mV below the line through codes -1 and +1 (at slow -1.5 mV
 against +2.25 and -2.25 mV), so the step from -1 to 0 is always the larger of
-the two at the sign change. The cause was not found.
+the two at the sign change. The design notes give the cause.
 
 The model's trim deck resolves every code at slow (``signoff sim
 signoff/tram_line.toml trim --corner slow``): unresolved_codes is 0 and the
@@ -692,8 +692,24 @@ total capacitance (16.48 fF for bit 3, 60.82 against 60.78 fF for bit 5).
 
 Two misses remain at the crossed corners. At ff, 1.14 V and 125 C a code
 moves the trip point by about 4 mV between codes 1 and 7, and with code 0 off
-the line of its neighbours the step from -1 to 0 is 4.75 mV. A smaller unit is not
-available, and a heavier drain costs clock to q at slow, which holds by 9 ps.
+the line of its neighbours the step from -1 to 0 is 4.75 mV. A smaller unit is
+not available, and a heavier drain costs clock to q at slow, which holds by
+9 ps.
+
+Code 0 is off the line because the sign bit moves the trip point by itself. In
+a hand deck with full searches of codes -3 to +3 (build/dev/smallcodes.sp,
+``signoff sim build/dev/slicer.toml smallcodes --corner slow`` and ``--corner
+fast --at temp=125 --at vdd=1.14``) the trip points were 8.75, 5.25, 2.25,
+-1.25, -2.25, -5.25 and -8.75 mV at slow, and 11.25, 6.75, 3.25, -1.25,
+-2.75, -6.75 and -11.25 mV at ff, 1.14 V and 125 C. Every code but 0 lies
+symmetric about 0 mV, so the sign bit accounts for 2.5 mV at slow and 3 mV at
+ff, 1.14 V and 125 C. The enables of the unselected bits are held by one
+NAND pmos on the side that the sign selects and by two on the other side, and
+the switches' overlap couples them to the falling drains. With every NAND pmos
+at 1.2 um instead of 0.3 um, code 0 moved to -0.75 mV at slow and the other
+codes stayed symmetric. Enables driven through an output stage of the same
+strength for both signs would remove the difference. This was not tried,
+because it changes the bank's weights and needs every corner again.
 At ss, 1.14 V and -40 C the 2.25 mV of memory comes from the cell itself,
 because the testbench drives the inputs from ideal sources. In the memory case
 alone (``signoff sim build/dev/slicer.toml quickmem --corner slow --at
