@@ -172,6 +172,10 @@ memory reaches the slicer through the front end. The input pair has 2.7 times
 the gate area of the earlier one and kicks back harder into the tia and the
 replica, which is the likely path. It was not analysed further.
 
+The lane at slow (``signoff sim signoff/tram_line.toml lane --corner slow``,
+schematic) trained both slicers of its bit to code -5 and received 127 bits
+with no error, with an eye of 322.7 mV by 0.958 UI and 2.609 pJ a bit.
+
 The wire estimate (cells/slicer.wires.spice) follows the same rule as before
 over a larger cell (30 um by 26 um). It adds the run from each trim group to
 its switch (0.6 to 1.6 fF), and ``clk`` now reaches the precharge devices and
