@@ -156,16 +156,19 @@ one, 2.25 mV of memory. At ff, 1.14 V and 125 C the trim is at its strongest
 against +2.25 and -2.25 mV), so the step from -1 to 0 is always the larger of
 the two at the sign change. The design notes give the cause.
 
-The model's trim deck resolves every code at slow (``signoff sim
-signoff/tram_line.toml trim --corner slow``): unresolved_codes is 0 and the
-range is 144.9 mV on the negative side and 155.0 mV on the positive side.
+The model's trim deck resolves every code at typ, slow and fast (``signoff sim
+signoff/tram_line.toml trim --corner CORNER``). Its range is 136.2 mV at typ,
+144.9 mV at slow and 143.7 mV at fast, each on the negative side.
 
 The offset bench at slow (``signoff sim signoff/tram_line.toml offset --corner
 slow --samples 4``) gives residuals of 1.75 to 3.75 mV, untrimmed offsets of 7
 to 15 mV and accepted codes of -5 to -3. Its check held 0.25 mV outside the
 bracket on sample 1 only and 0.75 mV outside on samples 2 to 4
 (memory_bound_mv 2), where the earlier cell held at 0.25 mV on all 30 slow
-samples. The testbench's memory case alone at the front end's common mode
+samples. At typ and fast (four samples each, ``signoff sim -j 1
+signoff/tram_line.toml offset --corner CORNER --samples 4``) the check held at
+0.25 mV on every sample, with residuals of 0.75 to 3.25 mV and untrimmed
+offsets of 9 to 15 mV at typ and 11 to 19 mV at fast. The testbench's memory case alone at the front end's common mode
 (0.568 V from ideal sources, hand deck build/dev/quickmem.sp, ``signoff sim
 build/dev/slicer.toml quickmem --corner slow``) gives 0.125 mV, so the added
 memory reaches the slicer through the front end. The input pair has 2.7 times
