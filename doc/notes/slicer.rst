@@ -151,10 +151,10 @@ Every row holds at typ, slow and fast, and clk_q_ps holds 250 ps at slow by
 (366 ps before) and every trip point is a finished decision, but the trip
 point at code 0 is -2.06 mV after a high decision and +0.19 mV after a low
 one, 2.25 mV of memory. At ff, 1.14 V and 125 C the trim is at its strongest
-(187 mV at code 63) and the step from -1 to 0 is 4.75 mV. At every corner code
-0 lies 1.5 to 1.75 mV below the line through codes -1 and +1 (at slow -1.5 mV
-against +2.25 and -2.25 mV), so the step from -1 to 0 is always the larger of
-the two at the sign change. The design notes give the cause.
+(187 mV at code 63) and the step from -1 to 0 is 4.75 mV. At slow and at
+both crossed corners code 0 lies 1.0 to 1.75 mV below the line through codes
+-1 and +1 (at slow -1.5 mV against +2.25 and -2.25 mV), so the step from -1 to
+0 is the larger of the two at the sign change. The design notes give the cause.
 
 The model's trim deck resolves every code at typ, slow and fast (``signoff sim
 signoff/tram_line.toml trim --corner CORNER``). Its range is 136.2 mV at typ,
@@ -168,8 +168,8 @@ bracket on sample 1 only and 0.75 mV outside on samples 2 to 4
 samples. At typ and fast (four samples each, ``signoff sim -j 1
 signoff/tram_line.toml offset --corner CORNER --samples 4``) the check held at
 0.25 mV on every sample, with residuals of 0.75 to 3.25 mV and untrimmed
-offsets of 9 to 15 mV at typ and 11 to 19 mV at fast. The testbench's memory case alone at the front end's common mode
-(0.568 V from ideal sources, hand deck build/dev/quickmem.sp, ``signoff sim
+offsets of 9 to 15 mV at typ and 11 to 19 mV at fast. The testbench's memory
+case alone at the front end's common mode (0.568 V from ideal sources, hand deck build/dev/quickmem.sp, ``signoff sim
 build/dev/slicer.toml quickmem --corner slow``) gives 0.125 mV, so the added
 memory reaches the slicer through the front end. The input pair has 2.7 times
 the gate area of the earlier one and kicks back harder into the tia and the
