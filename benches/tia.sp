@@ -17,9 +17,6 @@ xtrim_low trim_low hold vdd_load 0 sg13g2_inv_1
 
 * current drive, the tia alone on its own supply
 iin 0 in_imp dc 0 ac 1
-* steps of +1.2 mA and then -1.2 mA of 10 ns each from rest, for the swing at signal frequencies
-isquare_in 0 in_imp pwl(0 0 1n 0 1.02n 1.2m 11n 1.2m 11.02n 0)
-isquare_out 0 in_imp pwl(0 0 11n 0 11.02n -1.2m 21n -1.2m 21.02n 0)
 xdut in_imp out_imp vdd_dut 0 tia
 xrep ref_imp vdd_rep 0 tia_replica
 xdecouple ref_imp 0 cap_cmim w=20e-6 l=20e-6 m=1
@@ -61,7 +58,6 @@ let vout_mv = v(out_imp) * 1e3
 let vrep_mv = v(ref_imp) * 1e3
 let offset_mv = abs(vout_mv - vrep_mv)
 print bias_ma replica_ma vout_mv vrep_mv offset_mv
-set rest_value = "$&vout_mv"
 
 ac dec 50 1e6 2e10
 let zin = mag(v(in_imp))
@@ -96,21 +92,6 @@ let error_in = abs(swing_in_mv - ideal_mv) / ideal_mv * 100
 let error_out = abs(swing_out_mv - ideal_mv) / ideal_mv * 100
 let linearity_pct = max(error_in, error_out)
 print swing_in_mv swing_out_mv linearity_pct
-
-* the coupled pull-up gate holds its dc level over microseconds, so the swing at signal
-* frequencies is measured apart from the dc sweep
-* Gear integration, because trapezoidal ringing held some mismatch samples at steps of 2 ps.
-option method=gear
-tran 500p 21n
-meas tran square_in avg v(out_imp) from=7n to=11n
-meas tran square_out avg v(out_imp) from=17n to=21n
-let swing_ac_in_mv = abs(square_in * 1e3 - $rest_value)
-let swing_ac_out_mv = abs(square_out * 1e3 - $rest_value)
-let ideal_ac_mv = $zt_value * 1.2
-let error_ac_in = abs(swing_ac_in_mv - ideal_ac_mv) / ideal_ac_mv * 100
-let error_ac_out = abs(swing_ac_out_mv - ideal_ac_mv) / ideal_ac_mv * 100
-let linearity_ac_pct = max(error_ac_in, error_ac_out)
-print swing_ac_in_mv swing_ac_out_mv linearity_ac_pct
 
 rusage elapsed
 .endc

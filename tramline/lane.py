@@ -11,7 +11,7 @@ from tramline import prbs
 from tramline.energy import energy_per_bit
 from tramline.eye import eye as measure_eye
 from tramline.wrdata import read_wrdata
-from tramline.spice import ROOT, Corner, Deck, SimulationError, run
+from tramline.spice import ROOT, Corner, Deck, SimulationError, operating_point, run
 from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bits, kit_inverter,
                                code_bits, trim_bits, code_drivers)
 from tramline.timing import crossings, sample, decision_offset, sampling_phase
@@ -23,6 +23,7 @@ NEIGHBOUR_EDGE = 40e-12
 NEIGHBOUR_SHIFT = {"a": 42, "b": 85}
 RESET_RELEASE = 6e-9
 CORRECTOR_NODES = ("a", "vb", "vt", "avgp", "avgn", "xcb.1", "xcp.1", "xcn.1", "xcc.1")
+LINE_SECTIONS = 20
 CLOCK_SHARE = 1 / 16
 LANE_BIT = 15
 
@@ -48,6 +49,42 @@ class Codes:
         return 8 * self.coarse + self.fine
 
 
+def bias_presets(corner, tias, replicas, lines=()):
+    """.ic lines that start each tia (input node, output node, instance) and replica (output node,
+    instance) at the operating point of the cell alone, and the nodes of lines at the tia's input
+    level."""
+    deck = Deck(f"tram-line front-end bias at {corner.name}", corner)
+    deck.add("vsupply supply 0 {vdd}", "xtia in out supply 0 tia", "xreplica ref supply 0 tia_replica")
+    nodes = ["in", "out", "ref", "xtia.pg", "xreplica.pg"]
+    point = operating_point(deck, "frontend_bias", nodes)
+    # a cap_cmim holds its charge on an inner node behind 55 mohm, which a preset of its plate
+    # alone leaves at 0 V
+    presets = [(node, point["in"]) for node in lines]
+    for node, output, instance in tias:
+        presets += [(node, point["in"]), (output, point["out"])]
+        presets += [(f"{instance}.pg", point["xtia.pg"]), (f"{instance}.xc1.1", point["xtia.pg"])]
+    for node, instance in replicas:
+        frontend = instance.rpartition(".")[0]
+        presets += [(node, point["ref"]), (f"{instance}.xc2.1", point["ref"]),
+                    (f"{frontend}.xdecouple.1", point["ref"])]
+        presets += [(f"{instance}.pg", point["xreplica.pg"]), (f"{instance}.xc1.1", point["xreplica.pg"])]
+    return ic_lines(presets)
+
+
+def line_nodes(instance):
+    """Inner nodes of an interposer instance. A line that starts at 0 V pulls the tia inputs down,
+    and the kick reaches the pull-up gates through their coupling capacitors, which recover over
+    hundreds of ns."""
+    nodes = [f"{wire}m{k}" for wire in "avb" for k in range(1, LINE_SECTIONS + 1)]
+    nodes += [f"{wire}_{k}" for wire in "avb" for k in range(1, LINE_SECTIONS)]
+    return [f"{instance}.{node}" for node in nodes]
+
+
+def ic_lines(presets):
+    return [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets[start:start + 6])
+            for start in range(0, len(presets), 6)]
+
+
 def neighbour_bits(count, side):
     return np.roll(prbs.prbs7(count + 127), -NEIGHBOUR_SHIFT[side])[:count]
 
@@ -62,6 +99,20 @@ def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cell
                               ("vrx_bit", "vdd_bit", "vdd"), ("vrx_clock", "vdd_clock", "vdd"),
                               ("vneighbour_esd", "vdd_neighbour", "vdd"), ("vneighbour_end", "neighbour_end", "vdd/2")):
         deck.add(f"{name} {node} 0 {{{level}}}")
+    # the pull-up gates of the tias and the replica settle through their dividers over about
+    # 200 ns, so they start at the operating point of the cell alone, with the lines at its level
+    if cells is None and data_only:
+        lines = line_nodes("xwire") + ["pad_tx", "a_data_tx", "b_data_tx",
+                                                                  "a_data_rx", "b_data_rx"]
+        deck.add(*bias_presets(corner, [("pad_rx", "tia_out", "xfrontend.xtia")],
+                               [("ref", "xfrontend.xreplica")], lines))
+    elif cells is None:
+        lines = [node for wire in ("data", "clock") for node in line_nodes(f"xlane.xwire_{wire}")]
+        lines += [f"xlane.pad_{wire}_tx" for wire in ("data", "clock")]
+        lines += [f"{side}_{wire}_{end}" for side in "ab" for wire in ("data", "clock") for end in ("tx", "rx")]
+        deck.add(*bias_presets(corner, [("xlane.pad_data_rx", "tia_out", "xlane.xbit.xfrontend.xtia"),
+                                        ("xlane.pad_clock_rx", "xlane.xclock.tia_out", "xlane.xclock.xtia")],
+                               [("ref", "xlane.xbit.xfrontend.xreplica")], lines))
     if not data_only:
         deck.add(".ic " + " ".join(f"v(xlane.xclock.xbuffer.{node})={{vdd/2}}" for node in CORRECTOR_NODES))
 

@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import subprocess
 from dataclasses import dataclass, field
@@ -57,7 +58,7 @@ class Deck:
     def add(self, *lines):
         self.body.extend(lines)
 
-    def text(self, analysis, saves, output):
+    def text(self, analysis, saves, output, control=None):
         cells = self.cells or self.corner.netlist
         lines = [self.title,
                  f".include {self.corner.header}",
@@ -72,8 +73,7 @@ class Deck:
                   "set wr_singlescale",
                   "set wr_vecnames",
                   "option numdgt=9",
-                  "run",
-                  f"wrdata {output} " + " ".join(saves),
+                  *(control or ["run", f"wrdata {output} " + " ".join(saves)]),
                   ".endc",
                   ".end", ""]
         return "\n".join(lines)
@@ -91,6 +91,25 @@ def run(deck, name, analysis, saves):
     if not output.is_file():
         raise SimulationError(f"{name}: ngspice wrote no {output.name}")
     return output
+
+
+def operating_point(deck, name, nodes):
+    """Voltages of NODES at DECK's operating point."""
+    workdir = deck.corner.workdir
+    workdir.mkdir(parents=True, exist_ok=True)
+    control = ["op", *(f"print v({node})" for node in nodes)]
+    (workdir / f"{name}.sp").write_text(deck.text("", [], "", control))
+    return printed_voltages(run_deck(workdir, name), nodes)
+
+
+def printed_voltages(log, nodes):
+    values = {}
+    for node in nodes:
+        found = re.findall(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)$", log, flags=re.M | re.I)
+        if len(found) != 1:
+            raise SimulationError(f"ngspice printed {len(found)} values of v({node})")
+        values[node] = float(found[0])
+    return values
 
 
 def run_deck(workdir, name):

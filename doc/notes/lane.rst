@@ -48,6 +48,29 @@ the node that the initial condition had set. The lane now presets the corrector'
 vb, vt, avgp, avgn) and the internal nodes of its four capacitors to half the supply. The
 forwarded clock then reaches the slicers from about 5 ns on.
 
+Start from rest
+---------------
+
+The tia's pull-up gate is AC coupled to its input through 5.4 pF and takes its dc level from a
+divider of the input, which settles over about 200 ns. Every earlier lane and model data-path
+run started from rest, so the lines charged from 0 V through the tia inputs and the kick
+reached the pull-up gates, which were still recovering at the end of the run. In a hand run of
+the aperture deck at slow (codes 5, 0, 2, 2, schematic, the deck of ``python3 -m
+tramline.lane`` driven from Python with the slow header) the data tia's pull-up gate sat
+between 0.13 and 0.26 V against 0.47 V at its operating point, and clk_square's high time
+moved from 760 to 426 ps over 25 ns.
+
+Each run that starts from rest now first solves the tia and the replica alone at their
+operating point (``frontend_bias``, 0.3 CPU s) and presets from it the tia inputs and outputs,
+the replica output, the pull-up gates, and every inner node of the data and clock lines and
+their pads. The kit's cap_cmim keeps its charge on an inner node behind 55 mohm, which a preset
+of the plate alone leaves at 0 V, so C1 of the tia and the replica, the replica's C2 and the
+reference decoupling get presets of their inner nodes too. In the same hand run the data tia's
+pull-up gate then moved between 0.42 and 0.52 V with the data, the clock tia's between 0.42 and
+0.53 V, ref held 0.569 V, and clk_square's high time stayed within 479 to 521 ps from 5 ns on.
+The duty corrector still starts from half the supply and its bias node still drifts by about
+30 mV over such a run, so the lane's duty error is that of a corrector on its way to settling.
+
 The retiming flops of delay_coarse
 ----------------------------------
 
