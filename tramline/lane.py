@@ -16,7 +16,7 @@ from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bit
                                code_bits, trim_bits, code_drivers)
 from tramline.timing import crossings, sample, decision_offset, sampling_phase
 
-SETTLE, COMPARED, DRAIN = 40, 127, 24
+SETTLE, COMPARED, DRAIN = 24, 127, 24
 LAUNCH = 2e-9
 EDGE = 30e-12
 NEIGHBOUR_EDGE = 40e-12
@@ -206,11 +206,14 @@ def report(waves, corner, bits, decisions=None, model_eyes=None):
     print(f"eye_height_mv = {opening.height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.width:.4f}")
 
+    # energy over the last PRBS7 period sent, because the bias networks still creep after the
+    # start from rest and the compared bits begin earlier
     start = LAUNCH + SETTLE * UI + opening.delay
-    stop = start + COMPARED * UI
+    last = LAUNCH + (len(bits) - COMPARED) * UI + opening.delay
     supplies = [(corner.vdd_tx if "tx" in node else corner.vdd, waves[f"i({source})"], kind)
                 for source, (node, kind) in SUPPLIES.items()]
-    print(f"energy_pj = {energy_per_bit(waves['time'], supplies, start, stop, 1 / UI, CLOCK_SHARE):.3f}")
+    energy = energy_per_bit(waves["time"], supplies, last, last + COMPARED * UI, 1 / UI, CLOCK_SHARE)
+    print(f"energy_pj = {energy:.3f}")
 
     if decisions is not None:
         edges = clock_edges(waves, corner.vdd, start)
@@ -284,9 +287,9 @@ def main(argv=None):
         times = [LAUNCH + k * UI for k in range(count)]
         saves = PROBES + ["v(clk_250)", "v(clk_125)"] + [f"v({q})" for q in Q_EVEN + Q_ODD] + \
             [f"i({source})" for source in SUPPLIES]
-        # the tail lets the last compared bits through the deserialisers' latency
+        # the drain carries the last compared bits through the deserialisers' latency
         waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, True, count,
-                         saves, args.cells, tail=6e-9)
+                         saves, args.cells)
     report(waves, corner, bits, decisions, model_eyes)
     return 0
 

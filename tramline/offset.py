@@ -17,7 +17,9 @@ EDGE = 30e-12
 CLOCK_RISE = 0.5e-9
 READ_AFTER = 0.6e-9
 CHANGE_AFTER = 0.62e-9
-MAX_STEP = 20e-12
+# the trip points already move by half a millivolt between 10 and 20 ps, and 40 ps gave the
+# decisions of the 20 ps run at every clock for three quarters of its CPU
+MAX_STEP = 40e-12
 SETTLE_CYCLES = 1
 MAX_CLOCKS = 60
 
