@@ -5,6 +5,10 @@ deser4 and word_retime on the clock spines, fine codes 0 and 15 at both spine en
 .include ../spice/rx_bit.spice
 
 vsupply vdd 0 {vdd}
+
+* KLU, the sparse default's waveforms at less CPU
+.option klu
+
 vtie tie 0 0
 xhigh high tie vdd 0 sg13g2_inv_1
 xlow low high vdd 0 sg13g2_inv_1

@@ -220,7 +220,7 @@ def data_deck(corner, victim, neighbour_a, neighbour_b, oe_off_at):
     reset, so the tia and replica carry their real loads.
     """
     vdd_tx = corner.vdd_tx
-    deck = Deck(f"tram-line model: data path at {corner.name}", corner)
+    deck = Deck(f"tram-line model: data path at {corner.name}", corner, klu=True)
     # trapezoidal integration stopped on the quiet line before the neighbour pulses (timestep too small)
     deck.add(".option method=gear")
     supplies(deck, ("vsrc_tx", "vdd_tx"), ("vsrc_rx", "vdd"), ("vdd_tx_data", "vdd_tx"), ("vdd_bit", "vdd"),
@@ -374,7 +374,7 @@ def trim_deck(corner, codes, guesses, half_window, steps, bias):
     Each level is held at its guess for the operating point, which starts from the nodesets of
     bias (from trim_bias) and a low q on every slicer.
     """
-    deck = Deck(f"tram-line model: slicer trim at {corner.name}", corner)
+    deck = Deck(f"tram-line model: slicer trim at {corner.name}", corner, klu=True)
     # trapezoidal integration stopped at fast on the first clock edge (timestep too small)
     deck.add(".option method=gear")
     supplies(deck, ("sup", "vdd"))
@@ -479,7 +479,7 @@ def one_way(history):
 def delay_deck(corner, fine_codes):
     """delay_coarse for its tap delays, sixteen delay_fine at fine codes 0 to 15 on one node with
     their clock splits and loads, and the clock spine to sixteen delay_fine inputs."""
-    deck = Deck(f"tram-line model: clock delays at {corner.name}", corner)
+    deck = Deck(f"tram-line model: clock delays at {corner.name}", corner, klu=True)
     supplies(deck, ("sup", "vdd"))
     period = 2 * UI
     points = [(0.0, 0.0)]

@@ -54,7 +54,7 @@ def neighbour_bits(count, side):
 
 def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells=None, data_only=False):
     vdd, vdd_tx = corner.vdd, corner.vdd_tx
-    deck = Deck(f"tram-line lane at {corner.name}", corner, cells)
+    deck = Deck(f"tram-line lane at {corner.name}", corner, cells, klu=True)
     # the lane's bistable and integrating nodes defeat an operating point, so every run starts
     # from rest (uic) on steady supplies, with the clock corrector's nodes preset near their level
     for name, node, level in (("vsrc_tx", "vsrc_tx", "vdd_tx"), ("vsrc_rx", "vsrc_rx", "vdd"),

@@ -53,6 +53,8 @@ class Deck:
     corner: Corner
     cells: Path = None
     body: list = field(default_factory=list)
+    # KLU gives the transients of the sparse default at less CPU, but it breaks .noise
+    klu: bool = False
 
     def add(self, *lines):
         self.body.extend(lines)
@@ -65,6 +67,8 @@ class Deck:
                  f".include {stdcell_library()}"]
         lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in LEVELS]
         lines += [f".param vdd={self.corner.vdd} vdd_tx={self.corner.vdd_tx}"]
+        if self.klu:
+            lines += [".option klu"]
         lines += self.body
         lines += [analysis,
                   ".control",

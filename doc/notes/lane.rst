@@ -88,3 +88,114 @@ returns the eye centre wherever the eye is open. The lane now runs once a corner
 that the logic trains on the model of the same corner (the model's block benches run first in
 the same command), and its sampling point is the final run's clock edges plus the decision
 offsets of the model's aperture run, which has a known-answer test.
+
+Compute
+-------
+
+The whole ``signoff run signoff/tram_line.toml`` took 166 CPU minutes against the 120 that the
+project budgets for all of its sign-off. Each bench was then run once at slow, one after the
+other, with ``signoff sim -j 1 signoff/tram_line.toml BENCH --corner slow`` (``--samples 2``
+for the offset bench), on the schematic with estimated wire loads. The CPU seconds below are
+user and system time of the whole command from ``/usr/bin/time``, so they include Python, the
+kit's library load and signoff itself. A run is one corner, one sample or one combination of
+``at``. Each of the three faults reruns its row at every corner: the driver fault reruns
+tx_driver, the trim fault reruns trim after ``make cells``, and the logic fault runs one cocotb
+case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU s a run
+     - CPU s in all
+   * - lane
+     - 3
+     - 1217
+     - 3652
+   * - offset
+     - 90 (30 samples at typ, slow and fast)
+     - 18.7
+     - 1680
+   * - model
+     - 3
+     - 457
+     - 1371
+   * - slicer
+     - 3
+     - 308
+     - 923
+   * - delay
+     - 3
+     - 297
+     - 892
+   * - trim
+     - 6 (3 corners, 3 for the trim fault)
+     - 106
+     - 634
+   * - deser
+     - 3
+     - 148
+     - 445
+   * - logic
+     - 1
+     - 214
+     - 214
+   * - tia
+     - 15 (3 corners, each with 4 supply and temperature extremes)
+     - 4.7
+     - 71
+   * - tx_driver
+     - 6 (3 corners, 3 for the driver fault)
+     - 9.1
+     - 55
+   * - logic fault
+     - 1 (``python3 -m tests.logic --cases trim_clipped_one_edge``)
+     - 16.7
+     - 17
+   * - channel
+     - 1 (typ only)
+     - 2.3
+     - 2
+   * - ``make cells``
+     - 2 (faults)
+     - 1.2
+     - 2
+
+The sum is 9958 CPU s (166.0 minutes), the same as the whole run, so slow stands well for the
+three corners. The lane and the model together take half of it. At slow the lane bench spent
+389 s of ngspice CPU in the model's block benches (trim curve 101 s, aperture run 161 s,
+clock delays 81 s, data path 34 s, the rest 12 s), about 18 s training the logic, and 802 s in
+the compared run. The model bench repeats the same block benches.
+
+The changes below keep every row's corners, samples and bit count. Each was checked at slow
+against the run before it, and CPU seconds on this machine move by up to a fifth with the
+other jobs on it (the same aperture deck took 161 s and 197 s).
+
+The lane's reference creeps from 526 to 561 mV over the 100 ns run at slow, because the bias
+networks of the tia and the replica start from rest, and the supply currents creep with it.
+Re-reading the slow waveform with the compared bits starting anywhere from bit 16 to bit 40
+moved the eye by less than 0.2 mV and 0.001 UI and gave no error, but the energy rose from
+2.518 to 2.539 pJ/b. The lane now settles for 24 bits, and the energy is taken over the last
+PRBS7 period sent (bits 48 to 174), where the creep is smallest. The deserialiser latency was
+7 to 15 bits, so the drain of 24 bits stays and the run ends 1 ns after it, not 6 ns.
+
+Raising the lane's largest step from 10 to 20 ps cut the compared run from 802 to 549 s, but it
+moved the slicer clock edges by 17.6 ps and clk_250 by 16.4 ps against 0.6 ps at the tia output,
+so the step was kept. The clock path is long enough that its delay depends on the step. The
+model's clock-delay deck at 10 ps instead of 5 ps gave the same fine and spine tables within
+0.07 ps but moved the last coarse tap by 5.3 ps, so it was kept at 5 ps as well.
+
+In the offset bench the trip points move by half a millivolt between a 10 and a 20 ps largest
+step (one decision of each sample changed). At 40 ps both samples at slow gave the decisions of
+the 20 ps run at every clock, for 9.2 s of ngspice CPU a sample against 13.7 s, so the bench now
+runs at 40 ps.
+
+ngspice solves with its sparse default unless a deck asks for KLU. With ``.option klu`` the
+lane, the aperture run, the data path, the trim curve, the clock delays, the offset bench and
+the deser bench gave the same figures at slow as with the sparse solver, for 8 to 17 % less CPU,
+and they now use it. KLU breaks .noise, so the small-signal deck and the tia bench keep the
+default. The delay bench gave the same figures but took 347 s against 297 s, and the slicer
+bench moved two trip points by 0.5 mV (codes 8 and 31), which took its trim step from 3.75 to
+4.25 mV against the row's 4 mV. Both keep the sparse solver. The slicer's trim step at slow is
+thus closer to its limit than the bench's numerical noise.
