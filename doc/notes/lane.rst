@@ -199,3 +199,76 @@ default. The delay bench gave the same figures but took 347 s against 297 s, and
 bench moved two trip points by 0.5 mV (codes 8 and 31), which took its trim step from 3.75 to
 4.25 mV against the row's 4 mV. Both keep the sparse solver. The slicer's trim step at slow is
 thus closer to its limit than the bench's numerical noise.
+
+After these changes the lane bench at slow took 1276 CPU s (``signoff sim -j 1
+signoff/tram_line.toml lane --corner slow``), with the same codes and figures as the run before
+the KLU change: 0 errors in 127 bits, 321.58 mV, 0.9564 UI and 2.546 pJ/b. The machine was
+slower then than during the profile, because the same clock-delay deck took 92 s against
+81 s, and the same KLU lane run took 805 s against 618 s an hour earlier. The table below
+therefore gives each bench at the pace of the profile, from the runs that compared the same
+deck before and after each change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU s a run
+     - CPU s in all
+   * - lane
+     - 3
+     - 992
+     - 2976
+   * - offset
+     - 90
+     - 13.1
+     - 1179
+   * - model
+     - 3
+     - 416
+     - 1248
+   * - slicer
+     - 3
+     - 308
+     - 923
+   * - delay
+     - 3
+     - 297
+     - 892
+   * - trim
+     - 6
+     - 88.5
+     - 531
+   * - deser
+     - 3
+     - 133
+     - 399
+   * - logic
+     - 1
+     - 214
+     - 214
+   * - tia
+     - 15
+     - 4.7
+     - 71
+   * - tx_driver
+     - 6
+     - 9.1
+     - 55
+   * - logic fault
+     - 1
+     - 16.7
+     - 17
+   * - channel
+     - 1
+     - 2.3
+     - 2
+   * - ``make cells``
+     - 2
+     - 1.2
+     - 2
+
+The estimate is 8509 CPU s (142 minutes), still above the 120 budgeted. The model's block
+benches run six times (in the model and the lane bench at each corner, about 350 s each) and
+the trim deck twelve times, and the rules that benches share no results and that every row
+keeps its corners and samples leave those counts as they are.
