@@ -98,9 +98,8 @@ other, with ``signoff sim -j 1 signoff/tram_line.toml BENCH --corner slow`` (``-
 for the offset bench), on the schematic with estimated wire loads. The CPU seconds below are
 user and system time of the whole command from ``/usr/bin/time``, so they include Python, the
 kit's library load and signoff itself. A run is one corner, one sample or one combination of
-``at``. Each of the three faults reruns its row at every corner: the driver fault reruns
-tx_driver, the trim fault reruns trim after ``make cells``, and the logic fault runs one cocotb
-case.
+``at``. The driver fault reruns tx_driver and the trim fault reruns trim at every corner, each
+after ``make cells``, and the logic fault runs one cocotb case.
 
 .. list-table::
    :header-rows: 1
