@@ -17,7 +17,9 @@ EDGE = 30e-12
 CLOCK_RISE = 0.5e-9
 READ_AFTER = 0.6e-9
 CHANGE_AFTER = 0.62e-9
-MAX_STEP = 20e-12
+# the trip points already move by half a millivolt between 10 and 20 ps, and 40 ps gave the
+# decisions of the 20 ps run at every clock for three quarters of its CPU
+MAX_STEP = 40e-12
 SETTLE_CYCLES = 1
 MAX_CLOCKS = 60
 
@@ -264,7 +266,7 @@ def deck_text(corner, title="offset of the slicer with the line in high impedanc
         lines.append(f"v{node} {node}_n 0 pwl(0 {vdd * (1 - bit):.6g})")
         lines.append(f"x{node} {node} {node}_n vdd 0 sg13g2_inv_1")
     lines += ["",
-              f".option {options}" if options else "",
+              f".option klu {options}".strip(),
               ".nodeset v(q)=0 v(qb)={vdd}",
               ".save v(q) v(qb)",
               ".end", ""]
