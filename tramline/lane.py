@@ -89,7 +89,7 @@ def neighbour_bits(count, side):
     return np.roll(prbs.prbs7(count + 127), -NEIGHBOUR_SHIFT[side])[:count]
 
 
-def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells=None, data_only=False):
+def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells=None):
     vdd, vdd_tx = corner.vdd, corner.vdd_tx
     deck = Deck(f"tram-line lane at {corner.name}", corner, cells, klu=True)
     # the lane's bistable and integrating nodes defeat an operating point, so every run starts
@@ -101,19 +101,13 @@ def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cell
         deck.add(f"{name} {node} 0 {{{level}}}")
     # the pull-up gates of the tias and the replica settle through their dividers over about
     # 200 ns, so they start at the operating point of the cell alone, with the lines at its level
-    if cells is None and data_only:
-        lines = line_nodes("xwire") + ["pad_tx", "a_data_tx", "b_data_tx",
-                                                                  "a_data_rx", "b_data_rx"]
-        deck.add(*bias_presets(corner, [("pad_rx", "tia_out", "xfrontend.xtia")],
-                               [("ref", "xfrontend.xreplica")], lines))
-    elif cells is None:
+    if cells is None:
         lines = [node for wire in ("data", "clock") for node in line_nodes(f"xlane.xwire_{wire}")]
         lines += [f"xlane.pad_{wire}_tx" for wire in ("data", "clock")]
         lines += [f"{side}_{wire}_{end}" for side in "ab" for wire in ("data", "clock") for end in ("tx", "rx")]
         deck.add(*bias_presets(corner, [("xlane.pad_data_rx", "tia_out", "xlane.xbit.xfrontend.xtia"),
                                         ("xlane.pad_clock_rx", "xlane.xclock.tia_out", "xlane.xclock.xtia")],
                                [("ref", "xlane.xbit.xfrontend.xreplica")], lines))
-    if not data_only:
         deck.add(".ic " + " ".join(f"v(xlane.xclock.xbuffer.{node})={{vdd/2}}" for node in CORRECTOR_NODES))
 
     # data and forwarded clock, through kit inverters from edges of 30 ps
@@ -127,7 +121,7 @@ def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cell
     deck.add(kit_inverter("clock_source", "cin", "cin_n", "vsrc_tx", 2))
 
     # neighbours: prbs7 at other phases behind the driver's 200 ohm, ending in the receiver's 50 ohm
-    for wire in ("data",) if data_only else ("data", "clock"):
+    for wire in ("data", "clock"):
         for side in ("a", "b"):
             tag = f"{side}_{wire}"
             deck.add(*nrz_source(f"{tag}", f"{tag}_source", neighbour_bits(count, side), LAUNCH,
@@ -147,16 +141,6 @@ def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cell
                                               (RESET_RELEASE + EDGE, 0.0)]))
     deck.add(kit_inverter("reset", "rst_n", "rst_n_n", "vsrc_rx", 1))
 
-    if data_only:
-        # the data path alone, slicers held in reset, for the eye centre after launch
-        deck.add("xdriver din oe pad_tx vdd_tx_data 0 tx_driver",
-                 "xesd_tx pad_tx vdd_tx_data 0 pad_esd",
-                 "xwire a_data_tx pad_tx b_data_tx a_data_rx pad_rx b_data_rx 0 interposer",
-                 "xesd_rx pad_rx vdd_bit 0 pad_esd",
-                 "vslicer_clock slicer_clock 0 0",
-                 "xfrontend pad_rx tia_out ref slicer_clock slicer_clock " + " ".join(TRIM_EVEN + TRIM_ODD),
-                 "+ d_even db_even d_odd db_odd vdd_bit 0 rx_frontend")
-        return deck
     deck.add("xlane din cin oe rst_n " + " ".join(SEL + FINE + TRIM_EVEN + TRIM_ODD + Q_EVEN + Q_ODD),
              "+ clk_250 clk_125 tia_out ref",
              "+ a_data_tx b_data_tx a_data_rx b_data_rx a_clock_tx b_clock_tx a_clock_rx b_clock_rx",
@@ -176,9 +160,8 @@ def analysis(count, tail):
     return f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p uic"
 
 
-def simulate(corner, codes, name, data_levels, data_times, clock_running, count, saves, cells=None,
-             data_only=False, tail=1e-9):
-    deck = lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells, data_only)
+def simulate(corner, codes, name, data_levels, data_times, clock_running, count, saves, cells=None, tail=1e-9):
+    deck = lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells)
     return read_wrdata(run(deck, name, analysis(count, tail), saves))
 
 
@@ -215,14 +198,6 @@ def sampling_instants(waves, vdd, settle_time):
         offset, width, misses = decision_offset(time, signal(waves), edges[side], decisions)
         result[side] = {"edges": edges[side], "offset": offset, "band": width, "misses": misses}
     return result
-
-
-def aperture(corner, codes, cells=None, count=52):
-    """Decision instants of both slicers from data whose transitions slide across the UI."""
-    levels, times = sliding_pattern(count, corner.vdd_tx)
-    waves = simulate(corner, codes, f"aperture_{codes.walked}", levels, times, True, count,
-                     PROBES, cells)
-    return sampling_instants(waves, corner.vdd, LAUNCH + 10 * UI)
 
 
 def deser_words(waves, vdd, start):
