@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases
+.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch
 
 all: cells
 
@@ -55,6 +55,18 @@ signoff: setup cells
 
 clean:
 	rm -rf build
+
+# duty error of the settled clock corrector over 30 mismatch samples at each corner, one run at a
+# time; a corner whose runs fail still leaves its folder, and the summary lists the failed samples
+DUTY_CORNERS := typ slow fast
+duty-mismatch: cells
+	status=0; for corner in $(DUTY_CORNERS); do \
+	  signoff sim -j 1 --out build/duty_mismatch/$$corner $(SIGNOFF_CONFIG) clock_duty \
+	    --corner $$corner --samples 30 || status=1; \
+	done; \
+	$(PYTHON) -m tramline.duty build/duty_mismatch $(DUTY_CORNERS) > build/duty_mismatch/summary.txt || status=1; \
+	cat build/duty_mismatch/summary.txt; \
+	exit $$status
 
 # the lane on behavioural stand-ins at typ, with codes given by hand
 BEHAVIOURAL_CODES ?= 4,0,0,0
