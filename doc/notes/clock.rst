@@ -61,6 +61,55 @@ crossings as a 20 mV offset would and survives the coupling capacitor.
 | loop closed, 400 ns | 0.3 |
 | loop open (vb held at its quiescent 617 mV in a copy of the netlist), 100 ns | 20.3 |
 
+Duty error over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock_duty testbench drives the clock pad through 200 ohm with a 1 GHz sine of 0.28 V and a
+20 mV second harmonic in phase with the crossings, which makes the source's high time 18 ps long.
+The pad carries the line's 98 fF pad capacitance and pad_esd, and the clock TIA's output swings
+506 mV peak to peak at typ. clk_buffer drives the input of delay_coarse on clk (its first line
+inverter, with the second line inverter and the tap 0 buffer as that inverter's load) and the
+dummy sg13g2_inv_2 on clkb, as in rx_clock. The rest of the path to the slicers lies outside the
+loop and is left out, because the loop needs 400 ns to settle. A hand-run deck of the whole path
+from the pad to both slicers took 375 CPU seconds for 30 ns at a 10 ps maximum step, while this
+testbench takes 60 to 90 CPU seconds for its 400 ns at a 20 ps maximum step.
+
+The operating point is solved with vb, avgp and avgn held at half the supply, and the three nodes
+are free from time 0. In a 500 ns copy of the testbench that wrote its waveforms (no mismatch),
+the duty error started at -26 ps at typ and rang with a period of about 90 ns, falling by about
+half every 45 ns. At fast the period was about 60 ns, and a ripple of about 1 ps either way was
+still present at 500 ns. The duty error is the mean high time of clk_square less 500 ps over the
+ten periods from 388 ns. The drift is the change of that mean from the ten periods 50 ns earlier,
+about half a ringing period, so a loop that is still settling shows as drift. In a 300 ns copy at
+typ, a 20 ps maximum step read 0.46 ps below a 5 ps step at 22 % of its CPU time.
+
+The duty error over 30 fixed-seed mismatch samples at each corner, on the schematic with
+estimated wire loads, comes from `make duty-mismatch`. The target runs
+`signoff sim -j 1 --out build/duty_mismatch/CORNER signoff/tram_line.toml clock_duty --corner
+CORNER --samples 30` at typ, slow and fast in turn, one ngspice run at a time, and
+`python -m tramline.duty` then reads the 90 run logs. The worst is the sample with the largest
+magnitude, and mean and sigma are taken over the signed errors. Seed k serves sample k at every corner,
+and samples 29, 10 and 21 are the three worst at typ and at slow.
+
+| corner | samples | worst duty error (ps) | worst sample | mean (ps) | sigma (ps) | worst drift (ps) | failed runs |
+|---|---|---|---|---|---|---|---|
+| typ | 30 | -7.16 | 29 | -0.24 | 2.98 | 1.04 | 0 |
+| slow | 30 | -10.25 | 29 | -2.16 | 3.41 | -1.06 | 0 |
+| fast | 30 | -5.93 | 29 | 0.30 | 2.77 | -2.12 | 0 |
+
+Slow misses the 10 ps either way by sample 29 (see the design notes). The largest drifts are those
+of the loop's remaining ripple, about 1 ps either way at fast, so a single figure can lie up to
+about 1 ps from the settled mean.
+
+Path to the slicers
+~~~~~~~~~~~~~~~~~~~
+
+The clock_duty testbench ends at clk_square. Between it and the slicers' clock pins lie tap 31 of
+delay_coarse at most (62 line inverters, the tap buffer and the mux), the spine driver and spine,
+delay_fine and the split, none of which the corrector sees. Their duty error adds to the figures
+above unchanged, and it was not run over mismatch, because a run of that path costs about 12 CPU
+seconds a simulated nanosecond.
+
 Delay walk
 ~~~~~~~~~~
 
@@ -317,3 +366,32 @@ keeper, which reads the flop's own output, restored the old value. The flops wro
 clock edges after 10 ns. A predriver of 4 um and 2 um now sits between each of these flops and
 its select drivers, and in a hand run of the first 13 ns of the bench at that corner every bit took
 sel on the first loading edge.
+
+At slow, sample 29 of `make duty-mismatch` gave -10.25 ps, outside the 10 ps either way that the
+timing budget and the 20 ps edge to edge of clk_buffer allow. Samples 29, 10 and 21 are the three
+worst at typ as well. The corrector drives avgp and avgn to equal levels only up to the input
+offset of its OTA, and each millivolt of offset leaves 1000/(2 vdd) ps of duty error (0.44 ps at
+1.14 V) that the loop reads as balance. By the kit's mismatch model the input pair MN1 and MN2
+(2 um by 0.5 um) has 5.5 mV sigma of threshold difference, which is 2.4 ps of the 3.4 ps sigma
+measured at slow. A hand run of sample 29 with the pair's mismatch switched off (mm_ok=0 on MN1
+and MN2) gave -5.12 ps, but it also changed the draws of every device after the pair (vt at the
+operating point moved by 2.5 mV), so it does not split the causes cleanly.
+
+Attempt 1 made the pair four times as wide and as long (8 um by 2 um). W/L and so gm at the
+tail current are unchanged, and the threshold difference falls to 1.4 mV sigma. It was run as
+hand runs of the slow samples' own decks (ngspice -b run.sp on a copy of each sample folder under
+build/duty_mismatch/slow/spec/clock_duty, with SPICE_USERINIT_DIR at signoff's start-up folder and
+the cells.spice include of clk_buffer pointed at the changed netlist). Only sizes change, so every
+draw is kept, and vt at the operating point agrees to all printed digits.
+
+| sample at slow | as built (ps) | attempt 1 (ps) |
+|---|---|---|
+| 29 | -10.25 | -7.08 |
+| 10 | -8.53 | -4.88 |
+| 21 | -8.18 | -6.59 |
+
+Attempt 1 brings the three worst samples inside 10 ps, but it has not been run over all 30
+samples at each corner nor in the lane, so clk_buffer is unchanged and slow stays a listed miss.
+What remains in sample 29 is the corrector's own mean error at slow (-2.2 ps over the 30 samples,
+-2.9 ps in a run of the testbench without mismatch) and the mismatch of the clk and clkb output inverters and of the mirror,
+which the loop cannot see.
