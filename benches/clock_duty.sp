@@ -4,7 +4,7 @@ clock duty: clock pad, tia and clk_buffer on its line load, corrector settled fr
 vvdd vdd 0 {vdd}
 
 * forwarded clock at the pad: 1 GHz behind 200 ohm and the pad's 98 fF, with a second
-* harmonic in phase with the crossings, so the source's own high time is 18 ps long
+* harmonic in phase with the crossings, so the source's high time is 518 ps
 vfund src1 0 sin(0 0.28 1g 0 0 0)
 vharm src2 src1 sin(0 0.02 2g 0 0 90)
 cblock src2 drive 1

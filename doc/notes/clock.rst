@@ -65,7 +65,7 @@ Duty error over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The clock_duty testbench drives the clock pad through 200 ohm with a 1 GHz sine of 0.28 V and a
-20 mV second harmonic in phase with the crossings, which makes the source's high time 18 ps long.
+20 mV second harmonic in phase with the crossings, which makes the source's high time 518 ps.
 The pad carries the line's 98 fF pad capacitance and pad_esd, and the clock TIA's output swings
 506 mV peak to peak at typ. clk_buffer drives the input of delay_coarse on clk (its first line
 inverter, with the second line inverter and the tap 0 buffer as that inverter's load) and the
