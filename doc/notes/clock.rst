@@ -107,8 +107,29 @@ Path to the slicers
 The clock_duty testbench ends at clk_square. Between it and the slicers' clock pins lie tap 31 of
 delay_coarse at most (62 line inverters, the tap buffer and the mux), the spine driver and spine,
 delay_fine and the split, none of which the corrector sees. Their duty error adds to the figures
-above unchanged, and it was not run over mismatch, because a run of that path costs about 12 CPU
+above unchanged. It was not run over mismatch, because a run of that path costs about 12 CPU
 seconds a simulated nanosecond.
+
+The clock_chain testbench drives that path from kit inverters in place of clk_buffer: coarse tap
+31, the spines as rx_clock has them, the lane bit's delay_fine at code 15, the split of rx_bit,
+both slicers deciding a fixed input, and the deser4 clock pins as 12 fF. It takes the input's own
+high time off the high time at the spine's end (coarse_added_ps) and at the even slicer's pin
+(pin_added_ps), and off the spacing from the even pin's rising edge to the odd pin's
+(even_odd_added_ps), each the mean of ten periods. Results of `signoff sim -j 1 --out
+build/chain/CORNER signoff/tram_line.toml clock_chain --corner CORNER`, one run a corner without
+mismatch, on the schematic with estimated wire loads:
+
+| figure (ps) | typ | slow | fast |
+|---|---|---|---|
+| coarse_added_ps | 8.5 | -28.0 | -8.5 |
+| pin_added_ps | 10.5 | -27.0 | -5.0 |
+| even_odd_added_ps | -2.9 | -47.8 | -14.8 |
+
+Without any mismatch the path after clk_buffer puts the odd slicer's edge 47.8 ps early at slow
+and 14.8 ps early at fast, well outside the 10 ps either way of the timing budget, and the
+corrector cannot see it. The lane's aperture run gave -48.4 ps at slow at the slicers (model
+note), which agrees with this. Sizing inside clk_buffer cannot remove it. The corrector would have
+to compare the averages of the bit's own clk and clkb, or the split would need a trim.
 
 Delay walk
 ~~~~~~~~~~
