@@ -127,8 +127,8 @@ mismatch, on the schematic with estimated wire loads:
 
 Without any mismatch the path after clk_buffer puts the odd slicer's edge 47.8 ps early at slow
 and 14.8 ps early at fast, well outside the 10 ps either way of the timing budget, and the
-corrector cannot see it. The lane's aperture run gave -48.4 ps at slow at the slicers (model notes, design
-notes), which agrees with this. Sizing inside clk_buffer cannot remove it. The corrector would have
+corrector cannot see it. The lane's aperture run gave -48.4 ps at slow at the slicers (model
+notes, design notes), which agrees with this. Sizing inside clk_buffer cannot remove it. The corrector would have
 to compare the averages of the bit's own clk and clkb, or the split would need a trim.
 
 Delay walk
