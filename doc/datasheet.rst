@@ -372,11 +372,14 @@ or capacitor, so the passive corners repeat slow and fast exactly.
 Deserialiser and word clock
 ---------------------------
 
-Each bit has one word_retime flop that samples clk_250 on its bit clock, and both
-deserialisers take their load strobe from it. The strobe is launched from a rising edge and
-leaves a whole clock period. clk_coarse, clk_250 and clk_125 each run on a spine of 0.8 mm to
-sixteen bits, driven by one kit buffer each, with the lane's bit at the far end. Figures from
-the deser bench, which runs fine codes 0 and 15 at both ends of the spine in one transient.
+Each bit has one word_retime flop that samples clk_250 on its bit clock and gives its inverse,
+and both deserialisers take their load strobe from it. The strobe is launched from a rising
+bit-clock edge and leaves a whole clock period, and because it follows the falling edges of
+clk_250 the words load just after a clk_250 rising edge. clk_coarse, clk_250 and clk_125 each
+run on a spine of 0.8 mm to sixteen bits, driven by one kit buffer each, with the lane's bit at
+the far end, and div4 is clocked behind the clk_coarse buffer. Figures from the deser bench of
+the sign-off run named in the README, which runs fine codes 0 and 15 at both ends of the spine
+in one transient.
 
 .. list-table::
    :header-rows: 1
@@ -387,53 +390,39 @@ the deser bench, which runs fine codes 0 and 15 at both ends of the spine in one
      - fast
      - budget or limit
    * - wrong words
-     - 0
-     - 0
-     - 0
+     - DESER_ERRORS
      - 0
    * - words compared
-     - 24
-     - 24
-     - 30
+     - DESER_WORDS
      - 24 or more
    * - word groupings over the four cases
-     - 1
-     - 1
-     - 1
+     - DESER_GROUPINGS
      - 1
    * - word_retime setup on clk_250 (ps)
-     - 371.9
-     - 320.6
-     - 406.6
+     - DESER_SETUP
      - 150 or more
    * - word_retime hold on clk_250 (ps)
-     - 323.1
-     - 255.5
-     - 372.5
+     - DESER_HOLD
      - 150 or more
    * - output masters at the rail before their closing edge (ps)
-     - 278.5
-     - 198.4
-     - 339.3
+     - DESER_MASTER
      - 150 or more
-   * - sample flop setup (ps)
-     - 262.3
-     - 176.3
-     - 326.9
-     - 150 or more
-   * - sample flop hold (ps)
-     - 296.9
-     - 407.1
-     - 227.5
-     - 150 or more
+   * - q to the next clk_250 rising edge (ns)
+     - DESER_QSETUP
+     - more than 3
+   * - clk_250 rising edge to q (ns)
+     - DESER_QHOLD
+     -
 
-
-At ss, 1.14 V, -40 C and ff, 1.14 V, 125 C the bench also gives 0 wrong words, with at least
-274.5 ps of setup and hold on word_retime and 219.9 ps at the masters (doc/notes/deser4.rst).
-A word holds the even slicer's decisions at four bit clock rising edges and the odd slicer's
-at the four falling edges between them, and this grouping does not change with the fine code,
-the spine end or the corner. The hand-over from q to clk_250 has 0.96 to 1.23 ns of setup
-slack, under the 3 ns budget, which stands in signoff/pending.
+At ss, 1.14 V, -40 C and ff, 1.14 V, 125 C the bench (``signoff sim signoff/tram_line.toml
+deser --corner slow --at temp=-40 --at vdd=1.14`` and the same at fast with temp=125) gives 0
+wrong words, at least 177.0 ps of setup and hold on word_retime, 214.7 ps at the masters and
+3.127 ns from q to the next clk_250 edge (doc/notes/deser4.rst). A word holds the even slicer's
+decisions at four bit clock rising edges and the odd slicer's at the four falling edges
+between them, and the logic captures a decision nine bit-clock cycles after it is made. The
+grouping does not change with the fine code, the spine end or the corner. q changes 0.10 to
+0.20 ns after the clk_250 edge at the bit, so the logic's flow must hold its rx_bits inputs
+against that edge.
 
 Lane
 ----

@@ -202,7 +202,12 @@ V1 to V7. No limit was eased.
        from that flop with a whole clock period, masters within 10 % of the rail 150 ps before
        the closing edge
      - deser bench at every corner, fine codes 0 and 15 and both spine ends in one transient,
-       rows deser_errors, deser_setup, deser_hold, deser_master; lane_prbs. Deser bench: 0 wrong words at every corner and at both crossed corners, worst margin 176.3 ps (sample flop setup at slow); lane_prbs met at every corner.
+       rows deser_errors, deser_setup, deser_hold, deser_master; lane_prbs. Deser bench: 0 wrong
+       words at every corner and at both crossed corners, worst margin 168.5 ps (word_retime setup
+       at slow). word_retime now gives the inverse of clk_250, so the words load just after a
+       clk_250 rising edge and the hand-over has 3.119 to 3.307 ns of setup (the 3 ns budget is
+       met) with 0.101 to 0.197 ns of hold at the bit, which the logic's flow must keep on its
+       rx_bits inputs.
    * - L3
      - The walked delay stepped 26.9 ps at slow: coarse taps alternated 93 and 79 ps and the
        fine loads did not track the line.
@@ -222,8 +227,9 @@ V1 to V7. No limit was eased.
      - offset_cal's two-step acceptance rejects well-matched slicers under 1 mV rms of noise.
      - high
      - V5: acceptance k codes either side, spanning at least 2.5 mV on the trim curve
-     - cocotb case offset_cal_noise with +0.2 and -0.2 mV offsets: met (worst residual 0.2 mV,
-       no rejections, acceptance codes at least 3.67 mV from the calibrated code)
+     - cocotb case offset_cal_noise with +0.2 and -0.2 mV offsets on the model's parameters:
+       met (worst residual 1.37 mV against 1.5, no rejections, acceptance codes at least 5.89 mV
+       from the calibrated code); offset_cal counts its last two codes over 512 words
    * - L6
      - lane.phase_error_ps could not see a wrong sampling point, because a decision offset
        searched on the lane's own PRBS run returns the eye centre.
@@ -239,7 +245,9 @@ V1 to V7. No limit was eased.
      - V5: the offset row at offset_cal's code on each sample; eye_centre's shift reported
        against the model's transmit offset
      - offset bench runs the RTL of offset_cal on each sample's transistor decisions; cocotb
-       case transmit_offset: shift 33.6 to 37.4 mV for a 35 mV transmit offset, met
+       case transmit_offset on the model's parameters: shifts of 34.94 to 40.83 mV (mean
+       36.16 mV) for a 35 mV transmit offset, one slicer 0.83 mV beyond the case's 5 mV after
+       four recorded attempts, a listed miss in signoff/pending
    * - L8
      - The leaf schematics cannot be read as circuits: every connection is a net label.
      - medium

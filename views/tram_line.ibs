@@ -597,7 +597,7 @@ V_fixture_max = 1.26
 Model_type   Input
 Vinl = 0.5933
 Vinh = 0.597
-C_comp          1.6377e-13    1.4125e-13    2.4051e-13
+C_comp          7.1195e-14    6.7564e-14    1.3345e-13
 |
 [Voltage Range]           1.2          1.14          1.26
 [Temperature Range]            25           125           -40

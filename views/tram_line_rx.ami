@@ -6,9 +6,9 @@
         (GetWave_Exists (Usage Info) (Type Boolean) (Value False) (Description "no AMI_GetWave"))
     )
     (Model_Specific
-        (gain (Usage In) (Type Float) (Format Corner 4.53135 3.35097 5.96641) (Description "tia gain"))
-        (zero_hz (Usage In) (Type Float) (Format Corner 1.95098e+09 9.88718e+11 2.30451e+09) (Description "tia zero_hz"))
-        (pole1_hz (Usage In) (Type Float) (Format Corner 2.75479e+09 7.33414e+09 3.30018e+09) (Description "tia pole1_hz"))
-        (pole2_hz (Usage In) (Type Float) (Format Corner 2.75484e+09 7.33302e+09 3.29996e+09) (Description "tia pole2_hz"))
+        (gain (Usage In) (Type Float) (Format Corner 5.16043 3.95211 6.2672) (Description "tia gain"))
+        (zero_hz (Usage In) (Type Float) (Format Corner 1.33283e+11 1.93359e+11 1.89661e+09) (Description "tia zero_hz"))
+        (pole1_hz (Usage In) (Type Float) (Format Corner 8.31219e+09 6.99898e+09 2.90612e+09) (Description "tia pole1_hz"))
+        (pole2_hz (Usage In) (Type Float) (Format Corner 8.31065e+09 6.99729e+09 2.90543e+09) (Description "tia pole2_hz"))
     )
 )

@@ -26,10 +26,14 @@ def test_eye_centre_of_a_rectangular_pulse():
 
 
 def test_phase_error_sign():
+    # errors wrap at half a UI, so the base delay first brings bit 0 to the eye centre
     parameters = rectangular(100.0)
     link = LinkModel(parameters, offsets_mv=np.zeros((16, 2)), extra_delay_ps=0.0)
+    base = -phase_errors(link)[0, 0]
+    link = LinkModel(parameters, offsets_mv=np.zeros((16, 2)), extra_delay_ps=base)
     early = phase_errors(link)[0, 0]
-    link = LinkModel(parameters, offsets_mv=np.zeros((16, 2)), extra_delay_ps=100.0)
+    link = LinkModel(parameters, offsets_mv=np.zeros((16, 2)), extra_delay_ps=base + 100.0)
+    assert abs(early) < 1.0
     assert phase_errors(link)[0, 0] - early == pytest.approx(100.0)
 
 

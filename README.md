@@ -69,7 +69,7 @@ extracted front end, which is not drawn yet, so those rows are met on the schema
 
 ![Training of bit 0 at slow, on the model](doc/plots/training.png)
 
-The eye is drawn from the slow lane of the run above, 127 bits after 40 bits of settling. The
+The eye is drawn from the slow lane of the run above, 127 bits after 24 bits of settling. The
 bathtub is the model's at slow, an estimate with 1 mV rms of noise at the slicer input, 2 ps
 rms of random jitter and the clock path's measured duty error. Block figures at each corner
 and at the crossed corners are in doc/datasheet.rst.
@@ -140,7 +140,7 @@ at each corner in one command:
    calibration, deskew, eye centring, word alignment), and the codes that it leaves for bit 15,
    at the far end of the clock spine, are the lane's: the coarse code, its fine code and both
    trims.
-3. The whole transistor lane runs 40 bits of settling, 127 compared bits of PRBS7 and 24 bits
+3. The whole transistor lane runs 24 bits of settling, 127 compared bits of PRBS7 and 24 bits
    of drain on those codes, with both neighbours of both wires carrying PRBS7 at other phases
    through 200 ohm and ending in 50 ohm. The deserialiser words are read just before each
    rising edge of clk_250 and compared with the bits sent.
@@ -149,5 +149,7 @@ The lane prints its errors, the eye at the TIA output against the replica, the e
 data bit and a sixteenth of the clock path, the ratios of the model's statistical and AMI eyes
 (noise and jitter off) to that eye, and its sampling point against the eye centre: the clock
 edges of the compared run plus the aperture run's decision offsets. Each run starts from rest
-(uic), because the lane has no DC operating point that ngspice can find, with the clock
-corrector's nodes preset near half the supply (doc/notes/lane.rst).
+(uic), because the lane has no DC operating point that ngspice can find. The TIAs, the replica
+and the lines are preset at the operating point of the TIA and the replica alone, solved
+first in the same bench, and the clock corrector's nodes near half the supply
+(doc/notes/lane.rst). The energy is taken over the last PRBS7 period sent.
