@@ -217,18 +217,24 @@ through the pads and the 4 mm line to the TIA output, with both slicers as its l
 The bandwidth behind the line misses its 2 GHz budget at typ and slow, and stands in
 signoff/pending. The eye at the TIA output, which is what the slicers see, meets its rows (see
 the README). In the crossed configuration the transimpedance leaves its window where the
-resistors sit at the other extreme from the transistors (189 ohm at ss with best-case rppd, 258
-ohm at ff with worst-case rppd), because the low-frequency transimpedance is the feedback
-resistor less the input resistance. This also stands in signoff/pending. Over 30 mismatch
+resistors sit at the other extreme from the transistors (187.0 ohm at ss, 1.14 V, -40 C with
+best-case rppd and 257.8 ohm at ff, 1.26 V, -40 C with worst-case rppd, ``signoff run
+signoff/crossed.toml``), because the low-frequency transimpedance is the feedback resistor less
+the input resistance. A bias from a constant-gm reference on rppd met both crossed rows in the
+tia bench but raised the TIA-to-replica mismatch sixfold and its bias settling to 1.6 us, so it
+is not in the cell (doc/notes/tia.rst). This also stands in signoff/pending. Over 30 mismatch
 samples at typ the TIA's output against the replica has a sigma of 1.81 mV (doc/notes/tia.rst).
 
 Slicer
 ------
 
-A StrongARM latch with an SR output latch. The trim is a sign bit and six binary bits of
-cap_cmim on the integrating nodes of one side or the other, each capacitor precharged to vdd
-in the reset phase so that no decision remembers the last. Figures from the slicer bench, with
-the input offset applied at the slicer.
+A StrongARM latch with an SR output latch. The input pair is 32 um at a length of 0.3 um,
+which carries about three times the current of the shortest length at the input's low common
+mode (about 0.57 V at slow) and -40 C. The trim is a sign bit and six binary bits of cap_cmim on
+the integrating nodes of one side or the other, each capacitor precharged to vdd in the reset
+phase so that no decision remembers the last, and a fixed 8 fF on each integrating node sets the
+weight of the smallest step. Figures from the slicer bench of the sign-off run named in the
+README, with the input offset applied at the slicer.
 
 .. list-table::
    :header-rows: 1
@@ -265,13 +271,16 @@ the input offset applied at the slicer.
      - 0.5 or less
 
 
-At ss, 1.14 V, -40 C the slicer takes 366 ps at 10 mV, so near its trip point it does not
-finish within the half period, and at ff, 1.14 V, 125 C the largest step is 4.75 mV
-(doc/notes/slicer.rst). Both stand in signoff/pending.
+At ss, 1.14 V, -40 C the slicer takes 254.4 ps at 10 mV, its trim reaches 96.75 mV either
+way with steps of at most 2.25 mV, and it keeps 2.25 mV of memory. At ff, 1.14 V, 125 C it takes
+144.9 ps, reaches 187.25 mV and its largest step is 4.75 mV, from code -1 to 0
+(``signoff sim signoff/tram_line.toml slicer --corner slow --at temp=-40 --at vdd=1.14`` and
+the same at fast with temp=125, doc/notes/slicer.rst). The memory and that step stand in
+signoff/pending.
 
-The bits of the trim bank do not add. At typ code -63 moves the trip point by about 115 mV in
-the front end, where the sum of its bits gives 179 mV, so the model measures the trim curve at
-21 codes and interpolates between them (doc/model.rst).
+The bits of the trim bank do not add. At typ code -63 moves the trip point by 147.2 mV in the
+front end, where the sum of its bits gives 202.4 mV (model bench of the sign-off run), so the
+model measures the trim curve at 21 codes and interpolates between them (doc/model.rst).
 
 Offset
 ------

@@ -228,8 +228,7 @@ V1 to V7. No limit was eased.
      - high
      - V5: acceptance k codes either side, spanning at least 2.5 mV on the trim curve
      - cocotb case offset_cal_noise with +0.2 and -0.2 mV offsets on the model's parameters:
-       met (worst residual 1.37 mV against 1.5, no rejections, acceptance codes at least 5.89 mV
-       from the calibrated code); offset_cal counts its last two codes over 512 words
+       met (worst residual 0.67 mV against 1.5, no rejections); offset_cal counts its last two codes over 512 words
    * - L6
      - lane.phase_error_ps could not see a wrong sampling point, because a decision offset
        searched on the lane's own PRBS run returns the eye centre.
@@ -245,8 +244,8 @@ V1 to V7. No limit was eased.
      - V5: the offset row at offset_cal's code on each sample; eye_centre's shift reported
        against the model's transmit offset
      - offset bench runs the RTL of offset_cal on each sample's transistor decisions; cocotb
-       case transmit_offset on the model's parameters: shifts of 34.94 to 40.83 mV (mean
-       36.16 mV) for a 35 mV transmit offset, one slicer 0.83 mV beyond the case's 5 mV after
+       case transmit_offset on the model's parameters: shifts of 33.26 to 42.03 mV (mean
+       36.73 mV) for a 35 mV transmit offset, one slicer 2.03 mV beyond the case's 5 mV after
        four recorded attempts, a listed miss in signoff/pending
    * - L8
      - The leaf schematics cannot be read as circuits: every connection is a net label.

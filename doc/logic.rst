@@ -482,9 +482,9 @@ model bench's parameters of each corner (model, not transistors).
      - fast
      - limit
    * - training time from reset release (us)
-     - 81.88
-     - 81.46
-     - 81.75
+     - 81.59
+     - 82.20
+     - 81.69
      - 100
    * - PRBS7 errors in 128 words after training, sixteen bits
      - 0
@@ -515,6 +515,6 @@ trace of bit 0 in doc/plots/training.png).
      - 2.8
 
 On the model's parameters the bench runs 15 cases. Fourteen pass, and transmit_offset misses
-by 0.83 mV (one slicer shifted 40.83 mV against 35 +- 5 mV), a listed miss in signoff/pending.
+by 2.03 mV (one slicer shifted 42.03 mV against 35 +- 5 mV), a listed miss in signoff/pending.
 
 .. image:: plots/training.png

@@ -266,7 +266,7 @@ def deck_text(corner, title="offset of the slicer with the line in high impedanc
         lines.append(f"v{node} {node}_n 0 pwl(0 {vdd * (1 - bit):.6g})")
         lines.append(f"x{node} {node} {node}_n vdd 0 sg13g2_inv_1")
     lines += ["",
-              f".option klu {options}".strip(),
+              f".option {options}" if options else "",
               ".nodeset v(q)=0 v(qb)={vdd}",
               ".save v(q) v(qb)",
               ".end", ""]

@@ -209,6 +209,12 @@ eye_centre_one_edge still makes trim_clipped_one_edge fail (code 14 moved to 19,
 copy). The shifts are whole trim steps of 1.96 mV, and the one slicer lies three steps above
 35 mV. Its edges were not read in this run.
 
+On the link cases written again from the model bench after the slicer's input pair and trim
+bank changed (``make views`` and ``make link-cases``, which also rewrites eye_centre's table),
+the whole bench gave shifts of 36.73 mV mean, 33.26 mV minimum and 42.03 mV maximum, a worst
+offset_cal_noise residual of 0.67 mV, and training times of 81.59, 82.20 and 81.69 us at typ,
+slow and fast, with transmit_offset the only miss.
+
 Bench: trim_clipped_one_edge near its reach
 -------------------------------------------
 
