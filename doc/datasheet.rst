@@ -151,8 +151,9 @@ The TIA is one inverter with rppd feedback. Its pull-up gate is biased from a di
 TIA's own input through a 5.4 pF cap_cmim, so its drive follows the threshold rather than the
 supply, and its input resistance stays under 60 ohm at every crossing of the supply,
 temperature and process ranges. The replica is the same unit at a quarter width with its input
-tied to its output. Figures from the tia bench. The bandwidth is taken from a 200 ohm source
-through the pads and the 4 mm line to the TIA output, with both slicers as its load.
+tied to its output. The bandwidth is taken from a 200 ohm source
+through the pads and the 4 mm line to the TIA output, with both slicers as its load. Figures
+from the tia bench of the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -163,14 +164,14 @@ through the pads and the 4 mm line to the TIA output, with both slicers as its l
      - fast
      - budget or limit
    * - input resistance, worst from 10 MHz to 1 GHz (ohm)
-     - 41.3
-     - 57.6
-     - 30.6
+     - 41.6
+     - 58.2
+     - 30.7
      - 60 or less
    * - input resistance, worst over 1.14 and 1.26 V, -40 and 125 C (ohm)
-     - 48.3
-     - 58.8
-     - 41.5
+     - 48.6
+     - 59.4
+     - 41.8
      - 60 or less
    * - transimpedance (ohm)
      - 225.9
@@ -183,9 +184,9 @@ through the pads and the 4 mm line to the TIA output, with both slicers as its l
      - 203.1 to 213.6
      - 200 to 250
    * - bandwidth behind the line (GHz)
-     - 1.66
-     - 1.32
-     - 2.05
+     - 1.63
+     - 1.29
+     - 2.03
      - 2 or more
    * - tia supply current (mA)
      - 2.43
@@ -203,8 +204,8 @@ through the pads and the 4 mm line to the TIA output, with both slicers as its l
      - 1.00
      - 
    * - output noise rms, 1 MHz to 10 GHz (mV)
-     - 0.29
-     - 0.34
+     - 0.28
+     - 0.33
      - 0.25
      - 
    * - linearity error at +-1.2 mA (%)
@@ -245,19 +246,19 @@ README, with the input offset applied at the slicer.
      - fast
      - budget or limit
    * - clock to q at 10 mV (ps)
-     - 193
-     - 248
-     - 146
+     - 174.4
+     - 241.1
+     - 127.6
      - under 250 at slow
    * - offset at code 0, nominal devices (mV)
-     - -1.0
      - -1.5
-     - -1.0
+     - -1.5
+     - -1.5
      - 
    * - trim range at code +63 and -63 (mV)
-     - 128.3, 128.3
-     - 142.8, 141.3
-     - 127.8, 127.8
+     - 139.75, 139.75
+     - 156.75, 157.75
+     - 134.75, 134.75
      - 90 or more
    * - largest step between adjacent codes (mV)
      - 3.25
@@ -265,9 +266,9 @@ README, with the input offset applied at the slicer.
      - 3.25
      - 4 or less
    * - trip point after a high decision against after a low one (mV)
-     - 0
-     - 0.375
      - 0.125
+     - 0
+     - 0.25
      - 0.5 or less
 
 
@@ -399,28 +400,44 @@ in one transient.
      - fast
      - budget or limit
    * - wrong words
-     - DESER_ERRORS
+     - 0
+     - 0
+     - 0
      - 0
    * - words compared
-     - DESER_WORDS
+     - 24
+     - 24
+     - 24
      - 24 or more
    * - word groupings over the four cases
-     - DESER_GROUPINGS
+     - 1
+     - 1
+     - 1
      - 1
    * - word_retime setup on clk_250 (ps)
-     - DESER_SETUP
+     - 259.5
+     - 168.5
+     - 324.5
      - 150 or more
    * - word_retime hold on clk_250 (ps)
-     - DESER_HOLD
+     - 432.1
+     - 412.6
+     - 454.5
      - 150 or more
    * - output masters at the rail before their closing edge (ps)
-     - DESER_MASTER
+     - 275.4
+     - 196.5
+     - 342.7
      - 150 or more
    * - q to the next clk_250 rising edge (ns)
-     - DESER_QSETUP
+     - 3.224
+     - 3.119
+     - 3.307
      - more than 3
    * - clk_250 rising edge to q (ns)
-     - DESER_QHOLD
+     - 0.137
+     - 0.197
+     - 0.101
      -
 
 At ss, 1.14 V, -40 C and ff, 1.14 V, 125 C the bench (``signoff sim signoff/tram_line.toml
@@ -439,8 +456,10 @@ Lane
 The lane is one data bit and the forwarded clock from the driver's input to the deserialiser
 outputs, every block as transistors, with both neighbours of both wires carrying PRBS7 at other
 phases. It runs at each corner on the codes that the logic trained on the model of the same
-corner: 40 bits of settling, 127 compared bits of PRBS7 and 24 bits of drain. 127 bits prove no
-low error rate, and ngspice's devices are silent in transient.
+corner: 24 bits of settling, 127 compared bits of PRBS7 and 24 bits of drain. 127 bits prove no
+low error rate, and ngspice's devices are silent in transient. Each run starts from rest with
+the TIAs, the replica and the lines preset at the operating point of the TIA and the replica
+alone, and the energy is taken over the last PRBS7 period sent.
 
 .. list-table::
    :header-rows: 1
@@ -456,34 +475,34 @@ low error rate, and ngspice's devices are silent in transient.
      - 0
      - 0
    * - eye height at the TIA output against the replica (mV)
-     - 413.4
-     - 321.7
-     - 519.1
+     - 458.9
+     - 347.9
+     - 548.3
      - 80 or more at slow
    * - eye width at the TIA output (UI)
-     - 0.972
-     - 0.957
-     - 0.979
+     - 0.971
+     - 0.961
+     - 0.976
      - 0.55 or more at slow
    * - energy, data bit plus 1/16 of the clock path (pJ/b)
-     - 3.17
-     - 2.54
-     - 4.47
+     - 3.69
+     - 2.91
+     - 5.23
      - 7 or less at typ
-   * - sampling point against the eye centre (ps)
-     - 1.6
-     - 0.2
-     - 1.6
+   * - sampling point against the eye centre, worse slicer (ps)
+     - 7.0
+     - 18.2
+     - 8.4
      - 
    * - trained codes of the lane's bit: coarse, fine, trims
-     - 7, 4, -6 and -6
-     - 28, 3, -6 and -6
-     - 7, 5, -6 and -6
+     - 16, 3, 0 and 0
+     - 5, 6, 0 and 0
+     - 9, 2, 0 and 0
      - 
    * - CPU of the compared run (s)
-     - 784
-     - 767
-     - 838
+     - 730
+     - 677
+     - 735
      - 
 
 Figures from the lane bench of the sign-off run named in the README (schematic).
@@ -493,7 +512,7 @@ Energy per bit by block
 -----------------------
 
 The lane's energy row counts the data bit's supplies and one sixteenth of the clock path's,
-from the driver to the deserialisers, over the compared bits. The architecture's budget shares
+from the driver to the deserialisers, over the last PRBS7 period sent. The architecture's budget shares
 it out as driver and line 0.9, tia 1.4, replica 0.35, slicers 0.2, deserialisers 0.3, fine
 delay 0.1 and clock path 0.25 pJ/b. The lane is not split by block in the bench. From the block
 benches at typ, the tia draws 2.43 mA (1.46 pJ/b at 1.2 V) and the replica 0.61 mA (0.36 pJ/b),

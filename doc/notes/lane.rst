@@ -295,3 +295,14 @@ The estimate is 8509 CPU s (142 minutes), still above the 120 budgeted. The mode
 benches run six times (in the model and the lane bench at each corner, about 350 s each) and
 the trim deck twelve times, and the rules that benches share no results and that every row
 keeps its corners and samples leave those counts as they are.
+
+KLU in the offset bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole sign-off after the slicer's new input pair and trim bank (CI on a fresh clone of
+commit 71ea4d1) lost 15 of the 90 offset samples: ngspice stopped at the operating point with
+"singular matrix: check node n.xtrim6.xn0.nsg13_lv_nmos#NOI", the noise node of a trim switch,
+which the bench counts as a failed run. KLU had been checked on the earlier slicer only. The
+offset bench is back on the sparse default, and ``signoff sim signoff/tram_line.toml offset
+--corner typ --samples 8`` then ran every sample, sample 8 included (residual 1.25 to 3.25 mV).
+The bench keeps the 40 ps step.

@@ -36,25 +36,28 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 at every corner, extracted | transistor lane, schematic |
 | bits compared | 127 | 127 | 127 | at least 127 | transistor lane |
-| eye height at the TIA output against the replica (mV) | 413 | 322 | 519 | at least 80 at slow, extracted | transistor lane, schematic |
-| eye width at the TIA output (UI) | 0.972 | 0.957 | 0.979 | at least 0.55 at slow, extracted | transistor lane, schematic |
-| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.17 | 2.54 | 4.47 | at most 7 at typ, extracted | transistor lane, schematic |
-| sampling point against the eye centre (ps) | 1.6 | 0.2 | 1.6 |  | lane clock edges plus the model's aperture run |
-| statistical eye height over the transistor eye | 1.039 | 0.983 | 1.028 | 0.8 to 1.2 | model against the transistor lane, noise and jitter off |
-| statistical eye width over the transistor eye | 1.001 | 1.005 | 1.000 | 0.8 to 1.2 | model against the transistor lane |
-| AMI eye height over the transistor eye | 1.042 | 0.963 | 1.033 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the transistor lane |
-| AMI eye width over the transistor eye | 0.997 | 1.007 | 1.006 | 0.8 to 1.2 | AMI receiver against the transistor lane |
-| training time from reset release (us) | 65.2 | 64.8 | 65.1 | at most 100 | RTL in cocotb on the model's link model |
-| timing margin at 1e-12, sixteen bits (UI) | 0.855 | 0.758 | 0.914 | stretch: at least 0.3 | model estimate, 1 mV rms noise, 2 ps rms jitter, measured duty error |
+| eye height at the TIA output against the replica (mV) | 459 | 348 | 548 | at least 80 at slow, extracted | transistor lane, schematic |
+| eye width at the TIA output (UI) | 0.971 | 0.961 | 0.976 | at least 0.55 at slow, extracted | transistor lane, schematic |
+| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.69 | 2.91 | 5.23 | at most 7 at typ, extracted | transistor lane, schematic |
+| sampling point against the eye centre, worse slicer (ps) | 7.0 | 18.2 | 8.4 |  | lane clock edges plus the model's aperture run |
+| statistical eye height over the transistor eye | 0.986 | 0.971 | 0.993 | 0.8 to 1.2 | model against the transistor lane, noise and jitter off |
+| statistical eye width over the transistor eye | 1.008 | 1.005 | 1.005 | 0.8 to 1.2 | model against the transistor lane |
+| AMI eye height over the transistor eye | 0.966 | 0.917 | 0.998 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the transistor lane |
+| AMI eye width over the transistor eye | 1.002 | 1.001 | 1.003 | 0.8 to 1.2 | AMI receiver against the transistor lane |
+| training time from reset release (us) | 81.6 | 82.2 | 81.7 | at most 100 | RTL in cocotb on the model's link model |
+| timing margin at 1e-12, sixteen bits (UI) | 0.887 | 0.829 | 0.904 | stretch: at least 0.3 | model estimate, 1 mV rms noise, 2 ps rms jitter, measured duty error |
 | offset after trim, worst of 30 mismatch samples (mV) | 3.75 | 3.25 | 3.75 | at most 12 at every corner, extracted | offset bench, schematic, codes from the RTL of offset_cal |
 | offset before trim, worst of 30 samples (mV) | 15 | 15 | 15 | reported | offset bench, schematic |
 | delay, smallest step of the walked code (ps) | 6.0 | 9.3 | 2.9 | at least 0 | delay bench, schematic |
 | delay, largest step (ps) | 8.6 | 16.6 | 6.5 | at most 20 | delay bench, schematic |
 | delay, span of the walked code (ps) | 1963 | 2747 | 1448 | at least 500 | delay bench, schematic |
 | short clk_250 cycles while the coarse code walks | 0 | 0 | 0 | 0 | delay bench, schematic |
+| deserialiser: wrong words, fine codes 0 and 15 at both spine ends | 0 | 0 | 0 | 0 | deser bench, schematic |
+| deserialiser hand-over, q to the next clk_250 edge (ns) | 3.22 | 3.12 | 3.31 | more than 3 | deser bench, schematic |
+| TIA bandwidth behind the line (GHz) | 1.63 | 1.29 | 2.03 | at least 2 | tia bench, schematic; in signoff/pending |
 | channel loss at 1 GHz into the far pad alone (dB) | 3.34 | 4.79 | 2.38 | at least 3.0 at typ | channel model (slow and fast from `signoff sim signoff/tram_line.toml channel --corner slow` and `fast`) |
 | coupling to both neighbours (%) | 50 |  |  | at least 45 | channel model |
-| logic bench: failed cases of 15, Icarus reset test included | 3 |  |  | 0 | cocotb on the model's link parameters; three listed misses, in signoff/pending |
+| logic bench: failed cases of 15, Icarus reset test included | 1 |  |  | 0 | cocotb on the model's link parameters; one listed miss (transmit_offset), in signoff/pending |
 | logic through the OpenROAD flow |  |  |  | no violation, no negative slack | not built |
 
 Every miss and every part not built yet stands in signoff/pending, which CI prints. The
