@@ -301,27 +301,31 @@ residual is the sample's trip point at that code. 30 samples a corner, 90 in all
      - budget or limit
    * - offset after trim, worst of 30 samples (mV)
      - 3.75
-     - 3.25
+     - 3.75
      - 3.75
      - 12 or less
    * - offset after trim, mean of 30 samples (mV)
      - 2.08
-     - 1.77
-     - 2.43
+     - 2.27
+     - 2.40
      - 
    * - offset before trim, worst of 30 samples (mV)
-     - 15
-     - 15
-     - 15
+     - 21
+     - 19
+     - 22.5
      - reported
    * - offset before trim, mean magnitude of 30 samples (mV)
-     - 5.7
-     - 5.7
-     - 6.7
+     - 15.4
+     - 13.6
+     - 17.6
      - 
 
 
-Before trim the trip point is found to 2 mV, after trim to 0.5 mV.
+Before trim the trip point is found to 2 mV, after trim to 0.5 mV. The offsets before trim are
+larger than on the earlier slicer (mean 5.7 to 6.7 mV). In the model's trim deck the trip point
+at code 0 lies at -11.0 mV at typ in the front end, where the slicer bench from ideal sources
+gives -1.5 mV. The larger input pair's kickback into the tia and the replica is the likely
+path, and it has not been analysed.
 
 Clock delay
 -----------

@@ -193,7 +193,7 @@ V1 to V7. No limit was eased.
      - high
      - V1: a spine of 0.8 mm in RC sections to sixteen bits, the lane's bit at the far end and
        the other bits' input stages as loads
-     - lane at every corner and its energy row with the spine. The lane with the spines compared 127 bits without error at typ, slow and fast, at 3.17 pJ/b at typ.
+     - lane at every corner and its energy row with the spine. The lane with the spines compared 127 bits without error at typ, slow and fast, at 3.69 pJ/b at typ with the front end preset at its operating point.
    * - L2
      - At slow the deserialiser words froze. The load strobe, launched from the falling edge,
        reached the output masters about 520 ps later, in a half period of 473 to 531 ps.
@@ -222,7 +222,7 @@ V1 to V7. No limit was eased.
      - high
      - V4: one paused transient a mismatch sample, one lane a corner on trained codes, CPU
        seconds of every ngspice run in the bench logs
-     - offset bench about 10 CPU s a sample; whole sign-off CPU in CI's log. Offset bench 90 samples within the run; the whole sign-off took 166 CPU minutes on 8 cores, over the 120 budgeted, which stands in signoff/pending as compute.
+     - offset bench about 10 CPU s a sample; whole sign-off CPU in CI's log. Offset bench 90 samples within the run; CI on a fresh clone of commit 6be9516 took 178 CPU minutes in all (1673 s on 8 cores), over the 120 budgeted, which stands in signoff/pending as compute after the cuts recorded in doc/notes/lane.rst.
    * - L5
      - offset_cal's two-step acceptance rejects well-matched slicers under 1 mV rms of noise.
      - high

@@ -237,52 +237,52 @@ of random jitter and the clock path's measured duty error.
      - slow
      - fast
    * - statistical eye height, noise and jitter off (mV)
-     - 429.5
-     - 316.2
-     - 533.7
+     - 452.3
+     - 337.8
+     - 544.1
    * - statistical eye width, noise and jitter off (UI)
-     - 0.973
-     - 0.962
      - 0.979
+     - 0.965
+     - 0.981
    * - AMI eye height, noise and jitter off (mV)
-     - 430.6
-     - 309.8
-     - 536.2
+     - 443.5
+     - 318.9
+     - 547.2
    * - AMI eye width, noise and jitter off (UI)
-     - 0.969
-     - 0.964
-     - 0.985
+     - 0.974
+     - 0.962
+     - 0.978
    * - transistor lane eye at the TIA output (mV, UI)
-     - 413.4, 0.972
-     - 321.7, 0.957
-     - 519.1, 0.979
+     - 458.9, 0.971
+     - 347.9, 0.961
+     - 548.3, 0.976
    * - timing margin at 1e-12, sixteen bits, estimate (UI)
-     - 0.855
-     - 0.758
-     - 0.914
+     - 0.887
+     - 0.829
+     - 0.904
    * - training time on the link model (us)
-     - 65.2
-     - 64.8
-     - 65.1
+     - 81.6
+     - 82.2
+     - 81.7
    * - channel pulse against the FFT of S21, largest difference (% of peak)
      - 0.30
      - 0.18
      - 0.42
    * - tia output noise at the slicer input (mV rms)
-     - 0.343
-     - 0.392
-     - 0.291
+     - 0.327
+     - 0.371
+     - 0.279
    * - trim codes left out as unresolved
      - 0
-     - 1 (code -63)
+     - 0
      - 0
    * - ngspice CPU of the bench (s)
-     - 412
-     - 403
-     - 434
+     - 421
+     - 402
+     - 443
 
-At slow the slicer gives no clean decision at code -63 from a low q within a period, so that
-code is left out of the trim curve and the curve is extended from -47 (signoff/pending).
+Every measured trim code resolves at every corner on the present slicer, whose input pair
+carries more current at the low common mode (doc/notes/slicer.rst).
 
 .. image:: plots/stat_eye_slow.png
 

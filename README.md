@@ -25,12 +25,14 @@ tram_tx (PRBS7, tx_mode) -> data                                           clk_1
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run signoff/tram_line.toml` on this
-revision (commit 6024637, in the working tree, 25 minutes on 8 cores), on the schematic cells with estimated wire loads; no layout is drawn yet, so
-no figure is extracted. The lane figures are from the whole transistor lane, from the driver's
-input to the deserialiser outputs, with both neighbours of the data and clock wires switching,
-on the codes that the logic trained on the model of the same corner. Each corner compares 127
-bits, which proves no low error rate, and ngspice's devices are silent in transient.
+Every figure in this table comes from the CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a
+fresh clone of commit 6be9516 (28 minutes on 8 cores), which runs `signoff run
+signoff/tram_line.toml` whole, on the schematic cells with estimated wire loads; no layout is
+drawn yet, so no figure is extracted. The lane figures are from the whole transistor lane, from
+the driver's input to the deserialiser outputs, with both neighbours of the data and clock wires
+switching, on the codes that the logic trained on the model of the same corner. Each corner
+compares 127 bits, which proves no low error rate, and ngspice's devices are silent in
+transient.
 
 | figure | typ | slow | fast | limit | source |
 |---|---|---|---|---|---|
@@ -46,8 +48,8 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 | AMI eye width over the transistor eye | 1.002 | 1.001 | 1.003 | 0.8 to 1.2 | AMI receiver against the transistor lane |
 | training time from reset release (us) | 81.6 | 82.2 | 81.7 | at most 100 | RTL in cocotb on the model's link model |
 | timing margin at 1e-12, sixteen bits (UI) | 0.887 | 0.829 | 0.904 | stretch: at least 0.3 | model estimate, 1 mV rms noise, 2 ps rms jitter, measured duty error |
-| offset after trim, worst of 30 mismatch samples (mV) | 3.75 | 3.25 | 3.75 | at most 12 at every corner, extracted | offset bench, schematic, codes from the RTL of offset_cal |
-| offset before trim, worst of 30 samples (mV) | 15 | 15 | 15 | reported | offset bench, schematic |
+| offset after trim, worst of 30 mismatch samples (mV) | 3.75 | 3.75 | 3.75 | at most 12 at every corner, extracted | offset bench, schematic, codes from the RTL of offset_cal |
+| offset before trim, worst of 30 samples (mV) | 21 | 19 | 22.5 | reported | offset bench, schematic |
 | delay, smallest step of the walked code (ps) | 6.0 | 9.3 | 2.9 | at least 0 | delay bench, schematic |
 | delay, largest step (ps) | 8.6 | 16.6 | 6.5 | at most 20 | delay bench, schematic |
 | delay, span of the walked code (ps) | 1963 | 2747 | 1448 | at least 500 | delay bench, schematic |
@@ -96,12 +98,12 @@ OPEN means that every failure stands in signoff/pending, which CI prints.
 
 CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells and runs
 `signoff run` on every configuration in signoff/, then prints signoff/pending and its own CPU
-time. The whole sign-off of signoff/tram_line.toml above took 25 minutes on
-8 cores and 166 CPU minutes, over the 120 CPU minutes that the project budgets for it (listed in
-signoff/pending); most of it goes to the three lane benches (about 20 CPU minutes each, the
-model's block benches included), the three model benches and the 90 offset samples, which
-signoff runs in parallel. signoff/crossed.toml took 30 s. On a 2-core machine the sign-off
-needs about 85 minutes of CI's 120.
+time. On a fresh clone of commit 6be9516 with an empty HOME it took 1673 s on 8 cores and
+178 CPU minutes in all, over the 120 CPU minutes that the project budgets for its sign-off
+(listed in signoff/pending as compute). Most of it goes to the three lane benches (about 20 CPU
+minutes each, the model's block benches included), the three model benches and the 90 offset
+samples, which signoff runs in parallel. On a 2-core machine the run needs about 90 minutes of
+CI's 120.
 
 Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner, `make
 model CORNER=slow` runs the model bench, `make views` writes views/tram_line.ibs and
