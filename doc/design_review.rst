@@ -263,3 +263,92 @@ V1 to V7. No limit was eased.
        the crossed configuration signoff/crossed.toml: 58.7 ohm worst. The transimpedance
        misses its window with the resistors at the other extreme from the transistors
        (189 and 258 ohm), which stands in signoff/pending.
+
+Review of duty correction at the slicer pins
+--------------------------------------------
+
+The clock_chain bench showed that the path after clk_buffer moves the odd slicer's clock edge
+47.8 ps early at slow with no mismatch, where the timing budget allows 10 ps either way. A
+revised plan moved the corrector's averagers from clk_buffer's outputs to the clk and clkb pins
+of the bit at the far end of the spine, so that the loop would close through delay_coarse, the
+spine and that bit's own delay_fine and split, and made the split symmetric. A reviewer who
+had only the specification and that plan broke it with the cases below, from the plan's own
+figures and without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test and state
+   * - C1
+     - The loop already rings with a 90 ns period and settles in 400 ns, a damping of about
+       0.15. At a 10 MHz crossover the integrator, the averagers (8 MHz), the squarer's input
+       pole (29 MHz) and 4 ns of path delay leave about 5 degrees of phase margin at slow.
+     - high
+     - crossover at 1 MHz or below (vb capacitance or OTA gm), at least 60 degrees at every
+       corner
+     - a preset loop stepped by one fine code of the sensing bit, overshoot at most 10 %
+   * - C2
+     - A closed loop through the coarse line costs about 12 CPU s a simulated nanosecond, so
+       settling takes 90 CPU minutes a corner, and after C1 more than 3 hours.
+     - high
+     - preset vb, avgp and avgn from one long settled run a corner (a make target), short runs
+       in CI that fail on drift of vb
+     - short run within 1 ps of the long run
+   * - C3
+     - A loop that equalises the high times of clk and clkb leaves the difference of the two
+       split paths' delays in the spacing. A transmission gate that tracks an inverter to
+       25 % over corners leaves about 5 ps at slow.
+     - high
+     - sense the spacing itself (a latch set by clk and reset by clkb, averaged against its
+       complement), or a split whose two paths are the same gates
+     - split gate sizes moved 30 % at slow and fast, spacing within 2 ps
+   * - C4
+     - The sensing bit's own mismatch lands on the other fifteen bits, which doubles the
+       variance of their error. With 2 ps sigma for delay_fine and split, the worst of 15 bits
+       over 30 samples is about 9 ps before any systematic term.
+     - medium
+     - average detectors at several bits onto one node
+     - summed estimate with the right sign against three closed-loop mismatch samples
+   * - C5
+     - Only fine code 15 is measured; switched loads that move rise and fall unequally would
+       turn part of the 120 ps fine range into duty error.
+     - medium
+     - run the sensing bit and a far bit at codes 0 and 15 crossed
+     - duty and spacing at all sixteen codes at slow and fast
+   * - C6
+     - A coarse tap change during training can leave one runt half cycle, which kicks the loop
+       by about 31 ps and rings for 400 ns.
+     - medium
+     - glitch-free tap change, slower loop, a wait after each coarse change
+     - taps 31 to 0 to 31 at slow, and the wait asserted in the cocotb bench
+   * - C7
+     - With no forwarded clock the squarer input rests at vb and the loop closes at DC through
+       about 40 inverters and 4 ns, so it can oscillate or park the line at mid-rail.
+     - medium
+     - hold vb at the self-biased trip point until a clock is present, clamp its range
+     - pad idle 1 us then clocked, at slow and fast
+   * - C8
+     - The 8 um by 2 um pair cuts the offset sigma from 2.4 to 0.6 ps, yet the worst slow sample
+       moved only from -10.25 to -7.08 ps, so about -3 to -4 ps at slow is not mismatch.
+     - medium
+     - report and cancel the corrector's error without mismatch at each corner
+     - nominal clock_duty run at each corner
+   * - C9
+     - The sense nets run 0.8 mm beside clock nets, and on a schematic spine their shields
+       are only a claim.
+     - low
+     - estimated asymmetric coupling in the bench, a fault that swaps avgp and avgn
+     - coupling offset under 0.5 ps
+
+The revision was not built. C1, C2, C6 and C7 make a loop through the delay line a slower,
+costlier and riskier circuit than the error it removes, and C3 applies to any split. A run of
+the path with its inner nodes saved then showed where the loss arises (doc/notes/clock.rst): the
+two inverters of each coarse pair carry different loads, which loses 0.76 ps a pair at slow, and
+the input buffer of delay_fine loses 6 to 13 ps behind the spine's slow edge. The corrector stays
+in clk_buffer, and the loss is removed where it arises. The split was made symmetric first
+(clock_split), and its own skew is under 2 ps at every corner.

@@ -110,7 +110,8 @@ model CORNER=slow` runs the model bench, `make views` writes views/tram_line.ibs
 views/tram_line_rx.ami from the model bench at all three corners and `make link-cases` copies
 their link parameters to tests/cases for the logic bench, `make logic` runs the cocotb bench
 and the Icarus reset test, `make ami` builds the AMI receiver with g++ and loads it through
-pyibis-ami, `make lane-behavioural` closes the lane on the behavioural stand-ins in
+pyibis-ami, `make duty-mismatch` runs the clock_duty bench over 30 mismatch samples at each corner and
+summarises clk_buffer's duty error (outside CI), `make lane-behavioural` closes the lane on the behavioural stand-ins in
 spice/behavioural/cells.spice (never used by a signed-off run), `make plots`,
 `make model-plots` and `make logic-plot` redraw the plots, and `make signoff` runs the whole
 sign-off.
