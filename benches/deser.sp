@@ -2,6 +2,7 @@ deser4 and word_retime on the clock spines, fine codes 0 and 15 at both spine en
 
 .include sg13g2_stdcell.spice
 .include ../spice/rx_clock.spice
+.include ../spice/clock_split.spice
 .include ../spice/rx_bit.spice
 
 vsupply vdd 0 {vdd}

@@ -1,14 +1,14 @@
 slicer clock to q, offset and trim range
 
 .include sg13g2_stdcell.spice
+.include ../spice/clock_split.spice
 .param vcm=0.6 od=0.01 force=0
 
 vsupply vdd 0 {vdd}
 
-* clock through the split inverters of rx_bit, 1 GHz
+* clock through the split of rx_bit, 1 GHz
 vclksrc clk_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 1n {vdd} 1.03n 0 1.5n 0 1.53n {vdd} 2n {vdd} 2.03n 0 2.5n 0 2.53n {vdd} 3n {vdd} 3.03n 0)
-xclkbuf1 clk_mid clk_src vdd 0 sg13g2_inv_4
-xclkbuf2 clk clk_mid vdd 0 sg13g2_inv_8
+xsplit clk_src clk clkb clk_mid vdd 0 clock_split
 xdeserbuf deser_clk clk_src vdd 0 sg13g2_inv_2
 
 * inputs, od changes sign at every falling clock edge

@@ -518,9 +518,7 @@ def delay_deck(corner, fine_codes):
 
 def clock_split(tag, node):
     """The bit's clock split of rx_bit, with the slicers and deserialisers as their clock loads."""
-    return [f"x{tag}_split_a {tag}_mid {node} sup 0 sg13g2_inv_4",
-            f"x{tag}_split_b {tag}_clk {tag}_mid sup 0 sg13g2_inv_8",
-            f"x{tag}_split_c {tag}_clkb {node} sup 0 sg13g2_inv_4",
+    return [f"x{tag}_split {node} {tag}_clk {tag}_clkb {tag}_mid sup 0 clock_split",
             f"c{tag}_clk {tag}_clk 0 55f",
             f"c{tag}_clkb {tag}_clkb 0 55f"]
 

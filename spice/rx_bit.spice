@@ -23,11 +23,7 @@ xwords clk_coarse clk_250 fine[3] fine[2] fine[1] fine[0] d_even d_odd
 
 xfine clk_coarse clk_fine fine[3] fine[2] fine[1] fine[0] vdd vss delay_fine
 
-* clock split: two kit inverters for clk against one for clkb, the one-inverter
-* path sized down so both reach their loads together
-xsplit_a clk_mid clk_fine vdd vss sg13g2_inv_4
-xsplit_b clk clk_mid vdd vss sg13g2_inv_8
-xsplit_c clkb clk_fine vdd vss sg13g2_inv_4
+xsplit clk_fine clk clkb clk_mid vdd vss clock_split
 
 * clk_250 edges fall within about 110 ps of the rising edges of clk, so they are retimed half a
 * period later, on clk_mid (clkb's phase on the lightly loaded node, which leaves the even cell

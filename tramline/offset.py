@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tramline.spice import Corner, SimulationError, stdcell_library
+from tramline.spice import ROOT, Corner, SimulationError, stdcell_library
 from tramline.stimulus import trim_bits
 
 PERIOD = 1e-9
@@ -258,8 +258,8 @@ def deck_text(corner, title="offset of the slicer with the line in high impedanc
              "* clock split of rx_bit, then controls through kit inverters",
              f"vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_RISE * 1e12:g}p {EDGE * 1e12:g}p "
              f"{EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e12:g}p {PERIOD * 1e12:g}p)",
-             "xclock_a clock_mid clock_source vdd 0 sg13g2_inv_4",
-             "xclock_b clk clock_mid vdd 0 sg13g2_inv_8",
+             f".include {ROOT / 'spice' / 'clock_split.spice'}",
+             "xclock clock_source clk clkb clock_mid vdd 0 clock_split",
              "vload load_en_n 0 {vdd}",
              "xload load_en load_en_n vdd 0 sg13g2_inv_1"]
     for node, bit in zip(TRIM_NODES, trim_bits(0)):

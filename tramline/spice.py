@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["interposer", "rx_frontend", "rx_bit", "rx_clock", "lane"]
+LEVELS = ["interposer", "rx_frontend", "clock_split", "rx_bit", "rx_clock", "lane"]
 
 
 class SimulationError(RuntimeError):
