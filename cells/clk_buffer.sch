@@ -133,18 +133,18 @@ C {lab_pin.sym} 4020 270 0 1 {name=l76 lab=tail}
 C {lab_pin.sym} 4020 330 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 4020 300 0 1 {name=l78 lab=vss}
 T {tail: 1:1 mirror} 4040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 300 0 0 {name=MN1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 300 0 0 {name=MN1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4380 300 0 0 {name=l79 lab=avgn}
 C {lab_pin.sym} 4420 270 0 1 {name=l80 lab=mir}
 C {lab_pin.sym} 4420 330 0 1 {name=l81 lab=tail}
 C {lab_pin.sym} 4420 300 0 1 {name=l82 lab=vss}
-T {pair: long for gain and offset} 4440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair: 8 um by 2 um, W/L of 4 for the same gm, a quarter of the offset of 2 by 0.5} 4440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l83 lab=avgp}
 C {lab_pin.sym} 20 570 0 1 {name=l84 lab=vb}
 C {lab_pin.sym} 20 630 0 1 {name=l85 lab=tail}
 C {lab_pin.sym} 20 600 0 1 {name=l86 lab=vss}
-T {pair: long for gain and offset} 40 540 0 0 0.2 0.2 {}
+T {pair: 8 um by 2 um, W/L of 4 for the same gm, a quarter of the offset of 2 by 0.5} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l87 lab=mir}
 C {lab_pin.sym} 420 630 0 1 {name=l88 lab=mir}
