@@ -1,6 +1,5 @@
 delay line walk: every coarse tap on a running 1 GHz clock, fine codes 0 to 15 on two bits
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../spice/clock_split.spice
 
 vvdd vdd 0 {vdd}
 
@@ -51,10 +50,14 @@ xfb cout fb high code2 code1 code0 vdd 0 delay_fine
 cfine cout 0 42f
 
 * clock splitters, slicer (40 fF) and deser4 (15 fF) clock inputs as capacitors
-xsplit_a fa cea coa ea1 vdd 0 clock_split
+xea1 ea1 fa vdd 0 sg13g2_inv_4
+xea2 cea ea1 vdd 0 sg13g2_inv_8
+xoa coa fa vdd 0 sg13g2_inv_4
 ccea cea 0 55f
 ccoa coa 0 55f
-xsplit_b fb ceb cob eb1 vdd 0 clock_split
+xeb1 eb1 fb vdd 0 sg13g2_inv_4
+xeb2 ceb eb1 vdd 0 sg13g2_inv_8
+xob cob fb vdd 0 sg13g2_inv_4
 cceb ceb 0 55f
 ccob cob 0 55f
 
