@@ -40,14 +40,24 @@ gate on the node, but its sources float and it draws little channel charge, so t
 gate charge of the same devices that load the line. Because each bit loads one node that rises and
 one that falls, both clock edges move by the same amount. The cell holds 52 devices.
 
+Each bit splits the output of its delay_fine (clk_fine) into clk for the even slicer and clkb
+for the odd one in clock_split, a hand-written subcircuit of rx_bit. clk passes two inverters,
+and clkb passes an always-on transmission gate and an inverter, so both slicers' rising edges come
+from equal pmos drivers (8 um, 4 um nmos) into equal loads. The first inverter of clk (4.8 um and
+2.4 um) is sized against the gate (2.2 um nmos and pmos), so that its output clk_mid switches with
+the gate's output clkb_mid at every corner. word_retime is clocked from clk_mid as before, and
+clkb_mid carries a copy of its clock input. A weak cross-coupled pair (1 um and 0.5 um) between
+clk_mid and clkb_mid pulls the two middle crossings together.
+
 | cell | ports |
 |---|---|
 | clk_buffer | in clk clkb vdd vss |
 | delay_coarse | in out sel[4] sel[3] sel[2] sel[1] sel[0] vdd vss |
 | delay_fine | in out code[3] code[2] code[1] code[0] vdd vss |
+| clock_split | clk_fine clk clkb clk_mid vdd vss |
 
 The three cells are non-inverting from in to clk or out. code and sel are active high at the
-cell pins.
+cell pins. clock_split is non-inverting from clk_fine to clk and inverting to clkb and clk_mid.
 
 Results
 -------
@@ -111,25 +121,78 @@ above unchanged. It was not run over mismatch, because a run of that path costs 
 seconds a simulated nanosecond.
 
 The clock_chain testbench drives that path from kit inverters in place of clk_buffer: coarse tap
-31, the spines as rx_clock has them, the lane bit's delay_fine at code 15, the split of rx_bit,
-both slicers deciding a fixed input, and the deser4 clock pins as 12 fF. It takes the input's own
-high time off the high time at the spine's end (coarse_added_ps) and at the even slicer's pin
-(pin_added_ps), and off the spacing from the even pin's rising edge to the odd pin's
-(even_odd_added_ps), each the mean of ten periods. Results of `signoff sim -j 1 --out
-build/chain/CORNER signoff/tram_line.toml clock_chain --corner CORNER`, one run a corner without
-mismatch, on the schematic with estimated wire loads:
+31, the spines as rx_clock has them, the lane bit's delay_fine at code 15, clock_split, both
+slicers deciding a fixed input, and the deser4 clock pins as 12 fF. Each figure is the mean of ten
+periods. coarse_added_ps is the high time at the spine's end less that of the input, and
+fine_added_ps the high time at clk_fine less that at the spine's end. pin_added_ps is the high time
+at the even slicer's pin less that of the input. even_odd_added_ps is the spacing from the even
+pin's rising edge to the odd pin's less the input's high time, and split_added_ps the same spacing
+less the high time of clk_fine. Results of `signoff sim -j 1 --out build/chain/CORNER
+signoff/tram_line.toml clock_chain --corner CORNER`, one run a corner without mismatch, on the
+schematic with estimated wire loads:
 
 | figure (ps) | typ | slow | fast |
 |---|---|---|---|
-| coarse_added_ps | 8.5 | -28.0 | -8.5 |
-| pin_added_ps | 10.5 | -27.0 | -5.0 |
-| even_odd_added_ps | -2.9 | -47.8 | -14.8 |
+| coarse_added_ps | 8.1 | -28.3 | -8.7 |
+| fine_added_ps | -11.4 | -17.3 | -5.5 |
+| pin_added_ps | 9.6 | -26.5 | -4.7 |
+| even_odd_added_ps | -3.1 | -46.5 | -12.9 |
+| split_added_ps | 0.2 | -0.9 | 1.3 |
 
-Without any mismatch the path after clk_buffer puts the odd slicer's edge 47.8 ps early at slow
-and 14.8 ps early at fast, well outside the 10 ps either way of the timing budget, and the
-corrector cannot see it. The lane's aperture run gave -48.4 ps at slow at the slicers (model
-notes, design notes), which agrees with this. Sizing inside clk_buffer cannot remove it. The corrector would have
-to compare the averages of the bit's own clk and clkb, or the split would need a trim.
+Without any mismatch the path after clk_buffer puts the odd slicer's edge 46.5 ps early at slow
+and 12.9 ps early at fast, outside the 10 ps either way of the timing budget, and the corrector
+cannot see it. clock_split itself adds less than 1.3 ps. The loss arises in delay_coarse and in
+delay_fine (stages below), and the lane's aperture run gave -48.4 ps at slow at the slicers
+(model notes, design notes) with the previous split. Sizing inside clk_buffer cannot remove it.
+The corrector would have to compare the averages of the bit's own clk and clkb, or the path would
+need a trim.
+
+The high time along the path was measured in a copy of the clock_chain run deck of each corner
+with the inner nodes saved (`ngspice -b run.sp` in build/stages/CORNER, schematic). Each figure is
+the mean over the same ten periods, taken in the phase of the clock, so an inverting node gives
+1000 ps less its own high time. The change is that from the node above.
+
+| node | stage | typ (ps) | change | slow (ps) | change | fast (ps) | change |
+|---|---|---|---|---|---|---|---|
+| clk_square | input | 510.8 | | 511.6 | | 506.4 | |
+| u0 | first line inverter | 509.5 | -1.4 | 507.9 | -3.7 | 504.3 | -2.1 |
+| u8 | line | 511.8 | 2.4 | 501.8 | -6.1 | 502.1 | -2.2 |
+| u16 | line | 514.1 | 2.3 | 495.8 | -6.0 | 500.0 | -2.1 |
+| u24 | line | 517.6 | 3.5 | 489.5 | -6.3 | 497.9 | -2.0 |
+| u31 | line | 519.9 | 2.3 | 484.5 | -5.0 | 496.0 | -1.9 |
+| tap31 | tap buffer | 523.0 | 3.1 | 487.8 | 3.3 | 498.5 | 2.5 |
+| ma8 | first mux level | 522.3 | -0.8 | 487.6 | -0.2 | 499.1 | 0.6 |
+| mb4 | second mux level | 519.2 | -3.1 | 484.0 | -3.6 | 498.1 | -1.0 |
+| nb4 | repeater | 508.1 | -11.1 | 470.0 | -14.0 | 490.4 | -7.7 |
+| mc2 | third mux level | 507.7 | -0.3 | 467.9 | -2.1 | 489.8 | -0.7 |
+| md1 | fourth mux level | 510.1 | 2.3 | 471.5 | 3.7 | 490.6 | 0.8 |
+| nd1 | repeater | 520.9 | 10.9 | 485.1 | 13.6 | 498.4 | 7.8 |
+| mux | fifth mux level | 519.4 | -1.6 | 483.4 | -1.7 | 497.5 | -0.9 |
+| ob | output restore | 514.1 | -5.3 | 477.1 | -6.3 | 493.2 | -4.2 |
+| out | output restore | 517.4 | 3.3 | 480.7 | 3.6 | 496.6 | 3.4 |
+| net1 | buf_16, first stage | 520.5 | 3.1 | 484.2 | 3.5 | 498.4 | 1.8 |
+| clk_coarse_root | buf_16, output | 519.0 | -1.5 | 483.4 | -0.8 | 497.8 | -0.6 |
+| clk_coarse | far end of the spine | 518.9 | -0.1 | 483.3 | -0.1 | 497.7 | -0.1 |
+| x0 | delay_fine input buffer | 510.0 | -9.0 | 470.2 | -13.2 | 491.4 | -6.3 |
+| x1 | first switched stage | 512.8 | 2.8 | 477.1 | 6.9 | 495.4 | 4.1 |
+| x2 | second switched stage | 505.4 | -7.4 | 467.0 | -10.1 | 490.6 | -4.8 |
+| x3 | line inverter | 512.2 | 6.9 | 473.1 | 6.1 | 495.7 | 5.1 |
+| x4 | line inverter | 509.3 | -2.9 | 468.3 | -4.8 | 492.4 | -3.4 |
+| clk_fine | output inverter | 507.5 | -1.8 | 466.0 | -2.3 | 492.2 | -0.2 |
+
+At slow the line loses 27 ps from clk_square to u31, a steady 0.76 ps for every pair of inverters,
+and delay_fine 17 ps, of which the input buffer gives 13 ps. The two repeaters of the mux tree move
+the high time by 14 ps each, in opposite directions, and cancel. Every inverter that takes a slow
+edge (the repeaters, x0 behind the spine, the stages behind the switched nodes) lengthens its own
+high output, which fits a trip point above mid-rail (at slow the line's falling edges take 41 ps
+from 80 to 20 % against 39 ps for its rising edges).
+In the line the u nodes carry the tap buffers and the t nodes do not, so the two inverters of a
+pair differ in load and their rise-fall differences no longer cancel. That drift changes sign
+with the corner (0.33 ps a pair at typ, -0.76 at slow, -0.27 at fast), so no P/N ratio of the line
+removes it at all three corners. A copy of the tap buffer's gate on every t node would remove it,
+but it lengthens every tap, while the step across a coarse boundary already reaches 16.6 ps of its
+20 ps at slow, so it would move the delay rows. The input buffer of delay_fine is the largest single stage, but it gives at most 13 of the
+46.5 ps at slow, so no change was made to delay_coarse or delay_fine.
 
 Delay walk
 ~~~~~~~~~~
@@ -387,6 +450,53 @@ keeper, which reads the flop's own output, restored the old value. The flops wro
 clock edges after 10 ns. A predriver of 4 um and 2 um now sits between each of these flops and
 its select drivers, and in a hand run of the first 13 ns of the bench at that corner every bit took
 sel on the first loading edge.
+
+The previous split drove clk through sg13g2_inv_4 and sg13g2_inv_8 and clkb through one
+sg13g2_inv_4, so the odd slicer's edge led. In hand-run copies of the clock_chain run decks with
+that split (build/chain_old/CORNER, `ngspice -b run.sp`, schematic) its own skew (split_added_ps)
+was -2.3, -7.0 and -2.9 ps at typ, slow and fast, and fine_added_ps was -8.0, -13.0 and -3.3 ps.
+The second inverter on clk lengthened the even pin's high time by about as much as delay_fine
+shortened it, so pin_added_ps followed coarse_added_ps and hid the loss in delay_fine.
+
+clock_split was sized in a hand-run deck (build/split_dev, `ngspice -b run.sp` at each corner,
+schematic): delay_fine at code 15 behind kit inverters, clock_split, both slicers with 12 fF of
+deser4 each, and word_retime on clk_mid. The figure is the spacing from the rising edge of clk to
+that of clkb less the high time of clk_fine, the mean of four periods at a 5 ps maximum step (1 ps
+in the last two rows).
+
+| split | typ (ps) | slow (ps) | fast (ps) |
+|---|---|---|---|
+| previous split | -2.6 | -6.9 | -2.3 |
+| first inverter 2 um and 4 um, gate 2 um, cross-coupled pair on clk and clkb | -5.7 | -9.5 | -3.0 |
+| the same without the pair | -5.7 | -9.7 | -2.9 |
+| first inverter 3 um and 6 um, pair on clk and clkb | 8.4 | 10.9 | 8.1 |
+| first inverter 2.4 um and 4.8 um, pair on clk and clkb | 1.2 | 0.7 | 2.4 |
+| the same, pair on clk_mid and clkb_mid | 3.0 | 3.4 | 3.7 |
+| gate 2.2 um, pair on clk_mid and clkb_mid (this design) | 0.2 | -0.5 | 1.7 |
+| the same without the pair | -1.2 | -3.2 | 0.5 |
+
+A pair on clk and clkb is too weak against their 80 fF or so to move the crossings. On the middle
+nodes it narrowed the spread over the corners from 3.7 to 2.2 ps. In clock_chain the split adds
+0.2, -0.9 and 1.3 ps, but it also shortens the high time of clk_fine by 2.2 to 4.3 ps more than the
+previous split did, so even_odd_added_ps moved only from -2.2, -48.2 and -14.9 ps (the unchanged
+bench rerun before the change, build/chain_base) to -3.1, -46.5 and -12.9 ps.
+
+The deser bench (`signoff sim signoff/tram_line.toml deser --corner CORNER`, schematic) with
+clock_split met every row at typ, slow and fast:
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| errors | 0 | 0 | 0 | at most 0 |
+| words compared | 24 | 24 | 24 | at least 24 |
+| groupings | 1 | 1 | 1 | at most 1 |
+| setup_ps | 270.0 | 183.2 | 335.8 | at least 150 |
+| hold_ps | 425.6 | 399.7 | 444.5 | at least 150 |
+| master_ps | 258.9 | 171.2 | 324.4 | at least 150 |
+| strobe_setup_ps | 278.8 | 200.1 | 342.2 | at least 150 |
+| strobe_hold_ps | 264.5 | 364.7 | 191.6 | at least 150 |
+
+master_ps at slow fell from 196.5 ps (deser4 notes) to 171.2 ps, and the crossed corners were not
+rerun.
 
 At slow, sample 29 of `make duty-mismatch` gave -10.25 ps, outside the 10 ps either way that the
 timing budget and the 20 ps edge to edge of clk_buffer allow. Samples 29, 10 and 21 are the three
