@@ -475,7 +475,8 @@ in the last two rows).
 | gate 2.2 um, pair on clk_mid and clkb_mid (this design) | 0.2 | -0.5 | 1.7 |
 | the same without the pair | -1.2 | -3.2 | 0.5 |
 
-A pair on clk and clkb is too weak against their 80 fF or so to move the crossings. On the middle
+A pair of that size on clk and clkb is too weak against the slicer and deser4 loads to move the
+crossings. On the middle
 nodes it narrowed the spread over the corners from 3.7 to 2.2 ps. In clock_chain the split adds
 0.2, -0.9 and 1.3 ps, but it also shortens the high time of clk_fine by 2.2 to 4.3 ps more than the
 previous split did, so even_odd_added_ps moved only from -2.2, -48.2 and -14.9 ps (the unchanged
@@ -495,7 +496,7 @@ clock_split met every row at typ, slow and fast:
 | strobe_setup_ps | 278.8 | 200.1 | 342.2 | at least 150 |
 | strobe_hold_ps | 264.5 | 364.7 | 191.6 | at least 150 |
 
-master_ps at slow fell from 196.5 ps (deser4 notes) to 171.2 ps, and the crossed corners were not
+master_ps at slow fell from 196.5 ps (deserialiser notes, results) to 171.2 ps, and the crossed corners were not
 rerun.
 
 At slow, sample 29 of `make duty-mismatch` gave -10.25 ps, outside the 10 ps either way that the
