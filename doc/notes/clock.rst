@@ -8,8 +8,9 @@ The clock TIA output (about 0.6 V, ±250 mV, 1 GHz) is squared by clk_buffer, de
 shared delay_coarse and by one delay_fine for each bit.
 
 clk_buffer couples the input through a 100 fF cap_cmim onto the first of two squaring inverters.
-That node is biased through a 50 kohm rppd from vb. A five-transistor OTA compares the RC
-averages (20 kohm and 1 pF) of clk and clkb and drives vb, which carries 2 pF and sets the
+That node is biased through a 50 kohm rppd from vb. A five-transistor OTA, whose input pair is
+8 um by 2 um to keep its offset low, compares the RC averages (20 kohm and 1 pF) of clk and clkb
+and drives vb, which carries 2 pF and sets the
 loop's dominant pole. A 100 kohm rppd from vb to a self-biased replica of the first squarer
 gives the loop a DC gain of about 4 and rests vb at the squarer's trip point, so the corrector
 has one DC solution and starts balanced.
@@ -98,18 +99,18 @@ estimated wire loads, comes from `make duty-mismatch`. The target runs
 `signoff sim -j 1 --out build/duty_mismatch/CORNER signoff/tram_line.toml clock_duty --corner
 CORNER --samples 30` at typ, slow and fast in turn, one ngspice run at a time, and
 `python -m tramline.duty` then reads the 90 run logs. The worst is the sample with the largest
-magnitude, and mean and sigma are taken over the signed errors. Seed k serves sample k at every corner,
-and samples 29, 10 and 21 are the three worst at typ and at slow.
+magnitude, and mean and sigma are taken over the signed errors. Seed k serves sample k at every
+corner. The figures below are those of the present clk_buffer (input pair 8 um by 2 um, attempt 2
+in the design notes), whose typ corner has run 10 of its 30 samples so far.
 
 | corner | samples | worst duty error (ps) | worst sample | mean (ps) | sigma (ps) | worst drift (ps) | failed runs |
 |---|---|---|---|---|---|---|---|
-| typ | 30 | -7.16 | 29 | -0.24 | 2.98 | 1.04 | 0 |
-| slow | 30 | -10.25 | 29 | -2.16 | 3.41 | -1.06 | 0 |
-| fast | 30 | -5.93 | 29 | 0.30 | 2.77 | -2.12 | 0 |
+| typ | 10 | -2.45 | 8 | -0.83 | 1.27 | 2.36 | 0 |
+| slow | 30 | -7.08 | 29 | -2.69 | 2.33 | -1.45 | 0 |
+| fast | 30 | -6.26 | 29 | -2.13 | 2.01 | -8.38 | 0 |
 
-Slow misses the 10 ps either way by sample 29 (see the design notes). The largest drifts are those
-of the loop's remaining ripple, about 1 ps either way at fast, so a single figure can lie up to
-about 1 ps from the settled mean.
+The drift at fast reaches -8.38 ps, because the loop still rings at 388 ns (design notes), so a
+figure there can lie several picoseconds from its settled value.
 
 Path to the slicers
 ~~~~~~~~~~~~~~~~~~~
@@ -522,8 +523,43 @@ draw is kept, and vt at the operating point agrees to all printed digits.
 | 10 | -8.53 | -4.88 |
 | 21 | -8.18 | -6.59 |
 
-Attempt 1 brings the three worst samples inside 10 ps, but it has not been run over all 30
-samples at each corner nor in the lane, so clk_buffer is unchanged and slow stays a listed miss.
+Attempt 1 brought the three worst samples inside 10 ps, but it was not run over all 30 samples
+at each corner nor in the lane.
 What remains in sample 29 is the corrector's own mean error at slow (-2.2 ps over the 30 samples,
 -2.9 ps in a run of the testbench without mismatch) and the mismatch of the clk and clkb output inverters and of the mirror,
 which the loop cannot see.
+
+Attempt 2 puts the 8 um by 2 um pair into clk_buffer. `make duty-mismatch` was run as its three
+`signoff sim -j 1 --out build/duty_mismatch/CORNER signoff/tram_line.toml clock_duty --corner
+CORNER --samples 30` commands, one process a corner at the same time, and summarised by
+`python -m tramline.duty build/duty_mismatch typ slow fast` (schematic with estimated wire
+loads). Slow and fast ran all 30 samples. The typ process was stopped at the report deadline after
+10 samples, so its figures cover samples 1 to 10 only and not the previous worst sample (29).
+
+| corner | samples | worst (ps) | worst sample | mean (ps) | sigma (ps) | worst drift (ps) | as built: worst, mean, sigma (ps) |
+|---|---|---|---|---|---|---|---|
+| typ | 10 of 30 | -2.45 | 8 | -0.83 | 1.27 | 2.36 | -7.16, -0.24, 2.98 |
+| slow | 30 | -7.08 | 29 | -2.69 | 2.33 | -1.45 | -10.25, -2.16, 3.41 |
+| fast | 30 | -6.26 | 29 | -2.13 | 2.01 | -8.38 | -5.93, 0.30, 2.77 |
+
+Sigma falls by about a third at slow and fast, and slow's worst sample comes inside 10 ps. Fast's
+worst is 0.33 ps worse than before and its mean moved by -2.4 ps, because the loop rings longer.
+In a hand run of the bench at fast without mismatch, lengthened to 800 ns with the mean high time
+printed every 50 ns (build/settle/new and build/settle/old, `ngspice -b run.sp`, schematic), the
+duty error at 388 ns was -3.2 ps with the new pair and -1.3 ps with the old one, with peaks of
+-12.9 and -4.3 ps at 188 ns. Both settle to within 0.2 ps of 500 ps by 788 ns. The wider pair
+therefore changes the loop's damping even at the same W/L, and the 400 ns figure at fast holds
+about 2 ps more of the preset than before. The cause was not isolated. A larger vb capacitor or a
+longer run would be the next step.
+
+The pair stays in clk_buffer, because every corner run in full is within 10 ps and the lane at
+slow passes with it (below). The typ corner still needs its other 20 samples, and the fast
+figures their settling, before the duty_mismatch row can be closed.
+
+The lane at slow with clock_split and the 8 um by 2 um pair (`signoff sim signoff/tram_line.toml
+lane --corner slow`, schematic) gave 0 errors in 127 compared bits, an eye of 347.03 mV and
+0.9594 UI at the TIA output, 2.921 pJ/b and a phase error of 15.0 ps (even slicer -3.5 ps, odd
+-26.4 ps). The training chose coarse 28 and fine 1 with both trims at 0. The aperture run of the
+same bench measured -33.1 ps of duty error at the slicers, against -48.4 ps before (model notes).
+That run starts from the corrector's preset and lasts 22 ns, so it includes the loop's state after
+its preset as well as the path.
