@@ -101,11 +101,11 @@ CORNER --samples 30` at typ, slow and fast in turn, one ngspice run at a time, a
 `python -m tramline.duty` then reads the 90 run logs. The worst is the sample with the largest
 magnitude, and mean and sigma are taken over the signed errors. Seed k serves sample k at every
 corner. The figures below are those of the present clk_buffer (input pair 8 um by 2 um, attempt 2
-in the design notes), whose typ corner has run 10 of its 30 samples so far.
+in the design notes), whose typ corner has run 12 of its 30 samples so far (1 to 11 and 13).
 
 | corner | samples | worst duty error (ps) | worst sample | mean (ps) | sigma (ps) | worst drift (ps) | failed runs |
 |---|---|---|---|---|---|---|---|
-| typ | 10 | -2.45 | 8 | -0.83 | 1.27 | 2.36 | 0 |
+| typ | 12 | 4.29 | 13 | -0.60 | 2.04 | 2.36 | 0 |
 | slow | 30 | -7.08 | 29 | -2.69 | 2.33 | -1.45 | 0 |
 | fast | 30 | -6.26 | 29 | -2.13 | 2.01 | -8.38 | 0 |
 
@@ -200,8 +200,9 @@ Delay walk
 
 The delay testbench drives delay_coarse from a kit inverter chain at 1 GHz and walks sel one tap
 every 3.42 ns from 0 to 31 through kit inverters, with div4 clocked from out. Two delay_fine
-copies load out and drive the real clock splitters (sg13g2_inv_4 and sg13g2_inv_8), with the
-slicer (40 fF) and deser4 (15 fF) clock inputs as capacitors. Their codes follow the tap modulo 8,
+copies load out and drive the previous clock split (sg13g2_inv_4 and sg13g2_inv_8), which the
+bench keeps until it is rerun on clock_split, with the slicer (40 fF) and deser4 (15 fF) clock
+inputs as capacitors. Their codes follow the tap modulo 8,
 0 to 7 on one copy and 8 to 15 on the other, and move 1 ns after sel. The other fourteen fine
 inputs are a 42 fF capacitor. Each tap's delay is taken from the first rising edge of out 2.4 ns
 after its select moves, and each fine delay is the mean over the four taps that carry its code.
@@ -533,12 +534,12 @@ Attempt 2 puts the 8 um by 2 um pair into clk_buffer. `make duty-mismatch` was r
 `signoff sim -j 1 --out build/duty_mismatch/CORNER signoff/tram_line.toml clock_duty --corner
 CORNER --samples 30` commands, one process a corner at the same time, and summarised by
 `python -m tramline.duty build/duty_mismatch typ slow fast` (schematic with estimated wire
-loads). Slow and fast ran all 30 samples. The typ process was stopped at the report deadline after
-10 samples, so its figures cover samples 1 to 10 only and not the previous worst sample (29).
+loads). Slow and fast ran all 30 samples. The typ process was stopped at the report deadline with 12
+samples done (1 to 11 and 13), so its figures leave out the previous worst sample (29).
 
 | corner | samples | worst (ps) | worst sample | mean (ps) | sigma (ps) | worst drift (ps) | as built: worst, mean, sigma (ps) |
 |---|---|---|---|---|---|---|---|
-| typ | 10 of 30 | -2.45 | 8 | -0.83 | 1.27 | 2.36 | -7.16, -0.24, 2.98 |
+| typ | 12 of 30 | 4.29 | 13 | -0.60 | 2.04 | 2.36 | -7.16, -0.24, 2.98 |
 | slow | 30 | -7.08 | 29 | -2.69 | 2.33 | -1.45 | -10.25, -2.16, 3.41 |
 | fast | 30 | -6.26 | 29 | -2.13 | 2.01 | -8.38 | -5.93, 0.30, 2.77 |
 
