@@ -36,6 +36,10 @@ xt0 t0 s0b vdd 0 sg13g2_inv_1
 
 .nodeset v(q)=0 v(qb)={vdd}
 
+* plain Newton is skipped, because every operating point of this deck failed its 100 steps and
+* converged by gmin stepping, which starts from zero
+.option noopiter
+
 xdut inp inn clk t6 t5 t4 t3 t2 t1 t0 q qb vdd 0 slicer
 
 * next stage, one deser4 on each output

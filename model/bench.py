@@ -85,15 +85,16 @@ def edge_delays(time, reference, nodes, level, start, rising=True, period=2 * UI
     return np.mean(delays, axis=0)
 
 
-def delay_tables(delays, vdd, taps=32):
-    time = delays["time"]
+def delay_tables(line, copies, vdd, taps=32):
+    """Tap, fine and spine tables from the line's run and the run of the delay_fine copies."""
     start = 0.4e-9
-    last_tap = [delays[f"v(xcoarse.u{tap})"] for tap in range(taps)]
-    taps_s = edge_delays(time, delays["v(clock_in)"], last_tap, vdd / 2, start, rising=False,
+    last_tap = [line[f"v(xcoarse.u{tap})"] for tap in range(taps)]
+    taps_s = edge_delays(line["time"], line["v(clock_in)"], last_tap, vdd / 2, start, rising=False,
                          reach=2.9e-9)
-    fine = np.array([edge_delays(time, delays["v(lumped)"], [delays[f"v(fine{code}_clk)"]], vdd / 2, start)[0]
+    time = copies["time"]
+    fine = np.array([edge_delays(time, copies["v(lumped)"], [copies[f"v(fine{code}_clk)"]], vdd / 2, start)[0]
                      for code in range(16)])
-    spine = np.array([edge_delays(time, delays["v(spine0)"], [delays[f"v(spine{bit + 1})"]], vdd / 2, start)[0]
+    spine = np.array([edge_delays(time, copies["v(spine0)"], [copies[f"v(spine{bit + 1})"]], vdd / 2, start)[0]
                       for bit in range(benches.SPINE_BITS)])
     return taps_s - taps_s[0], fine - fine[0], spine - spine[-1]
 
@@ -197,8 +198,7 @@ def measure(corner, say=print):
         say(f"# codes whose slicer gave one answer over the whole window: {codes[unresolved].tolist()}")
     say(f"trim_monotonic_errors = {int(np.count_nonzero(np.diff(trim_mv) >= 0))}")
 
-    delays = benches.clock_delays(corner)
-    taps, fine, spine = delay_tables(delays, corner.vdd)
+    taps, fine, spine = delay_tables(*benches.clock_delays(corner), corner.vdd)
     waves_aperture, instants = benches.lane_aperture(corner)
     latency, duty, decision = slicer_timing(waves_aperture, instants, corner)
     say(f"# clock latency at code 0 {latency * 1e12:.1f} ps, tap step {np.mean(np.diff(taps)) * 1e12:.1f} ps, "

@@ -479,9 +479,14 @@ def one_way(history):
 
 # clock delays
 
-def delay_deck(corner, fine_codes):
+def delay_deck(corner, fine_codes, line=True, copies=True):
     """delay_coarse for its tap delays, sixteen delay_fine at fine codes 0 to 15 on one node with
-    their clock splits and loads, and the clock spine to sixteen delay_fine inputs."""
+    their clock splits and loads, and the clock spine to sixteen delay_fine inputs.
+
+    line=False leaves out delay_coarse and the delay_fine on its output, copies=False the
+    delay_fine copies on the lumped node and on the spine; the inverters and the spine driver
+    that load clock_in stay in both.
+    """
     deck = Deck(f"tram-line model: clock delays at {corner.name}", corner, klu=True)
     supplies(deck, ("sup", "vdd"))
     period = 2 * UI
@@ -492,16 +497,18 @@ def delay_deck(corner, fine_codes):
     deck.add(*pwl_source("clock", "clock_source", points))
     deck.add(kit_inverter("clock_a", "clock_mid", "clock_source", "sup", 2),
              kit_inverter("clock_b", "clock_in", "clock_mid", "sup", 4))
-    deck.add(*code_drivers("sel", [f"sel{bit}" for bit in (4, 3, 2, 1, 0)], code_bits(0, 5), "sup", corner.vdd))
-    deck.add("xcoarse clock_in coarse_out sel4 sel3 sel2 sel1 sel0 sup 0 delay_coarse",
-             "xcoarse_load coarse_out coarse_fine fine_zero3 fine_zero2 fine_zero1 fine_zero0 sup 0 delay_fine")
+    if line:
+        deck.add(*code_drivers("sel", [f"sel{bit}" for bit in (4, 3, 2, 1, 0)], code_bits(0, 5), "sup",
+                               corner.vdd))
+        deck.add("xcoarse clock_in coarse_out sel4 sel3 sel2 sel1 sel0 sup 0 delay_coarse",
+                 "xcoarse_load coarse_out coarse_fine fine_zero3 fine_zero2 fine_zero1 fine_zero0 sup 0 delay_fine")
     deck.add(*code_drivers("fine", ["fine_zero3", "fine_zero2", "fine_zero1", "fine_zero0"], code_bits(0, 4),
                            "sup", corner.vdd))
 
     # fine codes on one node
     deck.add(kit_inverter("lumped_a", "lumped_mid", "clock_in", "sup", 4),
              kit_inverter("lumped_b", "lumped", "lumped_mid", "sup", 8))
-    for code in fine_codes:
+    for code in fine_codes if copies else []:
         pins = [f"fine{code}_{bit}" for bit in (3, 2, 1, 0)]
         deck.add(*code_drivers(f"fine{code}", pins, code_bits(code, 4), "sup", corner.vdd))
         deck.add(f"xfine{code} lumped lumped_fine{code} {' '.join(pins)} sup 0 delay_fine",
@@ -510,7 +517,7 @@ def delay_deck(corner, fine_codes):
     # the spine as rx_clock drives it, a delay_fine input at each bit, the lane's bit at the far end
     taps = " ".join(f"spine{bit + 1}" for bit in range(SPINE_BITS))
     deck.add("xspine_drive spine0 clock_in sup 0 sg13g2_buf_16", f"xspine spine0 {taps} 0 spine")
-    for bit in range(SPINE_BITS):
+    for bit in range(SPINE_BITS if copies else 0):
         deck.add(f"xspine_fine{bit} spine{bit + 1} spine_fine{bit} fine_zero3 fine_zero2 fine_zero1 fine_zero0"
                  " sup 0 delay_fine")
     return deck
@@ -526,13 +533,24 @@ def clock_split(tag, node):
 
 
 def clock_delays(corner, fine_codes=range(16), taps=32):
-    deck = delay_deck(corner, list(fine_codes))
-    saves = ["v(clock_in)", "v(spine0)", "v(lumped)"]
-    saves += [f"v(xcoarse.u{tap})" for tap in range(taps)]
+    """Waveforms of the line's taps, and of the fine codes and the spine, from two runs.
+
+    One edge takes 2.9 ns to reach the last tap at slow, while the fine codes and the spine are
+    read within a clock period of it, so the thirty-two delay_fine copies run for 1.8 ns only and
+    the line for 3.8 ns without them.
+    """
+    fine_codes = list(fine_codes)
+    saves = ["v(clock_in)"] + [f"v(xcoarse.u{tap})" for tap in range(taps)]
+    stop = 0.5e-9 + 3.3e-9
+    line = run_analysis(delay_deck(corner, fine_codes, copies=False), "clock_taps",
+                        f".tran 1p {stop * 1e12:.0f}p 0 5p", saves)
+    saves = ["v(spine0)", "v(lumped)"]
     saves += [f"v(spine{bit + 1})" for bit in range(SPINE_BITS)]
     saves += [f"v(fine{code}_clk)" for code in fine_codes]
-    stop = 0.5e-9 + 3.3e-9
-    return run_analysis(deck, "clock_delays", f".tran 1p {stop * 1e12:.0f}p 0 5p", saves)
+    stop = 0.5e-9 + 1.3e-9
+    copies = run_analysis(delay_deck(corner, fine_codes, line=False), "clock_fine",
+                          f".tran 1p {stop * 1e12:.0f}p 0 5p", saves)
+    return line, copies
 
 
 # whole lane for the aperture and the clock latency

@@ -92,6 +92,33 @@ def test_delays_follow_a_chain_longer_than_a_period():
     assert delays == pytest.approx([0.3e-9 * k for k in range(1, 6)], abs=2e-12)
 
 
+def edge(time, at, rising=True, vdd=1.2):
+    ramp = np.clip((time - at) / 20e-12, 0.0, 1.0)
+    return vdd * (ramp if rising else 1.0 - ramp)
+
+
+def test_delay_tables_from_the_line_run_and_the_copies_run():
+    line_time = np.arange(0, 3.8e-9, 1e-12)
+    line = {"time": line_time, "v(clock_in)": edge(line_time, 0.5e-9)}
+    for tap in range(32):
+        line[f"v(xcoarse.u{tap})"] = edge(line_time, 0.56e-9 + 0.08e-9 * tap, rising=False)
+    copies_time = np.arange(0, 1.8e-9, 2e-12)
+    copies = {"time": copies_time, "v(lumped)": edge(copies_time, 0.6e-9), "v(spine0)": edge(copies_time, 0.6e-9)}
+    for code in range(16):
+        copies[f"v(fine{code}_clk)"] = edge(copies_time, 0.8e-9 + 0.01e-9 * code)
+    for bit in range(16):
+        copies[f"v(spine{bit + 1})"] = edge(copies_time, 0.65e-9 - 0.002e-9 * bit)
+    taps, fine, spine = bench.delay_tables(line, copies, 1.2)
+    assert taps == pytest.approx(0.08e-9 * np.arange(32), abs=1e-13)
+    assert fine == pytest.approx(0.01e-9 * np.arange(16), abs=1e-13)
+    assert spine == pytest.approx(0.002e-9 * (15 - np.arange(16)), abs=1e-13)
+
+    # a copies run that stops before a period has passed leaves no reference edge
+    short = {name: values[copies_time < 1.4e-9] for name, values in copies.items()}
+    with pytest.raises(bench.SimulationError):
+        bench.delay_tables(line, short, 1.2)
+
+
 def test_columns_read_and_garbled_fail(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text("v-sweep into_up into_down\n0 1e-3 2e-3\n0.1 1.5e-3 2.5e-3\n")

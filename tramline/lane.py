@@ -16,7 +16,7 @@ from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bit
                                code_bits, trim_bits, code_drivers)
 from tramline.timing import crossings, sample, decision_offset, sampling_phase
 
-SETTLE, COMPARED, DRAIN = 24, 127, 24
+SETTLE, COMPARED, DRAIN = 16, 127, 24
 LAUNCH = 2e-9
 EDGE = 30e-12
 NEIGHBOUR_EDGE = 40e-12

@@ -541,7 +541,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = Corner.from_environment()
     log_path = corner.workdir / "ngspice.log"
-    front_end = FrontEnd(corner, log_path, f"reltol={args.reltol:g}" if args.reltol else "")
+    # plain Newton is skipped, because the operating point always failed it and converged by gmin
+    # stepping, which starts from zero
+    options = "noopiter" + (f" reltol={args.reltol:g}" if args.reltol else "")
+    front_end = FrontEnd(corner, log_path, options)
     front_end.settle()
     spent = []
 
