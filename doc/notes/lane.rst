@@ -116,6 +116,9 @@ offsets of the model's aperture run, which has a known-answer test.
 Compute
 -------
 
+First attempt
+~~~~~~~~~~~~~
+
 The whole ``signoff run signoff/tram_line.toml`` took 166 CPU minutes against the 120 that the
 project budgets for all of its sign-off. Each bench was then run once at slow, one after the
 other, with ``signoff sim -j 1 signoff/tram_line.toml BENCH --corner slow`` (``--samples 2``
@@ -306,3 +309,294 @@ which the bench counts as a failed run. KLU had been checked on the earlier slic
 offset bench is back on the sparse default, and ``signoff sim signoff/tram_line.toml offset
 --corner typ --samples 8`` then ran every sample, sample 8 included (residual 1.25 to 3.25 mV).
 The bench keeps the 40 ps step.
+
+Second attempt
+~~~~~~~~~~~~~~
+
+CI on a fresh clone of commit 6be9516 took 186 CPU minutes for its set-up, ``make test`` and
+both configurations. Each bench was run again once at slow with ``signoff sim -j 1
+signoff/tram_line.toml BENCH --corner slow`` (``--samples 2`` for the offset bench), the crossed
+configuration's benches with ``signoff sim -j 1 signoff/crossed.toml tia --corner slow_bcs`` and
+the same for tx_driver, each of which runs the four combinations of ``at``, and the tests once
+with ``python3 -m pytest -q tests``. All are on the schematic with estimated wire loads, and the
+CPU seconds are user and system time from ``/usr/bin/time`` as before. Other simulations shared
+the eight cores all afternoon, and the same deck took more CPU than in the first profile and
+moved from hour to hour (the aperture run 199 to 206 s against 161 s, the trim curve 115 to
+159 s), so every cut below is judged against a run of the same deck made close to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU s a run
+     - CPU s in all
+   * - lane
+     - 3
+     - 1284
+     - 3851
+   * - offset
+     - 90 (30 samples at typ, slow and fast)
+     - 24.4
+     - 2196
+   * - delay
+     - 3
+     - 527
+     - 1581
+   * - model
+     - 3
+     - 526
+     - 1578
+   * - slicer
+     - 3
+     - 406
+     - 1218
+   * - trim
+     - 6 (3 corners, 3 for the trim fault)
+     - 146
+     - 878
+   * - deser
+     - 3
+     - 271
+     - 814
+   * - logic
+     - 1
+     - 334
+     - 334
+   * - crossed tx_driver
+     - 20 (5 corners, each with 4 supply and temperature extremes)
+     - 11.8
+     - 236
+   * - crossed tia
+     - 20 (5 corners, each with 4 supply and temperature extremes)
+     - 7.0
+     - 140
+   * - tia
+     - 15
+     - 5.3
+     - 80
+   * - tx_driver
+     - 6 (3 corners, 3 for the driver fault)
+     - 13.4
+     - 80
+   * - logic fault, channel, ``make cells``
+     - 4 (figures of the first profile)
+     - 
+     - 21
+
+The sum is 13005 CPU s (217 minutes) for both configurations, and the tests took another
+39 s. At this pace the sign-off alone is about 1.8 times the budget. The lane bench spent 490 s
+of ngspice CPU in the model's block benches (aperture run 201 s, trim curve 118 s, clock delays
+96 s, data path 60 s, the rest 16 s), 33 s training the logic and 753 s in the compared run.
+An offset sample took 1.7 s to load the kit, 2.6 s for the operating point and its first clock,
+0.8 to 1.1 s for each further clock (19 clocks at slow) and about 6 s for offset_cal in Icarus.
+
+The cuts below give the same figures as the run before them, or figures that move less than
+the numerical error of their own deck.
+
+Operating points
+""""""""""""""""
+
+Every operating point of the slicer bench (one for each of its 121 transients) ran the 100 plain
+Newton steps that ngspice tries first, failed, and then converged by dynamic gmin stepping, which
+starts from zero and does not use what the failed steps left. The bench now sets ``.option
+noopiter``. In a hand run of the bench's own deck at slow the operating point of one trip-point
+evaluation fell from 179 to 78 iterations, against 184 for its transient. ``signoff sim -j 1
+signoff/tram_line.toml slicer --corner slow`` then gave clk_q_ps 241.122, offset_mv -1.5,
+trim_pos_mv 156.75, trim_neg_mv 157.75, trim_step_mv 3.75 and memory_mv 0, the same as before,
+for 381 CPU s against 406 s.
+
+The offset bench's operating point also ended in gmin stepping, and it now passes ``noopiter``
+to ngspice. Sample 1 at slow (the sample's own header from ``--samples 2``, run by hand through
+``tramline.offset``) made the same decision at all 19 clocks, and its first clock took 1.9 CPU s
+against 2.6 s. ``signoff sim -j 1 signoff/tram_line.toml offset --corner slow --samples 2`` then
+made the same decisions at every clock of both samples (residual 1.75 and 2.75 mV) for 36.6 CPU
+s against 48.8 s, most of which came from the machine's pace, because offset_cal alone took
+9.6 s against 11.7 s.
+
+The trim curve and the clock-delay decks gave the same figures with ``noopiter`` but no saving
+that the machine's spread would show (145.5 s against 142.9 s for the trim curve), so they were
+left as they were.
+
+Clock-delay deck
+""""""""""""""""
+
+One edge takes 2.9 ns to reach delay_coarse's last tap at slow, but the sixteen fine codes and the
+spine are read from the first edge, within a clock period. The deck ran all of it for 3.8 ns. It
+is now two runs. The line with its load, the lumped node's inverters and the spine driver runs
+for 3.8 ns, and the thirty-two delay_fine copies with their clock splits and the spine, without
+the line, for 1.8 ns. In the model bench at slow the two took 70.7 CPU s against 96.1 s for the
+single deck (76.7 s in the lane bench, where the machine was slower). The fine table moved by
+0.04 ps at most and the spine table by 0.04 ps. The taps moved by -0.27 to -0.28 ps from tap 1
+on, because the reference edge at u0 is read 0.28 ps later. The same taps-only deck at a 2.5 ps
+step gives taps 0.05 to 1.4 ps below the 5 ps run (-1.7 ps at tap 31 against the single deck),
+so the change lies inside the deck's own numerical error. The link parameters at slow then
+differed only in delay_ps (0.33 ps at most), fine_ps (0.04 ps) and skew_ps (0.04 ps). The margin
+stayed 0.8288 UI and the training time 82.20 us, but the logic trained bit 15 to fine code 7
+where it had chosen 6, so the eye centre of that bit lies within a third of a picosecond of the
+boundary between two fine codes.
+
+Lane settle
+"""""""""""
+
+A run of the lane deck is causal, and its step and first step do not depend on the stop time,
+so a shorter run is the start of a longer one. The waveform of the slow lane run before the cut
+was read again through ``tramline.lane``'s report with the settle and drain changed. The
+deserialiser latency at slow is 19 bits, so the drain of 24 bits stays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle, drain (bits)
+     - errors
+     - eye (mV, UI)
+     - energy (pJ/b)
+     - phase error (ps)
+   * - 24, 24 (before)
+     - 0 in 127
+     - 347.93, 0.9606
+     - 2.912
+     - 18.2
+   * - 16, 24
+     - 0 in 127
+     - 347.96, 0.9606
+     - 2.912
+     - 18.0
+   * - 12, 24
+     - 0 in 127
+     - 347.97, 0.9584
+     - 2.913
+     - 18.6
+   * - 8, 24
+     - 4 in 127
+     - 347.98, 0.9584
+     - 2.912
+     - 18.5
+
+The lane now settles for 16 bits, and the compared run ends at 86.5 ns instead of 90.5 ns. A
+shorter tail (0.5 ns) left every figure but the phase error (17.9 ps) and was not taken.
+
+Result
+""""""
+
+After these cuts ``signoff sim -j 1 signoff/tram_line.toml lane --corner slow`` took 1258 CPU s
+against 1284 s, with 535 s in the block benches (490 s before, on a faster machine) and 676 s in
+the compared run against 753 s. The compared run held 11096 time points against 11596. It ran
+on fine code 7, gave 0 errors in 127 bits, an eye of 347.79 mV and 0.9608 UI, 2.907 pJ/b and a
+phase error of 6.6 ps (18.2 ps on fine code 6 before), and ``signoff sim -j 1 signoff/tram_line.toml model --corner slow`` 571 CPU s
+against 526 s, on a machine that was slower by then (the same trim curve took 157 s against
+115 s and the aperture run 206 s against 199 s).
+
+Third attempt
+~~~~~~~~~~~~~
+
+The cuts that would reach the budget change what a bench measures, and each was tried at slow
+before it was refused.
+
+The offset bench's deserialiser (200 PSP devices against the slicer's 90) was replaced by a kit
+inverter on q, as the model's trim deck loads its slicers. Sample 1 then took 5.4 s of ngspice
+CPU against 22.2 s, but the decision at code -4 and +1.0 mV turned high and the residual went
+from 1.75 to 1.25 mV. The deserialiser's load moves the trip point by a few tenths of a
+millivolt, so the bench keeps it, and the slicer bench, whose trim step at slow is 3.75 mV
+against 4 mV, keeps both of its deserialisers for the same reason.
+
+The offset bench at an 80 ps largest step made other decisions from clock 16 of sample 1 on
+(residual 2.25 mV and one clock more) and took as long, because the clock edges, not the
+largest step, set its steps.
+
+The aperture run cannot end sooner. Its slow waveform read again up to 21.5 ns instead of 22 ns
+moves the odd slicer's decision offset from 73.5 to 152.5 ps, because the last edges bound the
+band of offsets that agree with every decision.
+
+The trim curve split into three decks of seven codes took 145.9 CPU s against 142.9 s, because
+the deck's cost follows its devices, and the trip point at code 0 moved from -7.88 to -9.82 mV
+(code -63 from 137.01 to 134.46 mV). The shared clock_fan inverter drives seven clock splits
+instead of twenty-one, and its faster edge moves every trip point. The model's trim curve thus
+depends on the number of front ends in its deck by about 2 mV.
+
+Nothing else could be cut without breaking a rule. The delay walk needs 2.4 ns after each select
+move, to pass the first edge through a switching tree, and up to one clock period more for the
+edge it measures, so 3.42 ns a tap is its floor, and its 12 ps step was set against the 10 ps
+run. The deser bench needs six words a case after reset for deser_words_compared (24 words). The
+trim deck's twenty-one codes are what the composed curve rests on. Moving offset_cal's clock into
+Icarus and packing the decisions with numpy gave the same codes for 8.2 CPU s against 8.2 to
+8.6 s, which is inside the machine's spread, so calibration.py was left as it was.
+
+Estimate
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU s a run
+     - CPU s in all
+   * - lane
+     - 3
+     - 1226
+     - 3678
+   * - offset
+     - 90
+     - 23.7
+     - 2133
+   * - delay
+     - 3
+     - 527
+     - 1581
+   * - model
+     - 3
+     - 501
+     - 1502
+   * - slicer
+     - 3
+     - 381
+     - 1143
+   * - trim
+     - 6
+     - 146
+     - 878
+   * - deser
+     - 3
+     - 271
+     - 814
+   * - logic
+     - 1
+     - 334
+     - 334
+   * - crossed tx_driver
+     - 20
+     - 11.8
+     - 236
+   * - crossed tia
+     - 20
+     - 7.0
+     - 140
+   * - tia
+     - 15
+     - 5.3
+     - 80
+   * - tx_driver
+     - 6
+     - 13.4
+     - 80
+   * - logic fault, channel, ``make cells``
+     - 4
+     - 
+     - 21
+
+The table keeps the profile's pace. The lane and model rows are the profile's runs less the
+savings of each changed deck, the slicer row is the run with ``noopiter`` and the offset row
+takes 0.7 s a sample off the profile.
+
+The estimate is 12620 CPU s (210 minutes) at this afternoon's pace, 385 s less than the profile,
+and about 180 minutes for CI at the pace of its own run. Three items that the rules fix take the
+whole budget between them. The lane bench's compared run is 159 bits of transistor lane (16 to
+settle, 127 compared, 24 to drain a latency of 19) at about 8 CPU s a nanosecond at slow, 680 to
+750 s a corner. The model's block benches run six times (the model and the lane bench at each
+corner), 460 to 530 s each. The offset bench runs 90 samples of 19 clocks and one offset_cal run
+each, about 24 s a sample. Together they take about 7100 s before the slicer, delay, trim and
+deser benches (about 4400 s) and the crossed configuration.
+The sign-off cannot be brought to 120 CPU minutes on this machine while benches share no results,
+every row keeps its corners and samples, and the offset and slicer benches keep the
+deserialiser as their load.
