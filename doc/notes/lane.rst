@@ -480,12 +480,49 @@ Result
 """"""
 
 After these cuts ``signoff sim -j 1 signoff/tram_line.toml lane --corner slow`` took 1258 CPU s
-against 1284 s, with 535 s in the block benches (490 s before, on a faster machine) and 676 s in
-the compared run against 753 s. The compared run held 11096 time points against 11596. It ran
-on fine code 7, gave 0 errors in 127 bits, an eye of 347.79 mV and 0.9608 UI, 2.907 pJ/b and a
-phase error of 6.6 ps (18.2 ps on fine code 6 before), and ``signoff sim -j 1 signoff/tram_line.toml model --corner slow`` 571 CPU s
-against 526 s, on a machine that was slower by then (the same trim curve took 157 s against
-115 s and the aperture run 206 s against 199 s).
+against 1284 s, and ``signoff sim -j 1 signoff/tram_line.toml model --corner slow`` 571 CPU s
+against 526 s, but the machine had slowed down in between (the same trim curve took 157 s
+against 115 s). The lane bench was therefore run again from the commit before the cuts and
+from the present one at the same time, on the same machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane bench at slow
+     - before
+     - after
+   * - CPU s of the command
+     - 1200
+     - 1130
+   * - ngspice CPU s in the block benches
+     - 416.0
+     - 382.6
+   * - of which the clock-delay decks
+     - 77.3
+     - 50.9
+   * - ngspice CPU s in the compared run
+     - 749.3
+     - 711.1
+   * - trained codes of bit 15 (coarse, fine)
+     - 5, 6
+     - 5, 7
+   * - errors
+     - 0 in 127
+     - 0 in 127
+   * - eye (mV, UI)
+     - 347.93, 0.9606
+     - 347.79, 0.9608
+   * - energy (pJ/b)
+     - 2.912
+     - 2.907
+   * - phase error (ps)
+     - 18.2
+     - 6.6
+
+The model's figures were the same in both (margin 0.8288 UI, training 82.20 us, statistical eye
+337.84 mV and 0.9653 UI, AMI eye 318.93 mV and 0.9619 UI). On the new fine code the lane's eye
+moved by 0.14 mV and its energy by 0.005 pJ/b, against 0.03 mV and nothing from the shorter
+settle alone.
 
 Third attempt
 ~~~~~~~~~~~~~
@@ -497,8 +534,8 @@ The offset bench's deserialiser (200 PSP devices against the slicer's 90) was re
 inverter on q, as the model's trim deck loads its slicers. Sample 1 then took 5.4 s of ngspice
 CPU against 22.2 s, but the decision at code -4 and +1.0 mV turned high and the residual went
 from 1.75 to 1.25 mV. The deserialiser's load moves the trip point by a few tenths of a
-millivolt, so the bench keeps it, and the slicer bench, whose trim step at slow is 3.75 mV
-against 4 mV, keeps both of its deserialisers for the same reason.
+millivolt, so the bench keeps it. The slicer bench, whose trim step at slow is 3.75 mV against
+4 mV, was not tried with such a load.
 
 The offset bench at an 80 ps largest step made other decisions from clock 16 of sample 1 on
 (residual 2.25 mV and one clock more) and took as long, because the clock edges, not the
@@ -514,10 +551,10 @@ the deck's cost follows its devices, and the trip point at code 0 moved from -7.
 instead of twenty-one, and its faster edge moves every trip point. The model's trim curve thus
 depends on the number of front ends in its deck by about 2 mV.
 
-Nothing else could be cut without breaking a rule. The delay walk needs 2.4 ns after each select
-move, to pass the first edge through a switching tree, and up to one clock period more for the
-edge it measures, so 3.42 ns a tap is its floor, and its 12 ps step was set against the 10 ps
-run. The deser bench needs six words a case after reset for deser_words_compared (24 words). The
+Nothing else could be cut without breaking a rule. The delay walk reads each tap from the first
+edge that comes 2.4 ns after its select moves, past the edge that meets the switching tree, and
+that edge can come up to one clock period later, so 3.42 ns a tap is its floor. Its 12 ps step
+was set against the 10 ps run. The deser bench needs six words a case after reset for deser_words_compared (24 words). The
 trim deck's twenty-one codes are what the composed curve rests on. Moving offset_cal's clock into
 Icarus and packing the decisions with numpy gave the same codes for 8.2 CPU s against 8.2 to
 8.6 s, which is inside the machine's spread, so calibration.py was left as it was.
