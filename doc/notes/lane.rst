@@ -321,7 +321,7 @@ the same for tx_driver, each of which runs the four combinations of ``at``, and 
 with ``python3 -m pytest -q tests``. All are on the schematic with estimated wire loads, and the
 CPU seconds are user and system time from ``/usr/bin/time`` as before. Other simulations shared
 the eight cores all afternoon, and the same deck took more CPU than in the first profile and
-moved from hour to hour (the aperture run 199 to 206 s against 161 s, the trim curve 115 to
+moved from hour to hour (the aperture run 175 to 206 s against 161 s, the trim curve 99 to
 159 s), so every cut below is judged against a run of the same deck made close to it.
 
 .. list-table::
@@ -384,12 +384,15 @@ moved from hour to hour (the aperture run 199 to 206 s against 161 s, the trim c
      - 
      - 21
 
-The sum is 13005 CPU s (217 minutes) for both configurations, and the tests took another
+The sum is 13007 CPU s (217 minutes) for both configurations, and the tests took another
 39 s. At this pace the sign-off alone is about 1.8 times the budget. The lane bench spent 490 s
 of ngspice CPU in the model's block benches (aperture run 201 s, trim curve 118 s, clock delays
 96 s, data path 60 s, the rest 16 s), 33 s training the logic and 753 s in the compared run.
 An offset sample took 1.7 s to load the kit, 2.6 s for the operating point and its first clock,
 0.8 to 1.1 s for each further clock (19 clocks at slow) and about 6 s for offset_cal in Icarus.
+The delay, deser and offset benches took nearly twice their first profile, more than the pace
+explains. The offset bench is back on the sparse solver since then, and the cause in the other
+two was not looked into.
 
 The cuts below give the same figures as the run before them, or figures that move less than
 the numerical error of their own deck.
@@ -404,7 +407,8 @@ noopiter``. In a hand run of the bench's own deck at slow the operating point of
 evaluation fell from 179 to 78 iterations, against 184 for its transient. ``signoff sim -j 1
 signoff/tram_line.toml slicer --corner slow`` then gave clk_q_ps 241.122, offset_mv -1.5,
 trim_pos_mv 156.75, trim_neg_mv 157.75, trim_step_mv 3.75 and memory_mv 0, the same as before,
-for 381 CPU s against 406 s.
+for 381 CPU s against 406 s. Run side by side with the bench of the commit before, at the same
+time, it took 396 CPU s against 474 s, 17 % less, with the same figures.
 
 The offset bench's operating point also ended in gmin stepping, and it now passes ``noopiter``
 to ngspice. Sample 1 at slow (the sample's own header from ``--samples 2``, run by hand through
@@ -571,8 +575,8 @@ Estimate
      - CPU s in all
    * - lane
      - 3
-     - 1226
-     - 3678
+     - 1210
+     - 3629
    * - offset
      - 90
      - 23.7
@@ -583,12 +587,12 @@ Estimate
      - 1581
    * - model
      - 3
-     - 501
-     - 1502
+     - 500
+     - 1500
    * - slicer
      - 3
-     - 381
-     - 1143
+     - 339
+     - 1016
    * - trim
      - 6
      - 146
@@ -622,18 +626,18 @@ Estimate
      - 
      - 21
 
-The table keeps the profile's pace. The lane and model rows are the profile's runs less the
-savings of each changed deck, the slicer row is the run with ``noopiter`` and the offset row
-takes 0.7 s a sample off the profile.
+The table keeps the profile's pace. The lane and slicer rows take off the profile the share that
+the side-by-side runs saved (5.8 % and 17 %), the model row the 26 s of the clock-delay decks,
+and the offset row 0.7 s a sample.
 
-The estimate is 12620 CPU s (210 minutes) at this afternoon's pace, 385 s less than the profile,
-and about 180 minutes for CI at the pace of its own run. Three items that the rules fix take the
+The estimate is 12440 CPU s (207 minutes) at this afternoon's pace, 565 s less than the profile,
+and about 178 minutes for CI at the pace of its own run. Three items that the rules fix take the
 whole budget between them. The lane bench's compared run is 159 bits of transistor lane (16 to
 settle, 127 compared, 24 to drain a latency of 19) at about 8 CPU s a nanosecond at slow, 680 to
 750 s a corner. The model's block benches run six times (the model and the lane bench at each
-corner), 460 to 530 s each. The offset bench runs 90 samples of 19 clocks and one offset_cal run
-each, about 24 s a sample. Together they take about 7100 s before the slicer, delay, trim and
-deser benches (about 4400 s) and the crossed configuration.
+corner), 380 to 530 s each after the cuts. The offset bench runs 90 samples of 19 clocks and one
+offset_cal run each, about 24 s a sample. Together they take about 7000 s before the slicer,
+delay, trim and deser benches (about 4300 s) and the crossed configuration.
 The sign-off cannot be brought to 120 CPU minutes on this machine while benches share no results,
 every row keeps its corners and samples, and the offset and slicer benches keep the
 deserialiser as their load.
