@@ -551,15 +551,16 @@ band of offsets that agree with every decision.
 
 The trim curve split into three decks of seven codes took 145.9 CPU s against 142.9 s, because
 the deck's cost follows its devices, and the trip point at code 0 moved from -7.88 to -9.82 mV
-(code -63 from 137.01 to 134.46 mV). The shared clock_fan inverter drives seven clock splits
-instead of twenty-one, and its faster edge moves every trip point. The model's trim curve thus
-depends on the number of front ends in its deck by about 2 mV.
+(code -63 from 137.01 to 134.46 mV). The decks differ only in the load of the shared clock_fan
+inverter, seven clock splits instead of twenty-one, so the model's trim curve depends on the
+number of front ends in its deck by about 2 mV.
 
 Nothing else could be cut without breaking a rule. The delay walk reads each tap from the first
 edge that comes 2.4 ns after its select moves, past the edge that meets the switching tree, and
 that edge can come up to one clock period later, so 3.42 ns a tap is its floor. Its 12 ps step
-was set against the 10 ps run. The deser bench needs six words a case after reset for deser_words_compared (24 words). The
-trim deck's twenty-one codes are what the composed curve rests on. Moving offset_cal's clock into
+was set against the 10 ps run. The deser bench needs six words a case after reset for
+deser_words_compared (24 words). The trim deck's twenty-one codes are what the composed curve
+rests on. Moving offset_cal's clock into
 Icarus and packing the decisions with numpy gave the same codes for 8.2 CPU s against 8.2 to
 8.6 s, which is inside the machine's spread, so calibration.py was left as it was.
 
