@@ -551,9 +551,9 @@ band of offsets that agree with every decision.
 
 The trim curve split into three decks of seven codes took 145.9 CPU s against 142.9 s, because
 the deck's cost follows its devices, and the trip point at code 0 moved from -7.88 to -9.82 mV
-(code -63 from 137.01 to 134.46 mV). The decks differ only in the load of the shared clock_fan
-inverter, seven clock splits instead of twenty-one, so the model's trim curve depends on the
-number of front ends in its deck by about 2 mV.
+(code -63 from 137.01 to 134.46 mV). The decks differ in the load of their shared inverters,
+the clock_fan inverter above all (seven clock splits instead of twenty-one), so the model's trim
+curve depends on the number of front ends in its deck by about 2 mV.
 
 Nothing else could be cut without breaking a rule. The delay walk reads each tap from the first
 edge that comes 2.4 ns after its select moves, past the edge that meets the switching tree, and
