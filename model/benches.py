@@ -408,11 +408,15 @@ def trim_deck(corner, codes, guesses, half_window, steps, bias):
              kit_inverter("clock_b", "clock_fan", "clock_mid", "sup", 16))
     initial = []
     for index, code in enumerate(codes):
-        # each slicer has its own clock split as in rx_bit, with the deserialiser's clock input beside
-        # it; a shared buffer slowed the edge and moved the trip point by 23 mV at slow
+        # each slicer has its own driver and clock_split as in rx_bit, with the deserialiser's clock
+        # input beside it and the odd side's slicer and deserialiser on clkb; a shared buffer slowed
+        # the edge and moved the trip point by 23 mV at slow, and splits on one node fight through
+        # their pass gates
         deck.add(kit_inverter(f"clock{index}_a", f"clock{index}_n", "clock_fan", "sup", 4),
-                 kit_inverter(f"clock{index}_b", f"clock{index}", f"clock{index}_n", "sup", 8),
-                 f"cclock{index} clock{index} 0 15f")
+                 kit_inverter(f"clock{index}_b", f"clock{index}_fine", f"clock{index}_n", "sup", 8),
+                 f"xclock{index}_split clock{index}_fine clock{index} clock{index}_b clock{index}_mid sup 0 clock_split",
+                 f"cclock{index} clock{index} 0 15f",
+                 f"cclock{index}_b clock{index}_b 0 55f")
         pins = " ".join("level_high" if bit else "level_low" for bit in trim_bits(code))
         deck.add(f"clevel{index} level{index} 0 1",
                  f"bstep{index} 0 level{index} i=-v(update)*tanh(20*(v(q{index})-v(qb{index})))",

@@ -34,6 +34,16 @@ slow and fast. The slower clock edge of the larger group moved the trip point. E
 has its own clock split as rx_bit has (sg13g2_inv_4 and sg13g2_inv_8) with 15 fF for the
 deserialiser's clock input, and code 0 trips at 10.8 mV in every position at slow.
 
+When rx_bit took clock_split, the trim deck first hung the 21 splits on the shared clock_fan
+node. Every code at slow then gave one decision over the whole window
+(``signoff sim -j 1 --out build/chk/trim_slow signoff/tram_line.toml trim --corner slow``). In a
+hand run of that deck clock_fan rose to 0.5 V only, because each split's pass gate connects its
+input to clkb_mid, which the split's cross-coupled pair holds at the old level until the first
+inverter switches, so 21 splits fought one kit inverter. In rx_bit each split has delay_fine's
+output inverter to itself. The deck now gives each slicer a kit inverter pair (sg13g2_inv_4 and
+sg13g2_inv_8) ahead of its clock_split, with 55 fF on clkb for the odd slicer and deserialiser,
+and the same command resolves every code at slow (range 158.6 mV, step 5.1 mV).
+
 The trim curve still disagreed with the slicer bench at slow (+131.5 and 214.4 mV at codes +63
 and -63 against 142.8 and 141.3 mV). The run from rest was the cause. The bias dividers of the
 replica and the tia settle over tens of ns, so at slow the replica's output was 413 mV at the
