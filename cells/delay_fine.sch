@@ -12,18 +12,18 @@ C {ipin.sym} -600 200 0 0 {name=p5 lab=code[1]}
 C {ipin.sym} -600 240 0 0 {name=p6 lab=code[0]}
 C {iopin.sym} -600 280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 320 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0p l=0.13u w=0.925u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=x0}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {input buffer: light load on the shared line} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MI0n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input buffer: 1.5 um of gate in all, the spine load of before} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MI0n l=0.13u w=0.575u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=x0}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {input buffer: light load on the shared line} 440 -60 0 0 0.2 0.2 {}
+T {input buffer: trip point below mid-rail against the slow edge at the spine end} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MI1p l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=x0}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=x1}
