@@ -54,3 +54,36 @@ cw_nb6 nb6 0 2f
 cw_nb7 nb7 0 2f
 cw_nd0 nd0 0 2f
 cw_nd1 nd1 0 2f
+* each t dummy drives a stub as long as a tap wire
+cw_stub0 stub0 0 2f
+cw_stub1 stub1 0 2f
+cw_stub2 stub2 0 2f
+cw_stub3 stub3 0 2f
+cw_stub4 stub4 0 2f
+cw_stub5 stub5 0 2f
+cw_stub6 stub6 0 2f
+cw_stub7 stub7 0 2f
+cw_stub8 stub8 0 2f
+cw_stub9 stub9 0 2f
+cw_stub10 stub10 0 2f
+cw_stub11 stub11 0 2f
+cw_stub12 stub12 0 2f
+cw_stub13 stub13 0 2f
+cw_stub14 stub14 0 2f
+cw_stub15 stub15 0 2f
+cw_stub16 stub16 0 2f
+cw_stub17 stub17 0 2f
+cw_stub18 stub18 0 2f
+cw_stub19 stub19 0 2f
+cw_stub20 stub20 0 2f
+cw_stub21 stub21 0 2f
+cw_stub22 stub22 0 2f
+cw_stub23 stub23 0 2f
+cw_stub24 stub24 0 2f
+cw_stub25 stub25 0 2f
+cw_stub26 stub26 0 2f
+cw_stub27 stub27 0 2f
+cw_stub28 stub28 0 2f
+cw_stub29 stub29 0 2f
+cw_stub30 stub30 0 2f
+cw_stub31 stub31 0 2f

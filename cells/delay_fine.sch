@@ -96,18 +96,18 @@ C {lab_pin.sym} 420 270 0 1 {name=l54 lab=cb0}
 C {lab_pin.sym} 420 330 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l56 lab=vss}
 T {bit 0: code complement for the headers} 440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MLx10p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MLx10p l=0.13u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l57 lab=x1}
 C {lab_pin.sym} 820 330 0 1 {name=l58 lab=lox10}
 C {lab_pin.sym} 820 270 0 1 {name=l59 lab=hpx10}
 C {lab_pin.sym} 820 300 0 1 {name=l60 lab=vdd}
-T {bit 0 on x1: 1 unit, 0.8 of a line finger sets an eighth of a tap} 840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MLx10n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0 on x1: 1 unit, 1.04 of a line finger sets an eighth of a tap} 840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MLx10n l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l61 lab=x1}
 C {lab_pin.sym} 1220 270 0 1 {name=l62 lab=lox10}
 C {lab_pin.sym} 1220 330 0 1 {name=l63 lab=hnx10}
 C {lab_pin.sym} 1220 300 0 1 {name=l64 lab=vss}
-T {bit 0 on x1: 1 unit, 0.8 of a line finger sets an eighth of a tap} 1240 240 0 0 0.2 0.2 {}
+T {bit 0 on x1: 1 unit, 1.04 of a line finger sets an eighth of a tap} 1240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MHx10p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l65 lab=cb0}
 C {lab_pin.sym} 1620 330 0 1 {name=l66 lab=hpx10}
@@ -120,18 +120,18 @@ C {lab_pin.sym} 2020 270 0 1 {name=l70 lab=hnx10}
 C {lab_pin.sym} 2020 330 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2020 300 0 1 {name=l72 lab=vss}
 T {bit 0 on x1: footer, one a unit} 2040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=MLx20p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=MLx20p l=0.13u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 300 0 0 {name=l73 lab=x2}
 C {lab_pin.sym} 2420 330 0 1 {name=l74 lab=lox20}
 C {lab_pin.sym} 2420 270 0 1 {name=l75 lab=hpx20}
 C {lab_pin.sym} 2420 300 0 1 {name=l76 lab=vdd}
-T {bit 0 on x2: 1 unit, 0.8 of a line finger sets an eighth of a tap} 2440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MLx20n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0 on x2: 1 unit, 1.04 of a line finger sets an eighth of a tap} 2440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MLx20n l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 300 0 0 {name=l77 lab=x2}
 C {lab_pin.sym} 2820 270 0 1 {name=l78 lab=lox20}
 C {lab_pin.sym} 2820 330 0 1 {name=l79 lab=hnx20}
 C {lab_pin.sym} 2820 300 0 1 {name=l80 lab=vss}
-T {bit 0 on x2: 1 unit, 0.8 of a line finger sets an eighth of a tap} 2840 240 0 0 0.2 0.2 {}
+T {bit 0 on x2: 1 unit, 1.04 of a line finger sets an eighth of a tap} 2840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 300 0 0 {name=MHx20p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 300 0 0 {name=l81 lab=cb0}
 C {lab_pin.sym} 3220 330 0 1 {name=l82 lab=hpx20}
@@ -156,18 +156,18 @@ C {lab_pin.sym} 4420 270 0 1 {name=l94 lab=cb1}
 C {lab_pin.sym} 4420 330 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 4420 300 0 1 {name=l96 lab=vss}
 T {bit 1: code complement for the headers} 4440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MLx11p l=0.13u w=0.8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MLx11p l=0.13u w=1.04u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l97 lab=x1}
 C {lab_pin.sym} 20 630 0 1 {name=l98 lab=lox11}
 C {lab_pin.sym} 20 570 0 1 {name=l99 lab=hpx11}
 C {lab_pin.sym} 20 600 0 1 {name=l100 lab=vdd}
-T {bit 1 on x1: 2 units, 0.8 of a line finger sets an eighth of a tap} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MLx11n l=0.13u w=0.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1 on x1: 2 units, 1.04 of a line finger sets an eighth of a tap} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MLx11n l=0.13u w=0.52u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l101 lab=x1}
 C {lab_pin.sym} 420 570 0 1 {name=l102 lab=lox11}
 C {lab_pin.sym} 420 630 0 1 {name=l103 lab=hnx11}
 C {lab_pin.sym} 420 600 0 1 {name=l104 lab=vss}
-T {bit 1 on x1: 2 units, 0.8 of a line finger sets an eighth of a tap} 440 540 0 0 0.2 0.2 {}
+T {bit 1 on x1: 2 units, 1.04 of a line finger sets an eighth of a tap} 440 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MHx11p l=0.13u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l105 lab=cb1}
 C {lab_pin.sym} 820 630 0 1 {name=l106 lab=hpx11}
@@ -180,18 +180,18 @@ C {lab_pin.sym} 1220 570 0 1 {name=l110 lab=hnx11}
 C {lab_pin.sym} 1220 630 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l112 lab=vss}
 T {bit 1 on x1: footer, one a unit} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MLx21p l=0.13u w=0.8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MLx21p l=0.13u w=1.04u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 600 0 0 {name=l113 lab=x2}
 C {lab_pin.sym} 1620 630 0 1 {name=l114 lab=lox21}
 C {lab_pin.sym} 1620 570 0 1 {name=l115 lab=hpx21}
 C {lab_pin.sym} 1620 600 0 1 {name=l116 lab=vdd}
-T {bit 1 on x2: 2 units, 0.8 of a line finger sets an eighth of a tap} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MLx21n l=0.13u w=0.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1 on x2: 2 units, 1.04 of a line finger sets an eighth of a tap} 1640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MLx21n l=0.13u w=0.52u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 600 0 0 {name=l117 lab=x2}
 C {lab_pin.sym} 2020 570 0 1 {name=l118 lab=lox21}
 C {lab_pin.sym} 2020 630 0 1 {name=l119 lab=hnx21}
 C {lab_pin.sym} 2020 600 0 1 {name=l120 lab=vss}
-T {bit 1 on x2: 2 units, 0.8 of a line finger sets an eighth of a tap} 2040 540 0 0 0.2 0.2 {}
+T {bit 1 on x2: 2 units, 1.04 of a line finger sets an eighth of a tap} 2040 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MHx21p l=0.13u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 600 0 0 {name=l121 lab=cb1}
 C {lab_pin.sym} 2420 630 0 1 {name=l122 lab=hpx21}
@@ -216,18 +216,18 @@ C {lab_pin.sym} 3620 570 0 1 {name=l134 lab=cb2}
 C {lab_pin.sym} 3620 630 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 3620 600 0 1 {name=l136 lab=vss}
 T {bit 2: code complement for the headers} 3640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 600 0 0 {name=MLx12p l=0.13u w=0.8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 600 0 0 {name=MLx12p l=0.13u w=1.04u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 600 0 0 {name=l137 lab=x1}
 C {lab_pin.sym} 4020 630 0 1 {name=l138 lab=lox12}
 C {lab_pin.sym} 4020 570 0 1 {name=l139 lab=hpx12}
 C {lab_pin.sym} 4020 600 0 1 {name=l140 lab=vdd}
-T {bit 2 on x1: 4 units, 0.8 of a line finger sets an eighth of a tap} 4040 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 600 0 0 {name=MLx12n l=0.13u w=0.4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2 on x1: 4 units, 1.04 of a line finger sets an eighth of a tap} 4040 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 600 0 0 {name=MLx12n l=0.13u w=0.52u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4380 600 0 0 {name=l141 lab=x1}
 C {lab_pin.sym} 4420 570 0 1 {name=l142 lab=lox12}
 C {lab_pin.sym} 4420 630 0 1 {name=l143 lab=hnx12}
 C {lab_pin.sym} 4420 600 0 1 {name=l144 lab=vss}
-T {bit 2 on x1: 4 units, 0.8 of a line finger sets an eighth of a tap} 4440 540 0 0 0.2 0.2 {}
+T {bit 2 on x1: 4 units, 1.04 of a line finger sets an eighth of a tap} 4440 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MHx12p l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l145 lab=cb2}
 C {lab_pin.sym} 20 930 0 1 {name=l146 lab=hpx12}
@@ -240,18 +240,18 @@ C {lab_pin.sym} 420 870 0 1 {name=l150 lab=hnx12}
 C {lab_pin.sym} 420 930 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 420 900 0 1 {name=l152 lab=vss}
 T {bit 2 on x1: footer, one a unit} 440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MLx22p l=0.13u w=0.8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MLx22p l=0.13u w=1.04u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 900 0 0 {name=l153 lab=x2}
 C {lab_pin.sym} 820 930 0 1 {name=l154 lab=lox22}
 C {lab_pin.sym} 820 870 0 1 {name=l155 lab=hpx22}
 C {lab_pin.sym} 820 900 0 1 {name=l156 lab=vdd}
-T {bit 2 on x2: 4 units, 0.8 of a line finger sets an eighth of a tap} 840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MLx22n l=0.13u w=0.4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2 on x2: 4 units, 1.04 of a line finger sets an eighth of a tap} 840 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MLx22n l=0.13u w=0.52u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l157 lab=x2}
 C {lab_pin.sym} 1220 870 0 1 {name=l158 lab=lox22}
 C {lab_pin.sym} 1220 930 0 1 {name=l159 lab=hnx22}
 C {lab_pin.sym} 1220 900 0 1 {name=l160 lab=vss}
-T {bit 2 on x2: 4 units, 0.8 of a line finger sets an eighth of a tap} 1240 840 0 0 0.2 0.2 {}
+T {bit 2 on x2: 4 units, 1.04 of a line finger sets an eighth of a tap} 1240 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MHx22p l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l161 lab=cb2}
 C {lab_pin.sym} 1620 930 0 1 {name=l162 lab=hpx22}
@@ -276,18 +276,18 @@ C {lab_pin.sym} 2820 870 0 1 {name=l174 lab=cb3}
 C {lab_pin.sym} 2820 930 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 2820 900 0 1 {name=l176 lab=vss}
 T {bit 3: code complement for the headers} 2840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 900 0 0 {name=MLx13p l=0.13u w=0.8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 900 0 0 {name=MLx13p l=0.13u w=1.04u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 900 0 0 {name=l177 lab=x1}
 C {lab_pin.sym} 3220 930 0 1 {name=l178 lab=lox13}
 C {lab_pin.sym} 3220 870 0 1 {name=l179 lab=hpx13}
 C {lab_pin.sym} 3220 900 0 1 {name=l180 lab=vdd}
-T {bit 3 on x1: 8 units, 0.8 of a line finger sets an eighth of a tap} 3240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 900 0 0 {name=MLx13n l=0.13u w=0.4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3 on x1: 8 units, 1.04 of a line finger sets an eighth of a tap} 3240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 900 0 0 {name=MLx13n l=0.13u w=0.52u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 900 0 0 {name=l181 lab=x1}
 C {lab_pin.sym} 3620 870 0 1 {name=l182 lab=lox13}
 C {lab_pin.sym} 3620 930 0 1 {name=l183 lab=hnx13}
 C {lab_pin.sym} 3620 900 0 1 {name=l184 lab=vss}
-T {bit 3 on x1: 8 units, 0.8 of a line finger sets an eighth of a tap} 3640 840 0 0 0.2 0.2 {}
+T {bit 3 on x1: 8 units, 1.04 of a line finger sets an eighth of a tap} 3640 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 900 0 0 {name=MHx13p l=0.13u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 900 0 0 {name=l185 lab=cb3}
 C {lab_pin.sym} 4020 930 0 1 {name=l186 lab=hpx13}
@@ -300,18 +300,18 @@ C {lab_pin.sym} 4420 870 0 1 {name=l190 lab=hnx13}
 C {lab_pin.sym} 4420 930 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 4420 900 0 1 {name=l192 lab=vss}
 T {bit 3 on x1: footer, one a unit} 4440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MLx23p l=0.13u w=0.8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MLx23p l=0.13u w=1.04u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l193 lab=x2}
 C {lab_pin.sym} 20 1230 0 1 {name=l194 lab=lox23}
 C {lab_pin.sym} 20 1170 0 1 {name=l195 lab=hpx23}
 C {lab_pin.sym} 20 1200 0 1 {name=l196 lab=vdd}
-T {bit 3 on x2: 8 units, 0.8 of a line finger sets an eighth of a tap} 40 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MLx23n l=0.13u w=0.4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3 on x2: 8 units, 1.04 of a line finger sets an eighth of a tap} 40 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MLx23n l=0.13u w=0.52u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1200 0 0 {name=l197 lab=x2}
 C {lab_pin.sym} 420 1170 0 1 {name=l198 lab=lox23}
 C {lab_pin.sym} 420 1230 0 1 {name=l199 lab=hnx23}
 C {lab_pin.sym} 420 1200 0 1 {name=l200 lab=vss}
-T {bit 3 on x2: 8 units, 0.8 of a line finger sets an eighth of a tap} 440 1140 0 0 0.2 0.2 {}
+T {bit 3 on x2: 8 units, 1.04 of a line finger sets an eighth of a tap} 440 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MHx23p l=0.13u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1200 0 0 {name=l201 lab=cb3}
 C {lab_pin.sym} 820 1230 0 1 {name=l202 lab=hpx23}
