@@ -90,7 +90,7 @@ def delay_tables(delays, vdd, taps=32):
     start = 0.4e-9
     last_tap = [delays[f"v(xcoarse.u{tap})"] for tap in range(taps)]
     taps_s = edge_delays(time, delays["v(clock_in)"], last_tap, vdd / 2, start, rising=False,
-                         reach=2.9e-9)
+                         reach=3.9e-9)
     fine = np.array([edge_delays(time, delays["v(lumped)"], [delays[f"v(fine{code}_clk)"]], vdd / 2, start)[0]
                      for code in range(16)])
     spine = np.array([edge_delays(time, delays["v(spine0)"], [delays[f"v(spine{bit + 1})"]], vdd / 2, start)[0]

@@ -529,7 +529,8 @@ def clock_delays(corner, fine_codes=range(16), taps=32):
     saves += [f"v(xcoarse.u{tap})" for tap in range(taps)]
     saves += [f"v(spine{bit + 1})" for bit in range(SPINE_BITS)]
     saves += [f"v(fine{code}_clk)" for code in fine_codes]
-    stop = 0.5e-9 + 3.3e-9
+    # u31 falls about 3.5 ns after clock_in at slow
+    stop = 0.5e-9 + 4.3e-9
     return run_analysis(deck, "clock_delays", f".tran 1p {stop * 1e12:.0f}p 0 5p", saves)
 
 
