@@ -16,7 +16,11 @@ has one DC solution and starts balanced.
 
 delay_coarse is a line of 64 inverters (1 um nmos, 2 um pmos, two fingers) with a dummy inverter
 on the last tap. Tap k is taken at the first inverter of pair k (node u_k) by a tap buffer (1 um
-nmos, 2 um pmos), so every line node carries the same load whichever tap is selected. sel[4:0] is
+nmos, 2 um pmos), so every line node carries the same load whichever tap is selected. The second
+node of each pair (t_k) carries a copy of the tap buffer whose output (stub_k) drives the drain
+junctions of two leaf switches (0.5 um nmos and 1 um pmos, off) and 2 fF of wire, as a tap carries
+its leaf switch, half the time a second one through the first mux level, and its wire. Both
+inverters of a pair then see the same load, so their rise-fall differences cancel. sel[4:0] is
 converted to Gray code by transmission-gate xors and retimed by five static flip-flops clocked
 from out through two inverters. The master's feedback passes a transmission gate that is off while
 the master is transparent, so the write never fights the keeper. The 32:1 mux is a
@@ -27,18 +31,21 @@ at full swing at 1 GHz. The select lines of the first two levels are driven by i
 pmos and 8 um nmos behind a predriver of 4 um and 2 um, and those of the other three levels by
 inverters of 4 um and 2 um behind the flops, so the tap and repeater edges that couple into the
 gates of the tree hardly move them. Two inverters restore the edge and drive the output. The cell
-holds 466 devices.
+holds 594 devices (658 transistors, because the stub junctions are two in parallel).
 
 delay_fine contains an input buffer, two switched stages, a line inverter, a stage of two line
-inverters and an output inverter that drives the clock splitters. The switched stages (x1 and x2)
-are copies of the coarse line's inverter, and the stages after them load each switched node as the
-line loads its own nodes. Bit b of code switches 2^b unit loads onto x1 and as many onto x2. A
-unit load is an inverter of 0.4 um nmos and 0.8 um pmos (0.8 of a line finger) with its input on
-the switched node and its output open, whose sources reach the rails through a footer (0.5 um) and
-a header (1 um) driven by the code bit and its complement. A unit that is switched off keeps its
-gate on the node, but its sources float and it draws little channel charge, so the step is the
-gate charge of the same devices that load the line. Because each bit loads one node that rises and
-one that falls, both clock edges move by the same amount. The cell holds 52 devices.
+inverters and an output inverter that drives the clock splitters. The input buffer (0.925 um pmos,
+0.575 um nmos) has its trip point below mid-rail, because it takes the slow edge at the far end of
+the spine, and it keeps the 1.5 um of gate that the spine's load estimate assumes. The switched
+stages (x1 and x2) are copies of the coarse line's inverter, and the stages after them load each
+switched node as the line loads its own nodes. Bit b of code switches 2^b unit loads onto x1 and as
+many onto x2. A unit load is an inverter of 0.52 um nmos and 1.04 um pmos (1.04 of a line finger)
+with its input on the switched node and its output open, whose sources reach the rails through a
+footer (0.5 um) and a header (1 um) driven by the code bit and its complement. A unit that is
+switched off keeps its gate on the node, but its sources float and it draws little channel charge,
+so the step is the gate charge of the same devices that load the line. Because each bit loads one
+node that rises and one that falls, both clock edges move by the same amount. The cell holds 52
+devices.
 
 Each bit splits the output of its delay_fine (clk_fine) into clk for the even slicer and clkb
 for the odd one in clock_split, a hand-written subcircuit of rx_bit. clk passes two inverters,
@@ -127,72 +134,68 @@ periods. coarse_added_ps is the high time at the spine's end less that of the in
 fine_added_ps the high time at clk_fine less that at the spine's end. pin_added_ps is the high time
 at the even slicer's pin less that of the input. even_odd_added_ps is the spacing from the even
 pin's rising edge to the odd pin's less the input's high time, and split_added_ps the same spacing
-less the high time of clk_fine. Results of `signoff sim -j 1 --out build/chain/CORNER
-signoff/tram_line.toml clock_chain --corner CORNER`, one run a corner without mismatch, on the
-schematic with estimated wire loads:
+less the high time of clk_fine. Tap 31 is the result of `signoff sim -j 1 --out
+build/chain_a2/CORNER signoff/tram_line.toml clock_chain --corner CORNER`, and tap 0 that of a
+copy of its run deck with the coarse selects tied low (build/chain_tap0/CORNER, `ngspice -b
+run.sp`). Both are one run a corner without mismatch, on the schematic with estimated wire loads.
 
-| figure (ps) | typ | slow | fast |
-|---|---|---|---|
-| coarse_added_ps | 8.1 | -28.3 | -8.7 |
-| fine_added_ps | -11.4 | -17.3 | -5.5 |
-| pin_added_ps | 9.6 | -26.5 | -4.7 |
-| even_odd_added_ps | -3.1 | -46.5 | -12.9 |
-| split_added_ps | 0.2 | -0.9 | 1.3 |
+| figure (ps) | tap 31, typ | slow | fast | tap 0, typ | slow | fast |
+|---|---|---|---|---|---|---|
+| coarse_added_ps | -2.6 | -4.9 | -0.9 | -1.6 | -1.4 | -0.3 |
+| fine_added_ps | -0.7 | 4.0 | 2.5 | -0.6 | 6.4 | 2.9 |
+| pin_added_ps | 9.7 | 18.8 | 11.2 | 10.8 | 24.5 | 12.3 |
+| even_odd_added_ps | -3.1 | -0.6 | 3.2 | -2.1 | 5.4 | 4.1 |
+| split_added_ps | 0.3 | 0.3 | 1.6 | 0.2 | 0.4 | 1.6 |
 
-Without any mismatch the path after clk_buffer puts the odd slicer's edge 46.5 ps early at slow
-and 12.9 ps early at fast, outside the 10 ps either way of the timing budget, and the corrector
-cannot see it. clock_split itself adds less than 1.3 ps. The loss arises in delay_coarse and in
-delay_fine (stages below), and the lane's aperture run gave -48.4 ps at slow at the slicers
-(model notes, design notes) with the previous split. Sizing inside clk_buffer cannot remove it.
-The corrector would have to compare the averages of the bit's own clk and clkb, or the path would
-need a trim.
+Without mismatch the path after clk_buffer puts the odd slicer's edge within 5.4 ps of half a
+period at both taps and every corner. Before the t dummies of delay_coarse and the present input
+buffer of delay_fine it was 46.5 ps early at slow (design notes). The corrector cannot see this
+part. It adds to clk_buffer's own error, which reaches -10.25 ps at slow over mismatch, so the
+10 ps either way of the timing budget is still not met in every case. What remains comes from the
+tree and the output of delay_coarse, from delay_fine, whose own change at slow grows with the high
+time that it receives (4.0 ps at tap 31, 6.4 ps at tap 0), and from the split. pin_added_ps is
+large because the even pin passes two inverters after clk_fine, and only the spacing of the two
+pins matters to the slicers.
 
-The high time along the path was measured in a copy of the clock_chain run deck of each corner
-with the inner nodes saved (`ngspice -b run.sp` in build/stages/CORNER, schematic). Each figure is
-the mean over the same ten periods, taken in the phase of the clock, so an inverting node gives
-1000 ps less its own high time. The change is that from the node above.
+The high time along the path at tap 31 was measured in a copy of the clock_chain run deck of each
+corner with the inner nodes saved (`ngspice -b run.sp` in build/hand/final/CORNER, schematic).
+Each figure is the mean over the same ten periods, taken in the phase of the clock, so an
+inverting node gives 1000 ps less its own high time. The change is that from the node above.
 
 | node | stage | typ (ps) | change | slow (ps) | change | fast (ps) | change |
 |---|---|---|---|---|---|---|---|
-| clk_square | input | 510.8 | | 511.6 | | 506.4 | |
-| u0 | first line inverter | 509.5 | -1.4 | 507.9 | -3.7 | 504.3 | -2.1 |
-| u8 | line | 511.8 | 2.4 | 501.8 | -6.1 | 502.1 | -2.2 |
-| u16 | line | 514.1 | 2.3 | 495.8 | -6.0 | 500.0 | -2.1 |
-| u24 | line | 517.6 | 3.5 | 489.5 | -6.3 | 497.9 | -2.0 |
-| u31 | line | 519.9 | 2.3 | 484.5 | -5.0 | 496.0 | -1.9 |
-| tap31 | tap buffer | 523.0 | 3.1 | 487.8 | 3.3 | 498.5 | 2.5 |
-| ma8 | first mux level | 522.3 | -0.8 | 487.6 | -0.2 | 499.1 | 0.6 |
-| mb4 | second mux level | 519.2 | -3.1 | 484.0 | -3.6 | 498.1 | -1.0 |
-| nb4 | repeater | 508.1 | -11.1 | 470.0 | -14.0 | 490.4 | -7.7 |
-| mc2 | third mux level | 507.7 | -0.3 | 467.9 | -2.1 | 489.8 | -0.7 |
-| md1 | fourth mux level | 510.1 | 2.3 | 471.5 | 3.7 | 490.6 | 0.8 |
-| nd1 | repeater | 520.9 | 10.9 | 485.1 | 13.6 | 498.4 | 7.8 |
-| mux | fifth mux level | 519.4 | -1.6 | 483.4 | -1.7 | 497.5 | -0.9 |
-| ob | output restore | 514.1 | -5.3 | 477.1 | -6.3 | 493.2 | -4.2 |
-| out | output restore | 517.4 | 3.3 | 480.7 | 3.6 | 496.6 | 3.4 |
-| net1 | buf_16, first stage | 520.5 | 3.1 | 484.2 | 3.5 | 498.4 | 1.8 |
-| clk_coarse_root | buf_16, output | 519.0 | -1.5 | 483.4 | -0.8 | 497.8 | -0.6 |
-| clk_coarse | far end of the spine | 518.9 | -0.1 | 483.3 | -0.1 | 497.7 | -0.1 |
-| x0 | delay_fine input buffer | 510.0 | -9.0 | 470.2 | -13.2 | 491.4 | -6.3 |
-| x1 | first switched stage | 512.8 | 2.8 | 477.1 | 6.9 | 495.4 | 4.1 |
-| x2 | second switched stage | 505.4 | -7.4 | 467.0 | -10.1 | 490.6 | -4.8 |
-| x3 | line inverter | 512.2 | 6.9 | 473.1 | 6.1 | 495.7 | 5.1 |
-| x4 | line inverter | 509.3 | -2.9 | 468.3 | -4.8 | 492.4 | -3.4 |
-| clk_fine | output inverter | 507.5 | -1.8 | 466.0 | -2.3 | 492.2 | -0.2 |
+| clk_square | input | 510.8 |  | 511.6 |  | 506.4 |  |
+| u0 | first line inverter | 509.5 | -1.3 | 508.0 | -3.7 | 504.3 | -2.0 |
+| u8 | line | 509.5 | 0.0 | 507.8 | -0.2 | 504.2 | -0.2 |
+| u16 | line | 509.5 | 0.0 | 507.6 | -0.2 | 504.0 | -0.2 |
+| u24 | line | 509.4 | -0.2 | 507.1 | -0.5 | 504.2 | 0.2 |
+| u31 | line | 509.3 | 0.0 | 506.8 | -0.4 | 503.7 | -0.5 |
+| tap31 | tap buffer | 511.5 | 2.1 | 509.9 | 3.1 | 506.5 | 2.8 |
+| ma8 | first mux level | 510.9 | -0.6 | 510.2 | 0.4 | 506.7 | 0.2 |
+| mb4 | second mux level | 507.8 | -3.1 | 506.4 | -3.8 | 505.9 | -0.7 |
+| nb4 | repeater | 496.8 | -11.1 | 493.1 | -13.3 | 498.1 | -7.9 |
+| mc2 | third mux level | 496.0 | -0.7 | 491.6 | -1.5 | 497.6 | -0.5 |
+| md1 | fourth mux level | 499.1 | 3.1 | 495.1 | 3.5 | 498.4 | 0.9 |
+| nd1 | repeater | 510.1 | 11.0 | 508.8 | 13.7 | 506.1 | 7.7 |
+| mux | fifth mux level | 508.5 | -1.5 | 507.0 | -1.8 | 505.2 | -0.9 |
+| ob | output restore | 503.2 | -5.4 | 500.6 | -6.3 | 500.9 | -4.3 |
+| out | output restore | 506.6 | 3.4 | 504.2 | 3.6 | 504.4 | 3.5 |
+| net1 | buf_16, first stage | 509.9 | 3.3 | 507.7 | 3.5 | 505.9 | 1.6 |
+| clk_coarse_root | buf_16, output | 508.3 | -1.6 | 506.8 | -0.9 | 505.5 | -0.4 |
+| clk_coarse | far end of the spine | 508.2 | -0.1 | 506.7 | -0.1 | 505.5 | 0.0 |
+| x0 | delay_fine input buffer | 505.7 | -2.5 | 502.9 | -3.8 | 503.7 | -1.8 |
+| x1 | first switched stage | 511.5 | 5.8 | 517.0 | 14.1 | 510.3 | 6.6 |
+| x2 | second switched stage | 503.6 | -7.9 | 511.1 | -5.8 | 505.5 | -4.8 |
+| x3 | line inverter | 512.7 | 9.1 | 518.9 | 7.7 | 511.8 | 6.3 |
+| x4 | line inverter | 509.3 | -3.4 | 513.2 | -5.7 | 508.2 | -3.6 |
+| clk_fine | output inverter | 507.5 | -1.9 | 510.7 | -2.5 | 508.0 | -0.3 |
 
-At slow the line loses 27 ps from clk_square to u31, a steady 0.76 ps for every pair of inverters,
-and delay_fine 17 ps, of which the input buffer gives 13 ps. The two repeaters of the mux tree move
-the high time by 14 ps each, in opposite directions, and cancel. Every inverter that takes a slow
-edge (the repeaters, x0 behind the spine, the stages behind the switched nodes) lengthens its own
-high output, which fits a trip point above mid-rail (at slow the line's falling edges take 41 ps
-from 80 to 20 % against 39 ps for its rising edges).
-In the line the u nodes carry the tap buffers and the t nodes do not, so the two inverters of a
-pair differ in load and their rise-fall differences no longer cancel. That drift changes sign
-with the corner (0.33 ps a pair at typ, -0.76 at slow, -0.27 at fast), so no P/N ratio of the line
-removes it at all three corners. A copy of the tap buffer's gate on every t node would remove it,
-but it lengthens every tap, while the step across a coarse boundary already reaches 16.6 ps of its
-20 ps at slow, so it would move the delay rows. The input buffer of delay_fine is the largest single stage, but it gives at most 13 of the
-46.5 ps at slow, so no change was made to delay_coarse or delay_fine.
+The line keeps its high time within 1.2 ps from u0 to u31 at every corner. The two repeaters of the
+mux tree move the high time by up to 14 ps each, in opposite directions, and cancel. Every
+inverter that takes a slow edge (the repeaters, the stages behind the switched nodes) lengthens
+its own high output, which fits a trip point above mid-rail. In delay_fine the first switched stage
+(x1, behind the input buffer and carrying fifteen unit loads at code 15) gives 14.1 ps at slow,
+and the stages after it take most of that back.
 
 Delay walk
 ~~~~~~~~~~
@@ -212,38 +215,43 @@ The step across a coarse boundary is the tap step less seven fine steps. It stay
 20 ps at every corner only when the taps are equal to a few picoseconds and the fine-to-tap ratio
 lies between 0.11 and 0.143.
 
-Results of `signoff sim signoff/tram_line.toml delay --corner CORNER` on the schematic with
-estimated wire loads. The crossed corners are `--corner slow --at temp=-40` (ss, 1.14 V, -40 C)
-and `--corner fast --at temp=125 --at vdd=1.14` (ff, 1.14 V, 125 C). `--at` sets deck parameters
-only and refuses res and cap, so the two corners of transistors against passives (ss, 1.14 V,
-125 C with best-case resistors and capacitors, and ff, 1.26 V, -40 C with worst-case ones) were
-run as corners added to a copy of the configuration. The delay path holds no kit resistor or
-capacitor, and those two corners repeat slow and fast. even_odd and odd_even are the mean coarse
-steps from an even tap to the next odd tap and back, computed from the tap delays below.
-fine_ratio is the mean fine step over the mean tap step, and the boundary figures are the smallest
-and largest walked steps across a tap boundary. cpu_s is the CPU time that ngspice reports for the
-transient.
+Results of `signoff sim --out build/delay_a2/CORNER signoff/tram_line.toml delay --corner CORNER` on
+the schematic with estimated wire loads. The crossed corners are `--corner slow --at temp=-40` (ss,
+1.14 V, -40 C) and `--corner fast --at temp=125 --at vdd=1.14` (ff, 1.14 V, 125 C), whose folders
+are build/delay_a2/ss_cold and build/delay_a2/ff_hot. The delay path holds no kit resistor or
+capacitor, so the corners of transistors against passives repeat slow and fast. even_odd and
+odd_even are the mean coarse steps from an even tap to the next odd tap and back, computed from the
+tap delays below. fine_ratio is the mean fine step over the mean tap step, and the boundary figures
+are the smallest and largest walked steps across a tap boundary. cpu_s is the CPU time that ngspice
+reports for the transient.
 
-| figure | typ | slow | fast | ss, -40 C | ff, 1.14 V, 125 C | slow, best passives | fast, worst passives |
-|---|---|---|---|---|---|---|---|
-| min_step_ps | 6.0 | 9.3 | 2.9 | 5.4 | 5.4 | 9.3 | 2.9 |
-| max_step_ps | 8.6 | 16.6 | 6.5 | 14.5 | 8.0 | 16.6 | 6.5 |
-| range_ps | 1963 | 2747 | 1448 | 2681 | 1829 | 2747 | 1448 |
-| short_cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| coarse_step_ps | 61.6 | 86.3 | 45.4 | 84.1 | 57.3 | 86.3 | 45.4 |
-| coarse_min_step_ps | 60.5 | 83.4 | 44.0 | 79.2 | 56.5 | 83.4 | 44.0 |
-| coarse_max_step_ps | 63.1 | 89.3 | 47.0 | 88.3 | 58.9 | 89.3 | 47.0 |
-| even_odd | 61.9 | 88.0 | 45.6 | 86.8 | 57.7 | 88.0 | 45.6 |
-| odd_even | 61.2 | 84.4 | 45.1 | 81.2 | 56.9 | 84.4 | 45.1 |
-| fine_step_ps | 7.8 | 10.4 | 5.9 | 10.6 | 7.3 | 10.4 | 5.9 |
-| fine_ratio | 0.126 | 0.121 | 0.129 | 0.125 | 0.127 | 0.121 | 0.129 |
-| boundary_min_ps | 6.0 | 10.6 | 2.9 | 5.4 | 5.4 | 10.6 | 2.9 |
-| boundary_max_ps | 8.6 | 16.6 | 5.9 | 14.5 | 7.8 | 16.6 | 5.9 |
-| deskew_min_step_ps | 7.3 | 10.6 | 5.9 | 10.8 | 7.1 | 10.6 | 5.9 |
-| deskew_max_step_ps | 10.3 | 11.5 | 8.3 | 15.2 | 8.3 | 11.5 | 8.3 |
-| tap0_delay_ps | 513.8 | 725.9 | 367.0 | 720.5 | 460.5 | 725.9 | 367.0 |
-| fine0_delay_ps | 289.2 | 409.9 | 206.1 | 393.7 | 262.7 | 409.9 | 206.1 |
-| cpu_s | 195 | 173 | 193 | 167 | 191 | 181 | 192 |
+| figure | typ | slow | fast | ss, -40 C | ff, 1.14 V, 125 C |
+|---|---|---|---|---|---|
+| min_step_ps | 5.0 | 12.2 | 1.9 | 8.6 | 5.5 |
+| max_step_ps | 11.1 | 18.0 | 8.3 | 14.4 | 10.0 |
+| range_ps | 2527 | 3504 | 1854 | 3438 | 2331 |
+| short_cycles | 0 | 0 | 0 | 0 | 1 |
+| coarse_step_ps | 79.2 | 110.0 | 58.0 | 107.8 | 73.1 |
+| coarse_min_step_ps | 77.3 | 107.2 | 57.0 | 105.6 | 72.0 |
+| coarse_max_step_ps | 80.8 | 112.3 | 58.8 | 110.2 | 74.4 |
+| even_odd | 79.9 | 110.5 | 58.2 | 108.2 | 73.5 |
+| odd_even | 78.4 | 109.5 | 57.8 | 107.3 | 72.6 |
+| fine_step_ps | 10.3 | 13.5 | 7.9 | 13.9 | 9.5 |
+| fine_ratio | 0.130 | 0.123 | 0.136 | 0.129 | 0.130 |
+| boundary_min_ps | 5.0 | 12.9 | 1.9 | 8.6 | 5.5 |
+| boundary_max_ps | 8.5 | 18.0 | 3.6 | 13.2 | 7.9 |
+| deskew_min_step_ps | 10.6 | 8.6 | 7.6 | 10.8 | 9.6 |
+| deskew_max_step_ps | 12.4 | 15.5 | 10.3 | 20.4 | 10.4 |
+| tap0_delay_ps | 512.6 | 724.8 | 366.6 | 719.5 | 459.8 |
+| fine0_delay_ps | 301.9 | 430.1 | 213.1 | 412.8 | 273.4 |
+| cpu_s | 434 | 443 | 472 | 521 | 496 |
+
+The one short cycle at ff, 1.14 V, 125 C is not a tap step. The walk ends at 120.02 ns, when every
+select returns and the tap jumps from 31 to 0, and at that corner div4's first counted edge falls
+at 24.1 ns, so the 25th rising edge (121.84 ns) is the first after the jump, 3.73 ns after the
+one before. Every interval during the walk lies between 4.07 and 4.15 ns. At fast the same jump
+falls inside the window and gave a long interval (4.26 ns). It stays a listed miss of the bench
+at that corner until the bench counts only the edges of the walk.
 
 The tap delay runs from the bench's clock input (ckin) to out, and fine0_delay_ps from out to the
 output of delay_fine at code 0. The delay from ckin to the output of delay_fine at walked code
@@ -251,61 +259,61 @@ output of delay_fine at code 0. The delay from ckin to the output of delay_fine 
 
 Tap delays (ps).
 
-| tap | typ | slow | fast | ss, -40 C | ff, 1.14 V, 125 C | slow, best passives | fast, worst passives |
-|---|---|---|---|---|---|---|---|
-| 0 | 513.8 | 725.9 | 367.0 | 720.5 | 460.5 | 725.9 | 367.0 |
-| 1 | 575.6 | 813.0 | 412.8 | 806.4 | 518.4 | 813.0 | 412.8 |
-| 2 | 636.9 | 898.5 | 457.7 | 888.5 | 575.2 | 898.5 | 457.7 |
-| 3 | 697.5 | 986.3 | 503.6 | 975.5 | 633.0 | 986.3 | 503.6 |
-| 4 | 759.0 | 1070.5 | 548.5 | 1055.9 | 689.8 | 1070.5 | 548.5 |
-| 5 | 821.0 | 1158.0 | 594.1 | 1141.8 | 747.6 | 1158.0 | 594.1 |
-| 6 | 882.0 | 1242.5 | 639.1 | 1223.3 | 804.9 | 1242.5 | 639.1 |
-| 7 | 944.6 | 1330.5 | 684.9 | 1309.8 | 862.5 | 1330.5 | 684.9 |
-| 8 | 1005.1 | 1414.7 | 729.9 | 1391.8 | 919.1 | 1414.7 | 729.9 |
-| 9 | 1066.9 | 1502.4 | 775.5 | 1477.4 | 976.6 | 1502.4 | 775.5 |
-| 10 | 1128.0 | 1586.9 | 820.7 | 1558.8 | 1033.8 | 1586.9 | 820.7 |
-| 11 | 1189.9 | 1675.0 | 866.1 | 1644.6 | 1091.6 | 1675.0 | 866.1 |
-| 12 | 1251.5 | 1759.8 | 911.4 | 1727.1 | 1148.5 | 1759.8 | 911.4 |
-| 13 | 1313.5 | 1849.2 | 956.6 | 1815.4 | 1206.3 | 1849.2 | 956.6 |
-| 14 | 1374.6 | 1932.7 | 1001.9 | 1895.4 | 1263.3 | 1932.7 | 1001.9 |
-| 15 | 1436.8 | 2020.8 | 1047.8 | 1982.3 | 1320.8 | 2020.8 | 1047.8 |
-| 16 | 1498.6 | 2105.3 | 1093.0 | 2064.3 | 1378.0 | 2105.3 | 1093.0 |
-| 17 | 1560.2 | 2194.0 | 1138.6 | 2152.2 | 1435.5 | 2194.0 | 1138.6 |
-| 18 | 1621.1 | 2277.4 | 1182.6 | 2231.4 | 1492.2 | 2277.4 | 1182.6 |
-| 19 | 1682.7 | 2365.5 | 1229.6 | 2317.9 | 1550.2 | 2365.5 | 1229.6 |
-| 20 | 1744.3 | 2449.9 | 1274.4 | 2400.0 | 1607.7 | 2449.9 | 1274.4 |
-| 21 | 1805.3 | 2537.2 | 1320.0 | 2487.1 | 1664.8 | 2537.2 | 1320.0 |
-| 22 | 1866.8 | 2622.6 | 1365.0 | 2568.2 | 1722.0 | 2622.6 | 1365.0 |
-| 23 | 1928.7 | 2710.4 | 1410.9 | 2653.7 | 1779.9 | 2710.4 | 1410.9 |
-| 24 | 1989.8 | 2794.8 | 1456.2 | 2735.2 | 1836.9 | 2794.8 | 1456.2 |
-| 25 | 2051.6 | 2882.8 | 1501.1 | 2822.2 | 1895.0 | 2882.8 | 1501.1 |
-| 26 | 2112.7 | 2967.5 | 1547.1 | 2903.8 | 1951.6 | 2967.5 | 1547.1 |
-| 27 | 2174.3 | 3056.1 | 1592.5 | 2990.8 | 2009.0 | 3056.1 | 1592.5 |
-| 28 | 2235.6 | 3140.1 | 1638.3 | 3072.6 | 2065.7 | 3140.1 | 1638.3 |
-| 29 | 2297.8 | 3228.9 | 1683.0 | 3160.4 | 2124.6 | 3228.9 | 1683.0 |
-| 30 | 2358.9 | 3312.3 | 1728.3 | 3239.9 | 2181.3 | 3312.3 | 1728.3 |
-| 31 | 2422.0 | 3399.8 | 1773.9 | 3327.3 | 2238.2 | 3399.8 | 1773.9 |
+| tap | typ | slow | fast |
+|---|---|---|---|
+| 0 | 512.6 | 724.8 | 366.6 |
+| 1 | 593.0 | 834.3 | 424.7 |
+| 2 | 670.7 | 945.2 | 482.2 |
+| 3 | 751.4 | 1056.1 | 540.5 |
+| 4 | 828.7 | 1163.4 | 598.5 |
+| 5 | 908.9 | 1273.4 | 656.7 |
+| 6 | 987.0 | 1383.9 | 714.5 |
+| 7 | 1067.3 | 1495.5 | 772.9 |
+| 8 | 1145.4 | 1603.7 | 829.9 |
+| 9 | 1225.4 | 1714.1 | 888.2 |
+| 10 | 1303.9 | 1824.4 | 945.9 |
+| 11 | 1383.7 | 1934.7 | 1004.2 |
+| 12 | 1461.7 | 2045.1 | 1062.0 |
+| 13 | 1542.3 | 2154.0 | 1120.4 |
+| 14 | 1621.0 | 2263.1 | 1178.2 |
+| 15 | 1701.8 | 2375.4 | 1236.8 |
+| 16 | 1779.7 | 2484.8 | 1294.5 |
+| 17 | 1860.1 | 2594.5 | 1352.8 |
+| 18 | 1938.0 | 2704.3 | 1410.9 |
+| 19 | 2018.2 | 2816.0 | 1468.6 |
+| 20 | 2096.4 | 2925.1 | 1527.2 |
+| 21 | 2175.2 | 3034.4 | 1584.8 |
+| 22 | 2254.7 | 3143.2 | 1642.8 |
+| 23 | 2335.1 | 3254.8 | 1700.6 |
+| 24 | 2413.3 | 3364.7 | 1759.3 |
+| 25 | 2492.0 | 3474.9 | 1817.5 |
+| 26 | 2571.8 | 3584.6 | 1875.4 |
+| 27 | 2651.8 | 3695.1 | 1933.5 |
+| 28 | 2731.3 | 3805.8 | 1991.0 |
+| 29 | 2809.9 | 3916.1 | 2049.6 |
+| 30 | 2889.0 | 4024.2 | 2107.1 |
+| 31 | 2967.4 | 4134.5 | 2165.9 |
 
 Fine delays over code 0 (ps), each the mean of the four taps that carried the code.
 
-| fine code | typ | slow | fast | ss, -40 C | ff, 1.14 V, 125 C | slow, best passives | fast, worst passives |
-|---|---|---|---|---|---|---|---|
-| 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| 1 | 7.1 | 9.3 | 5.3 | 9.9 | 6.8 | 9.3 | 5.3 |
-| 2 | 14.3 | 19.7 | 11.2 | 20.6 | 13.9 | 19.7 | 11.2 |
-| 3 | 22.1 | 29.8 | 16.9 | 30.7 | 21.0 | 29.8 | 16.9 |
-| 4 | 30.1 | 40.0 | 23.3 | 42.0 | 29.0 | 40.0 | 23.3 |
-| 5 | 38.0 | 50.6 | 29.2 | 52.3 | 35.9 | 50.6 | 29.2 |
-| 6 | 46.2 | 61.8 | 35.1 | 63.3 | 43.5 | 61.8 | 35.1 |
-| 7 | 54.5 | 72.8 | 41.1 | 73.9 | 51.1 | 72.8 | 41.1 |
-| 8 | 64.7 | 83.3 | 49.4 | 89.1 | 58.3 | 83.3 | 49.4 |
-| 9 | 72.1 | 93.9 | 55.3 | 99.9 | 65.6 | 93.9 | 55.3 |
-| 10 | 80.5 | 105.0 | 61.4 | 111.6 | 73.3 | 105.0 | 61.4 |
-| 11 | 88.6 | 116.0 | 67.7 | 122.5 | 80.5 | 116.0 | 67.7 |
-| 12 | 97.0 | 127.1 | 74.0 | 134.2 | 88.8 | 127.1 | 74.0 |
-| 13 | 105.2 | 138.2 | 80.2 | 145.4 | 96.2 | 138.2 | 80.2 |
-| 14 | 113.6 | 149.7 | 86.8 | 156.9 | 103.9 | 149.7 | 86.8 |
-| 15 | 122.2 | 160.7 | 93.0 | 167.7 | 111.6 | 160.7 | 93.0 |
+| fine code | typ | slow | fast |
+|---|---|---|---|
+| 0 | 0.0 | 0.0 | 0.0 |
+| 1 | 9.2 | 12.2 | 7.7 |
+| 2 | 19.3 | 25.5 | 15.3 |
+| 3 | 29.6 | 38.6 | 23.3 |
+| 4 | 40.7 | 52.4 | 31.6 |
+| 5 | 51.0 | 66.1 | 39.4 |
+| 6 | 61.5 | 80.4 | 47.1 |
+| 7 | 72.3 | 94.3 | 55.2 |
+| 8 | 84.7 | 109.8 | 65.5 |
+| 9 | 95.3 | 123.0 | 73.4 |
+| 10 | 106.4 | 136.9 | 82.2 |
+| 11 | 117.5 | 149.8 | 90.2 |
+| 12 | 128.9 | 163.2 | 99.6 |
+| 13 | 140.0 | 174.4 | 107.2 |
+| 14 | 150.7 | 184.9 | 115.5 |
+| 15 | 161.9 | 193.6 | 124.1 |
 
 Design notes
 ------------
@@ -400,8 +408,8 @@ ripple that the selected edge meets depends on the tap and on g0, so the delay t
 alternated by up to 5 ps in that run and more along the whole line. The first two select levels
 now have drivers eight times as wide and the other three a buffer of 4 um and 2 um behind the
 flop. The ripple fell to 6 to 14 mV, and the tree's delay stayed within about 2 ps from tap to tap
-in the same hand run. The remaining difference between even and odd steps (even_odd and odd_even
-in the results) is largest at ss, 1.14 V and -40 C, 5.6 ps.
+in the same hand run. The remaining difference between even and odd steps (even_odd and odd_even)
+was largest at ss, 1.14 V and -40 C, 5.6 ps, in the walk before the t dummies (below).
 
 The cap_cmim loads of the old delay_fine did not track the line over corners, so the fine-to-tap
 ratio was 2 % higher at slow and 8 % lower at fast than at typ. Five unit loads were tried in a
@@ -421,8 +429,8 @@ one node moves the two clock edges apart. Loading one rising and one falling nod
 series gate at mid-rail weakens more than the line's inverters at ss and 125 C, and the capacitors
 lack the line's Miller charge and drift with process. With x2 on the four-finger output inverter
 the ratio spread by 19 % from slow to fast, and with line inverters after x2 by 14 %. The walk,
-whose fine copies hang on the real coarse output, gives 0.121 to 0.129 over the seven corners in
-the results. The replica's tap read 13 ps long at first because the coarse output stage hung on a
+whose fine copies hang on the real coarse output, gave 0.121 to 0.129 over the seven corners
+before the t dummies (below). The replica's tap read 13 ps long at first because the coarse output stage hung on a
 line node. It now hangs on the end of the line, and its tap agrees with the cell.
 
 The first walk with the new cells tied the fine codes to sel[2:0] and measured code 7 below
@@ -527,3 +535,228 @@ samples at each corner nor in the lane, so clk_buffer is unchanged and slow stay
 What remains in sample 29 is the corrector's own mean error at slow (-2.2 ps over the 30 samples,
 -2.9 ps in a run of the testbench without mismatch) and the mismatch of the clk and clkb output inverters and of the mirror,
 which the loop cannot see.
+
+Duty loss along the line and in delay_fine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the changes below, the high time along the path was measured in a copy of the clock_chain
+run deck of each corner with the inner nodes saved (`ngspice -b run.sp` in build/stages/CORNER,
+schematic). Each figure is the mean over the same ten periods, taken in the phase of the clock, so
+an inverting node gives 1000 ps less its own high time. The change is that from the node above.
+
+| node | stage | typ (ps) | change | slow (ps) | change | fast (ps) | change |
+|---|---|---|---|---|---|---|---|
+| clk_square | input | 510.8 | | 511.6 | | 506.4 | |
+| u0 | first line inverter | 509.5 | -1.4 | 507.9 | -3.7 | 504.3 | -2.1 |
+| u8 | line | 511.8 | 2.4 | 501.8 | -6.1 | 502.1 | -2.2 |
+| u16 | line | 514.1 | 2.3 | 495.8 | -6.0 | 500.0 | -2.1 |
+| u24 | line | 517.6 | 3.5 | 489.5 | -6.3 | 497.9 | -2.0 |
+| u31 | line | 519.9 | 2.3 | 484.5 | -5.0 | 496.0 | -1.9 |
+| tap31 | tap buffer | 523.0 | 3.1 | 487.8 | 3.3 | 498.5 | 2.5 |
+| ma8 | first mux level | 522.3 | -0.8 | 487.6 | -0.2 | 499.1 | 0.6 |
+| mb4 | second mux level | 519.2 | -3.1 | 484.0 | -3.6 | 498.1 | -1.0 |
+| nb4 | repeater | 508.1 | -11.1 | 470.0 | -14.0 | 490.4 | -7.7 |
+| mc2 | third mux level | 507.7 | -0.3 | 467.9 | -2.1 | 489.8 | -0.7 |
+| md1 | fourth mux level | 510.1 | 2.3 | 471.5 | 3.7 | 490.6 | 0.8 |
+| nd1 | repeater | 520.9 | 10.9 | 485.1 | 13.6 | 498.4 | 7.8 |
+| mux | fifth mux level | 519.4 | -1.6 | 483.4 | -1.7 | 497.5 | -0.9 |
+| ob | output restore | 514.1 | -5.3 | 477.1 | -6.3 | 493.2 | -4.2 |
+| out | output restore | 517.4 | 3.3 | 480.7 | 3.6 | 496.6 | 3.4 |
+| net1 | buf_16, first stage | 520.5 | 3.1 | 484.2 | 3.5 | 498.4 | 1.8 |
+| clk_coarse_root | buf_16, output | 519.0 | -1.5 | 483.4 | -0.8 | 497.8 | -0.6 |
+| clk_coarse | far end of the spine | 518.9 | -0.1 | 483.3 | -0.1 | 497.7 | -0.1 |
+| x0 | delay_fine input buffer | 510.0 | -9.0 | 470.2 | -13.2 | 491.4 | -6.3 |
+| x1 | first switched stage | 512.8 | 2.8 | 477.1 | 6.9 | 495.4 | 4.1 |
+| x2 | second switched stage | 505.4 | -7.4 | 467.0 | -10.1 | 490.6 | -4.8 |
+| x3 | line inverter | 512.2 | 6.9 | 473.1 | 6.1 | 495.7 | 5.1 |
+| x4 | line inverter | 509.3 | -2.9 | 468.3 | -4.8 | 492.4 | -3.4 |
+| clk_fine | output inverter | 507.5 | -1.8 | 466.0 | -2.3 | 492.2 | -0.2 |
+
+At slow the line lost 27 ps from clk_square to u31, a steady 0.76 ps for every pair of inverters,
+and delay_fine 17 ps, of which the input buffer gave 13 ps. The two repeaters of the mux tree move
+the high time by 14 ps each, in opposite directions, and cancel. Every inverter that takes a slow
+edge (the repeaters, x0 behind the spine, the stages behind the switched nodes) lengthens its own
+high output, which fits a trip point above mid-rail (at slow the line's falling edges take 41 ps
+from 80 to 20 % against 39 ps for its rising edges).
+In the line the u nodes carried the tap buffers and the t nodes did not, so the two inverters of a
+pair differed in load and their rise-fall differences no longer cancelled. That drift changes sign
+with the corner (0.33 ps a pair at typ, -0.76 at slow, -0.27 at fast), so no P/N ratio of the line
+removes it at all three corners.
+
+A duty corrector that senses the bit's own clk and clkb through the whole path was set aside for
+its loop stability, its start-up and its run time, so the loss is removed where it arises. Two
+changes were made, both sizes and dummy devices inside the cells with no new port. Each was run in
+clock_chain at tap 31 (`signoff sim -j 1 --out build/CHAIN/CORNER signoff/tram_line.toml
+clock_chain --corner CORNER`) and at tap 0, and in the delay testbench, on the schematic with
+estimated wire loads. Tap 0 was run as a copy of the clock_chain run deck with the coarse selects
+tied low (build/chain_tap0/CORNER for the present cells and build/chain_tap0_base/CORNER for the
+cells before both changes, `ngspice -b run.sp`).
+
+The sizes were found in hand-run copies of the clock_chain run deck (build/hand, `ngspice -b
+run.sp`, schematic). For delay_fine, up to five more delay_fine copies hung on clk_coarse, each
+behind its own clock_split with 52 fF on each pin, so the spine's far end carried up to 16 fF more
+than in the testbench. The figure is the high time at the copy's output less that at clk_coarse
+(code 15 unless noted).
+
+| input buffer pmos / nmos (um) | typ (ps) | slow (ps) | fast (ps) |
+|---|---|---|---|
+| 1 / 0.5 (before) | -12.1 | -18.5 | -6.2 |
+| 1 / 0.5, code 0 | -12.9 | -16.6 | -8.0 |
+| 1 / 0.75 | 5.7 | 10.0 | 6.7 |
+| 1 / 1 | 16.6 | 26.9 | 14.8 |
+| 0.7 / 0.7 | 20.6 | 31.6 | 17.4 |
+| 0.9 / 0.6 | 1.1 | 2.2 | 3.7 |
+| 0.85 / 0.65 | 7.5 | 12.0 | 8.4 |
+| 0.8 / 0.7 | 13.7 | 21.2 | 12.7 |
+| 0.94 / 0.56 | -3.8 | -2.6 | 0.2 |
+| 0.93 / 0.57 | -2.5 | -0.6 | 1.1 |
+| 0.93 / 0.57, code 0 | -3.1 | -2.8 | -1.0 |
+| 0.92 / 0.58 | -1.1 | 1.4 | 2.0 |
+
+Attempt 1 set the input buffer of delay_fine to 0.925 um and 0.575 um, which keeps its 1.5 um of
+gate on the spine and puts its trip point below mid-rail. It changes no switched node, so the
+fine step stays. In clock_chain (build/chain_fine) delay_fine's own change fell to within 2 ps at
+every corner, but at typ the coarse line's 8.1 ps was no longer cancelled, so the odd edge moved
+from -3.1 to 7.0 ps there.
+
+| figure at tap 31 (ps) | typ | slow | fast |
+|---|---|---|---|
+| coarse_added_ps | 8.1 | -28.3 | -8.7 |
+| fine_added_ps | -1.6 | -2.0 | 1.7 |
+| pin_added_ps | 19.6 | -11.1 | 2.9 |
+| even_odd_added_ps | 7.0 | -30.7 | -5.4 |
+| split_added_ps | 0.5 | -0.4 | 1.6 |
+
+The delay bench with attempt 1 alone was run from copies of the bench's run deck with the
+attempt's netlists (build/att1_delay/CORNER, `ngspice -b run.sp`, schematic):
+
+| delay row | typ | slow | fast | limit |
+|---|---|---|---|---|
+| delay_monotonic (min_step_ps) | 6.1 | 9.3 | 3.8 | above 0 |
+| delay_step (max_step_ps) | 8.7 | 16.8 | 6.3 | at most 20 |
+| delay_glitch (short_cycles) | 0 | 0 | 0 | 0 |
+| delay_range (range_ps) | 1963 | 2746 | 1448 | at least 500, 900 at fast by the architecture |
+| fine_ratio | 0.126 | 0.120 | 0.129 | 0.11 to 0.143 |
+
+Every row is met, and the figures lie within 0.9 ps of the walk before the change. By itself
+attempt 1 would not have been kept, because typ moved away from half a period.
+
+For delay_coarse the drift of the line is the change of high time from u8 to u31 over those 23
+pairs, and the pair delay is the delay from u8 to u9. The first row is from the stage table of the
+cells before the change.
+
+| load on every t node | drift typ (ps a pair) | slow | fast | pair delay typ (ps) | slow | fast |
+|---|---|---|---|---|---|---|
+| none (before) | 0.33 | -0.76 | -0.27 | | | |
+| tap buffer copy, output open | 0.29 | 0.61 | 0.25 | 79.8 | 110.9 | 58.3 |
+| the same, output on an off leaf switch and a 1.5 um nmos gate | 0.10 | 0.13 | 0.08 | 78.7 | 109.5 | 57.5 |
+| the same, output on an off leaf switch and 4 fF | -0.02 | -0.07 | -0.03 | 78.3 | 108.9 | 57.3 |
+| the same, output on two off leaf switches and 2 fF (this design) | -0.01 | -0.05 | -0.02 | 78.5 | 109.2 | 57.4 |
+
+The copy with its output open turned the drift over at slow and fast and left typ where it was,
+which fits a copy that draws more Miller charge than the tap buffer, whose output carries a leaf
+switch and a wire. The typ drift hardly moves with the copy's gate and follows its output load. With
+the output loaded as a tap is loaded, the drift stays within 0.05 ps a pair at every corner. The
+first of these hand runs named the copies' outputs d0 to d31, which are also the data nodes of the
+select flops, so coarse_out lost edges at fast. The outputs are now stub0 to stub31.
+
+Attempt 2 put that copy on every t node, which lengthens each tap by about 28 %. The fine unit
+loads were raised by the same factor and a little more (0.4 and 0.8 um to 0.52 and 1.04 um), so
+the fine-to-tap ratio stays inside its window. The figures below are of attempts 1 and 2
+together (build/chain_a2, build/delay_a2, and the tap 0 copies).
+
+| figure (ps) | tap | typ, before | typ | slow, before | slow | fast, before | fast |
+|---|---|---|---|---|---|---|---|
+| coarse_added_ps | 31 | 8.1 | -2.6 | -28.3 | -4.9 | -8.7 | -0.9 |
+| fine_added_ps | 31 | -11.4 | -0.7 | -17.3 | 4.0 | -5.5 | 2.5 |
+| even_odd_added_ps | 31 | -3.1 | -3.1 | -46.5 | -0.6 | -12.9 | 3.2 |
+| coarse_added_ps | 0 | -2.5 | -1.6 | -2.6 | -1.4 | -0.4 | -0.3 |
+| fine_added_ps | 0 | -11.2 | -0.6 | -14.6 | 6.4 | -5.4 | 2.9 |
+| even_odd_added_ps | 0 | -13.5 | -2.1 | -17.5 | 5.4 | -4.3 | 4.1 |
+
+| delay row | typ | slow | fast | limit |
+|---|---|---|---|---|
+| delay_monotonic (min_step_ps) | 5.0 | 12.2 | 1.9 | above 0 |
+| delay_step (max_step_ps) | 11.1 | 18.0 | 8.3 | at most 20 |
+| delay_glitch (short_cycles) | 0 | 0 | 0 | 0 |
+| delay_range (range_ps) | 2527 | 3504 | 1854 | at least 500, 900 at fast by the architecture |
+| fine_ratio | 0.130 | 0.123 | 0.136 | 0.11 to 0.143 |
+
+Every delay row is met at the three corners, with 2.0 ps left on delay_step at slow and 1.9 ps on
+delay_monotonic at fast. At ss, 1.14 V, -40 C the walk meets all four, and at ff, 1.14 V, 125 C it
+counts one short clk_250 cycle, which is the jump from tap 31 back to tap 0 after the walk's end
+(results). The fine-to-tap ratio now spreads from 0.123 to 0.136 (0.121 to 0.129 before),
+because the stub's junctions and wire are fixed capacitance while the unit loads are gate
+charge. The odd slicer's edge moved closer to half a period at both taps and every corner but one.
+At tap 31 and typ it is -3.09 ps against -3.08 ps before, where the coarse line's 8.1 ps used to
+cancel most of delay_fine's -11.4 ps. At tap 0 and typ, where no such cancelling took place, it
+moved from -13.5 to -2.1 ps, so both changes are kept.
+
+The fine stage was run again in the hand-run deck with the present cells, varying the line
+inverter behind x2 (x3, 3 um of gate kept):
+
+| x3 pmos / nmos (um) | code | typ (ps) | slow (ps) | fast (ps) |
+|---|---|---|---|---|
+| 2 / 1 (this design) | 15 | -1.0 | 3.0 | 2.4 |
+| 1.8 / 1.2 | 15 | -18.9 | -22.5 | -11.1 |
+| 2.2 / 0.8 | 15 | 18.4 | 31.5 | 16.3 |
+| 2 / 1 (this design) | 0 | -3.0 | -1.9 | -0.5 |
+| 1.8 / 1.2 | 0 | -14.3 | -18.5 | -9.0 |
+
+The heavier unit loads slow the edges of x1 and x2 at code 15, and delay_fine's own change at
+slow and fast left the 2 ps either way that attempt 1 had reached (4.0 and 2.5 ps at tap 31). It
+also grows at slow with the high time that the stage receives, by about 2 ps from the line as
+built to the balanced line. The input buffer and x3 move typ, slow and fast in nearly the same
+proportion (1 to 1.4 or 1.6 to 0.75), while the fine stage at tap 31 needs -2 to -6 ps at slow
+with no more than -1.3 ps at typ. No size of those two puts all three corners within 2 ps, so the
+input buffer stays at attempt 1.
+
+The first lane run at slow with the t dummies stopped in the model's clock delay run ("a delay
+stage took longer than a clock period"). That run lasted 3.8 ns and follows the tap edges from the
+first clock edge, and u31 now falls about 3.5 ns after the clock input at slow, past the run's end.
+The run now lasts 4.8 ns, and the first clock edge must leave 3.9 ns before the end.
+
+With both changes the lane at slow (`signoff sim signoff/tram_line.toml lane --corner slow`,
+transistor lane with the trained codes, coarse 12 and fine 7) compared its 127 bits without error:
+
+| figure | slow |
+|---|---|
+| errors | 0 |
+| bits | 127 |
+| eye_height_mv | 352.41 |
+| eye_width_ui | 0.9603 |
+| energy_pj | 2.974 |
+| phase_error_ps | 3.4 |
+
+Its aperture run measured a duty error of -18.3 ps at the slicers, against -48.4 ps before (model
+notes). That run is 22 ns long and the corrector has not settled in it, so the figure is not the
+settled duty of the path.
+
+The walk of the cells before attempt 2 (`signoff sim signoff/tram_line.toml delay --corner CORNER`,
+schematic with estimated wire loads) is kept here for comparison. The crossed corners are `--corner
+slow --at temp=-40` (ss, 1.14 V, -40 C) and `--corner fast --at temp=125 --at vdd=1.14` (ff, 1.14 V,
+125 C). `--at` sets deck parameters only and refuses res and cap, so the two corners of transistors
+against passives (ss, 1.14 V, 125 C with best-case resistors and capacitors, and ff, 1.26 V, -40 C
+with worst-case ones) were run as corners added to a copy of the configuration. The delay path holds
+no kit resistor or capacitor, and those two corners repeat slow and fast.
+
+| figure | typ | slow | fast | ss, -40 C | ff, 1.14 V, 125 C | slow, best passives | fast, worst passives |
+|---|---|---|---|---|---|---|---|
+| min_step_ps | 6.0 | 9.3 | 2.9 | 5.4 | 5.4 | 9.3 | 2.9 |
+| max_step_ps | 8.6 | 16.6 | 6.5 | 14.5 | 8.0 | 16.6 | 6.5 |
+| range_ps | 1963 | 2747 | 1448 | 2681 | 1829 | 2747 | 1448 |
+| short_cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| coarse_step_ps | 61.6 | 86.3 | 45.4 | 84.1 | 57.3 | 86.3 | 45.4 |
+| coarse_min_step_ps | 60.5 | 83.4 | 44.0 | 79.2 | 56.5 | 83.4 | 44.0 |
+| coarse_max_step_ps | 63.1 | 89.3 | 47.0 | 88.3 | 58.9 | 89.3 | 47.0 |
+| even_odd | 61.9 | 88.0 | 45.6 | 86.8 | 57.7 | 88.0 | 45.6 |
+| odd_even | 61.2 | 84.4 | 45.1 | 81.2 | 56.9 | 84.4 | 45.1 |
+| fine_step_ps | 7.8 | 10.4 | 5.9 | 10.6 | 7.3 | 10.4 | 5.9 |
+| fine_ratio | 0.126 | 0.121 | 0.129 | 0.125 | 0.127 | 0.121 | 0.129 |
+| boundary_min_ps | 6.0 | 10.6 | 2.9 | 5.4 | 5.4 | 10.6 | 2.9 |
+| boundary_max_ps | 8.6 | 16.6 | 5.9 | 14.5 | 7.8 | 16.6 | 5.9 |
+| deskew_min_step_ps | 7.3 | 10.6 | 5.9 | 10.8 | 7.1 | 10.6 | 5.9 |
+| deskew_max_step_ps | 10.3 | 11.5 | 8.3 | 15.2 | 8.3 | 11.5 | 8.3 |
+| tap0_delay_ps | 513.8 | 725.9 | 367.0 | 720.5 | 460.5 | 725.9 | 367.0 |
+| fine0_delay_ps | 289.2 | 409.9 | 206.1 | 393.7 | 262.7 | 409.9 | 206.1 |
+| cpu_s | 195 | 173 | 193 | 167 | 191 | 181 | 192 |
