@@ -711,6 +711,21 @@ proportion (1 to 1.4 or 1.6 to 0.75), while the fine stage at tap 31 needs -2 to
 with no more than -1.3 ps at typ. No size of those two puts all three corners within 2 ps, so the
 input buffer stays at attempt 1.
 
+The fine codes now span 194 ps at slow and 124 ps at fast (161 and 93 ps before), so the deser
+bench was run again with both changes (`signoff sim --out build/deser_a2/CORNER
+signoff/tram_line.toml deser --corner CORNER`, schematic), and it met every row:
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| errors | 0 | 0 | 0 | at most 0 |
+| words compared | 24 | 24 | 24 | at least 24 |
+| groupings | 1 | 1 | 1 | at most 1 |
+| setup_ps | 294.4 | 217.2 | 348.2 | at least 150 |
+| hold_ps | 359.4 | 324.6 | 399.0 | at least 150 |
+| master_ps | 269.2 | 174.9 | 331.5 | at least 150 |
+| strobe_setup_ps | 274.4 | 180.6 | 333.5 | at least 150 |
+| strobe_hold_ps | 255.4 | 367.3 | 191.2 | at least 150 |
+
 The first lane run at slow with the t dummies stopped in the model's clock delay run ("a delay
 stage took longer than a clock period"). That run lasted 3.8 ns and follows the tap edges from the
 first clock edge, and u31 now falls about 3.5 ns after the clock input at slow, past the run's end.
