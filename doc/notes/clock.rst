@@ -18,8 +18,8 @@ delay_coarse is a line of 64 inverters (1 um nmos, 2 um pmos, two fingers) with 
 on the last tap. Tap k is taken at the first inverter of pair k (node u_k) by a tap buffer (1 um
 nmos, 2 um pmos), so every line node carries the same load whichever tap is selected. The second
 node of each pair (t_k) carries a copy of the tap buffer whose output (stub_k) drives the drain
-junctions of two leaf switches (0.5 um nmos and 1 um pmos, off) and 2 fF of wire, as a tap carries
-its leaf switch, half the time a second one through the first mux level, and its wire. Both
+junctions of two leaf switches (0.5 um nmos and 1 um pmos, off) and 2 fF of wire, in place of a
+tap's leaf switch, the first mux node behind it and its wire. Both
 inverters of a pair then see the same load, so their rise-fall differences cancel. sel[4:0] is
 converted to Gray code by transmission-gate xors and retimed by five static flip-flops clocked
 from out through two inverters. The master's feedback passes a transmission gate that is off while
