@@ -90,7 +90,7 @@ def delay_tables(line, copies, vdd, taps=32):
     start = 0.4e-9
     last_tap = [line[f"v(xcoarse.u{tap})"] for tap in range(taps)]
     taps_s = edge_delays(line["time"], line["v(clock_in)"], last_tap, vdd / 2, start, rising=False,
-                         reach=2.9e-9)
+                         reach=3.9e-9)
     time = copies["time"]
     fine = np.array([edge_delays(time, copies["v(lumped)"], [copies[f"v(fine{code}_clk)"]], vdd / 2, start)[0]
                      for code in range(16)])

@@ -537,13 +537,13 @@ def clock_split(tag, node):
 def clock_delays(corner, fine_codes=range(16), taps=32):
     """Waveforms of the line's taps, and of the fine codes and the spine, from two runs.
 
-    One edge takes 2.9 ns to reach the last tap at slow, while the fine codes and the spine are
-    read within a clock period of it, so the thirty-two delay_fine copies run for 1.8 ns only and
-    the line for 3.8 ns without them.
+    One edge takes about 3.5 ns to reach the last tap at slow, while the fine codes and the spine
+    are read within a clock period of it, so the thirty-two delay_fine copies run for 1.8 ns only
+    and the line for 4.8 ns without them.
     """
     fine_codes = list(fine_codes)
     saves = ["v(clock_in)"] + [f"v(xcoarse.u{tap})" for tap in range(taps)]
-    stop = 0.5e-9 + 3.3e-9
+    stop = 0.5e-9 + 4.3e-9
     line = run_analysis(delay_deck(corner, fine_codes, copies=False), "clock_taps",
                         f".tran 1p {stop * 1e12:.0f}p 0 5p", saves)
     saves = ["v(spine0)", "v(lumped)"]
