@@ -1,5 +1,6 @@
 delay line walk: every coarse tap on a running 1 GHz clock, fine codes 0 to 15 on two bits
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/clock_split.spice
 
 vvdd vdd 0 {vdd}
 
@@ -49,15 +50,11 @@ xfa cout fa low code2 code1 code0 vdd 0 delay_fine
 xfb cout fb high code2 code1 code0 vdd 0 delay_fine
 cfine cout 0 42f
 
-* clock splitters, slicer (40 fF) and deser4 (15 fF) clock inputs as capacitors
-xea1 ea1 fa vdd 0 sg13g2_inv_4
-xea2 cea ea1 vdd 0 sg13g2_inv_8
-xoa coa fa vdd 0 sg13g2_inv_4
+* each bit's clock_split, slicer (40 fF) and deser4 (15 fF) clock inputs as capacitors
+xsplit_a fa cea coa mida vdd 0 clock_split
 ccea cea 0 55f
 ccoa coa 0 55f
-xeb1 eb1 fb vdd 0 sg13g2_inv_4
-xeb2 ceb eb1 vdd 0 sg13g2_inv_8
-xob cob fb vdd 0 sg13g2_inv_4
+xsplit_b fb ceb cob midb vdd 0 clock_split
 cceb ceb 0 55f
 ccob cob 0 55f
 
@@ -116,8 +113,10 @@ let coarse_step = coarse[1,31] - coarse[0,30]
 let fine_step = fine[1,7] - fine[0,6]
 let deskew_step = fine[8,15] - fine[7,14]
 
-* clk_250 periods after reset, rising and falling
+* clk_250 periods after reset, rising and falling, up to the end of the walk at 120.02 ns; sel
+* then returns from tap 31 to 0 in one move, which is not a step of the walk
 let limit = 4n - vecmax(coarse_step)
+let walk_end = 14n + 3.42n*31
 let short_cycles = 0
 meas tran rise1 when v(clk_250)=$&half rise=1 td=20n
 meas tran fall1 when v(clk_250)=$&half fall=1 td=20n
@@ -126,11 +125,15 @@ let last_fall = fall1
 foreach edge 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   meas tran rise$edge when v(clk_250)=$&half rise=$edge td=20n
   meas tran fall$edge when v(clk_250)=$&half fall=$edge td=20n
-  if rise$edge - last_rise < limit
-    let short_cycles = short_cycles + 1
+  if rise$edge < walk_end
+    if rise$edge - last_rise < limit
+      let short_cycles = short_cycles + 1
+    end
   end
-  if fall$edge - last_fall < limit
-    let short_cycles = short_cycles + 1
+  if fall$edge < walk_end
+    if fall$edge - last_fall < limit
+      let short_cycles = short_cycles + 1
+    end
   end
   let last_rise = rise$edge
   let last_fall = fall$edge

@@ -203,14 +203,14 @@ Delay walk
 
 The delay testbench drives delay_coarse from a kit inverter chain at 1 GHz and walks sel one tap
 every 3.42 ns from 0 to 31 through kit inverters, with div4 clocked from out. Two delay_fine
-copies load out and drive the previous clock split (sg13g2_inv_4 and sg13g2_inv_8), which the
-bench keeps until it is rerun on clock_split, with the slicer (40 fF) and deser4 (15 fF) clock
+copies load out and drive a clock_split each, with the slicer (40 fF) and deser4 (15 fF) clock
 inputs as capacitors. Their codes follow the tap modulo 8,
 0 to 7 on one copy and 8 to 15 on the other, and move 1 ns after sel. The other fourteen fine
 inputs are a 42 fF capacitor. Each tap's delay is taken from the first rising edge of out 2.4 ns
 after its select moves, and each fine delay is the mean over the four taps that carry its code.
 The walked code is 8 x coarse + fine, and a clk_250 cycle counts as short when a rising or falling
-interval is below 4 ns less the largest coarse step. The bench prints the CPU seconds of its
+interval is below 4 ns less the largest coarse step. Only the edges before the walk ends at
+120.02 ns count, because sel then returns from tap 31 to 0 in one move. The bench prints the CPU seconds of its
 transient (ngspice `rusage time`).
 
 The step across a coarse boundary is the tap step less seven fine steps. It stays inside 0 to
@@ -252,8 +252,12 @@ The one short cycle at ff, 1.14 V, 125 C is not a tap step. The walk ends at 120
 select returns and the tap jumps from 31 to 0, and at that corner div4's first counted edge falls
 at 24.1 ns, so the 25th rising edge (121.84 ns) is the first after the jump, 3.73 ns after the
 one before. Every interval during the walk lies between 4.07 and 4.15 ns. At fast the same jump
-falls inside the window and gave a long interval (4.26 ns). It stays a listed miss of the bench
-at that corner until the bench counts only the edges of the walk.
+falls inside the window and gave a long interval (4.26 ns). The bench now counts only the edges
+before the walk ends, and with clock_split in place of the previous split copies it gives at
+slow 12.2 ps smallest step, 17.9 ps largest, 3504 ps span and no short cycle (`signoff sim -j 1
+--out build/chk/delay_slow signoff/tram_line.toml delay --corner slow`), and at ff, 1.14 V, 125 C
+5.2 ps, 10.1 ps, 2331 ps and no short cycle (the same with `--corner fast --at temp=125 --at
+vdd=1.14`). The table above was run with the previous split copies.
 
 The tap delay runs from the bench's clock input (ckin) to out, and fine0_delay_ps from out to the
 output of delay_fine at code 0. The delay from ckin to the output of delay_fine at walked code
