@@ -120,19 +120,19 @@ T {1 pF, matches clk} 2840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3200 300 0 0 {name=RI w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 270 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 3200 330 0 0 {name=l70 lab=ibias}
-T {bias current about 3 uA} 3240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MI l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bias branch about 8 uA at typ} 3240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MI l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 300 0 0 {name=l71 lab=ibias}
 C {lab_pin.sym} 3620 270 0 1 {name=l72 lab=ibias}
 C {lab_pin.sym} 3620 330 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 3620 300 0 1 {name=l74 lab=vss}
-T {bias diode, long for matching} 3640 240 0 0 0.2 0.2 {}
+T {bias diode, four times MT: the pair runs on a quarter of the branch, so the loop is damped} 3640 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 300 0 0 {name=MT l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 300 0 0 {name=l75 lab=ibias}
 C {lab_pin.sym} 4020 270 0 1 {name=l76 lab=tail}
 C {lab_pin.sym} 4020 330 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 4020 300 0 1 {name=l78 lab=vss}
-T {tail: 1:1 mirror} 4040 240 0 0 0.2 0.2 {}
+T {tail: 1:4 mirror, 1.7 uA at typ} 4040 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 300 0 0 {name=MN1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4380 300 0 0 {name=l79 lab=avgn}
 C {lab_pin.sym} 4420 270 0 1 {name=l80 lab=mir}
@@ -145,22 +145,22 @@ C {lab_pin.sym} 20 570 0 1 {name=l84 lab=vb}
 C {lab_pin.sym} 20 630 0 1 {name=l85 lab=tail}
 C {lab_pin.sym} 20 600 0 1 {name=l86 lab=vss}
 T {pair: 8 um by 2 um, W/L of 4 for the same gm, a quarter of the offset of 2 by 0.5} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l87 lab=mir}
 C {lab_pin.sym} 420 630 0 1 {name=l88 lab=mir}
 C {lab_pin.sym} 420 570 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 420 600 0 1 {name=l90 lab=vdd}
-T {mirror load, long for gain} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MP2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror load, 1 um by 2 um: at the quarter current mir sits near vb, which holds the systematic offset to 2 mV} 440 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l91 lab=mir}
 C {lab_pin.sym} 820 630 0 1 {name=l92 lab=vb}
 C {lab_pin.sym} 820 570 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 820 600 0 1 {name=l94 lab=vdd}
-T {mirror load, long for gain} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CB model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
+T {mirror load, matches MP1} 840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l95 lab=vb}
 C {lab_pin.sym} 1200 630 0 0 {name=l96 lab=vss}
-T {2 pF: dominant pole of the corrector} 1240 540 0 0 0.2 0.2 {}
+T {3.8 pF: dominant pole, with the quarter gm the loop settles well inside 400 ns} 1240 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MRp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 600 0 0 {name=l97 lab=vt}
 C {lab_pin.sym} 1620 630 0 1 {name=l98 lab=vt}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 2020 570 0 1 {name=l102 lab=vt}
 C {lab_pin.sym} 2020 630 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 2020 600 0 1 {name=l104 lab=vss}
 T {replica of the first squarer: its trip point} 2040 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RL w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RL w=0.5e-6 l=800e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l105 lab=vb}
 C {lab_pin.sym} 2400 630 0 0 {name=l106 lab=vt}
-T {about 100k: dc gain near 4, vb rests at the trip point} 2440 540 0 0 0.2 0.2 {}
+T {about 400k: keeps the dc gain at the quarter gm, vb rests at the trip point} 2440 540 0 0 0.2 0.2 {}
