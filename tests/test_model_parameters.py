@@ -98,7 +98,7 @@ def edge(time, at, rising=True, vdd=1.2):
 
 
 def test_delay_tables_from_the_line_run_and_the_copies_run():
-    line_time = np.arange(0, 3.8e-9, 1e-12)
+    line_time = np.arange(0, 4.8e-9, 1e-12)
     line = {"time": line_time, "v(clock_in)": edge(line_time, 0.5e-9)}
     for tap in range(32):
         line[f"v(xcoarse.u{tap})"] = edge(line_time, 0.56e-9 + 0.08e-9 * tap, rising=False)
