@@ -8,12 +8,15 @@ The clock TIA output (about 0.6 V, ±250 mV, 1 GHz) is squared by clk_buffer, de
 shared delay_coarse and by one delay_fine for each bit.
 
 clk_buffer couples the input through a 100 fF cap_cmim onto the first of two squaring inverters.
-That node is biased through a 50 kohm rppd from vb. A five-transistor OTA, whose input pair is
-8 um by 2 um to keep its offset low, compares the RC averages (20 kohm and 1 pF) of clk and clkb
-and drives vb, which carries 2 pF and sets the
-loop's dominant pole. A 100 kohm rppd from vb to a self-biased replica of the first squarer
-gives the loop a DC gain of about 4 and rests vb at the squarer's trip point, so the corrector
-has one DC solution and starts balanced.
+That node is biased through a 50 kohm rppd from vb. A five-transistor OTA compares the RC averages
+(20 kohm and 1 pF) of clk and clkb and drives vb, which carries 3.8 pF and sets the loop's
+dominant pole. Its input pair is 8 um by 2 um to keep its offset low. Its tail mirrors a quarter
+of the bias branch (1.7 uA at typ), which puts the loop's crossover well below the averagers'
+pole, so the loop settles without ringing. The mirror load is 1 um by 2 um, so that at this
+current the diode node mir sits within 85 mV of vb at every corner and the two drains of the pair
+see nearly the same voltage. A 400 kohm rppd from vb to a self-biased replica of the first
+squarer gives the OTA a DC gain of about 9 and rests vb at the squarer's trip point, so the
+corrector has one DC solution and starts balanced.
 
 delay_coarse is a line of 64 inverters (1 um nmos, 2 um pmos, two fingers) with a dummy inverter
 on the last tap. Tap k is taken at the first inverter of pair k (node u_k) by a tap buffer (1 um
@@ -65,7 +68,8 @@ Results
 
 The duty error is the high time of clk less 500 ps at typ with the 1 GHz sine behind 200 ohm.
 The input carried a 20 mV second harmonic in phase with the crossings, which shifts both
-crossings as a 20 mV offset would and survives the coupling capacitor.
+crossings as a 20 mV offset would and survives the coupling capacitor. These two cases were run on
+the first corrector (input pair 2 um by 0.5 um, 2 pF on vb, 100 kohm loop resistor).
 
 | case | duty error (ps) |
 |---|---|
@@ -86,13 +90,14 @@ from the pad to both slicers took 375 CPU seconds for 30 ns at a 10 ps maximum s
 testbench takes 60 to 90 CPU seconds for its 400 ns at a 20 ps maximum step.
 
 The operating point is solved with vb, avgp and avgn held at half the supply, and the three nodes
-are free from time 0. In a 500 ns copy of the testbench that wrote its waveforms (no mismatch),
-the duty error started at -26 ps at typ and rang with a period of about 90 ns, falling by about
-half every 45 ns. At fast the period was about 60 ns, and a ripple of about 1 ps either way was
-still present at 500 ns. The duty error is the mean high time of clk_square less 500 ps over the
-ten periods from 388 ns. The drift is the change of that mean from the ten periods 50 ns earlier,
-about half a ringing period, so a loop that is still settling shows as drift. In a 300 ns copy at
-typ, a 20 ps maximum step read 0.46 ps below a 5 ps step at 22 % of its CPU time.
+are free from time 0. Without mismatch the duty error of the present loop is -19 to -25 ps at
+38 ns and settles with one overshoot (3.0 ps at typ, 1.3 ps at slow, 6.7 ps at fast). It stays
+within 0.5 ps of its final value from 213 ns at typ and 288 ns at slow, and vb stays within
+0.25 mV from 263 ns at fast (attempt 3 in the design notes). The duty error is the mean high time
+of clk_square less 500 ps over the ten periods from 388 ns. The drift is the change of that mean from the ten periods 50 ns earlier,
+so a loop that is still settling shows as drift. In a 300 ns copy at typ, a 20 ps maximum step
+read 0.46 ps below a 5 ps step at 22 % of its CPU time. With the loop settled, the ten-period
+mean still scatters by 0.1 to 0.3 ps (one sigma) from window to window at that step.
 
 The duty error over 30 fixed-seed mismatch samples at each corner, on the schematic with
 estimated wire loads, comes from `make duty-mismatch`. The target runs
@@ -100,17 +105,17 @@ estimated wire loads, comes from `make duty-mismatch`. The target runs
 CORNER --samples 30` at typ, slow and fast in turn, one ngspice run at a time, and
 `python -m tramline.duty` then reads the 90 run logs. The worst is the sample with the largest
 magnitude, and mean and sigma are taken over the signed errors. Seed k serves sample k at every
-corner. The figures below are those of the present clk_buffer (input pair 8 um by 2 um, attempt 2
-in the design notes), whose typ corner has run 12 of its 30 samples so far (1 to 11 and 13).
+corner. The figures below are those of the present clk_buffer (attempt 3 in the design notes).
 
-| corner | samples | worst duty error (ps) | worst sample | mean (ps) | sigma (ps) | worst drift (ps) | failed runs |
-|---|---|---|---|---|---|---|---|
-| typ | 12 | 4.29 | 13 | -0.60 | 2.04 | 2.36 | 0 |
-| slow | 30 | -7.08 | 29 | -2.69 | 2.33 | -1.45 | 0 |
-| fast | 30 | -6.26 | 29 | -2.13 | 2.01 | -8.38 | 0 |
+| corner | samples run | worst (ps) | worst sample | mean (ps) | sigma (ps) | worst drift (ps) | failed runs | attempt 2: samples, worst, mean, sigma, worst drift (ps) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 26 | 5.33 | 13 | 0.83 | 1.62 | 0.60 | 0 | 12, 4.29, -0.60, 2.04, 2.36 |
+| slow | 25 | 5.66 | 13 | -0.38 | 2.13 | -0.63 | 0 | 30, -7.08, -2.69, 2.33, -1.45 |
+| fast | 24 | 4.48 | 13 | 1.32 | 1.37 | 1.00 | 0 | 30, -6.26, -2.13, 2.01, -8.38 |
 
-The drift at fast reaches -8.38 ps, because the loop still rings at 388 ns (design notes), so a
-figure there can lie several picoseconds from its settled value.
+The runs were stopped at the report deadline, so samples 27 to 30 at typ, 26 to 30 at slow and
+25 to 30 at fast are missing. The worst sample is 13 at every corner. The mean follows the runs
+without mismatch (0.53, -0.35 and 1.18 ps), and the worst drift is 1.00 ps, at fast.
 
 Path to the slicers
 ~~~~~~~~~~~~~~~~~~~
@@ -564,3 +569,105 @@ lane --corner slow`, schematic) gave 0 errors in 127 compared bits, an eye of 34
 same bench measured -33.1 ps of duty error at the slicers, against -48.4 ps before (model notes).
 That run starts from the corrector's preset and lasts 22 ns, so it includes the loop's state after
 its preset as well as the path.
+
+Attempt 3 damps the loop and removes most of the corrector's own mean error. Both were studied in
+800 ns copies of the clock_duty run deck of each corner without mismatch, which print the mean
+high time of clk_square and the averages of vb, vt, mir and avgp less avgn over ten periods every
+25 ns (50 ns for attempt 2) (build/settle/CORNER/NAME, `ngspice -b run.sp`, schematic with
+estimated wire loads). The settled value is the mean of the nine windows from 588 to 788 ns. At
+388 ns attempt 2 gave exactly the figures of the unchanged testbench at each corner.
+
+| corner | cell | 338 ns (ps) | 388 ns (ps) | drift (ps) | settled (ps) | 388 ns less settled (ps) | avgp less avgn (mV) | mir less vb (mV) |
+|---|---|---|---|---|---|---|---|---|
+| typ | attempt 2 | -1.18 | -0.16 | 1.02 | -0.88 | 0.72 | -2.74 | -46.3 |
+| slow | attempt 2 | -2.19 | -3.11 | -0.92 | -2.45 | -0.66 | -3.98 | -68.2 |
+| fast | attempt 2 | 2.90 | -3.17 | -6.07 | -0.05 | -3.12 | -1.07 | -4.1 |
+| typ | attempt 3 | 0.43 | 0.56 | 0.13 | 0.53 | 0.03 | 0.94 | 44.4 |
+| slow | attempt 3 | -0.35 | -0.44 | -0.09 | -0.35 | -0.09 | 0.63 | 23.7 |
+| fast | attempt 3 | 1.58 | 1.71 | 0.13 | 1.18 | 0.53 | 1.90 | 85.2 |
+
+The last two columns are settled values. With attempt 2 the fast corner still swung by 1.5 ps
+either way at 788 ns (0.69 ps sigma over the last nine windows), and its windows alternated in
+sign every 100 ns with peaks of 20.9 and -12.9 ps. The pair's input then reached 41 mV and mir
+moved by 100 mV, so at fast the OTA left its linear range during the first cycles.
+
+The loop is the OTA integrating onto vb behind two poles, the averagers (20 kohm on 1 pF and the
+pair's gate, about 21 ns) and the input node (50 kohm on the 100 fF coupling capacitor, about
+5 ns). A ringing period of about 90 ns at typ puts the crossover near 11 MHz, above the
+averagers' pole at 7.6 MHz, where a loop of one integrator and these two poles has about 13
+degrees of phase margin. The OTA alone (build/ota/CORNER/NAME, `ngspice -b run.sp`, operating
+point and AC with vb held at half the supply and avgn at AC ground) shows what the long pair
+changed:
+
+| figure | pair 2 um by 0.5 um | pair 8 um by 2 um |
+|---|---|---|
+| transconductance at 1 MHz, typ (uS) | 57.1 | 63.2 |
+| transconductance at 1 MHz, slow (uS) | 36.9 | 39.9 |
+| transconductance at 1 MHz, fast (uS) | 82.0 | 93.5 |
+| capacitance into avgp at 10 MHz, typ (fF) | 4.5 | 54 |
+| phase lag of the output current at 30 MHz, typ (degrees) | 4.3 | 9.6 |
+
+The long pair has 8 to 14 % more transconductance at the same W/L, 50 fF more on each averager
+and a slower tail node, and each of these takes phase from a loop that had little. The hand runs
+did not separate the three.
+
+Attempt 3 lowers the integrator's gain and keeps the DC gain. MI is 4 um by 1 um against MT's
+1 um by 1 um, so the tail carries a quarter of the bias branch (1.73 uA at typ, 1.47 uA at slow,
+2.21 uA at fast against 6.88, 5.56 and 8.67 uA), and the OTA's transconductance falls to 21.8,
+14.1 and 33.8 uS. CB is 50 um square (3.8 pF). The integrator's gain (transconductance over CB)
+thus falls by about 6 at typ, which in the same model moves the crossover to about 3.3 MHz with
+about 60 degrees of phase margin. RL is 800 um long (about 400 kohm), so transconductance times
+RL is 9.1 at typ against 6.6 before. The tail current and CB were chosen at fast, where the ringing
+was worst, with the 1 um by 1 um mirror (all 800 ns hand runs as above):
+
+| CB | mirror | corner | overshoot (ps) | settled (ps) | 388 ns less settled (ps) | mir less vb (mV) | avgp less avgn (mV) |
+|---|---|---|---|---|---|---|---|
+| 1.8 pF | 1 um by 1 um | fast | 6.7 | 1.86 | -0.05 | 137.8 | 3.54 |
+| 3.8 pF | 1 um by 1 um | fast | 6.7 | 1.92 | 0.18 | 137.6 | 3.56 |
+| 5.4 pF | 1 um by 1 um | fast | 2.4 | 1.94 | 0.34 | 137.6 | 3.54 |
+| 3.8 pF | 2 um by 2 um | fast | 7.2 | 1.72 | 0.00 | 137.4 | 3.34 |
+| 3.8 pF | 1 um by 1 um | typ | 3.3 | 1.45 | 0.23 | 100.7 | 3.08 |
+| 3.8 pF | 1 um by 1 um | slow | 1.1 | 0.99 | -0.05 | 89.9 | 3.85 |
+| 3.8 pF | 1 um by 4 um | typ | 3.7 | -0.70 | 0.06 | -37.1 | -2.12 |
+| 3.8 pF | 1 um by 4 um | slow | 1.3 | -2.49 | -0.31 | -68.9 | -4.26 |
+| 3.8 pF | 1 um by 4 um | fast | 7.3 | 0.23 | -0.01 | 5.8 | -0.49 |
+| 3.8 pF | 1 um by 2 um (this design) | typ | 3.0 | 0.53 | 0.03 | 44.4 | 0.94 |
+| 3.8 pF | 1 um by 2 um (this design) | slow | 1.3 | -0.35 | -0.09 | 23.7 | 0.63 |
+| 3.8 pF | 1 um by 2 um (this design) | fast | 6.7 | 1.18 | 0.53 | 85.2 | 1.90 |
+
+The overshoot is the largest excursion past the settled value on the side away from the start.
+With 1.8 pF the duty error swung twice about its final value (by 15 ps and -7 ps), and 3.8 pF
+settles after one overshoot. 5.4 pF damps fast further, but it was not run at slow, where the
+transconductance is lowest and the loop is slowest already, so 3.8 pF was kept.
+
+The corrector's own mean error was mostly the OTA's systematic offset. The settled duty error
+follows avgp less avgn at 0.42 to 0.43 ps a millivolt, and avgp less avgn follows mir less vb
+(about 0.04 mV a millivolt). With the 1:1 tail the mirror's diode sat 68 mV below vb at slow, so
+the pair's two drains differed by as much, and the loop settled with avgp 4.0 mV below avgn,
+which is -1.7 ps of the -2.45 ps. At the quarter current a 1 um by 1 um mirror rose 90 to 138 mV
+above vb and a 1 um by 4 um one stayed 69 mV below it at slow, so the 1 um by 2 um mirror lies
+between. A 2 um by 2 um mirror left the offset of 1 um by 1 um nearly unchanged, so it comes from
+the drain voltages themselves and not from the mirror's output resistance. Extrapolated to zero
+OTA offset, the runs above leave 0.18 ps at typ, -0.66 ps at slow and 0.44 ps at fast. That part
+lies outside the OTA and was not split further. clkb passes one inverter more than clk, and the
+averages weigh the shape of the edges while the testbench times the crossings at half the supply,
+and the loop can see neither.
+
+Without mismatch attempt 3 meets the settling aim at typ and slow. At fast the 388 ns window lies
+0.53 ps above the mean of the last nine windows and 0.42 ps above the 788 ns window, while vb
+stays within 0.25 mV from 263 ns on, so the difference is the window scatter (0.27 ps sigma at
+fast) and not the loop. The drift is 0.13 ps or less at all three corners.
+
+Attempt 3 over mismatch was run as the three commands of `make duty-mismatch`, one process a
+corner at the same time, and summarised by `python -m tramline.duty build/duty_mismatch typ slow
+fast` (schematic with estimated wire loads). The figures are in the table under duty error over
+mismatch. The processes were stopped at the report deadline with samples 1 to 26 done at typ, 1 to 25 at
+slow and 1 to 24 at fast, so the figures leave out sample 29, the worst of attempt 2 at slow and
+fast. Over the samples run, every duty error lies within 5.7 ps, sigma fell from 2.33 to 2.13 ps
+at slow and from 2.01 to 1.37 ps at fast, and the mean moved from -2.69 to -0.38 ps at slow and
+from -2.13 to 1.32 ps at fast.
+
+The lane was not rerun with attempt 3 before the report deadline. Its decks preset vb, avgp and
+avgn to half the supply, as this testbench does, and run for tens of nanoseconds only, so the
+lane's clock carries the corrector's state shortly after the preset (-19 to -25 ps at 38 ns
+without mismatch with attempt 3, 2.3 to 21 ps with attempt 2) rather than its settled duty.
