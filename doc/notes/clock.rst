@@ -13,7 +13,7 @@ That node is biased through a 50 kohm rppd from vb. A five-transistor OTA compar
 dominant pole. Its input pair is 8 um by 2 um to keep its offset low. Its tail mirrors a quarter
 of the bias branch (1.7 uA at typ), which puts the loop's crossover well below the averagers'
 pole, so the loop settles without ringing. The mirror load is 1 um by 2 um, so that at this
-current the diode node mir sits within 85 mV of vb at every corner and the two drains of the pair
+current the diode node mir sits within 90 mV of vb at every corner and the two drains of the pair
 see nearly the same voltage. A 400 kohm rppd from vb to a self-biased replica of the first
 squarer gives the OTA a DC gain of about 9 and rests vb at the squarer's trip point, so the
 corrector has one DC solution and starts balanced.
