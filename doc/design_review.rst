@@ -244,8 +244,8 @@ V1 to V7. No limit was eased.
      - V5: the offset row at offset_cal's code on each sample; eye_centre's shift reported
        against the model's transmit offset
      - offset bench runs the RTL of offset_cal on each sample's transistor decisions; cocotb
-       case transmit_offset on the model's parameters: shifts of 33.26 to 42.03 mV (mean
-       36.73 mV) for a 35 mV transmit offset, one slicer 2.03 mV beyond the case's 5 mV after
+       case transmit_offset on the model's parameters: shifts of 32.68 to 41.50 mV (mean
+       36.17 mV) for a 35 mV transmit offset, one slicer 1.50 mV beyond the case's 5 mV after
        four recorded attempts, a listed miss in signoff/pending
    * - L8
      - The leaf schematics cannot be read as circuits: every connection is a net label.

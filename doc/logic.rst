@@ -515,6 +515,6 @@ trace of bit 0 in doc/plots/training.png).
      - 2.8
 
 On the model's parameters the bench runs 15 cases. Fourteen pass, and transmit_offset misses
-by 2.03 mV (one slicer shifted 42.03 mV against 35 +- 5 mV), a listed miss in signoff/pending.
+by 1.50 mV (one slicer shifted 41.50 mV against 35 +- 5 mV), a listed miss in signoff/pending.
 
 .. image:: plots/training.png

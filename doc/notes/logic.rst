@@ -215,6 +215,12 @@ the whole bench gave shifts of 36.73 mV mean, 33.26 mV minimum and 42.03 mV maxi
 offset_cal_noise residual of 0.67 mV, and training times of 81.59, 82.20 and 81.69 us at typ,
 slow and fast, with transmit_offset the only miss.
 
+On the link cases written again after the clock path changed (clock_split, the balanced delay
+line and the damped corrector, commit c04474c, model bench at each corner and ``make
+link-cases``), ``python3 -m tests.logic`` gave shifts of 36.17 mV mean, 32.68 mV minimum and
+41.50 mV maximum, the same 0.67 mV worst offset_cal_noise residual, and training times of 82.07,
+82.39 and 81.37 us at typ, slow and fast in the model bench, with transmit_offset the only miss.
+
 Bench: trim_clipped_one_edge near its reach
 -------------------------------------------
 
