@@ -291,14 +291,18 @@ figures and without simulation.
      - high
      - crossover at 1 MHz or below (vb capacitance or OTA gm), at least 60 degrees at every
        corner
-     - a preset loop stepped by one fine code of the sensing bit, overshoot at most 10 %
+     - not built, because the loop stays in clk_buffer. The same finding held for clk_buffer's own
+       loop, which rang at fast with the long input pair. It was damped (a quarter of the OTA's
+       tail current, 3.8 pF on vb), and without mismatch its duty at 388 ns lies within 0.53 ps of
+       its 800 ns value at every corner (hand runs, doc/notes/clock.rst).
    * - C2
      - A closed loop through the coarse line costs about 12 CPU s a simulated nanosecond, so
        settling takes 90 CPU minutes a corner, and after C1 more than 3 hours.
      - high
      - preset vb, avgp and avgn from one long settled run a corner (a make target), short runs
        in CI that fail on drift of vb
-     - short run within 1 ps of the long run
+     - not built. The lane still starts the corrector at half the supply, which stands in
+       signoff/pending as lane_duty_start.
    * - C3
      - A loop that equalises the high times of clk and clkb leaves the difference of the two
        split paths' delays in the spacing. A transmission gate that tracks an inverter to
@@ -306,44 +310,50 @@ figures and without simulation.
      - high
      - sense the spacing itself (a latch set by clk and reset by clkb, averaged against its
        complement), or a split whose two paths are the same gates
-     - split gate sizes moved 30 % at slow and fast, spacing within 2 ps
+     - clock_split, two stages on each side with a cross-coupled pair on the middle nodes: its
+       own skew is 0.2, -0.9 and 1.3 ps at typ, slow and fast (clock_chain). The run with the
+       gate sizes moved 30 % was not made.
    * - C4
      - The sensing bit's own mismatch lands on the other fifteen bits, which doubles the
        variance of their error. With 2 ps sigma for delay_fine and split, the worst of 15 bits
        over 30 samples is about 9 ps before any systematic term.
      - medium
      - average detectors at several bits onto one node
-     - summed estimate with the right sign against three closed-loop mismatch samples
+     - not built. Each bit's own delay_fine and clock_split were not run over mismatch, which
+       stands in signoff/pending under duty_budget.
    * - C5
      - Only fine code 15 is measured; switched loads that move rise and fall unequally would
        turn part of the 120 ps fine range into duty error.
      - medium
      - run the sensing bit and a far bit at codes 0 and 15 crossed
-     - duty and spacing at all sixteen codes at slow and fast
+     - not run. clock_chain measures fine code 15 only.
    * - C6
      - A coarse tap change during training can leave one runt half cycle, which kicks the loop
        by about 31 ps and rings for 400 ns.
      - medium
      - glitch-free tap change, slower loop, a wait after each coarse change
-     - taps 31 to 0 to 31 at slow, and the wait asserted in the cocotb bench
+     - not applicable to the loop in clk_buffer, whose input lies ahead of the taps. The delay
+       bench counts no short clk_250 cycle while the taps walk at every corner.
    * - C7
      - With no forwarded clock the squarer input rests at vb and the loop closes at DC through
        about 40 inverters and 4 ns, so it can oscillate or park the line at mid-rail.
      - medium
      - hold vb at the self-biased trip point until a clock is present, clamp its range
-     - pad idle 1 us then clocked, at slow and fast
+     - not run for the loop in clk_buffer, which closes through its own squarer only.
    * - C8
      - The 8 um by 2 um pair cuts the offset sigma from 2.4 to 0.6 ps, yet the worst slow sample
        moved only from -10.25 to -7.08 ps, so about -3 to -4 ps at slow is not mismatch.
      - medium
      - report and cancel the corrector's error without mismatch at each corner
-     - nominal clock_duty run at each corner
+     - the cause was the OTA's own offset, its mirror node 68 mV below vb at slow. A 1 um by
+       2 um mirror at the lower current takes the settled error without mismatch to 0.53, -0.35
+       and 1.18 ps at typ, slow and fast (800 ns hand runs, doc/notes/clock.rst).
    * - C9
      - The sense nets run 0.8 mm beside clock nets, and on a schematic spine their shields
        are only a claim.
      - low
      - estimated asymmetric coupling in the bench, a fault that swaps avgp and avgn
-     - coupling offset under 0.5 ps
+     - not applicable, because no sense net leaves clk_buffer.
 
 The revision was not built. C1, C2, C6 and C7 make a loop through the delay line a slower,
 costlier and riskier circuit than the error it removes, and C3 applies to any split. A run of
@@ -352,3 +362,9 @@ two inverters of each coarse pair carry different loads, which loses 0.76 ps a p
 the input buffer of delay_fine loses 6 to 13 ps behind the spine's slow edge. The corrector stays
 in clk_buffer, and the loss is removed where it arises. The split was made symmetric first
 (clock_split), and its own skew is under 2 ps at every corner.
+
+With a copy of the tap buffer's gate, loaded like a tap, on every second line node and the
+input buffer of delay_fine re-sized, the path after clk_buffer moves the odd slicer's edge by
+-3.1, -0.6 and 3.2 ps at coarse tap 31 and by -2.1, 5.4 and 4.1 ps at tap 0 (typ, slow, fast,
+clock_chain without mismatch), against -3.1, -46.5 and -12.9 ps at tap 31 before. The taps are
+28 % longer, and every delay row is still met.
