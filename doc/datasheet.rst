@@ -246,19 +246,19 @@ README, with the input offset applied at the slicer.
      - fast
      - budget or limit
    * - clock to q at 10 mV (ps)
-     - 174.4
-     - 241.1
-     - 127.6
+     - 176.2
+     - 242.7
+     - 129.0
      - under 250 at slow
    * - offset at code 0, nominal devices (mV)
+     - -1.0
      - -1.5
-     - -1.5
-     - -1.5
+     - -1.0
      - 
    * - trim range at code +63 and -63 (mV)
-     - 139.75, 139.75
-     - 156.75, 157.75
-     - 134.75, 134.75
+     - 138.75, 138.75
+     - 154.75, 156.25
+     - 134.25, 134.25
      - 90 or more
    * - largest step between adjacent codes (mV)
      - 3.25
@@ -267,7 +267,7 @@ README, with the input offset applied at the slicer.
      - 4 or less
    * - trip point after a high decision against after a low one (mV)
      - 0.125
-     - 0
+     - 0.125
      - 0.25
      - 0.5 or less
 
@@ -304,20 +304,20 @@ residual is the sample's trip point at that code. 30 samples a corner, 90 in all
      - 3.75
      - 3.75
      - 12 or less
-   * - offset after trim, mean of 30 samples (mV)
-     - 2.08
+   * - offset after trim, mean magnitude of 30 samples (mV)
+     - 2.07
      - 2.27
-     - 2.40
+     - 2.15
      - 
    * - offset before trim, worst of 30 samples (mV)
-     - 21
+     - 19
      - 19
      - 22.5
      - reported
    * - offset before trim, mean magnitude of 30 samples (mV)
-     - 15.4
-     - 13.6
-     - 17.6
+     - 14.6
+     - 13.5
+     - 17.1
      - 
 
 
@@ -343,19 +343,19 @@ the line, and moves two delay_fine copies through fine codes 0 to 15.
      - fast
      - budget or limit
    * - smallest step (ps)
-     - 6.0
-     - 9.3
-     - 2.9
+     - 4.7
+     - 12.2
+     - 1.8
      - 0 or more
    * - largest step (ps)
-     - 8.6
-     - 16.6
-     - 6.5
+     - 11.1
+     - 17.9
+     - 8.4
      - 20 or less
    * - span (ps)
-     - 1963
-     - 2747
-     - 1448
+     - 2528
+     - 3504
+     - 1855
      - 500 or more
    * - short clk_250 cycles during the walk
      - 0
@@ -363,24 +363,27 @@ the line, and moves two delay_fine copies through fine codes 0 to 15.
      - 0
      - 0
    * - mean coarse tap (ps)
-     - 61.6
-     - 86.3
-     - 45.4
+     - 79.2
+     - 110.0
+     - 58.0
      - 
    * - fine step to tap ratio
-     - 0.126
-     - 0.121
-     - 0.129
+     - 0.130
+     - 0.123
+     - 0.136
      - 0.11 to 0.143
    * - fine code 15 over code 0 (ps)
-     - 122.2
-     - 160.7
-     - 93.0
+     - 161.9
+     - 193.6
+     - 124.1
      - 
 
 
-At ss, 1.14 V, -40 C the largest step is 14.5 ps and at ff, 1.14 V, 125 C 8.0 ps, with spans of
-2681 and 1829 ps and no short cycle (doc/notes/clock.rst). The delay path holds no kit resistor
+The mean tap, the ratio and the fine range come from the walk of the same cells with the
+previous split copies in the bench (doc/notes/clock.rst), the other rows from the sign-off run.
+At ss, 1.14 V, -40 C the largest step is 14.4 ps with a span of 3438 ps (previous split copies),
+and at ff, 1.14 V, 125 C 10.1 ps with a span of 2331 ps, with no short clk_250 cycle during the
+walk (doc/notes/clock.rst). The delay path holds no kit resistor
 or capacitor, so the passive corners repeat slow and fast exactly.
 
 Deserialiser and word clock
@@ -419,39 +422,40 @@ in one transient.
      - 1
      - 1
    * - word_retime setup on clk_250 (ps)
-     - 259.5
-     - 168.5
-     - 324.5
+     - 294.4
+     - 217.2
+     - 348.2
      - 150 or more
    * - word_retime hold on clk_250 (ps)
-     - 432.1
-     - 412.6
-     - 454.5
+     - 359.4
+     - 324.6
+     - 399.0
      - 150 or more
    * - output masters at the rail before their closing edge (ps)
-     - 275.4
-     - 196.5
-     - 342.7
+     - 269.2
+     - 174.9
+     - 331.5
      - 150 or more
    * - q to the next clk_250 rising edge (ns)
-     - 3.224
-     - 3.119
-     - 3.307
+     - 3.136
+     - 3.004
+     - 3.234
      - more than 3
    * - clk_250 rising edge to q (ns)
-     - 0.137
-     - 0.197
-     - 0.101
+     - 0.173
+     - 0.250
+     - 0.120
      -
 
 At ss, 1.14 V, -40 C and ff, 1.14 V, 125 C the bench (``signoff sim signoff/tram_line.toml
-deser --corner slow --at temp=-40 --at vdd=1.14`` and the same at fast with temp=125) gives 0
+deser --corner slow --at temp=-40 --at vdd=1.14`` and the same at fast with temp=125) gave 0
 wrong words, at least 177.0 ps of setup and hold on word_retime, 214.7 ps at the masters and
-3.127 ns from q to the next clk_250 edge (doc/notes/deser4.rst). A word holds the even slicer's
+3.127 ns from q to the next clk_250 edge, on the cells before clock_split and the balanced delay
+line (doc/notes/deser4.rst); it was not run again at those corners. A word holds the even slicer's
 decisions at four bit clock rising edges and the odd slicer's at the four falling edges
 between them, and the logic captures a decision nine bit-clock cycles after it is made. The
-grouping does not change with the fine code, the spine end or the corner. q changes 0.10 to
-0.20 ns after the clk_250 edge at the bit, so the logic's flow must hold its rx_bits inputs
+grouping does not change with the fine code, the spine end or the corner. q changes 0.12 to
+0.25 ns after the clk_250 edge at the bit, so the logic's flow must hold its rx_bits inputs
 against that edge.
 
 Lane
@@ -460,7 +464,7 @@ Lane
 The lane is one data bit and the forwarded clock from the driver's input to the deserialiser
 outputs, every block as transistors, with both neighbours of both wires carrying PRBS7 at other
 phases. It runs at each corner on the codes that the logic trained on the model of the same
-corner: 24 bits of settling, 127 compared bits of PRBS7 and 24 bits of drain. 127 bits prove no
+corner: 16 bits of settling, 127 compared bits of PRBS7 and 24 bits of drain. 127 bits prove no
 low error rate, and ngspice's devices are silent in transient. Each run starts from rest with
 the TIAs, the replica and the lines preset at the operating point of the TIA and the replica
 alone, and the energy is taken over the last PRBS7 period sent.
@@ -479,37 +483,40 @@ alone, and the energy is taken over the last PRBS7 period sent.
      - 0
      - 0
    * - eye height at the TIA output against the replica (mV)
-     - 458.9
-     - 347.9
-     - 548.3
+     - 456.8
+     - 345.5
+     - 540.8
      - 80 or more at slow
    * - eye width at the TIA output (UI)
      - 0.971
-     - 0.961
-     - 0.976
+     - 0.962
+     - 0.975
      - 0.55 or more at slow
    * - energy, data bit plus 1/16 of the clock path (pJ/b)
-     - 3.69
-     - 2.91
-     - 5.23
+     - 3.76
+     - 2.96
+     - 5.27
      - 7 or less at typ
-   * - sampling point against the eye centre, worse slicer (ps)
-     - 7.0
-     - 18.2
-     - 8.4
+   * - sampling point against the eye centre, even and odd slicer (ps)
+     - 32.8, -35.6
+     - 3.0, -20.4
+     - -5.9, -2.4
      - 
    * - trained codes of the lane's bit: coarse, fine, trims
-     - 16, 3, 0 and 0
      - 5, 6, 0 and 0
-     - 9, 2, 0 and 0
+     - 3, 6, 0 and 0
+     - 23, 0, 0 and 0
      - 
    * - CPU of the compared run (s)
-     - 730
-     - 677
-     - 735
+     - 792
+     - 767
+     - 839
      - 
 
-Figures from the lane bench of the sign-off run named in the README (schematic).
+Figures from the lane bench of the sign-off run named in the README (schematic). The lane
+starts clk_buffer's corrector at half the supply and ends before it settles, so the two
+slicers' sampling points still carry the corrector's start-up duty error (lane_duty_start in
+signoff/pending).
 
 
 Energy per bit by block

@@ -215,14 +215,16 @@ V1 to V7. No limit was eased.
      - V3: select lines of the tap tree driven hard enough that tap edges no longer move them
        (the ripple that each tap met was the cause), fine loads made of the line's own
        inverters
-     - delay_step met at every corner, 16.6 ps worst at slow; 14.5 ps at ss, 1.14 V, -40 C
-       and 8.0 ps at ff, 1.14 V, 125 C (doc/notes/clock.rst)
+     - delay_step met at every corner, 17.9 ps worst at slow with the balanced line; 14.4 ps at
+       ss, 1.14 V, -40 C and 10.1 ps at ff, 1.14 V, 125 C (doc/notes/clock.rst)
    * - L4
      - The sign-off outgrew CI on two cores: the offset bench alone cost about 115 CPU minutes.
      - high
      - V4: one paused transient a mismatch sample, one lane a corner on trained codes, CPU
        seconds of every ngspice run in the bench logs
-     - offset bench about 10 CPU s a sample; whole sign-off CPU in CI's log. Offset bench 90 samples within the run; CI on a fresh clone of commit 6be9516 took 178 CPU minutes in all (1673 s on 8 cores), over the 120 budgeted, which stands in signoff/pending as compute after the cuts recorded in doc/notes/lane.rst.
+     - offset bench about 10 CPU s a sample; whole sign-off CPU in CI's log. Offset bench 90 samples within the run; CI on a fresh clone of commit 6fef363 took 225 CPU minutes in all, over the 120
+       budgeted, after three recorded attempts at cutting it (doc/notes/lane.rst); it stands in
+       signoff/pending as compute.
    * - L5
      - offset_cal's two-step acceptance rejects well-matched slicers under 1 mV rms of noise.
      - high

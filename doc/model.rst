@@ -253,17 +253,21 @@ of random jitter and the clock path's measured duty error.
      - 0.962
      - 0.978
    * - transistor lane eye at the TIA output (mV, UI)
-     - 458.9, 0.971
-     - 347.9, 0.961
-     - 548.3, 0.976
+     - 456.8, 0.971
+     - 345.5, 0.962
+     - 540.8, 0.975
    * - timing margin at 1e-12, sixteen bits, estimate (UI)
-     - 0.887
-     - 0.829
-     - 0.904
+     - 0.861
+     - 0.821
+     - 0.893
+   * - duty error that the margin assumes, from the aperture run (ps)
+     - -20.3
+     - -34.8
+     - -10.7
    * - training time on the link model (us)
-     - 81.6
-     - 82.2
-     - 81.7
+     - 82.1
+     - 82.4
+     - 81.4
    * - channel pulse against the FFT of S21, largest difference (% of peak)
      - 0.30
      - 0.18
@@ -277,11 +281,14 @@ of random jitter and the clock path's measured duty error.
      - 0
      - 0
    * - ngspice CPU of the bench (s)
-     - 421
-     - 402
-     - 443
+     - 532
+     - 493
+     - 563
 
-Every measured trim code resolves at every corner on the present slicer, whose input pair
+The aperture run starts clk_buffer's corrector at half the supply and lasts 22 ns, so the
+duty error it measures is the corrector's start-up error with the path's, larger than the
+settled figures of the clock notes (lane_duty_start in signoff/pending), and the margin assumes
+that larger error. Every measured trim code resolves at every corner on the present slicer, whose input pair
 carries more current at the low common mode (doc/notes/slicer.rst).
 
 .. image:: plots/stat_eye_slow.png

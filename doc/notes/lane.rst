@@ -642,3 +642,10 @@ delay, trim and deser benches (about 4300 s) and the crossed configuration.
 The sign-off cannot be brought to 120 CPU minutes on this machine while benches share no results,
 every row keeps its corners and samples, and the offset and slicer benches keep the
 deserialiser as their load.
+
+CI on a fresh clone of commit 6fef363 (``HOME=$(mktemp -d) CI=true bash .ci/run``) then took
+225 CPU minutes in all, 2153 s on 8 cores with three low-priority ``make duty-mismatch`` runs
+sharing the machine. By then delay_coarse carried a copy of the tap buffer on every second line
+node (594 devices against 466, taps 28 % longer), which the lane, the model's clock-delay and
+aperture runs and the delay bench all simulate. The lane's compared run took 792, 767 and 839
+CPU s at typ, slow and fast, and the model bench's ngspice runs 532, 493 and 563 s.

@@ -26,7 +26,7 @@ tram_tx (PRBS7, tx_mode) -> data                                           clk_1
 ## Results
 
 Every figure in this table comes from the CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a
-fresh clone of commit 6be9516 (28 minutes on 8 cores), which runs `signoff run
+fresh clone of commit 6fef363 (36 minutes on 8 cores), which runs `signoff run
 signoff/tram_line.toml` whole, on the schematic cells with estimated wire loads; no layout is
 drawn yet, so no figure is extracted. The lane figures are from the whole transistor lane, from
 the driver's input to the deserialiser outputs, with both neighbours of the data and clock wires
@@ -38,24 +38,24 @@ transient.
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 at every corner, extracted | transistor lane, schematic |
 | bits compared | 127 | 127 | 127 | at least 127 | transistor lane |
-| eye height at the TIA output against the replica (mV) | 459 | 348 | 548 | at least 80 at slow, extracted | transistor lane, schematic |
-| eye width at the TIA output (UI) | 0.971 | 0.961 | 0.976 | at least 0.55 at slow, extracted | transistor lane, schematic |
-| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.69 | 2.91 | 5.23 | at most 7 at typ, extracted | transistor lane, schematic |
-| sampling point against the eye centre, worse slicer (ps) | 7.0 | 18.2 | 8.4 |  | lane clock edges plus the model's aperture run |
-| statistical eye height over the transistor eye | 0.986 | 0.971 | 0.993 | 0.8 to 1.2 | model against the transistor lane, noise and jitter off |
-| statistical eye width over the transistor eye | 1.008 | 1.005 | 1.005 | 0.8 to 1.2 | model against the transistor lane |
-| AMI eye height over the transistor eye | 0.966 | 0.917 | 0.998 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the transistor lane |
-| AMI eye width over the transistor eye | 1.002 | 1.001 | 1.003 | 0.8 to 1.2 | AMI receiver against the transistor lane |
-| training time from reset release (us) | 81.6 | 82.2 | 81.7 | at most 100 | RTL in cocotb on the model's link model |
-| timing margin at 1e-12, sixteen bits (UI) | 0.887 | 0.829 | 0.904 | stretch: at least 0.3 | model estimate, 1 mV rms noise, 2 ps rms jitter, measured duty error |
+| eye height at the TIA output against the replica (mV) | 457 | 346 | 541 | at least 80 at slow, extracted | transistor lane, schematic |
+| eye width at the TIA output (UI) | 0.971 | 0.962 | 0.975 | at least 0.55 at slow, extracted | transistor lane, schematic |
+| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.76 | 2.96 | 5.27 | at most 7 at typ, extracted | transistor lane, schematic |
+| sampling point against the eye centre, worse slicer (ps) | 35.6 | 20.4 | 5.9 |  | lane clock edges plus the model's aperture run; the duty corrector is not settled in these runs (lane_duty_start in signoff/pending) |
+| statistical eye height over the transistor eye | 0.990 | 0.978 | 1.006 | 0.8 to 1.2 | model against the transistor lane, noise and jitter off |
+| statistical eye width over the transistor eye | 1.008 | 1.004 | 1.006 | 0.8 to 1.2 | model against the transistor lane |
+| AMI eye height over the transistor eye | 0.971 | 0.923 | 1.012 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the transistor lane |
+| AMI eye width over the transistor eye | 1.003 | 1.000 | 1.004 | 0.8 to 1.2 | AMI receiver against the transistor lane |
+| training time from reset release (us) | 82.1 | 82.4 | 81.4 | at most 100 | RTL in cocotb on the model's link model |
+| timing margin at 1e-12, sixteen bits (UI) | 0.861 | 0.821 | 0.893 | stretch: at least 0.3 | model estimate, 1 mV rms noise, 2 ps rms jitter, measured duty error |
 | offset after trim, worst of 30 mismatch samples (mV) | 3.75 | 3.75 | 3.75 | at most 12 at every corner, extracted | offset bench, schematic, codes from the RTL of offset_cal |
-| offset before trim, worst of 30 samples (mV) | 21 | 19 | 22.5 | reported | offset bench, schematic |
-| delay, smallest step of the walked code (ps) | 6.0 | 9.3 | 2.9 | at least 0 | delay bench, schematic |
-| delay, largest step (ps) | 8.6 | 16.6 | 6.5 | at most 20 | delay bench, schematic |
-| delay, span of the walked code (ps) | 1963 | 2747 | 1448 | at least 500 | delay bench, schematic |
+| offset before trim, worst of 30 samples (mV) | 19 | 19 | 22.5 | reported | offset bench, schematic |
+| delay, smallest step of the walked code (ps) | 4.7 | 12.2 | 1.8 | at least 0 | delay bench, schematic |
+| delay, largest step (ps) | 11.1 | 17.9 | 8.4 | at most 20 | delay bench, schematic |
+| delay, span of the walked code (ps) | 2528 | 3504 | 1855 | at least 500 | delay bench, schematic |
 | short clk_250 cycles while the coarse code walks | 0 | 0 | 0 | 0 | delay bench, schematic |
 | deserialiser: wrong words, fine codes 0 and 15 at both spine ends | 0 | 0 | 0 | 0 | deser bench, schematic |
-| deserialiser hand-over, q to the next clk_250 edge (ns) | 3.22 | 3.12 | 3.31 | more than 3 | deser bench, schematic |
+| deserialiser hand-over, q to the next clk_250 edge (ns) | 3.136 | 3.004 | 3.234 | more than 3 | deser bench, schematic |
 | TIA bandwidth behind the line (GHz) | 1.63 | 1.29 | 2.03 | at least 2 | tia bench, schematic; in signoff/pending |
 | channel loss at 1 GHz into the far pad alone (dB) | 3.34 | 4.79 | 2.38 | at least 3.0 at typ | channel model (slow and fast from `signoff sim signoff/tram_line.toml channel --corner slow` and `fast`) |
 | coupling to both neighbours (%) | 50 |  |  | at least 45 | channel model |
@@ -74,7 +74,7 @@ extracted front end, which is not drawn yet, so those rows are met on the schema
 
 ![Training of bit 0 at slow, on the model](doc/plots/training.png)
 
-The eye is drawn from the slow lane of the run above, 127 bits after 24 bits of settling. The
+The eye is drawn from the slow lane of the run above, 127 bits after 16 bits of settling. The
 bathtub is the model's at slow, an estimate with 1 mV rms of noise at the slicer input, 2 ps
 rms of random jitter and the clock path's measured duty error. Block figures at each corner
 and at the crossed corners are in doc/datasheet.rst.
@@ -98,11 +98,12 @@ OPEN means that every failure stands in signoff/pending, which CI prints.
 
 CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells and runs
 `signoff run` on every configuration in signoff/, then prints signoff/pending and its own CPU
-time. On a fresh clone of commit 6be9516 with an empty HOME it took 1673 s on 8 cores and
-178 CPU minutes in all, over the 120 CPU minutes that the project budgets for its sign-off
-(listed in signoff/pending as compute). Most of it goes to the three lane benches (about 20 CPU
-minutes each, the model's block benches included), the three model benches and the 90 offset
-samples, which signoff runs in parallel. On a 2-core machine the run needs about 90 minutes of
+time. On a fresh clone of commit 6fef363 with an empty HOME it took 2153 s on 8 cores, while
+three `make duty-mismatch` runs at the lowest priority shared the machine, and 225 CPU minutes in
+all, over the 120 CPU minutes that the project budgets for its sign-off (listed in
+signoff/pending as compute). Most of it goes to the three lane benches (about 20 CPU minutes
+each, the model's block benches included), the three model benches and the 90 offset samples,
+which signoff runs in parallel. On a 2-core machine the run would need close to 115 minutes of
 CI's 120.
 
 Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner, `make
@@ -146,7 +147,7 @@ at each corner in one command:
    calibration, deskew, eye centring, word alignment), and the codes that it leaves for bit 15,
    at the far end of the clock spine, are the lane's: the coarse code, its fine code and both
    trims.
-3. The whole transistor lane runs 24 bits of settling, 127 compared bits of PRBS7 and 24 bits
+3. The whole transistor lane runs 16 bits of settling, 127 compared bits of PRBS7 and 24 bits
    of drain on those codes, with both neighbours of both wires carrying PRBS7 at other phases
    through 200 ohm and ending in 50 ohm. The deserialiser words are read just before each
    rising edge of clk_250 and compared with the bits sent.
