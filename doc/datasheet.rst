@@ -386,6 +386,51 @@ and at ff, 1.14 V, 125 C 10.1 ps with a span of 2331 ps, with no short clk_250 c
 walk (doc/notes/clock.rst). The delay path holds no kit resistor
 or capacitor, so the passive corners repeat slow and fast exactly.
 
+The even slicer samples on the rising edge of the bit clock and the odd slicer on the rising
+edge of its complement, so the duty error of the clock path moves the odd sample against the
+even one. clk_buffer's corrector holds its own output at 50 %, and the path after it is built so
+that its rise and fall delays cancel: each bit's clock_split drives clk and clkb through two
+equal stages, and every node of the coarse line carries the same load. Figures on the schematic
+with estimated wire loads: clk_buffer from `make duty-mismatch` (30 fixed-seed mismatch samples
+a corner, 400 ns each), the path from the clock_chain bench without mismatch (doc/notes/clock.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ps)
+     - typ
+     - slow
+     - fast
+     - budget
+   * - clk_buffer duty error, worst of 30 samples
+     - 5.33
+     - 5.66
+     - 4.48
+     - 
+   * - clk_buffer duty error, sigma over 30 samples
+     - 1.71
+     - 2.22
+     - 1.37
+     - 
+   * - odd edge moved by the path after clk_buffer, coarse tap 31
+     - -3.1
+     - -0.6
+     - 3.2
+     - 
+   * - odd edge moved by the path after clk_buffer, coarse tap 0
+     - -2.1
+     - 5.4
+     - 4.1
+     - 
+   * - worst sample and worst tap added
+     - 8.4
+     - 11.1
+     - 8.6
+     - 10 either way
+
+The sum at slow exceeds the budget by 1.1 ps, and the mismatch of each bit's own delay_fine and
+clock_split was not run, so the duty budget stands in signoff/pending.
+
 Deserialiser and word clock
 ---------------------------
 

@@ -116,13 +116,14 @@ corner. The figures below are those of the present clk_buffer (attempt 3 in the 
 
 | corner | samples run | worst (ps) | worst sample | mean (ps) | sigma (ps) | worst drift (ps) | failed runs | attempt 2: samples, worst, mean, sigma, worst drift (ps) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 26 | 5.33 | 13 | 0.83 | 1.62 | 0.60 | 0 | 12, 4.29, -0.60, 2.04, 2.36 |
-| slow | 25 | 5.66 | 13 | -0.38 | 2.13 | -0.63 | 0 | 30, -7.08, -2.69, 2.33, -1.45 |
-| fast | 24 | 4.48 | 13 | 1.32 | 1.37 | 1.00 | 0 | 30, -6.26, -2.13, 2.01, -8.38 |
+| typ | 30 | 5.33 | 13 | 0.83 | 1.71 | 0.60 | 0 | 12, 4.29, -0.60, 2.04, 2.36 |
+| slow | 30 | 5.66 | 13 | -0.29 | 2.22 | -0.63 | 0 | 30, -7.08, -2.69, 2.33, -1.45 |
+| fast | 30 | 4.48 | 13 | 1.36 | 1.37 | 1.00 | 0 | 30, -6.26, -2.13, 2.01, -8.38 |
 
-The runs were stopped at the report deadline, so samples 27 to 30 at typ, 26 to 30 at slow and
-25 to 30 at fast are missing. The worst sample is 13 at every corner. The mean follows the runs
-without mismatch (0.53, -0.35 and 1.18 ps), and the worst drift is 1.00 ps, at fast.
+The three corners were run again in full afterwards, one low-priority process a corner, on the
+merged cells (build/duty_mismatch, the same commands). The worst sample is 13 at every corner.
+The mean follows the runs without mismatch (0.53, -0.35 and 1.18 ps), and the worst drift is
+1.00 ps, at fast.
 
 Path to the slicers
 ~~~~~~~~~~~~~~~~~~~
@@ -156,8 +157,9 @@ run.sp`). Both are one run a corner without mismatch, on the schematic with esti
 Without mismatch the path after clk_buffer puts the odd slicer's edge within 5.4 ps of half a
 period at both taps and every corner. Before the t dummies of delay_coarse and the present input
 buffer of delay_fine it was 46.5 ps early at slow (design notes). The corrector cannot see this
-part. It adds to clk_buffer's own error, which reaches -10.25 ps at slow over mismatch, so the
-10 ps either way of the timing budget is still not met in every case. What remains comes from the
+part. It adds to clk_buffer's own error, which reaches 5.66 ps at slow over mismatch (sample 13), so
+the worst sample and the worst tap at slow add to 11.1 ps, and the 10 ps either way of the
+timing budget is still not met in every case. What remains comes from the
 tree and the output of delay_coarse, from delay_fine, whose own change at slow grows with the high
 time that it receives (4.0 ps at tap 31, 6.4 ps at tap 0), and from the split. pin_added_ps is
 large because the even pin passes two inverters after clk_fine, and only the spacing of the two
