@@ -77,9 +77,9 @@ load rx_frontend -silent
 # devices
 set pmos [device unit_p sg13_lv_pmos w 2 l 0.18 nf 7 m 1 guard 0 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0]
 set nmos [device unit_n sg13_lv_nmos w 2 l 0.18 nf 5 m 1 guard 0 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0]
-set res_short [device res_short rppd w 0.5 l 18 m 1 nx 1 bar 0 guard 0]
-set res_long [device res_long rppd w 0.5 l 20.5 m 1 nx 1 bar 0 guard 0]
-set res_feedback [device res_feedback rppd w 2 l 1.8 m 1 nx 1 bar 0 guard 0]
+set res_short [device res_short rppd w 0.5 l 18 m 1 nx 1 bar 0 guard 0 vias 0]
+set res_long [device res_long rppd w 0.5 l 20.5 m 1 nx 1 bar 0 guard 0 vias 0]
+set res_feedback [device res_feedback rppd w 2 l 1.8 m 1 nx 1 bar 0 guard 0 vias 0]
 set cap_coupling [device cap_coupling cap_cmim w 30 l 120 lmax 120]
 set cap_replica [device cap_replica cap_cmim w 30 l 30]
 set cap_replica_decouple [device cap_replica_decouple cap_cmim w 36 l 36 lmax 36 wmax 36]
@@ -121,8 +121,8 @@ for {set i 0} {$i < 12} {incr i} {
     }
 
     if {$dummy} {
-        rect metal2 [expr {$x($i) - 0.3}] -1.1 [expr {$x($i) + 0.3}] -0.55
-        rect metal2 [expr {$x($i) - 0.3}] [expr {$yp + 0.5}] [expr {$x($i) + 0.3}] [expr {$yp + 1.1}]
+        rect metal2 [expr {$x($i) - 0.7}] -1.1 [expr {$x($i) + 0.7}] -0.55
+        rect metal2 [expr {$x($i) - 0.7}] [expr {$yp + 0.5}] [expr {$x($i) + 0.7}] [expr {$yp + 1.1}]
     }
 }
 
@@ -138,9 +138,9 @@ rect nsc [expr {$left + 0.2}] [expr {$yp + 1.95}] [expr {$right - 0.2}] [expr {$
 rect metal1 $left [expr {$yp + 1.9}] $right [expr {$yp + 2.3}]
 for {set i 0} {$i < 11} {incr i} {
     set xs [expr {$x($i) + 2.5}]
-    vwire metal1 $xs -2.1 -0.45
+    vwire metal1 $xs -2.1 -0.3
     cut via1 $xs -0.55
-    vwire metal1 $xs [expr {$yp + 0.4}] [expr {$yp + 2.1}]
+    vwire metal1 $xs [expr {$yp + 0.25}] [expr {$yp + 2.1}]
     cut via1 $xs [expr {$yp + 0.5}]
 }
 
@@ -181,7 +181,7 @@ stack $xs -1.15 2 3
 stack $xs 0.6 2 3
 stack $xs [expr {$yp - 0.55}] 2 3
 drop $xs -1.15 ref
-set xs [expr {$x(6) + 1.0}]
+set xs [expr {$x(6) + 1.12}]
 stack $xs [expr {$yp + 1.15}] 2 3
 drop $xs [expr {$yp + 1.15}] pg_r
 
@@ -208,12 +208,13 @@ proc divider {x0 y0 first junction last} {
             set yt [expr {min($top($k), $top([expr {$k + 1}]))}]
             rect metal1 [expr {$xk + 0.02}] [expr {$yt - 0.33}] [expr {$xk + $pitch + 0.48}] [expr {$yt - 0.1}]
         } else {
-            rect metal1 [expr {$xk + 0.02}] [expr {$y0 + 0.1}] [expr {$xk + $pitch + 0.48}] [expr {$y0 + 0.33}]
+            rect metal1 [expr {$xk + 0.02}] [expr {$y0 + 0.005}] [expr {$xk + $pitch + 0.48}] [expr {$y0 + 0.425}]
         }
     }
     set yh [expr {$y0 + 0.215}]
     foreach {xk net} [list [expr {$x0 + 0.25}] $first [expr {$x0 + 3.5 * $pitch + 0.25}] $junction \
                           [expr {$x0 + 19 * $pitch + 0.25}] $last] {
+        rect metal1 [expr {$xk - 0.23}] [expr {$y0 + 0.005}] [expr {$xk + 0.23}] [expr {$y0 + 0.425}]
         stack $xk $yh 1 3
         drop $xk $yh $net
     }
