@@ -9,11 +9,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch
+.PHONY: all setup cells layout test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch
 
 all: cells
 
-cells: $(NETLISTS)
+cells: $(NETLISTS) build/cells/rx_frontend.spice
 
 # xschem writes the top level as a commented subcircuit; the netlist for LVS keeps the
 # devices only, the simulation netlist adds the cell's estimated wire loads before .ends
@@ -30,6 +30,22 @@ build/cells/%.sim.spice: build/cells/%.spice cells/%.wires.spice
 
 build/home/.xschem:
 	mkdir -p $@
+
+# LVS schematic of the drawn front end: its leaf cells without wire loads, then the block
+build/cells/rx_frontend.spice: build/cells/tia.spice build/cells/tia_replica.spice build/cells/slicer.spice spice/rx_frontend.spice
+	cat $^ > $@
+
+# the drawn front end; Magic leaves EXTBlock out over rppd, so it is added to the GDS after
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout: build/layout/rx_frontend.gds build/cells/rx_frontend.spice
+
+build/layout/rx_frontend.gds: layout/rx_frontend.tcl $(wildcard layout/rx_frontend_*.tcl) scripts/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/rx_frontend.raw.gds $@
+	cd build/layout && LAYOUT_OUT=rx_frontend.raw.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/rx_frontend.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(LAYOUT_PYTHON) scripts/extblock.py build/layout/rx_frontend.raw.gds $@
 
 # python packages in a venv of the project's own; the kit, ngspice, xschem and signoff come
 # with the machine
