@@ -233,7 +233,7 @@ stack -28.8 $yh 1 3
 drop -28.8 $yh out
 
 # trunks, each over the span of its drops
-foreach {net x1 x2} {in -63.0 21.0 out -29.2 16.0 pg -21.4 65.0 ref -40.0 28.0 pg_r 3.0 8.0 vss -25.5 36.0} {
+foreach {net x1 x2} {in -63.0 21.0 out -29.2 16.0 pg -21.4 65.0 ref -40.0 28.0 pg_r -30.5 8.0 vss -25.5 38.5} {
     hwire metal4 $trunk($net) $x1 $x2 0.4
 }
 
@@ -247,10 +247,8 @@ rect metal5 62.8 9.6 64.2 12.2
 cut via5 63.5 11.5 0.62
 stack 63.5 $trunk(pg) 4 5
 
-# replica capacitors and the reference decoupling over the row
-place $cap_replica 0 -9.6
-rect metal5 -0.5 5.9 0.5 11.5
-stack 0 $trunk(ref) 4 5
+# replica capacitors and the reference decoupling; plates whose bottom is vss lie over the
+# tia units, so ref never faces the tia's nets
 proc top_plate {x net} {
     global trunk
     set yv [expr {$trunk($net) + 1.1}]
@@ -259,18 +257,22 @@ proc top_plate {x net} {
     cut via5 $x $yv 0.62
     stack $x $trunk($net) 4 5
 }
+
 proc bottom_plate {x net} {
     global trunk
     rect metal5 [expr {$x - 0.5}] 5.9 [expr {$x + 0.5}] [expr {$trunk($net) + 0.3}]
     stack $x $trunk($net) 4 5
 }
-top_plate 4.5 pg_r
-place $cap_replica_decouple -39.0 -12.6
-top_plate -39.0 ref
-bottom_plate -24.5 vss
-place $cap_decouple 27.0 -4.6
+
+place $cap_replica_decouple 0 -12.6
+top_plate -6.0 ref
+bottom_plate 16.0 vss
+place $cap_decouple 30.0 -4.6
 top_plate 26.5 ref
-bottom_plate 35.0 vss
+bottom_plate 38.0 vss
+place $cap_replica -41.0 -9.6
+top_plate -30.0 pg_r
+bottom_plate -35.0 ref
 
 # ports
 port_label in metal4 -50.0 $trunk(in)
