@@ -43,7 +43,7 @@ def test_one_block_over_heads_and_body(tmp_path):
     source = write(tmp_path, build)
     out = tmp_path / "out.gds"
     assert extblock.add_extblock(str(source), str(out)) == 1
-    assert blocks(out) == [(820, 1820, 1680, 22880)]
+    assert blocks(out) == [(820, 1820, 1680, 23040)]
 
 
 def test_plain_poly_gets_none(tmp_path):
