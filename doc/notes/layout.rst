@@ -1,0 +1,77 @@
+Receive front end layout
+========================
+
+Floorplan
+---------
+
+rx_frontend is drawn by one Magic Tcl script, layout/rx_frontend.tcl, which places the
+kit's own device generators (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) and draws every
+wire with box and paint. ``make layout`` runs it in batch and writes
+build/layout/rx_frontend.gds. ``make cells`` writes the LVS schematic
+build/cells/rx_frontend.spice, which holds the tia, tia_replica and slicer subcircuits
+without wire loads, followed by spice/rx_frontend.spice.
+
+The tia and the replica share one row of twelve inverter units at a 5 um pitch, all in the
+same orientation. Each unit is one pmos (w = 14 um in 7 fingers, l = 0.18 um) above one
+nmos (w = 10 um in 5 fingers). The order is dummy, four tia, two replica, four tia, dummy,
+so the centroids of the tia and of the replica both fall on the middle of the row. The
+dummies have gate, drain and source on their own rail and are dropped by LVS. A p+ tap
+row under the nmos and an n+ tap row in one nwell over the pmos carry vss and vdd, with a
+metal1 strap into the metal2 rail in every gap between units.
+
+Each group of units (left tia, replica, right tia) has its own metal2 gate and output
+buses. Metal3 risers leave the row at mirrored places on both sides of the replica and
+land on metal4 trunks just above it, one for each of in, tia_out, pg, ref, the replica's
+pg and vss. The two bias dividers sit side by side above the trunks, the tia's on the
+left and the replica's on the right, each as four 18 um and sixteen 20.5 um rppd segments
+of 0.5 um width in series (72 um and 328 um), drawn by the generator with bar 0 and
+joined head to head on metal1. LVS merges the segments in series. The tia's 2 um by
+1.8 um feedback resistor sits at the left end of the trunks.
+
+The cap_cmim plates take the metal5 and TopMetal1 layers above the devices. The tia's
+30 um by 120 um coupling capacitor is turned on its side and covers the dividers and the
+feedback resistor. The replica's 36 um by 36 um decoupling and the 20 um by 20 um
+reference decoupling have vss as their bottom plate and lie over the tia units, so the
+bottom plate screens the reference from the tia's nets. The replica's 30 um by 30 um
+coupling capacitor, whose bottom plate is ref, lies over the left dummy and beside the
+row. Bottom plates reach the trunks through metal5 tabs, top plates through TopMetal1
+tabs and a TopVia1 onto a metal5 island.
+
+Magic writes the body of an rppd as PolyRes alone, without EXTBlock (111/0), so
+scripts/extblock.py adds EXTBlock over GatPoly and PolyRes of every resistor, grown by
+0.18 um as the kit's own cell draws it.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - area
+     - 9958 um2
+     - row, dividers and plates without the slicers, ``signoff run`` with drc, lvs and pex
+       on a configuration of the row alone (schematic without the slicers)
+   * - wiring capacitance
+     - 312 fF
+     - the same run, extracted layout, capacitance only
+
+Failures met
+------------
+
+The first GDS had no rppd at all in LVS. EXTBlock had been taken from GatPoly that
+touches PolyRes, but Magic writes GatPoly only under the resistor heads, so the body was
+left bare. The block is now taken from GatPoly and PolyRes merged, and the next extraction
+matched.
+
+The first DRC run of the row failed six rules. The rppd generator draws its own via1 on
+each head by default, which merged with the via stacks of the divider terminals into
+cuts of the wrong size (V1.a) and left small metal2 islands (M2.d). The resistors are now
+generated with vias 0. The tap straps ended flush with their via1 (V1.c, V1.c1) and now
+run past it. The metal1 pad at each divider junction made a notch beside the next head
+(M1.b) and now has the height of the head-to-head link. The dummies' gate ties and the
+replica pg landing came within 0.16 um of the generator's gate contact tabs (M2.b). The
+ties are now wider, so they cover the nearest tabs, and the landing sits on a tab. The
+next run passed DRC with zero errors and matched in LVS.
