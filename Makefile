@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch
+.PHONY: all setup cells test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch layout-slicer
 
 all: cells
 
@@ -129,3 +129,13 @@ ami: setup
 # bathtub and statistical eye of the last views run at slow
 model-plots: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/plot_bathtub.py build/views/link_slow.json
+
+# the slicer alone, for its own DRC and LVS while the front end is drawn around it
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout-slicer: build/layout/slicer.gds
+
+build/layout/slicer.gds: layout/rx_frontend_slicer.tcl layout/slicer_gds.tcl
+	rm -f $@
+	$(MAGIC) layout/slicer_gds.tcl
+	test -s $@

@@ -1,0 +1,512 @@
+namespace eval slicer {
+    variable track_pitch 0.52
+    variable stubs {}
+    variable tracks
+    variable channel_bottom
+    variable channel_top
+    variable columns {}
+    variable reaches {}
+    variable errors {}
+}
+
+proc slicer::fmt {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc slicer::rect {layer x1 y1 x2 y2} {
+    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    paint $layer
+}
+
+# a pad runs 0.05 past the cut along its wire (v or h) and 0.005 across it
+proc slicer::pad {layer x y dir} {
+    if {$dir eq "v"} {
+        rect $layer [expr {$x - 0.105}] [expr {$y - 0.155}] [expr {$x + 0.105}] [expr {$y + 0.155}]
+    } else {
+        rect $layer [expr {$x - 0.155}] [expr {$y - 0.105}] [expr {$x + 0.155}] [expr {$y + 0.105}]
+    }
+}
+
+proc slicer::via {level x y lower upper} {
+    pad metal$level $x $y $lower
+    pad metal[expr {$level + 1}] $x $y $upper
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc slicer::vwire {layer x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc slicer::hwire {layer y x1 x2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+# source and drain leave downwards at ybot - 0.25 to the channel below, the gate upwards
+proc slicer::fet {name type w l nf x0 ybot row nets gate} {
+    variable stubs
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $nf \
+        topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+    load $cell
+    findlabel [expr {$nf == 1 ? "D" : "D0"}]
+    lassign [box values] xd yd
+    findlabel [expr {$nf == 1 ? "S" : "S1"}]
+    set xs [lindex [box values] 0]
+    findlabel G
+    lassign [box values] xg yg
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    load slicer
+
+    set dx [expr {$x0 - $xd}]
+    set dy [expr {$ybot - ($yd - max($w, 0.3) / 2.0)}]
+    box values [fmt [expr {$bx1 + $dx}]] [fmt [expr {$by1 + $dy}]] \
+        [fmt [expr {$bx2 + $dx}]] [fmt [expr {$by2 + $dy}]]
+    getcell $cell
+    identify $name
+
+    set pitch [expr {$xs - $xd}]
+    set yvia [expr {$ybot - 0.25}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        vwire metal1 $x [expr {$yd + $dy}] [expr {$yvia - 0.1}] 0.26
+        via 1 $x $yvia h v
+        lappend stubs [list $row down [lindex $nets $k] $x $yvia]
+    }
+    set gx [expr {$xg + $dx}]
+    set gy [expr {$yg + $dy}]
+    via 1 $gx $gy h v
+    lappend stubs [list [expr {$row + 1}] up $gate $gx $gy]
+    return [list [expr {$x0 + $nf * $pitch}] [expr {$gy + 0.15}]]
+}
+
+proc slicer::tap {kind x ybot row net} {
+    variable stubs
+    set height 1.0
+    if {$kind eq "p"} {
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    rect $diffusion [expr {$x - 0.18}] $ybot [expr {$x + 0.18}] [expr {$ybot + $height}]
+    rect $contact [expr {$x - 0.08}] [expr {$ybot + 0.07}] [expr {$x + 0.08}] [expr {$ybot + $height - 0.07}]
+    rect metal1 [expr {$x - 0.13}] [expr {$ybot + 0.02}] [expr {$x + 0.13}] [expr {$ybot + $height - 0.02}]
+    set yvia [expr {$ybot - 0.25}]
+    vwire metal1 $x [expr {$ybot + 0.1}] [expr {$yvia - 0.1}] 0.26
+    via 1 $x $yvia h v
+    lappend stubs [list $row down $net $x $yvia]
+    return [list [expr {$x + 0.18}] [expr {$ybot + $height}]]
+}
+
+# devices are {name type w l nf {stripe nets} gate} or {tap net}, left to right with
+# 0.3 um between diffusions
+proc slicer::row {row kind x ybot devices} {
+    set top [expr {$ybot + 0.5}]
+    set first 1
+    foreach device $devices {
+        if {[lindex $device 0] eq "tap"} {
+            if {!$first} {set x [expr {$x + 0.63}]}
+            lassign [tap $kind $x $ybot $row [lindex $device 1]] right height
+            set x [expr {$right + 0.45}]
+        } else {
+            lassign $device name type w l nf nets gate
+            if {!$first} {set x [expr {$x + 0.6}]}
+            lassign [fet $name $type $w $l $nf $x $ybot $row $nets $gate] x height
+        }
+        set top [expr {max($top, $height)}]
+        set first 0
+    }
+    return [list $x $top]
+}
+
+proc slicer::channel {index bottom track_nets} {
+    variable tracks
+    variable channel_bottom
+    variable channel_top
+    variable track_pitch
+    set channel_bottom($index) $bottom
+    set y [expr {$bottom + 0.45}]
+    foreach nets $track_nets {
+        foreach net $nets {
+            set tracks($index,$net) $y
+        }
+        set y [expr {$y + $track_pitch}]
+    }
+    set channel_top($index) [expr {$y - $track_pitch + 0.75}]
+    return $channel_top($index)
+}
+
+proc slicer::column {net x channels {ylow {}} {yhigh {}}} {
+    variable columns
+    lappend columns [list $net $x $channels $ylow $yhigh]
+}
+
+# a track that runs on to x, for a port at the edge of the cell
+proc slicer::reach {net channel x} {
+    variable reaches
+    lappend reaches [list $channel $net $x]
+}
+
+proc slicer::fail {message} {
+    variable errors
+    lappend errors $message
+}
+
+# stubs, tracks and columns, each track segment from its leftmost to its rightmost tap
+proc slicer::wire_channels {} {
+    variable stubs
+    variable tracks
+    variable columns
+    variable reaches
+    variable errors
+
+    array set extent {}
+    foreach stub $stubs {
+        lassign $stub channel direction net x y
+        if {![info exists tracks($channel,$net)]} {
+            fail "no track for $net in channel $channel at x $x"
+            continue
+        }
+        set ytrack $tracks($channel,$net)
+        vwire metal2 $x $y $ytrack
+        via 2 $x $ytrack v h
+        lappend extent($channel,$net) $x
+    }
+
+    foreach reach $reaches {
+        lassign $reach channel net x
+        lappend extent($channel,$net) $x
+    }
+
+    set spans {}
+    foreach column $columns {
+        lassign $column net x channels ylow yhigh
+        set ys {}
+        set y1 {}
+        set y2 {}
+        foreach channel $channels {
+            if {![info exists tracks($channel,$net)]} {
+                fail "column $net reaches no track in channel $channel"
+                continue
+            }
+            set ytrack $tracks($channel,$net)
+            via 3 $x $ytrack h v
+            lappend extent($channel,$net) $x
+            lappend ys $ytrack
+        }
+        set ys [lsort -real $ys]
+        set y1 [expr {[lindex $ys 0] - 0.155}]
+        set y2 [expr {[lindex $ys end] + 0.155}]
+        if {$ylow ne ""} {set y1 [expr {min($y1, $ylow)}]}
+        if {$yhigh ne ""} {set y2 [expr {max($y2, $yhigh)}]}
+        vwire metal4 $x $y1 $y2
+        lappend spans [list $net $x $y1 $y2]
+    }
+    foreach a $spans {
+        foreach b $spans {
+            lassign $a net1 x1 low1 high1
+            lassign $b net2 x2 low2 high2
+            if {$net1 eq $net2 || $x1 > $x2} continue
+            if {$x2 - $x1 < 0.52 && $low1 < $high2 + 0.21 && $low2 < $high1 + 0.21} {
+                fail "columns $net1 and $net2 meet at x $x1"
+            }
+        }
+    }
+
+    set segments {}
+    foreach key [array names extent] {
+        set xs [lsort -real $extent($key)]
+        set x1 [expr {[lindex $xs 0] - 0.155}]
+        set x2 [expr {[lindex $xs end] + 0.155}]
+        if {$x2 - $x1 < 0.8} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.4}]
+            set x2 [expr {$middle + 0.4}]
+        }
+        hwire metal3 $tracks($key) $x1 $x2
+        lappend segments [list $key $tracks($key) $x1 $x2]
+    }
+
+    # checks of the hand assignment: shared tracks, stubs meeting from both sides, columns
+    foreach a $segments {
+        foreach b $segments {
+            lassign $a key1 y1 l1 r1
+            lassign $b key2 y2 l2 r2
+            if {$key1 >= $key2 || abs($y1 - $y2) > 0.01} continue
+            if {$l1 < $r2 + 0.21 && $l2 < $r1 + 0.21} {
+                fail "tracks $key1 and $key2 overlap at y $y1"
+            }
+        }
+    }
+    foreach a $stubs {
+        lassign $a channel1 direction1 net1 x1
+        if {$direction1 ne "up" || ![info exists tracks($channel1,$net1)]} continue
+        foreach b $stubs {
+            lassign $b channel2 direction2 net2 x2
+            if {$channel2 != $channel1 || $direction2 ne "down" || $net1 eq $net2} continue
+            if {![info exists tracks($channel2,$net2)]} continue
+            if {abs($x1 - $x2) < 0.41 && $tracks($channel2,$net2) < $tracks($channel1,$net1) + 0.51} {
+                fail "stubs $net1 and $net2 meet in channel $channel1 at x $x1"
+            }
+        }
+    }
+}
+
+proc slicer::rows {} {
+    set pair_a {drain_p tail drain_p}
+    set pair_b {drain_n tail drain_n}
+    set tail_nets {}
+    for {set k 0} {$k < 16} {incr k} {lappend tail_nets [expr {$k % 2 ? "tail" : "vss"}]}
+    lappend tail_nets vss
+
+    set switch_size {{1 0.3} {1 0.6} {1 1.2} {2 1.2} {3 1.5} {3 2.9}}
+    set precharge_size {{1 0.15} {1 0.15} {1 0.3} {1 0.6} {1 1.2} {2 1.2}}
+    set switch_p {}
+    set switch_n {}
+    foreach k {5 4 3 2 1 0} {
+        lassign [lindex $switch_size $k] nf w
+        lassign [lindex $precharge_size $k] pnf pw
+        set cap cap_p$k
+        set nets [lrange [list $cap drain_p $cap drain_p] 0 $nf]
+        set precharge [lrange [list vdd $cap vdd] [expr {2 - $pnf}] end]
+        lappend switch_p [list xm[expr {76 + 2 * $k}] pmos $pw 0.13 $pnf $precharge clk]
+        lappend switch_p [list xm[expr {64 + 2 * $k}] pmos $w 0.13 $nf $nets en_p_b$k]
+    }
+    foreach k {0 1 2 3 4 5} {
+        lassign [lindex $switch_size $k] nf w
+        lassign [lindex $precharge_size $k] pnf pw
+        set cap cap_n$k
+        set nets [lrange [list drain_n $cap drain_n $cap] [expr {3 - $nf}] end]
+        set precharge [lrange [list $cap vdd $cap] 0 $pnf]
+        lappend switch_n [list xm[expr {65 + 2 * $k}] pmos $w 0.13 $nf $nets en_n_b$k]
+        lappend switch_n [list xm[expr {77 + 2 * $k}] pmos $pw 0.13 $pnf $precharge clk]
+    }
+
+    set decoder_p {}
+    set decoder_n {}
+    foreach k {5 4 3 2 1 0} {
+        set base [expr {28 + 6 * $k}]
+        lappend decoder_p [list xm[expr {$base + 3}] pmos 0.3 0.13 1 [list vdd en_p_b$k] trim\[$k\]]
+        lappend decoder_p [list xm[expr {$base + 4}] pmos 0.3 0.13 1 [list en_p_b$k vdd] sign_b]
+        lappend decoder_n [list xm[expr {$base + 5}] nmos 0.3 0.13 1 [list en_p_b$k foot_p] trim\[$k\]]
+    }
+    lappend decoder_p {xm24 pmos 0.3 0.13 1 {sign_b vdd} trim[6]}
+    lappend decoder_n {xm27 nmos 0.6 0.13 1 {foot_p vss} sign_b}
+    lappend decoder_n {xm25 nmos 0.15 0.13 1 {vss sign_b} trim[6]}
+    lappend decoder_n {xm26 nmos 0.6 0.13 1 {vss foot_n} trim[6]}
+    foreach k {0 1 2 3 4 5} {
+        set base [expr {28 + 6 * $k}]
+        lappend decoder_p [list xm$base pmos 0.3 0.13 1 [list vdd en_n_b$k] trim\[$k\]]
+        lappend decoder_p [list xm[expr {$base + 1}] pmos 0.3 0.13 1 [list en_n_b$k vdd] trim\[6\]]
+        lappend decoder_n [list xm[expr {$base + 2}] nmos 0.3 0.13 1 [list foot_n en_n_b$k] trim\[$k\]]
+    }
+
+    return [list \
+        [list n 3.0 [list {tap vss} [list xm1 nmos 3 0.13 16 $tail_nets clk] {tap vss}]] \
+        [list n 4.0 [list \
+            [list xm2_0 nmos 4 0.3 2 $pair_a inp] [list xm3_0 nmos 4 0.3 2 $pair_b inn] \
+            [list xm3_1 nmos 4 0.3 2 $pair_b inn] [list xm2_1 nmos 4 0.3 2 $pair_a inp]]] \
+        [list n 4.0 [list \
+            [list xm3_2 nmos 4 0.3 2 $pair_b inn] [list xm2_2 nmos 4 0.3 2 $pair_a inp] \
+            [list xm2_3 nmos 4 0.3 2 $pair_a inp] [list xm3_3 nmos 4 0.3 2 $pair_b inn]]] \
+        [list n 3.0 [list \
+            {xm4 nmos 2 0.13 2 {latch_p drain_p latch_p} latch_n} \
+            {xm5 nmos 2 0.13 2 {latch_n drain_n latch_n} latch_p} \
+            {xm13 nmos 0.3 0.13 1 {down_qb vss} latch_p} \
+            {xm15 nmos 0.3 0.13 1 {down_q vss} latch_n} \
+            {xm17 nmos 2 0.13 1 {q vss} down_q} \
+            {xm19 nmos 2 0.13 1 {vss qb} down_qb} \
+            {xm21 nmos 0.15 0.13 1 {q vss} qb} \
+            {xm23 nmos 0.15 0.13 1 {vss qb} q} \
+            {tap vss}]] \
+        [list p 1.0 [list {tap vdd} \
+            {xm10 pmos 1.5 0.13 2 {drain_p vdd drain_p} clk} \
+            {xm8 pmos 1.5 0.13 1 {vdd latch_p} clk} \
+            {xm6 pmos 2 0.13 1 {vdd latch_p} latch_n} \
+            {xm88 pmos 1 0.13 1 {latch_p latch_n} clk} \
+            {xm7 pmos 2 0.13 1 {latch_n vdd} latch_p} \
+            {xm9 pmos 1.5 0.13 1 {latch_n vdd} clk} \
+            {xm11 pmos 1.5 0.13 2 {drain_n vdd drain_n} clk} \
+            {xm12 pmos 1.5 0.13 1 {down_qb vdd} latch_p} \
+            {xm14 pmos 1.5 0.13 1 {vdd down_q} latch_n} \
+            {xm16 pmos 2 0.13 1 {q vdd} latch_p} \
+            {xm18 pmos 2 0.13 1 {vdd qb} latch_n} \
+            {xm20 pmos 0.3 0.13 1 {q vdd} qb} \
+            {xm22 pmos 0.3 0.13 1 {vdd qb} q} \
+            {xm89 pmos 0.7 0.13 1 {qb qb} latch_p} \
+            {xm90 pmos 0.7 0.13 1 {q q} latch_n} \
+            {tap vdd}]] \
+        [list p 0.5 [concat {{tap vdd}} $switch_p $switch_n {{tap vdd}}]] \
+        [list p 0.5 [concat {{tap vdd}} $decoder_p {{tap vdd}}]] \
+        [list n 0.5 [concat {{tap vss}} $decoder_n {{tap vss}}]]]
+}
+
+proc slicer::channels {} {
+    set en_even {en_p_b0 en_p_b2 en_p_b4 en_n_b0 en_n_b2 en_n_b4}
+    set en_odd {en_p_b1 en_p_b3 en_p_b5 en_n_b1 en_n_b3 en_n_b5}
+    set en_p {en_p_b5 en_p_b4 en_p_b3 en_p_b2 en_p_b1 en_p_b0}
+    set en_n {en_n_b0 en_n_b1 en_n_b2 en_n_b3 en_n_b4 en_n_b5}
+    set caps {cap_p0 cap_p1 cap_p2 cap_p3 cap_p4 cap_p5 cap_n0 cap_n1 cap_n2 cap_n3 cap_n4 cap_n5}
+    set trims {trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6]}
+    return [list \
+        {vss tail} \
+        {clk tail drain_p drain_n} \
+        {inp inn tail drain_p drain_n} \
+        {inp inn drain_p drain_n latch_p latch_n vss down_qb down_q q qb} \
+        {latch_p latch_n down_q qb down_qb q vdd drain_p drain_n} \
+        [concat latch_n latch_p qb q clk $caps drain_p drain_n vdd] \
+        [concat clk $en_p $en_n vdd sign_b] \
+        [concat $trims [list sign_b $en_even $en_odd {foot_p foot_n} vss]] \
+        [concat $trims sign_b]]
+}
+
+# The generator draws the MIM contact 0.2 um inside the plate, which leaves no room for
+# a Vmim cut on a 1.14 um plate, so the contact is widened to the whole plate.
+proc slicer::cap_cell {w l} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+    load $cell
+    rect mimcc [expr {-$w / 2.0}] [expr {-$l / 2.0}] [expr {$w / 2.0}] [expr {$l / 2.0}]
+    load slicer
+    return $cell
+}
+
+# one unit row of cap_cmim for each net over a shared metal5 plate on vss, the top plates
+# joined by a TopMetal1 strip that runs right to the net's own column
+proc slicer::cap_row {net y x units odd x_vss x_net} {
+    set unit [cap_cell 1.14 1.14]
+    set left [expr {$x - 0.82}]
+    for {set k 0} {$k < $units} {incr k} {
+        box values [fmt [expr {$x - 1.17}]] [fmt [expr {$y - 1.17}]] [fmt [expr {$x + 1.17}]] [fmt [expr {$y + 1.17}]]
+        getcell $unit
+        set x [expr {$x + 1.74}]
+    }
+    if {$odd ne ""} {
+        set cell [cap_cell 1.14 $odd]
+        set half [expr {$odd / 2.0 + 0.6}]
+        set x [expr {$x + $odd / 2.0 - 0.57}]
+        box values [fmt [expr {$x - $half}]] [fmt [expr {$y - 1.17}]] [fmt [expr {$x + $half}]] [fmt [expr {$y + 1.17}]]
+        getcell $cell 90
+    }
+    rect metal5 [expr {$left - 0.35}] [expr {$y - 1.17}] [expr {$x_vss + 0.25}] [expr {$y + 1.17}]
+    via 4 $x_vss $y v v
+    rect metal6 $left [expr {$y - 0.82}] [expr {$x_net + 0.82}] [expr {$y + 0.82}]
+    rect metal5 [expr {$x_net - 0.41}] [expr {$y - 0.75}] [expr {$x_net + 0.41}] [expr {$y + 0.41}]
+    rect via5 [expr {$x_net - 0.31}] [expr {$y - 0.31}] [expr {$x_net + 0.31}] [expr {$y + 0.31}]
+    via 4 $x_net [expr {$y - 0.55}] v v
+    return [expr {$y - 0.55}]
+}
+
+proc slicer::port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    label $name c $layer
+    uplevel #0 {port make}
+}
+
+# Ports: inp and inn on metal3 at the left edge (the side facing ref and tia_out), clk, q
+# and qb on metal3 at the right edge, trim[6] .. trim[0] on metal4 at the top edge, vdd and
+# vss on metal4 columns over the full height at the right, labelled at the bottom edge.
+proc draw_slicer {} {
+    set slicer::stubs {}
+    set slicer::columns {}
+    set slicer::reaches {}
+    set slicer::errors {}
+    array unset slicer::tracks
+    array unset slicer::row_extent
+    cellname create slicer
+    load slicer
+    box values 0 0 0 0
+
+    set channels [slicer::channels]
+    set y [slicer::channel 0 0 [lindex $channels 0]]
+    set index 0
+    set core_right 0
+    foreach row [slicer::rows] {
+        lassign $row kind x devices
+        lassign [slicer::row $index $kind $x $y $devices] right top
+        set slicer::row_extent($index) [list $x $y $right $top]
+        set core_right [expr {max($core_right, $right)}]
+        incr index
+        set y [slicer::channel $index $top [lindex $channels $index]]
+    }
+    set height [expr {$y + 0.3}]
+
+    # nwell over the three pmos rows
+    lassign $slicer::row_extent(4) x1 y1
+    lassign $slicer::row_extent(6) x2 y2 x3 y3
+    slicer::rect nwell 0 [expr {$y1 - 0.6}] [expr {$core_right + 0.6}] [expr {$y3 + 0.3}]
+
+    # columns inside the core
+    foreach {net x channels} {
+        inp 2.0 {2 3}  inn 2.52 {2 3}  tail 8.2 {0 1 2}
+        drain_p 3.2 {1 2 3 4 5}  drain_n 9.9 {1 2 3 4 5}
+        latch_p 4.6 {3 4 5}  latch_n 5.6 {3 4 5}  down_qb 6.6 {3 4}  down_q 7.35 {3 4}
+        q 11.4 {3 4 5}  qb 12.0 {3 4 5}  clk 12.85 {1 5 6}  sign_b 10.0 {6 7 8}
+    } {
+        slicer::column $net $x $channels
+    }
+    foreach stub $slicer::stubs {
+        lassign $stub channel direction net x
+        if {$channel == 7 && [string match en_* $net]} {
+            slicer::column $net $x {6 7}
+        }
+    }
+    foreach k {0 1 2 3 4 5} {
+        slicer::column trim\[$k\] [expr {2.29 + (5 - $k) * 1.11}] {7 8} {} $height
+    }
+    slicer::column trim\[6\] 9.0 {7 8} {} $height
+
+    # band right of the core for supplies and the capacitor nets
+    set x_vss [expr {$core_right + 1.0}]
+    set x_vdd [expr {$x_vss + 0.6}]
+    slicer::column vss $x_vss {0 3 7} 0 $height
+    slicer::column vdd $x_vdd {4 5 6} 0 $height
+    set x_net [expr {$x_vss + 1.6}]
+    set y 2.0
+    foreach {net units odd} {
+        drain_p 0 4.4  drain_n 0 4.4  cap_p0 1 {}  cap_n0 1 {}  cap_p1 2 {}  cap_n1 2 {}
+        cap_p2 4 {}  cap_n2 4 {}  cap_p3 6 2.01  cap_n3 6 2.01  cap_p4 15 {}  cap_n4 15 {}
+        cap_p5 14 {}  cap_n5 14 {}  cap_p5 13 1.77  cap_n5 13 1.77
+    } {
+        if {![info exists column_x($net)]} {
+            set column_x($net) $x_net
+            set x_net [expr {$x_net + 0.6}]
+        }
+        lappend column_y($net) [slicer::cap_row $net $y 1.5 $units $odd $x_vss $column_x($net)]
+        set y [expr {$y + 3.4}]
+    }
+    foreach net [array names column_x] {
+        set ys [lsort -real $column_y($net)]
+        slicer::column $net $column_x($net) 5 [lindex $ys 0] [lindex $ys end]
+    }
+    set width [expr {$x_net + 0.3}]
+
+    slicer::reach inp 2 0
+    slicer::reach inn 2 0
+    slicer::reach clk 1 $width
+    slicer::reach q 4 $width
+    slicer::reach qb 4 $width
+    slicer::wire_channels
+
+    # port labels
+    foreach net {inp inn} {
+        set y $slicer::tracks(2,$net)
+        slicer::port $net metal3 0 [expr {$y - 0.1}] 0.3 [expr {$y + 0.1}]
+    }
+    foreach {net channel} {clk 1 q 4 qb 4} {
+        set y $slicer::tracks($channel,$net)
+        slicer::port $net metal3 [expr {$width - 0.3}] [expr {$y - 0.1}] $width [expr {$y + 0.1}]
+    }
+    foreach column $slicer::columns {
+        lassign $column net x
+        if {[string match trim* $net]} {
+            slicer::port $net metal4 [expr {$x - 0.1}] [expr {$height - 0.3}] [expr {$x + 0.1}] $height
+        }
+    }
+    slicer::port vss metal4 [expr {$x_vss - 0.1}] 0 [expr {$x_vss + 0.1}] 0.3
+    slicer::port vdd metal4 [expr {$x_vdd - 0.1}] 0 [expr {$x_vdd + 0.1}] 0.3
+    return $slicer::errors
+}
