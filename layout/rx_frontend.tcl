@@ -71,6 +71,14 @@ proc port_label {name layer x y} {
     port make [incr port_index]
 }
 
+# the slicer cell comes first, from its own script
+source [file join [file dirname [info script]] rx_frontend_slicer.tcl]
+set slicer_errors [draw_slicer]
+if {[llength $slicer_errors] > 0} {
+    foreach error $slicer_errors {puts stderr "slicer: $error"}
+    quit -noprompt
+}
+
 set port_index 0
 load rx_frontend -silent
 
@@ -274,10 +282,139 @@ place $cap_replica -41.0 -9.6
 top_plate -30.0 pg_r
 bottom_plate -35.0 ref
 
-# ports
+# slicers mirrored about the ref and tia_out pair, the even one on the left; the slicer's
+# pin positions are read from its labels, in its own coordinates
+# findlabel needs a box in the loaded cell's own coordinates
+load slicer
+box 0 0 0 0
+foreach name {inp inn clk q qb vss vdd trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6]} {
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    set slicer_pins($name) [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+select top cell
+set slicer_width [lindex [box values] 2]
+select clear
+load rx_frontend
+box 0 0 0 0
+
+set slicer_x 67.5
+set slicer_y -1.0
+place slicer $slicer_x $slicer_y
+place slicer [expr {-$slicer_x}] $slicer_y h
+
+proc pin {name} {
+    global slicer_pins
+    return $slicer_pins($name)
+}
+
+proc port_pending {name layer x y} {
+    global pending_ports
+    set pending_ports($name) [list $layer $x $y]
+}
+
+# one side of the block, sign +1 for the odd slicer on the right and -1 for the even one
+proc slicer_side {sign clock trim q qb} {
+    global slicer_x slicer_y slicer_width trunk
+    set edge [expr {$sign * $slicer_x}]
+    set outer [expr {$sign * ($slicer_x + $slicer_width)}]
+
+    # ref to inp and tia_out to inn, each from its trunk to the pin's own track
+    lassign [pin inp] px py
+    set y_inp [expr {$slicer_y + $py}]
+    set x_ref [expr {$edge - $sign * 1.5}]
+    hwire metal4 $trunk(ref) 0 $x_ref 0.4
+    vwire metal4 $x_ref $trunk(ref) $y_inp 0.3
+    stack $x_ref $y_inp 3 4
+    hwire metal3 $y_inp $x_ref [expr {$edge + $sign * 0.3}] 0.2
+    lassign [pin inn] px py
+    set y_inn [expr {$slicer_y + $py}]
+    set x_out [expr {$edge - $sign * 0.6}]
+    hwire metal4 $trunk(out) 0 $x_out 0.4
+    vwire metal4 $x_out $trunk(out) $y_inn 0.3
+    rect metal4 [expr {$x_out - 0.15}] [expr {$y_inn - 0.21}] [expr {$x_out + 0.15}] [expr {$y_inn + 0.21}]
+    rect metal3 [expr {$x_out - 0.15}] [expr {$y_inn - 0.15}] [expr {$x_out + 0.15}] [expr {$y_inn + 0.15}]
+    cut via3 $x_out $y_inn
+    hwire metal3 $y_inn $x_out [expr {$edge + $sign * 0.3}] 0.2
+
+    # supplies from the foot of the slicer's columns towards the row
+    lassign [pin vss] px
+    set x_vss [expr {$edge + $sign * $px}]
+    vwire metal4 $x_vss [expr {$slicer_y + 0.3}] -2.3 0.2
+    hwire metal4 -2.1 [expr {$sign * 31.5}] $x_vss 0.4
+    lassign [pin vdd] px
+    set x_vdd [expr {$edge + $sign * $px}]
+    vwire metal4 $x_vdd [expr {$slicer_y + 0.3}] -3.2 0.2
+    hwire metal4 -3.0 [expr {$sign * 33.0}] $x_vdd 0.4
+
+    # clock from the outer side between two vss shields, tied to vss under the slicer; the
+    # clock steps up to metal4 to cross the shields' tie
+    lassign [pin clk] px py
+    set y_clock [expr {$slicer_y + $py}]
+    set x_end [expr {$outer + $sign * 3.0}]
+    set x_via [expr {$outer + $sign * 1.0}]
+    hwire metal3 $y_clock [expr {$edge + $sign * ($px - 0.1)}] $x_via 0.2
+    stack $x_via $y_clock 3 4
+    hwire metal4 $y_clock $x_via $x_end 0.3
+    set x_shield [expr {$outer + $sign * 1.6}]
+    foreach offset {-0.55 0.55} {
+        hwire metal3 [expr {$y_clock + $offset}] [expr {$outer + $sign * 0.2}] $x_shield 0.2
+    }
+    vwire metal3 $x_shield -2.1 [expr {$y_clock + 0.65}] 0.2
+    set x_tie [expr {$x_vss - $sign * 0.6}]
+    hwire metal3 -2.1 $x_tie $x_shield 0.2
+    stack $x_tie -2.1 3 4
+    port_pending $clock metal4 [expr {$x_end - $sign * 0.3}] $y_clock
+
+    # outputs at the outer side
+    foreach {name net} [list q $q qb $qb] {
+        lassign [pin $name] px py
+        set y_pin [expr {$slicer_y + $py}]
+        hwire metal3 $y_pin [expr {$edge + $sign * ($px - 0.1)}] $x_end 0.2
+        port_pending $net metal3 [expr {$x_end - $sign * 0.3}] $y_pin
+    }
+
+    # trims at the top edge
+    for {set k 0} {$k < 7} {incr k} {
+        lassign [pin trim\[$k\]] px py
+        set x_pin [expr {$edge + $sign * $px}]
+        vwire metal4 $x_pin [expr {$slicer_y + $py - 0.1}] [expr {$slicer_y + $py + 1.5}] 0.2
+        port_pending $trim\[$k\] metal4 $x_pin [expr {$slicer_y + $py + 1.2}]
+    }
+}
+
+slicer_side 1 clkb trim_odd q_odd qb_odd
+slicer_side -1 clk trim_even q_even qb_even
+
+# row supplies onto the slicers' buses
+foreach sign {1 -1} {
+    set x_vss [expr {$sign * 31.5}]
+    if {$sign < 0} {
+        hwire metal1 -2.1 $left [expr {$x_vss - 0.3}]
+        stack $x_vss -2.1 1 3
+    }
+    stack $x_vss -2.1 3 4
+    set x_vdd [expr {$sign * 33.0}]
+    hwire metal1 [expr {$yp + 2.1}] [expr {$sign * 29.5}] [expr {$x_vdd + $sign * 0.3}]
+    stack $x_vdd [expr {$yp + 2.1}] 1 3
+    stack $x_vdd -3.0 3 4
+    vwire metal3 $x_vdd -3.0 [expr {$yp + 2.1}]
+}
+
+# ports in the schematic's order
 port_label in metal4 -50.0 $trunk(in)
 port_label tia_out metal4 -25.0 $trunk(out)
 port_label ref metal4 -30.0 $trunk(ref)
+set names {clk clkb}
+foreach side {even odd} {
+    for {set k 6} {$k >= 0} {incr k -1} {
+        lappend names trim_$side\[$k\]
+    }
+}
+lappend names q_even qb_even q_odd qb_odd
+foreach name $names {
+    port_label $name {*}$pending_ports($name)
+}
 port_label vdd metal1 [expr {$left + 1.0}] [expr {$yp + 2.1}]
 port_label vss metal1 [expr {$left + 1.0}] -2.1
 
