@@ -324,7 +324,7 @@ proc slicer_side {sign clock trim q qb} {
     set y_inp [expr {$slicer_y + $py}]
     set x_ref [expr {$edge - $sign * 1.5}]
     hwire metal4 $trunk(ref) 0 $x_ref 0.4
-    vwire metal4 $x_ref $trunk(ref) $y_inp 0.3
+    rect metal4 [expr {$x_ref - 0.21}] [expr {$trunk(ref) - 0.2}] [expr {$x_ref + 0.21}] [expr {$y_inp + 0.21}]
     stack $x_ref $y_inp 3 4
     hwire metal3 $y_inp $x_ref [expr {$edge + $sign * 0.3}] 0.2
     lassign [pin inn] px py
@@ -360,9 +360,9 @@ proc slicer_side {sign clock trim q qb} {
     foreach offset {-0.55 0.55} {
         hwire metal3 [expr {$y_clock + $offset}] [expr {$outer + $sign * 0.2}] $x_shield 0.2
     }
-    vwire metal3 $x_shield -2.1 [expr {$y_clock + 0.65}] 0.2
+    vwire metal3 $x_shield -2.2 [expr {$y_clock + 0.65}] 0.2
     set x_tie [expr {$x_vss - $sign * 0.6}]
-    hwire metal3 -2.1 $x_tie $x_shield 0.2
+    hwire metal3 -2.1 $x_tie [expr {$x_shield + $sign * 0.1}] 0.2
     stack $x_tie -2.1 3 4
     port_pending $clock metal4 [expr {$x_end - $sign * 0.3}] $y_clock
 
