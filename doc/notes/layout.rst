@@ -37,6 +37,16 @@ coupling capacitor, whose bottom plate is ref, lies over the left dummy and besi
 row. Bottom plates reach the trunks through metal5 tabs, top plates through TopMetal1
 tabs and a TopVia1 onto a metal5 island.
 
+The two slicer instances are the cell that layout/rx_frontend_slicer.tcl draws, placed
+67.5 um either side of the middle of the row, the odd slicer as drawn on the right and the
+even one mirrored on the left. Their inp and inn pins face the core, and the ref and
+tia_out trunks run out to them on metal4 and drop to each pin's own metal3 track. The
+clocks, the trims and the outputs leave on the outer sides and the top, so no clock wire
+passes the core. Each clock enters from the outer side on metal3 between two vss shields
+and steps up to metal4 over the shields' tie. The slicers' vss and vdd columns are joined
+to the row's tap rails by metal4 buses under the plates. The script reads every slicer
+pin from the slicer cell's labels, so it follows the slicer's own layout.
+
 Magic writes the body of an rppd as PolyRes alone, without EXTBlock (111/0), so
 scripts/extblock.py adds EXTBlock over GatPoly and PolyRes of every resistor, grown by
 0.18 um as the kit's own cell draws it.
@@ -44,19 +54,40 @@ scripts/extblock.py adds EXTBlock over GatPoly and PolyRes of every resistor, gr
 Results
 -------
 
+All figures are from the extracted layout, capacitance only.
+
 .. list-table::
    :header-rows: 1
 
    * - figure
      - value
      - run
-   * - area
+   * - LVS
+     - 229 devices and 25 ports match
+     - ``signoff run signoff/rx_frontend.toml --only drc,lvs,pex``
+   * - DRC
+     - the slicer cell's own errors only, twice (signoff/pending)
+     - the same run
+   * - rx_frontend.area_um2
+     - 24598 um2
+     - the same run
+   * - rx_frontend.wiring_fF
+     - 1357 fF
+     - the same run
+   * - area of the core without the slicers
      - 9958 um2
-     - row, dividers and plates without the slicers, ``signoff run`` with drc, lvs and pex
-       on a configuration of the row alone (schematic without the slicers)
-   * - wiring capacitance
+     - the same checks on a configuration of the core alone, with the slicers taken out of
+       a copy of the schematic
+   * - wiring capacitance of the core
      - 312 fF
-     - the same run, extracted layout, capacitance only
+     - the same run of the core alone
+   * - layout fault (replica_to_tia)
+     - caught by lvs (tia_out and ref shorted)
+     - ``signoff run signoff/rx_frontend.toml --only faults``
+
+tia_out carries 78 fF of wiring capacitance in the whole block, and in 77 fF, against the
+5 fF and 9 fF of the tia's estimated wire loads. Most of in's is the bottom plate of the
+coupling capacitor.
 
 Failures met
 ------------
@@ -75,3 +106,11 @@ run past it. The metal1 pad at each divider junction made a notch beside the nex
 replica pg landing came within 0.16 um of the generator's gate contact tabs (M2.b). The
 ties are now wider, so they cover the nearest tabs, and the landing sits on a tab. The
 next run passed DRC with zero errors and matched in LVS.
+
+With the slicers placed, every pin read from the slicer cell came back at one point.
+``findlabel`` leaves the box alone when the box is not in the coordinates of the cell just
+loaded, so each ``load`` is now followed by a box in that cell. The next run matched in
+LVS. Its DRC showed two notches of the top-level wiring, where the shields' tie met its
+metal3 bus (M3.a) and where the ref landing met the end of its trunk (M4.b). Both were
+redrawn as overlapping rectangles, and the run after that left only the slicer cell's own
+errors.
