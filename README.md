@@ -81,7 +81,7 @@ and at the crossed corners are in doc/datasheet.rst.
 
 ## Set-up and use
 
-The machine must have ngspice, xschem, Icarus Verilog, g++, the `signoff` command and the IHP
+The machine must have ngspice, xschem, Magic, Icarus Verilog, g++, the `signoff` command and the IHP
 SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Everything else is installed by the
 Makefile into a virtual environment in `build/venv`.
 
@@ -89,6 +89,7 @@ Makefile into a virtual environment in `build/venv`.
 |---|---|
 | `make lane-typ` | netlists the cells and runs the lane bench at typ: the model's block benches, training on the model in cocotb, then the whole transistor lane on the trained codes |
 | `make test` | runs the tests of the project's measurement code, model and link model |
+| `make layout` | draws the receive front end in Magic into build/layout/rx_frontend.gds; `signoff run signoff/rx_frontend.toml` then checks its DRC and LVS and extracts it |
 
 `signoff` is the project's sign-off tool and is needed to run the benches: `signoff run
 signoff/tram_line.toml` runs every bench at every corner and judges each figure against the
