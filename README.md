@@ -81,8 +81,8 @@ and at the crossed corners are in doc/datasheet.rst.
 
 ## Set-up and use
 
-The machine must have ngspice, xschem, Magic, Icarus Verilog, g++, the `signoff` command and the IHP
-SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Everything else is installed by the
+The machine must have ngspice, xschem, Magic, Icarus Verilog, g++, the `signoff` command and
+the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Everything else is installed by the
 Makefile into a virtual environment in `build/venv`.
 
 | command | what it does |
