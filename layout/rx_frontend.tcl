@@ -163,7 +163,8 @@ foreach {group first last} {tia 1 4 replica 5 6 tia 7 10 dummy 0 0 dummy 11 11} 
 }
 
 # trunks above the row
-array set trunk {in 7.6 out 8.8 pg 10.0 ref 11.2 pg_r 12.4 vss 13.6}
+# vss runs between tia_out and ref out to the slicers as a shield
+array set trunk {in 7.6 out 8.8 pg 10.0 vss 11.2 ref 12.4 pg_r 13.6}
 proc drop {x y net} {
     global trunk
     vwire metal3 $x $y $trunk($net)
@@ -241,12 +242,12 @@ stack -28.8 $yh 1 3
 drop -28.8 $yh out
 
 # trunks, each over the span of its drops
-foreach {net x1 x2} {in -63.0 21.0 out -29.2 16.0 pg -21.4 65.0 ref -40.0 28.0 pg_r -30.5 8.0 vss -25.5 38.5} {
+foreach {net x1 x2} {in -63.0 21.0 out -29.2 16.0 pg -21.4 65.0 ref -40.0 28.0 pg_r -30.5 8.0 vss -65.4 65.4} {
     hwire metal4 $trunk($net) $x1 $x2 0.4
 }
 
 # tia coupling capacitor over the dividers, turned on its side
-place $cap_coupling 0 31.0 90
+place $cap_coupling 0 32.5 90
 rect metal5 -63.0 7.2 -60.2 20.0
 stack -62.5 $trunk(in) 4 5
 rect metal6 58.0 18.0 64.5 20.0
