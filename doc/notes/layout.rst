@@ -21,8 +21,9 @@ metal1 strap into the metal2 rail in every gap between units.
 
 Each group of units (left tia, replica, right tia) has its own metal2 gate and output
 buses. Metal3 risers leave the row at mirrored places on both sides of the replica and
-land on metal4 trunks just above it, one for each of in, tia_out, pg, ref, the replica's
-pg and vss. The two bias dividers sit side by side above the trunks, the tia's on the
+land on metal4 trunks just above it, in the order in, tia_out, pg, vss, ref and the
+replica's pg. The vss trunk runs on between tia_out and ref as far as both slicers, as a
+shield. The two bias dividers sit side by side above the trunks, the tia's on the
 left and the replica's on the right, each as four 18 um and sixteen 20.5 um rppd segments
 of 0.5 um width in series (72 um and 328 um), drawn by the generator with bar 0 and
 joined head to head on metal1. LVS merges the segments in series. The tia's 2 um by
@@ -72,7 +73,7 @@ All figures are from the extracted layout, capacitance only.
      - 24598 um2
      - the same run
    * - rx_frontend.wiring_fF
-     - 1357 fF
+     - 1363 fF
      - the same run
    * - area of the core without the slicers
      - 9958 um2
@@ -85,9 +86,11 @@ All figures are from the extracted layout, capacitance only.
      - caught by lvs (tia_out and ref shorted)
      - ``signoff run signoff/rx_frontend.toml --only faults``
 
-tia_out carries 78 fF of wiring capacitance in the whole block, and in 77 fF, against the
+tia_out carries 78 fF of wiring capacitance in the whole block, and in 76 fF, against the
 5 fF and 9 fF of the tia's estimated wire loads. Most of in's is the bottom plate of the
-coupling capacitor.
+coupling capacitor. Between tia_out and ref there are 8.1 fF, of which 7 fF lie inside the
+two slicers, where inp and inn run side by side (3.5 fF in the slicer extracted alone).
+Each clock couples 0.03 fF to ref and to tia_out.
 
 Failures met
 ------------
