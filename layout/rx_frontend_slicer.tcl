@@ -33,12 +33,12 @@ proc slicer::via {level x y lower upper} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc slicer::vwire {layer x y1 y2 {width 0.2}} {
+proc slicer::vwire {layer x y1 y2 {width 0.21}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-proc slicer::hwire {layer y x1 x2 {width 0.2}} {
+proc slicer::hwire {layer y x1 x2 {width 0.21}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
@@ -164,6 +164,7 @@ proc slicer::wire_channels {} {
     variable errors
 
     array set extent {}
+    array set landing {}
     foreach stub $stubs {
         lassign $stub channel direction net x y
         if {![info exists tracks($channel,$net)]} {
@@ -172,8 +173,22 @@ proc slicer::wire_channels {} {
         }
         set ytrack $tracks($channel,$net)
         vwire metal2 $x $y $ytrack
-        via 2 $x $ytrack v h
         lappend extent($channel,$net) $x
+        lappend landing($channel,$net) $x
+    }
+
+    # stubs of one net closer than a via pitch share one via2 and a metal2 bridge
+    foreach key [array names landing] {
+        set ytrack $tracks($key)
+        set previous {}
+        foreach x [lsort -real -unique $landing($key)] {
+            if {$previous ne "" && $x - $previous < 0.45} {
+                rect metal2 [expr {$previous - 0.105}] [expr {$ytrack - 0.155}] [expr {$x + 0.105}] [expr {$ytrack + 0.155}]
+                continue
+            }
+            via 2 $x $ytrack v h
+            set previous $x
+        }
     }
 
     foreach reach $reaches {
@@ -376,10 +391,12 @@ proc slicer::cap_cell {w l} {
 # one unit row of cap_cmim for each net over a shared metal5 plate on vss, the top plates
 # joined by a TopMetal1 strip that runs right to the net's own column
 proc slicer::cap_row {net y x units odd x_vss x_net} {
-    set unit [cap_cell 1.14 1.14]
+    # the unit is 1.15 um long because a 1.14 um square stays under the kit's 1.3 um2
+    # minimum MIM area
+    set unit [cap_cell 1.14 1.15]
     set left [expr {$x - 0.82}]
     for {set k 0} {$k < $units} {incr k} {
-        box values [fmt [expr {$x - 1.17}]] [fmt [expr {$y - 1.17}]] [fmt [expr {$x + 1.17}]] [fmt [expr {$y + 1.17}]]
+        box values [fmt [expr {$x - 1.17}]] [fmt [expr {$y - 1.175}]] [fmt [expr {$x + 1.17}]] [fmt [expr {$y + 1.175}]]
         getcell $unit
         set x [expr {$x + 1.74}]
     }
