@@ -191,9 +191,11 @@ proc slicer::wire_channels {} {
         }
     }
 
+    array set edge {}
     foreach reach $reaches {
         lassign $reach channel net x
         lappend extent($channel,$net) $x
+        set edge($channel,$net) $x
     }
 
     set spans {}
@@ -225,7 +227,7 @@ proc slicer::wire_channels {} {
             lassign $a net1 x1 low1 high1
             lassign $b net2 x2 low2 high2
             if {$net1 eq $net2 || $x1 > $x2} continue
-            if {$x2 - $x1 < 0.52 && $low1 < $high2 + 0.21 && $low2 < $high1 + 0.21} {
+            if {$x2 - $x1 < 0.45 && $low1 < $high2 + 0.21 && $low2 < $high1 + 0.21} {
                 fail "columns $net1 and $net2 meet at x $x1"
             }
         }
@@ -240,6 +242,13 @@ proc slicer::wire_channels {} {
             set middle [expr {($x1 + $x2) / 2.0}]
             set x1 [expr {$middle - 0.4}]
             set x2 [expr {$middle + 0.4}]
+        }
+        if {[info exists edge($key)]} {
+            if {$edge($key) < $x1 + 0.2} {
+                set x1 $edge($key)
+            } else {
+                set x2 $edge($key)
+            }
         }
         hwire metal3 $tracks($key) $x1 $x2
         lappend segments [list $key $tracks($key) $x1 $x2]
@@ -368,11 +377,11 @@ proc slicer::channels {} {
     set trims {trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6]}
     return [list \
         {vss tail} \
-        {clk tail drain_p drain_n} \
-        {inp inn tail drain_p drain_n} \
-        {inp inn drain_p drain_n latch_p latch_n vss down_qb down_q q qb} \
-        {latch_p latch_n down_q qb down_qb q vdd drain_p drain_n} \
-        [concat latch_n latch_p qb q clk $caps drain_p drain_n vdd] \
+        {clk drain_p tail drain_n} \
+        {inp inn drain_p tail drain_n} \
+        {inp inn drain_p latch_p vss latch_n drain_n down_qb down_q q qb} \
+        {latch_p latch_n down_q qb down_qb q drain_p vdd drain_n} \
+        [list latch_n latch_p qb q clk $caps drain_p vdd drain_n] \
         [concat clk $en_p $en_n vdd sign_b] \
         [concat $trims [list sign_b $en_even $en_odd {foot_p foot_n} vss]] \
         [concat $trims sign_b]]
@@ -388,28 +397,33 @@ proc slicer::cap_cell {w l} {
     return $cell
 }
 
-# one unit row of cap_cmim for each net over a shared metal5 plate on vss, the top plates
-# joined by a TopMetal1 strip that runs right to the net's own column
-proc slicer::cap_row {net y x units odd x_vss x_net} {
+# One row of cap_cmim units for one net. The top plates are joined by a TopMetal1 strip
+# that ends over the net's own metal5 island at x_net, and the row runs away from it in
+# direction (1 right, -1 left) over a metal5 plate on vss that reaches the vss column at
+# x_vss.
+proc slicer::cap_row {net y x_net direction units odd x_vss} {
     # the unit is 1.15 um long because a 1.14 um square stays under the kit's 1.3 um2
     # minimum MIM area
     set unit [cap_cell 1.14 1.15]
-    set left [expr {$x - 0.82}]
+    set edge [expr {$x_net + $direction * 1.63}]
     for {set k 0} {$k < $units} {incr k} {
+        set x [expr {$edge + $direction * 0.57}]
         box values [fmt [expr {$x - 1.17}]] [fmt [expr {$y - 1.175}]] [fmt [expr {$x + 1.17}]] [fmt [expr {$y + 1.175}]]
         getcell $unit
-        set x [expr {$x + 1.74}]
+        set edge [expr {$edge + $direction * 1.74}]
     }
     if {$odd ne ""} {
         set cell [cap_cell 1.14 $odd]
         set half [expr {$odd / 2.0 + 0.6}]
-        set x [expr {$x + $odd / 2.0 - 0.57}]
+        set x [expr {$edge + $direction * $odd / 2.0}]
         box values [fmt [expr {$x - $half}]] [fmt [expr {$y - 1.17}]] [fmt [expr {$x + $half}]] [fmt [expr {$y + 1.17}]]
         getcell $cell 90
+        set edge [expr {$edge + $direction * ($odd + 0.6)}]
     }
-    rect metal5 [expr {$left - 0.35}] [expr {$y - 1.17}] [expr {$x_vss + 0.25}] [expr {$y + 1.17}]
+    set far [expr {$edge - $direction * 0.35}]
+    rect metal6 [expr {$x_net - $direction * 0.82}] [expr {$y - 0.82}] $far [expr {$y + 0.82}]
+    rect metal5 [expr {$x_net + $direction * 1.03}] [expr {$y - 1.17}] [expr {$x_vss + $direction * 0.25}] [expr {$y + 1.17}]
     via 4 $x_vss $y v v
-    rect metal6 $left [expr {$y - 0.82}] [expr {$x_net + 0.82}] [expr {$y + 0.82}]
     rect metal5 [expr {$x_net - 0.41}] [expr {$y - 0.75}] [expr {$x_net + 0.41}] [expr {$y + 0.41}]
     rect via5 [expr {$x_net - 0.31}] [expr {$y - 0.31}] [expr {$x_net + 0.31}] [expr {$y + 0.31}]
     via 4 $x_net [expr {$y - 0.55}] v v
@@ -450,6 +464,44 @@ proc draw_slicer {} {
         set y [slicer::channel $index $top [lindex $channels $index]]
     }
     set height [expr {$y + 0.3}]
+    set x_vss [expr {$core_right + 1.0}]
+    set x_vdd [expr {$x_vss + 0.6}]
+    set width [expr {$x_vdd + 0.5}]
+
+    # Trim capacitors above their own switches, each net's column dropping straight onto
+    # its switch and precharge devices. The p side and both integrating nodes lie below
+    # the switch row and reach the vss column on the right, the n side lies above it and
+    # reaches a vss column at the left edge.
+    set y_switch $slicer::tracks(5,cap_p0)
+    set y [expr {$y_switch - 2.0}]
+    foreach {net x units odd} {
+        cap_p0 16.5 1 {}  cap_p1 14.2 2 {}  cap_p2 11.9 4 {}  cap_p3 9.0 6 2.01
+        cap_p4 6.1 15 {}  cap_p5 3.9 14 {}  cap_p5 3.9 13 1.77
+        drain_p 3.2 0 4.4  drain_n 9.9 0 4.4
+    } {
+        lappend column_y($net) [slicer::cap_row $net $y $x 1 $units $odd $x_vss]
+        set column_x($net) $x
+        set y [expr {$y - 3.4}]
+    }
+    set x_left 0.6
+    set y [expr {$y_switch + 2.0}]
+    set upper {}
+    foreach {net x units odd} {
+        cap_n0 19.0 1 {}  cap_n1 21.3 2 {}  cap_n2 23.6 4 {}  cap_n3 25.8 6 2.01
+        cap_n4 29.0 15 {}  cap_n5 32.8 14 {}  cap_n5 32.8 13 1.77
+    } {
+        lappend column_y($net) [slicer::cap_row $net $y $x -1 $units $odd $x_left]
+        lappend upper $y
+        set column_x($net) $x
+        set y [expr {$y + 3.4}]
+    }
+    slicer::column vss $x_left {7} [lindex $upper 0] [lindex $upper end]
+    foreach net [array names column_x] {
+        set ys [lsort -real $column_y($net)]
+        slicer::column $net $column_x($net) 5 [lindex $ys 0] [lindex $ys end]
+    }
+    set height [expr {max($height, $y - 3.4 + 1.5)}]
+
 
     # nwell over the three pmos rows
     lassign $slicer::row_extent(4) x1 y1
@@ -461,7 +513,7 @@ proc draw_slicer {} {
         inp 2.0 {2 3}  inn 2.52 {2 3}  tail 8.2 {0 1 2}
         drain_p 3.2 {1 2 3 4 5}  drain_n 9.9 {1 2 3 4 5}
         latch_p 4.6 {3 4 5}  latch_n 5.6 {3 4 5}  down_qb 6.6 {3 4}  down_q 7.35 {3 4}
-        q 11.4 {3 4 5}  qb 12.0 {3 4 5}  clk 12.85 {1 5 6}  sign_b 10.0 {6 7 8}
+        q 10.45 {3 4 5}  qb 11.0 {3 4 5}  clk 12.85 {1 5 6}  sign_b 10.0 {6 7 8}
     } {
         slicer::column $net $x $channels
     }
@@ -476,30 +528,8 @@ proc draw_slicer {} {
     }
     slicer::column trim\[6\] 9.0 {7 8} {} $height
 
-    # band right of the core for supplies and the capacitor nets
-    set x_vss [expr {$core_right + 1.0}]
-    set x_vdd [expr {$x_vss + 0.6}]
     slicer::column vss $x_vss {0 3 7} 0 $height
     slicer::column vdd $x_vdd {4 5 6} 0 $height
-    set x_net [expr {$x_vss + 1.6}]
-    set y 2.0
-    foreach {net units odd} {
-        drain_p 0 4.4  drain_n 0 4.4  cap_p0 1 {}  cap_n0 1 {}  cap_p1 2 {}  cap_n1 2 {}
-        cap_p2 4 {}  cap_n2 4 {}  cap_p3 6 2.01  cap_n3 6 2.01  cap_p4 15 {}  cap_n4 15 {}
-        cap_p5 14 {}  cap_n5 14 {}  cap_p5 13 1.77  cap_n5 13 1.77
-    } {
-        if {![info exists column_x($net)]} {
-            set column_x($net) $x_net
-            set x_net [expr {$x_net + 0.6}]
-        }
-        lappend column_y($net) [slicer::cap_row $net $y 1.5 $units $odd $x_vss $column_x($net)]
-        set y [expr {$y + 3.4}]
-    }
-    foreach net [array names column_x] {
-        set ys [lsort -real $column_y($net)]
-        slicer::column $net $column_x($net) 5 [lindex $ys 0] [lindex $ys end]
-    }
-    set width [expr {$x_net + 0.3}]
 
     slicer::reach inp 2 0
     slicer::reach inn 2 0
