@@ -1,0 +1,144 @@
+Receive front end layout
+========================
+
+Slicer
+------
+
+The proc ``draw_slicer`` in layout/rx_frontend_slicer.tcl creates the Magic cell
+``slicer``, which rx_frontend places twice, mirrored about the ref and tia_out pair. Every
+device is drawn by Magic's own sg13g2 generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim)
+with the schematic's sizes. Devices that the schematic multiplies are drawn as one device
+of the same total width with a few fingers, which LVS merges back. ``make layout-slicer``
+runs Magic in batch and writes build/layout/slicer.gds.
+
+The devices stand in eight rows with their gate contacts on top. Sources and drains leave
+downwards and gates upwards on metal2, to metal3 tracks in the channel between two rows.
+Metal4 columns join the tracks of one net in different channels, and the supplies run in
+two metal4 columns right of the rows over the full height.
+
+.. list-table:: Rows, from the bottom
+   :header-rows: 1
+
+   * - row
+     - devices
+   * - 0
+     - tail (XM1, 16 fingers of 3 um)
+   * - 1, 2
+     - input pair, 8 units of 2 fingers of 4 um, ABBA over BAAB
+   * - 3
+     - XM4, XM5 and the output nmos
+   * - 4
+     - reset and cross-coupled pmos, output pmos
+   * - 5
+     - trim switches and their precharge pmos, p side left and n side right, each bit's
+       pair beside each other
+   * - 6
+     - pmos of the trim decoder
+   * - 7
+     - nmos of the trim decoder
+
+The cap_cmim units lie over the devices in rows of one net each. A TopMetal1 strip joins
+the top plates of a row and ends over a metal5 island, from which the net's metal4 column
+drops onto its own switch and precharge devices. The p side, drain_p and drain_n lie below
+the switch row and the n side above it, each row over a metal5 plate on vss.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - inp, inn
+     - metal3
+     - left edge, the side that faces ref and tia_out
+   * - clk, q, qb
+     - metal3
+     - right edge, the outer side
+   * - trim[6] .. trim[0]
+     - metal4
+     - top edge
+   * - vdd, vss
+     - metal4
+     - bottom edge, columns over the full height right of the rows
+
+Results
+~~~~~~~
+
+``signoff run`` with ``--only drc,lvs,pex`` on a configuration of kind analog that holds
+the slicer alone (layout build/layout/slicer.gds, schematic build/cells/slicer.spice,
+parasitics "c", the corners of rx_frontend) gave these figures for the extracted layout.
+No simulation of the extracted slicer is included here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - DRC, kit deck
+     - no violation (antennas and density not run)
+   * - LVS
+     - 108 devices and 14 ports match
+   * - size
+     - 37.49 um by 67.54 um, 2532 um2
+   * - wiring capacitance, all nets
+     - 349.7 fF
+
+.. list-table:: Extracted wiring capacitance against the schematic's estimate (fF)
+   :header-rows: 1
+
+   * - net
+     - extracted
+     - estimate in cells/slicer.wires.spice
+   * - drain_p, drain_n
+     - 36.0, 32.1
+     - 4, 4
+   * - latch_p, latch_n
+     - 16.0, 16.4
+     - 1.5, 1.5
+   * - tail
+     - 26.1
+     - 2.5
+   * - clk
+     - 26.3
+     - 6
+   * - q, qb
+     - 15.9, 13.3
+     - 1, 1
+   * - cap_p0 .. cap_p5
+     - 3.3, 4.1, 6.2, 8.9, 14.7, 17.6
+     - 0.6 .. 1.6
+   * - cap_n0 .. cap_n5
+     - 2.3, 3.0, 4.2, 6.6, 9.7, 13.0
+     - 0.6 .. 1.6
+
+Every net carries several times its estimate, and the trim banks are no longer in the
+ratios that the schematic simulates, so the slicer and offset rows must be judged on the
+extracted block.
+
+Problems met
+~~~~~~~~~~~~
+
+MIM unit below the minimum area. The schematic's unit of 1.14 um square (1.2996 um2) is
+below the kit deck's MIM.f minimum of 1.30 um2, and the first GDS had 110 MIM.f errors. The
+units are drawn 1.14 um by 1.15 um (1.311 um2, 0.9 % more area and 0.4 % more perimeter),
+which LVS accepts within its 1 %. The schematic should take l = 1.15u so that both agree
+exactly.
+
+No Vmim in the generator's small capacitor. For a 1.14 um plate Magic's cap_cmim generator
+draws the MIM contact 0.74 um wide, while the GDS output places a Vmim cut only with 0.36 um
+of border round 0.42 um, so the GDS held no Vmim. Every top plate floated and LVS found 116
+capacitors against 14. The contact is widened to the whole plate in each generated cell.
+
+Substrate taps drawn as n+. The taps of the nmos rows were first drawn as nsd, which left
+every nmos body on an untied substrate in LVS. They are psd and psc now, and the pmos rows
+take nsd and nsc inside the nwell.
+
+Notches at via pads. Pads 0.21 um wide on 0.2 um wires left 0.005 um steps, which the deck
+read as 111 M2.b, M3.b and M4.b notches. Wires are drawn 0.21 um wide. Two stubs of one net
+0.32 um apart gave a V2.b error and now share one via and a metal2 bridge.
+
+Trim nodes loaded by long wires. In the first floorplan the capacitor rows ended in a band
+right of the cell, so each trim net ran up to 50 um of metal3 and metal4. This put 18 to
+38 fF on every trim node and 16 fF between drain_p and drain_n. The rows now end over their
+own switches, and tail and vdd tracks separate drain_p from drain_n, which gives the
+figures above.
