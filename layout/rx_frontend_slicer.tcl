@@ -7,6 +7,7 @@ namespace eval slicer {
     variable columns {}
     variable reaches {}
     variable errors {}
+    variable pins {}
 }
 
 proc slicer::fmt {value} {
@@ -431,6 +432,8 @@ proc slicer::cap_row {net y x_net direction units odd x_vss} {
 }
 
 proc slicer::port {name layer x1 y1 x2 y2} {
+    variable pins
+    dict set pins $name [list $layer [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]]
     rect $layer $x1 $y1 $x2 $y2
     box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
     label $name c $layer
@@ -440,11 +443,14 @@ proc slicer::port {name layer x1 y1 x2 y2} {
 # Ports: inp and inn on metal3 at the left edge (the side facing ref and tia_out), clk, q
 # and qb on metal3 at the right edge, trim[6] .. trim[0] on metal4 at the top edge, vdd and
 # vss on metal4 columns over the full height at the right, labelled at the bottom edge.
+# After the call, slicer::pins holds each port's layer and label box in um, with the cell's
+# lower left corner at 0 0.
 proc draw_slicer {} {
     set slicer::stubs {}
     set slicer::columns {}
     set slicer::reaches {}
     set slicer::errors {}
+    set slicer::pins {}
     array unset slicer::tracks
     array unset slicer::row_extent
     cellname create slicer
