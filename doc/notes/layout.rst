@@ -66,14 +66,14 @@ All figures are from the extracted layout, capacitance only.
    * - LVS
      - 229 devices and 25 ports match
      - ``signoff run signoff/rx_frontend.toml --only drc,lvs,pex``
-   * - DRC
-     - the slicer cell's own errors only, twice (signoff/pending)
+   * - DRC, kit deck
+     - no violation (antennas and density not run)
      - the same run
    * - rx_frontend.area_um2
-     - 24598 um2
+     - 21401 um2
      - the same run
    * - rx_frontend.wiring_fF
-     - 1363 fF
+     - 1065 fF
      - the same run
    * - area of the core without the slicers
      - 9958 um2
@@ -86,10 +86,10 @@ All figures are from the extracted layout, capacitance only.
      - caught by lvs (tia_out and ref shorted)
      - ``signoff run signoff/rx_frontend.toml --only faults``
 
-tia_out carries 78 fF of wiring capacitance in the whole block, and in 76 fF, against the
+tia_out carries 77 fF of wiring capacitance in the whole block, and in 76 fF, against the
 5 fF and 9 fF of the tia's estimated wire loads. Most of in's is the bottom plate of the
-coupling capacitor. Between tia_out and ref there are 8.1 fF, of which 7 fF lie inside the
-two slicers, where inp and inn run side by side (3.5 fF in the slicer extracted alone).
+coupling capacitor. Between tia_out and ref there are 8.3 fF, of which 7.2 fF lie inside
+the two slicers, where inp and inn run side by side (3.6 fF in the slicer extracted alone).
 Each clock couples 0.03 fF to ref and to tia_out.
 
 Failures met
@@ -116,7 +116,7 @@ loaded, so each ``load`` is now followed by a box in that cell. The next run mat
 LVS. Its DRC showed two notches of the top-level wiring, where the shields' tie met its
 metal3 bus (M3.a) and where the ref landing met the end of its trunk (M4.b). Both were
 redrawn as overlapping rectangles, and the run after that left only the slicer cell's own
-errors.
+errors, which its later revision removed.
 
 Slicer
 ------
