@@ -284,15 +284,19 @@ top_plate -30.0 pg_r
 bottom_plate -35.0 ref
 
 # slicers mirrored about the ref and tia_out pair, the even one on the left; the slicer's
-# pin positions are read from its labels, in its own coordinates
-# findlabel needs a box in the loaded cell's own coordinates
-load slicer
-box 0 0 0 0
+# pins come from its own script, in its own coordinates
 foreach name {inp inn clk q qb vss vdd trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6]} {
-    findlabel $name
-    lassign [box values] x1 y1 x2 y2
+    if {![dict exists $slicer::pins $name]} {
+        puts stderr "slicer: no pin $name"
+        quit -noprompt
+    }
+    lassign [dict get $slicer::pins $name] layer x1 y1 x2 y2
     set slicer_pins($name) [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
+
+# a box in the loaded cell's own coordinates, or Magic keeps the old one
+load slicer
+box 0 0 0 0
 select top cell
 set slicer_width [lindex [box values] 2]
 select clear
