@@ -1,5 +1,4 @@
-# rx_frontend drawn in Magic, units in microns; run with the kit's magicrc
-# (magic -dnull -noconsole -rcfile ... layout/rx_frontend.tcl)
+# run by make layout with the kit's magicrc, in microns throughout
 
 units microns
 snap internal
@@ -26,7 +25,7 @@ proc cut {layer x y {s 0.2}} {
     pad $layer $x $y $s
 }
 
-# vias from metal $low to metal $high, each with its landing pads
+# via stack with its landing pads
 proc stack {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         pad metal$level $x $y
@@ -35,7 +34,7 @@ proc stack {x y low high} {
     }
 }
 
-# one definition a device; its bounding box is kept for placing by the lower left corner
+# each device is generated once, and its bounding box kept for place_ll
 proc device {name generator args} {
     global bbox
     box 0 0 0 0
@@ -163,7 +162,7 @@ foreach {group first last} {tia 1 4 replica 5 6 tia 7 10 dummy 0 0 dummy 11 11} 
 }
 
 # trunks above the row
-# vss runs between tia_out and ref out to the slicers as a shield
+# vss runs between tia_out and ref out to the slicers, as a shield
 array set trunk {in 7.6 out 8.8 pg 10.0 vss 11.2 ref 12.4 pg_r 13.6}
 proc drop {x y net} {
     global trunk
@@ -199,7 +198,7 @@ hwire metal1 -2.1 $right [expr {$xs + 0.3}]
 stack $xs -2.1 1 3
 drop $xs -2.1 vss
 
-# bias dividers above the trunks: four short segments, then sixteen long ones
+# bias dividers, four short segments then sixteen long ones
 proc divider {x0 y0 first junction last} {
     global res_short res_long bbox
     set pitch 1.2
@@ -256,8 +255,8 @@ rect metal5 62.8 9.6 64.2 12.2
 cut via5 63.5 11.5 0.62
 stack 63.5 $trunk(pg) 4 5
 
-# replica capacitors and the reference decoupling; plates whose bottom is vss lie over the
-# tia units, so ref never faces the tia's nets
+# replica capacitors and reference decoupling
+# The plates with vss at the bottom lie over the tia units, so ref never faces the tia's nets.
 proc top_plate {x net} {
     global trunk
     set yv [expr {$trunk($net) + 1.1}]
@@ -283,8 +282,7 @@ place $cap_replica -41.0 -9.6
 top_plate -30.0 pg_r
 bottom_plate -35.0 ref
 
-# slicers mirrored about the ref and tia_out pair, the even one on the left; the slicer's
-# pins come from its own script, in its own coordinates
+# slicer pins, from the slicer's own script and in its coordinates
 foreach name {inp inn clk q qb vss vdd trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6]} {
     if {![dict exists $slicer::pins $name]} {
         puts stderr "slicer: no pin $name"
@@ -294,7 +292,7 @@ foreach name {inp inn clk q qb vss vdd trim[0] trim[1] trim[2] trim[3] trim[4] t
     set slicer_pins($name) [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
-# a box in the loaded cell's own coordinates, or Magic keeps the old one
+# Magic ignores a box that is not in the loaded cell's coordinates, so one is set after each load.
 load slicer
 box 0 0 0 0
 select top cell
@@ -303,6 +301,7 @@ select clear
 load rx_frontend
 box 0 0 0 0
 
+# slicers mirrored about the ref and tia_out pair, the even one on the left
 set slicer_x 67.5
 set slicer_y -1.0
 place slicer $slicer_x $slicer_y
@@ -318,13 +317,13 @@ proc port_pending {name layer x y} {
     set pending_ports($name) [list $layer $x $y]
 }
 
-# one side of the block, sign +1 for the odd slicer on the right and -1 for the even one
+# one side of the block, sign +1 for the odd slicer and -1 for the mirrored even one
 proc slicer_side {sign clock trim q qb} {
     global slicer_x slicer_y slicer_width trunk
     set edge [expr {$sign * $slicer_x}]
     set outer [expr {$sign * ($slicer_x + $slicer_width)}]
 
-    # ref to inp and tia_out to inn, each from its trunk to the pin's own track
+    # ref to inp, tia_out to inn
     lassign [pin inp] px py
     set y_inp [expr {$slicer_y + $py}]
     set x_ref [expr {$edge - $sign * 1.5}]
@@ -342,7 +341,7 @@ proc slicer_side {sign clock trim q qb} {
     cut via3 $x_out $y_inn
     hwire metal3 $y_inn $x_out [expr {$edge + $sign * 0.3}] 0.2
 
-    # supplies from the foot of the slicer's columns towards the row
+    # supplies under the slicer
     lassign [pin vss] px
     set x_vss [expr {$edge + $sign * $px}]
     vwire metal4 $x_vss [expr {$slicer_y + 0.3}] -2.3 0.2
@@ -352,8 +351,8 @@ proc slicer_side {sign clock trim q qb} {
     vwire metal4 $x_vdd [expr {$slicer_y + 0.3}] -3.2 0.2
     hwire metal4 -3.0 [expr {$sign * 33.0}] $x_vdd 0.4
 
-    # clock from the outer side between two vss shields, tied to vss under the slicer; the
-    # clock steps up to metal4 to cross the shields' tie
+    # clock between vss shields
+    # The clock steps up to metal4 to cross the tie that joins both shields to vss.
     lassign [pin clk] px py
     set y_clock [expr {$slicer_y + $py}]
     set x_end [expr {$outer + $sign * 3.0}]
