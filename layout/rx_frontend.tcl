@@ -345,11 +345,11 @@ proc slicer_side {sign clock trim q qb} {
     lassign [pin vss] px
     set x_vss [expr {$edge + $sign * $px}]
     vwire metal4 $x_vss [expr {$slicer_y + 0.3}] -2.3 0.2
-    hwire metal4 -2.1 [expr {$sign * 31.5}] $x_vss 0.4
+    hwire metal4 -2.1 [expr {$sign * 31.5}] $x_vss 0.6
     lassign [pin vdd] px
     set x_vdd [expr {$edge + $sign * $px}]
     vwire metal4 $x_vdd [expr {$slicer_y + 0.3}] -3.2 0.2
-    hwire metal4 -3.0 [expr {$sign * 33.0}] $x_vdd 0.4
+    hwire metal4 -3.0 [expr {$sign * 33.0}] $x_vdd 0.6
 
     # clock between vss shields
     # The clock steps up to metal4 to cross the tie that joins both shields to vss.
