@@ -45,8 +45,9 @@ tia_out trunks run out to them on metal4 and drop to each pin's own metal3 track
 clocks, the trims and the outputs leave on the outer sides and the top, so no clock wire
 passes the core. Each clock enters from the outer side on metal3 between two vss shields
 and steps up to metal4 over the shields' tie. The slicers' vss and vdd columns are joined
-to the row's tap rails by metal4 buses under the plates. The script reads every slicer
-pin from the slicer cell's labels, so it follows the slicer's own layout.
+to the row's tap rails by metal4 buses under the plates. The script takes every slicer
+pin from the table that the slicer's script keeps, so it follows the slicer's own layout,
+and it stops without a GDS when a pin is missing.
 
 Magic writes the body of an rppd as PolyRes alone, without EXTBlock (111/0), so
 scripts/extblock.py adds EXTBlock over GatPoly and PolyRes of every resistor, grown by
@@ -75,13 +76,6 @@ All figures are from the extracted layout, capacitance only.
    * - rx_frontend.wiring_fF
      - 1065 fF
      - the same run
-   * - area of the core without the slicers
-     - 9958 um2
-     - the same checks on a configuration of the core alone, with the slicers taken out of
-       a copy of the schematic
-   * - wiring capacitance of the core
-     - 312 fF
-     - the same run of the core alone
    * - layout fault (replica_to_tia)
      - caught by lvs (tia_out and ref shorted)
      - ``signoff run signoff/rx_frontend.toml --only faults``
@@ -112,8 +106,8 @@ next run passed DRC with zero errors and matched in LVS.
 
 With the slicers placed, every pin read from the slicer cell came back at one point.
 ``findlabel`` leaves the box alone when the box is not in the coordinates of the cell just
-loaded, so each ``load`` is now followed by a box in that cell. The next run matched in
-LVS. Its DRC showed two notches of the top-level wiring, where the shields' tie met its
+loaded. Each ``load`` is now followed by a box in that cell, and the pins are taken from
+the slicer script's own table. The next run matched in LVS. Its DRC showed two notches of the top-level wiring, where the shields' tie met its
 metal3 bus (M3.a) and where the ref landing met the end of its trunk (M4.b). Both were
 redrawn as overlapping rectangles, and the run after that left only the slicer cell's own
 errors, which its later revision removed.
