@@ -1,9 +1,8 @@
 import importlib.util
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 SPEC = importlib.util.spec_from_file_location("extblock", Path(__file__).parents[1] / "scripts" / "extblock.py")
 extblock = importlib.util.module_from_spec(SPEC)
