@@ -66,7 +66,7 @@ All figures are from the extracted layout, capacitance only.
      - run
    * - LVS
      - 229 devices and 25 ports match
-     - ``signoff run signoff/rx_frontend.toml --only drc,lvs,pex``
+     - ``signoff run -j 1 signoff/rx_frontend.toml`` (verdict OPEN, the offset row pending)
    * - DRC, kit deck
      - no violation (antennas and density not run)
      - the same run
@@ -74,7 +74,7 @@ All figures are from the extracted layout, capacitance only.
      - 21401 um2
      - the same run
    * - rx_frontend.wiring_fF
-     - 1065 fF
+     - 1075 fF
      - the same run
    * - layout fault (replica_to_tia)
      - caught by lvs (tia_out and ref shorted)
