@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all setup cells layout test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch layout-slicer
+.PHONY: all setup cells layout test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch layout-slicer layout-plot
 
 all: cells
 
@@ -46,6 +46,10 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl $(wildcard layout/rx_fronte
 	cd build/layout && LAYOUT_OUT=rx_frontend.raw.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../layout/rx_frontend.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(LAYOUT_PYTHON) scripts/extblock.py build/layout/rx_frontend.raw.gds $@
+
+# the drawn front end as a small PNG, with the kit's layer colours
+layout-plot: build/layout/rx_frontend.gds
+	$(LAYOUT_PYTHON) scripts/plot_layout.py $<
 
 # python packages in a venv of the project's own; the kit, ngspice, xschem and signoff come
 # with the machine
