@@ -4,86 +4,379 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 -360 0 0 {name=p2 lab=inn}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=clk}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=trim[6]}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=trim[5]}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=trim[4]}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=trim[3]}
-C {ipin.sym} -400 -120 0 0 {name=p8 lab=trim[2]}
-C {ipin.sym} -400 -80 0 0 {name=p9 lab=trim[1]}
-C {ipin.sym} -400 -40 0 0 {name=p10 lab=trim[0]}
-C {opin.sym} 1600 -400 0 0 {name=p11 lab=q}
-C {opin.sym} 1600 -360 0 0 {name=p12 lab=qb}
-C {iopin.sym} 1600 -320 0 0 {name=p13 lab=vdd}
-C {iopin.sym} 1600 -280 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=clk}
-C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=tail}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {tail: clk to q at ss after a full reset} -40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 230 0 0 0 {name=l5 lab=inp}
-C {lab_pin.sym} 270 -30 0 0 {name=l6 lab=drain_p}
-C {lab_pin.sym} 270 30 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} 270 0 0 0 {name=l8 lab=vss}
-T {input pair: 0.3 um sits below the halo vt rise, 3x the current cold} 210 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M3 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 0 0 0 {name=l9 lab=inn}
-C {lab_pin.sym} 520 -30 0 0 {name=l10 lab=drain_n}
-C {lab_pin.sym} 520 30 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 520 0 0 0 {name=l12 lab=vss}
-T {input pair: 0.3 um sits below the halo vt rise, 3x the current cold} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 730 0 0 0 {name=l13 lab=latch_n}
-C {lab_pin.sym} 770 -30 0 0 {name=l14 lab=latch_p}
-C {lab_pin.sym} 770 30 0 0 {name=l15 lab=drain_p}
-C {lab_pin.sym} 770 0 0 0 {name=l16 lab=vss}
-T {cross nmos: regeneration} 710 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 0 0 0 {name=l17 lab=latch_p}
-C {lab_pin.sym} 1020 -30 0 0 {name=l18 lab=latch_n}
-C {lab_pin.sym} 1020 30 0 0 {name=l19 lab=drain_n}
-C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=vss}
-T {cross nmos: regeneration} 960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 0 0 0 {name=l21 lab=latch_n}
-C {lab_pin.sym} 1270 -30 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} 1270 30 0 0 {name=l23 lab=latch_p}
-C {lab_pin.sym} 1270 0 0 0 {name=l24 lab=vdd}
-T {cross pmos: 2 um, less gate load on the latch nodes} 1210 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 150 0 0 {name=l25 lab=latch_p}
-C {lab_pin.sym} 20 120 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} 20 180 0 0 {name=l27 lab=latch_n}
-C {lab_pin.sym} 20 150 0 0 {name=l28 lab=vdd}
-T {cross pmos: 2 um, less gate load on the latch nodes} -40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 150 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 150 0 0 {name=l29 lab=clk}
-C {lab_pin.sym} 270 120 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 270 180 0 0 {name=l31 lab=latch_p}
-C {lab_pin.sym} 270 150 0 0 {name=l32 lab=vdd}
-T {reset: 500 ps low phase} 210 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 150 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 150 0 0 {name=l33 lab=clk}
-C {lab_pin.sym} 520 120 0 0 {name=l34 lab=vdd}
-C {lab_pin.sym} 520 180 0 0 {name=l35 lab=latch_n}
-C {lab_pin.sym} 520 150 0 0 {name=l36 lab=vdd}
-T {reset: 500 ps low phase} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 150 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 150 0 0 {name=l37 lab=clk}
-C {lab_pin.sym} 770 120 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 770 180 0 0 {name=l39 lab=drain_p}
-C {lab_pin.sym} 770 150 0 0 {name=l40 lab=vdd}
-T {drain reset: full level at ss, 125 C} 710 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=M11 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 150 0 0 {name=l41 lab=clk}
-C {lab_pin.sym} 1020 120 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} 1020 180 0 0 {name=l43 lab=drain_n}
-C {lab_pin.sym} 1020 150 0 0 {name=l44 lab=vdd}
-T {drain reset: full level at ss, 125 C} 960 190 0 0 0.2 0.2 {}
+N 400 -90 400 -120 {lab=tail}
+N 300 -150 300 -120 {lab=tail}
+N 300 -120 400 -120 {lab=tail}
+N 400 -120 500 -120 {lab=tail}
+N 500 -120 500 -150 {lab=tail}
+N 300 -60 360 -60 {lab=clk}
+N 200 -180 260 -180 {lab=inp}
+N 540 -180 600 -180 {lab=inn}
+N 300 -210 300 -240 {lab=drain_p}
+N 300 -240 300 -270 {lab=drain_p}
+N -60 -240 300 -240 {lab=drain_p}
+N -60 -390 -60 -240 {lab=drain_p}
+N -100 -240 -60 -240 {lab=drain_p}
+N -100 -240 -100 -130 {lab=drain_p}
+N 500 -210 500 -240 {lab=drain_n}
+N 500 -240 500 -270 {lab=drain_n}
+N 500 -240 860 -240 {lab=drain_n}
+N 860 -390 860 -240 {lab=drain_n}
+N 860 -240 900 -240 {lab=drain_n}
+N 900 -240 900 -130 {lab=drain_n}
+N 300 -330 300 -350 {lab=latch_p}
+N 300 -350 300 -390 {lab=latch_p}
+N 140 -390 140 -350 {lab=latch_p}
+N 140 -350 300 -350 {lab=latch_p}
+N 300 -350 560 -350 {lab=latch_p}
+N 560 -420 560 -350 {lab=latch_p}
+N 560 -350 560 -300 {lab=latch_p}
+N 540 -420 560 -420 {lab=latch_p}
+N 540 -300 560 -300 {lab=latch_p}
+N 500 -330 500 -370 {lab=latch_n}
+N 500 -370 500 -390 {lab=latch_n}
+N 660 -390 660 -370 {lab=latch_n}
+N 500 -370 660 -370 {lab=latch_n}
+N 240 -370 500 -370 {lab=latch_n}
+N 240 -420 240 -370 {lab=latch_n}
+N 240 -370 240 -300 {lab=latch_n}
+N 240 -420 260 -420 {lab=latch_n}
+N 240 -300 260 -300 {lab=latch_n}
+N -60 -450 -60 -480 {lab=vdd}
+N 140 -450 140 -480 {lab=vdd}
+N 300 -450 300 -480 {lab=vdd}
+N 500 -450 500 -480 {lab=vdd}
+N 660 -450 660 -480 {lab=vdd}
+N 860 -450 860 -480 {lab=vdd}
+N -60 -480 140 -480 {lab=vdd}
+N 140 -480 300 -480 {lab=vdd}
+N 300 -480 500 -480 {lab=vdd}
+N 500 -480 660 -480 {lab=vdd}
+N 660 -480 860 -480 {lab=vdd}
+N 860 -480 960 -480 {lab=vdd}
+N 400 -30 400 0 {lab=vss}
+N -100 -70 -100 0 {lab=vss}
+N 900 -70 900 0 {lab=vss}
+N -2320 0 -2090 0 {lab=vss}
+N -2090 0 -1920 0 {lab=vss}
+N -1920 0 -1520 0 {lab=vss}
+N -1520 0 -1290 0 {lab=vss}
+N -1290 0 -1120 0 {lab=vss}
+N -1120 0 -720 0 {lab=vss}
+N -720 0 -320 0 {lab=vss}
+N -320 0 -100 0 {lab=vss}
+N -100 0 400 0 {lab=vss}
+N 400 0 900 0 {lab=vss}
+N 900 0 1120 0 {lab=vss}
+N 1120 0 1520 0 {lab=vss}
+N 1520 0 1920 0 {lab=vss}
+N 1920 0 2090 0 {lab=vss}
+N 2090 0 2320 0 {lab=vss}
+N 2320 0 2720 0 {lab=vss}
+N 2720 0 2890 0 {lab=vss}
+N 2890 0 3120 0 {lab=vss}
+N 3120 0 3200 0 {lab=vss}
+C {ipin.sym} 200 -180 0 0 {name=p1 lab=inp}
+C {ipin.sym} 600 -180 0 1 {name=p2 lab=inn}
+C {ipin.sym} 300 -60 0 0 {name=p3 lab=clk}
+C {ipin.sym} -2400 300 0 0 {name=p4 lab=trim[6]}
+C {ipin.sym} -2400 340 0 0 {name=p5 lab=trim[5]}
+C {ipin.sym} -2400 380 0 0 {name=p6 lab=trim[4]}
+C {ipin.sym} -2400 420 0 0 {name=p7 lab=trim[3]}
+C {ipin.sym} -2400 460 0 0 {name=p8 lab=trim[2]}
+C {ipin.sym} -2400 500 0 0 {name=p9 lab=trim[1]}
+C {ipin.sym} -2400 540 0 0 {name=p10 lab=trim[0]}
+C {opin.sym} 3200 -1600 0 0 {name=p11 lab=q}
+C {opin.sym} 3200 -1560 0 0 {name=p12 lab=qb}
+C {iopin.sym} 960 -480 0 0 {name=p13 lab=vdd}
+C {iopin.sym} 3200 0 0 0 {name=p14 lab=vss}
+C {lab_wire.sym} 350 -120 0 0 {name=l1 lab=tail}
+C {lab_wire.sym} 120 -240 0 0 {name=l2 lab=drain_p}
+C {lab_wire.sym} 720 -240 0 0 {name=l3 lab=drain_n}
+C {lab_wire.sym} 200 -350 0 0 {name=l4 lab=latch_p}
+C {lab_wire.sym} 620 -370 0 0 {name=l5 lab=latch_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -60 0 0 {name=M1 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -60 0 1 {name=l6 lab=vss}
+T {tail: clk to q at ss after a full reset} 420 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -180 0 0 {name=M2 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -180 0 1 {name=l7 lab=vss}
+T {input pair: 0.3 um sits below the halo vt rise, 3x the current cold} -40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -180 0 1 {name=M3 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -180 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -300 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -300 0 1 {name=l9 lab=vss}
+T {cross nmos: regeneration} 580 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -300 0 1 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -300 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -420 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 -420 0 1 {name=l11 lab=vdd}
+T {cross pmos: 2 um, less gate load on the latch nodes} 280 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -420 0 1 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -420 0 0 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -420 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -420 0 0 {name=l13 lab=clk}
+C {lab_pin.sym} 140 -420 0 1 {name=l14 lab=vdd}
+T {reset: 500 ps low phase} 100 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 1 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -420 0 1 {name=l15 lab=clk}
+C {lab_pin.sym} 660 -420 0 0 {name=l16 lab=vdd}
+T {reset: 500 ps low phase} 600 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -420 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 -420 0 0 {name=l17 lab=clk}
+C {lab_pin.sym} -60 -420 0 1 {name=l18 lab=vdd}
+T {drain reset: full level at ss, 125 C} -160 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -420 0 1 {name=M11 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -420 0 1 {name=l19 lab=clk}
+C {lab_pin.sym} 860 -420 0 0 {name=l20 lab=vdd}
+T {drain reset: full level at ss, 125 C} 800 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=C13 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
+T {drain load: 8 fF keeps the trim unit under 4 mV at ss} -20 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C14 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
+T {drain load: 8 fF keeps the trim unit under 4 mV at ss} 880 -100 0 1 0.2 0.2 {}
+N -320 -240 -100 -240 {lab=drain_p}
+N -720 -240 -320 -240 {lab=drain_p}
+N -1120 -240 -720 -240 {lab=drain_p}
+N -1520 -240 -1120 -240 {lab=drain_p}
+N -1920 -240 -1520 -240 {lab=drain_p}
+N -2320 -240 -1920 -240 {lab=drain_p}
+N -320 -240 -320 -220 {lab=drain_p}
+N -720 -240 -720 -220 {lab=drain_p}
+N -1120 -240 -1120 -220 {lab=drain_p}
+N -1520 -240 -1520 -220 {lab=drain_p}
+N -1920 -240 -1920 -220 {lab=drain_p}
+N -2320 -240 -2320 -220 {lab=drain_p}
+N -320 -160 -320 -130 {lab=cap_p0}
+N -320 -130 -180 -130 {lab=cap_p0}
+N -180 -160 -180 -130 {lab=cap_p0}
+N -180 -220 -180 -230 {lab=vdd}
+N -320 -70 -320 0 {lab=vss}
+N -720 -160 -720 -130 {lab=cap_p1}
+N -720 -130 -580 -130 {lab=cap_p1}
+N -580 -160 -580 -130 {lab=cap_p1}
+N -580 -220 -580 -230 {lab=vdd}
+N -720 -70 -720 0 {lab=vss}
+N -1120 -160 -1120 -130 {lab=cap_p2}
+N -1120 -130 -980 -130 {lab=cap_p2}
+N -980 -160 -980 -130 {lab=cap_p2}
+N -980 -220 -980 -230 {lab=vdd}
+N -1120 -70 -1120 0 {lab=vss}
+N -1520 -160 -1520 -130 {lab=cap_p3}
+N -1520 -130 -1380 -130 {lab=cap_p3}
+N -1380 -160 -1380 -130 {lab=cap_p3}
+N -1380 -130 -1290 -130 {lab=cap_p3}
+N -1380 -220 -1380 -230 {lab=vdd}
+N -1520 -70 -1520 0 {lab=vss}
+N -1290 -70 -1290 0 {lab=vss}
+N -1920 -160 -1920 -130 {lab=cap_p4}
+N -1920 -130 -1780 -130 {lab=cap_p4}
+N -1780 -160 -1780 -130 {lab=cap_p4}
+N -1780 -220 -1780 -230 {lab=vdd}
+N -1920 -70 -1920 0 {lab=vss}
+N -2320 -160 -2320 -130 {lab=cap_p5}
+N -2320 -130 -2180 -130 {lab=cap_p5}
+N -2180 -160 -2180 -130 {lab=cap_p5}
+N -2180 -130 -2090 -130 {lab=cap_p5}
+N -2180 -220 -2180 -230 {lab=vdd}
+N -2320 -70 -2320 0 {lab=vss}
+N -2090 -70 -2090 0 {lab=vss}
+N 900 -240 1120 -240 {lab=drain_n}
+N 1120 -240 1520 -240 {lab=drain_n}
+N 1520 -240 1920 -240 {lab=drain_n}
+N 1920 -240 2320 -240 {lab=drain_n}
+N 2320 -240 2720 -240 {lab=drain_n}
+N 2720 -240 3120 -240 {lab=drain_n}
+N 1120 -240 1120 -220 {lab=drain_n}
+N 1520 -240 1520 -220 {lab=drain_n}
+N 1920 -240 1920 -220 {lab=drain_n}
+N 2320 -240 2320 -220 {lab=drain_n}
+N 2720 -240 2720 -220 {lab=drain_n}
+N 3120 -240 3120 -220 {lab=drain_n}
+N 1120 -160 1120 -130 {lab=cap_n0}
+N 980 -130 1120 -130 {lab=cap_n0}
+N 980 -160 980 -130 {lab=cap_n0}
+N 980 -220 980 -230 {lab=vdd}
+N 1120 -70 1120 0 {lab=vss}
+N 1520 -160 1520 -130 {lab=cap_n1}
+N 1380 -130 1520 -130 {lab=cap_n1}
+N 1380 -160 1380 -130 {lab=cap_n1}
+N 1380 -220 1380 -230 {lab=vdd}
+N 1520 -70 1520 0 {lab=vss}
+N 1920 -160 1920 -130 {lab=cap_n2}
+N 1780 -130 1920 -130 {lab=cap_n2}
+N 1780 -160 1780 -130 {lab=cap_n2}
+N 1780 -220 1780 -230 {lab=vdd}
+N 1920 -70 1920 0 {lab=vss}
+N 2320 -160 2320 -130 {lab=cap_n3}
+N 2180 -130 2320 -130 {lab=cap_n3}
+N 2180 -160 2180 -130 {lab=cap_n3}
+N 2090 -130 2180 -130 {lab=cap_n3}
+N 2180 -220 2180 -230 {lab=vdd}
+N 2320 -70 2320 0 {lab=vss}
+N 2090 -70 2090 0 {lab=vss}
+N 2720 -160 2720 -130 {lab=cap_n4}
+N 2580 -130 2720 -130 {lab=cap_n4}
+N 2580 -160 2580 -130 {lab=cap_n4}
+N 2580 -220 2580 -230 {lab=vdd}
+N 2720 -70 2720 0 {lab=vss}
+N 3120 -160 3120 -130 {lab=cap_n5}
+N 2980 -130 3120 -130 {lab=cap_n5}
+N 2980 -160 2980 -130 {lab=cap_n5}
+N 2890 -130 2980 -130 {lab=cap_n5}
+N 2980 -220 2980 -230 {lab=vdd}
+N 3120 -70 3120 0 {lab=vss}
+N 2890 -70 2890 0 {lab=vss}
+C {lab_wire.sym} -190 -130 0 0 {name=l21 lab=cap_p0}
+C {lab_wire.sym} -590 -130 0 0 {name=l22 lab=cap_p1}
+C {lab_wire.sym} -990 -130 0 0 {name=l23 lab=cap_p2}
+C {lab_wire.sym} -1390 -130 0 0 {name=l24 lab=cap_p3}
+C {lab_wire.sym} -1790 -130 0 0 {name=l25 lab=cap_p4}
+C {lab_wire.sym} -2190 -130 0 0 {name=l26 lab=cap_p5}
+C {lab_wire.sym} 1110 -130 0 0 {name=l27 lab=cap_n0}
+C {lab_wire.sym} 1510 -130 0 0 {name=l28 lab=cap_n1}
+C {lab_wire.sym} 1910 -130 0 0 {name=l29 lab=cap_n2}
+C {lab_wire.sym} 2310 -130 0 0 {name=l30 lab=cap_n3}
+C {lab_wire.sym} 2710 -130 0 0 {name=l31 lab=cap_n4}
+C {lab_wire.sym} 3110 -130 0 0 {name=l32 lab=cap_n5}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -190 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -360 -190 0 0 {name=l33 lab=enable_p_b0}
+C {lab_pin.sym} -320 -190 0 1 {name=l34 lab=vdd}
+T {bit 0 switch: 1x unit, passes vdd} -400 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -320 -100 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {bit 0: 1x 1.14 um square mim} -340 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -190 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -190 0 0 {name=l35 lab=clk}
+C {lab_pin.sym} -180 -230 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} -180 -190 0 1 {name=l37 lab=vdd}
+T {bit 0 precharge: 1x, full level at ss} -400 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -190 0 0 {name=M66 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -760 -190 0 0 {name=l38 lab=enable_p_b1}
+C {lab_pin.sym} -720 -190 0 1 {name=l39 lab=vdd}
+T {bit 1 switch: 2x unit, passes vdd} -800 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -720 -100 0 0 {name=C3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+T {bit 1: 2x 1.14 um square mim} -740 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -190 0 0 {name=M78 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -620 -190 0 0 {name=l40 lab=clk}
+C {lab_pin.sym} -580 -230 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} -580 -190 0 1 {name=l42 lab=vdd}
+T {bit 1 precharge: 1x, full level at ss} -800 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -190 0 0 {name=M68 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1160 -190 0 0 {name=l43 lab=enable_p_b2}
+C {lab_pin.sym} -1120 -190 0 1 {name=l44 lab=vdd}
+T {bit 2 switch: 4x unit, passes vdd} -1200 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1120 -100 0 0 {name=C5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+T {bit 2: 4x 1.14 um square mim} -1140 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -190 0 0 {name=M80 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1020 -190 0 0 {name=l45 lab=clk}
+C {lab_pin.sym} -980 -230 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} -980 -190 0 1 {name=l47 lab=vdd}
+T {bit 2 precharge: 2x, full level at ss} -1200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1540 -190 0 0 {name=M70 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1560 -190 0 0 {name=l48 lab=enable_p_b3}
+C {lab_pin.sym} -1520 -190 0 1 {name=l49 lab=vdd}
+T {bit 3 switch: 8x unit, passes vdd} -1600 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1520 -100 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
+T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} -1540 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -190 0 0 {name=M82 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1420 -190 0 0 {name=l50 lab=clk}
+C {lab_pin.sym} -1380 -230 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} -1380 -190 0 1 {name=l52 lab=vdd}
+T {bit 3 precharge: 4x, full level at ss} -1600 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1290 -100 0 1 {name=C15 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
+T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} -1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1940 -190 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1960 -190 0 0 {name=l53 lab=enable_p_b4}
+C {lab_pin.sym} -1920 -190 0 1 {name=l54 lab=vdd}
+T {bit 4 switch: 15x unit, passes vdd} -2000 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1920 -100 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
+T {bit 4: 15x unit, trimmed for the carry from 15 to 16} -1940 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -190 0 0 {name=M84 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1820 -190 0 0 {name=l55 lab=clk}
+C {lab_pin.sym} -1780 -230 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} -1780 -190 0 1 {name=l57 lab=vdd}
+T {bit 4 precharge: 8x, full level at ss} -2000 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2340 -190 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2360 -190 0 0 {name=l58 lab=enable_p_b5}
+C {lab_pin.sym} -2320 -190 0 1 {name=l59 lab=vdd}
+T {bit 5 switch: 29x unit, passes vdd} -2400 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2320 -100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
+T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} -2340 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2200 -190 0 0 {name=M86 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2220 -190 0 0 {name=l60 lab=clk}
+C {lab_pin.sym} -2180 -230 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} -2180 -190 0 1 {name=l62 lab=vdd}
+T {bit 5 precharge: 16x, full level at ss} -2400 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2090 -100 0 1 {name=C17 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
+T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} -2340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -190 0 1 {name=M65 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 -190 0 1 {name=l63 lab=enable_n_b0}
+C {lab_pin.sym} 1120 -190 0 0 {name=l64 lab=vdd}
+T {bit 0 switch: 1x unit, passes vdd} 1000 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 -100 0 1 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {bit 0: 1x 1.14 um square mim} 1100 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -190 0 1 {name=M77 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -190 0 1 {name=l65 lab=clk}
+C {lab_pin.sym} 980 -230 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 980 -190 0 0 {name=l67 lab=vdd}
+T {bit 0 precharge: 1x, full level at ss} 1000 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -190 0 1 {name=M67 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -190 0 1 {name=l68 lab=enable_n_b1}
+C {lab_pin.sym} 1520 -190 0 0 {name=l69 lab=vdd}
+T {bit 1 switch: 2x unit, passes vdd} 1400 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 -100 0 1 {name=C4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+T {bit 1: 2x 1.14 um square mim} 1500 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -190 0 1 {name=M79 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -190 0 1 {name=l70 lab=clk}
+C {lab_pin.sym} 1380 -230 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 1380 -190 0 0 {name=l72 lab=vdd}
+T {bit 1 precharge: 1x, full level at ss} 1400 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -190 0 1 {name=M69 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -190 0 1 {name=l73 lab=enable_n_b2}
+C {lab_pin.sym} 1920 -190 0 0 {name=l74 lab=vdd}
+T {bit 2 switch: 4x unit, passes vdd} 1800 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 -100 0 1 {name=C6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+T {bit 2: 4x 1.14 um square mim} 1900 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -190 0 1 {name=M81 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -190 0 1 {name=l75 lab=clk}
+C {lab_pin.sym} 1780 -230 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 1780 -190 0 0 {name=l77 lab=vdd}
+T {bit 2 precharge: 2x, full level at ss} 1800 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -190 0 1 {name=M71 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 -190 0 1 {name=l78 lab=enable_n_b3}
+C {lab_pin.sym} 2320 -190 0 0 {name=l79 lab=vdd}
+T {bit 3 switch: 8x unit, passes vdd} 2200 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2320 -100 0 1 {name=C8 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
+T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} 2100 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -190 0 1 {name=M83 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -190 0 1 {name=l80 lab=clk}
+C {lab_pin.sym} 2180 -230 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 2180 -190 0 0 {name=l82 lab=vdd}
+T {bit 3 precharge: 4x, full level at ss} 2200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2090 -100 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
+T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} 2100 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -190 0 1 {name=M73 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2760 -190 0 1 {name=l83 lab=enable_n_b4}
+C {lab_pin.sym} 2720 -190 0 0 {name=l84 lab=vdd}
+T {bit 4 switch: 15x unit, passes vdd} 2600 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 -100 0 1 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
+T {bit 4: 15x unit, trimmed for the carry from 15 to 16} 2520 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -190 0 1 {name=M85 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -190 0 1 {name=l85 lab=clk}
+C {lab_pin.sym} 2580 -230 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 2580 -190 0 0 {name=l87 lab=vdd}
+T {bit 4 precharge: 8x, full level at ss} 2600 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -190 0 1 {name=M75 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3160 -190 0 1 {name=l88 lab=enable_n_b5}
+C {lab_pin.sym} 3120 -190 0 0 {name=l89 lab=vdd}
+T {bit 5 switch: 29x unit, passes vdd} 3000 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3120 -100 0 1 {name=C12 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
+T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} 2900 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -190 0 1 {name=M87 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -190 0 1 {name=l90 lab=clk}
+C {lab_pin.sym} 2980 -230 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 2980 -190 0 0 {name=l92 lab=vdd}
+T {bit 5 precharge: 16x, full level at ss} 3000 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2890 -100 0 0 {name=C18 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
+T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} 2900 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 150 0 0 {name=M12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1230 150 0 0 {name=l45 lab=latch_p}
 C {lab_pin.sym} 1270 120 0 0 {name=l46 lab=vdd}
@@ -396,198 +689,6 @@ C {lab_pin.sym} 520 1470 0 0 {name=l250 lab=enable_p_b5}
 C {lab_pin.sym} 520 1530 0 0 {name=l251 lab=foot_p}
 C {lab_pin.sym} 520 1500 0 0 {name=l252 lab=vss}
 T {bit 5 p nand: static} 460 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 1500 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 1500 0 0 {name=l253 lab=enable_p_b0}
-C {lab_pin.sym} 770 1470 0 0 {name=l254 lab=drain_p}
-C {lab_pin.sym} 770 1530 0 0 {name=l255 lab=cap_p0}
-C {lab_pin.sym} 770 1500 0 0 {name=l256 lab=vdd}
-T {bit 0 switch: 1x unit, passes vdd} 710 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=M65 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1500 0 0 {name=l257 lab=enable_n_b0}
-C {lab_pin.sym} 1020 1470 0 0 {name=l258 lab=drain_n}
-C {lab_pin.sym} 1020 1530 0 0 {name=l259 lab=cap_n0}
-C {lab_pin.sym} 1020 1500 0 0 {name=l260 lab=vdd}
-T {bit 0 switch: 1x unit, passes vdd} 960 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1500 0 0 {name=M66 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 1500 0 0 {name=l261 lab=enable_p_b1}
-C {lab_pin.sym} 1270 1470 0 0 {name=l262 lab=drain_p}
-C {lab_pin.sym} 1270 1530 0 0 {name=l263 lab=cap_p1}
-C {lab_pin.sym} 1270 1500 0 0 {name=l264 lab=vdd}
-T {bit 1 switch: 2x unit, passes vdd} 1210 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1650 0 0 {name=M67 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1650 0 0 {name=l265 lab=enable_n_b1}
-C {lab_pin.sym} 20 1620 0 0 {name=l266 lab=drain_n}
-C {lab_pin.sym} 20 1680 0 0 {name=l267 lab=cap_n1}
-C {lab_pin.sym} 20 1650 0 0 {name=l268 lab=vdd}
-T {bit 1 switch: 2x unit, passes vdd} -40 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1650 0 0 {name=M68 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 1650 0 0 {name=l269 lab=enable_p_b2}
-C {lab_pin.sym} 270 1620 0 0 {name=l270 lab=drain_p}
-C {lab_pin.sym} 270 1680 0 0 {name=l271 lab=cap_p2}
-C {lab_pin.sym} 270 1650 0 0 {name=l272 lab=vdd}
-T {bit 2 switch: 4x unit, passes vdd} 210 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1650 0 0 {name=M69 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1650 0 0 {name=l273 lab=enable_n_b2}
-C {lab_pin.sym} 520 1620 0 0 {name=l274 lab=drain_n}
-C {lab_pin.sym} 520 1680 0 0 {name=l275 lab=cap_n2}
-C {lab_pin.sym} 520 1650 0 0 {name=l276 lab=vdd}
-T {bit 2 switch: 4x unit, passes vdd} 460 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 1650 0 0 {name=M70 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 1650 0 0 {name=l277 lab=enable_p_b3}
-C {lab_pin.sym} 770 1620 0 0 {name=l278 lab=drain_p}
-C {lab_pin.sym} 770 1680 0 0 {name=l279 lab=cap_p3}
-C {lab_pin.sym} 770 1650 0 0 {name=l280 lab=vdd}
-T {bit 3 switch: 8x unit, passes vdd} 710 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1650 0 0 {name=M71 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1650 0 0 {name=l281 lab=enable_n_b3}
-C {lab_pin.sym} 1020 1620 0 0 {name=l282 lab=drain_n}
-C {lab_pin.sym} 1020 1680 0 0 {name=l283 lab=cap_n3}
-C {lab_pin.sym} 1020 1650 0 0 {name=l284 lab=vdd}
-T {bit 3 switch: 8x unit, passes vdd} 960 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1650 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 1650 0 0 {name=l285 lab=enable_p_b4}
-C {lab_pin.sym} 1270 1620 0 0 {name=l286 lab=drain_p}
-C {lab_pin.sym} 1270 1680 0 0 {name=l287 lab=cap_p4}
-C {lab_pin.sym} 1270 1650 0 0 {name=l288 lab=vdd}
-T {bit 4 switch: 15x unit, passes vdd} 1210 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1800 0 0 {name=l289 lab=enable_n_b4}
-C {lab_pin.sym} 20 1770 0 0 {name=l290 lab=drain_n}
-C {lab_pin.sym} 20 1830 0 0 {name=l291 lab=cap_n4}
-C {lab_pin.sym} 20 1800 0 0 {name=l292 lab=vdd}
-T {bit 4 switch: 15x unit, passes vdd} -40 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1800 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 1800 0 0 {name=l293 lab=enable_p_b5}
-C {lab_pin.sym} 270 1770 0 0 {name=l294 lab=drain_p}
-C {lab_pin.sym} 270 1830 0 0 {name=l295 lab=cap_p5}
-C {lab_pin.sym} 270 1800 0 0 {name=l296 lab=vdd}
-T {bit 5 switch: 29x unit, passes vdd} 210 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1800 0 0 {name=M75 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1800 0 0 {name=l297 lab=enable_n_b5}
-C {lab_pin.sym} 520 1770 0 0 {name=l298 lab=drain_n}
-C {lab_pin.sym} 520 1830 0 0 {name=l299 lab=cap_n5}
-C {lab_pin.sym} 520 1800 0 0 {name=l300 lab=vdd}
-T {bit 5 switch: 29x unit, passes vdd} 460 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 1800 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 750 1770 0 0 {name=l301 lab=cap_p0}
-C {lab_pin.sym} 750 1830 0 0 {name=l302 lab=vss}
-T {bit 0: 1x 1.14 um square mim} 710 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1770 0 0 {name=l303 lab=cap_n0}
-C {lab_pin.sym} 1000 1830 0 0 {name=l304 lab=vss}
-T {bit 0: 1x 1.14 um square mim} 960 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 1800 0 0 {name=C3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 1250 1770 0 0 {name=l305 lab=cap_p1}
-C {lab_pin.sym} 1250 1830 0 0 {name=l306 lab=vss}
-T {bit 1: 2x 1.14 um square mim} 1210 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1950 0 0 {name=C4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 0 1920 0 0 {name=l307 lab=cap_n1}
-C {lab_pin.sym} 0 1980 0 0 {name=l308 lab=vss}
-T {bit 1: 2x 1.14 um square mim} -40 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 1950 0 0 {name=C5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 250 1920 0 0 {name=l309 lab=cap_p2}
-C {lab_pin.sym} 250 1980 0 0 {name=l310 lab=vss}
-T {bit 2: 4x 1.14 um square mim} 210 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1950 0 0 {name=C6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 500 1920 0 0 {name=l311 lab=cap_n2}
-C {lab_pin.sym} 500 1980 0 0 {name=l312 lab=vss}
-T {bit 2: 4x 1.14 um square mim} 460 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 1950 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
-C {lab_pin.sym} 750 1920 0 0 {name=l313 lab=cap_p3}
-C {lab_pin.sym} 750 1980 0 0 {name=l314 lab=vss}
-T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} 710 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1950 0 0 {name=C8 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
-C {lab_pin.sym} 1000 1920 0 0 {name=l315 lab=cap_n3}
-C {lab_pin.sym} 1000 1980 0 0 {name=l316 lab=vss}
-T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} 960 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 1950 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
-C {lab_pin.sym} 1250 1920 0 0 {name=l317 lab=cap_p4}
-C {lab_pin.sym} 1250 1980 0 0 {name=l318 lab=vss}
-T {bit 4: 15x unit, trimmed for the carry from 15 to 16} 1210 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=l319 lab=cap_n4}
-C {lab_pin.sym} 0 2130 0 0 {name=l320 lab=vss}
-T {bit 4: 15x unit, trimmed for the carry from 15 to 16} -40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 2100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
-C {lab_pin.sym} 250 2070 0 0 {name=l321 lab=cap_p5}
-C {lab_pin.sym} 250 2130 0 0 {name=l322 lab=vss}
-T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} 210 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=C12 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
-C {lab_pin.sym} 500 2070 0 0 {name=l323 lab=cap_n5}
-C {lab_pin.sym} 500 2130 0 0 {name=l324 lab=vss}
-T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} 460 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 2100 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 2100 0 0 {name=l325 lab=clk}
-C {lab_pin.sym} 770 2070 0 0 {name=l326 lab=vdd}
-C {lab_pin.sym} 770 2130 0 0 {name=l327 lab=cap_p0}
-C {lab_pin.sym} 770 2100 0 0 {name=l328 lab=vdd}
-T {bit 0 precharge: 1x, full level at ss} 710 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2100 0 0 {name=M77 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2100 0 0 {name=l329 lab=clk}
-C {lab_pin.sym} 1020 2070 0 0 {name=l330 lab=vdd}
-C {lab_pin.sym} 1020 2130 0 0 {name=l331 lab=cap_n0}
-C {lab_pin.sym} 1020 2100 0 0 {name=l332 lab=vdd}
-T {bit 0 precharge: 1x, full level at ss} 960 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2100 0 0 {name=M78 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 2100 0 0 {name=l333 lab=clk}
-C {lab_pin.sym} 1270 2070 0 0 {name=l334 lab=vdd}
-C {lab_pin.sym} 1270 2130 0 0 {name=l335 lab=cap_p1}
-C {lab_pin.sym} 1270 2100 0 0 {name=l336 lab=vdd}
-T {bit 1 precharge: 1x, full level at ss} 1210 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 2250 0 0 {name=M79 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 2250 0 0 {name=l337 lab=clk}
-C {lab_pin.sym} 770 2220 0 0 {name=l338 lab=vdd}
-C {lab_pin.sym} 770 2280 0 0 {name=l339 lab=cap_n1}
-C {lab_pin.sym} 770 2250 0 0 {name=l340 lab=vdd}
-T {bit 1 precharge: 1x, full level at ss} 710 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2250 0 0 {name=M80 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2250 0 0 {name=l341 lab=clk}
-C {lab_pin.sym} 1020 2220 0 0 {name=l342 lab=vdd}
-C {lab_pin.sym} 1020 2280 0 0 {name=l343 lab=cap_p2}
-C {lab_pin.sym} 1020 2250 0 0 {name=l344 lab=vdd}
-T {bit 2 precharge: 2x, full level at ss} 960 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2250 0 0 {name=M81 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 2250 0 0 {name=l345 lab=clk}
-C {lab_pin.sym} 1270 2220 0 0 {name=l346 lab=vdd}
-C {lab_pin.sym} 1270 2280 0 0 {name=l347 lab=cap_n2}
-C {lab_pin.sym} 1270 2250 0 0 {name=l348 lab=vdd}
-T {bit 2 precharge: 2x, full level at ss} 1210 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2250 0 0 {name=M82 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 2250 0 0 {name=l349 lab=clk}
-C {lab_pin.sym} 20 2220 0 0 {name=l350 lab=vdd}
-C {lab_pin.sym} 20 2280 0 0 {name=l351 lab=cap_p3}
-C {lab_pin.sym} 20 2250 0 0 {name=l352 lab=vdd}
-T {bit 3 precharge: 4x, full level at ss} -40 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 2250 0 0 {name=M83 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 2250 0 0 {name=l353 lab=clk}
-C {lab_pin.sym} 270 2220 0 0 {name=l354 lab=vdd}
-C {lab_pin.sym} 270 2280 0 0 {name=l355 lab=cap_n3}
-C {lab_pin.sym} 270 2250 0 0 {name=l356 lab=vdd}
-T {bit 3 precharge: 4x, full level at ss} 210 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2250 0 0 {name=M84 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 2250 0 0 {name=l357 lab=clk}
-C {lab_pin.sym} 520 2220 0 0 {name=l358 lab=vdd}
-C {lab_pin.sym} 520 2280 0 0 {name=l359 lab=cap_p4}
-C {lab_pin.sym} 520 2250 0 0 {name=l360 lab=vdd}
-T {bit 4 precharge: 8x, full level at ss} 460 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 2400 0 0 {name=M85 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 2400 0 0 {name=l361 lab=clk}
-C {lab_pin.sym} 770 2370 0 0 {name=l362 lab=vdd}
-C {lab_pin.sym} 770 2430 0 0 {name=l363 lab=cap_n4}
-C {lab_pin.sym} 770 2400 0 0 {name=l364 lab=vdd}
-T {bit 4 precharge: 8x, full level at ss} 710 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2400 0 0 {name=M86 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2400 0 0 {name=l365 lab=clk}
-C {lab_pin.sym} 1020 2370 0 0 {name=l366 lab=vdd}
-C {lab_pin.sym} 1020 2430 0 0 {name=l367 lab=cap_p5}
-C {lab_pin.sym} 1020 2400 0 0 {name=l368 lab=vdd}
-T {bit 5 precharge: 16x, full level at ss} 960 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2400 0 0 {name=M87 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 2400 0 0 {name=l369 lab=clk}
-C {lab_pin.sym} 1270 2370 0 0 {name=l370 lab=vdd}
-C {lab_pin.sym} 1270 2430 0 0 {name=l371 lab=cap_n5}
-C {lab_pin.sym} 1270 2400 0 0 {name=l372 lab=vdd}
-T {bit 5 precharge: 16x, full level at ss} 1210 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2400 0 0 {name=l373 lab=clk}
 C {lab_pin.sym} 20 2370 0 0 {name=l374 lab=latch_p}
@@ -606,27 +707,3 @@ C {lab_pin.sym} 520 2370 0 0 {name=l382 lab=q}
 C {lab_pin.sym} 520 2430 0 0 {name=l383 lab=q}
 C {lab_pin.sym} 520 2400 0 0 {name=l384 lab=vdd}
 T {balance: a third of the qb pull-up, no memory} 460 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2550 0 0 {name=C15 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2520 0 0 {name=l_c15_top lab=cap_p3}
-C {lab_pin.sym} 0 2580 0 0 {name=l_c15_bottom lab=vss}
-T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} -40 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 2550 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 250 2520 0 0 {name=l_c16_top lab=cap_n3}
-C {lab_pin.sym} 250 2580 0 0 {name=l_c16_bottom lab=vss}
-T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} 210 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2550 0 0 {name=C17 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 2520 0 0 {name=l_c17_top lab=cap_p5}
-C {lab_pin.sym} 500 2580 0 0 {name=l_c17_bottom lab=vss}
-T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} 460 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 2550 0 0 {name=C18 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 750 2520 0 0 {name=l_c18_top lab=cap_n5}
-C {lab_pin.sym} 750 2580 0 0 {name=l_c18_bottom lab=vss}
-T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} 710 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2550 0 0 {name=C13 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 2520 0 0 {name=l_c13_top lab=drain_p}
-C {lab_pin.sym} 1000 2580 0 0 {name=l_c13_bottom lab=vss}
-T {drain load: 8 fF keeps the trim unit under 4 mV at ss} 960 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 2550 0 0 {name=C14 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1250 2520 0 0 {name=l_c14_top lab=drain_n}
-C {lab_pin.sym} 1250 2580 0 0 {name=l_c14_bottom lab=vss}
-T {drain load: 8 fF keeps the trim unit under 4 mV at ss} 1210 2590 0 0 0.2 0.2 {}
