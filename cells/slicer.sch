@@ -86,8 +86,8 @@ C {ipin.sym} -2400 420 0 0 {name=p7 lab=trim[3]}
 C {ipin.sym} -2400 460 0 0 {name=p8 lab=trim[2]}
 C {ipin.sym} -2400 500 0 0 {name=p9 lab=trim[1]}
 C {ipin.sym} -2400 540 0 0 {name=p10 lab=trim[0]}
-C {opin.sym} 3200 -1600 0 0 {name=p11 lab=q}
-C {opin.sym} 3200 -1560 0 0 {name=p12 lab=qb}
+C {opin.sym} 1500 -640 1 0 {name=p11 lab=q}
+C {opin.sym} 1900 -640 1 0 {name=p12 lab=qb}
 C {iopin.sym} 960 -480 0 0 {name=p13 lab=vdd}
 C {iopin.sym} 3200 0 0 0 {name=p14 lab=vss}
 C {lab_wire.sym} 350 -120 0 0 {name=l1 lab=tail}
@@ -377,78 +377,140 @@ C {lab_pin.sym} 2980 -190 0 0 {name=l92 lab=vdd}
 T {bit 5 precharge: 16x, full level at ss} 3000 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2890 -100 0 0 {name=C18 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
 T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} 2900 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 150 0 0 {name=M12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 150 0 0 {name=l45 lab=latch_p}
-C {lab_pin.sym} 1270 120 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} 1270 180 0 0 {name=l47 lab=down_qb}
-C {lab_pin.sym} 1270 150 0 0 {name=l48 lab=vdd}
-T {skewed high: trips early} 1210 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 300 0 0 {name=l49 lab=latch_p}
-C {lab_pin.sym} 20 270 0 0 {name=l50 lab=down_qb}
-C {lab_pin.sym} 20 330 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 20 300 0 0 {name=l52 lab=vss}
-T {skewed high: trips early} -40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 300 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 300 0 0 {name=l53 lab=latch_n}
-C {lab_pin.sym} 270 270 0 0 {name=l54 lab=vdd}
-C {lab_pin.sym} 270 330 0 0 {name=l55 lab=down_q}
-C {lab_pin.sym} 270 300 0 0 {name=l56 lab=vdd}
-T {skewed high: trips early} 210 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 300 0 0 {name=l57 lab=latch_n}
-C {lab_pin.sym} 520 270 0 0 {name=l58 lab=down_q}
-C {lab_pin.sym} 520 330 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 520 300 0 0 {name=l60 lab=vss}
-T {skewed high: trips early} 460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 300 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 300 0 0 {name=l61 lab=latch_p}
-C {lab_pin.sym} 770 270 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 770 330 0 0 {name=l63 lab=q}
-C {lab_pin.sym} 770 300 0 0 {name=l64 lab=vdd}
-T {q pull-up: two deser inputs} 710 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 300 0 0 {name=l65 lab=down_q}
-C {lab_pin.sym} 1020 270 0 0 {name=l66 lab=q}
-C {lab_pin.sym} 1020 330 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 1020 300 0 0 {name=l68 lab=vss}
-T {q pull-down: two deser inputs} 960 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 300 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 300 0 0 {name=l69 lab=latch_n}
-C {lab_pin.sym} 1270 270 0 0 {name=l70 lab=vdd}
-C {lab_pin.sym} 1270 330 0 0 {name=l71 lab=qb}
-C {lab_pin.sym} 1270 300 0 0 {name=l72 lab=vdd}
-T {qb pull-up: two deser inputs} 1210 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 450 0 0 {name=l73 lab=down_qb}
-C {lab_pin.sym} 20 420 0 0 {name=l74 lab=qb}
-C {lab_pin.sym} 20 480 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 20 450 0 0 {name=l76 lab=vss}
-T {qb pull-down: two deser inputs} -40 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 450 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 450 0 0 {name=l77 lab=qb}
-C {lab_pin.sym} 270 420 0 0 {name=l78 lab=vdd}
-C {lab_pin.sym} 270 480 0 0 {name=l79 lab=q}
-C {lab_pin.sym} 270 450 0 0 {name=l80 lab=vdd}
-T {keeper: weak, holds the cycle} 210 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 450 0 0 {name=l81 lab=qb}
-C {lab_pin.sym} 520 420 0 0 {name=l82 lab=q}
-C {lab_pin.sym} 520 480 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 520 450 0 0 {name=l84 lab=vss}
-T {keeper: weak, holds the cycle} 460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 450 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 450 0 0 {name=l85 lab=q}
-C {lab_pin.sym} 770 420 0 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 770 480 0 0 {name=l87 lab=qb}
-C {lab_pin.sym} 770 450 0 0 {name=l88 lab=vdd}
-T {keeper: weak, holds the cycle} 710 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 450 0 0 {name=l89 lab=q}
-C {lab_pin.sym} 1020 420 0 0 {name=l90 lab=qb}
-C {lab_pin.sym} 1020 480 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1020 450 0 0 {name=l92 lab=vss}
-T {keeper: weak, holds the cycle} 960 490 0 0 0.2 0.2 {}
+N 1200 -930 1200 -980 {lab=vdd}
+N 1400 -930 1400 -980 {lab=vdd}
+N 1600 -930 1600 -980 {lab=vdd}
+N 1800 -930 1800 -980 {lab=vdd}
+N 2000 -930 2000 -980 {lab=vdd}
+N 2200 -930 2200 -980 {lab=vdd}
+N 1200 -980 1400 -980 {lab=vdd}
+N 1400 -980 1600 -980 {lab=vdd}
+N 1600 -980 1800 -980 {lab=vdd}
+N 1800 -980 2000 -980 {lab=vdd}
+N 2000 -980 2200 -980 {lab=vdd}
+N 1200 -730 1200 -680 {lab=vss}
+N 1400 -730 1400 -680 {lab=vss}
+N 1600 -730 1600 -680 {lab=vss}
+N 1800 -730 1800 -680 {lab=vss}
+N 2000 -730 2000 -680 {lab=vss}
+N 2200 -730 2200 -680 {lab=vss}
+N 1200 -680 1400 -680 {lab=vss}
+N 1600 -680 1800 -680 {lab=vss}
+N 2000 -680 2200 -680 {lab=vss}
+N 1080 -830 1140 -830 {lab=latch_n}
+N 1160 -900 1140 -900 {lab=latch_n}
+N 1140 -900 1140 -830 {lab=latch_n}
+N 1140 -830 1140 -760 {lab=latch_n}
+N 1140 -760 1160 -760 {lab=latch_n}
+N 1200 -870 1200 -830 {lab=down_q}
+N 1200 -830 1200 -790 {lab=down_q}
+N 1200 -830 1300 -830 {lab=down_q}
+N 1300 -830 1300 -760 {lab=down_q}
+N 1300 -760 1360 -760 {lab=down_q}
+N 1400 -870 1400 -850 {lab=q}
+N 1400 -850 1400 -790 {lab=q}
+N 1400 -850 1500 -850 {lab=q}
+N 1500 -850 1600 -850 {lab=q}
+N 1500 -850 1500 -640 {lab=q}
+N 1600 -870 1600 -850 {lab=q}
+N 1600 -850 1600 -790 {lab=q}
+N 1600 -850 1740 -850 {lab=q}
+N 1760 -900 1740 -900 {lab=q}
+N 1740 -900 1740 -850 {lab=q}
+N 1740 -850 1740 -760 {lab=q}
+N 1740 -760 1760 -760 {lab=q}
+N 1640 -900 1660 -900 {lab=qb}
+N 1660 -900 1660 -820 {lab=qb}
+N 1660 -820 1660 -760 {lab=qb}
+N 1640 -760 1660 -760 {lab=qb}
+N 1660 -820 1800 -820 {lab=qb}
+N 1800 -870 1800 -820 {lab=qb}
+N 1800 -820 1800 -790 {lab=qb}
+N 1800 -820 1900 -820 {lab=qb}
+N 1900 -820 2000 -820 {lab=qb}
+N 1900 -820 1900 -640 {lab=qb}
+N 2000 -870 2000 -820 {lab=qb}
+N 2000 -820 2000 -790 {lab=qb}
+N 2200 -870 2200 -830 {lab=down_qb}
+N 2200 -830 2200 -790 {lab=down_qb}
+N 2100 -830 2200 -830 {lab=down_qb}
+N 2100 -830 2100 -760 {lab=down_qb}
+N 2040 -760 2100 -760 {lab=down_qb}
+N 2240 -900 2260 -900 {lab=latch_p}
+N 2260 -900 2260 -830 {lab=latch_p}
+N 2260 -830 2260 -760 {lab=latch_p}
+N 2240 -760 2260 -760 {lab=latch_p}
+N 2260 -830 2320 -830 {lab=latch_p}
+N 1200 -530 1200 -550 {lab=latch_p}
+N 1200 -470 1200 -450 {lab=latch_n}
+N 1600 -530 1600 -550 {lab=qb}
+N 1600 -470 1600 -450 {lab=qb}
+N 2000 -530 2000 -550 {lab=q}
+N 2000 -470 2000 -450 {lab=q}
+C {lab_pin.sym} 1200 -980 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 1200 -680 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 1800 -680 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2200 -680 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 1080 -830 0 0 {name=l97 lab=latch_n}
+C {lab_pin.sym} 2320 -830 0 1 {name=l98 lab=latch_p}
+C {lab_wire.sym} 1260 -830 0 0 {name=l99 lab=down_q}
+C {lab_wire.sym} 2160 -830 0 0 {name=l100 lab=down_qb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -900 0 1 {name=M12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2200 -900 0 0 {name=l101 lab=vdd}
+T {skewed high: trips early} 2120 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -760 0 1 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2200 -760 0 0 {name=l102 lab=vss}
+T {skewed high: trips early} 2120 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -900 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 -900 0 1 {name=l103 lab=vdd}
+T {skewed high: trips early} 1140 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -760 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 -760 0 1 {name=l104 lab=vss}
+T {skewed high: trips early} 1140 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -900 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -900 0 0 {name=l105 lab=latch_p}
+C {lab_pin.sym} 1400 -900 0 1 {name=l106 lab=vdd}
+T {q pull-up: two deser inputs} 1300 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -760 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 -760 0 1 {name=l107 lab=vss}
+T {q pull-down: two deser inputs} 1300 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -900 0 1 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 -900 0 1 {name=l108 lab=latch_n}
+C {lab_pin.sym} 2000 -900 0 0 {name=l109 lab=vdd}
+T {qb pull-up: two deser inputs} 1940 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -760 0 1 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 -760 0 0 {name=l110 lab=vss}
+T {qb pull-down: two deser inputs} 1940 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -900 0 1 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 -900 0 0 {name=l111 lab=vdd}
+T {keeper: weak, holds the cycle} 1540 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -760 0 1 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 -760 0 0 {name=l112 lab=vss}
+T {keeper: weak, holds the cycle} 1540 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -900 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 -900 0 1 {name=l113 lab=vdd}
+T {keeper: weak, holds the cycle} 1720 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -760 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 -760 0 1 {name=l114 lab=vss}
+T {keeper: weak, holds the cycle} 1720 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -500 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 -500 0 0 {name=l115 lab=clk}
+C {lab_pin.sym} 1200 -550 0 1 {name=l116 lab=latch_p}
+C {lab_pin.sym} 1200 -450 0 1 {name=l117 lab=latch_n}
+C {lab_pin.sym} 1200 -500 0 1 {name=l118 lab=vdd}
+T {latch equaliser: no memory of the last decision} 1120 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -500 0 0 {name=M89 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -500 0 0 {name=l119 lab=latch_p}
+C {lab_pin.sym} 1600 -550 0 1 {name=l120 lab=qb}
+C {lab_pin.sym} 1600 -450 0 1 {name=l121 lab=qb}
+C {lab_pin.sym} 1600 -500 0 1 {name=l122 lab=vdd}
+T {balance: a third of the q pull-up, no memory} 1520 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -500 0 0 {name=M90 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -500 0 0 {name=l123 lab=latch_n}
+C {lab_pin.sym} 2000 -550 0 1 {name=l124 lab=q}
+C {lab_pin.sym} 2000 -450 0 1 {name=l125 lab=q}
+C {lab_pin.sym} 2000 -500 0 1 {name=l126 lab=vdd}
+T {balance: a third of the qb pull-up, no memory} 1920 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 450 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1230 450 0 0 {name=l93 lab=trim[6]}
 C {lab_pin.sym} 1270 420 0 0 {name=l94 lab=vdd}
@@ -689,21 +751,3 @@ C {lab_pin.sym} 520 1470 0 0 {name=l250 lab=enable_p_b5}
 C {lab_pin.sym} 520 1530 0 0 {name=l251 lab=foot_p}
 C {lab_pin.sym} 520 1500 0 0 {name=l252 lab=vss}
 T {bit 5 p nand: static} 460 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 2400 0 0 {name=l373 lab=clk}
-C {lab_pin.sym} 20 2370 0 0 {name=l374 lab=latch_p}
-C {lab_pin.sym} 20 2430 0 0 {name=l375 lab=latch_n}
-C {lab_pin.sym} 20 2400 0 0 {name=l376 lab=vdd}
-T {latch equaliser: no memory of the last decision} -40 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 2400 0 0 {name=M89 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 2400 0 0 {name=l377 lab=latch_p}
-C {lab_pin.sym} 270 2370 0 0 {name=l378 lab=qb}
-C {lab_pin.sym} 270 2430 0 0 {name=l379 lab=qb}
-C {lab_pin.sym} 270 2400 0 0 {name=l380 lab=vdd}
-T {balance: a third of the q pull-up, no memory} 210 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2400 0 0 {name=M90 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 2400 0 0 {name=l381 lab=latch_n}
-C {lab_pin.sym} 520 2370 0 0 {name=l382 lab=q}
-C {lab_pin.sym} 520 2430 0 0 {name=l383 lab=q}
-C {lab_pin.sym} 520 2400 0 0 {name=l384 lab=vdd}
-T {balance: a third of the qb pull-up, no memory} 460 2440 0 0 0.2 0.2 {}
