@@ -79,13 +79,13 @@ N 3120 0 3200 0 {lab=vss}
 C {ipin.sym} 200 -180 0 0 {name=p1 lab=inp}
 C {ipin.sym} 600 -180 0 1 {name=p2 lab=inn}
 C {ipin.sym} 300 -60 0 0 {name=p3 lab=clk}
-C {ipin.sym} -2400 300 0 0 {name=p4 lab=trim[6]}
-C {ipin.sym} -2400 340 0 0 {name=p5 lab=trim[5]}
-C {ipin.sym} -2400 380 0 0 {name=p6 lab=trim[4]}
-C {ipin.sym} -2400 420 0 0 {name=p7 lab=trim[3]}
-C {ipin.sym} -2400 460 0 0 {name=p8 lab=trim[2]}
-C {ipin.sym} -2400 500 0 0 {name=p9 lab=trim[1]}
-C {ipin.sym} -2400 540 0 0 {name=p10 lab=trim[0]}
+C {ipin.sym} -2300 240 0 0 {name=p4 lab=trim[6]}
+C {ipin.sym} -2300 280 0 0 {name=p5 lab=trim[5]}
+C {ipin.sym} -2300 320 0 0 {name=p6 lab=trim[4]}
+C {ipin.sym} -2300 360 0 0 {name=p7 lab=trim[3]}
+C {ipin.sym} -2300 400 0 0 {name=p8 lab=trim[2]}
+C {ipin.sym} -2300 440 0 0 {name=p9 lab=trim[1]}
+C {ipin.sym} -2300 480 0 0 {name=p10 lab=trim[0]}
 C {opin.sym} 1500 -640 1 0 {name=p11 lab=q}
 C {opin.sym} 1900 -640 1 0 {name=p12 lab=qb}
 C {iopin.sym} 960 -480 0 0 {name=p13 lab=vdd}
@@ -511,243 +511,322 @@ C {lab_pin.sym} 2000 -550 0 1 {name=l124 lab=q}
 C {lab_pin.sym} 2000 -450 0 1 {name=l125 lab=q}
 C {lab_pin.sym} 2000 -500 0 1 {name=l126 lab=vdd}
 T {balance: a third of the qb pull-up, no memory} 1920 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 450 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 450 0 0 {name=l93 lab=trim[6]}
-C {lab_pin.sym} 1270 420 0 0 {name=l94 lab=vdd}
-C {lab_pin.sym} 1270 480 0 0 {name=l95 lab=sign_b}
-C {lab_pin.sym} 1270 450 0 0 {name=l96 lab=vdd}
-T {sign inverter: static} 1210 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M25 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 600 0 0 {name=l97 lab=trim[6]}
-C {lab_pin.sym} 20 570 0 0 {name=l98 lab=sign_b}
-C {lab_pin.sym} 20 630 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l100 lab=vss}
-T {sign inverter: static} -40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 600 0 0 {name=M26 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 230 600 0 0 {name=l101 lab=trim[6]}
-C {lab_pin.sym} 270 570 0 0 {name=l102 lab=foot_n}
-C {lab_pin.sym} 270 630 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 270 600 0 0 {name=l104 lab=vss}
-T {shared nand foot: static} 210 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 600 0 0 {name=l105 lab=sign_b}
-C {lab_pin.sym} 520 570 0 0 {name=l106 lab=foot_p}
-C {lab_pin.sym} 520 630 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 520 600 0 0 {name=l108 lab=vss}
-T {shared nand foot: static} 460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 600 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 600 0 0 {name=l109 lab=trim[0]}
-C {lab_pin.sym} 770 570 0 0 {name=l110 lab=vdd}
-C {lab_pin.sym} 770 630 0 0 {name=l111 lab=enable_n_b0}
-C {lab_pin.sym} 770 600 0 0 {name=l112 lab=vdd}
-T {bit 0 n nand: static} 710 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 600 0 0 {name=l113 lab=trim[6]}
-C {lab_pin.sym} 1020 570 0 0 {name=l114 lab=vdd}
-C {lab_pin.sym} 1020 630 0 0 {name=l115 lab=enable_n_b0}
-C {lab_pin.sym} 1020 600 0 0 {name=l116 lab=vdd}
-T {bit 0 n nand: static} 960 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 600 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1230 600 0 0 {name=l117 lab=trim[0]}
-C {lab_pin.sym} 1270 570 0 0 {name=l118 lab=enable_n_b0}
-C {lab_pin.sym} 1270 630 0 0 {name=l119 lab=foot_n}
-C {lab_pin.sym} 1270 600 0 0 {name=l120 lab=vss}
-T {bit 0 n nand: static} 1210 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 750 0 0 {name=l121 lab=trim[0]}
-C {lab_pin.sym} 20 720 0 0 {name=l122 lab=vdd}
-C {lab_pin.sym} 20 780 0 0 {name=l123 lab=enable_p_b0}
-C {lab_pin.sym} 20 750 0 0 {name=l124 lab=vdd}
-T {bit 0 p nand: static} -40 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 750 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 750 0 0 {name=l125 lab=sign_b}
-C {lab_pin.sym} 270 720 0 0 {name=l126 lab=vdd}
-C {lab_pin.sym} 270 780 0 0 {name=l127 lab=enable_p_b0}
-C {lab_pin.sym} 270 750 0 0 {name=l128 lab=vdd}
-T {bit 0 p nand: static} 210 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 750 0 0 {name=l129 lab=trim[0]}
-C {lab_pin.sym} 520 720 0 0 {name=l130 lab=enable_p_b0}
-C {lab_pin.sym} 520 780 0 0 {name=l131 lab=foot_p}
-C {lab_pin.sym} 520 750 0 0 {name=l132 lab=vss}
-T {bit 0 p nand: static} 460 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 750 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 750 0 0 {name=l133 lab=trim[1]}
-C {lab_pin.sym} 770 720 0 0 {name=l134 lab=vdd}
-C {lab_pin.sym} 770 780 0 0 {name=l135 lab=enable_n_b1}
-C {lab_pin.sym} 770 750 0 0 {name=l136 lab=vdd}
-T {bit 1 n nand: static} 710 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 750 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 750 0 0 {name=l137 lab=trim[6]}
-C {lab_pin.sym} 1020 720 0 0 {name=l138 lab=vdd}
-C {lab_pin.sym} 1020 780 0 0 {name=l139 lab=enable_n_b1}
-C {lab_pin.sym} 1020 750 0 0 {name=l140 lab=vdd}
-T {bit 1 n nand: static} 960 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 750 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1230 750 0 0 {name=l141 lab=trim[1]}
-C {lab_pin.sym} 1270 720 0 0 {name=l142 lab=enable_n_b1}
-C {lab_pin.sym} 1270 780 0 0 {name=l143 lab=foot_n}
-C {lab_pin.sym} 1270 750 0 0 {name=l144 lab=vss}
-T {bit 1 n nand: static} 1210 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 900 0 0 {name=l145 lab=trim[1]}
-C {lab_pin.sym} 20 870 0 0 {name=l146 lab=vdd}
-C {lab_pin.sym} 20 930 0 0 {name=l147 lab=enable_p_b1}
-C {lab_pin.sym} 20 900 0 0 {name=l148 lab=vdd}
-T {bit 1 p nand: static} -40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 900 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 900 0 0 {name=l149 lab=sign_b}
-C {lab_pin.sym} 270 870 0 0 {name=l150 lab=vdd}
-C {lab_pin.sym} 270 930 0 0 {name=l151 lab=enable_p_b1}
-C {lab_pin.sym} 270 900 0 0 {name=l152 lab=vdd}
-T {bit 1 p nand: static} 210 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 900 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 900 0 0 {name=l153 lab=trim[1]}
-C {lab_pin.sym} 520 870 0 0 {name=l154 lab=enable_p_b1}
-C {lab_pin.sym} 520 930 0 0 {name=l155 lab=foot_p}
-C {lab_pin.sym} 520 900 0 0 {name=l156 lab=vss}
-T {bit 1 p nand: static} 460 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 900 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 900 0 0 {name=l157 lab=trim[2]}
-C {lab_pin.sym} 770 870 0 0 {name=l158 lab=vdd}
-C {lab_pin.sym} 770 930 0 0 {name=l159 lab=enable_n_b2}
-C {lab_pin.sym} 770 900 0 0 {name=l160 lab=vdd}
-T {bit 2 n nand: static} 710 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 900 0 0 {name=l161 lab=trim[6]}
-C {lab_pin.sym} 1020 870 0 0 {name=l162 lab=vdd}
-C {lab_pin.sym} 1020 930 0 0 {name=l163 lab=enable_n_b2}
-C {lab_pin.sym} 1020 900 0 0 {name=l164 lab=vdd}
-T {bit 2 n nand: static} 960 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 900 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1230 900 0 0 {name=l165 lab=trim[2]}
-C {lab_pin.sym} 1270 870 0 0 {name=l166 lab=enable_n_b2}
-C {lab_pin.sym} 1270 930 0 0 {name=l167 lab=foot_n}
-C {lab_pin.sym} 1270 900 0 0 {name=l168 lab=vss}
-T {bit 2 n nand: static} 1210 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1050 0 0 {name=l169 lab=trim[2]}
-C {lab_pin.sym} 20 1020 0 0 {name=l170 lab=vdd}
-C {lab_pin.sym} 20 1080 0 0 {name=l171 lab=enable_p_b2}
-C {lab_pin.sym} 20 1050 0 0 {name=l172 lab=vdd}
-T {bit 2 p nand: static} -40 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1050 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 1050 0 0 {name=l173 lab=sign_b}
-C {lab_pin.sym} 270 1020 0 0 {name=l174 lab=vdd}
-C {lab_pin.sym} 270 1080 0 0 {name=l175 lab=enable_p_b2}
-C {lab_pin.sym} 270 1050 0 0 {name=l176 lab=vdd}
-T {bit 2 p nand: static} 210 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1050 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1050 0 0 {name=l177 lab=trim[2]}
-C {lab_pin.sym} 520 1020 0 0 {name=l178 lab=enable_p_b2}
-C {lab_pin.sym} 520 1080 0 0 {name=l179 lab=foot_p}
-C {lab_pin.sym} 520 1050 0 0 {name=l180 lab=vss}
-T {bit 2 p nand: static} 460 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 1050 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 1050 0 0 {name=l181 lab=trim[3]}
-C {lab_pin.sym} 770 1020 0 0 {name=l182 lab=vdd}
-C {lab_pin.sym} 770 1080 0 0 {name=l183 lab=enable_n_b3}
-C {lab_pin.sym} 770 1050 0 0 {name=l184 lab=vdd}
-T {bit 3 n nand: static} 710 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1050 0 0 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1050 0 0 {name=l185 lab=trim[6]}
-C {lab_pin.sym} 1020 1020 0 0 {name=l186 lab=vdd}
-C {lab_pin.sym} 1020 1080 0 0 {name=l187 lab=enable_n_b3}
-C {lab_pin.sym} 1020 1050 0 0 {name=l188 lab=vdd}
-T {bit 3 n nand: static} 960 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1050 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1230 1050 0 0 {name=l189 lab=trim[3]}
-C {lab_pin.sym} 1270 1020 0 0 {name=l190 lab=enable_n_b3}
-C {lab_pin.sym} 1270 1080 0 0 {name=l191 lab=foot_n}
-C {lab_pin.sym} 1270 1050 0 0 {name=l192 lab=vss}
-T {bit 3 n nand: static} 1210 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l193 lab=trim[3]}
-C {lab_pin.sym} 20 1170 0 0 {name=l194 lab=vdd}
-C {lab_pin.sym} 20 1230 0 0 {name=l195 lab=enable_p_b3}
-C {lab_pin.sym} 20 1200 0 0 {name=l196 lab=vdd}
-T {bit 3 p nand: static} -40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1200 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 1200 0 0 {name=l197 lab=sign_b}
-C {lab_pin.sym} 270 1170 0 0 {name=l198 lab=vdd}
-C {lab_pin.sym} 270 1230 0 0 {name=l199 lab=enable_p_b3}
-C {lab_pin.sym} 270 1200 0 0 {name=l200 lab=vdd}
-T {bit 3 p nand: static} 210 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1200 0 0 {name=l201 lab=trim[3]}
-C {lab_pin.sym} 520 1170 0 0 {name=l202 lab=enable_p_b3}
-C {lab_pin.sym} 520 1230 0 0 {name=l203 lab=foot_p}
-C {lab_pin.sym} 520 1200 0 0 {name=l204 lab=vss}
-T {bit 3 p nand: static} 460 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 1200 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 1200 0 0 {name=l205 lab=trim[4]}
-C {lab_pin.sym} 770 1170 0 0 {name=l206 lab=vdd}
-C {lab_pin.sym} 770 1230 0 0 {name=l207 lab=enable_n_b4}
-C {lab_pin.sym} 770 1200 0 0 {name=l208 lab=vdd}
-T {bit 4 n nand: static} 710 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1200 0 0 {name=l209 lab=trim[6]}
-C {lab_pin.sym} 1020 1170 0 0 {name=l210 lab=vdd}
-C {lab_pin.sym} 1020 1230 0 0 {name=l211 lab=enable_n_b4}
-C {lab_pin.sym} 1020 1200 0 0 {name=l212 lab=vdd}
-T {bit 4 n nand: static} 960 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1200 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1230 1200 0 0 {name=l213 lab=trim[4]}
-C {lab_pin.sym} 1270 1170 0 0 {name=l214 lab=enable_n_b4}
-C {lab_pin.sym} 1270 1230 0 0 {name=l215 lab=foot_n}
-C {lab_pin.sym} 1270 1200 0 0 {name=l216 lab=vss}
-T {bit 4 n nand: static} 1210 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1350 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1350 0 0 {name=l217 lab=trim[4]}
-C {lab_pin.sym} 20 1320 0 0 {name=l218 lab=vdd}
-C {lab_pin.sym} 20 1380 0 0 {name=l219 lab=enable_p_b4}
-C {lab_pin.sym} 20 1350 0 0 {name=l220 lab=vdd}
-T {bit 4 p nand: static} -40 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1350 0 0 {name=M56 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 1350 0 0 {name=l221 lab=sign_b}
-C {lab_pin.sym} 270 1320 0 0 {name=l222 lab=vdd}
-C {lab_pin.sym} 270 1380 0 0 {name=l223 lab=enable_p_b4}
-C {lab_pin.sym} 270 1350 0 0 {name=l224 lab=vdd}
-T {bit 4 p nand: static} 210 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1350 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1350 0 0 {name=l225 lab=trim[4]}
-C {lab_pin.sym} 520 1320 0 0 {name=l226 lab=enable_p_b4}
-C {lab_pin.sym} 520 1380 0 0 {name=l227 lab=foot_p}
-C {lab_pin.sym} 520 1350 0 0 {name=l228 lab=vss}
-T {bit 4 p nand: static} 460 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 1350 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 1350 0 0 {name=l229 lab=trim[5]}
-C {lab_pin.sym} 770 1320 0 0 {name=l230 lab=vdd}
-C {lab_pin.sym} 770 1380 0 0 {name=l231 lab=enable_n_b5}
-C {lab_pin.sym} 770 1350 0 0 {name=l232 lab=vdd}
-T {bit 5 n nand: static} 710 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1350 0 0 {name=M59 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1350 0 0 {name=l233 lab=trim[6]}
-C {lab_pin.sym} 1020 1320 0 0 {name=l234 lab=vdd}
-C {lab_pin.sym} 1020 1380 0 0 {name=l235 lab=enable_n_b5}
-C {lab_pin.sym} 1020 1350 0 0 {name=l236 lab=vdd}
-T {bit 5 n nand: static} 960 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1350 0 0 {name=M60 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1230 1350 0 0 {name=l237 lab=trim[5]}
-C {lab_pin.sym} 1270 1320 0 0 {name=l238 lab=enable_n_b5}
-C {lab_pin.sym} 1270 1380 0 0 {name=l239 lab=foot_n}
-C {lab_pin.sym} 1270 1350 0 0 {name=l240 lab=vss}
-T {bit 5 n nand: static} 1210 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1500 0 0 {name=l241 lab=trim[5]}
-C {lab_pin.sym} 20 1470 0 0 {name=l242 lab=vdd}
-C {lab_pin.sym} 20 1530 0 0 {name=l243 lab=enable_p_b5}
-C {lab_pin.sym} 20 1500 0 0 {name=l244 lab=vdd}
-T {bit 5 p nand: static} -40 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1500 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 230 1500 0 0 {name=l245 lab=sign_b}
-C {lab_pin.sym} 270 1470 0 0 {name=l246 lab=vdd}
-C {lab_pin.sym} 270 1530 0 0 {name=l247 lab=enable_p_b5}
-C {lab_pin.sym} 270 1500 0 0 {name=l248 lab=vdd}
-T {bit 5 p nand: static} 210 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=M63 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1500 0 0 {name=l249 lab=trim[5]}
-C {lab_pin.sym} 520 1470 0 0 {name=l250 lab=enable_p_b5}
-C {lab_pin.sym} 520 1530 0 0 {name=l251 lab=foot_p}
-C {lab_pin.sym} 520 1500 0 0 {name=l252 lab=vss}
-T {bit 5 p nand: static} 460 1540 0 0 0.2 0.2 {}
+N -1900 220 -1740 220 {lab=vdd}
+N -1740 220 -1480 220 {lab=vdd}
+N -1480 220 -1320 220 {lab=vdd}
+N -1320 220 -1060 220 {lab=vdd}
+N -1060 220 -900 220 {lab=vdd}
+N -900 220 -640 220 {lab=vdd}
+N -640 220 -480 220 {lab=vdd}
+N -480 220 -220 220 {lab=vdd}
+N -220 220 -60 220 {lab=vdd}
+N -60 220 200 220 {lab=vdd}
+N 200 220 360 220 {lab=vdd}
+N -1900 460 -1480 460 {lab=foot_n}
+N -1480 460 -1060 460 {lab=foot_n}
+N -1060 460 -640 460 {lab=foot_n}
+N -640 460 -220 460 {lab=foot_n}
+N -220 460 200 460 {lab=foot_n}
+N 200 460 700 460 {lab=foot_n}
+N 700 460 700 490 {lab=foot_n}
+N -1900 620 -1740 620 {lab=vdd}
+N -1740 620 -1480 620 {lab=vdd}
+N -1480 620 -1320 620 {lab=vdd}
+N -1320 620 -1060 620 {lab=vdd}
+N -1060 620 -900 620 {lab=vdd}
+N -900 620 -640 620 {lab=vdd}
+N -640 620 -480 620 {lab=vdd}
+N -480 620 -220 620 {lab=vdd}
+N -220 620 -60 620 {lab=vdd}
+N -60 620 200 620 {lab=vdd}
+N 200 620 360 620 {lab=vdd}
+N 360 620 1100 620 {lab=vdd}
+N -1900 860 -1480 860 {lab=foot_p}
+N -1480 860 -1060 860 {lab=foot_p}
+N -1060 860 -640 860 {lab=foot_p}
+N -640 860 -220 860 {lab=foot_p}
+N -220 860 200 860 {lab=foot_p}
+N 200 860 700 860 {lab=foot_p}
+N 700 860 700 890 {lab=foot_p}
+N -1900 250 -1900 220 {lab=vdd}
+N -1740 250 -1740 220 {lab=vdd}
+N -1900 310 -1900 340 {lab=enable_n_b0}
+N -1900 340 -1900 370 {lab=enable_n_b0}
+N -1740 310 -1740 340 {lab=enable_n_b0}
+N -1900 340 -1740 340 {lab=enable_n_b0}
+N -1740 340 -1660 340 {lab=enable_n_b0}
+N -1940 280 -1960 280 {lab=trim[0]}
+N -1960 280 -1960 400 {lab=trim[0]}
+N -1960 400 -1940 400 {lab=trim[0]}
+N -1900 430 -1900 460 {lab=foot_n}
+N -1480 250 -1480 220 {lab=vdd}
+N -1320 250 -1320 220 {lab=vdd}
+N -1480 310 -1480 340 {lab=enable_n_b1}
+N -1480 340 -1480 370 {lab=enable_n_b1}
+N -1320 310 -1320 340 {lab=enable_n_b1}
+N -1480 340 -1320 340 {lab=enable_n_b1}
+N -1320 340 -1240 340 {lab=enable_n_b1}
+N -1520 280 -1540 280 {lab=trim[1]}
+N -1540 280 -1540 400 {lab=trim[1]}
+N -1540 400 -1520 400 {lab=trim[1]}
+N -1480 430 -1480 460 {lab=foot_n}
+N -1060 250 -1060 220 {lab=vdd}
+N -900 250 -900 220 {lab=vdd}
+N -1060 310 -1060 340 {lab=enable_n_b2}
+N -1060 340 -1060 370 {lab=enable_n_b2}
+N -900 310 -900 340 {lab=enable_n_b2}
+N -1060 340 -900 340 {lab=enable_n_b2}
+N -900 340 -820 340 {lab=enable_n_b2}
+N -1100 280 -1120 280 {lab=trim[2]}
+N -1120 280 -1120 400 {lab=trim[2]}
+N -1120 400 -1100 400 {lab=trim[2]}
+N -1060 430 -1060 460 {lab=foot_n}
+N -640 250 -640 220 {lab=vdd}
+N -480 250 -480 220 {lab=vdd}
+N -640 310 -640 340 {lab=enable_n_b3}
+N -640 340 -640 370 {lab=enable_n_b3}
+N -480 310 -480 340 {lab=enable_n_b3}
+N -640 340 -480 340 {lab=enable_n_b3}
+N -480 340 -400 340 {lab=enable_n_b3}
+N -680 280 -700 280 {lab=trim[3]}
+N -700 280 -700 400 {lab=trim[3]}
+N -700 400 -680 400 {lab=trim[3]}
+N -640 430 -640 460 {lab=foot_n}
+N -220 250 -220 220 {lab=vdd}
+N -60 250 -60 220 {lab=vdd}
+N -220 310 -220 340 {lab=enable_n_b4}
+N -220 340 -220 370 {lab=enable_n_b4}
+N -60 310 -60 340 {lab=enable_n_b4}
+N -220 340 -60 340 {lab=enable_n_b4}
+N -60 340 20 340 {lab=enable_n_b4}
+N -260 280 -280 280 {lab=trim[4]}
+N -280 280 -280 400 {lab=trim[4]}
+N -280 400 -260 400 {lab=trim[4]}
+N -220 430 -220 460 {lab=foot_n}
+N 200 250 200 220 {lab=vdd}
+N 360 250 360 220 {lab=vdd}
+N 200 310 200 340 {lab=enable_n_b5}
+N 200 340 200 370 {lab=enable_n_b5}
+N 360 310 360 340 {lab=enable_n_b5}
+N 200 340 360 340 {lab=enable_n_b5}
+N 360 340 440 340 {lab=enable_n_b5}
+N 160 280 140 280 {lab=trim[5]}
+N 140 280 140 400 {lab=trim[5]}
+N 140 400 160 400 {lab=trim[5]}
+N 200 430 200 460 {lab=foot_n}
+N -1900 650 -1900 620 {lab=vdd}
+N -1740 650 -1740 620 {lab=vdd}
+N -1900 710 -1900 740 {lab=enable_p_b0}
+N -1900 740 -1900 770 {lab=enable_p_b0}
+N -1740 710 -1740 740 {lab=enable_p_b0}
+N -1900 740 -1740 740 {lab=enable_p_b0}
+N -1740 740 -1660 740 {lab=enable_p_b0}
+N -1940 680 -1960 680 {lab=trim[0]}
+N -1960 680 -1960 800 {lab=trim[0]}
+N -1960 800 -1940 800 {lab=trim[0]}
+N -1900 830 -1900 860 {lab=foot_p}
+N -1480 650 -1480 620 {lab=vdd}
+N -1320 650 -1320 620 {lab=vdd}
+N -1480 710 -1480 740 {lab=enable_p_b1}
+N -1480 740 -1480 770 {lab=enable_p_b1}
+N -1320 710 -1320 740 {lab=enable_p_b1}
+N -1480 740 -1320 740 {lab=enable_p_b1}
+N -1320 740 -1240 740 {lab=enable_p_b1}
+N -1520 680 -1540 680 {lab=trim[1]}
+N -1540 680 -1540 800 {lab=trim[1]}
+N -1540 800 -1520 800 {lab=trim[1]}
+N -1480 830 -1480 860 {lab=foot_p}
+N -1060 650 -1060 620 {lab=vdd}
+N -900 650 -900 620 {lab=vdd}
+N -1060 710 -1060 740 {lab=enable_p_b2}
+N -1060 740 -1060 770 {lab=enable_p_b2}
+N -900 710 -900 740 {lab=enable_p_b2}
+N -1060 740 -900 740 {lab=enable_p_b2}
+N -900 740 -820 740 {lab=enable_p_b2}
+N -1100 680 -1120 680 {lab=trim[2]}
+N -1120 680 -1120 800 {lab=trim[2]}
+N -1120 800 -1100 800 {lab=trim[2]}
+N -1060 830 -1060 860 {lab=foot_p}
+N -640 650 -640 620 {lab=vdd}
+N -480 650 -480 620 {lab=vdd}
+N -640 710 -640 740 {lab=enable_p_b3}
+N -640 740 -640 770 {lab=enable_p_b3}
+N -480 710 -480 740 {lab=enable_p_b3}
+N -640 740 -480 740 {lab=enable_p_b3}
+N -480 740 -400 740 {lab=enable_p_b3}
+N -680 680 -700 680 {lab=trim[3]}
+N -700 680 -700 800 {lab=trim[3]}
+N -700 800 -680 800 {lab=trim[3]}
+N -640 830 -640 860 {lab=foot_p}
+N -220 650 -220 620 {lab=vdd}
+N -60 650 -60 620 {lab=vdd}
+N -220 710 -220 740 {lab=enable_p_b4}
+N -220 740 -220 770 {lab=enable_p_b4}
+N -60 710 -60 740 {lab=enable_p_b4}
+N -220 740 -60 740 {lab=enable_p_b4}
+N -60 740 20 740 {lab=enable_p_b4}
+N -260 680 -280 680 {lab=trim[4]}
+N -280 680 -280 800 {lab=trim[4]}
+N -280 800 -260 800 {lab=trim[4]}
+N -220 830 -220 860 {lab=foot_p}
+N 200 650 200 620 {lab=vdd}
+N 360 650 360 620 {lab=vdd}
+N 200 710 200 740 {lab=enable_p_b5}
+N 200 740 200 770 {lab=enable_p_b5}
+N 360 710 360 740 {lab=enable_p_b5}
+N 200 740 360 740 {lab=enable_p_b5}
+N 360 740 440 740 {lab=enable_p_b5}
+N 160 680 140 680 {lab=trim[5]}
+N 140 680 140 800 {lab=trim[5]}
+N 140 800 160 800 {lab=trim[5]}
+N 200 830 200 860 {lab=foot_p}
+N 1100 650 1100 620 {lab=vdd}
+N 1100 710 1100 740 {lab=sign_b}
+N 1100 740 1100 770 {lab=sign_b}
+N 1100 740 1180 740 {lab=sign_b}
+N 1060 680 1040 680 {lab=trim[6]}
+N 1040 680 1040 740 {lab=trim[6]}
+N 1040 740 1040 800 {lab=trim[6]}
+N 1040 800 1060 800 {lab=trim[6]}
+C {lab_pin.sym} -1900 220 0 0 {name=l127 lab=vdd}
+C {lab_pin.sym} -1900 620 0 0 {name=l128 lab=vdd}
+C {lab_wire.sym} -1800 460 0 0 {name=l129 lab=foot_n}
+C {lab_wire.sym} -1800 860 0 0 {name=l130 lab=foot_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 680 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 740 0 0 {name=l131 lab=trim[6]}
+C {lab_pin.sym} 1100 680 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 1180 740 0 1 {name=l133 lab=sign_b}
+T {sign inverter: static} 1000 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 800 0 0 {name=M25 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 800 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 1100 830 0 1 {name=l135 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 520 0 0 {name=M26 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 520 0 0 {name=l136 lab=trim[6]}
+C {lab_pin.sym} 700 520 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 700 550 0 1 {name=l138 lab=vss}
+T {shared nand foot: static} 640 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 920 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 920 0 0 {name=l139 lab=sign_b}
+C {lab_pin.sym} 700 920 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 700 950 0 1 {name=l141 lab=vss}
+T {shared nand foot: static} 640 975 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1920 280 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1960 280 0 0 {name=l142 lab=trim[0]}
+C {lab_pin.sym} -1900 280 0 1 {name=l143 lab=vdd}
+T {bit 0 n nand: static} -1960 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1720 280 0 1 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1700 280 0 1 {name=l144 lab=trim[6]}
+C {lab_pin.sym} -1740 280 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} -1660 340 0 1 {name=l146 lab=enable_n_b0}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1920 400 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1900 400 0 1 {name=l147 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1920 680 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1960 680 0 0 {name=l148 lab=trim[0]}
+C {lab_pin.sym} -1900 680 0 1 {name=l149 lab=vdd}
+T {bit 0 p nand: static} -1960 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1720 680 0 1 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1700 680 0 1 {name=l150 lab=sign_b}
+C {lab_pin.sym} -1740 680 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} -1660 740 0 1 {name=l152 lab=enable_p_b0}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1920 800 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1900 800 0 1 {name=l153 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 280 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1540 280 0 0 {name=l154 lab=trim[1]}
+C {lab_pin.sym} -1480 280 0 1 {name=l155 lab=vdd}
+T {bit 1 n nand: static} -1540 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 280 0 1 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 280 0 1 {name=l156 lab=trim[6]}
+C {lab_pin.sym} -1320 280 0 0 {name=l157 lab=vdd}
+C {lab_pin.sym} -1240 340 0 1 {name=l158 lab=enable_n_b1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1500 400 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1480 400 0 1 {name=l159 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 680 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1540 680 0 0 {name=l160 lab=trim[1]}
+C {lab_pin.sym} -1480 680 0 1 {name=l161 lab=vdd}
+T {bit 1 p nand: static} -1540 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 680 0 1 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 680 0 1 {name=l162 lab=sign_b}
+C {lab_pin.sym} -1320 680 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} -1240 740 0 1 {name=l164 lab=enable_p_b1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1500 800 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1480 800 0 1 {name=l165 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1080 280 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1120 280 0 0 {name=l166 lab=trim[2]}
+C {lab_pin.sym} -1060 280 0 1 {name=l167 lab=vdd}
+T {bit 2 n nand: static} -1120 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -880 280 0 1 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -860 280 0 1 {name=l168 lab=trim[6]}
+C {lab_pin.sym} -900 280 0 0 {name=l169 lab=vdd}
+C {lab_pin.sym} -820 340 0 1 {name=l170 lab=enable_n_b2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 400 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1060 400 0 1 {name=l171 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1080 680 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1120 680 0 0 {name=l172 lab=trim[2]}
+C {lab_pin.sym} -1060 680 0 1 {name=l173 lab=vdd}
+T {bit 2 p nand: static} -1120 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -880 680 0 1 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -860 680 0 1 {name=l174 lab=sign_b}
+C {lab_pin.sym} -900 680 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} -820 740 0 1 {name=l176 lab=enable_p_b2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 800 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1060 800 0 1 {name=l177 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -660 280 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -700 280 0 0 {name=l178 lab=trim[3]}
+C {lab_pin.sym} -640 280 0 1 {name=l179 lab=vdd}
+T {bit 3 n nand: static} -700 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -460 280 0 1 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -440 280 0 1 {name=l180 lab=trim[6]}
+C {lab_pin.sym} -480 280 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} -400 340 0 1 {name=l182 lab=enable_n_b3}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 400 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -640 400 0 1 {name=l183 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -660 680 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -700 680 0 0 {name=l184 lab=trim[3]}
+C {lab_pin.sym} -640 680 0 1 {name=l185 lab=vdd}
+T {bit 3 p nand: static} -700 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -460 680 0 1 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -440 680 0 1 {name=l186 lab=sign_b}
+C {lab_pin.sym} -480 680 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} -400 740 0 1 {name=l188 lab=enable_p_b3}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 800 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -640 800 0 1 {name=l189 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 280 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 280 0 0 {name=l190 lab=trim[4]}
+C {lab_pin.sym} -220 280 0 1 {name=l191 lab=vdd}
+T {bit 4 n nand: static} -280 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 280 0 1 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 280 0 1 {name=l192 lab=trim[6]}
+C {lab_pin.sym} -60 280 0 0 {name=l193 lab=vdd}
+C {lab_pin.sym} 20 340 0 1 {name=l194 lab=enable_n_b4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 400 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 400 0 1 {name=l195 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 680 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 680 0 0 {name=l196 lab=trim[4]}
+C {lab_pin.sym} -220 680 0 1 {name=l197 lab=vdd}
+T {bit 4 p nand: static} -280 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 680 0 1 {name=M56 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 680 0 1 {name=l198 lab=sign_b}
+C {lab_pin.sym} -60 680 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 20 740 0 1 {name=l200 lab=enable_p_b4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 800 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 800 0 1 {name=l201 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 280 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 280 0 0 {name=l202 lab=trim[5]}
+C {lab_pin.sym} 200 280 0 1 {name=l203 lab=vdd}
+T {bit 5 n nand: static} 140 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 280 0 1 {name=M59 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 280 0 1 {name=l204 lab=trim[6]}
+C {lab_pin.sym} 360 280 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 440 340 0 1 {name=l206 lab=enable_n_b5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 400 0 0 {name=M60 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 400 0 1 {name=l207 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 680 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 680 0 0 {name=l208 lab=trim[5]}
+C {lab_pin.sym} 200 680 0 1 {name=l209 lab=vdd}
+T {bit 5 p nand: static} 140 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 680 0 1 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 680 0 1 {name=l210 lab=sign_b}
+C {lab_pin.sym} 360 680 0 0 {name=l211 lab=vdd}
+C {lab_pin.sym} 440 740 0 1 {name=l212 lab=enable_p_b5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 800 0 0 {name=M63 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 800 0 1 {name=l213 lab=vss}
