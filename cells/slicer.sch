@@ -95,44 +95,6 @@ C {lab_wire.sym} 120 -240 0 0 {name=l2 lab=drain_p}
 C {lab_wire.sym} 720 -240 0 0 {name=l3 lab=drain_n}
 C {lab_wire.sym} 200 -350 0 0 {name=l4 lab=latch_p}
 C {lab_wire.sym} 620 -370 0 0 {name=l5 lab=latch_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -60 0 0 {name=M1 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 -60 0 1 {name=l6 lab=vss}
-T {tail: clk to q at ss after a full reset} 420 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -180 0 0 {name=M2 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 300 -180 0 1 {name=l7 lab=vss}
-T {input pair: 0.3 um sits below the halo vt rise, 3x the current cold} -40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -180 0 1 {name=M3 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -180 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -300 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 300 -300 0 1 {name=l9 lab=vss}
-T {cross nmos: regeneration} 580 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -300 0 1 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -300 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -420 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 300 -420 0 1 {name=l11 lab=vdd}
-T {cross pmos: 2 um, less gate load on the latch nodes} 280 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -420 0 1 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 -420 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -420 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -420 0 0 {name=l13 lab=clk}
-C {lab_pin.sym} 140 -420 0 1 {name=l14 lab=vdd}
-T {reset: 500 ps low phase} 100 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 1 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 -420 0 1 {name=l15 lab=clk}
-C {lab_pin.sym} 660 -420 0 0 {name=l16 lab=vdd}
-T {reset: 500 ps low phase} 600 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 -420 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -100 -420 0 0 {name=l17 lab=clk}
-C {lab_pin.sym} -60 -420 0 1 {name=l18 lab=vdd}
-T {drain reset: full level at ss, 125 C} -160 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -420 0 1 {name=M11 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 -420 0 1 {name=l19 lab=clk}
-C {lab_pin.sym} 860 -420 0 0 {name=l20 lab=vdd}
-T {drain reset: full level at ss, 125 C} 800 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=C13 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
-T {drain load: 8 fF keeps the trim unit under 4 mV at ss} -20 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C14 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
-T {drain load: 8 fF keeps the trim unit under 4 mV at ss} 880 -100 0 1 0.2 0.2 {}
 N -320 -240 -100 -240 {lab=drain_p}
 N -720 -240 -320 -240 {lab=drain_p}
 N -1120 -240 -720 -240 {lab=drain_p}
@@ -237,146 +199,6 @@ C {lab_wire.sym} 1910 -130 0 0 {name=l29 lab=cap_n2}
 C {lab_wire.sym} 2310 -130 0 0 {name=l30 lab=cap_n3}
 C {lab_wire.sym} 2710 -130 0 0 {name=l31 lab=cap_n4}
 C {lab_wire.sym} 3110 -130 0 0 {name=l32 lab=cap_n5}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 -190 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -360 -190 0 0 {name=l33 lab=enable_p_b0}
-C {lab_pin.sym} -320 -190 0 1 {name=l34 lab=vdd}
-T {bit 0 switch: 1x unit, passes vdd} -400 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -320 -100 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-T {bit 0: 1x 1.14 um square mim} -340 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -190 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -220 -190 0 0 {name=l35 lab=clk}
-C {lab_pin.sym} -180 -230 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} -180 -190 0 1 {name=l37 lab=vdd}
-T {bit 0 precharge: 1x, full level at ss} -400 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -740 -190 0 0 {name=M66 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -760 -190 0 0 {name=l38 lab=enable_p_b1}
-C {lab_pin.sym} -720 -190 0 1 {name=l39 lab=vdd}
-T {bit 1 switch: 2x unit, passes vdd} -800 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -720 -100 0 0 {name=C3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
-T {bit 1: 2x 1.14 um square mim} -740 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -190 0 0 {name=M78 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -620 -190 0 0 {name=l40 lab=clk}
-C {lab_pin.sym} -580 -230 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} -580 -190 0 1 {name=l42 lab=vdd}
-T {bit 1 precharge: 1x, full level at ss} -800 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -190 0 0 {name=M68 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1160 -190 0 0 {name=l43 lab=enable_p_b2}
-C {lab_pin.sym} -1120 -190 0 1 {name=l44 lab=vdd}
-T {bit 2 switch: 4x unit, passes vdd} -1200 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1120 -100 0 0 {name=C5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
-T {bit 2: 4x 1.14 um square mim} -1140 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -190 0 0 {name=M80 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1020 -190 0 0 {name=l45 lab=clk}
-C {lab_pin.sym} -980 -230 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} -980 -190 0 1 {name=l47 lab=vdd}
-T {bit 2 precharge: 2x, full level at ss} -1200 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1540 -190 0 0 {name=M70 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1560 -190 0 0 {name=l48 lab=enable_p_b3}
-C {lab_pin.sym} -1520 -190 0 1 {name=l49 lab=vdd}
-T {bit 3 switch: 8x unit, passes vdd} -1600 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1520 -100 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
-T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} -1540 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -190 0 0 {name=M82 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1420 -190 0 0 {name=l50 lab=clk}
-C {lab_pin.sym} -1380 -230 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} -1380 -190 0 1 {name=l52 lab=vdd}
-T {bit 3 precharge: 4x, full level at ss} -1600 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1290 -100 0 1 {name=C15 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
-T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} -1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1940 -190 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1960 -190 0 0 {name=l53 lab=enable_p_b4}
-C {lab_pin.sym} -1920 -190 0 1 {name=l54 lab=vdd}
-T {bit 4 switch: 15x unit, passes vdd} -2000 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1920 -100 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
-T {bit 4: 15x unit, trimmed for the carry from 15 to 16} -1940 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -190 0 0 {name=M84 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1820 -190 0 0 {name=l55 lab=clk}
-C {lab_pin.sym} -1780 -230 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} -1780 -190 0 1 {name=l57 lab=vdd}
-T {bit 4 precharge: 8x, full level at ss} -2000 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2340 -190 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -2360 -190 0 0 {name=l58 lab=enable_p_b5}
-C {lab_pin.sym} -2320 -190 0 1 {name=l59 lab=vdd}
-T {bit 5 switch: 29x unit, passes vdd} -2400 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -2320 -100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
-T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} -2340 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2200 -190 0 0 {name=M86 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -2220 -190 0 0 {name=l60 lab=clk}
-C {lab_pin.sym} -2180 -230 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} -2180 -190 0 1 {name=l62 lab=vdd}
-T {bit 5 precharge: 16x, full level at ss} -2400 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -2090 -100 0 1 {name=C17 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
-T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} -2340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -190 0 1 {name=M65 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 -190 0 1 {name=l63 lab=enable_n_b0}
-C {lab_pin.sym} 1120 -190 0 0 {name=l64 lab=vdd}
-T {bit 0 switch: 1x unit, passes vdd} 1000 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 -100 0 1 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-T {bit 0: 1x 1.14 um square mim} 1100 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -190 0 1 {name=M77 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -190 0 1 {name=l65 lab=clk}
-C {lab_pin.sym} 980 -230 0 0 {name=l66 lab=vdd}
-C {lab_pin.sym} 980 -190 0 0 {name=l67 lab=vdd}
-T {bit 0 precharge: 1x, full level at ss} 1000 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -190 0 1 {name=M67 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 -190 0 1 {name=l68 lab=enable_n_b1}
-C {lab_pin.sym} 1520 -190 0 0 {name=l69 lab=vdd}
-T {bit 1 switch: 2x unit, passes vdd} 1400 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1520 -100 0 1 {name=C4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
-T {bit 1: 2x 1.14 um square mim} 1500 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -190 0 1 {name=M79 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -190 0 1 {name=l70 lab=clk}
-C {lab_pin.sym} 1380 -230 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 1380 -190 0 0 {name=l72 lab=vdd}
-T {bit 1 precharge: 1x, full level at ss} 1400 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -190 0 1 {name=M69 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1960 -190 0 1 {name=l73 lab=enable_n_b2}
-C {lab_pin.sym} 1920 -190 0 0 {name=l74 lab=vdd}
-T {bit 2 switch: 4x unit, passes vdd} 1800 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 -100 0 1 {name=C6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
-T {bit 2: 4x 1.14 um square mim} 1900 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -190 0 1 {name=M81 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -190 0 1 {name=l75 lab=clk}
-C {lab_pin.sym} 1780 -230 0 0 {name=l76 lab=vdd}
-C {lab_pin.sym} 1780 -190 0 0 {name=l77 lab=vdd}
-T {bit 2 precharge: 2x, full level at ss} 1800 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -190 0 1 {name=M71 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 -190 0 1 {name=l78 lab=enable_n_b3}
-C {lab_pin.sym} 2320 -190 0 0 {name=l79 lab=vdd}
-T {bit 3 switch: 8x unit, passes vdd} 2200 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2320 -100 0 1 {name=C8 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
-T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} 2100 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -190 0 1 {name=M83 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -190 0 1 {name=l80 lab=clk}
-C {lab_pin.sym} 2180 -230 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 2180 -190 0 0 {name=l82 lab=vdd}
-T {bit 3 precharge: 4x, full level at ss} 2200 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2090 -100 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
-T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} 2100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -190 0 1 {name=M73 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2760 -190 0 1 {name=l83 lab=enable_n_b4}
-C {lab_pin.sym} 2720 -190 0 0 {name=l84 lab=vdd}
-T {bit 4 switch: 15x unit, passes vdd} 2600 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2720 -100 0 1 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
-T {bit 4: 15x unit, trimmed for the carry from 15 to 16} 2520 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -190 0 1 {name=M85 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -190 0 1 {name=l85 lab=clk}
-C {lab_pin.sym} 2580 -230 0 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 2580 -190 0 0 {name=l87 lab=vdd}
-T {bit 4 precharge: 8x, full level at ss} 2600 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -190 0 1 {name=M75 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3160 -190 0 1 {name=l88 lab=enable_n_b5}
-C {lab_pin.sym} 3120 -190 0 0 {name=l89 lab=vdd}
-T {bit 5 switch: 29x unit, passes vdd} 3000 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3120 -100 0 1 {name=C12 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
-T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} 2900 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -190 0 1 {name=M87 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -190 0 1 {name=l90 lab=clk}
-C {lab_pin.sym} 2980 -230 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 2980 -190 0 0 {name=l92 lab=vdd}
-T {bit 5 precharge: 16x, full level at ss} 3000 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2890 -100 0 0 {name=C18 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
-T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} 2900 40 0 0 0.2 0.2 {}
 N 1200 -930 1200 -980 {lab=vdd}
 N 1400 -930 1400 -980 {lab=vdd}
 N 1600 -930 1600 -980 {lab=vdd}
@@ -455,62 +277,6 @@ C {lab_pin.sym} 1080 -830 0 0 {name=l97 lab=latch_n}
 C {lab_pin.sym} 2320 -830 0 1 {name=l98 lab=latch_p}
 C {lab_wire.sym} 1260 -830 0 0 {name=l99 lab=down_q}
 C {lab_wire.sym} 2160 -830 0 0 {name=l100 lab=down_qb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -900 0 1 {name=M12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2200 -900 0 0 {name=l101 lab=vdd}
-T {skewed high: trips early} 2120 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -760 0 1 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2200 -760 0 0 {name=l102 lab=vss}
-T {skewed high: trips early} 2120 -665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -900 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1200 -900 0 1 {name=l103 lab=vdd}
-T {skewed high: trips early} 1140 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -760 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 -760 0 1 {name=l104 lab=vss}
-T {skewed high: trips early} 1140 -665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -900 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 -900 0 0 {name=l105 lab=latch_p}
-C {lab_pin.sym} 1400 -900 0 1 {name=l106 lab=vdd}
-T {q pull-up: two deser inputs} 1300 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -760 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 -760 0 1 {name=l107 lab=vss}
-T {q pull-down: two deser inputs} 1300 -665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -900 0 1 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 -900 0 1 {name=l108 lab=latch_n}
-C {lab_pin.sym} 2000 -900 0 0 {name=l109 lab=vdd}
-T {qb pull-up: two deser inputs} 1940 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -760 0 1 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 -760 0 0 {name=l110 lab=vss}
-T {qb pull-down: two deser inputs} 1940 -665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -900 0 1 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 -900 0 0 {name=l111 lab=vdd}
-T {keeper: weak, holds the cycle} 1540 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -760 0 1 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1600 -760 0 0 {name=l112 lab=vss}
-T {keeper: weak, holds the cycle} 1540 -665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -900 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1800 -900 0 1 {name=l113 lab=vdd}
-T {keeper: weak, holds the cycle} 1720 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -760 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1800 -760 0 1 {name=l114 lab=vss}
-T {keeper: weak, holds the cycle} 1720 -665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -500 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 -500 0 0 {name=l115 lab=clk}
-C {lab_pin.sym} 1200 -550 0 1 {name=l116 lab=latch_p}
-C {lab_pin.sym} 1200 -450 0 1 {name=l117 lab=latch_n}
-C {lab_pin.sym} 1200 -500 0 1 {name=l118 lab=vdd}
-T {latch equaliser: no memory of the last decision} 1120 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -500 0 0 {name=M89 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 -500 0 0 {name=l119 lab=latch_p}
-C {lab_pin.sym} 1600 -550 0 1 {name=l120 lab=qb}
-C {lab_pin.sym} 1600 -450 0 1 {name=l121 lab=qb}
-C {lab_pin.sym} 1600 -500 0 1 {name=l122 lab=vdd}
-T {balance: a third of the q pull-up, no memory} 1520 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -500 0 0 {name=M90 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1960 -500 0 0 {name=l123 lab=latch_n}
-C {lab_pin.sym} 2000 -550 0 1 {name=l124 lab=q}
-C {lab_pin.sym} 2000 -450 0 1 {name=l125 lab=q}
-C {lab_pin.sym} 2000 -500 0 1 {name=l126 lab=vdd}
-T {balance: a third of the qb pull-up, no memory} 1920 -420 0 0 0.2 0.2 {}
 N -1900 220 -1740 220 {lab=vdd}
 N -1740 220 -1480 220 {lab=vdd}
 N -1480 220 -1320 220 {lab=vdd}
@@ -692,6 +458,78 @@ C {lab_pin.sym} -1900 220 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} -1900 620 0 0 {name=l128 lab=vdd}
 C {lab_wire.sym} -1800 460 0 0 {name=l129 lab=foot_n}
 C {lab_wire.sym} -1800 860 0 0 {name=l130 lab=foot_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -60 0 0 {name=M1 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -60 0 1 {name=l6 lab=vss}
+T {tail: clk to q at ss after a full reset} 420 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -180 0 0 {name=M2 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -180 0 1 {name=l7 lab=vss}
+T {input pair: 0.3 um sits below the halo vt rise, 3x the current cold} -40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -180 0 1 {name=M3 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -180 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -300 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -300 0 1 {name=l9 lab=vss}
+T {cross nmos: regeneration} 580 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -300 0 1 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -300 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -420 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 -420 0 1 {name=l11 lab=vdd}
+T {cross pmos: 2 um, less gate load on the latch nodes} 280 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -420 0 1 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -420 0 0 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -420 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -420 0 0 {name=l13 lab=clk}
+C {lab_pin.sym} 140 -420 0 1 {name=l14 lab=vdd}
+T {reset: 500 ps low phase} 100 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 1 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -420 0 1 {name=l15 lab=clk}
+C {lab_pin.sym} 660 -420 0 0 {name=l16 lab=vdd}
+T {reset: 500 ps low phase} 600 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -420 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 -420 0 0 {name=l17 lab=clk}
+C {lab_pin.sym} -60 -420 0 1 {name=l18 lab=vdd}
+T {drain reset: full level at ss, 125 C} -160 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -420 0 1 {name=M11 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -420 0 1 {name=l19 lab=clk}
+C {lab_pin.sym} 860 -420 0 0 {name=l20 lab=vdd}
+T {drain reset: full level at ss, 125 C} 800 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -900 0 1 {name=M12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2200 -900 0 0 {name=l101 lab=vdd}
+T {skewed high: trips early} 2120 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -760 0 1 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2200 -760 0 0 {name=l102 lab=vss}
+T {skewed high: trips early} 2120 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -900 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 -900 0 1 {name=l103 lab=vdd}
+T {skewed high: trips early} 1140 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -760 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 -760 0 1 {name=l104 lab=vss}
+T {skewed high: trips early} 1140 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -900 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -900 0 0 {name=l105 lab=latch_p}
+C {lab_pin.sym} 1400 -900 0 1 {name=l106 lab=vdd}
+T {q pull-up: two deser inputs} 1300 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -760 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 -760 0 1 {name=l107 lab=vss}
+T {q pull-down: two deser inputs} 1300 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -900 0 1 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 -900 0 1 {name=l108 lab=latch_n}
+C {lab_pin.sym} 2000 -900 0 0 {name=l109 lab=vdd}
+T {qb pull-up: two deser inputs} 1940 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -760 0 1 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 -760 0 0 {name=l110 lab=vss}
+T {qb pull-down: two deser inputs} 1940 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -900 0 1 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 -900 0 0 {name=l111 lab=vdd}
+T {keeper: weak, holds the cycle} 1540 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -760 0 1 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 -760 0 0 {name=l112 lab=vss}
+T {keeper: weak, holds the cycle} 1540 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -900 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 -900 0 1 {name=l113 lab=vdd}
+T {keeper: weak, holds the cycle} 1720 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -760 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 -760 0 1 {name=l114 lab=vss}
+T {keeper: weak, holds the cycle} 1720 -665 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 680 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 740 0 0 {name=l131 lab=trim[6]}
 C {lab_pin.sym} 1100 680 0 1 {name=l132 lab=vdd}
@@ -830,3 +668,165 @@ C {lab_pin.sym} 360 680 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 440 740 0 1 {name=l212 lab=enable_p_b5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 800 0 0 {name=M63 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 800 0 1 {name=l213 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -190 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -360 -190 0 0 {name=l33 lab=enable_p_b0}
+C {lab_pin.sym} -320 -190 0 1 {name=l34 lab=vdd}
+T {bit 0 switch: 1x unit, passes vdd} -400 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -190 0 1 {name=M65 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 -190 0 1 {name=l63 lab=enable_n_b0}
+C {lab_pin.sym} 1120 -190 0 0 {name=l64 lab=vdd}
+T {bit 0 switch: 1x unit, passes vdd} 1000 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -190 0 0 {name=M66 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -760 -190 0 0 {name=l38 lab=enable_p_b1}
+C {lab_pin.sym} -720 -190 0 1 {name=l39 lab=vdd}
+T {bit 1 switch: 2x unit, passes vdd} -800 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -190 0 1 {name=M67 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -190 0 1 {name=l68 lab=enable_n_b1}
+C {lab_pin.sym} 1520 -190 0 0 {name=l69 lab=vdd}
+T {bit 1 switch: 2x unit, passes vdd} 1400 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1140 -190 0 0 {name=M68 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1160 -190 0 0 {name=l43 lab=enable_p_b2}
+C {lab_pin.sym} -1120 -190 0 1 {name=l44 lab=vdd}
+T {bit 2 switch: 4x unit, passes vdd} -1200 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -190 0 1 {name=M69 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -190 0 1 {name=l73 lab=enable_n_b2}
+C {lab_pin.sym} 1920 -190 0 0 {name=l74 lab=vdd}
+T {bit 2 switch: 4x unit, passes vdd} 1800 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1540 -190 0 0 {name=M70 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1560 -190 0 0 {name=l48 lab=enable_p_b3}
+C {lab_pin.sym} -1520 -190 0 1 {name=l49 lab=vdd}
+T {bit 3 switch: 8x unit, passes vdd} -1600 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -190 0 1 {name=M71 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 -190 0 1 {name=l78 lab=enable_n_b3}
+C {lab_pin.sym} 2320 -190 0 0 {name=l79 lab=vdd}
+T {bit 3 switch: 8x unit, passes vdd} 2200 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1940 -190 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1960 -190 0 0 {name=l53 lab=enable_p_b4}
+C {lab_pin.sym} -1920 -190 0 1 {name=l54 lab=vdd}
+T {bit 4 switch: 15x unit, passes vdd} -2000 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -190 0 1 {name=M73 l=0.13u w=0.3u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2760 -190 0 1 {name=l83 lab=enable_n_b4}
+C {lab_pin.sym} 2720 -190 0 0 {name=l84 lab=vdd}
+T {bit 4 switch: 15x unit, passes vdd} 2600 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2340 -190 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2360 -190 0 0 {name=l58 lab=enable_p_b5}
+C {lab_pin.sym} -2320 -190 0 1 {name=l59 lab=vdd}
+T {bit 5 switch: 29x unit, passes vdd} -2400 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -190 0 1 {name=M75 l=0.13u w=0.3u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3160 -190 0 1 {name=l88 lab=enable_n_b5}
+C {lab_pin.sym} 3120 -190 0 0 {name=l89 lab=vdd}
+T {bit 5 switch: 29x unit, passes vdd} 3000 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -320 -100 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {bit 0: 1x 1.14 um square mim} -340 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 -100 0 1 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {bit 0: 1x 1.14 um square mim} 1100 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -720 -100 0 0 {name=C3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+T {bit 1: 2x 1.14 um square mim} -740 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 -100 0 1 {name=C4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+T {bit 1: 2x 1.14 um square mim} 1500 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1120 -100 0 0 {name=C5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+T {bit 2: 4x 1.14 um square mim} -1140 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 -100 0 1 {name=C6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+T {bit 2: 4x 1.14 um square mim} 1900 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1520 -100 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
+T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} -1540 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2320 -100 0 1 {name=C8 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
+T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} 2100 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1920 -100 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
+T {bit 4: 15x unit, trimmed for the carry from 15 to 16} -1940 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 -100 0 1 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
+T {bit 4: 15x unit, trimmed for the carry from 15 to 16} 2520 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2320 -100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
+T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} -2340 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3120 -100 0 1 {name=C12 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
+T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} 2900 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -190 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -190 0 0 {name=l35 lab=clk}
+C {lab_pin.sym} -180 -230 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} -180 -190 0 1 {name=l37 lab=vdd}
+T {bit 0 precharge: 1x, full level at ss} -400 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -190 0 1 {name=M77 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -190 0 1 {name=l65 lab=clk}
+C {lab_pin.sym} 980 -230 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 980 -190 0 0 {name=l67 lab=vdd}
+T {bit 0 precharge: 1x, full level at ss} 1000 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -190 0 0 {name=M78 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -620 -190 0 0 {name=l40 lab=clk}
+C {lab_pin.sym} -580 -230 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} -580 -190 0 1 {name=l42 lab=vdd}
+T {bit 1 precharge: 1x, full level at ss} -800 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -190 0 1 {name=M79 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -190 0 1 {name=l70 lab=clk}
+C {lab_pin.sym} 1380 -230 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 1380 -190 0 0 {name=l72 lab=vdd}
+T {bit 1 precharge: 1x, full level at ss} 1400 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -190 0 0 {name=M80 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1020 -190 0 0 {name=l45 lab=clk}
+C {lab_pin.sym} -980 -230 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} -980 -190 0 1 {name=l47 lab=vdd}
+T {bit 2 precharge: 2x, full level at ss} -1200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -190 0 1 {name=M81 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -190 0 1 {name=l75 lab=clk}
+C {lab_pin.sym} 1780 -230 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 1780 -190 0 0 {name=l77 lab=vdd}
+T {bit 2 precharge: 2x, full level at ss} 1800 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -190 0 0 {name=M82 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1420 -190 0 0 {name=l50 lab=clk}
+C {lab_pin.sym} -1380 -230 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} -1380 -190 0 1 {name=l52 lab=vdd}
+T {bit 3 precharge: 4x, full level at ss} -1600 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -190 0 1 {name=M83 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -190 0 1 {name=l80 lab=clk}
+C {lab_pin.sym} 2180 -230 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 2180 -190 0 0 {name=l82 lab=vdd}
+T {bit 3 precharge: 4x, full level at ss} 2200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -190 0 0 {name=M84 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1820 -190 0 0 {name=l55 lab=clk}
+C {lab_pin.sym} -1780 -230 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} -1780 -190 0 1 {name=l57 lab=vdd}
+T {bit 4 precharge: 8x, full level at ss} -2000 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -190 0 1 {name=M85 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -190 0 1 {name=l85 lab=clk}
+C {lab_pin.sym} 2580 -230 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 2580 -190 0 0 {name=l87 lab=vdd}
+T {bit 4 precharge: 8x, full level at ss} 2600 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2200 -190 0 0 {name=M86 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2220 -190 0 0 {name=l60 lab=clk}
+C {lab_pin.sym} -2180 -230 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} -2180 -190 0 1 {name=l62 lab=vdd}
+T {bit 5 precharge: 16x, full level at ss} -2400 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -190 0 1 {name=M87 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -190 0 1 {name=l90 lab=clk}
+C {lab_pin.sym} 2980 -230 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 2980 -190 0 0 {name=l92 lab=vdd}
+T {bit 5 precharge: 16x, full level at ss} 3000 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -500 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 -500 0 0 {name=l115 lab=clk}
+C {lab_pin.sym} 1200 -550 0 1 {name=l116 lab=latch_p}
+C {lab_pin.sym} 1200 -450 0 1 {name=l117 lab=latch_n}
+C {lab_pin.sym} 1200 -500 0 1 {name=l118 lab=vdd}
+T {latch equaliser: no memory of the last decision} 1120 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -500 0 0 {name=M89 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -500 0 0 {name=l119 lab=latch_p}
+C {lab_pin.sym} 1600 -550 0 1 {name=l120 lab=qb}
+C {lab_pin.sym} 1600 -450 0 1 {name=l121 lab=qb}
+C {lab_pin.sym} 1600 -500 0 1 {name=l122 lab=vdd}
+T {balance: a third of the q pull-up, no memory} 1520 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -500 0 0 {name=M90 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -500 0 0 {name=l123 lab=latch_n}
+C {lab_pin.sym} 2000 -550 0 1 {name=l124 lab=q}
+C {lab_pin.sym} 2000 -450 0 1 {name=l125 lab=q}
+C {lab_pin.sym} 2000 -500 0 1 {name=l126 lab=vdd}
+T {balance: a third of the qb pull-up, no memory} 1920 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1290 -100 0 1 {name=C15 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
+T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} -1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2090 -100 0 0 {name=C16 model=cap_cmim w=1.14e-6 l=2.01e-6 m=1 spiceprefix=X}
+T {bit 3 trim plate: MIM.a allows no plate under 1.14 um} 2100 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2090 -100 0 1 {name=C17 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
+T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} -2340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2890 -100 0 0 {name=C18 model=cap_cmim w=1.14e-6 l=1.77e-6 m=1 spiceprefix=X}
+T {bit 5 trim plate: MIM.a allows no plate under 1.14 um} 2900 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=C13 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
+T {drain load: 8 fF keeps the trim unit under 4 mV at ss} 10 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C14 model=cap_cmim w=1.14e-6 l=4.4e-6 m=1 spiceprefix=X}
+T {drain load: 8 fF keeps the trim unit under 4 mV at ss} 800 -100 0 1 0.2 0.2 {}

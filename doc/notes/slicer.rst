@@ -81,6 +81,15 @@ A positive code (``trim[6]`` high) loads the ``inn`` side and lowers the trip
 point, so ``q`` goes high at a smaller ``inp - inn``. The code that cancels a
 trip point of +x mV is therefore positive.
 
+The schematic is drawn as the circuit reads. The tail is at the bottom with
+the input pair, the cross-coupled nmos and pmos and the reset devices above
+it, and the trim switches, plates and precharge devices hang from ``drain_p``
+on the left and ``drain_n`` on the right. The output latch is placed above the
+right bank and the trim decoders below the left one. Net labels are used only
+for the ports, the supplies, the latch nodes where they reach the output
+latch, ``sign_b`` and the decoder enables. Every internal net keeps the name
+that the benches probe.
+
 Results
 -------
 
