@@ -716,29 +716,29 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -190 0 1 {name=M75 l=0.13u w=0.3u ng=1 m=29 
 C {lab_pin.sym} 3160 -190 0 1 {name=l88 lab=enable_n_b5}
 C {lab_pin.sym} 3120 -190 0 0 {name=l89 lab=vdd}
 T {bit 5 switch: 29x unit, passes vdd} 3000 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -320 -100 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-T {bit 0: 1x 1.14 um square mim} -340 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 -100 0 1 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-T {bit 0: 1x 1.14 um square mim} 1100 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -720 -100 0 0 {name=C3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
-T {bit 1: 2x 1.14 um square mim} -740 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1520 -100 0 1 {name=C4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
-T {bit 1: 2x 1.14 um square mim} 1500 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1120 -100 0 0 {name=C5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
-T {bit 2: 4x 1.14 um square mim} -1140 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 -100 0 1 {name=C6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
-T {bit 2: 4x 1.14 um square mim} 1900 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1520 -100 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -320 -100 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
+T {bit 0: 1x 1.14 by 1.15 um mim} -340 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 -100 0 1 {name=C2 model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
+T {bit 0: 1x 1.14 by 1.15 um mim} 1100 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -720 -100 0 0 {name=C3 model=cap_cmim w=1.14e-6 l=1.15e-6 m=2 spiceprefix=X}
+T {bit 1: 2x 1.14 by 1.15 um mim} -740 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 -100 0 1 {name=C4 model=cap_cmim w=1.14e-6 l=1.15e-6 m=2 spiceprefix=X}
+T {bit 1: 2x 1.14 by 1.15 um mim} 1500 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1120 -100 0 0 {name=C5 model=cap_cmim w=1.14e-6 l=1.15e-6 m=4 spiceprefix=X}
+T {bit 2: 4x 1.14 by 1.15 um mim} -1140 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 -100 0 1 {name=C6 model=cap_cmim w=1.14e-6 l=1.15e-6 m=4 spiceprefix=X}
+T {bit 2: 4x 1.14 by 1.15 um mim} 1900 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1520 -100 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.15e-6 m=6 spiceprefix=X}
 T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} -1540 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2320 -100 0 1 {name=C8 model=cap_cmim w=1.14e-6 l=1.14e-6 m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2320 -100 0 1 {name=C8 model=cap_cmim w=1.14e-6 l=1.15e-6 m=6 spiceprefix=X}
 T {bit 3: 6x unit and one 1.14 by 2.01 um plate, 7.73 units} 2100 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1920 -100 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1920 -100 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.15e-6 m=15 spiceprefix=X}
 T {bit 4: 15x unit, trimmed for the carry from 15 to 16} -1940 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2720 -100 0 1 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e-6 m=15 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2720 -100 0 1 {name=C10 model=cap_cmim w=1.14e-6 l=1.15e-6 m=15 spiceprefix=X}
 T {bit 4: 15x unit, trimmed for the carry from 15 to 16} 2520 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -2320 -100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2320 -100 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.15e-6 m=27 spiceprefix=X}
 T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} -2340 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3120 -100 0 1 {name=C12 model=cap_cmim w=1.14e-6 l=1.14e-6 m=27 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3120 -100 0 1 {name=C12 model=cap_cmim w=1.14e-6 l=1.15e-6 m=27 spiceprefix=X}
 T {bit 5: 27x unit and one 1.14 by 1.77 um plate, 28.5 units} 2900 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -190 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -190 0 0 {name=l35 lab=clk}

@@ -35,7 +35,8 @@ opposite output, so the load that a latch node sees while both nodes fall
 does not depend on which output is high.
 
 Offset trim places cap_cmim loads on the drains of the input pair, built from
-a unit of 1.14 um square, the kit's smallest MIM plate (MIM.a and MIM.f). Bits
+a unit of 1.14 um by 1.15 um, near the kit's smallest MIM plate (MIM.a sets the
+1.14 um side, and a 1.14 um square stays under MIM.f's 1.30 um2 area). Bits
 0 to 2 hold 1, 2 and 4 units. A larger group weighs more than its count of
 units, so bit 3 holds 6 units and one plate of 1.14 um by 2.01 um (7.73
 units), bit 4 holds 15 units and bit 5 holds 27 units and one plate of 1.14 um
