@@ -112,8 +112,54 @@ No simulation of the extracted slicer is included here.
      - 0.6 .. 1.6
 
 Every net carries several times its estimate, and the trim banks are no longer in the
-ratios that the schematic simulates, so the slicer and offset rows must be judged on the
-extracted block.
+ratios that the schematic simulates.
+
+The slicer testbench was run on this extracted netlist (flat, capacitance only) with
+``signoff sim CONFIG slicer --corner CORNER``, where CONFIG is signoff/tram_line.toml with
+a ``[[cell]]`` entry that takes the slicer's netlist from the extraction. The schematic
+column is the same bench on signoff/tram_line.toml at slow, from the same runs.
+
+.. list-table:: Slicer testbench, extracted layout against the schematic
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - schematic, slow
+     - extracted, typ
+     - extracted, slow
+     - extracted, fast
+   * - clk_q_ps
+     - at most 250
+     - 242.7
+     - 294.9
+     - 398.7
+     - 204.8
+   * - trim_pos_mv, trim_neg_mv
+     - at least 90
+     - 154.75, 156.25
+     - 104.25, 108.75
+     - 66.25, 66.25
+     - 101.25, 106.75
+   * - trim_step_mv
+     - at most 4
+     - 3.75
+     - 14.75
+     - 15.75
+     - 15.75
+   * - memory_mv
+     - at most 0.5
+     - 0.125
+     - 0.5
+     - 15.875
+     - 0.25
+
+The drawn slicer misses every slicer row at slow. The clock to output delay grows with the
+wiring on drain_p, drain_n and the latch nodes, and at slow the reset no longer finishes
+within the half period, which shows as memory. The largest trim step is the carry into
+bit 5, because the wiring of bits 0 to 4 (3 to 15 fF each) now outweighs the extra units
+that the schematic gives bit 5. The wiring of this floorplan must come down several times,
+or the slicer must be sized and its trim weights set against these loads, before the
+drawn front end can meet the slicer and offset rows.
 
 Problems met
 ~~~~~~~~~~~~
