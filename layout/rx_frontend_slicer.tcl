@@ -389,7 +389,7 @@ proc slicer::channels {} {
 }
 
 # The generator draws the MIM contact 0.2 um inside the plate, which leaves no room for
-# a Vmim cut on a 1.14 um plate, so the contact is widened to the whole plate.
+# a Vmim cut on a plate 1.14 um wide, so the contact is widened to the whole plate.
 proc slicer::cap_cell {w l} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
     load $cell
@@ -403,8 +403,8 @@ proc slicer::cap_cell {w l} {
 # direction (1 right, -1 left) over a metal5 plate on vss that reaches the vss column at
 # x_vss.
 proc slicer::cap_row {net y x_net direction units odd x_vss} {
-    # the unit is 1.15 um long because a 1.14 um square stays under the kit's 1.3 um2
-    # minimum MIM area
+    # the unit is 1.15 um long because a 1.14 um square falls below the kit's minimum
+    # MIM area of 1.3 um2
     set unit [cap_cell 1.14 1.15]
     set edge [expr {$x_net + $direction * 1.63}]
     for {set k 0} {$k < $units} {incr k} {
