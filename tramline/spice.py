@@ -116,6 +116,18 @@ def printed_voltages(log, nodes):
     return values
 
 
+# ngspice only warns on these and runs on: a preset lost on a renamed node, or a second
+# definition of a subcircuit that silently keeps the first
+IGNORED_BY_NGSPICE = ("ic on non-existent node", "nodeset on non-existent node", "redefinition of .subckt")
+
+
+def fatal_line(line):
+    lowered = line.strip().lower()
+    return (lowered.startswith(("error", "fatal")) or "simulation(s) aborted" in lowered
+            or "timestep too small" in lowered
+            or (lowered.startswith("warning") and any(text in lowered for text in IGNORED_BY_NGSPICE)))
+
+
 def run_deck(workdir, name):
     """Run ngspice on NAME.sp in workdir; return its log, or raise if the run failed."""
     deck_path = workdir / f"{name}.sp"
@@ -133,9 +145,7 @@ def run_deck(workdir, name):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"# ngspice {name}: {cpu:.1f} CPU s", flush=True)
     text = log.read_text(errors="replace")
-    fatal = [line for line in text.splitlines()
-             if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-             or "timestep too small" in line.lower()]
+    fatal = [line for line in text.splitlines() if fatal_line(line)]
     if result.returncode != 0 or fatal:
         detail = "; ".join(fatal[:3]) or f"exit {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
