@@ -1,3 +1,4 @@
+import re
 import subprocess
 from ctypes import c_double
 from pathlib import Path
@@ -147,8 +148,18 @@ def run(library, values, rows, sample_interval, bit_time):
     message = model.msg.decode() if isinstance(model.msg, bytes) else str(model.msg)
     if "applied" not in message:
         raise RuntimeError(f"AMI_Init refused: {message}")
+    if abs(reported_bit_time(message) - bit_time) > 0.01e-12:
+        raise RuntimeError(f"AMI_Init read another bit time: {message}")
     result = np.array(model.initOut, dtype=float).reshape(len(rows), rows[0].size)
     return result
+
+
+def reported_bit_time(message):
+    """Bit time (s) that AMI_Init states in its message, in ps."""
+    found = re.findall(r"bit time (\d+(?:\.\d+)?) ps\b", message)
+    if len(found) != 1:
+        raise RuntimeError(f"AMI_Init message gives no bit time in ps: {message!r}")
+    return float(found[0]) * 1e-12
 
 
 def impulse_from_pulse(pulse, samples_per_ui):

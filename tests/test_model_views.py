@@ -95,6 +95,24 @@ def test_ami_receiver_applies_gain_and_poles(library):
     assert ami.pulse_from_impulse(ami.impulse_from_pulse(pulse, per_ui), per_ui) == pytest.approx(pulse)
 
 
+@pytest.mark.parametrize("bit_time", [500e-12, 250e-12])
+def test_ami_receiver_states_its_bit_time_in_ps(library, bit_time):
+    impulse = np.zeros(200)
+    impulse[10] = 1.0
+    values = {"gain": 4.0, "zero_hz": 1e12, "pole1_hz": 1e12, "pole2_hz": 1e9}
+    ami.run(library, values, [impulse], 10e-12, bit_time)
+    assert ami.reported_bit_time(f"tram_line_rx: tia transfer applied, bit time {bit_time * 1e12:.3f} ps") \
+        == pytest.approx(bit_time, abs=1e-16)
+
+
+@pytest.mark.parametrize("message", ["tram_line_rx: tia transfer applied, bit time 0.000000",
+                                     "tram_line_rx: tia transfer applied, bit time 5e-10",
+                                     "tram_line_rx: tia transfer applied", ""])
+def test_message_without_bit_time_in_ps_fails(message):
+    with pytest.raises(RuntimeError):
+        ami.reported_bit_time(message)
+
+
 def test_ami_receiver_refuses_missing_parameters(library):
     with pytest.raises(RuntimeError):
         ami.run(library, {"gain": 4.0, "zero_hz": 1e9, "pole1_hz": -1.0, "pole2_hz": 1e9}, [np.ones(100)],

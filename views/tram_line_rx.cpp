@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <cstring>
 #include <string>
@@ -94,7 +95,9 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
     }
 
     receiver->parameters_out = "(tram_line_rx)";
-    receiver->message = "tram_line_rx: tia transfer applied, bit time " + std::to_string(bit_time);
+    char bit_time_text[64];
+    std::snprintf(bit_time_text, sizeof bit_time_text, "%.3f ps", bit_time * 1e12);
+    receiver->message = std::string("tram_line_rx: tia transfer applied, bit time ") + bit_time_text;
     *parameters_out = const_cast<char *>(receiver->parameters_out.c_str());
     *message = const_cast<char *>(receiver->message.c_str());
     return 1;
