@@ -61,7 +61,7 @@ prints its CPU seconds in the bench's log.
      - tap delays, fine delays, spine skew
    * - aperture
      - the whole transistor lane at code 0 with data whose transitions slide 14 ps a bit
-       (tramline.lane)
+       (the lane deck of tramline.lane_deck)
      - each slicer's decision instant after its clock edge, clock latency and duty
 
 Pulse responses

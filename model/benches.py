@@ -3,7 +3,7 @@ import resource
 
 import numpy as np
 
-from tramline import lane, prbs
+from tramline import lane_deck, prbs
 from tramline.spice import Deck, SimulationError, run, run_deck
 from tramline.stimulus import UI, code_bits, code_drivers, kit_inverter, pwl_points, pwl_source, trim_bits
 from tramline.timing import crossings
@@ -240,8 +240,8 @@ def data_deck(corner, victim, neighbour_a, neighbour_b, oe_off_at):
                  f"xesd_{side}_tx {side}_tx vdd_neighbour 0 pad_esd",
                  f"xesd_{side}_rx {side}_rx vdd_neighbour 0 pad_esd")
     deck.add(*code_drivers("trim", TRIM_NODES, trim_bits(0), "vsrc_rx", corner.vdd))
-    lines = lane.line_nodes("xwire") + ["pad_tx", "a_tx", "b_tx", "a_rx", "b_rx"]
-    deck.add(*lane.bias_presets(corner, [("pad_rx", "tia_out", "xfrontend.xtia")], [("ref", "xfrontend.xreplica")],
+    lines = lane_deck.line_nodes("xwire") + ["pad_tx", "a_tx", "b_tx", "a_rx", "b_rx"]
+    deck.add(*lane_deck.bias_presets(corner, [("pad_rx", "tia_out", "xfrontend.xtia")], [("ref", "xfrontend.xreplica")],
                                 lines))
     deck.add("xdriver din oe pad_tx vdd_tx_data 0 tx_driver",
              "xesd_tx pad_tx vdd_tx_data 0 pad_esd",
@@ -274,7 +274,7 @@ class DataPlan:
         return levels, times
 
     def neighbour(self, side, vdd_tx):
-        bits = lane.neighbour_bits(self.prbs_bits, side)
+        bits = lane_deck.neighbour_bits(self.prbs_bits, side)
         at = self.a_at if side == "a" else self.b_at
         levels = [vdd_tx * b for b in bits] + [0.0, vdd_tx, 0.0]
         times = [self.launch + k * UI for k in range(self.prbs_bits)]
@@ -563,8 +563,8 @@ CLOCK_HOPS = [("v(cin)", -1), ("v(xlane.xclock.clk_square)", +1), ("v(xlane.clk_
 
 def lane_aperture(corner, count=38, start=-250e-12, step=14e-12):
     """The lane's aperture run, shortened to fit the bench's budget: its transitions slide 14 ps a bit."""
-    levels, times = lane.sliding_pattern(count, corner.vdd_tx, start, step)
-    saves = list(dict.fromkeys(lane.PROBES + [node for node, _ in CLOCK_HOPS]))
-    waves = timed(lane.simulate, corner, lane.Codes(0, 0), "aperture", levels, times, True, count, saves)
-    instants = lane.sampling_instants(waves, corner.vdd, lane.LAUNCH + 10 * UI)
+    levels, times = lane_deck.sliding_pattern(count, corner.vdd_tx, start, step)
+    saves = list(dict.fromkeys(lane_deck.PROBES + [node for node, _ in CLOCK_HOPS]))
+    waves = timed(lane_deck.simulate, corner, lane_deck.Codes(0, 0), "aperture", levels, times, True, count, saves)
+    instants = lane_deck.sampling_instants(waves, corner.vdd, lane_deck.LAUNCH + 10 * UI)
     return waves, instants

@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from tramline.eye import eye
-from tramline.lane import COMPARED, LAUNCH, SETTLE, signal
+from tramline.lane_deck import COMPARED, LAUNCH, SETTLE, signal
 from tramline.prbs import prbs7
 from tramline.stimulus import UI
 from tramline.wrdata import read_wrdata

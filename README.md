@@ -127,7 +127,7 @@ sign-off.
 | rtl/ | receive and transmit logic, SystemVerilog, one module a file |
 | model/ | the model: block benches, scikit-rf channel, statistical eye, link model, IBIS and AMI writers |
 | views/ | IBIS file, AMI parameter file and the AMI receiver's C++ source, written by `make views` |
-| tramline/ | the lane bench, the offset bench and their measurement code |
+| tramline/ | the lane bench, the lane deck that it shares with the model's benches, the offset bench and their measurement code |
 | tests/ | pytest tests, the cocotb bench (tests/logic), planted faults (tests/faults) and test inputs (tests/cases) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, model and logic references, design review, design notes, plots |
