@@ -561,10 +561,12 @@ CLOCK_HOPS = [("v(cin)", -1), ("v(xlane.xclock.clk_square)", +1), ("v(xlane.clk_
               ("v(xlane.clk_bit)", +1)]
 
 
-def lane_aperture(corner, count=38, start=-250e-12, step=14e-12):
-    """The lane's aperture run, shortened to fit the bench's budget: its transitions slide 14 ps a bit."""
+def lane_aperture(corner, count=50, start=-250e-12, step=14e-12):
+    """The lane's aperture run: its transitions slide 14 ps a bit, so over the 40 bits after the
+    first 10 each slicer sees them cross 560 ps, more than a UI, wherever its clock lands."""
     levels, times = lane_deck.sliding_pattern(count, corner.vdd_tx, start, step)
     saves = list(dict.fromkeys(lane_deck.PROBES + [node for node, _ in CLOCK_HOPS]))
-    waves = timed(lane_deck.simulate, corner, lane_deck.Codes(0, 0), "aperture", levels, times, True, count, saves)
+    waves = timed(lane_deck.simulate, corner, lane_deck.Codes(0, 0), "aperture", levels, times, count, saves,
+                  drift_figure="aperture_vb_drift_mv")
     instants = lane_deck.sampling_instants(waves, corner.vdd, lane_deck.LAUNCH + 10 * UI)
     return waves, instants

@@ -133,7 +133,7 @@ def main(argv=None):
         saves = PROBES + ["v(clk_250)", "v(clk_125)"] + [f"v({q})" for q in Q_EVEN + Q_ODD] + \
             [f"i({source})" for source in SUPPLIES]
         # the drain carries the last compared bits through the deserialisers' latency
-        waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, True, count,
+        waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, count,
                          saves, args.cells, max_step=max_step)
     report(waves, corner, bits, decisions, model_eyes)
     return 0

@@ -3,9 +3,10 @@ from dataclasses import dataclass
 import numpy as np
 
 from tramline import prbs
-from tramline.spice import Deck, SimulationError, operating_point, run
+from tramline.spice import Deck, SimulationError, operating_point, run, run_deck
 from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bits, kit_inverter,
                                code_bits, trim_bits, code_drivers)
+from tramline.settle import change, drift_at_end, read_node_table
 from tramline.timing import crossings, sample, decision_offset
 from tramline.wrdata import read_wrdata
 
@@ -17,6 +18,20 @@ NEIGHBOUR_SHIFT = {"a": 42, "b": 85}
 RESET_RELEASE = 6e-9
 CORRECTOR_NODES = ("a", "vb", "vt", "avgp", "avgn", "xcb.1", "xcp.1", "xcn.1", "xcc.1")
 LINE_SECTIONS = 20
+
+# the forwarded clock runs from time zero and the data waits for LAUNCH, a whole number of periods
+CLOCK_LEAD = round(LAUNCH / UI)
+CLOCK_SETTLE_RUN = 300e-9
+CLOCK_SETTLE_RUNS = 3
+CLOCK_SETTLE_SPAN = 100e-9
+CLOCK_SETTLE_LIMIT = 1e-3
+CLOCK_SETTLE_STEP = 20e-12
+
+# nodes of the clock front that the settling run hands to the lane, and their names in the lane
+CLOCK_FRONT_IN_LANE = {"pad_clock_rx": "xlane.pad_clock_rx", "tia_out": "xlane.xclock.tia_out",
+                       "xtia.pg": "xlane.xclock.xtia.pg", "xtia.xc1.1": "xlane.xclock.xtia.xc1.1",
+                       **{f"xbuffer.{node}": f"xlane.xclock.xbuffer.{node}" for node in CORRECTOR_NODES}}
+VB = "v(xlane.xclock.xbuffer.vb)"
 
 SEL = [f"sel{bit}" for bit in (4, 3, 2, 1, 0)]
 FINE = [f"fine{bit}" for bit in (3, 2, 1, 0)]
@@ -44,6 +59,10 @@ def bias_presets(corner, tias, replicas, lines=()):
     """.ic lines that start each tia (input node, output node, instance) and replica (output node,
     instance) at the operating point of the cell alone, and the nodes of lines at the tia's input
     level."""
+    return ic_lines(bias_points(corner, tias, replicas, lines))
+
+
+def bias_points(corner, tias, replicas, lines=()):
     deck = Deck(f"tram-line front-end bias at {corner.name}", corner)
     deck.add("vsupply supply 0 {vdd}", "xtia in out supply 0 tia", "xreplica ref supply 0 tia_replica")
     nodes = ["in", "out", "ref", "xtia.pg", "xreplica.pg"]
@@ -59,7 +78,7 @@ def bias_presets(corner, tias, replicas, lines=()):
         presets += [(node, point["ref"]), (f"{instance}.xc2.1", point["ref"]),
                     (f"{frontend}.xdecouple.1", point["ref"])]
         presets += [(f"{instance}.pg", point["xreplica.pg"]), (f"{instance}.xc1.1", point["xreplica.pg"])]
-    return ic_lines(presets)
+    return presets
 
 
 def line_nodes(instance):
@@ -80,11 +99,142 @@ def neighbour_bits(count, side):
     return np.roll(prbs.prbs7(count + 127), -NEIGHBOUR_SHIFT[side])[:count]
 
 
-def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells=None):
+def clock_source(bits, vdd_tx):
+    """Forwarded clock at its normal period from time zero, rising at the pad on every even UI."""
+    return [*nrz_source("clock_source", "cin_n", clock_bits(bits), 0.0, EDGE, vdd_tx, invert=True),
+            kit_inverter("clock_source", "cin", "cin_n", "vsrc_tx", 2)]
+
+
+def clock_front_deck(corner, stop, presets):
+    """The lane's clock from its source to clk_buffer, on the same line, neighbours and loads.
+
+    clk_buffer drives the first inverter of delay_coarse with that inverter's own load, and the
+    dummy inverter on clkb, as in rx_clock; the rest of the line does not reach its input.
+    """
+    vdd_tx = corner.vdd_tx
+    deck = Deck(f"tram-line clock front settling at {corner.name}", corner, klu=True)
+    for name, node, level in (("vsrc_tx", "vsrc_tx", "vdd_tx"), ("vtx_clock", "vdd_tx_clock", "vdd_tx"),
+                              ("vrx_clock", "vdd_clock", "vdd"), ("vneighbour_esd", "vdd_neighbour", "vdd"),
+                              ("vneighbour_end", "neighbour_end", "vdd/2")):
+        deck.add(f"{name} {node} 0 {{{level}}}")
+    deck.add(*ic_lines(list(presets.items())))
+
+    bits = round(stop / UI) + 2
+    deck.add(*clock_source(bits, vdd_tx))
+    deck.add(*code_drivers("oe", ["oe"], [1], "vsrc_tx", vdd_tx))
+    for side in ("a", "b"):
+        tag = f"{side}_clock"
+        deck.add(*nrz_source(tag, f"{tag}_source", neighbour_bits(bits, side), LAUNCH, NEIGHBOUR_EDGE, vdd_tx))
+        deck.add(f"r{tag}_tx {tag}_source {tag}_tx 200",
+                 f"r{tag}_rx {tag}_rx neighbour_end 50",
+                 f"xesd_{tag}_tx {tag}_tx vdd_neighbour 0 pad_esd",
+                 f"xesd_{tag}_rx {tag}_rx vdd_neighbour 0 pad_esd")
+
+    deck.add("xdriver_clock cin oe pad_clock_tx vdd_tx_clock 0 tx_driver",
+             "xesd_clock_tx pad_clock_tx vdd_tx_clock 0 pad_esd",
+             "xwire_clock a_clock_tx pad_clock_tx b_clock_tx a_clock_rx pad_clock_rx b_clock_rx 0 interposer",
+             "xesd pad_clock_rx vdd_clock 0 pad_esd",
+             "xtia pad_clock_rx tia_out vdd_clock 0 tia",
+             "xbuffer tia_out clk_square clkb_square vdd_clock 0 clk_buffer",
+             "xdummy dummy_out clkb_square vdd_clock 0 sg13g2_inv_2")
+
+    # delay_coarse's first line inverter with the next one, its tap buffer and its stub buffer
+    deck.add("xline0p u0 clk_square vdd_clock vdd_clock sg13_lv_pmos w=2u l=0.13u ng=2 m=1",
+             "xline0n u0 clk_square 0 0 sg13_lv_nmos w=1u l=0.13u ng=2 m=1",
+             "xline1p t0 u0 vdd_clock vdd_clock sg13_lv_pmos w=2u l=0.13u ng=2 m=1",
+             "xline1n t0 u0 0 0 sg13_lv_nmos w=1u l=0.13u ng=2 m=1",
+             "xtap0p tap0 u0 vdd_clock vdd_clock sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+             "xtap0n tap0 u0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+             "ctap0 tap0 0 2f",
+             "xstub0p stub0 t0 vdd_clock vdd_clock sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+             "xstub0n stub0 t0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+             "xline2p u1 t0 vdd_clock vdd_clock sg13_lv_pmos w=2u l=0.13u ng=2 m=1",
+             "xline2n u1 t0 0 0 sg13_lv_nmos w=1u l=0.13u ng=2 m=1")
+    return deck
+
+
+# every node of the clock front that the lane also has, by its name in the settling deck; the
+# neighbours' wires and sources, the bench supplies and the clock source's own node are left out
+CLOCK_FRONT_PREFIXES = {"xdriver_clock.": "xlane.xdriver_clock.", "xesd_clock_tx.": "xlane.xesd_clock_tx.",
+                        "xwire_clock.v": "xlane.xwire_clock.v", "xesd.": "xlane.xclock.xesd.",
+                        "xtia.": "xlane.xclock.xtia.", "xbuffer.": "xlane.xclock.xbuffer.",
+                        "xdummy.": "xlane.xclock.xdummy."}
+CLOCK_FRONT_NODES = {"cin": "cin", "oe": "oe", "pad_clock_tx": "xlane.pad_clock_tx",
+                     "pad_clock_rx": "xlane.pad_clock_rx", "tia_out": "xlane.xclock.tia_out",
+                     "clk_square": "xlane.xclock.clk_square", "clkb_square": "xlane.xclock.clkb_square",
+                     "dummy_out": "xlane.xclock.dummy_out",
+                     **{node: f"xlane.xclock.xcoarse.{node}" for node in ("u0", "t0", "tap0", "stub0", "u1")}}
+
+
+def lane_name(node):
+    """The lane's name of a node of the clock front's settling deck, or None if the lane takes
+    it from elsewhere."""
+    node = node.lower()
+    if node in CLOCK_FRONT_NODES:
+        return CLOCK_FRONT_NODES[node]
+    for prefix, lane_prefix in CLOCK_FRONT_PREFIXES.items():
+        if node.startswith(prefix):
+            return lane_prefix + node[len(prefix):]
+    return None
+
+
+def settled_clock(corner, name):
+    """Presets of the clock front, by their names in the lane, from runs of CLOCK_SETTLE_RUN each,
+    every run starting from the last one's end, until vb moves less than CLOCK_SETTLE_LIMIT over
+    the last CLOCK_SETTLE_SPAN.
+
+    Every node is written once a clock period, at the phase at which the lane's clock starts, so
+    the lane starts from the last row.
+    """
+    lines = line_nodes("xwire_clock") + ["pad_clock_tx"]
+    lines += [f"{side}_clock_{end}" for side in "ab" for end in ("tx", "rx")]
+    presets = dict(bias_points(corner, [("pad_clock_rx", "tia_out", "xtia")], [], lines))
+    presets.update({f"xbuffer.{node}": corner.vdd / 2 for node in CORRECTOR_NODES})
+    period = 2 * UI
+    periods = CLOCK_SETTLE_RUN / period
+    if abs(periods - round(periods)) > 1e-6:
+        raise SimulationError("the settling run must end on a whole clock period")
+    workdir = corner.workdir
+    workdir.mkdir(parents=True, exist_ok=True)
+    for attempt in range(1, CLOCK_SETTLE_RUNS + 1):
+        deck = clock_front_deck(corner, CLOCK_SETTLE_RUN, presets)
+        deck.add(".option interp")
+        run_name = f"{name}_{attempt}"
+        output = workdir / f"{run_name}.txt"
+        output.unlink(missing_ok=True)
+        analysis = f".tran {period * 1e12:.0f}p {CLOCK_SETTLE_RUN * 1e12:.0f}p 0 {CLOCK_SETTLE_STEP * 1e12:g}p uic"
+        (workdir / f"{run_name}.sp").write_text(deck.text(analysis, [], output.name,
+                                                          ["run", f"wrdata {output.name} all"]))
+        run_deck(workdir, run_name)
+        try:
+            time, nodes = read_node_table(output)
+        except (OSError, ValueError) as error:
+            raise SimulationError(f"{run_name}: {error}") from None
+        if abs(time[-1] - CLOCK_SETTLE_RUN) > 1e-13:
+            raise SimulationError(f"{run_name}: the settling run ended at {time[-1] * 1e9:.3f} ns")
+        if "xbuffer.vb" not in nodes:
+            raise SimulationError(f"{run_name}: vb is not in the table")
+        drift = drift_at_end(time, nodes["xbuffer.vb"], CLOCK_SETTLE_SPAN, period)
+        presets.update({node: float(values[-1]) for node, values in nodes.items() if lane_name(node)})
+        print(f"# {run_name}: {CLOCK_SETTLE_RUN * 1e9:.0f} ns, vb {presets['xbuffer.vb'] * 1e3:.2f} mV, "
+              f"moved {drift * 1e3:+.3f} mV over the last {CLOCK_SETTLE_SPAN * 1e9:.0f} ns", flush=True)
+        if abs(drift) < CLOCK_SETTLE_LIMIT:
+            handed = {lane_name(node): value for node, value in presets.items() if lane_name(node)}
+            missing = [node for node in CLOCK_FRONT_IN_LANE.values() if node not in handed]
+            if missing:
+                raise SimulationError(f"{run_name}: no settled value for {', '.join(missing)}")
+            return handed
+    raise SimulationError(f"{name}: vb still moved {drift * 1e3:.2f} mV over {CLOCK_SETTLE_SPAN * 1e9:.0f} ns "
+                          f"after {CLOCK_SETTLE_RUNS} runs")
+
+
+def lane_deck(corner, codes, data_levels, data_times, count, corrector=None, cells=None):
+    """The whole lane. corrector holds the clock front's presets from settled_clock; they are
+    required unless cells replaces the transistor netlist."""
     vdd, vdd_tx = corner.vdd, corner.vdd_tx
     deck = Deck(f"tram-line lane at {corner.name}", corner, cells, klu=True)
     # the lane's bistable and integrating nodes defeat an operating point, so every run starts
-    # from rest (uic) on steady supplies, with the clock corrector's nodes preset near their level
+    # from rest (uic) on steady supplies, with the clock front preset from its own settling run
     for name, node, level in (("vsrc_tx", "vsrc_tx", "vdd_tx"), ("vsrc_rx", "vsrc_rx", "vdd"),
                               ("vtx_data", "vdd_tx_data", "vdd_tx"), ("vtx_clock", "vdd_tx_clock", "vdd_tx"),
                               ("vrx_bit", "vdd_bit", "vdd"), ("vrx_clock", "vdd_clock", "vdd"),
@@ -93,23 +243,22 @@ def lane_deck(corner, codes, data_levels, data_times, clock_running, count, cell
     # the pull-up gates of the tias and the replica settle through their dividers over about
     # 200 ns, so they start at the operating point of the cell alone, with the lines at its level
     if cells is None:
+        if corrector is None:
+            raise SimulationError("the lane needs the clock front's settled presets")
         lines = [node for wire in ("data", "clock") for node in line_nodes(f"xlane.xwire_{wire}")]
         lines += [f"xlane.pad_{wire}_tx" for wire in ("data", "clock")]
         lines += [f"{side}_{wire}_{end}" for side in "ab" for wire in ("data", "clock") for end in ("tx", "rx")]
-        deck.add(*bias_presets(corner, [("xlane.pad_data_rx", "tia_out", "xlane.xbit.xfrontend.xtia"),
-                                        ("xlane.pad_clock_rx", "xlane.xclock.tia_out", "xlane.xclock.xtia")],
-                               [("ref", "xlane.xbit.xfrontend.xreplica")], lines))
-        deck.add(".ic " + " ".join(f"v(xlane.xclock.xbuffer.{node})={{vdd/2}}" for node in CORRECTOR_NODES))
+        presets = dict(bias_points(corner, [("xlane.pad_data_rx", "tia_out", "xlane.xbit.xfrontend.xtia"),
+                                            ("xlane.pad_clock_rx", "xlane.xclock.tia_out", "xlane.xclock.xtia")],
+                                   [("ref", "xlane.xbit.xfrontend.xreplica")], lines))
+        presets.update(corrector)
+        deck.add(*ic_lines(list(presets.items())))
 
     # data and forwarded clock, through kit inverters from edges of 30 ps
     inverted = [vdd_tx - level for level in data_levels]
     deck.add(*pwl_source("data_source", "din_n", pwl_points(inverted, data_times, EDGE)))
     deck.add(kit_inverter("data_source", "din", "din_n", "vsrc_tx", 2))
-    if clock_running:
-        deck.add(*nrz_source("clock_source", "cin_n", clock_bits(count), LAUNCH, EDGE, vdd_tx, invert=True))
-    else:
-        deck.add("vclock_source cin_n 0 {vdd_tx}")
-    deck.add(kit_inverter("clock_source", "cin", "cin_n", "vsrc_tx", 2))
+    deck.add(*clock_source(count + CLOCK_LEAD, vdd_tx))
 
     # neighbours: prbs7 at other phases behind the driver's 200 ohm, ending in the receiver's 50 ohm
     for wire in ("data", "clock"):
@@ -151,10 +300,19 @@ def analysis(count, tail, max_step=MAX_STEP):
     return f".tran 1p {stop * 1e12:.0f}p 0 {max_step * 1e12:g}p uic"
 
 
-def simulate(corner, codes, name, data_levels, data_times, clock_running, count, saves, cells=None, tail=1e-9,
-             max_step=MAX_STEP):
-    deck = lane_deck(corner, codes, data_levels, data_times, clock_running, count, cells)
-    return read_wrdata(run(deck, name, analysis(count, tail, max_step), saves))
+def simulate(corner, codes, name, data_levels, data_times, count, saves, cells=None, tail=1e-9,
+             max_step=MAX_STEP, drift_figure="vb_drift_mv"):
+    """The lane from its own settled clock front; prints vb's change over the run as drift_figure."""
+    if cells is not None:
+        print("# cells given: the clock front is not settled and vb's drift is not measured")
+        deck = lane_deck(corner, codes, data_levels, data_times, count, cells=cells)
+        return read_wrdata(run(deck, name, analysis(count, tail, max_step), saves))
+    corrector = settled_clock(corner, f"{name}_clock_settle")
+    deck = lane_deck(corner, codes, data_levels, data_times, count, corrector)
+    waves = read_wrdata(run(deck, name, analysis(count, tail, max_step), list(dict.fromkeys(saves + [VB]))))
+    drift = change(waves["time"], waves[VB], waves["time"][0], waves["time"][-1])
+    print(f"{drift_figure} = {drift * 1e3:.3f}", flush=True)
+    return waves
 
 
 def signal(waves):
@@ -187,6 +345,11 @@ def sampling_instants(waves, vdd, settle_time):
     result = {}
     for side, output in (("even", "v(xlane.xbit.d_even)"), ("odd", "v(xlane.xbit.d_odd)")):
         decisions = (sample(time, waves[output], edges[side] + 450e-12) > vdd / 2).astype(int)
+        # decisions that never change only bound the instant by the first and last transitions of
+        # the run, so the band's centre would not be the slicer's
+        if np.all(decisions == decisions[0]):
+            raise SimulationError(f"the transitions never crossed the {side} slicer's decision instant "
+                                  f"({decisions.size} decisions, all {decisions[0]})")
         offset, width, misses = decision_offset(time, signal(waves), edges[side], decisions)
         result[side] = {"edges": edges[side], "offset": offset, "band": width, "misses": misses}
     return result
