@@ -178,54 +178,94 @@ def lane_name(node):
     return None
 
 
-def settled_clock(corner, name):
-    """Presets of the clock front, by their names in the lane, from runs of CLOCK_SETTLE_RUN each,
-    every run starting from the last one's end, until vb moves less than CLOCK_SETTLE_LIMIT over
-    the last CLOCK_SETTLE_SPAN.
+# nodes that hold the clock front's state from one period to the next; the coupling node a and
+# its capacitor follow them within a few ns and are moved but not judged
+CLOCK_FRONT_SLOW = ("xtia.pg", "xtia.xc1.1", *(f"xbuffer.{node}" for node in CORRECTOR_NODES))
+CLOCK_FRONT_JUDGED = ("xtia.pg", "xtia.xc1.1", "xbuffer.vb", "xbuffer.avgp", "xbuffer.avgn",
+                      "xbuffer.xcb.1", "xbuffer.xcp.1", "xbuffer.xcn.1")
+CLOCK_START_LIMIT = 0.1e-3
+CLOCK_START_RUNS = 10
 
-    Every node is written once a clock period, at the phase at which the lane's clock starts, so
-    the lane starts from the last row.
+
+def clock_front_run(corner, run_name, stop, presets):
+    """Every node of the clock front once a clock period, from a run of clock_front_deck."""
+    period = 2 * UI
+    periods = stop / period
+    if abs(periods - round(periods)) > 1e-6:
+        raise SimulationError("a clock front run must end on a whole clock period")
+    workdir = corner.workdir
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = clock_front_deck(corner, stop, presets)
+    deck.add(".option interp")
+    output = workdir / f"{run_name}.txt"
+    output.unlink(missing_ok=True)
+    analysis = f".tran {period * 1e12:.0f}p {stop * 1e12:.0f}p 0 {CLOCK_SETTLE_STEP * 1e12:g}p uic"
+    (workdir / f"{run_name}.sp").write_text(deck.text(analysis, [], output.name,
+                                                      ["run", f"wrdata {output.name} all"]))
+    run_deck(workdir, run_name)
+    try:
+        time, nodes = read_node_table(output)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{run_name}: {error}") from None
+    if abs(time[-1] - stop) > 1e-13:
+        raise SimulationError(f"{run_name}: the run ended at {time[-1] * 1e9:.3f} ns")
+    missing = [node for node in CLOCK_FRONT_SLOW if node not in nodes]
+    if missing:
+        raise SimulationError(f"{run_name}: no {', '.join(missing)} in the table")
+    return time, nodes
+
+
+def settled_clock(corner, name):
+    """Presets of the clock front, by their names in the lane, at the phase at which the lane's
+    clock starts.
+
+    Runs of CLOCK_SETTLE_RUN, each from the last one's end, go on until vb moves less than
+    CLOCK_SETTLE_LIMIT over the last CLOCK_SETTLE_SPAN. The kit's transistors and resistors keep
+    inner nodes that no .ic reaches, so every run from presets starts with a charge kick on the
+    nodes around them (tens of millivolts on avgp). Short runs of two clock periods then move the
+    presets of the slow nodes against that kick until such a run ends within CLOCK_START_LIMIT of
+    the settled state on every node of CLOCK_FRONT_JUDGED.
     """
     lines = line_nodes("xwire_clock") + ["pad_clock_tx"]
     lines += [f"{side}_clock_{end}" for side in "ab" for end in ("tx", "rx")]
     presets = dict(bias_points(corner, [("pad_clock_rx", "tia_out", "xtia")], [], lines))
     presets.update({f"xbuffer.{node}": corner.vdd / 2 for node in CORRECTOR_NODES})
     period = 2 * UI
-    periods = CLOCK_SETTLE_RUN / period
-    if abs(periods - round(periods)) > 1e-6:
-        raise SimulationError("the settling run must end on a whole clock period")
-    workdir = corner.workdir
-    workdir.mkdir(parents=True, exist_ok=True)
+
     for attempt in range(1, CLOCK_SETTLE_RUNS + 1):
-        deck = clock_front_deck(corner, CLOCK_SETTLE_RUN, presets)
-        deck.add(".option interp")
-        run_name = f"{name}_{attempt}"
-        output = workdir / f"{run_name}.txt"
-        output.unlink(missing_ok=True)
-        analysis = f".tran {period * 1e12:.0f}p {CLOCK_SETTLE_RUN * 1e12:.0f}p 0 {CLOCK_SETTLE_STEP * 1e12:g}p uic"
-        (workdir / f"{run_name}.sp").write_text(deck.text(analysis, [], output.name,
-                                                          ["run", f"wrdata {output.name} all"]))
-        run_deck(workdir, run_name)
-        try:
-            time, nodes = read_node_table(output)
-        except (OSError, ValueError) as error:
-            raise SimulationError(f"{run_name}: {error}") from None
-        if abs(time[-1] - CLOCK_SETTLE_RUN) > 1e-13:
-            raise SimulationError(f"{run_name}: the settling run ended at {time[-1] * 1e9:.3f} ns")
-        if "xbuffer.vb" not in nodes:
-            raise SimulationError(f"{run_name}: vb is not in the table")
+        time, nodes = clock_front_run(corner, f"{name}_{attempt}", CLOCK_SETTLE_RUN, presets)
         drift = drift_at_end(time, nodes["xbuffer.vb"], CLOCK_SETTLE_SPAN, period)
         presets.update({node: float(values[-1]) for node, values in nodes.items() if lane_name(node)})
-        print(f"# {run_name}: {CLOCK_SETTLE_RUN * 1e9:.0f} ns, vb {presets['xbuffer.vb'] * 1e3:.2f} mV, "
+        print(f"# {name}_{attempt}: {CLOCK_SETTLE_RUN * 1e9:.0f} ns, vb {presets['xbuffer.vb'] * 1e3:.2f} mV, "
               f"moved {drift * 1e3:+.3f} mV over the last {CLOCK_SETTLE_SPAN * 1e9:.0f} ns", flush=True)
         if abs(drift) < CLOCK_SETTLE_LIMIT:
-            handed = {lane_name(node): value for node, value in presets.items() if lane_name(node)}
-            missing = [node for node in CLOCK_FRONT_IN_LANE.values() if node not in handed]
-            if missing:
-                raise SimulationError(f"{run_name}: no settled value for {', '.join(missing)}")
-            return handed
-    raise SimulationError(f"{name}: vb still moved {drift * 1e3:.2f} mV over {CLOCK_SETTLE_SPAN * 1e9:.0f} ns "
-                          f"after {CLOCK_SETTLE_RUNS} runs")
+            break
+    else:
+        raise SimulationError(f"{name}: vb still moved {drift * 1e3:.2f} mV over {CLOCK_SETTLE_SPAN * 1e9:.0f} ns "
+                              f"after {CLOCK_SETTLE_RUNS} runs")
+
+    target = {node: presets[node] for node in CLOCK_FRONT_SLOW}
+    for attempt in range(1, CLOCK_START_RUNS + 1):
+        _, nodes = clock_front_run(corner, f"{name}_start_{attempt}", 2 * period, presets)
+        error = {node: float(nodes[node][-1]) - target[node] for node in CLOCK_FRONT_SLOW}
+        worst = max(CLOCK_FRONT_JUDGED, key=lambda node: abs(error[node]))
+        print(f"# {name}_start_{attempt}: two periods from the presets end {error[worst] * 1e3:+.3f} mV "
+              f"from the settled state on {worst} (avgp {error['xbuffer.avgp'] * 1e3:+.3f}, "
+              f"avgn {error['xbuffer.avgn'] * 1e3:+.3f}, vb {error['xbuffer.vb'] * 1e3:+.3f}, "
+              f"a {error['xbuffer.a'] * 1e3:+.3f} mV)", flush=True)
+        if abs(error[worst]) < CLOCK_START_LIMIT:
+            break
+        for node in CLOCK_FRONT_SLOW:
+            presets[node] -= error[node]
+    else:
+        raise SimulationError(f"{name}: the start from the presets still leaves {error[worst] * 1e3:.2f} mV "
+                              f"on {worst} after {CLOCK_START_RUNS} runs")
+
+    handed = {lane_name(node): value for node, value in presets.items() if lane_name(node)}
+    missing = [node for node in CLOCK_FRONT_IN_LANE.values() if node not in handed]
+    if missing:
+        raise SimulationError(f"{name}: no settled value for {', '.join(missing)}")
+    return handed
 
 
 def lane_deck(corner, codes, data_levels, data_times, count, corrector=None, cells=None):
