@@ -60,7 +60,8 @@ prints its CPU seconds in the bench's log.
        loads, the clock spine with a delay_fine input at each bit
      - tap delays, fine delays, spine skew
    * - aperture
-     - the whole transistor lane at code 0 with data whose transitions slide 14 ps a bit
+     - the whole transistor lane at code 0 with data whose transitions slide 14 ps a bit over
+       50 bits, after a settling run of its own clock front
        (the lane deck of tramline.lane_deck)
      - each slicer's decision instant after its clock edge, clock latency and duty
 
@@ -285,10 +286,11 @@ of random jitter and the clock path's measured duty error.
      - 493
      - 563
 
-The aperture run starts clk_buffer's corrector at half the supply and lasts 22 ns, so the
-duty error it measures is the corrector's start-up error with the path's, larger than the
-settled figures of the clock notes (lane_duty_start in signoff/pending), and the margin assumes
-that larger error. Every measured trim code resolves at every corner on the present slicer, whose input pair
+The figures in this table come from runs whose aperture run started clk_buffer's corrector at
+half the supply and lasted 22 ns, so the duty error it measured is the corrector's start-up
+error with the path's, and the margin assumed that larger error. The aperture run now starts
+from a settled clock front (doc/notes/clock.rst, start of the lane and aperture runs), and the
+table has not been run again with it. Every measured trim code resolves at every corner on the present slicer, whose input pair
 carries more current at the low common mode (doc/notes/slicer.rst).
 
 .. image:: plots/stat_eye_slow.png

@@ -205,6 +205,76 @@ its own high output, which fits a trip point above mid-rail. In delay_fine the f
 (x1, behind the input buffer and carrying fifteen unit loads at code 15) gives 14.1 ps at slow,
 and the stages after it take most of that back.
 
+Start of the lane and aperture runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane bench and the model's aperture run start from rest (uic), so clk_buffer's loop must
+be given its settled state. The forwarded clock runs at its normal period from time zero and
+only the data waits for the launch at 2 ns, which is four periods, so the clock at time zero is
+in the phase at which every clock period starts. Before its lane transient each of those
+benches runs its own settling deck (``settled_clock`` in tramline/lane_deck.py). The deck holds
+the lane's clock from its source to clk_buffer: the kit inverter, tx_driver, both pads, the
+clock line with its two neighbours switching, the clock tia and clk_buffer, with the dummy
+inverter on clkb and the first two inverters of delay_coarse with their tap and stub buffers as
+clk's load. It runs 300 ns at a 20 ps largest step from the tia's operating point and the
+corrector's nodes at half the supply, and writes every node once a clock period, always at the
+phase at which the lane starts. A run is repeated from its own end, three times at most, until
+vb moves less than 1 mV over its last 100 ns.
+
+Every node of that deck that the lane also has is then preset in the lane from the last row,
+which covers vb, avgp, avgn, a, vt, the inner nodes of the four cap_cmim and of the rppd
+resistors, the squaring chain, the tia and the victim wire of the clock line. The neighbours'
+wires keep their operating-point presets.
+
+The kit's transistors have inner nodes (the gate and source behind their resistances, written
+n.INSTANCE.nsg13_lv_nmos#GP in a node table) that no .ic can name, because ngspice lowers the
+case of the deck and then reports them as missing. They start at 0 V, so every preset node next
+to a gate loses charge in the first picoseconds. In a deck of one 8 um by 2 um nmos with its gate
+preset to 0.6 V on a 25 um cap_cmim, the gate sat at 0.552 V after 100 ps. In the clock front two
+periods from the settled presets ended 16.7 mV low on avgp, 15.2 mV low on avgn, 5.5 mV low on vb
+and 38 mV low on a (typ). The settling therefore ends with runs of two periods from the presets,
+which move the presets of the slow nodes (the tia's pull-up gate, vb, avgp, avgn, a, vt and their
+capacitors' inner nodes) against the error that each run leaves. They stop when vb, avgp, avgn,
+the pull-up gate and their capacitors end within 0.1 mV of the settled state, which took seven
+runs of about 1 CPU s at typ. The coupling node a keeps -1.4 mV, which it loses within its own
+5 ns time constant. The data tia and the replica are preset from their operating point and get
+the same kick, which this correction does not cover.
+
+Each run prints vb's change from its first to its last clock period (aperture_vb_drift_mv in the
+model bench, vb_drift_mv in the lane bench).
+
+A hand run of the aperture deck at typ (schematic, the deck of ``model.benches.lane_aperture``
+driven from Python with the typ header and the clock path's nodes saved, build/dev/new_typ)
+settled in its first 300 ns (vb 617.55 mV, -0.58 mV over the last 100 ns) and then moved vb by
+-0.24 mV over its 27 ns. The spacing from the even slicer's rising clock edge to the odd one's
+stayed between 485 and 500 ps from 3 ns on, where the earlier deck moved it from 495 to 470 ps
+over the same window. clk_square's high time rose from 495 to 502 ps over the first 14 ns and
+then held, so about 7 ps of start-up error remains in the first 14 ns. The decision offsets were
+57.0 ps (even, band 78 ps) and 57.5 ps (odd, band 31 ps).
+
+The even and odd decision offsets of the earlier aperture run
+""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""
+
+In CI on 6fef363 the aperture run at typ gave decision offsets of 93.0 ps for the even slicer
+and 44.5 ps for the odd one. A hand run of the same deck at typ (commit 4850f6f, build/dev/old_typ,
+the same 38 bits and the clock path's nodes saved) gave the same two figures. The difference
+comes from the measurement and not from the slicers, because the even figure is not a decision
+instant, and the run above, whose transitions cross both slicers' instants, gives 57.0 and 57.5 ps.
+
+The run keeps the clock edges from 7 ns on. Over those 15 even edges the data transitions at the
+TIA output moved from 166 ps to 520 ps after the edge, 28 ps a decision, so they never passed
+the even slicer's decision instant, which lies between 20 and 166 ps. All 15 even decisions were
+therefore the same, and the band of offsets that agrees with them is the whole gap between the
+first and the last transition of the run (144 ps wide, centre 93 ps). The odd slicer's
+transitions reached 47 ps at its 13th edge, where one decision changed, so its offset was held
+to a band of 5 ps at 44.5 ps. The duty error that the same run gives (-20.3 ps in the link
+parameters) comes from the held first bit and the unsettled corrector, because the spacing from
+clk to clkb moved from 495 to 470 ps across the window.
+
+The aperture run now has 50 bits, so its transitions slide 560 ps across each slicer's edges
+after the first 10 bits, more than one UI wherever the clock lands. A slicer whose decisions do
+not change in the window now fails the run instead of returning the centre of the gap.
+
 Delay walk
 ~~~~~~~~~~
 

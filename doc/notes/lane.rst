@@ -113,6 +113,27 @@ that the logic trains on the model of the same corner (the model's block benches
 the same command), and its sampling point is the final run's clock edges plus the decision
 offsets of the model's aperture run, which has a known-answer test.
 
+Presets that ngspice dropped
+----------------------------
+
+ngspice ignores an .ic or .nodeset on a node that the netlist does not have and keeps the first
+of two .subckt definitions of one name, with only a warning ("IC on non-existent node",
+"Nodeset on non-existent node", "redefinition of .subckt"). run_deck failed only on lines that
+start with error or fatal, so a lane on a netlist whose inner names differ would have lost its
+presets and still reported its figures. run_deck now fails on those three warnings
+(tests/test_run_deck.py, decks in tests/cases).
+
+Aperture window
+---------------
+
+The aperture run's decision offset of a slicer whose decisions never changed inside its window
+was the centre of the gap left by the first and last transitions, not the slicer's decision
+instant (the even slicer at typ, 93.0 ps against 44.5 ps for the odd one). The run now has 50
+bits instead of 38, so the transitions slide more than a UI across each slicer's edges, and
+``sampling_instants`` fails when a slicer's decisions do not change. The cause and the runs are
+in the clock note (start of the lane and aperture runs). The 12 bits add about 6 ns to the run,
+266 CPU s at typ against 179 s for the 38 bits and the earlier start.
+
 Compute
 -------
 
