@@ -240,9 +240,6 @@ def data_deck(corner, victim, neighbour_a, neighbour_b, oe_off_at):
                  f"xesd_{side}_tx {side}_tx vdd_neighbour 0 pad_esd",
                  f"xesd_{side}_rx {side}_rx vdd_neighbour 0 pad_esd")
     deck.add(*code_drivers("trim", TRIM_NODES, trim_bits(0), "vsrc_rx", corner.vdd))
-    lines = lane_deck.line_nodes("xwire") + ["pad_tx", "a_tx", "b_tx", "a_rx", "b_rx"]
-    deck.add(*lane_deck.bias_presets(corner, [("pad_rx", "tia_out", "xfrontend.xtia")], [("ref", "xfrontend.xreplica")],
-                                lines))
     deck.add("xdriver din oe pad_tx vdd_tx_data 0 tx_driver",
              "xesd_tx pad_tx vdd_tx_data 0 pad_esd",
              "xwire a_tx pad_tx b_tx a_rx pad_rx b_rx 0 interposer",
@@ -250,6 +247,9 @@ def data_deck(corner, victim, neighbour_a, neighbour_b, oe_off_at):
              "vslicer_clock slicer_clock 0 0",
              f"xfrontend pad_rx tia_out ref slicer_clock slicer_clock {TRIM_PINS} {TRIM_PINS}",
              "+ q_even qb_even q_odd qb_odd vdd_bit 0 rx_frontend")
+    lines = lane_deck.line_nodes("xwire") + ["pad_tx", "a_tx", "b_tx", "a_rx", "b_rx"]
+    deck.add(*lane_deck.bias_presets(deck, [("pad_rx", "tia_out", "xfrontend.xtia")], [("ref", "xfrontend.xreplica")],
+                                     lines))
     return deck
 
 

@@ -55,30 +55,45 @@ class Codes:
         return 8 * self.coarse + self.fine
 
 
-def bias_presets(corner, tias, replicas, lines=()):
-    """.ic lines that start each tia (input node, output node, instance) and replica (output node,
-    instance) at the operating point of the cell alone, and the nodes of lines at the tia's input
-    level."""
-    return ic_lines(bias_points(corner, tias, replicas, lines))
+def bias_presets(deck, tias, replicas, lines=()):
+    """.ic lines of bias_points."""
+    return ic_lines(bias_points(deck, tias, replicas, lines))
 
 
-def bias_points(corner, tias, replicas, lines=()):
-    deck = Deck(f"tram-line front-end bias at {corner.name}", corner)
-    deck.add("vsupply supply 0 {vdd}", "xtia in out supply 0 tia", "xreplica ref supply 0 tia_replica")
-    nodes = ["in", "out", "ref", "xtia.pg", "xreplica.pg"]
-    point = operating_point(deck, "frontend_bias", nodes)
-    # a cap_cmim holds its charge on an inner node behind 55 mohm, which a preset of its plate
-    # alone leaves at 0 V
-    presets = [(node, point["in"]) for node in lines]
+def bias_points(deck, tias, replicas, lines=()):
+    """Presets that start each tia (input node, output node, instance) and replica (output node,
+    instance) of deck at the operating point of the cell alone, and the nodes of lines at the
+    tia's input level.
+
+    Every name is looked up in the netlist that deck simulates, so a flat extracted front end
+    gets its own names, and a name that is not there fails. A cap_cmim holds its charge on an
+    inner node behind 55 mohm, which a preset of its plate alone leaves at 0 V, so the inner node
+    of every cap_cmim on a preset node is preset with it.
+    """
+    corner = deck.corner
+    hierarchy = deck.hierarchy()
+    bias = Deck(f"tram-line front-end bias at {corner.name}", corner)
+    bias.add("vsupply supply 0 {vdd}", "xtia in out supply 0 tia", "xreplica ref supply 0 tia_replica")
+    point = operating_point(bias, "frontend_bias", ["in", "out", "ref", "xtia.pg", "xreplica.pg"])
+
+    presets = {}
+
+    def preset(path, value):
+        node = hierarchy.node(path)
+        presets[node] = value
+        for inner in hierarchy.cap_inner_nodes(node):
+            presets[inner] = value
+
+    for node in lines:
+        preset(node, point["in"])
     for node, output, instance in tias:
-        presets += [(node, point["in"]), (output, point["out"])]
-        presets += [(f"{instance}.pg", point["xtia.pg"]), (f"{instance}.xc1.1", point["xtia.pg"])]
+        preset(node, point["in"])
+        preset(output, point["out"])
+        preset(f"{instance}.pg", point["xtia.pg"])
     for node, instance in replicas:
-        frontend = instance.rpartition(".")[0]
-        presets += [(node, point["ref"]), (f"{instance}.xc2.1", point["ref"]),
-                    (f"{frontend}.xdecouple.1", point["ref"])]
-        presets += [(f"{instance}.pg", point["xreplica.pg"]), (f"{instance}.xc1.1", point["xreplica.pg"])]
-    return presets
+        preset(node, point["ref"])
+        preset(f"{instance}.pg", point["xreplica.pg"])
+    return list(presets.items())
 
 
 def line_nodes(instance):
@@ -228,7 +243,8 @@ def settled_clock(corner, name):
     """
     lines = line_nodes("xwire_clock") + ["pad_clock_tx"]
     lines += [f"{side}_clock_{end}" for side in "ab" for end in ("tx", "rx")]
-    presets = dict(bias_points(corner, [("pad_clock_rx", "tia_out", "xtia")], [], lines))
+    presets = dict(bias_points(clock_front_deck(corner, CLOCK_SETTLE_RUN, {}), [("pad_clock_rx", "tia_out", "xtia")],
+                               [], lines))
     presets.update({f"xbuffer.{node}": corner.vdd / 2 for node in CORRECTOR_NODES})
     period = 2 * UI
 
@@ -282,17 +298,8 @@ def lane_deck(corner, codes, data_levels, data_times, count, corrector=None, cel
         deck.add(f"{name} {node} 0 {{{level}}}")
     # the pull-up gates of the tias and the replica settle through their dividers over about
     # 200 ns, so they start at the operating point of the cell alone, with the lines at its level
-    if cells is None:
-        if corrector is None:
-            raise SimulationError("the lane needs the clock front's settled presets")
-        lines = [node for wire in ("data", "clock") for node in line_nodes(f"xlane.xwire_{wire}")]
-        lines += [f"xlane.pad_{wire}_tx" for wire in ("data", "clock")]
-        lines += [f"{side}_{wire}_{end}" for side in "ab" for wire in ("data", "clock") for end in ("tx", "rx")]
-        presets = dict(bias_points(corner, [("xlane.pad_data_rx", "tia_out", "xlane.xbit.xfrontend.xtia"),
-                                            ("xlane.pad_clock_rx", "xlane.xclock.tia_out", "xlane.xclock.xtia")],
-                                   [("ref", "xlane.xbit.xfrontend.xreplica")], lines))
-        presets.update(corrector)
-        deck.add(*ic_lines(list(presets.items())))
+    if cells is None and corrector is None:
+        raise SimulationError("the lane needs the clock front's settled presets")
 
     # data and forwarded clock, through kit inverters from edges of 30 ps
     inverted = [vdd_tx - level for level in data_levels]
@@ -325,6 +332,18 @@ def lane_deck(corner, codes, data_levels, data_times, count, corrector=None, cel
              "+ clk_250 clk_125 tia_out ref",
              "+ a_data_tx b_data_tx a_data_rx b_data_rx a_clock_tx b_clock_tx a_clock_rx b_clock_rx",
              "+ vdd_tx_data vdd_tx_clock vdd_bit vdd_clock 0 lane")
+
+    # the pull-up gates of the tias and the replica settle through their dividers over about
+    # 200 ns, so they start at the operating point of the cell alone, with the lines at its level
+    if cells is None:
+        lines = [node for wire in ("data", "clock") for node in line_nodes(f"xlane.xwire_{wire}")]
+        lines += [f"xlane.pad_{wire}_tx" for wire in ("data", "clock")]
+        lines += [f"{side}_{wire}_{end}" for side in "ab" for wire in ("data", "clock") for end in ("tx", "rx")]
+        presets = dict(bias_points(deck, [("xlane.pad_data_rx", "tia_out", "xlane.xbit.xfrontend.xtia"),
+                                          ("xlane.pad_clock_rx", "xlane.xclock.tia_out", "xlane.xclock.xtia")],
+                                   [("ref", "xlane.xbit.xfrontend.xreplica")], lines))
+        presets.update(corrector)
+        deck.add(*ic_lines(list(presets.items())))
     return deck
 
 

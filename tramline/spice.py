@@ -60,13 +60,26 @@ class Deck:
     def add(self, *lines):
         self.body.extend(lines)
 
+    def level_files(self):
+        """The hand-written levels, less any that the cell netlist defines itself (a drawn
+        block's extracted netlist), which ngspice would otherwise keep silently."""
+        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", (self.cells or self.corner.netlist).read_text(),
+                                 flags=re.M | re.I))
+        defined = {name.lower() for name in defined}
+        return [ROOT / "spice" / f"{level}.spice" for level in LEVELS if level not in defined]
+
+    def hierarchy(self):
+        """Node names of this deck's body as ngspice will give them."""
+        from tramline.netlist import deck_hierarchy
+        return deck_hierarchy([self.cells or self.corner.netlist, *self.level_files()], self.body)
+
     def text(self, analysis, saves, output, control=None):
         cells = self.cells or self.corner.netlist
         lines = [self.title,
                  f".include {self.corner.header}",
                  f".include {cells}",
                  f".include {stdcell_library()}"]
-        lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in LEVELS]
+        lines += [f".include {path}" for path in self.level_files()]
         lines += [f".param vdd={self.corner.vdd} vdd_tx={self.corner.vdd_tx}"]
         if self.klu:
             lines += [".option klu"]
