@@ -370,3 +370,46 @@ input buffer of delay_fine re-sized, the path after clk_buffer moves the odd sli
 -3.1, -0.6 and 3.2 ps at coarse tap 31 and by -2.1, 5.4 and 4.1 ps at tap 0 (typ, slow, fast,
 clock_chain without mismatch), against -3.1, -46.5 and -12.9 ps at tap 31 before. The taps are
 28 % longer, and every delay row is still met.
+
+Review of the trained lane
+--------------------------
+
+The lane trained on the model and held PRBS7 at every corner on the schematic. Its netlists,
+pending list, link cases and plots were then read, and a reviewer who had only the
+specification and the plan for the drawn front end broke that plan with the cases below. The
+rows T3 to T5 concern the layout and its compute and are not covered in this section yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test and state
+   * - T1
+     - The lane and the model's aperture run sample with clk_buffer's corrector unsettled. The
+       forwarded clock held its first bit for 2.5 ns and the runs ended within about 100 ns of
+       a start at half the supply, and the two slicers' decision offsets differed by 48.5 ps at
+       typ.
+     - high
+     - clock at its normal period from time zero, a settling run of the clock front inside each
+       bench, presets of its nodes at the same phase, vb's drift printed
+     - met at slow: 0 errors in 127 bits, vb moved -0.241 mV over the lane run and -0.663 mV over
+       the aperture run, clk to clkb held at 483 to 487 ps (doc/notes/clock.rst, start of the lane
+       and aperture runs). The 48.5 ps came from an even slicer whose decisions never changed in
+       the aperture window. typ and fast not run yet with the settled start.
+   * - T2
+     - An .ic on a node that the extracted netlist does not have, or a second rx_frontend,
+       passes with only an ngspice warning, so the drawn front end would lose its presets.
+     - high
+     - run_deck fails on both warnings; front-end presets take their names from the simulated
+       netlist; a level that the cell netlist defines is not included again
+     - tests/test_run_deck.py and tests/test_netlist.py pass. The offset bench and the model's
+       trim deck still instantiate the children, not rx_frontend.
+   * - T6
+     - The lane bench and the model import each other.
+     - low
+     - the lane's deck pieces moved into tramline.lane_deck, below both
+     - tests/test_layers.py: nothing in model/ imports tramline.lane

@@ -252,6 +252,33 @@ over the same window. clk_square's high time rose from 495 to 502 ps over the fi
 then held, so about 7 ps of start-up error remains in the first 14 ns. The decision offsets were
 57.0 ps (even, band 78 ps) and 57.5 ps (odd, band 31 ps).
 
+The lane at slow with the settled start (``signoff sim signoff/tram_line.toml lane --corner slow
+-j 1``, schematic with estimated wire loads, the code of commit 8be5437) settled its clock front in two runs
+of 300 ns in each of its two benches (vb 583.13 mV, -1.12 mV and then -0.30 mV over the last
+100 ns). vb then moved -0.663 mV over the aperture run and -0.241 mV over the lane run. The
+spacing from clk to clkb at the bit averaged 487.4, 483.5 and 486.3 ps over the three thirds of
+the lane run, where the earlier start moved it between 433 and 480 ps. The link parameters of
+that run carry a duty of -10.7 ps (-34.8 ps before) and decision offsets of 58.5 ps (even) and
+29.5 ps (odd). Their difference lies within the aperture run's resolution, because each
+slicer's transitions step 28 ps from one decision to the next and the offset is the centre of
+the step in which its decisions change.
+
+| figure | slow |
+|---|---|
+| errors in 127 compared bits | 0 |
+| eye at the TIA output (mV, UI) | 343.55, 0.9564 |
+| energy (pJ/b) | 2.934 |
+| sampling point against the eye centre, even and odd slicer (ps) | 11.4, -33.2 |
+| phase_error_ps | 10.8 |
+| trained codes of bit 15 (coarse, fine, trims) | 27, 0, 0, 0 |
+| vb_drift_mv, aperture_vb_drift_mv | -0.241, -0.663 |
+| margin at 1e-12, estimate (UI) | 0.869 |
+| training time on the link model (us) | 81.62 |
+| ngspice CPU of the aperture run and of the compared lane run (s) | 266.4, 689.7 |
+
+Each settling deck took about 55 CPU s a run of 300 ns at slow and about 1 to 2 s for each of
+its seven start runs, so the two benches add about 240 CPU s at slow.
+
 The even and odd decision offsets of the earlier aperture run
 """"""""""""""""""""""""""""""""""""""""""""""""""""""""""""""
 
