@@ -558,10 +558,11 @@ alone, and the energy is taken over the last PRBS7 period sent.
      - 839
      - 
 
-Figures from the lane bench of the sign-off run named in the README (schematic). The lane
-starts clk_buffer's corrector at half the supply and ends before it settles, so the two
-slicers' sampling points still carry the corrector's start-up duty error (lane_duty_start in
-signoff/pending).
+Figures from the lane bench of the sign-off run named in the README (schematic). That lane
+started clk_buffer's corrector at half the supply and ended before it settled, so the two
+slicers' sampling points carry the corrector's start-up duty error. The lane now starts from a
+settled clock front (clock note, start of the lane and aperture runs), and these figures have
+not been run again with it.
 
 
 Energy per bit by block

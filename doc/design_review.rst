@@ -303,8 +303,8 @@ figures and without simulation.
      - high
      - preset vb, avgp and avgn from one long settled run a corner (a make target), short runs
        in CI that fail on drift of vb
-     - not built. The lane still starts the corrector at half the supply, which stands in
-       signoff/pending as lane_duty_start.
+     - not built as a shared run. Each lane and aperture run now settles its own clock front
+       first and presets the corrector from it (T1 below).
    * - C3
      - A loop that equalises the high times of clk and clkb leaves the difference of the two
        split paths' delays in the spacing. A transmission gate that tracks an inverter to

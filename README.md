@@ -41,7 +41,7 @@ transient.
 | eye height at the TIA output against the replica (mV) | 457 | 346 | 541 | at least 80 at slow, extracted | transistor lane, schematic |
 | eye width at the TIA output (UI) | 0.971 | 0.962 | 0.975 | at least 0.55 at slow, extracted | transistor lane, schematic |
 | energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.76 | 2.96 | 5.27 | at most 7 at typ, extracted | transistor lane, schematic |
-| sampling point against the eye centre, worse slicer (ps) | 35.6 | 20.4 | 5.9 |  | lane clock edges plus the model's aperture run; the duty corrector is not settled in these runs (lane_duty_start in signoff/pending) |
+| sampling point against the eye centre, worse slicer (ps) | 35.6 | 20.4 | 5.9 |  | lane clock edges plus the model's aperture run; the duty corrector is not settled in these runs, which predate the settled start of doc/notes/clock.rst |
 | statistical eye height over the transistor eye | 0.990 | 0.978 | 1.006 | 0.8 to 1.2 | model against the transistor lane, noise and jitter off |
 | statistical eye width over the transistor eye | 1.008 | 1.004 | 1.006 | 0.8 to 1.2 | model against the transistor lane |
 | AMI eye height over the transistor eye | 0.971 | 0.923 | 1.012 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the transistor lane |
