@@ -79,3 +79,18 @@ def test_level_that_the_cells_define_is_not_included(tmp_path):
     cells.write_text(CELLS + FLAT)
     names = [path.name for path in Deck("t", corner).level_files()]
     assert "rx_frontend.spice" not in names and "lane.spice" in names
+
+
+def test_cells_reached_through_includes(tmp_path):
+    (tmp_path / "tia.spice").write_text(CELLS)
+    (tmp_path / "frontend.spice").write_text(FLAT)
+    cells = tmp_path / "cells.spice"
+    cells.write_text('* cells\n.include "tia.spice"\n.include ' + str(tmp_path / "frontend.spice") + "\n")
+    corner = Corner("typ", 1.2, 1.2, 25, tmp_path / "header.spice", cells, tmp_path)
+    deck = Deck("t", corner)
+    assert "rx_frontend.spice" not in [path.name for path in deck.level_files()]
+    deck.add(*TOP)
+    assert deck.hierarchy().node("xfrontend.xtia.pg") == "xfrontend.xtia_pg"
+    cells.write_text('.include "missing.spice"\n')
+    with pytest.raises(NetlistError):
+        deck.level_files()

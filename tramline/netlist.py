@@ -16,6 +16,24 @@ class Subcircuit:
     nodes: set = field(default_factory=set)
 
 
+def read_with_includes(path, depth=0):
+    """A SPICE file's text with every .include replaced by the file that it names."""
+    path = Path(path)
+    if depth > 8:
+        raise NetlistError(f"{path}: includes nested too deeply")
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            target = Path(words[1].strip().strip("'\""))
+            lines.append(read_with_includes(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def logical_lines(text):
     """Lines of a SPICE file with continuations joined and comments dropped, in lower case."""
     lines = []
@@ -131,4 +149,4 @@ class Hierarchy:
 
 
 def deck_hierarchy(files, top_lines):
-    return Hierarchy(parse([Path(path).read_text() for path in files]), top_lines)
+    return Hierarchy(parse([read_with_includes(path) for path in files]), top_lines)

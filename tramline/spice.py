@@ -63,7 +63,8 @@ class Deck:
     def level_files(self):
         """The hand-written levels, less any that the cell netlist defines itself (a drawn
         block's extracted netlist), which ngspice would otherwise keep silently."""
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", (self.cells or self.corner.netlist).read_text(),
+        from tramline.netlist import read_with_includes
+        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", read_with_includes(self.cells or self.corner.netlist),
                                  flags=re.M | re.I))
         defined = {name.lower() for name in defined}
         return [ROOT / "spice" / f"{level}.spice" for level in LEVELS if level not in defined]
