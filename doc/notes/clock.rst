@@ -263,18 +263,26 @@ that run carry a duty of -10.7 ps (-34.8 ps before) and decision offsets of 58.5
 slicer's transitions step 28 ps from one decision to the next and the offset is the centre of
 the step in which its decisions change.
 
-| figure | slow |
-|---|---|
-| errors in 127 compared bits | 0 |
-| eye at the TIA output (mV, UI) | 343.55, 0.9564 |
-| energy (pJ/b) | 2.934 |
-| sampling point against the eye centre, even and odd slicer (ps) | 11.4, -33.2 |
-| phase_error_ps | 10.8 |
-| trained codes of bit 15 (coarse, fine, trims) | 27, 0, 0, 0 |
-| vb_drift_mv, aperture_vb_drift_mv | -0.241, -0.663 |
-| margin at 1e-12, estimate (UI) | 0.869 |
-| training time on the link model (us) | 81.62 |
-| ngspice CPU of the aperture run and of the compared lane run (s) | 266.4, 689.7 |
+The same command at typ (code of commit d5fb4a0, whose decks equal those of 8be5437) settled
+in one run of 300 ns (vb 617.55 mV, -0.58 mV over the last 100 ns). The spacing from clk to
+clkb averaged 493.1, 493.3 and 494.6 ps over the thirds of the lane run, where CI on 6fef363
+moved it from 470 to 494 ps, and the link parameters carry a duty of -7.1 ps (-20.3 ps before)
+and decision offsets of 57.0 and 57.5 ps (93.0 and 44.5 ps before).
+
+| figure | typ | slow |
+|---|---|---|
+| errors in 127 compared bits | 0 | 0 |
+| eye at the TIA output (mV, UI) | 459.24, 0.9713 | 343.55, 0.9564 |
+| energy (pJ/b) | 3.756 | 2.934 |
+| sampling point against the eye centre, even and odd slicer (ps) | -10.3, -16.3 | 11.4, -33.2 |
+| phase_error_ps | 13.3 | 10.8 |
+| trained codes of bit 15 (coarse, fine, trims) | 5, 6, 0, 0 | 27, 0, 0, 0 |
+| vb_drift_mv, aperture_vb_drift_mv | -0.100, -0.238 | -0.241, -0.663 |
+| margin at 1e-12, estimate (UI) | 0.888 | 0.869 |
+| training time on the link model (us) | 82.07 | 81.62 |
+| ngspice CPU of the aperture run and of the compared lane run (s) | 237.6, 752.8 | 266.4, 689.7 |
+
+The fast corner was not run with the settled start.
 
 Each settling deck took about 55 CPU s a run of 300 ns at slow and about 1 to 2 s for each of
 its seven start runs, so the two benches add about 240 CPU s at slow.
