@@ -396,11 +396,10 @@ rows T3 to T5 concern the layout and its compute and are not covered in this sec
      - high
      - clock at its normal period from time zero, a settling run of the clock front inside each
        bench, presets of its nodes at the same phase, vb's drift printed
-     - met at typ and slow: 0 errors in 127 bits, vb moved -0.100 and -0.241 mV over the lane
-       runs, clk to clkb held within 2 ps at typ and 4 ps at slow over the thirds of each run
-       (doc/notes/clock.rst, start of the lane and aperture runs). The 48.5 ps came from an even
-       slicer whose decisions never changed in the aperture window. fast not run yet with the
-       settled start.
+     - met at every corner on the schematic: 0 errors in 127 bits, vb moved -0.100, -0.241 and
+       0.074 mV over the lane runs at typ, slow and fast, and clk to clkb held within 4 ps over
+       the thirds of each run (doc/notes/clock.rst, start of the lane and aperture runs). The
+       48.5 ps came from an even slicer whose decisions never changed in the aperture window.
    * - T2
      - An .ic on a node that the extracted netlist does not have, or a second rx_frontend,
        passes with only an ngspice warning, so the drawn front end would lose its presets.

@@ -263,26 +263,31 @@ that run carry a duty of -10.7 ps (-34.8 ps before) and decision offsets of 58.5
 slicer's transitions step 28 ps from one decision to the next and the offset is the centre of
 the step in which its decisions change.
 
-The same command at typ (code of commit d5fb4a0, whose decks equal those of 8be5437) settled
-in one run of 300 ns (vb 617.55 mV, -0.58 mV over the last 100 ns). The spacing from clk to
+The same command at typ and fast (code of commit d5fb4a0 and dc68920, whose decks equal those
+of 8be5437) settled in one run of 300 ns (vb 617.55 mV and 653.34 mV, -0.58 and -0.14 mV over
+the last 100 ns). At fast the spacing averaged 501.5, 501.9 and 502.8 ps over the thirds of the
+lane run and the duty in the link parameters is 1.7 ps (-10.7 ps before). The spacing from clk to
 clkb averaged 493.1, 493.3 and 494.6 ps over the thirds of the lane run, where CI on 6fef363
 moved it from 470 to 494 ps, and the link parameters carry a duty of -7.1 ps (-20.3 ps before)
 and decision offsets of 57.0 and 57.5 ps (93.0 and 44.5 ps before).
 
-| figure | typ | slow |
-|---|---|---|
-| errors in 127 compared bits | 0 | 0 |
-| eye at the TIA output (mV, UI) | 459.24, 0.9713 | 343.55, 0.9564 |
-| energy (pJ/b) | 3.756 | 2.934 |
-| sampling point against the eye centre, even and odd slicer (ps) | -10.3, -16.3 | 11.4, -33.2 |
-| phase_error_ps | 13.3 | 10.8 |
-| trained codes of bit 15 (coarse, fine, trims) | 5, 6, 0, 0 | 27, 0, 0, 0 |
-| vb_drift_mv, aperture_vb_drift_mv | -0.100, -0.238 | -0.241, -0.663 |
-| margin at 1e-12, estimate (UI) | 0.888 | 0.869 |
-| training time on the link model (us) | 82.07 | 81.62 |
-| ngspice CPU of the aperture run and of the compared lane run (s) | 237.6, 752.8 | 266.4, 689.7 |
+| figure | typ | slow | fast |
+|---|---|---|---|
+| errors in 127 compared bits | 0 | 0 | 0 |
+| eye at the TIA output (mV, UI) | 459.24, 0.9713 | 343.55, 0.9564 | 548.28, 0.9753 |
+| energy (pJ/b) | 3.756 | 2.934 | 5.298 |
+| sampling point against the eye centre, even and odd slicer (ps) | -10.3, -16.3 | 11.4, -33.2 | -0.8, -11.8 |
+| phase_error_ps | 13.3 | 10.8 | 6.2 |
+| decision offsets, even and odd (ps) | 57.0, 57.5 | 58.5, 29.5 | 36.0, 23.0 |
+| trained codes of bit 15 (coarse, fine, trims) | 5, 6, 0, 0 | 27, 0, 0, 0 | 14, 4, 0, 0 |
+| vb_drift_mv, aperture_vb_drift_mv | -0.100, -0.238 | -0.241, -0.663 | 0.074, 0.537 |
+| margin at 1e-12, estimate (UI) | 0.888 | 0.869 | 0.912 |
+| training time on the link model (us) | 82.07 | 81.62 | 81.65 |
+| ngspice CPU of the aperture run and of the compared lane run (s) | 237.6, 752.8 | 266.4, 689.7 | 285.4, 799.7 |
 
-The fast corner was not run with the settled start.
+The link cases in tests/cases and the AMI view were rebuilt from the model bench of the same
+code (``make views``, ``make link-cases``). On them the logic bench (``signoff sim
+signoff/tram_line.toml logic -j 1``) keeps its one listed miss, transmit_offset at 41.50 mV.
 
 Each settling deck took about 55 CPU s a run of 300 ns at slow and about 1 to 2 s for each of
 its seven start runs, so the two benches add about 240 CPU s at slow.
