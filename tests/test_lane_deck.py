@@ -51,3 +51,13 @@ def test_every_handed_node_has_a_lane_name():
     assert "xbuffer.vb" in handed and "xbuffer.xcb.1" in handed
     assert all(name.startswith("xlane.") for name in handed.values())
     assert len(set(handed.values())) == len(handed)
+
+
+def test_largest_start_error_in_both_orders():
+    nodes = ("xbuffer.vb", "xbuffer.avgp")
+    assert lane_deck.largest_error({"xbuffer.vb": 0.2e-3, "xbuffer.avgp": -0.5e-3}, nodes) == "xbuffer.avgp"
+    assert lane_deck.largest_error({"xbuffer.vb": -0.5e-3, "xbuffer.avgp": 0.2e-3}, nodes) == "xbuffer.vb"
+    # a node outside the judged set never wins
+    assert lane_deck.largest_error({"xbuffer.vb": 0.1e-3, "xbuffer.avgp": 0.0, "xbuffer.a": 5e-3}, nodes) == "xbuffer.vb"
+    with pytest.raises(SimulationError):
+        lane_deck.largest_error({"xbuffer.vb": 0.1e-3}, nodes)

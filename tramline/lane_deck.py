@@ -202,6 +202,14 @@ CLOCK_START_LIMIT = 0.1e-3
 CLOCK_START_RUNS = 10
 
 
+def largest_error(error, nodes):
+    """The node of nodes whose error has the largest magnitude; every node must have one."""
+    missing = [node for node in nodes if node not in error]
+    if missing or not nodes:
+        raise SimulationError(f"no start error for {', '.join(missing) or 'any node'}")
+    return max(nodes, key=lambda node: abs(error[node]))
+
+
 def clock_front_run(corner, run_name, stop, presets):
     """Every node of the clock front once a clock period, from a run of clock_front_deck."""
     period = 2 * UI
@@ -264,7 +272,7 @@ def settled_clock(corner, name):
     for attempt in range(1, CLOCK_START_RUNS + 1):
         _, nodes = clock_front_run(corner, f"{name}_start_{attempt}", 2 * period, presets)
         error = {node: float(nodes[node][-1]) - target[node] for node in CLOCK_FRONT_SLOW}
-        worst = max(CLOCK_FRONT_JUDGED, key=lambda node: abs(error[node]))
+        worst = largest_error(error, CLOCK_FRONT_JUDGED)
         print(f"# {name}_start_{attempt}: two periods from the presets end {error[worst] * 1e3:+.3f} mV "
               f"from the settled state on {worst} (avgp {error['xbuffer.avgp'] * 1e3:+.3f}, "
               f"avgn {error['xbuffer.avgn'] * 1e3:+.3f}, vb {error['xbuffer.vb'] * 1e3:+.3f}, "
