@@ -3,7 +3,6 @@ import pytest
 
 from tramline import lane_deck
 from tramline.spice import SimulationError
-from tramline.timing import crossings
 
 VDD = 1.2
 UI = 500e-12
