@@ -60,13 +60,27 @@ class Deck:
     def add(self, *lines):
         self.body.extend(lines)
 
+    def level_files(self):
+        """The hand-written levels, less any that the cell netlist defines itself (a drawn
+        block's extracted netlist), which ngspice would otherwise keep silently."""
+        from tramline.netlist import read_with_includes
+        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", read_with_includes(self.cells or self.corner.netlist),
+                                 flags=re.M | re.I))
+        defined = {name.lower() for name in defined}
+        return [ROOT / "spice" / f"{level}.spice" for level in LEVELS if level not in defined]
+
+    def hierarchy(self):
+        """Node names of this deck's body as ngspice will give them."""
+        from tramline.netlist import deck_hierarchy
+        return deck_hierarchy([self.cells or self.corner.netlist, *self.level_files()], self.body)
+
     def text(self, analysis, saves, output, control=None):
         cells = self.cells or self.corner.netlist
         lines = [self.title,
                  f".include {self.corner.header}",
                  f".include {cells}",
                  f".include {stdcell_library()}"]
-        lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in LEVELS]
+        lines += [f".include {path}" for path in self.level_files()]
         lines += [f".param vdd={self.corner.vdd} vdd_tx={self.corner.vdd_tx}"]
         if self.klu:
             lines += [".option klu"]
@@ -116,6 +130,18 @@ def printed_voltages(log, nodes):
     return values
 
 
+# ngspice only warns on these and runs on: a preset lost on a renamed node, or a second
+# definition of a subcircuit that silently keeps the first
+IGNORED_BY_NGSPICE = ("ic on non-existent node", "nodeset on non-existent node", "redefinition of .subckt")
+
+
+def fatal_line(line):
+    lowered = line.strip().lower()
+    return (lowered.startswith(("error", "fatal")) or "simulation(s) aborted" in lowered
+            or "timestep too small" in lowered
+            or (lowered.startswith("warning") and any(text in lowered for text in IGNORED_BY_NGSPICE)))
+
+
 def run_deck(workdir, name):
     """Run ngspice on NAME.sp in workdir; return its log, or raise if the run failed."""
     deck_path = workdir / f"{name}.sp"
@@ -133,9 +159,7 @@ def run_deck(workdir, name):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"# ngspice {name}: {cpu:.1f} CPU s", flush=True)
     text = log.read_text(errors="replace")
-    fatal = [line for line in text.splitlines()
-             if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-             or "timestep too small" in line.lower()]
+    fatal = [line for line in text.splitlines() if fatal_line(line)]
     if result.returncode != 0 or fatal:
         detail = "; ".join(fatal[:3]) or f"exit {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
