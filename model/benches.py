@@ -4,7 +4,7 @@ import resource
 import numpy as np
 
 from tramline import lane_deck, prbs
-from tramline.spice import Deck, SimulationError, run, run_deck
+from tramline.spice import Deck, SimulationError, frontend_node, run, run_deck
 from tramline.stimulus import UI, code_bits, code_drivers, kit_inverter, pwl_points, pwl_source, trim_bits
 from tramline.timing import crossings
 from tramline.wrdata import read_wrdata
@@ -241,8 +241,7 @@ def data_deck(corner, victim, neighbour_a, neighbour_b, oe_off_at):
                  f"xesd_{side}_rx {side}_rx vdd_neighbour 0 pad_esd")
     deck.add(*code_drivers("trim", TRIM_NODES, trim_bits(0), "vsrc_rx", corner.vdd))
     lines = lane_deck.line_nodes("xwire") + ["pad_tx", "a_tx", "b_tx", "a_rx", "b_rx"]
-    deck.add(*lane_deck.bias_presets(corner, [("pad_rx", "tia_out", "xfrontend.xtia")], [("ref", "xfrontend.xreplica")],
-                                lines))
+    deck.add(*lane_deck.bias_presets(corner, [], [("pad_rx", "tia_out", "ref", "xfrontend")], lines))
     deck.add("xdriver din oe pad_tx vdd_tx_data 0 tx_driver",
              "xesd_tx pad_tx vdd_tx_data 0 pad_esd",
              "xwire a_tx pad_tx b_tx a_rx pad_rx b_rx 0 interposer",
@@ -350,26 +349,33 @@ TRIM_CLEAR = (0.85e-9, 0.95e-9)
 
 
 TRIM_TRANSIMPEDANCE = 220.0
-TRIM_BIAS_NODES = ["in{}", "tia{}", "xtia{}.pg", "ref{}", "xreplica{}.pg"]
+ODD_PINS = " ".join("level_high" if bit else "level_low" for bit in trim_bits(0))
+
+
+def frontend_pins(index, even_pins, odd_pins, clock, clock_b):
+    return [f"xfrontend{index} in{index} tia{index} ref{index} {clock} {clock_b} {even_pins} {odd_pins}",
+            f"+ q{index} qb{index} q_odd{index} qb_odd{index} sup 0 rx_frontend"]
 
 
 def trim_bias(corner, guesses):
-    """Operating point of each front end's tia and replica at its first level, without the slicers."""
+    """Operating point of each front end at its first level, with its slicers in reset."""
     deck = Deck(f"tram-line model: trim bias at {corner.name}", corner)
     supplies(deck, ("sup", "vdd"))
+    netlist = deck.netlist()
+    inner = [frontend_node(netlist, path) for path in ("xtia.pg", "xreplica.pg")]
+    low = " ".join(["0"] * 7)
     for index, guess in enumerate(guesses):
         deck.add(f"iinput{index} 0 in{index} dc {guess / TRIM_TRANSIMPEDANCE:.6e}",
-                 f"xtia{index} in{index} tia{index} sup 0 tia",
-                 f"xreplica{index} ref{index} sup 0 tia_replica",
-                 f"xdecouple{index} ref{index} 0 cap_cmim w=20e-6 l=20e-6 m=1")
-    nodes = [node.format(index) for index in range(len(guesses)) for node in TRIM_BIAS_NODES]
+                 *frontend_pins(index, low, low, "0", "0"))
+    nodes = [node.format(index) for index in range(len(guesses))
+             for node in ["in{}", "tia{}", "ref{}", *(f"xfrontend{{}}.{name}" for name in inner)]]
     log = run_control(deck, "trim_bias", ["op", *(f"print v({node})" for node in nodes)])
     return {node: printed(log, f"v({node})") for node in nodes}
 
 
 def trim_deck(corner, codes, guesses, half_window, steps, bias):
-    """One receive front end for each code (tia, replica with its decoupling, one slicer), as
-    rx_frontend places them, with the tia's input driven by a bench current.
+    """One rx_frontend for each code, its even slicer at the code and its odd slicer at code 0 on
+    clkb, with the tia's input driven by a bench current.
 
     The current is level_k / 220 ohm. A bench integrator moves level_k after every decision by
     half the previous step, down after a one and up after a zero, so every slicer runs its own
@@ -408,27 +414,25 @@ def trim_deck(corner, codes, guesses, half_window, steps, bias):
              kit_inverter("clock_b", "clock_fan", "clock_mid", "sup", 16))
     initial = []
     for index, code in enumerate(codes):
-        # each slicer has its own driver and clock_split as in rx_bit, with the deserialiser's clock
-        # input beside it and the odd side's slicer and deserialiser on clkb; a shared buffer slowed
-        # the edge and moved the trip point by 23 mV at slow, and splits on one node fight through
-        # their pass gates
+        # each front end has its own driver and clock_split as in rx_bit, with the deserialisers'
+        # clock inputs beside its slicers; a shared buffer slowed the edge and moved the trip point
+        # by 23 mV at slow, and splits on one node fight through their pass gates
         deck.add(kit_inverter(f"clock{index}_a", f"clock{index}_n", "clock_fan", "sup", 4),
                  kit_inverter(f"clock{index}_b", f"clock{index}_fine", f"clock{index}_n", "sup", 8),
                  f"xclock{index}_split clock{index}_fine clock{index} clock{index}_b clock{index}_mid sup 0 clock_split",
                  f"cclock{index} clock{index} 0 15f",
-                 f"cclock{index}_b clock{index}_b 0 55f")
+                 f"cclock{index}_b clock{index}_b 0 15f")
         pins = " ".join("level_high" if bit else "level_low" for bit in trim_bits(code))
         deck.add(f"clevel{index} level{index} 0 1",
                  f"bstep{index} 0 level{index} i=-v(update)*tanh(20*(v(q{index})-v(qb{index})))",
                  f"binput{index} 0 in{index} i=v(level{index})/{TRIM_TRANSIMPEDANCE:g}",
-                 f"xtia{index} in{index} tia{index} sup 0 tia",
-                 f"xreplica{index} ref{index} sup 0 tia_replica",
-                 f"xdecouple{index} ref{index} 0 cap_cmim w=20e-6 l=20e-6 m=1",
-                 f"xslicer{index} ref{index} tia{index} clock{index} {pins} q{index} qb{index} sup 0 slicer",
+                 *frontend_pins(index, pins, ODD_PINS, f"clock{index}", f"clock{index}_b"),
                  f"sclear_q{index} q{index} 0 clear 0 clear_switch",
                  f"sclear_qb{index} qb{index} sup clear 0 clear_switch",
                  kit_inverter(f"load_q{index}", f"load_q{index}_out", f"q{index}", "sup", 1),
-                 kit_inverter(f"load_qb{index}", f"load_qb{index}_out", f"qb{index}", "sup", 1))
+                 kit_inverter(f"load_qb{index}", f"load_qb{index}_out", f"qb{index}", "sup", 1),
+                 kit_inverter(f"load_q_odd{index}", f"load_q_odd{index}_out", f"q_odd{index}", "sup", 1),
+                 kit_inverter(f"load_qb_odd{index}", f"load_qb_odd{index}_out", f"qb_odd{index}", "sup", 1))
         initial.append(f"v(level{index})={guesses[index]:.6f}")
     for start in range(0, len(initial), 8):
         deck.add(".ic " + " ".join(initial[start:start + 8]))
@@ -437,7 +441,7 @@ def trim_deck(corner, codes, guesses, half_window, steps, bias):
     # common mode 35 mV low and still moving during the bisection at slow
     nodesets = [f"v({node})={value:.6f}" for node, value in bias.items()]
     nodesets += [f"v({name}{index})={level:g}" for index in range(len(codes))
-                 for name, level in (("q", 0), ("qb", corner.vdd))]
+                 for name, level in (("q", 0), ("qb", corner.vdd), ("q_odd", 0), ("qb_odd", corner.vdd))]
     for start in range(0, len(nodesets), 8):
         deck.add(".nodeset " + " ".join(nodesets[start:start + 8]))
     return deck

@@ -44,7 +44,7 @@ def test_deck_starts_from_bias_and_clears_q():
     bias = {"ref0": 0.5679, "xtia0.pg": 0.4657}
     deck = benches.trim_deck(corner(), [-63], [0.1323], 0.1, 3, bias)
     text = "\n".join(deck.body)
-    assert ".nodeset v(ref0)=0.567900 v(xtia0.pg)=0.465700 v(q0)=0 v(qb0)=1.14" in text
+    assert ".nodeset v(ref0)=0.567900 v(xtia0.pg)=0.465700 v(q0)=0 v(qb0)=1.14 v(q_odd0)=0 v(qb_odd0)=1.14" in text
     assert ".ic v(level0)=0.132300" in text
     assert "sclear_q0 q0 0 clear 0 clear_switch" in text
     assert "sclear_qb0 qb0 sup clear 0 clear_switch" in text

@@ -226,6 +226,7 @@ def test_report_prints_magnitudes(capsys):
     result.residual, result.window, result.margin = -1.25e-3, (-1.5e-3, -1.0e-3), 0.25e-3
     front_end = FrontEnd(slicer)
     front_end.cpu = 1.0
+    front_end.transimpedance = 220.0
     offset.report(result, front_end, 0.5)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
                    and not line.startswith("#"))
@@ -313,3 +314,19 @@ def test_the_clock_count_is_limited():
     front_end.cycle = offset.MAX_CLOCKS - 1
     with pytest.raises(SearchError, match="clocks"):
         front_end.evaluate(0, 0.0)
+
+
+def test_transimpedance_of_a_known_shift():
+    assert offset.transimpedance(-0.010, 0.012, 1e-4) == pytest.approx(220.0)
+
+
+@pytest.mark.parametrize("zero, shifted", [(0.012, -0.010), (0.0, 0.0), (0.0, 0.044), (0.0, float("nan"))])
+def test_transimpedance_of_the_wrong_sign_or_size_fails(zero, shifted):
+    with pytest.raises(SimulationError, match="transimpedance"):
+        offset.transimpedance(zero, shifted, 1e-4)
+
+
+def test_a_lost_preset_or_second_subcircuit_fails():
+    for line in ("Warning: ic on non-existent node x1_m", "Warning: redefinition of .subckt rx_frontend"):
+        with pytest.raises(SimulationError):
+            check_log([line])

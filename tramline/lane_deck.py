@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from tramline import prbs
+from tramline import prbs, spice
 from tramline.spice import Deck, SimulationError, operating_point, run, run_deck
 from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bits, kit_inverter,
                                code_bits, trim_bits, code_drivers)
@@ -55,29 +55,46 @@ class Codes:
         return 8 * self.coarse + self.fine
 
 
-def bias_presets(corner, tias, replicas, lines=()):
-    """.ic lines that start each tia (input node, output node, instance) and replica (output node,
-    instance) at the operating point of the cell alone, and the nodes of lines at the tia's input
-    level."""
-    return ic_lines(bias_points(corner, tias, replicas, lines))
+def bias_presets(corner, tias, frontends, lines=()):
+    """.ic lines that start each tia (input node, output node, instance) and each rx_frontend
+    (input node, output node, ref node, instance) at the operating point of the cell alone, and
+    the nodes of lines at the input level."""
+    return ic_lines(bias_points(corner, tias, frontends, lines))
 
 
-def bias_points(corner, tias, replicas, lines=()):
+# nodes of rx_frontend that hold its bias, by their schematic names; a cap_cmim holds its charge
+# on an inner node behind 55 mohm, which a preset of its plate alone leaves at 0 V
+FRONTEND_BIAS = {"xtia.pg": "pg", "xtia.xc1.1": "pg", "xreplica.pg": "replica_pg",
+                 "xreplica.xc1.1": "replica_pg", "xreplica.xc2.1": "ref", "xdecouple.1": "ref"}
+
+
+def bias_points(corner, tias, frontends=(), lines=()):
     deck = Deck(f"tram-line front-end bias at {corner.name}", corner)
-    deck.add("vsupply supply 0 {vdd}", "xtia in out supply 0 tia", "xreplica ref supply 0 tia_replica")
-    nodes = ["in", "out", "ref", "xtia.pg", "xreplica.pg"]
+    deck.add("vsupply supply 0 {vdd}")
+    nodes = []
+    if tias:
+        deck.add("xtia in out supply 0 tia")
+        nodes += ["in", "out", "xtia.pg"]
+    inner = {}
+    if frontends:
+        netlist = deck.netlist()
+        inner = {path: spice.frontend_node(netlist, path) for path in FRONTEND_BIAS}
+        deck.add("xfrontend frontend_in frontend_out frontend_ref 0 0 " + " ".join(["0"] * 14)
+                 + " q_even qb_even q_odd qb_odd supply 0 rx_frontend")
+        nodes += ["frontend_in", "frontend_out", "frontend_ref"]
+        nodes += list(dict.fromkeys(f"xfrontend.{inner[path]}" for path in ("xtia.pg", "xreplica.pg")))
     point = operating_point(deck, "frontend_bias", nodes)
-    # a cap_cmim holds its charge on an inner node behind 55 mohm, which a preset of its plate
-    # alone leaves at 0 V
-    presets = [(node, point["in"]) for node in lines]
+
+    level = point["frontend_in"] if frontends else point.get("in")
+    presets = [(node, level) for node in lines]
     for node, output, instance in tias:
         presets += [(node, point["in"]), (output, point["out"])]
         presets += [(f"{instance}.pg", point["xtia.pg"]), (f"{instance}.xc1.1", point["xtia.pg"])]
-    for node, instance in replicas:
-        frontend = instance.rpartition(".")[0]
-        presets += [(node, point["ref"]), (f"{instance}.xc2.1", point["ref"]),
-                    (f"{frontend}.xdecouple.1", point["ref"])]
-        presets += [(f"{instance}.pg", point["xreplica.pg"]), (f"{instance}.xc1.1", point["xreplica.pg"])]
+    for node, output, reference, instance in frontends:
+        levels = {"pg": point[f"xfrontend.{inner['xtia.pg']}"],
+                  "replica_pg": point[f"xfrontend.{inner['xreplica.pg']}"], "ref": point["frontend_ref"]}
+        presets += [(node, point["frontend_in"]), (output, point["frontend_out"]), (reference, levels["ref"])]
+        presets += [(f"{instance}.{inner[path]}", levels[source]) for path, source in FRONTEND_BIAS.items()]
     return presets
 
 
@@ -288,9 +305,8 @@ def lane_deck(corner, codes, data_levels, data_times, count, corrector=None, cel
         lines = [node for wire in ("data", "clock") for node in line_nodes(f"xlane.xwire_{wire}")]
         lines += [f"xlane.pad_{wire}_tx" for wire in ("data", "clock")]
         lines += [f"{side}_{wire}_{end}" for side in "ab" for wire in ("data", "clock") for end in ("tx", "rx")]
-        presets = dict(bias_points(corner, [("xlane.pad_data_rx", "tia_out", "xlane.xbit.xfrontend.xtia"),
-                                            ("xlane.pad_clock_rx", "xlane.xclock.tia_out", "xlane.xclock.xtia")],
-                                   [("ref", "xlane.xbit.xfrontend.xreplica")], lines))
+        presets = dict(bias_points(corner, [("xlane.pad_clock_rx", "xlane.xclock.tia_out", "xlane.xclock.xtia")],
+                                   [("xlane.pad_data_rx", "tia_out", "ref", "xlane.xbit.xfrontend")], lines))
         presets.update(corrector)
         deck.add(*ic_lines(list(presets.items())))
 

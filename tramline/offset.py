@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tramline.spice import ROOT, Corner, SimulationError, stdcell_library
+from tramline.spice import IGNORED_BY_NGSPICE, Corner, SimulationError, level_files, stdcell_library
 from tramline.stimulus import trim_bits
 
 PERIOD = 1e-9
@@ -20,8 +20,10 @@ CHANGE_AFTER = 0.62e-9
 # the trip points already move by half a millivolt between 10 and 20 ps, and 40 ps gave the
 # decisions of the 20 ps run at every clock for three quarters of its CPU
 MAX_STEP = 40e-12
-SETTLE_CYCLES = 1
-MAX_CLOCKS = 60
+SETTLE_CYCLES = 2
+MAX_CLOCKS = 62
+# the slicer inputs are read this long before a clock edge, once the last kickback has settled
+PROBE_BEFORE = 50e-12
 
 UNTRIMMED_STEP = 4e-3
 UNTRIMMED_RESOLUTION = 2e-3
@@ -32,8 +34,12 @@ INPUT_LIMIT = 0.2
 CODE_LIMIT = 63
 CODE_GUESS_MV = 1.5
 SHARE_SLACK = 2
+CALIBRATION_LEVEL = 20e-3
+NOMINAL_TRANSIMPEDANCE = 220.0
+TRANSIMPEDANCE_RANGE = (100.0, 400.0)
 
 TRIM_NODES = [f"trim{bit}" for bit in range(6, -1, -1)]
+ODD_TRIM_NODES = [f"trim_odd{bit}" for bit in range(6, -1, -1)]
 FATAL = ("error", "fatal", "simulation(s) aborted", "timestep too small", "singular matrix")
 
 
@@ -233,42 +239,59 @@ def check_log(lines):
         lowered = text.strip().lower()
         if lowered.startswith(FATAL[:2]) or any(word in lowered for word in FATAL[2:]):
             raise SimulationError(f"ngspice: {text.strip()}")
+        if lowered.startswith("warning") and any(word in lowered for word in IGNORED_BY_NGSPICE):
+            raise SimulationError(f"ngspice: {text.strip()}")
+
+
+def transimpedance(zero, shifted, current):
+    """Slicer input (ref less tia_out) per ampere into the tia's input, from its values at no
+    current and at current."""
+    if not current:
+        raise SimulationError("no calibration current")
+    ohms = (shifted - zero) / current
+    if not (math.isfinite(ohms) and TRANSIMPEDANCE_RANGE[0] <= ohms <= TRANSIMPEDANCE_RANGE[1]):
+        raise SimulationError(f"transimpedance of {ohms:.1f} ohm from the bench current, outside "
+                              f"{TRANSIMPEDANCE_RANGE[0]:g} to {TRANSIMPEDANCE_RANGE[1]:g} ohm")
+    return ohms
 
 
 # front end deck
 
-def deck_text(corner, title="offset of the slicer with the line in high impedance", options=""):
+def deck_text(corner, title="offset of the even slicer with the line in high impedance", options=""):
     vdd = corner.vdd
+    levels = [path for path in level_files(corner.netlist) if path.stem in ("rx_frontend", "clock_split")]
     lines = [title,
              f".include {corner.header}",
              f".include {corner.netlist}",
              f".include {stdcell_library()}",
+             *(f".include {path}" for path in levels),
              f".param vdd={vdd}",
              "vsupply vdd 0 {vdd}",
              "",
-             "* line in high impedance, front end as in rx_frontend with one slicer",
+             "* line in high impedance, the bench current into the tia's input",
              "xpad line vdd 0 pad_esd",
-             "xtia line tia_out vdd 0 tia",
-             "xreplica reference vdd 0 tia_replica",
-             "xdecouple reference 0 cap_cmim w=20e-6 l=20e-6 m=1",
-             "vshift inp reference pwl(0 0)",
-             "xslicer inp tia_out clk " + " ".join(TRIM_NODES) + " q qb vdd 0 slicer",
+             "iinput 0 line pwl(0 0)",
+             "xfrontend line tia_out reference clk clkb " + " ".join(TRIM_NODES + ODD_TRIM_NODES),
+             "+ q qb q_odd qb_odd vdd 0 rx_frontend",
              "xdeser q clk load_en deser3 deser2 deser1 deser0 vdd 0 deser4",
+             "xdeser_odd q_odd clkb load_en odd3 odd2 odd1 odd0 vdd 0 deser4",
              "",
              "* clock split of rx_bit, then controls through kit inverters",
              f"vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_RISE * 1e12:g}p {EDGE * 1e12:g}p "
              f"{EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e12:g}p {PERIOD * 1e12:g}p)",
-             f".include {ROOT / 'spice' / 'clock_split.spice'}",
              "xclock clock_source clk clkb clock_mid vdd 0 clock_split",
              "vload load_en_n 0 {vdd}",
              "xload load_en load_en_n vdd 0 sg13g2_inv_1"]
     for node, bit in zip(TRIM_NODES, trim_bits(0)):
         lines.append(f"v{node} {node}_n 0 pwl(0 {vdd * (1 - bit):.6g})")
         lines.append(f"x{node} {node} {node}_n vdd 0 sg13g2_inv_1")
+    for node, bit in zip(ODD_TRIM_NODES, trim_bits(0)):
+        lines.append(f"v{node} {node}_n 0 {vdd * (1 - bit):.6g}")
+        lines.append(f"x{node} {node} {node}_n vdd 0 sg13g2_inv_1")
     lines += ["",
               f".option {options}" if options else "",
-              ".nodeset v(q)=0 v(qb)={vdd}",
-              ".save v(q) v(qb)",
+              ".nodeset v(q)=0 v(qb)={vdd} v(q_odd)=0 v(qb_odd)={vdd}",
+              ".save v(q) v(qb) v(reference) v(tia_out)",
               ".end", ""]
     return "\n".join(lines)
 
@@ -325,7 +348,10 @@ class FrontEnd:
         self.code = 0
         self.previous = None
         self.level = 0.0
-        self.inputs = Source("vshift", 0.0)
+        self.inputs = Source("iinput", 0.0)
+        self.transimpedance = NOMINAL_TRANSIMPEDANCE
+        self.slicer_input = None
+        self.started = False
         self.bits = [Source(f"v{node}", corner.vdd * (1 - bit)) for node, bit in zip(TRIM_NODES, trim_bits(0))]
         self._start()
 
@@ -385,29 +411,38 @@ class FrontEnd:
             raise SimulationError(f"ngspice holds no vector {name}")
         return info.contents.real[info.contents.length - 1]
 
-    def _advance(self):
-        """Run to the read instant of the next cycle and return the slicer's decision there."""
-        self.cycle += 1
-        until = CLOCK_RISE + self.cycle * PERIOD + READ_AFTER
-        before = cpu_seconds()
+    def _run_to(self, instant, latest):
         self._command("delete all")
-        self._command(f"stop when time > {until:.6e}")
-        if self.cycle == 0:
+        self._command(f"stop when time > {instant:.6e}")
+        if not self.started:
             stop = CLOCK_RISE + (MAX_CLOCKS + 1) * PERIOD
             self._command(f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}")
+            self.started = True
         else:
             self._command("resume")
-        self.cpu += cpu_seconds() - before
         self._flush()
         time = self._last("time")
-        if not until <= time < until + PERIOD / 4:
-            raise SimulationError(f"transient stopped at {time:.4e} s, not just after {until:.4e} s")
+        if not instant <= time <= latest:
+            raise SimulationError(f"transient stopped at {time:.4e} s, not between {instant:.4e} and {latest:.4e} s")
+
+    def _advance(self):
+        """Run to the read instant of the next cycle and return the slicer's decision there. The
+        slicer's inputs are kept from just before the clock edge."""
+        self.cycle += 1
+        rise = CLOCK_RISE + self.cycle * PERIOD
+        before = cpu_seconds()
+        try:
+            self._run_to(rise - PROBE_BEFORE, rise)
+            self.slicer_input = self._last("reference") - self._last("tia_out")
+            self._run_to(rise + READ_AFTER, rise + READ_AFTER + PERIOD / 4)
+        finally:
+            self.cpu += cpu_seconds() - before
         return decision(self._last("q"), self._last("qb"), self.corner.vdd)
 
     def _set(self, code, level):
         start = CLOCK_RISE + self.cycle * PERIOD + CHANGE_AFTER
         changed = []
-        if self.inputs.move(level, start):
+        if self.inputs.move(level / self.transimpedance, start):
             changed.append(self.inputs)
         for source, bit in zip(self.bits, trim_bits(code)):
             if source.move(self.corner.vdd * (1 - bit), start):
@@ -417,9 +452,17 @@ class FrontEnd:
         self.code, self.level = code, level
 
     def settle(self):
+        """Clocks at no input, then one at a calibration level, whose shift at the slicer inputs
+        sets the transimpedance that turns every later level into the bench current."""
         for _ in range(SETTLE_CYCLES):
             high, _ = self._advance()
             self.previous = int(high)
+        zero = self.slicer_input
+        self._set(0, CALIBRATION_LEVEL)
+        high, _ = self._advance()
+        self.previous = int(high)
+        current = CALIBRATION_LEVEL / self.transimpedance
+        self.transimpedance = transimpedance(zero, self.slicer_input, current)
 
     def evaluate(self, code, level):
         """Decision of one clock at trim code and input offset (V, inp above the replica)."""
@@ -526,6 +569,7 @@ def report(result, front_end, calibration_cpu):
               f"{(low - result.margin) * 1e3:+.2f} and high at {(high + result.margin) * 1e3:+.2f} mV "
               f"after either decision")
         print(f"memory_bound_mv = {result.memory_bound * 1e3:.2f}")
+    print(f"# transimpedance from the bench current to the slicer inputs: {front_end.transimpedance:.1f} ohm")
     print(f"clocks = {len(front_end.clocks)}")
     unresolved = check_resolved(front_end.clocks)
     print(f"# {unresolved} of {len(front_end.clocks)} decisions unresolved at the read")

@@ -5,8 +5,11 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tramline.netlist import Netlist, NodeError
+
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["interposer", "rx_frontend", "clock_split", "rx_bit", "rx_clock", "lane"]
+FRONTEND_SCHEMATIC = ROOT / "build" / "cells" / "rx_frontend.spice"
 
 
 class SimulationError(RuntimeError):
@@ -60,13 +63,16 @@ class Deck:
     def add(self, *lines):
         self.body.extend(lines)
 
+    def netlist(self):
+        return simulated_netlist(self.cells or self.corner.netlist)
+
     def text(self, analysis, saves, output, control=None):
         cells = self.cells or self.corner.netlist
         lines = [self.title,
                  f".include {self.corner.header}",
                  f".include {cells}",
                  f".include {stdcell_library()}"]
-        lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in LEVELS]
+        lines += [f".include {path}" for path in level_files(cells)]
         lines += [f".param vdd={self.corner.vdd} vdd_tx={self.corner.vdd_tx}"]
         if self.klu:
             lines += [".option klu"]
@@ -81,6 +87,38 @@ class Deck:
                   ".endc",
                   ".end", ""]
         return "\n".join(lines)
+
+
+def level_files(cells):
+    """The project's SPICE levels that a deck on cells includes. A level that cells already defines
+    (rx_frontend, once extracted) is left out, because ngspice would keep the first definition."""
+    try:
+        defined = Netlist.from_files([cells])
+    except NodeError as error:
+        raise SimulationError(str(error)) from None
+    return [ROOT / "spice" / f"{level}.spice" for level in LEVELS if not defined.defines(level)]
+
+
+def simulated_netlist(cells):
+    """Every subcircuit that a deck on cells simulates."""
+    try:
+        return Netlist.from_files([cells, *level_files(cells)])
+    except NodeError as error:
+        raise SimulationError(str(error)) from None
+
+
+def frontend_node(netlist, path):
+    """rx_frontend's name of the schematic's node path (xtia.pg, xreplica.xc2.1) in netlist. A flat
+    extraction takes its devices' inner nodes through the LVS schematic."""
+    try:
+        return netlist.node("rx_frontend", path)
+    except NodeError as error:
+        if not FRONTEND_SCHEMATIC.is_file():
+            raise SimulationError(f"{error}, and no schematic {FRONTEND_SCHEMATIC} to look it up in") from None
+    try:
+        return netlist.node("rx_frontend", path, Netlist.from_files([FRONTEND_SCHEMATIC]))
+    except NodeError as error:
+        raise SimulationError(str(error)) from None
 
 
 def run(deck, name, analysis, saves):
