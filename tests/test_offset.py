@@ -282,7 +282,7 @@ class Clocked(offset.FrontEnd):
 
     def __init__(self, trip):
         self.trip, self.cycle, self.code, self.level, self.previous = trip, 0, 0, 0.0, 0
-        self.clocks, self.moves = [], []
+        self.clocks, self.moves, self.slicer_input = [], [], 0.0
 
     def _set(self, code, level):
         self.moves.append((code, level))

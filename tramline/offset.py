@@ -472,7 +472,7 @@ class FrontEnd:
             raise SearchError(f"more than {MAX_CLOCKS} clocks")
         self._set(code, level)
         high, resolved = self._advance()
-        self.clocks.append((code, level, int(high), int(resolved)))
+        self.clocks.append((code, level, int(high), int(resolved), self.slicer_input))
         self.previous = int(high)
         return high
 
@@ -603,9 +603,9 @@ def main(argv=None):
         check_resolved(front_end.clocks)
     finally:
         with open(corner.workdir / "clocks.txt", "w") as handle:
-            handle.write("code input_mv high resolved\n")
-            for code, level, *flags in front_end.clocks:
-                handle.write(f"{code} {level * 1e3:.4f} " + " ".join(str(flag) for flag in flags) + "\n")
+            handle.write("code input_mv high resolved slicer_input_mv\n")
+            for code, level, high, resolved, slicer_input in front_end.clocks:
+                handle.write(f"{code} {level * 1e3:.4f} {high} {resolved} {slicer_input * 1e3:.4f}\n")
         print(f"# ngspice {front_end.cpu:.2f} CPU s for {len(front_end.clocks)} clocks")
     report(result, front_end, sum(spent))
     if result.status != "ok":
