@@ -4,7 +4,8 @@ import resource
 import numpy as np
 
 from tramline import lane_deck, prbs
-from tramline.spice import Deck, SimulationError, frontend_node, run, run_deck
+from tramline.netlist import NetlistError
+from tramline.spice import Deck, SimulationError, run, run_deck
 from tramline.stimulus import UI, code_bits, code_drivers, kit_inverter, pwl_points, pwl_source, trim_bits
 from tramline.timing import crossings
 from tramline.wrdata import read_wrdata
@@ -240,8 +241,6 @@ def data_deck(corner, victim, neighbour_a, neighbour_b, oe_off_at):
                  f"xesd_{side}_tx {side}_tx vdd_neighbour 0 pad_esd",
                  f"xesd_{side}_rx {side}_rx vdd_neighbour 0 pad_esd")
     deck.add(*code_drivers("trim", TRIM_NODES, trim_bits(0), "vsrc_rx", corner.vdd))
-    lines = lane_deck.line_nodes("xwire") + ["pad_tx", "a_tx", "b_tx", "a_rx", "b_rx"]
-    deck.add(*lane_deck.bias_presets(corner, [], [("pad_rx", "tia_out", "ref", "xfrontend")], lines))
     deck.add("xdriver din oe pad_tx vdd_tx_data 0 tx_driver",
              "xesd_tx pad_tx vdd_tx_data 0 pad_esd",
              "xwire a_tx pad_tx b_tx a_rx pad_rx b_rx 0 interposer",
@@ -249,6 +248,9 @@ def data_deck(corner, victim, neighbour_a, neighbour_b, oe_off_at):
              "vslicer_clock slicer_clock 0 0",
              f"xfrontend pad_rx tia_out ref slicer_clock slicer_clock {TRIM_PINS} {TRIM_PINS}",
              "+ q_even qb_even q_odd qb_odd vdd_bit 0 rx_frontend")
+    lines = lane_deck.line_nodes("xwire") + ["pad_tx", "a_tx", "b_tx", "a_rx", "b_rx"]
+    deck.add(*lane_deck.bias_presets(deck, [("pad_rx", "tia_out", "xfrontend.xtia")], [("ref", "xfrontend.xreplica")],
+                                     lines))
     return deck
 
 
@@ -361,14 +363,17 @@ def trim_bias(corner, guesses):
     """Operating point of each front end at its first level, with its slicers in reset."""
     deck = Deck(f"tram-line model: trim bias at {corner.name}", corner)
     supplies(deck, ("sup", "vdd"))
-    netlist = deck.netlist()
-    inner = [frontend_node(netlist, path) for path in ("xtia.pg", "xreplica.pg")]
     low = " ".join(["0"] * 7)
     for index, guess in enumerate(guesses):
         deck.add(f"iinput{index} 0 in{index} dc {guess / TRIM_TRANSIMPEDANCE:.6e}",
                  *frontend_pins(index, low, low, "0", "0"))
-    nodes = [node.format(index) for index in range(len(guesses))
-             for node in ["in{}", "tia{}", "ref{}", *(f"xfrontend{{}}.{name}" for name in inner)]]
+    try:
+        hierarchy = deck.hierarchy()
+        nodes = [node for index in range(len(guesses))
+                 for node in [f"in{index}", f"tia{index}", f"ref{index}",
+                              *(hierarchy.node(f"xfrontend{index}.{path}") for path in ("xtia.pg", "xreplica.pg"))]]
+    except NetlistError as error:
+        raise SimulationError(f"trim bias: {error}") from None
     log = run_control(deck, "trim_bias", ["op", *(f"print v({node})" for node in nodes)])
     return {node: printed(log, f"v({node})") for node in nodes}
 

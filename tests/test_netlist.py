@@ -2,107 +2,114 @@ from pathlib import Path
 
 import pytest
 
-from tramline.netlist import Netlist, NodeError, spice_number
+from tramline.netlist import Hierarchy, NetlistError, deck_hierarchy, parse, read_texts
+from tramline.spice import Corner, Deck
 
-CASES = Path(__file__).parent / "cases"
-HIERARCHY = CASES / "frontend_hierarchy.spice"
-FLAT = CASES / "frontend_flat.spice"
-
-# schematic path, name in the hierarchy, name in the flat extraction
-NODES = [("xtia.pg", "xtia.pg", "xtia_pg"),
-         ("xtia.xc1.1", "xtia.xc1.1", "x12.1"),
-         ("xreplica.pg", "xreplica.pg", "xreplica_pg"),
-         ("xreplica.xc1.1", "xreplica.xc1.1", "x8.1"),
-         ("xreplica.xc2.1", "xreplica.xc2.1", "x9.1"),
-         ("xdecouple.1", "xdecouple.1", "x7.1"),
-         ("tia_out", "tia_out", "tia_out")]
-
-
-@pytest.mark.parametrize("path, hierarchical, flat", NODES)
-def test_node_in_the_hierarchy(path, hierarchical, flat):
-    assert Netlist.from_files([HIERARCHY]).node("rx_frontend", path) == hierarchical
-
-
-@pytest.mark.parametrize("path, hierarchical, flat", NODES)
-def test_node_in_the_flat_extraction(path, hierarchical, flat):
-    schematic = Netlist.from_files([HIERARCHY])
-    assert Netlist.from_files([FLAT]).node("rx_frontend", path, schematic) == flat
-
-
-def test_flat_netlist_through_an_include():
-    netlist = Netlist.from_files([CASES / "frontend_netlist.spice"])
-    assert netlist.defines("rx_frontend") and netlist.defines("pad_esd")
-    assert netlist.node("RX_FRONTEND", "XTIA.PG") == "xtia_pg"
-
-
-@pytest.mark.parametrize("path", ["xtia.pgx", "xtia.xc9.1", "xtia.xc1.2", "xmissing.pg", "nothing"])
-def test_missing_node_in_the_hierarchy_fails(path):
-    with pytest.raises(NodeError):
-        Netlist.from_files([HIERARCHY]).node("rx_frontend", path)
+CELLS = """
+.subckt tia in out vdd vss
+XM1 out pg vdd vdd sg13_lv_pmos w=14u l=0.18u ng=7 m=8
+XR2 pg in vss rppd w=0.5e-6 l=72e-6 m=1 b=0
+XC1 pg in cap_cmim w=30e-6 l=120e-6 m=1
+.ends
+.subckt tia_replica out vdd vss
+XM1 out pg vdd vdd sg13_lv_pmos w=14u l=0.18u ng=7 m=2
+XC1 pg out cap_cmim w=30e-6 l=30e-6 m=1
+XC2 out vss cap_cmim w=36e-6 l=36e-6 m=1
+.ends
+"""
+HIERARCHICAL = """
+.subckt rx_frontend in tia_out ref vdd vss
+xtia in tia_out vdd vss tia
+xreplica ref vdd vss tia_replica
+xdecouple ref vss cap_cmim w=20e-6 l=20e-6 m=1
+.ends rx_frontend
+"""
+# an extracted block: flat, the children's nodes joined with '_', its own device names
+FLAT = """
+.subckt rx_frontend in tia_out ref vdd vss
+X0 tia_out xtia_pg vdd vdd sg13_lv_pmos w=14u l=0.18u ng=7 m=8
+X1 xtia_pg in cap_cmim w=30e-6 l=120e-6 m=1
+X2 ref xreplica_pg vdd vdd sg13_lv_pmos w=14u l=0.18u ng=7 m=2
+X3 xreplica_pg ref cap_cmim w=30e-6 l=30e-6 m=1
+X4 ref vss cap_cmim w=36e-6 l=36e-6 m=1
+X5 ref
++ vss cap_cmim w=20e-6 l=20e-6 m=1
+.ends
+"""
+TOP = ["xfrontend pad tia_out ref supply 0 rx_frontend"]
 
 
-@pytest.mark.parametrize("path", ["xtia.pgx", "xtia.xc9.1", "xtia.xm1.1", "xmissing.pg"])
-def test_missing_node_in_the_flat_extraction_fails(path):
-    schematic = Netlist.from_files([HIERARCHY])
-    with pytest.raises(NodeError):
-        Netlist.from_files([FLAT]).node("rx_frontend", path, schematic)
+def test_hierarchical_names():
+    hierarchy = Hierarchy(parse([CELLS, HIERARCHICAL]), TOP)
+    assert hierarchy.node("xfrontend.xtia.pg") == "xfrontend.xtia.pg"
+    assert hierarchy.cap_inner_nodes("xfrontend.xtia.pg") == ["xfrontend.xtia.xc1.1"]
+    assert sorted(hierarchy.cap_inner_nodes("ref")) == ["xfrontend.xdecouple.1", "xfrontend.xreplica.xc2.1"]
+    assert hierarchy.node("REF") == "ref"
 
 
-def test_inner_node_without_the_schematic_fails():
-    with pytest.raises(NodeError):
-        Netlist.from_files([FLAT]).node("rx_frontend", "xtia.xc1.1")
+def test_flat_extracted_names():
+    hierarchy = Hierarchy(parse([CELLS, FLAT]), TOP)
+    assert hierarchy.node("xfrontend.xtia.pg") == "xfrontend.xtia_pg"
+    assert hierarchy.node("xfrontend.xreplica.pg") == "xfrontend.xreplica_pg"
+    assert hierarchy.cap_inner_nodes("xfrontend.xtia_pg") == ["xfrontend.x1.1"]
+    assert sorted(hierarchy.cap_inner_nodes("ref")) == ["xfrontend.x4.1", "xfrontend.x5.1"]
 
 
-def test_two_matching_devices_fail():
-    text = FLAT.read_text().replace("X9 ref vss cap_cmim l=36u w=36u", "X9 ref vss cap_cmim l=20u w=20u")
-    with pytest.raises(NodeError, match="2 devices"):
-        Netlist([text]).node("rx_frontend", "xdecouple.1", Netlist.from_files([HIERARCHY]))
+def test_missing_node_fails():
+    for text in (HIERARCHICAL, FLAT):
+        hierarchy = Hierarchy(parse([CELLS, text]), TOP)
+        with pytest.raises(NetlistError):
+            hierarchy.node("xfrontend.xtia.gate")
+        with pytest.raises(NetlistError):
+            hierarchy.node("xfrontend.xslicer.pg")
 
 
-def test_a_plate_of_another_size_is_not_taken():
-    text = FLAT.read_text().replace("X12 xtia_pg in cap_cmim l=30u w=0.12m", "X12 xtia_pg in cap_cmim l=30u w=0.06m")
-    with pytest.raises(NodeError, match="0 devices"):
-        Netlist([text]).node("rx_frontend", "xtia.xc1.1", Netlist.from_files([HIERARCHY]))
+def test_garbled_netlists_fail():
+    with pytest.raises(NetlistError, match="twice"):
+        parse([CELLS, HIERARCHICAL, HIERARCHICAL])
+    with pytest.raises(NetlistError):
+        parse([".subckt a x y\nr1 x y 1k\n"])
+    with pytest.raises(NetlistError):
+        Hierarchy(parse([CELLS, HIERARCHICAL]), ["xfrontend pad tia_out rx_frontend"])
 
 
-def test_missing_cell_and_file_fail(tmp_path):
-    with pytest.raises(NodeError):
-        Netlist.from_files([HIERARCHY]).node("rx_backend", "xtia.pg")
-    with pytest.raises(NodeError):
-        Netlist.from_files([tmp_path / "none.spice"])
-
-
-def test_subcircuit_defined_twice_fails():
-    with pytest.raises(NodeError, match="twice"):
-        Netlist.from_files([HIERARCHY, FLAT])
-
-
-@pytest.mark.parametrize("text, value", [("0.12m", 1.2e-4), ("30u", 3e-5), ("120e-6", 1.2e-4),
-                                         ("2meg", 2e6), ("4.8175e-16", 4.8175e-16)])
-def test_spice_numbers(text, value):
-    assert spice_number(text) == pytest.approx(value)
-
-
-def test_garbled_number_fails():
-    with pytest.raises(ValueError):
-        spice_number("w30u")
-
-
-def deck_includes(tmp_path, cells_text):
-    from tramline.spice import Corner, Deck
+def test_level_that_the_cells_define_is_not_included(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(cells_text)
-    corner = Corner("typ", 1.2, 1.2, 25.0, tmp_path / "header.spice", cells, tmp_path)
-    return [line for line in Deck("levels", corner).text(".op", [], "out.txt").splitlines()
-            if line.startswith(".include") and "/spice/" in line]
+    cells.write_text(CELLS)
+    corner = Corner("typ", 1.2, 1.2, 25, tmp_path / "header.spice", cells, tmp_path)
+    assert any(path.name == "rx_frontend.spice" for path in Deck("t", corner).level_files())
+    cells.write_text(CELLS + FLAT)
+    names = [path.name for path in Deck("t", corner).level_files()]
+    assert "rx_frontend.spice" not in names and "lane.spice" in names
 
 
-def test_deck_on_an_extracted_front_end_leaves_its_level_out(tmp_path):
-    included = deck_includes(tmp_path, FLAT.read_text())
-    assert not any(line.endswith("rx_frontend.spice") for line in included)
-    assert any(line.endswith("rx_bit.spice") for line in included)
+# a signoff cell netlist: the schematic cells by .include, the extracted block inline
+CASES = Path(__file__).parent / "cases"
 
 
-def test_deck_on_the_leaf_cells_includes_the_front_end(tmp_path):
-    included = deck_includes(tmp_path, ".subckt tia in out vdd vss\n.ends\n")
-    assert any(line.endswith("/spice/rx_frontend.spice") for line in included)
+def test_included_files_are_read():
+    hierarchy = deck_hierarchy([CASES / "frontend_netlist.spice"], TOP)
+    assert hierarchy.node("xfrontend.xtia.pg") == "xfrontend.xtia_pg"
+    assert hierarchy.cap_inner_nodes("xfrontend.xtia_pg") == ["xfrontend.x12.1"]
+    assert sorted(hierarchy.cap_inner_nodes("ref")) == ["xfrontend.x7.1", "xfrontend.x9.1"]
+    assert hierarchy.cap_inner_nodes("xfrontend.xreplica_pg") == ["xfrontend.x8.1"]
+
+
+def test_hierarchy_of_the_schematic_cells():
+    hierarchy = deck_hierarchy([CASES / "frontend_hierarchy.spice"], TOP)
+    assert hierarchy.node("xfrontend.xreplica.pg") == "xfrontend.xreplica.pg"
+    assert hierarchy.cap_inner_nodes("xfrontend.xreplica.pg") == ["xfrontend.xreplica.xc1.1"]
+
+
+def test_missing_include_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text('.include "absent.spice"\n')
+    with pytest.raises(NetlistError, match="not found"):
+        read_texts([netlist])
+
+
+def test_level_that_an_included_file_defines_is_not_included(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'.include "{CASES / "frontend_netlist.spice"}"\n')
+    corner = Corner("typ", 1.2, 1.2, 25, tmp_path / "header.spice", cells, tmp_path)
+    assert "rx_frontend.spice" not in [path.name for path in Deck("t", corner).level_files()]

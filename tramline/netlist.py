@@ -1,184 +1,161 @@
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# inner node of a kit subcircuit that the netlists do not define: the cap_cmim's series resistor
-# leaves its charge on node 1, behind the plate
-KIT_INNER = {"cap_cmim": "1"}
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-            "f": 1e-15}
-SIZE_TOLERANCE = 0.01
+CAP = "cap_cmim"
 
 
-class NodeError(LookupError):
+class NetlistError(ValueError):
     pass
-
-
-def plate(parameters):
-    try:
-        return sorted(spice_number(parameters[key]) for key in ("w", "l"))
-    except KeyError:
-        raise NodeError(f"a device without w and l: {parameters}") from None
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    cell: str
-    parameters: dict
 
 
 @dataclass
 class Subcircuit:
     name: str
     ports: list
-    instances: dict = field(default_factory=dict)
-    nets: set = field(default_factory=set)
-
-    def has_net(self, net):
-        return net in self.nets or net in self.ports
+    instances: list = field(default_factory=list)
+    nodes: set = field(default_factory=set)
 
 
 def logical_lines(text):
+    """Lines of a SPICE file with continuations joined and comments dropped, in lower case."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
+        line = raw.split(";")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation without a line: {raw!r}")
+            lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line.strip())
-    return lines
+    return [line.lower() for line in lines]
 
 
-class Netlist:
-    """Subcircuits of the netlist files that a deck includes, for names of nodes inside them."""
+def instance_pins(tokens):
+    """Nodes and subcircuit of an x line: the words before the first parameter."""
+    words = []
+    for token in tokens[1:]:
+        if "=" in token or token == "params:":
+            break
+        words.append(token)
+    if len(words) < 2:
+        raise NetlistError(f"instance {tokens[0]} names no subcircuit")
+    return words[:-1], words[-1]
 
-    def __init__(self, texts):
-        self.subcircuits = {}
-        for text in texts:
-            self._read(text)
 
-    @classmethod
-    def from_files(cls, paths):
-        texts, seen = [], set()
-
-        def load(path):
-            path = Path(path).resolve()
-            if path in seen:
-                return
-            seen.add(path)
-            if not path.is_file():
-                raise NodeError(f"netlist {path} not found")
-            text = path.read_text(errors="replace")
-            texts.append(text)
-            for line in logical_lines(text):
-                if line.lower().startswith(".include"):
-                    load((path.parent / line.split(None, 1)[1].strip().strip("'\"")))
-
-        for path in paths:
-            load(path)
-        return cls(texts)
-
-    def _read(self, text):
-        current = None
+def parse(texts):
+    """Subcircuits of the given SPICE texts by name; a name defined twice is an error."""
+    subcircuits = {}
+    current = None
+    for text in texts:
         for line in logical_lines(text):
-            tokens = line.lower().split()
-            keyword = tokens[0]
-            if keyword == ".subckt":
-                ports = [token for token in tokens[2:] if "=" not in token]
-                current = Subcircuit(tokens[1], ports)
-                if current.name in self.subcircuits:
-                    raise NodeError(f"subcircuit {current.name} defined twice")
-                self.subcircuits[current.name] = current
-            elif keyword == ".ends":
+            tokens = line.split()
+            if tokens[0] == ".subckt":
+                if current is not None:
+                    raise NetlistError(f"subcircuit {tokens[1]} inside {current.name}")
+                ports = [token for token in tokens[2:] if "=" not in token and token != "params:"]
+                if tokens[1] in subcircuits:
+                    raise NetlistError(f"subcircuit {tokens[1]} defined twice")
+                current = Subcircuit(tokens[1], ports, nodes=set(ports))
+                subcircuits[tokens[1]] = current
+            elif tokens[0] == ".ends":
+                if current is None:
+                    raise NetlistError(".ends without .subckt")
                 current = None
-            elif current is None or keyword.startswith("."):
+            elif current is None or tokens[0].startswith("."):
                 continue
-            elif keyword.startswith("x"):
-                words = [token for token in tokens[1:] if "=" not in token]
-                parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
-                instance = Instance(keyword, words[:-1], words[-1], parameters)
-                current.instances[keyword] = instance
-                current.nets.update(instance.nodes)
-            elif keyword[0] in "rclvidbgefh" and len(tokens) >= 3:
-                current.nets.update(tokens[1:3])
+            elif tokens[0].startswith("x"):
+                pins, kind = instance_pins(tokens)
+                current.instances.append((tokens[0], pins, kind))
+                current.nodes.update(pins)
+            elif tokens[0][0] in "rclvidbefgh":
+                current.nodes.update(tokens[1:3])
+            elif tokens[0][0] in "mq":
+                current.nodes.update(tokens[1:5])
+    if current is not None:
+        raise NetlistError(f"subcircuit {current.name} has no .ends")
+    return subcircuits
 
-    def defines(self, cell):
-        return cell.lower() in self.subcircuits
 
-    def subcircuit(self, cell):
-        try:
-            return self.subcircuits[cell.lower()]
-        except KeyError:
-            raise NodeError(f"no subcircuit {cell} in the netlist") from None
+class Hierarchy:
+    """Node names as ngspice gives them in a deck whose top level holds the given instances."""
 
-    def node(self, cell, path, schematic=None):
-        """Name, inside an instance of cell, of the node that the schematic calls path (xtia.pg,
-        xtia.xc1.1).
+    def __init__(self, subcircuits, top_lines):
+        self.subcircuits = subcircuits
+        self.nodes = set()
+        self.caps = []
+        for line in logical_lines("\n".join(top_lines)):
+            tokens = line.split()
+            if tokens[0].startswith("x"):
+                pins, kind = instance_pins(tokens)
+                self.nodes.update(pins)
+                self._enter(tokens[0], pins, kind)
 
-        A hierarchical netlist keeps the path. In a flat extraction a net x1/n is named x1_n, and
-        a kit device's inner node is found through the device of the same kind, terminals and
-        size in schematic, the hierarchical netlist that the extraction was matched against.
-        """
-        parts = path.lower().split(".")
-        subcircuit = self.subcircuit(cell)
-        if len(parts) == 1:
-            if subcircuit.has_net(parts[0]):
-                return parts[0]
-            raise NodeError(f"no node {path} in {cell}")
-        head, rest = parts[0], parts[1:]
-        instance = subcircuit.instances.get(head)
-        if instance is not None:
-            if instance.cell in self.subcircuits:
-                return f"{head}." + self.node(instance.cell, ".".join(rest))
-            if rest == [KIT_INNER.get(instance.cell)]:
-                return path.lower()
-            raise NodeError(f"no node {path} in {cell}: {head} is a {instance.cell}")
-        flat = "_".join(parts)
-        if subcircuit.has_net(flat):
-            return flat
-        if schematic is not None and parts[-1] == KIT_INNER.get(self._schematic_device(schematic, cell, parts[:-1])[0]):
-            return f"{self._flat_device(schematic, cell, parts[:-1])}.{parts[-1]}"
-        raise NodeError(f"no node {path} in {cell}, neither as {path} nor as {flat}")
+    def _enter(self, path, pins, kind):
+        if kind == CAP:
+            if len(pins) != 2:
+                raise NetlistError(f"{path}: a cap_cmim has two pins")
+            self.caps.append((path, pins[0]))
+            return
+        subcircuit = self.subcircuits.get(kind)
+        if subcircuit is None:
+            return
+        if len(pins) != len(subcircuit.ports):
+            raise NetlistError(f"{path}: {len(pins)} pins for the {len(subcircuit.ports)} ports of {kind}")
+        names = dict(zip(subcircuit.ports, pins))
+        for node in subcircuit.nodes - set(subcircuit.ports):
+            names[node] = f"{path}.{node}"
+            self.nodes.add(names[node])
+        names["0"] = "0"
+        for name, child_pins, child_kind in subcircuit.instances:
+            self._enter(f"{path}.{name}", [names.get(pin, pin) for pin in child_pins], child_kind)
 
-    @staticmethod
-    def _schematic_device(schematic, cell, parts):
-        """Kind, flat terminals and parameters of the device at parts in the schematic's cell."""
-        subcircuit = schematic.subcircuit(cell)
-        prefix, mapping = [], {}
-        for index, name in enumerate(parts):
-            instance = subcircuit.instances.get(name)
-            if instance is None:
-                raise NodeError(f"no device {'.'.join(parts)} in the schematic of {cell}")
-            if index == len(parts) - 1:
-                nodes = [mapping.get(node, "_".join(prefix + [node])) if prefix else node
-                         for node in instance.nodes]
-                return instance.cell, nodes, instance.parameters
-            child = schematic.subcircuit(instance.cell)
-            outer = [mapping.get(node, "_".join(prefix + [node])) if prefix else node for node in instance.nodes]
-            mapping = dict(zip(child.ports, outer))
-            prefix.append(name)
-            subcircuit = child
-        raise NodeError(f"no device path in {cell}")
+    def node(self, path):
+        """The simulated name of a node given by its hierarchical path, which in a flat
+        extracted child joins the child's instance and the node with '_' (x1.n becomes x1_n)."""
+        path = path.lower()
+        if path in self.nodes:
+            return path
+        parts = path.split(".")
+        for split in range(len(parts) - 1, 0, -1):
+            candidate = ".".join(parts[:split]) + "." + "_".join(parts[split:])
+            if candidate in self.nodes:
+                return candidate
+        raise NetlistError(f"no node {path} in the simulated netlist")
 
-    def _flat_device(self, schematic, cell, parts):
-        kind, nodes, parameters = self._schematic_device(schematic, cell, parts)
-        # the extraction may name a plate's sides the other way round
-        wanted = plate(parameters)
-        found = [instance.name for instance in self.subcircuit(cell).instances.values()
-                 if instance.cell == kind and instance.nodes == nodes
-                 and all(abs(size / goal - 1) <= SIZE_TOLERANCE for size, goal in zip(plate(instance.parameters), wanted))]
-        if len(found) != 1:
-            raise NodeError(f"{len(found)} devices in {cell} match {'.'.join(parts)} ({kind} "
-                            f"{' '.join(nodes)}, {parameters})")
-        return found[0]
+    def cap_inner_nodes(self, node):
+        """Inner node of every cap_cmim whose first plate is on node; the kit holds the charge
+        there, behind 55 mohm."""
+        return [f"{path}.1" for path, plus in self.caps if plus == node]
+
+
+def read_texts(files):
+    """Texts of the given SPICE files and of every file that they .include, each once; signoff's
+    cell netlist includes the schematic cells and holds an extracted block inline."""
+    texts, seen = [], set()
+
+    def read(path):
+        path = Path(path).resolve()
+        if path in seen:
+            return
+        seen.add(path)
+        if not path.is_file():
+            raise NetlistError(f"netlist {path} not found")
+        text = path.read_text(errors="replace")
+        texts.append(text)
+        for line in logical_lines(text):
+            if line.startswith(".include"):
+                read(path.parent / line.split(None, 1)[1].strip().strip("'\""))
+
+    for path in files:
+        read(path)
+    return texts
+
+
+def defined_subcircuits(files):
+    return set(parse(read_texts(files)))
+
+
+def deck_hierarchy(files, top_lines):
+    return Hierarchy(parse(read_texts(files)), top_lines)

@@ -5,11 +5,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tramline.netlist import Netlist, NodeError
-
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["interposer", "rx_frontend", "clock_split", "rx_bit", "rx_clock", "lane"]
-FRONTEND_SCHEMATIC = ROOT / "build" / "cells" / "rx_frontend.spice"
 
 
 class SimulationError(RuntimeError):
@@ -63,8 +60,13 @@ class Deck:
     def add(self, *lines):
         self.body.extend(lines)
 
-    def netlist(self):
-        return simulated_netlist(self.cells or self.corner.netlist)
+    def level_files(self):
+        return level_files(self.cells or self.corner.netlist)
+
+    def hierarchy(self):
+        """Node names of this deck's body as ngspice will give them."""
+        from tramline.netlist import deck_hierarchy
+        return deck_hierarchy([self.cells or self.corner.netlist, *self.level_files()], self.body)
 
     def text(self, analysis, saves, output, control=None):
         cells = self.cells or self.corner.netlist
@@ -72,7 +74,7 @@ class Deck:
                  f".include {self.corner.header}",
                  f".include {cells}",
                  f".include {stdcell_library()}"]
-        lines += [f".include {path}" for path in level_files(cells)]
+        lines += [f".include {path}" for path in self.level_files()]
         lines += [f".param vdd={self.corner.vdd} vdd_tx={self.corner.vdd_tx}"]
         if self.klu:
             lines += [".option klu"]
@@ -90,35 +92,14 @@ class Deck:
 
 
 def level_files(cells):
-    """The project's SPICE levels that a deck on cells includes. A level that cells already defines
-    (rx_frontend, once extracted) is left out, because ngspice would keep the first definition."""
+    """The hand-written levels, less any that the cell netlist defines itself (a drawn block's
+    extracted netlist), which ngspice would otherwise keep silently."""
+    from tramline.netlist import NetlistError, defined_subcircuits
     try:
-        defined = Netlist.from_files([cells])
-    except NodeError as error:
-        raise SimulationError(str(error)) from None
-    return [ROOT / "spice" / f"{level}.spice" for level in LEVELS if not defined.defines(level)]
-
-
-def simulated_netlist(cells):
-    """Every subcircuit that a deck on cells simulates."""
-    try:
-        return Netlist.from_files([cells, *level_files(cells)])
-    except NodeError as error:
-        raise SimulationError(str(error)) from None
-
-
-def frontend_node(netlist, path):
-    """rx_frontend's name of the schematic's node path (xtia.pg, xreplica.xc2.1) in netlist. A flat
-    extraction takes its devices' inner nodes through the LVS schematic."""
-    try:
-        return netlist.node("rx_frontend", path)
-    except NodeError as error:
-        if not FRONTEND_SCHEMATIC.is_file():
-            raise SimulationError(f"{error}, and no schematic {FRONTEND_SCHEMATIC} to look it up in") from None
-    try:
-        return netlist.node("rx_frontend", path, Netlist.from_files([FRONTEND_SCHEMATIC]))
-    except NodeError as error:
-        raise SimulationError(str(error)) from None
+        defined = defined_subcircuits([cells])
+    except NetlistError as error:
+        raise SimulationError(f"cell netlist {cells}: {error}") from None
+    return [ROOT / "spice" / f"{level}.spice" for level in LEVELS if level not in defined]
 
 
 def run(deck, name, analysis, saves):

@@ -11,7 +11,7 @@ XM1 out pg vdd vdd sg13_lv_pmos w=14u l=0.18u ng=7 m=2
 XC1 pg out cap_cmim w=30e-6 l=30e-6 m=1
 XC2 out vss cap_cmim w=36e-6 l=36e-6 m=1
 .ends
-.subckt rx_frontend in tia_out ref clk clkb
+.subckt rx_frontend in tia_out ref
 + vdd vss
 xtia in tia_out vdd vss tia
 xreplica ref vdd vss tia_replica

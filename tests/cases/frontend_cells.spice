@@ -1,0 +1,3 @@
+* schematic cells beside the extracted block
+.subckt pad_esd pad vdd vss
+.ends
