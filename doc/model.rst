@@ -51,9 +51,9 @@ prints its CPU seconds in the bench's log.
      - the data path held low, and a second front end at its quiescent point
      - output noise at the slicer input (.noise), the tia transfer from pad to slicer input
    * - trim_curve
-     - 21 front ends (tia, replica with its decoupling, one slicer with its own clock split),
-       the tia driven by a bench current, codes through kit inverters, outputs into kit
-       inverters
+     - 21 rx_frontend instances, each with its own clock split, the even slicer at the code
+       and the odd one at code 0 on clkb, the tia driven by a bench current, codes through kit
+       inverters, outputs into kit inverters
      - trip points by a parallel bisection, one decision a clock at 1 GHz
    * - clock_delays
      - delay_coarse, sixteen delay_fine at fine codes 0 to 15 with the clock split and its

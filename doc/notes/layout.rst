@@ -112,6 +112,18 @@ metal3 bus (M3.a) and where the ref landing met the end of its trunk (M4.b). Bot
 redrawn as overlapping rectangles, and the run after that left only the slicer cell's own
 errors, which its later revision removed.
 
+The extracted block was then simulated in the offset, trim, model and lane benches (lane
+note, the lane on the extracted front end). At slow its slicers no longer decide small inputs
+within the clock's high phase. The offset bench stopped on both samples of its first
+extracted run at the check of the accepted code, with decisions that flip from one clock to
+the next at the same input and up to half of them unresolved at the read (slicer note,
+offset bench). The model's trim deck on the extracted block at slow put the trip point at
+code 0 at +24.5 mV and gave a curve that is not monotonic on the negative side (code -16 at
+75.1 mV, -31 at 111.5 mV, -32 at 60.5 mV, -47 at 93.6 mV, -63 at 129.5 mV), with a largest
+step of 51 mV, where the schematic gives 5.9 mV. The cause is the wiring on the slicer's
+regenerating nodes (drains, latch nodes and tail at 5 to 10 times the estimate), which slows
+the latch, most of all with a large trim load on one drain. No cell was changed for it.
+
 Slicer
 ------
 

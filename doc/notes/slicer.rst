@@ -413,18 +413,28 @@ Offset bench
 The offset bench (``python3 -m tramline.offset``, a command bench that signoff
 runs once for each corner and mismatch sample) measures the offset at the
 slicer input with the line in high impedance, TIA-to-replica mismatch
-included. Its circuit is the front end of rx_frontend with one slicer: pad_esd
-on the line, tia, tia_replica with the reference decoupling, the slicer, and
-the deser4 that ``q`` drives in rx_bit. The 1 GHz clock and the trim code
-reach the slicer through kit inverters, each code inverter driven with its
-complement. A source between the replica and ``inp`` sets the input offset.
+included. Its circuit is rx_frontend itself, so that the row is judged on the
+extracted block once it is drawn: pad_esd on the line, the block with its tia,
+replica, reference decoupling and both slicers, and a deser4 on each slicer's
+``q`` as in rx_bit. The even slicer is measured, and the odd slicer runs at
+code 0 on ``clkb``. The 1 GHz clock and the trim codes reach the slicers
+through kit inverters, each code inverter driven with its complement.
+
+The block joins the replica to ``inp`` inside, so the input offset is set by
+a bench current into the tia's input instead of a source at ``inp``. Each
+level becomes a current through the transimpedance that the bench measures on
+the sample itself. The slicer inputs (``ref`` less ``tia_out``) are read 50 ps
+before every clock edge, two clocks run at no input and a third at 20 mV over
+220 ohm, and the change at the inputs over that current gives the ohms (237 to
+239 ohm at slow on the schematic). clocks.txt keeps the reading beside every
+decision.
 
 Each sample is one transient in ngspice's shared library, paused once a
 clock. The decision is read as the sign of ``q - qb`` 600 ps after the clock
 source rises. The code and the input then move with 30 ps edges, 20 ps later
-and after the slicer's clock has fallen. The clock reaches the slicer through
-a kit inv_4 and inv_8, the clock split of rx_bit. ``q`` drives the deser4 that
-it drives in rx_bit, clocked by the slicer's own clock, and ``qb`` drives
+and after the slicer's clock has fallen. The clock reaches the slicers through
+a kit inv_4 and inv_8, the clock split of rx_bit. Each ``q`` drives the deser4
+that it drives in rx_bit, clocked by its slicer's own clock, and ``qb`` drives
 nothing, as in rx_bit. The bench finds, in this order:
 
 * the trip point at code 0, at 2 mV resolution (``untrimmed_mv``),
@@ -508,6 +518,64 @@ showed a memory above 0.25 mV and ``memory_bound_mv`` is 1 mV throughout. The
 worst residual (3.25 mV, slow
 sample 5) is a trip point of +2.75 mV at code -3, which offset_cal accepted
 because zero input gave no high decision there and only high ones at code -2.
+
+The bench on rx_frontend was first run on the schematic cells with their wire estimates
+(the tia, tia_replica, slicer, pad_esd and deser4 netlists, rx_frontend from
+spice/rx_frontend.spice) against the bench of commit 66c542c on the same two slow samples,
+both from one configuration of those cells kept in build/.
+
+.. list-table:: Offset bench on the schematic, slow, ``signoff sim CONFIG BENCH --corner slow --samples 2 -j 1``
+   :header-rows: 1
+
+   * - figure
+     - earlier bench, sample 1
+     - rx_frontend, sample 1
+     - earlier bench, sample 2
+     - rx_frontend, sample 2
+   * - untrimmed_mv
+     - 11.00
+     - 9.00
+     - 7.00
+     - 3.00
+   * - code
+     - -4
+     - -3
+     - -3
+     - -2
+   * - residual_mv
+     - 1.75
+     - 1.75
+     - 2.75
+     - 3.75
+   * - memory_bound_mv
+     - 1.00
+     - 1.00
+     - 1.00
+     - 2.00
+   * - ngspice CPU s
+     - 15.3
+     - 36.2
+     - 16.4
+     - 38.9
+
+The figures move by one or two steps of each search, not more. The block adds the odd
+slicer, which kicks back into ``ref`` and ``tia_out`` half a period after the even one, and
+its deser4, and the offset now reaches the slicer through the tia, whose pull-up gate
+follows its input through the coupling capacitor. A clock costs about 2 CPU s against 0.8 s.
+
+On the extracted block at slow (``signoff sim signoff/rx_frontend.toml offset --corner slow
+--samples 2 -j 1``) both samples stopped at the check of the accepted code, with
+decisions that change from one clock to the next at the same input (sample 2 at code 2: low
+and then high at -1.25 mV and again at -2.25 mV) and up to half of them unresolved 600 ps
+after the clock edge, where the schematic left none unresolved. The inputs read before each
+clock follow the commanded levels within 0.3 mV, so the input path is not the cause. A hand
+variant with the odd slicer's clock held low (a copy of the bench, ``clkb`` tied to ground)
+passed sample 1 with a residual of 2.25 mV and a memory bound of 4 mV, with 8 of 16 decisions
+unresolved, and failed sample 2 in the same way. The extracted slicer is slower, because its
+drains, latch nodes and tail carry 5 to 10 times the estimated wiring (layout note), so inputs
+within a few millivolts of the trip point are not decided before ``clk`` falls at slow and
+the output latch is left with an unfinished decision. The offset row is open on the extracted
+block (signoff/pending).
 
 Design notes
 ------------
