@@ -670,3 +670,114 @@ sharing the machine. By then delay_coarse carried a copy of the tap buffer on ev
 node (594 devices against 466, taps 28 % longer), which the lane, the model's clock-delay and
 aperture runs and the delay bench all simulate. The lane's compared run took 792, 767 and 839
 CPU s at typ, slow and fast, and the model bench's ngspice runs 532, 493 and 563 s.
+
+The lane on the extracted front end
+-----------------------------------
+
+rx_frontend is listed in signoff/tram_line.toml with its layout (build/layout/rx_frontend.gds),
+its LVS schematic and capacitance extraction, and it stands in the cell lists of the offset,
+trim, model and lane benches, so each of them simulates the flat extracted netlist. The
+estimated wire loads of the tia, the replica and the slicers stay with their own block benches,
+and the clock path's tia keeps its schematic and its wire loads. The model and lane benches also
+list tia_replica, because the bias presets take their values from an operating point of the tia
+and the replica alone.
+
+Every deck that used the block's children now instantiates rx_frontend. A deck leaves out
+spice/rx_frontend.spice when the cell netlist already defines the block (tramline.spice,
+``level_files``), and every preset takes its node names from the netlist that is simulated,
+with the cell netlist's includes followed (tramline.netlist). On the extracted block the tia's
+pull-up gate is ``xfrontend.xtia_pg`` and the inner nodes of its coupling capacitor, the
+replica's two capacitors and the reference decoupling are those of the extracted devices that
+sit on the preset nodes (``x619.1``, ``x540.1``, ``x128.1`` and ``x98.1``). A name that is not in
+the netlist fails the run.
+
+On the schematic cells the lane deck and the model's data-path deck are the same as before,
+line for line, with the same 266 and 131 presets at the same values, so their figures are
+unchanged. The offset and trim decks changed circuit, because the block joins the replica to
+the slicer inside and carries the odd slicer. The offset bench's figures moved by one or two
+search steps (slicer note). The trim bench at slow on the schematic gave a range of 151.55 mV
+and a largest step of 5.888 mV with no code unresolved, against 158.63 mV and 5.098 mV before,
+with its ngspice time up from 112.9 to 255.5 CPU s (``signoff sim CONFIG trim --corner slow -j 1``
+on a configuration of the schematic cells kept in build/, both versions on the same cells).
+
+The first extracted runs were made at slow only.
+
+.. list-table:: Lane at slow on the extracted front end, ``signoff sim signoff/tram_line.toml lane --corner slow -j 1``
+   :header-rows: 1
+
+   * - figure
+     - extracted
+     - schematic, CI run of 6fef363
+   * - errors in 127 compared bits, trained codes
+     - 0
+     - 0
+   * - eye height at the TIA output (mV)
+     - 331.86
+     - 346
+   * - eye width (UI)
+     - 0.9558
+     - 0.962
+   * - energy (pJ/b)
+     - 3.057
+     - 2.96
+   * - statistical eye height and width over the transistor eye
+     - 0.9883, 1.0103
+     - 0.978, 1.004
+   * - AMI eye height and width over the transistor eye
+     - 0.9240, 1.0058
+     - 0.923, 1.000
+   * - sampling point against the eye centre (ps)
+     - 0.1
+     - 20.4
+   * - vb's change over the lane run (mV)
+     - -0.241
+     - 
+   * - training time on the link model (us)
+     - 82.39
+     - 82.4
+
+The logic trained coarse 3, fine 7 and both trims at code 0. The extracted wiring on the tia's
+input (76 fF against 9 fF) and output (77 fF against 5 fF) costs 4 % of the eye height. The
+lane's rows hold at slow on the extracted block. The sampling point of the schematic column
+was taken before the clock corrector started settled, so the two are not comparable.
+
+The model's trim deck in the same run gives a trim curve that is not monotonic on the extracted
+block (layout note), and the offset bench stops on the extracted block at slow (slicer note,
+signoff/pending). Neither moved the lane, whose trims the logic left at code 0.
+
+Compute with the drawn block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: CPU time at slow on the extracted front end
+   :header-rows: 1
+
+   * - run
+     - CPU s
+     - source
+   * - one offset sample, whole command
+     - 53.6
+     - ``signoff sim signoff/rx_frontend.toml offset --corner slow --samples 2 -j 1``, 107.2 s for
+       two samples that stopped after 14 and 15 clocks
+   * - one offset sample, ngspice
+     - 44.3, 44.9
+     - the same run, about 3 s a clock against 0.8 s for the earlier bench on the schematic
+   * - lane bench, whole command
+     - 2361
+     - ``signoff sim signoff/tram_line.toml lane --corner slow -j 1`` under ``/usr/bin/time``
+   * - lane bench, model's block benches (ngspice)
+     - 1331
+     - the same run (trim deck 734 s, aperture run 279 s, data path 111 s)
+   * - lane bench, compared run (ngspice)
+     - 864
+     - the same run, against 767 s on the schematic in the CI run of 6fef363
+   * - lane bench, clock settling runs of the aperture and compared runs (ngspice)
+     - 232
+     - the same run
+
+The offset sample on the extracted block costs about 3.5 times the earlier schematic one, and
+a sample that runs its full 19 clocks would take about 60 s with offset_cal. The two offset
+rows (offset_residual in the lane configuration and frontend_offset_residual on the block
+alone) run 90 samples each, about 10800 CPU s between them at that pace, which alone is more
+than the 120 CPU minutes of the sign-off. The model's block benches (six runs, the model and
+lane benches at three corners) grow from about 500 s to about 1330 s each, mostly the trim deck
+with its 21 extracted blocks.
