@@ -771,8 +771,8 @@ Compute with the drawn block
      - 864
      - the same run, against 767 s on the schematic in the CI run of 6fef363
    * - lane bench, clock settling runs of the aperture and compared runs (ngspice)
-     - 232
-     - the same run
+     - 239
+     - the same run, the aperture's 119 s of them within the model's block benches
 
 The offset sample on the extracted block costs about 3.5 times the earlier schematic one, and
 a sample that runs its full 19 clocks would take about 60 s with offset_cal. The two offset
