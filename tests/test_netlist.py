@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tramline.netlist import Hierarchy, NetlistError, deck_hierarchy, parse, read_texts
+from tramline.netlist import Hierarchy, NetlistError, deck_hierarchy, parse, read_with_includes
 from tramline.spice import Corner, Deck
 
 CELLS = """
@@ -104,8 +104,8 @@ def test_hierarchy_of_the_schematic_cells():
 def test_missing_include_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text('.include "absent.spice"\n')
-    with pytest.raises(NetlistError, match="not found"):
-        read_texts([netlist])
+    with pytest.raises(NetlistError, match="no such netlist"):
+        read_with_includes(netlist)
 
 
 def test_level_that_an_included_file_defines_is_not_included(tmp_path):
@@ -113,3 +113,18 @@ def test_level_that_an_included_file_defines_is_not_included(tmp_path):
     cells.write_text(f'.include "{CASES / "frontend_netlist.spice"}"\n')
     corner = Corner("typ", 1.2, 1.2, 25, tmp_path / "header.spice", cells, tmp_path)
     assert "rx_frontend.spice" not in [path.name for path in Deck("t", corner).level_files()]
+
+
+def test_cells_reached_through_includes(tmp_path):
+    (tmp_path / "tia.spice").write_text(CELLS)
+    (tmp_path / "frontend.spice").write_text(FLAT)
+    cells = tmp_path / "cells.spice"
+    cells.write_text('* cells\n.include "tia.spice"\n.include ' + str(tmp_path / "frontend.spice") + "\n")
+    corner = Corner("typ", 1.2, 1.2, 25, tmp_path / "header.spice", cells, tmp_path)
+    deck = Deck("t", corner)
+    assert "rx_frontend.spice" not in [path.name for path in deck.level_files()]
+    deck.add(*TOP)
+    assert deck.hierarchy().node("xfrontend.xtia.pg") == "xfrontend.xtia_pg"
+    cells.write_text('.include "missing.spice"\n')
+    with pytest.raises(NetlistError):
+        deck.level_files()

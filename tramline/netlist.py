@@ -16,6 +16,24 @@ class Subcircuit:
     nodes: set = field(default_factory=set)
 
 
+def read_with_includes(path, depth=0):
+    """A SPICE file's text with every .include replaced by the file that it names."""
+    path = Path(path)
+    if depth > 8:
+        raise NetlistError(f"{path}: includes nested too deeply")
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            target = Path(words[1].strip().strip("'\""))
+            lines.append(read_with_includes(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def logical_lines(text):
     """Lines of a SPICE file with continuations joined and comments dropped, in lower case."""
     lines = []
@@ -130,32 +148,5 @@ class Hierarchy:
         return [f"{path}.1" for path, plus in self.caps if plus == node]
 
 
-def read_texts(files):
-    """Texts of the given SPICE files and of every file that they .include, each once; signoff's
-    cell netlist includes the schematic cells and holds an extracted block inline."""
-    texts, seen = [], set()
-
-    def read(path):
-        path = Path(path).resolve()
-        if path in seen:
-            return
-        seen.add(path)
-        if not path.is_file():
-            raise NetlistError(f"netlist {path} not found")
-        text = path.read_text(errors="replace")
-        texts.append(text)
-        for line in logical_lines(text):
-            if line.startswith(".include"):
-                read(path.parent / line.split(None, 1)[1].strip().strip("'\""))
-
-    for path in files:
-        read(path)
-    return texts
-
-
-def defined_subcircuits(files):
-    return set(parse(read_texts(files)))
-
-
 def deck_hierarchy(files, top_lines):
-    return Hierarchy(parse(read_texts(files)), top_lines)
+    return Hierarchy(parse([read_with_includes(path) for path in files]), top_lines)

@@ -94,11 +94,9 @@ class Deck:
 def level_files(cells):
     """The hand-written levels, less any that the cell netlist defines itself (a drawn block's
     extracted netlist), which ngspice would otherwise keep silently."""
-    from tramline.netlist import NetlistError, defined_subcircuits
-    try:
-        defined = defined_subcircuits([cells])
-    except NetlistError as error:
-        raise SimulationError(f"cell netlist {cells}: {error}") from None
+    from tramline.netlist import read_with_includes
+    text = read_with_includes(cells)
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.M | re.I)}
     return [ROOT / "spice" / f"{level}.spice" for level in LEVELS if level not in defined]
 
 
