@@ -761,6 +761,10 @@ Compute with the drawn block
    * - one offset sample, ngspice
      - 44.3, 44.9
      - the same run, about 3 s a clock against 0.8 s for the earlier bench on the schematic
+   * - one offset sample at typ and at fast, ngspice
+     - 51.3 to 55.4
+     - ``signoff sim signoff/rx_frontend.toml offset --corner CORNER --samples 2 -j 1``, 13 to 15
+       clocks a sample, offset_cal 4.7 to 5.3 s more
    * - lane bench, whole command
      - 2361
      - ``signoff sim signoff/tram_line.toml lane --corner slow -j 1`` under ``/usr/bin/time``

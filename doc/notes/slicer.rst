@@ -574,8 +574,11 @@ passed sample 1 with a residual of 2.25 mV and a memory bound of 4 mV, with 8 of
 unresolved, and failed sample 2 in the same way. The extracted slicer is slower, because its
 drains, latch nodes and tail carry 5 to 10 times the estimated wiring (layout note), so inputs
 within a few millivolts of the trip point are not decided before ``clk`` falls at slow and
-the output latch is left with an unfinished decision. The offset row is open on the extracted
-block (signoff/pending).
+the output latch is left with an unfinished decision. At typ and fast the same two samples pass
+on the extracted block (``signoff sim signoff/rx_frontend.toml offset --corner CORNER --samples 2
+-j 1``), with residuals of 1.25 and 1.75 mV at typ and 1.75 and 2.75 mV at fast, untrimmed
+offsets of 3 to 5 and 1 to 3 mV, a memory bound of 1 mV and at most one decision unresolved in
+a sample. The offset row is open on the extracted block at slow (signoff/pending).
 
 Design notes
 ------------
