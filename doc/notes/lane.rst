@@ -765,6 +765,10 @@ Compute with the drawn block
      - 51.3 to 55.4
      - ``signoff sim signoff/rx_frontend.toml offset --corner CORNER --samples 2 -j 1``, 13 to 15
        clocks a sample, offset_cal 4.7 to 5.3 s more
+   * - trim bench, whole command
+     - 828
+     - ``signoff sim signoff/tram_line.toml trim --corner slow -j 1``, against 113 s of ngspice for
+       the earlier trim deck on the schematic
    * - lane bench, whole command
      - 2361
      - ``signoff sim signoff/tram_line.toml lane --corner slow -j 1`` under ``/usr/bin/time``

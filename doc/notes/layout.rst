@@ -120,9 +120,15 @@ the next at the same input and up to half of them unresolved at the read (slicer
 offset bench). The model's trim deck on the extracted block at slow put the trip point at
 code 0 at +24.5 mV and gave a curve that is not monotonic on the negative side (code -16 at
 75.1 mV, -31 at 111.5 mV, -32 at 60.5 mV, -47 at 93.6 mV, -63 at 129.5 mV), with a largest
-step of 51 mV, where the schematic gives 5.9 mV. The cause is the wiring on the slicer's
-regenerating nodes (drains, latch nodes and tail at 5 to 10 times the estimate), which slows
-the latch, most of all with a large trim load on one drain. No cell was changed for it.
+step of 51 mV, where the schematic gives 5.9 mV. The trim bench alone on the extracted block
+(``signoff sim signoff/tram_line.toml trim --corner slow -j 1``) gives the same curve, and its
+rows still hold (range 104.98 mV, no code unresolved). The cause at slow is the wiring on the
+slicer's regenerating nodes (drains, latch nodes and tail at 5 to 10 times the estimate), which
+slows the latch, most of all with a large trim load on one drain. At typ the extracted curve is
+also not monotonic (lane bench at typ, the model's trim deck: largest step 16.56 mV, the bits
+summing 26.3 mV away from the measured shift at code -63 and 19.0 mV at +63), because the
+wiring on the trim nets no longer keeps the banks in the schematic's binary ratios (slicer
+section below). No cell was changed for either.
 
 Slicer
 ------
