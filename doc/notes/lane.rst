@@ -700,45 +700,60 @@ and a largest step of 5.888 mV with no code unresolved, against 158.63 mV and 5.
 with its ngspice time up from 112.9 to 255.5 CPU s (``signoff sim CONFIG trim --corner slow -j 1``
 on a configuration of the schematic cells kept in build/, both versions on the same cells).
 
-The first extracted runs were made at slow only.
+The first extracted lanes were run at slow and at typ, the slow one on the front-end code as
+first committed here and the typ one after the merge with the settled clock start's own netlist
+reader. On the extracted netlist both give the same preset nodes, with values within 0.052 mV
+of each other, and the same deck otherwise.
 
-.. list-table:: Lane at slow on the extracted front end, ``signoff sim signoff/tram_line.toml lane --corner slow -j 1``
+.. list-table:: Lane on the extracted front end, ``signoff sim signoff/tram_line.toml lane --corner CORNER -j 1``
    :header-rows: 1
 
    * - figure
-     - extracted
-     - schematic, CI run of 6fef363
+     - slow, extracted
+     - typ, extracted
+     - slow, schematic, CI run of 6fef363
    * - errors in 127 compared bits, trained codes
+     - 0
      - 0
      - 0
    * - eye height at the TIA output (mV)
      - 331.86
+     - 461.15
      - 346
    * - eye width (UI)
      - 0.9558
+     - 0.9698
      - 0.962
    * - energy (pJ/b)
      - 3.057
+     - 3.869
      - 2.96
    * - statistical eye height and width over the transistor eye
      - 0.9883, 1.0103
+     - 0.9745, 1.0084
      - 0.978, 1.004
    * - AMI eye height and width over the transistor eye
      - 0.9240, 1.0058
+     - 0.9614, 1.0014
      - 0.923, 1.000
    * - sampling point against the eye centre (ps)
      - 0.1
+     - 1.7
      - 20.4
    * - vb's change over the lane run (mV)
      - -0.241
+     - -0.101
      - 
    * - training time on the link model (us)
      - 82.39
+     - 81.46
      - 82.4
 
-The logic trained coarse 3, fine 7 and both trims at code 0. The extracted wiring on the tia's
+The logic trained coarse 3, fine 7 and both trims at code 0 at slow, and coarse 24, fine 7 and
+both trims at code 0 at typ. The extracted wiring on the tia's
 input (76 fF against 9 fF) and output (77 fF against 5 fF) costs 4 % of the eye height. The
-lane's rows hold at slow on the extracted block. The sampling point of the schematic column
+lane's rows hold at slow and at typ on the extracted block, the energy row (judged at typ)
+with 3.869 pJ/b. Fast was not run. The sampling point of the schematic column
 was taken before the clock corrector started settled, so the two are not comparable.
 
 The model's trim deck in the same run gives a trim curve that is not monotonic on the extracted
@@ -748,7 +763,7 @@ signoff/pending). Neither moved the lane, whose trims the logic left at code 0.
 Compute with the drawn block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: CPU time at slow on the extracted front end
+.. list-table:: CPU time on the extracted front end, slow unless named
    :header-rows: 1
 
    * - run
@@ -781,6 +796,10 @@ Compute with the drawn block
    * - lane bench, clock settling runs of the aperture and compared runs (ngspice)
      - 239
      - the same run, the aperture's 119 s of them within the model's block benches
+   * - lane bench at typ, whole command
+     - 2679
+     - ``signoff sim signoff/tram_line.toml lane --corner typ -j 1`` (model's block benches 1663 s,
+       compared run 895 s)
 
 The offset sample on the extracted block costs about 3.5 times the earlier schematic one, and
 a sample that runs its full 19 clocks would take about 60 s with offset_cal. The two offset

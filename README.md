@@ -65,9 +65,10 @@ transient.
 Every miss and every part not built yet stands in signoff/pending, which CI prints. The
 specification judges the eye, the energy, the offset and the model's agreement on the
 extracted front end. The table above predates the drawn block. The offset, trim, model and lane
-benches now simulate its extracted netlist, and the first extracted runs, at slow only, are in
-doc/notes/lane.rst: the lane holds its rows there (0 errors, 331.86 mV by 0.9558 UI, 3.057
-pJ/b), and the offset bench fails (signoff/pending).
+benches now simulate its extracted netlist, and the first extracted runs are in
+doc/notes/lane.rst. The lane holds its rows at slow (0 errors, 331.86 mV by 0.9558 UI) and at
+typ (0 errors, 3.869 pJ/b), fast was not run, and the offset bench fails at slow
+(signoff/pending).
 
 ![Channel loss](doc/plots/channel_loss.png)
 
