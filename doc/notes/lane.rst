@@ -702,8 +702,8 @@ on a configuration of the schematic cells kept in build/, both versions on the s
 
 The first extracted lanes were run at slow and at typ, the slow one on the front-end code as
 first committed here and the typ one after the merge with the settled clock start's own netlist
-reader. On the extracted netlist both give the same preset nodes, with values within 0.052 mV
-of each other, and the same deck otherwise.
+reader. Both versions write the same deck on the extracted netlist, with the same preset nodes
+and preset values within 0.052 mV of each other.
 
 .. list-table:: Lane on the extracted front end, ``signoff sim signoff/tram_line.toml lane --corner CORNER -j 1``
    :header-rows: 1
@@ -750,9 +750,9 @@ of each other, and the same deck otherwise.
      - 82.4
 
 The logic trained coarse 3, fine 7 and both trims at code 0 at slow, and coarse 24, fine 7 and
-both trims at code 0 at typ. The extracted wiring on the tia's
-input (76 fF against 9 fF) and output (77 fF against 5 fF) costs 4 % of the eye height. The
-lane's rows hold at slow and at typ on the extracted block, the energy row (judged at typ)
+both trims at code 0 at typ. The eye height is 4 % below the schematic's at slow and 1 % above
+the same CI run's 457 mV at typ, so the extracted wiring on the tia's input (76 fF against 9 fF)
+and output (77 fF against 5 fF) costs little of the eye. The lane's rows hold at slow and at typ on the extracted block, the energy row (judged at typ)
 with 3.869 pJ/b. Fast was not run. The sampling point of the schematic column
 was taken before the clock corrector started settled, so the two are not comparable.
 
