@@ -691,6 +691,11 @@ replica's two capacitors and the reference decoupling are those of the extracted
 sit on the preset nodes (``x619.1``, ``x540.1``, ``x128.1`` and ``x98.1``). A name that is not in
 the netlist fails the run.
 
+Note that ``signoff sim --schematic`` on these benches takes rx_frontend's LVS schematic, which
+holds its own tia and tia_replica, beside the listed tia and tia_replica, so the decks fail on
+the second definition. The schematic checks below were run from a configuration that lists the
+leaf cells instead.
+
 On the schematic cells the lane deck and the model's data-path deck are the same as before,
 line for line, with the same 266 and 131 presets at the same values, so their figures are
 unchanged. The offset and trim decks changed circuit, because the block joins the replica to
