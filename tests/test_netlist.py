@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from tramline.netlist import Hierarchy, NetlistError, parse
+from tramline.netlist import Hierarchy, NetlistError, deck_hierarchy, parse, read_with_includes
 from tramline.spice import Corner, Deck
 
 CELLS = """
@@ -79,6 +81,38 @@ def test_level_that_the_cells_define_is_not_included(tmp_path):
     cells.write_text(CELLS + FLAT)
     names = [path.name for path in Deck("t", corner).level_files()]
     assert "rx_frontend.spice" not in names and "lane.spice" in names
+
+
+# a signoff cell netlist: the schematic cells by .include, the extracted block inline
+CASES = Path(__file__).parent / "cases"
+
+
+def test_included_files_are_read():
+    hierarchy = deck_hierarchy([CASES / "frontend_netlist.spice"], TOP)
+    assert hierarchy.node("xfrontend.xtia.pg") == "xfrontend.xtia_pg"
+    assert hierarchy.cap_inner_nodes("xfrontend.xtia_pg") == ["xfrontend.x12.1"]
+    assert sorted(hierarchy.cap_inner_nodes("ref")) == ["xfrontend.x7.1", "xfrontend.x9.1"]
+    assert hierarchy.cap_inner_nodes("xfrontend.xreplica_pg") == ["xfrontend.x8.1"]
+
+
+def test_hierarchy_of_the_schematic_cells():
+    hierarchy = deck_hierarchy([CASES / "frontend_hierarchy.spice"], TOP)
+    assert hierarchy.node("xfrontend.xreplica.pg") == "xfrontend.xreplica.pg"
+    assert hierarchy.cap_inner_nodes("xfrontend.xreplica.pg") == ["xfrontend.xreplica.xc1.1"]
+
+
+def test_missing_include_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text('.include "absent.spice"\n')
+    with pytest.raises(NetlistError, match="no such netlist"):
+        read_with_includes(netlist)
+
+
+def test_level_that_an_included_file_defines_is_not_included(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'.include "{CASES / "frontend_netlist.spice"}"\n')
+    corner = Corner("typ", 1.2, 1.2, 25, tmp_path / "header.spice", cells, tmp_path)
+    assert "rx_frontend.spice" not in [path.name for path in Deck("t", corner).level_files()]
 
 
 def test_cells_reached_through_includes(tmp_path):

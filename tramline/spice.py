@@ -61,13 +61,7 @@ class Deck:
         self.body.extend(lines)
 
     def level_files(self):
-        """The hand-written levels, less any that the cell netlist defines itself (a drawn
-        block's extracted netlist), which ngspice would otherwise keep silently."""
-        from tramline.netlist import read_with_includes
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", read_with_includes(self.cells or self.corner.netlist),
-                                 flags=re.M | re.I))
-        defined = {name.lower() for name in defined}
-        return [ROOT / "spice" / f"{level}.spice" for level in LEVELS if level not in defined]
+        return level_files(self.cells or self.corner.netlist)
 
     def hierarchy(self):
         """Node names of this deck's body as ngspice will give them."""
@@ -95,6 +89,15 @@ class Deck:
                   ".endc",
                   ".end", ""]
         return "\n".join(lines)
+
+
+def level_files(cells):
+    """The hand-written levels, less any that the cell netlist defines itself (a drawn block's
+    extracted netlist), which ngspice would otherwise keep silently."""
+    from tramline.netlist import read_with_includes
+    text = read_with_includes(cells)
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.M | re.I)}
+    return [ROOT / "spice" / f"{level}.spice" for level in LEVELS if level not in defined]
 
 
 def run(deck, name, analysis, saves):
