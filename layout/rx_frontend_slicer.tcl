@@ -151,6 +151,23 @@ proc slicer::reach {net channel x} {
     lappend reaches [list $channel $net $x]
 }
 
+# the place nearest to x, in steps, that keeps 0.45 um from every column taken
+proc slicer::free_x {x low high step taken} {
+    for {set k 0} {$k < 100} {incr k} {
+        foreach sign {1 -1} {
+            set candidate [expr {$x + $sign * $k * $step}]
+            if {$candidate < $low || $candidate > $high} continue
+            set clear 1
+            foreach other $taken {
+                if {abs($candidate - $other) < 0.45} {set clear 0}
+            }
+            if {$clear} {return $candidate}
+        }
+    }
+    fail "no free column near x $x"
+    return $x
+}
+
 proc slicer::fail {message} {
     variable errors
     lappend errors $message
@@ -280,7 +297,10 @@ proc slicer::wire_channels {} {
     }
 }
 
-proc slicer::rows {} {
+# Rows are lists of segments {row kind x devices}. The trim switches stand in two pmos
+# wings beside the input pair, p side left and n side right, so that drain_p and
+# drain_n stay within the pair's two channels and the latch nmos channel.
+proc slicer::rows {pair_x left_x right_x} {
     set pair_a {drain_p tail drain_p}
     set pair_b {drain_n tail drain_n}
     set tail_nets {}
@@ -289,26 +309,28 @@ proc slicer::rows {} {
 
     set switch_size {{1 0.3} {1 0.6} {1 1.2} {2 1.2} {3 1.5} {3 2.9}}
     set precharge_size {{1 0.15} {1 0.15} {1 0.3} {1 0.6} {1 1.2} {2 1.2}}
-    set switch_p {}
-    set switch_n {}
-    foreach k {5 4 3 2 1 0} {
+    foreach k {0 1 2 3 4 5} {
         lassign [lindex $switch_size $k] nf w
         lassign [lindex $precharge_size $k] pnf pw
         set cap cap_p$k
         set nets [lrange [list $cap drain_p $cap drain_p] 0 $nf]
         set precharge [lrange [list vdd $cap vdd] [expr {2 - $pnf}] end]
-        lappend switch_p [list xm[expr {76 + 2 * $k}] pmos $pw 0.13 $pnf $precharge clk]
-        lappend switch_p [list xm[expr {64 + 2 * $k}] pmos $w 0.13 $nf $nets en_p_b$k]
-    }
-    foreach k {0 1 2 3 4 5} {
-        lassign [lindex $switch_size $k] nf w
-        lassign [lindex $precharge_size $k] pnf pw
+        set left($k) [list \
+            [list xm[expr {76 + 2 * $k}] pmos $pw 0.13 $pnf $precharge clk] \
+            [list xm[expr {64 + 2 * $k}] pmos $w 0.13 $nf $nets en_p_b$k]]
         set cap cap_n$k
         set nets [lrange [list drain_n $cap drain_n $cap] [expr {3 - $nf}] end]
         set precharge [lrange [list $cap vdd $cap] 0 $pnf]
-        lappend switch_n [list xm[expr {65 + 2 * $k}] pmos $w 0.13 $nf $nets en_n_b$k]
-        lappend switch_n [list xm[expr {77 + 2 * $k}] pmos $pw 0.13 $pnf $precharge clk]
+        set right($k) [list \
+            [list xm[expr {65 + 2 * $k}] pmos $w 0.13 $nf $nets en_n_b$k] \
+            [list xm[expr {77 + 2 * $k}] pmos $pw 0.13 $pnf $precharge clk]]
     }
+    set left_1 [concat {{tap vdd}} $left(3) $left(4) $left(5)]
+    set left_2 [concat {{tap vdd}} $left(0) $left(1) $left(2) \
+        {{xm10 pmos 1.5 0.13 2 {drain_p vdd drain_p} clk}}]
+    set right_1 [concat $right(5) $right(4) $right(3) {{tap vdd}}]
+    set right_2 [concat {{xm11 pmos 1.5 0.13 2 {drain_n vdd drain_n} clk}} \
+        $right(2) $right(1) $right(0) {{tap vdd}}]
 
     set decoder_p {}
     set decoder_n {}
@@ -329,15 +351,20 @@ proc slicer::rows {} {
         lappend decoder_n [list xm[expr {$base + 2}] nmos 0.3 0.13 1 [list foot_n en_n_b$k] trim\[$k\]]
     }
 
+    set x $pair_x
     return [list \
-        [list n 3.0 [list {tap vss} [list xm1 nmos 3 0.13 16 $tail_nets clk] {tap vss}]] \
-        [list n 4.0 [list \
+        [list 0 n [expr {$x - 1.0}] [list {tap vss} [list xm1 nmos 3 0.13 16 $tail_nets clk] {tap vss}]] \
+        [list 1 p $left_x $left_1] \
+        [list 1 n $x [list \
             [list xm2_0 nmos 4 0.3 2 $pair_a inp] [list xm3_0 nmos 4 0.3 2 $pair_b inn] \
             [list xm3_1 nmos 4 0.3 2 $pair_b inn] [list xm2_1 nmos 4 0.3 2 $pair_a inp]]] \
-        [list n 4.0 [list \
+        [list 1 p $right_x $right_1] \
+        [list 2 p $left_x $left_2] \
+        [list 2 n $x [list \
             [list xm3_2 nmos 4 0.3 2 $pair_b inn] [list xm2_2 nmos 4 0.3 2 $pair_a inp] \
             [list xm2_3 nmos 4 0.3 2 $pair_a inp] [list xm3_3 nmos 4 0.3 2 $pair_b inn]]] \
-        [list n 3.0 [list \
+        [list 2 p $right_x $right_2] \
+        [list 3 n [expr {$x - 1.0}] [list \
             {xm4 nmos 2 0.13 2 {latch_p drain_p latch_p} latch_n} \
             {xm5 nmos 2 0.13 2 {latch_n drain_n latch_n} latch_p} \
             {xm13 nmos 0.3 0.13 1 {down_qb vss} latch_p} \
@@ -347,14 +374,12 @@ proc slicer::rows {} {
             {xm21 nmos 0.15 0.13 1 {q vss} qb} \
             {xm23 nmos 0.15 0.13 1 {vss qb} q} \
             {tap vss}]] \
-        [list p 1.0 [list {tap vdd} \
-            {xm10 pmos 1.5 0.13 2 {drain_p vdd drain_p} clk} \
+        [list 4 p [expr {$x - 1.38}] [list {tap vdd} \
             {xm8 pmos 1.5 0.13 1 {vdd latch_p} clk} \
             {xm6 pmos 2 0.13 1 {vdd latch_p} latch_n} \
             {xm88 pmos 1 0.13 1 {latch_p latch_n} clk} \
             {xm7 pmos 2 0.13 1 {latch_n vdd} latch_p} \
             {xm9 pmos 1.5 0.13 1 {latch_n vdd} clk} \
-            {xm11 pmos 1.5 0.13 2 {drain_n vdd drain_n} clk} \
             {xm12 pmos 1.5 0.13 1 {down_qb vdd} latch_p} \
             {xm14 pmos 1.5 0.13 1 {vdd down_q} latch_n} \
             {xm16 pmos 2 0.13 1 {q vdd} latch_p} \
@@ -364,26 +389,27 @@ proc slicer::rows {} {
             {xm89 pmos 0.7 0.13 1 {qb qb} latch_p} \
             {xm90 pmos 0.7 0.13 1 {q q} latch_n} \
             {tap vdd}]] \
-        [list p 0.5 [concat {{tap vdd}} $switch_p $switch_n {{tap vdd}}]] \
-        [list p 0.5 [concat {{tap vdd}} $decoder_p {{tap vdd}}]] \
-        [list n 0.5 [concat {{tap vss}} $decoder_n {{tap vss}}]]]
+        [list 5 p [expr {$x - 3.5}] [concat {{tap vdd}} $decoder_p {{tap vdd}}]] \
+        [list 6 n [expr {$x - 3.5}] [concat {{tap vss}} $decoder_n {{tap vss}}]]]
 }
 
+# Nets of one track that never overlap share it, the wings' enables with the core's nets.
 proc slicer::channels {} {
     set en_even {en_p_b0 en_p_b2 en_p_b4 en_n_b0 en_n_b2 en_n_b4}
     set en_odd {en_p_b1 en_p_b3 en_p_b5 en_n_b1 en_n_b3 en_n_b5}
     set en_p {en_p_b5 en_p_b4 en_p_b3 en_p_b2 en_p_b1 en_p_b0}
     set en_n {en_n_b0 en_n_b1 en_n_b2 en_n_b3 en_n_b4 en_n_b5}
-    set caps {cap_p0 cap_p1 cap_p2 cap_p3 cap_p4 cap_p5 cap_n0 cap_n1 cap_n2 cap_n3 cap_n4 cap_n5}
     set trims {trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6]}
+    set caps_1 {tail cap_p3 cap_p4 cap_p5 cap_n3 cap_n4 cap_n5}
+    set caps_2 {tail cap_p0 cap_p1 cap_p2 cap_n0 cap_n1 cap_n2}
     return [list \
         {vss tail} \
-        {clk drain_p tail drain_n} \
-        {inp inn drain_p tail drain_n} \
-        {inp inn drain_p latch_p vss latch_n drain_n down_qb down_q q qb} \
-        {latch_p latch_n down_q qb down_qb q drain_p vdd drain_n} \
-        [list latch_n latch_p qb q clk $caps drain_p vdd drain_n] \
-        [concat clk $en_p $en_n vdd sign_b] \
+        [list clk vdd drain_p $caps_1 drain_n] \
+        [list clk inp inn {en_p_b3 en_p_b4 en_p_b5 en_n_b3 en_n_b4 en_n_b5} drain_p $caps_2 drain_n vdd] \
+        {{inp en_p_b0 en_p_b1 en_p_b2 en_n_b0 en_n_b1 en_n_b2} inn drain_p
+            latch_p vss latch_n drain_n down_qb down_q q qb clk} \
+        {latch_p latch_n qb down_q down_qb q vdd} \
+        [concat {latch_n latch_p qb q clk} $en_p $en_n vdd sign_b] \
         [concat $trims [list sign_b $en_even $en_odd {foot_p foot_n} vss]] \
         [concat $trims sign_b]]
 }
@@ -398,37 +424,65 @@ proc slicer::cap_cell {w l} {
     return $cell
 }
 
-# One row of cap_cmim units for one net. The top plates are joined by a TopMetal1 strip
-# that ends over the net's own metal5 island at x_net, and the row runs away from it in
-# direction (1 right, -1 left) over a metal5 plate on vss that reaches the vss column at
-# x_vss.
-proc slicer::cap_row {net y x_net direction units odd x_vss} {
+# One net's block of cap_cmim units, filled in rows upwards from y between x_outer and
+# x_inner. A TopMetal1 sheet joins the top plates and covers the net's metal5 island at
+# x_net in the first row, where the units leave a gap, and a metal5 plate on vss under
+# the block reaches the vss column at x_outer. Returns the island's via and the top row.
+proc slicer::cap_block {net y x_net x_outer x_inner units odd} {
     # the unit is 1.15 um long because a 1.14 um square falls below the kit's minimum
     # MIM area of 1.3 um2
     set unit [cap_cell 1.14 1.15]
-    set edge [expr {$x_net + $direction * 1.63}]
-    for {set k 0} {$k < $units} {incr k} {
-        set x [expr {$edge + $direction * 0.57}]
-        box values [fmt [expr {$x - 1.17}]] [fmt [expr {$y - 1.175}]] [fmt [expr {$x + 1.17}]] [fmt [expr {$y + 1.175}]]
-        getcell $unit
-        set edge [expr {$edge + $direction * 1.74}]
+    set low [expr {min($x_outer, $x_inner)}]
+    set high [expr {max($x_outer, $x_inner)}]
+    set items [lrepeat $units 1.14]
+    if {$odd ne ""} {lappend items $odd}
+
+    set row_y $y
+    set cursor [expr {$low + 0.63}]
+    set left_edge $high
+    set right_edge $low
+    foreach width $items {
+        set start $cursor
+        if {$row_y == $y && $start < $x_net + 1.63 && $start + $width > $x_net - 1.63} {
+            set start [expr {$x_net + 1.63}]
+        }
+        if {$start + $width > $high - 0.63} {
+            set row_y [expr {$row_y + 1.75}]
+            set start [expr {$low + 0.63}]
+        }
+        set x [expr {$start + $width / 2.0}]
+        if {$width == 1.14} {
+            box values [fmt [expr {$x - 1.17}]] [fmt [expr {$row_y - 1.175}]] [fmt [expr {$x + 1.17}]] [fmt [expr {$row_y + 1.175}]]
+            getcell $unit
+        } else {
+            set cell [cap_cell 1.14 $width]
+            set half [expr {$width / 2.0 + 0.6}]
+            box values [fmt [expr {$x - $half}]] [fmt [expr {$row_y - 1.17}]] [fmt [expr {$x + $half}]] [fmt [expr {$row_y + 1.17}]]
+            getcell $cell 90
+        }
+        set left_edge [expr {min($left_edge, $start)}]
+        set right_edge [expr {max($right_edge, $start + $width)}]
+        set cursor [expr {$start + $width + 0.6}]
     }
-    if {$odd ne ""} {
-        set cell [cap_cell 1.14 $odd]
-        set half [expr {$odd / 2.0 + 0.6}]
-        set x [expr {$edge + $direction * $odd / 2.0}]
-        box values [fmt [expr {$x - $half}]] [fmt [expr {$y - 1.17}]] [fmt [expr {$x + $half}]] [fmt [expr {$y + 1.17}]]
-        getcell $cell 90
-        set edge [expr {$edge + $direction * ($odd + 0.6)}]
+
+    rect metal6 [expr {min($left_edge - 0.25, $x_net - 0.82)}] [expr {$y - 0.82}] \
+        [expr {max($right_edge + 0.25, $x_net + 0.82)}] [expr {$row_y + 0.82}]
+    set plate_low [expr {$low - 0.25}]
+    set plate_high [expr {$high + 0.25}]
+    if {$x_net - 1.03 > $plate_low} {
+        rect metal5 $plate_low [expr {$y - 1.17}] [expr {$x_net - 1.03}] [expr {$y + 0.575}]
     }
-    set far [expr {$edge - $direction * 0.35}]
-    rect metal6 [expr {$x_net - $direction * 0.82}] [expr {$y - 0.82}] $far [expr {$y + 0.82}]
-    rect metal5 [expr {$x_net + $direction * 1.03}] [expr {$y - 1.17}] [expr {$x_vss + $direction * 0.25}] [expr {$y + 1.17}]
-    via 4 $x_vss $y v v
-    rect metal5 [expr {$x_net - 0.41}] [expr {$y - 0.75}] [expr {$x_net + 0.41}] [expr {$y + 0.41}]
-    rect via5 [expr {$x_net - 0.31}] [expr {$y - 0.31}] [expr {$x_net + 0.31}] [expr {$y + 0.31}]
-    via 4 $x_net [expr {$y - 0.55}] v v
-    return [expr {$y - 0.55}]
+    if {$x_net + 1.03 < $plate_high} {
+        rect metal5 [expr {$x_net + 1.03}] [expr {$y - 1.17}] $plate_high [expr {$y + 0.575}]
+    }
+    rect metal5 $plate_low [expr {$y + 0.575}] $plate_high [expr {$row_y + 1.17}]
+    via 4 $x_outer $y v v
+
+    # the island's TopVia1 sits 0.15 um low, so that the plate of the row above clears it
+    rect metal5 [expr {$x_net - 0.41}] [expr {$y - 0.9}] [expr {$x_net + 0.41}] [expr {$y + 0.26}]
+    rect via5 [expr {$x_net - 0.31}] [expr {$y - 0.46}] [expr {$x_net + 0.31}] [expr {$y + 0.16}]
+    via 4 $x_net [expr {$y - 0.65}] v v
+    return [list [expr {$y - 0.65}] $row_y]
 }
 
 proc slicer::port {name layer x1 y1 x2 y2} {
@@ -457,85 +511,122 @@ proc draw_slicer {} {
     load slicer
     box values 0 0 0 0
 
+    # the left wing must end 2.6 um short of the pair, which leaves room for inp, inn and
+    # drain_p columns and the nwell's clearance
+    set wing_x 2.3
+    set pair_x 15.3
+    set pair_width 7.24
+    set right_x [expr {$pair_x + $pair_width + 2.6}]
+    set decoder_x 1.0
+
     set channels [slicer::channels]
     set y [slicer::channel 0 0 [lindex $channels 0]]
-    set index 0
     set core_right 0
-    foreach row [slicer::rows] {
-        lassign $row kind x devices
-        lassign [slicer::row $index $kind $x $y $devices] right top
-        set slicer::row_extent($index) [list $x $y $right $top]
-        set core_right [expr {max($core_right, $right)}]
-        incr index
-        set y [slicer::channel $index $top [lindex $channels $index]]
+    set segments [slicer::rows $pair_x $wing_x $right_x]
+    for {set index 0} {$index < 7} {incr index} {
+        set top $y
+        foreach segment $segments {
+            lassign $segment row kind x devices
+            if {$row != $index} continue
+            lassign [slicer::row $index $kind $x $y $devices] right height
+            lappend slicer::row_extent($index) [list $x $y $right $height]
+            set core_right [expr {max($core_right, $right)}]
+            set top [expr {max($top, $height)}]
+        }
+        set y [slicer::channel [expr {$index + 1}] $top [lindex $channels [expr {$index + 1}]]]
     }
+    foreach index {1 2} {
+        lassign [lindex $slicer::row_extent($index) 0] x1 y1 x2
+        if {$x2 > $pair_x - 2.6} {slicer::fail "left wing of row $index ends at $x2"}
+    }
+    set width [expr {max($core_right + 1.5, 2 * $pair_x + $pair_width)}]
+    set x_vss [expr {$width - 0.9}]
+    set x_vdd [expr {$width - 0.3}]
+    set x_left 0.3
     set height [expr {$y + 0.3}]
-    set x_vss [expr {$core_right + 1.0}]
-    set x_vdd [expr {$x_vss + 0.6}]
-    set width [expr {$x_vdd + 0.5}]
 
-    # Trim capacitors above their own switches, each net's column dropping straight onto
-    # its switch and precharge devices. The p side and both integrating nodes lie below
-    # the switch row and reach the vss column on the right, the n side lies above it and
-    # reaches a vss column at the left edge.
-    set y_switch $slicer::tracks(5,cap_p0)
-    set y [expr {$y_switch - 2.0}]
-    foreach {net x units odd} {
-        cap_p0 16.5 1 {}  cap_p1 14.2 2 {}  cap_p2 11.9 4 {}  cap_p3 9.0 6 2.01
-        cap_p4 6.1 15 {}  cap_p5 3.9 14 {}  cap_p5 3.9 13 1.77
-        drain_p 3.2 0 4.4  drain_n 9.9 0 4.4
-    } {
-        lappend column_y($net) [slicer::cap_row $net $y $x 1 $units $odd $x_vss]
-        set column_x($net) $x
-        set y [expr {$y - 3.4}]
+    # nwells: both wings, then the reset, output and decoder pmos
+    foreach side {0 2} {
+        lassign [lindex $slicer::row_extent(1) $side] x1 y1 x2
+        lassign [lindex $slicer::row_extent(2) $side] x3 y3 x4 y4
+        slicer::rect nwell [expr {min($x1, $x3) - 0.9}] [expr {$y1 - 0.6}] [expr {max($x2, $x4) + 0.6}] [expr {$y4 + 0.3}]
     }
-    set x_left 0.6
-    set y [expr {$y_switch + 2.0}]
-    set upper {}
-    foreach {net x units odd} {
-        cap_n0 19.0 1 {}  cap_n1 21.3 2 {}  cap_n2 23.6 4 {}  cap_n3 25.8 6 2.01
-        cap_n4 29.0 15 {}  cap_n5 32.8 14 {}  cap_n5 32.8 13 1.77
-    } {
-        lappend column_y($net) [slicer::cap_row $net $y $x -1 $units $odd $x_left]
-        lappend upper $y
-        set column_x($net) $x
-        set y [expr {$y + 3.4}]
-    }
-    slicer::column vss $x_left {7} [lindex $upper 0] [lindex $upper end]
-    foreach net [array names column_x] {
-        set ys [lsort -real $column_y($net)]
-        slicer::column $net $column_x($net) 5 [lindex $ys 0] [lindex $ys end]
-    }
-    set height [expr {max($height, $y - 3.4 + 1.5)}]
+    lassign [lindex $slicer::row_extent(4) 0] x1 y1 x2
+    lassign [lindex $slicer::row_extent(5) 0] x3 y3 x4 y4
+    slicer::rect nwell [expr {min($x1, $x3) - 0.9}] [expr {$y1 - 0.6}] [expr {max($x2, $x4) + 0.6}] [expr {$y4 + 0.3}]
 
-
-    # nwell over the three pmos rows
-    lassign $slicer::row_extent(4) x1 y1
-    lassign $slicer::row_extent(6) x2 y2 x3 y3
-    slicer::rect nwell 0 [expr {$y1 - 0.6}] [expr {$core_right + 0.6}] [expr {$y3 + 0.3}]
+    # Trim capacitors in blocks over the wings, the drain plate lowest and bit 5 highest,
+    # so that a net's column passes under the blocks of smaller bits only. Each island
+    # lies over its own switch.
+    set cap_stubs {}
+    foreach stub $slicer::stubs {
+        lassign $stub channel direction net x
+        if {[string match cap_* $net]} {lappend cap_x($net) $x}
+        if {[string match en_* $net] && $channel < 4} {set en_x($net) $x}
+    }
+    set x_drain_p [expr {$pair_x - 0.8}]
+    set x_drain_n [expr {$pair_x + 5.9}]
+    set inner_p [expr {$pair_x - 1.0}]
+    set inner_n [expr {$pair_x + $pair_width + 1.0}]
+    set block_top 0
+    foreach stub $slicer::stubs {
+        lassign $stub channel direction net x
+        if {$channel == 6 && [string match en_* $net]} {lappend decoder_x_taken $x}
+    }
+    set taken [list {*}$decoder_x_taken $x_drain_p $x_drain_n [expr {$pair_x - 2.0}] [expr {$pair_x - 1.48}] \
+        [expr {$pair_x + 8.85}]]
+    foreach {side x_outer x_inner x_drain} [list p $x_left $inner_p $x_drain_p n $x_vss $inner_n $x_drain_n] {
+        set y 5.0
+        set inner [expr {$side eq "p" ? $x_drain + 1.0 : $x_drain - 1.0}]
+        lassign [slicer::cap_block drain_$side $y $x_drain $x_outer $inner 0 4.4] island last
+        slicer::column drain_$side $x_drain {1 2 3} $island
+        foreach {bit units odd} {0 1 {} 1 2 {} 2 4 {} 3 6 2.01 4 15 {} 5 27 1.77} {
+            set y [expr {$last + 3.4}]
+            set net cap_$side$bit
+            set xs [lsort -real $cap_x($net)]
+            set x_net [slicer::free_x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] \
+                [lindex $xs 0] [lindex $xs end] 0.15 $taken]
+            lassign [slicer::cap_block $net $y $x_net $x_outer $x_inner $units $odd] island last
+            slicer::column $net $x_net [expr {$bit > 2 ? 1 : 2}] $island $island
+            lappend taken $x_net
+        }
+        set block_top [expr {max($block_top, $last + 1.17)}]
+    }
+    slicer::column vss $x_left {0} {} $block_top
+    # each enable drops from the decoders at the first place near its gate that is
+    # clear of the cap columns
+    foreach net [lsort [array names en_x]] {
+        set row [expr {[string index $net end] > 2 ? 2 : 3}]
+        set x [slicer::free_x $en_x($net) [expr {$en_x($net) - 3.0}] [expr {$en_x($net) + 3.0}] 0.15 $taken]
+        lappend taken $x
+        slicer::column $net $x [list $row 5]
+    }
 
     # columns inside the core
-    foreach {net x channels} {
-        inp 2.0 {2 3}  inn 2.52 {2 3}  tail 8.2 {0 1 2}
-        drain_p 3.2 {1 2 3 4 5}  drain_n 9.9 {1 2 3 4 5}
-        latch_p 4.6 {3 4 5}  latch_n 5.6 {3 4 5}  down_qb 6.6 {3 4}  down_q 7.35 {3 4}
-        q 10.45 {3 4 5}  qb 11.0 {3 4 5}  clk 12.85 {1 5 6}  sign_b 10.0 {6 7 8}
-    } {
+    set p $pair_x
+    set d $decoder_x
+    foreach {net x channels} [list \
+        inp [expr {$p - 2.0}] {2 3}  inn [expr {$p - 1.48}] {2 3}  tail [expr {$p + 4.2}] {0 1 2} \
+        latch_p [expr {$p + 0.6}] {3 4 5}  latch_n [expr {$p + 1.6}] {3 4 5} \
+        down_qb [expr {$p + 2.6}] {3 4}  down_q [expr {$p + 3.35}] {3 4} \
+        q [expr {$p + 6.45}] {3 4 5}  qb [expr {$p + 7.0}] {3 4 5}  clk [expr {$p + 8.85}] {1 2 3 5} \
+        sign_b [expr {$d + 9.5}] {5 6 7}] {
         slicer::column $net $x $channels
     }
     foreach stub $slicer::stubs {
         lassign $stub channel direction net x
-        if {$channel == 7 && [string match en_* $net]} {
-            slicer::column $net $x {6 7}
+        if {$channel == 6 && [string match en_* $net]} {
+            slicer::column $net $x {5 6}
         }
     }
+    set height [expr {max($height, $block_top + 0.3)}]
     foreach k {0 1 2 3 4 5} {
-        slicer::column trim\[$k\] [expr {2.29 + (5 - $k) * 1.11}] {7 8} {} $height
+        slicer::column trim\[$k\] [expr {$d + 1.79 + (5 - $k) * 1.11}] {6 7} {} $height
     }
-    slicer::column trim\[6\] 9.0 {7 8} {} $height
+    slicer::column trim\[6\] [expr {$d + 8.5}] {6 7} {} $height
 
-    slicer::column vss $x_vss {0 3 7} 0 $height
-    slicer::column vdd $x_vdd {4 5 6} 0 $height
+    slicer::column vss $x_vss {0 3 6} 0 $height
+    slicer::column vdd $x_vdd {1 2 4 5} 0 $height
 
     slicer::reach inp 2 0
     slicer::reach inn 2 0
