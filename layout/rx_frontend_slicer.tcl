@@ -301,8 +301,8 @@ proc slicer::wire_channels {} {
 # wings beside the input pair, p side left and n side right, so that drain_p and
 # drain_n stay within the pair's two channels and the latch nmos channel.
 proc slicer::rows {pair_x left_x right_x} {
-    set pair_a {drain_p tail drain_p}
-    set pair_b {drain_n tail drain_n}
+    set pair_a {tail drain_p tail}
+    set pair_b {tail drain_n tail}
     set tail_nets {}
     for {set k 0} {$k < 16} {incr k} {lappend tail_nets [expr {$k % 2 ? "tail" : "vss"}]}
     lappend tail_nets vss
@@ -405,10 +405,10 @@ proc slicer::channels {} {
     return [list \
         {vss tail} \
         [list clk vdd drain_p $caps_1 drain_n] \
-        [list clk inp inn {en_p_b3 en_p_b4 en_p_b5 en_n_b3 en_n_b4 en_n_b5} drain_p $caps_2 drain_n vdd] \
+        [list clk {en_p_b5 en_n_b5} inp inn {en_p_b3 en_p_b4 en_n_b3 en_n_b4} vdd drain_n $caps_2 drain_p] \
         {{inp en_p_b0 en_p_b1 en_p_b2 en_n_b0 en_n_b1 en_n_b2} inn drain_p
             latch_p vss latch_n drain_n down_qb down_q q qb clk} \
-        {latch_p latch_n qb down_q down_qb q vdd} \
+        {latch_p down_qb latch_n qb down_q q vdd} \
         [concat {latch_n latch_p qb q clk} $en_p $en_n vdd sign_b] \
         [concat $trims [list sign_b $en_even $en_odd {foot_p foot_n} vss]] \
         [concat $trims sign_b]]
@@ -564,8 +564,9 @@ proc draw_slicer {} {
         if {[string match cap_* $net]} {lappend cap_x($net) $x}
         if {[string match en_* $net] && $channel < 4} {set en_x($net) $x}
     }
-    set x_drain_p [expr {$pair_x - 0.8}]
-    set x_drain_n [expr {$pair_x + 5.9}]
+    set x_drain_p [expr {$pair_x + 1.1}]
+    set x_drain_n [expr {$pair_x + $pair_width - 1.1}]
+    set x_right [expr {2 * $pair_x + $pair_width - $x_left}]
     set inner_p [expr {$pair_x - 1.0}]
     set inner_n [expr {$pair_x + $pair_width + 1.0}]
     set block_top 0
@@ -574,8 +575,8 @@ proc draw_slicer {} {
         if {$channel == 6 && [string match en_* $net]} {lappend decoder_x_taken $x}
     }
     set taken [list {*}$decoder_x_taken $x_drain_p $x_drain_n [expr {$pair_x - 2.0}] [expr {$pair_x - 1.48}] \
-        [expr {$pair_x + 8.85}]]
-    foreach {side x_outer x_inner x_drain} [list p $x_left $inner_p $x_drain_p n $x_vss $inner_n $x_drain_n] {
+        [expr {$pair_x + 8.85}] $x_right]
+    foreach {side x_outer x_inner x_drain} [list p $x_left $inner_p $x_drain_p n $x_right $inner_n $x_drain_n] {
         set y 5.0
         set inner [expr {$side eq "p" ? $x_drain + 1.0 : $x_drain - 1.0}]
         lassign [slicer::cap_block drain_$side $y $x_drain $x_outer $inner 0 4.4] island last
@@ -593,6 +594,7 @@ proc draw_slicer {} {
         set block_top [expr {max($block_top, $last + 1.17)}]
     }
     slicer::column vss $x_left {0} {} $block_top
+    slicer::column vss $x_right {0} {} $block_top
     # each enable drops from the decoders at the first place near its gate that is
     # clear of the cap columns
     foreach net [lsort [array names en_x]] {
@@ -609,7 +611,7 @@ proc draw_slicer {} {
         inp [expr {$p - 2.0}] {2 3}  inn [expr {$p - 1.48}] {2 3}  tail [expr {$p + 4.2}] {0 1 2} \
         latch_p [expr {$p + 0.6}] {3 4 5}  latch_n [expr {$p + 1.6}] {3 4 5} \
         down_qb [expr {$p + 2.6}] {3 4}  down_q [expr {$p + 3.35}] {3 4} \
-        q [expr {$p + 6.45}] {3 4 5}  qb [expr {$p + 7.0}] {3 4 5}  clk [expr {$p + 8.85}] {1 2 3 5} \
+        q [expr {$p + 6.6}] {3 4 5}  qb [expr {$p + 7.15}] {3 4 5}  clk [expr {$p + 8.85}] {1 2 3 5} \
         sign_b [expr {$d + 9.5}] {5 6 7}] {
         slicer::column $net $x $channels
     }
