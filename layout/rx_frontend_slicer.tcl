@@ -300,7 +300,7 @@ proc slicer::wire_channels {} {
 # Rows are lists of segments {row kind x devices}. The trim switches stand in two pmos
 # wings beside the input pair, p side left and n side right, so that drain_p and
 # drain_n stay within the pair's two channels and the latch nmos channel.
-proc slicer::rows {pair_x left_x right_x} {
+proc slicer::rows {pair_x left_x right_x decoder_x} {
     set pair_a {tail drain_p tail}
     set pair_b {tail drain_n tail}
     set tail_nets {}
@@ -389,8 +389,8 @@ proc slicer::rows {pair_x left_x right_x} {
             {xm89 pmos 0.7 0.13 1 {qb qb} latch_p} \
             {xm90 pmos 0.7 0.13 1 {q q} latch_n} \
             {tap vdd}]] \
-        [list 5 p [expr {$x - 3.5}] [concat {{tap vdd}} $decoder_p {{tap vdd}}]] \
-        [list 6 n [expr {$x - 3.5}] [concat {{tap vss}} $decoder_n {{tap vss}}]]]
+        [list 5 p $decoder_x [concat {{tap vdd}} $decoder_p {{tap vdd}}]] \
+        [list 6 n $decoder_x [concat {{tap vss}} $decoder_n {{tap vss}}]]]
 }
 
 # Nets of one track that never overlap share it, the wings' enables with the core's nets.
@@ -405,11 +405,11 @@ proc slicer::channels {} {
     return [list \
         {vss tail} \
         [list clk vdd drain_p $caps_1 drain_n] \
-        [list clk {en_p_b5 en_n_b5} inp inn {en_p_b3 en_p_b4 en_n_b3 en_n_b4} vdd drain_n $caps_2 drain_p] \
-        {{inp en_p_b0 en_p_b1 en_p_b2 en_n_b0 en_n_b1 en_n_b2} inn drain_p
-            latch_p vss latch_n drain_n down_qb down_q q qb clk} \
+        [list clk {en_p_b5 en_n_b5} inp inn {en_p_b4 en_n_b4} {en_p_b3 en_n_b3} vdd drain_n $caps_2 drain_p] \
+        {{inp en_p_b0 en_p_b2 en_n_b0 en_n_b2} inn {drain_p en_p_b1 en_n_b1}
+            latch_p vss latch_n drain_n q down_qb down_q qb clk} \
         {latch_p down_qb latch_n qb down_q q vdd} \
-        [concat {latch_n latch_p qb q clk} $en_p $en_n vdd sign_b] \
+        [concat {qb latch_n latch_p q clk} $en_p $en_n vdd sign_b] \
         [concat $trims [list sign_b $en_even $en_odd {foot_p foot_n} vss]] \
         [concat $trims sign_b]]
 }
@@ -517,12 +517,12 @@ proc draw_slicer {} {
     set pair_x 15.3
     set pair_width 7.24
     set right_x [expr {$pair_x + $pair_width + 2.6}]
-    set decoder_x 1.0
+    set decoder_x 7.3
 
     set channels [slicer::channels]
     set y [slicer::channel 0 0 [lindex $channels 0]]
     set core_right 0
-    set segments [slicer::rows $pair_x $wing_x $right_x]
+    set segments [slicer::rows $pair_x $wing_x $right_x $decoder_x]
     for {set index 0} {$index < 7} {incr index} {
         set top $y
         foreach segment $segments {
@@ -539,7 +539,7 @@ proc draw_slicer {} {
         lassign [lindex $slicer::row_extent($index) 0] x1 y1 x2
         if {$x2 > $pair_x - 2.6} {slicer::fail "left wing of row $index ends at $x2"}
     }
-    set width [expr {max($core_right + 1.5, 2 * $pair_x + $pair_width)}]
+    set width [expr {max($core_right + 1.5, 2 * $pair_x + $pair_width + 0.6)}]
     set x_vss [expr {$width - 0.9}]
     set x_vdd [expr {$width - 0.3}]
     set x_left 0.3
@@ -566,7 +566,7 @@ proc draw_slicer {} {
     }
     set x_drain_p [expr {$pair_x + 1.1}]
     set x_drain_n [expr {$pair_x + $pair_width - 1.1}]
-    set x_right [expr {2 * $pair_x + $pair_width - $x_left}]
+    set x_right $x_vss
     set inner_p [expr {$pair_x - 1.0}]
     set inner_n [expr {$pair_x + $pair_width + 1.0}]
     set block_top 0
@@ -599,7 +599,7 @@ proc draw_slicer {} {
     # clear of the cap columns
     foreach net [lsort [array names en_x]] {
         set row [expr {[string index $net end] > 2 ? 2 : 3}]
-        set x [slicer::free_x $en_x($net) [expr {$en_x($net) - 3.0}] [expr {$en_x($net) + 3.0}] 0.15 $taken]
+        set x [slicer::free_x $en_x($net) [expr {$en_x($net) - 4.5}] [expr {$en_x($net) + 4.5}] 0.15 $taken]
         lappend taken $x
         slicer::column $net $x [list $row 5]
     }
@@ -611,7 +611,7 @@ proc draw_slicer {} {
         inp [expr {$p - 2.0}] {2 3}  inn [expr {$p - 1.48}] {2 3}  tail [expr {$p + 4.2}] {0 1 2} \
         latch_p [expr {$p + 0.6}] {3 4 5}  latch_n [expr {$p + 1.6}] {3 4 5} \
         down_qb [expr {$p + 2.6}] {3 4}  down_q [expr {$p + 3.35}] {3 4} \
-        q [expr {$p + 6.6}] {3 4 5}  qb [expr {$p + 7.15}] {3 4 5}  clk [expr {$p + 8.85}] {1 2 3 5} \
+        q [expr {$p + 6.6}] {3 4 5}  qb [expr {$p + 7.6}] {3 4 5}  clk [expr {$p + 8.85}] {1 2 3 5} \
         sign_b [expr {$d + 9.5}] {5 6 7}] {
         slicer::column $net $x $channels
     }
