@@ -405,8 +405,8 @@ proc slicer::channels {} {
     return [list \
         {vss tail} \
         [list clk vdd drain_p $caps_1 drain_n] \
-        [list clk {en_p_b5 en_n_b5} inp inn {en_p_b4 en_n_b4} {en_p_b3 en_n_b3} vdd drain_n $caps_2 drain_p] \
-        {{inp en_p_b0 en_p_b2 en_n_b0 en_n_b2} inn {drain_p en_p_b1 en_n_b1}
+        [list clk {en_p_b5 en_n_b5} inp {en_p_b4 en_n_b4} inn {en_p_b3 en_n_b3} vdd drain_n $caps_2 drain_p] \
+        {{inp en_p_b0 en_p_b2 en_n_b0 en_n_b2} {en_p_b1 en_n_b1} inn drain_p
             latch_p vss latch_n drain_n q down_qb down_q qb clk} \
         {latch_p down_qb latch_n qb down_q q vdd} \
         [concat {qb latch_n latch_p q clk} $en_p $en_n vdd sign_b] \
@@ -574,7 +574,7 @@ proc draw_slicer {} {
         lassign $stub channel direction net x
         if {$channel == 6 && [string match en_* $net]} {lappend decoder_x_taken $x}
     }
-    set taken [list {*}$decoder_x_taken $x_drain_p $x_drain_n [expr {$pair_x - 2.0}] [expr {$pair_x - 1.48}] \
+    set taken [list {*}$decoder_x_taken $x_drain_p $x_drain_n [expr {$pair_x - 2.3}] [expr {$pair_x - 1.2}] \
         [expr {$pair_x + 8.85}] $x_right]
     foreach {side x_outer x_inner x_drain} [list p $x_left $inner_p $x_drain_p n $x_right $inner_n $x_drain_n] {
         set y 5.0
@@ -608,7 +608,7 @@ proc draw_slicer {} {
     set p $pair_x
     set d $decoder_x
     foreach {net x channels} [list \
-        inp [expr {$p - 2.0}] {2 3}  inn [expr {$p - 1.48}] {2 3}  tail [expr {$p + 4.2}] {0 1 2} \
+        inp [expr {$p - 2.3}] {2 3}  inn [expr {$p - 1.2}] {2 3}  tail [expr {$p + 4.2}] {0 1 2} \
         latch_p [expr {$p + 0.6}] {3 4 5}  latch_n [expr {$p + 1.6}] {3 4 5} \
         down_qb [expr {$p + 2.6}] {3 4}  down_q [expr {$p + 3.35}] {3 4} \
         q [expr {$p + 6.6}] {3 4 5}  qb [expr {$p + 7.6}] {3 4 5}  clk [expr {$p + 8.85}] {1 2 3 5} \
