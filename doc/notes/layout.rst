@@ -122,10 +122,12 @@ with the schematic's sizes. Devices that the schematic multiplies are drawn as o
 of the same total width with a few fingers, which LVS merges back. ``make layout-slicer``
 runs Magic in batch and writes build/layout/slicer.gds.
 
-The devices stand in eight rows with their gate contacts on top. Sources and drains leave
+The devices stand in seven rows with their gate contacts on top. Sources and drains leave
 downwards and gates upwards on metal2, to metal3 tracks in the channel between two rows.
-Metal4 columns join the tracks of one net in different channels, and the supplies run in
-two metal4 columns right of the rows over the full height.
+Metal4 columns join the tracks of one net in different channels. Nets whose tracks never
+overlap share a track, so the wings' enables run on the same tracks as inp, inn and
+drain_p in the core. The script fails without a GDS when two tracks or two columns of
+different nets meet.
 
 .. list-table:: Rows, from the bottom
    :header-rows: 1
@@ -135,23 +137,31 @@ two metal4 columns right of the rows over the full height.
    * - 0
      - tail (XM1, 16 fingers of 3 um)
    * - 1, 2
-     - input pair, 8 units of 2 fingers of 4 um, ABBA over BAAB
+     - input pair in the middle, 8 units of 2 fingers of 4 um, ABBA over BAAB, each
+       drain between two tail strips; a pmos wing on each side with the trim switches and
+       their precharge devices (bits 3 to 5 in row 1, bits 0 to 2 and the drain reset in
+       row 2), p side left and n side right
    * - 3
      - XM4, XM5 and the output nmos
    * - 4
-     - reset and cross-coupled pmos, output pmos
+     - latch reset, equaliser and cross-coupled pmos, output pmos
    * - 5
-     - trim switches and their precharge pmos, p side left and n side right, each bit's
-       pair beside each other
-   * - 6
      - pmos of the trim decoder
-   * - 7
+   * - 6
      - nmos of the trim decoder
 
-The cap_cmim units lie over the devices in rows of one net each. A TopMetal1 strip joins
-the top plates of a row and ends over a metal5 island, from which the net's metal4 column
-drops onto its own switch and precharge devices. The p side, drain_p and drain_n lie below
-the switch row and the n side above it, each row over a metal5 plate on vss.
+drain_p and drain_n therefore reach only the two channels of the pair and the channel
+under XM4 and XM5, and their tracks lie in mirrored places, next to vdd in one channel
+and next to tail in both. Enable tracks lie between clk and inp and between inp and inn,
+and a track of down_qb or down_q lies between the latch nodes and between q and qb.
+
+The cap_cmim units lie over the wings in one block for each net, filled in rows of units
+at a 1.74 um by 1.75 um pitch over a metal5 plate on vss. A TopMetal1 sheet joins the top
+plates and covers a metal5 island in a gap of the block's first row, from which a metal4
+column drops onto the net's own switch and precharge devices. The drain plate lies
+lowest and bit 5 highest, so a bit's column passes under the blocks of smaller bits only.
+The blocks of the p side end in a vss column at the left edge and those of the n side in
+the vss column at the right edge.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -170,15 +180,16 @@ the switch row and the n side above it, each row over a metal5 plate on vss.
      - top edge
    * - vdd, vss
      - metal4
-     - bottom edge, columns over the full height right of the rows
+     - bottom edge, columns over the full height at the right edge
 
 Results
 ~~~~~~~
 
-``signoff run`` with ``--only drc,lvs,pex`` on a configuration of kind analog that holds
-the slicer alone (layout build/layout/slicer.gds, schematic build/cells/slicer.spice,
-parasitics "c", the corners of rx_frontend) gave these figures for the extracted layout.
-No simulation of the extracted slicer is included here.
+``signoff run -j 1 CONFIG --only drc,lvs,pex``, where CONFIG is a configuration of kind
+analog that holds the slicer alone (layout build/layout/slicer.gds, schematic
+build/cells/slicer.spice, parasitics "c", the corners of rx_frontend), gave these figures
+for the layout of commit d63e9de. ``signoff run -j 1 signoff/rx_frontend.toml --only
+drc,lvs,pex`` passed DRC and LVS with the same slicer.
 
 .. list-table::
    :header-rows: 1
@@ -188,98 +199,107 @@ No simulation of the extracted slicer is included here.
    * - DRC, kit deck
      - no violation (antennas and density not run)
    * - LVS
-     - 108 devices and 14 ports match
+     - 118 devices match
    * - size
-     - 37.49 um by 67.54 um, 2532 um2
+     - 38.44 um by 64.11 um, 2464 um2
    * - wiring capacitance, all nets
-     - 349.7 fF
+     - 383.1 fF
+   * - rx_frontend.area_um2
+     - 20729 um2 (21401 um2 with the earlier slicer)
 
-.. list-table:: Extracted wiring capacitance against the schematic's estimate (fF)
+.. list-table:: Extracted wiring capacitance of the slicer (fF), couplings included
    :header-rows: 1
 
    * - net
-     - extracted
-     - estimate in cells/slicer.wires.spice
+     - this layout
+     - earlier layout
+     - schematic estimate before
    * - drain_p, drain_n
+     - 28.0, 26.1
      - 36.0, 32.1
      - 4, 4
    * - latch_p, latch_n
+     - 14.4, 14.4
      - 16.0, 16.4
      - 1.5, 1.5
    * - tail
+     - 28.4
      - 26.1
      - 2.5
    * - clk
+     - 36.4
      - 26.3
      - 6
    * - q, qb
+     - 13.1, 9.6
      - 15.9, 13.3
      - 1, 1
    * - cap_p0 .. cap_p5
+     - 5.8, 4.9, 4.8, 9.9, 11.3, 13.9
      - 3.3, 4.1, 6.2, 8.9, 14.7, 17.6
      - 0.6 .. 1.6
    * - cap_n0 .. cap_n5
+     - 5.2, 4.8, 4.9, 8.6, 10.8, 15.1
      - 2.3, 3.0, 4.2, 6.6, 9.7, 13.0
      - 0.6 .. 1.6
 
-Every net carries several times its estimate, and the trim banks are no longer in the
-ratios that the schematic simulates.
+The drain, latch and output nodes did not fall to the aimed 10 fF and 5 fF. Most of
+their wiring sits in the devices themselves, not in the tracks. In the extraction
+(flat.ext of the same run) drain_p carries 84 um of metal1 edge, mostly the generator's
+contact strips on the pair and switch fingers, and 6 fF to tail, most of it between the
+pair's own strips and stubs. Each latch node couples 5.3 fF to the other through the
+cross-coupled devices and the equaliser. The wings add clk wiring, since the precharge
+gates of both wings are joined across the core in two channels. cells/slicer.wires.spice
+now holds these figures, lumped to ground.
 
-The slicer testbench was run on this extracted netlist (flat, capacitance only) with
-``signoff sim CONFIG slicer --corner CORNER``, where CONFIG is signoff/tram_line.toml with
-a ``[[cell]]`` entry that takes the slicer's netlist from the extraction. The schematic
-column is the same bench on signoff/tram_line.toml at slow, from the same runs.
+The slicer testbench was run on the extracted netlist of commit d63e9de (flat,
+capacitance only) with ``signoff sim CONFIG slicer --corner CORNER -j 1``, where CONFIG is
+signoff/tram_line.toml with a ``[[cell]]`` entry whose netlist is the extraction. The
+earlier layout's figures are from the same bench on its own extraction.
 
-.. list-table:: Slicer testbench, extracted layout against the schematic
+.. list-table:: Slicer testbench on the extracted slicer
    :header-rows: 1
 
    * - figure
      - limit
-     - schematic, slow
-     - extracted, typ
-     - extracted, slow
-     - extracted, fast
+     - typ
+     - slow
+     - fast
+     - earlier layout, slow
    * - clk_q_ps
-     - at most 250
-     - 242.7
-     - 294.9
+     - at most 250 at slow
+     - 257.8
+     - 360.3
+     - 179.3
      - 398.7
-     - 204.8
    * - trim_pos_mv, trim_neg_mv
      - at least 90
-     - 154.75, 156.25
-     - 104.25, 108.75
+     - 111.25, 112.25
+     - 98.75, 98.25
+     - 109.25, 109.75
      - 66.25, 66.25
-     - 101.25, 106.75
    * - trim_step_mv
      - at most 4
-     - 3.75
-     - 14.75
+     - 3.25
      - 15.75
+     - 3.25
      - 15.75
    * - memory_mv
      - at most 0.5
-     - 0.125
      - 0.5
+     - 13.375
+     - 0
      - 15.875
-     - 0.25
 
-The drawn slicer misses every slicer row at slow. The clock to output delay grows with the
-wiring on drain_p, drain_n and the latch nodes, and at slow the reset no longer finishes
-within the half period, which shows as memory. The largest trim step is the carry into
-bit 5, because the wiring of bits 0 to 4 (3 to 15 fF each) now outweighs the extra units
-that the schematic gives bit 5. The wiring of this floorplan must come down several times,
-or the slicer must be sized and its trim weights set against these loads, before the
-drawn front end can meet the slicer and offset rows.
+Typ and fast now meet every trim row. Slow still misses clock to q, the largest step and
+memory. The sizing trials that followed are described in the slicer's design notes.
 
 Problems met
 ~~~~~~~~~~~~
 
 MIM unit below the minimum area. The schematic's unit of 1.14 um square (1.2996 um2) is
 below the kit deck's MIM.f minimum of 1.30 um2, and the first GDS had 110 MIM.f errors. The
-units are drawn 1.14 um by 1.15 um (1.311 um2, 0.9 % more area and 0.4 % more perimeter),
-which LVS accepts within its 1 %. The schematic should take l = 1.15u so that both agree
-exactly.
+units are drawn 1.14 um by 1.15 um (1.311 um2), as the schematic now has them.
 
 No Vmim in the generator's small capacitor. For a 1.14 um plate Magic's cap_cmim generator
 draws the MIM contact 0.74 um wide, while the GDS output places a Vmim cut only with 0.36 um
@@ -294,8 +314,23 @@ Notches at via pads. Pads 0.21 um wide on 0.2 um wires left 0.005 um steps, whic
 read as 111 M2.b, M3.b and M4.b notches. Wires are drawn 0.21 um wide. Two stubs of one net
 0.32 um apart gave a V2.b error and now share one via and a metal2 bridge.
 
-Trim nodes loaded by long wires. In the first floorplan the capacitor rows ended in a band
-right of the cell, so each trim net ran up to 50 um of metal3 and metal4. This put 18 to
-38 fF on every trim node and 16 fF between drain_p and drain_n. The rows now end over their
-own switches, and tail and vdd tracks separate drain_p from drain_n, which gives the
-figures above.
+Long drain and trim nets in eight rows. The earlier floorplan stacked the switch row above
+the output pmos and the capacitor rows over the whole core, so drain_p ran 34 um of metal4
+and its tracks spanned a 35 um switch row. The switches now stand in wings beside the pair
+and the capacitors in blocks over the wings. This took drain_p only from 36.0 to 33.7 fF,
+because the generator's strips and stubs dominate, so the pair's drains were moved between
+two tail strips (30.4 fF).
+
+Open trim nets. In the first wing layout LVS found the top plates of bits 0 and 1 apart
+from their switches. Their blocks lie below their tracks, and the column was drawn only
+upwards from the track. The column now spans both the island and the track.
+
+Unequal drains. With the drain_p track below drain_n in both pair channels, drain_p had
+longer stubs and vdd as a neighbour, and carried 30.4 fF against 25.4 fF. The order is now
+mirrored between the two channels and the drain columns lie mirrored in the pair
+(27.9 fF and 26.1 fF).
+
+Clock and inputs side by side. An order with clk next to inp put 2.6 fF between them, and
+with inn next to drain_p the two inputs saw different loads. Enable tracks now separate
+clk, inp, inn and the drains, and inp and inn moved from 5.4 fF to 1.9 fF of coupling,
+which also lowers the coupling between ref and tia_out in rx_frontend.
