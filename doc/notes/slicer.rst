@@ -189,10 +189,84 @@ The lane at slow (``signoff sim signoff/tram_line.toml lane --corner slow``,
 schematic) trained both slicers of its bit to code -5 and received 127 bits
 with no error, with an eye of 322.7 mV by 0.958 UI and 2.609 pJ a bit.
 
-The wire estimate (cells/slicer.wires.spice) follows the same rule as before
-over a larger cell (30 um by 26 um). It adds the run from each trim group to
-its switch (0.6 to 1.6 fF), and ``clk`` now reaches the precharge devices and
-the equaliser (6 fF).
+These figures had the wire estimate of a 30 um by 26 um cell (4 fF on each
+drain, 1.5 fF on each latch node, 1 fF on q and qb), which the drawn cell
+exceeds several times (see the layout notes).
+
+Drawn wire loads
+~~~~~~~~~~~~~~~~
+
+cells/slicer.wires.spice now holds the wiring of the drawn slicer (layout of
+commit d63e9de): for every net but the supplies and the trim inputs, the whole
+capacitance of the extraction with its couplings lumped to ground. The device
+sizes and trim weights are unchanged. With these loads the schematic gives the
+figures below (``signoff sim signoff/tram_line.toml slicer --corner CORNER -j
+1``).
+
+@SCHEMATIC@
+
+Slow misses clock to q, the largest step and memory, as the extracted cell does
+(360.3 ps, 15.75 mV and 13.375 mV). The schematic is faster at slow. Two
+differences are known. Its loads sit on ground, while the extraction keeps,
+among others, 5.3 fF between the latch nodes and 3 fF between q and qb, and the
+extracted devices carry their drawn junction areas. Which of them accounts for
+the 40 ps was not separated.
+
+The slow corner was probed on the extracted netlist itself, each trial a copy
+of it with one change (``signoff sim`` on a scratch configuration at slow). The
+first four trials started from the layout of commit 9838c6f, the last two from
+commit d63e9de.
+
+.. list-table:: Trials on the extracted slicer at slow
+   :header-rows: 1
+
+   * - trial
+     - clk_q_ps
+     - trim_step_mv
+     - memory_mv
+   * - layout of 9838c6f as drawn
+     - 364.0
+     - 15.75
+     - 15.875
+   * - drain plates C13 and C14 cut to one unit (A)
+     - 365.3
+     - 15.75
+     - 15.875
+   * - A without the wiring of q, qb, down_q and down_qb
+     - 316.1
+     - 3.75
+     - 1.5
+   * - A with 3 um output pull-ups and pull-downs and 1.0 um balance pmos
+     - 349.0
+     - 15.75
+     - 15.375
+   * - A with 4 um output devices and 1.3 um balance pmos
+     - 351.6
+     - 9.25
+     - 15.25
+   * - layout of d63e9de as drawn
+     - 360.3
+     - 15.75
+     - 13.375
+   * - cross nmos 8 um and cross pmos 4 um
+     - 336.6
+     - 9.25
+     - 8.25
+   * - without the wiring of clk
+     - 369.5
+     - 11.75
+     - 10.75
+
+The drain load does not set the delay at slow, and neither does the clock's
+wiring. The output stage's wiring and the regeneration of the latch nodes do.
+Wider output devices load ``down_q`` and the latch nodes as much as they gain,
+and a cross-coupled pair of twice the width gains 24 ps. The step and the memory
+fall with the delay, which suggests that decisions near the trip point no longer
+finish within the half period at slow, so the bench reads the previous state.
+No trial reached 250 ps, and none was adopted. A faster output stage, for
+example one driven from buffered latch nodes, and a latch sized for 15 fF of
+wiring are the next steps; each needs every corner of the slicer, offset and
+lane benches again.
 
 Earlier states
 ~~~~~~~~~~~~~~
