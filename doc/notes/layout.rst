@@ -205,7 +205,9 @@ drc,lvs,pex`` passed DRC and LVS with the same slicer.
    * - wiring capacitance, all nets
      - 383.1 fF
    * - rx_frontend.area_um2
-     - 20729 um2 (21401 um2 with the earlier slicer)
+     - 20842 um2 (21401 um2 with the earlier slicer)
+   * - rx_frontend.wiring_fF
+     - 1142.9 fF (1075 fF with the earlier slicer)
 
 .. list-table:: Extracted wiring capacitance of the slicer (fF), couplings included
    :header-rows: 1
@@ -250,7 +252,7 @@ contact strips on the pair and switch fingers, and 6 fF to tail, most of it betw
 pair's own strips and stubs. Each latch node couples 5.3 fF to the other through the
 cross-coupled devices and the equaliser. The wings add clk wiring, since the precharge
 gates of both wings are joined across the core in two channels. cells/slicer.wires.spice
-now holds these figures, lumped to ground.
+now holds this wiring.
 
 The slicer testbench was run on the extracted netlist of commit d63e9de (flat,
 capacitance only) with ``signoff sim CONFIG slicer --corner CORNER -j 1``, where CONFIG is
@@ -333,4 +335,10 @@ mirrored between the two channels and the drain columns lie mirrored in the pair
 Clock and inputs side by side. An order with clk next to inp put 2.6 fF between them, and
 with inn next to drain_p the two inputs saw different loads. Enable tracks now separate
 clk, inp, inn and the drains, and inp and inn moved from 5.4 fF to 1.9 fF of coupling,
-which also lowers the coupling between ref and tia_out in rx_frontend.
+which also lowers the coupling between ref and tia_out in rx_frontend from 8.3 fF to
+4.7 fF. tia_out carries 77.6 fF and ref 83.5 fF in the whole block.
+
+Slicers closer to the row. With the slicers placed 65.5 um from the middle instead of
+67.5 um, LVS found tia_out shorted to vss, because the vss trunk runs to 65.4 um and the
+inputs drop past its end. The trunk ends, not the plates, set the place, so the slicers
+stay at 67.5 um.

@@ -197,9 +197,9 @@ Drawn wire loads
 ~~~~~~~~~~~~~~~~
 
 cells/slicer.wires.spice now holds the wiring of the drawn slicer (layout of
-commit d63e9de): for every net but the supplies and the trim inputs, the whole
-capacitance of the extraction with its couplings lumped to ground. The device
-sizes and trim weights are unchanged. With these loads the schematic gives the
+commit d63e9de), every coupling of the extraction as a capacitor between its
+own two nets. The 226 couplings under 0.05 fF (3.8 fF in all) are left out.
+The device sizes and trim weights are unchanged. With these loads the schematic gives the
 figures below (``signoff sim signoff/tram_line.toml slicer --corner CORNER -j
 1``).
 
