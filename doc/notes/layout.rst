@@ -339,6 +339,6 @@ which also lowers the coupling between ref and tia_out in rx_frontend from 8.3 f
 4.7 fF. tia_out carries 77.6 fF and ref 83.5 fF in the whole block.
 
 Slicers closer to the row. With the slicers placed 65.5 um from the middle instead of
-67.5 um, LVS found tia_out shorted to vss, because the vss trunk runs to 65.4 um and the
-inputs drop past its end. The trunk ends, not the plates, set the place, so the slicers
-stay at 67.5 um.
+67.5 um, DRC passed but LVS found tia_out shorted to vss. The vss trunk runs out to
+65.4 um, so the likely cause is the tia_out landing beside the slicer meeting the trunk's
+end. This was not traced further, and the slicers stay at 67.5 um.
