@@ -199,22 +199,50 @@ Drawn wire loads
 cells/slicer.wires.spice now holds the wiring of the drawn slicer (layout of
 commit d63e9de), every coupling of the extraction as a capacitor between its
 own two nets. The 226 couplings under 0.05 fF (3.8 fF in all) are left out.
-The device sizes and trim weights are unchanged. With these loads the schematic gives the
-figures below (``signoff sim signoff/tram_line.toml slicer --corner CORNER -j
+The device sizes and trim weights are unchanged. With these loads the
+schematic gives the figures below (``signoff sim signoff/tram_line.toml slicer --corner CORNER -j
 1``).
 
-@SCHEMATIC@
+.. list-table:: Slicer testbench, schematic with the drawn wiring
+   :header-rows: 1
 
-Slow misses clock to q, the largest step and memory, as the extracted cell does
-(360.3 ps, 15.75 mV and 13.375 mV). The schematic is faster at slow. Two
-differences are known. Its loads sit on ground, while the extraction keeps,
-among others, 5.3 fF between the latch nodes and 3 fF between q and qb, and the
-extracted devices carry their drawn junction areas. Which of them accounts for
-the 40 ps was not separated.
+   * - figure
+     - limit
+     - typ
+     - slow
+     - fast
+   * - clk_q_ps
+     - at most 250 at slow
+     - 270.6
+     - 375.8
+     - 193.3
+   * - trim_pos_mv, trim_neg_mv
+     - at least 90
+     - 117.25, 116.75
+     - 83.75, 136.75
+     - 113.25, 113.75
+   * - trim_step_mv
+     - at most 4
+     - 3.75
+     - 15.75
+     - 3.75
+   * - memory_mv
+     - at most 0.5
+     - 1.0
+     - 15.875
+     - 0.125
+
+Slow misses clock to q, the positive range, the largest step and memory, and
+typ misses memory by 0.5 mV. The extracted cell gives 360.3 ps, 98.75 mV and
+98.25 mV, 15.75 mV and 13.375 mV at slow and meets every trim row at typ (see the
+layout notes), so the schematic runs 13 to 16 ps slower than the extraction. The
+cause of that difference was not traced. An earlier version of the file put
+each net's whole wiring on ground, which gave 320.1 ps, a step of 7.25 mV and
+8.25 mV of memory at slow, and steps of 4.25 mV at typ and 5.25 mV at fast.
 
 The slow corner was probed on the extracted netlist itself, each trial a copy
 of it with one change (``signoff sim`` on a scratch configuration at slow). The
-first four trials started from the layout of commit 9838c6f, the last two from
+first five rows are from the layout of commit 9838c6f, the last three from
 commit d63e9de.
 
 .. list-table:: Trials on the extracted slicer at slow
