@@ -511,8 +511,8 @@ proc draw_slicer {} {
     load slicer
     box values 0 0 0 0
 
-    # the left wing must end 2.6 um short of the pair, which leaves room for inp, inn and
-    # drain_p columns and the nwell's clearance
+    # the left wing must end 2.6 um short of the pair, which leaves room for the inp and
+    # inn columns and the nwell's clearance
     set wing_x 2.3
     set pair_x 15.3
     set pair_width 7.24

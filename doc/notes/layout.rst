@@ -125,8 +125,8 @@ runs Magic in batch and writes build/layout/slicer.gds.
 The devices stand in seven rows with their gate contacts on top. Sources and drains leave
 downwards and gates upwards on metal2, to metal3 tracks in the channel between two rows.
 Metal4 columns join the tracks of one net in different channels. Nets whose tracks never
-overlap share a track, so the wings' enables run on the same tracks as inp, inn and
-drain_p in the core. The script fails without a GDS when two tracks or two columns of
+overlap share a track, so the enables of the two wings share tracks, some of them with
+inp. The script fails without a GDS when two tracks or two columns of
 different nets meet.
 
 .. list-table:: Rows, from the bottom
@@ -153,7 +153,8 @@ different nets meet.
 drain_p and drain_n therefore reach only the two channels of the pair and the channel
 under XM4 and XM5, and their tracks lie in mirrored places, next to vdd in one channel
 and next to tail in both. Enable tracks lie between clk and inp and between inp and inn,
-and a track of down_qb or down_q lies between the latch nodes and between q and qb.
+down_qb separates the latch nodes in one channel, and down_q and down_qb separate q from
+qb.
 
 The cap_cmim units lie over the wings in one block for each net, filled in rows of units
 at a 1.74 um by 1.75 um pitch over a metal5 plate on vss. A TopMetal1 sheet joins the top
