@@ -249,8 +249,8 @@ drc,lvs,pex`` passed DRC and LVS with the same slicer.
 The drain, latch and output nodes did not fall to the aimed 10 fF and 5 fF. Most of
 their wiring sits in the devices themselves, not in the tracks. In the extraction
 (flat.ext of the same run) drain_p carries 84 um of metal1 edge, mostly the generator's
-contact strips on the pair and switch fingers, and 6 fF to tail, most of it between the
-pair's own strips and stubs. Each latch node couples 5.3 fF to the other through the
+contact strips on the pair and switch fingers, and 5.9 fF to tail, which runs beside it
+in the pair's strips, stubs and tracks. Each latch node couples 5.3 fF to the other through the
 cross-coupled devices and the equaliser. The wings add clk wiring, since the precharge
 gates of both wings are joined across the core in two channels. cells/slicer.wires.spice
 now holds this wiring.
