@@ -86,6 +86,10 @@ coupling capacitor. Between tia_out and ref there are 8.3 fF, of which 7.2 fF li
 the two slicers, where inp and inn run side by side (3.6 fF in the slicer extracted alone).
 Each clock couples 0.03 fF to ref and to tia_out.
 
+The table and this paragraph describe the block with the earlier slicer. The present
+slicer's figures for the block (245 devices match in LVS) are given under Slicer. The
+fault run was not repeated with it.
+
 Failures met
 ------------
 
