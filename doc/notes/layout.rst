@@ -87,8 +87,8 @@ the two slicers, where inp and inn run side by side (3.6 fF in the slicer extrac
 Each clock couples 0.03 fF to ref and to tia_out.
 
 The table and this paragraph describe the block with the earlier slicer. The present
-slicer's figures for the block (245 devices match in LVS) are given under Slicer. The
-fault run was not repeated with it.
+slicer's figures for the block (245 devices match in LVS) are given under Slicer. With it,
+``signoff run -j 1 signoff/rx_frontend.toml --only faults`` still catches replica_to_tia.
 
 Failures met
 ------------
