@@ -558,7 +558,6 @@ proc draw_slicer {} {
     # Trim capacitors in blocks over the wings, the drain plate lowest and bit 5 highest,
     # so that a net's column passes under the blocks of smaller bits only. Each island
     # lies over its own switch.
-    set cap_stubs {}
     foreach stub $slicer::stubs {
         lassign $stub channel direction net x
         if {[string match cap_* $net]} {lappend cap_x($net) $x}
@@ -566,7 +565,6 @@ proc draw_slicer {} {
     }
     set x_drain_p [expr {$pair_x + 1.1}]
     set x_drain_n [expr {$pair_x + $pair_width - 1.1}]
-    set x_right $x_vss
     set inner_p [expr {$pair_x - 1.0}]
     set inner_n [expr {$pair_x + $pair_width + 1.0}]
     set block_top 0
@@ -575,8 +573,8 @@ proc draw_slicer {} {
         if {$channel == 6 && [string match en_* $net]} {lappend decoder_x_taken $x}
     }
     set taken [list {*}$decoder_x_taken $x_drain_p $x_drain_n [expr {$pair_x - 2.3}] [expr {$pair_x - 1.2}] \
-        [expr {$pair_x + 8.85}] $x_right]
-    foreach {side x_outer x_inner x_drain} [list p $x_left $inner_p $x_drain_p n $x_right $inner_n $x_drain_n] {
+        [expr {$pair_x + 8.85}] $x_vss]
+    foreach {side x_outer x_inner x_drain} [list p $x_left $inner_p $x_drain_p n $x_vss $inner_n $x_drain_n] {
         set y 5.0
         set inner [expr {$side eq "p" ? $x_drain + 1.0 : $x_drain - 1.0}]
         lassign [slicer::cap_block drain_$side $y $x_drain $x_outer $inner 0 4.4] island last
@@ -594,7 +592,7 @@ proc draw_slicer {} {
         set block_top [expr {max($block_top, $last + 1.17)}]
     }
     slicer::column vss $x_left {0} {} $block_top
-    slicer::column vss $x_right {0} {} $block_top
+
     # each enable drops from the decoders at the first place near its gate that is
     # clear of the cap columns
     foreach net [lsort [array names en_x]] {
