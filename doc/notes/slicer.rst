@@ -296,6 +296,79 @@ example one driven from buffered latch nodes, and a latch sized for 15 fF of
 wiring are the next steps; each needs every corner of the slicer, offset and
 lane benches again.
 
+Third attempt at slow
+~~~~~~~~~~~~~~~~~~~~~
+
+The third attempt sized the core on copies of the extracted slicer (layout of
+commit d63e9de, 383.1 fF of wiring, extracted again for these runs) before
+drawing anything. The extraction was made with ``signoff run -j 1 --only
+drc,lvs,pex`` on a configuration of the slicer alone, as in the layout notes, and passed DRC and
+LVS. Each copy multiplies devices of the extraction with m and keeps their
+drawn wiring, which the wider devices would enlarge. Every run is ``signoff sim
+CONFIG slicer --corner slow -j 1``, where CONFIG is signoff/tram_line.toml with
+a ``[[cell]]`` slicer whose netlist is the copy.
+
+.. list-table:: Trials on the extracted slicer at slow, third attempt
+   :header-rows: 1
+
+   * - trial
+     - clk_q_ps
+     - trim_step_mv
+     - memory_mv
+     - trim_pos_mv, trim_neg_mv
+   * - cross nmos 8 um, cross pmos 4 um, latch reset 3 um (B)
+     - 338.5
+     - 15.75
+     - 9.0
+     - 96.75, 128.25
+   * - B with a 72 um tail (C)
+     - 321.4
+     - 15.75
+     - 7.875
+     - 92.75, 129.25
+   * - cross nmos 12 um, cross pmos 6 um, latch reset 3 um, 96 um tail (D)
+     - 306.3
+     - 15.75
+     - 5.625
+     - 106.25, 128.25
+   * - C without the wiring of q, qb, down_q and down_qb
+     - 276.1
+     - 5.25
+     - 4.0
+     - 120.75, 129.75
+   * - D without the wiring of q, qb, down_q and down_qb
+     - 253.0
+     - 6.25
+     - 8.0
+     - 110.25, 126.75
+   * - C with the output pull-ups and balance pmos removed and 1.2 um holder pmos
+     - 452.9
+     - 3.75
+     - 15.875
+     - -85.75, 140.25
+   * - D with a 1.5 um latch reset, without the output wiring
+     - 300.0
+     - 8.75
+     - 9.875
+     - 128.75, 137.25
+
+A step of 15.75 mV is the edge of the bench's search window, so at least one
+code lies more than 16 mV from the code before it or had not finished its
+decisions when they were read. Each step in the latch devices or the tail gains
+15 to 25 ps, and the output wiring is worth another 45 to 53 ps. Without the
+output wiring the 3 um latch reset gains 47 ps over the 1.5 um one. Only the
+largest sizes without any output wiring come near 250 ps, and even there the
+step and the memory miss. With the output stage reduced to nmos pull-downs and
+the holders, ``q`` rises only through the holder pmos and the positive trim no
+longer works. The memory does not follow the delay alone (8.0 mV at 253 ps
+against 4.0 mV at 276 ps). Every trial also puts code 0 at +2 to +5.5 mV, and
+the two trim ranges differ by 9 to 35 mV, where the schematic is symmetric, so
+the drawn wiring of the two sides is not balanced. A copy of D with the output
+stage gated through two inverters on each latch node (0.6 um and 0.3 um,
+then 2 um and 1 um) left ``q`` between 0.52 and 0.86 V and gave no trip point. That
+copy was not checked further, so the buffered output is still untried. None of
+these sizes was drawn, and the cell is unchanged.
+
 Earlier states
 ~~~~~~~~~~~~~~
 
