@@ -585,7 +585,39 @@ views/tram_line_rx.cpp is the AMI receiver (the TIA's transfer from pad voltage 
 input), built with g++ and loaded by pyibis-ami. They are written by ``make views`` from the
 model bench at each corner.
 
-Area
-----
+Receive front end layout
+------------------------
 
-No layout is drawn yet, so no area is given.
+rx_frontend (the data tia, the replica, both slicers and the reference decoupling) is drawn by
+layout/rx_frontend.tcl and layout/rx_frontend_slicer.tcl in Magic with the kit's device
+generators, and ``make layout`` writes its GDS. The tia's eight inverter units and the
+replica's two share one row in the order dummy, four tia, two replica, four tia, dummy, so
+both centroids fall on the middle of the row. The cap_cmim plates lie over the devices and the
+bias dividers, the two slicers are mirrored about the ref and tia_out pair with their input
+pairs common-centroid, and each clock enters from the outer side between vss shields. The
+floorplan and the failures met while drawing it are in doc/notes/layout.rst.
+
+.. image:: plots/layout_rx_frontend.png
+
+.. list-table:: From ``signoff run signoff/rx_frontend.toml`` in the CI run named in the README
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - DRC in the kit's deck
+     - no violation (antenna and density rules are not run)
+   * - LVS
+     - 229 devices and 25 ports match
+   * - area
+     - 20842 um2 (217.9 um by 95.7 um)
+   * - extracted wiring capacitance, all nets (capacitance only)
+     - 1143 fF
+   * - slicer cell
+     - 38.44 um by 64.11 um, 383 fF of wiring
+
+The extracted wiring of the compact slicer is 28.0 and 26.1 fF on drain_p and drain_n, 14.4 fF
+on each latch node and 13.1 and 9.6 fF on q and qb, against 1 to 4 fF that the first schematic
+estimated. cells/slicer.wires.spice now holds these couplings, so the slicer bench on the
+schematic sees the drawn loads. At slow the slicer no longer decides a small input within the
+clock's high phase (doc/notes/slicer.rst, third attempt at slow), which is the cause of every
+slicer and offset row that stands open at slow in signoff/pending.

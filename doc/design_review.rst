@@ -376,8 +376,7 @@ Review of the trained lane
 
 The lane trained on the model and held PRBS7 at every corner on the schematic. Its netlists,
 pending list, link cases and plots were then read, and a reviewer who had only the
-specification and the plan for the drawn front end broke that plan with the cases below. The
-rows T3 to T5 concern the layout and its compute and are not covered in this section yet.
+specification and the plan for the drawn front end broke that plan with the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -406,8 +405,35 @@ rows T3 to T5 concern the layout and its compute and are not covered in this sec
      - high
      - run_deck fails on both warnings; front-end presets take their names from the simulated
        netlist; a level that the cell netlist defines is not included again
-     - tests/test_run_deck.py and tests/test_netlist.py pass. The offset bench and the model's
-       trim deck still instantiate the children, not rx_frontend.
+     - tests/test_run_deck.py and tests/test_netlist.py pass. The offset, trim, model and lane
+       decks instantiate rx_frontend, which signoff/tram_line.toml lists with its layout, and
+       they run on the extracted netlist in the CI run named in the README.
+   * - T3
+     - The drawn block pushes CI past its limit on two cores. The locked row
+       frontend_offset_residual reruns 90 offset samples on the drawn block, and the settling
+       runs of V9 add to the lane and the aperture run.
+     - high
+     - the layout fault taken from LVS, so no fault reruns the offset samples; one extracted
+       offset sample and one extracted lane at slow measured first; the CPU of each bench from
+       the fresh-clone CI run
+     - open. The offset sample on the extracted block costs about 54 CPU s against 15 s before,
+       and the extracted lane about 2400 to 2700 CPU s a corner (doc/notes/lane.rst, compute
+       with the drawn block). CI's CPU minutes stand in the README and in the compute row of
+       signoff/pending.
+   * - T4
+     - Kit standard cells as the trim decoders would fail LVS against the slicer's own NAND
+       devices.
+     - medium
+     - the decoders are drawn from the schematic's own devices
+     - met. LVS of rx_frontend matches every device (signoff/rx_frontend.toml, lvs).
+   * - T5
+     - No layout slip can move the drawn block's offset row, so a layout fault aimed at it
+       would never be caught and would rerun 90 samples.
+     - medium
+     - the layout fault is an LVS slip from the start
+     - met. tests/faults/rx_frontend_replica_to_tia.patch wires a replica unit's output to
+       tia_out, and LVS of signoff/rx_frontend.toml refuses it (ports tia_out and ref
+       shorted).
    * - T6
      - The lane bench and the model import each other.
      - low
