@@ -8,9 +8,11 @@ path. This page is the reference for the block figures, the logic's interface an
 views.
 
 Every figure names the run that made it and comes from a schematic simulation with estimated
-wire loads, or from the model where it says so. No layout is drawn yet, so nothing here is
-extracted. The typ, slow and fast columns come from the whole sign-off run named in the README
-(``signoff run signoff/tram_line.toml``), the crossed corners from ``signoff run
+wire loads, from the extracted receive front end, or from the model where it says so. The
+receive front end (tia, replica and both slicers) is drawn and extracted, and the offset and
+lane figures below are taken on its extraction. Unless a section names another run, the typ,
+slow and fast columns come from the whole sign-off run named in the README (``signoff run
+signoff/tram_line.toml``), the crossed corners from ``signoff run
 signoff/crossed.toml`` and from block runs with ``signoff sim`` whose commands are given in the
 block notes in doc/notes/. The corners are those of the locked limits: typ (tt, 1.2 V, 25 C),
 slow (ss, 1.14 V, 125 C, resistors and capacitors worst, transmit die at 1.26 V) and fast (ff,
@@ -286,10 +288,11 @@ model measures the trim curve at 21 codes and interpolates between them (doc/mod
 Offset
 ------
 
-The offset bench runs the receive front end with the line in high impedance on each mismatch
-sample, in one paused transient that steps the trim code and the input once a clock. The RTL of
-offset_cal, run in Icarus, chooses the code from that sample's transistor decisions, and the
-residual is the sample's trip point at that code. 30 samples a corner, 90 in all.
+The offset bench runs the extracted receive front end with the line in high impedance on each
+mismatch sample, in one paused transient that steps the trim code and a bench current into the
+tia's input once a clock. The RTL of offset_cal, run in Icarus, chooses the code from that
+sample's transistor decisions, and the residual is the sample's trip point at that code. 30
+samples a corner, 90 in all, from the CI run of commit 75f183c (extracted front end).
 
 .. list-table::
    :header-rows: 1
@@ -299,33 +302,37 @@ residual is the sample's trip point at that code. 30 samples a corner, 90 in all
      - slow
      - fast
      - budget or limit
-   * - offset after trim, worst of 30 samples (mV)
-     - 3.75
-     - 3.75
-     - 3.75
+   * - offset after trim, worst of the samples that finish (mV)
+     - 4.25
+     - 5.75
+     - 5.25
      - 12 or less
-   * - offset after trim, mean magnitude of 30 samples (mV)
-     - 2.07
-     - 2.27
-     - 2.15
+   * - offset after trim, mean magnitude (mV)
+     - 1.82
+     - 3.23
+     - 2.25
      - 
-   * - offset before trim, worst of 30 samples (mV)
-     - 19
-     - 19
-     - 22.5
+   * - samples that finish
+     - 30
+     - 24
+     - 30
+     - 30
+   * - offset before trim, worst (mV)
+     - 11
+     - 11
+     - 15
      - reported
-   * - offset before trim, mean magnitude of 30 samples (mV)
-     - 14.6
-     - 13.5
-     - 17.1
+   * - offset before trim, mean magnitude (mV)
+     - 5.6
+     - 5.5
+     - 8.7
      - 
 
-
-Before trim the trip point is found to 2 mV, after trim to 0.5 mV. The offsets before trim are
-larger than on the earlier slicer (mean 5.7 to 6.7 mV). In the model's trim deck the trip point
-at code 0 lies at -11.0 mV at typ in the front end, where the slicer bench from ideal sources
-gives -1.5 mV. The larger input pair's kickback into the tia and the replica is the likely
-path, and it has not been analysed.
+Before trim the trip point is found to 2 mV, after trim to 0.5 mV. Six slow samples (10, 16,
+17, 18, 27 and 29) stop at the check of the accepted code, because the drawn slicer keeps more
+than 1.75 mV of memory near its trip point at slow or leaves decisions unresolved at the read
+(doc/notes/slicer.rst). The configuration signoff/rx_frontend.toml runs the same bench on the
+drawn block alone and gave the same figures.
 
 Clock delay
 -----------

@@ -765,6 +765,20 @@ The model's trim deck in the same run gives a trim curve that is not monotonic o
 block (layout note), and the offset bench stops on the extracted block at slow (slicer note,
 signoff/pending). Neither moved the lane, whose trims the logic left at code 0.
 
+No operating point for the trim deck at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of commit 75f183c the model's trim deck (21 extracted front ends in one
+transient, each with its own clock driver and split) found no operating point at fast: dynamic
+and true gmin stepping and source stepping failed, the transient operating point reported a
+singular matrix at an inner node of the first extracted block (``xfrontend1.x552``), and the
+run stopped with a time step too small after 1720 CPU s. The lane and model benches run this
+deck before anything else at that corner, so at fast they stop before the transistor lane and
+the model's eyes, and the trim bench stops too. The same deck ran at typ and slow. A copy of the
+deck without KLU also failed its operating point, at the level node of code 16, so the solver
+is not the only cause. The deck's front ends start from nodesets of the trim bias run of the
+same corner, and these were not examined at fast. This stands open in signoff/pending.
+
 Compute with the drawn block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

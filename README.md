@@ -25,50 +25,59 @@ tram_tx (PRBS7, tx_mode) -> data                                           clk_1
 
 ## Results
 
-Every figure in this table comes from the CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a
-fresh clone of commit 6fef363 (36 minutes on 8 cores), which runs `signoff run
-signoff/tram_line.toml` whole, on the schematic cells with estimated wire loads; no layout is
-drawn yet, so no figure is extracted. The lane figures are from the whole transistor lane, from
-the driver's input to the deserialiser outputs, with both neighbours of the data and clock wires
-switching, on the codes that the logic trained on the model of the same corner. Each corner
-compares 127 bits, which proves no low error rate, and ngspice's devices are silent in
-transient.
+The figures below come from the CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a fresh
+clone of commit 75f183c on 8 cores, which ran `signoff run` on signoff/crossed.toml,
+signoff/rx_frontend.toml and signoff/tram_line.toml. The receive front end (tia, replica and
+both slicers) is drawn, passes the kit's DRC and LVS, and its capacitance-only extraction is
+simulated in the offset, trim, model and lane benches; every other block is a schematic with
+estimated wire loads. The lane figures come from the whole transistor lane, from the driver's
+input to the deserialiser outputs, with both neighbours of the data and clock wires switching,
+on the codes that the logic trained on the model of the same corner. Each corner compares 127
+bits, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | figure | typ | slow | fast | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 at every corner, extracted | transistor lane, schematic |
-| bits compared | 127 | 127 | 127 | at least 127 | transistor lane |
-| eye height at the TIA output against the replica (mV) | 457 | 346 | 541 | at least 80 at slow, extracted | transistor lane, schematic |
-| eye width at the TIA output (UI) | 0.971 | 0.962 | 0.975 | at least 0.55 at slow, extracted | transistor lane, schematic |
-| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.76 | 2.96 | 5.27 | at most 7 at typ, extracted | transistor lane, schematic |
-| sampling point against the eye centre, worse slicer (ps) | 35.6 | 20.4 | 5.9 |  | lane clock edges plus the model's aperture run; the duty corrector is not settled in these runs, which predate the settled start of doc/notes/clock.rst |
-| statistical eye height over the transistor eye | 0.990 | 0.978 | 1.006 | 0.8 to 1.2 | model against the transistor lane, noise and jitter off |
-| statistical eye width over the transistor eye | 1.008 | 1.004 | 1.006 | 0.8 to 1.2 | model against the transistor lane |
-| AMI eye height over the transistor eye | 0.971 | 0.923 | 1.012 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the transistor lane |
-| AMI eye width over the transistor eye | 1.003 | 1.000 | 1.004 | 0.8 to 1.2 | AMI receiver against the transistor lane |
-| training time from reset release (us) | 82.1 | 82.4 | 81.4 | at most 100 | RTL in cocotb on the model's link model |
-| timing margin at 1e-12, sixteen bits (UI) | 0.861 | 0.821 | 0.893 | stretch: at least 0.3 | model estimate, 1 mV rms noise, 2 ps rms jitter, measured duty error |
-| offset after trim, worst of 30 mismatch samples (mV) | 3.75 | 3.75 | 3.75 | at most 12 at every corner, extracted | offset bench, schematic, codes from the RTL of offset_cal |
-| offset before trim, worst of 30 samples (mV) | 19 | 19 | 22.5 | reported | offset bench, schematic |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 | stopped | 0 at every corner, extracted | transistor lane, extracted front end; at fast the model's trim deck finds no operating point (signoff/pending) |
+| bits compared | 127 | 127 | stopped | at least 127 | transistor lane |
+| eye height at the TIA output against the replica (mV) | 464.1 | 331.7 | stopped | at least 80 at slow, extracted | transistor lane, extracted front end |
+| eye width at the TIA output (UI) | 0.970 | 0.956 | stopped | at least 0.55 at slow, extracted | transistor lane, extracted front end |
+| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.85 | 3.05 | stopped | at most 7 at typ, extracted | transistor lane, extracted front end |
+| sampling point against the eye centre, even and odd slicer (ps) | -3.6, -4.4 | 8.9, -11.5 | stopped |  | lane clock edges plus the model's aperture run, both from the settled clock |
+| vb's change over the lane run (mV) | -0.101 | -0.241 | stopped |  | lane bench, from a clock front settled to under 1 mV over 100 ns |
+| statistical eye height over the transistor eye | 0.970 | 0.990 | stopped | 0.8 to 1.2 | model against the extracted lane, noise and jitter off |
+| statistical eye width over the transistor eye | 1.009 | 1.010 | stopped | 0.8 to 1.2 | model against the extracted lane |
+| AMI eye height over the transistor eye | 0.957 | 0.925 | stopped | 0.8 to 1.2 | AMI receiver through pyibis-ami against the extracted lane |
+| AMI eye width over the transistor eye | 1.002 | 1.006 | stopped | 0.8 to 1.2 | AMI receiver against the extracted lane |
+| training time from reset release (us) | 82.1 | 82.4 | stopped | at most 100 | RTL in cocotb on the model's link model |
+| timing margin at 1e-12, sixteen bits (UI) | 0.885 | 0.865 | stopped | stretch: at least 0.3 | model estimate, 1 mV rms noise, 2 ps rms jitter, duty from the settled clock |
+| offset after trim, worst of 30 mismatch samples (mV) | 4.25 | 5.75 (6 of 30 stopped) | 5.25 | at most 12 at every corner, extracted | offset bench on the extracted front end, codes from the RTL of offset_cal |
+| offset after trim, drawn block alone (mV) | 4.25 | 5.75 (6 of 30 stopped) | 5.25 | at most 12 at every corner, extracted | signoff/rx_frontend.toml, the same bench |
+| offset before trim, worst of 30 samples (mV) | 11 | 11 (24 samples) | 15 | reported | offset bench on the extracted front end |
+| slicer clock to q at 10 mV (ps) | 270.6 | 375.8 | 193.3 | at most 250 at slow | slicer bench, schematic with the drawn cell's wiring |
+| slicer trim range, positive and negative code 63 (mV) | 117.3, 116.8 | 83.8, 136.8 | 113.3, 113.8 | at least 90 | slicer bench, schematic with the drawn cell's wiring |
+| slicer largest trim step (mV) | 3.75 | 15.75 | 3.75 | at most 4 | slicer bench, schematic with the drawn cell's wiring |
+| slicer memory (mV) | 1.0 | 15.9 | 0.125 | at most 0.5 | slicer bench, schematic with the drawn cell's wiring |
 | delay, smallest step of the walked code (ps) | 4.7 | 12.2 | 1.8 | at least 0 | delay bench, schematic |
 | delay, largest step (ps) | 11.1 | 17.9 | 8.4 | at most 20 | delay bench, schematic |
 | delay, span of the walked code (ps) | 2528 | 3504 | 1855 | at least 500 | delay bench, schematic |
 | short clk_250 cycles while the coarse code walks | 0 | 0 | 0 | 0 | delay bench, schematic |
 | deserialiser: wrong words, fine codes 0 and 15 at both spine ends | 0 | 0 | 0 | 0 | deser bench, schematic |
 | deserialiser hand-over, q to the next clk_250 edge (ns) | 3.136 | 3.004 | 3.234 | more than 3 | deser bench, schematic |
-| TIA bandwidth behind the line (GHz) | 1.63 | 1.29 | 2.03 | at least 2 | tia bench, schematic; in signoff/pending |
-| channel loss at 1 GHz into the far pad alone (dB) | 3.34 | 4.79 | 2.38 | at least 3.0 at typ | channel model (slow and fast from `signoff sim signoff/tram_line.toml channel --corner slow` and `fast`) |
+| TIA bandwidth behind the line (GHz) | 1.69 | 1.34 | 2.09 | at least 2 | tia bench, schematic |
+| channel loss at 1 GHz into the far pad alone (dB) | 3.34 |  |  | at least 3.0 at typ | channel model |
 | coupling to both neighbours (%) | 50 |  |  | at least 45 | channel model |
-| logic bench: failed cases of 15, Icarus reset test included | 1 |  |  | 0 | cocotb on the model's link parameters; one listed miss (transmit_offset), in signoff/pending |
+| logic bench: failed cases of 15, Icarus reset test included | 1 |  |  | 0 | cocotb on the model's link parameters; one listed miss (transmit_offset) |
+| front end DRC errors and LVS | 0, match |  |  | 0, match | signoff/rx_frontend.toml on the drawn block |
+| front end area (um2) and extracted wiring (fF) | 20842, 1143 |  |  |  | signoff/rx_frontend.toml, extracted |
 | logic through the OpenROAD flow |  |  |  | no violation, no negative slack | not built |
 
-Every miss and every part not built yet stands in signoff/pending, which CI prints. The
-specification judges the eye, the energy, the offset and the model's agreement on the
-extracted front end. The table above predates the drawn block. The offset, trim, model and lane
-benches now simulate its extracted netlist, and the first extracted runs are in
-doc/notes/lane.rst. The lane holds its rows at slow (0 errors, 331.86 mV by 0.9558 UI) and at
-typ (0 errors, 3.869 pJ/b), fast was not run, and the offset bench fails at slow
-(signoff/pending).
+The drawn slicer carries 10 to 28 fF of wiring on its regenerating and output nodes, and at
+slow it no longer decides an input near its trip point within the clock's high phase. Six of the
+30 slow offset samples stop on that, and the slicer bench with the drawn wiring misses its slow
+rows (doc/notes/slicer.rst). At fast the model's trim deck, 21 extracted front ends in one
+transient, finds no operating point, so the lane, model and trim benches stop at fast before
+their figures (doc/notes/lane.rst). Every miss and every part not built yet stands in
+signoff/pending, which CI prints.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
@@ -78,10 +87,15 @@ typ (0 errors, 3.869 pJ/b), fast was not run, and the offset bench fails at slow
 
 ![Training of bit 0 at slow, on the model](doc/plots/training.png)
 
-The eye is drawn from the slow lane of the run above, 127 bits after 16 bits of settling. The
-bathtub is the model's at slow, an estimate with 1 mV rms of noise at the slicer input, 2 ps
-rms of random jitter and the clock path's measured duty error. Block figures at each corner
-and at the crossed corners are in doc/datasheet.rst.
+![Drawn receive front end](doc/plots/layout_rx_frontend.png)
+
+The eye is drawn from the slow lane of the run above, 127 bits after 16 bits of settling, on
+the extracted front end. The bathtub, the statistical eye and the training trace are from the
+CI run of commit 6fef363 on the schematic front end and have not been redrawn since the
+settled clock start and the drawn block. The bathtub is the model's at slow, an estimate with
+1 mV rms of noise at the slicer input, 2 ps rms of random jitter and that run's duty error. The
+layout is the GDS of `make layout` (`make layout-plot`). Block figures at each corner and at
+the crossed corners are in doc/datasheet.rst.
 
 ## Set-up and use
 
@@ -101,15 +115,18 @@ locked limits, and `signoff run signoff/crossed.toml` holds the driver and the T
 crossed corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure stands in signoff/pending, which CI prints.
 
-CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells and runs
-`signoff run` on every configuration in signoff/, then prints signoff/pending and its own CPU
-time. On a fresh clone of commit 6fef363 with an empty HOME it took 2153 s on 8 cores, while
-three `make duty-mismatch` runs at the lowest priority shared the machine, and 225 CPU minutes in
-all, over the 120 CPU minutes that the project budgets for its sign-off (listed in
-signoff/pending as compute). Most of it goes to the three lane benches (about 20 CPU minutes
-each, the model's block benches included), the three model benches and the 90 offset samples,
-which signoff runs in parallel. On a 2-core machine the run would need close to 115 minutes of
-CI's 120.
+CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells, draws the
+front end (`make layout`) and runs `signoff run` on every configuration in signoff/, then
+prints signoff/pending and its own CPU time. On a fresh clone of commit 75f183c with an empty
+HOME on 8 cores, the tests and the build took 2 minutes, signoff/crossed.toml 1 minute,
+signoff/rx_frontend.toml 16 minutes (90 extracted offset samples, 6689 CPU s) and
+signoff/tram_line.toml the rest. That run's tram_line verdict was SIGNOFF FAIL, for two
+causes that the commits after it address in the pending list and the trim fault: the rows that
+stop at fast were not yet listed, and the trim fault's patch no longer applied to the slicer
+sheet as redrawn. No whole CI run has been made since. The sign-off needs far more than the
+120 CPU minutes budgeted for it (compute in signoff/pending): each of the 180 offset samples on
+the extracted front end costs about 75 CPU s and each lane bench about 30 to 45 CPU minutes, so
+a 2-core machine cannot finish it inside CI's 120 minutes.
 
 Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner, `make
 model CORNER=slow` runs the model bench, `make views` writes views/tram_line.ibs and
