@@ -64,13 +64,13 @@ $(VENV)/installed: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-sim: setup cells
+sim: setup cells layout
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(or $(CORNER),typ)
 
-lane-typ: setup cells
+lane-typ: setup cells layout
 	signoff sim $(SIGNOFF_CONFIG) lane --corner typ
 
-signoff: setup cells
+signoff: setup cells layout
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:
@@ -119,12 +119,12 @@ logic-plot: setup
 # model bench at each corner, then the IBIS and AMI views of all three in views/
 MODEL_CONFIG ?= $(SIGNOFF_CONFIG)
 MODEL_RUNS = build/signoff/$(basename $(notdir $(MODEL_CONFIG))).sim.model/spec/model
-model: setup cells
+model: setup cells layout
 	signoff sim $(MODEL_CONFIG) model --corner $(or $(CORNER),typ)
 
 # signoff sim exits 1 while a row of the bench is unmet (training_time until the logic runs in
 # it), so each corner is judged by the files that the bench leaves
-views: setup cells
+views: setup cells layout
 	@mkdir -p build/views
 	for corner in typ slow fast; do \
 	  signoff sim $(MODEL_CONFIG) model --corner $$corner; \

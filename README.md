@@ -105,7 +105,7 @@ Makefile into a virtual environment in `build/venv`.
 
 | command | what it does |
 |---|---|
-| `make lane-typ` | netlists the cells and runs the lane bench at typ: the model's block benches, training on the model in cocotb, then the whole transistor lane on the trained codes |
+| `make lane-typ` | netlists the cells, draws the front end and runs the lane bench at typ on its extraction: the model's block benches, training on the model in cocotb, then the whole transistor lane on the trained codes |
 | `make test` | runs the tests of the project's measurement code, model and link model |
 | `make layout` | draws the receive front end in Magic into build/layout/rx_frontend.gds; `signoff run signoff/rx_frontend.toml` then checks its DRC and LVS and extracts it |
 
