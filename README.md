@@ -48,8 +48,8 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 | statistical eye width over the transistor eye | 1.009 | 1.010 | stopped | 0.8 to 1.2 | model against the extracted lane |
 | AMI eye height over the transistor eye | 0.957 | 0.925 | stopped | 0.8 to 1.2 | AMI receiver through pyibis-ami against the extracted lane |
 | AMI eye width over the transistor eye | 1.002 | 1.006 | stopped | 0.8 to 1.2 | AMI receiver against the extracted lane |
-| training time from reset release (us) | 82.1 | 82.4 | stopped | at most 100 | RTL in cocotb on the model's link model |
-| timing margin at 1e-12, sixteen bits (UI) | 0.885 | 0.865 | stopped | stretch: at least 0.3 | model estimate, 1 mV rms noise, 2 ps rms jitter, duty from the settled clock |
+| training time from reset release (us) | 82.1 | 82.4 | stopped | at most 100 | RTL in cocotb on the model's link model, in the lane bench; the model bench itself ran past its 30-minute time-out in this run |
+| timing margin at 1e-12, sixteen bits (UI) | 0.885 | 0.865 | stopped | stretch: at least 0.3 | lane bench's model run, 1 mV rms noise, 2 ps rms jitter and the duty of the settled clock |
 | offset after trim, worst of 30 mismatch samples (mV) | 4.25 | 5.75 (6 of 30 stopped) | 5.25 | at most 12 at every corner, extracted | offset bench on the extracted front end, codes from the RTL of offset_cal |
 | offset after trim, drawn block alone (mV) | 4.25 | 5.75 (6 of 30 stopped) | 5.25 | at most 12 at every corner, extracted | signoff/rx_frontend.toml, the same bench |
 | offset before trim, worst of 30 samples (mV) | 11 | 11 (24 samples) | 15 | reported | offset bench on the extracted front end |
