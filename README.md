@@ -118,15 +118,16 @@ OPEN means that every failure stands in signoff/pending, which CI prints.
 CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells, draws the
 front end (`make layout`) and runs `signoff run` on every configuration in signoff/, then
 prints signoff/pending and its own CPU time. On a fresh clone of commit 75f183c with an empty
-HOME on 8 cores, the tests and the build took 2 minutes, signoff/crossed.toml 1 minute,
-signoff/rx_frontend.toml 16 minutes (90 extracted offset samples, 6689 CPU s) and
-signoff/tram_line.toml the rest. That run's tram_line verdict was SIGNOFF FAIL, for two
-causes that the commits after it address in the pending list and the trim fault: the rows that
-stop at fast were not yet listed, and the trim fault's patch no longer applied to the slicer
-sheet as redrawn. No whole CI run has been made since. The sign-off needs far more than the
-120 CPU minutes budgeted for it (compute in signoff/pending): each of the 180 offset samples on
-the extracted front end costs about 75 CPU s and each lane bench about 30 to 45 CPU minutes, so
-a 2-core machine cannot finish it inside CI's 120 minutes.
+HOME it took 6038 s on 8 cores and 576 CPU minutes: 2 minutes for the tests and the build, 1
+for signoff/crossed.toml (SIGNOFF OPEN), 16 for signoff/rx_frontend.toml (SIGNOFF OPEN, 90
+extracted offset samples in 6689 CPU s) and 82 for signoff/tram_line.toml. That run's
+tram_line verdict was SIGNOFF FAIL and CI exited 1, for two causes that the commits after it
+address: the rows that stop at fast on the extracted front end were not yet in signoff/pending,
+and the trim fault's patch no longer applied to the slicer sheet as redrawn. The new patch was
+applied and its row run on its own (slicer_trim_neg fell to 72.75 to 85.75 mV at the three
+corners), but no whole CI run has been made since. The sign-off needs far more than the 120 CPU
+minutes budgeted for it (compute in signoff/pending), so a 2-core machine cannot finish it
+inside CI's 120 minutes.
 
 Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner, `make
 model CORNER=slow` runs the model bench, `make views` writes views/tram_line.ibs and
