@@ -1040,3 +1040,14 @@ The bench's command is ``python3 -m tramline.offset``, which must find the
 project's Python (build/venv/bin first on PATH, as the Makefile sets it).
 Without it offset_cal's runner (cocotb_tools) is missing and every sample
 fails.
+
+Trim fault after the redraw
+---------------------------
+
+In the CI run of commit 75f183c the planted trim fault failed to apply, because its patch
+still held the lines of the sheet drawn with labels, so signoff counted the fault as an error.
+The patch was written again against the sheet drawn with wires (bits 4 and 5 at one unit). Its
+row moved from model_trim_range to the slicer bench's slicer_trim_neg, because the model's trim
+deck now simulates the extracted front end, which a patch of the schematic does not reach. On
+its own run the faulted slicer gave 72.75 to 85.75 mV at the three corners against 113.75 to
+136.75 mV clean.
