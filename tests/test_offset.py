@@ -209,6 +209,44 @@ def test_sample_with_a_large_memory_fails(memory):
         measure(FrontEnd(Slicer(-9e-3, 1.5e-3, memory=memory)), first_edge)
 
 
+def test_the_share_at_the_accepted_code_opens_the_residual_search():
+    slicer = Slicer(8e-3, 1.5e-3)
+    result = measure(FrontEnd(slicer), first_edge)
+    assert result.code == 6
+    assert result.residual == pytest.approx(-1e-3, abs=0.26e-3)
+    assert [clock[:2] for clock in slicer.evaluations].count((6, 0.0)) == 1
+
+
+def test_a_bracket_keeps_the_decisions_it_is_given():
+    bracket = Bracket(0.0, 0.5e-3, 0.5e-3, -0.1, 0.1)
+    evaluated = []
+
+    def evaluate(level):
+        evaluated.append(level)
+        return level > -0.9e-3
+
+    assert bracket.run(evaluate, [(0.0, True)]) == pytest.approx(-0.75e-3)
+    assert 0.0 not in evaluated
+    assert bracket.count == len(evaluated) + 1
+
+
+class Disagreeing(FrontEnd):
+    """Shares that step at code 6 while the slicer at code 6 trips at +2.5 mV."""
+
+    def share(self, code, level=0.0):
+        self.evaluate(code, level)
+        return 1.0 if code >= 6 else 0.0
+
+    def evaluate(self, code, level):
+        self.clocks.append((code, level))
+        return level > 2.5e-3 - 1.5e-3 * (code - 6)
+
+
+def test_a_share_that_the_residual_search_contradicts_fails():
+    with pytest.raises(SearchError, match="memory"):
+        measure(Disagreeing(Slicer(8e-3, 1.5e-3)), first_edge)
+
+
 def test_rejected_calibration_stops_before_the_residual():
     result = measure(FrontEnd(Slicer(9e-3, 1.5e-3)), lambda decide: (0, "rejected"))
     assert result.status == "rejected"
@@ -275,6 +313,27 @@ def test_an_empty_vector_fails():
 
 def test_the_last_value_is_read():
     assert stopped_front_end({"q": [0.0, 0.3, 1.1]})._last("q") == pytest.approx(1.1)
+
+
+def test_the_slicer_input_is_read_between_stored_points():
+    front_end = stopped_front_end({"time": [0.0, 1e-9, 3e-9], "reference": [0.0, 0.2, 0.6]})
+    assert front_end._at("reference", 2.5e-9) == pytest.approx(0.5)
+    assert front_end._at("reference", 1e-9) == pytest.approx(0.2)
+    assert front_end._at("reference", 0.25e-9) == pytest.approx(0.05)
+
+
+def test_a_falling_input_is_read_with_its_sign():
+    assert offset.interpolate([0.0, 2e-9], [0.6, -0.2], 0.5e-9) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("times, values, instant", [([0.0, 1e-9], [0.1, 0.2], 1.5e-9),
+                                                    ([0.0, 1e-9], [0.1, 0.2], -1e-12),
+                                                    ([0.0, 1e-9, 2e-9], [0.1, 0.2], 0.5e-9),
+                                                    ([], [], 0.0),
+                                                    ([0.0, 2e-9, 1e-9, 3e-9], [0.0, 0.1, 0.2, 0.3], 1.5e-9)])
+def test_a_read_outside_or_on_garbled_points_fails(times, values, instant):
+    with pytest.raises(SimulationError):
+        offset.interpolate(times, values, instant)
 
 
 class Clocked(offset.FrontEnd):

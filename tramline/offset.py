@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import ctypes
 import ctypes.util
 import math
@@ -32,7 +33,7 @@ RESIDUAL_RESOLUTION = 0.5e-3
 MEMORY_MARGINS = (0.25e-3, 0.75e-3, 1.75e-3)
 INPUT_LIMIT = 0.2
 CODE_LIMIT = 63
-CODE_GUESS_MV = 1.5
+CODE_GUESS_MV = 3.0
 SHARE_SLACK = 2
 CALIBRATION_LEVEL = 20e-3
 NOMINAL_TRANSIMPEDANCE = 220.0
@@ -98,7 +99,10 @@ class Bracket:
                 raise SearchError(f"decision low at {x} above a high one at {self.high}")
             self.low = x if self.low is None else max(self.low, x)
 
-    def run(self, evaluate):
+    def run(self, evaluate, decided=()):
+        """Search from the decisions already known, each an (x, high) pair, then by evaluate."""
+        for x, high in decided:
+            self.record(x, high)
         while not self.done:
             if self.count >= self.limit:
                 raise SearchError(f"no conclusion after {self.limit} evaluations")
@@ -206,7 +210,7 @@ def code_shares(share, guess, limit=16, slack=SHARE_SLACK):
 
 
 def code_guess(untrimmed):
-    """A positive code lowers the trip point by one to two millivolts a code near zero."""
+    """A positive code lowers the trip point by about three millivolts a code near zero."""
     code = round(untrimmed * 1e3 / CODE_GUESS_MV)
     return max(-CODE_LIMIT, min(CODE_LIMIT, code))
 
@@ -241,6 +245,22 @@ def check_log(lines):
             raise SimulationError(f"ngspice: {text.strip()}")
         if lowered.startswith("warning") and any(word in lowered for word in IGNORED_BY_NGSPICE):
             raise SimulationError(f"ngspice: {text.strip()}")
+
+
+def interpolate(times, values, instant):
+    """Value at instant, linear between the stored points around it."""
+    if len(times) != len(values) or not times:
+        raise SimulationError(f"{len(times)} time points against {len(values)} values")
+    if not times[0] <= instant <= times[-1]:
+        raise SimulationError(f"{instant:.4e} s outside the stored {times[0]:.4e} to {times[-1]:.4e} s")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise SimulationError("time points out of order")
+    index = bisect.bisect_left(times, instant)
+    if times[index] == instant:
+        return values[index]
+    before, after = times[index - 1], times[index]
+    share = (instant - before) / (after - before)
+    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def transimpedance(zero, shifted, current):
@@ -405,11 +425,17 @@ class FrontEnd:
             self._flush()
             raise SimulationError(f"ngspice refused '{text}'; see {self.log_path}")
 
-    def _last(self, name):
+    def _vector(self, name):
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info or info.contents.length < 1:
             raise SimulationError(f"ngspice holds no vector {name}")
-        return info.contents.real[info.contents.length - 1]
+        return info.contents.real[:info.contents.length]
+
+    def _last(self, name):
+        return self._vector(name)[-1]
+
+    def _at(self, name, instant):
+        return interpolate(self._vector("time"), self._vector(name), instant)
 
     def _run_to(self, instant, latest):
         self._command("delete all")
@@ -427,14 +453,17 @@ class FrontEnd:
 
     def _advance(self):
         """Run to the read instant of the next cycle and return the slicer's decision there. The
-        slicer's inputs are kept from just before the clock edge."""
+        slicer's inputs are kept from just before the clock edge.
+
+        The inputs are interpolated from the stored points instead of stopping there, because every
+        stop is a breakpoint that ngspice leaves with a tenth of its step."""
         self.cycle += 1
         rise = CLOCK_RISE + self.cycle * PERIOD
         before = cpu_seconds()
         try:
-            self._run_to(rise - PROBE_BEFORE, rise)
-            self.slicer_input = self._last("reference") - self._last("tia_out")
             self._run_to(rise + READ_AFTER, rise + READ_AFTER + PERIOD / 4)
+            probe = rise - PROBE_BEFORE
+            self.slicer_input = self._at("reference", probe) - self._at("tia_out", probe)
         finally:
             self.cpu += cpu_seconds() - before
         return decision(self._last("q"), self._last("qb"), self.corner.vdd)
@@ -524,9 +553,11 @@ def measure(front_end, calibrate):
     def at_code(level):
         return front_end.evaluate(code, level)
 
+    # the share at the accepted code is that code's decision at zero input, so it opens the search
+    decided = [(0.0, shares.measured[code] == 1.0)] if shares.measured.get(code) in (0.0, 1.0) else []
     try:
         bracket = Bracket(0.0, RESIDUAL_STEP, RESIDUAL_RESOLUTION, -INPUT_LIMIT, INPUT_LIMIT)
-        result.residual = bracket.run(at_code)
+        result.residual = bracket.run(at_code, decided)
         result.window = (bracket.low, bracket.high)
     except SearchError as error:
         raise SearchError(f"trip point at code {code}: {error}") from None
