@@ -352,6 +352,47 @@ class Clocked(offset.FrontEnd):
         return self.level > self.trip - 1e-3 * self.code, True
 
 
+class Paused(offset.FrontEnd):
+    """The front end's clock loop with the transient replaced by a record of its stops."""
+
+    def __init__(self):
+        self.corner = type("Corner", (), {"vdd": 1.2})()
+        self.cycle, self.cpu, self.change, self.transimpedance = 0, 0.0, None, 220.0
+        self.inputs = offset.Source("iinput", 0.0)
+        self.bits = [offset.Source(f"v{node}", 1.2) for node in offset.TRIM_NODES]
+        self.stops, self.altered = [], []
+
+    def _command(self, text):
+        self.altered.append(text.split("[")[0])
+
+    def _run_to(self, instant, latest):
+        self.stops.append(instant)
+
+    def _at(self, name, instant):
+        return 0.0
+
+    def _last(self, name):
+        return {"q": 1.2, "qb": 0.0}[name]
+
+
+def test_the_run_stops_where_the_inputs_change_and_at_the_read():
+    front_end = Paused()
+    front_end._set(0, 5e-3)
+    front_end._advance()
+    change = offset.CLOCK_RISE + offset.CHANGE_AFTER
+    read = offset.CLOCK_RISE + offset.PERIOD + offset.READ_AFTER
+    assert front_end.stops == pytest.approx([change, read])
+    assert front_end.altered == ["alter @iinput"]
+
+
+def test_an_unchanged_clock_stops_only_at_the_read():
+    front_end = Paused()
+    front_end._set(0, 0.0)
+    front_end._advance()
+    assert front_end.stops == pytest.approx([offset.CLOCK_RISE + offset.PERIOD + offset.READ_AFTER])
+    assert front_end.altered == []
+
+
 def test_each_evaluation_spends_one_clock():
     front_end = Clocked(trip=2e-3)
     assert front_end.evaluate(0, 3e-3) is True

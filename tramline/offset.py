@@ -372,6 +372,7 @@ class FrontEnd:
         self.transimpedance = NOMINAL_TRANSIMPEDANCE
         self.slicer_input = None
         self.started = False
+        self.change = None
         self.bits = [Source(f"v{node}", corner.vdd * (1 - bit)) for node, bit in zip(TRIM_NODES, trim_bits(0))]
         self._start()
 
@@ -461,6 +462,12 @@ class FrontEnd:
         rise = CLOCK_RISE + self.cycle * PERIOD
         before = cpu_seconds()
         try:
+            # stop at the change first, because a pwl source altered in a paused run sets no
+            # breakpoint at its new corners and a step across the input edge once put a 1.4 V
+            # spike on tia_out
+            if self.change is not None:
+                self._run_to(self.change, self.change + EDGE)
+                self.change = None
             self._run_to(rise + READ_AFTER, rise + READ_AFTER + PERIOD / 4)
             probe = rise - PROBE_BEFORE
             self.slicer_input = self._at("reference", probe) - self._at("tia_out", probe)
@@ -478,6 +485,7 @@ class FrontEnd:
                 changed.append(source)
         for source in changed:
             self._command(f"alter @{source.name}[pwl] = [ {source.vector()} ]")
+        self.change = start if changed else None
         self.code, self.level = code, level
 
     def settle(self):
