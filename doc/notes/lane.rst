@@ -671,6 +671,130 @@ node (594 devices against 466, taps 28 % longer), which the lane, the model's cl
 aperture runs and the delay bench all simulate. The lane's compared run took 792, 767 and 839
 CPU s at typ, slow and fast, and the model bench's ngspice runs 532, 493 and 563 s.
 
+Extracted benches
+~~~~~~~~~~~~~~~~~
+
+``signoff sim -j 1 signoff/rx_frontend.toml offset --corner slow --samples 2`` took 144.7 CPU s
+under ``/usr/bin/time`` on the extracted block, 60.8 and 64.2 s of ngspice for 21 and 24 clocks,
+6.4 and 6.5 s for offset_cal, and about 3.4 s a sample for Python and signoff. The 21 clocks of
+sample 1 were then replayed through ``tramline.offset.FrontEnd`` with ngspice's ``rusage all``
+at the end, and gave the same decisions. The schematic column is sample 1 of the same command
+with ``--schematic``, which took 21 clocks of its own.
+
+.. list-table:: One offset sample at slow, ngspice
+   :header-rows: 1
+
+   * - figure
+     - extracted
+     - schematic
+   * - equations
+     - 3380
+     - 2237
+   * - time points, of which rejected
+     - 1143, 25
+     - 1277, 83
+   * - Newton iterations in the transient
+     - 4548
+     - 5085
+   * - device load (s)
+     - 42.8
+     - 32.4
+   * - matrix factor and solve (s)
+     - 5.4
+     - 2.2
+   * - whole replay (CPU s)
+     - 60.3
+     - 40.9
+
+Device evaluation takes 85 % of the transient, 9.4 ms a Newton iteration against 6.4 ms on the
+schematic. That follows the PSP instances: the extracted block has 414 (each finger its own
+instance, 24 of them dummies) against 184 on the schematic, beside 400 in the two deser4 and the
+kit inverters. Newton takes about four iterations a point on both. A clock has 47 points, 25 of
+them set by the 40 ps step limit. The rest follow the breakpoints at the four corners of the
+clock source and at the two stops a clock, after each of which ngspice restarts at a tenth of its
+last step. Parsing and subcircuit expansion take about 6 s a sample and the operating point with
+the first half clock about 4 s. The schematic sample on the present slicer costs 41 to 43 CPU s,
+so the extraction costs about 1.4 times the schematic. The 18.7 s of the first profile was the
+earlier slicer.
+
+Two experiments were run on copies in build/ and are not part of any bench. The 236 cap_cmim
+units of the extracted netlist were merged into 40 instances with m, with the slow header
+without mismatch because every unit draws its own. The replay then had 3184 equations, the same
+1143 points and 4519 iterations as the unmerged netlist under the same header, 40.9 s of device
+load against 42.2 s and 55.5 CPU s against 58.2 s, with the same decisions and slicer inputs
+within 0.1 uV. The units cost at most a few percent. With ``.option klu`` the replay took
+51.1 CPU s against 60.3 s (factor 2.1 s, solve 0.55 s), with the same decisions and a
+transimpedance of 238.9 against 243.8 ohm. The operating point under KLU (with noopiter) of fast
+sample 22 reported a singular matrix at ``xdeser_odd.s3`` during gmin stepping, and 37 other
+samples (fast 1 to 30, typ 1 to 8) did not, so the bench keeps the sparse solver.
+
+Four changes were made to ``tramline.offset``:
+
+* The slicer inputs are interpolated 50 ps before each clock edge from the stored points, and
+  the run no longer stops there. On the replay this gave 1077 points and 4321 iterations against
+  1143 and 4548 and the same 21 decisions. The readings came out 0.4 mV lower, because the old
+  stop took the first point after its breakpoint, 4 ps late, and the inputs still move by about
+  10 mV over the last 200 ps before the edge at slow. The transimpedance went from 243.8 to
+  245.8 ohm. Read at 150 ps before the edge it would be 272 ohm, and from 50 ps before to 30 ps
+  after it stays within 242 to 244 ohm.
+* The run stops where the code or the input changes, after a step across an input edge upset a
+  slow sample (slicer note, offset bench failures). This costs about as much as the stop that
+  the first change removed.
+* The code search starts from 3 mV a code instead of 1.5. In the runs before the change the
+  trip point at code 0 over the code that cancels it was 2.8 to 3.6 mV a code at typ and slow,
+  2.2 to 2.3 at fast and 3.1 on the schematic at slow, so the old guess overshot and typ sample
+  2 spent seven clocks on the shares instead of two.
+* The residual search opens with the share at the accepted code, which is that code's decision
+  at zero input, instead of spending a clock on it again.
+
+The same nine samples were run before and after with ``signoff sim -j 1
+signoff/rx_frontend.toml offset --corner typ,slow,fast --samples 3``. The table gives the
+untrimmed offset, the accepted code, the residual and the clocks of each.
+
+.. list-table:: Offset samples on the extracted block, before and after the changes
+   :header-rows: 1
+
+   * - sample
+     - before
+     - after
+   * - typ 1
+     - 5.00 mV, -2, 1.75 mV, 17 clocks
+     - 5.00 mV, -2, 1.75 mV, 14 clocks
+   * - typ 2
+     - 9.00 mV, -3, 1.75 mV, 19 clocks
+     - 9.00 mV, -3, 1.75 mV, 14 clocks
+   * - typ 3
+     - 1.00 mV, -1, 2.75 mV, 18 clocks
+     - 1.00 mV, -1, 2.75 mV, 17 clocks
+   * - slow 1
+     - 5.00 mV, -2, 2.25 mV, 21 clocks
+     - stopped at code -3, memory above 1.75 mV
+   * - slow 2
+     - 7.00 mV, -3, 3.75 mV, 24 clocks
+     - 7.00 mV, -3, 3.25 mV, 18 clocks
+   * - slow 3
+     - 1.00 mV, -1, 4.75 mV, 19 clocks
+     - stopped at code -1, memory above 1.75 mV
+   * - fast 1
+     - 7.00 mV, -3, 2.75 mV, 19 clocks
+     - 7.00 mV, -3, 2.75 mV, 16 clocks
+   * - fast 2
+     - 11.00 mV, -5, 4.25 mV, 21 clocks
+     - 11.00 mV, -4, 1.25 mV, 13 clocks
+   * - fast 3
+     - 5.00 mV, -2, 1.75 mV, 17 clocks
+     - 5.00 mV, -2, 2.75 mV, 17 clocks
+
+The command took 656.0 CPU s before and 517.3 s after, and ngspice 589.1 s against 461.3 s, 22 %
+less. A finishing sample took 19.4 clocks before and 15.6 after. The untrimmed offsets are
+unchanged. Every typ figure is unchanged. Elsewhere the residual moved by 0.5 to 1 mV where the memory
+check passed at another width, or by a whole code where the decision at zero input next to the
+edge was unresolved or within the memory and offset_cal took the other code (fast 2, and slow 1,
+whose share at code -2 was unresolved). At slow every sample needed the 1.75 mV check before the
+changes (memory bound 4 mV), so a sample near that limit can pass or stop on any change of its
+history or of the time steps. Slow 3 gave 4.75 mV in 19 clocks with every change but the stop at
+the input change, and stops with it.
+
 The lane on the extracted front end
 -----------------------------------
 

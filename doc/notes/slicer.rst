@@ -1036,6 +1036,18 @@ only at 1.75 mV (worst residuals 4.25, 2.25 and 4.75 mV). Four times the
 reference decoupling left that unchanged (3 slow samples, hand copy of the
 bench), and the cause was the output latch (see the design notes).
 
+On the extracted block one step across an input edge upset the transient. Slow
+sample 1, replayed on the clocks that its bench run had taken, moved the input
+from +4.75 to +1.75 mV before its 20th evaluation, and the first time point
+inside the 30 ps edge put tia_out at 1.98 V, above the supply. The slicer
+inputs settled 39 mV higher, the decision went high at +1.75 mV, and the memory
+check failed. The bench
+as it was before gave the same spike on the same clocks. A pwl source that is
+altered while the run is paused sets no breakpoint at its new corners, so
+ngspice stepped across the edge blindly. The bench now stops where the code or
+the input changes, and the same clocks then read -5.78 mV at the slicer inputs
+and a low decision at that clock (doc/notes/lane.rst, extracted benches).
+
 The bench's command is ``python3 -m tramline.offset``, which must find the
 project's Python (build/venv/bin first on PATH, as the Makefile sets it).
 Without it offset_cal's runner (cocotb_tools) is missing and every sample
