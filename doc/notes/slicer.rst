@@ -614,10 +614,11 @@ before every clock edge, two clocks run at no input and a third at 20 mV over
 239 ohm at slow on the schematic). clocks.txt keeps the reading beside every
 decision.
 
-Each sample is one transient in ngspice's shared library, paused once a
-clock. The decision is read as the sign of ``q - qb`` 600 ps after the clock
-source rises. The code and the input then move with 30 ps edges, 20 ps later
-and after the slicer's clock has fallen. The clock reaches the slicers through
+Each sample is one transient in ngspice's shared library, paused at each
+read and where the code or the input changes. The decision is read as the
+sign of ``q - qb`` 600 ps after the clock source rises. The code and the input
+then move with 30 ps edges, 20 ps later and after the slicer's clock has
+fallen. The clock reaches the slicers through
 a kit inv_4 and inv_8, the clock split of rx_bit. Each ``q`` drives the deser4
 that it drives in rx_bit, clocked by its slicer's own clock, and ``qb`` drives
 nothing, as in rx_bit. The bench finds, in this order:
@@ -626,7 +627,8 @@ nothing, as in rx_bit. The bench finds, in this order:
 * one decision at zero input at each code around the code that cancels it,
 * the code that the RTL of offset_cal accepts from those decisions, through
   tramline/calibration.py (``code``),
-* the trip point at that code, at 0.5 mV resolution.
+* the trip point at that code, at 0.5 mV resolution, starting from the
+  decision that the shares already hold for that code.
 
 A trip point is the input offset (``inp`` above the replica) at which the
 decisions turn high. Each clock is one step of one search. offset_cal receives
