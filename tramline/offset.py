@@ -23,7 +23,8 @@ CHANGE_AFTER = 0.62e-9
 MAX_STEP = 40e-12
 SETTLE_CYCLES = 2
 MAX_CLOCKS = 62
-# the slicer inputs are read this long before a clock edge, once the last kickback has settled
+# the slicer inputs are read this long before a clock edge. On the extracted block at slow they still
+# move there, but their shift with the bench current, which sets the transimpedance, is steady
 PROBE_BEFORE = 50e-12
 
 UNTRIMMED_STEP = 4e-3
