@@ -710,14 +710,14 @@ Device evaluation takes 85 % of the transient, 9.4 ms a Newton iteration against
 schematic. That follows the PSP instances: the extracted block has 414 (each finger its own
 instance, 24 of them dummies) against 184 on the schematic, beside 400 in the two deser4 and the
 kit inverters. Newton takes about four iterations a point on both. A clock has 47 points, 25 of
-them set by the 40 ps step limit. The rest follow the breakpoints at the four corners of the
-clock source and at the two stops a clock, after each of which ngspice restarts at a tenth of its
-last step. Parsing and subcircuit expansion take about 6 s a sample and the operating point with
-the first half clock about 4 s. Sample 1 spent 3 clocks settling and its 21 evaluations as 5 on
-the trip point at code 0, 4 on the shares, 2 on the residual and 10 on the memory check, which
-failed at 0.25 and 0.75 mV before it held at 1.75 mV. The replay process spent about 1 s outside ngspice. The schematic sample on the present slicer costs 41 to 43 CPU s,
-so the extraction costs about 1.4 times the schematic. The 18.7 s of the first profile was the
-earlier slicer.
+them set by the 40 ps step limit. The rest follow the breakpoints at the four corners of the clock
+source and at the two stops a clock, after each of which ngspice restarts at a tenth of its last
+step. Parsing and subcircuit expansion take about 6 s a sample and the operating point with the
+first half clock about 4 s. Sample 1 spent 3 clocks settling and its 21 evaluations as 5 on the
+trip point at code 0, 4 on the shares, 2 on the residual and 10 on the memory check, which failed
+at 0.25 and 0.75 mV before it held at 1.75 mV. The replay process spent about 1 s outside ngspice.
+The schematic sample on the present slicer costs 41 to 43 CPU s, so the extraction costs about 1.4
+times the schematic. The 18.7 s of the first profile was the earlier slicer.
 
 Two experiments were run on copies in build/ and are not part of any bench. The 236 cap_cmim
 units of the extracted netlist were merged into 40 instances with m, with the slow header
