@@ -716,8 +716,9 @@ step. Parsing and subcircuit expansion take about 6 s a sample and the operating
 first half clock about 4 s. Sample 1 spent 3 clocks settling and its 21 evaluations as 5 on the
 trip point at code 0, 4 on the shares, 2 on the residual and 10 on the memory check, which failed
 at 0.25 and 0.75 mV before it held at 1.75 mV. The replay process spent about 1 s outside ngspice.
-The schematic sample on the present slicer costs 41 to 43 CPU s, so the extraction costs about 1.4
-times the schematic. The 18.7 s of the first profile was the earlier slicer.
+With ``--schematic`` the same command took 95.0 CPU s for both samples (38.3 and 43.5 s of ngspice
+for 17 and 21 clocks), so on the present slicer the extraction costs about 1.5 times the schematic.
+The 18.7 s of the first profile was the earlier slicer.
 
 Two experiments were run on copies in build/ and are not part of any bench. The 236 cap_cmim
 units of the extracted netlist were merged into 40 instances with m, with the slow header
