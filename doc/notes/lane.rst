@@ -798,6 +798,81 @@ changes (memory bound 4 mV), so a sample near that limit can pass or stop on any
 history or of the time steps. Slow 3 gave 4.75 mV in 19 clocks with every change but the stop at
 the input change, and stops with it.
 
+Then 30 samples at slow and at fast were run with ``signoff sim -j 1 signoff/rx_frontend.toml
+offset --corner CORNER --samples 30`` and compared with CI on a fresh clone of 75f183c, whose
+circuit and seeds are the same.
+
+.. list-table:: Offset bench, 30 samples a corner, extracted block
+   :header-rows: 1
+
+   * - figure
+     - slow, CI of 75f183c
+     - slow, after
+     - fast, CI of 75f183c
+     - fast, after
+   * - samples that give a residual
+     - 24
+     - 19
+     - 30
+     - 30
+   * - worst residual (mV)
+     - 5.75
+     - 5.75
+     - 5.25
+     - 3.75
+   * - worst offset before trim (mV)
+     - 11
+     - 11
+     - 15
+     - 15
+   * - CPU s of the command a sample
+     - 
+     - 58.5
+     - 
+     - 61.1
+
+CI took 74.3 CPU s a sample over its 90. At fast every sample gives a residual and the worst fell
+from 5.25 to 3.75 mV. At slow 11 samples stop at the memory check against 6 in CI (1, 3, 8, 13,
+14, 16, 19, 23, 24, 26 and 27 against 10, 16, 17, 18, 27 and 29), and only 16 and 27 stop in
+both. Each of these stops is decided by a few decisions within the slicer's memory of its trip
+point, which both the order of the search and the time steps change. The slow rows were already
+unmet, but the changes do not keep their figure, so they are not ready for the sign-off as they
+stand. Both kinds of change moved slow samples (slow 1 with the search, slow 3
+with the stop at the input change), and the stop corrects the bench whatever the search does.
+
+At about 60 CPU s a sample the two offset rows (90 samples each) still take about 180 CPU
+minutes between them, more than the 120 budgeted for the whole sign-off. A sample costs about
+2.5 CPU s a clock in device evaluations of a circuit that the rules keep (the extracted block
+and the deser4 load) for 15 to 17 clocks, plus its set-up and offset_cal.
+
+The lane's compared run at slow was profiled the same way, on the extracted netlist of
+``signoff sim signoff/tram_line.toml lane --corner slow`` and the codes that the logic trained
+there before (``python3 -m tramline.lane --codes 3,7,0,0`` with ``rusage all`` after the run,
+under signoff's environment for slow). It gave 0 errors in 127 bits, 331.66 mV, 0.9562 UI and
+3.047 pJ/b, and took 785.7 s of ngspice.
+
+.. list-table:: The lane's compared run at slow, extracted front end
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - equations
+     - 7030
+   * - time points over 86.5 ns, of which rejected
+     - 11282, 149
+   * - Newton iterations
+     - 42067
+   * - device load (s)
+     - 695.2
+   * - KLU factor and solve (s)
+     - 40.6
+   * - subcircuit and parameter expansion (s)
+     - 6.4
+
+The run has 130 points a nanosecond, of which the 10 ps step limit sets 100, and device load is
+89 % of it, so its cost follows the devices of the lane at the step that the first attempt kept
+for the clock edges. It was left as it was.
+
 The lane on the extracted front end
 -----------------------------------
 
