@@ -741,8 +741,9 @@ Four changes were made to ``tramline.offset``:
   245.8 ohm. Read at 150 ps before the edge it would be 272 ohm, and from 50 ps before to 30 ps
   after it stays within 242 to 244 ohm.
 * The run stops where the code or the input changes, after a step across an input edge upset a
-  slow sample (slicer note, offset bench failures). This costs about as much as the stop that
-  the first change removed.
+  slow sample (slicer note, offset bench failures). It adds more points than the first change
+  saved: the replay of the clocks that showed the spike had 51 points a clock with this stop,
+  against 48 for sample 1 before the changes.
 * The code search starts from 3 mV a code instead of 1.5. In the runs before the change the
   trip point at code 0 over the code that cancels it was 2.8 to 3.6 mV a code at typ and slow,
   2.2 to 2.3 at fast and 3.1 on the schematic at slow, so the old guess overshot and typ sample
@@ -790,10 +791,10 @@ untrimmed offset, the accepted code, the residual and the clocks of each.
 
 The command took 656.0 CPU s before and 517.3 s after, and ngspice 589.1 s against 461.3 s, 22 %
 less. A finishing sample took 19.4 clocks before and 15.6 after. The untrimmed offsets are
-unchanged. Every typ figure is unchanged. Elsewhere the residual moved by 0.5 to 1 mV where the memory
-check passed at another width, or by a whole code where the decision at zero input next to the
-edge was unresolved or within the memory and offset_cal took the other code (fast 2, and slow 1,
-whose share at code -2 was unresolved). At slow every sample needed the 1.75 mV check before the
+unchanged. Every typ figure is unchanged. Elsewhere the residual moved by 0.5 to 1 mV where the
+memory check passed at another width, or by a whole code where the decision at zero input next to
+the edge was unresolved or within the memory and offset_cal took the other code (fast 2, and slow
+1, whose share at code -2 was unresolved). At slow every sample needed the 1.75 mV check before the
 changes (memory bound 4 mV), so a sample near that limit can pass or stop on any change of its
 history or of the time steps. Slow 3 gave 4.75 mV in 19 clocks with every change but the stop at
 the input change, and stops with it.
