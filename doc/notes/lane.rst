@@ -702,7 +702,7 @@ with ``--schematic``, which took 21 clocks of its own.
    * - matrix factor and solve (s)
      - 5.4
      - 2.2
-   * - whole replay (CPU s)
+   * - ngspice in the replay (CPU s)
      - 60.3
      - 40.9
 
