@@ -799,24 +799,30 @@ changes (memory bound 4 mV), so a sample near that limit can pass or stop on any
 history or of the time steps. Slow 3 gave 4.75 mV in 19 clocks with every change but the stop at
 the input change, and stops with it.
 
-Then 30 samples at slow and at fast were run with ``signoff sim -j 1 signoff/rx_frontend.toml
-offset --corner CORNER --samples 30`` and compared with CI on a fresh clone of 75f183c, whose
-circuit and seeds are the same.
+Then 30 samples a corner were run with ``signoff sim -j 1 signoff/rx_frontend.toml offset
+--corner CORNER --samples 30`` (``-j 2`` at typ) and compared with CI on a fresh clone of
+75f183c, whose circuit and seeds are the same.
 
 .. list-table:: Offset bench, 30 samples a corner, extracted block
    :header-rows: 1
 
    * - figure
-     - slow, CI of 75f183c
+     - typ, CI
+     - typ, after
+     - slow, CI
      - slow, after
-     - fast, CI of 75f183c
+     - fast, CI
      - fast, after
    * - samples that give a residual
+     - 30
+     - 30
      - 24
      - 19
      - 30
      - 30
    * - worst residual (mV)
+     - 4.25
+     - 4.25
      - 5.75
      - 5.75
      - 5.25
@@ -824,16 +830,27 @@ circuit and seeds are the same.
    * - worst offset before trim (mV)
      - 11
      - 11
+     - 11
+     - 11
      - 15
      - 15
+   * - mean clocks of a finishing sample
+     - 
+     - 14.2
+     - 
+     - 17.1
+     - 
+     - 14.9
    * - CPU s of the command a sample
+     - 
+     - 56.7
      - 
      - 58.5
      - 
      - 61.1
 
-CI took 74.3 CPU s a sample over its 90. At fast every sample gives a residual and the worst fell
-from 5.25 to 3.75 mV. At slow 11 samples stop at the memory check against 6 in CI (1, 3, 8, 13,
+CI took 74.3 CPU s a sample over its 90. At typ the worst figures are those of CI, and at fast
+every sample gives a residual and the worst fell from 5.25 to 3.75 mV. At slow 11 samples stop at the memory check against 6 in CI (1, 3, 8, 13,
 14, 16, 19, 23, 24, 26 and 27 against 10, 16, 17, 18, 27 and 29), and only 16 and 27 stop in
 both. Each of these stops is decided by a few decisions within the slicer's memory of its trip
 point, which both the order of the search and the time steps change. The slow rows were already
