@@ -850,18 +850,19 @@ Then 30 samples a corner were run with ``signoff sim -j 1 signoff/rx_frontend.to
      - 61.1
 
 CI took 74.3 CPU s a sample over its 90. At typ the worst figures are those of CI, and at fast
-every sample gives a residual and the worst fell from 5.25 to 3.75 mV. At slow 11 samples stop at the memory check against 6 in CI (1, 3, 8, 13,
-14, 16, 19, 23, 24, 26 and 27 against 10, 16, 17, 18, 27 and 29), and only 16 and 27 stop in
-both. Each of these stops is decided by a few decisions within the slicer's memory of its trip
-point, which both the order of the search and the time steps change. The slow rows were already
-unmet, but the changes do not keep their figure, so they are not ready for the sign-off as they
-stand. Both kinds of change moved slow samples (slow 1 with the search, slow 3
-with the stop at the input change), and the stop corrects the bench whatever the search does.
+every sample gives a residual and the worst fell from 5.25 to 3.75 mV. At slow 11 samples stop at
+the memory check against 6 in CI (1, 3, 8, 13, 14, 16, 19, 23, 24, 26 and 27 against 10, 16, 17,
+18, 27 and 29), and only 16 and 27 stop in both. Each of these stops is decided by a few decisions
+within the slicer's memory of its trip point, which both the order of the search and the time steps
+change. The slow rows were already unmet, but the changes do not keep their figure, so they are not
+ready for the sign-off as they stand. Both kinds of change moved slow samples (slow 1 with the
+search, slow 3 with the stop at the input change), and the stop corrects the bench whatever the
+search does.
 
-At about 60 CPU s a sample the two offset rows (90 samples each) still take about 180 CPU
-minutes between them, more than the 120 budgeted for the whole sign-off. A sample costs about
-2.5 CPU s a clock in device evaluations of a circuit that the rules keep (the extracted block
-and the deser4 load) for 15 to 17 clocks, plus its set-up and offset_cal.
+At about 60 CPU s a sample the two offset rows (90 samples each) still take about 180 CPU minutes
+between them, more than the 120 budgeted for the whole sign-off. A sample costs about 2.5 CPU s of
+ngspice a clock, mostly device evaluations of a circuit that the rules keep (the extracted block
+and the deser4 load), over 14 to 17 clocks and 3 settling clocks, plus its set-up and offset_cal.
 
 The lane's compared run at slow was profiled the same way, on the extracted netlist of
 ``signoff sim signoff/tram_line.toml lane --corner slow`` and the codes that the logic trained
