@@ -671,6 +671,227 @@ node (594 devices against 466, taps 28 % longer), which the lane, the model's cl
 aperture runs and the delay bench all simulate. The lane's compared run took 792, 767 and 839
 CPU s at typ, slow and fast, and the model bench's ngspice runs 532, 493 and 563 s.
 
+Extracted benches
+~~~~~~~~~~~~~~~~~
+
+``signoff sim -j 1 signoff/rx_frontend.toml offset --corner slow --samples 2`` took 144.7 CPU s
+under ``/usr/bin/time`` on the extracted block, 60.8 and 64.2 s of ngspice for 21 and 24 clocks,
+6.4 and 6.5 s for offset_cal, and about 3.4 s a sample for Python and signoff. The 21 clocks of
+sample 1 were then replayed through ``tramline.offset.FrontEnd`` with ngspice's ``rusage all``
+at the end, and gave the same decisions. The schematic column is sample 1 of the same command
+with ``--schematic``, which took 21 clocks of its own.
+
+.. list-table:: One offset sample at slow, ngspice
+   :header-rows: 1
+
+   * - figure
+     - extracted
+     - schematic
+   * - equations
+     - 3380
+     - 2237
+   * - time points, of which rejected
+     - 1143, 25
+     - 1277, 83
+   * - Newton iterations in the transient
+     - 4548
+     - 5085
+   * - device load (s)
+     - 42.8
+     - 32.4
+   * - matrix factor and solve (s)
+     - 5.4
+     - 2.2
+   * - ngspice in the replay (CPU s)
+     - 60.3
+     - 40.9
+
+Device evaluation takes 85 % of the transient, 9.4 ms a Newton iteration against 6.4 ms on the
+schematic. That follows the PSP instances: the extracted block has 414 (each finger its own
+instance, 24 of them dummies) against 184 on the schematic, beside 400 in the two deser4 and the
+kit inverters. Newton takes about four iterations a point on both. A clock has 47 points, 25 of
+them set by the 40 ps step limit. The rest follow the breakpoints at the four corners of the clock
+source and at the two stops a clock, after each of which ngspice restarts at a tenth of its last
+step. Parsing and subcircuit expansion take about 6 s a sample and the operating point with the
+first half clock about 4 s. Sample 1 spent 3 clocks settling and its 21 evaluations as 5 on the
+trip point at code 0, 4 on the shares, 2 on the residual and 10 on the memory check, which failed
+at 0.25 and 0.75 mV before it held at 1.75 mV. The replay process spent about 1 s outside ngspice.
+With ``--schematic`` the same command took 95.0 CPU s for both samples (38.3 and 43.5 s of ngspice
+for 17 and 21 clocks), so on the present slicer the extraction costs about 1.5 times the schematic.
+The 18.7 s of the first profile was the earlier slicer.
+
+Two experiments were run on copies in build/ and are not part of any bench. The 236 cap_cmim
+units of the extracted netlist were merged into 40 instances with m, with the slow header
+without mismatch because every unit draws its own. The replay then had 3184 equations, the same
+1143 points and 4519 iterations as the unmerged netlist under the same header, 40.9 s of device
+load against 42.2 s and 55.5 CPU s against 58.2 s, with the same decisions and slicer inputs
+within 0.1 uV. The units cost at most a few percent. With ``.option klu`` the replay took
+51.1 CPU s against 60.3 s (factor 2.1 s, solve 0.55 s), with the same decisions and a
+transimpedance of 238.9 against 243.8 ohm. The operating point under KLU (with noopiter) of fast
+sample 22 reported a singular matrix at ``xdeser_odd.s3`` during gmin stepping, and 37 other
+samples (fast 1 to 30, typ 1 to 8) did not, so the bench keeps the sparse solver.
+
+Four changes were made to ``tramline.offset``:
+
+* The slicer inputs are interpolated 50 ps before each clock edge from the stored points, and
+  the run no longer stops there. On the replay this gave 1077 points and 4321 iterations against
+  1143 and 4548 and the same 21 decisions. The readings came out 0.4 mV lower, because the old
+  stop took the first point after its breakpoint, 4 ps late, and the inputs still move by about
+  10 mV over the last 200 ps before the edge at slow. The transimpedance went from 243.8 to
+  245.8 ohm. Read at 150 ps before the edge it would be 272 ohm, and from 50 ps before to 30 ps
+  after it stays within 242 to 244 ohm.
+* The run stops where the code or the input changes, after a step across an input edge upset a
+  slow sample (slicer note, offset bench failures). It adds more points than the first change
+  saved: the replay of the clocks that showed the spike had 51 points a clock with this stop,
+  against 48 for sample 1 before the changes.
+* The code search starts from 3 mV a code instead of 1.5. In the runs before the change the
+  trip point at code 0 over the code that cancels it was 2.8 to 3.6 mV a code at typ and slow,
+  2.2 to 2.3 at fast and 3.1 on the schematic at slow, so the old guess overshot and typ sample
+  2 spent seven clocks on the shares instead of two.
+* The residual search opens with the share at the accepted code, which is that code's decision
+  at zero input, instead of spending a clock on it again.
+
+The same nine samples were run before and after with ``signoff sim -j 1
+signoff/rx_frontend.toml offset --corner typ,slow,fast --samples 3``. The table gives the
+untrimmed offset, the accepted code, the residual and the clocks of each.
+
+.. list-table:: Offset samples on the extracted block, before and after the changes
+   :header-rows: 1
+
+   * - sample
+     - before
+     - after
+   * - typ 1
+     - 5.00 mV, -2, 1.75 mV, 17 clocks
+     - 5.00 mV, -2, 1.75 mV, 14 clocks
+   * - typ 2
+     - 9.00 mV, -3, 1.75 mV, 19 clocks
+     - 9.00 mV, -3, 1.75 mV, 14 clocks
+   * - typ 3
+     - 1.00 mV, -1, 2.75 mV, 18 clocks
+     - 1.00 mV, -1, 2.75 mV, 17 clocks
+   * - slow 1
+     - 5.00 mV, -2, 2.25 mV, 21 clocks
+     - stopped at code -3, memory above 1.75 mV
+   * - slow 2
+     - 7.00 mV, -3, 3.75 mV, 24 clocks
+     - 7.00 mV, -3, 3.25 mV, 18 clocks
+   * - slow 3
+     - 1.00 mV, -1, 4.75 mV, 19 clocks
+     - stopped at code -1, memory above 1.75 mV
+   * - fast 1
+     - 7.00 mV, -3, 2.75 mV, 19 clocks
+     - 7.00 mV, -3, 2.75 mV, 16 clocks
+   * - fast 2
+     - 11.00 mV, -5, 4.25 mV, 21 clocks
+     - 11.00 mV, -4, 1.25 mV, 13 clocks
+   * - fast 3
+     - 5.00 mV, -2, 1.75 mV, 17 clocks
+     - 5.00 mV, -2, 2.75 mV, 17 clocks
+
+The command took 656.0 CPU s before and 517.3 s after, and ngspice 589.1 s against 461.3 s, 22 %
+less. A finishing sample took 19.4 clocks before and 15.6 after. The untrimmed offsets are
+unchanged. Every typ figure is unchanged. Elsewhere the residual moved by 0.5 to 1 mV where the
+memory check passed at another width, or by a whole code where the decision at zero input next to
+the edge was unresolved or within the memory and offset_cal took the other code (fast 2, and slow
+1, whose share at code -2 was unresolved). At slow every sample needed the 1.75 mV check before the
+changes (memory bound 4 mV), so a sample near that limit can pass or stop on any change of its
+history or of the time steps. Slow 3 gave 4.75 mV in 19 clocks with every change but the stop at
+the input change, and stops with it.
+
+Then 30 samples a corner were run with ``signoff sim -j 1 signoff/rx_frontend.toml offset
+--corner CORNER --samples 30`` (``-j 2`` at typ) and compared with CI on a fresh clone of
+75f183c, whose circuit and seeds are the same.
+
+.. list-table:: Offset bench, 30 samples a corner, extracted block
+   :header-rows: 1
+
+   * - figure
+     - typ, CI
+     - typ, after
+     - slow, CI
+     - slow, after
+     - fast, CI
+     - fast, after
+   * - samples that give a residual
+     - 30
+     - 30
+     - 24
+     - 19
+     - 30
+     - 30
+   * - worst residual (mV)
+     - 4.25
+     - 4.25
+     - 5.75
+     - 5.75
+     - 5.25
+     - 3.75
+   * - worst offset before trim (mV)
+     - 11
+     - 11
+     - 11
+     - 11
+     - 15
+     - 15
+   * - mean clocks of a finishing sample
+     - 
+     - 14.2
+     - 
+     - 17.1
+     - 
+     - 14.9
+   * - CPU s of the command a sample
+     - 
+     - 56.7
+     - 
+     - 58.5
+     - 
+     - 61.1
+
+CI took 74.3 CPU s a sample over its 90. At typ the worst figures are those of CI, and at fast
+every sample gives a residual and the worst fell from 5.25 to 3.75 mV. At slow 11 samples stop at
+the memory check against 6 in CI (1, 3, 8, 13, 14, 16, 19, 23, 24, 26 and 27 against 10, 16, 17,
+18, 27 and 29), and only 16 and 27 stop in both. Each of these stops is decided by a few decisions
+within the slicer's memory of its trip point, which both the order of the search and the time steps
+change. The slow rows were already unmet, but the changes do not keep their figure, so they are not
+ready for the sign-off as they stand. Both kinds of change moved slow samples (slow 1 with the
+search, slow 3 with the stop at the input change), and the stop corrects the bench whatever the
+search does.
+
+At about 60 CPU s a sample the two offset rows (90 samples each) still take about 180 CPU minutes
+between them, more than the 120 budgeted for the whole sign-off. A sample costs about 2.5 CPU s of
+ngspice a clock, mostly device evaluations of a circuit that the rules keep (the extracted block
+and the deser4 load), over 14 to 17 clocks and 3 settling clocks, plus its set-up and offset_cal.
+
+The lane's compared run at slow was profiled the same way, on the extracted netlist of
+``signoff sim signoff/tram_line.toml lane --corner slow`` and the codes that the logic trained
+there before (``python3 -m tramline.lane --codes 3,7,0,0`` with ``rusage all`` after the run,
+under signoff's environment for slow). It gave 0 errors in 127 bits, 331.66 mV, 0.9562 UI and
+3.047 pJ/b, and took 785.7 s of ngspice.
+
+.. list-table:: The lane's compared run at slow, extracted front end
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - equations
+     - 7030
+   * - time points over 86.5 ns, of which rejected
+     - 11282, 149
+   * - Newton iterations
+     - 42067
+   * - device load (s)
+     - 695.2
+   * - KLU factor and solve (s)
+     - 40.6
+   * - subcircuit and parameter expansion (s)
+     - 6.4
+
+The run has 130 points a nanosecond, of which the 10 ps step limit sets 100, and device load is
+89 % of it, so its cost follows the devices of the lane at the step that the first attempt kept
+for the clock edges. It was left as it was.
+
 The lane on the extracted front end
 -----------------------------------
 

@@ -614,10 +614,11 @@ before every clock edge, two clocks run at no input and a third at 20 mV over
 239 ohm at slow on the schematic). clocks.txt keeps the reading beside every
 decision.
 
-Each sample is one transient in ngspice's shared library, paused once a
-clock. The decision is read as the sign of ``q - qb`` 600 ps after the clock
-source rises. The code and the input then move with 30 ps edges, 20 ps later
-and after the slicer's clock has fallen. The clock reaches the slicers through
+Each sample is one transient in ngspice's shared library, paused at each
+read and where the code or the input changes. The decision is read as the
+sign of ``q - qb`` 600 ps after the clock source rises. The code and the input
+then move with 30 ps edges, 20 ps later and after the slicer's clock has
+fallen. The clock reaches the slicers through
 a kit inv_4 and inv_8, the clock split of rx_bit. Each ``q`` drives the deser4
 that it drives in rx_bit, clocked by its slicer's own clock, and ``qb`` drives
 nothing, as in rx_bit. The bench finds, in this order:
@@ -626,7 +627,8 @@ nothing, as in rx_bit. The bench finds, in this order:
 * one decision at zero input at each code around the code that cancels it,
 * the code that the RTL of offset_cal accepts from those decisions, through
   tramline/calibration.py (``code``),
-* the trip point at that code, at 0.5 mV resolution.
+* the trip point at that code, at 0.5 mV resolution, starting from the
+  decision that the shares already hold for that code.
 
 A trip point is the input offset (``inp`` above the replica) at which the
 decisions turn high. Each clock is one step of one search. offset_cal receives
@@ -1035,6 +1037,18 @@ of the 30 slow samples and on all three at typ, and on fast sample 3 it held
 only at 1.75 mV (worst residuals 4.25, 2.25 and 4.75 mV). Four times the
 reference decoupling left that unchanged (3 slow samples, hand copy of the
 bench), and the cause was the output latch (see the design notes).
+
+On the extracted block one step across an input edge upset the transient. Slow
+sample 1, replayed on the clocks that its bench run had taken, moved the input
+from +4.75 to +1.75 mV before its 20th evaluation, and the first time point
+inside the 30 ps edge put tia_out at 1.98 V, above the supply. The slicer
+inputs settled 39 mV higher, the decision went high at +1.75 mV, and the memory
+check failed. The bench
+as it was before gave the same spike on the same clocks. A pwl source that is
+altered while the run is paused sets no breakpoint at its new corners, so
+ngspice stepped across the edge blindly. The bench now stops where the code or
+the input changes, and the same clocks then read -5.78 mV at the slicer inputs
+and a low decision at that clock (doc/notes/lane.rst, extracted benches).
 
 The bench's command is ``python3 -m tramline.offset``, which must find the
 project's Python (build/venv/bin first on PATH, as the Makefile sets it).
