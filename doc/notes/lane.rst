@@ -854,10 +854,10 @@ every sample gives a residual and the worst fell from 5.25 to 3.75 mV. At slow 1
 the memory check against 6 in CI (1, 3, 8, 13, 14, 16, 19, 23, 24, 26 and 27 against 10, 16, 17,
 18, 27 and 29), and only 16 and 27 stop in both. Each of these stops is decided by a few decisions
 within the slicer's memory of its trip point, which both the order of the search and the time steps
-change. The slow rows were already unmet, but the changes do not keep their figure, so they are not
-ready for the sign-off as they stand. Both kinds of change moved slow samples (slow 1 with the
-search, slow 3 with the stop at the input change), and the stop corrects the bench whatever the
-search does.
+change. Both kinds of change moved slow samples (slow 1 with the search, slow 3 with the stop at
+the input change). The changes are kept, because the stop corrects the bench whatever the search
+does and typ and fast keep or improve their figures. The slow rows were already unmet for the
+slicer's regeneration at slow, and they stay in signoff/pending with the figures of this table.
 
 At about 60 CPU s a sample the two offset rows (90 samples each) still take about 180 CPU minutes
 between them, more than the 120 budgeted for the whole sign-off. A sample costs about 2.5 CPU s of
