@@ -359,23 +359,67 @@ def frontend_pins(index, even_pins, odd_pins, clock, clock_b):
             f"+ q{index} qb{index} q_odd{index} qb_odd{index} sup 0 rx_frontend"]
 
 
-def trim_bias(corner, guesses):
-    """Operating point of each front end at its first level, with its slicers in reset."""
+def trim_bias(corner, codes, guesses):
+    """Every node voltage of each front end at its first level and its own codes, with its
+    slicers in reset, by the names that ngspice gives them."""
     deck = Deck(f"tram-line model: trim bias at {corner.name}", corner)
     supplies(deck, ("sup", "vdd"))
-    low = " ".join(["0"] * 7)
-    for index, guess in enumerate(guesses):
+    odd = " ".join("sup" if bit else "0" for bit in trim_bits(0))
+    for index, (code, guess) in enumerate(zip(codes, guesses)):
+        even = " ".join("sup" if bit else "0" for bit in trim_bits(code))
         deck.add(f"iinput{index} 0 in{index} dc {guess / TRIM_TRANSIMPEDANCE:.6e}",
-                 *frontend_pins(index, low, low, "0", "0"))
+                 *frontend_pins(index, even, odd, "0", "0"))
+    return node_voltages(run_control(deck, "trim_bias", ["op", "print all"]))
+
+
+def node_voltages(log):
+    """Node voltages of an operating point that ngspice printed with 'print all'.
+
+    Branch currents and the inner nodes of the kit's compiled models carry a '#' and are left
+    out; a node printed twice or a value that is not a finite number fails.
+    """
+    voltages = {}
+    for name, value in re.findall(r"^(\S+) = (\S+)$", log, flags=re.M):
+        if "#" in name:
+            continue
+        if name in voltages:
+            raise SimulationError(f"operating point: {name} printed twice")
+        try:
+            voltages[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"operating point: {name} = {value} is not a number") from None
+        if not np.isfinite(voltages[name]):
+            raise SimulationError(f"operating point: {name} = {value}")
+    if not voltages:
+        raise SimulationError("operating point: no node voltages printed")
+    return voltages
+
+
+def trim_presets(deck, count, bias):
+    """.ic values of every node of the count front ends of deck, from bias (trim_bias).
+
+    The names are those of the netlist that deck simulates, with the inner node of every
+    cap_cmim, and each must have a value in bias. q and qb start cleared, as before every
+    evaluation.
+    """
     try:
         hierarchy = deck.hierarchy()
-        nodes = [node for index in range(len(guesses))
-                 for node in [f"in{index}", f"tia{index}", f"ref{index}",
-                              *(hierarchy.node(f"xfrontend{index}.{path}") for path in ("xtia.pg", "xreplica.pg"))]]
     except NetlistError as error:
-        raise SimulationError(f"trim bias: {error}") from None
-    log = run_control(deck, "trim_bias", ["op", *(f"print v({node})" for node in nodes)])
-    return {node: printed(log, f"v({node})") for node in nodes}
+        raise SimulationError(f"trim presets: {error}") from None
+    presets = {}
+    for index in range(count):
+        inside = f"xfrontend{index}."
+        nodes = [f"in{index}", f"tia{index}", f"ref{index}"]
+        nodes += sorted(node for node in hierarchy.nodes if node.startswith(inside))
+        nodes += sorted(f"{path}.1" for path, _ in hierarchy.caps if path.startswith(inside))
+        missing = [node for node in nodes if node not in bias]
+        if missing:
+            raise SimulationError(f"trim presets: no bias for {len(missing)} nodes of front end {index}, "
+                                  f"first {missing[0]}")
+        presets.update({node: bias[node] for node in nodes})
+        presets.update({f"q{index}": 0.0, f"qb{index}": deck.corner.vdd,
+                        f"q_odd{index}": 0.0, f"qb_odd{index}": deck.corner.vdd})
+    return presets
 
 
 def trim_deck(corner, codes, guesses, half_window, steps, bias):
@@ -385,8 +429,8 @@ def trim_deck(corner, codes, guesses, half_window, steps, bias):
     The current is level_k / 220 ohm. A bench integrator moves level_k after every decision by
     half the previous step, down after a one and up after a zero, so every slicer runs its own
     bisection in one transient. Every evaluation starts from a low q, as in the slicer bench.
-    Each level is held at its guess for the operating point, which starts from the nodesets of
-    bias (from trim_bias) and a low q on every slicer.
+    The run starts from rest (uic) with every node of the front ends preset from bias (from
+    trim_bias), q cleared on every slicer and each level at its guess.
     """
     deck = Deck(f"tram-line model: slicer trim at {corner.name}", corner, klu=True)
     # trapezoidal integration stopped at fast on the first clock edge (timestep too small)
@@ -442,13 +486,10 @@ def trim_deck(corner, codes, guesses, half_window, steps, bias):
     for start in range(0, len(initial), 8):
         deck.add(".ic " + " ".join(initial[start:start + 8]))
 
-    # the replica and tia bias dividers settle over tens of ns, so a run from rest (uic) held the
-    # common mode 35 mV low and still moving during the bisection at slow
-    nodesets = [f"v({node})={value:.6f}" for node, value in bias.items()]
-    nodesets += [f"v({name}{index})={level:g}" for index in range(len(codes))
-                 for name, level in (("q", 0), ("qb", corner.vdd), ("q_odd", 0), ("qb_odd", corner.vdd))]
-    for start in range(0, len(nodesets), 8):
-        deck.add(".nodeset " + " ".join(nodesets[start:start + 8]))
+    # the operating point of 21 extracted front ends failed at fast after gmin and source
+    # stepping, so the run starts from rest. Every front-end node is preset, because the tia and
+    # replica dividers settle over tens of ns and a bare start held the common mode 35 mV low.
+    deck.add(*lane_deck.ic_lines(list(trim_presets(deck, len(codes), bias).items())))
     return deck
 
 
@@ -460,12 +501,12 @@ def trip_points(corner, codes, half_window=0.1, steps=9, slope=-2.1e-3):
     """
     codes = list(codes)
     guesses = [slope * code for code in codes]
-    deck = trim_deck(corner, codes, guesses, half_window, steps, trim_bias(corner, guesses))
+    deck = trim_deck(corner, codes, guesses, half_window, steps, trim_bias(corner, codes, guesses))
     stop = TRIM_SETTLE + steps * TRIM_PERIOD
     count = len(codes)
     saves = [f"v(level{index})" for index in range(count)]
     saves += [f"v(ref{index})" for index in range(count)] + [f"v(tia{index})" for index in range(count)]
-    waves = run_analysis(deck, "trim_curve", f".tran 1p {stop * 1e12:.0f}p 0 100p", saves)
+    waves = run_analysis(deck, "trim_curve", f".tran 1p {stop * 1e12:.0f}p 0 100p uic", saves)
     # the trip point is read at the slicer's own inputs, which the tia sets from the last level
     trip = np.array([waves[f"v(ref{index})"][-1] - waves[f"v(tia{index})"][-1] for index in range(count)])
     if not np.all(np.isfinite(trip)) or trip.size != count:

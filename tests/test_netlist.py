@@ -101,6 +101,12 @@ def test_hierarchy_of_the_schematic_cells():
     assert hierarchy.cap_inner_nodes("xfrontend.xreplica.pg") == ["xfrontend.xreplica.xc1.1"]
 
 
+def test_ground_inside_a_subcircuit_is_the_global_node():
+    hierarchy = deck_hierarchy([CASES / "frontend_hierarchy.spice"], TOP)
+    assert "xfrontend.xtia.pg" in hierarchy.nodes
+    assert not any(node.endswith(".0") for node in hierarchy.nodes)
+
+
 def test_missing_include_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text('.include "absent.spice"\n')

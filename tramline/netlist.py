@@ -122,7 +122,8 @@ class Hierarchy:
         if len(pins) != len(subcircuit.ports):
             raise NetlistError(f"{path}: {len(pins)} pins for the {len(subcircuit.ports)} ports of {kind}")
         names = dict(zip(subcircuit.ports, pins))
-        for node in subcircuit.nodes - set(subcircuit.ports):
+        # node 0 is the global ground inside every subcircuit
+        for node in subcircuit.nodes - set(subcircuit.ports) - {"0"}:
             names[node] = f"{path}.{node}"
             self.nodes.add(names[node])
         names["0"] = "0"
