@@ -771,13 +771,35 @@ No operating point for the trim deck at fast
 In the CI run of commit 75f183c the model's trim deck (21 extracted front ends in one
 transient, each with its own clock driver and split) found no operating point at fast: dynamic
 and true gmin stepping and source stepping failed, the transient operating point reported a
-singular matrix at an inner node of the first extracted block (``xfrontend1.x552``), and the
-run stopped with a time step too small after 1720 CPU s. The lane and model benches run this
-deck before anything else at that corner, so at fast they stop before the transistor lane and
-the model's eyes, and the trim bench stops too. The same deck ran at typ and slow. A copy of the
-deck without KLU also failed its operating point, at the level node of code 16, so the solver
-is not the only cause. The deck's front ends start from nodesets of the trim bias run of the
-same corner, and these were not examined at fast. This stands open in signoff/pending.
+singular matrix at an inner node of ``xfrontend1.x552`` (an rppd segment of the replica's
+divider), and the run stopped with a time step too small after 1720 CPU s. The lane, model and
+trim benches run this deck first at that corner, so all three stopped there.
+
+Hand runs of the deck with one front end show the cause. Its operating point needs dynamic gmin
+stepping at fast and at typ, even with every front-end node set from the bias run, because the
+bench's clock chain (kit inverters into clock_split, whose weak cross-coupled pair starts
+undecided) defeats the first Newton iterations. With nodesets on that chain as well it converges
+directly. Gmin stepping leaves the q and qb keepers of the slicers at their metastable point
+(0.60 V at fast), and with 21 front ends it failed, also with the chain's nodesets added. The
+extracted netlist was not found at fault.
+
+The deck now starts from rest (uic). trim_bias solves the front ends alone at their own codes
+and first levels with the slicers in reset, which converges without stepping, and every node of
+each front end, with the inner node of every cap_cmim, is preset from it under the name of the
+netlist that is simulated. q starts cleared. ``signoff sim signoff/tram_line.toml trim --corner
+fast`` then gave a trim range of 113.8 mV (positive 115.9, negative 113.8) with no unresolved
+code, in 102 CPU s of bias run and 620 CPU s of trim deck.
+
+The start from rest leaves the inner nodes of the kit's compiled models (the PSP gate and source
+nodes, the rppd terminals) at 0 V, because no .ic reaches them, and their charge moves the tia's
+pull-up gate by about 5 mV at fast, which recovers over tens of ns. At typ the bench run by hand
+on the same extracted netlist before and after the change gave a trim range of 107.6 and
+107.5 mV, with every positive code within 0.5 mV. Codes -3 to -31 moved by 1.6 to 2.3 mV, and
+code -1 by 6.6 mV because its first decision went the other way, so the largest step rose from
+7.3 to 10.8 mV. A deck of codes -3 and -1 with every outer node preset from the old operating
+point still moved code -3 by 1.4 mV, so the inner nodes, not the presets, cause the difference.
+This is not corrected yet. The trim deck's ngspice time at typ fell from 976 to 564 CPU s,
+because the operating point with gmin stepping is gone.
 
 Compute with the drawn block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
