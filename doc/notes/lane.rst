@@ -780,8 +780,9 @@ stepping at fast and at typ, even with every front-end node set from the bias ru
 bench's clock chain (kit inverters into clock_split, whose weak cross-coupled pair starts
 undecided) defeats the first Newton iterations. With nodesets on that chain as well it converges
 directly. Gmin stepping leaves the q and qb keepers of the slicers at their metastable point
-(0.60 V at fast), and with 21 front ends it failed, also with the chain's nodesets added. The
-extracted netlist was not found at fault.
+(0.60 V at fast). With 21 front ends at fast, nodesets on every front-end node and on the chain
+still gave a singular matrix at a node of the tia's rppd divider (``xfrontend17.net_n19_4_16``)
+and a failed gmin stepping. The extracted netlist was not found at fault.
 
 The deck now starts from rest (uic). trim_bias solves the front ends alone at their own codes
 and first levels with the slicers in reset, which converges without stepping, and every node of
