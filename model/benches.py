@@ -489,6 +489,8 @@ def trim_deck(corner, codes, guesses, half_window, steps, bias):
     # the operating point of 21 extracted front ends failed at fast after gmin and source
     # stepping, so the run starts from rest. Every front-end node is preset, because the tia and
     # replica dividers settle over tens of ns and a bare start held the common mode 35 mV low.
+    # The inner nodes of the kit's compiled models take no .ic and still kick the tia's gate by
+    # about 5 mV at fast.
     deck.add(*lane_deck.ic_lines(list(trim_presets(deck, len(codes), bias).items())))
     return deck
 
