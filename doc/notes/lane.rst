@@ -789,7 +789,9 @@ and first levels with the slicers in reset, which converges without stepping, an
 each front end, with the inner node of every cap_cmim, is preset from it under the name of the
 netlist that is simulated. q starts cleared. ``signoff sim signoff/tram_line.toml trim --corner
 fast`` then gave a trim range of 113.8 mV (positive 115.9, negative 113.8) with no unresolved
-code, in 102 CPU s of bias run and 620 CPU s of trim deck.
+code, in 102 CPU s of bias run and 620 CPU s of trim deck. ``signoff sim signoff/tram_line.toml
+model --corner fast`` then finished in 24 minutes (1398 CPU s of ngspice) with a training time of
+81.9 us and a timing margin of 0.911 UI, on the model of the extracted front end.
 
 The start from rest leaves the inner nodes of the kit's compiled models (the PSP gate and source
 nodes, the rppd terminals) at 0 V, because no .ic reaches them, and their charge moves the tia's
