@@ -791,7 +791,10 @@ netlist that is simulated. q starts cleared. ``signoff sim signoff/tram_line.tom
 fast`` then gave a trim range of 113.8 mV (positive 115.9, negative 113.8) with no unresolved
 code, in 102 CPU s of bias run and 620 CPU s of trim deck. ``signoff sim signoff/tram_line.toml
 model --corner fast`` then finished in 24 minutes (1398 CPU s of ngspice) with a training time of
-81.9 us and a timing margin of 0.911 UI, on the model of the extracted front end.
+81.9 us and a timing margin of 0.911 UI, on the model of the extracted front end. ``signoff sim
+signoff/tram_line.toml lane --corner fast`` took 39.7 minutes and gave no error in 127 bits, an
+eye of 548 mV and 0.976 UI, 5.40 pJ/b, and ratios of the statistical and AMI eyes to the
+transistor eye of 0.993 and 1.011, and 0.972 and 0.993 (height and width), on the extracted lane.
 
 The start from rest leaves the inner nodes of the kit's compiled models (the PSP gate and source
 nodes, the rppd terminals) at 0 V, because no .ic reaches them, and their charge moves the tia's
