@@ -292,7 +292,7 @@ The offset bench runs the extracted receive front end with the line in high impe
 mismatch sample, in one paused transient that steps the trim code and a bench current into the
 tia's input once a clock. The RTL of offset_cal, run in Icarus, chooses the code from that
 sample's transistor decisions, and the residual is the sample's trip point at that code. 30
-samples a corner, 90 in all, from the CI run of commit 75f183c (extracted front end).
+samples a corner, 90 in all, from the CI run of commit f62ed12 (extracted front end).
 
 .. list-table::
    :header-rows: 1
@@ -305,16 +305,16 @@ samples a corner, 90 in all, from the CI run of commit 75f183c (extracted front 
    * - offset after trim, worst of the samples that finish (mV)
      - 4.25
      - 5.75
-     - 5.25
+     - 3.75
      - 12 or less
    * - offset after trim, mean magnitude (mV)
-     - 1.82
-     - 3.23
-     - 2.25
+     - 1.93
+     - 2.86
+     - 1.87
      - 
    * - samples that finish
      - 30
-     - 24
+     - 19
      - 30
      - 30
    * - offset before trim, worst (mV)
@@ -323,16 +323,19 @@ samples a corner, 90 in all, from the CI run of commit 75f183c (extracted front 
      - 15
      - reported
    * - offset before trim, mean magnitude (mV)
-     - 5.6
-     - 5.5
+     - 5.7
+     - 5.8
      - 8.7
      - 
 
-Before trim the trip point is found to 2 mV, after trim to 0.5 mV. Six slow samples (10, 16,
-17, 18, 27 and 29) stop at the check of the accepted code, because the drawn slicer keeps more
-than 1.75 mV of memory near its trip point at slow or leaves decisions unresolved at the read
-(doc/notes/slicer.rst). The configuration signoff/rx_frontend.toml runs the same bench on the
-drawn block alone and gave the same figures.
+Before trim the trip point is found to 2 mV, after trim to 0.5 mV. Eleven slow samples (1, 3,
+8, 13, 14, 16, 19, 23, 24, 26 and 27) stop at the check of the accepted code, because the drawn
+slicer keeps more than 1.75 mV of memory near its trip point at slow (doc/notes/slicer.rst).
+Which samples stop depends on the order of the search and on the time steps, and the bench's
+present search and its stop at every change of code or input (doc/notes/lane.rst, extracted
+benches) moved that count from the six of the CI run of commit 75f183c. The configuration
+signoff/rx_frontend.toml runs the same bench on the drawn block alone and gave the same
+figures.
 
 Clock delay
 -----------
@@ -535,41 +538,45 @@ alone, and the energy is taken over the last PRBS7 period sent.
      - 0
      - 0
    * - eye height at the TIA output against the replica (mV)
-     - 456.8
-     - 345.5
-     - 540.8
+     - 464.1
+     - 331.7
+     - 548.0
      - 80 or more at slow
    * - eye width at the TIA output (UI)
-     - 0.971
-     - 0.962
-     - 0.975
+     - 0.970
+     - 0.956
+     - 0.976
      - 0.55 or more at slow
    * - energy, data bit plus 1/16 of the clock path (pJ/b)
-     - 3.76
-     - 2.96
-     - 5.27
+     - 3.85
+     - 3.05
+     - 5.40
      - 7 or less at typ
    * - sampling point against the eye centre, even and odd slicer (ps)
-     - 32.8, -35.6
-     - 3.0, -20.4
-     - -5.9, -2.4
+     - -3.6, -4.4
+     - 8.9, -11.5
+     - -13.5, 1.4
+     - 
+   * - vb's change over the run (mV)
+     - -0.101
+     - -0.241
+     - 0.073
      - 
    * - trained codes of the lane's bit: coarse, fine, trims
-     - 5, 6, 0 and 0
-     - 3, 6, 0 and 0
-     - 23, 0, 0 and 0
+     - 5, 7, 0 and 0
+     - 3, 7, 0 and 0
+     - 5, 5, 0 and 0
      - 
-   * - CPU of the compared run (s)
-     - 792
-     - 767
-     - 839
+   * - ngspice CPU of the compared run (s)
+     - 1108
+     - 1074
+     - 1167
      - 
 
-Figures from the lane bench of the sign-off run named in the README (schematic). That lane
-started clk_buffer's corrector at half the supply and ended before it settled, so the two
-slicers' sampling points carry the corrector's start-up duty error. The lane now starts from a
-settled clock front (clock note, start of the lane and aperture runs), and these figures have
-not been run again with it.
+Figures from the lane bench of the CI run of commit f62ed12, with the receive front end
+extracted from its layout and every other block a schematic with estimated wire loads. The
+forwarded clock runs at its period from time zero, and the clock front is settled and preset
+before the data starts (doc/notes/clock.rst).
 
 
 Energy per bit by block

@@ -416,10 +416,12 @@ specification and the plan for the drawn front end broke that plan with the case
      - the layout fault taken from LVS, so no fault reruns the offset samples; one extracted
        offset sample and one extracted lane at slow measured first; the CPU of each bench from
        the fresh-clone CI run
-     - open. The offset sample on the extracted block costs about 54 CPU s against 15 s before,
-       and the extracted lane about 2400 to 2700 CPU s a corner (doc/notes/lane.rst, compute
-       with the drawn block). CI's CPU minutes stand in the README and in the compute row of
-       signoff/pending.
+     - open. The cost is the kit's PSP device evaluation, 414 transistor instances in the
+       extracted block against 184 on the schematic. The offset bench's shorter searches bring
+       an extracted sample to about 63 to 71 CPU s of ngspice in CI, the trim deck's start from
+       rest cut it at typ from 976 to 564 CPU s, and the extracted lane's compared run takes
+       1074 to 1167 CPU s (doc/notes/lane.rst, extracted benches). CI's CPU minutes stand in
+       the README and in the compute row of signoff/pending.
    * - T4
      - Kit standard cells as the trim decoders would fail LVS against the slicer's own NAND
        devices.

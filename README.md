@@ -26,7 +26,7 @@ tram_tx (PRBS7, tx_mode) -> data                                           clk_1
 ## Results
 
 The figures below come from the CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a fresh
-clone of commit 75f183c on 8 cores, which ran `signoff run` on signoff/crossed.toml,
+clone of commit f62ed12 on 8 cores, which ran `signoff run` on signoff/crossed.toml,
 signoff/rx_frontend.toml and signoff/tram_line.toml. The receive front end (tia, replica and
 both slicers) is drawn, passes the kit's DRC and LVS, and its capacitance-only extraction is
 simulated in the offset, trim, model and lane benches; every other block is a schematic with
@@ -37,22 +37,23 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 
 | figure | typ | slow | fast | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 | stopped | 0 at every corner, extracted | transistor lane, extracted front end; at fast the model's trim deck finds no operating point (signoff/pending) |
-| bits compared | 127 | 127 | stopped | at least 127 | transistor lane |
-| eye height at the TIA output against the replica (mV) | 464.1 | 331.7 | stopped | at least 80 at slow, extracted | transistor lane, extracted front end |
-| eye width at the TIA output (UI) | 0.970 | 0.956 | stopped | at least 0.55 at slow, extracted | transistor lane, extracted front end |
-| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.85 | 3.05 | stopped | at most 7 at typ, extracted | transistor lane, extracted front end |
-| sampling point against the eye centre, even and odd slicer (ps) | -3.6, -4.4 | 8.9, -11.5 | stopped |  | lane clock edges plus the model's aperture run, both from the settled clock |
-| vb's change over the lane run (mV) | -0.101 | -0.241 | stopped |  | lane bench, from a clock front settled to under 1 mV over 100 ns |
-| statistical eye height over the transistor eye | 0.970 | 0.990 | stopped | 0.8 to 1.2 | model against the extracted lane, noise and jitter off |
-| statistical eye width over the transistor eye | 1.009 | 1.010 | stopped | 0.8 to 1.2 | model against the extracted lane |
-| AMI eye height over the transistor eye | 0.957 | 0.925 | stopped | 0.8 to 1.2 | AMI receiver through pyibis-ami against the extracted lane |
-| AMI eye width over the transistor eye | 1.002 | 1.006 | stopped | 0.8 to 1.2 | AMI receiver against the extracted lane |
-| training time from reset release (us) | 82.1 | 82.4 | stopped | at most 100 | RTL in cocotb on the model's link model, in the lane bench; the model bench itself ran past its 30-minute time-out in this run |
-| timing margin at 1e-12, sixteen bits (UI) | 0.885 | 0.865 | stopped | stretch: at least 0.3 | lane bench's model run, 1 mV rms noise, 2 ps rms jitter and the duty of the settled clock |
-| offset after trim, worst of 30 mismatch samples (mV) | 4.25 | 5.75 (6 of 30 stopped) | 5.25 | at most 12 at every corner, extracted | offset bench on the extracted front end, codes from the RTL of offset_cal |
-| offset after trim, drawn block alone (mV) | 4.25 | 5.75 (6 of 30 stopped) | 5.25 | at most 12 at every corner, extracted | signoff/rx_frontend.toml, the same bench |
-| offset before trim, worst of 30 samples (mV) | 11 | 11 (24 samples) | 15 | reported | offset bench on the extracted front end |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 at every corner, extracted | transistor lane, extracted front end |
+| bits compared | 127 | 127 | 127 | at least 127 | transistor lane |
+| eye height at the TIA output against the replica (mV) | 464.1 | 331.7 | 548.0 | at least 80 at slow, extracted | transistor lane, extracted front end |
+| eye width at the TIA output (UI) | 0.970 | 0.956 | 0.976 | at least 0.55 at slow, extracted | transistor lane, extracted front end |
+| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.85 | 3.05 | 5.40 | at most 7 at typ, extracted | transistor lane, extracted front end |
+| sampling point against the eye centre, even and odd slicer (ps) | -3.6, -4.4 | 8.9, -11.5 | -13.5, 1.4 |  | lane clock edges plus the model's aperture run, both from the settled clock |
+| vb's change over the lane run (mV) | -0.101 | -0.241 | 0.073 |  | lane bench, from a clock front settled to under 1 mV over 100 ns |
+| statistical eye height over the transistor eye | 0.970 | 0.990 | 0.993 | 0.8 to 1.2 | model against the extracted lane, noise and jitter off |
+| statistical eye width over the transistor eye | 1.009 | 1.010 | 1.011 | 0.8 to 1.2 | model against the extracted lane |
+| AMI eye height over the transistor eye | 0.957 | 0.925 | 0.972 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the extracted lane |
+| AMI eye width over the transistor eye | 1.002 | 1.006 | 0.993 | 0.8 to 1.2 | AMI receiver against the extracted lane |
+| training time from reset release (us) | 82.1 | 82.4 | 81.9 | at most 100 | model bench: RTL in cocotb on the model's link model of the extracted front end |
+| timing margin at 1e-12, sixteen bits (UI) | 0.885 | 0.865 | 0.911 | stretch: at least 0.3 | lane bench's model run, 1 mV rms noise, 2 ps rms jitter and the duty of the settled clock |
+| offset after trim, worst of 30 mismatch samples (mV) | 4.25 | 5.75 (11 of 30 stopped) | 3.75 | at most 12 at every corner, extracted | offset bench on the extracted front end, codes from the RTL of offset_cal |
+| offset after trim, drawn block alone (mV) | 4.25 | 5.75 (11 of 30 stopped) | 3.75 | at most 12 at every corner, extracted | signoff/rx_frontend.toml, the same bench |
+| offset before trim, worst of 30 samples (mV) | 11 | 11 (19 samples) | 15 | reported | offset bench on the extracted front end |
+| model's trim range, smaller side of code 0 (mV); unresolved codes | 107.5; 0 | 111.6; 0 | 113.8; 0 | at least 90; 0 | trim bench, the model's trim deck on 21 extracted front ends |
 | slicer clock to q at 10 mV (ps) | 270.6 | 375.8 | 193.3 | at most 250 at slow | slicer bench, schematic with the drawn cell's wiring |
 | slicer trim range, positive and negative code 63 (mV) | 117.3, 116.8 | 83.8, 136.8 | 113.3, 113.8 | at least 90 | slicer bench, schematic with the drawn cell's wiring |
 | slicer largest trim step (mV) | 3.75 | 15.75 | 3.75 | at most 4 | slicer bench, schematic with the drawn cell's wiring |
@@ -72,12 +73,12 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 | logic through the OpenROAD flow |  |  |  | no violation, no negative slack | not built |
 
 The drawn slicer carries 10 to 28 fF of wiring on its regenerating and output nodes, and at
-slow it no longer decides an input near its trip point within the clock's high phase. Six of the
-30 slow offset samples stop on that, and the slicer bench with the drawn wiring misses its slow
-rows (doc/notes/slicer.rst). At fast the model's trim deck, 21 extracted front ends in one
-transient, finds no operating point, so the lane, model and trim benches stop at fast before
-their figures (doc/notes/lane.rst). Every miss and every part not built yet stands in
-signoff/pending, which CI prints.
+slow it no longer decides an input near its trip point within the clock's high phase. Eleven of
+the 30 slow offset samples stop on that, and the slicer bench with the drawn wiring misses its
+slow rows (doc/notes/slicer.rst). The model's trim deck, 21 extracted front ends in one
+transient, starts from rest with every node preset from the front ends' own operating point,
+because its operating point failed at fast (doc/notes/lane.rst). Every miss and every part not
+built yet stands in signoff/pending, which CI prints.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
@@ -89,8 +90,9 @@ signoff/pending, which CI prints.
 
 ![Drawn receive front end](doc/plots/layout_rx_frontend.png)
 
-The eye is drawn from the slow lane of the run above, 127 bits after 16 bits of settling, on
-the extracted front end. The bathtub, the statistical eye and the training trace are from the
+The eye is drawn from the slow lane of the CI run of commit 75f183c, 127 bits after 16 bits of
+settling, on the extracted front end. The run above trained the same codes at slow and gave the
+same eye figures. The bathtub, the statistical eye and the training trace are from the
 CI run of commit 6fef363 on the schematic front end and have not been redrawn since the
 settled clock start and the drawn block. The bathtub is the model's at slow, an estimate with
 1 mV rms of noise at the slicer input, 2 ps rms of random jitter and that run's duty error. The
@@ -117,16 +119,12 @@ OPEN means that every failure stands in signoff/pending, which CI prints.
 
 CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells, draws the
 front end (`make layout`) and runs `signoff run` on every configuration in signoff/, then
-prints signoff/pending and its own CPU time. On a fresh clone of commit 75f183c with an empty
-HOME it took 6038 s on 8 cores and 576 CPU minutes: 2 minutes for the tests and the build, 1
-for signoff/crossed.toml (SIGNOFF OPEN), 16 for signoff/rx_frontend.toml (SIGNOFF OPEN, 90
-extracted offset samples in 6689 CPU s) and 82 for signoff/tram_line.toml. That run's
-tram_line verdict was SIGNOFF FAIL and CI exited 1, for two causes that the commits after it
-address: the rows that stop at fast on the extracted front end were not yet in signoff/pending,
-and the trim fault's patch no longer applied to the slicer sheet as redrawn. The new patch was
-applied and its row run on its own (slicer_trim_neg fell to 72.75 to 85.75 mV at the three
-corners), but no whole CI run has been made since. The sign-off needs far more than the 120 CPU
-minutes budgeted for it (compute in signoff/pending), so a 2-core machine cannot finish it
+prints signoff/pending and its own CPU time. On a fresh clone of commit f62ed12 with an empty
+HOME it exited 0 after 5376 s on 8 cores and 586 CPU minutes. signoff/crossed.toml,
+signoff/rx_frontend.toml (DRC, LVS, the layout fault and 90 extracted offset samples, 853 s of
+spec) and signoff/tram_line.toml (40 of 50 spec items met, every miss in signoff/pending, and
+its three faults caught) each ended in SIGNOFF OPEN. The sign-off needs far more than the 120
+CPU minutes budgeted for it (compute in signoff/pending), so a 2-core machine cannot finish it
 inside CI's 120 minutes.
 
 Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner, `make
