@@ -1083,3 +1083,33 @@ alone) run 90 samples each, about 10800 CPU s between them at that pace, which a
 than the 120 CPU minutes of the sign-off. The model's block benches (six runs, the model and
 lane benches at three corners) grow from about 500 s to about 1330 s each, mostly the trim deck
 with its 21 extracted blocks.
+
+The CI run of commit f62ed12, with the offset bench's shorter searches and the trim deck's start
+from rest, took 5376 s on 8 cores and 586 CPU minutes, with the model bench now allowed 45
+minutes so that it finishes at every corner. The ngspice CPU that the benches printed in that run
+is below, summed over their runs. Python, offset_cal, cocotb and signoff come on top.
+
+.. list-table:: ngspice CPU by bench, CI run of f62ed12, extracted front end
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - ngspice CPU s
+   * - lane (model's block benches, settling and compared runs)
+     - 3
+     - 8525
+   * - offset, signoff/tram_line.toml
+     - 90
+     - 5245
+   * - offset, signoff/rx_frontend.toml
+     - 90
+     - 5110
+   * - model
+     - 3
+     - 4784
+   * - trim
+     - 3
+     - 2210
+
+These five benches alone take about 430 CPU minutes, so the sign-off stays far over its budget
+and compute stays in signoff/pending.
