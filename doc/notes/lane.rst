@@ -1035,8 +1035,8 @@ In the CI run of commit 75f183c the model bench ran past its 30-minute time-out 
 corner on the extracted front end, so the model bench's own rows gave no value there, while the
 lane bench, which runs the same block benches and the logic first, finished within its 60
 minutes at typ and slow with a few minutes to spare. The lane's time-out is now 120 minutes and
-the trim bench has 60. The model's stays at 30, because its full run would add about 30 CPU
-minutes to a sign-off that took 6038 s of CI's 7200 s on 8 cores.
+the trim bench has 60. The model's was kept at 30 in that run, and went to 45 once the trim
+deck's start from rest had shortened the model bench (below).
 
 .. list-table:: CPU time on the extracted front end, slow unless named
    :header-rows: 1
