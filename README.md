@@ -91,8 +91,8 @@ built yet stands in signoff/pending, which CI prints.
 ![Drawn receive front end](doc/plots/layout_rx_frontend.png)
 
 The eye is drawn from the slow lane of the CI run of commit 75f183c, 127 bits after 16 bits of
-settling, on the extracted front end. The run above trained the same codes at slow and gave the
-same eye figures. The bathtub, the statistical eye and the training trace are from the
+settling, on the extracted front end. At slow the run above gave the same eye height, width and
+energy to four figures. The bathtub, the statistical eye and the training trace are from the
 CI run of commit 6fef363 on the schematic front end and have not been redrawn since the
 settled clock start and the drawn block. The bathtub is the model's at slow, an estimate with
 1 mV rms of noise at the slicer input, 2 ps rms of random jitter and that run's duty error. The
