@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all setup cells layout test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch layout-slicer layout-plot
+.PHONY: all setup cells layout pex test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch layout-slicer layout-plot
 
 all: cells
 
@@ -47,6 +47,14 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl $(wildcard layout/rx_fronte
 	  ../../layout/rx_frontend.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(LAYOUT_PYTHON) scripts/extblock.py build/layout/rx_frontend.raw.gds $@
 
+# the netlist that the benches simulate: Magic's extraction of the drawn front end, through
+# signoff, with the parallel fingers of each transistor merged into one instance of m fingers
+pex: build/layout/rx_frontend.pex.spice
+
+build/layout/rx_frontend.pex.spice: build/layout/rx_frontend.gds build/cells/rx_frontend.spice tramline/reduce.py
+	signoff extract signoff/rx_frontend.toml rx_frontend -D pex= > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+	python3 -m tramline.reduce build/extracted/rx_frontend.spice $@
+
 # the drawn front end as a small PNG, with the kit's layer colours
 layout-plot: build/layout/rx_frontend.gds
 	$(LAYOUT_PYTHON) scripts/plot_layout.py $<
@@ -64,13 +72,13 @@ $(VENV)/installed: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-sim: setup cells layout
+sim: setup cells layout pex
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(or $(CORNER),typ)
 
-lane-typ: setup cells layout
+lane-typ: setup cells layout pex
 	signoff sim $(SIGNOFF_CONFIG) lane --corner typ
 
-signoff: setup cells layout
+signoff: setup cells layout pex
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:
@@ -119,12 +127,12 @@ logic-plot: setup
 # model bench at each corner, then the IBIS and AMI views of all three in views/
 MODEL_CONFIG ?= $(SIGNOFF_CONFIG)
 MODEL_RUNS = build/signoff/$(basename $(notdir $(MODEL_CONFIG))).sim.model/spec/model
-model: setup cells layout
+model: setup cells layout pex
 	signoff sim $(MODEL_CONFIG) model --corner $(or $(CORNER),typ)
 
 # signoff sim exits 1 while a row of the bench is unmet (training_time until the logic runs in
 # it), so each corner is judged by the files that the bench leaves
-views: setup cells layout
+views: setup cells layout pex
 	@mkdir -p build/views
 	for corner in typ slow fast; do \
 	  signoff sim $(MODEL_CONFIG) model --corner $$corner; \

@@ -151,3 +151,48 @@ class Hierarchy:
 
 def deck_hierarchy(files, top_lines):
     return Hierarchy(parse([read_with_includes(path) for path in files]), top_lines)
+
+
+def input_gates(texts, name, inputs, load_name):
+    """A subcircuit load_name with the ports of name that holds only the transistors of name whose
+    gate is one of inputs, with the capacitors on the nets that those transistors drive.
+
+    A bench uses it where a block's input capacitance matters and its inside does not.
+    """
+    inputs = [pin.lower() for pin in inputs]
+    lines = []
+    current = None
+    found = False
+    for text in texts:
+        for line in logical_lines(text):
+            tokens = line.split()
+            if tokens[0] == ".subckt":
+                current = tokens[1]
+                if current == name:
+                    if found:
+                        raise NetlistError(f"subcircuit {name} defined twice")
+                    found = True
+                    ports = [token for token in tokens[2:] if "=" not in token]
+                    missing = [pin for pin in inputs if pin not in ports]
+                    if missing:
+                        raise NetlistError(f"{name} has no port {missing[0]}")
+            elif tokens[0] == ".ends":
+                current = None
+            elif current == name:
+                lines.append(tokens)
+    if not found:
+        raise NetlistError(f"no subcircuit {name}")
+
+    gates = []
+    driven = set()
+    for tokens in lines:
+        if tokens[0].startswith("x") and len(tokens) > 5 and tokens[5].startswith("sg13_"):
+            drain, gate, source, _ = tokens[1:5]
+            if gate in inputs:
+                gates.append(" ".join(tokens))
+                driven.update({drain, source} - set(ports))
+    if not gates:
+        raise NetlistError(f"no transistor of {name} is gated by {', '.join(inputs)}")
+    wires = [" ".join(tokens) for tokens in lines
+             if tokens[0].startswith("c") and (set(tokens[1:3]) & (driven | set(inputs)))]
+    return [f".subckt {load_name} {' '.join(ports)}", *gates, *wires, f".ends {load_name}"]

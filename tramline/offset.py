@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tramline.netlist import NetlistError, input_gates, read_with_includes
 from tramline.spice import IGNORED_BY_NGSPICE, Corner, SimulationError, level_files, stdcell_library
 from tramline.stimulus import trim_bits
 
@@ -278,6 +279,16 @@ def transimpedance(zero, shifted, current):
 
 # front end deck
 
+def deser_inputs(corner):
+    """deser4 as its slicer and clock inputs see it: the transistors gated by d and clk, with the
+    wire load of the nets they drive. The whole deserialiser doubled the bench's CPU time."""
+    texts = [read_with_includes(corner.header), read_with_includes(corner.netlist)]
+    try:
+        return input_gates(texts, "deser4", ["d", "clk"], "deser4_inputs")
+    except NetlistError as error:
+        raise SimulationError(f"deserialiser load: {error}") from None
+
+
 def deck_text(corner, title="offset of the even slicer with the line in high impedance", options=""):
     vdd = corner.vdd
     levels = [path for path in level_files(corner.netlist) if path.stem in ("rx_frontend", "clock_split")]
@@ -294,8 +305,9 @@ def deck_text(corner, title="offset of the even slicer with the line in high imp
              "iinput 0 line pwl(0 0)",
              "xfrontend line tia_out reference clk clkb " + " ".join(TRIM_NODES + ODD_TRIM_NODES),
              "+ q qb q_odd qb_odd vdd 0 rx_frontend",
-             "xdeser q clk load_en deser3 deser2 deser1 deser0 vdd 0 deser4",
-             "xdeser_odd q_odd clkb load_en odd3 odd2 odd1 odd0 vdd 0 deser4",
+             "xdeser q clk load_en deser3 deser2 deser1 deser0 vdd 0 deser4_inputs",
+             "xdeser_odd q_odd clkb load_en odd3 odd2 odd1 odd0 vdd 0 deser4_inputs",
+             *deser_inputs(corner),
              "",
              "* clock split of rx_bit, then controls through kit inverters",
              f"vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_RISE * 1e12:g}p {EDGE * 1e12:g}p "

@@ -1113,3 +1113,42 @@ is below, summed over their runs. Python, offset_cal, cocotb and signoff come on
 
 These five benches alone take about 430 CPU minutes, so the sign-off stays far over its budget
 and compute stays in signoff/pending.
+
+Merged fingers and the deserialiser's inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI on a fresh clone of commit 4e3b29e did not finish within CI's 120 minutes. The offset, trim,
+model and lane benches on the extracted front end took about 430 of its 586 CPU minutes (table
+above), and the logic bench, which takes about 330 CPU s alone, passed its 10-minute time-out
+while it shared the cores with them.
+
+Magic extracts every finger of a transistor as an instance of its own, so the extracted block
+held 414 transistor instances where the schematic has 184, and 24 of them are dummies with all
+four terminals on one net. The offset bench also hung a whole deser4 (200 transistors) on each
+slicer for its input load.
+
+``make pex`` now writes the netlist that the benches simulate. It takes Magic's extraction of the
+drawn block (``signoff extract signoff/rx_frontend.toml rx_frontend -D pex=``) and merges, in
+tramline/reduce.py, the fingers that share model, gate, bulk, w, l and their pair of diffusion
+nets into one instance of m fingers. The merged instance carries the mean diffusion area and
+perimeter of its fingers in its own drain and source order, so m times it gives the drawn
+totals, and the shorted dummies are left out. Both configurations name it with ``extracted``,
+and signoff's pex check passes it. The kit draws the threshold mismatch of an instance with a
+sigma divided by the square root of m, so a merged instance has the mismatch of its fingers
+together, but it draws the width and length errors once for all m fingers. That is the
+schematic's own multi-finger instance, and it gives no less mismatch than the fingers one by
+one. The offset bench keeps of each deser4 only the transistors gated by ``d`` and ``clk``,
+with the wire load of the nets that they drive (tramline.netlist.input_gates).
+
+.. list-table:: CPU time before and after, slow unless named
+   :header-rows: 1
+
+   * - run
+     - before (CPU s)
+     - after (CPU s)
+   * - trim bench, whole command, ``signoff sim -j 1 signoff/tram_line.toml trim --corner slow``
+     - 828
+     - 347 (ngspice 343), trim range 112.2 mV, no unresolved code
+   * - offset sample, ngspice, ``signoff sim -j 2 signoff/rx_frontend.toml offset --corner CORNER --samples 2``
+     - 44.3 to 44.9 a sample
+     - 17.4 and 17.9 at slow, 18.2 and 19.0 at fast (16 to 18 clocks, about 1.1 s a clock)

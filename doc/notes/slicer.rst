@@ -654,8 +654,10 @@ offset_cal reports a fault.
 Parsing the deck and the operating point take about 2 CPU s. A clock takes
 0.4 to 0.6 CPU s of ngspice at slow. About 60 % of it is the deser4 (0.41 CPU s
 a nanosecond with it and 0.16 s without, hand runs of the earlier cell at
-slow), which stays because rx_bit hangs exactly that load on ``q``. A smaller time step limit costs more and a
-larger one saves nothing, because the edges set the step.
+slow). The bench now keeps of each deser4 only the transistors gated by ``d`` and ``clk``,
+with the wire load of the nets they drive, which is exactly the load that rx_bit hangs on
+``q`` and the deser4's own share of the clock (doc/notes/lane.rst, merged fingers). A smaller
+time step limit costs more and a larger one saves nothing, because the edges set the step.
 
 .. list-table:: Offset bench, schematic, ``signoff sim build/dev/slicer.toml offset --corner CORNER --samples N -j 2``
    :header-rows: 1
