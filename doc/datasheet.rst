@@ -4,8 +4,7 @@ tram-line datasheet
 tram-line carries one data bit at 2 Gb/s and its forwarded 1 GHz clock over 4 mm of
 interposer wire, from a CMOS inverter driver to two 4-bit deserialiser words and, through the
 receive logic, to a 16-bit word at 125 MHz. The slice serves sixteen such bits on one clock
-path. This page is the reference for the block figures, the logic's interface and the model's
-views.
+path.
 
 Every figure names the run that made it and comes from a schematic simulation with estimated
 wire loads, from the extracted receive front end, or from the model where it says so. The
@@ -24,7 +23,12 @@ Interfaces
 ----------
 
 The analog slice (level lane in spice/) and the receive logic (tram_rx in rtl/) meet at the
-deserialiser words, the codes and the divided clocks.
+deserialiser words, the codes and the divided clocks. The transmit logic (tram_tx) feeds the
+transmit die's serialisers. The two sides agree on the transmit mode over a sideband, which
+carries tx_mode one way and tx_mode_ack the other and is not part of the slice.
+
+Analog slice
+~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +61,525 @@ deserialiser words, the codes and the divided clocks.
      - out
      - divided clocks for the logic, from one counter
 
+Receive logic
+~~~~~~~~~~~~~
 
-The registers, the training sequence and its cause codes are in doc/logic.rst.
+tram_rx serves all sixteen bits. Bit b (0 to 15) of the slice connects its q_even[3:0] to
+rx_bits[8b+3:8b] and its q_odd[3:0] to rx_bits[8b+7:8b+4], takes its slicer trims from
+trim_even[7b+6:7b] and trim_odd[7b+6:7b] and its fine code from fine[4b+3:4b]. coarse drives
+the shared sel[4:0].
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - width
+     - direction
+     - clock
+     - function
+   * - clk_250
+     - 1
+     - in
+     - 
+     - 250 MHz from the slice's divider, first half of each gearbox
+   * - clk_125
+     - 1
+     - in
+     - 
+     - 125 MHz word clock from the same divider, for the rest of the logic
+   * - ref_clk
+     - 1
+     - in
+     - 
+     - reference clock of the receive die, about 10 to 500 MHz, for the clock watchdog only
+   * - rst_n
+     - 1
+     - in
+     - asynchronous
+     - reset, low active, released through a two-flop synchroniser in each clock domain
+   * - rx_bits
+     - 128
+     - in
+     - clk_250
+     - deserialiser words of the sixteen bits, q[0] the earliest
+   * - rx_word
+     - 256
+     - out
+     - clk_125
+     - received word of bit b at [16b+15:16b], word[0] the earliest
+   * - trim_even, trim_odd
+     - 112 each
+     - out
+     - clk_125
+     - trim of each slicer, seven bits a slicer
+   * - fine
+     - 64
+     - out
+     - clk_125
+     - fine delay code, four bits a bit
+   * - coarse
+     - 5
+     - out
+     - clk_125
+     - shared coarse tap, moves at most one tap a word clock
+   * - tx_mode
+     - 2
+     - out
+     - clk_125
+     - transmit mode requested from the transmit die, to the sideband
+   * - tx_mode_ack
+     - 1
+     - in
+     - clk_125
+     - acknowledge from the sideband
+   * - reg_en, reg_we
+     - 1 each
+     - in
+     - clk_125
+     - register access and write enable
+   * - reg_addr
+     - 8
+     - in
+     - clk_125
+     - register address
+   * - reg_wdata
+     - 16
+     - in
+     - clk_125
+     - write data
+   * - reg_rdata
+     - 16
+     - out
+     - clk_125
+     - read data, one word clock after reg_en
+   * - trained
+     - 1
+     - out
+     - clk_125
+     - training finished, user words valid
+   * - fault
+     - 1
+     - out
+     - clk_125, ref_clk
+     - training stopped, or clk_125 stopped
+   * - cause
+     - 4
+     - out
+     - clk_125, ref_clk
+     - cause code of the fault
+
+tram_rx holds no synchroniser on tx_mode_ack, and several flops of train_seq read it in the
+same cycle. The sideband must therefore deliver tx_mode_ack synchronous to clk_125, or through
+a synchroniser of its own. The rx_bits inputs must be held against the clk_250 edge at each bit
+(see Deserialiser and word clock).
+
+fault and cause are also driven from ref_clk when clk_125 stops. The register port runs on
+clk_125, so cause 1 can then be read only on these two outputs.
+
+Transmit logic
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - width
+     - direction
+     - clock
+     - function
+   * - clk
+     - 1
+     - in
+     - 
+     - transmit word clock, 125 MHz
+   * - rst_n
+     - 1
+     - in
+     - asynchronous
+     - reset, low active, released through a two-flop synchroniser
+   * - tx_mode
+     - 2
+     - in
+     - clk
+     - transmit mode from the sideband
+   * - user_word
+     - 256
+     - in
+     - clk
+     - user data, bit b at [16b+15:16b]
+   * - tx_word
+     - 256
+     - out
+     - clk
+     - words to the serialisers, word[0] sent first
+   * - tx_oe
+     - 1
+     - out
+     - clk
+     - driver enable, low in MODE_IDLE and high in reset
+   * - tx_mode_ack
+     - 1
+     - out
+     - clk
+     - high while a mode other than MODE_USER is applied
+
+tram_tx registers tx_mode once and applies it on the next clock, so tx_word, tx_oe and
+tx_mode_ack follow a change of tx_mode two transmit word clocks later. tx_mode has no
+synchroniser either and must arrive synchronous to clk.
+
+.. list-table:: tx_mode
+   :header-rows: 1
+
+   * - value
+     - name
+     - transmitter sends
+   * - 0
+     - MODE_USER
+     - user_word
+   * - 1
+     - MODE_PRBS
+     - PRBS7 (x^7 + x^6 + 1), each bit its own phase from seed 7b + 1
+   * - 2
+     - MODE_IDLE
+     - nothing, driver in high impedance
+   * - 3
+     - MODE_ALIGN
+     - 0x0F35 on every bit, whose sixteen rotations all differ
+
+Register map
+------------
+
+The registers are 16 bits wide and sit on clk_125. With reg_en high at a rising edge of
+clk_125, reg_we high writes reg_wdata and reg_we low loads reg_rdata, which is therefore valid
+one word clock after reg_en and holds until the next read. An unused address reads 0, and a
+write to a read-only or unused address is ignored. Every register reads 0 in reset. In the
+table, b is the bit (0 to 15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - content
+   * - 0x00
+     - control
+     - read, write
+     - see the control fields below
+   * - 0x01
+     - status
+     - read
+     - see the status fields below
+   * - 0x02
+     - training time
+     - read
+     - word clocks from reset release or restart to trained or fault, saturating at 0xFFFF
+   * - 0x03
+     - coarse
+     - read, write
+     - bits 4:0. A read gives the applied coarse code, a write sets the coarse override
+       value
+   * - 0x04, 0x05
+     - calibration failures
+     - read
+     - bit b set when offset_cal flagged the even (0x04) or odd (0x05) slicer of bit b, from
+       the end of offset_cal until the next calibration starts
+   * - 0x06, 0x07
+     - moved by eye_centre
+     - read
+     - bit b set when eye_centre moved the even (0x06) or odd (0x07) slicer of bit b away
+       from offset_cal's code
+   * - 0x10 + b
+     - errors
+     - read
+     - PRBS7 error count of bit b during the PRBS7 test, saturating at 0xFFFF
+   * - 0x20 + b, 0x30 + b
+     - trim
+     - read, write
+     - bits 6:0. A read gives the applied trim of bit b's even (0x20) or odd (0x30) slicer,
+       a write sets its override value
+   * - 0x40 + b
+     - fine
+     - read, write
+     - bits 3:0. A read gives the applied fine code of bit b, a write sets its override
+       value
+   * - 0x50 + b, 0x60 + b
+     - calibrated trim
+     - read
+     - bits 6:0, the code that offset_cal found for bit b's even (0x50) or odd (0x60) slicer
+   * - 0x70 + b
+     - slip
+     - read
+     - bits 4:0, gearbox slip of bit b (0 to 31)
+
+.. list-table:: control (0x00)
+   :header-rows: 1
+
+   * - bits
+     - name
+     - function
+   * - 0
+     - restart
+     - writing 1 restarts training, for one word clock. Reads 0.
+   * - 1
+     - override
+     - trims, fine codes and the coarse code come from the override values
+   * - 2
+     - clear
+     - writing 1 clears the sixteen error counters, for one word clock. Reads 0.
+   * - 3
+     - PRBS7 test
+     - once trained, asks the transmitter for MODE_PRBS and lets the error counters count
+   * - 7:4
+     - k
+     - acceptance span of offset_cal in codes, 0 for the built-in table
+   * - 15:8
+     - 
+     - read 0
+
+.. list-table:: status (0x01)
+   :header-rows: 1
+
+   * - bits
+     - name
+     - function
+   * - 0
+     - trained
+     - as the trained output
+   * - 1
+     - fault
+     - as the fault output
+   * - 7:4
+     - state
+     - state code of the sequencer (see Training)
+   * - 11:8
+     - cause
+     - cause code (see Cause codes)
+   * - 3:2, 15:12
+     - 
+     - read 0
+
+A write to the control register sets every field at once. A write that restarts training or
+clears the counters must therefore carry the override, PRBS7 test and k fields that are to
+stay.
+
+Codes
+~~~~~
+
+A trim code runs from -63 to 63 and is held in seven bits, bit 6 set for a positive code and
+bits 5:0 the magnitude (code -5 is 0x05, code 5 is 0x45). A positive code lowers the slicer's
+trip point, so the slicer reads more ones. The walked delay code is 8 x coarse + fine with fine
+codes 0 to 7 (256 codes). Fine codes 8 to 15 take a bit one coarse tap further, so a bit whose
+window centre lies at walked code c is given the fine code c - 8 x coarse.
+
+Overrides
+~~~~~~~~~
+
+With the override bit set, the trims, fine codes and coarse code come from the override
+values. These reset to 0 and are kept over a restart. To hold the trained codes, read them
+from 0x03, 0x20 + b, 0x30 + b and 0x40 + b, write them back to the same addresses and only then
+set the override bit, to avoid a jump of the trims and fine codes. The coarse code never
+jumps. Whatever its source (deskew, an override or the release of one), the applied code
+moves one tap every word clock, because the clock of the logic itself runs through the coarse
+select.
+
+Training
+--------
+
+Training runs by itself from reset release and again after a restart (control bit 0), which
+also sets every gearbox back to slip 0. It needs the forwarded clock, the sideband and a
+running tram_tx on the transmit die. The sequencer passes through the states below in order,
+and status bits 7:4 give the state code. Time-outs count word clocks (8 ns) from the start of
+each state. A failed step or a time-out moves to FAULT with its cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - code
+     - tx_mode
+     - action
+     - time-out (word clocks)
+     - cause on time-out
+   * - RESET
+     - 0
+     - MODE_USER
+     - one word clock after reset release
+     -
+     -
+   * - WAIT
+     - 1
+     - MODE_USER
+     - 16 word clocks
+     -
+     -
+   * - IDLE_REQ
+     - 2
+     - MODE_IDLE
+     - handshake, the transmit driver goes to high impedance
+     - 256 for each half
+     - 2
+   * - OFFSET
+     - 3
+     - MODE_IDLE
+     - offset_cal trims all 32 slicers on the idle line
+     - 2048
+     - 5
+   * - PRBS_REQ
+     - 4
+     - MODE_PRBS
+     - handshake
+     - 256 for each half
+     - 2
+   * - DESKEW
+     - 5
+     - MODE_PRBS
+     - deskew walks the delay code and sets the coarse code and each bit's fine code
+     - 8192
+     - 8
+   * - EYE
+     - 6
+     - MODE_PRBS
+     - eye_centre moves each trim to the middle of its error-free range
+     - 2048
+     - 9
+   * - ALIGN_REQ
+     - 7
+     - MODE_ALIGN
+     - handshake
+     - 256 for each half
+     - 2
+   * - ALIGN
+     - 8
+     - MODE_ALIGN
+     - align slips each gearbox to the boundary of the alignment word
+     - 512
+     - 10
+   * - USER_REQ
+     - 9
+     - MODE_USER
+     - back to MODE_USER
+     - 256
+     - 2
+   * - TRAINED
+     - 10
+     - MODE_USER, or MODE_PRBS during the PRBS7 test
+     - trained high, rx_word carries the user words
+     -
+     -
+   * - FAULT
+     - 11
+     - as in the state that failed
+     - fault high until a restart or reset
+     -
+     -
+
+Each handshake first sets tx_mode to MODE_USER and waits until tx_mode_ack has been low for 64
+word clocks. It then asks for the new mode and waits for tx_mode_ack to rise. Each of the two
+halves has its own time-out, and USER_REQ has the first half only. The sideband's round trip
+must stay within 60 word clocks. Note that FAULT leaves tx_mode as it was, so after a fault in
+DESKEW the transmitter keeps sending PRBS7 until training restarts.
+
+The time spent in each part at slow is given below, from the trace of ``TRAM_TRACE=FILE
+python3 -m tests.logic --cases training_slow`` on the link model (the run that ``make
+logic-plot`` draws as the trace of bit 0 in doc/plots/training.png). Training takes about
+82 us at every corner on the link model, against a limit of 100 us (doc/logic.rst, Results).
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - time (us)
+   * - WAIT and the handshake to MODE_IDLE
+     - 0.9
+   * - OFFSET
+     - 13.7
+   * - handshake to MODE_PRBS
+     - 1.1
+   * - DESKEW
+     - 54.8
+   * - EYE
+     - 8.2
+   * - handshake to MODE_ALIGN, ALIGN, back to MODE_USER
+     - 2.8
+
+When trained rises, the status register reads state 10 and the training time register holds
+the word clocks that training took. The codes in use read back at 0x03, 0x20 + b, 0x30 + b and
+0x40 + b, offset_cal's own codes at 0x50 + b and 0x60 + b, the slicers that eye_centre moved at
+0x06 and 0x07, and each bit's slip at 0x70 + b. After a fault the cause names the step, and for
+causes 3 and 4 registers 0x04 and 0x05 name the slicers that failed.
+
+PRBS7 test
+~~~~~~~~~~
+
+Once trained, the link can check itself with PRBS7. Setting control bit 3 asks the transmitter
+for MODE_PRBS, and each bit's error counter counts while trained and bit 3 are both set. Errors
+counted before the transmitter has switched are not link errors, so wait for the sideband's
+round trip (the logic bench waits 60 word clocks) and then write bits 3 and 2 together to clear
+the counters. The checker predicts each bit from the bits six and seven places before it, so
+one wrong bit on the line adds 3 to the count. Clearing bit 3 returns the transmitter to
+MODE_USER.
+
+Cause codes
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - name
+     - raised in
+     - meaning
+   * - 0
+     - CAUSE_NONE
+     -
+     - no fault
+   * - 1
+     - CAUSE_NO_CLOCK
+     - any state
+     - clk_125 stopped for 64 ref_clk cycles. Held until reset, and takes the place of any
+       other cause.
+   * - 2
+     - CAUSE_ACK_TIMEOUT
+     - IDLE_REQ, PRBS_REQ, ALIGN_REQ, USER_REQ
+     - tx_mode_ack did not stay low for the quiet time, or did not rise after the request
+   * - 3
+     - CAUSE_CAL_RANGE
+     - OFFSET
+     - a trim search ended at -63 or 63 with steady decisions at the end code, so the trip
+       point lies beyond the trim range
+   * - 4
+     - CAUSE_CAL_REJECT
+     - OFFSET
+     - a trim failed the acceptance test, as it will when the transmitter still sends PRBS7
+   * - 5
+     - CAUSE_CAL_TIMEOUT
+     - OFFSET
+     - offset_cal time-out
+   * - 6
+     - CAUSE_NO_WINDOW
+     - DESKEW
+     - a bit has no complete passing window
+   * - 7
+     - CAUSE_SKEW_SPREAD
+     - DESKEW
+     - the window centres spread beyond the fine range
+   * - 8
+     - CAUSE_SKEW_TIMEOUT
+     - DESKEW
+     - deskew time-out
+   * - 9
+     - CAUSE_EYE_TIMEOUT
+     - EYE
+     - eye_centre time-out
+   * - 10
+     - CAUSE_NO_BOUNDARY
+     - ALIGN
+     - a bit never found the alignment word, or align timed out
+   * - 11
+     - CAUSE_ALIGN_SPREAD
+     - ALIGN
+     - the word boundaries spread beyond eight bits
 
 Transmit driver
 ---------------
@@ -583,21 +1104,224 @@ Energy per bit by block
 -----------------------
 
 The lane's energy row counts the data bit's supplies and one sixteenth of the clock path's,
-from the driver to the deserialisers, over the last PRBS7 period sent. The architecture's budget shares
-it out as driver and line 0.9, tia 1.4, replica 0.35, slicers 0.2, deserialisers 0.3, fine
-delay 0.1 and clock path 0.25 pJ/b. The lane is not split by block in the bench. From the block
-benches at typ, the tia draws 2.43 mA (1.46 pJ/b at 1.2 V) and the replica 0.61 mA (0.36 pJ/b),
-and the driver spends 1.52 pJ a rise and fall into the pad alone, about 0.38 pJ/b at PRBS7's 64 transitions in 127 bits.
+from the driver to the deserialisers, over the last PRBS7 period sent. The lane bench does not
+split it by block. The table sets the architecture's budget beside what the block benches give
+at typ. The other blocks have no energy figure of their own.
 
-Model views
------------
+.. list-table::
+   :header-rows: 1
 
-The model, the statistical eye and the IBIS and AMI views are described in doc/model.rst.
-views/tram_line.ibs holds the driver's I-V and V-t tables and the receiver's C_comp and input
-I-V at typ, slow (min) and fast (max), and views/tram_line_rx.ami with
-views/tram_line_rx.cpp is the AMI receiver (the TIA's transfer from pad voltage to slicer
-input), built with g++ and loaded by pyibis-ami. They are written by ``make views`` from the
-model bench at each corner.
+   * - block
+     - budget (pJ/b)
+     - block bench at typ
+   * - driver and line
+     - 0.9
+     - 1.52 pJ a rise and fall into the pad alone, about 0.38 pJ/b at PRBS7's 64 transitions
+       in 127 bits
+   * - tia
+     - 1.4
+     - 2.43 mA, 1.46 pJ/b at 1.2 V
+   * - replica
+     - 0.35
+     - 0.61 mA, 0.36 pJ/b
+   * - slicers
+     - 0.2
+     -
+   * - deserialisers
+     - 0.3
+     -
+   * - fine delay
+     - 0.1
+     -
+   * - clock path
+     - 0.25
+     -
+
+Error-free figures
+------------------
+
+Each figure of zero errors in this datasheet and in the README rests on the count of bits or
+words below. Such a count proves no low error rate. Zero errors in N bits bound the rate only
+below about 3/N at 95 % confidence, so the 127 bits of a lane corner show a rate below about
+2.4e-2 and nothing near 1e-12. The transistor runs hold no random noise either, because
+ngspice's devices are silent in transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - where
+     - corners
+     - compared at each corner
+     - circuit
+   * - PRBS7 errors through pads and channel
+     - Lane, README
+     - typ, slow, fast
+     - 127 bits
+     - transistors, extracted front end
+   * - wrong deserialiser words
+     - Deserialiser and word clock, README
+     - typ, slow, fast and both crossed corners
+     - 24 words of 4 bits (96 decisions) over the four cases
+     - schematic
+   * - short clk_250 cycles during the walk
+     - Clock delay, README
+     - typ, slow, fast and both crossed corners
+     - one walk of 31 tap moves
+     - schematic
+   * - PRBS7 errors after training (cases training_typ, training_slow and training_fast)
+     - doc/logic.rst, Results
+     - typ, slow, fast
+     - at least 128 words of 16 bits on each of the sixteen bits (32768 bits)
+     - RTL on the link model
+   * - user words after alignment (case user_words_after_alignment)
+     - doc/logic.rst, Verification
+     - typ, three transmitter phases
+     - 96 words of 16 bits on each of the sixteen bits (24576 bits) for each phase
+     - RTL on the link model
+
+The link model adds the stated noise and jitter to each decision, so the logic bench's counts
+do see random noise, but they are counts of the model and not of transistors.
+
+The timing margin at 1e-12 in the README is not a count. It is the model's estimate from its
+statistical eye with both neighbours switching, and it holds only with the noise and jitter
+that the model assumes: 1 mV rms of Gaussian noise at the slicer input, 2 ps rms of random
+jitter on the clock path, and the duty error of the settled clock measured on the lane's
+aperture run (doc/model.rst, Stated noise and jitter).
+
+IBIS and AMI views
+------------------
+
+views/tram_line.ibs (IBIS 5.0) describes the die at its pads. It holds two components,
+tram_line_tx and tram_line_rx, each with a data pin, a clock pin and its supply and ground,
+and with R_pkg, L_pkg and C_pkg at zero. The receive model carries an AMI receiver, which is
+views/tram_line_rx.ami with the shared object built from views/tram_line_rx.cpp. The
+IBIS file was last written by ``make views`` at commit 71ea4d1 and the AMI parameters at
+commit dc68920, both from the model bench on the schematic front end with estimated wire
+loads. Neither has been written again since the front end was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - type
+     - contents
+   * - tram_line_tx
+     - 3-state
+     - C_comp with the driver in high impedance, pull-down, pull-up and ground clamp I-V
+       from -1.26 to 2.52 V, ramps into 50 ohm, and rising and falling V-t into 50 ohm to
+       ground and to the supply over 1.5 ns
+   * - tram_line_rx
+     - Input
+     - C_comp, one I-V table (GND Clamp) that holds the tia's input termination and the ESD
+       diodes, Vinl and Vinh, and the AMI receiver
+
+The three IBIS columns are the project's corners, each on its own die supply. The driver's
+min column is therefore its weakest case, and not the lane's slow corner, which puts the
+transmit die at 1.26 V. C_comp is taken at 100 MHz with each pin at its own bias. Vinl and Vinh
+(0.5933 and 0.597 V) are the pad voltages that move the slicer input by the slicer's 10 mV
+sensitivity either side of its trip point at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - corner
+     - process, supply, temperature
+     - C_comp, tram_line_tx (fF)
+     - C_comp, tram_line_rx (fF)
+   * - typ
+     - typ
+     - tt, 1.2 V, 25 C
+     - 137.4
+     - 71.2
+   * - min
+     - slow
+     - ss, 1.14 V, 125 C
+     - 147.1
+     - 67.6
+   * - max
+     - fast
+     - ff, 1.26 V, -40 C
+     - 132.0
+     - 133.5
+
+AMI receiver
+~~~~~~~~~~~~
+
+The receiver is Init-only (Init_Returns_Impulse True, GetWave_Exists False), so it serves
+statistical simulation alone. AMI_Init applies the tia's transfer from pad voltage to slicer
+input to the channel's impulse response and to every aggressor row, as one lead-lag section
+and one pole section, bilinear at the simulator's sample interval. Its output is the slicer
+input in volts (the replica output less the tia output), positive for a one. The bit time is
+500 ps. The receiver only reports it in its message (``tram_line_rx: tia transfer applied, bit
+time 500.000 ps``), because the transfer does not depend on it. A missing parameter, or a
+zero or pole that is not positive, makes AMI_Init return 0 with a message that names the four
+parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - usage, type
+     - meaning
+   * - gain
+     - In, Float, one value a corner
+     - low-frequency gain from pad voltage to slicer input
+   * - zero_hz
+     - In, Float, one value a corner
+     - zero of the lead-lag section (Hz)
+   * - pole1_hz
+     - In, Float, one value a corner
+     - pole of the lead-lag section (Hz)
+   * - pole2_hz
+     - In, Float, one value a corner
+     - second pole (Hz)
+
+``make ami`` compiles views/tram_line_rx.cpp with g++ (``-O2 -std=c++17 -shared -fPIC``) into
+build/views/tram_line_rx.so, copies both view files beside it and runs the tests that load it
+through pyibis-ami. build/views then loads in an IBIS-AMI simulator as it is. The [Algorithmic
+Model] names the executable for Linux_gcc_64 only. ``make views`` writes both files again from
+the model bench at typ, slow and fast, which needs the kit and the ``signoff`` command.
+
+Use in a channel simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An interposer team uses the views as follows:
+
+#. Place tram_line_tx at the transmit pad and tram_line_rx at the receive pad, with the
+   team's own S-parameters or RLGC model of the interposer between them. That netlist must
+   hold the pad metal (98 fF in the project's channel model) and the bump, because the views
+   stop at the die pad.
+#. Drive the neighbours with the same driver model, so the simulator passes their crosstalk
+   rows to AMI_Init with the victim's impulse response at the receive pad.
+#. Run the statistical flow at 2 Gb/s with the min column for the slow corner, and read the
+   eye at the receiver's output.
+#. Compare that eye with the specification's limits, at least 80 mV and 0.55 UI at slow. The
+   slicer's own sensitivity (10 mV), residual offset (12 mV) and aperture (40 ps) are
+   budgeted within that opening.
+
+The README's AMI eye rows compare the same receiver, with the transfer fitted in the lane
+bench's own run, against the extracted transistor eye at each corner. The committed parameters
+come from the earlier run named above.
+
+Limits of validity
+~~~~~~~~~~~~~~~~~~
+
+The views leave out the following:
+
+* the pad metal, the bump and the package
+* the extracted wiring of the drawn front end, because the views come from the schematic
+* the tia's compression. The transfer is fitted to the one-bit pulse of the project's own
+  channel at each corner, so a channel that brings a much larger or smaller pulse to the pad
+  moves the tia away from the level of the fit.
+* noise, jitter and the duty error of the clock path, which the simulator must add if the
+  eye is to carry them
+* the slicers, the clock path and the training. The sampling instant is set by the logic's
+  deskew, not by a clock recovery in the simulator.
+* the clock pin's own path. clock_rx shares the receive model because it has the same pad
+  and tia, but its clk_buffer is not modelled.
+* mismatch, because every table comes from nominal devices
 
 Receive front end layout
 ------------------------

@@ -13,6 +13,9 @@ The receive logic runs on clk_125, except the first half of each gearbox (clk_25
 clock watchdog (ref_clk). clk_250 and clk_125 come from one divider, so their rising edges
 coincide and the gearbox needs no synchroniser between them.
 
+The ports, the register map, the training states and the cause codes are tabulated in the
+datasheet (doc/datasheet.rst, sections Interfaces, Register map and Training).
+
 Modules
 -------
 
@@ -52,189 +55,14 @@ Modules
    * - tram_pkg
      - package of the tx_mode values, the alignment word, states and cause codes
 
-Ports
------
-
-.. list-table:: tram_rx
-   :header-rows: 1
-
-   * - port
-     - direction
-     - function
-   * - clk_250, clk_125
-     - in
-     - divided clocks of the forwarded clock
-   * - ref_clk
-     - in
-     - reference clock of the receive die, for the watchdog only
-   * - rst_n
-     - in
-     - reset, low active
-   * - rx_bits[127:0]
-     - in
-     - bit b at [8b+7:8b], q_even[3:0] in the low half and q_odd[3:0] in the high half,
-       q[0] the earliest, valid at the rising edge of clk_250
-   * - rx_word[255:0]
-     - out
-     - bit b at [16b+15:16b], word[0] the earliest
-   * - trim_even[111:0], trim_odd[111:0]
-     - out
-     - seven bits a slicer, bit 6 set for a positive code, bits 5 to 0 the magnitude
-   * - fine[63:0]
-     - out
-     - four bits a bit
-   * - coarse[4:0]
-     - out
-     - shared coarse tap
-   * - tx_mode[1:0]
-     - out
-     - requested transmit mode, to the sideband
-   * - tx_mode_ack
-     - in
-     - acknowledge from the sideband
-   * - reg_en, reg_we, reg_addr[7:0], reg_wdata[15:0]
-     - in
-     - register access, one word clock a cycle
-   * - reg_rdata[15:0]
-     - out
-     - read data, one word clock after reg_en
-   * - trained
-     - out
-     - training finished
-   * - fault, cause[3:0]
-     - out
-     - training stopped, and why
-
-.. list-table:: tram_tx
-   :header-rows: 1
-
-   * - port
-     - direction
-     - function
-   * - clk
-     - in
-     - transmit word clock, 125 MHz
-   * - rst_n
-     - in
-     - reset, low active
-   * - tx_mode[1:0]
-     - in
-     - mode from the sideband
-   * - user_word[255:0]
-     - in
-     - user data, bit b at [16b+15:16b]
-   * - tx_word[255:0]
-     - out
-     - words to the serialisers, word[0] sent first
-   * - tx_oe
-     - out
-     - driver enable, low in MODE_IDLE
-   * - tx_mode_ack
-     - out
-     - high while a mode other than MODE_USER is applied
-
-.. list-table:: tx_mode
-   :header-rows: 1
-
-   * - value
-     - name
-     - transmitter sends
-   * - 0
-     - MODE_USER
-     - user_word
-   * - 1
-     - MODE_PRBS
-     - PRBS7, each bit its own phase (seed 7b + 1)
-   * - 2
-     - MODE_IDLE
-     - nothing, driver in high impedance
-   * - 3
-     - MODE_ALIGN
-     - 0x0F35 on every bit, whose sixteen rotations all differ
-
-Codes
------
-
-A slicer's trim code runs from -63 to 63. A positive code lowers the slicer's trip point, so
-the slicer reads more ones. The walked delay code is 8 x coarse + fine with fine codes 0 to 7
-(256 codes). Fine codes 8 to 15 take a bit one coarse tap further, so deskew gives a bit whose
-window centre lies at walked code c the fine code c - 8 x coarse.
-
 Training sequence
 -----------------
 
-Training starts when reset is released and again on a restart from the control register,
-which also sets every gearbox back to slip 0.
-Every change of tx_mode passes through MODE_USER. The receiver waits until tx_mode_ack has
-been low for 64 word clocks before it asks for the next mode, and then for tx_mode_ack to
-rise. An acknowledge left over from the previous mode is therefore never taken, and neither
-is the low level of a sideband that has not answered yet. The 64 word clocks cover a round
-trip of up to 60 word clocks (16 each way in the bench). Time-outs count word clocks (8 ns) from
-the start of each state.
-
-.. list-table::
-   :header-rows: 1
-
-   * - state
-     - code
-     - action
-     - time-out (word clocks)
-     - cause on time-out
-   * - WAIT
-     - 1
-     - 16 word clocks after reset release
-     -
-     -
-   * - IDLE_REQ
-     - 2
-     - handshake to MODE_IDLE
-     - 256 for each half
-     - 2
-   * - OFFSET
-     - 3
-     - offset_cal
-     - 2048
-     - 5
-   * - PRBS_REQ
-     - 4
-     - handshake to MODE_PRBS
-     - 256 for each half
-     - 2
-   * - DESKEW
-     - 5
-     - deskew
-     - 8192
-     - 8
-   * - EYE
-     - 6
-     - eye_centre
-     - 2048
-     - 9
-   * - ALIGN_REQ
-     - 7
-     - handshake to MODE_ALIGN
-     - 256 for each half
-     - 2
-   * - ALIGN
-     - 8
-     - align
-     - 512
-     - 10
-   * - USER_REQ
-     - 9
-     - back to MODE_USER, then trained
-     - 256
-     - 2
-   * - TRAINED
-     - 10
-     - user words; MODE_PRBS while the control register asks for a PRBS7 test
-     -
-     -
-   * - FAULT
-     - 11
-     - training stopped, fault high
-     -
-     -
+Every change of tx_mode passes through MODE_USER, so an acknowledge left over from the previous
+mode is never taken. Before it asks for the next mode, the receiver also waits for tx_mode_ack
+to stay low for a quiet time longer than the sideband's round trip, because a sideband that has
+not answered yet is low as well. The states, the quiet time and the time-outs are given in the
+datasheet.
 
 **offset_cal** starts once tx_mode_ack confirms MODE_IDLE, so the slicers see the idle line.
 Each measurement waits 10 word clocks for the new code to pass the deserialisers and the
@@ -294,108 +122,13 @@ plus 16) when the slips of the sixteen bits span more than eight, so all sixteen
 from the same transmit word. A bit that never matches, or slips that still span more than
 eight, stop training.
 
-Cause codes
------------
+Clock watchdog
+--------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - cause
-     - meaning
-   * - 0
-     - none
-   * - 1
-     - no clock: clk_125 stopped for 64 ref_clk cycles
-   * - 2
-     - tx_mode_ack did not follow a request
-   * - 3
-     - a trim search ended at -63 or 63, with steady decisions at the end code
-   * - 4
-     - a trim failed the acceptance test
-   * - 5
-     - offset_cal time-out
-   * - 6
-     - a bit has no complete window
-   * - 7
-     - the window centres spread beyond the fine range
-   * - 8
-     - deskew time-out
-   * - 9
-     - eye_centre time-out
-   * - 10
-     - no word boundary found
-   * - 11
-     - word boundaries spread beyond eight bits
-
-clock_watch divides clk_125 by 16, resynchronises it to ref_clk and raises 'no clock' when it
-has not changed for 64 ref_clk cycles. This suits a reference clock from about 10 to 500 MHz
-(50 MHz in the bench). Its fault is held until reset and overrides the sequencer's cause.
-
-Registers
----------
-
-Registers are 16 bits wide and read one word clock after reg_en. An unused address reads 0.
-
-.. list-table::
-   :header-rows: 1
-
-   * - address
-     - name
-     - access
-     - content
-   * - 0x00
-     - control
-     - read, write
-     - bit 0 restart (one word clock), bit 1 code override, bit 2 clear error counters (one
-       word clock), bit 3 PRBS7 test after training, bits 7:4 acceptance span k (0 for the
-       table)
-   * - 0x01
-     - status
-     - read
-     - bit 0 trained, bit 1 fault, bits 7:4 state, bits 11:8 cause
-   * - 0x02
-     - training time
-     - read
-     - word clocks from reset release to trained or fault
-   * - 0x03
-     - coarse
-     - read, write
-     - applied coarse code; a write sets the override, which the applied code reaches one
-       tap every word clock
-   * - 0x04, 0x05
-     - calibration failures
-     - read
-     - one bit a bit, even and odd slicers
-   * - 0x06, 0x07
-     - moved by eye_centre
-     - read
-     - one bit a bit, even and odd slicers
-   * - 0x10 + b
-     - errors
-     - read
-     - PRBS7 errors of bit b during the PRBS7 test, saturating
-   * - 0x20 + b, 0x30 + b
-     - trim
-     - read, write
-     - applied trim of bit b's even and odd slicer; a write sets the override
-   * - 0x40 + b
-     - fine
-     - read, write
-     - applied fine code of bit b; a write sets the override
-   * - 0x50 + b, 0x60 + b
-     - calibrated trim
-     - read
-     - code that offset_cal found for bit b's even and odd slicer
-   * - 0x70 + b
-     - slip
-     - read
-     - gearbox slip of bit b
-
-With the override bit set, the trims, fine codes and coarse code come from the override
-registers, which reset to zero. Writing the trained codes to them before setting the bit
-avoids a jump of the trims and fine codes. The coarse code never jumps: whatever its source
-(deskew, an override or the release of one), the applied code moves one tap every word clock,
-because the clock of the logic itself runs through the coarse select.
+clock_watch divides clk_125 by 16, so that a slow reference clock still sees every change,
+resynchronises it to ref_clk and raises 'no clock' when it has not changed for a fixed count of
+ref_clk cycles (50 MHz in the bench). Its fault is held until reset and overrides the
+sequencer's cause.
 
 Link model
 ----------
@@ -492,27 +225,8 @@ model bench's parameters of each corner (model, not transistors).
      - 0
      -
 
-The training time at slow divides as below, read from the trace of ``TRAM_TRACE=FILE python3
--m tests.logic --cases training_slow`` (the run that ``make logic-plot`` also draws as the
-trace of bit 0 in doc/plots/training.png).
-
-.. list-table::
-   :header-rows: 1
-
-   * - state
-     - time (us)
-   * - WAIT and the handshake to MODE_IDLE
-     - 0.9
-   * - OFFSET
-     - 13.7
-   * - handshake to MODE_PRBS
-     - 1.1
-   * - DESKEW
-     - 54.8
-   * - EYE
-     - 8.2
-   * - handshake to MODE_ALIGN, ALIGN, back to MODE_USER
-     - 2.8
+The datasheet (Training) divides the training time at slow by state, from the trace of the
+training_slow case.
 
 On the model's parameters the bench runs 15 cases. Fourteen pass, and transmit_offset misses
 by 1.50 mV (one slicer shifted 41.50 mV against 35 +- 5 mV), a listed miss in signoff/pending.

@@ -188,38 +188,22 @@ the same decision at every level of the bisection.
 IBIS and AMI views
 ------------------
 
-``views/tram_line.ibs`` holds two components, tram_line_tx and tram_line_rx, each with a data
-and a clock pin. The transmit model (3-state) has pull-up, pull-down and ground clamp tables
-from -1.26 to 2.52 V, ramps into 50 ohm, and rising and falling waveforms into 50 ohm to ground
-and to the supply. The receive model (Input) has C_comp and one I-V table that holds the tia's
-input termination and the ESD diodes. The typ, min and max columns are the typ, slow and fast
-corners, each on its own die supply (1.2, 1.14 and 1.26 V). The models stop at the die pad: the
-98 fF of pad metal in the project's channel model and the bump belong to the interposer's own
-netlist, and the package is zero.
+The IBIS tables come from the pin_iv, driver_vt and pin_capacitance runs, and the AMI
+receiver's transfer from the data_path and small_signal runs. What the files hold, how the
+receiver is built and how an interposer team uses them are described in the datasheet
+(doc/datasheet.rst, IBIS and AMI views).
 
-The receive model carries an AMI receiver (``tram_line_rx.so`` built from
-``views/tram_line_rx.cpp`` with g++, and ``views/tram_line_rx.ami``). AMI_Init applies the tia's
-transfer from pad voltage to slicer input to the channel's impulse response and to every
-aggressor row, as one lead-lag and one pole section (bilinear, at the sample interval). The
-transfer is a gain, one zero and two poles fitted to the data path run itself, so that the
+The transfer is a gain, one zero and two poles fitted to the data path run itself, so that the
 victim's pad-voltage pulse passed through it gives the slicer-input pulse. The fit starts from
 the small-signal transfer at the tia's quiescent point. That transfer alone has a higher gain
 (5.5 against 4.5 at typ), because a one-bit pulse moves the tia from its zero level, where the
-line pulls about 1.2 mA from it, and not about its quiescent point. The values of each corner sit
-in Corner parameters. There is no AMI_GetWave, so the model is for statistical simulation.
+line pulls about 1.2 mA from it, and not about its quiescent point. The values of the three
+corners are written as Format Corner parameters in the .ami file.
 
-An interposer team runs its own channel between the tram_line_tx and tram_line_rx pins with
-the IBIS buffers at both ends, takes the impulse response at the receive pad, and passes it
-with the neighbours' crosstalk rows to AMI_Init. The output is the slicer input in volts. The
-eye needs at least 80 mV and 0.55 UI at slow, and the slicer's own sensitivity (10 mV), residual
-offset (12 mV) and aperture (40 ps) come out of that opening.
-
-``make views`` runs the model bench at typ, slow and fast and assembles both files from the
-three runs, and ``python3 -m model.views FOLDER`` does the assembly alone. ``make ami`` builds
-the shared object into ``build/views`` beside copies of both files, so that folder loads in an
-IBIS-AMI simulator as it is, and runs the tests that load it through pyibis-ami. The bench at one
-corner writes ``tram_line_CORNER.ibs`` with that corner in the typ column and parses it with
-pyibis-ami.
+``python3 -m model.views FOLDER`` assembles both files from the three corner runs in FOLDER
+(``ibis_CORNER.json`` and ``tia_CORNER.json``) and parses them with pyibis-ami before it writes
+them. The bench at one corner writes ``tram_line_CORNER.ibs`` with that corner in the typ
+column and parses it with pyibis-ami.
 
 Results
 -------
