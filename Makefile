@@ -156,6 +156,7 @@ ami: setup
 
 # bathtub and statistical eye of the last views run at slow
 model-plots: setup
+	$(PYTHON) -m pip install -q matplotlib
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/plot_bathtub.py build/views/link_slow.json
 
 # the slicer alone, for its own DRC and LVS while the front end is drawn around it

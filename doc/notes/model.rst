@@ -174,3 +174,18 @@ bank's larger capacitor groups weigh less than their count once several are enab
 curve is now interpolated between the measured codes (0, +-1, +-2, +-3, +-4, +-8, +-16, +-31,
 +-32, +-47 and +-63), and a code that gave one answer over the whole window is left out. With
 it the logic trained at typ, slow and fast in the model and lane benches.
+
+Receiver C_comp on the extracted front end
+------------------------------------------
+
+``make views`` on commit 1126418 (model bench on the extracted front end at each corner) wrote a
+receiver C_comp of -72.3, -37.5 and -33.7 fF at typ, min and max, where the schematic front end
+had given 71.2, 67.6 and 133.5 fF. The bench takes C_comp from the imaginary part of the pad's
+admittance at 100 MHz. Behind the shunt-feedback tia that admittance is about G(1 - jw tau) plus
+the pad's own jwC, because the tia's input impedance rises as its loop gain falls, so the bench
+reads C less G tau. With G near 1/50 ohm, a tau of about 14 ps already cancels the pad, and the
+extracted wiring lowers the tia's loop bandwidth enough to turn the sum negative. The figure is
+an effective capacitance at low frequency and is no IBIS die capacitance. The views were not
+committed from that run, so views/ still holds the files of the schematic front end, and the
+bench needs a C_comp that separates the pad's capacitance from the termination (views_extracted
+in signoff/pending).
