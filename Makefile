@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF_CONFIG := signoff/tram_line.toml
 
-.PHONY: all setup cells layout test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch layout-slicer layout-plot
+.PHONY: all setup cells layout test lane-typ lane-behavioural signoff sim plots clean logic logic-test logic-plot model views ami model-plots link-cases duty-mismatch layout-slicer layout-plot flow
 
 all: cells
 
@@ -159,3 +159,7 @@ build/layout/slicer.gds: layout/rx_frontend_slicer.tcl layout/slicer_gds.tcl
 	rm -f $@
 	$(MAGIC) layout/slicer_gds.tcl
 	test -s $@
+
+# the receive logic through the kit's stock OpenROAD flow, slow and fast corners in one run
+flow:
+	flow/run.sh build/flow
