@@ -25,6 +25,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # floorplan
 export CORE_UTILIZATION ?= 45
 export PLACE_DENSITY ?= 0.60
+# repair after placement closes the timing, and timing-driven placement would double its time
+export GPL_TIMING_DRIVEN = 0
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
@@ -32,6 +34,10 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # the Liberty fanout limit of 8 holds for the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# port budgets follow the clock tree, so timing repair after it runs on the SDC read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 export HOLD_SLACK_MARGIN ?= 0.05
 export SETUP_SLACK_MARGIN ?= 0.05

@@ -68,26 +68,40 @@ module deskew
     assign chosen_flat[8*b +: 8] = chosen[b];
   end
 
+  // both searches compare in pairs, so that each path is a few comparisons deep
   function automatic logic [7:0] earliest(input logic [8*BITS-1:0] centres);
-    logic [7:0] first;
-    first = 8'hFF;
-    for (int b = 0; b < BITS; b++)
-      if (centres[8*b +: 8] < first) first = centres[8*b +: 8];
-    return first;
+    logic [7:0] first [16];
+    for (int b = 0; b < 16; b++) first[b] = b < BITS ? centres[8*b +: 8] : 8'hFF;
+    for (int width = 8; width > 0; width = width / 2)
+      for (int b = 0; b < width; b++)
+        first[b] = first[2*b + 1] < first[2*b] ? first[2*b + 1] : first[2*b];
+    return first[0];
   endfunction
 
+  // slot 0 stands for the first window at a distance of 255, and a tie keeps the lower slot,
+  // so the first window wins among equals as in a search from window 0 up
   function automatic logic [7:0] nearest_centre(input int b);
-    logic [7:0] best, distance, found;
-    best = 8'hFF;
-    found = centre[b][0];
+    logic [8:0] key [8];
+    logic [7:0] found [8];
+    logic [7:0] distance;
+    key[0] = 9'h0FF;
+    found[0] = centre[b][0];
+    for (int w = 0; w < 7; w++) begin
+      key[w + 1] = 9'h1FF;
+      found[w + 1] = '0;
+    end
     for (int w = 0; w < WINDOWS; w++) begin
       distance = centre[b][w] > reference ? centre[b][w] - reference : reference - centre[b][w];
-      if (w < windows[b] && distance < best) begin
-        best = distance;
-        found = centre[b][w];
+      key[w + 1] = w < windows[b] ? {1'b0, distance} : 9'h1FF;
+      found[w + 1] = centre[b][w];
+    end
+    for (int width = 4; width > 0; width = width / 2) begin
+      for (int s = 0; s < width; s++) begin
+        found[s] = key[2*s + 1] < key[2*s] ? found[2*s + 1] : found[2*s];
+        key[s] = key[2*s + 1] < key[2*s] ? key[2*s + 1] : key[2*s];
       end
     end
-    return found;
+    return found[0];
   endfunction
 
   assign spread = spread_of(nearest_flat, BITS);

@@ -50,14 +50,20 @@ package tram_pkg;
 
   // largest less smallest of the first count 8-bit fields
   function automatic logic [7:0] spread_of(input logic [127:0] values, input int count);
-    logic [7:0] lowest, highest;
-    lowest = 8'hFF;
-    highest = 8'h00;
+    logic [7:0] lowest [16];
+    logic [7:0] highest [16];
     for (int b = 0; b < 16; b++) begin
-      if (b < count && values[8*b +: 8] < lowest) lowest = values[8*b +: 8];
-      if (b < count && values[8*b +: 8] > highest) highest = values[8*b +: 8];
+      lowest[b] = b < count ? values[8*b +: 8] : 8'hFF;
+      highest[b] = b < count ? values[8*b +: 8] : 8'h00;
     end
-    return highest - lowest;
+    // compared in pairs, so that the path is four comparisons deep and not sixteen
+    for (int width = 8; width > 0; width = width / 2) begin
+      for (int b = 0; b < width; b++) begin
+        lowest[b] = lowest[2*b + 1] < lowest[2*b] ? lowest[2*b + 1] : lowest[2*b];
+        highest[b] = highest[2*b + 1] > highest[2*b] ? highest[2*b + 1] : highest[2*b];
+      end
+    end
+    return highest[0] - lowest[0];
   endfunction
 
 endpackage
