@@ -635,3 +635,94 @@ estimated. cells/slicer.wires.spice now holds these couplings, so the slicer ben
 schematic sees the drawn loads. At slow the slicer no longer decides a small input within the
 clock's high phase (doc/notes/slicer.rst, third attempt at slow), which is the cause of every
 slicer and offset row that stands open at slow in signoff/pending.
+
+Logic implementation
+--------------------
+
+tram_rx is placed and routed in SG13G2 by the kit's stock OpenROAD flow scripts (platform
+ihp-sg13g2) with ``make flow``, which runs flow/run.sh into build/flow. The settings are in
+flow/config.mk and the constraints in flow/tram_rx.sdc. Yosys reads rtl/ through read_slang and
+maps with abc's area script. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty in one session, with derates of 5 % early and late, and repairs both corners.
+
+.. list-table:: Clocks
+   :header-rows: 1
+
+   * - clock
+     - period (ns)
+     - source
+   * - clk_250
+     - 4.0
+     - port clk_250
+   * - clk_125
+     - 8.0
+     - clk_250 divided by two at port clk_125, so the gearbox hand-over is timed as synchronous
+   * - ref_clk
+     - 20.0
+     - port ref_clk, asynchronous to the other two
+
+Uncertainty is 0.10 ns for setup and 0.05 ns for hold. Once the clock tree is built, every
+port budget counts from a register clock pin of its clock, because the registers sit on the
+spine tap at which the deserialiser timing is given (flow/post_cts.tcl reads the SDC again and
+then repairs timing). rst_n is a false path, since each domain releases it through its own
+reset_sync.
+
+.. list-table:: Port budgets
+   :header-rows: 1
+
+   * - ports
+     - clock
+     - min (ns)
+     - max (ns)
+   * - rx_bits inputs
+     - clk_250
+     - 0.1
+     - 1.0
+   * - reg_en, reg_we, reg_addr, reg_wdata, tx_mode_ack inputs
+     - clk_125
+     - 0.0
+     - 1.6
+   * - every output
+     - clk_125
+     - 0.0
+     - 1.6
+
+Inputs are driven by sg13g2_buf_4 and outputs carry 10 fF. The clock tree uses clusters of at
+most 8 sinks, and routing uses tracks of 0.48 um by 0.42 um on Metal1 to Metal5 with a global
+routing layer adjustment of 0.3. Fill cells are sg13g2_fill_1 and sg13g2_fill_2 only.
+
+No run has reached the routed design yet, so the flow bench (``python3 -m tramline.flow``) has
+not printed its figures and its three rows stand in signoff/pending. The figures below come
+from ``NUM_CORES=2 flow/run.sh build/flow`` on commit 25910be, stopped during timing repair
+after the clock tree, and from a copy of its placed design continued with
+``NUM_CORES=2 flow/run.sh build/flow_routed SETUP_SLACK_MARGIN=-30``, which repairs hold only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - instances after the floorplan, of which flops
+     - 78,431, 7,617
+   * - cell area (mm2)
+     - 1.02
+   * - core area (mm2) and utilisation
+     - 4.45, 23 %
+   * - worst setup slack after detailed placement, slow (ns)
+     - -15.49
+   * - worst setup slack in the repair after the clock tree, iteration 1490 (ns)
+     - -5.22
+   * - setup and hold violating endpoints after the clock tree, before repair
+     - 5,488 and 608
+   * - hold buffers inserted after the clock tree
+     - 1,042 at 303 endpoints
+   * - slew, capacitance and fanout violations after the clock tree
+     - 0, 1, 0
+   * - CPU from synthesis to detailed placement (min)
+     - 25.7
+   * - CPU of clock tree synthesis and hold repair (min)
+     - 8.8
+
+The setup misses come from the training engines, which compare all 32 slicers or 16 bits in one
+word clock (doc/notes/logic.rst). The netlist alone makes the flow far longer than the
+10 CPU minutes planned for it.

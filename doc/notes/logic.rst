@@ -239,3 +239,43 @@ Shared build folder
 The cocotb runs first compiled the RTL into build/logic, which every bench shared. Samples of
 the offset bench and the model benches of three corners then raced to build it after an RTL
 change. Each run now builds in its own run folder ($SIGNOFF_DIR) when signoff starts it.
+
+Flow: netlist size
+------------------
+
+Yosys's default mapping (abc speed script) gave 147,973 cells for tram_rx, 77,177 of them
+sg13g2_buf_1, and took 8 minutes of CPU (``flow/run.sh build/flow synth`` on 147e445). The
+flow now maps with the area script (ABC_AREA) and removes abc's buffers at the floorplan
+(REMOVE_ABC_BUFFERS), which leaves 78,431 instances, 7,617 of them flops. Most of the logic is
+in the three training engines, which work on all 32 slicers or 16 bits at once (generic gates
+before mapping: offset_cal 41,074, deskew 27,810, eye_centre 25,060, every gearbox and checker
+together 8,400). The core is still sized from the netlist with the buffers, so it is 4.45 mm2
+at 23 % utilisation, which lengthens the fanout trees. A fixed core area is the next step.
+
+Flow: comparison chains in deskew and align
+-------------------------------------------
+
+After global placement of the first run (RTL of 147e445, flow settings of 25910be with
+timing-driven placement) the worst setup slack at slow was -15.90 ns, with 1,594 endpoints more
+than 0.2 ns late (OpenSTA on 3_3_place_gp.odb with placement parasitics). The worst endpoints
+were deskew's chosen and best_spread (-15.90 ns), align's slip counts (-13.13 ns), deskew's
+final_fine and target (-12.57 ns), deskew's nearest (-7.92 ns) and eye_centre's result, target
+and best_distance (-2.34 ns). spread_of, earliest and nearest_centre searched their fields one
+after another, so each path held sixteen comparisons in series (six in nearest_centre).
+
+They now compare in pairs. The results are unchanged, ties included: yosys ``sat -prove``
+found the old and new functions equal on every input, and ``python3 -m tests.logic`` gives the
+same cases as before (transmit_offset the only miss at 41.50 mV, training in 82.07 us at typ).
+``make test`` passes.
+
+In the second run (``NUM_CORES=2 flow/run.sh build/flow``, commit 25910be) the worst setup
+slack after detailed placement is still -15.49 ns. The path now starts at deskew's
+candidate_bit, selects reference from the 96 window centres, fans it out to the sixteen window
+searches and ends at nearest. Each fanout stage of the placed tree costs 1 to 2.5 ns at slow.
+The flow's repair after the clock tree then worked through the 5,494 late endpoints and had
+brought the worst slack to -5.22 ns after 1,490 iterations (about 17 minutes on two threads),
+with the worst endpoint at registers.reg_rdata, when the run was stopped to leave its cores to
+a routing run. The row stays open after these two attempts. The comparisons of one candidate
+have to be spread over more word clocks (reference registered first, then the sixteen nearest
+centres, then their spread), which adds one or two word clocks to each of the 96 candidates of
+deskew's choice.

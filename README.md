@@ -70,7 +70,7 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 | logic bench: failed cases of 15, Icarus reset test included | 1 |  |  | 0 | cocotb on the model's link parameters; one listed miss (transmit_offset) |
 | front end DRC errors and LVS | 0, match |  |  | 0, match | signoff/rx_frontend.toml on the drawn block |
 | front end area (um2) and extracted wiring (fF) | 20842, 1143 |  |  |  | signoff/rx_frontend.toml, extracted |
-| logic through the OpenROAD flow |  |  |  | no violation, no negative slack | not built |
+| logic through the OpenROAD flow: worst setup slack (ns) |  | -5.22 |  | no violation, no negative slack | `make flow` (flow/run.sh), stopped in the repair after the clock tree, not routed (doc/datasheet.rst) |
 
 The drawn slicer carries 10 to 28 fF of wiring on its regenerating and output nodes, and at
 slow it no longer decides an input near its trip point within the clock's high phase. Eleven of
@@ -135,8 +135,9 @@ and the Icarus reset test, `make ami` builds the AMI receiver with g++ and loads
 pyibis-ami, `make duty-mismatch` runs the clock_duty bench over 30 mismatch samples at each corner and
 summarises clk_buffer's duty error (outside CI), `make lane-behavioural` closes the lane on the behavioural stand-ins in
 spice/behavioural/cells.spice (never used by a signed-off run), `make plots`,
-`make model-plots` and `make logic-plot` redraw the plots, and `make signoff` runs the whole
-sign-off.
+`make model-plots` and `make logic-plot` redraw the plots, `make flow` places and routes the
+receive logic with the kit's stock OpenROAD flow scripts into build/flow (NUM_CORES sets its
+threads, one by default), and `make signoff` runs the whole sign-off.
 
 ## Layout of the repository
 
@@ -150,6 +151,7 @@ sign-off.
 | views/ | IBIS file, AMI parameter file and the AMI receiver's C++ source, written by `make views` |
 | tramline/ | the lane bench, the lane deck that it shares with the model's benches, the offset bench and their measurement code |
 | tests/ | pytest tests, the cocotb bench (tests/logic), planted faults (tests/faults) and test inputs (tests/cases) |
+| flow/ | settings, constraints and hooks of the OpenROAD flow of the receive logic |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, model and logic references, design review, design notes, plots |
 
