@@ -695,7 +695,8 @@ No run has reached the routed design yet, so the flow bench (``python3 -m tramli
 not printed its figures and its three rows stand in signoff/pending. The figures below come
 from ``NUM_CORES=2 flow/run.sh build/flow`` on commit 25910be, stopped during timing repair
 after the clock tree, and from a copy of its placed design continued with
-``NUM_CORES=2 flow/run.sh build/flow_routed SETUP_SLACK_MARGIN=-30``, which repairs hold only.
+``NUM_CORES=2 flow/run.sh build/flow_routed SETUP_SLACK_MARGIN=-30``, which repairs hold only. The slack of each corner on its own was read from that run's
+4_cts.odb with flow/corner_report.tcl, the hook that writes the final report of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -714,6 +715,10 @@ after the clock tree, and from a copy of its placed design continued with
      - -5.22
    * - setup and hold violating endpoints after the clock tree, before repair
      - 5,488 and 608
+   * - worst setup slack after hold repair, slow and fast, placement parasitics (ns)
+     - -15.56, -1.82
+   * - worst hold slack after hold repair, slow and fast, placement parasitics (ns)
+     - 0.094, 0.051
    * - hold buffers inserted after the clock tree
      - 1,042 at 303 endpoints
    * - slew, capacitance and fanout violations after the clock tree

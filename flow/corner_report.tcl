@@ -6,7 +6,7 @@ foreach corner $::env(CORNERS) {
     if { $path == "" } {
       error "no $check path at corner $corner"
     }
-    puts $report "$corner $check [sta::format_time [[$path path] slack] 4]"
+    puts $report "$corner $check [sta::format_time [$path slack] 4]"
   }
 }
 

@@ -3,6 +3,8 @@ current_design tram_rx
 # clocks
 # clk_250 and clk_125 leave div4 from one counter on the same bit-clock edge, so clk_125 is
 # timed as clk_250 divided by two and the gearbox hand-over between them is synchronous.
+# The divider is outside this block, so OpenSTA warns (STA-1062) that no path leads from the
+# master to clk_125 and starts clk_125 at its own port with no source latency.
 create_clock -name clk_250 -period 4.0 [get_ports clk_250]
 create_generated_clock -name clk_125 -source [get_ports clk_250] -divide_by 2 [get_ports clk_125]
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
