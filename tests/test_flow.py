@@ -71,3 +71,9 @@ def test_command_exits_non_zero_on_a_bad_report(tmp_path, capsys):
     reports(tmp_path)
     assert flow.main(["--reports", str(tmp_path)]) == 0
     assert "setup_slack_ns = 0.4120" in capsys.readouterr().out
+
+
+def test_failed_flow_fails_the_command(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow, "run_flow", lambda work: 2)
+    assert flow.main([]) == 1

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -122,7 +123,7 @@ def run_flow(work):
     work = Path(work)
     # stale reports of an earlier run must never be read as this one's
     for stage in ("logs", "objects", "reports", "results"):
-        subprocess.run(["rm", "-rf", str(work / stage)], check=True)
+        shutil.rmtree(work / stage, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     with open(work / "flow.log", "w") as log:
         done = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], stdout=log,
