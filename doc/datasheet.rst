@@ -694,9 +694,10 @@ routing layer adjustment of 0.3. Fill cells are sg13g2_fill_1 and sg13g2_fill_2 
 No run has reached the routed design yet, so the flow bench (``python3 -m tramline.flow``) has
 not printed its figures and its three rows stand in signoff/pending. The figures below come
 from ``NUM_CORES=2 flow/run.sh build/flow`` on commit 25910be, stopped during timing repair
-after the clock tree, and from a copy of its placed design continued with
-``NUM_CORES=2 flow/run.sh build/flow_routed SETUP_SLACK_MARGIN=-30``, which repairs hold only. The slack of each corner on its own was read from that run's
-4_cts.odb with flow/corner_report.tcl, the hook that writes the final report of each corner.
+after the clock tree, and from a copy of its placed design continued with ``NUM_CORES=2
+flow/run.sh build/flow_routed SETUP_SLACK_MARGIN=-30``, which repairs hold only. The slack of
+each corner on its own was read from that copy's 4_cts.odb with flow/corner_report.tcl, the
+hook that writes the final report of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -715,9 +716,9 @@ after the clock tree, and from a copy of its placed design continued with
      - -5.22
    * - setup and hold violating endpoints after the clock tree, before repair
      - 5,488 and 608
-   * - worst setup slack after hold repair, slow and fast, placement parasitics (ns)
+   * - worst setup slack after hold repair, no setup repair, slow and fast (ns)
      - -15.56, -1.82
-   * - worst hold slack after hold repair, slow and fast, placement parasitics (ns)
+   * - worst hold slack after hold repair, slow and fast (ns)
      - 0.094, 0.051
    * - hold buffers inserted after the clock tree
      - 1,042 at 303 endpoints
@@ -727,6 +728,8 @@ after the clock tree, and from a copy of its placed design continued with
      - 25.7
    * - CPU of clock tree synthesis and hold repair (min)
      - 8.8
+
+The slack after the clock tree is taken with placement parasitics.
 
 The setup misses come from the training engines, which compare all 32 slicers or 16 bits in one
 word clock (doc/notes/logic.rst). The netlist alone makes the flow far longer than the
