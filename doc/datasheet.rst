@@ -697,7 +697,10 @@ from ``NUM_CORES=2 flow/run.sh build/flow`` on commit 25910be, stopped during ti
 after the clock tree, and from a copy of its placed design continued with ``NUM_CORES=2
 flow/run.sh build/flow_routed SETUP_SLACK_MARGIN=-30``, which repairs hold only. The slack of
 each corner on its own was read from that copy's 4_cts.odb with flow/corner_report.tcl, the
-hook that writes the final report of each corner.
+hook that writes the final report of each corner. ``signoff sim signoff/tram_line.toml flow
+--corner typ`` was started on 255f0f0 and stopped during synthesis, which shows the bench
+running the flow on one thread in its own run folder and leaving all three rows unmeasured
+when the flow stops.
 
 .. list-table::
    :header-rows: 1
