@@ -1152,3 +1152,20 @@ with the wire load of the nets that they drive (tramline.netlist.input_gates).
    * - offset sample, ngspice, ``signoff sim -j 2 signoff/rx_frontend.toml offset --corner CORNER --samples 2``
      - 44.3 to 44.9 a sample
      - 17.4 and 17.9 at slow, 18.2 and 19.0 at fast (16 to 18 clocks, about 1.1 s a clock)
+   * - lane bench, whole command, ``signoff sim -j 1 signoff/tram_line.toml lane --corner slow``
+     - 2361
+     - 1961 (trim deck 326, aperture 302, compared run 875); every lane figure equal to four digits
+   * - model bench at typ, slow and fast (``make views``)
+     - about 1600 a corner
+     - 1019, 972 and 1023 (cpu_s printed by the bench)
+   * - ``signoff run signoff/rx_frontend.toml -j 6`` on commit 36d5d07, 90 offset samples
+     - 5110 of ngspice in CI on f62ed12
+     - 2559 for the whole run (1669 of ngspice)
+
+The lane's compared and aperture runs hardly changed, because the extracted block is a small
+part of the whole lane. The front end's figures at typ and the corners without mismatch are
+unchanged, while the mismatch samples draw other numbers, so the offset rows are taken again.
+
+One slow offset sample of that run (slow_sample_12) printed a shell error with an unreadable
+command name ahead of its own output. Its result is the same stop at the check of the accepted
+code as the other slow samples, and the cause of the stray line was not found.
