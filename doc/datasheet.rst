@@ -813,7 +813,8 @@ The offset bench runs the extracted receive front end with the line in high impe
 mismatch sample, in one paused transient that steps the trim code and a bench current into the
 tia's input once a clock. The RTL of offset_cal, run in Icarus, chooses the code from that
 sample's transistor decisions, and the residual is the sample's trip point at that code. 30
-samples a corner, 90 in all, from the CI run of commit f62ed12 (extracted front end).
+samples a corner, 90 in all, from the CI run of commit df805a2 (extracted front end, with the
+parallel fingers of each transistor merged, and each deser4 represented by its input gates).
 
 .. list-table::
    :header-rows: 1
@@ -824,39 +825,38 @@ samples a corner, 90 in all, from the CI run of commit f62ed12 (extracted front 
      - fast
      - budget or limit
    * - offset after trim, worst of the samples that finish (mV)
-     - 4.25
-     - 5.75
      - 3.75
+     - 5.75
+     - 4.75
      - 12 or less
    * - offset after trim, mean magnitude (mV)
-     - 1.93
-     - 2.86
-     - 1.87
+     - 1.78
+     - 3.46
+     - 2.15
      - 
    * - samples that finish
      - 30
-     - 19
+     - 21
      - 30
      - 30
    * - offset before trim, worst (mV)
-     - 11
-     - 11
-     - 15
+     - 13
+     - 13
+     - 17.5
      - reported
    * - offset before trim, mean magnitude (mV)
-     - 5.7
-     - 5.8
-     - 8.7
+     - 6.5
+     - 6.0
+     - 9.7
      - 
 
-Before trim the trip point is found to 2 mV, after trim to 0.5 mV. Eleven slow samples (1, 3,
-8, 13, 14, 16, 19, 23, 24, 26 and 27) stop at the check of the accepted code, because the drawn
+Before trim the trip point is found to 2 mV, after trim to 0.5 mV. Nine slow samples (6, 10,
+11, 12, 13, 19, 23, 26 and 29) stop at the check of the accepted code, because the drawn
 slicer keeps more than 1.75 mV of memory near its trip point at slow (doc/notes/slicer.rst).
-Which samples stop depends on the order of the search and on the time steps, and the bench's
-present search and its stop at every change of code or input (doc/notes/lane.rst, extracted
-benches) moved that count from the six of the CI run of commit 75f183c. The configuration
-signoff/rx_frontend.toml runs the same bench on the drawn block alone and gave the same
-figures.
+The merged extraction draws each transistor's width and length errors once for all its fingers,
+so the samples differ from those of earlier runs, and which samples stop depends on them, on
+the order of the search and on the time steps. The configuration signoff/rx_frontend.toml runs
+the same bench on the drawn block alone and gave the same figures.
 
 Clock delay
 -----------
@@ -1059,7 +1059,7 @@ alone, and the energy is taken over the last PRBS7 period sent.
      - 0
      - 0
    * - eye height at the TIA output against the replica (mV)
-     - 464.1
+     - 462.1
      - 331.7
      - 548.0
      - 80 or more at slow
@@ -1069,33 +1069,33 @@ alone, and the energy is taken over the last PRBS7 period sent.
      - 0.976
      - 0.55 or more at slow
    * - energy, data bit plus 1/16 of the clock path (pJ/b)
-     - 3.85
+     - 3.83
      - 3.05
      - 5.40
      - 7 or less at typ
    * - sampling point against the eye centre, even and odd slicer (ps)
-     - -3.6, -4.4
+     - -7.4, -8.9
      - 8.9, -11.5
      - -13.5, 1.4
      - 
    * - vb's change over the run (mV)
-     - -0.101
+     - -0.100
      - -0.241
      - 0.073
      - 
    * - trained codes of the lane's bit: coarse, fine, trims
-     - 5, 7, 0 and 0
+     - 12, 2, 0 and 0
      - 3, 7, 0 and 0
      - 5, 5, 0 and 0
      - 
    * - ngspice CPU of the compared run (s)
-     - 1108
-     - 1074
-     - 1167
+     - 922
+     - 915
+     - 989
      - 
 
-Figures from the lane bench of the CI run of commit f62ed12, with the receive front end
-extracted from its layout and every other block a schematic with estimated wire loads. The
+Figures from the lane bench of the CI run of commit df805a2, with the receive front end
+extracted from its layout (parallel fingers merged) and every other block a schematic with estimated wire loads. The
 forwarded clock runs at its period from time zero, and the clock front is settled and preset
 before the data starts (doc/notes/clock.rst).
 

@@ -416,12 +416,13 @@ specification and the plan for the drawn front end broke that plan with the case
      - the layout fault taken from LVS, so no fault reruns the offset samples; one extracted
        offset sample and one extracted lane at slow measured first; the CPU of each bench from
        the fresh-clone CI run
-     - open. The cost is the kit's PSP device evaluation, 414 transistor instances in the
-       extracted block against 184 on the schematic. The offset bench's shorter searches bring
-       an extracted sample to about 63 to 71 CPU s of ngspice in CI, the trim deck's start from
-       rest cut it at typ from 976 to 564 CPU s, and the extracted lane's compared run takes
-       1074 to 1167 CPU s (doc/notes/lane.rst, extracted benches). CI's CPU minutes stand in
-       the README and in the compute row of signoff/pending.
+     - open. Magic's extraction held 414 transistor instances against 184 on the schematic.
+       The benches now simulate it with the parallel fingers merged (``make pex``, 184
+       instances), and the offset bench keeps only the input gates of each deser4, so an
+       offset sample takes about 18 CPU s of ngspice and the trim deck about 400 a corner. CI on
+       a fresh clone of commit df805a2 took 401 CPU minutes (586 on f62ed12), still over the
+       120 budgeted (doc/notes/lane.rst, merged fingers and the deserialiser's inputs). CI's
+       CPU minutes stand in the README and in the compute row of signoff/pending.
    * - T4
      - Kit standard cells as the trim decoders would fail LVS against the slicer's own NAND
        devices.

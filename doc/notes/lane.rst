@@ -1169,3 +1169,36 @@ unchanged, while the mismatch samples draw other numbers, so the offset rows are
 One slow offset sample of that run (slow_sample_12) printed a shell error with an unreadable
 command name ahead of its own output. Its result is the same stop at the check of the accepted
 code as the other slow samples, and the cause of the stray line was not found.
+
+CI on a fresh clone of commit df805a2, with both changes, took 3901 s on 8 cores and 401 CPU
+minutes, against 5376 s and 586 CPU minutes on f62ed12, and exited 0. The ngspice CPU that the
+benches printed in it is below.
+
+.. list-table:: ngspice CPU by bench, CI run of df805a2, merged extraction
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - ngspice CPU s
+   * - lane, model's block benches (cpu_s printed by the bench)
+     - 3
+     - 3219
+   * - lane, compared runs
+     - 3
+     - 2827
+   * - model
+     - 3
+     - 3205
+   * - trim
+     - 3
+     - 1357
+   * - offset, signoff/tram_line.toml
+     - 90
+     - 1633, and 569 of offset_cal
+   * - offset, signoff/rx_frontend.toml
+     - 90
+     - 1786
+
+The two configurations gave the same 90 offset figures. The sign-off still needs about three
+times its 120 CPU minutes, and what remains is the count of runs that the locked rows ask for,
+so compute stays in signoff/pending.

@@ -26,11 +26,12 @@ tram_tx (PRBS7, tx_mode) -> data                                           clk_1
 ## Results
 
 The figures below come from the CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a fresh
-clone of commit f62ed12 on 8 cores, which ran `signoff run` on signoff/crossed.toml,
+clone of commit df805a2 on 8 cores, which ran `signoff run` on signoff/crossed.toml,
 signoff/rx_frontend.toml and signoff/tram_line.toml. The receive front end (tia, replica and
-both slicers) is drawn, passes the kit's DRC and LVS, and its capacitance-only extraction is
-simulated in the offset, trim, model and lane benches; every other block is a schematic with
-estimated wire loads. The lane figures come from the whole transistor lane, from the driver's
+both slicers) is drawn and passes the kit's DRC and LVS. Its capacitance-only extraction, with
+the parallel fingers of each transistor merged into one instance (`make pex`), is simulated in
+the offset, trim, model and lane benches, and every other block is a schematic with estimated
+wire loads. The lane figures come from the whole transistor lane, from the driver's
 input to the deserialiser outputs, with both neighbours of the data and clock wires switching,
 on the codes that the logic trained on the model of the same corner. Each corner compares 127
 bits, which proves no low error rate, and ngspice's devices are silent in transient.
@@ -39,21 +40,21 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 at every corner, extracted | transistor lane, extracted front end |
 | bits compared | 127 | 127 | 127 | at least 127 | transistor lane |
-| eye height at the TIA output against the replica (mV) | 464.1 | 331.7 | 548.0 | at least 80 at slow, extracted | transistor lane, extracted front end |
+| eye height at the TIA output against the replica (mV) | 462.1 | 331.7 | 548.0 | at least 80 at slow, extracted | transistor lane, extracted front end |
 | eye width at the TIA output (UI) | 0.970 | 0.956 | 0.976 | at least 0.55 at slow, extracted | transistor lane, extracted front end |
-| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.85 | 3.05 | 5.40 | at most 7 at typ, extracted | transistor lane, extracted front end |
-| sampling point against the eye centre, even and odd slicer (ps) | -3.6, -4.4 | 8.9, -11.5 | -13.5, 1.4 |  | lane clock edges plus the model's aperture run, both from the settled clock |
-| vb's change over the lane run (mV) | -0.101 | -0.241 | 0.073 |  | lane bench, from a clock front settled to under 1 mV over 100 ns |
-| statistical eye height over the transistor eye | 0.970 | 0.990 | 0.993 | 0.8 to 1.2 | model against the extracted lane, noise and jitter off |
+| energy, data bit plus 1/16 of the clock path with its spines (pJ/b) | 3.83 | 3.05 | 5.40 | at most 7 at typ, extracted | transistor lane, extracted front end |
+| sampling point against the eye centre, even and odd slicer (ps) | -7.4, -8.9 | 8.9, -11.5 | -13.5, 1.4 |  | lane clock edges plus the model's aperture run, both from the settled clock |
+| vb's change over the lane run (mV) | -0.100 | -0.241 | 0.073 |  | lane bench, from a clock front settled to under 1 mV over 100 ns |
+| statistical eye height over the transistor eye | 0.975 | 0.990 | 0.993 | 0.8 to 1.2 | model against the extracted lane, noise and jitter off |
 | statistical eye width over the transistor eye | 1.009 | 1.010 | 1.011 | 0.8 to 1.2 | model against the extracted lane |
-| AMI eye height over the transistor eye | 0.957 | 0.925 | 0.972 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the extracted lane |
+| AMI eye height over the transistor eye | 0.961 | 0.925 | 0.972 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the extracted lane |
 | AMI eye width over the transistor eye | 1.002 | 1.006 | 0.993 | 0.8 to 1.2 | AMI receiver against the extracted lane |
-| training time from reset release (us) | 82.1 | 82.4 | 81.9 | at most 100 | model bench: RTL in cocotb on the model's link model of the extracted front end |
+| training time from reset release (us) | 81.9 | 82.4 | 81.9 | at most 100 | model bench: RTL in cocotb on the model's link model of the extracted front end |
 | timing margin at 1e-12, sixteen bits (UI) | 0.885 | 0.865 | 0.911 | stretch: at least 0.3 | lane bench's model run, 1 mV rms noise, 2 ps rms jitter and the duty of the settled clock |
-| offset after trim, worst of 30 mismatch samples (mV) | 4.25 | 5.75 (11 of 30 stopped) | 3.75 | at most 12 at every corner, extracted | offset bench on the extracted front end, codes from the RTL of offset_cal |
-| offset after trim, drawn block alone (mV) | 4.25 | 5.75 (11 of 30 stopped) | 3.75 | at most 12 at every corner, extracted | signoff/rx_frontend.toml, the same bench |
-| offset before trim, worst of 30 samples (mV) | 11 | 11 (19 samples) | 15 | reported | offset bench on the extracted front end |
-| model's trim range, smaller side of code 0 (mV); unresolved codes | 107.5; 0 | 111.6; 0 | 113.8; 0 | at least 90; 0 | trim bench, the model's trim deck on 21 extracted front ends |
+| offset after trim, worst of 30 mismatch samples (mV) | 3.75 | 5.75 (9 of 30 stopped) | 4.75 | at most 12 at every corner, extracted | offset bench on the extracted front end, codes from the RTL of offset_cal |
+| offset after trim, drawn block alone (mV) | 3.75 | 5.75 (9 of 30 stopped) | 4.75 | at most 12 at every corner, extracted | signoff/rx_frontend.toml, the same bench |
+| offset before trim, worst of 30 samples (mV) | 13 | 13 (21 samples) | 17.5 | reported | offset bench on the extracted front end |
+| model's trim range, smaller side of code 0 (mV); unresolved codes | 107.3; 0 | 112.2; 0 | 115.6; 0 | at least 90; 0 | trim bench, the model's trim deck on 21 extracted front ends |
 | slicer clock to q at 10 mV (ps) | 270.6 | 375.8 | 193.3 | at most 250 at slow | slicer bench, schematic with the drawn cell's wiring |
 | slicer trim range, positive and negative code 63 (mV) | 117.3, 116.8 | 83.8, 136.8 | 113.3, 113.8 | at least 90 | slicer bench, schematic with the drawn cell's wiring |
 | slicer largest trim step (mV) | 3.75 | 15.75 | 3.75 | at most 4 | slicer bench, schematic with the drawn cell's wiring |
@@ -73,7 +74,7 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 | logic through the OpenROAD flow: worst setup slack over slow and fast (ns) | -5.22 |  |  | no violation, no negative slack | `make flow` (flow/run.sh), stopped in the repair after the clock tree, not routed (doc/datasheet.rst) |
 
 The drawn slicer carries 10 to 28 fF of wiring on its regenerating and output nodes, and at
-slow it no longer decides an input near its trip point within the clock's high phase. Eleven of
+slow it no longer decides an input near its trip point within the clock's high phase. Nine of
 the 30 slow offset samples stop on that, and the slicer bench with the drawn wiring misses its
 slow rows (doc/notes/slicer.rst). The model's trim deck, 21 extracted front ends in one
 transient, starts from rest with every node preset from the front ends' own operating point,
@@ -92,10 +93,12 @@ built yet stands in signoff/pending, which CI prints.
 
 The eye is drawn from the slow lane of the CI run of commit 75f183c, 127 bits after 16 bits of
 settling, on the extracted front end. At slow the run above gave the same eye height, width and
-energy to four figures. The bathtub, the statistical eye and the training trace are from the
-CI run of commit 6fef363 on the schematic front end and have not been redrawn since the
-settled clock start and the drawn block. The bathtub is the model's at slow, an estimate with
-1 mV rms of noise at the slicer input, 2 ps rms of random jitter and that run's duty error. The
+energy to four figures. The bathtub and the statistical eye are the model's at slow from `make
+views` on commit 4ade96b (extracted front end, the same slow figures as the run above), an
+estimate with 1 mV rms of noise at the slicer input, 2 ps rms of random jitter and that run's
+duty error. The training trace is the logic bench's training_slow case on
+tests/cases/link_slow.json, the link parameters of the model bench of commit dc68920 on the
+schematic front end, which the logic bench still uses. The
 layout is the GDS of `make layout` (`make layout-plot`). Block figures at each corner and at
 the crossed corners are in doc/datasheet.rst.
 
@@ -118,14 +121,25 @@ crossed corners. Its last line is the verdict, and only SIGNOFF PASS is signed o
 OPEN means that every failure stands in signoff/pending, which CI prints.
 
 CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells, draws the
-front end (`make layout`) and runs `signoff run` on every configuration in signoff/, then
-prints signoff/pending and its own CPU time. On a fresh clone of commit f62ed12 with an empty
-HOME it exited 0 after 5376 s on 8 cores and 586 CPU minutes. signoff/crossed.toml,
-signoff/rx_frontend.toml (DRC, LVS, the layout fault and 90 extracted offset samples, 853 s of
+front end (`make layout`), writes its merged extraction (`make pex`) and runs `signoff run` on every configuration in signoff/, then
+prints signoff/pending and its own CPU time. On a fresh clone of commit df805a2 with an empty
+HOME it exited 0 after 3901 s on 8 cores and 401 CPU minutes. signoff/crossed.toml,
+signoff/rx_frontend.toml (DRC, LVS, the layout fault and 90 extracted offset samples, 389 s of
 spec) and signoff/tram_line.toml (40 of 50 spec items met, every miss in signoff/pending, and
-its three faults caught) each ended in SIGNOFF OPEN. The sign-off needs far more than the 120
-CPU minutes budgeted for it (compute in signoff/pending), so a 2-core machine cannot finish it
-inside CI's 120 minutes.
+its four faults caught) each ended in SIGNOFF OPEN. The sign-off still needs more than the 120
+CPU minutes budgeted for it (compute in signoff/pending), so a 2-core machine would take about
+200 minutes, past CI's 120.
+
+Each configuration applies its planted faults to a copy of the project, rebuilds it and must see
+the named check fail. All five were caught in the CI run above.
+
+| fault | patch | caught by |
+|---|---|---|
+| slicer_trim_multiplier | the two largest trim groups of the slicer's schematic left at one unit | slicer_trim_neg, slicer bench (72.75 to 85.75 mV) |
+| rx_frontend_trim_units | the same groups cut to one unit in the schematic and the layout script alike | model_trim_range, the model's trim deck on the extracted front end (54.7 to 88.1 mV) |
+| tx_driver_resistor_swapped | the driver's series rppd with its width and length swapped, about 2.6 times its resistance | tx_rout_high, driver bench (421.6 to 522.5 ohm) |
+| eye_centre_one_edge | eye_centre moves a trim on an error at one edge of the error-free range only | the logic bench's trim_clipped_one_edge case |
+| replica_to_tia | the nmos output bus run on until the replica's output joins the tia's on metal2 | LVS of signoff/rx_frontend.toml |
 
 Other targets: `make sim BENCH=tia CORNER=slow` runs one block bench at one corner, `make
 model CORNER=slow` runs the model bench, `make views` writes views/tram_line.ibs and
