@@ -1251,7 +1251,7 @@ AMI receiver
 
 The receiver is Init-only (Init_Returns_Impulse True, GetWave_Exists False), so it serves
 statistical simulation alone. AMI_Init applies the tia's transfer from pad voltage to slicer
-input to the channel's impulse response and to every aggressor row, as one lead-lag section
+input to the channel's impulse response and to every aggressor row, as one pole-zero section
 and one pole section, bilinear at the simulator's sample interval. Its output is the slicer
 input in volts (the replica output less the tia output), positive for a one. The bit time is
 500 ps. The receiver only reports it in its message (``tram_line_rx: tia transfer applied, bit
@@ -1270,10 +1270,10 @@ parameters.
      - low-frequency gain from pad voltage to slicer input
    * - zero_hz
      - In, Float, one value a corner
-     - zero of the lead-lag section (Hz)
+     - zero of the pole-zero section (Hz)
    * - pole1_hz
      - In, Float, one value a corner
-     - pole of the lead-lag section (Hz)
+     - pole of the pole-zero section (Hz)
    * - pole2_hz
      - In, Float, one value a corner
      - second pole (Hz)

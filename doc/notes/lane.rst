@@ -1117,10 +1117,12 @@ and compute stays in signoff/pending.
 Merged fingers and the deserialiser's inputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CI on a fresh clone of commit 4e3b29e did not finish within CI's 120 minutes. The offset, trim,
-model and lane benches on the extracted front end took about 430 of its 586 CPU minutes (table
-above), and the logic bench, which takes about 330 CPU s alone, passed its 10-minute time-out
-while it shared the cores with them.
+CI on a fresh clone of commit 4e3b29e did not finish within CI's 120 minutes. In the CI run of
+f62ed12, which ran the same benches, the offset, trim, model and lane benches on the extracted
+front end took about 430 of its 586 CPU minutes (table above). In the run of 4e3b29e the logic
+bench, which takes about 330 CPU s alone (``signoff sim -j 1 signoff/tram_line.toml logic``),
+also passed its 10-minute time-out while it shared the cores with them, so its time-out is now
+30 minutes.
 
 Magic extracts every finger of a transistor as an instance of its own, so the extracted block
 held 414 transistor instances where the schematic has 184, and 24 of them are dummies with all
