@@ -159,6 +159,11 @@ def measure(corner, say=print):
     iv = benches.pin_iv(corner)
     vt = benches.driver_vt(corner)
     capacitance = benches.pin_capacitance(corner)
+    pad = capacitance["rx_fit"]
+    say(f"# receiver pad {pad['c'] * 1e15:.1f} fF beside R {pad['r']:.2f} ohm and L {pad['l'] * 1e9:.3f} nH "
+        f"damped by {pad['g_parallel'] * 1e3:.2f} mS, {pad['points']} points from {pad['band'][0] / 1e6:.0f} MHz "
+        f"to {pad['band'][1] / 1e9:.2f} GHz, worst error {100 * pad['worst']:.3f} %, correlation {pad['correlation']:.3f}; "
+        f"the susceptance at 100 MHz alone gives {capacitance['c_rx_at_100mhz'] * 1e15:.1f} fF")
 
     frequency, s = benches.channel_ac(corner)
     net = channel.network(frequency, s)
@@ -205,7 +210,7 @@ def measure(corner, say=print):
         f"fine step {np.mean(np.diff(fine[:8])) * 1e12:.2f} ps, spine skew {np.min(spine) * 1e12:.1f} ps")
     delay = [latency + taps[w // 8] + fine[w % 8] for w in range(256)]
 
-    source = f"schematic with estimated wire loads, model bench at {corner.name}"
+    source = f"{benches.front_end(corner)}, model bench at {corner.name}"
     result = {
         "corner": corner.name, "source": source, "ui_ps": 500,
         "pulse_step_ps": benches.PULSE_STEP * 1e12,
@@ -231,7 +236,8 @@ def measure(corner, say=print):
         raise SimulationError("the receiver's input current does not rise with the pad voltage")
     rest_voltage = float(np.interp(0.0, iv["rx"], iv["voltage"]))
     tables = ibis.corner_tables(corner.name, corner.vdd, corner.temp, iv, vt, capacitance,
-                                receiver_threshold(small["transfer"], small["frequency"], rest_voltage))
+                                receiver_threshold(small["transfer"], small["frequency"], rest_voltage),
+                                benches.front_end(corner))
     return Measured(corner.name, result, data["pad"], fit), tables
 
 

@@ -5,11 +5,12 @@ import numpy as np
 
 from tramline import lane_deck, prbs
 from tramline.netlist import NetlistError
-from tramline.spice import Deck, SimulationError, run, run_deck
+from tramline.spice import Deck, SimulationError, level_files, run, run_deck
 from tramline.stimulus import UI, code_bits, code_drivers, kit_inverter, pwl_points, pwl_source, trim_bits
 from tramline.timing import crossings
 from tramline.wrdata import read_wrdata
 
+from model import admittance
 from model.columns import read_columns
 
 EDGE = 30e-12
@@ -20,6 +21,7 @@ FIXTURE_OHM = 50
 BIT_CODES = [0] + [sign * 2 ** bit for bit in range(6) for sign in (-1, 1)]
 CHECK_CODES = [-63, -47, -31, -3, 3, 31, 47, 63]
 SPINE_BITS = 16
+ADMITTANCE_PER_DECADE = 10
 CPU = {"seconds": 0.0}
 
 
@@ -58,6 +60,13 @@ def run_analysis(deck, name, analysis, saves):
 
 def supplies(deck, *pairs):
     deck.add(*[f"v{node} {node} 0 {{{level}}}" for node, level in pairs])
+
+
+def front_end(corner):
+    """How the corner's netlist holds rx_frontend, in words for the views and the link model."""
+    if any(path.name == "rx_frontend.spice" for path in level_files(corner.netlist)):
+        return "schematic with estimated wire loads"
+    return "extracted front end and the other cells' schematics"
 
 
 # driver and receiver pins
@@ -126,7 +135,8 @@ def driver_vt(corner):
 
 
 def pin_capacitance(corner, frequency=100e6):
-    """Pin capacitance (F) of the driver in high impedance and of the receiver, at the pins' own bias."""
+    """Pin capacitance (F) of the driver in high impedance at FREQUENCY, and the receiver's pad
+    capacitance fitted over the admittance band, both pins at their own bias."""
     deck = Deck("tram-line model: pin capacitance", corner)
     supplies(deck, ("sup", "vdd"))
     deck.add(*code_drivers("off", ["din_off", "oe_off"], [0, 0], "sup", corner.vdd))
@@ -141,13 +151,29 @@ def pin_capacitance(corner, frequency=100e6):
              f"xfrontend pad_rx tia_out ref clock_rx clock_rx {TRIM_PINS} {TRIM_PINS}",
              "+ q_even qb_even q_odd qb_odd sup 0 rx_frontend",
              "iprobe_rx 0 pad_rx dc 0 ac 1")
-    lines = [f"ac lin 1 {frequency:g} {frequency:g}",
-             "let c_tx = imag(1 / v(pad_tx)) / (2 * pi * frequency)",
-             "let c_rx = imag(1 / v(pad_rx)) / (2 * pi * frequency)",
-             "let r_rx = real(v(pad_rx))",
-             "print c_tx c_rx r_rx"]
-    log = run_control(deck, "pin_capacitance", lines)
-    return {name: printed(log, name) for name in ("c_tx", "c_rx", "r_rx")}
+
+    # ten points a decade from 10 MHz, so that one lies within 0.3 % of 100 MHz
+    saves = [f"{part}(v({node}))" for node in ("pad_tx", "pad_rx") for part in ("real", "imag")]
+    lines = [f"ac dec {ADMITTANCE_PER_DECADE} 10e6 {admittance.BAND[1]:g}",
+             "wrdata pin_capacitance.txt " + " ".join(saves)]
+    run_control(deck, "pin_capacitance", lines)
+    columns = read_columns(corner.workdir / "pin_capacitance.txt")
+    sweep = columns["scale"]
+    nearest = int(np.argmin(np.abs(sweep - frequency)))
+    if abs(sweep[nearest] / frequency - 1) > 0.01:
+        raise SimulationError(f"the admittance sweep has no point at {frequency:g} Hz")
+    impedance = {node: columns[f"real(v({node}))"] + 1j * columns[f"imag(v({node}))"]
+                 for node in ("pad_tx", "pad_rx")}
+    if np.any(impedance["pad_rx"] == 0) or np.any(impedance["pad_tx"] == 0):
+        raise SimulationError("a pin's impedance is zero in the admittance sweep")
+    y_tx = 1 / impedance["pad_tx"][nearest]
+    y_rx = 1 / impedance["pad_rx"]
+    band, y_band = admittance.in_band(sweep, y_rx)
+    fit = admittance.fit_pad(band, y_band)
+    omega = 2 * np.pi * sweep[nearest]
+    return {"c_tx": float(y_tx.imag / omega), "c_rx": fit["c"], "rx_fit": fit,
+            "c_rx_at_100mhz": float(y_rx[nearest].imag / omega),
+            "rx_frequency": band.tolist(), "rx_admittance": [[float(y.real), float(y.imag)] for y in y_band]}
 
 
 def printed(log, name):

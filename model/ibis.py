@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 from pyibisami.ibis.parser import parse_ibis_file
 
+from model.admittance import BAND
+
 COLUMNS = ("typ", "slow", "fast")
 VOLTAGES = np.round(np.linspace(-1.26, 2.52, 91), 6)
 WAVE_TIMES = np.round(np.arange(0, 1.5001e-9, 25e-12), 15)
@@ -70,11 +72,15 @@ def ramp(vt):
     return result
 
 
-def corner_tables(corner_name, vdd, temp, iv, vt, capacitance, receiver_threshold):
-    return {"corner": corner_name, "vdd": vdd, "temp": temp,
-            "iv": iv_tables(iv["voltage"], iv, vdd), "waves": waveform_tables(vt, vdd),
-            "ramp": ramp(vt), "c_comp_tx": capacitance["c_tx"], "c_comp_rx": capacitance["c_rx"],
-            "threshold": receiver_threshold}
+def corner_tables(corner_name, vdd, temp, iv, vt, capacitance, receiver_threshold, front_end):
+    tables = {"corner": corner_name, "vdd": vdd, "temp": temp, "front_end": front_end,
+              "iv": iv_tables(iv["voltage"], iv, vdd), "waves": waveform_tables(vt, vdd),
+              "ramp": ramp(vt), "c_comp_tx": capacitance["c_tx"], "c_comp_rx": capacitance["c_rx"],
+              "threshold": receiver_threshold}
+    if "rx_fit" in capacitance:
+        tables["c_comp_rx_fit"] = {**capacitance["rx_fit"], "frequency": capacitance["rx_frequency"],
+                                   "admittance": capacitance["rx_admittance"]}
+    return tables
 
 
 def _value(number, unit=""):
@@ -119,6 +125,9 @@ def write_ibis(corners, file_name, source):
     """
     if "typ" not in corners:
         raise ValueError("the typ column must be present")
+    front_ends = {data["front_end"] for data in corners.values()}
+    if len(front_ends) != 1:
+        raise ValueError("the corners come from different front ends: " + "; ".join(sorted(front_ends)))
     lines = ["[IBIS Ver]   5.0",
              f"[File Name]  {file_name}",
              "[File Rev]   1.0",
@@ -127,8 +136,9 @@ def write_ibis(corners, file_name, source):
              "             Pad metal (98 fF in the project's channel model) and the bump belong to",
              "             the interposer's own netlist. min is the slow corner (ss, 125 C) and",
              "             max the fast corner (ff, -40 C), each on its own receive-die supply.",
-             f"             Written by {GENERATOR}; schematic with estimated wire loads.",
-             "[Disclaimer] Models from schematic simulation, not from silicon.",
+             f"             Written by {GENERATOR}.",
+             f"             Simulated on the {front_ends.pop()}.",
+             "[Disclaimer] Models from simulation, not from silicon.",
              "",
              "[Component]  tram_line_tx",
              "[Manufacturer] tram-line project",
@@ -195,6 +205,8 @@ def write_ibis(corners, file_name, source):
               f"Vinl = {thresholds[0][0]:.4g}",
               f"Vinh = {thresholds[0][1]:.4g}",
               _row("C_comp", _columns(corners, "c_comp_rx")),
+              "| C_comp is the die capacitance at the pad, fitted beside the tia's input branch",
+              f"| (R in series with L, L damped by a conductance) from {BAND[0] / 1e6:g} MHz to {BAND[1] / 1e9:g} GHz",
               "|",
               _row("[Voltage Range]", vdd),
               _row("[Temperature Range]", temp),
@@ -227,7 +239,7 @@ def read_corner(path):
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
     data = json.loads(path.read_text())
-    for key in ("corner", "vdd", "temp", "iv", "waves", "ramp", "c_comp_tx", "c_comp_rx", "threshold"):
+    for key in ("corner", "vdd", "temp", "front_end", "iv", "waves", "ramp", "c_comp_tx", "c_comp_rx", "threshold"):
         if key not in data:
             raise ValueError(f"{path}: no {key}")
     return data

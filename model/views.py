@@ -24,7 +24,7 @@ def main(argv=None):
             raise FileNotFoundError(f"{path}: no such file")
         fits[column] = json.loads(path.read_text())
 
-    source = "tram-line model bench, schematic with estimated wire loads, typ, slow and fast corners"
+    source = "tram-line model bench, typ, slow and fast corners"
     text = ibis.write_ibis(corners, "tram_line.ibs", source)
     ibis.check_ibis(text)
     parameters = ami.ami_text(fits, f"tram-line receive tia, pad voltage to slicer input; written by {ami.GENERATOR}")

@@ -18,7 +18,8 @@ def corner(vdd=1.2):
     ground = np.where(time > 3.05e-9, ground[np.searchsorted(time, 3.05e-9)] *
                       np.exp(-(time - 3.05e-9) / 40e-12), ground)
     vt = {"time": time, "ground": ground, "supply": vdd - 0.24 + ground, "rise_at": 0.53e-9, "fall_at": 3.03e-9}
-    return ibis.corner_tables("typ", vdd, 25, currents, vt, {"c_tx": 100e-15, "c_rx": 240e-15}, (0.598, 0.602))
+    return ibis.corner_tables("typ", vdd, 25, currents, vt, {"c_tx": 100e-15, "c_rx": 240e-15}, (0.598, 0.602),
+                              "schematic")
 
 
 def test_tables_hold_the_driver_resistance():
