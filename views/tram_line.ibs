@@ -1,13 +1,14 @@
 [IBIS Ver]   5.0
 [File Name]  tram_line.ibs
 [File Rev]   1.0
-[Source]     tram-line model bench, schematic with estimated wire loads, typ, slow and fast corners
+[Source]     tram-line model bench, typ, slow and fast corners
 [Notes]      Die models of one tram-line data bit, transmit and receive, at the die pad.
              Pad metal (98 fF in the project's channel model) and the bump belong to
              the interposer's own netlist. min is the slow corner (ss, 125 C) and
              max the fast corner (ff, -40 C), each on its own receive-die supply.
-             Written by python3 -m model.views; schematic with estimated wire loads.
-[Disclaimer] Models from schematic simulation, not from silicon.
+             Written by python3 -m model.views.
+             Simulated on the extracted front end and the other cells' schematics.
+[Disclaimer] Models from simulation, not from silicon.
 
 [Component]  tram_line_tx
 [Manufacturer] tram-line project
@@ -597,14 +598,16 @@ V_fixture_max = 1.26
 Model_type   Input
 Vinl = 0.5933
 Vinh = 0.597
-C_comp          7.1195e-14    6.7564e-14    1.3345e-13
+C_comp          3.9762e-13    3.8977e-13    4.0865e-13
+| C_comp is the die capacitance at the pad, fitted beside the tia's input branch
+| (R in series with L, L damped by a conductance) from 50 MHz to 4 GHz
 |
 [Voltage Range]           1.2          1.14          1.26
 [Temperature Range]            25           125           -40
 | the tia's input termination and the ESD diodes, in one table
 [GND Clamp]
 | voltage     I(typ)        I(min)        I(max)
--1.26            -0.055508     -0.067395     -0.048501
+-1.26            -0.055508     -0.067395       -0.0485
 -1.218           -0.049182     -0.061132     -0.042105
 -1.176           -0.042998      -0.05498     -0.035887
 -1.134              -0.037      -0.04896     -0.029923
@@ -612,13 +615,13 @@ C_comp          7.1195e-14    6.7564e-14    1.3345e-13
 -1.05            -0.025769     -0.037417     -0.019069
 -1.008           -0.020693     -0.031999     -0.014584
 -0.966           -0.016164      -0.02684     -0.011184
--0.924           -0.012391     -0.022035    -0.0092201
+-0.924           -0.012391     -0.022035      -0.00922
 -0.882          -0.0096226     -0.017677    -0.0084504
--0.84           -0.0079827      -0.01388    -0.0081633
+-0.84           -0.0079826      -0.01388    -0.0081633
 -0.798          -0.0072398     -0.010794    -0.0079786
 -0.756          -0.0069116    -0.0085102    -0.0078086
--0.714          -0.0067155    -0.0070305    -0.0076406
--0.672          -0.0065526    -0.0061958     -0.007473
+-0.714          -0.0067155    -0.0070304    -0.0076406
+-0.672          -0.0065526    -0.0061958    -0.0074729
 -0.63           -0.0063971     -0.005756    -0.0073052
 -0.588          -0.0062431    -0.0055035    -0.0071374
 -0.546          -0.0060894    -0.0053247    -0.0069695
@@ -639,62 +642,62 @@ C_comp          7.1195e-14    6.7564e-14    1.3345e-13
 0.084           -0.0037606    -0.0031657    -0.0044326
 0.126            -0.003602    -0.0030184    -0.0042611
 0.168           -0.0034424    -0.0028697    -0.0040892
-0.21            -0.0032817    -0.0027189    -0.0039165
-0.252           -0.0031191    -0.0025646    -0.0037428
-0.294           -0.0029532    -0.0024036    -0.0035669
-0.336           -0.0027797    -0.0022273    -0.0033847
-0.378           -0.0025866    -0.0020262     -0.003186
-0.42            -0.0023644    -0.0017815    -0.0029658
-0.462           -0.0020871    -0.0014533    -0.0027081
-0.504           -0.0016941   -0.00098257    -0.0023812
-0.546           -0.0010604   -0.00036237    -0.0018988
-0.588          -0.00016618    0.00033524    -0.0010454
-0.63            0.00081962     0.0010329    0.00021339
-0.672            0.0016742     0.0016006     0.0014772
-0.714            0.0021679     0.0019632     0.0022489
-0.756            0.0024651     0.0022149      0.002642
-0.798            0.0026961     0.0024201     0.0029217
-0.84             0.0028981     0.0026024     0.0031581
+0.21            -0.0032817    -0.0027188    -0.0039165
+0.252           -0.0031191    -0.0025645    -0.0037428
+0.294           -0.0029532    -0.0024036    -0.0035668
+0.336           -0.0027796    -0.0022273    -0.0033847
+0.378           -0.0025865    -0.0020261    -0.0031859
+0.42            -0.0023643    -0.0017813    -0.0029658
+0.462           -0.0020869     -0.001453     -0.002708
+0.504           -0.0016937   -0.00098213     -0.002381
+0.546           -0.0010596   -0.00036184    -0.0018983
+0.588          -0.00016523    0.00033577    -0.0010441
+0.63            0.00082052     0.0010334      0.000215
+0.672            0.0016748     0.0016009     0.0014785
+0.714            0.0021682     0.0019633     0.0022494
+0.756            0.0024652     0.0022149     0.0026422
+0.798            0.0026961     0.0024202     0.0029218
+0.84             0.0028982     0.0026024     0.0031582
 0.882            0.0030841     0.0027713     0.0033719
-0.924            0.0032605     0.0029322     0.0035723
+0.924            0.0032604     0.0029321     0.0035723
 0.966            0.0034303     0.0030877     0.0037637
-1.008            0.0035959     0.0032398     0.0039488
-1.05             0.0037585     0.0033895     0.0041291
-1.092            0.0039194     0.0035377     0.0043059
-1.134            0.0040791     0.0036849     0.0044804
-1.176             0.004238     0.0038312     0.0046536
-1.218            0.0043964     0.0039769      0.004826
-1.26             0.0045543      0.004122     0.0049979
-1.302            0.0047118     0.0042667     0.0051694
-1.344            0.0048689      0.004411     0.0053406
-1.386            0.0050258      0.004555     0.0055115
-1.428            0.0051824     0.0046988     0.0056822
-1.47             0.0053388     0.0048423     0.0058527
-1.512             0.005495     0.0049856      0.006023
-1.554             0.005651     0.0051287     0.0061931
-1.596            0.0058069     0.0052719     0.0063631
-1.638            0.0059626     0.0054157      0.006533
-1.68             0.0061182     0.0055617     0.0067027
-1.722            0.0062737     0.0057154     0.0068724
-1.764             0.006429     0.0058937     0.0070419
-1.806            0.0065844     0.0061475     0.0072113
-1.848            0.0067398     0.0066099     0.0073806
-1.89             0.0068964     0.0075365     0.0075499
-1.932            0.0070602     0.0091954     0.0077191
-1.974            0.0072542      0.011645     0.0078882
-2.016            0.0075793      0.014741     0.0080574
-2.058            0.0083505      0.018298     0.0082276
-2.1               0.010048      0.022176     0.0084083
-2.142             0.012793      0.026283     0.0086624
-2.184             0.016261      0.030544      0.009323
+1.008            0.0035958     0.0032397     0.0039487
+1.05             0.0037584     0.0033895      0.004129
+1.092            0.0039193     0.0035377     0.0043058
+1.134             0.004079     0.0036848     0.0044803
+1.176             0.004238     0.0038311     0.0046535
+1.218            0.0043963     0.0039768     0.0048259
+1.26             0.0045542     0.0041219     0.0049978
+1.302            0.0047117     0.0042666     0.0051693
+1.344            0.0048688      0.004411     0.0053405
+1.386            0.0050257      0.004555     0.0055114
+1.428            0.0051823     0.0046987     0.0056821
+1.47             0.0053387     0.0048422     0.0058526
+1.512            0.0054949     0.0049855     0.0060229
+1.554            0.0056509     0.0051286      0.006193
+1.596            0.0058068     0.0052719      0.006363
+1.638            0.0059625     0.0054157     0.0065329
+1.68             0.0061181     0.0055616     0.0067026
+1.722            0.0062736     0.0057153     0.0068722
+1.764            0.0064289     0.0058936     0.0070417
+1.806            0.0065843     0.0061474     0.0072112
+1.848            0.0067397     0.0066099     0.0073805
+1.89             0.0068963     0.0075364     0.0075498
+1.932            0.0070601     0.0091953     0.0077189
+1.974            0.0072541      0.011645     0.0078881
+2.016            0.0075792      0.014741     0.0080573
+2.058            0.0083504      0.018297     0.0082274
+2.1               0.010048      0.022176     0.0084082
+2.142             0.012793      0.026283     0.0086622
+2.184             0.016261      0.030544     0.0093229
 2.226             0.020178      0.034944      0.011094
 2.268             0.024378       0.03944      0.014103
-2.31              0.028751      0.044012      0.017876
+2.31              0.028751      0.044011      0.017876
 2.352             0.033277      0.048645      0.022065
-2.394             0.037898      0.053329      0.026486
+2.394             0.037898      0.053329      0.026485
 2.436             0.042593      0.058056      0.031075
 2.478             0.047346      0.062819      0.035773
-2.52              0.052145      0.067613      0.040547
+2.52              0.052144      0.067613      0.040547
 [Algorithmic Model]
 Executable Linux_gcc_64 tram_line_rx.so tram_line_rx.ami
 [End Algorithmic Model]

@@ -6,9 +6,9 @@
         (GetWave_Exists (Usage Info) (Type Boolean) (Value False) (Description "no AMI_GetWave"))
     )
     (Model_Specific
-        (gain (Usage In) (Type Float) (Format Corner 5.16043 3.95211 6.2672) (Description "tia gain"))
-        (zero_hz (Usage In) (Type Float) (Format Corner 1.33283e+11 1.93359e+11 1.89661e+09) (Description "tia zero_hz"))
-        (pole1_hz (Usage In) (Type Float) (Format Corner 8.31219e+09 6.99898e+09 2.90544e+09) (Description "tia pole1_hz"))
-        (pole2_hz (Usage In) (Type Float) (Format Corner 8.31065e+09 6.99729e+09 2.90611e+09) (Description "tia pole2_hz"))
+        (gain (Usage In) (Type Float) (Format Corner 5.14458 3.93636 6.30237) (Description "tia gain"))
+        (zero_hz (Usage In) (Type Float) (Format Corner 2.01855e+10 3.50541e+10 3.84459e+10) (Description "tia zero_hz"))
+        (pole1_hz (Usage In) (Type Float) (Format Corner 5.52943e+09 3.61244e+09 7.28095e+09) (Description "tia pole1_hz"))
+        (pole2_hz (Usage In) (Type Float) (Format Corner 5.53029e+09 7.70403e+09 7.2806e+09) (Description "tia pole2_hz"))
     )
 )
