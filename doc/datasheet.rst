@@ -481,9 +481,10 @@ must stay within 60 word clocks. Note that FAULT leaves tx_mode as it was, so af
 DESKEW the transmitter keeps sending PRBS7 until training restarts.
 
 The time spent in each part at slow is given below, from the trace of ``TRAM_TRACE=FILE
-python3 -m tests.logic --cases training_slow`` on the link model (the run that ``make
-logic-plot`` draws as the trace of bit 0 in doc/plots/training.png). Training takes about
-82 us at every corner on the link model, against a limit of 100 us (doc/logic.rst, Results).
+python3 -m tests.logic --cases training_slow`` on the link model of the extracted front end
+(link cases of the model bench of commit 97ea098, the run that ``make logic-plot`` draws as
+the trace of bit 0 in doc/plots/training.png). Training takes about 82 us at every corner on
+the link model, against a limit of 100 us (doc/logic.rst, Results).
 
 .. list-table::
    :header-rows: 1
@@ -497,7 +498,7 @@ logic-plot`` draws as the trace of bit 0 in doc/plots/training.png). Training ta
    * - handshake to MODE_PRBS
      - 1.1
    * - DESKEW
-     - 54.8
+     - 55.7
    * - EYE
      - 8.2
    * - handshake to MODE_ALIGN, ALIGN, back to MODE_USER
@@ -1195,10 +1196,11 @@ IBIS and AMI views
 views/tram_line.ibs (IBIS 5.0) describes the die at its pads. It holds two components,
 tram_line_tx and tram_line_rx, each with a data pin, a clock pin and its supply and ground,
 and with R_pkg, L_pkg and C_pkg at zero. The receive model carries an AMI receiver, which is
-views/tram_line_rx.ami with the shared object built from views/tram_line_rx.cpp. The
-IBIS file was last written by ``make views`` at commit 71ea4d1 and the AMI parameters at
-commit dc68920, both from the model bench on the schematic front end with estimated wire
-loads. Neither has been written again since the front end was drawn.
+views/tram_line_rx.ami with the shared object built from views/tram_line_rx.cpp. Both
+files were written by ``python3 -m model.views`` from the model bench of commit 97ea098 at
+typ, slow and fast on the extracted front end, with the other cells from their schematics
+(``signoff sim -j 1 --out build/views_runs/CORNER signoff/tram_line.toml model --corner
+CORNER``, the steps of ``make views``).
 
 .. list-table::
    :header-rows: 1
@@ -1218,7 +1220,11 @@ loads. Neither has been written again since the front end was drawn.
 
 The three IBIS columns are the project's corners, each on its own die supply. The driver's
 min column is therefore its weakest case, and not the lane's slow corner, which puts the
-transmit die at 1.26 V. C_comp is taken at 100 MHz with each pin at its own bias. Vinl and Vinh
+transmit die at 1.26 V. Each pin is at its own bias. The driver's C_comp is its capacitance
+at 100 MHz in high impedance. The receiver's C_comp is the die capacitance at the pad, fitted
+from 50 MHz to 4 GHz beside the tia's input branch, so it holds the ESD diodes, the tia's input
+devices and the wiring but not the termination, which the I-V table and the AMI receiver carry.
+The link model's reference manual (Receiver C_comp) gives the fit. Vinl and Vinh
 (0.5933 and 0.597 V) are the pad voltages that move the slicer input by the slicer's 10 mV
 sensitivity either side of its trip point at typ.
 
@@ -1234,17 +1240,17 @@ sensitivity either side of its trip point at typ.
      - typ
      - tt, 1.2 V, 25 C
      - 137.4
-     - 71.2
+     - 397.6
    * - min
      - slow
      - ss, 1.14 V, 125 C
      - 147.1
-     - 67.6
+     - 389.8
    * - max
      - fast
      - ff, 1.26 V, -40 C
      - 132.0
-     - 133.5
+     - 408.6
 
 AMI receiver
 ~~~~~~~~~~~~
@@ -1311,7 +1317,7 @@ Limits of validity
 The views leave out the following:
 
 * the pad metal, the bump and the package
-* the extracted wiring of the drawn front end, because the views come from the schematic
+* the wiring of the driver and of pad_esd, which are not drawn and carry estimated wire loads
 * the tia's compression. The transfer is fitted to the one-bit pulse of the project's own
   channel at each corner, so a channel that brings a much larger or smaller pulse to the pad
   moves the tia away from the level of the fit.

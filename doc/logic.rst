@@ -143,8 +143,8 @@ trim_mv is the shift of the trip point, which falls as the code rises, and a fil
 trim_mv rises is refused.
 
 The bench reads tests/cases/link_typ.json, link_slow.json and link_fast.json, which the model
-bench writes at each corner from the schematic with estimated wire loads and ``make
-link-cases`` copies. Training times from them are figures of the model, not of the
+bench writes at each corner from the extracted front end and the other cells' schematics, and
+``make link-cases`` copies. Training times from them are figures of the model, not of the
 transistors.
 
 Verification
@@ -228,7 +228,10 @@ model bench's parameters of each corner (model, not transistors).
 The datasheet (Training) divides the training time at slow by state, from the trace of the
 training_slow case.
 
-On the model's parameters the bench runs 15 cases. Fourteen pass, and transmit_offset misses
-by 1.50 mV (one slicer shifted 41.50 mV against 35 +- 5 mV), a listed miss in signoff/pending.
+On the model's parameters of the extracted front end (model bench of commit 97ea098) the bench
+runs 15 cases. Thirteen pass, and two are listed misses in signoff/pending. transmit_offset
+misses by 0.09 mV (one slicer shifted 40.09 mV against 35 +- 5 mV). trim_clipped_one_edge ends
+with the trim rejected, because code +32 trips above code +31 on the typ trim curve, where the
+acceptance test expects two codes to span at least 2.5 mV.
 
 .. image:: plots/training.png

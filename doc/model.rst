@@ -4,8 +4,8 @@ Link model
 The link model describes one tram-line data bit, and the fifteen bits beside it, from the
 transmit driver's input to the slicer decision. It is built at each corner from short
 transistor benches of the project's own cells and channel, so every figure of the model comes
-from the schematic (estimated wire loads) through the model, and none is typed in by hand
-except the stated noise and jitter.
+from the extracted receive front end and the other cells' schematics (estimated wire loads)
+through the model, and none is typed in by hand except the stated noise and jitter.
 
 The model bench is the command bench ``model`` (``python3 -m model``). At each corner it runs
 the block benches below in ``$SIGNOFF_DIR``, builds the statistical eye of all sixteen bits,
@@ -37,8 +37,8 @@ prints its CPU seconds in the bench's log.
      - tx_driver and pad_esd into 50 ohm to ground and to the supply, input from a kit inverter
      - V-t tables and ramps
    * - pin_capacitance
-     - both pins at their own bias, AC at 100 MHz
-     - C_comp of driver and receiver
+     - both pins at their own bias, AC from 10 MHz to 4 GHz at ten points a decade
+     - C_comp of the driver at 100 MHz, the receiver's admittance and its pad fit
    * - channel_ac, channel_pulse
      - six copies of the interposer, one port driven from 50 ohm in each and the others in 50 ohm,
        and a one-UI pulse in the time domain
@@ -200,6 +200,41 @@ the small-signal transfer at the tia's quiescent point. That transfer alone has 
 line pulls about 1.2 mA from it, and not about its quiescent point. The values of the three
 corners are written as Format Corner parameters in the .ami file.
 
+Receiver C_comp
+~~~~~~~~~~~~~~~
+
+The receiver's C_comp is the die capacitance at the pad, which the ESD diodes, the tia's input
+devices and the wiring add up to. It can't be read from the admittance at a single frequency.
+Behind the shunt-feedback tia the input impedance rises with frequency as the loop gain falls,
+so at 100 MHz the admittance is about G(1 - jw tau) + jwC and its susceptance gives C less
+G tau, which is negative on the extracted front end.
+
+The admittance Y of the pin_capacitance run is therefore fitted from 50 MHz to 4 GHz (20
+points) with the pad capacitance C in parallel with the tia's input branch. The branch is a
+resistance R in series with an inductance L, and L is damped by a parallel conductance
+g_parallel, because the tia's input impedance levels off where its loop gain ends:
+
+``Y = jwC + 1 / (R + jwL / (1 + jwL g_parallel))``
+
+The band starts at 50 MHz, above the tia's slow bias loop, whose susceptance falls as 1/f and
+would be read as a large pad capacitance. The band's top end lets the fit separate C from the
+branch, because L shows in the fall of the conductance there.
+
+The fit (model.admittance) starts from a linear least-squares solution and is refined on the
+relative error of Y. The bench fails, and writes no C_comp, when any of the following holds:
+
+* fewer than 8 points, a band narrower than 20 to 1, or a value that is zero or not finite
+* a worst error above 1 % of |Y|
+* a correlation of C with any branch parameter above 0.999, where the band can't tell the pad
+  from the branch
+* a C, R or L that is not positive, or a negative g_parallel
+
+The IBIS receiver keeps the termination in its I-V table and its frequency behaviour in the
+AMI receiver, so C_comp holds only C. The fitted values and the admittance are kept in
+``ibis_CORNER.json`` (c_comp_rx_fit), and the bench prints them with the susceptance at
+100 MHz in its log. The driver's C_comp is still its susceptance at 100 MHz in high
+impedance, where the pin is a plain capacitance.
+
 ``python3 -m model.views FOLDER`` assembles both files from the three corner runs in FOLDER
 (``ibis_CORNER.json`` and ``tia_CORNER.json``) and parses them with pyibis-ami before it writes
 them. The bench at one corner writes ``tram_line_CORNER.ibs`` with that corner in the typ
@@ -208,11 +243,12 @@ column and parses it with pyibis-ami.
 Results
 -------
 
-Every figure comes from the schematic with estimated wire loads through the model, from the
-model bench of the sign-off run named in the README (``signoff run signoff/tram_line.toml``).
-The eyes are compared with the transistor lane's eye at the TIA output by the lane bench of the
-same run. The timing margin is an estimate with 1 mV rms of noise at the slicer input, 2 ps rms
-of random jitter and the clock path's measured duty error.
+Every figure comes from the model bench of commit 97ea098 on the extracted front end, the runs
+that wrote the views (``signoff sim -j 1 --out build/views_runs/CORNER signoff/tram_line.toml
+model --corner CORNER``). The timing margin is an estimate with 1 mV rms of noise at the slicer
+input, 2 ps rms of random jitter and the clock path's measured duty error. The lane bench
+compares the eyes with the transistor lane's eye at the TIA output, and the README gives that
+comparison for its own run.
 
 .. list-table::
    :header-rows: 1
@@ -222,60 +258,64 @@ of random jitter and the clock path's measured duty error.
      - slow
      - fast
    * - statistical eye height, noise and jitter off (mV)
-     - 452.3
-     - 337.8
+     - 450.3
+     - 328.4
      - 544.1
    * - statistical eye width, noise and jitter off (UI)
-     - 0.979
-     - 0.965
-     - 0.981
-   * - AMI eye height, noise and jitter off (mV)
-     - 443.5
-     - 318.9
-     - 547.2
-   * - AMI eye width, noise and jitter off (UI)
-     - 0.974
-     - 0.962
      - 0.978
-   * - transistor lane eye at the TIA output (mV, UI)
-     - 456.8, 0.971
-     - 345.5, 0.962
-     - 540.8, 0.975
+     - 0.966
+     - 0.987
+   * - AMI eye height, noise and jitter off (mV)
+     - 444.0
+     - 306.7
+     - 532.8
+   * - AMI eye width, noise and jitter off (UI)
+     - 0.971
+     - 0.962
+     - 0.970
    * - timing margin at 1e-12, sixteen bits, estimate (UI)
-     - 0.861
-     - 0.821
-     - 0.893
+     - 0.885
+     - 0.865
+     - 0.911
    * - duty error that the margin assumes, from the aperture run (ps)
-     - -20.3
-     - -34.8
-     - -10.7
+     - -7.3
+     - -11.4
+     - 1.8
    * - training time on the link model (us)
-     - 82.1
+     - 81.9
      - 82.4
-     - 81.4
+     - 81.9
    * - channel pulse against the FFT of S21, largest difference (% of peak)
      - 0.30
      - 0.18
      - 0.42
    * - tia output noise at the slicer input (mV rms)
-     - 0.327
-     - 0.371
-     - 0.279
+     - 0.284
+     - 0.318
+     - 0.249
+   * - receiver C_comp, fitted pad capacitance (fF)
+     - 397.6
+     - 389.8
+     - 408.6
    * - trim codes left out as unresolved
      - 0
      - 0
      - 0
+   * - steps of the trim curve that do not fall (trim_monotonic_errors)
+     - 2
+     - 16
+     - 1
    * - ngspice CPU of the bench (s)
-     - 532
-     - 493
-     - 563
+     - 1162
+     - 1176
+     - 1119
 
-The figures in this table come from runs whose aperture run started clk_buffer's corrector at
-half the supply and lasted 22 ns, so the duty error it measured is the corrector's start-up
-error with the path's, and the margin assumed that larger error. The aperture run now starts
-from a settled clock front (doc/notes/clock.rst, start of the lane and aperture runs), and the
-table has not been run again with it. Every measured trim code resolves at every corner on the present slicer, whose input pair
-carries more current at the low common mode (doc/notes/slicer.rst).
+The trim curve of the extracted front end does not fall at every step. At typ code -31 sits
+7.6 mV above code -32 and code +32 2.5 mV above code +31, and at slow code -47 sits 14.3 mV
+below code -32 and code +32 26.8 mV above code +31, and at fast code +32 sits 1.8 mV above
+code +31. The logic's own table in eye_centre is
+written from the typ curve as it is (model bench notes, Trim curve on the extracted front
+end).
 
 .. image:: plots/stat_eye_slow.png
 

@@ -41,6 +41,17 @@ def test_ibis_of_three_corners_parses():
     assert set(contents["models"]) == {"tram_line_tx", "tram_line_rx"}
 
 
+def test_ibis_names_its_front_end_and_receiver_c_comp():
+    corners = {"typ": corner(), "slow": corner(1.14), "fast": corner(1.26)}
+    text = ibis.write_ibis(corners, "tram_line.ibs", "test")
+    assert "Simulated on the schematic." in text
+    receiver = text[text.index("[Model]  tram_line_rx"):]
+    assert receiver.splitlines()[4].split() == ["C_comp", "2.4e-13", "2.4e-13", "2.4e-13"]
+    corners["slow"]["front_end"] = "extracted front end"
+    with pytest.raises(ValueError, match="different front ends"):
+        ibis.write_ibis(corners, "tram_line.ibs", "test")
+
+
 def test_ibis_of_one_corner_parses():
     ibis.check_ibis(ibis.write_ibis({"typ": corner()}, "tram_line_typ.ibs", "test"))
 

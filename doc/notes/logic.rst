@@ -221,6 +221,13 @@ link-cases``), ``python3 -m tests.logic`` gave shifts of 36.17 mV mean, 32.68 mV
 41.50 mV maximum, the same 0.67 mV worst offset_cal_noise residual, and training times of 82.07,
 82.39 and 81.37 us at typ, slow and fast in the model bench, with transmit_offset the only miss.
 
+On the link cases of the extracted front end (model bench of commit 97ea098 at each corner,
+``make link-cases``, which also rewrote eye_centre's table), ``python3 -m tests.logic`` gave
+transmit_offset shifts of 36.64 mV mean, 33.34 mV minimum and 40.09 mV maximum, so it misses by
+0.09 mV. The worst offset_cal_noise residual is 1.06 mV, and training takes 81.85, 82.39 and
+81.94 us at typ, slow and fast in the model bench. trim_clipped_one_edge now misses as well
+(section "Trim rejected at a rising step of the trim curve" below). The other 13 cases pass.
+
 Bench: trim_clipped_one_edge near its reach
 -------------------------------------------
 
@@ -232,6 +239,20 @@ so whether the lower edge is found depends on noise and on the sampling point. T
 comment says that the slicer never finds its lower edge, so the slicer now sits at +60 mV,
 whose trim reaches down to -80 mV. The case keeps code 14 with a residual of 0.34 mV (same
 command) and fails on the planted fault.
+
+Trim rejected at a rising step of the trim curve
+------------------------------------------------
+
+On the link cases of the extracted front end (commit 97ea098, ``python3 -m tests.logic``),
+trim_clipped_one_edge ends training with cause "trim rejected". offset_cal balances bit 2's
+even slicer at code 33 with a residual of -0.04 mV, and the acceptance test then reads the
+codes two above and two below it. On the typ trim curve of the extracted front end code +32
+trips 2.5 mV above code +31, so code 31 lies 0.67 mV below code 33 instead of at least 2.5 mV
+above it, and the slicer fails the test. The acceptance offsets k assume a curve that falls at
+every step, which the extracted trim bank no longer gives (model bench notes, Trim curve on the
+extracted front end). The RTL was not changed, and the case stands as a listed miss. The
+planted fault eye_centre_one_edge prints failures = 1 on this case, which the clean RTL now
+prints too.
 
 Shared build folder
 -------------------

@@ -185,7 +185,39 @@ admittance at 100 MHz. Behind the shunt-feedback tia that admittance is about G(
 the pad's own jwC, because the tia's input impedance rises as its loop gain falls, so the bench
 reads C less G tau. With G near 1/50 ohm, a tau of about 14 ps already cancels the pad, and the
 extracted wiring lowers the tia's loop bandwidth enough to turn the sum negative. The figure is
-an effective capacitance at low frequency and is no IBIS die capacitance. The views were not
-committed from that run, so views/ still holds the files of the schematic front end, and the
-bench needs a C_comp that separates the pad's capacitance from the termination (views_extracted
-in signoff/pending).
+an effective capacitance at low frequency and is no IBIS die capacitance.
+
+The bench now fits the admittance from 50 MHz to 4 GHz with the pad capacitance beside the
+tia's input branch (link model reference manual, Receiver C_comp). With a resistance and an
+inductance alone in the branch the fit missed by 5.6 % of |Y| at 4 GHz and gave 625 fF at typ.
+A conductance across the inductance brought the worst error to 0.09 %. In a hand run of the
+same deck carried on to 100 GHz at typ, the susceptance over 2 pi f reaches 388 fF at 20 GHz and
+397 to 399 fF from 40 GHz up, where the branch no longer matters, against the fitted 397.6 fF.
+The model bench of commit 97ea098 (``signoff sim -j 1 --out build/views_runs/CORNER
+signoff/tram_line.toml model --corner CORNER``, typ and slow together, then fast) fitted 397.6,
+389.8 and 408.6 fF at typ, min and max with a worst error of 0.09 %, and views/ and the link
+cases were written from it.
+
+Trim curve on the extracted front end
+-------------------------------------
+
+The same runs (model bench of commit 97ea098) give trim curves that do not fall at every step
+(trim_monotonic_errors 2, 16 and 1 at typ, slow and fast). Every one of them lies between two
+measured codes, so it is a step of the measured trip points and not of the interpolation.
+
+=========  =========  =========  =========
+Code       typ (mV)   slow (mV)  fast (mV)
+=========  =========  =========  =========
+-47        101.1      76.9       96.8
+-32        72.7       91.3       76.4
+-31        80.4       89.4       74.4
++31        -59.9      -91.1      -66.2
++32        -57.4      -64.4      -64.4
+=========  =========  =========  =========
+
+The single bit 32 moves the trip point less than bits 1 to 16 together (code 31) on both sides
+at typ and on the positive side at every corner. At slow code -47 also lies 14.3 mV below code
+-32, where the drawn slicer is known to decide slowly near its trip point (slicer notes, third
+attempt at slow). The cause in the trim bank's layout was not looked for, and nothing is fixed
+here. The logic's acceptance test assumes a falling curve, and trim_clipped_one_edge misses on
+it (logic notes, Trim rejected at a rising step of the trim curve).
