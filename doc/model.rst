@@ -225,14 +225,14 @@ relative error of Y. The bench fails, and writes no C_comp, when any of the foll
 
 * fewer than 8 points, a band narrower than 20 to 1, or a value that is zero or not finite
 * a worst error above 1 % of |Y|
-* a correlation of C with any branch parameter above 0.999, where the band can't tell the pad
-  from the branch
+* a correlation of C with any branch parameter above 0.999, taken from the fit's Jacobian,
+  where the band can't tell the pad from the branch
 * a C, R or L that is not positive, or a negative g_parallel
 
 The IBIS receiver keeps the termination in its I-V table and its frequency behaviour in the
 AMI receiver, so C_comp holds only C. The fitted values and the admittance are kept in
 ``ibis_CORNER.json`` (c_comp_rx_fit), and the bench prints them with the susceptance at
-100 MHz in its log. The driver's C_comp is still its susceptance at 100 MHz in high
+100 MHz in its log. The driver's C_comp is its susceptance over 2 pi f at 100 MHz in high
 impedance, where the pin is a plain capacitance.
 
 ``python3 -m model.views FOLDER`` assembles both files from the three corner runs in FOLDER
