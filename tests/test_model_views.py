@@ -18,7 +18,8 @@ def corner(vdd=1.2):
     ground = np.where(time > 3.05e-9, ground[np.searchsorted(time, 3.05e-9)] *
                       np.exp(-(time - 3.05e-9) / 40e-12), ground)
     vt = {"time": time, "ground": ground, "supply": vdd - 0.24 + ground, "rise_at": 0.53e-9, "fall_at": 3.03e-9}
-    return ibis.corner_tables("typ", vdd, 25, currents, vt, {"c_tx": 100e-15, "c_rx": 240e-15}, (0.598, 0.602))
+    return ibis.corner_tables("typ", vdd, 25, currents, vt, {"c_tx": 100e-15, "c_rx": 240e-15}, (0.598, 0.602),
+                              "schematic")
 
 
 def test_tables_hold_the_driver_resistance():
@@ -38,6 +39,17 @@ def test_ibis_of_three_corners_parses():
     text = ibis.write_ibis({"typ": corner(), "slow": corner(1.14), "fast": corner(1.26)}, "tram_line.ibs", "test")
     contents = ibis.check_ibis(text)
     assert set(contents["models"]) == {"tram_line_tx", "tram_line_rx"}
+
+
+def test_ibis_names_its_front_end_and_receiver_c_comp():
+    corners = {"typ": corner(), "slow": corner(1.14), "fast": corner(1.26)}
+    text = ibis.write_ibis(corners, "tram_line.ibs", "test")
+    assert "Simulated on the schematic." in text
+    receiver = text[text.index("[Model]  tram_line_rx"):]
+    assert receiver.splitlines()[4].split() == ["C_comp", "2.4e-13", "2.4e-13", "2.4e-13"]
+    corners["slow"]["front_end"] = "extracted front end"
+    with pytest.raises(ValueError, match="different front ends"):
+        ibis.write_ibis(corners, "tram_line.ibs", "test")
 
 
 def test_ibis_of_one_corner_parses():
