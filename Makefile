@@ -141,10 +141,12 @@ views: setup cells layout pex
 	done
 	$(PYTHON) -m model.views build/views
 
-# the logic bench's link parameters, from the last views run, and eye_centre's trim table from typ
+# the logic bench's link parameters, from the last views run, eye_centre's trim table from typ and
+# offset_cal's acceptance spans from every corner
 link-cases: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/link_cases.py build/views
 	$(PYTHON) scripts/eye_table.py
+	$(PYTHON) scripts/span_table.py
 
 # the AMI receiver built with g++ beside copies of both views, so build/views loads as it is;
 # its tests then load it through pyibis-ami

@@ -72,10 +72,12 @@ That code and the next are measured again over 512 words (4096 decisions) each, 
 code is kept when the two counts add up to fewer than 4096. This picks the code whose trip
 point lies nearer the idle level under any symmetric noise, and the longer count resolves a
 slicer whose level lies 0.1 mV from the middle of the two codes. The code is accepted when at least 461 of 512 decisions are high k codes above it and at most
-51 are high k codes below it. k depends on the code's magnitude (4 below 16, 3 below 32,
-2 above), so that k codes span at least 2.5 mV on the measured trim curves at every corner
-(3.0 mV at least on the curves in use). A non-zero k in the control register replaces the
-table. A search that ends at -63 or 63 means that the trip point lies beyond the trim range,
+51 are high k codes below it. k is the fewest codes that move the trip point at least 2.5 mV
+on the model's trim curve of every corner, taken for each code and each side from two tables
+in offset_cal (written by scripts/span_table.py from the link cases), and never fewer than 4
+below magnitude 16, 3 below 32 and 2 above. The two sides differ where the drawn bank's curve
+rises at a carry (code 32 trips above code 31 at typ). A non-zero k in the control register
+replaces both tables. A search that ends at -63 or 63 means that the trip point lies beyond the trim range,
 and a search that runs off either end counts as such only when the decisions at the end code
 are steady (at least 90 % high at -63, at most 10 % high at 63). Live data gives mixed
 decisions there, so a transmitter that still sends PRBS7 fails the acceptance test instead.
@@ -229,9 +231,7 @@ The datasheet (Training) divides the training time at slow by state, from the tr
 training_slow case.
 
 On the model's parameters of the extracted front end (model bench of commit 97ea098) the bench
-runs 15 cases. Thirteen pass, and two are listed misses in signoff/pending. transmit_offset
-misses by 0.09 mV (one slicer shifted 40.09 mV against 35 +- 5 mV). trim_clipped_one_edge ends
-with the trim rejected, because code +32 trips above code +31 on the typ trim curve, where the
-acceptance test expects two codes to span at least 2.5 mV.
+runs 15 cases. Fourteen pass, and transmit_offset is a listed miss in signoff/pending by
+0.09 mV (one slicer shifted 40.09 mV against 35 +- 5 mV).
 
 .. image:: plots/training.png

@@ -50,14 +50,26 @@ module offset_cal
   logic [COUNT_WIDTH-1:0] ones_lower [SLICERS];
   logic [SLICERS-1:0] end_hit, above_ok, below_ok;
 
-  // acceptance span in codes by trim magnitude, at least 2.5 mV on the measured curves
-  function automatic logic signed [7:0] span(input logic signed [7:0] centre, input logic [3:0] override);
-    logic [7:0] magnitude;
-    magnitude = centre[7] ? -centre : centre;
+  // Acceptance span in codes above and below each code, the fewest codes that move the trip
+  // point 2.5 mV on the model's trim curves. The drawn bank does not fall at every code (code 32
+  // trips above code 31 at typ), so the two sides differ. The tables are written by
+  // scripts/span_table.py from tests/cases/link_*.json (make link-cases).
+  function automatic logic signed [7:0] span(input logic signed [7:0] centre, input logic [3:0] override,
+                                             input logic upward);
+    logic [2:0] above_value [127];
+    logic [2:0] below_value [127];
+    above_value = '{
+      3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 7, 6, 4, 6, 6,
+      3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4,
+      4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 4, 4, 2,
+      2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 7, 7};
+    below_value = '{
+      7, 7, 7, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 5, 6, 7, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2,
+      7, 7, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4,
+      4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 4,
+      4, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2};
     if (override != 0) return $signed({4'd0, override});
-    if (magnitude < 16) return 8'sd4;
-    if (magnitude < 32) return 8'sd3;
-    return 8'sd2;
+    return $signed({5'd0, upward ? above_value[int'(centre) + 63] : below_value[int'(centre) + 63]});
   endfunction
 
   function automatic logic signed [7:0] clip(input logic signed [8:0] value);
@@ -80,8 +92,8 @@ module offset_cal
         PHASE_SEARCH: trial[s] = $signed({1'b0, search[s] | (7'd1 << search_bit)}) - 8'sd64;
         PHASE_LOWER:  trial[s] = clip(9'(code[s]));
         PHASE_UPPER:  trial[s] = clip(9'(code[s]) + 9'sd1);
-        PHASE_ABOVE:  trial[s] = clip(9'(code[s]) + 9'(span(code[s], k_override)));
-        PHASE_BELOW:  trial[s] = clip(9'(code[s]) - 9'(span(code[s], k_override)));
+        PHASE_ABOVE:  trial[s] = clip(9'(code[s]) + 9'(span(code[s], k_override, 1'b1)));
+        PHASE_BELOW:  trial[s] = clip(9'(code[s]) - 9'(span(code[s], k_override, 1'b0)));
         default:      trial[s] = code[s];
       endcase
     end

@@ -225,8 +225,9 @@ On the link cases of the extracted front end (model bench of commit 97ea098 at e
 ``make link-cases``, which also rewrote eye_centre's table), ``python3 -m tests.logic`` gave
 transmit_offset shifts of 36.64 mV mean, 33.34 mV minimum and 40.09 mV maximum, so it misses by
 0.09 mV. The worst offset_cal_noise residual is 1.06 mV, and training takes 81.85, 82.39 and
-81.94 us at typ, slow and fast in the model bench. trim_clipped_one_edge now misses as well
-(section "Trim rejected at a rising step of the trim curve" below). The other 13 cases pass.
+81.94 us at typ, slow and fast in the model bench. trim_clipped_one_edge missed as well until
+offset_cal's spans followed the measured curves (section "Trim rejected at a rising step of the
+trim curve" below).
 
 Bench: trim_clipped_one_edge near its reach
 -------------------------------------------
@@ -244,15 +245,26 @@ Trim rejected at a rising step of the trim curve
 ------------------------------------------------
 
 On the link cases of the extracted front end (commit 97ea098, ``python3 -m tests.logic``),
-trim_clipped_one_edge ends training with cause "trim rejected". offset_cal balances bit 2's
-even slicer at code 33 with a residual of -0.04 mV, and the acceptance test then reads the
-codes two above and two below it. On the typ trim curve of the extracted front end code +32
-trips 2.5 mV above code +31, so code 31 lies 0.67 mV below code 33 instead of at least 2.5 mV
-above it, and the slicer fails the test. The acceptance offsets k assume a curve that falls at
-every step, which the extracted trim bank no longer gives (model bench notes, Trim curve on the
-extracted front end). The RTL was not changed, and the case stands as a listed miss. The
-planted fault eye_centre_one_edge prints failures = 1 on this case, which the clean RTL now
-prints too.
+trim_clipped_one_edge ended training with cause "trim rejected". offset_cal balanced bit 2's
+even slicer at code 33 with a residual of -0.04 mV, and the acceptance test then read the codes
+two above and two below it. On the typ trim curve of the extracted front end code +32 trips
+2.5 mV above code +31, so code 31 lies 0.67 mV below code 33 instead of at least 2.5 mV above
+it, and the slicer failed the test. The acceptance spans (4, 3 and 2 codes by magnitude) had
+been chosen on the schematic's curves, which fall at every step, and on the extracted curves
+they also give less than 2.5 mV from code -63 to -47 at typ and fast. The planted fault
+eye_centre_one_edge then printed the same failures = 1 as the clean RTL, so nothing told them
+apart.
+
+offset_cal now takes its span above and below each code from two tables that
+scripts/span_table.py writes from the three link cases (``make link-cases``). Each entry is the
+fewest codes that move the trip point 2.5 mV on every corner's curve, never fewer than the
+earlier spans and at most seven, with a corner left out at a code where its curve finds no such
+span (the slow curve rises over up to fifteen codes where the drawn slicer leaves decisions near
+its trip point unfinished). The span below code 33 is now four codes. With it
+trim_clipped_one_edge passes (code 33 kept, residual -0.04 mV) and fails on the planted fault
+(code 15, residual 29.57 mV), and the other cases print the same figures as before
+(``python3 -m tests.logic`` on a copy with the tables, clean and with the fault's patch; 473 CPU
+s each).
 
 Shared build folder
 -------------------

@@ -68,7 +68,7 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 | TIA bandwidth behind the line (GHz) | 1.69 | 1.34 | 2.09 | at least 2 | tia bench, schematic |
 | channel loss at 1 GHz into the far pad alone (dB) | 3.34 |  |  | at least 3.0 at typ | channel model |
 | coupling to both neighbours (%) | 50 |  |  | at least 45 | channel model |
-| logic bench: failed cases of 15, Icarus reset test included | 2 |  |  | 0 | cocotb on the model's link parameters of the extracted front end; two listed misses (transmit_offset, trim_clipped_one_edge) |
+| logic bench: failed cases of 15, Icarus reset test included | 1 |  |  | 0 | cocotb on the model's link parameters of the extracted front end; one listed miss (transmit_offset) |
 | front end DRC errors and LVS | 0, match |  |  | 0, match | signoff/rx_frontend.toml on the drawn block |
 | front end area (um2) and extracted wiring (fF) | 20842, 1143 |  |  |  | signoff/rx_frontend.toml, extracted |
 | logic through the OpenROAD flow: worst setup slack over slow and fast (ns) | -5.22 |  |  | no violation, no negative slack | `make flow` (flow/run.sh), stopped in the repair after the clock tree, not routed (doc/datasheet.rst) |
