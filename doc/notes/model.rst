@@ -218,6 +218,9 @@ Code       typ (mV)   slow (mV)  fast (mV)
 The single bit 32 moves the trip point less than bits 1 to 16 together (code 31) on both sides
 at typ and on the positive side at every corner. At slow code -47 also lies 14.3 mV below code
 -32, where the drawn slicer is known to decide slowly near its trip point (slicer notes, third
-attempt at slow). The cause in the trim bank's layout was not looked for, and nothing is fixed
-here. The logic's acceptance test assumes a falling curve, and trim_clipped_one_edge misses on
-it (logic notes, Trim rejected at a rising step of the trim curve).
+attempt at slow). The bank's weights were chosen on the schematic, where a larger group weighs
+more than its count of units: bit 5 holds 28.5 units against 29.7 in bits 0 to 4 together
+(slicer notes). On the extracted block that choice leaves code 32 short of code 31. Weights
+chosen again on the extracted cell would remove the rising steps, and that was not done. The
+logic's acceptance test had assumed a falling curve, and it now takes its spans from the
+measured curves (logic notes, Trim rejected at a rising step of the trim curve).
