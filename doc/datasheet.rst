@@ -130,7 +130,7 @@ the shared sel[4:0].
    * - tx_mode_ack
      - 1
      - in
-     - clk_125
+     - asynchronous
      - acknowledge from the sideband
    * - reg_en, reg_we
      - 1 each
@@ -168,9 +168,8 @@ the shared sel[4:0].
      - clk_125, ref_clk
      - cause code of the fault
 
-tram_rx holds no synchroniser on tx_mode_ack, and several flops of train_seq read it in the
-same cycle. The sideband must therefore deliver tx_mode_ack synchronous to clk_125, or through
-a synchroniser of its own. The rx_bits inputs must be held against the clk_250 edge at each bit
+tx_mode_ack passes a two-flop synchroniser on clk_125 before train_seq reads it, so the
+sideband may deliver it from any clock. The rx_bits inputs must be held against the clk_250 edge at each bit
 (see Deserialiser and word clock).
 
 fault and cause are also driven from ref_clk when clk_125 stops. The register port runs on
@@ -223,9 +222,10 @@ Transmit logic
      - clk
      - high while a mode other than MODE_USER is applied
 
-tram_tx registers tx_mode once and applies it on the next clock, so tx_word, tx_oe and
-tx_mode_ack follow a change of tx_mode two transmit word clocks later. tx_mode has no
-synchroniser either and must arrive synchronous to clk.
+tx_mode passes a two-flop synchroniser on clk, and a new mode is applied only once two
+successive synchronised samples agree, so a skew between its two bits never applies a third
+mode. tx_word, tx_oe and tx_mode_ack follow a change of tx_mode five transmit word clocks
+later.
 
 .. list-table:: tx_mode
    :header-rows: 1
@@ -1389,7 +1389,7 @@ Uncertainty is 0.10 ns for setup and 0.05 ns for hold. Once the clock tree is bu
 port budget counts from a register clock pin of its clock, because the registers sit on the
 spine tap at which the deserialiser timing is given (flow/post_cts.tcl reads the SDC again and
 then repairs timing). rst_n is a false path, since each domain releases it through its own
-reset_sync.
+reset_sync, and so is tx_mode_ack, which enters through its synchroniser.
 
 .. list-table:: Port budgets
    :header-rows: 1
@@ -1402,7 +1402,7 @@ reset_sync.
      - clk_250
      - 0.1
      - 1.0
-   * - reg_en, reg_we, reg_addr, reg_wdata, tx_mode_ack inputs
+   * - reg_en, reg_we, reg_addr, reg_wdata inputs
      - clk_125
      - 0.0
      - 1.6

@@ -23,7 +23,11 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan
-export CORE_UTILIZATION ?= 45
+# The core is given rather than taken from a utilisation, because the floorplan would size it on
+# the netlist with abc's buffers, which are removed only after it. The mapped cells without
+# them take about 0.8 mm2, about half of this core.
+export DIE_AREA ?= 0 0 1280 1280
+export CORE_AREA ?= 20 20 1260 1260
 export PLACE_DENSITY ?= 0.60
 # repair after placement closes the timing, and timing-driven placement would double its time
 export GPL_TIMING_DRIVEN = 0

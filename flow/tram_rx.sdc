@@ -39,8 +39,8 @@ set rx_inputs [get_ports rx_bits*]
 set_input_delay {*}[port_clock clk_250] -max 1.0 $rx_inputs
 set_input_delay {*}[port_clock clk_250] -min 0.1 $rx_inputs
 
-# register port and sideband acknowledge
-set word_inputs [get_ports {reg_en reg_we reg_addr* reg_wdata* tx_mode_ack}]
+# register port
+set word_inputs [get_ports {reg_en reg_we reg_addr* reg_wdata*}]
 set_input_delay {*}[port_clock clk_125] -max 1.6 $word_inputs
 set_input_delay {*}[port_clock clk_125] -min 0.0 $word_inputs
 
@@ -51,3 +51,7 @@ set_output_delay {*}[port_clock clk_125] -min 0.0 [all_outputs]
 # the reset is asynchronous and every domain releases it through its own reset_sync
 set_input_delay -clock clk_125 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
+
+# the sideband acknowledge enters through a two-flop synchroniser
+set_input_delay -clock clk_125 0.0 [get_ports tx_mode_ack]
+set_false_path -from [get_ports tx_mode_ack]

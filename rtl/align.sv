@@ -26,7 +26,8 @@ module align
   logic [4:0] count [BITS];
   logic [4:0] spread;
   logic [8*BITS-1:0] slip_fields;
-  logic last_word;
+  logic last_word, spread_ready;
+  logic [4:0] spread_now;
 
   assign last_word = timer == SETTLE + MATCHES - 1;
   assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
@@ -40,7 +41,7 @@ module align
     assign slip_fields[8*b +: 8] = {3'b000, count[b]};
   end
 
-  assign spread = 5'(spread_of(slip_fields, BITS));
+  assign spread_now = 5'(spread_of(slip_fields, BITS));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -51,6 +52,8 @@ module align
       missed <= '0;
       no_boundary <= 1'b0;
       spread_fail <= 1'b0;
+      spread <= '0;
+      spread_ready <= 1'b0;
       for (int b = 0; b < BITS; b++) count[b] <= '0;
     end else if (clear) begin
       phase <= PHASE_IDLE;
@@ -65,8 +68,10 @@ module align
       missed <= '0;
       no_boundary <= 1'b0;
       spread_fail <= 1'b0;
+      spread_ready <= 1'b0;
       for (int b = 0; b < BITS; b++) count[b] <= '0;
     end else begin
+      spread <= spread_now;
       case (phase)
         // every unlocked gearbox slips one bit a round
         PHASE_SEARCH: begin
@@ -84,12 +89,15 @@ module align
           end
         end
 
-        // a boundary that wrapped belongs to the next word, one word later
+        // spread is registered, so each of the two steps below waits a word clock after the
+        // counts change
         PHASE_SPREAD: begin
-          if (locked != '1) begin
+          spread_ready <= !spread_ready;
+          if (spread_ready && locked != '1) begin
             no_boundary <= 1'b1;
             phase <= PHASE_DONE;
-          end else begin
+          end else if (spread_ready) begin
+            // a boundary that wrapped belongs to the next word, one word later
             if (spread > 5'd8)
               for (int b = 0; b < BITS; b++)
                 if (count[b] < 5'd8) count[b] <= count[b] + 5'd16;
@@ -98,8 +106,11 @@ module align
         end
 
         PHASE_CHECK: begin
-          if (spread > 5'd8) spread_fail <= 1'b1;
-          phase <= PHASE_DONE;
+          spread_ready <= !spread_ready;
+          if (spread_ready) begin
+            if (spread > 5'd8) spread_fail <= 1'b1;
+            phase <= PHASE_DONE;
+          end
         end
 
         default: ;

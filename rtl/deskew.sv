@@ -19,8 +19,16 @@ module deskew
 );
 
   typedef enum logic [2:0] {
-    PHASE_IDLE, PHASE_HOME, PHASE_WALK, PHASE_CHOOSE, PHASE_PLACE, PHASE_MOVE, PHASE_DONE
+    PHASE_IDLE, PHASE_HOME, PHASE_WALK, PHASE_CHOOSE, PHASE_EARLIEST, PHASE_PLACE, PHASE_MOVE,
+    PHASE_DONE
   } phase_t;
+
+  // steps of one candidate: reference, two windows of every bit a step, spread in two, comparison
+  localparam int GROUPS = BITS / 4;
+  localparam int PAIRS = (WINDOWS + 1) / 2;
+  localparam int STEP_GROUPS = PAIRS + 1;
+  localparam int STEP_SPREAD = PAIRS + 2;
+  localparam int STEP_COMPARE = PAIRS + 3;
 
   phase_t phase;
   logic [7:0] code;
@@ -34,17 +42,23 @@ module deskew
 
   logic [$clog2(BITS)-1:0] candidate_bit;
   logic [$clog2(WINDOWS)-1:0] candidate_window;
-  logic second_cycle, candidate_valid;
+  logic candidate_valid;
+  logic [$clog2(STEP_COMPARE + 1)-1:0] step;
+  logic [$clog2(2 * PAIRS)-1:0] window;
+  logic [8:0] pair_key [BITS];
+  logic [7:0] pair_centre [BITS];
   logic [7:0] reference;
   logic [7:0] nearest [BITS];
+  logic [8:0] nearest_key [BITS];
   logic [7:0] chosen [BITS];
-  logic [7:0] best_spread;
+  logic [7:0] best_spread, first_centre;
+  logic [7:0] group_lowest [GROUPS];
+  logic [7:0] group_highest [GROUPS];
   logic [4:0] target;
   logic [1:0] move_timer;
   logic [3:0] final_fine [BITS];
   logic [7:0] spread;
   logic [BITS-1:0] empty;
-  logic [8*BITS-1:0] nearest_flat, chosen_flat;
 
   assign counting = timer >= SETTLE;
   assign last_word = timer == SETTLE + CHECK - 1;
@@ -52,59 +66,45 @@ module deskew
   assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
   assign done = phase == PHASE_DONE;
 
-  // window centre of each bit nearest the candidate
-  assign reference = centre[candidate_bit][candidate_window];
   assign candidate_valid = candidate_window < windows[candidate_bit];
+  assign window = $bits(window)'(2 * (step - 1'b1));
 
   always_comb begin
     for (int b = 0; b < BITS; b++)
       fine[4*b +: 4] = (phase == PHASE_WALK) ? {1'b0, code[2:0]} : final_fine[b];
   end
 
-  // Icarus takes no unpacked array arguments, so the arrays are passed flat
-  for (genvar b = 0; b < BITS; b++) begin : flat
+  for (genvar b = 0; b < BITS; b++) begin : window_count
     assign empty[b] = windows[b] == 0;
-    assign nearest_flat[8*b +: 8] = nearest[b];
-    assign chosen_flat[8*b +: 8] = chosen[b];
   end
 
-  // both searches compare in pairs, so that each path is a few comparisons deep
-  function automatic logic [7:0] earliest(input logic [8*BITS-1:0] centres);
-    logic [7:0] first [16];
-    for (int b = 0; b < 16; b++) first[b] = b < BITS ? centres[8*b +: 8] : 8'hFF;
-    for (int width = 8; width > 0; width = width / 2)
-      for (int b = 0; b < width; b++)
-        first[b] = first[2*b + 1] < first[2*b] ? first[2*b + 1] : first[2*b];
-    return first[0];
+  function automatic logic [7:0] lower(input logic [7:0] a, input logic [7:0] b);
+    return b < a ? b : a;
   endfunction
 
-  // slot 0 stands for the first window at a distance of 255, and a tie keeps the lower slot,
-  // so the first window wins among equals as in a search from window 0 up
-  function automatic logic [7:0] nearest_centre(input int b);
-    logic [8:0] key [8];
-    logic [7:0] found [8];
-    logic [7:0] distance;
-    key[0] = 9'h0FF;
-    found[0] = centre[b][0];
-    for (int w = 0; w < 7; w++) begin
-      key[w + 1] = 9'h1FF;
-      found[w + 1] = '0;
-    end
-    for (int w = 0; w < WINDOWS; w++) begin
-      distance = centre[b][w] > reference ? centre[b][w] - reference : reference - centre[b][w];
-      key[w + 1] = w < windows[b] ? {1'b0, distance} : 9'h1FF;
-      found[w + 1] = centre[b][w];
-    end
-    for (int width = 4; width > 0; width = width / 2) begin
-      for (int s = 0; s < width; s++) begin
-        found[s] = key[2*s + 1] < key[2*s] ? found[2*s + 1] : found[2*s];
-        key[s] = key[2*s + 1] < key[2*s] ? key[2*s + 1] : key[2*s];
+  function automatic logic [7:0] higher(input logic [7:0] a, input logic [7:0] b);
+    return b > a ? b : a;
+  endfunction
+
+  function automatic logic [8:0] distance_key(input int b, input logic [$bits(window)-1:0] w);
+    logic [7:0] value;
+    value = w < WINDOWS ? centre[b][w] : '0;
+    if (w >= windows[b]) return 9'h1FF;
+    return {1'b0, value > reference ? value - reference : reference - value};
+  endfunction
+
+  // nearer of the two windows of this step, the first of them on a tie
+  always_comb begin
+    for (int b = 0; b < BITS; b++) begin
+      if (distance_key(b, window + 1'b1) < distance_key(b, window)) begin
+        pair_key[b] = distance_key(b, window + 1'b1);
+        pair_centre[b] = centre[b][window + 1'b1];
+      end else begin
+        pair_key[b] = distance_key(b, window);
+        pair_centre[b] = centre[b][window];
       end
     end
-    return found[0];
-  endfunction
-
-  assign spread = spread_of(nearest_flat, BITS);
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -117,7 +117,14 @@ module deskew
       open <= '0;
       candidate_bit <= '0;
       candidate_window <= '0;
-      second_cycle <= 1'b0;
+      step <= '0;
+      reference <= '0;
+      spread <= '0;
+      first_centre <= '0;
+      for (int g = 0; g < GROUPS; g++) begin
+        group_lowest[g] <= '0;
+        group_highest[g] <= '0;
+      end
       best_spread <= 8'hFF;
       move_timer <= '0;
       target <= '0;
@@ -128,6 +135,7 @@ module deskew
         final_fine[b] <= '0;
         windows[b] <= '0;
         nearest[b] <= '0;
+        nearest_key[b] <= '0;
         chosen[b] <= '0;
         for (int w = 0; w < WINDOWS; w++) centre[b][w] <= '0;
       end
@@ -174,7 +182,7 @@ module deskew
               phase <= PHASE_CHOOSE;
               candidate_bit <= '0;
               candidate_window <= '0;
-              second_cycle <= 1'b0;
+              step <= '0;
             end else begin
               code <= code + 1'b1;
               coarse <= 5'((code + 1'b1) >> 3);
@@ -182,37 +190,79 @@ module deskew
           end
         end
 
+        // One candidate takes PAIRS + 4 word clocks, so that the reference, each bit's nearest
+        // centre and their spread each come from a register.
         PHASE_CHOOSE: begin
-          if (!second_cycle && candidate_bit == 0 && candidate_window == 0 && |empty) begin
-            no_window <= 1'b1;
-            phase <= PHASE_DONE;
-          end else begin
-            second_cycle <= !second_cycle && candidate_valid;
-            if (!second_cycle && candidate_valid) begin
-              for (int b = 0; b < BITS; b++) nearest[b] <= nearest_centre(b);
+          if (step == 0) begin
+            if (candidate_bit == 0 && candidate_window == 0 && |empty) begin
+              no_window <= 1'b1;
+              phase <= PHASE_DONE;
+            end else if (candidate_valid) begin
+              reference <= centre[candidate_bit][candidate_window];
+              step <= 1;
+              // a tie keeps the earlier window, and the first window stands at a distance of 255
+              for (int b = 0; b < BITS; b++) begin
+                nearest[b] <= centre[b][0];
+                nearest_key[b] <= 9'h0FF;
+              end
             end else begin
-              if (second_cycle && spread < best_spread) begin
-                best_spread <= spread;
-                for (int b = 0; b < BITS; b++) chosen[b] <= nearest[b];
+              step <= STEP_COMPARE;
+            end
+          end else if (step <= PAIRS) begin
+            step <= step + 1'b1;
+            for (int b = 0; b < BITS; b++) begin
+              if (pair_key[b] < nearest_key[b]) begin
+                nearest[b] <= pair_centre[b];
+                nearest_key[b] <= pair_key[b];
               end
-              if (candidate_window == WINDOWS - 1) begin
-                candidate_window <= '0;
-                if (candidate_bit == BITS - 1) phase <= PHASE_PLACE;
-                candidate_bit <= candidate_bit + 1'b1;
-              end else begin
-                candidate_window <= candidate_window + 1'b1;
+            end
+          end else if (step == STEP_GROUPS) begin
+            step <= STEP_SPREAD;
+            for (int g = 0; g < GROUPS; g++) begin
+              group_lowest[g] <= lower(lower(nearest[4*g], nearest[4*g+1]),
+                                       lower(nearest[4*g+2], nearest[4*g+3]));
+              group_highest[g] <= higher(higher(nearest[4*g], nearest[4*g+1]),
+                                         higher(nearest[4*g+2], nearest[4*g+3]));
+            end
+          end else if (step == STEP_SPREAD) begin
+            step <= STEP_COMPARE;
+            spread <= higher(higher(group_highest[0], group_highest[1]),
+                             higher(group_highest[2], group_highest[3]))
+                    - lower(lower(group_lowest[0], group_lowest[1]),
+                            lower(group_lowest[2], group_lowest[3]));
+          end else begin
+            step <= '0;
+            if (candidate_valid && spread < best_spread) begin
+              best_spread <= spread;
+              for (int b = 0; b < BITS; b++) chosen[b] <= nearest[b];
+            end
+            if (candidate_window == WINDOWS - 1) begin
+              candidate_window <= '0;
+              if (candidate_bit == BITS - 1) begin
+                phase <= PHASE_EARLIEST;
+                first_centre <= 8'hFF;
               end
+              candidate_bit <= candidate_bit + 1'b1;
+            end else begin
+              candidate_window <= candidate_window + 1'b1;
             end
           end
         end
 
+        // earliest chosen centre, one bit a word clock
+        PHASE_EARLIEST: begin
+          first_centre <= lower(first_centre, chosen[candidate_bit]);
+          candidate_bit <= candidate_bit + 1'b1;
+          if (candidate_bit == BITS - 1) phase <= PHASE_PLACE;
+        end
+
         // shared coarse code below the earliest centre, fine codes 0 to 15 above it
         PHASE_PLACE: begin
-          target <= 5'(earliest(chosen_flat) >> 3);
+          target <= 5'(first_centre >> 3);
           phase <= PHASE_MOVE;
           for (int b = 0; b < BITS; b++) begin
-            final_fine[b] <= 4'(chosen[b] - (earliest(chosen_flat) & 8'hF8));
-            if (chosen[b] - (earliest(chosen_flat) & 8'hF8) > 15) begin
+            final_fine[b] <= 4'(chosen[b] - (first_centre & 8'hF8));
+            if (chosen[b] - (first_centre & 8'hF8) > 15) begin
               spread_fail <= 1'b1;
               phase <= PHASE_DONE;
             end

@@ -29,23 +29,28 @@ module eye_centre
   logic [$clog2(SETTLE + CHECK + 1)-1:0] timer;
   logic last_word, counting;
   logic [BITS-1:0] failing, failed;
-  logic signed [7:0] scan_code;
-  logic signed [10:0] scan_level, upper_level, lower_level;
+  logic signed [7:0] table_code, scan_code_held;
+  logic signed [10:0] table_level, scan_level;
   logic signed [12:0] edge_sum;
-  logic [$clog2(SLICERS)-1:0] target_index;
-  logic target_failing;
+  logic [$clog2(BITS)-1:0] target_index;
+  logic [$clog2(SLICERS)-1:0] target_slicer;
+  logic [2:0] target_step;
+  logic scan_primed, scan_odd;
+  logic [12:0] scan_distance [BITS];
+  logic [BITS-1:0] scan_better;
 
   logic signed [7:0] base [SLICERS];
-  logic signed [7:0] good [SLICERS];
-  logic signed [7:0] bad [SLICERS];
+  // one group of slicers is searched at a time, so the search codes are kept for one group
+  logic signed [7:0] good [BITS];
+  logic signed [7:0] bad [BITS];
   logic signed [7:0] trial [SLICERS];
   logic signed [7:0] upper [SLICERS];
   logic signed [7:0] lower [SLICERS];
   logic signed [7:0] upper_fail [SLICERS];
   logic signed [7:0] lower_fail [SLICERS];
   logic signed [7:0] result [SLICERS];
-  logic signed [12:0] target [SLICERS];
-  logic [12:0] best_distance [SLICERS];
+  logic signed [12:0] target [BITS];
+  logic [12:0] best_distance [BITS];
   logic [SLICERS-1:0] upper_found, lower_found;
 
   // fall of the trip point in 0.25 mV by code, on the model's typical trim curve. The two sides of
@@ -71,9 +76,8 @@ module eye_centre
     return 8'(total >>> 1);
   endfunction
 
-  assign scan_level = level(scan_code);
-  assign upper_level = level(target_failing ? upper_fail[target_index] : upper[target_index]);
-  assign lower_level = level(target_failing ? lower_fail[target_index] : lower[target_index]);
+  assign table_level = level(table_code);
+  assign target_slicer = {target_index, scan_odd};
 
   assign counting = timer >= SETTLE;
   assign last_word = timer == SETTLE + CHECK - 1;
@@ -92,13 +96,22 @@ module eye_centre
   always_comb begin
     for (int s = 0; s < SLICERS; s++) begin
       if (phase == PHASE_SEARCH && (s % 2 == 1) == odd_group)
-        trial[s] = step == 0 ? (downward ? -8'sd63 : 8'sd63) : middle(good[s], bad[s]);
+        trial[s] = step == 0 ? (downward ? -8'sd63 : 8'sd63) : middle(good[s/2], bad[s/2]);
       else
         trial[s] = result[s];
     end
     for (int b = 0; b < BITS; b++) begin
       trim_even[7*b +: 7] = to_trim(trial[2*b]);
       trim_odd[7*b +: 7] = to_trim(trial[2*b+1]);
+    end
+  end
+
+  // a trim moves only when both edges of its error-free range were found
+  always_comb begin
+    for (int b = 0; b < BITS; b++) begin
+      scan_distance[b] = distance(4 * scan_level, target[b]);
+      scan_better[b] = upper_found[2*b + scan_odd] && lower_found[2*b + scan_odd]
+                       && scan_distance[b] < best_distance[b];
     end
   end
 
@@ -110,23 +123,29 @@ module eye_centre
       step <= '0;
       timer <= '0;
       failing <= '0;
-      scan_code <= '0;
+      table_code <= '0;
+      scan_code_held <= '0;
+      scan_level <= '0;
+      scan_primed <= 1'b0;
+      scan_odd <= 1'b0;
       target_index <= '0;
-      target_failing <= 1'b0;
+      target_step <= '0;
       edge_sum <= '0;
       upper_found <= '0;
       lower_found <= '0;
       moved <= '0;
+      for (int b = 0; b < BITS; b++) begin
+        good[b] <= '0;
+        bad[b] <= '0;
+        target[b] <= '0;
+        best_distance[b] <= '1;
+      end
       for (int s = 0; s < SLICERS; s++) begin
-        good[s] <= '0;
-        bad[s] <= '0;
         upper[s] <= '0;
         lower[s] <= '0;
         upper_fail[s] <= '0;
         lower_fail[s] <= '0;
         result[s] <= '0;
-        target[s] <= '0;
-        best_distance[s] <= '1;
       end
     end else if (start) begin
       phase <= PHASE_SEARCH;
@@ -138,10 +157,10 @@ module eye_centre
       upper_found <= '0;
       lower_found <= '0;
       moved <= '0;
-      for (int s = 0; s < SLICERS; s++) begin
-        result[s] <= base[s];
-        good[s] <= base[s];
-        bad[s] <= 8'sd63;
+      for (int s = 0; s < SLICERS; s++) result[s] <= base[s];
+      for (int b = 0; b < BITS; b++) begin
+        good[b] <= base[2*b];
+        bad[b] <= 8'sd63;
       end
     end else begin
       case (phase)
@@ -159,18 +178,19 @@ module eye_centre
                 end else if (step == STEPS - 1) begin
                   // last passing code and the failing code next to it
                   if (downward) begin
-                    lower[s] <= failed[s/2] ? good[s] : middle(good[s], bad[s]);
-                    lower_fail[s] <= failed[s/2] ? middle(good[s], bad[s]) : bad[s];
+                    lower[s] <= failed[s/2] ? good[s/2] : middle(good[s/2], bad[s/2]);
+                    lower_fail[s] <= failed[s/2] ? middle(good[s/2], bad[s/2]) : bad[s/2];
                   end else begin
-                    upper[s] <= failed[s/2] ? good[s] : middle(good[s], bad[s]);
-                    upper_fail[s] <= failed[s/2] ? middle(good[s], bad[s]) : bad[s];
+                    upper[s] <= failed[s/2] ? good[s/2] : middle(good[s/2], bad[s/2]);
+                    upper_fail[s] <= failed[s/2] ? middle(good[s/2], bad[s/2]) : bad[s/2];
                   end
-                  good[s] <= base[s];
-                  bad[s] <= downward ? 8'sd63 : -8'sd63;
+                  // the next search starts from the base code of the slicer it tests
+                  good[s/2] <= downward ? base[s ^ 1] : base[s];
+                  bad[s/2] <= downward ? 8'sd63 : -8'sd63;
                 end else if (failed[s/2]) begin
-                  bad[s] <= middle(good[s], bad[s]);
+                  bad[s/2] <= middle(good[s/2], bad[s/2]);
                 end else begin
-                  good[s] <= middle(good[s], bad[s]);
+                  good[s/2] <= middle(good[s/2], bad[s/2]);
                 end
               end
             end
@@ -180,41 +200,69 @@ module eye_centre
               if (downward && odd_group) begin
                 phase <= PHASE_TARGET;
                 target_index <= '0;
-                target_failing <= 1'b0;
+                target_step <= '0;
+                scan_odd <= 1'b0;
               end
             end
           end
         end
 
         // Each edge lies between its last passing code and the failing one next to it, a step
-        // of up to 6 mV near code 0, so the target sums all four levels. Two word clocks a
-        // slicer let one pair of tables serve all 32.
+        // of up to 6 mV near code 0, so the target sums all four levels. One table serves the
+        // four codes of every slicer in turn and then the scan, behind a register each time.
         PHASE_TARGET: begin
-          target_failing <= !target_failing;
-          if (!target_failing) begin
-            edge_sum <= 13'(upper_level) + 13'(lower_level);
-          end else begin
-            target[target_index] <= edge_sum + 13'(upper_level) + 13'(lower_level);
-            best_distance[target_index] <= '1;
-            target_index <= target_index + 1'b1;
-            if (target_index == SLICERS - 1) begin
-              scan_code <= -8'sd63;
-              phase <= PHASE_SCAN;
+          target_step <= target_step == 3'd4 ? 3'd0 : target_step + 1'b1;
+          case (target_step)
+            3'd0: table_code <= upper[target_slicer];
+            3'd1: begin
+              edge_sum <= 13'(table_level);
+              table_code <= lower[target_slicer];
             end
-          end
+            3'd2: begin
+              edge_sum <= edge_sum + 13'(table_level);
+              table_code <= upper_fail[target_slicer];
+            end
+            3'd3: begin
+              edge_sum <= edge_sum + 13'(table_level);
+              table_code <= lower_fail[target_slicer];
+            end
+            default: begin
+              target[target_index] <= edge_sum + 13'(table_level);
+              best_distance[target_index] <= '1;
+              target_index <= target_index + 1'b1;
+              if (target_index == BITS - 1) begin
+                table_code <= -8'sd63;
+                scan_primed <= 1'b0;
+                phase <= PHASE_SCAN;
+              end
+            end
+          endcase
         end
 
-        // a trim moves only when both edges of its error-free range were found
+        // The level of each code is registered, so every comparison runs one word clock behind
+        // the code under scan. The even slicers take their targets and their scan first and the
+        // odd ones after, so that sixteen targets and distance units serve all 32 slicers.
         PHASE_SCAN: begin
-          scan_code <= scan_code + 8'sd1;
-          for (int s = 0; s < SLICERS; s++) begin
-            if (upper_found[s] && lower_found[s] && distance(4 * scan_level, target[s]) < best_distance[s]) begin
-              best_distance[s] <= distance(4 * scan_level, target[s]);
-              result[s] <= scan_code;
-              moved[s] <= scan_code != base[s];
+          if (table_code != 8'sd63) table_code <= table_code + 8'sd1;
+          scan_code_held <= table_code;
+          scan_level <= table_level;
+          scan_primed <= 1'b1;
+          if (scan_primed) begin
+            for (int s = 0; s < SLICERS; s++) begin
+              if ((s % 2 == 1) == scan_odd && scan_better[s/2]) begin
+                best_distance[s/2] <= scan_distance[s/2];
+                result[s] <= scan_code_held;
+                moved[s] <= scan_code_held != base[s];
+              end
+            end
+            if (scan_code_held == 8'sd63) begin
+              scan_odd <= 1'b1;
+              target_index <= '0;
+              target_step <= '0;
+              if (scan_odd) phase <= PHASE_DONE;
+              else phase <= PHASE_TARGET;
             end
           end
-          if (scan_code == 8'sd63) phase <= PHASE_DONE;
         end
 
         default: ;
@@ -223,7 +271,9 @@ module eye_centre
   end
 
   function automatic logic [12:0] distance(input logic signed [12:0] a, input logic signed [12:0] b);
-    return a > b ? 13'(a - b) : 13'(b - a);
+    logic signed [13:0] difference;
+    difference = 14'(a) - 14'(b);
+    return difference < 0 ? 13'(-difference) : 13'(difference);
   endfunction
 
 endmodule

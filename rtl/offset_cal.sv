@@ -32,7 +32,8 @@ module offset_cal
   localparam int COMPARE_DECISIONS = 8 * COMPARE_WORDS;
   localparam int COMPARE_HIGH_COUNT = (COMPARE_DECISIONS * 9 + 9) / 10;
   localparam int COMPARE_LOW_COUNT = COMPARE_DECISIONS / 10;
-  localparam int COUNT_WIDTH = $clog2(COMPARE_DECISIONS + 1);
+  // the lower compared code's count runs on through the upper one
+  localparam int COUNT_WIDTH = $clog2(2 * COMPARE_DECISIONS + 1);
 
   typedef enum logic [3:0] {
     PHASE_IDLE, PHASE_SEARCH, PHASE_LOWER, PHASE_UPPER, PHASE_ABOVE, PHASE_BELOW, PHASE_DONE
@@ -40,15 +41,16 @@ module offset_cal
 
   phase_t phase;
   logic [2:0] search_bit;
-  logic [$clog2(SETTLE + COMPARE_WORDS + 1)-1:0] timer;
-  logic counting, comparing, last_word;
+  logic [$clog2(SETTLE + COMPARE_WORDS + 2)-1:0] timer;
+  logic counting, comparing, judging;
 
+  // the code of each slicer is its search result less 64, and is kept in search alone
   logic [6:0] search [SLICERS];
   logic signed [7:0] code [SLICERS];
   logic signed [7:0] trial [SLICERS];
+  logic signed [7:0] offset [SLICERS];
   logic [COUNT_WIDTH-1:0] ones [SLICERS];
-  logic [COUNT_WIDTH-1:0] ones_lower [SLICERS];
-  logic [SLICERS-1:0] end_hit, above_ok, below_ok;
+  logic [SLICERS-1:0] end_hit, above_ok, below_ok, lower_high, lower_low;
 
   // acceptance span in codes by trim magnitude, at least 2.5 mV on the measured curves
   function automatic logic signed [7:0] span(input logic signed [7:0] centre, input logic [3:0] override);
@@ -73,17 +75,21 @@ module offset_cal
     return total;
   endfunction
 
-  // code under test for each slicer
+  // code under test for each slicer; every step after the search adds an offset to the code
+  // through one adder a slicer
   always_comb begin
     for (int s = 0; s < SLICERS; s++) begin
+      code[s] = $signed({1'b0, search[s]}) - 8'sd64;
       case (phase)
-        PHASE_SEARCH: trial[s] = $signed({1'b0, search[s] | (7'd1 << search_bit)}) - 8'sd64;
-        PHASE_LOWER:  trial[s] = clip(9'(code[s]));
-        PHASE_UPPER:  trial[s] = clip(9'(code[s]) + 9'sd1);
-        PHASE_ABOVE:  trial[s] = clip(9'(code[s]) + 9'(span(code[s], k_override)));
-        PHASE_BELOW:  trial[s] = clip(9'(code[s]) - 9'(span(code[s], k_override)));
-        default:      trial[s] = code[s];
+        PHASE_UPPER: offset[s] = 8'sd1;
+        PHASE_ABOVE: offset[s] = span(code[s], k_override);
+        PHASE_BELOW: offset[s] = -span(code[s], k_override);
+        default:     offset[s] = 8'sd0;
       endcase
+      if (phase == PHASE_SEARCH)
+        trial[s] = $signed({1'b0, search[s] | (7'd1 << search_bit)}) - 8'sd64;
+      else
+        trial[s] = clip(9'(code[s]) + 9'(offset[s]));
     end
   end
 
@@ -94,9 +100,10 @@ module offset_cal
     end
   end
 
-  assign counting = timer >= SETTLE;
+  // each count is judged one word clock after its last word, while the code is still applied
   assign comparing = phase == PHASE_LOWER || phase == PHASE_UPPER;
-  assign last_word = timer == SETTLE + (comparing ? COMPARE_WORDS : WORDS) - 1;
+  assign judging = timer == SETTLE + (comparing ? COMPARE_WORDS : WORDS);
+  assign counting = timer >= SETTLE && !judging;
   assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
   assign done = phase == PHASE_DONE;
   assign range_fail = done && |end_hit;
@@ -115,8 +122,8 @@ module offset_cal
       search_bit <= 3'd6;
       timer <= '0;
     end else if (busy) begin
-      timer <= last_word ? '0 : timer + 1'b1;
-      if (last_word) begin
+      timer <= judging ? '0 : timer + 1'b1;
+      if (judging) begin
         case (phase)
           PHASE_SEARCH: begin
             if (search_bit == 0) phase <= PHASE_LOWER;
@@ -135,18 +142,17 @@ module offset_cal
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int s = 0; s < SLICERS; s++) begin
-        search[s] <= '0;
-        code[s] <= '0;
+        search[s] <= 7'd64;
         ones[s] <= '0;
-        ones_lower[s] <= '0;
       end
       end_hit <= '0;
+      lower_high <= '0;
+      lower_low <= '0;
       above_ok <= '0;
       below_ok <= '0;
     end else if (start) begin
       for (int s = 0; s < SLICERS; s++) begin
         search[s] <= '0;
-        code[s] <= '0;
         ones[s] <= '0;
       end
       end_hit <= '0;
@@ -154,35 +160,36 @@ module offset_cal
       below_ok <= '0;
     end else if (busy) begin
       for (int s = 0; s < SLICERS; s++) begin
-        if (last_word) ones[s] <= '0;
+        if (judging && phase != PHASE_LOWER) ones[s] <= '0;
         else if (counting) ones[s] <= ones[s] + popcount8(slicer_bits(s));
       end
 
-      if (last_word) begin
+      if (judging) begin
         for (int s = 0; s < SLICERS; s++) begin
           case (phase)
             PHASE_SEARCH: begin
-              search[s][search_bit] <= ones_final(s) < HALF;
-              if (search_bit == 0)
-                code[s] <= $signed({1'b0, search[s] | ((ones_final(s) < HALF) ? 7'd1 : 7'd0)}) - 8'sd64;
+              search[s][search_bit] <= ones[s] < HALF;
             end
-            PHASE_LOWER: ones_lower[s] <= ones_final(s);
+            PHASE_LOWER: begin
+              lower_high[s] <= ones[s] >= COMPARE_HIGH_COUNT;
+              lower_low[s] <= ones[s] <= COMPARE_LOW_COUNT;
+            end
+            // ones now holds the sum of the lower and the upper count
             PHASE_UPPER: begin
               // A search off either end is a range end only on steady decisions there. Live
               // data gives mixed decisions at every code and is left to the acceptance test.
               if (code[s] < -63 || code[s] == 63) begin
-                end_hit[s] <= code[s] < -63 ? ones_lower[s] >= COMPARE_HIGH_COUNT
-                                            : ones_lower[s] <= COMPARE_LOW_COUNT;
-                code[s] <= clip(9'(code[s]));
-              end else if ((COUNT_WIDTH + 1)'(ones_final(s)) + ones_lower[s] < COMPARE_DECISIONS) begin
-                code[s] <= code[s] + 8'sd1;
+                end_hit[s] <= code[s] < -63 ? lower_high[s] : lower_low[s];
+                if (search[s] == 0) search[s] <= 7'd1;
+              end else if (ones[s] < COMPARE_DECISIONS) begin
+                search[s] <= search[s] + 1'b1;
                 end_hit[s] <= code[s] + 8'sd1 == 63;
               end else begin
                 end_hit[s] <= code[s] == -63;
               end
             end
-            PHASE_ABOVE: above_ok[s] <= ones_final(s) >= HIGH_COUNT;
-            PHASE_BELOW: below_ok[s] <= ones_final(s) <= LOW_COUNT;
+            PHASE_ABOVE: above_ok[s] <= ones[s] >= HIGH_COUNT;
+            PHASE_BELOW: below_ok[s] <= ones[s] <= LOW_COUNT;
             default: ;
           endcase
         end
@@ -194,10 +201,6 @@ module offset_cal
     logic [7:0] bits;
     for (int i = 0; i < 8; i++) bits[i] = word[16*(s/2) + 2*i + (s%2)];
     return bits;
-  endfunction
-
-  function automatic logic [COUNT_WIDTH-1:0] ones_final(input int s);
-    return ones[s] + popcount8(slicer_bits(s));
   endfunction
 
 endmodule

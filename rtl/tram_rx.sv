@@ -54,6 +54,7 @@ module tram_rx
   logic [31:0] eye_moved;
   logic align_start, align_busy, align_done, align_no_boundary, align_spread_fail;
   logic [111:0] trained_trim_even, trained_trim_odd;
+  logic ack_meta, ack_sync;
 
   reset_sync reset_125 (.clk(clk_125), .rst_n(rst_n), .rst_sync_n(rst_125_n));
   reset_sync reset_250 (.clk(clk_250), .rst_n(rst_n), .rst_sync_n(rst_250_n));
@@ -101,7 +102,7 @@ module tram_rx
 
   train_seq sequencer (
     .clk(clk_125), .rst_n(rst_125_n), .restart(restart), .prbs_test(prbs_test),
-    .tx_mode_ack(tx_mode_ack), .tx_mode(tx_mode),
+    .tx_mode_ack(ack_sync), .tx_mode(tx_mode),
     .offset_start(offset_start), .offset_done(offset_done),
     .offset_range_fail(offset_range_fail), .offset_accept_fail(offset_accept_fail),
     .deskew_start(deskew_start), .deskew_done(deskew_done),
@@ -141,10 +142,33 @@ module tram_rx
 
   assign trained_trim_even = eye_active ? eye_trim_even : offset_trim_even;
   assign trained_trim_odd = eye_active ? eye_trim_odd : offset_trim_odd;
-  assign trim_even = override ? override_trim_even : trained_trim_even;
-  assign trim_odd = override ? override_trim_odd : trained_trim_odd;
-  assign fine = override ? override_fine : deskew_fine;
   assign coarse_target = override ? override_coarse : deskew_coarse;
+
+  // The codes leave from registers, so that the engines' code logic ends at a flop and not at
+  // the analog slice or the register read-back. Every engine waits at least SETTLE word clocks
+  // after a change, which covers the extra clock.
+  always_ff @(posedge clk_125 or negedge rst_125_n) begin
+    if (!rst_125_n) begin
+      trim_even <= '0;
+      trim_odd <= '0;
+      fine <= '0;
+    end else begin
+      trim_even <= override ? override_trim_even : trained_trim_even;
+      trim_odd <= override ? override_trim_odd : trained_trim_odd;
+      fine <= override ? override_fine : deskew_fine;
+    end
+  end
+
+  // tx_mode_ack comes from the other die over the sideband
+  always_ff @(posedge clk_125 or negedge rst_125_n) begin
+    if (!rst_125_n) begin
+      ack_meta <= 1'b0;
+      ack_sync <= 1'b0;
+    end else begin
+      ack_meta <= tx_mode_ack;
+      ack_sync <= ack_meta;
+    end
+  end
 
   // the coarse select may move one tap a step only, whatever its source; an override or its
   // release is walked there a tap every word clock

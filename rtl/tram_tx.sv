@@ -11,7 +11,7 @@ module tram_tx
 );
 
   logic rst_sync_n;
-  logic [1:0] mode;
+  logic [1:0] mode, mode_meta, mode_sync, mode_last;
   logic [255:0] prbs;
 
   reset_sync reset (.clk(clk), .rst_n(rst_n), .rst_sync_n(rst_sync_n));
@@ -25,12 +25,21 @@ module tram_tx
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
+      mode_meta <= MODE_USER;
+      mode_sync <= MODE_USER;
+      mode_last <= MODE_USER;
       mode <= MODE_USER;
       tx_word <= '0;
       tx_oe <= 1'b1;
       tx_mode_ack <= 1'b0;
     end else begin
-      mode <= tx_mode;
+      // tx_mode arrives over the sideband from the other die. Both bits pass two flops, and
+      // a new mode is taken only once two samples agree, so a skew between the bits never
+      // shows as a third mode.
+      mode_meta <= tx_mode;
+      mode_sync <= mode_meta;
+      mode_last <= mode_sync;
+      if (mode_sync == mode_last) mode <= mode_sync;
       case (mode)
         MODE_PRBS:  tx_word <= prbs;
         MODE_ALIGN: tx_word <= {16{ALIGN_WORD}};
