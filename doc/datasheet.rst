@@ -151,7 +151,7 @@ the shared sel[4:0].
      - 16
      - out
      - clk_125
-     - read data, one word clock after reg_en
+     - read data, two word clocks after reg_en
    * - trained
      - 1
      - out
@@ -249,9 +249,10 @@ later.
 Register map
 ------------
 
-The registers are 16 bits wide and sit on clk_125. With reg_en high at a rising edge of
-clk_125, reg_we high writes reg_wdata and reg_we low loads reg_rdata, which is therefore valid
-one word clock after reg_en and holds until the next read. An unused address reads 0, and a
+The registers are 16 bits wide and sit on clk_125. The port (reg_en, reg_we, reg_addr and
+reg_wdata) is registered at a rising edge of clk_125. With reg_en high at that edge, reg_we
+high writes reg_wdata at the next edge, and reg_we low loads reg_rdata at the next edge, so
+read data is valid two word clocks after reg_en and holds until the next read. An unused address reads 0, and a
 write to a read-only or unused address is ignored. Every register reads 0 in reset. In the
 table, b is the bit (0 to 15).
 

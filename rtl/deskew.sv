@@ -23,12 +23,13 @@ module deskew
     PHASE_DONE
   } phase_t;
 
-  // steps of one candidate: reference, two windows of every bit a step, spread in two, comparison
+  // steps of one candidate: reference, midpoints, nearest centres, spread in two, comparison
   localparam int GROUPS = BITS / 4;
-  localparam int PAIRS = (WINDOWS + 1) / 2;
-  localparam int STEP_GROUPS = PAIRS + 1;
-  localparam int STEP_SPREAD = PAIRS + 2;
-  localparam int STEP_COMPARE = PAIRS + 3;
+  localparam int STEP_MIDPOINTS = 1;
+  localparam int STEP_NEAREST = 2;
+  localparam int STEP_GROUPS = 3;
+  localparam int STEP_SPREAD = 4;
+  localparam int STEP_COMPARE = 5;
 
   phase_t phase;
   logic [7:0] code;
@@ -43,13 +44,10 @@ module deskew
   logic [$clog2(BITS)-1:0] candidate_bit;
   logic [$clog2(WINDOWS)-1:0] candidate_window;
   logic candidate_valid;
-  logic [$clog2(STEP_COMPARE + 1)-1:0] step;
-  logic [$clog2(2 * PAIRS)-1:0] window;
-  logic [8:0] pair_key [BITS];
-  logic [7:0] pair_centre [BITS];
+  logic [2:0] step;
+  logic [WINDOWS-2:0] past_midpoint [BITS];
   logic [7:0] reference;
   logic [7:0] nearest [BITS];
-  logic [8:0] nearest_key [BITS];
   logic [7:0] chosen [BITS];
   logic [7:0] best_spread, first_centre;
   logic [7:0] group_lowest [GROUPS];
@@ -67,7 +65,6 @@ module deskew
   assign done = phase == PHASE_DONE;
 
   assign candidate_valid = candidate_window < windows[candidate_bit];
-  assign window = $bits(window)'(2 * (step - 1'b1));
 
   always_comb begin
     for (int b = 0; b < BITS; b++)
@@ -86,25 +83,14 @@ module deskew
     return b > a ? b : a;
   endfunction
 
-  function automatic logic [8:0] distance_key(input int b, input logic [$bits(window)-1:0] w);
-    logic [7:0] value;
-    value = w < WINDOWS ? centre[b][w] : '0;
-    if (w >= windows[b]) return 9'h1FF;
-    return {1'b0, value > reference ? value - reference : reference - value};
+  // The centres of a bit rise with the window number, so the nearest to the reference is the
+  // first window whose midpoint with the next lies at or above it, which also keeps the
+  // earlier window on a tie.
+  function automatic logic [7:0] nearest_centre(input int b);
+    for (int w = 0; w < WINDOWS - 1; w++)
+      if (past_midpoint[b][w] || w + 1 >= windows[b]) return centre[b][w];
+    return centre[b][WINDOWS-1];
   endfunction
-
-  // nearer of the two windows of this step, the first of them on a tie
-  always_comb begin
-    for (int b = 0; b < BITS; b++) begin
-      if (distance_key(b, window + 1'b1) < distance_key(b, window)) begin
-        pair_key[b] = distance_key(b, window + 1'b1);
-        pair_centre[b] = centre[b][window + 1'b1];
-      end else begin
-        pair_key[b] = distance_key(b, window);
-        pair_centre[b] = centre[b][window];
-      end
-    end
-  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -135,7 +121,7 @@ module deskew
         final_fine[b] <= '0;
         windows[b] <= '0;
         nearest[b] <= '0;
-        nearest_key[b] <= '0;
+        past_midpoint[b] <= '0;
         chosen[b] <= '0;
         for (int w = 0; w < WINDOWS; w++) centre[b][w] <= '0;
       end
@@ -190,8 +176,8 @@ module deskew
           end
         end
 
-        // One candidate takes PAIRS + 4 word clocks, so that the reference, each bit's nearest
-        // centre and their spread each come from a register.
+        // One candidate takes six word clocks, so that the reference, the midpoint comparisons,
+        // each bit's nearest centre and their spread each come from a register.
         PHASE_CHOOSE: begin
           if (step == 0) begin
             if (candidate_bit == 0 && candidate_window == 0 && |empty) begin
@@ -199,23 +185,18 @@ module deskew
               phase <= PHASE_DONE;
             end else if (candidate_valid) begin
               reference <= centre[candidate_bit][candidate_window];
-              step <= 1;
-              // a tie keeps the earlier window, and the first window stands at a distance of 255
-              for (int b = 0; b < BITS; b++) begin
-                nearest[b] <= centre[b][0];
-                nearest_key[b] <= 9'h0FF;
-              end
+              step <= STEP_MIDPOINTS;
             end else begin
               step <= STEP_COMPARE;
             end
-          end else if (step <= PAIRS) begin
-            step <= step + 1'b1;
-            for (int b = 0; b < BITS; b++) begin
-              if (pair_key[b] < nearest_key[b]) begin
-                nearest[b] <= pair_centre[b];
-                nearest_key[b] <= pair_key[b];
-              end
-            end
+          end else if (step == STEP_MIDPOINTS) begin
+            step <= STEP_NEAREST;
+            for (int b = 0; b < BITS; b++)
+              for (int w = 0; w < WINDOWS - 1; w++)
+                past_midpoint[b][w] <= 9'(centre[b][w]) + 9'(centre[b][w+1]) >= {reference, 1'b0};
+          end else if (step == STEP_NEAREST) begin
+            step <= STEP_GROUPS;
+            for (int b = 0; b < BITS; b++) nearest[b] <= nearest_centre(b);
           end else if (step == STEP_GROUPS) begin
             step <= STEP_SPREAD;
             for (int g = 0; g < GROUPS; g++) begin

@@ -43,6 +43,7 @@ module eye_centre
   // one group of slicers is searched at a time, so the search codes are kept for one group
   logic signed [7:0] good [BITS];
   logic signed [7:0] bad [BITS];
+  logic signed [7:0] halfway [BITS];
   logic signed [7:0] trial [SLICERS];
   logic signed [7:0] upper [SLICERS];
   logic signed [7:0] lower [SLICERS];
@@ -96,13 +97,23 @@ module eye_centre
   always_comb begin
     for (int s = 0; s < SLICERS; s++) begin
       if (phase == PHASE_SEARCH && (s % 2 == 1) == odd_group)
-        trial[s] = step == 0 ? (downward ? -8'sd63 : 8'sd63) : middle(good[s/2], bad[s/2]);
+        trial[s] = step == 0 ? (downward ? -8'sd63 : 8'sd63) : halfway[s/2];
       else
         trial[s] = result[s];
     end
     for (int b = 0; b < BITS; b++) begin
       trim_even[7*b +: 7] = to_trim(trial[2*b]);
       trim_odd[7*b +: 7] = to_trim(trial[2*b+1]);
+    end
+  end
+
+  // The midpoint follows good and bad a word clock later, inside the settling time, so that
+  // its adder ends at a register.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int b = 0; b < BITS; b++) halfway[b] <= '0;
+    end else begin
+      for (int b = 0; b < BITS; b++) halfway[b] <= middle(good[b], bad[b]);
     end
   end
 
@@ -178,19 +189,19 @@ module eye_centre
                 end else if (step == STEPS - 1) begin
                   // last passing code and the failing code next to it
                   if (downward) begin
-                    lower[s] <= failed[s/2] ? good[s/2] : middle(good[s/2], bad[s/2]);
-                    lower_fail[s] <= failed[s/2] ? middle(good[s/2], bad[s/2]) : bad[s/2];
+                    lower[s] <= failed[s/2] ? good[s/2] : halfway[s/2];
+                    lower_fail[s] <= failed[s/2] ? halfway[s/2] : bad[s/2];
                   end else begin
-                    upper[s] <= failed[s/2] ? good[s/2] : middle(good[s/2], bad[s/2]);
-                    upper_fail[s] <= failed[s/2] ? middle(good[s/2], bad[s/2]) : bad[s/2];
+                    upper[s] <= failed[s/2] ? good[s/2] : halfway[s/2];
+                    upper_fail[s] <= failed[s/2] ? halfway[s/2] : bad[s/2];
                   end
                   // the next search starts from the base code of the slicer it tests
                   good[s/2] <= downward ? base[s ^ 1] : base[s];
                   bad[s/2] <= downward ? 8'sd63 : -8'sd63;
                 end else if (failed[s/2]) begin
-                  bad[s/2] <= middle(good[s/2], bad[s/2]);
+                  bad[s/2] <= halfway[s/2];
                 end else begin
-                  good[s/2] <= middle(good[s/2], bad[s/2]);
+                  good[s/2] <= halfway[s/2];
                 end
               end
             end

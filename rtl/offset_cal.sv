@@ -49,6 +49,7 @@ module offset_cal
   logic signed [7:0] code [SLICERS];
   logic signed [7:0] trial [SLICERS];
   logic signed [7:0] offset [SLICERS];
+  logic signed [7:0] applied [SLICERS];
   logic [COUNT_WIDTH-1:0] ones [SLICERS];
   logic [SLICERS-1:0] end_hit, above_ok, below_ok, lower_high, lower_low;
 
@@ -93,10 +94,20 @@ module offset_cal
     end
   end
 
+  // The code under test is applied a word clock after it changes, inside the settling time,
+  // so that the span and clip arithmetic ends at a register.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int s = 0; s < SLICERS; s++) applied[s] <= '0;
+    end else begin
+      for (int s = 0; s < SLICERS; s++) applied[s] <= trial[s];
+    end
+  end
+
   always_comb begin
     for (int b = 0; b < BITS; b++) begin
-      trim_even[7*b +: 7] = to_trim(trial[2*b]);
-      trim_odd[7*b +: 7] = to_trim(trial[2*b+1]);
+      trim_even[7*b +: 7] = to_trim(applied[2*b]);
+      trim_odd[7*b +: 7] = to_trim(applied[2*b+1]);
     end
   end
 

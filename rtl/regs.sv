@@ -46,8 +46,26 @@ module regs (
 
   logic [3:0] index;
   logic [15:0] even_bits_failed, odd_bits_failed, even_bits_moved, odd_bits_moved;
+  logic port_en, port_we;
+  logic [7:0] port_addr;
+  logic [15:0] port_wdata;
 
-  assign index = reg_addr[3:0];
+  assign index = port_addr[3:0];
+
+  // the port is registered first, because its address fans out to every register
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      port_en <= 1'b0;
+      port_we <= 1'b0;
+      port_addr <= '0;
+      port_wdata <= '0;
+    end else begin
+      port_en <= reg_en;
+      port_we <= reg_we;
+      port_addr <= reg_addr;
+      port_wdata <= reg_wdata;
+    end
+  end
 
   always_comb begin
     for (int b = 0; b < 16; b++) begin
@@ -73,36 +91,36 @@ module regs (
     end else begin
       restart <= 1'b0;
       clear_counts <= 1'b0;
-      if (reg_en && reg_we) begin
-        case (reg_addr[7:4])
+      if (port_en && port_we) begin
+        case (port_addr[7:4])
           4'h0: begin
-            if (reg_addr == ADDR_CONTROL) begin
-              restart <= reg_wdata[0];
-              override <= reg_wdata[1];
-              clear_counts <= reg_wdata[2];
-              prbs_test <= reg_wdata[3];
-              k_override <= reg_wdata[7:4];
-            end else if (reg_addr == ADDR_COARSE) begin
-              override_coarse <= reg_wdata[4:0];
+            if (port_addr == ADDR_CONTROL) begin
+              restart <= port_wdata[0];
+              override <= port_wdata[1];
+              clear_counts <= port_wdata[2];
+              prbs_test <= port_wdata[3];
+              k_override <= port_wdata[7:4];
+            end else if (port_addr == ADDR_COARSE) begin
+              override_coarse <= port_wdata[4:0];
             end
           end
-          4'h2: override_trim_even[7*index +: 7] <= reg_wdata[6:0];
-          4'h3: override_trim_odd[7*index +: 7] <= reg_wdata[6:0];
-          4'h4: override_fine[4*index +: 4] <= reg_wdata[3:0];
+          4'h2: override_trim_even[7*index +: 7] <= port_wdata[6:0];
+          4'h3: override_trim_odd[7*index +: 7] <= port_wdata[6:0];
+          4'h4: override_fine[4*index +: 4] <= port_wdata[3:0];
           default: ;
         endcase
       end
     end
   end
 
-  // reads, one word clock after reg_en
+  // reads, two word clocks after reg_en
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reg_rdata <= '0;
-    end else if (reg_en && !reg_we) begin
-      case (reg_addr[7:4])
+    end else if (port_en && !port_we) begin
+      case (port_addr[7:4])
         4'h0: begin
-          case (reg_addr)
+          case (port_addr)
             ADDR_CONTROL:        reg_rdata <= {8'd0, k_override, prbs_test, 1'b0, override, 1'b0};
             ADDR_STATUS:         reg_rdata <= {4'd0, cause, state, 2'd0, fault, trained};
             ADDR_TRAIN_CLOCKS:   reg_rdata <= train_clocks;

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -125,9 +126,12 @@ def run_flow(work):
     for stage in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / stage, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
+    # two threads unless the caller sets NUM_CORES, as on the two-core CI machine
+    environment = dict(os.environ)
+    environment.setdefault("NUM_CORES", "2")
     with open(work / "flow.log", "w") as log:
         done = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], stdout=log,
-                              stderr=subprocess.STDOUT, cwd=ROOT)
+                              stderr=subprocess.STDOUT, cwd=ROOT, env=environment)
     return done.returncode
 
 
@@ -139,6 +143,8 @@ def main(argv=None):
         base = os.environ.get("SIGNOFF_DIR")
         work = Path(base) / "flow" if base else ROOT / "build" / "flow"
         status = run_flow(work)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"# cpu_s = {used.ru_utime + used.ru_stime:.1f}")
         if status != 0:
             print(f"flow failed with status {status}, see {work / 'flow.log'}", file=sys.stderr)
             return 1

@@ -215,6 +215,8 @@ class Bench:
         await FallingEdge(dut.clk_125)
         dut.reg_en.value = 0
         dut.reg_we.value = 0
+        # the port is registered, so read data follows two word clocks after reg_en
+        await FallingEdge(dut.clk_125)
         return dut.reg_rdata.value.to_unsigned()
 
     async def prbs_errors(self, words=128):
