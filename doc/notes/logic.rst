@@ -279,3 +279,115 @@ a routing run. The row stays open after these two attempts. The comparisons of o
 have to be spread over more word clocks (reference registered first, then the sixteen nearest
 centres, then their spread), which adds one or two word clocks to each of the 96 candidates of
 deskew's choice.
+
+Flow: cells of each training engine
+-----------------------------------
+
+Each module was synthesised alone with yosys's generic script (``yosys -p "read_slang
+rtl/tram_pkg.sv rtl/*.sv --top M; synth -top M -flatten; stat"``), before the changes below
+(f718597) and after them (94da117). The engines did all their work in one word clock, so each
+held 32 or 16 copies of its arithmetic, and eye_centre held three copies of its level table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - cells, f718597
+     - flops, f718597
+     - cells, 94da117
+     - flops, 94da117
+   * - offset_cal
+     - 17,072
+     - 1,424
+     - 11,508
+     - 1,072
+   * - deskew
+     - 18,039
+     - 1,358
+     - 13,614
+     - 1,531
+   * - eye_centre
+     - 18,328
+     - 2,647
+     - 13,835
+     - 2,254
+   * - align
+     - 1,516
+     - 125
+     - 1,528
+     - 131
+   * - regs
+     - 2,505
+     - 317
+     - 2,526
+     - 335
+
+Each gearbox takes 258 cells and each prbs7_check 212, and train_seq 368. After abc's buffers
+are removed the whole of tram_rx maps to 57,647 instances with 7,360 flops (flow synthesis of
+94da117), against 78,431 and 7,617 before.
+
+Flow: training engines over several word clocks
+-----------------------------------------------
+
+Each engine keeps its function and does its work over more word clocks:
+
+- offset_cal judges each count one word clock after its last word, so the count needs no
+  second adder. The lower compared code's count runs on through the upper one, so the sum is
+  the counter itself and the lower count is kept as two flags. Each code is kept in its search
+  register (the code is the search result less 64), and one adder a slicer serves every step
+  after the search. The code under test reaches the trims through a register, a word clock
+  later and inside the settling time.
+- deskew takes a candidate in six word clocks: reference, midpoint comparisons, nearest
+  centres, spread in two halves, comparison. A bit's window centres rise with the window
+  number, so the nearest to the reference is the first window whose midpoint with the next
+  lies at or above it, which also keeps the earlier window on a tie. The earliest chosen centre
+  is found one bit a word clock.
+- eye_centre keeps the search codes of one slicer group only, since one group is searched at a
+  time. One level table serves the four edge codes of each slicer in turn and then the scan.
+  The even slicers take their targets and their scan first and the odd ones after, so sixteen
+  targets and distance units serve all 32. The midpoint of each search is registered.
+- align registers its spread and waits a word clock after the slip counts change.
+- tram_rx registers the trims and fine codes at its ports, and regs registers its port, so a
+  read takes two word clocks.
+
+The old and new modules were compared in Icarus on the same stimuli, with the modules of
+f718597 renamed beside the new ones: deskew on 120 random walks of 16 bits (periodic windows,
+random pass and fail runs, a bit with no window), eye_centre on 40 sets of random error-free
+ranges and base codes, offset_cal on 24 sets of random trip points and noise with a
+deterministic draw for each word of a measurement (k_override set in some, slicers off either
+end in others), and align on 40 sets of random word offsets. Every result, fault flag and code
+agreed. These comparison benches were run from build/ and are not kept, because they need the
+old modules. Training takes about 570 word clocks more (train_clocks 10,829 against 10,257 in
+register_access).
+
+Flow: placement of cec1ecc
+--------------------------
+
+The first flow run on the engines above (``NUM_CORES=4 flow/run.sh build/flow`` on the RTL of
+cec1ecc, fixed core of 1.54 mm2) placed 58,485 instances and gave a worst setup slack of
+-9.24 ns at slow after detailed placement, with 3,856 late endpoints (OpenSTA on 3_place.odb
+with placement parasitics). The worst paths ran from reg_addr through the read decoder to
+reg_rdata (-9.24 ns) and through the write decoder to the override registers (-6.22 ns), from
+deskew's step counter through two distance units and a pair comparison to nearest (-7.38 ns),
+and from k_override through offset_cal's span and clip arithmetic and tram_rx's code muxes to
+the trim registers (-6.13 ns). The repair after the clock tree had brought the worst slack to
+-0.90 ns (at reg_rdata) and the total to -87.8 ns after 2,340 of 3,997 iterations, when the
+run was stopped to give its cores to the next. The register port, deskew's nearest centres,
+offset_cal's code under test and eye_centre's midpoint were then registered as described
+above (94da117).
+
+Logic bench: trained windows moved by the synchronisers
+-------------------------------------------------------
+
+On 94da117 ``python3 -m tests.logic`` passes all 15 cases, transmit_offset included (shifts
+of 36.35 mV mean, 32.68 mV minimum and 38.56 mV maximum, against 41.50 mV maximum on f718597).
+Training takes 86.42, 87.70 and 86.14 us at typ, slow and fast (82.07, 81.62 and 81.66 us
+before). deskew now chooses other windows: coarse 12 with fine 1 and 2 at typ (coarse 5, fine
+6 and 7 before), coarse 4 with fine 2 at slow (27 and 0), coarse 5 with fine 7 at fast (14,
+fine 4 and 5), and window_near_span_end walks to 135 instead of 66 (phase error 13.2 ps
+against 14.2 ps). The comparison benches above show the engines unchanged, and the two
+synchronisers on tx_mode_ack alone, on the engines of f718597, already give coarse 12 at typ
+and 5 at fast (cases training_typ, training_slow and training_fast). The two word clocks move
+every later measurement against the link model's noise, and the windows one UI apart have
+spreads within a code of each other, so the choice between them follows the noise. The lane
+bench takes bit 15's codes from this bench and will see the new windows.
