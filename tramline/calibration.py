@@ -166,6 +166,9 @@ if cocotb is not None:
         else:
             raise CalibrationError(f"offset_cal not done after {CYCLE_LIMIT} word clocks")
 
+        # the trims follow the code under test a word clock later, so the found codes are
+        # read one word clock after done
+        await FallingEdge(dut.clk)
         codes = slicer_codes(int(dut.trim_even.value), int(dut.trim_odd.value))
         failed = int(dut.failed.value)
         ended = int(dut.ended.value)
