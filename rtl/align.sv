@@ -25,9 +25,10 @@ module align
   logic [BITS-1:0] locked, missed;
   logic [4:0] count [BITS];
   logic [4:0] spread;
-  logic [8*BITS-1:0] slip_fields;
-  logic last_word, spread_ready;
-  logic [4:0] spread_now;
+  logic last_word;
+  logic [1:0] spread_wait;
+  logic [4:0] group_lowest [4];
+  logic [4:0] group_highest [4];
 
   assign last_word = timer == SETTLE + MATCHES - 1;
   assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
@@ -37,11 +38,35 @@ module align
     assign slip[5*b +: 5] = count[b];
   end
 
-  for (genvar b = 0; b < BITS; b++) begin : slip_field
-    assign slip_fields[8*b +: 8] = {3'b000, count[b]};
-  end
+  function automatic logic [4:0] lower(input logic [4:0] a, input logic [4:0] b);
+    return b < a ? b : a;
+  endfunction
 
-  assign spread_now = 5'(spread_of(slip_fields, BITS));
+  function automatic logic [4:0] higher(input logic [4:0] a, input logic [4:0] b);
+    return b > a ? b : a;
+  endfunction
+
+  // spread of the slip counts in two registered halves, two word clocks behind the counts
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      spread <= '0;
+      for (int g = 0; g < 4; g++) begin
+        group_lowest[g] <= '0;
+        group_highest[g] <= '0;
+      end
+    end else begin
+      for (int g = 0; g < 4; g++) begin
+        group_lowest[g] <= lower(lower(count[4*g], count[4*g+1]),
+                                 lower(count[4*g+2], count[4*g+3]));
+        group_highest[g] <= higher(higher(count[4*g], count[4*g+1]),
+                                   higher(count[4*g+2], count[4*g+3]));
+      end
+      spread <= higher(higher(group_highest[0], group_highest[1]),
+                       higher(group_highest[2], group_highest[3]))
+              - lower(lower(group_lowest[0], group_lowest[1]),
+                      lower(group_lowest[2], group_lowest[3]));
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -52,8 +77,7 @@ module align
       missed <= '0;
       no_boundary <= 1'b0;
       spread_fail <= 1'b0;
-      spread <= '0;
-      spread_ready <= 1'b0;
+      spread_wait <= '0;
       for (int b = 0; b < BITS; b++) count[b] <= '0;
     end else if (clear) begin
       phase <= PHASE_IDLE;
@@ -68,10 +92,9 @@ module align
       missed <= '0;
       no_boundary <= 1'b0;
       spread_fail <= 1'b0;
-      spread_ready <= 1'b0;
+      spread_wait <= '0;
       for (int b = 0; b < BITS; b++) count[b] <= '0;
     end else begin
-      spread <= spread_now;
       case (phase)
         // every unlocked gearbox slips one bit a round
         PHASE_SEARCH: begin
@@ -89,14 +112,13 @@ module align
           end
         end
 
-        // spread is registered, so each of the two steps below waits a word clock after the
-        // counts change
+        // each of the two steps below waits two word clocks after the counts change
         PHASE_SPREAD: begin
-          spread_ready <= !spread_ready;
-          if (spread_ready && locked != '1) begin
+          spread_wait <= spread_wait == 2'd2 ? 2'd0 : spread_wait + 1'b1;
+          if (spread_wait == 2'd2 && locked != '1) begin
             no_boundary <= 1'b1;
             phase <= PHASE_DONE;
-          end else if (spread_ready) begin
+          end else if (spread_wait == 2'd2) begin
             // a boundary that wrapped belongs to the next word, one word later
             if (spread > 5'd8)
               for (int b = 0; b < BITS; b++)
@@ -106,8 +128,8 @@ module align
         end
 
         PHASE_CHECK: begin
-          spread_ready <= !spread_ready;
-          if (spread_ready) begin
+          spread_wait <= spread_wait == 2'd2 ? 2'd0 : spread_wait + 1'b1;
+          if (spread_wait == 2'd2) begin
             if (spread > 5'd8) spread_fail <= 1'b1;
             phase <= PHASE_DONE;
           end

@@ -92,6 +92,50 @@ module deskew
     return centre[b][WINDOWS-1];
   endfunction
 
+  // datapath of the choice, apart from the sequence so that start does not reach it
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reference <= '0;
+      spread <= '0;
+      for (int g = 0; g < GROUPS; g++) begin
+        group_lowest[g] <= '0;
+        group_highest[g] <= '0;
+      end
+      for (int b = 0; b < BITS; b++) begin
+        past_midpoint[b] <= '0;
+        nearest[b] <= '0;
+        chosen[b] <= '0;
+      end
+    end else if (phase == PHASE_CHOOSE) begin
+      case (step)
+        0: reference <= centre[candidate_bit][candidate_window];
+        STEP_MIDPOINTS: begin
+          for (int b = 0; b < BITS; b++)
+            for (int w = 0; w < WINDOWS - 1; w++)
+              past_midpoint[b][w] <= 9'(centre[b][w]) + 9'(centre[b][w+1]) >= {reference, 1'b0};
+        end
+        STEP_NEAREST: for (int b = 0; b < BITS; b++) nearest[b] <= nearest_centre(b);
+        STEP_GROUPS: begin
+          for (int g = 0; g < GROUPS; g++) begin
+            group_lowest[g] <= lower(lower(nearest[4*g], nearest[4*g+1]),
+                                     lower(nearest[4*g+2], nearest[4*g+3]));
+            group_highest[g] <= higher(higher(nearest[4*g], nearest[4*g+1]),
+                                       higher(nearest[4*g+2], nearest[4*g+3]));
+          end
+        end
+        STEP_SPREAD: begin
+          spread <= higher(higher(group_highest[0], group_highest[1]),
+                           higher(group_highest[2], group_highest[3]))
+                  - lower(lower(group_lowest[0], group_lowest[1]),
+                          lower(group_lowest[2], group_lowest[3]));
+        end
+        default:
+          if (candidate_valid && spread < best_spread)
+            for (int b = 0; b < BITS; b++) chosen[b] <= nearest[b];
+      endcase
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= PHASE_IDLE;
@@ -104,13 +148,7 @@ module deskew
       candidate_bit <= '0;
       candidate_window <= '0;
       step <= '0;
-      reference <= '0;
-      spread <= '0;
       first_centre <= '0;
-      for (int g = 0; g < GROUPS; g++) begin
-        group_lowest[g] <= '0;
-        group_highest[g] <= '0;
-      end
       best_spread <= 8'hFF;
       move_timer <= '0;
       target <= '0;
@@ -120,9 +158,6 @@ module deskew
         start_code[b] <= '0;
         final_fine[b] <= '0;
         windows[b] <= '0;
-        nearest[b] <= '0;
-        past_midpoint[b] <= '0;
-        chosen[b] <= '0;
         for (int w = 0; w < WINDOWS; w++) centre[b][w] <= '0;
       end
     end else if (start) begin
@@ -184,39 +219,15 @@ module deskew
               no_window <= 1'b1;
               phase <= PHASE_DONE;
             end else if (candidate_valid) begin
-              reference <= centre[candidate_bit][candidate_window];
               step <= STEP_MIDPOINTS;
             end else begin
               step <= STEP_COMPARE;
             end
-          end else if (step == STEP_MIDPOINTS) begin
-            step <= STEP_NEAREST;
-            for (int b = 0; b < BITS; b++)
-              for (int w = 0; w < WINDOWS - 1; w++)
-                past_midpoint[b][w] <= 9'(centre[b][w]) + 9'(centre[b][w+1]) >= {reference, 1'b0};
-          end else if (step == STEP_NEAREST) begin
-            step <= STEP_GROUPS;
-            for (int b = 0; b < BITS; b++) nearest[b] <= nearest_centre(b);
-          end else if (step == STEP_GROUPS) begin
-            step <= STEP_SPREAD;
-            for (int g = 0; g < GROUPS; g++) begin
-              group_lowest[g] <= lower(lower(nearest[4*g], nearest[4*g+1]),
-                                       lower(nearest[4*g+2], nearest[4*g+3]));
-              group_highest[g] <= higher(higher(nearest[4*g], nearest[4*g+1]),
-                                         higher(nearest[4*g+2], nearest[4*g+3]));
-            end
-          end else if (step == STEP_SPREAD) begin
-            step <= STEP_COMPARE;
-            spread <= higher(higher(group_highest[0], group_highest[1]),
-                             higher(group_highest[2], group_highest[3]))
-                    - lower(lower(group_lowest[0], group_lowest[1]),
-                            lower(group_lowest[2], group_lowest[3]));
+          end else if (step != STEP_COMPARE) begin
+            step <= step + 1'b1;
           end else begin
             step <= '0;
-            if (candidate_valid && spread < best_spread) begin
-              best_spread <= spread;
-              for (int b = 0; b < BITS; b++) chosen[b] <= nearest[b];
-            end
+            if (candidate_valid && spread < best_spread) best_spread <= spread;
             if (candidate_window == WINDOWS - 1) begin
               candidate_window <= '0;
               if (candidate_bit == BITS - 1) begin

@@ -27,10 +27,10 @@ module eye_centre
   logic odd_group, downward;
   logic [2:0] step;
   logic [$clog2(SETTLE + CHECK + 1)-1:0] timer;
-  logic last_word, counting;
+  logic last_word, counting, first_step, last_step;
   logic [BITS-1:0] failing, failed;
   logic signed [7:0] table_code, scan_code_held;
-  logic signed [10:0] table_level, scan_level;
+  logic signed [10:0] table_level;
   logic signed [12:0] edge_sum;
   logic [$clog2(BITS)-1:0] target_index;
   logic [$clog2(SLICERS)-1:0] target_slicer;
@@ -77,11 +77,9 @@ module eye_centre
     return 8'(total >>> 1);
   endfunction
 
-  assign table_level = level(table_code);
   assign target_slicer = {target_index, scan_odd};
 
   assign counting = timer >= SETTLE;
-  assign last_word = timer == SETTLE + CHECK - 1;
   assign failed = failing | error;
   assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
   assign done = phase == PHASE_DONE;
@@ -97,7 +95,7 @@ module eye_centre
   always_comb begin
     for (int s = 0; s < SLICERS; s++) begin
       if (phase == PHASE_SEARCH && (s % 2 == 1) == odd_group)
-        trial[s] = step == 0 ? (downward ? -8'sd63 : 8'sd63) : halfway[s/2];
+        trial[s] = first_step ? (downward ? -8'sd63 : 8'sd63) : halfway[s/2];
       else
         trial[s] = result[s];
     end
@@ -117,10 +115,21 @@ module eye_centre
     end
   end
 
+  // the word clock that judges a trial code, and the level of the code in the table
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      last_word <= 1'b0;
+      table_level <= '0;
+    end else begin
+      last_word <= !start && phase == PHASE_SEARCH && !last_word && timer == SETTLE + CHECK - 2;
+      table_level <= level(table_code);
+    end
+  end
+
   // a trim moves only when both edges of its error-free range were found
   always_comb begin
     for (int b = 0; b < BITS; b++) begin
-      scan_distance[b] = distance(4 * scan_level, target[b]);
+      scan_distance[b] = distance(4 * table_level, target[b]);
       scan_better[b] = upper_found[2*b + scan_odd] && lower_found[2*b + scan_odd]
                        && scan_distance[b] < best_distance[b];
     end
@@ -132,11 +141,12 @@ module eye_centre
       odd_group <= 1'b0;
       downward <= 1'b0;
       step <= '0;
+      first_step <= 1'b1;
+      last_step <= 1'b0;
       timer <= '0;
       failing <= '0;
       table_code <= '0;
       scan_code_held <= '0;
-      scan_level <= '0;
       scan_primed <= 1'b0;
       scan_odd <= 1'b0;
       target_index <= '0;
@@ -163,6 +173,8 @@ module eye_centre
       odd_group <= 1'b0;
       downward <= 1'b0;
       step <= '0;
+      first_step <= 1'b1;
+      last_step <= 1'b0;
       timer <= '0;
       failing <= '0;
       upper_found <= '0;
@@ -181,12 +193,14 @@ module eye_centre
           if (last_word) begin
             failing <= '0;
             step <= step + 1'b1;
+            first_step <= step == STEPS - 1;
+            last_step <= step == STEPS - 2;
             for (int s = 0; s < SLICERS; s++) begin
               if ((s % 2 == 1) == odd_group) begin
-                if (step == 0) begin
+                if (first_step) begin
                   if (downward) lower_found[s] <= failed[s/2];
                   else upper_found[s] <= failed[s/2];
-                end else if (step == STEPS - 1) begin
+                end else if (last_step) begin
                   // last passing code and the failing code next to it
                   if (downward) begin
                     lower[s] <= failed[s/2] ? good[s/2] : halfway[s/2];
@@ -205,7 +219,7 @@ module eye_centre
                 end
               end
             end
-            if (step == STEPS - 1) begin
+            if (last_step) begin
               downward <= !downward;
               if (downward) odd_group <= !odd_group;
               if (downward && odd_group) begin
@@ -220,23 +234,22 @@ module eye_centre
 
         // Each edge lies between its last passing code and the failing one next to it, a step
         // of up to 6 mV near code 0, so the target sums all four levels. One table serves the
-        // four codes of every slicer in turn and then the scan, behind a register each time.
+        // four codes of every slicer in turn and then the scan. Its level is registered, so each
+        // level is summed two word clocks after its code is set.
         PHASE_TARGET: begin
-          target_step <= target_step == 3'd4 ? 3'd0 : target_step + 1'b1;
+          target_step <= target_step == 3'd5 ? 3'd0 : target_step + 1'b1;
           case (target_step)
             3'd0: table_code <= upper[target_slicer];
-            3'd1: begin
-              edge_sum <= 13'(table_level);
-              table_code <= lower[target_slicer];
-            end
+            3'd1: table_code <= lower[target_slicer];
             3'd2: begin
-              edge_sum <= edge_sum + 13'(table_level);
+              edge_sum <= 13'(table_level);
               table_code <= upper_fail[target_slicer];
             end
             3'd3: begin
               edge_sum <= edge_sum + 13'(table_level);
               table_code <= lower_fail[target_slicer];
             end
+            3'd4: edge_sum <= edge_sum + 13'(table_level);
             default: begin
               target[target_index] <= edge_sum + 13'(table_level);
               best_distance[target_index] <= '1;
@@ -256,7 +269,6 @@ module eye_centre
         PHASE_SCAN: begin
           if (table_code != 8'sd63) table_code <= table_code + 8'sd1;
           scan_code_held <= table_code;
-          scan_level <= table_level;
           scan_primed <= 1'b1;
           if (scan_primed) begin
             for (int s = 0; s < SLICERS; s++) begin

@@ -43,6 +43,7 @@ module offset_cal
   logic [2:0] search_bit;
   logic [$clog2(SETTLE + COMPARE_WORDS + 2)-1:0] timer;
   logic counting, comparing, judging;
+  logic [$clog2(SETTLE + COMPARE_WORDS + 2)-1:0] limit;
 
   // the code of each slicer is its search result less 64, and is kept in search alone
   logic [6:0] search [SLICERS];
@@ -111,16 +112,26 @@ module offset_cal
     end
   end
 
-  // each count is judged one word clock after its last word, while the code is still applied
   assign comparing = phase == PHASE_LOWER || phase == PHASE_UPPER;
-  assign judging = timer == SETTLE + (comparing ? COMPARE_WORDS : WORDS);
-  assign counting = timer >= SETTLE && !judging;
+  assign limit = SETTLE + (comparing ? COMPARE_WORDS : WORDS);
   assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
   assign done = phase == PHASE_DONE;
   assign range_fail = done && |end_hit;
   assign accept_fail = done && !(&above_ok && &below_ok);
   assign failed = done ? (end_hit | ~above_ok | ~below_ok) : '0;
   assign ended = done ? end_hit : '0;
+
+  // Each count is judged one word clock after its last word, while the code is still applied.
+  // Both flags are decoded a word clock ahead, because they reach every counter.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      judging <= 1'b0;
+      counting <= 1'b0;
+    end else begin
+      judging <= !start && busy && !judging && timer == limit - 1'b1;
+      counting <= !start && busy && !judging && timer + 1'b1 >= SETTLE && timer + 1'b1 < limit;
+    end
+  end
 
   // sequence of measurements
   always_ff @(posedge clk or negedge rst_n) begin

@@ -11,6 +11,8 @@ module prbs7_check (
   logic [6:0] previous;
   logic [22:0] stream;
   logic [15:0] mismatch;
+  logic [4:0] mismatches;
+  logic counted;
 
   // x^7 + x^6 + 1 predicted from the received bits themselves
   assign stream = {word, previous};
@@ -29,13 +31,18 @@ module prbs7_check (
     if (!rst_n) begin
       previous <= '0;
       error <= 1'b0;
+      mismatches <= '0;
+      counted <= 1'b0;
       count <= '0;
     end else begin
       previous <= word[15:9];
       error <= |mismatch;
+      // the word's mismatches are counted a word clock later, so the sum ends at a register
+      mismatches <= ones(mismatch);
+      counted <= count_enable;
       if (clear) count <= '0;
-      else if (count_enable)
-        count <= (17'(count) + 17'(ones(mismatch)) > 17'hFFFF) ? 16'hFFFF : count + 16'(ones(mismatch));
+      else if (counted)
+        count <= (17'(count) + 17'(mismatches) > 17'hFFFF) ? 16'hFFFF : count + 16'(mismatches);
     end
   end
 

@@ -49,21 +49,31 @@ module regs (
   logic port_en, port_we;
   logic [7:0] port_addr;
   logic [15:0] port_wdata;
+  logic [15:0] write_trim_even, write_trim_odd, write_fine;
 
   assign index = port_addr[3:0];
 
-  // the port is registered first, because its address fans out to every register
+  // The port is registered first, because its address fans out to every register. The
+  // writes to the override codes are decoded into one strobe a register on the way in.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       port_en <= 1'b0;
       port_we <= 1'b0;
       port_addr <= '0;
       port_wdata <= '0;
+      write_trim_even <= '0;
+      write_trim_odd <= '0;
+      write_fine <= '0;
     end else begin
       port_en <= reg_en;
       port_we <= reg_we;
       port_addr <= reg_addr;
       port_wdata <= reg_wdata;
+      for (int b = 0; b < 16; b++) begin
+        write_trim_even[b] <= reg_en && reg_we && reg_addr == 8'h20 + 8'(b);
+        write_trim_odd[b] <= reg_en && reg_we && reg_addr == 8'h30 + 8'(b);
+        write_fine[b] <= reg_en && reg_we && reg_addr == 8'h40 + 8'(b);
+      end
     end
   end
 
@@ -91,24 +101,18 @@ module regs (
     end else begin
       restart <= 1'b0;
       clear_counts <= 1'b0;
-      if (port_en && port_we) begin
-        case (port_addr[7:4])
-          4'h0: begin
-            if (port_addr == ADDR_CONTROL) begin
-              restart <= port_wdata[0];
-              override <= port_wdata[1];
-              clear_counts <= port_wdata[2];
-              prbs_test <= port_wdata[3];
-              k_override <= port_wdata[7:4];
-            end else if (port_addr == ADDR_COARSE) begin
-              override_coarse <= port_wdata[4:0];
-            end
-          end
-          4'h2: override_trim_even[7*index +: 7] <= port_wdata[6:0];
-          4'h3: override_trim_odd[7*index +: 7] <= port_wdata[6:0];
-          4'h4: override_fine[4*index +: 4] <= port_wdata[3:0];
-          default: ;
-        endcase
+      if (port_en && port_we && port_addr == ADDR_CONTROL) begin
+        restart <= port_wdata[0];
+        override <= port_wdata[1];
+        clear_counts <= port_wdata[2];
+        prbs_test <= port_wdata[3];
+        k_override <= port_wdata[7:4];
+      end
+      if (port_en && port_we && port_addr == ADDR_COARSE) override_coarse <= port_wdata[4:0];
+      for (int b = 0; b < 16; b++) begin
+        if (write_trim_even[b]) override_trim_even[7*b +: 7] <= port_wdata[6:0];
+        if (write_trim_odd[b]) override_trim_odd[7*b +: 7] <= port_wdata[6:0];
+        if (write_fine[b]) override_fine[4*b +: 4] <= port_wdata[3:0];
       end
     end
   end

@@ -48,22 +48,4 @@ package tram_pkg;
     return trim[6] ? $signed({2'b00, trim[5:0]}) : -$signed({2'b00, trim[5:0]});
   endfunction
 
-  // largest less smallest of the first count 8-bit fields
-  function automatic logic [7:0] spread_of(input logic [127:0] values, input int count);
-    logic [7:0] lowest [16];
-    logic [7:0] highest [16];
-    for (int b = 0; b < 16; b++) begin
-      lowest[b] = b < count ? values[8*b +: 8] : 8'hFF;
-      highest[b] = b < count ? values[8*b +: 8] : 8'h00;
-    end
-    // compared in pairs, so that the path is four comparisons deep and not sixteen
-    for (int width = 8; width > 0; width = width / 2) begin
-      for (int b = 0; b < width; b++) begin
-        lowest[b] = lowest[2*b + 1] < lowest[2*b] ? lowest[2*b + 1] : lowest[2*b];
-        highest[b] = highest[2*b + 1] > highest[2*b] ? highest[2*b + 1] : highest[2*b];
-      end
-    end
-    return highest[0] - lowest[0];
-  endfunction
-
 endpackage

@@ -28,7 +28,8 @@ module tram_rx
   output logic [3:0]   cause
 );
 
-  logic rst_125_n, rst_250_n, no_clock;
+  logic rst_125_n, no_clock;
+  logic [15:0] rst_250_n;
   logic [3:0] state, sequence_cause;
   logic sequence_fault;
   logic [15:0] train_clocks;
@@ -57,12 +58,14 @@ module tram_rx
   logic ack_meta, ack_sync;
 
   reset_sync reset_125 (.clk(clk_125), .rst_n(rst_n), .rst_sync_n(rst_125_n));
-  reset_sync reset_250 (.clk(clk_250), .rst_n(rst_n), .rst_sync_n(rst_250_n));
 
   // word path of each bit
+  // each bit releases its clk_250 registers through its own synchroniser, so that the release
+  // reaches them inside a 4 ns period
   for (genvar b = 0; b < 16; b++) begin : bit_path
+    reset_sync reset_250 (.clk(clk_250), .rst_n(rst_n), .rst_sync_n(rst_250_n[b]));
     gearbox gear (
-      .clk_250(clk_250), .clk_125(clk_125), .rst_250_n(rst_250_n), .rst_n(rst_125_n),
+      .clk_250(clk_250), .clk_125(clk_125), .rst_250_n(rst_250_n[b]), .rst_n(rst_125_n),
       .deser(rx_bits[8*b +: 8]), .slip(slip[5*b +: 5]), .word(rx_word[16*b +: 16])
     );
     prbs7_check check (
