@@ -1416,51 +1416,42 @@ Inputs are driven by sg13g2_buf_4 and outputs carry 10 fF. The clock tree uses c
 most 8 sinks, and routing uses tracks of 0.48 um by 0.42 um on Metal1 to Metal5 with a global
 routing layer adjustment of 0.3. Fill cells are sg13g2_fill_1 and sg13g2_fill_2 only.
 
-No run has reached the routed design yet, so the flow bench (``python3 -m tramline.flow``) has
-not printed its figures and its three rows stand in signoff/pending. The bench is not listed in
-signoff/tram_line.toml while the flow does not route, because one run takes more than 35 CPU
-minutes to placement alone, which CI's budget does not hold. The figures below come
-from ``NUM_CORES=2 flow/run.sh build/flow`` on commit 25910be, stopped during timing repair
-after the clock tree, and from a copy of its placed design continued with ``NUM_CORES=2
-flow/run.sh build/flow_routed SETUP_SLACK_MARGIN=-30``, which repairs hold only. The slack of
-each corner on its own was read from that copy's 4_cts.odb with flow/corner_report.tcl, the
-hook that writes the final report of each corner. ``signoff sim signoff/tram_line.toml flow
---corner typ`` was started on 255f0f0 and stopped during synthesis, which shows the bench
-running the flow on one thread in its own run folder and leaving all three rows unmeasured
-when the flow stops.
+The flow bench (``python3 -m tramline.flow``) runs flow/run.sh in its own run folder with
+NUM_CORES=2 unless the caller sets it, reads the final reports and prints the worst setup and
+hold slack over both corners, the slack of each corner, and the violations (detailed routing,
+unrouted nets, antenna, slew, capacitance and fanout) with their sum. The core is fixed at
+1240 um by 1236 um (1.53 mm2), because the floorplan would otherwise be sized on the netlist
+before abc's buffers are removed.
+
+The figures below come from the flow bench on commit 94da117 (``NUM_CORES=3 signoff sim
+signoff/tram_line.toml flow --corner typ``). The slack after detailed placement is taken with
+placement parasitics and ideal clocks, the later slack with propagated clocks.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - value
-   * - instances after the floorplan, of which flops
-     - 78,431, 7,617
-   * - cell area (mm2)
-     - 1.02
-   * - core area (mm2) and utilisation
-     - 4.45, 23 %
+   * - instances after the floorplan, with abc's buffers removed, of which flops
+     - 57,649, 7,360
+   * - instances and cell area after global routing (mm2)
+     - 68,774, 0.98
+   * - utilisation of the core after global routing
+     - 64 %
    * - worst setup slack after detailed placement, slow (ns)
-     - -15.49
-   * - worst setup slack in the repair after the clock tree, iteration 1490 (ns)
-     - -5.22
-   * - setup and hold violating endpoints after the clock tree, before repair
-     - 5,488 and 608
-   * - worst setup slack after hold repair, no setup repair, slow and fast (ns)
-     - -15.56, -1.82
-   * - worst hold slack after hold repair, slow and fast (ns)
-     - 0.094, 0.051
+     - -6.75
+   * - worst setup slack after the repair that follows the clock tree (ns)
+     - -0.883, 963 late endpoints
+   * - worst setup slack after the repair that follows global routing (ns)
+     - -0.205, 13 late endpoints
+   * - worst hold slack after the repair that follows global routing (ns)
+     - 0.054
    * - hold buffers inserted after the clock tree
-     - 1,042 at 303 endpoints
-   * - slew, capacitance and fanout violations after the clock tree
-     - 0, 1, 0
-   * - CPU from synthesis to detailed placement (min)
-     - 25.7
-   * - CPU of clock tree synthesis and hold repair (min)
-     - 8.8
+     - 846
+   * - CPU from synthesis to the end of global routing (min)
+     - 94
 
-The slack after the clock tree is taken with placement parasitics.
-
-The setup misses come from the training engines, which compare all 32 slicers or 16 bits in one
-word clock (doc/notes/logic.rst). The netlist alone makes the flow far longer than the
-10 CPU minutes planned for it.
+Global routing took 60 of those CPU minutes, 868 s in pin access and 413 s in the repair that
+follows it. The late paths after global routing ran from the register port's write decode to
+the override trims, and their registers were moved a word clock earlier in f999f72, which has
+not been through the flow to the end (doc/notes/logic.rst).

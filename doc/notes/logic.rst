@@ -323,8 +323,8 @@ held 32 or 16 copies of its arithmetic, and eye_centre held three copies of its 
      - 335
 
 Each gearbox takes 258 cells and each prbs7_check 212, and train_seq 368. After abc's buffers
-are removed the whole of tram_rx maps to 57,647 instances with 7,360 flops (flow synthesis of
-94da117), against 78,431 and 7,617 before.
+are removed the whole of tram_rx holds 57,649 instances with 7,360 flops (floorplan of the flow
+bench on 94da117), against 78,431 and 7,617 before.
 
 Flow: training engines over several word clocks
 -----------------------------------------------
@@ -391,3 +391,30 @@ and 5 at fast (cases training_typ, training_slow and training_fast). The two wor
 every later measurement against the link model's noise, and the windows one UI apart have
 spreads within a code of each other, so the choice between them follows the noise. The lane
 bench takes bit 15's codes from this bench and will see the new windows.
+
+Flow: repair after global routing of 94da117
+--------------------------------------------
+
+The flow bench on 94da117 (``NUM_CORES=3 signoff sim signoff/tram_line.toml flow --corner
+typ``, fixed core of 1.53 mm2) placed 64,778 instances. Its worst setup slack at slow was
+-6.75 ns after detailed placement, -0.883 ns with 963 late endpoints after the repair that
+follows the clock tree (OpenSTA on 4_1_cts.odb, propagated clocks), and -0.205 ns with 13 late
+endpoints after the repair that follows global routing (68,774 instances, 0.98 mm2 of cells,
+64 % of the core). Hold held at +0.054 ns. After the clock tree the late endpoints were
+eye_centre's edge registers and trims behind the group and step decode, deskew's window
+centres behind the walked code, the error counters behind the mismatch sum, align's spread,
+and the gearboxes' clk_250 registers behind the one reset release. After global routing they
+were the override trims behind the register port's write decode.
+
+Each of these paths now starts from a register a word clock earlier (f999f72): the judging
+word clock and the first and last search step are decoded ahead, eye_centre's table level and
+each word's mismatch count are registered, deskew's choice datapath no longer waits for start,
+align's spread is taken in two registered halves, the override writes come from one strobe
+register each, and every bit releases its clk_250 registers through its own synchroniser. The
+comparison benches against f718597 agree on every result, and ``python3 -m tests.logic``
+passes its 15 cases with training in 86.69, 87.98 and 86.41 us at typ, slow and fast
+(train_clocks 10,863 in register_access). The flow was started on f999f72 (``NUM_CORES=2
+flow/run.sh build/flow2``) but could not reach routing before this note was written.
+
+Global routing alone took 60 CPU minutes of that run, 868 s of it in pin access and 413 s in
+the repair, so the flow bench costs far more than the sign-off budget holds.
