@@ -252,9 +252,9 @@ Register map
 The registers are 16 bits wide and sit on clk_125. The port (reg_en, reg_we, reg_addr and
 reg_wdata) is registered at a rising edge of clk_125. With reg_en high at that edge, reg_we
 high writes reg_wdata at the next edge, and reg_we low loads reg_rdata at the next edge, so
-read data is valid two word clocks after reg_en and holds until the next read. An unused address reads 0, and a
-write to a read-only or unused address is ignored. Every register reads 0 in reset. In the
-table, b is the bit (0 to 15).
+read data is valid two word clocks after reg_en and holds until the next read. An unused
+address reads 0, and a write to a read-only or unused address is ignored. Every register reads
+0 in reset. In the table, b is the bit (0 to 15).
 
 .. list-table::
    :header-rows: 1
@@ -483,8 +483,9 @@ DESKEW the transmitter keeps sending PRBS7 until training restarts.
 
 The time spent in each part at slow is given below, from the trace of ``TRAM_TRACE=FILE
 python3 -m tests.logic --cases training_slow`` on the link model (the run that ``make
-logic-plot`` draws as the trace of bit 0 in doc/plots/training.png). Training takes about
-82 us at every corner on the link model, against a limit of 100 us (doc/logic.rst, Results).
+logic-plot`` draws as the trace of bit 0 in doc/plots/training.png, commit f999f72). Training
+takes 86 to 88 us on the link models of the three corners, against a limit of 100 us
+(doc/logic.rst, Results).
 
 .. list-table::
    :header-rows: 1
@@ -492,17 +493,17 @@ logic-plot`` draws as the trace of bit 0 in doc/plots/training.png). Training ta
    * - state
      - time (us)
    * - WAIT and the handshake to MODE_IDLE
-     - 0.9
+     - 1.0
    * - OFFSET
-     - 13.7
+     - 13.8
    * - handshake to MODE_PRBS
      - 1.1
    * - DESKEW
-     - 54.8
+     - 58.9
    * - EYE
-     - 8.2
+     - 10.3
    * - handshake to MODE_ALIGN, ALIGN, back to MODE_USER
-     - 2.8
+     - 2.9
 
 When trained rises, the status register reads state 10 and the training time register holds
 the word clocks that training took. The codes in use read back at 0x03, 0x20 + b, 0x30 + b and

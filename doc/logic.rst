@@ -203,8 +203,8 @@ sideband delays tx_mode and tx_mode_ack by 16 word clocks each, and all seeds ar
 Results
 -------
 
-Figures from the whole logic bench (``python3 -m tests.logic``), on the link model with the
-model bench's parameters of each corner (model, not transistors).
+Figures from the whole logic bench (``python3 -m tests.logic`` on commit f999f72), on the link
+model with the model bench's parameters of each corner (model, not transistors).
 
 .. list-table::
    :header-rows: 1
@@ -215,9 +215,9 @@ model bench's parameters of each corner (model, not transistors).
      - fast
      - limit
    * - training time from reset release (us)
-     - 81.59
-     - 82.20
-     - 81.69
+     - 86.69
+     - 87.98
+     - 86.41
      - 100
    * - PRBS7 errors in 128 words after training, sixteen bits
      - 0
@@ -228,7 +228,9 @@ model bench's parameters of each corner (model, not transistors).
 The datasheet (Training) divides the training time at slow by state, from the trace of the
 training_slow case.
 
-On the model's parameters the bench runs 15 cases. Fourteen pass, and transmit_offset misses
-by 1.50 mV (one slicer shifted 41.50 mV against 35 +- 5 mV), a listed miss in signoff/pending.
+On the model's parameters the bench runs 15 cases and all of them pass. transmit_offset shifts
+the slicers by 36.35 mV on average, 32.68 mV at least and 38.56 mV at most, against 35 +- 5 mV.
+It missed by 1.50 mV before the sideband synchroniser moved training by two word clocks, which
+shows how close the choice between the training windows is (doc/notes/logic.rst).
 
 .. image:: plots/training.png
