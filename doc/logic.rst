@@ -79,7 +79,8 @@ table. A search that ends at -63 or 63 means that the trip point lies beyond the
 and a search that runs off either end counts as such only when the decisions at the end code
 are steady (at least 90 % high at -63, at most 10 % high at 63). Live data gives mixed
 decisions there, so a transmitter that still sends PRBS7 fails the acceptance test instead.
-Calibration takes nine measurements of 64 words and two of 512, 1710 word clocks.
+Calibration takes nine measurements of 64 words and two of 512, each judged a word clock after
+its last word, 1721 word clocks in all.
 
 The offset row of the specification is taken at the code that offset_cal finds, and the later
 shift by eye_centre is reported apart against the transmit offset of the model. The offset
@@ -96,7 +97,8 @@ of PRBS7 on every bit. Sixteen words hold 128 decisions of each slicer, and beca
 window is a run of passing codes with a failing code on each side. Every complete window of
 every bit is recorded (six a bit at most, which covers 5.5 UI at slow). Each recorded centre is
 then taken in turn as a reference, every bit takes its window centre nearest that reference,
-and the set with the smallest spread is kept. The coarse code is the earliest centre divided by
+and the set with the smallest spread is kept. Each reference takes six word clocks, and an
+empty window slot two. The coarse code is the earliest centre divided by
 8, and each bit gets the fine code of its own centre. A bit with no complete window, or a
 spread that needs a fine code above 15, stops training. The coarse code then walks back from
 31 one tap every four word clocks.
@@ -113,7 +115,8 @@ for each code in 0.25 mV, because the two sides of the curve differ and its step
 code 0 range from 0.9 to 6.1 mV. At slow the curve lies up to 46 mV further out on the side
 of negative codes, so the middle found there is only as good as that table. Each measurement
 waits 10 word clocks and checks 16 words, as deskew does. eye_centre takes 32 measurements,
-two word clocks a slicer for the middle levels and a scan of 127 codes.
+then for the even slicers and again for the odd ones six word clocks a slicer for the middle
+levels and a scan of 127 codes.
 
 **align** asks for MODE_ALIGN and compares each bit's word with 0x0F35 for four words after a
 settling time of three. Every bit that does not match slips by one bit and tries again, for
