@@ -1420,13 +1420,16 @@ routing layer adjustment of 0.3. Fill cells are sg13g2_fill_1 and sg13g2_fill_2 
 The flow bench (``python3 -m tramline.flow``) runs flow/run.sh in its own run folder with
 NUM_CORES=2 unless the caller sets it, reads the final reports and prints the worst setup and
 hold slack over both corners, the slack of each corner, and the violations (detailed routing,
-unrouted nets, antenna, slew, capacitance and fanout) with their sum. The core is fixed at
-1240 um by 1236 um (1.53 mm2), because the floorplan would otherwise be sized on the netlist
-before abc's buffers are removed.
+unrouted nets, antenna, slew, capacitance and fanout) with their sum. No run has routed yet, so
+the bench is not listed in signoff/tram_line.toml and its three rows stand in signoff/pending.
+The core is fixed at 1240 um by 1236 um (1.53 mm2), because the floorplan would otherwise be
+sized on the netlist before abc's buffers are removed.
 
 The figures below come from the flow bench on commit 94da117 (``NUM_CORES=3 signoff sim
-signoff/tram_line.toml flow --corner typ``). The slack after detailed placement is taken with
-placement parasitics and ideal clocks, the later slack with propagated clocks.
+signoff/tram_line.toml flow --corner typ``), stopped in the first pass of detailed routing, and
+from ``NUM_CORES=2 flow/run.sh build/flow2`` on commit f999f72, stopped before global routing.
+The slack after detailed placement is taken with placement parasitics and ideal clocks, the
+later slack with propagated clocks. Every slack is the worst over the slow and fast corners.
 
 .. list-table::
    :header-rows: 1
@@ -1443,6 +1446,8 @@ placement parasitics and ideal clocks, the later slack with propagated clocks.
      - -6.75
    * - worst setup slack after the repair that follows the clock tree (ns)
      - -0.883, 963 late endpoints
+   * - the same on f999f72 (ns)
+     - -0.027, 3 late endpoints
    * - worst setup slack after the repair that follows global routing (ns)
      - -0.205, 13 late endpoints
    * - worst hold slack after the repair that follows global routing (ns)
@@ -1453,6 +1458,7 @@ placement parasitics and ideal clocks, the later slack with propagated clocks.
      - 94
 
 Global routing took 60 of those CPU minutes, 868 s in pin access and 413 s in the repair that
-follows it. The late paths after global routing ran from the register port's write decode to
-the override trims, and their registers were moved a word clock earlier in f999f72, which has
-not been through the flow to the end (doc/notes/logic.rst).
+follows it, and detailed routing reached 10 % of its first pass 19 minutes after it started on
+three threads. The late paths after global routing ran from the register port's write decode
+to the override trims, and their registers were moved a word clock earlier in f999f72
+(doc/notes/logic.rst).

@@ -413,8 +413,20 @@ align's spread is taken in two registered halves, the override writes come from 
 register each, and every bit releases its clk_250 registers through its own synchroniser. The
 comparison benches against f718597 agree on every result, and ``python3 -m tests.logic``
 passes its 15 cases with training in 86.69, 87.98 and 86.41 us at typ, slow and fast
-(train_clocks 10,863 in register_access). The flow was started on f999f72 (``NUM_CORES=2
-flow/run.sh build/flow2``) but could not reach routing before this note was written.
+(train_clocks 10,863 in register_access). In the flow (``NUM_CORES=2 flow/run.sh build/flow2``
+on f999f72) the repair that follows the clock tree ended at -0.027 ns with 3 late endpoints
+(offset_cal's below_ok, placement parasitics), against -0.883 ns and 963 on 94da117, and hold at
++0.051 ns with 816 hold buffers. The run was stopped there, before global routing.
 
-Global routing alone took 60 CPU minutes of that run, 868 s of it in pin access and 413 s in
-the repair, so the flow bench costs far more than the sign-off budget holds.
+Flow: routing time
+------------------
+
+Global routing of 94da117 took 29 minutes and 60 CPU minutes, 868 s of it in pin access and
+413 s in the repair that follows it. Detailed routing then spent 14 minutes on its own pin
+access and reached 10 % of its first pass after another 5 minutes on three threads, with no
+violation so far. The run was stopped in that pass, so no run has routed, and the three flow
+rows stay open. The flow bench stays out of signoff/tram_line.toml, because one run costs about
+two CPU hours to the end of global routing and detailed routing more than an hour on three
+threads. The flow of f999f72 can be taken on from its clock tree with ``NUM_CORES=4
+flow/run.sh build/flow2``. The netlist of 68,000 instances, mostly the training engines'
+registers and their arithmetic for 32 slicers, is what makes routing this long.
