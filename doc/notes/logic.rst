@@ -425,8 +425,7 @@ Global routing of 94da117 took 29 minutes and 60 CPU minutes, 868 s of it in pin
 413 s in the repair that follows it. Detailed routing then spent 14 minutes on its own pin
 access and reached 10 % of its first pass after another 5 minutes on three threads, with no
 violation so far. The run was stopped in that pass, so no run has routed, and the three flow
-rows stay open. The flow bench stays out of signoff/tram_line.toml, because one run costs about
-two CPU hours to the end of global routing and detailed routing more than an hour on three
-threads. The flow of f999f72 can be taken on from its clock tree with ``NUM_CORES=4
-flow/run.sh build/flow2``. The netlist of 68,000 instances, mostly the training engines'
-registers and their arithmetic for 32 slicers, is what makes routing this long.
+rows stay open. The flow bench stays out of signoff/tram_line.toml, because one run costs 94
+CPU minutes to the end of global routing, and detailed routing would take more than an hour on
+three threads at that rate. The flow of f999f72 can be taken on from its clock tree with
+``NUM_CORES=4 flow/run.sh build/flow2``.
