@@ -1427,7 +1427,8 @@ sized on the netlist before abc's buffers are removed.
 
 The figures below come from the flow bench on commit 94da117 (``NUM_CORES=3 signoff sim
 signoff/tram_line.toml flow --corner typ``), stopped in the first pass of detailed routing, and
-from ``NUM_CORES=2 flow/run.sh build/flow2`` on commit f999f72, stopped before global routing.
+from ``NUM_CORES=2 flow/run.sh build/flow2`` on commit f999f72, stopped before detailed
+routing.
 The slack after detailed placement is taken with placement parasitics and ideal clocks, the
 later slack with propagated clocks. Every slack is the worst over the slow and fast corners.
 
@@ -1450,6 +1451,8 @@ later slack with propagated clocks. Every slack is the worst over the slow and f
      - -0.027, 3 late endpoints
    * - worst setup slack after the repair that follows global routing (ns)
      - -0.205, 13 late endpoints
+   * - the same on f999f72, and its worst hold slack (ns)
+     - 0.043, 0.045
    * - worst hold slack after the repair that follows global routing (ns)
      - 0.054
    * - hold buffers inserted after the clock tree

@@ -416,7 +416,9 @@ passes its 15 cases with training in 86.69, 87.98 and 86.41 us at typ, slow and 
 (train_clocks 10,863 in register_access). In the flow (``NUM_CORES=2 flow/run.sh build/flow2``
 on f999f72) the repair that follows the clock tree ended at -0.027 ns with 3 late endpoints
 (offset_cal's below_ok, placement parasitics), against -0.883 ns and 963 on 94da117, and hold at
-+0.051 ns with 816 hold buffers. The run was stopped there, before global routing.
++0.051 ns with 816 hold buffers. After global routing (global routing parasitics) it found 739
+late endpoints and its repair ended at +0.043 ns worst setup slack and +0.045 ns worst hold
+slack over both corners. The run was stopped there, before detailed routing.
 
 Flow: routing time
 ------------------
@@ -427,5 +429,5 @@ access and reached 10 % of its first pass after another 5 minutes on three threa
 violation so far. The run was stopped in that pass, so no run has routed, and the three flow
 rows stay open. The flow bench stays out of signoff/tram_line.toml, because one run costs 94
 CPU minutes to the end of global routing, and detailed routing would take more than an hour on
-three threads at that rate. The flow of f999f72 can be taken on from its clock tree with
+three threads at that rate. The flow of f999f72 can be taken on from its global routing with
 ``NUM_CORES=4 flow/run.sh build/flow2``.
