@@ -130,7 +130,7 @@ the shared sel[4:0].
    * - tx_mode_ack
      - 1
      - in
-     - clk_125
+     - asynchronous
      - acknowledge from the sideband
    * - reg_en, reg_we
      - 1 each
@@ -151,7 +151,7 @@ the shared sel[4:0].
      - 16
      - out
      - clk_125
-     - read data, one word clock after reg_en
+     - read data, two word clocks after reg_en
    * - trained
      - 1
      - out
@@ -168,9 +168,8 @@ the shared sel[4:0].
      - clk_125, ref_clk
      - cause code of the fault
 
-tram_rx holds no synchroniser on tx_mode_ack, and several flops of train_seq read it in the
-same cycle. The sideband must therefore deliver tx_mode_ack synchronous to clk_125, or through
-a synchroniser of its own. The rx_bits inputs must be held against the clk_250 edge at each bit
+tx_mode_ack passes a two-flop synchroniser on clk_125 before train_seq reads it, so the
+sideband may deliver it from any clock. The rx_bits inputs must be held against the clk_250 edge at each bit
 (see Deserialiser and word clock).
 
 fault and cause are also driven from ref_clk when clk_125 stops. The register port runs on
@@ -223,9 +222,10 @@ Transmit logic
      - clk
      - high while a mode other than MODE_USER is applied
 
-tram_tx registers tx_mode once and applies it on the next clock, so tx_word, tx_oe and
-tx_mode_ack follow a change of tx_mode two transmit word clocks later. tx_mode has no
-synchroniser either and must arrive synchronous to clk.
+tx_mode passes a two-flop synchroniser on clk, and a new mode is applied only once two
+successive synchronised samples agree, so a skew between its two bits never applies a third
+mode. tx_word, tx_oe and tx_mode_ack follow a change of tx_mode five transmit word clocks
+later.
 
 .. list-table:: tx_mode
    :header-rows: 1
@@ -249,11 +249,12 @@ synchroniser either and must arrive synchronous to clk.
 Register map
 ------------
 
-The registers are 16 bits wide and sit on clk_125. With reg_en high at a rising edge of
-clk_125, reg_we high writes reg_wdata and reg_we low loads reg_rdata, which is therefore valid
-one word clock after reg_en and holds until the next read. An unused address reads 0, and a
-write to a read-only or unused address is ignored. Every register reads 0 in reset. In the
-table, b is the bit (0 to 15).
+The registers are 16 bits wide and sit on clk_125. The port (reg_en, reg_we, reg_addr and
+reg_wdata) is registered at a rising edge of clk_125. With reg_en high at that edge, reg_we
+high writes reg_wdata at the next edge, and reg_we low loads reg_rdata at the next edge, so
+read data is valid two word clocks after reg_en and holds until the next read. An unused
+address reads 0, and a write to a read-only or unused address is ignored. Every register reads
+0 in reset. In the table, b is the bit (0 to 15).
 
 .. list-table::
    :header-rows: 1
@@ -481,10 +482,10 @@ must stay within 60 word clocks. Note that FAULT leaves tx_mode as it was, so af
 DESKEW the transmitter keeps sending PRBS7 until training restarts.
 
 The time spent in each part at slow is given below, from the trace of ``TRAM_TRACE=FILE
-python3 -m tests.logic --cases training_slow`` on the link model of the extracted front end
-(link cases of the model bench of commit 97ea098, the run that ``make logic-plot`` draws as
-the trace of bit 0 in doc/plots/training.png). Training takes about 82 us at every corner on
-the link model, against a limit of 100 us (doc/logic.rst, Results).
+python3 -m tests.logic --cases training_slow`` on the link model (the run that ``make
+logic-plot`` draws as the trace of bit 0 in doc/plots/training.png, commit f999f72). Training
+takes 86 to 88 us on the link models of the three corners, against a limit of 100 us
+(doc/logic.rst, Results).
 
 .. list-table::
    :header-rows: 1
@@ -492,17 +493,17 @@ the link model, against a limit of 100 us (doc/logic.rst, Results).
    * - state
      - time (us)
    * - WAIT and the handshake to MODE_IDLE
-     - 0.9
+     - 1.0
    * - OFFSET
-     - 13.7
+     - 13.8
    * - handshake to MODE_PRBS
      - 1.1
    * - DESKEW
-     - 55.7
+     - 58.9
    * - EYE
-     - 8.2
+     - 10.3
    * - handshake to MODE_ALIGN, ALIGN, back to MODE_USER
-     - 2.8
+     - 2.9
 
 When trained rises, the status register reads state 10 and the training time register holds
 the word clocks that training took. The codes in use read back at 0x03, 0x20 + b, 0x30 + b and
@@ -1395,7 +1396,7 @@ Uncertainty is 0.10 ns for setup and 0.05 ns for hold. Once the clock tree is bu
 port budget counts from a register clock pin of its clock, because the registers sit on the
 spine tap at which the deserialiser timing is given (flow/post_cts.tcl reads the SDC again and
 then repairs timing). rst_n is a false path, since each domain releases it through its own
-reset_sync.
+reset_sync, and so is tx_mode_ack, which enters through its synchroniser.
 
 .. list-table:: Port budgets
    :header-rows: 1
@@ -1408,7 +1409,7 @@ reset_sync.
      - clk_250
      - 0.1
      - 1.0
-   * - reg_en, reg_we, reg_addr, reg_wdata, tx_mode_ack inputs
+   * - reg_en, reg_we, reg_addr, reg_wdata inputs
      - clk_125
      - 0.0
      - 1.6
@@ -1421,51 +1422,51 @@ Inputs are driven by sg13g2_buf_4 and outputs carry 10 fF. The clock tree uses c
 most 8 sinks, and routing uses tracks of 0.48 um by 0.42 um on Metal1 to Metal5 with a global
 routing layer adjustment of 0.3. Fill cells are sg13g2_fill_1 and sg13g2_fill_2 only.
 
-No run has reached the routed design yet, so the flow bench (``python3 -m tramline.flow``) has
-not printed its figures and its three rows stand in signoff/pending. The bench is not listed in
-signoff/tram_line.toml while the flow does not route, because one run takes more than 35 CPU
-minutes to placement alone, which CI's budget does not hold. The figures below come
-from ``NUM_CORES=2 flow/run.sh build/flow`` on commit 25910be, stopped during timing repair
-after the clock tree, and from a copy of its placed design continued with ``NUM_CORES=2
-flow/run.sh build/flow_routed SETUP_SLACK_MARGIN=-30``, which repairs hold only. The slack of
-each corner on its own was read from that copy's 4_cts.odb with flow/corner_report.tcl, the
-hook that writes the final report of each corner. ``signoff sim signoff/tram_line.toml flow
---corner typ`` was started on 255f0f0 and stopped during synthesis, which shows the bench
-running the flow on one thread in its own run folder and leaving all three rows unmeasured
-when the flow stops.
+The flow bench (``python3 -m tramline.flow``) runs flow/run.sh in its own run folder with
+NUM_CORES=2 unless the caller sets it, reads the final reports and prints the worst setup and
+hold slack over both corners, the slack of each corner, and the violations (detailed routing,
+unrouted nets, antenna, slew, capacitance and fanout) with their sum. No run has routed yet, so
+the bench is not listed in signoff/tram_line.toml and its three rows stand in signoff/pending.
+The core is fixed at 1240 um by 1236 um (1.53 mm2), because the floorplan would otherwise be
+sized on the netlist before abc's buffers are removed.
+
+The figures below come from the flow bench on commit 94da117 (``NUM_CORES=3 signoff sim
+signoff/tram_line.toml flow --corner typ``), stopped in the first pass of detailed routing, and
+from ``NUM_CORES=2 flow/run.sh build/flow2`` on commit f999f72, stopped before detailed
+routing.
+The slack after detailed placement is taken with placement parasitics and ideal clocks, the
+later slack with propagated clocks. Every slack is the worst over the slow and fast corners.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - value
-   * - instances after the floorplan, of which flops
-     - 78,431, 7,617
-   * - cell area (mm2)
-     - 1.02
-   * - core area (mm2) and utilisation
-     - 4.45, 23 %
+   * - instances after the floorplan, with abc's buffers removed, of which flops
+     - 57,649, 7,360
+   * - instances and cell area after global routing (mm2)
+     - 68,774, 0.98
+   * - utilisation of the core after global routing
+     - 64 %
    * - worst setup slack after detailed placement, slow (ns)
-     - -15.49
-   * - worst setup slack in the repair after the clock tree, iteration 1490 (ns)
-     - -5.22
-   * - setup and hold violating endpoints after the clock tree, before repair
-     - 5,488 and 608
-   * - worst setup slack after hold repair, no setup repair, slow and fast (ns)
-     - -15.56, -1.82
-   * - worst hold slack after hold repair, slow and fast (ns)
-     - 0.094, 0.051
+     - -6.75
+   * - worst setup slack after the repair that follows the clock tree (ns)
+     - -0.883, 963 late endpoints
+   * - the same on f999f72 (ns)
+     - -0.027, 3 late endpoints
+   * - worst setup slack after the repair that follows global routing (ns)
+     - -0.205, 13 late endpoints
+   * - the same on f999f72, and its worst hold slack (ns)
+     - 0.043, 0.045
+   * - worst hold slack after the repair that follows global routing (ns)
+     - 0.054
    * - hold buffers inserted after the clock tree
-     - 1,042 at 303 endpoints
-   * - slew, capacitance and fanout violations after the clock tree
-     - 0, 1, 0
-   * - CPU from synthesis to detailed placement (min)
-     - 25.7
-   * - CPU of clock tree synthesis and hold repair (min)
-     - 8.8
+     - 846
+   * - CPU from synthesis to the end of global routing (min)
+     - 94
 
-The slack after the clock tree is taken with placement parasitics.
-
-The setup misses come from the training engines, which compare all 32 slicers or 16 bits in one
-word clock (doc/notes/logic.rst). The netlist alone makes the flow far longer than the
-10 CPU minutes planned for it.
+Global routing took 60 of those CPU minutes, 868 s in pin access and 413 s in the repair that
+follows it, and detailed routing reached 10 % of its first pass 19 minutes after it started on
+three threads. The late paths after global routing ran from the register port's write decode
+to the override trims, and their registers were moved a word clock earlier in f999f72
+(doc/notes/logic.rst).

@@ -19,8 +19,17 @@ module deskew
 );
 
   typedef enum logic [2:0] {
-    PHASE_IDLE, PHASE_HOME, PHASE_WALK, PHASE_CHOOSE, PHASE_PLACE, PHASE_MOVE, PHASE_DONE
+    PHASE_IDLE, PHASE_HOME, PHASE_WALK, PHASE_CHOOSE, PHASE_EARLIEST, PHASE_PLACE, PHASE_MOVE,
+    PHASE_DONE
   } phase_t;
+
+  // steps of one candidate: reference, midpoints, nearest centres, spread in two, comparison
+  localparam int GROUPS = BITS / 4;
+  localparam int STEP_MIDPOINTS = 1;
+  localparam int STEP_NEAREST = 2;
+  localparam int STEP_GROUPS = 3;
+  localparam int STEP_SPREAD = 4;
+  localparam int STEP_COMPARE = 5;
 
   phase_t phase;
   logic [7:0] code;
@@ -34,17 +43,20 @@ module deskew
 
   logic [$clog2(BITS)-1:0] candidate_bit;
   logic [$clog2(WINDOWS)-1:0] candidate_window;
-  logic second_cycle, candidate_valid;
+  logic candidate_valid;
+  logic [2:0] step;
+  logic [WINDOWS-2:0] past_midpoint [BITS];
   logic [7:0] reference;
   logic [7:0] nearest [BITS];
   logic [7:0] chosen [BITS];
-  logic [7:0] best_spread;
+  logic [7:0] best_spread, first_centre;
+  logic [7:0] group_lowest [GROUPS];
+  logic [7:0] group_highest [GROUPS];
   logic [4:0] target;
   logic [1:0] move_timer;
   logic [3:0] final_fine [BITS];
   logic [7:0] spread;
   logic [BITS-1:0] empty;
-  logic [8*BITS-1:0] nearest_flat, chosen_flat;
 
   assign counting = timer >= SETTLE;
   assign last_word = timer == SETTLE + CHECK - 1;
@@ -52,8 +64,6 @@ module deskew
   assign busy = phase != PHASE_IDLE && phase != PHASE_DONE;
   assign done = phase == PHASE_DONE;
 
-  // window centre of each bit nearest the candidate
-  assign reference = centre[candidate_bit][candidate_window];
   assign candidate_valid = candidate_window < windows[candidate_bit];
 
   always_comb begin
@@ -61,50 +71,70 @@ module deskew
       fine[4*b +: 4] = (phase == PHASE_WALK) ? {1'b0, code[2:0]} : final_fine[b];
   end
 
-  // Icarus takes no unpacked array arguments, so the arrays are passed flat
-  for (genvar b = 0; b < BITS; b++) begin : flat
+  for (genvar b = 0; b < BITS; b++) begin : window_count
     assign empty[b] = windows[b] == 0;
-    assign nearest_flat[8*b +: 8] = nearest[b];
-    assign chosen_flat[8*b +: 8] = chosen[b];
   end
 
-  // both searches compare in pairs, so that each path is a few comparisons deep
-  function automatic logic [7:0] earliest(input logic [8*BITS-1:0] centres);
-    logic [7:0] first [16];
-    for (int b = 0; b < 16; b++) first[b] = b < BITS ? centres[8*b +: 8] : 8'hFF;
-    for (int width = 8; width > 0; width = width / 2)
-      for (int b = 0; b < width; b++)
-        first[b] = first[2*b + 1] < first[2*b] ? first[2*b + 1] : first[2*b];
-    return first[0];
+  function automatic logic [7:0] lower(input logic [7:0] a, input logic [7:0] b);
+    return b < a ? b : a;
   endfunction
 
-  // slot 0 stands for the first window at a distance of 255, and a tie keeps the lower slot,
-  // so the first window wins among equals as in a search from window 0 up
+  function automatic logic [7:0] higher(input logic [7:0] a, input logic [7:0] b);
+    return b > a ? b : a;
+  endfunction
+
+  // The centres of a bit rise with the window number, so the nearest to the reference is the
+  // first window whose midpoint with the next lies at or above it, which also keeps the
+  // earlier window on a tie.
   function automatic logic [7:0] nearest_centre(input int b);
-    logic [8:0] key [8];
-    logic [7:0] found [8];
-    logic [7:0] distance;
-    key[0] = 9'h0FF;
-    found[0] = centre[b][0];
-    for (int w = 0; w < 7; w++) begin
-      key[w + 1] = 9'h1FF;
-      found[w + 1] = '0;
-    end
-    for (int w = 0; w < WINDOWS; w++) begin
-      distance = centre[b][w] > reference ? centre[b][w] - reference : reference - centre[b][w];
-      key[w + 1] = w < windows[b] ? {1'b0, distance} : 9'h1FF;
-      found[w + 1] = centre[b][w];
-    end
-    for (int width = 4; width > 0; width = width / 2) begin
-      for (int s = 0; s < width; s++) begin
-        found[s] = key[2*s + 1] < key[2*s] ? found[2*s + 1] : found[2*s];
-        key[s] = key[2*s + 1] < key[2*s] ? key[2*s + 1] : key[2*s];
-      end
-    end
-    return found[0];
+    for (int w = 0; w < WINDOWS - 1; w++)
+      if (past_midpoint[b][w] || w + 1 >= windows[b]) return centre[b][w];
+    return centre[b][WINDOWS-1];
   endfunction
 
-  assign spread = spread_of(nearest_flat, BITS);
+  // datapath of the choice, apart from the sequence so that start does not reach it
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reference <= '0;
+      spread <= '0;
+      for (int g = 0; g < GROUPS; g++) begin
+        group_lowest[g] <= '0;
+        group_highest[g] <= '0;
+      end
+      for (int b = 0; b < BITS; b++) begin
+        past_midpoint[b] <= '0;
+        nearest[b] <= '0;
+        chosen[b] <= '0;
+      end
+    end else if (phase == PHASE_CHOOSE) begin
+      case (step)
+        0: reference <= centre[candidate_bit][candidate_window];
+        STEP_MIDPOINTS: begin
+          for (int b = 0; b < BITS; b++)
+            for (int w = 0; w < WINDOWS - 1; w++)
+              past_midpoint[b][w] <= 9'(centre[b][w]) + 9'(centre[b][w+1]) >= {reference, 1'b0};
+        end
+        STEP_NEAREST: for (int b = 0; b < BITS; b++) nearest[b] <= nearest_centre(b);
+        STEP_GROUPS: begin
+          for (int g = 0; g < GROUPS; g++) begin
+            group_lowest[g] <= lower(lower(nearest[4*g], nearest[4*g+1]),
+                                     lower(nearest[4*g+2], nearest[4*g+3]));
+            group_highest[g] <= higher(higher(nearest[4*g], nearest[4*g+1]),
+                                       higher(nearest[4*g+2], nearest[4*g+3]));
+          end
+        end
+        STEP_SPREAD: begin
+          spread <= higher(higher(group_highest[0], group_highest[1]),
+                           higher(group_highest[2], group_highest[3]))
+                  - lower(lower(group_lowest[0], group_lowest[1]),
+                          lower(group_lowest[2], group_lowest[3]));
+        end
+        default:
+          if (candidate_valid && spread < best_spread)
+            for (int b = 0; b < BITS; b++) chosen[b] <= nearest[b];
+      endcase
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -117,7 +147,8 @@ module deskew
       open <= '0;
       candidate_bit <= '0;
       candidate_window <= '0;
-      second_cycle <= 1'b0;
+      step <= '0;
+      first_centre <= '0;
       best_spread <= 8'hFF;
       move_timer <= '0;
       target <= '0;
@@ -127,8 +158,6 @@ module deskew
         start_code[b] <= '0;
         final_fine[b] <= '0;
         windows[b] <= '0;
-        nearest[b] <= '0;
-        chosen[b] <= '0;
         for (int w = 0; w < WINDOWS; w++) centre[b][w] <= '0;
       end
     end else if (start) begin
@@ -174,7 +203,7 @@ module deskew
               phase <= PHASE_CHOOSE;
               candidate_bit <= '0;
               candidate_window <= '0;
-              second_cycle <= 1'b0;
+              step <= '0;
             end else begin
               code <= code + 1'b1;
               coarse <= 5'((code + 1'b1) >> 3);
@@ -182,37 +211,50 @@ module deskew
           end
         end
 
+        // One candidate takes six word clocks, so that the reference, the midpoint comparisons,
+        // each bit's nearest centre and their spread each come from a register.
         PHASE_CHOOSE: begin
-          if (!second_cycle && candidate_bit == 0 && candidate_window == 0 && |empty) begin
-            no_window <= 1'b1;
-            phase <= PHASE_DONE;
-          end else begin
-            second_cycle <= !second_cycle && candidate_valid;
-            if (!second_cycle && candidate_valid) begin
-              for (int b = 0; b < BITS; b++) nearest[b] <= nearest_centre(b);
+          if (step == 0) begin
+            if (candidate_bit == 0 && candidate_window == 0 && |empty) begin
+              no_window <= 1'b1;
+              phase <= PHASE_DONE;
+            end else if (candidate_valid) begin
+              step <= STEP_MIDPOINTS;
             end else begin
-              if (second_cycle && spread < best_spread) begin
-                best_spread <= spread;
-                for (int b = 0; b < BITS; b++) chosen[b] <= nearest[b];
+              step <= STEP_COMPARE;
+            end
+          end else if (step != STEP_COMPARE) begin
+            step <= step + 1'b1;
+          end else begin
+            step <= '0;
+            if (candidate_valid && spread < best_spread) best_spread <= spread;
+            if (candidate_window == WINDOWS - 1) begin
+              candidate_window <= '0;
+              if (candidate_bit == BITS - 1) begin
+                phase <= PHASE_EARLIEST;
+                first_centre <= 8'hFF;
               end
-              if (candidate_window == WINDOWS - 1) begin
-                candidate_window <= '0;
-                if (candidate_bit == BITS - 1) phase <= PHASE_PLACE;
-                candidate_bit <= candidate_bit + 1'b1;
-              end else begin
-                candidate_window <= candidate_window + 1'b1;
-              end
+              candidate_bit <= candidate_bit + 1'b1;
+            end else begin
+              candidate_window <= candidate_window + 1'b1;
             end
           end
         end
 
+        // earliest chosen centre, one bit a word clock
+        PHASE_EARLIEST: begin
+          first_centre <= lower(first_centre, chosen[candidate_bit]);
+          candidate_bit <= candidate_bit + 1'b1;
+          if (candidate_bit == BITS - 1) phase <= PHASE_PLACE;
+        end
+
         // shared coarse code below the earliest centre, fine codes 0 to 15 above it
         PHASE_PLACE: begin
-          target <= 5'(earliest(chosen_flat) >> 3);
+          target <= 5'(first_centre >> 3);
           phase <= PHASE_MOVE;
           for (int b = 0; b < BITS; b++) begin
-            final_fine[b] <= 4'(chosen[b] - (earliest(chosen_flat) & 8'hF8));
-            if (chosen[b] - (earliest(chosen_flat) & 8'hF8) > 15) begin
+            final_fine[b] <= 4'(chosen[b] - (first_centre & 8'hF8));
+            if (chosen[b] - (first_centre & 8'hF8) > 15) begin
               spread_fail <= 1'b1;
               phase <= PHASE_DONE;
             end
