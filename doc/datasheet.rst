@@ -482,10 +482,10 @@ must stay within 60 word clocks. Note that FAULT leaves tx_mode as it was, so af
 DESKEW the transmitter keeps sending PRBS7 until training restarts.
 
 The time spent in each part at slow is given below, from the trace of ``TRAM_TRACE=FILE
-python3 -m tests.logic --cases training_slow`` on the link model (the run that ``make
-logic-plot`` draws as the trace of bit 0 in doc/plots/training.png, commit f999f72). Training
-takes 86 to 88 us on the link models of the three corners, against a limit of 100 us
-(doc/logic.rst, Results).
+python3 -m tests.logic --cases training_slow`` on the link model of the extracted front end
+(link cases of the model bench of commit 97ea098, the run that ``make logic-plot`` draws as the
+trace of bit 0 in doc/plots/training.png, commit 11fb278). Training takes 86 to 88 us on the
+link models of the three corners, against a limit of 100 us (doc/logic.rst, Results).
 
 .. list-table::
    :header-rows: 1

@@ -208,8 +208,9 @@ sideband delays tx_mode and tx_mode_ack by 16 word clocks each, and all seeds ar
 Results
 -------
 
-Figures from the whole logic bench (``python3 -m tests.logic`` on commit f999f72), on the link
-model with the model bench's parameters of each corner (model, not transistors).
+Figures from the whole logic bench (``python3 -m tests.logic`` on commit 11fb278), on the link
+model with the model bench's parameters of each corner on the extracted front end (model, not
+transistors).
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +222,7 @@ model with the model bench's parameters of each corner (model, not transistors).
      - limit
    * - training time from reset release (us)
      - 86.69
-     - 87.98
+     - 88.01
      - 86.41
      - 100
    * - PRBS7 errors in 128 words after training, sixteen bits

@@ -71,7 +71,7 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 | logic bench: failed cases of 15, Icarus reset test included | 1 |  |  | 0 | cocotb on the model's link parameters of the extracted front end; one listed miss (transmit_offset) |
 | front end DRC errors and LVS | 0, match |  |  | 0, match | signoff/rx_frontend.toml on the drawn block |
 | front end area (um2) and extracted wiring (fF) | 20842, 1143 |  |  |  | signoff/rx_frontend.toml, extracted |
-| logic through the OpenROAD flow: worst setup slack over slow and fast (ns) | -5.22 |  |  | no violation, no negative slack | `make flow` (flow/run.sh), stopped in the repair after the clock tree, not routed (doc/datasheet.rst) |
+| logic through the OpenROAD flow: worst setup and hold slack over slow and fast (ns) | +0.043, +0.045 |  |  | no violation, no negative slack, routed | `NUM_CORES=2 flow/run.sh build/flow2` on f999f72 after the repair that follows global routing; detailed routing not finished, so not routed (doc/datasheet.rst) |
 
 The drawn slicer carries 10 to 28 fF of wiring on its regenerating and output nodes, and at
 slow it no longer decides an input near its trip point within the clock's high phase. Nine of
