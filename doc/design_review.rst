@@ -420,7 +420,7 @@ specification and the plan for the drawn front end broke that plan with the case
        The benches now simulate it with the parallel fingers merged (``make pex``, 184
        instances), and the offset bench keeps only the input gates of each deser4, so an
        offset sample takes about 18 CPU s of ngspice and the trim deck about 400 a corner. CI on
-       a fresh clone of commit df805a2 took 401 CPU minutes (586 on f62ed12), still over the
+       a fresh clone of commit 112a575 took 408 CPU minutes (401 on df805a2, 586 on f62ed12), still over the
        120 budgeted (doc/notes/lane.rst, merged fingers and the deserialiser's inputs). CI's
        CPU minutes stand in the README and in the compute row of signoff/pending.
    * - T4

@@ -26,7 +26,7 @@ tram_tx (PRBS7, tx_mode) -> data                                           clk_1
 ## Results
 
 The figures below come from the CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a fresh
-clone of commit df805a2 on 8 cores, which ran `signoff run` on signoff/crossed.toml,
+clone of commit 112a575 on 8 cores, which ran `signoff run` on signoff/crossed.toml,
 signoff/rx_frontend.toml and signoff/tram_line.toml. The receive front end (tia, replica and
 both slicers) is drawn and passes the kit's DRC and LVS. Its capacitance-only extraction, with
 the parallel fingers of each transistor merged into one instance (`make pex`), is simulated in
@@ -49,7 +49,7 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 | statistical eye width over the transistor eye | 1.009 | 1.010 | 1.011 | 0.8 to 1.2 | model against the extracted lane |
 | AMI eye height over the transistor eye | 0.961 | 0.925 | 0.972 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the extracted lane |
 | AMI eye width over the transistor eye | 1.002 | 1.006 | 0.993 | 0.8 to 1.2 | AMI receiver against the extracted lane |
-| training time from reset release (us) | 81.9 | 82.4 | 81.9 | at most 100 | model bench: RTL in cocotb on the model's link model of the extracted front end |
+| training time from reset release (us) | 86.7 | 88.0 | 86.4 | at most 100 | model bench: RTL in cocotb on the model's link model of the extracted front end |
 | timing margin at 1e-12, sixteen bits (UI) | 0.885 | 0.865 | 0.911 | stretch: at least 0.3 | lane bench's model run, 1 mV rms noise, 2 ps rms jitter and the duty of the settled clock |
 | offset after trim, worst of 30 mismatch samples (mV) | 3.75 | 5.75 (9 of 30 stopped) | 4.75 | at most 12 at every corner, extracted | offset bench on the extracted front end, codes from the RTL of offset_cal |
 | offset after trim, drawn block alone (mV) | 3.75 | 5.75 (9 of 30 stopped) | 4.75 | at most 12 at every corner, extracted | signoff/rx_frontend.toml, the same bench |
@@ -123,9 +123,9 @@ OPEN means that every failure stands in signoff/pending, which CI prints.
 
 CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells, draws the
 front end (`make layout`), writes its merged extraction (`make pex`) and runs `signoff run` on every configuration in signoff/, then
-prints signoff/pending and its own CPU time. On a fresh clone of commit df805a2 with an empty
-HOME it exited 0 after 3901 s on 8 cores and 401 CPU minutes. signoff/crossed.toml,
-signoff/rx_frontend.toml (DRC, LVS, the layout fault and 90 extracted offset samples, 389 s of
+prints signoff/pending and its own CPU time. On a fresh clone of commit 112a575 with an empty
+HOME it exited 0 after 4152 s on 8 cores and 408 CPU minutes (df805a2: 3901 s and 401). signoff/crossed.toml,
+signoff/rx_frontend.toml (DRC, LVS, the layout fault and 90 extracted offset samples, 345 s of
 spec) and signoff/tram_line.toml (40 of 50 spec items met, every miss in signoff/pending, and
 its four faults caught) each ended in SIGNOFF OPEN. The sign-off still needs more than the 120
 CPU minutes budgeted for it (compute in signoff/pending), so a 2-core machine would take about
