@@ -1469,4 +1469,6 @@ Global routing took 60 of those CPU minutes, 868 s in pin access and 413 s in th
 follows it, and detailed routing reached 10 % of its first pass 19 minutes after it started on
 three threads. The late paths after global routing ran from the register port's write decode
 to the override trims, and their registers were moved a word clock earlier in f999f72
-(doc/notes/logic.rst).
+(doc/notes/logic.rst). The run of f999f72, resumed from its global routing on two threads
+and at the lowest priority beside a CI run for most of the time, reached 40 % of the first pass
+of detailed routing after 49 minutes and was stopped.
