@@ -29,13 +29,14 @@ def _is_number(field):
     return True
 
 
-def read_wrdata(path, names=None):
+def read_wrdata(path, names=None, scale="time"):
     """Read the columns that ngspice's wrdata writes.
 
     A file written with wr_vecnames names its own columns. Without that header
     the vector names must be given, in the order of the wrdata command. Both
     the single-scale layout (time, v1, v2, ...) and the default one
-    (time, v1, time, v2, ...) are read. Returns name -> array, plus 'time'.
+    (time, v1, time, v2, ...) are read. Returns name -> array, plus the scale
+    ('time', or 'frequency' for an ac sweep).
     """
     path = Path(path)
     if not path.is_file():
@@ -65,17 +66,17 @@ def read_wrdata(path, names=None):
     if header is not None:
         if len(header) != width:
             raise WrdataError(f"{path}: header has {len(header)} names for {width} columns")
-        if header[0].lower() != "time":
-            raise WrdataError(f"{path}: first column is {header[0]!r}, not time")
-        multiscale = width > 2 and header[2].lower() == "time"
+        if header[0].lower() != scale:
+            raise WrdataError(f"{path}: first column is {header[0]!r}, not {scale}")
+        multiscale = width > 2 and header[2].lower() == scale
         if multiscale:
             vectors = header[1::2]
-            if width % 2 or any(name.lower() != "time" for name in header[0::2]):
-                raise WrdataError(f"{path}: header does not alternate time and vector")
+            if width % 2 or any(name.lower() != scale for name in header[0::2]):
+                raise WrdataError(f"{path}: header does not alternate {scale} and vector")
         else:
             vectors = header[1:]
-            if any(name.lower() == "time" for name in vectors):
-                raise WrdataError(f"{path}: unexpected time column in header")
+            if any(name.lower() == scale for name in vectors):
+                raise WrdataError(f"{path}: unexpected {scale} column in header")
         if names is not None and [name.lower() for name in names] != [name.lower() for name in vectors]:
             raise WrdataError(f"{path}: header names {vectors} differ from {list(names)}")
     else:
@@ -91,19 +92,19 @@ def read_wrdata(path, names=None):
         else:
             raise WrdataError(f"{path}: {width} columns do not fit {len(vectors)} vectors")
 
-    # one time column only
+    # one scale column only
     time = table[:, 0]
     if multiscale:
         for column in range(2, width, 2):
             if not np.array_equal(table[:, column], time):
-                raise WrdataError(f"{path}: vectors have different time scales")
+                raise WrdataError(f"{path}: vectors have different {scale} scales")
         values = table[:, 1::2]
     else:
         values = table[:, 1:]
     if np.any(np.diff(time) < 0):
-        raise WrdataError(f"{path}: time decreases")
+        raise WrdataError(f"{path}: {scale} decreases")
 
-    result = {"time": time}
+    result = {scale: time}
     for index, name in enumerate(vectors):
         if name in result:
             raise WrdataError(f"{path}: vector {name!r} appears twice")
