@@ -857,8 +857,7 @@ Before trim the trip point is found to 2 mV, after trim to 0.5 mV. Nine slow sam
 slicer keeps more than 1.75 mV of memory near its trip point at slow (doc/notes/slicer.rst).
 The merged extraction draws each transistor's width and length errors once for all its fingers,
 so the samples differ from those of earlier runs, and which samples stop depends on them, on
-the order of the search and on the time steps. The configuration signoff/rx_frontend.toml runs
-the same bench on the drawn block alone and gave the same figures.
+the order of the search and on the time steps.
 
 Clock delay
 -----------
@@ -1359,6 +1358,39 @@ floorplan and the failures met while drawing it are in doc/notes/layout.rst.
      - 1143 fF
    * - slicer cell
      - 38.44 um by 64.11 um, 383 fF of wiring
+
+The drawn block's own row is its input impedance. The frontend bench drives an ac current into
+the tia input of the extracted block alone, with no pad, the slicers held in reset at code 0
+and a deser4 on each slicer output, and takes the largest impedance from 10 MHz to 1 GHz at 50
+points a decade (``python3 -m tramline.impedance``).
+
+.. list-table:: Input impedance of the extracted front end, ``signoff run signoff/rx_frontend.toml``
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - limit
+   * - largest input impedance, 10 MHz to 1 GHz (ohm)
+     - 42.5
+     - 59.9
+     - 31.1
+     - at most 60
+   * - frequency of the largest impedance
+     - 1 GHz
+     - 1 GHz
+     - 1 GHz
+     -
+   * - supply current of the block, slicers in reset (mA)
+     - 3.08
+     - 2.15
+     - 5.16
+     -
+
+The impedance stays at the tia's low-frequency input resistance (56.9 ohm at slow) up to about
+100 MHz and rises above it as the loop gain falls, so the figure sits at the band's upper edge.
+At slow it meets the limit by 0.1 ohm.
 
 The extracted wiring of the compact slicer is 28.0 and 26.1 fF on drain_p and drain_n, 14.4 fF
 on each latch node and 13.1 and 9.6 fF on q and qb, against 1 to 4 fF that the first schematic
