@@ -1,4 +1,4 @@
-slicer clock to q, offset and trim range
+slicer clock to q, offset, trim step and memory
 
 .include sg13g2_stdcell.spice
 .include ../spice/clock_split.spice
@@ -62,10 +62,10 @@ setplot const
 * trip point of each code, one evaluation a run, read before the clock falls
 alterparam od=0
 reset
-let offsets = vector(13)
-compose anchor values 1 1 0 1 0 0 1 0 1 0 1 0 1
+let offsets = vector(11)
+compose anchor values 1 0 1 0 0 1 0 1 0 1 0
 let index = 0
-foreach entry -63 -32 -31 -1 0 1 7 8 15 16 31 32 63
+foreach entry -32 -31 -1 0 1 7 8 15 16 31 32
   let code = $entry
   let sign = code gt 0
   let level = (1 - sign)*$supply
@@ -118,19 +118,15 @@ foreach entry -63 -32 -31 -1 0 1 7 8 15 16 31 32 63
 end
 
 * a trip point at a window edge is out of range and shows as a large step
-let offset_mv = offsets[4]
-let trim_pos_mv = -offsets[12]
-let trim_neg_mv = offsets[0]
+let offset_mv = offsets[3]
 let trim_step_mv = 0
-foreach pair 1 3 4 6 8 10
+foreach pair 0 2 3 5 7 9
   let gap = abs(offsets[$pair + 1] - offsets[$pair])
   if gap gt trim_step_mv
     let trim_step_mv = gap
   end
 end
 echo "offset_mv = $&offset_mv"
-echo "trim_pos_mv = $&trim_pos_mv"
-echo "trim_neg_mv = $&trim_neg_mv"
 echo "trim_step_mv = $&trim_step_mv"
 print offsets
 
@@ -147,8 +143,8 @@ foreach forced 0.05 -0.05
   foreach k 6 5 4 3 2 1 0
     alter vs$k dc = $supply
   end
-  let low = offsets[4]/1000 - memory_window
-  let high = offsets[4]/1000 + memory_window
+  let low = offsets[3]/1000 - memory_window
+  let high = offsets[3]/1000 + memory_window
   let step = 0
   while step lt 7
     let middle = (low + high)/2
