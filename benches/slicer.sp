@@ -7,14 +7,16 @@ slicer clock to q, offset, trim step and memory
 vsupply vdd 0 {vdd}
 
 * clock through the split of rx_bit, 1 GHz
-vclksrc clk_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 1n {vdd} 1.03n 0 1.5n 0 1.53n {vdd} 2n {vdd} 2.03n 0 2.5n 0 2.53n {vdd} 3n {vdd} 3.03n 0)
+* The first edge comes 0.1 ns after the operating point, because every run starts from rest and
+* the circuit does not move before that edge.
+vclksrc clk_src 0 pwl(0 0 0.1n 0 0.13n {vdd} 0.6n {vdd} 0.63n 0 1.1n 0 1.13n {vdd} 1.6n {vdd} 1.63n 0 2.1n 0 2.13n {vdd} 2.6n {vdd} 2.63n 0)
 xsplit clk_src clk clkb clk_mid vdd 0 clock_split
 xdeserbuf deser_clk clk_src vdd 0 sg13g2_inv_2
 
 * inputs, od changes sign at every falling clock edge
-vinp inp_base 0 pwl(0 {vcm+od/2} 1.1n {vcm+od/2} 1.15n {vcm-od/2} 2.1n {vcm-od/2} 2.15n {vcm+od/2})
-vinn inn_base 0 pwl(0 {vcm-od/2} 1.1n {vcm-od/2} 1.15n {vcm+od/2} 2.1n {vcm+od/2} 2.15n {vcm-od/2})
-vforce_p inp_held inp_base pwl(0 {force} 1.1n {force} 1.15n 0)
+vinp inp_base 0 pwl(0 {vcm+od/2} 0.7n {vcm+od/2} 0.75n {vcm-od/2} 1.7n {vcm-od/2} 1.75n {vcm+od/2})
+vinn inn_base 0 pwl(0 {vcm-od/2} 0.7n {vcm-od/2} 0.75n {vcm+od/2} 1.7n {vcm+od/2} 1.75n {vcm-od/2})
+vforce_p inp_held inp_base pwl(0 {force} 0.7n {force} 0.75n 0)
 vshift_p inp inp_held dc 0
 vshift_n inn inn_base dc 0
 
@@ -48,9 +50,10 @@ xdeser_qb qb deser_clk 0 dqb3 dqb2 dqb1 dqb0 vdd 0 deser4
 
 .control
 set num_threads=1
+save v(q) v(qb) v(clk) v(vdd)
 
 * clock to q at 10 mV, both edges
-tran 2p 3.2n
+tran 2p 2.8n
 meas tran clk_q_rise trig v(clk) val=0.6 rise=3 targ v(q) val=0.6 rise=last
 meas tran clk_q_fall trig v(clk) val=0.6 rise=2 targ v(q) val=0.6 fall=last
 let clk_q_ps = 1e12*max(clk_q_rise, clk_q_fall)
@@ -96,7 +99,8 @@ foreach entry -32 -31 -1 0 1 7 8 15 16 31 32
     alter vshift_p dc = $&half
     let half = -middle/2
     alter vshift_n dc = $&half
-    tran 20p 1n
+    * the 20 ps cap is given, because ngspice caps a 0.6 ns run at 12 ps by default
+    tran 20p 0.6n 0 20p
     let q_last = v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]
     if q_last gt 0
       set decided = 1
@@ -152,9 +156,9 @@ foreach forced 0.05 -0.05
     alter vshift_p dc = $&half
     let half = -middle/2
     alter vshift_n dc = $&half
-    tran 5p 2n 0 5p
-    meas tran first_q find v(q) at=1n
-    meas tran first_qb find v(qb) at=1n
+    tran 5p 1.6n 0 5p
+    meas tran first_q find v(q) at=0.6n
+    meas tran first_qb find v(qb) at=0.6n
     let first = first_q - first_qb
     if first*sense lt 0
       set wrong = 1

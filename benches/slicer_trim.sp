@@ -8,13 +8,13 @@ slicer trim range at codes -63 and +63
 vsupply vdd 0 {vdd}
 
 * clock and inputs as in the slicer bench, od held at zero
-vclksrc clk_src 0 pwl(0 0 0.5n 0 0.53n {vdd} 1n {vdd} 1.03n 0 1.5n 0 1.53n {vdd} 2n {vdd} 2.03n 0 2.5n 0 2.53n {vdd} 3n {vdd} 3.03n 0)
+vclksrc clk_src 0 pwl(0 0 0.1n 0 0.13n {vdd} 0.6n {vdd} 0.63n 0 1.1n 0 1.13n {vdd} 1.6n {vdd} 1.63n 0 2.1n 0 2.13n {vdd} 2.6n {vdd} 2.63n 0)
 xsplit clk_src clk clkb clk_mid vdd 0 clock_split
 xdeserbuf deser_clk clk_src vdd 0 sg13g2_inv_2
 
-vinp inp_base 0 pwl(0 {vcm+od/2} 1.1n {vcm+od/2} 1.15n {vcm-od/2} 2.1n {vcm-od/2} 2.15n {vcm+od/2})
-vinn inn_base 0 pwl(0 {vcm-od/2} 1.1n {vcm-od/2} 1.15n {vcm+od/2} 2.1n {vcm+od/2} 2.15n {vcm-od/2})
-vforce_p inp_held inp_base pwl(0 {force} 1.1n {force} 1.15n 0)
+vinp inp_base 0 pwl(0 {vcm+od/2} 0.7n {vcm+od/2} 0.75n {vcm-od/2} 1.7n {vcm-od/2} 1.75n {vcm+od/2})
+vinn inn_base 0 pwl(0 {vcm-od/2} 0.7n {vcm-od/2} 0.75n {vcm+od/2} 1.7n {vcm+od/2} 1.75n {vcm-od/2})
+vforce_p inp_held inp_base pwl(0 {force} 0.7n {force} 0.75n 0)
 vshift_p inp inp_held dc 0
 vshift_n inn inn_base dc 0
 
@@ -48,6 +48,7 @@ xdeser_qb qb deser_clk 0 dqb3 dqb2 dqb1 dqb0 vdd 0 deser4
 
 .control
 set num_threads=1
+save v(q) v(qb)
 
 * trip point of each code over the whole window, one evaluation a run, read before the clock falls
 let trips = vector(2)
@@ -75,7 +76,8 @@ foreach entry -63 63
     alter vshift_p dc = $&half
     let half = -middle/2
     alter vshift_n dc = $&half
-    tran 20p 1n
+    * the 20 ps cap is given, because ngspice caps a 0.6 ns run at 12 ps by default
+    tran 20p 0.6n 0 20p
     let q_last = v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]
     if q_last gt 0
       set decided = 1
