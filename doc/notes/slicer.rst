@@ -95,10 +95,87 @@ Results
 -------
 
 The slicer testbench loads ``q`` and ``qb`` with one deser4 each. Trip points
-are binary searches of one evaluation a run over the codes -63, -32, -31, -1,
-0, 1, 7, 8, 15, 16, 31, 32 and 63, at 0.5 mV resolution. ``trim_step_mv`` is
+are binary searches of one evaluation a run over the codes -32, -31, -1, 0, 1,
+7, 8, 15, 16, 31 and 32, at 0.5 mV resolution. ``trim_step_mv`` is
 the largest of the steps from -32 to -31, -1 to 0, 0 to 1, 7 to 8, 15 to 16 and
 31 to 32, which holds every carry of the positive bank and the sign change.
+The trim range at codes -63 and +63 has a testbench of its own, slicer_trim,
+with the same circuit, load, clock and search, so that the planted trim fault
+reruns only those two searches.
+
+Testbench run time
+~~~~~~~~~~~~~~~~~~
+
+Every evaluation of a search is a run of its own, which starts from the
+operating point with the clock low, so no decision depends on the one before.
+Codes -32, -1, 7, 15 and 31 (and -63 and +63 in slicer_trim) search the whole
+window of ±256 mV in ten steps, and each other code searches 16 mV on either
+side of the code before it in six. The memory case searches 8 mV on either
+side of code 0's trip point in seven steps, with a 5 ps time step.
+
+ngspice's own accounting (``rusage`` in the deck, typ) puts about 2.5 ms into
+each Newton iteration, most of it in the device load, and the two deser4 loads
+hold 400 of the bench's 520 transistors. A trip run takes about 143 iterations for
+its operating point (dynamic gmin stepping from zero) and 145 for its
+transient, and a memory run 143 and about 1100. Of the 48,800 iterations of
+the slicer bench at typ, the trip searches take 55 %, the memory cases 36 % and
+clock to q 9 %.
+
+Two changes cut the CPU without changing a figure. The clock's first rising
+edge comes at 0.1 ns instead of 0.5 ns, with every later edge, input step and
+read 0.4 ns earlier, because nothing moves before that edge. The time steps
+after it are the same as before, and every trip point of the slicer bench, both
+memory trip points and clock to q to 0.001 ps came out equal at typ, slow and
+fast. Only ``q``, ``qb``, ``clk`` and ``vdd`` are saved. The trip runs give
+their 20 ps step cap explicitly, because ngspice would cap a 0.6 ns run at
+12 ps.
+
+Other cuts were not taken. One transient shared by the evaluations of a search,
+as in the offset bench, would start each evaluation from the last decision and
+move a trip point by up to half the memory (8 mV at slow). Other gmin settings
+shorten the operating point but leave the output latch in another state (with
+``gminfactor=100`` ``q`` starts at vdd and ``qb`` at 0, where the default leaves
+both at 0.58 V). The sparse solver is kept, because KLU moved two trip points by
+0.5 mV in an earlier test, and so is the 5 ps step of the memory case.
+
+CPU seconds are user plus system time of ``/usr/bin/time -v signoff sim -j 1
+CONFIG BENCH --corner CORNER``. The slicer bench before and after ran at the same
+time at each corner, beside another worker's lane and model runs on the 8 cores.
+
+.. list-table:: Slicer testbenches, CPU seconds
+   :header-rows: 1
+
+   * - testbench
+     - typ
+     - slow
+     - fast
+     - sum
+   * - slicer with codes ±63, 0.5 ns first edge (before)
+     - 147.0
+     - 132.1
+     - 143.9
+     - 423.0
+   * - slicer
+     - 111.1
+     - 103.8
+     - 112.6
+     - 327.5
+   * - slicer_trim
+     - 17.4
+     - 13.5
+     - 14.3
+     - 45.2
+   * - slicer_trim with the trim fault
+     - 16.6
+     - 12.8
+     - 14.6
+     - 44.0
+
+The trim fault used to rerun the whole slicer bench at every corner, which takes
+about as long as the clean bench (not measured on the patched cells), so the
+bench and its fault came to about 850 s. They now come to 417 s. On the patched
+cells slicer_trim gives ``trim_neg_mv`` of 73.75, 85.75 and 72.75 mV at typ,
+slow and fast.
 
 Present cell
 ~~~~~~~~~~~~
