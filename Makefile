@@ -103,7 +103,7 @@ lane-behavioural: setup
 	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' spice/behavioural/header_typ.spice > build/behavioural/header.spice
 	SIGNOFF_HEADER=$(CURDIR)/build/behavioural/header.spice SIGNOFF_NETLIST=$(CURDIR)/spice/behavioural/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/behavioural SIGNOFF_VDD=1.2 SIGNOFF_VDD_TX=1.2 SIGNOFF_TEMP=25 SIGNOFF_CORNER=typ \
-	  $(PYTHON) -m tramline.lane --max-step 2 $(if $(BEHAVIOURAL_CODES),--codes $(BEHAVIOURAL_CODES))
+	  $(PYTHON) -m lane --max-step 2 $(if $(BEHAVIOURAL_CODES),--codes $(BEHAVIOURAL_CODES))
 
 # small PNG plots for the README, from the last sign-off run: the channel at typ and the lane at slow
 plots: setup

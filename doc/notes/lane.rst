@@ -55,8 +55,8 @@ The tia's pull-up gate is AC coupled to its input through 5.4 pF and takes its d
 divider of the input, which settles over about 200 ns. Every earlier lane and model data-path
 run started from rest, so the lines charged from 0 V through the tia inputs and the kick
 reached the pull-up gates, which were still recovering at the end of the run. In a hand run of
-the aperture deck at slow (codes 5, 0, 2, 2, schematic, the deck of ``python3 -m
-tramline.lane`` driven from Python with the slow header) that preset the pull-up gates and
+the aperture deck at slow (codes 5, 0, 2, 2, schematic, the lane bench's deck
+driven from Python with the slow header) that preset the pull-up gates and
 the lines but left C1's charge at zero, the data tia's pull-up gate sat between 0.13 and
 0.26 V against 0.47 V at its operating point, and clk_square's high time moved from 760 to
 426 ps over 25 ns.

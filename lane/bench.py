@@ -103,7 +103,7 @@ def trained_codes(corner, parameters_path, bit=LANE_BIT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tramline.lane")
+    parser = argparse.ArgumentParser(prog="python3 -m lane")
     parser.add_argument("--cells", type=Path, help="cell netlist in place of signoff's (behavioural closure)")
     parser.add_argument("--codes", help="coarse,fine,trim_even,trim_odd in place of the trained codes")
     parser.add_argument("--waveforms", type=Path, help="analyse this wrdata file of an earlier lane run")
@@ -138,10 +138,3 @@ def main(argv=None):
     report(waves, corner, bits, decisions, model_eyes)
     return 0
 
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, ValueError, KeyError) as error:
-        print(f"lane failed: {error}", file=sys.stderr)
-        sys.exit(1)
