@@ -192,16 +192,17 @@ def measure(corner, say=print):
         f"{fit['pole1_hz'] / 1e9:.2f} and {fit['pole2_hz'] / 1e9:.2f} GHz, worst error {worst:.1f} % of the peak")
 
     codes, trips, unresolved = benches.trip_points(corner, benches.BIT_CODES + benches.CHECK_CODES)
-    shifts, errors = trim.compose(codes, trips, ~unresolved)
+    shifts, errors, figures = trim.measured_curve(codes, trips, unresolved)
     trim_mv = shifts * 1e3
     say(f"# slicer trip point at code 0 {trips[codes == 0][0] * 1e3:.2f} mV; trim at -63 {trim_mv[0]:.1f} mV, "
-        f"at +63 {trim_mv[-1]:.1f} mV, largest step {np.max(np.abs(np.diff(trim_mv))):.2f} mV")
+        f"at +63 {trim_mv[-1]:.1f} mV, largest step {figures['step_mv']:.2f} mV")
     say("# sum of the bits less the measured shift: " + ", ".join(f"{code:+d} {error * 1e3:.2f} mV"
                                                          for code, error in sorted(errors.items())))
-    say(f"trim_unresolved_codes = {int(np.count_nonzero(unresolved))}")
-    if np.any(unresolved):
+    say(f"trim_range_mv = {figures['range_mv']:.3f}")
+    say(f"trim_unresolved_codes = {figures['unresolved_codes']}")
+    if figures["unresolved_codes"]:
         say(f"# codes whose slicer gave one answer over the whole window: {codes[unresolved].tolist()}")
-    say(f"trim_monotonic_errors = {int(np.count_nonzero(np.diff(trim_mv) >= 0))}")
+    say(f"trim_monotonic_errors = {figures['reversals']}")
 
     taps, fine, spine = delay_tables(*benches.clock_delays(corner), corner.vdd)
     waves_aperture, instants = benches.lane_aperture(corner)

@@ -52,3 +52,31 @@ def compose(codes, trips, resolved=None):
             continue
         errors[code] = sum(part - measured[0] for part in parts) - (value - measured[0])
     return shifts, errors
+
+
+def trim_figures(shifts_mv):
+    """Range either side of code 0 and the smaller of the two (mV, as magnitudes), largest step
+    and count of steps the wrong way."""
+    shifts_mv = np.asarray(shifts_mv, dtype=float)
+    if shifts_mv.shape != CODES.shape or not np.all(np.isfinite(shifts_mv)):
+        raise ValueError(f"a trim curve has {CODES.size} finite values, not {shifts_mv.shape}")
+    steps = np.diff(shifts_mv)
+    positive, negative = abs(float(shifts_mv[-1])), abs(float(shifts_mv[0]))
+    return {"range_pos_mv": positive, "range_neg_mv": negative, "range_mv": min(positive, negative),
+            "step_mv": float(np.max(np.abs(steps))), "reversals": int(np.count_nonzero(steps >= 0))}
+
+
+def measured_curve(codes, trips, unresolved):
+    """Composed curve (V), bit sums less the measured shifts, and the curve's figures, from the
+    trim deck's codes, trip points and unresolved flags.
+
+    A code that gave one answer over the whole window is left out of the curve and counted in
+    unresolved_codes.
+    """
+    unresolved = np.asarray(unresolved)
+    if unresolved.dtype != bool or unresolved.shape != np.shape(codes):
+        raise ValueError("the unresolved flags must be one boolean a code")
+    shifts, errors = compose(codes, trips, ~unresolved)
+    figures = trim_figures(shifts * 1e3)
+    figures["unresolved_codes"] = int(np.count_nonzero(unresolved))
+    return shifts, errors, figures
