@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tramline import prbs
+from tramline import cpu, prbs
 from tramline.energy import energy_per_bit
 from tramline.eye import eye as measure_eye
 from tramline.lane_deck import (COMPARED, DRAIN, LAUNCH, Q_EVEN, Q_ODD, SETTLE, SUPPLIES,
@@ -113,15 +113,17 @@ def main(argv=None):
 
     corner = Corner.from_environment()
     decisions = model_eyes = None
+    spent = {}
     if args.codes:
         codes = Codes(*[int(x) for x in args.codes.split(",")])
     else:
         # the model's block benches, its eyes and the logic trained on its link model, at this corner
         from model.__main__ import run as run_model
-        outcome = run_model(corner)
+        outcome = run_model(corner, spent)
         decisions = {side: value * 1e-12 for side, value in outcome["parameters"]["decision_ps"].items()}
         model_eyes = outcome["eyes"]
-        codes = trained_codes(corner, outcome["parameters_path"])
+        with cpu.part("training", spent):
+            codes = trained_codes(corner, outcome["parameters_path"])
     print(f"# codes {json.dumps(asdict(codes))}")
 
     count = SETTLE + COMPARED + DRAIN
@@ -133,8 +135,11 @@ def main(argv=None):
         saves = PROBES + ["v(clk_250)", "v(clk_125)"] + [f"v({q})" for q in Q_EVEN + Q_ODD] + \
             [f"i({source})" for source in SUPPLIES]
         # the drain carries the last compared bits through the deserialisers' latency
-        waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, count,
-                         saves, args.cells, max_step=max_step)
-    report(waves, corner, bits, decisions, model_eyes)
+        with cpu.part("compared run", spent):
+            waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, count,
+                             saves, args.cells, max_step=max_step)
+    with cpu.part("lane figures", spent):
+        report(waves, corner, bits, decisions, model_eyes)
+    print(f"# cpu of the parts above: {sum(spent.values()):.1f} s")
     return 0
 

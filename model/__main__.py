@@ -2,30 +2,36 @@ import subprocess
 import sys
 
 from model import ami, bench, benches, ibis
+from tramline import cpu
 from tramline.spice import ROOT, Corner, SimulationError
 
 
-def run(corner):
-    """Block benches, model, views and eyes of one corner; the lane bench calls this too."""
+def run(corner, spent=None):
+    """Block benches, model, views and eyes of one corner; the lane bench calls this too.
+
+    spent gathers the CPU of each part by name.
+    """
     corner.workdir.mkdir(parents=True, exist_ok=True)
-    measured, tables = bench.measure(corner)
+    measured, tables = bench.measure(corner, spent=spent)
 
     # views of this corner, parsed back by pyibis-ami
-    text = ibis.write_ibis({"typ": tables}, f"tram_line_{corner.name}.ibs",
-                           f"model bench at {corner.name} alone (its values in the typ column)")
-    (corner.workdir / f"tram_line_{corner.name}.ibs").write_text(text)
-    ibis.check_ibis(text)
-    ami_file = ami.ami_text({"typ": measured.fit}, f"tram-line tia at {corner.name}")
-    (corner.workdir / "tram_line_rx.ami").write_text(ami_file)
-    ami.check_ami(ami_file)
-    library = ami.build(corner.workdir)
+    with cpu.part("views and AMI build", spent):
+        text = ibis.write_ibis({"typ": tables}, f"tram_line_{corner.name}.ibs",
+                               f"model bench at {corner.name} alone (its values in the typ column)")
+        (corner.workdir / f"tram_line_{corner.name}.ibs").write_text(text)
+        ibis.check_ibis(text)
+        ami_file = ami.ami_text({"typ": measured.fit}, f"tram-line tia at {corner.name}")
+        (corner.workdir / "tram_line_rx.ami").write_text(ami_file)
+        ami.check_ami(ami_file)
+        library = ami.build(corner.workdir)
 
-    figures = bench.eyes(measured, library)
+    with cpu.part("eyes and margin", spent):
+        figures = bench.eyes(measured, library)
+        margin, *_ = bench.margin(measured.parameters)
     print(f"stat_height_mv = {figures['stat'][0]:.2f}")
     print(f"stat_width_ui = {figures['stat'][1]:.4f}")
     print(f"ami_height_mv = {figures['ami'][0]:.2f}")
     print(f"ami_width_ui = {figures['ami'][1]:.4f}")
-    margin, *_ = bench.margin(measured.parameters)
     print(f"margin_ui = {margin:.4f}")
     print(f"# margin is an estimate with {bench.NOISE_MV_RMS} mV rms of noise, {bench.JITTER_PS_RMS} ps rms of "
           f"random jitter and the measured duty error of {measured.parameters['duty_ps']:.1f} ps")

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from model import ami, benches, channel, ibis, parameters, stateye, trim
+from tramline import cpu
 from tramline.eye import eye as measure_eye
 from tramline.spice import SimulationError
 from tramline.stimulus import UI
@@ -154,20 +155,27 @@ def receiver_threshold(transfer, frequency, rest):
     return rest - SLICER_SENSITIVITY / gain, rest + SLICER_SENSITIVITY / gain
 
 
-def measure(corner, say=print):
-    """Run every block bench of the model at the corner and gather the link model's parameters."""
-    iv = benches.pin_iv(corner)
-    vt = benches.driver_vt(corner)
-    capacitance = benches.pin_capacitance(corner)
+def measure(corner, say=print, spent=None):
+    """Run every block bench of the model at the corner and gather the link model's parameters.
+
+    spent gathers the CPU of each block bench by name.
+    """
+    with cpu.part("pin I-V", spent):
+        iv = benches.pin_iv(corner)
+    with cpu.part("driver V-t", spent):
+        vt = benches.driver_vt(corner)
+    with cpu.part("pin capacitance", spent):
+        capacitance = benches.pin_capacitance(corner)
     pad = capacitance["rx_fit"]
     say(f"# receiver pad {pad['c'] * 1e15:.1f} fF beside R {pad['r']:.2f} ohm and L {pad['l'] * 1e9:.3f} nH "
         f"damped by {pad['g_parallel'] * 1e3:.2f} mS, {pad['points']} points from {pad['band'][0] / 1e6:.0f} MHz "
         f"to {pad['band'][1] / 1e9:.2f} GHz, worst error {100 * pad['worst']:.3f} %, correlation {pad['correlation']:.3f}; "
         f"the susceptance at 100 MHz alone gives {capacitance['c_rx_at_100mhz'] * 1e15:.1f} fF")
 
-    frequency, s = benches.channel_ac(corner)
-    net = channel.network(frequency, s)
-    channel_run = benches.channel_pulse(corner)
+    with cpu.part("channel", spent):
+        frequency, s = benches.channel_ac(corner)
+        net = channel.network(frequency, s)
+        channel_run = benches.channel_pulse(corner)
     agreement, _ = channel.pulse_agreement(frequency, s[:, 4, 1], channel_run["time"], channel_run["source"],
                                            channel_run["far"])
     say(f"channel_fft_error_pct = {agreement:.3f}")
@@ -175,14 +183,16 @@ def measure(corner, say=print):
         f"near-end coupling at 1 GHz {-20 * np.log10(abs(s[np.argmin(abs(frequency - 1e9)), 0, 1])):.1f} dB")
     net.write_touchstone(str(corner.workdir / "interposer"))
 
-    plan, waves = benches.data_path(corner)
-    data = data_figures(plan, waves, corner)
+    with cpu.part("data path", spent):
+        plan, waves = benches.data_path(corner)
+        data = data_figures(plan, waves, corner)
     say(f"# transistor eye of the data path run (PRBS7, neighbours switching): "
         f"{data['prbs_eye'].height * 1e3:.1f} mV, {data['prbs_eye'].width:.3f} UI")
     say(f"# largest neighbour pulse at the victim: a {np.max(np.abs(data['a'])) * 1e3:.2f} mV, "
         f"b {np.max(np.abs(data['b'])) * 1e3:.2f} mV")
 
-    small = benches.small_signal(corner)
+    with cpu.part("small signal", spent):
+        small = benches.small_signal(corner)
     quiet, worst = ami.fit_transfer(small["frequency"], small["transfer"])
     say(f"tia_noise_mv_rms = {small['noise_v'] * 1e3:.3f}")
     say(f"# tia small-signal transfer at rest: gain {quiet['gain']:.3f}, zero {quiet['zero_hz'] / 1e9:.2f} GHz, "
@@ -191,7 +201,8 @@ def measure(corner, say=print):
     say(f"# tia transfer on the pulse: gain {fit['gain']:.3f}, zero {fit['zero_hz'] / 1e9:.2f} GHz, poles "
         f"{fit['pole1_hz'] / 1e9:.2f} and {fit['pole2_hz'] / 1e9:.2f} GHz, worst error {worst:.1f} % of the peak")
 
-    codes, trips, unresolved = benches.trip_points(corner, benches.BIT_CODES + benches.CHECK_CODES)
+    with cpu.part("trim curve", spent):
+        codes, trips, unresolved = benches.trip_points(corner, benches.BIT_CODES + benches.CHECK_CODES)
     shifts, errors, figures = trim.measured_curve(codes, trips, unresolved)
     trim_mv = shifts * 1e3
     say(f"# slicer trip point at code 0 {trips[codes == 0][0] * 1e3:.2f} mV; trim at -63 {trim_mv[0]:.1f} mV, "
@@ -204,9 +215,11 @@ def measure(corner, say=print):
         say(f"# codes whose slicer gave one answer over the whole window: {codes[unresolved].tolist()}")
     say(f"trim_monotonic_errors = {figures['reversals']}")
 
-    taps, fine, spine = delay_tables(*benches.clock_delays(corner), corner.vdd)
-    waves_aperture, instants = benches.lane_aperture(corner)
-    latency, duty, decision = slicer_timing(waves_aperture, instants, corner)
+    with cpu.part("clock delays", spent):
+        taps, fine, spine = delay_tables(*benches.clock_delays(corner), corner.vdd)
+    with cpu.part("aperture run", spent):
+        waves_aperture, instants = benches.lane_aperture(corner)
+        latency, duty, decision = slicer_timing(waves_aperture, instants, corner)
     say(f"# clock latency at code 0 {latency * 1e12:.1f} ps, tap step {np.mean(np.diff(taps)) * 1e12:.1f} ps, "
         f"fine step {np.mean(np.diff(fine[:8])) * 1e12:.2f} ps, spine skew {np.min(spine) * 1e12:.1f} ps")
     delay = [latency + taps[w // 8] + fine[w % 8] for w in range(256)]

@@ -1,9 +1,9 @@
 import re
-import resource
 
 import numpy as np
 
 from tramline import lane_deck, prbs
+from tramline.cpu import children_seconds
 from tramline.netlist import NetlistError
 from tramline.spice import Deck, SimulationError, level_files, run, run_deck
 from tramline.stimulus import UI, code_bits, code_drivers, kit_inverter, pwl_points, pwl_source, trim_bits
@@ -25,18 +25,13 @@ ADMITTANCE_PER_DECADE = 10
 CPU = {"seconds": 0.0}
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def timed(function, *args, **kwargs):
     """Run one simulation and add its CPU time to the bench's total."""
-    start = cpu_seconds()
+    start = children_seconds()
     try:
         return function(*args, **kwargs)
     finally:
-        CPU["seconds"] += cpu_seconds() - start
+        CPU["seconds"] += children_seconds() - start
 
 
 def control_text(deck, lines):

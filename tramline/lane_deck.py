@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from tramline import prbs
+from tramline import cpu, prbs
 from tramline.spice import Deck, SimulationError, operating_point, run, run_deck
 from tramline.stimulus import (UI, nrz_source, pwl_source, pwl_points, clock_bits, kit_inverter,
                                code_bits, trim_bits, code_drivers)
@@ -374,9 +374,11 @@ def simulate(corner, codes, name, data_levels, data_times, count, saves, cells=N
         print("# cells given: the clock front is not settled and vb's drift is not measured")
         deck = lane_deck(corner, codes, data_levels, data_times, count, cells=cells)
         return read_wrdata(run(deck, name, analysis(count, tail, max_step), saves))
-    corrector = settled_clock(corner, f"{name}_clock_settle")
-    deck = lane_deck(corner, codes, data_levels, data_times, count, corrector)
-    waves = read_wrdata(run(deck, name, analysis(count, tail, max_step), list(dict.fromkeys(saves + [VB]))))
+    with cpu.part(f"{name} clock settling"):
+        corrector = settled_clock(corner, f"{name}_clock_settle")
+    with cpu.part(f"{name} transient"):
+        deck = lane_deck(corner, codes, data_levels, data_times, count, corrector)
+        waves = read_wrdata(run(deck, name, analysis(count, tail, max_step), list(dict.fromkeys(saves + [VB]))))
     drift = change(waves["time"], waves[VB], waves["time"][0], waves["time"][-1])
     print(f"{drift_figure} = {drift * 1e3:.3f}", flush=True)
     return waves
