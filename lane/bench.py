@@ -112,16 +112,19 @@ def main(argv=None):
     max_step = args.max_step * 1e-12 if args.max_step else MAX_STEP
 
     corner = Corner.from_environment()
-    decisions = model_eyes = None
+    decisions = model_eyes = clock_front = None
     spent = {}
     if args.codes:
         codes = Codes(*[int(x) for x in args.codes.split(",")])
     else:
-        # the model's block benches, its eyes and the logic trained on its link model, at this corner
+        # the model's block benches, its eyes and the logic trained on its link model, at this
+        # corner; the IBIS view and its pin benches are the model bench's alone
         from model.__main__ import run as run_model
-        outcome = run_model(corner, spent)
+        outcome = run_model(corner, spent, views=False)
         decisions = {side: value * 1e-12 for side, value in outcome["parameters"]["decision_ps"].items()}
         model_eyes = outcome["eyes"]
+        # the clock front's settling takes no code, so the aperture run's presets serve here too
+        clock_front = outcome["clock_front"]
         with cpu.part("training", spent):
             codes = trained_codes(corner, outcome["parameters_path"])
     print(f"# codes {json.dumps(asdict(codes))}")
@@ -137,7 +140,7 @@ def main(argv=None):
         # the drain carries the last compared bits through the deserialisers' latency
         with cpu.part("compared run", spent):
             waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, count,
-                             saves, args.cells, max_step=max_step)
+                             saves, args.cells, max_step=max_step, corrector=clock_front)
     with cpu.part("lane figures", spent):
         report(waves, corner, bits, decisions, model_eyes)
     print(f"# cpu of the parts above: {sum(spent.values()):.1f} s")

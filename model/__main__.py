@@ -6,20 +6,22 @@ from tramline import cpu
 from tramline.spice import ROOT, Corner, SimulationError
 
 
-def run(corner, spent=None):
+def run(corner, spent=None, views=True):
     """Block benches, model, views and eyes of one corner; the lane bench calls this too.
 
-    spent gathers the CPU of each part by name.
+    spent gathers the CPU of each part by name. views=False leaves out the IBIS view and the
+    benches that only it and the channel's S-parameters need; the AMI receiver is still built.
     """
     corner.workdir.mkdir(parents=True, exist_ok=True)
-    measured, tables = bench.measure(corner, spent=spent)
+    measured, tables = bench.measure(corner, spent=spent, views=views)
 
     # views of this corner, parsed back by pyibis-ami
     with cpu.part("views and AMI build", spent):
-        text = ibis.write_ibis({"typ": tables}, f"tram_line_{corner.name}.ibs",
-                               f"model bench at {corner.name} alone (its values in the typ column)")
-        (corner.workdir / f"tram_line_{corner.name}.ibs").write_text(text)
-        ibis.check_ibis(text)
+        if views:
+            text = ibis.write_ibis({"typ": tables}, f"tram_line_{corner.name}.ibs",
+                                   f"model bench at {corner.name} alone (its values in the typ column)")
+            (corner.workdir / f"tram_line_{corner.name}.ibs").write_text(text)
+            ibis.check_ibis(text)
         ami_file = ami.ami_text({"typ": measured.fit}, f"tram-line tia at {corner.name}")
         (corner.workdir / "tram_line_rx.ami").write_text(ami_file)
         ami.check_ami(ami_file)
@@ -37,7 +39,7 @@ def run(corner, spent=None):
           f"random jitter and the measured duty error of {measured.parameters['duty_ps']:.1f} ps")
     bench.save(measured, tables, corner.workdir)
     print(f"cpu_s = {benches.CPU['seconds']:.1f}", flush=True)
-    return {"parameters": measured.parameters, "eyes": figures,
+    return {"parameters": measured.parameters, "eyes": figures, "clock_front": measured.clock_front,
             "parameters_path": corner.workdir / f"link_{corner.name}.json"}
 
 

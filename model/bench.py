@@ -26,6 +26,7 @@ class Measured:
     parameters: dict
     pad_pulses: list
     fit: dict
+    clock_front: dict
 
 
 def first_edge_after(edges, instants, period):
@@ -155,11 +156,8 @@ def receiver_threshold(transfer, frequency, rest):
     return rest - SLICER_SENSITIVITY / gain, rest + SLICER_SENSITIVITY / gain
 
 
-def measure(corner, say=print, spent=None):
-    """Run every block bench of the model at the corner and gather the link model's parameters.
-
-    spent gathers the CPU of each block bench by name.
-    """
+def pin_benches(corner, say=print, spent=None):
+    """Pin I-V, V-t and capacitance for the IBIS view, and the channel's S-parameters with their check."""
     with cpu.part("pin I-V", spent):
         iv = benches.pin_iv(corner)
     with cpu.part("driver V-t", spent):
@@ -182,6 +180,16 @@ def measure(corner, say=print, spent=None):
     say(f"# channel loss at 1 GHz between 50 ohm ports {channel.loss_db(net):.2f} dB, "
         f"near-end coupling at 1 GHz {-20 * np.log10(abs(s[np.argmin(abs(frequency - 1e9)), 0, 1])):.1f} dB")
     net.write_touchstone(str(corner.workdir / "interposer"))
+    return {"iv": iv, "vt": vt, "capacitance": capacitance}
+
+
+def measure(corner, say=print, spent=None, views=True):
+    """Run every block bench of the model at the corner and gather the link model's parameters.
+
+    spent gathers the CPU of each block bench by name. views=False leaves out the benches that
+    only the IBIS view and the channel's S-parameters need, and returns no IBIS tables.
+    """
+    pins = pin_benches(corner, say, spent) if views else None
 
     with cpu.part("data path", spent):
         plan, waves = benches.data_path(corner)
@@ -218,7 +226,7 @@ def measure(corner, say=print, spent=None):
     with cpu.part("clock delays", spent):
         taps, fine, spine = delay_tables(*benches.clock_delays(corner), corner.vdd)
     with cpu.part("aperture run", spent):
-        waves_aperture, instants = benches.lane_aperture(corner)
+        waves_aperture, instants, clock_front = benches.lane_aperture(corner)
         latency, duty, decision = slicer_timing(waves_aperture, instants, corner)
     say(f"# clock latency at code 0 {latency * 1e12:.1f} ps, tap step {np.mean(np.diff(taps)) * 1e12:.1f} ps, "
         f"fine step {np.mean(np.diff(fine[:8])) * 1e12:.2f} ps, spine skew {np.min(spine) * 1e12:.1f} ps")
@@ -246,13 +254,17 @@ def measure(corner, say=print, spent=None):
     }
     parameters.check(result)
 
+    measured = Measured(corner.name, result, data["pad"], fit, clock_front)
+    if pins is None:
+        return measured, None
+    iv = pins["iv"]
     if np.any(np.diff(iv["rx"]) <= 0):
         raise SimulationError("the receiver's input current does not rise with the pad voltage")
     rest_voltage = float(np.interp(0.0, iv["rx"], iv["voltage"]))
-    tables = ibis.corner_tables(corner.name, corner.vdd, corner.temp, iv, vt, capacitance,
+    tables = ibis.corner_tables(corner.name, corner.vdd, corner.temp, iv, pins["vt"], pins["capacitance"],
                                 receiver_threshold(small["transfer"], small["frequency"], rest_voltage),
                                 benches.front_end(corner))
-    return Measured(corner.name, result, data["pad"], fit), tables
+    return measured, tables
 
 
 def stat_pulses(parameters_set):
@@ -316,7 +328,8 @@ def margin(parameters_set, say=print):
 
 def save(measured, tables, workdir):
     parameters.write(measured.parameters, workdir / f"link_{measured.corner}.json")
-    (workdir / f"ibis_{measured.corner}.json").write_text(json.dumps(tables))
+    if tables is not None:
+        (workdir / f"ibis_{measured.corner}.json").write_text(json.dumps(tables))
     (workdir / f"tia_{measured.corner}.json").write_text(json.dumps(measured.fit))
     (workdir / f"ami_{measured.corner}.json").write_text(json.dumps(
         {"fit": measured.fit, "pad_pulses": [list(map(float, p)) for p in measured.pad_pulses]}))

@@ -2,8 +2,7 @@ import re
 
 import numpy as np
 
-from tramline import lane_deck, prbs
-from tramline.cpu import children_seconds
+from tramline import cpu, lane_deck, prbs
 from tramline.netlist import NetlistError
 from tramline.spice import Deck, SimulationError, level_files, run, run_deck
 from tramline.stimulus import UI, code_bits, code_drivers, kit_inverter, pwl_points, pwl_source, trim_bits
@@ -27,11 +26,11 @@ CPU = {"seconds": 0.0}
 
 def timed(function, *args, **kwargs):
     """Run one simulation and add its CPU time to the bench's total."""
-    start = children_seconds()
+    start = cpu.children_seconds()
     try:
         return function(*args, **kwargs)
     finally:
-        CPU["seconds"] += children_seconds() - start
+        CPU["seconds"] += cpu.children_seconds() - start
 
 
 def control_text(deck, lines):
@@ -636,10 +635,15 @@ CLOCK_HOPS = [("v(cin)", -1), ("v(xlane.xclock.clk_square)", +1), ("v(xlane.clk_
 
 def lane_aperture(corner, count=50, start=-250e-12, step=14e-12):
     """The lane's aperture run: its transitions slide 14 ps a bit, so over the 40 bits after the
-    first 10 each slicer sees them cross 560 ps, more than a UI, wherever its clock lands."""
+    first 10 each slicer sees them cross 560 ps, more than a UI, wherever its clock lands.
+
+    Returns the waveforms, the sampling instants and the settled clock front's presets.
+    """
     levels, times = lane_deck.sliding_pattern(count, corner.vdd_tx, start, step)
     saves = list(dict.fromkeys(lane_deck.PROBES + [node for node, _ in CLOCK_HOPS]))
+    with cpu.part("aperture clock settling"):
+        corrector = timed(lane_deck.settled_clock, corner, "aperture_clock_settle")
     waves = timed(lane_deck.simulate, corner, lane_deck.Codes(0, 0), "aperture", levels, times, count, saves,
-                  drift_figure="aperture_vb_drift_mv")
+                  drift_figure="aperture_vb_drift_mv", corrector=corrector)
     instants = lane_deck.sampling_instants(waves, corner.vdd, lane_deck.LAUNCH + 10 * UI)
-    return waves, instants
+    return waves, instants, corrector

@@ -60,3 +60,38 @@ def test_largest_start_error_in_both_orders():
     assert lane_deck.largest_error({"xbuffer.vb": 0.1e-3, "xbuffer.avgp": 0.0, "xbuffer.a": 5e-3}, nodes) == "xbuffer.vb"
     with pytest.raises(SimulationError):
         lane_deck.largest_error({"xbuffer.vb": 0.1e-3}, nodes)
+
+
+def fake_lane(monkeypatch, tmp_path, settle):
+    corner = Corner("typ", 1.2, 1.2, 25, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    seen = {"settled": 0}
+
+    def settled_clock(corner, name):
+        seen["settled"] += 1
+        return settle
+
+    def deck(corner, codes, levels, times, count, corrector):
+        seen["corrector"] = corrector
+
+    time = np.linspace(0, 10e-9, 1001)
+    monkeypatch.setattr(lane_deck, "settled_clock", settled_clock)
+    monkeypatch.setattr(lane_deck, "lane_deck", deck)
+    monkeypatch.setattr(lane_deck, "run", lambda deck, name, analysis, saves: tmp_path / "lane.txt")
+    monkeypatch.setattr(lane_deck, "read_wrdata", lambda path: {"time": time, lane_deck.VB: 0.6 + 1e-3 * time / 10e-9})
+    return corner, seen
+
+
+def test_given_clock_front_is_not_settled_again(monkeypatch, tmp_path, capsys):
+    corner, seen = fake_lane(monkeypatch, tmp_path, {"xlane.xclock.xbuffer.vb": 0.5})
+    given = {"xlane.xclock.xbuffer.vb": 0.6}
+    lane_deck.simulate(corner, lane_deck.Codes(0, 0), "lane", [0.0], [0.0], 1, [], corrector=given)
+    assert seen["settled"] == 0 and seen["corrector"] is given
+    # vb rises 1 mV over 10 ns, 0.9 mV between the first and the last period's mean
+    assert "vb_drift_mv = 0.900" in capsys.readouterr().out
+
+
+def test_clock_front_is_settled_when_none_is_given(monkeypatch, tmp_path):
+    settled = {"xlane.xclock.xbuffer.vb": 0.5}
+    corner, seen = fake_lane(monkeypatch, tmp_path, settled)
+    lane_deck.simulate(corner, lane_deck.Codes(0, 0), "lane", [0.0], [0.0], 1, [])
+    assert seen["settled"] == 1 and seen["corrector"] is settled

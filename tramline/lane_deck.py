@@ -368,14 +368,19 @@ def analysis(count, tail, max_step=MAX_STEP):
 
 
 def simulate(corner, codes, name, data_levels, data_times, count, saves, cells=None, tail=1e-9,
-             max_step=MAX_STEP, drift_figure="vb_drift_mv"):
-    """The lane from its own settled clock front; prints vb's change over the run as drift_figure."""
+             max_step=MAX_STEP, drift_figure="vb_drift_mv", corrector=None):
+    """The lane from the settled clock front; prints vb's change over the run as drift_figure.
+
+    corrector holds the presets of settled_clock at this corner, which no code of the lane
+    reaches; without them the clock front is settled here.
+    """
     if cells is not None:
         print("# cells given: the clock front is not settled and vb's drift is not measured")
         deck = lane_deck(corner, codes, data_levels, data_times, count, cells=cells)
         return read_wrdata(run(deck, name, analysis(count, tail, max_step), saves))
-    with cpu.part(f"{name} clock settling"):
-        corrector = settled_clock(corner, f"{name}_clock_settle")
+    if corrector is None:
+        with cpu.part(f"{name} clock settling"):
+            corrector = settled_clock(corner, f"{name}_clock_settle")
     with cpu.part(f"{name} transient"):
         deck = lane_deck(corner, codes, data_levels, data_times, count, corrector)
         waves = read_wrdata(run(deck, name, analysis(count, tail, max_step), list(dict.fromkeys(saves + [VB]))))
