@@ -137,760 +137,214 @@ in the clock note (start of the lane and aperture runs). The 12 bits add about 6
 Compute
 -------
 
-First attempt
-~~~~~~~~~~~~~
+The lane bench (``python3 -m lane``) runs at one corner in one process. It first runs the
+model's block benches and builds the link model of the corner, then trains the logic on that
+model, and then runs the whole transistor lane on the trained codes. The model bench
+(``python3 -m model``) runs the same block benches with the IBIS pin benches and the channel's
+S-parameters in front of them. The lane leaves those four out, because none of its figures
+reads them.
 
-The whole ``signoff run signoff/tram_line.toml`` took 166 CPU minutes against the 120 that the
-project budgets for all of its sign-off. Each bench was then run once at slow, one after the
-other, with ``signoff sim -j 1 signoff/tram_line.toml BENCH --corner slow`` (``--samples 2``
-for the offset bench), on the schematic with estimated wire loads. The CPU seconds below are
-user and system time of the whole command from ``/usr/bin/time``, so they include Python, the
-kit's library load and signoff itself. A run is one corner, one sample or one combination of
-``at``. The driver fault reruns tx_driver and the trim fault reruns trim at every corner, each
-after ``make cells``, and the logic fault runs one cocotb case.
-
-.. list-table::
+.. list-table:: Parts of the lane bench, in the order they run
    :header-rows: 1
 
-   * - bench
-     - runs
-     - CPU s a run
-     - CPU s in all
-   * - lane
-     - 3
-     - 1217
-     - 3652
-   * - offset
-     - 90 (30 samples at typ, slow and fast)
-     - 18.7
-     - 1680
+   * - part
+     - run
+     - step, solver
+     - the lane takes from it
+   * - data path
+     - driver, line with both neighbours switching and the extracted front end with its slicers
+       in reset: 64 PRBS7 bits, three isolated pulses and an idle tail, 66 ns from the front
+       end's bias
+     - 10 ps, gear, KLU
+     - pulses, zero and idle levels, eye centre, pad pulses of the AMI fit
+   * - small signal
+     - ac transfer from the pad to the slicer input and the noise there
+     - sparse default, because KLU breaks .noise
+     - start of the tia fit
+   * - trim curve
+     - operating point of the 21 front ends in reset, then one transient of 10 ns in which each
+       front end bisects its even slicer's trip point over nine clocks (codes 0, +-1, +-2, +-4,
+       +-8, +-16 and +-32, and the check codes +-3, +-31, +-47 and +-63)
+     - 100 ps, gear, KLU
+     - trim curve of the link model, trim_range_mv, trim_unresolved_codes
+   * - clock delays
+     - delay_coarse's 32 taps (4.8 ns), then the sixteen delay_fine codes and the spine to
+       sixteen delay_fine inputs (1.8 ns)
+     - 5 ps, KLU
+     - delay, fine and skew tables
+   * - clock settling
+     - the clock front from its source to clk_buffer, runs of 300 ns until vb moves less than
+       1 mV over the last 100 ns, then runs of two clock periods until every slow node starts
+       within 0.1 mV of its settled state
+     - 20 ps, KLU
+     - presets of the clock front for the aperture and compared runs
+   * - aperture run
+     - the whole lane at codes 0, 50 alternating bits whose transitions slide 14 ps a bit
+     - 10 ps, KLU
+     - decision offsets of both slicers, clock latency, duty
    * - model
-     - 3
-     - 457
-     - 1371
-   * - slicer
-     - 3
-     - 308
-     - 923
-   * - delay
-     - 3
-     - 297
-     - 892
-   * - trim
-     - 6 (3 corners, 3 for the trim fault)
-     - 106
-     - 634
-   * - deser
-     - 3
-     - 148
-     - 445
-   * - logic
-     - 1
-     - 214
-     - 214
-   * - tia
-     - 15 (3 corners, each with 4 supply and temperature extremes)
-     - 4.7
-     - 71
-   * - tx_driver
-     - 6 (3 corners, 3 for the driver fault)
-     - 9.1
-     - 55
-   * - logic fault
-     - 1 (``python3 -m tests.logic --cases trim_clipped_one_edge``)
-     - 16.7
-     - 17
-   * - channel
-     - 1 (typ only)
-     - 2.3
-     - 2
-   * - ``make cells``
-     - 2 (faults)
-     - 1.2
-     - 2
-
-The sum is 9958 CPU s (166.0 minutes), the same as the whole run, so slow stands well for the
-three corners. The lane and the model together take half of it. At slow the lane bench spent
-389 s of ngspice CPU in the model's block benches (trim curve 101 s, aperture run 161 s,
-clock delays 81 s, data path 34 s, the rest 12 s), about 18 s training the logic, and 802 s in
-the compared run. The model bench repeats the same block benches.
-
-The changes below keep every row's corners, samples and bit count. Each was checked at slow
-against the run before it, and CPU seconds on this machine move by up to a fifth with the
-other jobs on it (the same aperture deck took 161 s and 197 s).
-
-The lane's reference creeps from 526 to 561 mV over the 100 ns run at slow, because the bias
-networks of the tia and the replica start from rest, and the supply currents creep with it.
-Re-reading the slow waveform with the compared bits starting anywhere from bit 16 to bit 40
-moved the eye by less than 0.2 mV and 0.001 UI and gave no error, but the energy rose from
-2.518 to 2.539 pJ/b. The lane now settles for 24 bits, and the energy is taken over the last
-PRBS7 period sent (bits 48 to 174), where the creep is smallest. The deserialiser latency was
-7 to 15 bits, so the drain of 24 bits stays and the run ends 1 ns after it, not 6 ns.
-
-Raising the lane's largest step from 10 to 20 ps cut the compared run from 802 to 549 s, but it
-moved the slicer clock edges by 17.6 ps and clk_250 by 16.4 ps against 0.6 ps at the tia output,
-so the step was kept. The clock path is long enough that its delay depends on the step. The
-model's clock-delay deck at 10 ps instead of 5 ps gave the same fine and spine tables within
-0.07 ps but moved the last coarse tap by 5.3 ps, so it was kept at 5 ps as well.
-
-In the offset bench the trip points move by half a millivolt between a 10 and a 20 ps largest
-step (one decision of each sample changed). At 40 ps both samples at slow gave the decisions of
-the 20 ps run at every clock, for 9.2 s of ngspice CPU a sample against 13.7 s, so the bench now
-runs at 40 ps.
-
-ngspice solves with its sparse default unless a deck asks for KLU. With ``.option klu`` the
-lane, the aperture run, the data path, the trim curve, the clock delays, the offset bench and
-the deser bench gave the same figures at slow as with the sparse solver, for 8 to 17 % less CPU,
-and they now use it. KLU breaks .noise, so the small-signal deck and the tia bench keep the
-default. The delay bench gave the same figures but took 347 s against 297 s, and the slicer
-bench moved two trip points by 0.5 mV (codes 8 and 31), which took its trim step from 3.75 to
-4.25 mV against the row's 4 mV. Both keep the sparse solver. The slicer's trim step at slow is
-thus closer to its limit than the bench's numerical noise.
-
-After these changes the lane bench at slow took 1276 CPU s (``signoff sim -j 1
-signoff/tram_line.toml lane --corner slow``), with the same codes and figures as the run before
-the KLU change: 0 errors in 127 bits, 321.58 mV, 0.9564 UI and 2.546 pJ/b. The machine was
-slower then than during the profile, because the same clock-delay deck took 92 s against
-81 s, and the same KLU lane run took 805 s against 618 s an hour earlier. The table below
-therefore gives each bench at the pace of the profile, from the runs that compared the same
-deck before and after each change.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - CPU s a run
-     - CPU s in all
-   * - lane
-     - 3
-     - 992
-     - 2976
-   * - offset
-     - 90
-     - 13.1
-     - 1179
-   * - model
-     - 3
-     - 416
-     - 1248
-   * - slicer
-     - 3
-     - 308
-     - 923
-   * - delay
-     - 3
-     - 297
-     - 892
-   * - trim
-     - 6
-     - 88.5
-     - 531
-   * - deser
-     - 3
-     - 133
-     - 399
-   * - logic
-     - 1
-     - 214
-     - 214
-   * - tia
-     - 15
-     - 4.7
-     - 71
-   * - tx_driver
-     - 6
-     - 9.1
-     - 55
-   * - logic fault
-     - 1
-     - 16.7
-     - 17
-   * - channel
-     - 1
-     - 2.3
-     - 2
-   * - ``make cells``
-     - 2
-     - 1.2
-     - 2
-
-The estimate is 8509 CPU s (142 minutes), still above the 120 budgeted. The model's block
-benches run six times (in the model and the lane bench at each corner, about 350 s each) and
-the trim deck twelve times, and the rules that benches share no results and that every row
-keeps its corners and samples leave those counts as they are.
-
-KLU in the offset bench
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The first whole sign-off after the slicer's new input pair and trim bank (CI on a fresh clone of
-commit 71ea4d1) lost 15 of the 90 offset samples: ngspice stopped at the operating point with
-"singular matrix: check node n.xtrim6.xn0.nsg13_lv_nmos#NOI", the noise node of a trim switch,
-which the bench counts as a failed run. KLU had been checked on the earlier slicer only. The
-offset bench is back on the sparse default, and ``signoff sim signoff/tram_line.toml offset
---corner typ --samples 8`` then ran every sample, sample 8 included (residual 1.25 to 3.25 mV).
-The bench keeps the 40 ps step.
-
-Second attempt
-~~~~~~~~~~~~~~
-
-CI on a fresh clone of commit 6be9516 took 186 CPU minutes for its set-up, ``make test`` and
-both configurations. Each bench was run again once at slow with ``signoff sim -j 1
-signoff/tram_line.toml BENCH --corner slow`` (``--samples 2`` for the offset bench), the crossed
-configuration's benches with ``signoff sim -j 1 signoff/crossed.toml tia --corner slow_bcs`` and
-the same for tx_driver, each of which runs the four combinations of ``at``, and the tests once
-with ``python3 -m pytest -q tests``. All are on the schematic with estimated wire loads, and the
-CPU seconds are user and system time from ``/usr/bin/time`` as before. Other simulations shared
-the eight cores all afternoon, and the same deck took more CPU than in the first profile and
-moved from hour to hour (the aperture run 175 to 206 s against 161 s, the trim curve 99 to
-159 s), so every cut below is judged against a run of the same deck made close to it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - CPU s a run
-     - CPU s in all
-   * - lane
-     - 3
-     - 1284
-     - 3851
-   * - offset
-     - 90 (30 samples at typ, slow and fast)
-     - 24.4
-     - 2196
-   * - delay
-     - 3
-     - 527
-     - 1581
-   * - model
-     - 3
-     - 526
-     - 1578
-   * - slicer
-     - 3
-     - 406
-     - 1218
-   * - trim
-     - 6 (3 corners, 3 for the trim fault)
-     - 146
-     - 878
-   * - deser
-     - 3
-     - 271
-     - 814
-   * - logic
-     - 1
-     - 334
-     - 334
-   * - crossed tx_driver
-     - 20 (5 corners, each with 4 supply and temperature extremes)
-     - 11.8
-     - 236
-   * - crossed tia
-     - 20 (5 corners, each with 4 supply and temperature extremes)
-     - 7.0
-     - 140
-   * - tia
-     - 15
-     - 5.3
-     - 80
-   * - tx_driver
-     - 6 (3 corners, 3 for the driver fault)
-     - 13.4
-     - 80
-   * - logic fault, channel, ``make cells``
-     - 4 (figures of the first profile)
+     - AMI receiver built with g++, statistical and AMI eyes, bathtub of the sixteen bits
      - 
-     - 21
+     - stat and AMI eyes, margin_ui
+   * - training
+     - the logic in cocotb on the link model of the corner (``python3 -m tests.logic``)
+     - 
+     - training_us, the codes of bit 15
+   * - compared run
+     - the whole lane at the trained codes: 16 bits to settle, 127 compared, 24 to drain, 1 ns
+       after the drain
+     - 10 ps, KLU
+     - errors, bits, eye, energy, vb's drift, the slicer clock edges for the sampling point
 
-The sum is 13007 CPU s (217 minutes) for both configurations, and the tests took another
-39 s. At this pace the sign-off alone is about 1.8 times the budget. The lane bench spent 490 s
-of ngspice CPU in the model's block benches (aperture run 201 s, trim curve 118 s, clock delays
-96 s, data path 60 s, the rest 16 s), 33 s training the logic and 753 s in the compared run.
-An offset sample took 1.7 s to load the kit, 2.6 s for the operating point and its first clock,
-0.8 to 1.1 s for each further clock (19 clocks at slow) and about 6 s for offset_cal in Icarus.
-The delay, deser and offset benches took nearly twice their first profile, more than the pace
-explains. The offset bench is back on the sparse solver since then, and the cause in the other
-two was not looked into.
+The clock front's settled state depends on the corner alone, because no code reaches the
+clock front. The bench therefore settles it once, and the aperture and compared runs both
+start from the same presets. When each run settled its own, the two settlings wrote the same
+node tables byte for byte.
 
-The cuts below give the same figures as the run before them, or figures that move less than
-the numerical error of their own deck.
+Profile
+~~~~~~~
+
+The profile below is the CPU of each part as the bench prints it (``# cpu`` comment lines), at
+slow, from ``signoff sim -j 1 --out build/... signoff/tram_line.toml lane --corner slow`` under
+``/usr/bin/time -v``. A part's CPU is that of its finished child processes (ngspice, and Icarus
+under cocotb for the training) and of the bench's own Python, which was under 0.5 s in every
+part. The before column is commit 995db07, whose runs are those of 112a575 with the comment
+lines added, run from a copy of that commit in build/, and the after column is commit c2b290c,
+run from the work tree at the same time. The slicer, delay and deser benches of other work trees ran beside them, three
+to seven ngspice processes on the eight cores.
+
+.. list-table:: CPU of the lane bench at slow, both runs at the same time
+   :header-rows: 1
+
+   * - part
+     - before (CPU s)
+     - after (CPU s)
+   * - pin I-V, driver V-t, pin capacitance, channel
+     - 5.9
+     - not run
+   * - data path
+     - 22.6
+     - 23.8
+   * - small signal
+     - 1.9
+     - 1.9
+   * - trim curve, operating point and transient
+     - 21.2 and 163.4
+     - 15.5 and 159.4
+   * - clock delays, taps and fine codes with the spine
+     - 12.2 and 19.4
+     - 12.8 and 18.5
+   * - clock settling for the aperture run, two runs of 300 ns and seven of two periods
+     - 58.3
+     - 57.5
+   * - aperture run, transient
+     - 128.0
+     - 132.0
+   * - AMI build, eyes and margin
+     - 0.6
+     - 0.7
+   * - training
+     - 13.7
+     - 14.2
+   * - clock settling for the compared run
+     - 57.7
+     - not run
+   * - compared run, transient
+     - 401.5
+     - 378.3
+   * - sum of the parts
+     - 907.3
+     - 815.1
+   * - whole command, user and system
+     - 912.2
+     - 819.8
+
+Both runs gave the same lane figures to the last printed digit: no error in 127 bits, an eye of
+331.66 mV and 0.9562 UI, 3.047 pJ/b, a phase error of 1.3 ps, statistical and AMI ratios of
+0.9903, 1.0101, 0.9247 and 1.0055, a training time of 88.01 us, a margin of 0.8647 UI, a trim
+range of 112.174 mV and no unresolved code. The cut leaves out the second clock settling and the
+pin benches, 63.6 s of the before run. The rest of the difference is the machine's pace, which
+moves the same deck by up to 21 % from run to run (the compared run's transient took 332.1 s in
+an earlier run of 995db07 and 378.1 to 401.3 s in these). The same commits run one after the
+other took 822.8 and 830.7 CPU s. At typ and fast the bench of c2b290c took 811.1 and 826.8 CPU
+s and gave no error, with every figure within 1 % of the CI run of 112a575.
+
+The sign-off as a whole stays above its 120 CPU minutes (signoff/pending, compute). What
+remains is the count of runs that the locked rows ask for, most of all the offset rows' 180
+extracted samples and the lane and model benches at three corners.
+
+Failures met
+~~~~~~~~~~~~
+
+KLU
+"""
+
+With ``.option klu`` the offset bench lost 15 of the 90 samples in CI on a fresh clone of
+71ea4d1 to a singular matrix at the noise node of a trim switch
+(``n.xtrim6.xn0.nsg13_lv_nmos#NOI``) in the operating point, so the offset bench keeps the
+sparse default. Under KLU the slicer bench moved two trip points by 0.5 mV, which took its trim
+step at slow from 3.75 to 4.25 mV against the row's 4 mV, and the delay bench took more CPU, so
+both keep the sparse default as well. The lane, aperture, data-path, trim and clock-delay decks
+gave the same figures under KLU as without it, for 8 to 17 % less CPU.
+
+Larger time steps
+"""""""""""""""""
+
+The lane at a 20 ps largest step moved the slicer clock edges by 17.6 ps and clk_250 by 16.4 ps,
+the clock-delay deck at 10 ps moved the last coarse tap by 5.3 ps, and the offset bench at 80 ps
+made other decisions from clock 16 of its first sample on. The lane and aperture runs keep
+10 ps, the clock-delay decks 5 ps and the offset bench 40 ps.
+
+Shorter lane settle
+"""""""""""""""""""
+
+Read again from the slow waveform with a shorter settle, the lane gave no error with 12 and 16
+bits and 4 errors in 127 bits with 8, so it settles 16. The deserialiser latency at slow is 19
+bits, so the drain stays at 24. The bias networks still creep after the start from rest, so the
+energy is taken over the last PRBS7 period sent, where the creep is smallest.
+
+Earlier end of the aperture run
+"""""""""""""""""""""""""""""""
+
+Reading the aperture run's slow waveform up to 21.5 ns instead of 22 ns moved the odd slicer's
+decision offset from 73.5 to 152.5 ps, because its last edges bound the band of offsets that
+agree with every decision. The run therefore keeps its end, and its 50 bits for the reason given
+under Aperture window.
+
+Trim deck in parts
+""""""""""""""""""
+
+The trim curve split into three decks of seven codes took as much CPU and moved the trip point
+at code 0 by 1.9 mV, because the clock_fan inverter then drives seven clock splits instead of
+twenty-one. The deck keeps its twenty-one front ends.
+
+Offset bench load
+"""""""""""""""""
+
+With a kit inverter on q in place of the deserialiser the decision of the first slow sample at
+code -4 and +1.0 mV turned high and the residual moved from 1.75 to 1.25 mV. The offset bench
+keeps of each deser4 the transistors gated by d and clk (merged fingers and the deserialiser's
+inputs, below).
 
 Operating points
 """"""""""""""""
 
-Every operating point of the slicer bench (one for each of its 121 transients) ran the 100 plain
-Newton steps that ngspice tries first, failed, and then converged by dynamic gmin stepping, which
-starts from zero and does not use what the failed steps left. The bench now sets ``.option
-noopiter``. In a hand run of the bench's own deck at slow the operating point of one trip-point
-evaluation fell from 179 to 78 iterations, against 184 for its transient. ``signoff sim -j 1
-signoff/tram_line.toml slicer --corner slow`` then gave clk_q_ps 241.122, offset_mv -1.5,
-trim_pos_mv 156.75, trim_neg_mv 157.75, trim_step_mv 3.75 and memory_mv 0, the same as before,
-for 381 CPU s against 406 s. Run side by side with the bench of the commit before, at the same
-time, it took 396 CPU s against 474 s, 17 % less, with the same figures.
-
-The offset bench's operating point also ended in gmin stepping, and it now passes ``noopiter``
-to ngspice. Sample 1 at slow (the sample's own header from ``--samples 2``, run by hand through
-``tramline.offset``) made the same decision at all 19 clocks, and its first clock took 1.9 CPU s
-against 2.6 s. ``signoff sim -j 1 signoff/tram_line.toml offset --corner slow --samples 2`` then
-made the same decisions at every clock of both samples (residual 1.75 and 2.75 mV) for 36.6 CPU
-s against 48.8 s, most of which came from the machine's pace, because offset_cal alone took
-9.6 s against 11.7 s.
-
-The trim curve and the clock-delay decks gave the same figures with ``noopiter`` but no saving
-that the machine's spread would show (145.5 s against 142.9 s for the trim curve), so they were
-left as they were.
-
-Clock-delay deck
-""""""""""""""""
-
-One edge takes 2.9 ns to reach delay_coarse's last tap at slow, but the sixteen fine codes and the
-spine are read from the first edge, within a clock period. The deck ran all of it for 3.8 ns. It
-is now two runs. The line with its load, the lumped node's inverters and the spine driver runs
-for 3.8 ns, and the thirty-two delay_fine copies with their clock splits and the spine, without
-the line, for 1.8 ns. In the model bench at slow the two took 70.7 CPU s against 96.1 s for the
-single deck (76.7 s in the lane bench, where the machine was slower). The fine table moved by
-0.04 ps at most and the spine table by 0.04 ps. The taps moved by -0.27 to -0.28 ps from tap 1
-on, because the reference edge at u0 is read 0.28 ps later. The same taps-only deck at a 2.5 ps
-step gives taps 0.05 to 1.4 ps below the 5 ps run (-1.7 ps at tap 31 against the single deck),
-so the change lies inside the deck's own numerical error. The link parameters at slow then
-differed only in delay_ps (0.33 ps at most), fine_ps (0.04 ps) and skew_ps (0.04 ps). The margin
-stayed 0.8288 UI and the training time 82.20 us, but the logic trained bit 15 to fine code 7
-where it had chosen 6, so the eye centre of that bit lies within a third of a picosecond of the
-boundary between two fine codes.
-
-Lane settle
-"""""""""""
-
-A run of the lane deck is causal, and its step and first step do not depend on the stop time,
-so a shorter run is the start of a longer one. The waveform of the slow lane run before the cut
-was read again through ``tramline.lane``'s report with the settle and drain changed. The
-deserialiser latency at slow is 19 bits, so the drain of 24 bits stays.
-
-.. list-table::
-   :header-rows: 1
-
-   * - settle, drain (bits)
-     - errors
-     - eye (mV, UI)
-     - energy (pJ/b)
-     - phase error (ps)
-   * - 24, 24 (before)
-     - 0 in 127
-     - 347.93, 0.9606
-     - 2.912
-     - 18.2
-   * - 16, 24
-     - 0 in 127
-     - 347.96, 0.9606
-     - 2.912
-     - 18.0
-   * - 12, 24
-     - 0 in 127
-     - 347.97, 0.9584
-     - 2.913
-     - 18.6
-   * - 8, 24
-     - 4 in 127
-     - 347.98, 0.9584
-     - 2.912
-     - 18.5
-
-The lane now settles for 16 bits, and the compared run ends at 86.5 ns instead of 90.5 ns. A
-shorter tail (0.5 ns) left every figure but the phase error (17.9 ps) and was not taken.
-
-Result
-""""""
-
-After these cuts ``signoff sim -j 1 signoff/tram_line.toml lane --corner slow`` took 1258 CPU s
-against 1284 s, and ``signoff sim -j 1 signoff/tram_line.toml model --corner slow`` 571 CPU s
-against 526 s, but the machine had slowed down in between (the same trim curve took 157 s
-against 115 s). The lane bench was therefore run again from the commit before the cuts and
-from the present one at the same time, on the same machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - lane bench at slow
-     - before
-     - after
-   * - CPU s of the command
-     - 1200
-     - 1130
-   * - ngspice CPU s in the block benches
-     - 416.0
-     - 382.6
-   * - of which the clock-delay decks
-     - 77.3
-     - 50.9
-   * - ngspice CPU s in the compared run
-     - 749.3
-     - 711.1
-   * - trained codes of bit 15 (coarse, fine)
-     - 5, 6
-     - 5, 7
-   * - errors
-     - 0 in 127
-     - 0 in 127
-   * - eye (mV, UI)
-     - 347.93, 0.9606
-     - 347.79, 0.9608
-   * - energy (pJ/b)
-     - 2.912
-     - 2.907
-   * - phase error (ps)
-     - 18.2
-     - 6.6
-
-The model's figures were the same in both (margin 0.8288 UI, training 82.20 us, statistical eye
-337.84 mV and 0.9653 UI, AMI eye 318.93 mV and 0.9619 UI). On the new fine code the lane's eye
-moved by 0.14 mV and its energy by 0.005 pJ/b, against 0.03 mV and nothing from the shorter
-settle alone.
-
-Third attempt
-~~~~~~~~~~~~~
-
-The cuts that would reach the budget change what a bench measures, and each was tried at slow
-before it was refused.
-
-The offset bench's deserialiser (200 PSP devices against the slicer's 90) was replaced by a kit
-inverter on q, as the model's trim deck loads its slicers. Sample 1 then took 5.4 s of ngspice
-CPU against 22.2 s, but the decision at code -4 and +1.0 mV turned high and the residual went
-from 1.75 to 1.25 mV. The deserialiser's load moves the trip point by a few tenths of a
-millivolt, so the bench keeps it. The slicer bench, whose trim step at slow is 3.75 mV against
-4 mV, was not tried with such a load.
-
-The offset bench at an 80 ps largest step made other decisions from clock 16 of sample 1 on
-(residual 2.25 mV and one clock more) and took as long, because the clock edges, not the
-largest step, set its steps.
-
-The aperture run cannot end sooner. Its slow waveform read again up to 21.5 ns instead of 22 ns
-moves the odd slicer's decision offset from 73.5 to 152.5 ps, because the last edges bound the
-band of offsets that agree with every decision.
-
-The trim curve split into three decks of seven codes took 145.9 CPU s against 142.9 s, because
-the deck's cost follows its devices, and the trip point at code 0 moved from -7.88 to -9.82 mV
-(code -63 from 137.01 to 134.46 mV). The decks differ in the load of their shared inverters,
-the clock_fan inverter above all (seven clock splits instead of twenty-one), so the model's trim
-curve depends on the number of front ends in its deck by about 2 mV.
-
-Nothing else could be cut without breaking a rule. The delay walk reads each tap from the first
-edge that comes 2.4 ns after its select moves, past the edge that meets the switching tree, and
-that edge can come up to one clock period later, so 3.42 ns a tap is its floor. Its 12 ps step
-was set against the 10 ps run. The deser bench needs six words a case after reset for
-deser_words_compared (24 words). The trim deck's twenty-one codes are what the composed curve
-rests on. Moving offset_cal's clock into
-Icarus and packing the decisions with numpy gave the same codes for 8.2 CPU s against 8.2 to
-8.6 s, which is inside the machine's spread, so calibration.py was left as it was.
-
-Estimate
-~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - CPU s a run
-     - CPU s in all
-   * - lane
-     - 3
-     - 1210
-     - 3629
-   * - offset
-     - 90
-     - 23.7
-     - 2133
-   * - delay
-     - 3
-     - 527
-     - 1581
-   * - model
-     - 3
-     - 500
-     - 1500
-   * - slicer
-     - 3
-     - 339
-     - 1016
-   * - trim
-     - 6
-     - 146
-     - 878
-   * - deser
-     - 3
-     - 271
-     - 814
-   * - logic
-     - 1
-     - 334
-     - 334
-   * - crossed tx_driver
-     - 20
-     - 11.8
-     - 236
-   * - crossed tia
-     - 20
-     - 7.0
-     - 140
-   * - tia
-     - 15
-     - 5.3
-     - 80
-   * - tx_driver
-     - 6
-     - 13.4
-     - 80
-   * - logic fault, channel, ``make cells``
-     - 4
-     - 
-     - 21
-
-The table keeps the profile's pace. The lane and slicer rows take off the profile the share that
-the side-by-side runs saved (5.8 % and 17 %), the model row the 26 s of the clock-delay decks,
-and the offset row 0.7 s a sample.
-
-The estimate is 12440 CPU s (207 minutes) at this afternoon's pace, 565 s less than the profile,
-and about 178 minutes for CI at the pace of its own run. Three items that the rules fix take the
-whole budget between them. The lane bench's compared run is 159 bits of transistor lane (16 to
-settle, 127 compared, 24 to drain a latency of 19) at about 8 CPU s a nanosecond at slow, 680 to
-750 s a corner. The model's block benches run six times (the model and the lane bench at each
-corner), 380 to 530 s each after the cuts. The offset bench runs 90 samples of 19 clocks and one
-offset_cal run each, about 24 s a sample. Together they take about 7000 s before the slicer,
-delay, trim and deser benches (about 4300 s) and the crossed configuration.
-The sign-off cannot be brought to 120 CPU minutes on this machine while benches share no results,
-every row keeps its corners and samples, and the offset and slicer benches keep the
-deserialiser as their load.
-
-CI on a fresh clone of commit 6fef363 (``HOME=$(mktemp -d) CI=true bash .ci/run``) then took
-225 CPU minutes in all, 2153 s on 8 cores with three low-priority ``make duty-mismatch`` runs
-sharing the machine. By then delay_coarse carried a copy of the tap buffer on every second line
-node (594 devices against 466, taps 28 % longer), which the lane, the model's clock-delay and
-aperture runs and the delay bench all simulate. The lane's compared run took 792, 767 and 839
-CPU s at typ, slow and fast, and the model bench's ngspice runs 532, 493 and 563 s.
+Every operating point of the slicer bench failed its 100 plain Newton steps and then converged
+by dynamic gmin stepping, which does not start from what those steps left. The slicer and offset
+benches set ``noopiter``, which gave the same figures for less CPU. The trim and clock-delay
+decks gave no saving that the machine's spread would show and were left as they were.
 
 Extracted benches
-~~~~~~~~~~~~~~~~~
+"""""""""""""""""
 
-``signoff sim -j 1 signoff/rx_frontend.toml offset --corner slow --samples 2`` took 144.7 CPU s
-under ``/usr/bin/time`` on the extracted block, 60.8 and 64.2 s of ngspice for 21 and 24 clocks,
-6.4 and 6.5 s for offset_cal, and about 3.4 s a sample for Python and signoff. The 21 clocks of
-sample 1 were then replayed through ``tramline.offset.FrontEnd`` with ngspice's ``rusage all``
-at the end, and gave the same decisions. The schematic column is sample 1 of the same command
-with ``--schematic``, which took 21 clocks of its own.
-
-.. list-table:: One offset sample at slow, ngspice
-   :header-rows: 1
-
-   * - figure
-     - extracted
-     - schematic
-   * - equations
-     - 3380
-     - 2237
-   * - time points, of which rejected
-     - 1143, 25
-     - 1277, 83
-   * - Newton iterations in the transient
-     - 4548
-     - 5085
-   * - device load (s)
-     - 42.8
-     - 32.4
-   * - matrix factor and solve (s)
-     - 5.4
-     - 2.2
-   * - ngspice in the replay (CPU s)
-     - 60.3
-     - 40.9
-
-Device evaluation takes 85 % of the transient, 9.4 ms a Newton iteration against 6.4 ms on the
-schematic. That follows the PSP instances: the extracted block has 414 (each finger its own
-instance, 24 of them dummies) against 184 on the schematic, beside 400 in the two deser4 and the
-kit inverters. Newton takes about four iterations a point on both. A clock has 47 points, 25 of
-them set by the 40 ps step limit. The rest follow the breakpoints at the four corners of the clock
-source and at the two stops a clock, after each of which ngspice restarts at a tenth of its last
-step. Parsing and subcircuit expansion take about 6 s a sample and the operating point with the
-first half clock about 4 s. Sample 1 spent 3 clocks settling and its 21 evaluations as 5 on the
-trip point at code 0, 4 on the shares, 2 on the residual and 10 on the memory check, which failed
-at 0.25 and 0.75 mV before it held at 1.75 mV. The replay process spent about 1 s outside ngspice.
-With ``--schematic`` the same command took 95.0 CPU s for both samples (38.3 and 43.5 s of ngspice
-for 17 and 21 clocks), so on the present slicer the extraction costs about 1.5 times the schematic.
-The 18.7 s of the first profile was the earlier slicer.
-
-Two experiments were run on copies in build/ and are not part of any bench. The 236 cap_cmim
-units of the extracted netlist were merged into 40 instances with m, with the slow header
-without mismatch because every unit draws its own. The replay then had 3184 equations, the same
-1143 points and 4519 iterations as the unmerged netlist under the same header, 40.9 s of device
-load against 42.2 s and 55.5 CPU s against 58.2 s, with the same decisions and slicer inputs
-within 0.1 uV. The units cost at most a few percent. With ``.option klu`` the replay took
-51.1 CPU s against 60.3 s (factor 2.1 s, solve 0.55 s), with the same decisions and a
-transimpedance of 238.9 against 243.8 ohm. The operating point under KLU (with noopiter) of fast
-sample 22 reported a singular matrix at ``xdeser_odd.s3`` during gmin stepping, and 37 other
-samples (fast 1 to 30, typ 1 to 8) did not, so the bench keeps the sparse solver.
-
-Four changes were made to ``tramline.offset``:
-
-* The slicer inputs are interpolated 50 ps before each clock edge from the stored points, and
-  the run no longer stops there. On the replay this gave 1077 points and 4321 iterations against
-  1143 and 4548 and the same 21 decisions. The readings came out 0.4 mV lower, because the old
-  stop took the first point after its breakpoint, 4 ps late, and the inputs still move by about
-  10 mV over the last 200 ps before the edge at slow. The transimpedance went from 243.8 to
-  245.8 ohm. Read at 150 ps before the edge it would be 272 ohm, and from 50 ps before to 30 ps
-  after it stays within 242 to 244 ohm.
-* The run stops where the code or the input changes, after a step across an input edge upset a
-  slow sample (slicer note, offset bench failures). It adds more points than the first change
-  saved: the replay of the clocks that showed the spike had 51 points a clock with this stop,
-  against 48 for sample 1 before the changes.
-* The code search starts from 3 mV a code instead of 1.5. In the runs before the change the
-  trip point at code 0 over the code that cancels it was 2.8 to 3.6 mV a code at typ and slow,
-  2.2 to 2.3 at fast and 3.1 on the schematic at slow, so the old guess overshot and typ sample
-  2 spent seven clocks on the shares instead of two.
-* The residual search opens with the share at the accepted code, which is that code's decision
-  at zero input, instead of spending a clock on it again.
-
-The same nine samples were run before and after with ``signoff sim -j 1
-signoff/rx_frontend.toml offset --corner typ,slow,fast --samples 3``. The table gives the
-untrimmed offset, the accepted code, the residual and the clocks of each.
-
-.. list-table:: Offset samples on the extracted block, before and after the changes
-   :header-rows: 1
-
-   * - sample
-     - before
-     - after
-   * - typ 1
-     - 5.00 mV, -2, 1.75 mV, 17 clocks
-     - 5.00 mV, -2, 1.75 mV, 14 clocks
-   * - typ 2
-     - 9.00 mV, -3, 1.75 mV, 19 clocks
-     - 9.00 mV, -3, 1.75 mV, 14 clocks
-   * - typ 3
-     - 1.00 mV, -1, 2.75 mV, 18 clocks
-     - 1.00 mV, -1, 2.75 mV, 17 clocks
-   * - slow 1
-     - 5.00 mV, -2, 2.25 mV, 21 clocks
-     - stopped at code -3, memory above 1.75 mV
-   * - slow 2
-     - 7.00 mV, -3, 3.75 mV, 24 clocks
-     - 7.00 mV, -3, 3.25 mV, 18 clocks
-   * - slow 3
-     - 1.00 mV, -1, 4.75 mV, 19 clocks
-     - stopped at code -1, memory above 1.75 mV
-   * - fast 1
-     - 7.00 mV, -3, 2.75 mV, 19 clocks
-     - 7.00 mV, -3, 2.75 mV, 16 clocks
-   * - fast 2
-     - 11.00 mV, -5, 4.25 mV, 21 clocks
-     - 11.00 mV, -4, 1.25 mV, 13 clocks
-   * - fast 3
-     - 5.00 mV, -2, 1.75 mV, 17 clocks
-     - 5.00 mV, -2, 2.75 mV, 17 clocks
-
-The command took 656.0 CPU s before and 517.3 s after, and ngspice 589.1 s against 461.3 s, 22 %
-less. A finishing sample took 19.4 clocks before and 15.6 after. The untrimmed offsets are
-unchanged. Every typ figure is unchanged. Elsewhere the residual moved by 0.5 to 1 mV where the
-memory check passed at another width, or by a whole code where the decision at zero input next to
-the edge was unresolved or within the memory and offset_cal took the other code (fast 2, and slow
-1, whose share at code -2 was unresolved). At slow every sample needed the 1.75 mV check before the
-changes (memory bound 4 mV), so a sample near that limit can pass or stop on any change of its
-history or of the time steps. Slow 3 gave 4.75 mV in 19 clocks with every change but the stop at
-the input change, and stops with it.
-
-Then 30 samples a corner were run with ``signoff sim -j 1 signoff/rx_frontend.toml offset
---corner CORNER --samples 30`` (``-j 2`` at typ) and compared with CI on a fresh clone of
-75f183c, whose circuit and seeds are the same.
-
-.. list-table:: Offset bench, 30 samples a corner, extracted block
-   :header-rows: 1
-
-   * - figure
-     - typ, CI
-     - typ, after
-     - slow, CI
-     - slow, after
-     - fast, CI
-     - fast, after
-   * - samples that give a residual
-     - 30
-     - 30
-     - 24
-     - 19
-     - 30
-     - 30
-   * - worst residual (mV)
-     - 4.25
-     - 4.25
-     - 5.75
-     - 5.75
-     - 5.25
-     - 3.75
-   * - worst offset before trim (mV)
-     - 11
-     - 11
-     - 11
-     - 11
-     - 15
-     - 15
-   * - mean clocks of a finishing sample
-     - 
-     - 14.2
-     - 
-     - 17.1
-     - 
-     - 14.9
-   * - CPU s of the command a sample
-     - 
-     - 56.7
-     - 
-     - 58.5
-     - 
-     - 61.1
-
-CI took 74.3 CPU s a sample over its 90. At typ the worst figures are those of CI, and at fast
-every sample gives a residual and the worst fell from 5.25 to 3.75 mV. At slow 11 samples stop at
-the memory check against 6 in CI (1, 3, 8, 13, 14, 16, 19, 23, 24, 26 and 27 against 10, 16, 17,
-18, 27 and 29), and only 16 and 27 stop in both. Each of these stops is decided by a few decisions
-within the slicer's memory of its trip point, which both the order of the search and the time steps
-change. Both kinds of change moved slow samples (slow 1 with the search, slow 3 with the stop at
-the input change). The changes are kept, because the stop corrects the bench whatever the search
-does and typ and fast keep or improve their figures. The slow rows were already unmet for the
-slicer's regeneration at slow, and they stay in signoff/pending with the figures of this table.
-
-At about 60 CPU s a sample the two offset rows (90 samples each) still take about 180 CPU minutes
-between them, more than the 120 budgeted for the whole sign-off. A sample costs about 2.5 CPU s of
-ngspice a clock, mostly device evaluations of a circuit that the rules keep (the extracted block
-and the deser4 load), over 14 to 17 clocks and 3 settling clocks, plus its set-up and offset_cal.
-
-The lane's compared run at slow was profiled the same way, on the extracted netlist of
-``signoff sim signoff/tram_line.toml lane --corner slow`` and the codes that the logic trained
-there before (``python3 -m tramline.lane --codes 3,7,0,0`` with ``rusage all`` after the run,
-under signoff's environment for slow). It gave 0 errors in 127 bits, 331.66 mV, 0.9562 UI and
-3.047 pJ/b, and took 785.7 s of ngspice.
-
-.. list-table:: The lane's compared run at slow, extracted front end
-   :header-rows: 1
-
-   * - figure
-     - value
-   * - equations
-     - 7030
-   * - time points over 86.5 ns, of which rejected
-     - 11282, 149
-   * - Newton iterations
-     - 42067
-   * - device load (s)
-     - 695.2
-   * - KLU factor and solve (s)
-     - 40.6
-   * - subcircuit and parameter expansion (s)
-     - 6.4
-
-The run has 130 points a nanosecond, of which the 10 ps step limit sets 100, and device load is
-89 % of it, so its cost follows the devices of the lane at the step that the first attempt kept
-for the clock edges. It was left as it was.
+On the extracted block the offset bench reads the slicer inputs 50 ps before each clock edge
+from the stored points, starts its code search at 3 mV a code and opens the residual search with
+the share at the accepted code. A pwl source altered while the run is paused sets no breakpoint
+at its new corners, and a step across such an edge upset a slow sample (slicer note), so the
+bench also stops where the code or the input changes. Over nine samples at typ, slow and fast
+the command fell from 656.0 to 517.3 CPU s with the untrimmed offsets and every typ figure
+unchanged. Two slow samples then stopped at the memory check of the accepted code, where a few
+decisions within the slicer's memory of its trip point decide.
 
 The lane on the extracted front end
 -----------------------------------
