@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from model import ami, benches, channel, ibis, parameters, stateye, trim
+from tramline import cpu
 from tramline.eye import eye as measure_eye
 from tramline.spice import SimulationError
 from tramline.stimulus import UI
@@ -25,6 +26,7 @@ class Measured:
     parameters: dict
     pad_pulses: list
     fit: dict
+    clock_front: dict
 
 
 def first_edge_after(edges, instants, period):
@@ -154,35 +156,51 @@ def receiver_threshold(transfer, frequency, rest):
     return rest - SLICER_SENSITIVITY / gain, rest + SLICER_SENSITIVITY / gain
 
 
-def measure(corner, say=print):
-    """Run every block bench of the model at the corner and gather the link model's parameters."""
-    iv = benches.pin_iv(corner)
-    vt = benches.driver_vt(corner)
-    capacitance = benches.pin_capacitance(corner)
+def pin_benches(corner, say=print, spent=None):
+    """Pin I-V, V-t and capacitance for the IBIS view, and the channel's S-parameters with their check."""
+    with cpu.part("pin I-V", spent):
+        iv = benches.pin_iv(corner)
+    with cpu.part("driver V-t", spent):
+        vt = benches.driver_vt(corner)
+    with cpu.part("pin capacitance", spent):
+        capacitance = benches.pin_capacitance(corner)
     pad = capacitance["rx_fit"]
     say(f"# receiver pad {pad['c'] * 1e15:.1f} fF beside R {pad['r']:.2f} ohm and L {pad['l'] * 1e9:.3f} nH "
         f"damped by {pad['g_parallel'] * 1e3:.2f} mS, {pad['points']} points from {pad['band'][0] / 1e6:.0f} MHz "
         f"to {pad['band'][1] / 1e9:.2f} GHz, worst error {100 * pad['worst']:.3f} %, correlation {pad['correlation']:.3f}; "
         f"the susceptance at 100 MHz alone gives {capacitance['c_rx_at_100mhz'] * 1e15:.1f} fF")
 
-    frequency, s = benches.channel_ac(corner)
-    net = channel.network(frequency, s)
-    channel_run = benches.channel_pulse(corner)
+    with cpu.part("channel", spent):
+        frequency, s = benches.channel_ac(corner)
+        net = channel.network(frequency, s)
+        channel_run = benches.channel_pulse(corner)
     agreement, _ = channel.pulse_agreement(frequency, s[:, 4, 1], channel_run["time"], channel_run["source"],
                                            channel_run["far"])
     say(f"channel_fft_error_pct = {agreement:.3f}")
     say(f"# channel loss at 1 GHz between 50 ohm ports {channel.loss_db(net):.2f} dB, "
         f"near-end coupling at 1 GHz {-20 * np.log10(abs(s[np.argmin(abs(frequency - 1e9)), 0, 1])):.1f} dB")
     net.write_touchstone(str(corner.workdir / "interposer"))
+    return {"iv": iv, "vt": vt, "capacitance": capacitance}
 
-    plan, waves = benches.data_path(corner)
-    data = data_figures(plan, waves, corner)
+
+def measure(corner, say=print, spent=None, views=True):
+    """Run every block bench of the model at the corner and gather the link model's parameters.
+
+    spent gathers the CPU of each block bench by name. views=False leaves out the benches that
+    only the IBIS view and the channel's S-parameters need, and returns no IBIS tables.
+    """
+    pins = pin_benches(corner, say, spent) if views else None
+
+    with cpu.part("data path", spent):
+        plan, waves = benches.data_path(corner)
+        data = data_figures(plan, waves, corner)
     say(f"# transistor eye of the data path run (PRBS7, neighbours switching): "
         f"{data['prbs_eye'].height * 1e3:.1f} mV, {data['prbs_eye'].width:.3f} UI")
     say(f"# largest neighbour pulse at the victim: a {np.max(np.abs(data['a'])) * 1e3:.2f} mV, "
         f"b {np.max(np.abs(data['b'])) * 1e3:.2f} mV")
 
-    small = benches.small_signal(corner)
+    with cpu.part("small signal", spent):
+        small = benches.small_signal(corner)
     quiet, worst = ami.fit_transfer(small["frequency"], small["transfer"])
     say(f"tia_noise_mv_rms = {small['noise_v'] * 1e3:.3f}")
     say(f"# tia small-signal transfer at rest: gain {quiet['gain']:.3f}, zero {quiet['zero_hz'] / 1e9:.2f} GHz, "
@@ -191,21 +209,25 @@ def measure(corner, say=print):
     say(f"# tia transfer on the pulse: gain {fit['gain']:.3f}, zero {fit['zero_hz'] / 1e9:.2f} GHz, poles "
         f"{fit['pole1_hz'] / 1e9:.2f} and {fit['pole2_hz'] / 1e9:.2f} GHz, worst error {worst:.1f} % of the peak")
 
-    codes, trips, unresolved = benches.trip_points(corner, benches.BIT_CODES + benches.CHECK_CODES)
-    shifts, errors = trim.compose(codes, trips, ~unresolved)
+    with cpu.part("trim curve", spent):
+        codes, trips, unresolved = benches.trip_points(corner, benches.BIT_CODES + benches.CHECK_CODES)
+    shifts, errors, figures = trim.measured_curve(codes, trips, unresolved)
     trim_mv = shifts * 1e3
     say(f"# slicer trip point at code 0 {trips[codes == 0][0] * 1e3:.2f} mV; trim at -63 {trim_mv[0]:.1f} mV, "
-        f"at +63 {trim_mv[-1]:.1f} mV, largest step {np.max(np.abs(np.diff(trim_mv))):.2f} mV")
+        f"at +63 {trim_mv[-1]:.1f} mV, largest step {figures['step_mv']:.2f} mV")
     say("# sum of the bits less the measured shift: " + ", ".join(f"{code:+d} {error * 1e3:.2f} mV"
                                                          for code, error in sorted(errors.items())))
-    say(f"trim_unresolved_codes = {int(np.count_nonzero(unresolved))}")
-    if np.any(unresolved):
+    say(f"trim_range_mv = {figures['range_mv']:.3f}")
+    say(f"trim_unresolved_codes = {figures['unresolved_codes']}")
+    if figures["unresolved_codes"]:
         say(f"# codes whose slicer gave one answer over the whole window: {codes[unresolved].tolist()}")
-    say(f"trim_monotonic_errors = {int(np.count_nonzero(np.diff(trim_mv) >= 0))}")
+    say(f"trim_monotonic_errors = {figures['reversals']}")
 
-    taps, fine, spine = delay_tables(*benches.clock_delays(corner), corner.vdd)
-    waves_aperture, instants = benches.lane_aperture(corner)
-    latency, duty, decision = slicer_timing(waves_aperture, instants, corner)
+    with cpu.part("clock delays", spent):
+        taps, fine, spine = delay_tables(*benches.clock_delays(corner), corner.vdd)
+    with cpu.part("aperture run", spent):
+        waves_aperture, instants, clock_front = benches.lane_aperture(corner)
+        latency, duty, decision = slicer_timing(waves_aperture, instants, corner)
     say(f"# clock latency at code 0 {latency * 1e12:.1f} ps, tap step {np.mean(np.diff(taps)) * 1e12:.1f} ps, "
         f"fine step {np.mean(np.diff(fine[:8])) * 1e12:.2f} ps, spine skew {np.min(spine) * 1e12:.1f} ps")
     delay = [latency + taps[w // 8] + fine[w % 8] for w in range(256)]
@@ -232,13 +254,17 @@ def measure(corner, say=print):
     }
     parameters.check(result)
 
+    measured = Measured(corner.name, result, data["pad"], fit, clock_front)
+    if pins is None:
+        return measured, None
+    iv = pins["iv"]
     if np.any(np.diff(iv["rx"]) <= 0):
         raise SimulationError("the receiver's input current does not rise with the pad voltage")
     rest_voltage = float(np.interp(0.0, iv["rx"], iv["voltage"]))
-    tables = ibis.corner_tables(corner.name, corner.vdd, corner.temp, iv, vt, capacitance,
+    tables = ibis.corner_tables(corner.name, corner.vdd, corner.temp, iv, pins["vt"], pins["capacitance"],
                                 receiver_threshold(small["transfer"], small["frequency"], rest_voltage),
                                 benches.front_end(corner))
-    return Measured(corner.name, result, data["pad"], fit), tables
+    return measured, tables
 
 
 def stat_pulses(parameters_set):
@@ -302,7 +328,8 @@ def margin(parameters_set, say=print):
 
 def save(measured, tables, workdir):
     parameters.write(measured.parameters, workdir / f"link_{measured.corner}.json")
-    (workdir / f"ibis_{measured.corner}.json").write_text(json.dumps(tables))
+    if tables is not None:
+        (workdir / f"ibis_{measured.corner}.json").write_text(json.dumps(tables))
     (workdir / f"tia_{measured.corner}.json").write_text(json.dumps(measured.fit))
     (workdir / f"ami_{measured.corner}.json").write_text(json.dumps(
         {"fit": measured.fit, "pad_pulses": [list(map(float, p)) for p in measured.pad_pulses]}))

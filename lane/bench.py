@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tramline import prbs
+from tramline import cpu, prbs
 from tramline.energy import energy_per_bit
 from tramline.eye import eye as measure_eye
 from tramline.lane_deck import (COMPARED, DRAIN, LAUNCH, Q_EVEN, Q_ODD, SETTLE, SUPPLIES,
@@ -103,7 +103,7 @@ def trained_codes(corner, parameters_path, bit=LANE_BIT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tramline.lane")
+    parser = argparse.ArgumentParser(prog="python3 -m lane")
     parser.add_argument("--cells", type=Path, help="cell netlist in place of signoff's (behavioural closure)")
     parser.add_argument("--codes", help="coarse,fine,trim_even,trim_odd in place of the trained codes")
     parser.add_argument("--waveforms", type=Path, help="analyse this wrdata file of an earlier lane run")
@@ -112,16 +112,21 @@ def main(argv=None):
     max_step = args.max_step * 1e-12 if args.max_step else MAX_STEP
 
     corner = Corner.from_environment()
-    decisions = model_eyes = None
+    decisions = model_eyes = clock_front = None
+    spent = {}
     if args.codes:
         codes = Codes(*[int(x) for x in args.codes.split(",")])
     else:
-        # the model's block benches, its eyes and the logic trained on its link model, at this corner
+        # the model's block benches, its eyes and the logic trained on its link model, at this
+        # corner; the IBIS view and its pin benches are the model bench's alone
         from model.__main__ import run as run_model
-        outcome = run_model(corner)
+        outcome = run_model(corner, spent, views=False)
         decisions = {side: value * 1e-12 for side, value in outcome["parameters"]["decision_ps"].items()}
         model_eyes = outcome["eyes"]
-        codes = trained_codes(corner, outcome["parameters_path"])
+        # the clock front's settling takes no code, so the aperture run's presets serve here too
+        clock_front = outcome["clock_front"]
+        with cpu.part("training", spent):
+            codes = trained_codes(corner, outcome["parameters_path"])
     print(f"# codes {json.dumps(asdict(codes))}")
 
     count = SETTLE + COMPARED + DRAIN
@@ -133,15 +138,11 @@ def main(argv=None):
         saves = PROBES + ["v(clk_250)", "v(clk_125)"] + [f"v({q})" for q in Q_EVEN + Q_ODD] + \
             [f"i({source})" for source in SUPPLIES]
         # the drain carries the last compared bits through the deserialisers' latency
-        waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, count,
-                         saves, args.cells, max_step=max_step)
-    report(waves, corner, bits, decisions, model_eyes)
+        with cpu.part("compared run", spent):
+            waves = simulate(corner, codes, "lane", [corner.vdd_tx * b for b in bits], times, count,
+                             saves, args.cells, max_step=max_step, corrector=clock_front)
+    with cpu.part("lane figures", spent):
+        report(waves, corner, bits, decisions, model_eyes)
+    print(f"# cpu of the parts above: {sum(spent.values()):.1f} s")
     return 0
 
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, ValueError, KeyError) as error:
-        print(f"lane failed: {error}", file=sys.stderr)
-        sys.exit(1)
