@@ -441,4 +441,5 @@ specification and the plan for the drawn front end broke that plan with the case
      - The lane bench and the model import each other.
      - low
      - the lane's deck pieces moved into tramline.lane_deck, below both
-     - tests/test_layers.py: nothing in model/ imports tramline.lane
+     - tests/test_layers.py: nothing in tramline/ or model/ imports the lane bench, which
+       sits in lane/ above both

@@ -172,15 +172,16 @@ threads, one by default), and `make signoff` runs the whole sign-off.
 
 ## How the lane bench sets its codes
 
-The lane bench (`python3 -m tramline.lane`, the `lane` bench of signoff/tram_line.toml) runs
+The lane bench (`python3 -m lane`, the `lane` bench of signoff/tram_line.toml) runs
 at each corner in one command:
 
-1. The model's block benches on the same transistor netlists: driver I-V and V-t, the
-   channel's AC, pulse responses of driver, channel and TIA for the victim and each neighbour,
-   the TIA's noise, the slicer's trim curve, the clock delay of every walked code, and an
+1. The model's block benches on the same transistor netlists: pulse responses of driver,
+   channel and TIA for the victim and each neighbour, the TIA's noise, the slicer's trim curve, the clock delay of every walked code, and an
    aperture run of the whole lane whose data transitions slide across the UI, which times
    each slicer's decision instant from the clock pad with the real clock load. From them the
-   model writes the link parameters of the corner and prints its statistical and AMI eyes.
+   model writes the link parameters of the corner and prints its statistical and AMI eyes,
+   its timing margin and the trim range of its 21-code trim curve. The driver's and the
+   receiver's pin tables of the IBIS view come from the model bench alone (`make views`).
 2. The RTL of tram_tx and tram_rx trains in cocotb on the link model of that corner (offset
    calibration, deskew, eye centring, word alignment), and the codes that it leaves for bit 15,
    at the far end of the clock spine, are the lane's: the coarse code, its fine code and both
