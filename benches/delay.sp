@@ -4,6 +4,9 @@ delay line walk: every coarse tap on a running 1 GHz clock, fine codes 0 to 15 o
 
 vvdd vdd 0 {vdd}
 
+* KLU gives the sparse default's figures to the last digit at less CPU
+.option klu
+
 * four edges to load the select flops, a pause to empty the line, then 1 GHz
 vck ck0 0 pwl(0 0 1n 0 1.03n {vdd} 1.5n {vdd} 1.53n 0 2n 0 2.03n {vdd} 2.5n {vdd} 2.53n 0
 + 3n 0 3.03n {vdd} 3.5n {vdd} 3.53n 0 4n 0 4.03n {vdd} 4.5n {vdd} 4.53n 0
@@ -11,12 +14,12 @@ vck ck0 0 pwl(0 0 1n 0 1.03n {vdd} 1.5n {vdd} 1.53n 0 2n 0 2.03n {vdd} 2.5n {vdd
 xck1 ck1 ck0 vdd 0 sg13g2_inv_1
 xck2 ckin ck1 vdd 0 sg13g2_inv_4
 
-* coarse tap walked one step every 3.42 ns through register inverters
-vsel0 nsel0 0 pulse({vdd} 0 14n 30p 30p 3.39n 6.84n)
-vsel1 nsel1 0 pulse({vdd} 0 17.42n 30p 30p 6.81n 13.68n)
-vsel2 nsel2 0 pulse({vdd} 0 24.26n 30p 30p 13.65n 27.36n)
-vsel3 nsel3 0 pulse({vdd} 0 37.94n 30p 30p 27.33n 54.72n)
-vsel4 nsel4 0 pulse({vdd} 0 65.3n 30p 30p 54.69n 109.44n)
+* coarse tap walked one step every 2.42 ns through register inverters
+vsel0 nsel0 0 pulse({vdd} 0 11n 30p 30p 2.39n 4.84n)
+vsel1 nsel1 0 pulse({vdd} 0 13.42n 30p 30p 4.81n 9.68n)
+vsel2 nsel2 0 pulse({vdd} 0 18.26n 30p 30p 9.65n 19.36n)
+vsel3 nsel3 0 pulse({vdd} 0 27.94n 30p 30p 19.33n 38.72n)
+vsel4 nsel4 0 pulse({vdd} 0 47.3n 30p 30p 38.69n 77.44n)
 xsel0 sel0 nsel0 vdd 0 sg13g2_inv_1
 xsel1 sel1 nsel1 vdd 0 sg13g2_inv_1
 xsel2 sel2 nsel2 vdd 0 sg13g2_inv_1
@@ -39,10 +42,11 @@ xlow low nlow vdd 0 sg13g2_inv_1
 
 * two bits whose fine codes follow the tap modulo 8, 0 to 7 and 8 to 15, so every code
 * meets four taps; the other fourteen fine inputs as their gate capacitance
-* the fine codes move 1 ns after sel, after the measured edge of the step has left the fine stage
-vcode0 ncode0 0 pulse({vdd} 0 15n 30p 30p 3.39n 6.84n)
-vcode1 ncode1 0 pulse({vdd} 0 18.42n 30p 30p 6.81n 13.68n)
-vcode2 ncode2 0 pulse({vdd} 0 25.26n 30p 30p 13.65n 27.36n)
+* the fine codes move 1.8 ns after sel, after the measured edge of the step before has left the
+* fine stage and 0.6 ns before the measured edge of this step reaches it
+vcode0 ncode0 0 pulse({vdd} 0 12.8n 30p 30p 2.39n 4.84n)
+vcode1 ncode1 0 pulse({vdd} 0 15.22n 30p 30p 4.81n 9.68n)
+vcode2 ncode2 0 pulse({vdd} 0 20.06n 30p 30p 9.65n 19.36n)
 xcode0 code0 ncode0 vdd 0 sg13g2_inv_1
 xcode1 code1 ncode1 vdd 0 sg13g2_inv_1
 xcode2 code2 ncode2 vdd 0 sg13g2_inv_1
@@ -61,8 +65,9 @@ ccob cob 0 55f
 .control
 set num_threads=1
 save v(vdd) v(ckin) v(cout) v(clk_250) v(fa) v(fb)
-* a 12 ps maximum step keeps the tap steps within about 1 ps of a 10 ps run at 60 % of its CPU
-tran 12p 124n
+* a 12 ps maximum step keeps the tap steps within about 1 ps of a 10 ps run at 60 % of its CPU;
+* 15 ps moved range_ps by 6.6 ps at fast
+tran 12p 91n
 rusage time
 meas tran supply avg v(vdd) from=1n to=2n
 let half = supply/2
@@ -74,10 +79,12 @@ let coarse = vector(32)*0
 let fine = vector(16)*0
 let previous = out_first - clock_first
 
-* one edge late in each step, past the first edge after the select moves, unwrapped
-* against the tap before; the fine code of each bit is the tap modulo 8
+* one edge in each step, the first from 2.4 ns after the select moves, unwrapped against the tap
+* before; the fine code of each bit is the tap modulo 8. 2.4 ns leaves out the edge after the one
+* that clocks the flops, which can be tens of picoseconds off, and the next move at 2.42 ns can
+* only be clocked by the measured edge or a later one
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let start = 14n + 3.42n*($tap - 1) + 2.4n
+  let start = 11n + 2.42n*($tap - 1) + 2.4n
   if $tap = 0
     let start = 10.2n
   end
@@ -113,30 +120,35 @@ let coarse_step = coarse[1,31] - coarse[0,30]
 let fine_step = fine[1,7] - fine[0,6]
 let deskew_step = fine[8,15] - fine[7,14]
 
-* clk_250 periods after reset, rising and falling, up to the end of the walk at 120.02 ns; sel
-* then returns from tap 31 to 0 in one move, which is not a step of the walk
+* clk_250 periods from its first edges after reset, rising and falling, up to the end of the walk
+* at 86.02 ns; sel then returns from tap 31 to 0 in one move, which is not a step of the walk.
+* Each edge is looked for only while the one before lies inside the walk.
 let limit = 4n - vecmax(coarse_step)
-let walk_end = 14n + 3.42n*31
+let walk_end = 11n + 2.42n*31
 let short_cycles = 0
-meas tran rise1 when v(clk_250)=$&half rise=1 td=20n
-meas tran fall1 when v(clk_250)=$&half fall=1 td=20n
+meas tran rise1 when v(clk_250)=$&half rise=1 td=11n
+meas tran fall1 when v(clk_250)=$&half fall=1 td=11n
 let last_rise = rise1
 let last_fall = fall1
 foreach edge 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
-  meas tran rise$edge when v(clk_250)=$&half rise=$edge td=20n
-  meas tran fall$edge when v(clk_250)=$&half fall=$edge td=20n
-  if rise$edge < walk_end
-    if rise$edge - last_rise < limit
-      let short_cycles = short_cycles + 1
+  if last_rise < walk_end
+    meas tran rise$edge when v(clk_250)=$&half rise=$edge td=11n
+    if rise$edge < walk_end
+      if rise$edge - last_rise < limit
+        let short_cycles = short_cycles + 1
+      end
     end
+    let last_rise = rise$edge
   end
-  if fall$edge < walk_end
-    if fall$edge - last_fall < limit
-      let short_cycles = short_cycles + 1
+  if last_fall < walk_end
+    meas tran fall$edge when v(clk_250)=$&half fall=$edge td=11n
+    if fall$edge < walk_end
+      if fall$edge - last_fall < limit
+        let short_cycles = short_cycles + 1
+      end
     end
+    let last_fall = fall$edge
   end
-  let last_rise = rise$edge
-  let last_fall = fall$edge
 end
 
 let min_step_ps = 1e12*vecmin(step)

@@ -18,15 +18,7 @@ def control_section():
 
 
 def step_start(tap):
-    return 14e-9 + 3.42e-9 * (tap - 1)
-
-
-def active_tap(time):
-    # the new tap reaches out half a nanosecond after the select moves
-    tap = 0
-    while tap < 31 and time >= step_start(tap + 1) + 0.5e-9:
-        tap += 1
-    return tap
+    return 11e-9 + 2.42e-9 * (tap - 1)
 
 
 def pulses(rises, width=0.5e-9):
@@ -37,25 +29,35 @@ def pulses(rises, width=0.5e-9):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def walk(taps, fine, clock_late=None):
-    """Edges of a line with the given tap and fine delays, walked as the bench walks it."""
-    clock = [1e-9, 2e-9, 3e-9, 4e-9] + [8e-9 + k * 1e-9 for k in range(116)]
-    out, low, high = [], [], []
-    for rise in clock[4:]:
-        delay = taps[active_tap(rise + taps[0])]
-        delay = taps[active_tap(rise + delay)]
-        out.append(rise + delay)
-        code = active_tap(rise + delay) % 8
-        low.append(rise + delay + fine[code])
-        high.append(rise + delay + fine[code + 8])
+def walk(taps, fine, clock_late=None, settling=0.0):
+    """Edges of a line with the given tap and fine delays, walked as the bench walks it.
+
+    The select flops take each move on the first edge of out after it, and the new tap drives out
+    from just after that edge. settling is added to the new tap's first edge, as the tree
+    switching under it gives.
+    """
+    clock = [1e-9, 2e-9, 3e-9, 4e-9] + [8e-9 + k * 1e-9 for k in range(84)]
+    edges = []
+    begin = 0.0
+    for tap, delay in enumerate(taps):
+        move = step_start(tap + 1) if tap < 31 else 1.0
+        passed = [rise + delay for rise in clock[4:] if rise + delay >= begin]
+        kept = [edge for edge in passed if edge < move] + [edge for edge in passed if edge >= move][:1]
+        if tap:
+            kept[0] += settling
+        edges += [(edge, tap % 8) for edge in kept]
+        begin = kept[-1] + 0.1e-9
+    out = [edge for edge, _ in edges]
+    low = [edge + fine[code] for edge, code in edges]
+    high = [edge + fine[code + 8] for edge, code in edges]
     divided = out[::4]
     if clock_late is not None:
         divided[clock_late] += 0.3e-9
     return clock, out, low, high, divided
 
 
-def run(tmp_path, taps, fine, clock_late=None, drop_out_after=None):
-    clock, out, low, high, divided = walk(taps, fine, clock_late)
+def run(tmp_path, taps, fine, clock_late=None, drop_out_after=None, settling=0.0):
+    clock, out, low, high, divided = walk(taps, fine, clock_late, settling)
     if drop_out_after is not None:
         out = [t for t in out if t < drop_out_after]
     deck = ["delay walk on given edges", f"vvdd vdd 0 {VDD}",
@@ -109,9 +111,22 @@ def test_fine_codes_beyond_a_tap_are_not_monotonic(tmp_path):
     assert figures["max_step_ps"] == pytest.approx(12, abs=0.5)
 
 
+def test_first_edge_of_a_new_tap_is_left_out(tmp_path):
+    figures, _ = run(tmp_path, uniform_taps(), FINE, settling=-40e-12)
+    assert figures["coarse_min_step_ps"] == pytest.approx(80, abs=0.5)
+    assert figures["coarse_max_step_ps"] == pytest.approx(80, abs=0.5)
+    assert figures["min_step_ps"] == pytest.approx(10, abs=0.5)
+
+
 def test_short_word_clock_cycle_is_counted(tmp_path):
     figures, _ = run(tmp_path, uniform_taps(), FINE, clock_late=10)
     assert figures["short_cycles"] >= 1
+
+
+def test_word_clock_after_the_walk_is_not_counted(tmp_path):
+    figures, log = run(tmp_path, uniform_taps(), FINE, clock_late=18)
+    assert "rise19" in log
+    assert figures["short_cycles"] == 0
 
 
 def test_stopped_output_fails(tmp_path):

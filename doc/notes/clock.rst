@@ -319,16 +319,47 @@ Delay walk
 ~~~~~~~~~~
 
 The delay testbench drives delay_coarse from a kit inverter chain at 1 GHz and walks sel one tap
-every 3.42 ns from 0 to 31 through kit inverters, with div4 clocked from out. Two delay_fine
+every 2.42 ns from 0 to 31 through kit inverters, with div4 clocked from out. Two delay_fine
 copies load out and drive a clock_split each, with the slicer (40 fF) and deser4 (15 fF) clock
 inputs as capacitors. Their codes follow the tap modulo 8,
-0 to 7 on one copy and 8 to 15 on the other, and move 1 ns after sel. The other fourteen fine
+0 to 7 on one copy and 8 to 15 on the other, and move 1.8 ns after sel. The other fourteen fine
 inputs are a 42 fF capacitor. Each tap's delay is taken from the first rising edge of out 2.4 ns
 after its select moves, and each fine delay is the mean over the four taps that carry its code.
 The walked code is 8 x coarse + fine, and a clk_250 cycle counts as short when a rising or falling
-interval is below 4 ns less the largest coarse step. Only the edges before the walk ends at
-120.02 ns count, because sel then returns from tap 31 to 0 in one move. The bench prints the CPU seconds of its
+interval is below 4 ns less the largest coarse step. The intervals start at the first clk_250
+edges after 11 ns, when sel first moves, and only the edges before the walk ends at 86.02 ns
+count, because sel then returns from tap 31 to 0 in one move. The bench prints the CPU seconds of its
 transient (ngspice `rusage time`).
+
+At slow the 124 ns walk spent 181 of its 205 s of ngspice analysis in device load, over 11968 time
+points (96 a nanosecond, most of them at the 12 ps largest step), so its CPU follows the simulated
+time. The walk now steps every 2.42 ns, the shortest dwell that the retiming leaves. The flops take
+a new select on the first rising edge of out that it reaches, and at slow the tree switches up to
+about 1 ns after that edge, so the edge after it can be off by tens of picoseconds. The first edge
+from 2.4 ns after the move is settled for any phase of the move against the clock, and because the
+next move comes 2.42 ns after this one, no edge before the measured one can clock it. The fine codes
+must change after the measured edge of the step before has left the fine stage (up to 4.03 ns after
+that step's move at slow) and ahead of this step's measured edge. Moving them 1.8 ns after sel
+leaves 0.19 ns after the one and 0.6 ns before the other at slow. Each move keeps the phase against
+the clock that it had in the previous 3.42 ns walk, because both steps are 0.42 ns past a whole
+period. The transient runs 91 ns instead of 124 ns, and it solves with KLU, which gave the sparse
+default's figures to the last digit at typ for 5 % less CPU in a paired run. A 15 ps largest step
+moved range_ps by 6.6 ps at fast, so the step stays at 12 ps.
+
+| figure | typ, 124 ns | typ, 91 ns | slow, 124 ns | slow, 91 ns | fast, 124 ns | fast, 91 ns |
+|---|---|---|---|---|---|---|
+| min_step_ps | 4.74 | 4.35 | 12.17 | 12.16 | 1.77 | 2.18 |
+| max_step_ps | 11.05 | 11.52 | 17.90 | 17.64 | 8.36 | 8.21 |
+| range_ps | 2527.6 | 2528.3 | 3504.1 | 3504.6 | 1854.7 | 1853.5 |
+| short_cycles | 0 | 0 | 0 | 0 | 0 | 0 |
+| CPU s (user and system) | 196.4 | 149.6 | 222.4 | 147.6 | 202.9 | 143.2 |
+
+The figures come from `signoff sim -j 1 --out build/DIR signoff/tram_line.toml delay --corner
+CORNER` under `/usr/bin/time -v`, while three or four simulations of other work shared the eight
+cores. The steps move by at most 0.47 ps and the span by 1.15 ps. Over the three corners the CPU
+fell from 621.7 to 440.4 s. The changes lie within the bench's own scatter, because one fine code's
+delay differs by 1 to 6 ps between the four taps that carry it, and the 3.42 ns walk at an 11.9 ps
+largest step moved max_step_ps by 0.53 ps at fast.
 
 The step across a coarse boundary is the tap step less seven fine steps. It stays inside 0 to
 20 ps at every corner only when the taps are equal to a few picoseconds and the fine-to-tap ratio
