@@ -7,10 +7,9 @@ vvdd vdd 0 {vdd}
 * KLU gives the sparse default's figures to the last digit at less CPU
 .option klu
 
-* four edges to load the select flops, a pause to empty the line, then 1 GHz
-vck ck0 0 pwl(0 0 1n 0 1.03n {vdd} 1.5n {vdd} 1.53n 0 2n 0 2.03n {vdd} 2.5n {vdd} 2.53n 0
-+ 3n 0 3.03n {vdd} 3.5n {vdd} 3.53n 0 4n 0 4.03n {vdd} 4.5n {vdd} 4.53n 0
-+ 8n 0 8.03n {vdd} 8.5n {vdd} 8.53n 0 9n 0) r=8n
+* four edges to load the select flops, a pause to empty the line, then 1 GHz; a smooth square
+* wave sets no breakpoints, which would cut the step at every corner of a pwl ramp
+bck ck0 0 v = (time > 0.6n && time < 4.8n) || time > 7.6n ? vdd/2*(1 + tanh(11*sin(6.283185307e9*(time - 0.015n)))) : 0
 xck1 ck1 ck0 vdd 0 sg13g2_inv_1
 xck2 ckin ck1 vdd 0 sg13g2_inv_4
 

@@ -342,24 +342,31 @@ must change after the measured edge of the step before has left the fine stage (
 that step's move at slow) and ahead of this step's measured edge. Moving them 1.8 ns after sel
 leaves 0.19 ns after the one and 0.6 ns before the other at slow. Each move keeps the phase against
 the clock that it had in the previous 3.42 ns walk, because both steps are 0.42 ns past a whole
-period. The transient runs 91 ns instead of 124 ns, and it solves with KLU, which gave the sparse
-default's figures to the last digit at typ for 5 % less CPU in a paired run. A 15 ps largest step
-moved range_ps by 6.6 ps at fast, so the step stays at 12 ps.
+period. The transient runs 91 ns instead of 124 ns.
+
+The clock source is a smooth square wave (the tanh of a sine) with the crossings of the previous
+pwl, because each corner of the 30 ps ramps was a breakpoint at which ngspice cut its step, four
+times a nanosecond. In a paired run at typ it took 13 % off the CPU and moved tap 0 by 0.02 ps. The
+same smoothing of the select and code sources saved 4 % more and was left out. The deck solves with
+KLU, which gave the sparse default's figures to the last digit at typ for 5 % less CPU in a paired
+run. A 15 ps largest step moved range_ps by 6.6 ps at fast, so the step stays at 12 ps.
 
 | figure | typ, 124 ns | typ, 91 ns | slow, 124 ns | slow, 91 ns | fast, 124 ns | fast, 91 ns |
 |---|---|---|---|---|---|---|
-| min_step_ps | 4.74 | 4.35 | 12.17 | 12.16 | 1.77 | 2.18 |
-| max_step_ps | 11.05 | 11.52 | 17.90 | 17.64 | 8.36 | 8.21 |
-| range_ps | 2527.6 | 2528.3 | 3504.1 | 3504.6 | 1854.7 | 1853.5 |
+| min_step_ps | 4.74 | 3.97 | 12.17 | 12.23 | 1.77 | 1.85 |
+| max_step_ps | 11.05 | 11.52 | 17.90 | 17.59 | 8.36 | 8.58 |
+| range_ps | 2527.6 | 2528.7 | 3504.1 | 3505.1 | 1854.7 | 1854.4 |
 | short_cycles | 0 | 0 | 0 | 0 | 0 | 0 |
-| CPU s (user and system) | 196.4 | 149.6 | 222.4 | 147.6 | 202.9 | 143.2 |
+| CPU s (user and system) | 196.4 | 146.4 | 222.4 | 128.1 | 202.9 | 129.6 |
 
 The figures come from `signoff sim -j 1 --out build/DIR signoff/tram_line.toml delay --corner
 CORNER` under `/usr/bin/time -v`, while three or four simulations of other work shared the eight
-cores. The steps move by at most 0.47 ps and the span by 1.15 ps. Over the three corners the CPU
-fell from 621.7 to 440.4 s. The changes lie within the bench's own scatter, because one fine code's
-delay differs by 1 to 6 ps between the four taps that carry it, and the 3.42 ns walk at an 11.9 ps
-largest step moved max_step_ps by 0.53 ps at fast.
+cores. Over the three corners the CPU fell from 621.7 to 404.1 s, and the previous and the present deck,
+started together at slow, took 237.6 and 137.5 s. The steps move by at most 0.77 ps and the span by 1.15 ps. That lies
+within the bench's own numerical error. One fine code's delay differs by 1 to 6 ps between the four
+taps that carry it, a largest step of 11.9 ps instead of 12 ps moved single taps by up to 0.5 ps and
+max_step_ps by 0.53 ps, and the smooth clock, which changes where the time points fall, moved the
+later taps by up to 1.2 ps.
 
 The step across a coarse boundary is the tap step less seven fine steps. It stays inside 0 to
 20 ps at every corner only when the taps are equal to a few picoseconds and the fine-to-tap ratio
