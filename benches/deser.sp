@@ -14,13 +14,14 @@ vtie tie 0 0
 xhigh high tie vdd 0 sg13g2_inv_1
 xlow low high vdd 0 sg13g2_inv_1
 
-* delay_coarse output, 1 GHz
-vcoarse coarse_src 0 pulse(0 {vdd} 0.5n 30p 30p 470p 1n)
+* delay_coarse output, 1 GHz; a smooth square wave sets no breakpoints, which would cut the step
+* at every corner of a pulse
+bcoarse coarse_src 0 v = time < 0.2n ? 0 : vdd/2*(1 + tanh(11*sin(6.283185307e9*(time - 0.515n))))
 xcoarse_a coarse_mid coarse_src vdd 0 sg13g2_inv_2
 xcoarse_b coarse coarse_mid vdd 0 sg13g2_inv_4
 
-* reset released at 2 ns
-vreset reset_src 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
+* reset released at 1 ns
+vreset reset_src 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
 xreset rst_n reset_src vdd 0 sg13g2_inv_1
 
 xspines coarse rst_n coarse_near coarse_far clk_250_near clk_250_far clk_125_near clk_125_far vdd 0 clock_spines
@@ -117,9 +118,8 @@ cfar15_qo3 far15_qo3 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 24n 0 50p uic
-rusage time
-wrdata deser.txt v(vdd)
+* waveforms for tramline.deser
+set waves = ( v(vdd)
 + v(clk_250_near) v(clk_250_far) v(near0_clk) v(near0_clkb) v(xnear0.clk_mid) v(xnear0.xretime.master) v(xnear0.xretime.d_b) v(xnear0.xretime.ck)
 + v(near0_d_even) v(near0_d_odd) v(xnear0.xdeser_even.out0_master) v(xnear0.xdeser_even.out1_master) v(xnear0.xdeser_even.out2_master) v(xnear0.xdeser_even.out3_master) v(xnear0.xdeser_even.sample_master) v(xnear0.xdeser_even.load_en_b)
 + v(xnear0.xdeser_even.ck) v(xnear0.xdeser_odd.out0_master) v(xnear0.xdeser_odd.out1_master) v(xnear0.xdeser_odd.out2_master) v(xnear0.xdeser_odd.out3_master) v(xnear0.xdeser_odd.sample_master) v(xnear0.xdeser_odd.load_en_b) v(xnear0.xdeser_odd.ck)
@@ -135,7 +135,11 @@ wrdata deser.txt v(vdd)
 + v(xfar15.xretime.d_b) v(xfar15.xretime.ck) v(far15_d_even) v(far15_d_odd) v(xfar15.xdeser_even.out0_master) v(xfar15.xdeser_even.out1_master) v(xfar15.xdeser_even.out2_master) v(xfar15.xdeser_even.out3_master)
 + v(xfar15.xdeser_even.sample_master) v(xfar15.xdeser_even.load_en_b) v(xfar15.xdeser_even.ck) v(xfar15.xdeser_odd.out0_master) v(xfar15.xdeser_odd.out1_master) v(xfar15.xdeser_odd.out2_master) v(xfar15.xdeser_odd.out3_master) v(xfar15.xdeser_odd.sample_master)
 + v(xfar15.xdeser_odd.load_en_b) v(xfar15.xdeser_odd.ck) v(far15_qe0) v(far15_qe1) v(far15_qe2) v(far15_qe3) v(far15_qo0) v(far15_qo1)
-+ v(far15_qo2) v(far15_qo3)
++ v(far15_qo2) v(far15_qo3) )
+save $waves
+tran 10p 23n 0 50p uic
+rusage time
+wrdata deser.txt $waves
 .endc
 
 .end

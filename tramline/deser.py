@@ -12,7 +12,7 @@ CASES = ("near0", "near15", "far0", "far15")
 BAND = 0.1
 READ_LEAD = 50e-12
 DECISION_LEAD = 20e-12
-START = 11e-9
+START = 10e-9
 
 # bits captured by the deserialiser's own clock edges, counted from the anchor edge, that the
 # word read on a clk_250 rising edge holds (q[0] first)

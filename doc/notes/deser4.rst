@@ -121,7 +121,7 @@ The eight bits of one word pair are therefore consecutive, starting with the eve
 Results
 -------
 
-The testbench (benches/deser.sp) drives ``clock_spines`` from kit inverters at 1 GHz as the coarse line's output and places four ``bit_words`` in one transient: fine code 0 and fine code 15, each on the near tap (50 um) and on the far tap (800 um). The two near-end cases are loads in addition to the fifteen of ``clock_spines``, so the spines carry three bits more than in the lane. Kit flops on each case's ``clk`` and ``clkb`` stand in for the slicers and launch PRBS7 decisions, and 36 fF on each clock stands for the rest of the slicers' clock input. Each ``q`` carries 10 fF. The run is 24 ns with a 50 ps largest step, and everything from 11 ns on is judged by ``tramline.deser``. The first word after reset is left out, because ``clk_250`` stays low until about 6.3 ns and the word read at about 10.3 ns still holds the load from the start of the run.
+The testbench (benches/deser.sp) drives ``clock_spines`` from kit inverters at 1 GHz as the coarse line's output and places four ``bit_words`` in one transient: fine code 0 and fine code 15, each on the near tap (50 um) and on the far tap (800 um). The two near-end cases are loads in addition to the fifteen of ``clock_spines``, so the spines carry three bits more than in the lane. Kit flops on each case's ``clk`` and ``clkb`` stand in for the slicers and launch PRBS7 decisions, and 36 fF on each clock stands for the rest of the slicers' clock input. Each ``q`` carries 10 fF. The run is 23 ns with a 50 ps largest step, and everything from 10 ns on is judged by ``tramline.deser``. The first word after reset is left out, because ``clk_250`` stays low until about 5.3 ns and the word read at about 9.3 ns still holds the load from the start of the run.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +272,84 @@ A master that is disturbed when its gate opens is counted from the end of that d
 The skews come from the transistors at each corner, with the reworked ``delay_fine`` (fine loads made of the line's own inverters). Fine codes 0 to 15 span 173 ps at slow and 87 ps at fast, and the spine ends differ by 3 to 4 ps. From the slow figures, ``word_retime`` keeps 150 ps of hold for skews down to about -330 ps and 150 ps of setup up to about +120 ps. ``q_setup_ns`` falls by as much as the bit clock moves later, and ``q_hold_ns`` by as much as it moves earlier. A later ``delay_fine`` may therefore make the bit clock at most about 110 ps later at slow (for ``q_setup_ns``), 20 ps earlier at slow (for the setup of ``word_retime``) and 100 ps earlier at fast (for ``q_hold_ns``). The bench must be rerun with it.
 
 ``cpu_s`` misses its budget at slow. The run grew from 22 to 24 ns, and these runs shared the machine with other simulations. The 22 ns run of the first attempt below took 156.6 s at slow against 121.7 s for the same length before, so the budget needs a run on an idle machine.
+
+At slow the 24 ns deck spent 78.0 of its 85.1 s of ngspice analysis in device load, over 1444 time points (186 of them rejected) and 6197 Newton iterations. The 50 ps largest step bound 7 of the 1256 accepted steps, so the points follow the truncation error at the clock edges of the four cases, and about a fifth of them fell inside the 30 ps ramps of the coarse clock's pulse, whose corners are breakpoints that cut the step. The coarse clock is now a smooth square wave (the tanh of a sine) with the pulse's crossings. The reset is released at 1 ns instead of 2 ns, so ``clk_250``, the judged window (from 10 ns) and the end of the run (23 ns) move 1 ns earlier, with twelve bit-clock edges of each case judged and three words of each deserialiser compared as before. The data and the bit clock keep their times, so each word holds other decisions than before. The deck saves only the 123 waveforms that ``tramline.deser`` reads, which gave the same figures to the last digit at slow. KLU stays, because the sparse default took 100.7 s against 94.9 s at slow.
+
+.. list-table:: ``signoff sim -j 1 --out build/DIR signoff/tram_line.toml deser --corner CORNER``, schematic
+   :header-rows: 1
+
+   * - figure
+     - typ, 24 ns
+     - typ, 23 ns
+     - slow, 24 ns
+     - slow, 23 ns
+     - fast, 24 ns
+     - fast, 23 ns
+   * - ``errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``words``
+     - 24
+     - 24
+     - 24
+     - 24
+     - 24
+     - 24
+   * - ``groupings``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``setup_ps``
+     - 294.4
+     - 283.9
+     - 217.2
+     - 211.9
+     - 344.5
+     - 343.6
+   * - ``hold_ps``
+     - 359.4
+     - 359.0
+     - 324.6
+     - 321.8
+     - 398.4
+     - 394.6
+   * - ``master_ps``
+     - 269.2
+     - 259.5
+     - 174.9
+     - 181.3
+     - 332.0
+     - 331.2
+   * - ``strobe_setup_ps``
+     - 274.4
+     - 277.4
+     - 180.6
+     - 175.8
+     - 332.8
+     - 334.7
+   * - ``strobe_hold_ps``
+     - 255.4
+     - 256.8
+     - 367.3
+     - 362.8
+     - 193.1
+     - 187.9
+   * - CPU s (user and system)
+     - 105.8
+     - 90.5
+     - 101.4
+     - 76.0
+     - 119.5
+     - 106.1
+
+The CPU was measured with ``/usr/bin/time -v`` while three or four simulations of other work shared the eight cores, and over the three corners it fell from 326.7 to 272.6 s. The previous and the present deck, started together at slow, took 104.2 and 81.4 s. The margins move by up to 10.5 ps while the skews move by 2.2 ps at most, because each margin is interpolated between time points that lie up to 50 ps apart where the node settles. That is the deck's own resolution: with the truncation tolerance tightened from 7 to 6 the same deck at typ moved ``hold_ps`` by 6.9 ps.
 
 A hand-run deck of ``clock_spines`` with two ``delay_fine`` at the far tap (build/dev/deser/tap.sp, ``signoff sim build/dev/deser.toml tap --corner slow`` and ``fast``, schematic) gave the far-end edges. From 10 to 90 % they take 182 ps on ``clk_250``, 139 ps on ``clk_125`` and 135 ps on ``clk_coarse`` at slow, and 97, 74 and 74 ps at fast. The spine driver on ``clk_coarse`` delays the edge by 133 ps at slow and 68 ps at fast, and the spine itself by 8 ps.
 
