@@ -348,8 +348,9 @@ The clock source is a smooth square wave (the tanh of a sine) with the crossings
 pwl, because each corner of the 30 ps ramps was a breakpoint at which ngspice cut its step, four
 times a nanosecond. In a paired run at typ it took 13 % off the CPU and moved tap 0 by 0.02 ps. The
 same smoothing of the select and code sources saved 4 % more and was left out. The deck solves with
-KLU, which gave the sparse default's figures to the last digit at typ for 5 % less CPU in a paired
-run. A 15 ps largest step moved range_ps by 6.6 ps at fast, so the step stays at 12 ps.
+KLU, which gave the sparse default's figures to the last digit at typ in 146.9 s against 159.4 s,
+the two started together. A 15 ps largest step moved range_ps by 6.6 ps at fast, so the step stays
+at 12 ps.
 
 | figure | typ, 124 ns | typ, 91 ns | slow, 124 ns | slow, 91 ns | fast, 124 ns | fast, 91 ns |
 |---|---|---|---|---|---|---|

@@ -273,7 +273,7 @@ The skews come from the transistors at each corner, with the reworked ``delay_fi
 
 ``cpu_s`` misses its budget at slow. The run grew from 22 to 24 ns, and these runs shared the machine with other simulations. The 22 ns run of the first attempt below took 156.6 s at slow against 121.7 s for the same length before, so the budget needs a run on an idle machine.
 
-At slow the 24 ns deck spent 78.0 of its 85.1 s of ngspice analysis in device load, over 1444 time points (186 of them rejected) and 6197 Newton iterations. The 50 ps largest step bound 7 of the 1256 accepted steps, so the points follow the truncation error at the clock edges of the four cases, and about a fifth of them fell inside the 30 ps ramps of the coarse clock's pulse, whose corners are breakpoints that cut the step. The coarse clock is now a smooth square wave (the tanh of a sine) with the pulse's crossings. The reset is released at 1 ns instead of 2 ns, so ``clk_250``, the judged window (from 10 ns) and the end of the run (23 ns) move 1 ns earlier, with twelve bit-clock edges of each case judged and three words of each deserialiser compared as before. The data and the bit clock keep their times, so each word holds other decisions than before. The deck saves only the 123 waveforms that ``tramline.deser`` reads, which gave the same figures to the last digit at slow. KLU stays, because the sparse default took 100.7 s against 94.9 s at slow.
+At slow the 24 ns deck spent 78.0 of its 85.1 s of ngspice analysis in device load, over 1444 time points (186 of them rejected) and 6197 Newton iterations. The 50 ps largest step bound 7 of the 1256 accepted steps, so the points follow the truncation error at the clock edges of the four cases, and about a fifth of them fell inside the 30 ps ramps of the coarse clock's pulse, whose corners are breakpoints that cut the step. The coarse clock is now a smooth square wave (the tanh of a sine) with the pulse's crossings. The reset is released at 1 ns instead of 2 ns, so ``clk_250``, the judged window (from 10 ns) and the end of the run (23 ns) move 1 ns earlier, with twelve bit-clock edges of each case judged and three words of each deserialiser compared as before. The data and the bit clock keep their times, so each word holds other decisions than before. The deck saves only the 123 waveforms that ``tramline.deser`` reads, which gave the same figures to the last digit at slow. KLU stays, because the sparse default gave the same figures at slow in 80.4 s against 75.5 s, the two started together.
 
 .. list-table:: ``signoff sim -j 1 --out build/DIR signoff/tram_line.toml deser --corner CORNER``, schematic
    :header-rows: 1
