@@ -349,7 +349,7 @@ At slow the 24 ns deck spent 78.0 of its 85.1 s of ngspice analysis in device lo
      - 119.5
      - 106.1
 
-The CPU was measured with ``/usr/bin/time -v`` while three or four simulations of other work shared the eight cores, and over the three corners it fell from 326.7 to 272.6 s. The previous and the present deck, started together at slow, took 104.2 and 81.4 s. The margins move by up to 10.5 ps while the skews move by 2.2 ps at most, because each margin is interpolated between time points that lie up to 50 ps apart where the node settles. That is the deck's own resolution: with the truncation tolerance tightened from 7 to 6 the same deck at typ moved ``hold_ps`` by 6.9 ps.
+The CPU was measured with ``/usr/bin/time -v`` while three or four simulations of other work shared the eight cores, and over the three corners it fell from 326.7 to 272.6 s. The previous and the present deck, started together at slow, took 104.2 and 81.4 s. The margins move by up to 10.5 ps while the skews move by 2.2 ps at most, because each margin is interpolated between time points that lie up to 50 ps apart where the node settles. That is the deck's own resolution, and the same deck at typ with the truncation tolerance tightened from 7 to 6 moved ``hold_ps`` by 6.9 ps.
 
 A hand-run deck of ``clock_spines`` with two ``delay_fine`` at the far tap (build/dev/deser/tap.sp, ``signoff sim build/dev/deser.toml tap --corner slow`` and ``fast``, schematic) gave the far-end edges. From 10 to 90 % they take 182 ps on ``clk_250``, 139 ps on ``clk_125`` and 135 ps on ``clk_coarse`` at slow, and 97, 74 and 74 ps at fast. The spine driver on ``clk_coarse`` delays the edge by 133 ps at slow and 68 ps at fast, and the spine itself by 8 ps.
 
