@@ -805,8 +805,9 @@ the same at fast with temp=125, doc/notes/slicer.rst). The memory and that step 
 signoff/pending.
 
 The bits of the trim bank do not add. At typ code -63 moves the trip point by 147.2 mV in the
-front end, where the sum of its bits gives 202.4 mV (model bench of the sign-off run), so the
-model measures the trim curve at 21 codes and interpolates between them (doc/model.rst).
+front end, where the sum of its bits gives 202.4 mV (the model's trim deck in the CI run of
+a7ef659), so the model measures the trim curve at 21 codes and interpolates between them
+(doc/model.rst).
 
 Offset
 ------
@@ -875,19 +876,19 @@ the line, and moves two delay_fine copies through fine codes 0 to 15.
      - fast
      - budget or limit
    * - smallest step (ps)
-     - 4.7
+     - 4.0
      - 12.2
      - 1.8
      - 0 or more
    * - largest step (ps)
-     - 11.1
-     - 17.9
-     - 8.4
+     - 11.5
+     - 17.6
+     - 8.6
      - 20 or less
    * - span (ps)
-     - 2528
-     - 3504
-     - 1855
+     - 2529
+     - 3505
+     - 1854
      - 500 or more
    * - short clk_250 cycles during the walk
      - 0
@@ -999,29 +1000,29 @@ in one transient.
      - 1
      - 1
    * - word_retime setup on clk_250 (ps)
-     - 294.4
-     - 217.2
-     - 348.2
+     - 283.9
+     - 211.9
+     - 343.6
      - 150 or more
    * - word_retime hold on clk_250 (ps)
-     - 359.4
-     - 324.6
-     - 399.0
+     - 359.0
+     - 321.8
+     - 394.6
      - 150 or more
    * - output masters at the rail before their closing edge (ps)
-     - 269.2
-     - 174.9
-     - 331.5
+     - 259.5
+     - 181.3
+     - 331.2
      - 150 or more
    * - q to the next clk_250 rising edge (ns)
-     - 3.136
-     - 3.004
-     - 3.234
+     - 3.137
+     - 3.006
+     - 3.236
      - more than 3
    * - clk_250 rising edge to q (ns)
-     - 0.173
-     - 0.250
-     - 0.120
+     - 0.174
+     - 0.252
+     - 0.124
      -
 
 At ss, 1.14 V, -40 C and ff, 1.14 V, 125 C the bench (``signoff sim signoff/tram_line.toml

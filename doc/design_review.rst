@@ -443,3 +443,77 @@ specification and the plan for the drawn front end broke that plan with the case
      - the lane's deck pieces moved into tramline.lane_deck, below both
      - tests/test_layers.py: nothing in tramline/ or model/ imports the lane bench, which
        sits in lane/ above both
+
+Review of the drawn front end
+-----------------------------
+
+CI on a fresh clone of commit a7ef659 ran green in 2359 s on 8 cores and 240 CPU minutes on a
+quiet machine, with SIGNOFF OPEN on all three configurations. Its verdicts, pending list,
+per-bench times, extracted netlist and layout plot were read, the model's statistical eye was
+held against an independent peak-distortion calculation on the link cases (within 2 mV at
+every corner), and a reviewer who had only the specification and the plan with V12 to V15
+broke those revisions with the cases below. The ids S1 to S5 belong to this review and are
+not the second reading's cases of the same names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test and state
+   * - S1
+     - Dropping a bench under a locked row fails the row. frontend_offset_residual and the
+       model bench's training_time and timing_margin were locked, so a configuration without
+       their bench fails them at every corner, and a project copy of a limits file that
+       differs from the lock fails ``signoff lock``.
+     - high
+     - V12: the lock changes with the stage. The drawn block's own row becomes
+       frontend_input_resistance on a short ac bench (benches/frontend.sp), and training_time
+       and timing_margin read the lane bench, which prints both. The limits files are copied
+       from the lock first.
+     - met. ``signoff lock`` passes on the copied limits, frontend_input_resistance is met on the
+       extracted block (42.5, 59.9 and 31.1 ohm at typ, slow and fast, SIGNOFF PASS for
+       signoff/rx_frontend.toml), and training_time and timing_margin are judged from the lane
+       bench (86.7 to 88.0 us, 0.865 to 0.911 UI) in the CI run of 70437e2
+   * - S2
+     - The first compute budget was below the measured shares. A lane took 23 CPU minutes at
+       one corner, and the block benches with the slicer fault's rerun about 61, so CI would
+       still need about 183 CPU minutes with only the duplicates removed.
+     - high
+     - V13: the budget is built from CI's measured shares, with named cuts (the model bench
+       out of the sign-off, the clock front settled once in the lane, the slicer fault on a
+       bench of its own, the trim rows from the lane's deck, shorter delay and deser runs)
+     - met. CI on a fresh clone of 70437e2 took 100 CPU minutes and 1259 s on 8 cores against
+       155, with every row met before still met and all five faults caught; the share of each
+       bench is in doc/notes/lane.rst (shares of the sign-off)
+   * - S3
+     - The first logic budget of 2,500 flops cannot be met, because about 2,500 flops already
+       sit outside the training engines and offset_cal's 32 codes and ones counters cannot be
+       shared.
+     - high
+     - V14: at most 25,000 instances and 4,000 flops, the gate a routed flow within 45 CPU
+       minutes
+     - pending: the flow bench is not in CI yet (flow_setup, flow_hold and flow_violations in
+       signoff/pending)
+   * - S4
+     - Inverters into a NAND SR latch lose every zero, because both inverter outputs are low
+       through reset and a NAND latch then forces q and qb high where deser4 samples them.
+     - high
+     - V15: the inverters drive an SR latch of two NOR gates, which holds through reset, and
+       the slicer bench checks that q holds through the reset half
+     - pending: the slicer is not drawn again yet (the slicer rows and offset_residual in
+       signoff/pending)
+   * - S5
+     - A trim deck cut to three codes no longer measures the model's curve, because the trim
+       bits do not add (code -63 measures 147.2 mV at typ against 202.4 mV summed from its
+       bits).
+     - medium
+     - V13: the lane bench prints the trim rows at every corner from its own 21-code deck, and
+       the trim bench keeps the same deck at typ, where the range is smallest, for the row
+       that the trim-bank fault must move
+     - met. The lane prints trim_range_mv and trim_unresolved_codes at every corner (107.3,
+       112.2 and 115.6 mV, none unresolved), and rx_frontend_trim_units is caught by
+       model_trim_range_typ on the trim bench (54.7 mV against 90) in the CI run of 70437e2

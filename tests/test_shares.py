@@ -21,6 +21,8 @@ def signoff_folder(tmp_path, lane=(120.0, 80.0), slicer=30.0):
         command(root / "spec" / "lane" / corner, "run.log", 1000.0, seconds)
     command(root / "spec" / "slicer" / "typ", "run.log", 2000.0, slicer)
     command(root / "spec" / "slicer" / "typ", "post.log", 2000.0 + slicer, 2.0)
+    for sample in range(3):
+        command(root / "spec" / "offset" / f"slow_sample_{sample + 1}", "command.log", 4000.0, 10.0)
     fault = root / "faults" / "trim_units"
     command(fault, "build.log", 3000.0, 10.0)
     command(fault, "run.log", 3010.0, 200.0)
@@ -34,7 +36,8 @@ def test_known_spans(tmp_path):
     assert table["lane"] == (pytest.approx(200.0), 2)
     assert table["slicer"] == (pytest.approx(32.0), 1)
     assert table["fault trim_units"] == (pytest.approx(210.0), 1)
-    assert set(table) == {"lane", "slicer", "fault trim_units"}
+    assert table["offset"] == (pytest.approx(30.0), 3)
+    assert set(table) == {"lane", "slicer", "offset", "fault trim_units"}
 
 
 @pytest.mark.parametrize("lane", [(300.0, 10.0), (10.0, 300.0)])

@@ -10,6 +10,10 @@ from collections import defaultdict
 from pathlib import Path
 
 
+# a deck's run writes run.log, a command's command.log
+RUN_LOGS = ("run.log", "command.log")
+
+
 class SharesError(ValueError):
     pass
 
@@ -42,14 +46,14 @@ def shares(root):
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
             for log, seconds in command_spans(bench):
                 totals[bench.name] += seconds
-                runs[bench.name] += log.name == "run.log"
+                runs[bench.name] += log.name in RUN_LOGS
     faults = root / "faults"
     if faults.is_dir():
         for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
             # the fault's own patch, build and run commands span its nested run
             for log, seconds in command_spans(fault, recursive=False):
                 totals[f"fault {fault.name}"] += seconds
-                runs[f"fault {fault.name}"] += log.name == "run.log"
+                runs[f"fault {fault.name}"] += log.name in RUN_LOGS
     if not totals:
         raise SharesError(f"{root}: no bench or fault run found")
     return {name: (totals[name], runs[name]) for name in totals}

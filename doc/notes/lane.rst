@@ -269,9 +269,83 @@ an earlier run of 995db07 and 378.1 to 401.3 s in these). The same commits run o
 other took 822.8 and 830.7 CPU s. At typ and fast the bench of c2b290c took 811.1 and 826.8 CPU
 s and gave no error, with every figure within 1 % of the CI run of 112a575.
 
-The sign-off as a whole stays above its 120 CPU minutes (signoff/pending, compute). What
-remains is the count of runs that the locked rows ask for, most of all the offset rows' 180
-extracted samples and the lane and model benches at three corners.
+Shares of the sign-off
+~~~~~~~~~~~~~~~~~~~~~~
+
+The whole of CI must stay within 200 CPU minutes with the logic's flow, so that a 2-core
+machine finishes inside CI's 120 minutes, and its budget without the flow is 155. The table
+gives each bench's share of the CI run on a fresh clone of commit 70437e2 (8 cores, empty HOME,
+exit 0 after 1259 s), as ``python3 -m tramline.shares`` prints it at the end of each
+configuration: the wall minutes of its runs, each of which is one single-threaded job with a core
+of its own, and of each fault from its patch to the end of its rerun. CI's own count of CPU time
+was 100.0 minutes (user 5945 s and system 58 s), of which the runs below make 97.9 and set-up,
+``make test``, the cells, the layout and its extraction the rest. CI on a fresh clone of a7ef659
+took 240 CPU minutes on a quiet machine.
+
+.. list-table:: Shares of the CI run of 70437e2, in minutes
+   :header-rows: 1
+
+   * - bench or fault
+     - runs
+     - minutes
+     - budget
+     - a7ef659
+   * - lane (three corners)
+     - 3
+     - 46.4
+     - 60
+     - 70
+   * - model bench
+     - 0 (no row reads it)
+     - 0
+     - 
+     - 33
+   * - offset (30 samples at each corner)
+     - 90
+     - 16.3
+     - 22
+     - 21, and 23 again in signoff/rx_frontend.toml
+   * - delay, slicer, slicer_trim, deser, tia, tx_driver, channel
+     - 31
+     - 20.5
+     - 40 with the block faults and crossed corners
+     - 42 for delay, slicer and deser
+   * - faults slicer_trim_multiplier and tx_driver_resistor_swapped
+     - 2
+     - 0.7
+     - 
+     - 11 and about 1
+   * - crossed corners, tia and tx_driver
+     - 40
+     - 3.1
+     - 
+     - part of 7 with tia and tx_driver
+   * - frontend (signoff/rx_frontend.toml) and the fault replica_to_tia
+     - 4
+     - 0.5
+     - 
+     - 
+   * - trim (typ) and the fault rx_frontend_trim_units
+     - 2
+     - 6.8
+     - 15
+     - 17 and 12
+   * - logic and the fault eye_centre_one_edge
+     - 2
+     - 3.6
+     - 7
+     - 6
+   * - set-up, tests, cells, layout and extraction
+     - 
+     - 2.1
+     - 5
+     - 
+
+The lane's share fell from 70 to 46.4 minutes, far more than the 8 % that its cut saved at slow.
+The same deck's CPU seconds moved by up to 21 % with the machine's load in the profile above,
+and CI on 70437e2 kept fewer runs going at once (4.8 cores busy on average, against 6.1 in CI
+on a7ef659), which is the likely cause; it was not measured apart. The offset and lane benches
+take 63 of the 100 minutes.
 
 Failures met
 ~~~~~~~~~~~~

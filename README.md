@@ -26,11 +26,11 @@ tram_tx (PRBS7, tx_mode) -> data                                           clk_1
 ## Results
 
 The figures below come from the CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a fresh
-clone of commit 112a575 on 8 cores, which ran `signoff run` on signoff/crossed.toml,
+clone of commit 70437e2 on 8 cores, which ran `signoff run` on signoff/crossed.toml,
 signoff/rx_frontend.toml and signoff/tram_line.toml. The receive front end (tia, replica and
 both slicers) is drawn and passes the kit's DRC and LVS. Its capacitance-only extraction, with
 the parallel fingers of each transistor merged into one instance (`make pex`), is simulated in
-the offset, trim, model and lane benches, and every other block is a schematic with estimated
+the frontend, offset, trim and lane benches, and every other block is a schematic with estimated
 wire loads. The lane figures come from the whole transistor lane, from the driver's
 input to the deserialiser outputs, with both neighbours of the data and clock wires switching,
 on the codes that the logic trained on the model of the same corner. Each corner compares 127
@@ -49,22 +49,22 @@ bits, which proves no low error rate, and ngspice's devices are silent in transi
 | statistical eye width over the transistor eye | 1.009 | 1.010 | 1.011 | 0.8 to 1.2 | model against the extracted lane |
 | AMI eye height over the transistor eye | 0.961 | 0.925 | 0.972 | 0.8 to 1.2 | AMI receiver through pyibis-ami against the extracted lane |
 | AMI eye width over the transistor eye | 1.002 | 1.006 | 0.993 | 0.8 to 1.2 | AMI receiver against the extracted lane |
-| training time from reset release (us) | 86.7 | 88.0 | 86.4 | at most 100 | model bench: RTL in cocotb on the model's link model of the extracted front end |
-| timing margin at 1e-12, sixteen bits (UI) | 0.885 | 0.865 | 0.911 | stretch: at least 0.3 | lane bench's model run, 1 mV rms noise, 2 ps rms jitter and the duty of the settled clock |
+| training time from reset release (us) | 86.7 | 88.0 | 86.4 | at most 100 | lane bench: RTL in cocotb on the link model of the same corner, extracted front end |
+| timing margin at 1e-12, sixteen bits (UI) | 0.885 | 0.865 | 0.911 | stretch: at least 0.3 | lane bench's model, an estimate with 1 mV rms noise, 2 ps rms jitter and the duty of the settled clock |
 | offset after trim, worst of 30 mismatch samples (mV) | 3.75 | 5.75 (9 of 30 stopped) | 4.75 | at most 12 at every corner, extracted | offset bench on the extracted front end, codes from the RTL of offset_cal |
-| offset after trim, drawn block alone (mV) | 3.75 | 5.75 (9 of 30 stopped) | 4.75 | at most 12 at every corner, extracted | signoff/rx_frontend.toml, the same bench |
+| largest input impedance of the drawn front end, 10 MHz to 1 GHz (ohm) | 42.5 | 59.9 | 31.1 | at most 60 at every corner, extracted | signoff/rx_frontend.toml, frontend bench on the extracted block alone |
 | offset before trim, worst of 30 samples (mV) | 13 | 13 (21 samples) | 17.5 | reported | offset bench on the extracted front end |
-| model's trim range, smaller side of code 0 (mV); unresolved codes | 107.3; 0 | 112.2; 0 | 115.6; 0 | at least 90; 0 | trim bench, the model's trim deck on 21 extracted front ends |
+| model's trim range, smaller side of code 0 (mV); unresolved codes | 107.3; 0 | 112.2; 0 | 115.6; 0 | at least 90; 0 | lane bench, the model's trim deck on 21 extracted front ends (the trim bench repeats typ for the trim-bank fault) |
 | slicer clock to q at 10 mV (ps) | 270.6 | 375.8 | 193.3 | at most 250 at slow | slicer bench, schematic with the drawn cell's wiring |
-| slicer trim range, positive and negative code 63 (mV) | 117.3, 116.8 | 83.8, 136.8 | 113.3, 113.8 | at least 90 | slicer bench, schematic with the drawn cell's wiring |
+| slicer trim range, positive and negative code 63 (mV) | 117.3, 116.8 | 83.8, 136.8 | 113.3, 113.8 | at least 90 | slicer_trim bench, schematic with the drawn cell's wiring |
 | slicer largest trim step (mV) | 3.75 | 15.75 | 3.75 | at most 4 | slicer bench, schematic with the drawn cell's wiring |
 | slicer memory (mV) | 1.0 | 15.9 | 0.125 | at most 0.5 | slicer bench, schematic with the drawn cell's wiring |
-| delay, smallest step of the walked code (ps) | 4.7 | 12.2 | 1.8 | at least 0 | delay bench, schematic |
-| delay, largest step (ps) | 11.1 | 17.9 | 8.4 | at most 20 | delay bench, schematic |
-| delay, span of the walked code (ps) | 2528 | 3504 | 1855 | at least 500 | delay bench, schematic |
+| delay, smallest step of the walked code (ps) | 4.0 | 12.2 | 1.8 | at least 0 | delay bench, schematic |
+| delay, largest step (ps) | 11.5 | 17.6 | 8.6 | at most 20 | delay bench, schematic |
+| delay, span of the walked code (ps) | 2529 | 3505 | 1854 | at least 500 | delay bench, schematic |
 | short clk_250 cycles while the coarse code walks | 0 | 0 | 0 | 0 | delay bench, schematic |
 | deserialiser: wrong words, fine codes 0 and 15 at both spine ends | 0 | 0 | 0 | 0 | deser bench, schematic |
-| deserialiser hand-over, q to the next clk_250 edge (ns) | 3.136 | 3.004 | 3.234 | more than 3 | deser bench, schematic |
+| deserialiser hand-over, q to the next clk_250 edge (ns) | 3.137 | 3.006 | 3.236 | more than 3 | deser bench, schematic |
 | TIA bandwidth behind the line (GHz) | 1.69 | 1.34 | 2.09 | at least 2 | tia bench, schematic |
 | channel loss at 1 GHz into the far pad alone (dB) | 3.34 |  |  | at least 3.0 at typ | channel model |
 | coupling to both neighbours (%) | 50 |  |  | at least 45 | channel model |
@@ -122,22 +122,23 @@ crossed corners. Its last line is the verdict, and only SIGNOFF PASS is signed o
 OPEN means that every failure stands in signoff/pending, which CI prints.
 
 CI (`bash .ci/run`) installs what it uses, runs `make test`, netlists the cells, draws the
-front end (`make layout`), writes its merged extraction (`make pex`) and runs `signoff run` on every configuration in signoff/, then
-prints signoff/pending and its own CPU time. On a fresh clone of commit 112a575 with an empty
-HOME it exited 0 after 4152 s on 8 cores and 408 CPU minutes (df805a2: 3901 s and 401). signoff/crossed.toml,
-signoff/rx_frontend.toml (DRC, LVS, the layout fault and 90 extracted offset samples, 345 s of
-spec) and signoff/tram_line.toml (40 of 50 spec items met, every miss in signoff/pending, and
-its four faults caught) each ended in SIGNOFF OPEN. The sign-off still needs more than the 120
-CPU minutes budgeted for it (compute in signoff/pending), so a 2-core machine would take about
-200 minutes, past CI's 120.
+front end (`make layout`), writes its merged extraction (`make pex`) and runs `signoff run` on
+every configuration in signoff/, then prints each bench's share of the run, signoff/pending and
+its own CPU time. On a fresh clone of commit 70437e2 with an empty HOME it exited 0 after 1259 s
+on 8 cores and 100 CPU minutes (user 5945 s, system 58 s), so a 2-core machine needs about 50
+minutes. signoff/rx_frontend.toml (DRC, LVS, the front end's input impedance and the layout
+fault) ended in SIGNOFF PASS, and signoff/crossed.toml and signoff/tram_line.toml (41 of 51
+spec items met, every miss in signoff/pending, and its four faults caught) in SIGNOFF OPEN.
+The share of each bench is in doc/notes/lane.rst. The OpenROAD flow of the receive logic is not
+in CI yet (flow_setup, flow_hold and flow_violations in signoff/pending).
 
 Each configuration applies its planted faults to a copy of the project, rebuilds it and must see
 the named check fail. All five were caught in the CI run above.
 
 | fault | patch | caught by |
 |---|---|---|
-| slicer_trim_multiplier | the two largest trim groups of the slicer's schematic left at one unit | slicer_trim_neg, slicer bench (72.75 to 85.75 mV) |
-| rx_frontend_trim_units | the same groups cut to one unit in the schematic and the layout script alike | model_trim_range, the model's trim deck on the extracted front end (54.7 to 88.1 mV) |
+| slicer_trim_multiplier | the two largest trim groups of the slicer's schematic left at one unit | slicer_trim_neg, slicer_trim bench (72.75 to 85.75 mV) |
+| rx_frontend_trim_units | the same groups cut to one unit in the schematic and the layout script alike | model_trim_range_typ, the trim bench's 21-code deck on the extracted front end at typ (54.7 mV) |
 | tx_driver_resistor_swapped | the driver's series rppd with its width and length swapped, about 2.6 times its resistance | tx_rout_high, driver bench (421.6 to 522.5 ohm) |
 | eye_centre_one_edge | eye_centre moves a trim on an error at one edge of the error-free range only | the logic bench's trim_clipped_one_edge case |
 | replica_to_tia | the nmos output bus run on until the replica's output joins the tia's on metal2 | LVS of signoff/rx_frontend.toml |
