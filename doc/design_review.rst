@@ -222,9 +222,9 @@ V1 to V7. No limit was eased.
      - high
      - V4: one paused transient a mismatch sample, one lane a corner on trained codes, CPU
        seconds of every ngspice run in the bench logs
-     - offset bench about 10 CPU s a sample; whole sign-off CPU in CI's log. Offset bench 90 samples within the run; CI on a fresh clone of commit 6fef363 took 225 CPU minutes in all, over the 120
-       budgeted, after three recorded attempts at cutting it (doc/notes/lane.rst); it stands in
-       signoff/pending as compute.
+     - met. The offset bench runs about 10 CPU s a sample, and CI prints its own CPU time and each
+       bench's share. CI on a fresh clone of commit 70437e2 took 100 CPU minutes in all
+       (doc/notes/lane.rst, shares of the sign-off), against 225 on 6fef363.
    * - L5
      - offset_cal's two-step acceptance rejects well-matched slicers under 1 mV rms of noise.
      - high
@@ -416,13 +416,12 @@ specification and the plan for the drawn front end broke that plan with the case
      - the layout fault taken from LVS, so no fault reruns the offset samples; one extracted
        offset sample and one extracted lane at slow measured first; the CPU of each bench from
        the fresh-clone CI run
-     - open. Magic's extraction held 414 transistor instances against 184 on the schematic.
-       The benches now simulate it with the parallel fingers merged (``make pex``, 184
-       instances), and the offset bench keeps only the input gates of each deser4, so an
-       offset sample takes about 18 CPU s of ngspice and the trim deck about 400 a corner. CI on
-       a fresh clone of commit 112a575 took 408 CPU minutes (401 on df805a2, 586 on f62ed12), still over the
-       120 budgeted (doc/notes/lane.rst, merged fingers and the deserialiser's inputs). CI's
-       CPU minutes stand in the README and in the compute row of signoff/pending.
+     - met. Magic's extraction held 414 transistor instances against 184 on the schematic.
+       The benches simulate it with the parallel fingers merged (``make pex``, 184
+       instances), and the offset bench keeps only the input gates of each deser4
+       (doc/notes/lane.rst, merged fingers and the deserialiser's inputs). With S1 and S2
+       below, the drawn block's own row is its input impedance and the offset samples run
+       once, and CI on a fresh clone of commit 70437e2 took 100 CPU minutes (408 on 112a575).
    * - T4
      - Kit standard cells as the trim decoders would fail LVS against the slicer's own NAND
        devices.

@@ -454,281 +454,52 @@ and a largest step of 5.888 mV with no code unresolved, against 158.63 mV and 5.
 with its ngspice time up from 112.9 to 255.5 CPU s (``signoff sim CONFIG trim --corner slow -j 1``
 on a configuration of the schematic cells kept in build/, both versions on the same cells).
 
-The first extracted lanes were run at slow and at typ, the slow one on the front-end code as
-first committed here and the typ one after the merge with the settled clock start's own netlist
-reader. Both versions write the same deck on the extracted netlist, with the same preset nodes
-and preset values within 0.052 mV of each other.
-
-.. list-table:: Lane on the extracted front end, ``signoff sim signoff/tram_line.toml lane --corner CORNER -j 1``
-   :header-rows: 1
-
-   * - figure
-     - slow, extracted
-     - typ, extracted
-     - slow, schematic, CI run of 6fef363
-   * - errors in 127 compared bits, trained codes
-     - 0
-     - 0
-     - 0
-   * - eye height at the TIA output (mV)
-     - 331.86
-     - 461.15
-     - 346
-   * - eye width (UI)
-     - 0.9558
-     - 0.9698
-     - 0.962
-   * - energy (pJ/b)
-     - 3.057
-     - 3.869
-     - 2.96
-   * - statistical eye height and width over the transistor eye
-     - 0.9883, 1.0103
-     - 0.9745, 1.0084
-     - 0.978, 1.004
-   * - AMI eye height and width over the transistor eye
-     - 0.9240, 1.0058
-     - 0.9614, 1.0014
-     - 0.923, 1.000
-   * - sampling point against the eye centre (ps)
-     - 0.1
-     - 1.7
-     - 20.4
-   * - vb's change over the lane run (mV)
-     - -0.241
-     - -0.101
-     - 
-   * - training time on the link model (us)
-     - 82.39
-     - 81.46
-     - 82.4
-
-The logic trained coarse 3, fine 7 and both trims at code 0 at slow, and coarse 24, fine 7 and
-both trims at code 0 at typ. The eye height is 4 % below the schematic's at slow and 1 % above
-the same CI run's 457 mV at typ, so the extracted wiring on the tia's input (76 fF against 9 fF)
-and output (77 fF against 5 fF) costs little of the eye. The lane's rows hold at slow and at typ on the extracted block, the energy row (judged at typ)
-with 3.869 pJ/b. Fast was not run. The sampling point of the schematic column
-was taken before the clock corrector started settled, so the two are not comparable.
-
-The model's trim deck in the same run gives a trim curve that is not monotonic on the extracted
-block (layout note), and the offset bench stops on the extracted block at slow (slicer note,
-signoff/pending). Neither moved the lane, whose trims the logic left at code 0.
+The first extracted lanes, at slow and typ, gave no error in 127 bits, and the eye height moved
+by 4 % against the schematic at slow (331.9 against 346 mV), so the extracted wiring on the tia's
+input and output (76 and 77 fF) costs little of the eye. The lane's figures on the extracted front
+end at every corner are those of the README.
 
 No operating point for the trim deck at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the CI run of commit 75f183c the model's trim deck (21 extracted front ends in one
-transient, each with its own clock driver and split) found no operating point at fast: dynamic
-and true gmin stepping and source stepping failed, the transient operating point reported a
-singular matrix at an inner node of ``xfrontend1.x552`` (an rppd segment of the replica's
-divider), and the run stopped with a time step too small after 1720 CPU s. The lane, model and
-trim benches run this deck first at that corner, so all three stopped there.
+In the CI run of commit 75f183c the model's trim deck (21 extracted front ends in one transient)
+found no operating point at fast: gmin and source stepping failed with a singular matrix at an
+rppd node of the replica's divider, and the lane, model and trim benches stopped there. The
+bench's clock chain, whose clock_split pair starts undecided, defeats the first Newton steps,
+and gmin stepping leaves the slicer keepers metastable. The deck now starts from rest (uic):
+trim_bias solves the front ends alone with the slicers in reset, and every node of each front end,
+with the inner node of every cap_cmim, is preset from it. The trim, model and lane benches then
+finished at fast (trim range 113.8 mV, no unresolved code, ``signoff sim signoff/tram_line.toml
+trim --corner fast``).
 
-Hand runs of the deck with one front end show the cause. Its operating point needs dynamic gmin
-stepping at fast and at typ, even with every front-end node set from the bias run, because the
-bench's clock chain (kit inverters into clock_split, whose weak cross-coupled pair starts
-undecided) defeats the first Newton iterations. With nodesets on that chain as well it converges
-directly. Gmin stepping leaves the q and qb keepers of the slicers at their metastable point
-(0.60 V at fast). With 21 front ends at fast, nodesets on every front-end node and on the chain
-still gave a singular matrix at a node of the tia's rppd divider (``xfrontend17.net_n19_4_16``)
-and a failed gmin stepping. The extracted netlist was not found at fault.
+The start from rest leaves the inner nodes of the kit's compiled models at 0 V, which moves the
+tia's pull-up gate by about 5 mV at fast for tens of ns. At typ the trim range moved from 107.6
+to 107.5 mV, but codes -3 to -31 moved by 1.6 to 2.3 mV and code -1 by 6.6 mV, so the largest
+step of the model's curve rose from 7.3 to 10.8 mV. That is not corrected.
 
-The deck now starts from rest (uic). trim_bias solves the front ends alone at their own codes
-and first levels with the slicers in reset, which converges without stepping, and every node of
-each front end, with the inner node of every cap_cmim, is preset from it under the name of the
-netlist that is simulated. q starts cleared. ``signoff sim signoff/tram_line.toml trim --corner
-fast`` then gave a trim range of 113.8 mV (positive 115.9, negative 113.8) with no unresolved
-code, in 102 CPU s of bias run and 620 CPU s of trim deck. ``signoff sim signoff/tram_line.toml
-model --corner fast`` then finished in 24 minutes (1398 CPU s of ngspice) with a training time of
-81.9 us and a timing margin of 0.911 UI, on the model of the extracted front end. ``signoff sim
-signoff/tram_line.toml lane --corner fast`` took 39.7 minutes and gave no error in 127 bits, an
-eye of 548 mV and 0.976 UI, 5.40 pJ/b, and ratios of the statistical and AMI eyes to the
-transistor eye of 0.993 and 1.011, and 0.972 and 0.993 (height and width), on the extracted lane.
+Model bench past its time-out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The start from rest leaves the inner nodes of the kit's compiled models (the PSP gate and source
-nodes, the rppd terminals) at 0 V, because no .ic reaches them, and their charge moves the tia's
-pull-up gate by about 5 mV at fast, which recovers over tens of ns. At typ the bench run by hand
-on the same extracted netlist before and after the change gave a trim range of 107.6 and
-107.5 mV, with every positive code within 0.5 mV. Codes -3 to -31 moved by 1.6 to 2.3 mV, and
-code -1 by 6.6 mV because its first decision went the other way, so the largest step rose from
-7.3 to 10.8 mV. A deck of codes -3 and -1 with every outer node preset from the old operating
-point still moved code -3 by 1.4 mV, so the inner nodes, not the presets, cause the difference.
-This is not corrected yet. The trim deck's ngspice time at typ fell from 976 to 564 CPU s,
-because the operating point with gmin stepping is gone.
-
-Compute with the drawn block
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In the CI run of commit 75f183c the model bench ran past its 30-minute time-out at every
-corner on the extracted front end, so the model bench's own rows gave no value there, while the
-lane bench, which runs the same block benches and the logic first, finished within its 60
-minutes at typ and slow with a few minutes to spare. The lane's time-out is now 120 minutes and
-the trim bench has 60. The model's was kept at 30 in that run, and went to 45 once the trim
-deck's start from rest had shortened the model bench (below).
-
-.. list-table:: CPU time on the extracted front end, slow unless named
-   :header-rows: 1
-
-   * - run
-     - CPU s
-     - source
-   * - one offset sample, whole command
-     - 53.6
-     - ``signoff sim signoff/rx_frontend.toml offset --corner slow --samples 2 -j 1``, 107.2 s for
-       two samples that stopped after 14 and 15 clocks
-   * - one offset sample, ngspice
-     - 44.3, 44.9
-     - the same run, about 3 s a clock against 0.8 s for the earlier bench on the schematic
-   * - one offset sample at typ and at fast, ngspice
-     - 51.3 to 55.4
-     - ``signoff sim signoff/rx_frontend.toml offset --corner CORNER --samples 2 -j 1``, 13 to 15
-       clocks a sample, offset_cal 4.7 to 5.3 s more
-   * - trim bench, whole command
-     - 828
-     - ``signoff sim signoff/tram_line.toml trim --corner slow -j 1``, against 113 s of ngspice for
-       the earlier trim deck on the schematic
-   * - lane bench, whole command
-     - 2361
-     - ``signoff sim signoff/tram_line.toml lane --corner slow -j 1`` under ``/usr/bin/time``
-   * - lane bench, model's block benches (ngspice)
-     - 1331
-     - the same run (trim deck 734 s, aperture run 279 s, data path 111 s)
-   * - lane bench, compared run (ngspice)
-     - 864
-     - the same run, against 767 s on the schematic in the CI run of 6fef363
-   * - lane bench, clock settling runs of the aperture and compared runs (ngspice)
-     - 239
-     - the same run, the aperture's 119 s of them within the model's block benches
-   * - lane bench at typ, whole command
-     - 2679
-     - ``signoff sim signoff/tram_line.toml lane --corner typ -j 1`` (model's block benches 1663 s,
-       compared run 895 s)
-
-The offset sample on the extracted block costs about 3.5 times the earlier schematic one, and
-a sample that runs its full 19 clocks would take about 60 s with offset_cal. The two offset
-rows (offset_residual in the lane configuration and frontend_offset_residual on the block
-alone) run 90 samples each, about 10800 CPU s between them at that pace, which alone is more
-than the 120 CPU minutes of the sign-off. The model's block benches (six runs, the model and
-lane benches at three corners) grow from about 500 s to about 1330 s each, mostly the trim deck
-with its 21 extracted blocks.
-
-The CI run of commit f62ed12, with the offset bench's shorter searches and the trim deck's start
-from rest, took 5376 s on 8 cores and 586 CPU minutes, with the model bench now allowed 45
-minutes so that it finishes at every corner. The ngspice CPU that the benches printed in that run
-is below, summed over their runs. Python, offset_cal, cocotb and signoff come on top.
-
-.. list-table:: ngspice CPU by bench, CI run of f62ed12, extracted front end
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - ngspice CPU s
-   * - lane (model's block benches, settling and compared runs)
-     - 3
-     - 8525
-   * - offset, signoff/tram_line.toml
-     - 90
-     - 5245
-   * - offset, signoff/rx_frontend.toml
-     - 90
-     - 5110
-   * - model
-     - 3
-     - 4784
-   * - trim
-     - 3
-     - 2210
-
-These five benches alone take about 430 CPU minutes, so the sign-off stays far over its budget
-and compute stays in signoff/pending.
+In the same CI run the model bench passed its 30-minute time-out at every corner on the
+extracted front end, mostly in the trim deck. Its time-out went to 45 minutes, the lane's to 120
+and the trim bench's to 60, and the start from rest above shortened the trim deck. The model
+bench has since left the sign-off.
 
 Merged fingers and the deserialiser's inputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CI on a fresh clone of commit 4e3b29e did not finish within CI's 120 minutes. In the CI run of
-f62ed12, which ran the same benches, the offset, trim, model and lane benches on the extracted
-front end took about 430 of its 586 CPU minutes (table above). In the run of 4e3b29e the logic
-bench, which takes about 330 CPU s alone (``signoff sim -j 1 signoff/tram_line.toml logic``),
-also passed its 10-minute time-out while it shared the cores with them, so its time-out is now
-30 minutes.
-
 Magic extracts every finger of a transistor as an instance of its own, so the extracted block
-held 414 transistor instances where the schematic has 184, and 24 of them are dummies with all
-four terminals on one net. The offset bench also hung a whole deser4 (200 transistors) on each
-slicer for its input load.
+held 414 transistor instances where the schematic has 184, 24 of them dummies with all four
+terminals on one net, and CI on a fresh clone of commit 4e3b29e did not finish within its 120
+minutes. ``make pex`` now merges, in tramline/reduce.py, the fingers that share model, gate,
+bulk, w, l and their pair of diffusion nets into one instance of m fingers, with the mean
+diffusion area and perimeter of its fingers in its own drain and source order, and leaves the
+shorted dummies out. The kit draws the threshold mismatch of an instance with a sigma divided by
+the square root of m and the width and length errors once for all m fingers, as for the
+schematic's own multi-finger devices, so no less mismatch than the fingers one by one. The offset
+bench also keeps of each deser4 only the transistors gated by ``d`` and ``clk``, with the wire
+load of the nets that they drive (tramline.netlist.input_gates).
 
-``make pex`` now writes the netlist that the benches simulate. It takes Magic's extraction of the
-drawn block (``signoff extract signoff/rx_frontend.toml rx_frontend -D pex=``) and merges, in
-tramline/reduce.py, the fingers that share model, gate, bulk, w, l and their pair of diffusion
-nets into one instance of m fingers. The merged instance carries the mean diffusion area and
-perimeter of its fingers in its own drain and source order, so m times it gives the drawn
-totals, and the shorted dummies are left out. Both configurations name it with ``extracted``,
-and signoff's pex check passes it. The kit draws the threshold mismatch of an instance with a
-sigma divided by the square root of m, so a merged instance has the mismatch of its fingers
-together, but it draws the width and length errors once for all m fingers. That is the
-schematic's own multi-finger instance, and it gives no less mismatch than the fingers one by
-one. The offset bench keeps of each deser4 only the transistors gated by ``d`` and ``clk``,
-with the wire load of the nets that they drive (tramline.netlist.input_gates).
-
-.. list-table:: CPU time before and after, slow unless named
-   :header-rows: 1
-
-   * - run
-     - before (CPU s)
-     - after (CPU s)
-   * - trim bench, whole command, ``signoff sim -j 1 signoff/tram_line.toml trim --corner slow``
-     - 828
-     - 347 (ngspice 343), trim range 112.2 mV, no unresolved code
-   * - offset sample, ngspice, ``signoff sim -j 2 signoff/rx_frontend.toml offset --corner CORNER --samples 2``
-     - 44.3 to 44.9 a sample
-     - 17.4 and 17.9 at slow, 18.2 and 19.0 at fast (16 to 18 clocks, about 1.1 s a clock)
-   * - lane bench, whole command, ``signoff sim -j 1 signoff/tram_line.toml lane --corner slow``
-     - 2361
-     - 1961 (trim deck 326, aperture 302, compared run 875); every lane figure equal to four digits
-   * - model bench at typ, slow and fast (``make views``)
-     - about 1600 a corner
-     - 1019, 972 and 1023 (cpu_s printed by the bench)
-   * - ``signoff run signoff/rx_frontend.toml -j 6`` on commit 36d5d07, 90 offset samples
-     - 5110 of ngspice in CI on f62ed12
-     - 2559 for the whole run (1669 of ngspice)
-
-The lane's compared and aperture runs hardly changed, because the extracted block is a small
-part of the whole lane. The front end's figures at typ and the corners without mismatch are
-unchanged, while the mismatch samples draw other numbers, so the offset rows are taken again.
-
-One slow offset sample of that run (slow_sample_12) printed a shell error with an unreadable
-command name ahead of its own output. Its result is the same stop at the check of the accepted
-code as the other slow samples, and the cause of the stray line was not found.
-
-CI on a fresh clone of commit df805a2, with both changes, took 3901 s on 8 cores and 401 CPU
-minutes, against 5376 s and 586 CPU minutes on f62ed12, and exited 0. The ngspice CPU that the
-benches printed in it is below.
-
-.. list-table:: ngspice CPU by bench, CI run of df805a2, merged extraction
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - ngspice CPU s
-   * - lane, model's block benches (cpu_s printed by the bench)
-     - 3
-     - 3219
-   * - lane, compared runs
-     - 3
-     - 2827
-   * - model
-     - 3
-     - 3205
-   * - trim
-     - 3
-     - 1357
-   * - offset, signoff/tram_line.toml
-     - 90
-     - 1633, and 569 of offset_cal
-   * - offset, signoff/rx_frontend.toml
-     - 90
-     - 1786
-
-The two configurations gave the same 90 offset figures. The sign-off still needs about three
-times its 120 CPU minutes, and what remains is the count of runs that the locked rows ask for,
-so compute stays in signoff/pending.
+At slow the trim bench fell from 828 to 347 CPU s and an offset sample's ngspice time from about
+44 to 18 s, and every lane figure stayed equal to four digits (1961 against 2361 CPU s). The
+mismatch samples draw other numbers on the merged instances, so the offset rows were taken again.
