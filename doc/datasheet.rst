@@ -371,7 +371,11 @@ A trim code runs from -63 to 63 and is held in seven bits, bit 6 set for a posit
 bits 5:0 the magnitude (code -5 is 0x05, code 5 is 0x45). A positive code lowers the slicer's
 trip point, so the slicer reads more ones. The walked delay code is 8 x coarse + fine with fine
 codes 0 to 7 (256 codes). Fine codes 8 to 15 take a bit one coarse tap further, so a bit whose
-window centre lies at walked code c is given the fine code c - 8 x coarse.
+window centre lies at walked code c is given the fine code c - 8 x coarse. Deskew sets the
+coarse code to the earliest centre divided by 8, so the other bits' centres may lie up to
+15 - (earliest centre mod 8) walked codes later, never fewer than 8. Deskew therefore corrects
+a spread of the bits' window centres of one coarse tap (the mean coarse tap in Clock delay) in
+every case, and a wider spread can stop training with cause 7.
 
 Overrides
 ~~~~~~~~~
@@ -387,11 +391,16 @@ select.
 Training
 --------
 
-Training runs by itself from reset release and again after a restart (control bit 0), which
-also sets every gearbox back to slip 0. It needs the forwarded clock, the sideband and a
-running tram_tx on the transmit die. The sequencer passes through the states below in order,
-and status bits 7:4 give the state code. Time-outs count word clocks (8 ns) from the start of
-each state. A failed step or a time-out moves to FAULT with its cause.
+Training runs by itself from reset release and again after a restart (control bit 0), which also
+sets every gearbox back to slip 0. The trained codes hold only near the receive supply and
+temperature at which training ran, because the clock path's delay moves with both against the
+data path. Training must be restarted after either has moved. Codes trained at typ fail at
+1.14 V and 125 C (a transistor run of the whole lane at tt, which no bench repeats). Every bench
+trains at its own corner, so none holds codes across a change of supply or temperature. It
+needs the forwarded clock, the sideband and a running tram_tx on the transmit die. The sequencer
+passes through the states below in order, and status bits 7:4 give the state code. Time-outs
+count word clocks (8 ns) from the start of each state. A failed step or a time-out moves to
+FAULT with its cause.
 
 .. list-table::
    :header-rows: 1
@@ -565,7 +574,8 @@ Cause codes
    * - 7
      - CAUSE_SKEW_SPREAD
      - DESKEW
-     - the window centres spread beyond the fine range
+     - the window centres spread beyond the fine codes left above the shared coarse code, which
+       always reach one coarse tap (Codes)
    * - 8
      - CAUSE_SKEW_TIMEOUT
      - DESKEW
@@ -1041,7 +1051,10 @@ Lane
 
 The lane is one data bit and the forwarded clock from the driver's input to the deserialiser
 outputs, every block as transistors, with both neighbours of both wires carrying PRBS7 at other
-phases. It runs at each corner on the codes that the logic trained on the model of the same
+phases. The neighbours are sources behind 200 ohm launched at the data source's instants, so
+they switch ahead of the victim by its driver's delay. Neighbours driven in step with the victim
+give a narrower eye, so the eye widths, the statistical eye and the timing margin hold for this
+timing only. It runs at each corner on the codes that the logic trained on the model of the same
 corner: 16 bits of settling, 127 compared bits of PRBS7 and 24 bits of drain. 127 bits prove no
 low error rate, and ngspice's devices are silent in transient. Each run starts from rest with
 the TIAs, the replica and the lines preset at the operating point of the TIA and the replica

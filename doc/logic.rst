@@ -103,7 +103,10 @@ and the set with the smallest spread is kept. Each reference takes six word cloc
 empty window slot two. The coarse code is the earliest centre divided by
 8, and each bit gets the fine code of its own centre. A bit with no complete window, or a
 spread that needs a fine code above 15, stops training. The coarse code then walks back from
-31 one tap every four word clocks.
+31 one tap every four word clocks. Deskew therefore corrects a spread of the bits' window
+centres of one coarse tap (the mean coarse tap in the datasheet's Clock delay) in every case,
+and up to 15 fine codes only when the earliest centre sits at the start of its tap. A wider
+spread can stop training with cause 7.
 
 **eye_centre** runs with PRBS7 on the even slicers first and then on the odd ones, so each
 error belongs to one slicer. For each side it first tries code 63 (or -63). If that code gives

@@ -33,8 +33,11 @@ the parallel fingers of each transistor merged into one instance (`make pex`), i
 the frontend, offset, trim and lane benches, and every other block is a schematic with estimated
 wire loads. The lane figures come from the whole transistor lane, from the driver's
 input to the deserialiser outputs, with both neighbours of the data and clock wires switching,
-on the codes that the logic trained on the model of the same corner. Each corner compares 127
-bits, which proves no low error rate, and ngspice's devices are silent in transient.
+on the codes that the logic trained on the model of the same corner. The neighbours are sources
+behind 200 ohm launched at the data source's instants, so they switch ahead of the victim by its
+driver's delay. Neighbours driven in step with the victim give a narrower eye, so the eye
+widths, the statistical eye and the timing margin hold for this timing only. Each corner
+compares 127 bits, which proves no low error rate, and ngspice's devices are silent in transient.
 
 | figure | typ | slow | fast | limit | source |
 |---|---|---|---|---|---|
@@ -187,10 +190,12 @@ at each corner in one command:
    calibration, deskew, eye centring, word alignment), and the codes that it leaves for bit 15,
    at the far end of the clock spine, are the lane's: the coarse code, its fine code and both
    trims.
-3. The whole transistor lane runs 16 bits of settling, 127 compared bits of PRBS7 and 24 bits
-   of drain on those codes, with both neighbours of both wires carrying PRBS7 at other phases
-   through 200 ohm and ending in 50 ohm. The deserialiser words are read just before each
-   rising edge of clk_250 and compared with the bits sent.
+3. The whole transistor lane runs 16 bits of settling, 127 compared bits of PRBS7 and 24 bits of
+   drain on those codes, with both neighbours of both wires carrying PRBS7 at other phases
+   through 200 ohm and ending in 50 ohm. These sources start at the data source's instants,
+   ahead of the victim's driver, which sets the neighbour timing that the lane figures hold for
+   (Results). The deserialiser words are read just before each rising edge of clk_250 and
+   compared with the bits sent.
 
 The lane prints its errors, the eye at the TIA output against the replica, the energy of the
 data bit and a sixteenth of the clock path, the ratios of the model's statistical and AMI eyes
