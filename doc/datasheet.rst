@@ -395,12 +395,12 @@ Training runs by itself from reset release and again after a restart (control bi
 sets every gearbox back to slip 0. The trained codes hold only near the receive supply and
 temperature at which training ran, because the clock path's delay moves with both against the
 data path. Training must be restarted after either has moved. Codes trained at typ fail at
-1.14 V and 125 C (a transistor run of the whole lane at tt, which no bench repeats). Every bench
-trains at its own corner, so none holds codes across a change of supply or temperature. It
-needs the forwarded clock, the sideband and a running tram_tx on the transmit die. The sequencer
-passes through the states below in order, and status bits 7:4 give the state code. Time-outs
-count word clocks (8 ns) from the start of each state. A failed step or a time-out moves to
-FAULT with its cause.
+1.14 V and 125 C, in a one-off run of the whole transistor lane at tt with the extracted front
+end that no bench of the project repeats. Every bench trains at its own corner, so none holds
+codes across a change of supply or temperature. It needs the forwarded clock, the sideband and
+a running tram_tx on the transmit die. The sequencer passes through the states below in order,
+and status bits 7:4 give the state code. Time-outs count word clocks (8 ns) from the start of
+each state. A failed step or a time-out moves to FAULT with its cause.
 
 .. list-table::
    :header-rows: 1

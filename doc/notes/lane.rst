@@ -503,3 +503,25 @@ load of the nets that they drive (tramline.netlist.input_gates).
 At slow the trim bench fell from 828 to 347 CPU s and an offset sample's ngspice time from about
 44 to 18 s, and every lane figure stayed equal to four digits (1961 against 2361 CPU s). The
 mismatch samples draw other numbers on the merged instances, so the offset rows were taken again.
+
+Codes held over supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A one-off run of the whole transistor lane at tt with the extracted front end, on the codes
+trained at typ, gave errors once the receive supply was at 1.14 V and the die at 125 C. The
+clock path from clk_buffer to clock_split carries far more delay than the data path through the
+TIA, and that delay moves with supply and temperature, so held codes move the sampling instant
+out of the eye. Every bench trains at its own corner and never showed it. The design has no
+tracking, so nothing in the circuit changed. The datasheet's Training section requires a restart
+of training after either has moved.
+
+Neighbours ahead of the victim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane and the model's data-path run launch each neighbour from a source behind 200 ohm at the
+data source's instants, while the victim's edge first passes its driver. At the pads the
+neighbours lead by that delay, and their crosstalk lands mid-eye instead of on the victim's
+edges. Runs of the data path outside the benches, with neighbours behind their own tx_driver in
+step with the victim, gave a narrower eye than the bench's sources. The benches were left as
+they are. The datasheet's Lane section and the README state that the eye widths, the
+statistical eye and the timing margin hold for this neighbour timing only.

@@ -464,3 +464,14 @@ rows stay open. The flow bench stays out of signoff/tram_line.toml, because one 
 CPU minutes to the end of global routing, and detailed routing would take more than an hour on
 three threads at that rate. The flow of f999f72 can be taken on from its global routing with
 ``NUM_CORES=4 flow/run.sh build/flow2``.
+
+Deskew range taken for the fine range
+-------------------------------------
+
+On a link model at fast with skews between the bits spread over more than one coarse tap but
+less than the fine range, training stopped in DESKEW with cause 7, and the same skews halved
+trained. The run was made outside the logic bench, and no case repeats it. deskew sets the coarse
+code to the earliest window centre divided by 8, so only 15 - (earliest centre mod 8) fine codes
+remain above it, never fewer than 8 (one coarse tap). The documents had given the whole fine
+range. That coarse code is already the largest that the fine range allows, so the logic stays
+as it is. The datasheet (Codes and cause 7) and doc/logic.rst now state one coarse tap.

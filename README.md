@@ -192,10 +192,10 @@ at each corner in one command:
    trims.
 3. The whole transistor lane runs 16 bits of settling, 127 compared bits of PRBS7 and 24 bits of
    drain on those codes, with both neighbours of both wires carrying PRBS7 at other phases
-   through 200 ohm and ending in 50 ohm. These sources start at the data source's instants,
-   ahead of the victim's driver, which sets the neighbour timing that the lane figures hold for
-   (Results). The deserialiser words are read just before each rising edge of clk_250 and
-   compared with the bits sent.
+   through 200 ohm and ending in 50 ohm. These sources switch at the data source's instants,
+   so at the pads they lead the victim by its driver's delay, and the lane figures hold for
+   that timing only (Results). The deserialiser words are read just before each rising edge of
+   clk_250 and compared with the bits sent.
 
 The lane prints its errors, the eye at the TIA output against the replica, the energy of the
 data bit and a sixteenth of the clock path, the ratios of the model's statistical and AMI eyes
